@@ -1,0 +1,91 @@
+# ======================================================================
+# corners.py  Process, supply and temperature corners for own runs
+# ======================================================================
+"""Corner headers for runs made outside signoff.
+
+Under signoff a bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST.  A bench
+started by hand (make vco CORNER=ss) gets the same kit sections from here,
+with the netlist made of every file under circuits/.
+"""
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# name: (process, vdd, temp, res and cap)
+CORNERS = {
+    "tt": ("tt", 1.80, 25, "typical"),
+    "ss": ("ss", 1.71, 125, "high"),
+    "ff": ("ff", 1.89, -40, "low"),
+}
+
+KIT_MODELS = [
+    "continuous/models_global.spice",
+    "continuous/models_fet.spice",
+    "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice",
+]
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RuntimeError("PDK_ROOT is not set")
+    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise RuntimeError(f"no sky130A models under {combined}")
+    return combined
+
+
+def header_text(corner):
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    process, vdd, temp, rescap = CORNERS[corner]
+    combined = kit_root()
+    res = "nom" if rescap == "typical" else rescap
+    lines = [
+        f"* {corner}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {combined}/continuous/parameters_fet_{process}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{res}.spice",
+    ]
+    lines += [f".include {combined}/{name}" for name in KIT_MODELS]
+    lines += [
+        f".include {combined}/corners/{process}.spice",
+        f".include {combined}/corners/{process}/specialized_cells.spice",
+        f".include {combined}/rescap/res_{rescap}__cap_{rescap}.spice",
+        f".include {combined}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def setup(corner, workdir):
+    """Return (header, netlist, vdd, temp) for a run, from signoff or by hand."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        return Path(header), Path(netlist), vdd, temp
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(header_text(corner))
+    netlist = workdir / "cells.spice"
+    leaves = sorted(p for p in (ROOT / "circuits").glob("whirl_*.spice")
+                    if p.stem not in PARENTS)
+    netlist.write_text("".join(p.read_text() for p in leaves))
+    _, vdd, temp, _ = CORNERS[corner]
+    return header, netlist, vdd, temp
+
+
+PARENTS = ("whirl_vco", "whirl_pll")

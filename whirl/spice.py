@@ -1,0 +1,77 @@
+# ======================================================================
+# spice.py  Run ngspice decks and read their wrdata tables
+# ======================================================================
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck_text, workdir, name="run", timeout=None):
+    """Write a deck, run ngspice in batch on one thread, return its log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    spinit = workdir / ".spiceinit"
+    if not spinit.exists():
+        spinit.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{deck}: ngspice timed out") from exc
+    log.write_text(proc.stdout + proc.stderr)
+    text = proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {proc.returncode}, see {log}")
+    for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN",
+                "simulation(s) aborted", "could not find a valid modelname"):
+        if bad in text:
+            raise SimulationError(f"{deck}: '{bad}' in the log, see {log}")
+    return text
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by vector name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no such waveform file")
+    with path.open() as handle:
+        names = handle.readline().split()
+        if not names:
+            raise SimulationError(f"{path}: empty waveform file")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as exc:
+            raise SimulationError(f"{path}: unreadable waveform data ({exc})") from exc
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names but data of shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: waveform holds NaN or infinity")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def measures(log_text, names):
+    """Pick 'name = value' lines that .meas or print wrote into a log."""
+    found = {}
+    for line in log_text.splitlines():
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].lower() in names:
+            try:
+                found[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                pass
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"measures missing from the log: {', '.join(missing)}")
+    return found
