@@ -1,0 +1,50 @@
+# ======================================================================
+# Makefile  Benches, tests and sign-off of the WHIRL clock generator
+# ======================================================================
+
+PYTHON ?= python3
+CORNER ?= tt
+RUNS   ?= build/runs
+
+BENCHES = vco divider pump bias gatecell loop
+
+.PHONY: all main test signoff behavioural plots $(BENCHES) clean
+
+all: test signoff
+
+# ----------------------------------------------------------------------
+# Main job: typical-corner lock on transistors, with its plots
+# ----------------------------------------------------------------------
+
+main:
+	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop/tt --plot doc/plots/loop_lock_tt.png
+	$(PYTHON) benches/vco_plots.py --corner tt --dir $(RUNS)/vco_plots/tt
+
+# ----------------------------------------------------------------------
+# Unit tests of the measurement code and the model
+# ----------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------
+# One bench at one corner (make pump CORNER=ss)
+# ----------------------------------------------------------------------
+
+$(BENCHES):
+	$(PYTHON) benches/$@.py --corner $(CORNER) --dir $(RUNS)/$@/$(CORNER)
+
+behavioural:
+	$(PYTHON) benches/behavioural.py --dir $(RUNS)/behavioural
+
+# ----------------------------------------------------------------------
+# Sign-off, every configuration
+# ----------------------------------------------------------------------
+
+signoff:
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+* ======================================================================
+* whirl_pll.spice  WHIRL clock generator, leaves wired together
+* ======================================================================
+
+.subckt whirl_pll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0
++ gear cp_en preset vco_en div_sync gate_en clk_out clk_div wide vt_lo vt_hi
++ vtune vdd vss
+
+* ---------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------
+Xbias   ibias iref vg vpre vbvar vdd vss                       whirl_bias
+
+* ---------------------------------------------------------------------
+* Oscillator and its clock buffers
+* ---------------------------------------------------------------------
+Xvco    vtune band3 band2 band1 band0 itail1 itail0 vco_en ibias vg vbvar
++       outp outn clkp clkn vdd vss                            whirl_vco
+
+* ---------------------------------------------------------------------
+* Feedback divider
+* ---------------------------------------------------------------------
+Xdiv2   clkp rst2 clk_half vdd vss                             whirl_div2
+Xdiv12  clk_half clkp clkn ref div_sync rst2 clk_div vdd vss   whirl_div12
+
+* ---------------------------------------------------------------------
+* Phase detector, pump, filter and vtune window
+* ---------------------------------------------------------------------
+Xref    ref_in ref vdd vss                                     whirl_refbuf
+Xpfd    ref clk_div up upb dn dnb wide vdd vss                 whirl_pfd
+Xcp     up upb dn dnb cp_en preset gear icp1 icp0 iref vpre vtune vdd vss
++                                                              whirl_cp
+Xlpf    vtune gear vdd vss                                     whirl_lpf
+Xmon    vtune vt_lo vt_hi vdd vss                              whirl_vtmon
+
+* ---------------------------------------------------------------------
+* Output
+* ---------------------------------------------------------------------
+Xgate   clkn gate_en vco_en clk_gated vdd vss                  whirl_gate
+Xout    clk_gated clk_out vdd vss                              whirl_outbuf
+
+.ends whirl_pll

@@ -1,0 +1,111 @@
+# ======================================================================
+# loop.py  Linear phase-domain model of the charge-pump loop
+# ======================================================================
+"""Continuous-time approximation of the WHIRL loop.
+
+The pump and filter give a transimpedance Z(s) from pump current to vtune,
+
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)),   Cs = C1 C2 / (C1 + C2)
+
+and the open-loop gain from reference phase to divided phase is
+
+    G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (s N) = Icp Kvco Z(s) / (s N)
+
+with Kvco in Hz/V.  The closed-loop transfer to the output is N G / (1 + G).
+"""
+from dataclasses import dataclass
+
+import numpy as np
+
+
+@dataclass
+class Loop:
+    icp: float = 200e-6      # A
+    r1: float = 19e3         # ohm
+    c1: float = 40e-12       # F
+    c2: float = 1.33e-12     # F
+    kvco: float = 70e6       # Hz/V
+    n: int = 24
+    fref: float = 100e6      # Hz
+
+    def impedance(self, s):
+        series = self.c1 * self.c2 / (self.c1 + self.c2)
+        return (1 + s * self.r1 * self.c1) / (
+            s * (self.c1 + self.c2) * (1 + s * self.r1 * series))
+
+    def open_loop(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.icp * self.kvco * self.impedance(s) / (s * self.n)
+
+    def closed_loop(self, f):
+        g = self.open_loop(f)
+        return g / (1 + g)
+
+    def crossover_hz(self):
+        f = np.logspace(4, 9, 20001)
+        mag = np.abs(self.open_loop(f))
+        index = np.nonzero(mag < 1)[0][0]
+        return float(f[index])
+
+    def phase_margin_deg(self):
+        g = self.open_loop(self.crossover_hz())
+        return float(180 + np.degrees(np.angle(g)))
+
+    def bandwidth_hz(self):
+        """Closed-loop -3 dB frequency of the phase transfer."""
+        f = np.logspace(4, 9, 20001)
+        mag = np.abs(self.closed_loop(f))
+        index = np.nonzero(mag < 1 / np.sqrt(2))[0][0]
+        return float(f[index])
+
+    def peaking_db(self):
+        f = np.logspace(4, 9, 20001)
+        return float(20 * np.log10(np.max(np.abs(self.closed_loop(f)))))
+
+    def zero_hz(self):
+        return 1 / (2 * np.pi * self.r1 * self.c1)
+
+    def pole_hz(self):
+        series = self.c1 * self.c2 / (self.c1 + self.c2)
+        return 1 / (2 * np.pi * self.r1 * series)
+
+    def geared(self):
+        """Gear: pump current times 4 and R1 halved, so the damping holds."""
+        return Loop(self.icp * 4, self.r1 / 2, self.c1, self.c2, self.kvco, self.n, self.fref)
+
+
+def phase_step(loop, step, duration, dt=50e-12):
+    """Divided-edge offset after a reference phase step, pump averaged.
+
+    The offset is the divided edge minus the reference edge (positive when
+    the divided edge lags).  A reference delayed by step starts it at -step.
+    Returns (times, offsets)."""
+    count = int(round(duration / dt))
+    times = np.arange(count + 1) * dt
+    offsets = np.empty(count + 1)
+    vtune = vzero = 0.0
+    offset = -step
+    for index in range(count + 1):
+        offsets[index] = offset
+        current = loop.icp * loop.fref * offset
+        through = (vtune - vzero) / loop.r1
+        vtune += dt * (current - through) / loop.c2
+        vzero += dt * through / loop.c1
+        offset -= dt * loop.kvco * vtune / (loop.n * loop.fref)
+    return times, offsets
+
+
+def summary(loop):
+    return {
+        "crossover_mhz": loop.crossover_hz() / 1e6,
+        "phase_margin_deg": loop.phase_margin_deg(),
+        "bandwidth_mhz": loop.bandwidth_hz() / 1e6,
+        "peaking_db": loop.peaking_db(),
+        "zero_khz": loop.zero_hz() / 1e3,
+        "pole_mhz": loop.pole_hz() / 1e6,
+    }
+
+
+if __name__ == "__main__":
+    for name, loop in (("nominal", Loop()), ("gear", Loop().geared())):
+        print(name, ", ".join(f"{key} = {value:.3g}" for key, value in summary(loop).items()))
