@@ -50,9 +50,10 @@ def main():
 
     # behavioural run
     spice.run(text, workdir, "behavioural_loop")
-    table = spice.read_table(workdir / "behavioural_loop.txt")
-    ref = measure.crossings(table["time"], table["v(refa)"], 0.0, "rise")
-    div = measure.crossings(table["time"], table["v(diva)"], 0.0, "rise")
+    time, refa, diva = measure.read_signals(workdir / "behavioural_loop.txt",
+                                            "time", "v(refa)", "v(diva)")
+    ref = measure.crossings(time, refa, 0.0, "rise")
+    div = measure.crossings(time, diva, 0.0, "rise")
     times, offsets = measure.edge_offsets(ref, div)
     settled, departure = measure.lock_error(offsets)
     after = times > params["tstep"]

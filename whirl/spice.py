@@ -51,6 +51,13 @@ def read_table(path):
         if not names:
             raise SimulationError(f"{path}: empty waveform file")
         try:
+            float(names[0])
+            raise SimulationError(f"{path}: no header line of vector names")
+        except ValueError:
+            pass
+        if len(set(names)) != len(names):
+            raise SimulationError(f"{path}: repeated vector names in {names}")
+        try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as exc:
             raise SimulationError(f"{path}: unreadable waveform data ({exc})") from exc
