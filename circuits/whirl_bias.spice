@@ -1,0 +1,144 @@
+* ======================================================================
+* whirl_bias.spice  Beta multiplier, pump reference and bias voltages
+* ======================================================================
+
+.subckt whirl_bias ibias iref vg vpre vbvar vdd vss
+
+* ---- Beta multiplier -------------------------------------------------
+
+* 10 uA a branch at tt, Vov about 0.2 V in the square-law region
+xmn1  vbn   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* K = 4 against xmn1
+xmn2  vbp   vbn   nsrc  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
+* sets 10 uA with K = 4
+xrs   nsrc  vss   vss sky130_fd_pr__res_high_po_0p35 l=7.6
+* Vov about 0.2 V at 10 uA, leaves headroom for the outputs at 1.71 V
+xmp3  vbp   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=8  l=1 nf=2 ad=2.32 as=2.32 pd=16.6  ps=16.6
+* mirror of xmp3 into xmn1
+xmp4  vbn   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=8  l=1 nf=2 ad=2.32 as=2.32 pd=16.6  ps=16.6
+
+* ---- Start-up --------------------------------------------------------
+
+* The weak pull-up keeps start high while no current flows, so xms3 pulls
+* vbp down and xmp4 drives vbn up until xms2 takes start low. xms3 sinks
+* to vss rather than into vbn, because a vbp-to-vbn path can hold both
+* nodes near 0.6 V at ss and -40 C, below the threshold of xms2.
+* about 0.3 uA, weak against xms2
+xms1  start vss   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* on above Vth of vbn, so off only while the multiplier runs
+xms2  start vbn   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sinks a few uA from vbp at zero current
+xms3  vbp   start vss   vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- Tail output -----------------------------------------------------
+
+* 5 x xmp4 for 50 uA, compliance to 1.1 V at 1.71 V
+xmpb  ibias vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=11.6 as=11.6 pd=82.6 ps=82.6
+
+* ---- Reference ladder ------------------------------------------------
+
+* 36 equal units of 10.9 k (4.6 uA), so vset = 19/36 vdd and
+* vpre = 17/36 vdd by count alone
+xrl01 lad1   vss    vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl02 lad2   lad1   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl03 lad3   lad2   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl04 lad4   lad3   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl05 lad5   lad4   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl06 lad6   lad5   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl07 lad7   lad6   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl08 lad8   lad7   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl09 lad9   lad8   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl10 lad10  lad9   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl11 lad11  lad10  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl12 lad12  lad11  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl13 lad13  lad12  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl14 lad14  lad13  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl15 lad15  lad14  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl16 lad16  lad15  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl17 vpre   lad16  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl18 lad18  vpre   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl19 vset   lad18  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl20 lad20  vset   vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl21 lad21  lad20  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl22 lad22  lad21  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl23 lad23  lad22  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl24 lad24  lad23  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl25 lad25  lad24  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl26 lad26  lad25  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl27 lad27  lad26  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl28 lad28  lad27  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl29 lad29  lad28  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl30 lad30  lad29  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl31 lad31  lad30  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl32 lad32  lad31  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl33 lad33  lad32  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl34 lad34  lad33  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl35 lad35  lad34  vss sky130_fd_pr__res_high_po_0p35 l=10
+xrl36 vdd    lad35  vss sky130_fd_pr__res_high_po_0p35 l=10
+
+* ---- Pump reference --------------------------------------------------
+
+* 5 uA tail, half of xmn1
+xmat  ntail vbn   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long pair for gain and low offset
+xma   pgate vset  ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matched to xma
+xmb   nload vsense ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L = 2 load mirror for about 40 dB with the pair
+xmla  pgate nload vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb  nload nload vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 50 uA with Vov about 0.2 V
+xmpf  vsense pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* copy of xmpf, iref pin sits 0.5 to 0.8 V
+xmpr  iref   pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
+
+* four segments of the loop filter's R1 unit, so iref R1 = vset
+xrr1  vsense rr1   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrr2  rr1    rr2   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrr3  rr2    rr3   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrr4  rr3    vss   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+
+* 2 pF dominant pole, step response without overshoot at every corner
+xcp   pgate vdd  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---- Core gate bias --------------------------------------------------
+
+* quarter of xmpf, 12.5 uA
+xmpg  vg    pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* core device replica at 30 uA/um
+xmng  vg    vg    gsrc  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* six R1 units at iref/4 put gsrc at 3/8 of vset (0.36 V)
+xrg1  gsrc  gs1   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrg2  gs1   gs2   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrg3  gs2   gs3   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrg4  gs3   gs4   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrg5  gs4   gs5   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+xrg6  gs5   vss   vss sky130_fd_pr__res_high_po_1p41 l=19.44
+* 0.8 pF against kick-back from the core gates
+xcg   vg    vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ---- Varactor channel bias -------------------------------------------
+
+* The varactor's C-V centre sits |Vth| below its channel, and |Vth| is
+* near 0.95 V, so the channel rides vdd - 50 mV. The tap is 35/36 vdd of
+* the ladder above and carries only the varactors' leakage.
+xrvb  lad35 vbvar vss sky130_fd_pr__res_high_po_0p35 l=10
+* 0.8 pF each, filters the two ladder taps
+xcv   vbvar vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcr   vpre  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ---- Wire loads ------------------------------------------------------
+
+* estimated wire load, 300 um to the VCO tail
+cwib  ibias vss 60f
+* estimated wire load, 200 um to the pump
+cwir  iref  vss 40f
+* estimated wire load, 300 um to the VCO core
+cwvg  vg    vss 60f
+* estimated wire load, 300 um to the varactors
+cwvb  vbvar vss 60f
+* estimated wire load, 200 um to the pump
+cwvp  vpre  vss 40f
+
+.ends whirl_bias

@@ -1,0 +1,136 @@
+==========================
+WHIRL design review table
+==========================
+
+1 Scope
+=======
+
+The architecture was reviewed by reading before any circuit was designed, and
+a second reading of the plan and the specification added two cases (C1 and
+C2). Each finding below gives the failing case, its severity, the fix in the
+design and the bench or test that covers it. A finding whose part is not
+built yet says so, and its part is listed in signoff/pending.
+
+2 Findings
+==========
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 3 mA of tail current the half-circuit loop gain at ss, 1.71 V,
+       125 °C is 1.1 to 1.6, so the oscillator may not start and the
+       controller has no clock.
+     - serious
+     - Tail of 6 to 8 mA sized at ss from the half-circuit admittance with
+       the source-node parasitics, C1 near 0.3 pF, itail trim to hold the ff
+       amplitude inside the gate-stress budget.
+     - vco bench at every corner: startup_gain (band 0 and band 15, the
+       smaller judged), kick_start_ns (start from a kT/C-sized kick),
+       peak_gate_v (own row vco_gate_stress, 1.95 V).
+   * - R2
+     - A TSPC /2 that toggles at 3.5 GHz at tt reaches only 2.0 to 2.4 GHz
+       at ss, so the band search counts a miscounting clock.
+     - serious
+     - Toggle budget stated at ss: 1.2 times the top band (3.1 GHz for the
+       /2, 1.55 GHz for the /12's first stage).
+     - divider bench at every corner: max_input_ghz and
+       max_div12_input_ghz (own rows), realign_residual_ps; loop bench.
+   * - R3
+     - A pump fed from the beta multiplier gives Icp·R1 from 0.73 to 1.47
+       of nominal, so the bandwidth leaves 1.5 to 4 MHz.
+     - serious
+     - Pump reference forces a fixed fraction of vdd across a res_high_po
+       of R1's type and width, so Icp·R1 holds within ±6 %. C1 of 40 pF.
+     - pump bench icp_r1_v and bias bench iref_r1_v at every corner (own
+       rows); model bandwidth and peaking not built yet.
+   * - R4
+     - Relock from standby took 2.1 to 2.6 µs against 2 µs.
+     - serious
+     - Exit wait of 8 cycles with the tail filter kept charged, realignment
+       on the first tank phase (±210 ps), gear until lock.
+     - divider bench realign_residual_ps (own row, 210 ps); relock from the
+       model not built yet.
+   * - R5
+     - One count over 64 reference cycles is more than a band step, so good
+       parts fail calibration or settle one code off.
+     - serious
+     - Count to within one step, then a closed-loop vtune check with
+       whirl_vtmon steps the code to the centre.
+     - pump bench vt_lo_trip_v and vt_hi_trip_v; the logic bench is not
+       built yet.
+   * - R6
+     - A CTRL standby exit cannot reach a controller whose clock has
+       stopped, and a short stby pulse strands the block.
+     - serious
+     - Standby flip-flop held cleared while neither request is asserted.
+     - not built yet (controller and logic bench).
+   * - R7
+     - Loss of reference, stby or en during a search window leaves a
+       half-searched code on which the loop is enabled.
+     - serious
+     - Calibration waits for the reference and any interruption restarts
+       it from the preset.
+     - not built yet (controller and logic bench).
+   * - R8
+     - Varactor threshold drift moves the lock point by about 0.25 V over
+       temperature, so a part calibrated cold can leave the window.
+     - serious
+     - Varactor channel biased so that its C-V curve follows the supply and
+       |Vth|, the vtune check centres the lock point, STATUS flags vtune out
+       of window.
+     - vco bench lock_vtune_v at every corner (recorded); the temperature
+       ramp of the model is not built yet.
+   * - R9
+     - 5 % pump mismatch times a 0.26 to 0.45 ns on-time gives 13 to 22 ps
+       of static offset, against an absolute 5 ps lock row.
+     - serious
+     - Lock rows judge settling. Static offset budget of 10 ps, pump
+       mismatch under 2 % from 0.4 to 1.3 V.
+     - pump bench mismatch at 0.4, 0.85 and 1.3 V and pfd_on_ps (own rows);
+       loop bench static_offset_ps.
+   * - R10
+     - Peaking reached 1.59 dB at ff with the passives at their low corner.
+     - minor
+     - Covered by the R3 fix and C1 of 40 pF.
+     - model peaking not built yet.
+
+3 Second reading
+================
+
+The cases of the second reading are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The lock-window flag wide was high only while UP or DN lasted over
+       1 ns, so a controller clocked on the divided edge never sampled it,
+       and a VCO running fast by one slip in 2400 cycles kept lock set.
+     - serious
+     - The PFD registers the over-1 ns condition once per cycle and holds
+       wide for a whole cycle.
+     - pump bench wide_misses (own row, 0) with errors of both signs from
+       0.5 to 9 ns.
+   * - C2
+     - Dynamic flip-flops in the output gate lose their closed state during
+       a long standby, so the first weak VCO cycles on exit could pass a
+       runt.
+     - serious
+     - Static flip-flops and a static latch, cleared while vco_en is low.
+     - gatecell bench min_pulse_pct and standby_false_pulses (own rows),
+       with the gate's storage nodes preset to the wrong state.
