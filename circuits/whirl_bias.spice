@@ -120,11 +120,11 @@ xcg   vg    vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ---- Varactor channel bias -------------------------------------------
 
-* The varactor's C-V centre sits |Vth| below its channel, and |Vth| is
-* near 0.95 V, so the channel rides vdd - 50 mV. The tap is 35/36 vdd of
-* the ladder above and carries only the varactors' leakage.
-xrvb  lad35 vbvar vss sky130_fd_pr__res_high_po_0p35 l=10
-* 0.8 pF each, filters the two ladder taps
+* 1 uA, a tenth of xmp4
+xmpv  vbvar vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.8  l=1    nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* varactor replica at 0.1 uA/um, nwell at vdd
+xmrv  vss   vpre  vbvar vdd sky130_fd_pr__pfet_01v8 w=10   l=0.15 nf=2 ad=2.9  as=2.9  pd=20.6 ps=20.6
+* 0.8 pF each, filters the replica and the ladder tap
 xcv   vbvar vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcr   vpre  vss  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
