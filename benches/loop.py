@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# ======================================================================
+# loop.py  Whole WHIRL loop on transistors after a phase step
+# ======================================================================
+import argparse
+import importlib.util
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from whirl import measure                                  # noqa: E402
+from whirl.corners import setup                            # noqa: E402
+from whirl.measure import MeasureError                     # noqa: E402
+from whirl.spice import SimulationError, run               # noqa: E402
+
+PARENT = ROOT / "circuits" / "whirl_pll.spice"
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+VCO_PARENT = ROOT / "circuits" / "whirl_vco.spice"
+TARGET_HZ = 2.40e9
+FREF = 100e6
+TMAX = 8e-12                 # 1/(50 f) at the locked 2.4 GHz
+STEP = 200e-12               # reference phase step at release
+T_SYNC = 30e-9               # realignment request
+T_RELEASE = 60e-9            # preset opens, pump enabled
+T_GEAR_OFF = 0.8e-6          # gear drops, as lock would assert
+SETTLE = 1.3e-6              # run after release
+WINDOW = 20                  # reference cycles judged for lock
+POWER_SPAN = 200e-9          # supply averaged over the last part
+ITAIL_NOMINAL = 1
+ICP_NOMINAL = 1              # 75 %: the measured Kvco is 1.4 times the plan
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------
+# Band choice, as the calibration makes it
+# ----------------------------------------------------------------------
+
+def lock_band(header, netlist, vdd, workdir):
+    """Code whose frequency at the preset vtune is nearest the target."""
+    vco = load_bench("vco")
+    table = vco.band_table(header, netlist, vdd, True, workdir,
+                           codes=range(16), vtunes=(vco.VTUNE_MID,))
+    mid = {code: table[(code, vco.VTUNE_MID)][0] for code in range(16)}
+    band = min(mid, key=lambda code: abs(mid[code] - TARGET_HZ))
+    return band, mid
+
+
+# ----------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------
+
+def reference_pwl(vdd, stop, edge=100e-12):
+    """100 MHz reference whose edges move 200 ps later at release."""
+    points = [(0.0, 0.0)]
+    period = 1 / FREF
+    start = 5e-9
+    count = int((stop - start) / period) + 1
+    for index in range(count):
+        rise = start + index * period
+        if rise > T_RELEASE:
+            rise += STEP
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def controls(band, vdd):
+    levels = {
+        "band3": (band >> 3) & 1, "band2": (band >> 2) & 1,
+        "band1": (band >> 1) & 1, "band0": band & 1,
+        "itail1": (ITAIL_NOMINAL >> 1) & 1, "itail0": ITAIL_NOMINAL & 1,
+        "icp1": (ICP_NOMINAL >> 1) & 1, "icp0": ICP_NOMINAL & 1,
+        "vco_en": 1, "gate_en": 1,
+    }
+    lines = []
+    for pin, level in levels.items():
+        lines += [f"V{pin} {pin}_src 0 {vdd * level:.4f}", f"R{pin} {pin}_src {pin} 1k"]
+    on, off = T_RELEASE, T_RELEASE + 100e-12
+    gear_off = T_RELEASE + T_GEAR_OFF
+    lines += [
+        f"Vpreset preset_src 0 pwl(0 {vdd} {on:.4e} {vdd} {off:.4e} 0)",
+        "Rpreset preset_src preset 1k",
+        f"Vcp_en cp_en_src 0 pwl(0 0 {on:.4e} 0 {off:.4e} {vdd})",
+        "Rcp_en cp_en_src cp_en 1k",
+        f"Vsync sync_src 0 pwl(0 0 {T_SYNC:.4e} 0 {T_SYNC + 100e-12:.4e} {vdd} "
+        f"{T_SYNC + 5e-9:.4e} {vdd} {T_SYNC + 5.1e-9:.4e} 0)",
+        "Rsync sync_src div_sync 1k",
+        f"Vgear gear_src 0 pwl(0 {vdd} {gear_off:.4e} {vdd} {gear_off + 100e-12:.4e} 0)",
+        "Rgear gear_src gear 1k",
+    ]
+    return lines
+
+
+def loop_deck(header, netlist, vdd, band, stop):
+    return "\n".join([
+        "* WHIRL loop on transistors",
+        f".include {header}",
+        f".include {Path(os.environ['PDK_ROOT']) / CELL_LIBRARY}",
+        f".include {netlist}",
+        f".include {VCO_PARENT}",
+        f".include {PARENT}",
+        ".options method=trap klu",
+        f"Vdd vdd_src 0 {vdd}",
+        "Vsense vdd_src vdd 0",
+        f"Vref ref_src 0 pwl({reference_pwl(vdd, stop)})",
+        "Rref ref_src ref_in 50",
+        *controls(band, vdd),
+        "Cload_div clk_div 0 10f",
+        "Xpll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0",
+        "+ gear cp_en preset vco_en div_sync gate_en clk_out clk_div wide vt_lo vt_hi",
+        "+ vtune vdd 0 whirl_pll",
+        "Cclk_out clk_out 0 250f",
+        "* differential kick to leave the operating point",
+        f"Ikick xpll.outn xpll.outp pulse(0 0.5m 0.1n 20p 20p 60p 1)",
+        ".ic v(vtune)=0.85",
+        ".save v(xpll.ref) v(clk_div) v(vtune) i(vsense) v(clk_out) v(wide)",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {TMAX} {stop} 0 {TMAX}",
+        "wrdata loop.txt v(xpll.ref) v(clk_div) v(vtune) i(vsense) v(clk_out) v(wide)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def figures(path, vdd, stop):
+    time, ref, div, vtune, current = measure.read_signals(
+        path, "time", "v(xpll.ref)", "v(clk_div)", "v(vtune)", "i(vsense)")
+    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(time, div, vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > T_RELEASE]
+    times, offsets = measure.edge_offsets(ref_edges, div_edges)
+    settled, departure = measure.lock_error(offsets, window=WINDOW)
+    power = vdd * measure.average(time, current, stop - POWER_SPAN, stop)
+    figures = {}
+    try:
+        figures["settle_us"] = (measure.settling_time(times, offsets, 5e-12, settled)
+                                - T_RELEASE) * 1e6
+    except MeasureError as exc:
+        print(f"# not settled: {exc}", file=sys.stderr)
+    return {
+        "lock_error_ps": departure * 1e12,
+        "static_offset_ps": settled * 1e12,
+        "power_mw": power * 1e3,
+        "vtune_v": float(np.mean(vtune[time > stop - POWER_SPAN])),
+        **figures,
+    }, (times, offsets, time, vtune)
+
+
+def plot(trace, band, corner, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    times, offsets, time, vtune = trace
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot(times * 1e6, offsets * 1e12, ".-", markersize=3)
+    top.set_ylabel("div - ref edge (ps)")
+    top.set_title(f"WHIRL loop on transistors, {corner}, band {band} "
+                  f"(benches/loop.py --corner {corner}, schematic)", fontsize=9)
+    top.grid(True)
+    step = max(1, time.size // 4000)
+    bottom.plot(time[::step] * 1e6, vtune[::step])
+    bottom.set_ylabel("vtune (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
+    parser.add_argument("--dir")
+    parser.add_argument("--band", type=int, help="skip the band choice")
+    parser.add_argument("--settle", type=float, default=SETTLE)
+    parser.add_argument("--plot")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"build/runs/loop/{corner}")
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd, _ = setup(corner, workdir)
+
+    if args.band is None:
+        band, mid = lock_band(header, netlist, vdd, workdir / "bands")
+        print("# f at the preset vtune: " + ", ".join(
+            f"{code}:{mid[code] / 1e9:.4f}" for code in sorted(mid)), file=sys.stderr)
+    else:
+        band = args.band
+    stop = T_RELEASE + args.settle
+    run(loop_deck(header, netlist, vdd, band, stop), workdir, "loop")
+    found, trace = figures(workdir / "loop.txt", vdd, stop)
+    found["lock_band"] = band
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot(trace, band, corner, args.plot)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, MeasureError) as exc:
+        print(f"loop bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

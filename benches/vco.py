@@ -1,0 +1,594 @@
+#!/usr/bin/env python3
+# ======================================================================
+# vco.py  Band table, start-up gain and stress of the VCO
+# ======================================================================
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from whirl.bands import coverage                     # noqa: E402
+from whirl.corners import setup                      # noqa: E402
+from whirl.measure import MeasureError               # noqa: E402
+from whirl.spice import SimulationError, read_table, run   # noqa: E402
+
+PARENT = ROOT / "circuits" / "whirl_vco.spice"
+CODES = range(16)
+VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.4, 0.85, 1.3
+VTUNES = (0.4, 0.625, 0.85, 1.075, 1.3)
+TARGET_GHZ = 2.40
+TMAX = 7e-12                 # 1/(50 f) at 2.86 GHz, above the top band
+SETTLE = 15e-9
+WINDOW = 12e-9
+KICK_STOP = 60e-9
+BOLTZMANN = 1.380649e-23
+DIODE = "@m.xvco.xtail.xmd.msky130_fd_pr__nfet_01v8[id]"
+THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def simulate(text, workdir, name):
+    """Run a deck and refuse an operating point that ngspice only guessed."""
+    log = run(text, workdir, name)
+    for bad in ("singular matrix", "source stepping failed", "Transient op started"):
+        if bad in log:
+            raise BenchError(f"{name}: '{bad}' in the log, the operating point is not valid")
+    return log
+
+
+def integrate(value, time):
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)))
+
+
+# ----------------------------------------------------------------------
+# Netlist reading
+# ----------------------------------------------------------------------
+
+def subcircuits(text):
+    """Map each .subckt name to (ports, body lines), continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    cells, name = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            name = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            cells[name] = (ports, [])
+        elif head == ".ends":
+            name = None
+        elif name:
+            cells[name][1].append(words)
+    return cells
+
+
+def parameters(words):
+    return {key.lower(): value for key, _, value in
+            (word.partition("=") for word in words if "=" in word)}
+
+
+def flatten(cells, name, nets, path, found):
+    """Collect (instance, model, [d, g, s, b]) of every thin-oxide transistor below name."""
+    ports, body = cells[name]
+    mapping = dict(zip(ports, nets))
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words if "=" not in word]
+        child, pins = plain[-1], plain[1:-1]
+        local = [mapping.get(pin, f"{path}.{pin}" if path else pin) for pin in pins]
+        inst = f"{path}.{words[0].lower()}" if path else words[0].lower()
+        if child in cells:
+            flatten(cells, child, local, inst, found)
+        elif THIN_OXIDE.match(child):
+            found.append((inst, child, local))
+
+
+def mim_capacitance(width, length, header):
+    """MIM capacitance from the kit's area term and edge bias at this corner."""
+    area, bias = None, None
+    for match in re.finditer(r"^\.include\s+(\S+parameters_cap_\w+\.spice)", header, re.M):
+        text = Path(match.group(1)).read_text()
+        area = re.search(r"sw_cap_mim_ca\s*=\s*\{([^}]*)\}", text)
+        bias = re.search(r"sw_cap_mim_dw\s*=\s*\{([^}]*)\}", text)
+    if area is None or bias is None:
+        raise BenchError("the header names no kit MIM parameters (sw_cap_mim_ca, sw_cap_mim_dw)")
+    values = {"corner_factor": 1.0}
+    ca = eval(area.group(1), {}, values)
+    dw = eval(bias.group(1), {}, values) * 1e6
+    return ca * (width + dw) * (length + dw)
+
+
+def c2_over_c1(cells, header):
+    if "whirl_vco_core" not in cells:
+        raise BenchError("whirl_vco_core is not in the netlist")
+    ports, body = cells["whirl_vco_core"]
+    sp, sn, outp, outn = ports[2], ports[3], ports[0], ports[1]
+    c1p = c1n = c2 = 0.0
+    for words in body:
+        plain = [word for word in words if "=" not in word]
+        if not words[0].lower().startswith("x") or plain[-1] != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        values = parameters(words)
+        cap = mim_capacitance(float(values["w"]), float(values["l"]), header)
+        pins = set(plain[1:3])
+        if pins == {outp, sp}:
+            c1p += cap
+        elif pins == {outn, sn}:
+            c1n += cap
+        elif pins == {sp, sn}:
+            c2 += 2.0 * cap
+    if not (c1p and c1n and c2):
+        raise BenchError("whirl_vco_core holds no C1 (drain to source) or C2/2 (sp to sn) MIM")
+    if abs(c1p - c1n) > 1e-3 * c1p:
+        raise BenchError(f"C1 differs between the halves ({c1p:.4g} and {c1n:.4g} F)")
+    return c2 / c1p, c1p
+
+
+# ----------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------
+
+def sources(vdd, use_bias):
+    lines = [
+        "Vdd     vdd    0      {vdd}",
+        "* the bias block has its own supply, so i(Vdd) holds the VCO and buffers only",
+        "Vddb    vddb   0      {vdd}",
+        "* vtune from the filter, C2 of the loop filter at its node",
+        "Vtune   tunesrc 0     0.85",
+        "Rtune   tunesrc vtune 1k",
+        "Ctune   vtune  0      1.33p",
+    ]
+    for pin in ("band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en"):
+        lines += [f"V{pin:<6} {pin}src 0 0", f"R{pin:<6} {pin}src {pin} 100"]
+    if use_bias:
+        lines += [
+            "Xbias   ibias  iref   vg     vpre   vbvar  vddb   0      whirl_bias",
+            "* pump reference diode as the iref load",
+            "XMiref  iref   iref   0      0      sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2",
+            "+       ad=1.45 as=2.9 pd=10.6 ps=21.2",
+        ]
+    else:
+        lines += [
+            "* stiff stand-ins for whirl_bias",
+            "Iibias  vddb   ibias  50u",
+            "Vvg     vgsrc  0      1.40",
+            "Rvg     vgsrc  vg     1k",
+            f"Vvbvar  vbvarsrc 0    {vdd - 0.05:.3f}",
+            "Rvbvar  vbvarsrc vbvar 1k",
+        ]
+    return lines
+
+
+def control_levels(code, vdd, itail=1, enable=True):
+    bits = [(code >> 3) & 1, (code >> 2) & 1, (code >> 1) & 1, code & 1]
+    levels = dict(zip(("band3", "band2", "band1", "band0"), bits))
+    levels["itail1"] = (itail >> 1) & 1
+    levels["itail0"] = itail & 1
+    levels["vco_en"] = int(enable)
+    return [f"alter V{pin} dc = {vdd * level:.4f}" for pin, level in levels.items()]
+
+
+def deck(header, netlist, body, control):
+    return "\n".join([
+        "* WHIRL VCO bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {PARENT}",
+        ".options method=trap reltol=1e-4",
+        *body,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+VCO = ("Xvco    vtune  band3  band2  band1  band0  itail1 itail0 vco_en ibias",
+       "+       vg     vbvar  outp   outn   clkp   clkn   vdd    0      whirl_vco")
+
+
+# ----------------------------------------------------------------------
+# Waveform measurements
+# ----------------------------------------------------------------------
+
+def rising_crossings(time, value):
+    index = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
+    return time[index] - value[index] * (time[index + 1] - time[index]) / (
+        value[index + 1] - value[index])
+
+
+def amplitude(time, single, start, stop):
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 20:
+        raise BenchError(f"too few points between {start:.3g} and {stop:.3g} s")
+    return 0.5 * np.ptp(single[mask])
+
+
+def frequency(table, label):
+    time = table["time"]
+    diff = table["v(outp)"] - table["v(outn)"]
+    stop = time[-1]
+    start = stop - WINDOW
+    early = amplitude(time, table["v(outp)"], start - 5e-9, start)
+    late = amplitude(time, table["v(outp)"], start, stop)
+    if late < 0.05:
+        raise BenchError(f"{label}: no oscillation (amplitude {late * 1e3:.1f} mV)")
+    if abs(late - early) > 0.03 * late:
+        raise BenchError(f"{label}: amplitude not settled ({early:.3f} then {late:.3f} V)")
+    edges = rising_crossings(time, diff)
+    edges = edges[edges >= start]
+    if edges.size < 21:
+        raise BenchError(f"{label}: only {edges.size} edges in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0]), late
+
+
+# ----------------------------------------------------------------------
+# Band table
+# ----------------------------------------------------------------------
+
+def band_table(header, netlist, vdd, use_bias, workdir):
+    control = []
+    files = {}
+    for code in CODES:
+        control += control_levels(code, vdd)
+        for vtune in VTUNES:
+            name = f"band{code:02d}_{vtune:.3f}.dat"
+            files[(code, vtune)] = workdir / name
+            control += [
+                f"alter Vtune dc = {vtune}",
+                f"tran {TMAX} {SETTLE + WINDOW} 0 {TMAX}",
+                f"wrdata {name} v(outp) v(outn)",
+                "destroy all",
+            ]
+    body = [*sources(vdd, use_bias), *VCO,
+            "* differential kick to leave the operating point",
+            "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
+    simulate(deck(header, netlist, body, control), workdir, "vco_bands")
+    table = {}
+    for key, path in files.items():
+        table[key] = frequency(read_table(path), f"band {key[0]} at vtune {key[1]} V")
+    return table
+
+
+def lock_point(table):
+    """Calibration's band (f at 0.85 V nearest 2.4 GHz) and its vtune at 2.4 GHz."""
+    mid = {code: table[(code, VTUNE_MID)][0] for code in CODES}
+    band = min(CODES, key=lambda code: abs(mid[code] - TARGET_GHZ * 1e9))
+    curve = np.array([table[(band, vtune)][0] for vtune in VTUNES]) - TARGET_GHZ * 1e9
+    brackets = np.flatnonzero(np.sign(curve[:-1]) != np.sign(curve[1:]))
+    if brackets.size != 1:
+        raise BenchError(f"band {band} crosses {TARGET_GHZ} GHz {brackets.size} times "
+                         f"between {VTUNES[0]} and {VTUNES[-1]} V")
+    index = brackets[0]
+    weight = curve[index] / (curve[index] - curve[index + 1])
+    vtune = VTUNES[index] + weight * (VTUNES[index + 1] - VTUNES[index])
+    return band, vtune
+
+
+# ----------------------------------------------------------------------
+# Start-up gain
+# ----------------------------------------------------------------------
+# The active part (core and tail pair, with C1, C2, the pair's coupling caps
+# and every source-node parasitic) is biased from vdd through 1 H chokes and
+# driven by a differential AC current. The passive tank (coil, varactors,
+# bank and both clock buffers) is driven the same way on its own. Each gives
+# a differential admittance Y = I / (Voutp - Voutn). The tank's resonance is
+# where Im(Y_active + Y_tank) = 0, and there the start-up loop gain is
+# -Re(Y_active) / Re(Y_tank), the negative conductance over the loss.
+
+def startup_gain(header, netlist, vdd, use_bias, workdir, code):
+    body = [*sources(vdd, use_bias),
+            "* active part",
+            "Lchp    vdd    ap     1",
+            "Lchn    vdd    an     1",
+            "Xcore   ap     an     sp     sn     vg     0      whirl_vco_core",
+            "Xtail   sp     sn     ap     an     ibias  vco_en itail1 itail0 vdd 0 whirl_vco_tail",
+            "Iactive an     ap     dc 0 ac 1",
+            "* passive tank",
+            "Xcoil   tp     tn     vdd    0      whirl_coil",
+            "Xvar    tp     tn     vtune  vbvar  vdd    0      whirl_varactor",
+            "Xbank   tp     tn     band3  band2  band1  band0  vdd    0 whirl_cap_bank",
+            "Xbufp   tp     clkp   vdd    0      whirl_vco_buf",
+            "Xbufn   tn     clkn   vdd    0      whirl_vco_buf",
+            "Itank   tn     tp     dc 0 ac 1"]
+    name = f"startup{code:02d}.dat"
+    control = [*control_levels(code, vdd),
+               "ac lin 1401 1.6g 3.0g",
+               f"wrdata {name} v(ap) v(an) v(tp) v(tn)"]
+    simulate(deck(header, netlist, body, control), workdir, f"vco_startup{code:02d}")
+    table = read_complex(workdir / name)
+    active = 1.0 / (table["v(ap)"] - table["v(an)"])
+    tank = 1.0 / (table["v(tp)"] - table["v(tn)"])
+    susceptance = (active + tank).imag
+    crossing = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    if crossing.size != 1:
+        raise BenchError(f"band {code}: {crossing.size} resonances between 1.6 and 3.0 GHz")
+    index = crossing[0]
+    weight = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    conductance_active = np.interp(weight, [0, 1], active.real[index:index + 2])
+    conductance_tank = np.interp(weight, [0, 1], tank.real[index:index + 2])
+    if conductance_tank <= 0:
+        raise BenchError(f"band {code}: tank conductance {conductance_tank:.3g} S is not a loss")
+    return -conductance_active / conductance_tank
+
+
+def read_complex(path):
+    """wrdata of AC vectors gives a real and an imaginary column for each name."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no such waveform file")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    # each complex vector is written as two columns under the same name
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: unexpected AC table of shape {data.shape}")
+    table = {"frequency": data[:, 0]}
+    for index in range(1, len(names), 2):
+        table[names[index]] = data[:, index] + 1j * data[:, index + 1]
+    return table
+
+
+# ----------------------------------------------------------------------
+# Lock band: Kvco, kick start, amplitude, stress and steering
+# ----------------------------------------------------------------------
+
+def thin_oxide_devices(netlist):
+    cells = subcircuits(Path(netlist).read_text() + PARENT.read_text())
+    nets = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
+            "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
+    found = []
+    flatten(cells, "whirl_vco", nets, "xvco", found)
+    if not found:
+        raise BenchError("no thin-oxide transistor found under whirl_vco")
+    return found
+
+
+def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
+    devices = thin_oxide_devices(netlist)
+    nodes = sorted({net for _, _, pins in devices for net in pins}
+                   - {"0", "outp", "outn"})
+    probes = " ".join(f"v({net})" for net in nodes)
+    m3 = "@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"
+    m4 = "@m.xvco.xtail.xm4.msky130_fd_pr__nfet_01v8[id]"
+    coil = "l.xvco.xcoil.la#branch l.xvco.xcoil.lb#branch"
+    buffers = " ".join(buffer_probes(devices))
+    diode = DIODE
+
+    body = [*sources(vdd, use_bias), *VCO,
+            "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
+    control = [*control_levels(band, vdd)]
+    for label, value in (("low", vtune - 0.05), ("high", vtune + 0.05)):
+        control += [f"alter Vtune dc = {value:.4f}",
+                    f"tran {TMAX} {SETTLE + WINDOW} 0 {TMAX}",
+                    f"wrdata lock_{label}.dat v(outp) v(outn)",
+                    "destroy all"]
+    simulate(deck(header, netlist, body, control), workdir, "vco_lock")
+
+    # kT/C-sized differential charge, spread over 10 ps
+    kick_volts = math.sqrt(BOLTZMANN * (273.15 + temperature(header)) / (tank_cap / 2))
+    kick_amps = kick_volts * (tank_cap / 2) / 10e-12
+    body = [*sources(vdd, use_bias), *VCO,
+            f"Ikick   outn   outp   pulse(0 {kick_amps:.4e} 0.1n 5p 5p 5p 1)"]
+    control = [*control_levels(band, vdd),
+               f"alter Vtune dc = {vtune:.4f}",
+               f"save v(outp) v(outn) {probes} {m3} {m4} {coil} {buffers} {diode} i(Vdd)",
+               f"tran {TMAX} {KICK_STOP} 0 {TMAX}",
+               f"wrdata lock_kick.dat v(outp) v(outn) {m3} {m4} {coil} {buffers} {diode} i(Vdd) {probes}"]
+    simulate(deck(header, netlist, body, control), workdir, "vco_kick")
+
+    f_low, _ = frequency(read_table(workdir / "lock_low.dat"), "lock band below lock")
+    f_high, _ = frequency(read_table(workdir / "lock_high.dat"), "lock band above lock")
+    kvco = (f_high - f_low) / 0.1
+    kick = read_table(workdir / "lock_kick.dat")
+    return kvco, kick, devices, kick_volts
+
+
+def buffer_probes(devices):
+    """Drain currents of the clock buffers' pfets that hang from vdd."""
+    probes = [f"@m.{inst}.m{model}[id]" for inst, model, (drain, _, source, _) in devices
+              if ".xbuf" in inst and "pfet" in model and "vdd" in (drain, source)]
+    if not probes:
+        raise BenchError("no pfet on vdd found in the clock buffers")
+    return probes
+
+
+def temperature(header):
+    match = re.search(r"^\.temp\s+(\S+)", Path(header).read_text(), re.M)
+    if not match:
+        raise BenchError("the header sets no .temp")
+    return float(match.group(1))
+
+
+def envelope(time, single, period):
+    """Half the peak-to-peak of each period, at the period's centre."""
+    centres, peaks = [], []
+    start = time[0]
+    while start + period <= time[-1]:
+        mask = (time >= start) & (time < start + period)
+        if mask.sum() > 10:
+            centres.append(start + period / 2)
+            peaks.append(0.5 * np.ptp(single[mask]))
+        start += period
+    return np.array(centres), np.array(peaks)
+
+
+def kick_figures(kick, vdd, devices, frequency_hz):
+    time = kick["time"]
+    period = 1.0 / frequency_hz
+    stop = time[-1]
+    final = amplitude(time, kick["v(outp)"], stop - 5e-9, stop)
+    before = amplitude(time, kick["v(outp)"], stop - 10e-9, stop - 5e-9)
+    if final < 0.05:
+        raise BenchError(f"kick start: no oscillation by {stop * 1e9:.0f} ns "
+                         f"(amplitude {final * 1e3:.2f} mV)")
+    if abs(final - before) > 0.03 * final:
+        raise BenchError(f"kick start: amplitude not settled ({before:.3f} then {final:.3f} V)")
+    centres, peaks = envelope(time, kick["v(outp)"] - kick["v(outn)"], period)
+    above = np.flatnonzero(peaks >= 0.9 * 2 * final)
+    if above.size == 0:
+        raise BenchError("kick start: never reaches 90 % of the final amplitude")
+    start_ns = (centres[above[0]] - 0.1e-9) * 1e9
+
+    # Steady cycles at the end
+    steady = time >= stop - 2 * period
+    tail = kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"] + \
+        kick["@m.xvco.xtail.xm4.msky130_fd_pr__nfet_01v8[id]"]
+    last = time >= stop - 5e-9
+    tail_ma = integrate(tail[last], time[last]) / np.ptp(time[last]) * 1e3
+    # VCO power is its supply less the two clock buffers, plus ibias
+    supply_ma = -integrate(kick["i(Vdd)"][last], time[last]) / np.ptp(time[last]) * 1e3
+    # ngspice gives a pfet's id as the current from source to drain
+    buffer_ma = sum(integrate(kick[probe][last], time[last]) for probe in buffer_probes(devices))
+    buffer_ma = buffer_ma / np.ptp(time[last]) * 1e3
+    if not 0 < buffer_ma < supply_ma:
+        raise BenchError(f"buffer current {buffer_ma:.3f} mA does not fit in the supply's "
+                         f"{supply_ma:.3f} mA")
+    ibias_ma = integrate(kick[DIODE][last], time[last]) / np.ptp(time[last]) * 1e3
+    power_mw = vdd * (supply_ma - buffer_ma + ibias_ma)
+
+    # Gate stress of every thin-oxide transistor
+    worst, where = 0.0, ""
+    zero = np.zeros(steady.sum())
+    for inst, _, (drain, gate, source, bulk) in devices:
+        wave = {net: (zero if net == "0" else kick[f"v({net})"][steady])
+                for net in (drain, gate, source, bulk)}
+        stress = max(np.max(np.abs(wave[gate] - wave[other])) for other in (drain, source, bulk))
+        if stress > worst:
+            worst, where = stress, inst
+
+    # Tail steering: M3 (under M1, on outp) share of the tail at outp's minima
+    shares = []
+    outp = kick["v(outp)"]
+    m3 = kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"]
+    for begin in np.arange(stop - 5e-9, stop - period, period):
+        mask = (time >= begin) & (time < begin + period)
+        index = np.flatnonzero(mask)[np.argmin(outp[mask])]
+        shares.append(m3[index] / tail[index])
+    steer = 100.0 * float(np.mean(shares))
+    return start_ns, final, worst, where, tail_ma, power_mw, steer
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
+    folder = os.environ.get("SIGNOFF_DIR") or args.dir
+    if not folder:
+        raise BenchError("give a run folder with --dir (or SIGNOFF_DIR)")
+    workdir = Path(folder)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd, _ = setup(corner, workdir)
+    cells = subcircuits(Path(netlist).read_text())
+    missing = [cell for cell in ("whirl_coil", "whirl_vco_core", "whirl_vco_tail",
+                                 "whirl_varactor", "whirl_cap_bank", "whirl_vco_buf")
+               if cell not in cells]
+    if missing:
+        raise BenchError(f"cells missing from the netlist: {', '.join(missing)}")
+    use_bias = "whirl_bias" in cells
+    print(f"# corner {corner}, bias from {'whirl_bias' if use_bias else 'stiff sources'}",
+          file=sys.stderr)
+
+    ratio, _ = c2_over_c1(cells, Path(header).read_text())
+
+    table = band_table(header, netlist, vdd, use_bias, workdir)
+    f_high = {code: table[(code, VTUNE_HIGH)][0] / 1e9 for code in CODES}
+    f_low = {code: table[(code, VTUNE_LOW)][0] / 1e9 for code in CODES}
+    cover_low, cover_high, overlap = coverage(f_high, f_low, target=TARGET_GHZ)
+    centre = {code: table[(code, VTUNE_MID)][0] for code in CODES}
+    steps = np.abs(np.diff([centre[code] for code in CODES])) / 1e6
+    fine = [abs(f_high[code] - f_low[code]) * 1e3 for code in CODES]
+    ranges = [min(fine[code] / steps[max(code - 1, 0)], fine[code] / steps[min(code, 14)])
+              for code in CODES]
+    band, lock_vtune = lock_point(table)
+
+    gains = {code: startup_gain(header, netlist, vdd, use_bias, workdir, code)
+             for code in (0, 15)}
+
+    lock_f = table[(band, VTUNE_MID)][0]
+    coil_l = coil_inductance(cells)
+    tank_cap = 1.0 / ((2 * math.pi * lock_f) ** 2 * coil_l)
+    kvco, kick, devices, _ = lock_runs(header, netlist, vdd, use_bias, workdir,
+                                       band, lock_vtune, tank_cap)
+    start_ns, amp, peak, where, tail_ma, power_mw, steer = kick_figures(
+        kick, vdd, devices, TARGET_GHZ * 1e9)
+    print(f"# worst gate stress in {where}", file=sys.stderr)
+
+    figures = [
+        ("cover_low_ghz", cover_low),
+        ("cover_high_ghz", cover_high),
+        ("overlap_min_pct", overlap),
+        ("startup_gain", min(gains.values())),
+        ("startup_gain_band0", gains[0]),
+        ("startup_gain_band15", gains[15]),
+        ("c2_over_c1", ratio),
+        ("kvco_mhz_per_v", kvco / 1e6),
+        ("lock_band", band),
+        ("lock_vtune_v", lock_vtune),
+        ("band_step_min_mhz", steps.min()),
+        ("band_step_max_mhz", steps.max()),
+        ("fine_range_steps_min", min(ranges)),
+        ("amplitude_v", amp),
+        ("peak_gate_v", peak),
+        ("tail_ma", tail_ma),
+        ("vco_power_mw", power_mw),
+        ("kick_start_ns", start_ns),
+        ("steer_share_pct", steer),
+        ("f_band0_ghz", centre[0] / 1e9),
+        ("f_band15_ghz", centre[15] / 1e9),
+    ]
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+    source = "whirl_bias" if use_bias else "stiff bias stand-ins"
+    (workdir / "run.txt").write_text(
+        f"benches/vco.py --corner {corner}, bias from {source}, lock band {band}\n")
+    with open(workdir / "band_table.txt", "w") as handle:
+        handle.write("code " + " ".join(f"f_{vtune:.3f}" for vtune in VTUNES) + "\n")
+        for code in CODES:
+            handle.write(f"{code} " + " ".join(f"{table[(code, vtune)][0]:.6e}"
+                                               for vtune in VTUNES) + "\n")
+
+
+def coil_inductance(cells):
+    ports, body = cells["whirl_coil"]
+    for words in body:
+        if words[0].lower().startswith("l") and ports[0] in words[1:3]:
+            return float(words[3].lower().replace("n", "e-9").replace("p", "e-12"))
+    raise BenchError("no inductor on the coil's first port")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, MeasureError, KeyError, ValueError) as exc:
+        print(f"vco bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+* ======================================================================
+* whirl_vco_tail.spice  Cross-coupled tail pair and tail source
+* ======================================================================
+
+.subckt whirl_vco_tail sp sn outp outn ibias vco_en itail1 itail0 vdd vss
+
+* ---- Reference diode --------------------------------------------------
+* 50 uA at Vov near 0.14 V, the unit of the tail mirror
+XMD     diode  diode  vss    vss    sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
++       ad=1.45 as=2.9 pd=10.6 ps=21.2
+* The ibias pin sits one 7 k drop (near 1.15 V) above the diode and biases
+* the pair gates, so they track Vth plus the tail headroom.
+XRb     ibias  diode  vss    sky130_fd_pr__res_high_po_0p35 l=6.05
+* 1 pF holds the pair bias against the gates' second harmonic
+XCb     ibias  vss           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---- Mirror gate filter -----------------------------------------------
+* 100 k into 2 pF and about 9 pF of mirror gate, a pole near 150 kHz
+XRf     diode  mgate  vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XCf     mgate  vss           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* ---- Tail pair --------------------------------------------------------
+* gm near 45 mS at 3.5 mA, each gate driven from the opposite drain
+XM3     sp     gate3  tail   vss    sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70
++       ad=50.8 as=52.2 pd=30.3 ps=30.9
+XM4     sn     gate4  tail   vss    sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70
++       ad=50.8 as=52.2 pd=30.3 ps=30.9
+* 7.2 pF coupling passes 0.95 of the swing to the pair's gates, because
+* start-up gain at ss tracks that share closely.
+XCc3    outn   gate3         sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCc4    outp   gate4         sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* 20 k gate bias, a small load on the tank through the coupling caps
+XRg3    ibias  gate3  vss    sky130_fd_pr__res_high_po_0p35 l=19.1
+XRg4    ibias  gate4  vss    sky130_fd_pr__res_high_po_0p35 l=19.1
+
+* ---- Enable switch ----------------------------------------------------
+* about 5 ohm at 7 mA, so the tail loses under 40 mV
+XMen    tail   vco_en mirror vss    sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++       ad=29 as=30.5 pd=41 ps=43
+
+* ---- Tail source ------------------------------------------------------
+* 101 diode units, always on, for 0.75 of the 7 mA nominal. The kit's
+* models stop at 1000 um a device, so the base is split in two.
+XMsa    mirror mgate  vss    vss    sky130_fd_pr__nfet_01v8 w=505 l=0.5 nf=101
++       ad=73.2 as=74.7 pd=81 ps=83
+XMsb    mirror mgate  vss    vss    sky130_fd_pr__nfet_01v8 w=505 l=0.5 nf=101
++       ad=73.2 as=74.7 pd=81 ps=83
+* itail0 adds a third of the base and itail1 two thirds, each through a
+* switch of the enable switch's width per mA
+XMt0    mirror itail0 trim0  vss    sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20
++       ad=14.5 as=16 pd=21 ps=23
+XMs0    trim0  mgate  vss    vss    sky130_fd_pr__nfet_01v8 w=340 l=0.5 nf=68
++       ad=49.3 as=50.8 pd=55 ps=57
+XMt1    mirror itail1 trim1  vss    sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++       ad=29 as=30.5 pd=41 ps=43
+XMs1    trim1  mgate  vss    vss    sky130_fd_pr__nfet_01v8 w=675 l=0.5 nf=135
++       ad=97.9 as=99.3 pd=107 ps=109
+
+* ---- Wire loads -------------------------------------------------------
+* estimated wire load, 30 um of source route
+Cwsp    sp     vss    6f
+Cwsn    sn     vss    6f
+* estimated wire load, 50 um of tank route to the coupling caps
+Cwop    outp   vss    20f
+Cwon    outn   vss    20f
+* estimated wire load, 20 um from the pair to the switch
+Cwtail  tail   vss    4f
+
+.ends whirl_vco_tail

@@ -1,0 +1,112 @@
+# Noise-shifting Colpitts VCO
+
+## 1 Design
+
+The oscillator follows the noise-shifting differential Colpitts topology of the paper "A Noise-Shifting Differential Colpitts VCO" (Section IV, Fig. 6). Core devices M1 and M2 (whirl_vco_core, nfet_01v8_lvt, 400/0.15 µm) have their gates at vg, which is held at AC ground by a 2 pF MIM. C1 (0.300 pF) sits from each drain to its source, and C2/2 (0.600 pF) floats between the sources sp and sn, so C2 = 4 C1. C1 is one MIM unit of 12.1 µm and C2/2 is two such units in parallel, which holds the ratio at every MIM corner.
+
+The tail pair M3 and M4 (whirl_vco_tail) has its drains at sp and sn and its sources on a common tail node. Each gate is driven through a 7.2 pF MIM from the opposite drain, so M3 (under M1) conducts while outn is high, which is the instant at which outp and M1's drain are at their minimum. The tail current therefore flows in the half whose core device is at its least sensitive point, and the noise of that current is injected where the impulse sensitivity is lowest. The pair's gates are biased from the ibias pin, one 7 k drop above the reference diode. The pair also adds negative conductance at start-up.
+
+The tail source mirrors the 50 µA that whirl_bias sources into the reference diode (nfet_01v8 10/0.5). The mirror gate is filtered by 100 k and about 11 pF. An NMOS switch gated by vco_en sits between the pair and the mirror, so a low vco_en stops the tail current while the filter stays charged, and the oscillator restarts from its bias.
+
+The tank contains the centre-tapped coil (whirl_coil), the varactors (whirl_varactor), the switched bank (whirl_cap_bank) and the two clock buffers. The coil is a pi model of 1.1 nH a side with a series resistance of 1.508 Ω, which gives Q = 11 at 2.4 GHz, and an oxide capacitance of 40 fF and a substrate capacitance of 60 fF (with 10 k of substrate resistance) at each end. Its centre tap is tied to vdd in whirl_vco.
+
+The varactors are inversion-mode pfet_01v8 devices (L = 0.25 µm) with their nwell at vdd. Each side is AC-coupled to the tank by 2 pF, and its gates follow vtune through 2 k. Each side is split in two parts, 110 µm with its channel at vbvar and 290 µm with its channel at 0.97 vdd from a divider inside the cell. The C-V step of each part lies about 0.85 V below its channel, so the two steps sit near 0.6 V and 0.9 V of vtune and together cover the pump's range. A higher vtune lowers the source-gate voltage and the capacitance, so the frequency rises with vtune (positive Kvco). The 2 k gate resistors and about 2.9 pF a side put a pole near 27 MHz on vtune.
+
+The bank holds 15 switched units of 120 fF a side (binary weights 1, 2, 4 and 8) and a fixed 0.79 pF across the tank. Each unit is a MIM on each side with a 40 µm NMOS switch between the two plates. A higher band code adds capacitance and lowers the frequency. A switch that is off has its plates held at 0.55 vdd, and a switch that is on has them at vdd/11, which keeps the gate oxide under 1.95 V against the second harmonic on the plates.
+
+## 2 Ports
+
+The ports of whirl_vco are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| vtune | in | tuning voltage, 0.4 to 1.3 V, frequency rises with vtune |
+| band3 to band0 | in | band code, a higher code lowers the frequency |
+| itail1, itail0 | in | tail current trim (Section 3) |
+| vco_en | in | high runs the oscillator, low opens the tail switch |
+| ibias | in | 50 µA sourced by whirl_bias into the tail's reference diode |
+| vg | in | core gate bias, 1.305 V from whirl_bias |
+| vbvar | in | varactor channel bias, about 1.45 V from whirl_bias |
+| outp, outn | out | tank nodes, about 0.5 to 0.7 V peak a side around vdd |
+| clkp, clkn | out | CMOS clocks from whirl_vco_buf on outp and outn |
+| vdd, vss | supply | 1.8 V and ground |
+
+The bias inputs load whirl_bias with gates and leakage only. The ibias pin sits near 1.15 V.
+
+## 3 Tail current trim
+
+The tail source is built from three mirror segments, with the itail bits switching the two trim segments in series with their drains. The code map is given in the following table, with the currents of codes other than 01 scaled from the mirror ratios. Code 01 is the nominal setting.
+
+| itail1 itail0 | Share of nominal | Tail current at tt |
+|---|---|---|
+| 00 | 0.75 | 5.2 mA |
+| 01 | 1.00 | 7.0 mA (measured 6.96 mA) |
+| 10 | 1.25 | 8.7 mA |
+| 11 | 1.50 | 10.4 mA |
+
+Codes 10 and 11 lie above the 6 to 8 mA range of the tail current and are not meant for normal operation.
+
+## 4 Bias
+
+The bias levels from whirl_bias at each corner are listed in the following table. Every one feeds gates or a resistor into a decoupled node, so the oscillator draws no DC current from vg or vbvar.
+
+| Input | tt | ss | ff | Load in the VCO |
+|---|---|---|---|---|
+| ibias | 50.0 µA | 54.8 µA | 48.6 µA | reference diode, pin near 1.15 V |
+| vg | 1.305 V | 1.305 V | 1.301 V | 50 k into 2 pF |
+| vbvar | 1.450 V | 1.289 V | 1.524 V | 50 k into 1 pF |
+
+The pair and the mirror need vg of at least 1.30 V at ss. A vg of 1.2 V would put the tail pair in triode at ss and cost about 10 % of start-up gain.
+
+## 5 Verification
+
+The testbench is benches/vco.py, run as `python3 benches/vco.py --corner tt --dir /work/runs/vco/tt`. It includes the kit header and the cell netlist, instantiates whirl_vco with whirl_bias, and drives the digital inputs through 100 Ω and vtune through 1 k with 1.33 pF. The clock buffers are part of whirl_vco, so the tank carries their real load.
+
+Every frequency comes from a transient (trap, 7 ps maximum step) started from the operating point by a small differential kick, with 15 ns to settle and 12 ns (at least 20 cycles) of measurement. The bench fails when the amplitude of the measurement window differs by more than 3 % from that of the 5 ns before it. Each band is run at vtune 0.4, 0.625, 0.85, 1.075 and 1.3 V, and a band covers f(1.3 V) down to f(0.4 V). The lock band is the code whose f(0.85 V) is nearest 2.400 GHz, and Kvco is the slope over ±50 mV around the vtune where that band gives 2.400 GHz.
+
+The start-up gain is taken from AC analysis at the operating point. The active part (core and tail pair, with C1, C2, the coupling capacitors and all source-node parasitics) is fed from vdd through 1 H chokes, and the passive tank (coil, varactors, bank and buffers) is built separately. Each gets a differential AC current, and the gain is -Re(Y_active) / Re(Y_tank) at the frequency where Im(Y_active + Y_tank) = 0, at vtune = 0.85 V. C2/C1 is read from the MIM instances of whirl_vco_core with the kit's area capacitance and edge bias at the corner.
+
+The kick start is a separate transient in the lock band, started from a differential charge of sqrt(kT/C) on the tank, with C taken from the lock frequency and the coil inductance. The amplitude, the tail current, the power and the gate stress are read from its last cycles. The gate stress is the largest gate-to-drain, gate-to-source or gate-to-bulk voltage of every thin-oxide transistor under whirl_vco, including the clock buffers. The steering figure is the share of the tail current carried by M3 at each minimum of outp.
+
+## 6 Results
+
+The figures of the schematic with whirl_bias are listed in the following table, from benches/vco.py at each corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cover_low_ghz | 2.156 | 2.015 | 2.288 |
+| cover_high_ghz | 2.686 | 2.544 | 2.816 |
+| overlap_min_pct | 121 | 82 | 144 |
+| startup_gain_band0 | 5.23 | 4.29 | 6.07 |
+| startup_gain_band15 | 4.01 | 3.18 | 4.79 |
+| c2_over_c1 | 4.000 | 4.000 | 4.000 |
+| lock_band | 7 | 3 | 12 |
+| lock_vtune_v | 0.78 | 0.91 | 0.85 |
+| kvco_mhz_per_v | 100 | 93 | 93 |
+| band_step_min_mhz | 24.2 | 24.4 | 23.5 |
+| band_step_max_mhz | 38.3 | 39.2 | 37.7 |
+| fine_range_steps_min | 2.18 | 1.78 | 2.41 |
+| f_band0_ghz | 2.648 | 2.508 | 2.775 |
+| f_band15_ghz | 2.192 | 2.040 | 2.327 |
+| amplitude_v | 0.70 | 0.63 | 0.70 |
+| peak_gate_v | 1.865 | 1.794 | 1.950 |
+| tail_ma | 6.96 | 7.31 | 6.93 |
+| vco_power_mw | 12.72 | 12.70 | 13.37 |
+| kick_start_ns | 7.2 | 7.2 | 7.2 |
+| steer_share_pct | 100 | 100 | 100 |
+
+The 2.34 to 2.46 GHz range is covered by bands 1 to 14 alone at every corner (2.180 to 2.646 GHz at tt, 2.039 to 2.504 GHz at ss and 2.311 to 2.777 GHz at ff), so one band is left to spare at each end. The largest gate stress is on the clock buffer's output stage at tt and ff (1.950 V at ff) and on the tail pair at ss. Within the oscillator's own cells the largest stress at ff is 1.94 V, on the tail enable switch. The kick start takes 7.2 ns at every corner, most of it spent on the last 10 % of the amplitude while the bias settles.
+
+The tuning curves at tt are shown in doc/plots/vco_tuning_tt.png, and the tail steering over two cycles in doc/plots/vco_tail_steering.png. At the minimum of outp, M3 carries the whole tail current and M4 none, and the reverse holds half a cycle later.
+
+## 7 Limitations
+
+Kvco at the lock point is 93 to 100 MHz/V, 1.3 to 1.4 times the 70 MHz/V of the loop plan, although it holds within ±4 % across the corners. The tuning curve is S-shaped because the varactor channel cannot rise above vdd, and a varactor small enough for 70 MHz/V at the lock point leaves less than 1.7 steps of fine range at ss. The loop must be set for the measured Kvco.
+
+The tank amplitude is 0.63 to 0.70 V a side with the nominal tail code, above the 0.5 V of the plan, and itail code 00 lowers it. The band step falls to about 23 MHz at the lowest bands, because a binary bank of equal units gives a step that grows with the cube of the frequency. The 1.1 nH coil keeps Q = 11 at 2.4 GHz with a series resistance, so its Q falls to about 9.4 at the lowest band at ss, which sets the start-up gain there.
+
+The gate stress at ff reaches the 1.95 V limit on the clock buffer's output stage, and comes within 10 mV of it on the tail enable switch (vco_en at vdd against the second-harmonic ripple of the tail node). Standby was checked once by a transient at tt (Section 8), not by the bench.
+
+## 8 Standby
+
+A transient at tt in the lock band (band 7, vtune 0.69 V, whirl_bias) took vco_en low at 15 ns and high again at 35 ns, with 30 ps edges through 100 Ω. The tank decayed within about 3 ns, and the clock buffers stopped. During standby the mirror gate moved from 0.757 V to 0.717 V, because the mirror drains fall to vss and pull the gate through their overlap capacitance, and it returned to 0.751 V within 3 ns of the restart. The clock buffers gave full swing within 1 ns of the rising vco_en, and the tank reached 0.65 V a side 7 ns after it (0.70 V final). The deck applied no kick at the restart.
