@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+# ======================================================================
+# divider.py  Clock buffer, divider and reference buffer bench
+# ======================================================================
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from whirl.corners import setup  # noqa: E402
+from whirl.spice import SimulationError, read_table, run  # noqa: E402
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+TANK_PEAK = 0.4           # V, sine around vdd on each tank node
+TANK_SOURCE = 100         # ohm, tank output impedance
+REF_SOURCE = 50           # ohm
+REF_PERIOD = 10e-9        # s
+LOCK_GHZ = 2.4
+RATIO = 24
+PERIODS_AFTER_RESET = 4
+PERIOD_TOLERANCE = 0.25   # input periods a divided period may differ by
+
+# ---- Loads -------------------------------------------------------------
+# stated equivalents for the blocks outside this bench
+GATE_CLOCK_LOAD = 12e-15  # whirl_gate clk input, one 3/6 um inverter
+DIV_LOAD = 15e-15         # PFD div input and the controller
+REF_LOAD = 20e-15         # PFD ref input and the controller
+RST2_LOAD = 3e-15         # whirl_div2 reset gate, for the /12 alone
+
+
+# ---- Deck pieces -------------------------------------------------------
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def pulse_train(rises, width, edge, high):
+    """PWL points of rising edges at the given times, each held for width."""
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(rises):
+        hold = width
+        if index + 1 < len(rises):
+            hold = min(width, (rises[index + 1] - rise) / 2 - edge)
+        points += [(rise, 0.0), (rise + edge, high),
+                   (rise + edge + hold, high), (rise + 2 * edge + hold, 0.0)]
+    return points
+
+
+def header_lines(header, netlist, title):
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set, so the kit cells cannot be found")
+    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    return [f"* {title}", f".include {header}", f".include {netlist}",
+            f".include {kit}", ".options method=trap"]
+
+
+def chain_deck(paths, vdd, freq, ref_rises, ref_edge, sync_rises, tstop, table):
+    """Both tank buffers, the /2, the /12 and the reference buffer."""
+    lines = header_lines(*paths, f"divider chain at {freq / 1e9:.3f} GHz")
+    lines += [
+        "Vbuf vbuf 0 {vdd}",
+        "Vd2 vd2 0 {vdd}",
+        "Vd12 vd12 0 {vdd}",
+        "Vrb vrb 0 {vdd}",
+        "Vaux vaux 0 {vdd}",
+        "",
+        "* ---- Tank ----",
+        f"Vtp srcp 0 sin({{vdd}} {TANK_PEAK} {freq:.6e} 0 0 0)",
+        f"Vtn srcn 0 sin({{vdd}} {TANK_PEAK} {freq:.6e} 0 0 180)",
+        f"Rtp srcp tankp {TANK_SOURCE}",
+        f"Rtn srcn tankn {TANK_SOURCE}",
+        "Xbufp tankp clkp vbuf 0 whirl_vco_buf",
+        "Xbufn tankn clkn vbuf 0 whirl_vco_buf",
+        f"Cgate clkn 0 {GATE_CLOCK_LOAD:.3e}",
+        "",
+        "* ---- Dividers ----",
+        "Xdiv2 clkp rst2 half vd2 0 whirl_div2",
+        "Xdiv12 half clkp clkn refo sync rst2 div vd12 0 whirl_div12",
+        f"Cdiv div 0 {DIV_LOAD:.3e}",
+        "",
+        "* ---- Reference ----",
+        f"Vref refsrc 0 {pwl(pulse_train(ref_rises, REF_PERIOD / 2 - ref_edge, ref_edge, vdd))}",
+        f"Rref refsrc refin {REF_SOURCE}",
+        "Xrefbuf refin refo vrb 0 whirl_refbuf",
+        f"Cref refo 0 {REF_LOAD:.3e}",
+        "",
+        "* ---- Controller sync through a kit inverter ----",
+        f"Vsync syncb 0 {pwl([(t, vdd - v) for t, v in pulse_train(sync_rises, 2e-9, 50e-12, vdd)])}",
+        "Xsync syncb 0 0 vaux vaux sync sky130_fd_sc_hd__inv_2",
+        "",
+        f".tran {1 / (50 * freq):.4e} {tstop:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {table} v(refin) v(refo) v(div) v(rst2) v(clkp) "
+        "vbuf#branch vd2#branch vd12#branch",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def div12_deck(paths, vdd, freq, tstop, table):
+    """The /12 alone, clocked from a kit inverter."""
+    period = 1 / freq
+    edge = 30e-12
+    high = period / 2 - edge
+    lines = header_lines(*paths, f"divide-by-12 alone at {freq / 1e9:.3f} GHz")
+    lines += [
+        "Vd12 vd12 0 {vdd}",
+        "Vaux vaux 0 {vdd}",
+        f"Vck ckb 0 pulse({vdd} 0 0 {edge:.3e} {edge:.3e} {high:.4e} {period:.4e})",
+        f"Vckn ck 0 pulse(0 {vdd} 0 {edge:.3e} {edge:.3e} {high:.4e} {period:.4e})",
+        "Xclk ckb 0 0 vaux vaux clk sky130_fd_sc_hd__inv_4",
+        "Xclkn ck 0 0 vaux vaux clkn sky130_fd_sc_hd__inv_2",
+        "Xdiv12 clk clk clkn refo sync rst2 div vd12 0 whirl_div12",
+        f"Crst2 rst2 0 {RST2_LOAD:.3e}",
+        f"Cdiv div 0 {DIV_LOAD:.3e}",
+        f"Vref refs 0 {pwl(pulse_train([0.2e-9, 2e-9], 3e-9, 100e-12, vdd))}",
+        "Xref refs 0 0 vaux vaux refb sky130_fd_sc_hd__inv_2",
+        "Xrefo refb 0 0 vaux vaux refo sky130_fd_sc_hd__inv_2",
+        f"Vsync syncb 0 {pwl([(t, vdd - v) for t, v in pulse_train([1.2e-9], 0.6e-9, 50e-12, vdd)])}",
+        "Xsync syncb 0 0 vaux vaux sync sky130_fd_sc_hd__inv_2",
+        f".tran {period / 50:.4e} {tstop:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {table} v(div) v(rst2) v(clk)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ---- Measurement -------------------------------------------------------
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times where wave crosses level in one direction."""
+    if rising:
+        index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        index = np.where((wave[:-1] > level) & (wave[1:] <= level))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def release_time(time, rst2, vdd):
+    falls = crossings(time, rst2, vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise SimulationError("rst2 never released")
+    return falls
+
+
+def divides_exactly(time, div, rst2, vdd, in_period, ratio, skip=0):
+    """True when every divided period after the release is ratio inputs."""
+    falls = crossings(time, rst2, vdd / 2, rising=False)
+    edges = crossings(time, div, vdd / 2)
+    if len(falls) == 0:
+        return False, edges[:0]
+    release = falls[-1]
+    edges = edges[edges > release][skip:]
+    if len(edges) < PERIODS_AFTER_RESET + 1:
+        return False, edges
+    periods = np.diff(edges) / in_period
+    ok = bool(np.all(np.abs(periods - ratio) < PERIOD_TOLERANCE))
+    return ok, edges
+
+
+# ---- Runs --------------------------------------------------------------
+
+class Bench:
+    def __init__(self, corner, workdir):
+        self.workdir = Path(workdir)
+        header, netlist, self.vdd, _ = setup(corner, self.workdir)
+        self.paths = (header, netlist)
+        self.runs = 0
+
+    def simulate(self, deck, name):
+        self.runs += 1
+        run(deck, self.workdir, name)
+        return read_table(self.workdir / f"{name}.txt")
+
+    def chain(self, freq, name):
+        """Realign at 2 ns, then run long enough for the divided periods."""
+        # The first reference edge clears whatever retimer state the operating
+        # point left, so that the sync at 1.2 ns is never swallowed.
+        ref_rises = [0.2e-9] + [2e-9 + k * REF_PERIOD for k in range(12)]
+        tstop = 2.5e-9 + (PERIODS_AFTER_RESET + 1.2) * RATIO / freq
+        deck = chain_deck(self.paths, self.vdd, freq, ref_rises, 200e-12,
+                          [1.2e-9], tstop, f"{name}.txt")
+        table = self.simulate(deck, name)
+        ok, edges = divides_exactly(table["time"], table["v(div)"], table["v(rst2)"],
+                                    self.vdd, 1 / freq, RATIO)
+        return ok, edges, table
+
+    def div12(self, freq, name):
+        tstop = 2.5e-9 + (PERIODS_AFTER_RESET + 2.4) * 12 / freq
+        deck = div12_deck(self.paths, self.vdd, freq, tstop, f"{name}.txt")
+        table = self.simulate(deck, name)
+        # The clock runs through the release here, so the first period is
+        # left out and only the steady division is judged.
+        ok, _ = divides_exactly(table["time"], table["v(div)"], table["v(rst2)"],
+                                self.vdd, 1 / freq, 12, skip=1)
+        return ok
+
+
+def highest_passing(check, start, coarse, fine, top):
+    """Coarse sweep up from start until a failure, then bisect on the fine grid."""
+    if not check(start):
+        raise SimulationError(f"fails already at the lowest frequency, {start / 1e9:.2f} GHz")
+    good = start
+    freq = start + coarse
+    while True:
+        if freq > top + 1e-3:
+            raise SimulationError(f"still dividing at the top of the sweep, {top / 1e9:.2f} GHz")
+        if not check(freq):
+            bad = freq
+            break
+        good = freq
+        freq += coarse
+    while bad - good > fine * 1.5:
+        middle = good + round((bad - good) / 2 / fine) * fine
+        if check(middle):
+            good = middle
+        else:
+            bad = middle
+    return good
+
+
+def realignment(bench, phases=12):
+    """Residual of the first divided edge after release, over tank phases."""
+    freq = LOCK_GHZ * 1e9
+    period = 1 / freq
+    sync_leads = [0.6e-9, 3.1e-9, 5.6e-9, 8.1e-9]
+    event = 2 * REF_PERIOD
+    # one early reference edge clears the retimer state left by the operating point
+    ref_rises, sync_rises, windows = [0.5e-9], [], []
+    start = 10e-9
+    for index in range(phases):
+        release = start + index * event + index * period / phases
+        ref_rises += [release, release + REF_PERIOD]
+        sync_rises.append(release - sync_leads[index % len(sync_leads)])
+        windows.append((release - 1e-9, release + REF_PERIOD - 1e-9))
+    tstop = start + phases * event + period
+    deck = chain_deck(bench.paths, bench.vdd, freq, ref_rises, 1e-9,
+                      sync_rises, tstop, "realign.txt")
+    table = bench.simulate(deck, "realign")
+    time, vdd = table["time"], bench.vdd
+    ref_edges = crossings(time, table["v(refo)"], vdd / 2)
+    in_edges = crossings(time, table["v(refin)"], vdd / 2)
+    releases = release_time(time, table["v(rst2)"], vdd)
+    div_edges = crossings(time, table["v(div)"], vdd / 2)
+    residuals = []
+    for low, high in windows:
+        release = releases[(releases > low) & (releases < high)]
+        if len(release) != 1:
+            raise SimulationError(f"expected one release in {low * 1e9:.1f} to {high * 1e9:.1f} ns, "
+                                  f"found {len(release)}")
+        first = div_edges[div_edges > release[0]]
+        if len(first) == 0:
+            raise SimulationError("no divided edge after a release")
+        nearest = ref_edges[np.argmin(np.abs(ref_edges - first[0]))]
+        residuals.append(first[0] - nearest)
+    delays = []
+    for edge in in_edges:
+        later = ref_edges[(ref_edges > edge) & (ref_edges < edge + 5e-9)]
+        if len(later):
+            delays.append(later[0] - edge)
+    if not delays:
+        raise SimulationError("no reference buffer output edge")
+    return np.array(residuals), float(np.mean(delays))
+
+
+def power_mw(table, vdd, edges, periods):
+    time = table["time"]
+    low, high = edges[0], edges[periods]
+    total = -(table["vbuf#branch"] + table["vd2#branch"] + table["vd12#branch"])
+    keep = (time >= low) & (time <= high)
+    energy = np.trapezoid(total[keep], time[keep]) * vdd
+    return energy / (high - low) * 1e3
+
+
+# ---- Main --------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--phases", type=int, default=12)
+    args = parser.parse_args()
+    if not args.dir:
+        raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
+    bench = Bench(args.corner, args.dir)
+
+    # power at the lock frequency
+    ok, edges, table = bench.chain(LOCK_GHZ * 1e9, "chain_lock")
+    if not ok:
+        raise SimulationError(f"the chain does not divide by {RATIO} at {LOCK_GHZ} GHz")
+    power = power_mw(table, bench.vdd, edges, PERIODS_AFTER_RESET)
+
+    # chain speed
+    verdicts = {round(LOCK_GHZ * 1e2): True}
+
+    def chain_ok(freq):
+        key = round(freq / 1e7)
+        if key not in verdicts:
+            verdicts[key] = bench.chain(freq, f"chain_{freq / 1e9:.2f}")[0]
+        return verdicts[key]
+
+    max_chain = highest_passing(chain_ok, LOCK_GHZ * 1e9, 1.6e9, 0.1e9, 10e9)
+
+    # /12 alone
+    def div12_ok(freq):
+        return bench.div12(freq, f"div12_{freq / 1e9:.2f}")
+
+    max_div12 = highest_passing(div12_ok, 1.2e9, 0.8e9, 0.1e9, 6e9)
+
+    residuals, ref_delay = realignment(bench, args.phases)
+    worst = residuals[np.argmax(np.abs(residuals))]
+
+    print(f"max_input_ghz = {max_chain / 1e9:.2f}")
+    print(f"max_div12_input_ghz = {max_div12 / 1e9:.2f}")
+    print(f"realign_residual_ps = {worst * 1e12:.1f}")
+    print(f"refbuf_delay_ps = {ref_delay * 1e12:.1f}")
+    print(f"divider_power_mw = {power:.3f}")
+    print("# residuals_ps " + " ".join(f"{value * 1e12:.0f}" for value in residuals),
+          file=sys.stderr)
+    print(f"# ngspice runs {bench.runs}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, KeyError, ValueError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        sys.exit(1)

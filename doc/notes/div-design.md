@@ -1,0 +1,70 @@
+# Clock buffers, dividers and reference buffer
+
+## 1 Design
+
+Two copies of whirl_vco_buf turn the tank sine into CMOS clocks. The tank node is AC-coupled by a 50 fF MIM capacitor into an inverter that is self-biased at its trip point through a 43 kΩ res_high_po, and two further inverters square and drive the clock. The buffer inverts, so clkp (from outp) is high while outp is low. clkp clocks whirl_div2 and the vcop sampler of the realignment retimer, and clkn (from outn) clocks whirl_gate and the vcon sampler.
+
+whirl_div2 is a nine-transistor TSPC flip-flop with its inverted output fed back, followed by an inverter that drives the clock tree of the /12. Its reset pulls the precharged node low, which holds q low for as long as rst is high.
+
+whirl_div12 divides the /2 output by 12 with static transmission-gate flip-flops in the order /2, /2, /3. The /3 is two flip-flops with a NOR feedback. Because the stages ripple, the /3 output is sampled again on clk by a TSPC flip-flop, so that div carries only the delay of one clk edge and does not depend on the ripple.
+
+whirl_refbuf is a Schmitt trigger followed by one inverter. It switches near 1.10 V on a rising input and 0.72 V on a falling input at every corner.
+
+## 2 Ports
+
+The ports of the four cells are listed in the following table.
+
+| Cell | Port | Direction | Function |
+|---|---|---|---|
+| whirl_vco_buf | in | in | tank node, sine of 0.3 to 0.7 V peak around vdd |
+| whirl_vco_buf | out | out | CMOS clock, inverted from in |
+| whirl_div2 | clk | in | clkp |
+| whirl_div2 | rst | in | high holds q low |
+| whirl_div2 | q | out | clk / 2, into clk of whirl_div12 |
+| whirl_div12 | clk | in | q of whirl_div2 |
+| whirl_div12 | vcop, vcon | in | clkp and clkn, used only by the retimer |
+| whirl_div12 | ref | in | buffered reference from whirl_refbuf |
+| whirl_div12 | sync | in | rising edge requests a realignment |
+| whirl_div12 | rst2 | out | reset of whirl_div2 |
+| whirl_div12 | div | out | clk / 12, 100 MHz in lock |
+| whirl_refbuf | in | in | reference clock, 0 to vdd |
+| whirl_refbuf | out | out | buffered reference |
+| all | vdd, vss | supply | 1.8 V and ground |
+
+Each buffer loads its tank node with 13 to 14.5 fF in parallel with 10 to 21 kΩ at 2.4 GHz over the corners and over 0.3 to 0.7 V of peak swing (14 fF and 16 kΩ at tt with 0.5 V). These figures include the estimated wire load of 8 fF on the tank route.
+
+## 3 Realignment
+
+A rising edge on sync sets the pend flip-flop, which holds the /12 in its preload state and raises rst2. The next rising edge of ref is taken by a TSPC flip-flop (gob falls), and the /12 leaves reset at once while the /2 stays held. Two TSPC samplers clocked by vcop and vcon then take gob, and whichever fires first pulls rst2 low through one NOR3 gate and clears pend. The /2 counts from the next rising edge of clkp. When the vcon sampler fired, that edge comes half a tank period later, so the release must reach the /2 in less than half a period. It does so in about 95 ps at tt.
+
+The preload (q1 to q5 = 0 1 1 0 1) is a state of the divide-by-12 sequence whose first rising edge of div falls on the 12th clk edge after release, one reference period after the release edge. Two inverters in the div output path set the mean of the residual so that the ss and ff corners lie about equally far either side of zero.
+
+Note that the retimer ignores a sync that rises within one reference period after a release, and after power-up until the first reference edge, because the samplers still hold pend clear.
+
+## 4 Testbench
+
+benches/divider.py drives both buffers with a sine of 0.4 V peak around vdd through 100 Ω, in antiphase, and loads them with whirl_div2, whirl_div12 and 12 fF for the clock input of whirl_gate. div is loaded with 15 fF (PFD and controller) and the reference buffer output with 20 fF besides the retimer. The reference comes from a 0 to vdd source through 50 Ω, and sync through a kit inverter.
+
+The figures are measured as follows:
+
+1. max_input_ghz is the highest tank frequency at which every divided period after the release equals 24 input periods within a quarter of an input period, over at least 4 periods. The sweep steps by 1.6 GHz from 2.4 GHz and then bisects down to a 0.1 GHz step.
+2. max_div12_input_ghz is the same for the /12 alone, clocked by a pulse source with 30 ps edges through a kit inverter (sky130_fd_sc_hd__inv_4), with the first period after release left out because its clock runs through the release. This sweep steps by 0.8 GHz from 1.2 GHz before bisecting.
+3. realign_residual_ps is the first rising edge of div after each release minus the nearest rising edge of the buffered reference, at 2.4 GHz. One run holds 12 realignments, whose reference edges step by 1/12 of a tank period (35 ps) and so cover both tank phases, with 4 sync-to-reference leads (0.6, 3.1, 5.6 and 8.1 ns). The signed value of largest magnitude is printed.
+4. refbuf_delay_ps is the mean delay from the reference buffer input to its output at vdd/2 on rising edges of 1 ns.
+5. divider_power_mw is the supply power of both buffers, the /2 and the /12 at 2.4 GHz, averaged over 4 divided periods after release.
+
+## 5 Results
+
+The results below come from benches/divider.py on the schematic. The two crossings were run once, with 16 realignments instead of 12.
+
+| Figure | tt | ss | ff | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C | Budget |
+|---|---|---|---|---|---|---|
+| max_input_ghz | 5.9 | 4.5 | 7.6 | 4.1 | 6.6 | 5 at tt, 3.1 at ss |
+| max_div12_input_ghz | 2.7 | 2.1 | 3.4 | 1.9 | 2.8 | 1.55 at ss |
+| realign_residual_ps | -212 | 304 | -296 | 300 | -243 | ±210 |
+| refbuf_delay_ps | 327 | 397 | 267 | 400 | 325 | |
+| divider_power_mw | 1.39 | 1.29 | 1.54 | 1.16 | 1.40 | 5.5 at tt (buffers and dividers) |
+
+## 6 Open items
+
+The realignment residual is larger than ±210 ps at ss and ff. The first divided edge can only fall on a rising edge of clkp, so over all tank phases the residual spans one full tank period (417 ps), and ±208 ps is reached only when the delays from ref to the samplers and from clkp to div sum to the ideal value. Those delays (about 420 ps at tt) move the centre of the residual by about +95 ps at ss and -85 ps at ff, and that shift adds directly to the half-period. Meeting ±210 ps at every corner would need a retimer whose decision tracks these delays, for example samplers clocked through a replica of the clkp-to-div path, with a release that is itself resynchronised to clkp. The relock budget should be checked against the measured residuals until then.
