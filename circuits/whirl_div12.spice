@@ -120,7 +120,7 @@ Xp4  xb  b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 nf=2 ad=0.29 as=0.
 Xn4  xb  ck  n3   vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xn5  n3  b   vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrx  xb  rst vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
-.ends tspc
+.ends tspcr
 
 
 * ---- Clock and reset distribution ---------------------------------------
