@@ -117,7 +117,15 @@ def printed(log, name):
     for line in log.splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip().lower() == name:
-            return float(parts[1].split()[0])
+            words = parts[1].split()
+            try:
+                value = float(words[0])
+            except (IndexError, ValueError):
+                raise SimulationError(f"{name} has no number in the log: {line.strip()!r}")
+            # float() reads "nan" and "inf" without complaint
+            if not np.isfinite(value):
+                raise SimulationError(f"{name} is {words[0]} in the log")
+            return value
     raise SimulationError(f"{name} missing from the log")
 
 
@@ -138,14 +146,21 @@ def r1_ohm(log):
 
 def settled(table, ramp_us, ibias, iref):
     data = read_table(table)
-    time = data["time"]
+    return currents_settled(data["time"], data["i(vib)"], data["i(vir)"],
+                            ramp_us, ibias, iref)
+
+
+def currents_settled(time, ibias_wave, iref_wave, ramp_us, ibias, iref):
+    """Both currents within TOLERANCE of their operating point at the end."""
+    if len(time) < 2 or len(ibias_wave) != len(time) or len(iref_wave) != len(time):
+        raise SimulationError("start-up table is empty or its columns differ in length")
     if time[-1] < ramp_us * 1e-6 + SETTLE_US * 1e-6 * 0.99:
-        raise SimulationError(f"{table}: run stopped at {time[-1]:.3g} s")
+        raise SimulationError(f"start-up run stopped at {time[-1]:.3g} s")
     end = time >= time[-1] - 0.2e-6
-    ibias_end = np.mean(data["i(vib)"][end])
-    iref_end = np.mean(data["i(vir)"][end])
-    return (abs(ibias_end / ibias - 1) <= TOLERANCE
-            and abs(iref_end / iref - 1) <= TOLERANCE)
+    ibias_end = np.mean(ibias_wave[end])
+    iref_end = np.mean(iref_wave[end])
+    return bool(abs(ibias_end / ibias - 1) <= TOLERANCE
+                and abs(iref_end / iref - 1) <= TOLERANCE)
 
 
 # ---- Main ------------------------------------------------------------

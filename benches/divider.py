@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from whirl import measure  # noqa: E402
 from whirl.corners import setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
@@ -142,13 +143,14 @@ def div12_deck(paths, vdd, freq, tstop, table):
 
 def crossings(time, wave, level, rising=True):
     """Interpolated times where wave crosses level in one direction."""
-    if rising:
-        index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
-    else:
-        index = np.where((wave[:-1] > level) & (wave[1:] <= level))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    direction = "rise" if rising else "fall"
+    try:
+        return measure.crossings(time, wave, level, direction)
+    except measure.MeasureError as error:
+        # A divider that stops toggling is an answer here, a garbled wave is not
+        if str(error).startswith(f"no {direction} crossing"):
+            return np.array([])
+        raise
 
 
 def release_time(time, rst2, vdd):
@@ -257,6 +259,14 @@ def realignment(bench, phases=12):
     in_edges = crossings(time, table["v(refin)"], vdd / 2)
     releases = release_time(time, table["v(rst2)"], vdd)
     div_edges = crossings(time, table["v(div)"], vdd / 2)
+    residuals = realign_residuals(windows, releases, div_edges, ref_edges)
+    return residuals, buffer_delay(in_edges, ref_edges)
+
+
+def realign_residuals(windows, releases, div_edges, ref_edges):
+    """First divided edge after each release less the nearest reference edge."""
+    if len(ref_edges) == 0:
+        raise SimulationError("no reference buffer output edge")
     residuals = []
     for low, high in windows:
         release = releases[(releases > low) & (releases < high)]
@@ -268,14 +278,27 @@ def realignment(bench, phases=12):
             raise SimulationError("no divided edge after a release")
         nearest = ref_edges[np.argmin(np.abs(ref_edges - first[0]))]
         residuals.append(first[0] - nearest)
+    return np.array(residuals)
+
+
+def buffer_delay(in_edges, out_edges):
+    """Mean delay from each input edge to the next output edge within 5 ns."""
     delays = []
     for edge in in_edges:
-        later = ref_edges[(ref_edges > edge) & (ref_edges < edge + 5e-9)]
+        later = out_edges[(out_edges > edge) & (out_edges < edge + 5e-9)]
         if len(later):
             delays.append(later[0] - edge)
     if not delays:
         raise SimulationError("no reference buffer output edge")
-    return np.array(residuals), float(np.mean(delays))
+    return float(np.mean(delays))
+
+
+def worst_residual(residuals):
+    """The residual of largest magnitude, with its sign."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise SimulationError("no usable realignment residual")
+    return float(residuals[np.argmax(np.abs(residuals))])
 
 
 def power_mw(table, vdd, edges, periods):
@@ -323,7 +346,7 @@ def main():
     max_div12 = highest_passing(div12_ok, 1.2e9, 0.8e9, 0.1e9, 6e9)
 
     residuals, ref_delay = realignment(bench, args.phases)
-    worst = residuals[np.argmax(np.abs(residuals))]
+    worst = worst_residual(residuals)
 
     print(f"max_input_ghz = {max_chain / 1e9:.2f}")
     print(f"max_div12_input_ghz = {max_div12 / 1e9:.2f}")

@@ -115,8 +115,11 @@ def crossings(time, wave, level):
     for direction, rising in (("rise", True), ("fall", False)):
         try:
             times = measure.crossings(time, wave, level, direction)
-        except measure.MeasureError:
-            continue
+        except measure.MeasureError as error:
+            # Only a wave that never crosses is an answer, a garbled one must fail
+            if str(error).startswith(f"no {direction} crossing"):
+                continue
+            raise
         found.append(times)
         flags.append(np.full(times.size, rising))
     if not found:
@@ -241,6 +244,22 @@ def edges(time, wave, vdd):
     return float(np.mean(rises)), float(np.mean(falls))
 
 
+def passes_whole(time, gate_out, vdd, period, rise, fall):
+    """True when every pulse between enable and disable is whole and none follow."""
+    found = pulses(time, gate_out, vdd, period)
+    window = [w for t, w in found if rise + RETIMING_CYCLES * period < t < fall]
+    late = [t for t, _ in found if t > fall + CLOSE_CYCLES * period]
+    inside = (time > rise + 6 * period) & (time < fall)
+    if not np.any(inside):
+        raise SimulationError("no samples while the gate is open")
+    cycles = round((fall - rise) / period)
+    return bool(len(window) >= 2 * (cycles - RETIMING_CYCLES) - 2
+                and min(window, default=0) >= 0.4 * period
+                and gate_out[inside].max() > 0.9 * vdd
+                and gate_out[inside].min() < 0.1 * vdd
+                and not late)
+
+
 def top_frequency(header, netlist, vdd, workdir):
     best = None
     power = None
@@ -259,15 +278,7 @@ def top_frequency(header, netlist, vdd, workdir):
         run(text, workdir, name)
         data = read_table(table)
         time, gate_out = data["time"], data["v(gout)"]
-        found = pulses(time, gate_out, vdd, period)
-        window = [w for t, w in found if rise + RETIMING_CYCLES * period < t < fall]
-        late = [t for t, _ in found if t > fall + CLOSE_CYCLES * period]
-        inside = (time > rise + 6 * period) & (time < fall)
-        whole = (len(window) >= 2 * (24 - RETIMING_CYCLES) - 2
-                 and min(window, default=0) >= 0.4 * period
-                 and gate_out[inside].max() > 0.9 * vdd
-                 and gate_out[inside].min() < 0.1 * vdd
-                 and not late)
+        whole = passes_whole(time, gate_out, vdd, period, rise, fall)
         if ghz == SWEEP_GHZ[0]:
             if not whole:
                 raise SimulationError(f"gate does not pass whole pulses at {ghz} GHz")

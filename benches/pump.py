@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from whirl import measure  # noqa: E402
 from whirl.corners import setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
@@ -103,14 +104,15 @@ def control(lines):
 # ---- Measurement helpers ---------------------------------------------
 
 def crossings(time, value, level, rising=True):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    """Interpolated times where value crosses level in one direction."""
+    direction = "rise" if rising else "fall"
+    try:
+        return measure.crossings(time, value, level, direction)
+    except measure.MeasureError as error:
+        # No crossing is an answer that the callers count, a garbled wave is not
+        if str(error).startswith(f"no {direction} crossing"):
+            return np.array([])
+        raise MeasureError(str(error)) from error
 
 
 def value_at(time, value, when):
@@ -234,10 +236,26 @@ def pfd_figures(table, errors, ref_rises, div_rises, vdd):
         raise MeasureError(f"found {len(ref_edges)} ref and {len(div_edges)} div edges, "
                            f"expected {len(ref_rises)} and {len(div_rises)}")
 
-    # on-time at zero error
+    on = on_time(time, column(table, "v(up)"), column(table, "v(dn)"), ref_edges, half)
+    charge, power = zero_error_charge(time, column(table, "i(vvt)"), column(table, "i(vpfd)"),
+                                      column(table, "i(vcp)"), ref_edges, vdd)
+    reads = wide_reads(time, column(table, "v(wide_q)"), errors, div_edges, half)
+    misses, between, zero_high = wide_figures(reads)
+    return {
+        "on_time": on,
+        "charge": charge,
+        "pfd_power": power["i(vpfd)"],
+        "cp_power": power["i(vcp)"],
+        "misses": misses,
+        "between": between,
+        "zero_high": zero_high,
+    }
+
+
+def on_time(time, up, dn, ref_edges, half):
+    """Mean width of the up and dn pulses in the settled zero-error cycles."""
     widths = []
-    for name in ("v(up)", "v(dn)"):
-        wave = column(table, name)
+    for name, wave in (("v(up)", up), ("v(dn)", dn)):
         rises = crossings(time, wave, half)
         falls = crossings(time, wave, half, rising=False)
         for cycle in range(2, ZERO_CYCLES):
@@ -247,25 +265,36 @@ def pfd_figures(table, errors, ref_rises, div_rises, vdd):
             if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
                 raise MeasureError(f"no single {name} pulse in zero-error cycle {cycle}")
             widths.append(fall[0] - rise[0])
-    on_time = float(np.mean(widths))
+    return float(np.mean(widths))
 
-    # charge and power over the settled zero-error cycles
+
+def zero_error_charge(time, ivt, ipfd, icp, ref_edges, vdd):
+    """Charge per cycle into vtune and PFD and pump power at zero error."""
     t0, t1 = ref_edges[2] - 2e-9, ref_edges[ZERO_CYCLES - 1] - 2e-9
     span = (time >= t0) & (time <= t1)
+    if span.sum() < 2:
+        raise MeasureError("too few points in the zero-error cycles")
     cycles = ZERO_CYCLES - 3
-    charge = np.trapezoid(column(table, "i(vvt)")[span], time[span]) / cycles
+    charge = np.trapezoid(ivt[span], time[span]) / cycles
     power = {}
-    for name in ("i(vpfd)", "i(vcp)"):
-        power[name] = vdd * np.trapezoid(column(table, name)[span], time[span]) / (t1 - t0)
+    for name, current in (("i(vpfd)", ipfd), ("i(vcp)", icp)):
+        power[name] = vdd * np.trapezoid(current[span], time[span]) / (t1 - t0)
+    return charge, power
 
-    # wide as read by the div-clocked register
-    sampled = column(table, "v(wide_q)")
+
+def wide_reads(time, sampled, errors, div_edges, half):
+    """(error, wide as read) for each cycle, read 1.5 ns after the next div edge."""
     reads = []
     for cycle, error in enumerate(errors):
         if cycle < 2:
             continue
         when = div_edges[cycle + 1] + 1.5e-9
         reads.append((error, value_at(time, sampled, when) > half))
+    return reads
+
+
+def wide_figures(reads):
+    """Misread error steps, percent high at +-1 ns and highs at zero error."""
     misses = 0
     for magnitude in WIDE_HIGH + WIDE_LOW:
         for sign in (1.0, -1.0):
@@ -278,17 +307,13 @@ def pfd_figures(table, errors, ref_rises, div_rises, vdd):
     between = {}
     for sign, label in ((1.0, "pos"), (-1.0, "neg")):
         case = [high for error, high in reads if abs(error - sign * 1.0) < 1e-9]
+        if not case:
+            raise MeasureError(f"no cycle with {sign:+.1f} ns of error")
         between[label] = 100.0 * sum(case) / len(case)
-    zero_high = sum(high for error, high in reads if error == 0.0)
-    return {
-        "on_time": on_time,
-        "charge": charge,
-        "pfd_power": power["i(vpfd)"],
-        "cp_power": power["i(vcp)"],
-        "misses": misses,
-        "between": between,
-        "zero_high": zero_high,
-    }
+    zero = [high for error, high in reads if error == 0.0]
+    if not zero:
+        raise MeasureError("no cycle with zero error")
+    return misses, between, sum(zero)
 
 
 # ---- Filter resistor -------------------------------------------------
@@ -312,20 +337,28 @@ def lpf_run(header, netlist, vdd, workdir):
     time = column(table, "time")
     result = {}
     for index in (0, 1):
-        vt = column(table, f"v(vt{index})")
-        rc = column(table, f"v(xl{index}.rc)")
-        early = (time > step_at + EDGE + 20e-12) & (time < step_at + 220e-12)
-        if early.sum() < 3:
-            raise MeasureError("too few points to read C2 from the current step")
-        c2 = FORCED_CURRENT / np.polyfit(time[early], vt[early], 1)[0]
-        late = (time > 1.5e-6) & (time < 2.5e-6)
-        slope = np.polyfit(time[late], vt[late], 1)[0]
-        drop = np.mean(vt[late] - rc[late])
-        expected = FORCED_CURRENT / 50e-12
-        if not (0.5 * expected < slope < 2 * expected) or drop <= 0 or c2 <= 0:
-            raise MeasureError("forced current did not charge the filter as a 40 pF load")
-        result[index] = drop / (FORCED_CURRENT - c2 * slope)
+        result[index] = forced_resistance(time, column(table, f"v(vt{index})"),
+                                          column(table, f"v(xl{index}.rc)"), step_at)
     return {"r1": result[0], "r1_gear": result[1]}
+
+
+def forced_resistance(time, vt, rc, step_at):
+    """R1 from the drop across it while a forced current charges the filter.
+
+    C2 comes from the first 200 ps after the step, when C1 is still held by R1."""
+    early = (time > step_at + EDGE + 20e-12) & (time < step_at + 220e-12)
+    if early.sum() < 3:
+        raise MeasureError("too few points to read C2 from the current step")
+    c2 = FORCED_CURRENT / np.polyfit(time[early], vt[early], 1)[0]
+    late = (time > 1.5e-6) & (time < 2.5e-6)
+    if late.sum() < 3:
+        raise MeasureError("too few points to read the charging slope")
+    slope = np.polyfit(time[late], vt[late], 1)[0]
+    drop = np.mean(vt[late] - rc[late])
+    expected = FORCED_CURRENT / 50e-12
+    if not (0.5 * expected < slope < 2 * expected) or drop <= 0 or c2 <= 0:
+        raise MeasureError("forced current did not charge the filter as a 40 pF load")
+    return drop / (FORCED_CURRENT - c2 * slope)
 
 
 # ---- Preset ----------------------------------------------------------
@@ -345,7 +378,13 @@ def preset_run(header, netlist, vdd, use_bias, workdir):
     deck += control(["run", "wrdata preset.txt v(vt) v(vpre)"])
     run(deck, workdir, "preset")
     table = read_table(Path(workdir) / "preset.txt")
-    time, vt, vpre = column(table, "time"), column(table, "v(vt)"), column(table, "v(vpre)")
+    return preset_figures(column(table, "time"), column(table, "v(vt)"), column(table, "v(vpre)"))
+
+
+def preset_figures(time, vt, vpre):
+    """Final vtune, its error to vpre and the time it enters 10 mV of its end."""
+    if len(vt) < 10 or not np.all(np.isfinite(vt)):
+        raise MeasureError("preset table is empty or garbled")
     final = vt[-1]
     outside = np.nonzero(np.abs(vt - final) > 0.01)[0]
     if len(outside) == 0 or outside[-1] >= len(time) - 10:
@@ -377,20 +416,56 @@ def vtmon_run(header, netlist, vdd, workdir):
     time, vt = column(table, "time"), column(table, "v(vt)")
     result = {}
     for name in ("vt_lo", "vt_hi"):
-        wave = column(table, f"v({name})")
-        levels = []
-        for rising in (True, False):
-            edges = crossings(time[time > 5e-6], wave[time > 5e-6], vdd / 2, rising)
-            if len(edges) != 1:
-                raise MeasureError(f"{name} changed {len(edges)} times on one ramp direction")
-            levels.append(value_at(time, vt, edges[0]))
-        result[name] = float(np.mean(levels))
-        result[name + "_hyst"] = abs(levels[0] - levels[1])
+        trip, hysteresis = trip_point(time, vt, column(table, f"v({name})"), vdd, 5e-6, name)
+        result[name] = trip
+        result[name + "_hyst"] = hysteresis
     result["current"] = float(np.mean(column(table, "i(vmon)")))
     return result
 
 
+def trip_point(time, vt, wave, vdd, start, name):
+    """Mean and difference of vtune where wave rises and where it falls."""
+    levels = []
+    after = time > start
+    for rising in (True, False):
+        edges = crossings(time[after], wave[after], vdd / 2, rising)
+        if len(edges) != 1:
+            raise MeasureError(f"{name} changed {len(edges)} times on one ramp direction")
+        levels.append(value_at(time, vt, edges[0]))
+    return float(np.mean(levels)), abs(levels[0] - levels[1])
+
+
 # ---- Main ------------------------------------------------------------
+
+def pump_currents(currents):
+    """Up and down currents and mismatch from the forced-switch DC sweeps.
+
+    Each entry of currents is i(Vvt) at VTUNE_POINTS, positive into vtune."""
+    for name in ("up", "dn", "both", "off", "gear_up", "gear_dn", "gear_both"):
+        values = np.asarray(currents.get(name, []), dtype=float)
+        if values.shape != (len(VTUNE_POINTS),) or not np.all(np.isfinite(values)):
+            raise MeasureError(f"DC currents {name} missing or garbled")
+    up, dn = np.asarray(currents["up"], dtype=float), -np.asarray(currents["dn"], dtype=float)
+    both = np.asarray(currents["both"], dtype=float)
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasureError("a pump source gave no current with its switch forced on")
+    # A single forced source leaves the other on the dump node, which then
+    # rails because its amplifier carries only tens of uA, and hot switch
+    # leakage skews each single reading. The sum of the two single readings
+    # and the both-on difference are free of that, so Iup is taken from them.
+    mean = (up + dn) / 2
+    mismatch = 100.0 * both / mean
+    gear_mean = (currents["gear_up"][1] - currents["gear_dn"][1]) / 2
+    return {
+        "mismatch": mismatch,
+        "mismatch_max": float(np.max(np.abs(mismatch))),
+        "icp": mean[1] + both[1] / 2,
+        "idn": mean[1] - both[1] / 2,
+        "leak": float(np.max(np.abs(currents["off"]))),
+        "gear_mismatch": 100.0 * currents["gear_both"][1] / gear_mean,
+        "gear_up": gear_mean + currents["gear_both"][1] / 2,
+    }
+
 
 def header_for(header, workdir, temp, vdd):
     """Copy the corner header with another temperature or supply."""
@@ -431,38 +506,27 @@ def main():
     preset = preset_run(header, netlist, vdd, use_bias, workdir)
     monitor = vtmon_run(header, netlist, vdd, workdir)
 
-    up, dn = currents["up"], -currents["dn"]
-    if np.any(up <= 0) or np.any(dn <= 0):
-        raise MeasureError("a pump source gave no current with its switch forced on")
-    # A single forced source leaves the other on the dump node, which then
-    # rails because its amplifier carries only tens of uA, and hot switch
-    # leakage skews each single reading. The sum of the two single readings
-    # and the both-on difference are free of that, so Iup is taken from them.
-    mean = (up + dn) / 2
-    mismatch = 100.0 * currents["both"] / mean
-    icp = mean[1] + currents["both"][1] / 2
-    gear_mean = (currents["gear_up"][1] - currents["gear_dn"][1]) / 2
-    gear_mismatch = 100.0 * currents["gear_both"][1] / gear_mean
-    gear_up = gear_mean + currents["gear_both"][1] / 2
+    pump = pump_currents(currents)
+    mismatch, icp = pump["mismatch"], pump["icp"]
 
     figures = [
         ("icp_ua", icp * 1e6),
         ("mismatch_0v4_pct", mismatch[0]),
         ("mismatch_0v85_pct", mismatch[1]),
         ("mismatch_1v3_pct", mismatch[2]),
-        ("mismatch_max_pct", float(np.max(np.abs(mismatch)))),
+        ("mismatch_max_pct", pump["mismatch_max"]),
         ("pfd_on_ps", pfd["on_time"] * 1e12),
         ("icp_r1_v", icp * lpf["r1"]),
         ("wide_misses", pfd["misses"]),
         ("vt_lo_trip_v", monitor["vt_lo"]),
         ("vt_hi_trip_v", monitor["vt_hi"]),
-        ("leak_na", float(np.max(np.abs(currents["off"]))) * 1e9),
+        ("leak_na", pump["leak"] * 1e9),
         ("pump_power_mw", (pfd["pfd_power"] + pfd["cp_power"]) * 1e3),
-        ("idn_ua", (mean[1] - currents["both"][1] / 2) * 1e6),
+        ("idn_ua", pump["idn"] * 1e6),
         ("icp_code01_pct", 100.0 * currents["code01"][1] / icp),
         ("icp_code10_pct", 100.0 * currents["code10"][1] / icp),
-        ("gear_ratio", gear_up / icp),
-        ("gear_mismatch_0v85_pct", gear_mismatch),
+        ("gear_ratio", pump["gear_up"] / icp),
+        ("gear_mismatch_0v85_pct", pump["gear_mismatch"]),
         ("r1_kohm", lpf["r1"] * 1e-3),
         ("r1_gear_ratio", lpf["r1_gear"] / lpf["r1"]),
         ("charge_per_cycle_fc", pfd["charge"] * 1e15),
@@ -487,6 +551,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, MeasureError) as exc:
+    except (SimulationError, MeasureError, measure.MeasureError) as exc:
         print(f"pump bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from whirl.bands import coverage                     # noqa: E402
 from whirl.corners import setup                      # noqa: E402
-from whirl.measure import MeasureError               # noqa: E402
+from whirl.measure import MeasureError, crossings    # noqa: E402
 from whirl.spice import SimulationError, read_table, run   # noqa: E402
 
 PARENT = ROOT / "circuits" / "whirl_vco.spice"
@@ -35,15 +35,6 @@ THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 
 class BenchError(RuntimeError):
     pass
-
-
-def simulate(text, workdir, name):
-    """Run a deck and refuse an operating point that ngspice only guessed."""
-    log = run(text, workdir, name)
-    for bad in ("singular matrix", "source stepping failed", "Transient op started"):
-        if bad in log:
-            raise BenchError(f"{name}: '{bad}' in the log, the operating point is not valid")
-    return log
 
 
 def integrate(value, time):
@@ -211,12 +202,6 @@ VCO = ("Xvco    vtune  band3  band2  band1  band0  itail1 itail0 vco_en ibias",
 # Waveform measurements
 # ----------------------------------------------------------------------
 
-def rising_crossings(time, value):
-    index = np.flatnonzero((value[:-1] < 0) & (value[1:] >= 0))
-    return time[index] - value[index] * (time[index + 1] - time[index]) / (
-        value[index + 1] - value[index])
-
-
 def amplitude(time, single, start, stop):
     mask = (time >= start) & (time <= stop)
     if mask.sum() < 20:
@@ -235,7 +220,10 @@ def frequency(table, label):
         raise BenchError(f"{label}: no oscillation (amplitude {late * 1e3:.1f} mV)")
     if abs(late - early) > 0.03 * late:
         raise BenchError(f"{label}: amplitude not settled ({early:.3f} then {late:.3f} V)")
-    edges = rising_crossings(time, diff)
+    try:
+        edges = crossings(time, diff, 0.0, "rise")
+    except MeasureError as exc:
+        raise BenchError(f"{label}: {exc}") from exc
     edges = edges[edges >= start]
     if edges.size < 21:
         raise BenchError(f"{label}: only {edges.size} edges in the window")
@@ -246,12 +234,14 @@ def frequency(table, label):
 # Band table
 # ----------------------------------------------------------------------
 
-def band_table(header, netlist, vdd, use_bias, workdir):
+def band_table(header, netlist, vdd, use_bias, workdir, codes=CODES, vtunes=VTUNES):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     control = []
     files = {}
-    for code in CODES:
+    for code in codes:
         control += control_levels(code, vdd)
-        for vtune in VTUNES:
+        for vtune in vtunes:
             name = f"band{code:02d}_{vtune:.3f}.dat"
             files[(code, vtune)] = workdir / name
             control += [
@@ -263,26 +253,43 @@ def band_table(header, netlist, vdd, use_bias, workdir):
     body = [*sources(vdd, use_bias), *VCO,
             "* differential kick to leave the operating point",
             "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
-    simulate(deck(header, netlist, body, control), workdir, "vco_bands")
+    run(deck(header, netlist, body, control), workdir, "vco_bands")
     table = {}
     for key, path in files.items():
         table[key] = frequency(read_table(path), f"band {key[0]} at vtune {key[1]} V")
     return table
 
 
+def band_steps(table):
+    """Centre steps between neighbouring bands (MHz) and each band's fine range in steps.
+
+    A band's fine range is compared with the larger of its two neighbouring steps."""
+    centre = np.array([table[(code, VTUNE_MID)][0] for code in CODES])
+    span = np.array([abs(table[(code, VTUNE_HIGH)][0] - table[(code, VTUNE_LOW)][0])
+                     for code in CODES])
+    steps = np.abs(np.diff(centre)) / 1e6
+    if np.any(steps <= 0) or not np.all(np.isfinite(steps)):
+        raise BenchError("two bands share a centre frequency")
+    last = len(steps) - 1
+    fine = span / 1e6
+    ranges = [min(fine[code] / steps[max(code - 1, 0)], fine[code] / steps[min(code, last)])
+              for code in range(len(centre))]
+    return steps, ranges
+
+
 def lock_point(table):
     """Calibration's band (f at 0.85 V nearest 2.4 GHz) and its vtune at 2.4 GHz."""
     mid = {code: table[(code, VTUNE_MID)][0] for code in CODES}
     band = min(CODES, key=lambda code: abs(mid[code] - TARGET_GHZ * 1e9))
-    curve = np.array([table[(band, vtune)][0] for vtune in VTUNES]) - TARGET_GHZ * 1e9
-    brackets = np.flatnonzero(np.sign(curve[:-1]) != np.sign(curve[1:]))
-    if brackets.size != 1:
-        raise BenchError(f"band {band} crosses {TARGET_GHZ} GHz {brackets.size} times "
+    curve = np.array([table[(band, vtune)][0] for vtune in VTUNES])
+    try:
+        found = crossings(VTUNES, curve, TARGET_GHZ * 1e9)
+    except MeasureError:
+        found = []
+    if len(found) != 1:
+        raise BenchError(f"band {band} crosses {TARGET_GHZ} GHz {len(found)} times "
                          f"between {VTUNES[0]} and {VTUNES[-1]} V")
-    index = brackets[0]
-    weight = curve[index] / (curve[index] - curve[index + 1])
-    vtune = VTUNES[index] + weight * (VTUNES[index + 1] - VTUNES[index])
-    return band, vtune
+    return band, float(found[0])
 
 
 # ----------------------------------------------------------------------
@@ -315,18 +322,28 @@ def startup_gain(header, netlist, vdd, use_bias, workdir, code):
     control = [*control_levels(code, vdd),
                "ac lin 1401 1.6g 3.0g",
                f"wrdata {name} v(ap) v(an) v(tp) v(tn)"]
-    simulate(deck(header, netlist, body, control), workdir, f"vco_startup{code:02d}")
+    run(deck(header, netlist, body, control), workdir, f"vco_startup{code:02d}")
     table = read_complex(workdir / name)
     active = 1.0 / (table["v(ap)"] - table["v(an)"])
     tank = 1.0 / (table["v(tp)"] - table["v(tn)"])
-    susceptance = (active + tank).imag
-    crossing = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
-    if crossing.size != 1:
-        raise BenchError(f"band {code}: {crossing.size} resonances between 1.6 and 3.0 GHz")
-    index = crossing[0]
-    weight = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
-    conductance_active = np.interp(weight, [0, 1], active.real[index:index + 2])
-    conductance_tank = np.interp(weight, [0, 1], tank.real[index:index + 2])
+    return loop_gain(table["frequency"], active, tank, code)
+
+
+def loop_gain(frequency, active, tank, code):
+    """-Re(Y_active) / Re(Y_tank) where Im(Y_active + Y_tank) rises through zero."""
+    active = np.asarray(active, dtype=complex)
+    tank = np.asarray(tank, dtype=complex)
+    if active.size < 2 or active.shape != tank.shape or not (
+            np.all(np.isfinite(active)) and np.all(np.isfinite(tank))):
+        raise BenchError(f"band {code}: admittance sweep is empty or garbled")
+    try:
+        resonances = crossings(frequency, (active + tank).imag, 0.0, "rise")
+    except MeasureError as exc:
+        raise BenchError(f"band {code}: no resonance between 1.6 and 3.0 GHz ({exc})") from exc
+    if resonances.size != 1:
+        raise BenchError(f"band {code}: {resonances.size} resonances between 1.6 and 3.0 GHz")
+    conductance_active = np.interp(resonances[0], frequency, active.real)
+    conductance_tank = np.interp(resonances[0], frequency, tank.real)
     if conductance_tank <= 0:
         raise BenchError(f"band {code}: tank conductance {conductance_tank:.3g} S is not a loss")
     return -conductance_active / conductance_tank
@@ -341,8 +358,10 @@ def read_complex(path):
         names = handle.readline().split()
         data = np.loadtxt(handle, ndmin=2)
     # each complex vector is written as two columns under the same name
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+    if data.shape[1] != len(names) or data.shape[0] == 0 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: unexpected AC table of shape {data.shape}")
+    if len(names) % 2 == 0 or names[1::2] != names[2::2]:
+        raise SimulationError(f"{path}: AC columns do not come in pairs ({' '.join(names)})")
     table = {"frequency": data[:, 0]}
     for index in range(1, len(names), 2):
         table[names[index]] = data[:, index] + 1j * data[:, index + 1]
@@ -383,7 +402,7 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
                     f"tran {TMAX} {SETTLE + WINDOW} 0 {TMAX}",
                     f"wrdata lock_{label}.dat v(outp) v(outn)",
                     "destroy all"]
-    simulate(deck(header, netlist, body, control), workdir, "vco_lock")
+    run(deck(header, netlist, body, control), workdir, "vco_lock")
 
     # kT/C-sized differential charge, spread over 10 ps
     kick_volts = math.sqrt(BOLTZMANN * (273.15 + temperature(header)) / (tank_cap / 2))
@@ -395,7 +414,7 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
                f"save v(outp) v(outn) {probes} {m3} {m4} {coil} {buffers} {diode} i(Vdd)",
                f"tran {TMAX} {KICK_STOP} 0 {TMAX}",
                f"wrdata lock_kick.dat v(outp) v(outn) {m3} {m4} {coil} {buffers} {diode} i(Vdd) {probes}"]
-    simulate(deck(header, netlist, body, control), workdir, "vco_kick")
+    run(deck(header, netlist, body, control), workdir, "vco_kick")
 
     f_low, _ = frequency(read_table(workdir / "lock_low.dat"), "lock band below lock")
     f_high, _ = frequency(read_table(workdir / "lock_high.dat"), "lock band above lock")
@@ -444,30 +463,47 @@ def kick_figures(kick, vdd, devices, frequency_hz):
                          f"(amplitude {final * 1e3:.2f} mV)")
     if abs(final - before) > 0.03 * final:
         raise BenchError(f"kick start: amplitude not settled ({before:.3f} then {final:.3f} V)")
-    centres, peaks = envelope(time, kick["v(outp)"] - kick["v(outn)"], period)
-    above = np.flatnonzero(peaks >= 0.9 * 2 * final)
-    if above.size == 0:
-        raise BenchError("kick start: never reaches 90 % of the final amplitude")
-    start_ns = (centres[above[0]] - 0.1e-9) * 1e9
+    start_ns = kick_start_ns(time, kick["v(outp)"] - kick["v(outn)"], final, period)
 
     # Steady cycles at the end
     steady = time >= stop - 2 * period
     tail = kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"] + \
         kick["@m.xvco.xtail.xm4.msky130_fd_pr__nfet_01v8[id]"]
     last = time >= stop - 5e-9
-    tail_ma = integrate(tail[last], time[last]) / np.ptp(time[last]) * 1e3
+    tail_ma = mean_current(tail[last], time[last]) * 1e3
     # VCO power is its supply less the two clock buffers, plus ibias
-    supply_ma = -integrate(kick["i(Vdd)"][last], time[last]) / np.ptp(time[last]) * 1e3
+    supply_ma = -mean_current(kick["i(Vdd)"][last], time[last]) * 1e3
     # ngspice gives a pfet's id as the current from source to drain
-    buffer_ma = sum(integrate(kick[probe][last], time[last]) for probe in buffer_probes(devices))
-    buffer_ma = buffer_ma / np.ptp(time[last]) * 1e3
+    buffer_ma = sum(mean_current(kick[probe][last], time[last])
+                    for probe in buffer_probes(devices)) * 1e3
     if not 0 < buffer_ma < supply_ma:
         raise BenchError(f"buffer current {buffer_ma:.3f} mA does not fit in the supply's "
                          f"{supply_ma:.3f} mA")
-    ibias_ma = integrate(kick[DIODE][last], time[last]) / np.ptp(time[last]) * 1e3
+    ibias_ma = mean_current(kick[DIODE][last], time[last]) * 1e3
     power_mw = vdd * (supply_ma - buffer_ma + ibias_ma)
 
-    # Gate stress of every thin-oxide transistor
+    worst, where = gate_stress(kick, devices, steady)
+    steer = steer_share(time, kick["v(outp)"],
+                        kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"], tail,
+                        stop, period)
+    return start_ns, final, worst, where, tail_ma, power_mw, steer
+
+
+def mean_current(current, time):
+    return integrate(current, time) / np.ptp(time)
+
+
+def kick_start_ns(time, diff, final, period):
+    """Time after the 0.1 ns kick at which the envelope first reaches 90 % of final."""
+    centres, peaks = envelope(time, diff, period)
+    above = np.flatnonzero(peaks >= 0.9 * 2 * final)
+    if above.size == 0:
+        raise BenchError("kick start: never reaches 90 % of the final amplitude")
+    return (centres[above[0]] - 0.1e-9) * 1e9
+
+
+def gate_stress(kick, devices, steady):
+    """Largest gate to drain, source or bulk voltage of any device, and where."""
     worst, where = 0.0, ""
     zero = np.zeros(steady.sum())
     for inst, _, (drain, gate, source, bulk) in devices:
@@ -476,17 +512,21 @@ def kick_figures(kick, vdd, devices, frequency_hz):
         stress = max(np.max(np.abs(wave[gate] - wave[other])) for other in (drain, source, bulk))
         if stress > worst:
             worst, where = stress, inst
+    if not where:
+        raise BenchError("no gate stress read from any device")
+    return worst, where
 
-    # Tail steering: M3 (under M1, on outp) share of the tail at outp's minima
+
+def steer_share(time, outp, m3, tail, stop, period):
+    """Mean share of the tail through M3 (under M1, on outp) at outp's minima."""
     shares = []
-    outp = kick["v(outp)"]
-    m3 = kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"]
     for begin in np.arange(stop - 5e-9, stop - period, period):
         mask = (time >= begin) & (time < begin + period)
         index = np.flatnonzero(mask)[np.argmin(outp[mask])]
         shares.append(m3[index] / tail[index])
-    steer = 100.0 * float(np.mean(shares))
-    return start_ns, final, worst, where, tail_ma, power_mw, steer
+    if not shares:
+        raise BenchError("no whole period to read the tail steering from")
+    return 100.0 * float(np.mean(shares))
 
 
 # ----------------------------------------------------------------------
@@ -522,10 +562,7 @@ def main():
     f_low = {code: table[(code, VTUNE_LOW)][0] / 1e9 for code in CODES}
     cover_low, cover_high, overlap = coverage(f_high, f_low, target=TARGET_GHZ)
     centre = {code: table[(code, VTUNE_MID)][0] for code in CODES}
-    steps = np.abs(np.diff([centre[code] for code in CODES])) / 1e6
-    fine = [abs(f_high[code] - f_low[code]) * 1e3 for code in CODES]
-    ranges = [min(fine[code] / steps[max(code - 1, 0)], fine[code] / steps[min(code, 14)])
-              for code in CODES]
+    steps, ranges = band_steps(table)
     band, lock_vtune = lock_point(table)
 
     gains = {code: startup_gain(header, netlist, vdd, use_bias, workdir, code)

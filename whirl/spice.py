@@ -32,8 +32,10 @@ def run(deck_text, workdir, name="run", timeout=None):
     text = proc.stdout + proc.stderr
     if proc.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {proc.returncode}, see {log}")
+    # A guessed operating point counts as a failure too
     for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN",
-                "simulation(s) aborted", "could not find a valid modelname"):
+                "simulation(s) aborted", "could not find a valid modelname",
+                "singular matrix", "source stepping failed", "Transient op started"):
         if bad in text:
             raise SimulationError(f"{deck}: '{bad}' in the log, see {log}")
     return text
