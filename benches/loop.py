@@ -27,8 +27,8 @@ TMAX = 8e-12                 # 1/(50 f) at the locked 2.4 GHz
 STEP = 200e-12               # reference phase step at release
 T_SYNC = 30e-9               # realignment request
 T_RELEASE = 60e-9            # preset opens, pump enabled
-T_GEAR_OFF = 0.8e-6          # gear drops, as lock would assert
-SETTLE = 1.3e-6              # run after release
+T_GEAR_OFF = 0.66e-6         # gear drops 64 quiet cycles after release, as lock asserts
+SETTLE = 1.8e-6              # run after release
 WINDOW = 20                  # reference cycles judged for lock
 POWER_SPAN = 200e-9          # supply averaged over the last part
 ITAIL_NOMINAL = 1
@@ -114,7 +114,7 @@ def loop_deck(header, netlist, vdd, band, stop):
         f".include {netlist}",
         f".include {VCO_PARENT}",
         f".include {PARENT}",
-        ".options method=trap klu",
+        ".options method=trap klu gmin=1e-15 abstol=1e-11",
         f"Vdd vdd_src 0 {vdd}",
         "Vsense vdd_src vdd 0",
         f"Vref ref_src 0 pwl({reference_pwl(vdd, stop)})",

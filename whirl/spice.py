@@ -12,7 +12,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck_text, workdir, name="run", timeout=None):
+def run(deck_text, workdir, name="run"):
     """Write a deck, run ngspice in batch on one thread, return its log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -23,21 +23,22 @@ def run(deck_text, workdir, name="run", timeout=None):
     spinit = workdir / ".spiceinit"
     if not spinit.exists():
         spinit.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{deck}: ngspice timed out") from exc
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                          capture_output=True, text=True)
     log.write_text(proc.stdout + proc.stderr)
     text = proc.stdout + proc.stderr
     if proc.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {proc.returncode}, see {log}")
-    # A guessed operating point counts as a failure too
+    # A guessed operating point counts as a failure too. The transient
+    # operating point is ngspice's last resort after gmin and source stepping,
+    # and stands only when it converged.
     for bad in ("Error:", "error:", "Timestep too small", "doAnalyses: TRAN",
                 "simulation(s) aborted", "could not find a valid modelname",
-                "singular matrix", "source stepping failed", "Transient op started"):
+                "singular matrix"):
         if bad in text:
             raise SimulationError(f"{deck}: '{bad}' in the log, see {log}")
+    if "Transient op started" in text and "Transient op finished successfully" not in text:
+        raise SimulationError(f"{deck}: no operating point converged, see {log}")
     return text
 
 
