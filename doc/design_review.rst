@@ -50,14 +50,16 @@ The findings of the first review are listed in the following table.
      - serious
      - Pump reference forces a fixed fraction of vdd across a res_high_po
        of R1's type and width, so Icp·R1 holds within ±6 %. C1 of 40 pF.
-     - pump bench icp_r1_v and bias bench iref_r1_v at every corner (own
-       rows); model bandwidth and peaking not built yet.
+     - pump bench icp_r1_v at every corner (own row pump_icp_r1, met) and
+       bias bench iref_r1_v (recorded); model bandwidth and peaking not
+       built yet.
    * - R4
      - Relock from standby took 2.1 to 2.6 µs against 2 µs.
      - serious
      - Exit wait of 8 cycles with the tail filter kept charged, realignment
        on the first tank phase (±210 ps), gear until lock.
-     - divider bench realign_residual_ps (own row, 210 ps); relock from the
+     - divider bench realign_residual_ps (own row realign_residual, missed:
+       -212 / +304 / -296 ps at tt / ss / ff, listed); relock from the
        model not built yet.
    * - R5
      - One count over 64 reference cycles is more than a band step, so good
@@ -65,8 +67,8 @@ The findings of the first review are listed in the following table.
      - serious
      - Count to within one step, then a closed-loop vtune check with
        whirl_vtmon steps the code to the centre.
-     - pump bench vt_lo_trip_v and vt_hi_trip_v; the logic bench is not
-       built yet.
+     - pump bench prints vt_lo_trip_v and vt_hi_trip_v; the logic bench is
+       not built yet.
    * - R6
      - A CTRL standby exit cannot reach a controller whose clock has
        stopped, and a short stby pulse strands the block.
@@ -95,8 +97,9 @@ The findings of the first review are listed in the following table.
      - serious
      - Lock rows judge settling. Static offset budget of 10 ps, pump
        mismatch under 2 % from 0.4 to 1.3 V.
-     - pump bench mismatch at 0.4, 0.85 and 1.3 V and pfd_on_ps (own rows);
-       loop bench static_offset_ps.
+     - pump bench mismatch at 0.4, 0.85 and 1.3 V (own row pump_mismatch)
+       and pfd_on_ps (recorded); loop bench static_offset_ps (own row
+       loop_static_offset, missed and listed).
    * - R10
      - Peaking reached 1.59 dB at ff with the passives at their low corner.
      - minor
@@ -134,3 +137,29 @@ The cases of the second reading are listed in the following table.
      - Static flip-flops and a static latch, cleared while vco_en is low.
      - gatecell bench min_pulse_pct and standby_false_pulses (own rows),
        with the gate's storage nodes preset to the wrong state.
+
+4 Found in simulation
+=====================
+
+The whole transistor loop showed one more case, which is listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The preset leaves vtune 50 to 100 mV from the lock point, so C1 must
+       move, and that charge settles with the slow pole near the filter's
+       zero. When gear drops at 64 quiet cycles the pump current falls by
+       four and the tail restarts at twice the time constant. At ff the
+       lock error was still 6.5 ps 1.8 us after release.
+     - serious
+     - Open. Hold gear until the tail has settled, or make the gear change
+       bumpless, in the controller that is not built yet.
+     - loop bench lock_error_ps at every corner (row lock, listed).
