@@ -54,9 +54,10 @@ each from the bench and corner named beside it. The corners are tt (1.80 V,
 25 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V,
 -40 °C, low). They are listed in the following table.
 
-The figures in the first table come from the block benches, each run by
-`python3 benches/NAME.py --corner C` on the schematic with whirl_bias
-supplying the bias, on 2026-12-22.
+The figures in the first table come from the block benches on the schematic,
+with whirl_bias supplying the bias, as run by `signoff run
+signoff/whirl.toml` in .ci/run on 2026-12-22 (the same figures as
+`python3 benches/NAME.py --corner C`).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -78,27 +79,28 @@ supplying the bias, on 2026-12-22.
 | Icp · R1 (V) | pump | 3.797 | 3.610 | 3.986 | 3.8 ± 6 % |
 | PFD on-time (ps) | pump | 351 | 494 | 264 | |
 | Wide flag misread, errors 0.5 to 9 ns of both signs | pump | 0 | 0 | 0 | 0 |
-| Narrowest output pulse, standby case included (%) | gatecell | 48.2 | 48.2 | 47.0 | ≥ 40 |
+| Narrowest output pulse, standby case included (%) | gatecell | 48.5 | 48.4 | 47.6 | ≥ 40 |
 | Output buffer power into 250 fF (mW) | gatecell | 5.31 | 4.88 | 5.78 | |
 
-The loop figures come from the whole transistor loop (`python3
-benches/loop.py --corner C`, schematic), which starts from the band that the
-corner's own band table gives, vtune preset by the bias, and a 200 ps
-reference phase step, with gear until lock would assert.
+The loop figures come from the whole transistor loop (`benches/loop.py`,
+schematic) as run by `signoff run signoff/whirl.toml` in .ci/run on
+2026-12-22. Each corner starts from the band that its own band table gives,
+vtune preset by the bias and a 200 ps reference phase step, with gear until
+lock would assert (64 quiet reference cycles) and 1.14 us without it.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Lock band from the corner's band table | 7 | 3 | 12 | |
-| Lock error, last 20 reference cycles (ps) | 2.32 | 1.88 | 6.53 | ≤ 5 (tt binding alone) |
-| Settled offset, divided minus reference edge (ps) | -34.9 | +26.6 | -51.0 | 10 (budget, missed) |
+| Lock error, last 20 reference cycles (ps) | 2.36 | 1.88 | 6.39 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | -34.9 | +26.6 | -51.1 | 10 (budget, missed) |
 | Settling to within 5 ps of the settled offset (µs) | 1.50 | 1.51 | 1.64 | |
 | Supply power, whole IP (mW) | 20.3 | 20.0 | 21.5 | ≤ 40 at tt |
 
-These loop runs took 38 minutes (tt, ss) and 45 minutes (ff) of one core,
-over the 20-minute budget (doc/notes/loop-runtime.md). The ff run predates
-the solver settings that the ss run needed (doc/notes/loop-timestep-ss.md),
-and its figures were read from its waveforms (doc/notes/loop-operating-point.md).
-CI makes the same runs at every landing.
+The lock row is met at tt and ss and missed at ff, where the filter's slow
+tail is still decaying (doc/notes/loop-slow-tail.md). A loop run takes 38 to
+45 minutes of one core, over the 20-minute budget
+(doc/notes/loop-runtime.md), and the whole CI run took 39 minutes on 8
+cores.
 
 ![Lock transient at tt](doc/plots/loop_lock_tt.png)
 

@@ -14,4 +14,6 @@ iterations on it did not converge while the pump ran in gear.
 
 The loop deck now sets abstol=1e-11 (10 pA, far below every current that a
 figure rests on: the pump carries 150 to 600 uA) and gmin=1e-15. With these
-the ss deck ran past the failing point to 100 ns.
+the ss deck ran past the failing point to 100 ns, and the whole ss run then
+finished (lock error 1.88 ps, `python3 benches/loop.py --corner ss`, and the
+same in CI).
