@@ -146,11 +146,8 @@ def crossings(time, wave, level, rising=True):
     direction = "rise" if rising else "fall"
     try:
         return measure.crossings(time, wave, level, direction)
-    except measure.MeasureError as error:
-        # A divider that stops toggling is an answer here, a garbled wave is not
-        if str(error).startswith(f"no {direction} crossing"):
-            return np.array([])
-        raise
+    except measure.NoCrossingError:
+        return np.array([])
 
 
 def release_time(time, rst2, vdd):

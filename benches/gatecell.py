@@ -115,11 +115,8 @@ def crossings(time, wave, level):
     for direction, rising in (("rise", True), ("fall", False)):
         try:
             times = measure.crossings(time, wave, level, direction)
-        except measure.MeasureError as error:
-            # Only a wave that never crosses is an answer, a garbled one must fail
-            if str(error).startswith(f"no {direction} crossing"):
-                continue
-            raise
+        except measure.NoCrossingError:
+            continue
         found.append(times)
         flags.append(np.full(times.size, rising))
     if not found:

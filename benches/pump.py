@@ -108,10 +108,9 @@ def crossings(time, value, level, rising=True):
     direction = "rise" if rising else "fall"
     try:
         return measure.crossings(time, value, level, direction)
+    except measure.NoCrossingError:
+        return np.array([])
     except measure.MeasureError as error:
-        # No crossing is an answer that the callers count, a garbled wave is not
-        if str(error).startswith(f"no {direction} crossing"):
-            return np.array([])
         raise MeasureError(str(error)) from error
 
 

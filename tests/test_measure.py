@@ -350,3 +350,12 @@ def test_bad_pulse_period_raises(period):
     t, v = square(T_VCO * np.arange(4), np.full(4, T_VCO / 2))
     with pytest.raises(MeasureError, match="period"):
         measure.min_pulse_fraction(t, v, MID, period)
+
+
+def test_no_crossing_is_its_own_error():
+    t = np.linspace(0.0, 1e-9, 50)
+    with pytest.raises(measure.NoCrossingError):
+        measure.crossings(t, np.full(t.size, 0.2), 0.9, "rise")
+    with pytest.raises(measure.MeasureError) as caught:
+        measure.crossings(t, np.full(t.size, np.nan), 0.9, "rise")
+    assert not isinstance(caught.value, measure.NoCrossingError)

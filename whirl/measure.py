@@ -10,6 +10,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NoCrossingError(MeasureError):
+    """A clean signal that never crosses the level, as opposed to a bad one."""
+
+
 DIRECTIONS = ("rise", "fall", "both")
 SENSES = ("max", "min")
 
@@ -131,7 +135,7 @@ def crossings(t, v, level, direction="both"):
         times = times[~rising]
     if times.size == 0:
         kind = "crossing" if direction == "both" else f"{direction} crossing"
-        raise MeasureError(f"no {kind} of {level:g} between {v.min():g} and {v.max():g}")
+        raise NoCrossingError(f"no {kind} of {level:g} between {v.min():g} and {v.max():g}")
     return times
 
 
