@@ -69,7 +69,7 @@ signoff/whirl.toml` in .ci/run on 2026-12-22 (the same figures as
 | Lock band, lock vtune (V) | vco | 7, 0.78 | 3, 0.91 | 12, 0.85 | |
 | Band step (MHz) | vco | 24.2 to 38.3 | 24.4 to 39.2 | 23.5 to 37.7 | 22 to 40 |
 | Tank amplitude a side (V) | vco | 0.70 | 0.63 | 0.70 | |
-| Peak thin-oxide gate voltage (V) | vco | 1.865 | 1.794 | 1.950 | ≤ 1.95 |
+| Peak thin-oxide gate voltage (V) | vco | 1.865 | 1.794 | 1.9496 | ≤ 1.95 |
 | Tail current (mA), VCO power (mW) | vco | 6.96, 12.7 | 7.31, 12.7 | 6.93, 13.4 | |
 | Start from a kT/C kick to 90 % amplitude (ns) | vco | 7.2 | 7.2 | 7.2 | |
 | Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
@@ -102,6 +102,9 @@ tail is still decaying (doc/notes/loop-slow-tail.md). A loop run takes 38 to
 (doc/notes/loop-runtime.md), and the whole CI run took 39 minutes on 8
 cores.
 
+The lock transient below is drawn by benches/loop.py from the tt run of that
+CI run.
+
 ![Lock transient at tt](doc/plots/loop_lock_tt.png)
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
@@ -110,7 +113,6 @@ The tail pair steers the tail current into the half whose drain is at its
 minimum, as the following plot from the vco bench at tt shows.
 
 ![Tail steering at tt](doc/plots/vco_tail_steering.png)
-
 
 Rows that are not met, and every part of the specification not built yet,
 are listed in signoff/pending, which CI prints. The design review and the
