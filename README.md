@@ -99,7 +99,7 @@ lock would assert (64 quiet reference cycles) and 1.14 us without it.
 The lock row is met at tt and ss and missed at ff, where the filter's slow
 tail is still decaying (doc/notes/loop-slow-tail.md). A loop run takes 38 to
 45 minutes of one core, over the 20-minute budget
-(doc/notes/loop-runtime.md), and the whole CI run took 39 minutes on 8
+(doc/notes/loop-runtime.md), and the whole CI run took 39 to 41 minutes on 8
 cores.
 
 The lock transient below is drawn by benches/loop.py from the tt run of that
