@@ -176,7 +176,7 @@ def divides_exactly(time, div, rst2, vdd, in_period, ratio, skip=0):
 
 class Bench:
     def __init__(self, corner, workdir):
-        self.workdir = Path(workdir)
+        self.workdir = Path(workdir).resolve()
         header, netlist, self.vdd, _ = setup(corner, self.workdir)
         self.paths = (header, netlist)
         self.runs = 0
