@@ -39,10 +39,13 @@ def kit_root():
     return combined
 
 
-def header_text(corner):
+def header_text(corner, temp=None, vdd=None):
+    """Kit sections of a corner, optionally at another temperature or supply."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
-    process, vdd, temp, rescap = CORNERS[corner]
+    process, corner_vdd, corner_temp, rescap = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
+    vdd = corner_vdd if vdd is None else vdd
     combined = kit_root()
     res = "nom" if rescap == "typical" else rescap
     lines = [
@@ -68,23 +71,31 @@ def header_text(corner):
     return "\n".join(lines) + "\n"
 
 
-def setup(corner, workdir):
-    """Return (header, netlist, vdd, temp) for a run, from signoff or by hand."""
+def setup(corner, workdir, temp=None, vdd=None):
+    """Return (header, netlist, vdd, temp) for a run, from signoff or by hand.
+
+    temp and vdd move a hand run off its corner (the crossings). Under
+    signoff the corner is signoff's, so an override there is an error.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
+        if temp is not None or vdd is not None:
+            raise ValueError("temperature and supply come from signoff in a signoff run")
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         return Path(header), Path(netlist), vdd, temp
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
-    header.write_text(header_text(corner))
+    header.write_text(header_text(corner, temp, vdd))
     netlist = workdir / "cells.spice"
     leaves = sorted(p for p in (ROOT / "circuits").glob("whirl_*.spice")
                     if p.stem not in PARENTS)
     netlist.write_text("".join(p.read_text() for p in leaves))
-    _, vdd, temp, _ = CORNERS[corner]
+    _, corner_vdd, corner_temp, _ = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
+    vdd = corner_vdd if vdd is None else vdd
     return header, netlist, vdd, temp
 
 
