@@ -59,7 +59,12 @@ def header_lines(header, netlist, title):
             f".include {kit}", ".options method=trap"]
 
 
-def chain_deck(paths, vdd, freq, ref_rises, ref_edge, sync_rises, tstop, table):
+def reference_wave(rises, edge, vdd):
+    """A clock of rising edges at the given times, high for half a period."""
+    return pulse_train(rises, REF_PERIOD / 2 - edge, edge, vdd)
+
+
+def chain_deck(paths, vdd, freq, ref_points, sync_rises, tstop, table):
     """Both tank buffers, the /2, the /12 and the reference buffer."""
     lines = header_lines(*paths, f"divider chain at {freq / 1e9:.3f} GHz")
     lines += [
@@ -84,7 +89,7 @@ def chain_deck(paths, vdd, freq, ref_rises, ref_edge, sync_rises, tstop, table):
         f"Cdiv div 0 {DIV_LOAD:.3e}",
         "",
         "* ---- Reference ----",
-        f"Vref refsrc 0 {pwl(pulse_train(ref_rises, REF_PERIOD / 2 - ref_edge, ref_edge, vdd))}",
+        f"Vref refsrc 0 {pwl(ref_points)}",
         f"Rref refsrc refin {REF_SOURCE}",
         "Xrefbuf refin refo vrb 0 whirl_refbuf",
         f"Cref refo 0 {REF_LOAD:.3e}",
@@ -98,7 +103,7 @@ def chain_deck(paths, vdd, freq, ref_rises, ref_edge, sync_rises, tstop, table):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {table} v(refin) v(refo) v(div) v(rst2) v(clkp) "
+        f"wrdata {table} v(refin) v(refo) v(sync) v(div) v(rst2) v(clkp) "
         "vbuf#branch vd2#branch vd12#branch",
         ".endc",
         ".end",
@@ -175,9 +180,9 @@ def divides_exactly(time, div, rst2, vdd, in_period, ratio, skip=0):
 # ---- Runs --------------------------------------------------------------
 
 class Bench:
-    def __init__(self, corner, workdir):
+    def __init__(self, corner, workdir, temp=None, vdd=None):
         self.workdir = Path(workdir).resolve()
-        header, netlist, self.vdd, _ = setup(corner, self.workdir)
+        header, netlist, self.vdd, _ = setup(corner, self.workdir, temp, vdd)
         self.paths = (header, netlist)
         self.runs = 0
 
@@ -192,7 +197,8 @@ class Bench:
         # point left, so that the sync at 1.2 ns is never swallowed.
         ref_rises = [0.2e-9] + [2e-9 + k * REF_PERIOD for k in range(12)]
         tstop = 2.5e-9 + (PERIODS_AFTER_RESET + 1.2) * RATIO / freq
-        deck = chain_deck(self.paths, self.vdd, freq, ref_rises, 200e-12,
+        deck = chain_deck(self.paths, self.vdd, freq,
+                          reference_wave(ref_rises, 200e-12, self.vdd),
                           [1.2e-9], tstop, f"{name}.txt")
         table = self.simulate(deck, name)
         ok, edges = divides_exactly(table["time"], table["v(div)"], table["v(rst2)"],
@@ -248,7 +254,8 @@ def realignment(bench, phases=12):
         sync_rises.append(release - sync_leads[index % len(sync_leads)])
         windows.append((release - 1e-9, release + REF_PERIOD - 1e-9))
     tstop = start + phases * event + period
-    deck = chain_deck(bench.paths, bench.vdd, freq, ref_rises, 1e-9,
+    deck = chain_deck(bench.paths, bench.vdd, freq,
+                      reference_wave(ref_rises, 1e-9, bench.vdd),
                       sync_rises, tstop, "realign.txt")
     table = bench.simulate(deck, "realign")
     time, vdd = table["time"], bench.vdd
@@ -290,6 +297,63 @@ def buffer_delay(in_edges, out_edges):
     return float(np.mean(delays))
 
 
+def timeout(bench):
+    """Syncs that find no reference edge, first with ref stopped low, then high."""
+    freq = LOCK_GHZ * 1e9
+    vdd, edge = bench.vdd, 200e-12
+    first_sync, ref_back, second_sync = 8e-9, 80e-9, 83e-9
+    # one early edge clears the retimer state left by the operating point
+    ref_points = [(0.0, 0.0), (0.5e-9, 0.0), (0.5e-9 + edge, vdd),
+                  (5.5e-9, vdd), (5.5e-9 + edge, 0.0),
+                  (ref_back, 0.0), (ref_back + edge, vdd)]
+    tstop = second_sync + 72e-9
+    deck = chain_deck(bench.paths, vdd, freq, ref_points, [first_sync, second_sync],
+                      tstop, "timeout.txt")
+    table = bench.simulate(deck, "timeout")
+    return timeout_releases(table["time"], table["v(sync)"], table["v(rst2)"],
+                            table["v(div)"], vdd, 1 / freq, RATIO, [ref_back, tstop])
+
+
+def timeout_releases(time, sync, rst2, div, vdd, in_period, ratio, ends):
+    """Time-out and restart of clk_div after each sync, each case ending at ends.
+
+    Returns the delays from each rising sync to the release of rst2 and to
+    the first rising edge of div after it. The divided period that follows
+    must be ratio input periods, so that div is known to run again."""
+    syncs = crossings(time, sync, vdd / 2)
+    if len(syncs) != len(ends):
+        raise SimulationError(f"expected {len(ends)} rising syncs, found {len(syncs)}")
+    releases = crossings(time, rst2, vdd / 2, rising=False)
+    div_edges = crossings(time, div, vdd / 2)
+    timeouts, restarts = [], []
+    for start, end in zip(syncs, ends):
+        release = releases[(releases > start) & (releases < end)]
+        if len(release) != 1:
+            raise SimulationError(f"expected one time-out release in {start * 1e9:.1f} to "
+                                  f"{end * 1e9:.1f} ns, found {len(release)}")
+        after = div_edges[(div_edges > release[0]) & (div_edges < end)]
+        if len(after) < 2:
+            raise SimulationError(f"div does not run after the time-out release at "
+                                  f"{release[0] * 1e9:.1f} ns")
+        period = (after[1] - after[0]) / in_period
+        if abs(period - ratio) > PERIOD_TOLERANCE:
+            raise SimulationError(f"first divided period after the time-out is {period:.2f} "
+                                  f"input periods")
+        timeouts.append(release[0] - start)
+        restarts.append(after[0] - start)
+    return np.array(timeouts), np.array(restarts)
+
+
+def timeout_figures(timeouts, restarts):
+    """The shortest time-out and the latest restart of div."""
+    timeouts = np.asarray(timeouts, dtype=float)
+    restarts = np.asarray(restarts, dtype=float)
+    if timeouts.size == 0 or timeouts.size != restarts.size \
+            or not np.all(np.isfinite(timeouts)) or not np.all(np.isfinite(restarts)):
+        raise SimulationError("no usable time-out measurement")
+    return float(np.min(timeouts)), float(np.max(restarts))
+
+
 def worst_residual(residuals):
     """The residual of largest magnitude, with its sign."""
     residuals = np.asarray(residuals, dtype=float)
@@ -314,10 +378,12 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--phases", type=int, default=12)
+    parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
+    parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     args = parser.parse_args()
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
-    bench = Bench(args.corner, args.dir)
+    bench = Bench(args.corner, args.dir, args.temp, args.vdd)
 
     # power at the lock frequency
     ok, edges, table = bench.chain(LOCK_GHZ * 1e9, "chain_lock")
@@ -345,13 +411,20 @@ def main():
     residuals, ref_delay = realignment(bench, args.phases)
     worst = worst_residual(residuals)
 
+    timeouts, restarts = timeout(bench)
+    shortest, latest = timeout_figures(timeouts, restarts)
+
     print(f"max_input_ghz = {max_chain / 1e9:.2f}")
     print(f"max_div12_input_ghz = {max_div12 / 1e9:.2f}")
     print(f"realign_residual_ps = {worst * 1e12:.1f}")
     print(f"refbuf_delay_ps = {ref_delay * 1e12:.1f}")
     print(f"divider_power_mw = {power:.3f}")
+    print(f"timeout_ns = {shortest * 1e9:.1f}")
+    print(f"timeout_release_ns = {latest * 1e9:.1f}")
     print("# residuals_ps " + " ".join(f"{value * 1e12:.0f}" for value in residuals),
           file=sys.stderr)
+    print("# timeout_ns ref low, high " + " ".join(f"{value * 1e9:.1f}" for value in timeouts)
+          + ", release " + " ".join(f"{value * 1e9:.1f}" for value in restarts), file=sys.stderr)
     print(f"# ngspice runs {bench.runs}", file=sys.stderr)
 
 

@@ -106,6 +106,24 @@ Xn4  xb  ck  n3   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 nf=1 ad=0.19 as=0.
 Xn5  n3  b   vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .ends tspc
 
+* TSPC sampler as above whose output the time-out forces low. The series
+* pull-up opens first, because b may hold p4 on while ref is stopped high.
+.subckt tspc_forced d ck force xb vdd vss
+Xp1  n1  d     vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xp2  a   ck    n1   vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
+Xn1  a   d     vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Xp3  b   ck    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xn2  b   a     n2   vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xn3  n2  ck    vss  vss  sky130_fd_pr__nfet_01v8  w=2.0  l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* series switch on the supply side, so xb carries no extra drain
+Xpf  n4  force vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xp4  xb  b     n4   vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xn4  xb  ck    n3   vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+Xn5  n3  b     vss  vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+* smallest pull-down, as it only has to win against leakage
+Xnf  xb  force vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends tspc_forced
+
 * TSPC flip-flop with reset to xb = 0, for retiming div on clk
 .subckt tspcr d ck rst xb vdd vss
 Xp1  n1  d   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -157,9 +175,25 @@ Cwire_vcon  vcon  vss  2f
 Xffp   vdd    sync   clr   clrb  pend  pendb  vdd vss ffr
 Xclrn  relp   reln   clrb  vdd vss nor2
 Xclr   clrb   clr    vdd vss inv
-Xffg   pend   ref    gob   vdd vss tspc
+Xffg   pend   ref    timeout  gob  vdd vss tspc_forced
 Xsp    gob    vcop   relp  vdd vss tspc
 Xsn    gob    vcon   reln  vdd vss tspc
 Xrel   relp   reln   pendb rst2  vdd vss nor3
+
+* ---- Reference time-out ------------------------------------------------
+* A sync that finds no reference edge is released 27 ns later at tt (19 ns
+* at ff, 39 ns at ss) by forcing gob low, as a reference edge would. Even
+* 30 % short at ff this outlasts a reference period, so a present edge
+* always wins. The ramp restarts from zero whenever pend clears.
+* 90 kohm of 0.35 um poly into 0.4 pF
+Xtmp   ramph  pendb  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtmr1  ramph  rampm  vss  sky130_fd_pr__res_high_po_0p35 l=44
+Xtmr2  rampm  ramp   vss  sky130_fd_pr__res_high_po_0p35 l=44
+Xtmc   ramp   vss    sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xtmn   ramp   pendb  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xtmi1  ramp   timeoutb  vdd vss inv
+Xtmi2  timeoutb  timeout  vdd vss inv
+* estimated wire load, 20 um route from the timer to the reference sampler
+Cwire_timeout  timeout  vss  4f
 
 .ends whirl_div12

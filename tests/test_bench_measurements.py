@@ -192,6 +192,60 @@ def test_worst_residual_empty_or_garbled_raises(residuals):
         divider.worst_residual(residuals)
 
 
+# ---- Reference time-out ----------------------------------------------
+# Syncs at 8 and 83 ns, rst2 held until 35 and 112 ns. div is forced high
+# just after each sync, then runs from 45 and 121 ns.
+
+def timeout_case(first_period=24, second_release=112 * NS):
+    sync_time, sync = logic([8 * NS, 83 * NS], [2 * NS, 2 * NS], stop=160 * NS)
+    rst_time, rst = logic([8.2 * NS, 83.2 * NS], [26.8 * NS, second_release - 83.2 * NS],
+                          stop=160 * NS)
+    rises = [8.3 * NS, 45 * NS, 45 * NS + first_period * T_VCO, 83.3 * NS, 121 * NS,
+             121 * NS + 24 * T_VCO]
+    div_time, div = logic(rises, [2 * NS] * len(rises), stop=160 * NS)
+    time = np.union1d(np.union1d(sync_time, rst_time), div_time)
+    return (time, np.interp(time, sync_time, sync), np.interp(time, rst_time, rst),
+            np.interp(time, div_time, div))
+
+
+def test_timeout_releases_known_answer():
+    time, sync, rst2, div = timeout_case()
+    timeouts, restarts = divider.timeout_releases(time, sync, rst2, div, VDD, T_VCO, 24,
+                                                  [80 * NS, 160 * NS])
+    assert timeouts == pytest.approx([27 * NS, 29 * NS])
+    assert restarts == pytest.approx([37 * NS, 38 * NS])
+
+
+def test_timeout_releases_faults_raise():
+    time, sync, rst2, div = timeout_case()
+    ends = [80 * NS, 160 * NS]
+    with pytest.raises(SimulationError, match="rising syncs"):
+        divider.timeout_releases(time, sync, rst2, div, VDD, T_VCO, 24, ends[:1])
+    with pytest.raises(SimulationError, match="one time-out release"):
+        divider.timeout_releases(time, sync, np.ones_like(rst2) * VDD, div, VDD, T_VCO, 24, ends)
+    with pytest.raises(SimulationError, match="does not run"):
+        divider.timeout_releases(time, sync, rst2, div, VDD, T_VCO, 24, [44 * NS, 160 * NS])
+    time, sync, rst2, div = timeout_case(first_period=12)
+    with pytest.raises(SimulationError, match="input periods"):
+        divider.timeout_releases(time, sync, rst2, div, VDD, T_VCO, 24, ends)
+    time, sync, rst2, div = timeout_case()
+    with pytest.raises(MeasureError):
+        divider.timeout_releases(time, sync, garbled(rst2, 5), div, VDD, T_VCO, 24, ends)
+
+
+@pytest.mark.parametrize("timeouts, restarts", [([27e-9, 29e-9], [37e-9, 38e-9]),
+                                                ([29e-9, 27e-9], [38e-9, 37e-9])])
+def test_timeout_figures_pick_shortest_and_latest(timeouts, restarts):
+    assert divider.timeout_figures(timeouts, restarts) == pytest.approx((27e-9, 38e-9))
+
+
+@pytest.mark.parametrize("timeouts, restarts", [([], []), ([27e-9], [np.nan]),
+                                                ([27e-9, 29e-9], [37e-9])])
+def test_timeout_figures_empty_or_garbled_raise(timeouts, restarts):
+    with pytest.raises(SimulationError):
+        divider.timeout_figures(timeouts, restarts)
+
+
 def test_buffer_delay_takes_the_next_output_edge():
     in_edges = np.array([0.0, 10, 20]) * NS
     out_edges = np.array([-0.1, 0.3, 10.3, 20.3, 20.9]) * NS
