@@ -192,14 +192,16 @@ class Bench:
         return read_table(self.workdir / f"{name}.txt")
 
     def chain(self, freq, name):
-        """Realign at 2 ns, then run long enough for the divided periods."""
+        """Realign at 4 ns, then run long enough for the divided periods."""
         # The first reference edge clears whatever retimer state the operating
-        # point left, so that the sync at 1.2 ns is never swallowed.
-        ref_rises = [0.2e-9] + [2e-9 + k * REF_PERIOD for k in range(12)]
-        tstop = 2.5e-9 + (PERIODS_AFTER_RESET + 1.2) * RATIO / freq
+        # point left. The tank buffers need a few nanoseconds to settle from
+        # the operating point before the samplers clear, so the sync waits
+        # until 3.2 ns.
+        ref_rises = [0.2e-9] + [4e-9 + k * REF_PERIOD for k in range(12)]
+        tstop = 4.5e-9 + (PERIODS_AFTER_RESET + 1.2) * RATIO / freq
         deck = chain_deck(self.paths, self.vdd, freq,
                           reference_wave(ref_rises, 200e-12, self.vdd),
-                          [1.2e-9], tstop, f"{name}.txt")
+                          [3.2e-9], tstop, f"{name}.txt")
         table = self.simulate(deck, name)
         ok, edges = divides_exactly(table["time"], table["v(div)"], table["v(rst2)"],
                                     self.vdd, 1 / freq, RATIO)
