@@ -41,7 +41,17 @@ The preload (q1 to q5 = 0 1 1 0 1) is a state of the divide-by-12 sequence whose
 
 Note that the retimer ignores a sync that rises within one reference period after a release, and after power-up until the first reference edge, because the samplers still hold pend clear.
 
-## 4 Testbench
+## 4 Reference time-out
+
+A sync that finds no reference edge would otherwise hold both dividers in reset, and clk_div would stop. While pend is set, a 90 kΩ res_high_po charges a 0.4 pF cap_mim_m3_1, and two inverters turn the ramp into the timeout signal. timeout forces gob low in the reference flip-flop, exactly as a reference edge that samples pend would, and the release then runs through the same samplers and NOR3. When pend clears, an NMOS discharges the ramp in about 1 ns, so the next sync gets the full delay.
+
+The reference flip-flop carries a series PMOS above its output pull-up, opened by timeout. This is needed because a reference stopped high leaves the precharged node low and the pull-up on, which the pull-down alone could not overcome. The switch sits on the supply side, so gob gains only the drain of the small pull-down. The realignment residuals with a reference present are unchanged at every phase.
+
+The time-out is 27 ns at tt, 39 ns at ss and 19 ns at ff. Even 30 % short at ff it is longer than a reference period plus the release, so a reference edge that arrives after a sync always wins. clk_div runs again about one reference period after the time-out, because the preload puts the first divided edge on the 12th clk edge after the release.
+
+A reference that stays low after the time-out leaves gob low, and the samplers then hold pend clear. Further syncs are ignored and the dividers keep running until the reference returns, which is what the controller expects while the loss of reference is declared.
+
+## 5 Testbench
 
 benches/divider.py drives both buffers with a sine of 0.4 V peak around vdd through 100 Ω, in antiphase, and loads them with whirl_div2, whirl_div12 and 12 fF for the clock input of whirl_gate. div is loaded with 15 fF (PFD and controller) and the reference buffer output with 20 fF besides the retimer. The reference comes from a 0 to vdd source through 50 Ω, and sync through a kit inverter.
 
@@ -52,19 +62,29 @@ The figures are measured as follows:
 3. realign_residual_ps is the first rising edge of div after each release minus the nearest rising edge of the buffered reference, at 2.4 GHz. One run holds 12 realignments, whose reference edges step by 1/12 of a tank period (35 ps) and so cover both tank phases, with 4 sync-to-reference leads (0.6, 3.1, 5.6 and 8.1 ns). The signed value of largest magnitude is printed.
 4. refbuf_delay_ps is the mean delay from the reference buffer input to its output at vdd/2 on rising edges of 1 ns.
 5. divider_power_mw is the supply power of both buffers, the /2 and the /12 at 2.4 GHz, averaged over 4 divided periods after release.
+6. timeout_ns is the delay from a rising sync to the fall of rst2 when no reference edge comes. One run holds two such syncs at 2.4 GHz, the first with the reference stopped low for 2.5 ns before it, the second with the reference stopped high for 3 ns before it. The shorter of the two is printed.
+7. timeout_release_ns is the delay from the same syncs to the first rising edge of div after the release, of which the later is printed. The divided period that follows must be 24 input periods within a quarter of an input period, or the bench fails.
 
-## 5 Results
+The chain runs that find max_input_ghz give one reference edge at 0.2 ns, the sync at 3.2 ns and the realigning reference edge at 4 ns, so the tank buffers have settled from the operating point before the samplers must clear.
 
-The results below come from benches/divider.py on the schematic. The two crossings were run once, with 16 realignments instead of 12.
+A corner takes 3.5 to 5 minutes on one core (13 to 18 ngspice runs, of which the time-out run takes about 35 s).
+
+## 6 Results
+
+The results below come from benches/divider.py on the schematic, run once at each corner and at each crossing with 12 realignments and the time-out run (`python3 benches/divider.py --corner C [--temp T] [--vdd V] --dir RUNDIR`).
 
 | Figure | tt | ss | ff | ss, 1.71 V, -40 °C | ff, 1.71 V, 125 °C | Budget |
 |---|---|---|---|---|---|---|
 | max_input_ghz | 5.9 | 4.5 | 7.6 | 4.1 | 6.6 | 5 at tt, 3.1 at ss |
 | max_div12_input_ghz | 2.7 | 2.1 | 3.4 | 1.9 | 2.8 | 1.55 at ss |
-| realign_residual_ps | -212 | 304 | -296 | 300 | -243 | ±210 |
+| realign_residual_ps | -211.6 | 304.2 | -296.3 | 291.3 | -234.1 | ±210 |
 | refbuf_delay_ps | 327 | 397 | 267 | 400 | 325 | |
 | divider_power_mw | 1.39 | 1.29 | 1.54 | 1.16 | 1.40 | 5.5 at tt (buffers and dividers) |
+| timeout_ns | 27.4 | 39.3 | 19.4 | 33.3 | 24.0 | at least 14.3 (10 ns with 30 % margin) |
+| timeout_release_ns | 37.1 | 48.9 | 29.1 | 43.0 | 33.7 | at most 60 |
 
-## 6 Open items
+At tt the twelve residuals are the same, phase by phase, as before the time-out was added, and the worst residuals at ss and ff are unchanged. The reference stopped low and stopped high gave the same time-out within 0.1 ns.
+
+## 7 Open items
 
 The realignment residual is larger than ±210 ps at ss and ff. The first divided edge can only fall on a rising edge of clkp, so over all tank phases the residual spans one full tank period (417 ps), and ±208 ps is reached only when the delays from ref to the samplers and from clkp to div sum to the ideal value. Those delays (about 420 ps at tt) move the centre of the residual by about +95 ps at ss and -85 ps at ff, and that shift adds directly to the half-period. Meeting ±210 ps at every corner would need a retimer whose decision tracks these delays, for example samplers clocked through a replica of the clkp-to-div path, with a release that is itself resynchronised to clkp. The relock budget should be checked against the measured residuals until then.
