@@ -6,8 +6,8 @@ WHIRL design review table
 =======
 
 The architecture was reviewed by reading before any circuit was designed, and
-a second reading of the plan and the specification added two cases (C1 and
-C2). Each finding below gives the failing case, its severity, the fix in the
+a second reading of the plan and the specification added four cases (C1 to
+C4). Each finding below gives the failing case, its severity, the fix in the
 design and the bench or test that covers it. A finding whose part is not
 built yet says so, and its part is listed in signoff/pending.
 
@@ -137,6 +137,19 @@ The cases of the second reading are listed in the following table.
      - Static flip-flops and a static latch, cleared while vco_en is low.
      - gatecell bench min_pulse_pct and standby_false_pulses (own rows),
        with the gate's storage nodes preset to the wrong state.
+   * - C3
+     - A realignment with the reference stopped held both dividers in
+       reset, so clk_div stopped, the loss of reference was never declared,
+       and standby or en could no longer reach the sequencer.
+     - serious
+     - whirl_div12 releases both dividers by an RC time-out (90 kΩ
+       res_high_po into 0.4 pF) about 30 ns after a sync that finds no
+       reference edge, with the reference stopped low or high.
+     - divider bench timeout_ns (own row timeout_min, 14.3 ns) and
+       timeout_release_ns (own row timeout_release, 60 ns) at every corner:
+       27.4 / 39.3 / 19.4 ns and 37.1 / 48.9 / 29.1 ns at tt / ss / ff on
+       the schematic; the logic bench case with the reference removed at
+       every realignment.
 
 4 Found in simulation
 =====================

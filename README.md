@@ -74,6 +74,8 @@ signoff/whirl.toml` in .ci/run on 2026-12-22 (the same figures as
 | Start from a kT/C kick to 90 % amplitude (ns) | vco | 7.2 | 7.2 | 7.2 | |
 | Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
 | Realignment residual (ps) | divider | -212 | 304 | -296 | ±210 (budget, missed) |
+| Realignment time-out, reference stopped (ns) | divider | 27.4 | 39.3 | 19.4 | ≥ 14.3 |
+| Sync to first divided edge, reference stopped (ns) | divider | 37.1 | 48.9 | 29.1 | ≤ 60 |
 | Pump current (µA), icp code 00 | pump | 199.8 | 158.8 | 250.5 | |
 | Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.35 | 0.59 | 0.19 | ≤ 2 |
 | Icp · R1 (V) | pump | 3.797 | 3.610 | 3.986 | 3.8 ± 6 % |
