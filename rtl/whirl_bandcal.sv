@@ -1,0 +1,221 @@
+// ======================================================================
+// whirl_bandcal.sv  Binary band search and closed-loop vtune check
+// ======================================================================
+
+module whirl_bandcal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       abort,
+    input  logic       manual,
+    input  logic [3:0] manual_band,
+    input  logic       ref_edge,
+    input  logic       vt_lo,
+    input  logic       vt_hi,
+    output logic [3:0] band,
+    output logic       loop_closed,
+    output logic       realign,
+    output logic       done,
+    output logic       failed,
+    output logic [7:0] count_error
+);
+
+    localparam logic [3:0] BAND_RESET     = 4'b1000;
+    localparam int         SETTLE_CYCLES  = 4;
+    localparam int         CHECK_CYCLES   = 32;
+    localparam int         RESTORE_CYCLES = 64;
+    localparam int         CHECK_STEPS    = 2;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        SETTLE,
+        ALIGN,
+        COUNT,
+        DECIDE,
+        CHECK_OPEN,
+        CHECK_WAIT,
+        CHECK_RESTORE,
+        PASSED,
+        FAILED
+    } state_t;
+
+    state_t      state;
+    logic [2:0]  step;
+    logic [3:0]  trial_bit;
+    logic [6:0]  timer;
+    logic [7:0]  edges;
+    logic [9:0]  count;
+    logic [1:0]  check_steps;
+    logic [3:0]  best_band;
+    logic [9:0]  best_distance;
+
+    // ------------------------------------------------------------------
+    // Window of each step
+    // ------------------------------------------------------------------
+
+    // Toggle edges come every second reference cycle, so a window of
+    // 64 reference cycles is 32 edges.
+    logic [7:0] window_edges;
+    logic [9:0] target;
+
+    always_comb begin
+        case (step)
+            3'd0, 3'd1: window_edges = 8'd32;
+            3'd2:       window_edges = 8'd64;
+            default:    window_edges = 8'd128;
+        endcase
+    end
+
+    assign target = {1'b0, window_edges, 1'b0};
+
+    // Signed error of the finished window
+    logic [10:0] error;
+    logic        fast;
+    logic [9:0]  distance;
+
+    assign error    = {1'b0, count} - {1'b0, target};
+    assign fast     = !error[10];
+    assign distance = fast ? error[9:0] : 10'(-error);
+
+    // ------------------------------------------------------------------
+    // Search and check
+    // ------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            band          <= BAND_RESET;
+            step          <= '0;
+            trial_bit     <= 4'b1000;
+            timer         <= '0;
+            edges         <= '0;
+            count         <= '0;
+            check_steps   <= '0;
+            best_band     <= BAND_RESET;
+            best_distance <= '1;
+            loop_closed   <= 1'b0;
+            realign       <= 1'b0;
+            count_error   <= '0;
+        end else if (abort) begin
+            state       <= IDLE;
+            band        <= BAND_RESET;
+            loop_closed <= 1'b0;
+            realign     <= 1'b0;
+        end else begin
+            realign <= 1'b0;
+
+            case (state)
+                IDLE: if (start) begin
+                    if (manual) begin
+                        band  <= manual_band;
+                        state <= PASSED;
+                    end else begin
+                        band        <= BAND_RESET;
+                        trial_bit   <= 4'b1000;
+                        step        <= '0;
+                        check_steps <= '0;
+                        timer       <= '0;
+                        state       <= SETTLE;
+                    end
+                end
+
+                SETTLE: begin
+                    timer <= timer + 7'd1;
+                    if (timer == 7'(SETTLE_CYCLES - 1))
+                        state <= ALIGN;
+                end
+
+                ALIGN: if (ref_edge) begin
+                    edges <= '0;
+                    count <= '0;
+                    state <= COUNT;
+                end
+
+                COUNT: begin
+                    if (count != '1)
+                        count <= count + 10'd1;
+                    if (ref_edge) begin
+                        edges <= edges + 8'd1;
+                        if (edges == window_edges - 8'd1)
+                            state <= DECIDE;
+                    end
+                end
+
+                DECIDE: begin
+                    count_error <= error[10:7] == 4'b0000 ? {1'b0, error[6:0]} :
+                                   error[10:7] == 4'b1111 ? {1'b1, error[6:0]} :
+                                   error[10] ? 8'h80 : 8'h7f;
+                    timer <= '0;
+                    state <= SETTLE;
+
+                    if (step < 3'd3) begin
+                        // A higher code lowers the frequency, so a fast
+                        // count keeps the trial bit
+                        band <= (fast ? band : band & ~trial_bit) | (trial_bit >> 1);
+                        trial_bit <= trial_bit >> 1;
+                        step <= step + 3'd1;
+                    end else if (step == 3'd3) begin
+                        best_band     <= band;
+                        best_distance <= distance;
+                        step          <= 3'd4;
+                        if (!fast)
+                            band <= band & ~trial_bit;
+                        else if (band != 4'b1111)
+                            band <= band + 4'd1;
+                        else
+                            state <= CHECK_OPEN;
+                    end else begin
+                        // Neighbour compare, ties to the code counted first
+                        if (distance >= best_distance)
+                            band <= best_band;
+                        state <= CHECK_OPEN;
+                    end
+                end
+
+                // Closed-loop vtune check
+                CHECK_OPEN: begin
+                    loop_closed <= 1'b1;
+                    realign     <= 1'b1;
+                    timer       <= '0;
+                    state       <= CHECK_WAIT;
+                end
+
+                CHECK_WAIT: begin
+                    timer <= timer + 7'd1;
+                    if (timer == 7'(CHECK_CYCLES - 1)) begin
+                        timer <= '0;
+                        if (!vt_lo && !vt_hi) begin
+                            state <= PASSED;
+                        end else if ((vt_hi && band == 4'b0000) ||
+                                     (!vt_hi && band == 4'b1111)) begin
+                            loop_closed <= 1'b0;
+                            state       <= FAILED;
+                        end else if (check_steps == 2'(CHECK_STEPS)) begin
+                            state <= PASSED;
+                        end else begin
+                            // vtune high asks for a faster band, a lower code
+                            band        <= vt_hi ? band - 4'd1 : band + 4'd1;
+                            check_steps <= check_steps + 2'd1;
+                            loop_closed <= 1'b0;
+                            state       <= CHECK_RESTORE;
+                        end
+                    end
+                end
+
+                CHECK_RESTORE: begin
+                    timer <= timer + 7'd1;
+                    if (timer == 7'(RESTORE_CYCLES - 1))
+                        state <= CHECK_OPEN;
+                end
+
+                PASSED, FAILED: ;
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    assign done   = state == PASSED;
+    assign failed = state == FAILED;
+
+endmodule

@@ -1,0 +1,326 @@
+// ======================================================================
+// whirl_ctrl.sv  WHIRL controller top level
+// ======================================================================
+
+module whirl_ctrl #(
+    parameter int GEAR_CYCLES = 160
+) (
+    input  logic       clk_div,
+    input  logic       \ref ,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       stby,
+    input  logic       wide,
+    input  logic       vt_lo,
+    input  logic       vt_hi,
+    input  logic       vt_above,
+
+    input  logic       pclk,
+    input  logic       presetn,
+    input  logic       psel,
+    input  logic       penable,
+    input  logic       pwrite,
+    input  logic [3:0] paddr,
+    input  logic [7:0] pwdata,
+    output logic [7:0] prdata,
+    output logic       pready,
+
+    output logic [3:0] band,
+    output logic [1:0] itail,
+    output logic [1:0] icp,
+    output logic [5:0] vt_code,
+    output logic       gear,
+    output logic       cp_en,
+    output logic       preset,
+    output logic       vco_en,
+    output logic       div_sync,
+    output logic       gate_en,
+    output logic       lock
+);
+
+    // ------------------------------------------------------------------
+    // Register block
+    // ------------------------------------------------------------------
+
+    logic       ctrl_enable;
+    logic       ctrl_standby;
+    logic       ctrl_recal;
+    logic       ctrl_manual;
+    logic [1:0] ctrl_icp;
+    logic [1:0] ctrl_itail;
+    logic [3:0] band_manual;
+
+    logic       lock_lost_toggle;
+    logic       ref_lost;
+    logic       calibrated;
+    logic       failed;
+    logic       vt_out;
+    logic       standby_flop;
+    logic [7:0] count_error;
+    logic [5:0] committed;
+    logic       valid;
+
+    whirl_regs registers (
+        .pclk             (pclk),
+        .presetn          (presetn),
+        .psel             (psel),
+        .penable          (penable),
+        .pwrite           (pwrite),
+        .paddr            (paddr),
+        .pwdata           (pwdata),
+        .prdata           (prdata),
+        .pready           (pready),
+        .ctrl_enable      (ctrl_enable),
+        .ctrl_standby     (ctrl_standby),
+        .ctrl_recal       (ctrl_recal),
+        .ctrl_manual      (ctrl_manual),
+        .ctrl_icp         (ctrl_icp),
+        .ctrl_itail       (ctrl_itail),
+        .band_manual      (band_manual),
+        .locked           (lock),
+        .lock_lost_toggle (lock_lost_toggle),
+        .ref_lost         (ref_lost),
+        .calibrated       (calibrated),
+        .failed           (failed),
+        .vt_out           (vt_out),
+        .output_on        (gate_en),
+        .standby          (standby_flop),
+        .band_cal         (band),
+        .count_error      (count_error),
+        .vtune_code       (committed),
+        .vtune_valid      (valid)
+    );
+
+    // ------------------------------------------------------------------
+    // Reset, cold start and standby flip-flop
+    // ------------------------------------------------------------------
+
+    logic rst_sync_n;
+
+    whirl_sync #(.WIDTH(1)) reset_synchroniser (
+        .clk   (clk_div),
+        .rst_n (rst_n),
+        .d     (1'b1),
+        .q     (rst_sync_n)
+    );
+
+    // Both flops act asynchronously, because clk_div is stopped while the
+    // VCO is in standby and only these requests can start it again.
+    logic enabled;
+    logic cold_set_n;
+    logic standby_clear_n;
+    logic cold;
+    logic cold_clear;
+    logic standby_set;
+
+    assign enabled         = en && ctrl_enable;
+    assign cold_set_n      = enabled && rst_n;
+    assign standby_clear_n = rst_n && (stby || ctrl_standby || !enabled);
+
+    always_ff @(posedge clk_div or negedge cold_set_n) begin
+        if (!cold_set_n)     cold <= 1'b1;
+        else if (cold_clear) cold <= 1'b0;
+    end
+
+    always_ff @(posedge clk_div or negedge standby_clear_n) begin
+        if (!standby_clear_n) standby_flop <= 1'b0;
+        else                  standby_flop <= standby_flop || standby_set;
+    end
+
+    assign vco_en = !standby_flop;
+
+    // ------------------------------------------------------------------
+    // Inputs into clk_div
+    // ------------------------------------------------------------------
+
+    localparam int INPUT_WIDTH = 19;
+
+    logic [INPUT_WIDTH-1:0] inputs_raw;
+    logic [INPUT_WIDTH-1:0] inputs_sync;
+
+    logic       wide_sync;
+    logic       vt_lo_sync;
+    logic       vt_hi_sync;
+    logic       vt_above_sync;
+    logic       stby_sync;
+    logic       en_sync;
+    logic       cold_sync;
+    logic       ctrl_enable_sync;
+    logic       ctrl_standby_sync;
+    logic       ctrl_recal_sync;
+    logic       ctrl_manual_sync;
+    logic [3:0] band_manual_sync;
+
+    assign inputs_raw = {band_manual, ctrl_itail, ctrl_icp, ctrl_manual, ctrl_recal,
+                         ctrl_standby, ctrl_enable, cold, en, stby,
+                         vt_above, vt_hi, vt_lo, wide};
+
+    whirl_sync #(
+        .WIDTH       (INPUT_WIDTH),
+        .RESET_VALUE ({4'b1000, 2'b01, 2'b01, 1'b0, 1'b0,
+                       1'b0, 1'b1, 1'b1, 1'b1, 1'b0,
+                       1'b0, 1'b0, 1'b0, 1'b0})
+    ) input_synchroniser (
+        .clk   (clk_div),
+        .rst_n (rst_sync_n),
+        .d     (inputs_raw),
+        .q     (inputs_sync)
+    );
+
+    assign {band_manual_sync, itail, icp, ctrl_manual_sync, ctrl_recal_sync,
+            ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync, stby_sync,
+            vt_above_sync, vt_hi_sync, vt_lo_sync, wide_sync} = inputs_sync;
+
+    logic sleep_request;
+    logic recal_last;
+    logic recal;
+
+    assign sleep_request = stby_sync || ctrl_standby_sync || !en_sync || !ctrl_enable_sync;
+    assign recal         = ctrl_recal_sync != recal_last;
+
+    always_ff @(posedge clk_div or negedge rst_sync_n) begin
+        if (!rst_sync_n) recal_last <= 1'b0;
+        else             recal_last <= ctrl_recal_sync;
+    end
+
+    // ------------------------------------------------------------------
+    // Reference monitor
+    // ------------------------------------------------------------------
+
+    logic refmon_restart;
+    logic ref_edge;
+    logic ref_clean;
+    logic ref_present;
+
+    whirl_refmon reference_monitor (
+        .ref_clk     (\ref ),
+        .ref_rst_n   (rst_n),
+        .clk         (clk_div),
+        .rst_n       (rst_sync_n),
+        .restart     (refmon_restart),
+        .ref_edge    (ref_edge),
+        .ref_clean   (ref_clean),
+        .ref_present (ref_present),
+        .ref_lost    (ref_lost)
+    );
+
+    // ------------------------------------------------------------------
+    // Band calibration
+    // ------------------------------------------------------------------
+
+    logic cal_start;
+    logic cal_abort;
+    logic cal_loop_closed;
+    logic cal_realign;
+    logic cal_done;
+    logic cal_failed;
+
+    whirl_bandcal band_calibration (
+        .clk         (clk_div),
+        .rst_n       (rst_sync_n),
+        .start       (cal_start),
+        .abort       (cal_abort),
+        .manual      (ctrl_manual_sync),
+        .manual_band (band_manual_sync),
+        .ref_edge    (ref_edge),
+        .vt_lo       (vt_lo_sync),
+        .vt_hi       (vt_hi_sync),
+        .band        (band),
+        .loop_closed (cal_loop_closed),
+        .realign     (cal_realign),
+        .done        (cal_done),
+        .failed      (cal_failed),
+        .count_error (count_error)
+    );
+
+    // ------------------------------------------------------------------
+    // Lock detector
+    // ------------------------------------------------------------------
+
+    logic lockdet_enable;
+    logic lock_detected;
+    logic lock_lost;
+
+    whirl_lockdet lock_detector (
+        .clk       (clk_div),
+        .rst_n     (rst_sync_n),
+        .enable    (lockdet_enable),
+        .wide      (wide_sync),
+        .lock      (lock_detected),
+        .lock_lost (lock_lost)
+    );
+
+    always_ff @(posedge clk_div or negedge rst_sync_n) begin
+        if (!rst_sync_n)    lock_lost_toggle <= 1'b0;
+        else if (lock_lost) lock_lost_toggle <= !lock_lost_toggle;
+    end
+
+    assign vt_out = lock && (vt_lo_sync || vt_hi_sync);
+
+    // ------------------------------------------------------------------
+    // Tune-voltage tracking
+    // ------------------------------------------------------------------
+
+    logic mode_track;
+    logic mode_hold;
+    logic track_clear;
+    logic hold_done;
+
+    whirl_track tracking (
+        .clk        (clk_div),
+        .rst_n      (rst_sync_n),
+        .mode_track (mode_track),
+        .mode_hold  (mode_hold),
+        .clear      (track_clear),
+        .band       (band),
+        .ref_clean  (ref_clean),
+        .wide       (wide_sync),
+        .vt_above   (vt_above_sync),
+        .vt_code    (vt_code),
+        .committed  (committed),
+        .valid      (valid),
+        .hold_done  (hold_done)
+    );
+
+    // ------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------
+
+    whirl_seq #(.GEAR_CYCLES(GEAR_CYCLES)) sequencer (
+        .clk             (clk_div),
+        .rst_n           (rst_sync_n),
+        .sleep_request   (sleep_request),
+        .cold            (cold_sync),
+        .recal           (recal),
+        .standby_flop    (standby_flop),
+        .ref_clean       (ref_clean),
+        .ref_present     (ref_present),
+        .ref_lost        (ref_lost),
+        .ref_edge        (ref_edge),
+        .cal_done        (cal_done),
+        .cal_failed      (cal_failed),
+        .cal_loop_closed (cal_loop_closed),
+        .cal_realign     (cal_realign),
+        .lock_in         (lock_detected),
+        .track_valid     (valid),
+        .hold_done       (hold_done),
+        .cal_start       (cal_start),
+        .cal_abort       (cal_abort),
+        .refmon_restart  (refmon_restart),
+        .lockdet_enable  (lockdet_enable),
+        .mode_track      (mode_track),
+        .mode_hold       (mode_hold),
+        .track_clear     (track_clear),
+        .cold_clear      (cold_clear),
+        .standby_set     (standby_set),
+        .gate_en         (gate_en),
+        .cp_en           (cp_en),
+        .preset          (preset),
+        .gear            (gear),
+        .div_sync        (div_sync),
+        .lock            (lock),
+        .calibrated      (calibrated),
+        .failed          (failed)
+    );
+
+endmodule

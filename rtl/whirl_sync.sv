@@ -1,0 +1,29 @@
+// ======================================================================
+// whirl_sync.sv  Two-flop synchroniser for a vector of levels
+// ======================================================================
+
+module whirl_sync #(
+    parameter int          WIDTH = 1,
+    parameter logic [WIDTH-1:0] RESET_VALUE = '0
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] meta;
+
+    // Each bit is synchronised on its own, so a bus that moves must be
+    // sampled twice alike on the far side before it is used.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            meta <= RESET_VALUE;
+            q    <= RESET_VALUE;
+        end else begin
+            meta <= d;
+            q    <= meta;
+        end
+    end
+
+endmodule
