@@ -1,0 +1,975 @@
+# ======================================================================
+# logic_cases.py  Cases of the controller logic bench
+# ======================================================================
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT))
+
+from plant import Params, Pll, close_loop, detune  # noqa: E402
+
+RESULTS = Path(os.environ.get("WHIRL_LOGIC_RESULTS", "logic_results.jsonl"))
+
+# Sequencer states, in the order of whirl_seq's enumeration
+START, CAL, REALIGN, ACQUIRE, LOCKED, NOREF, ENTRY, CLOSE, STOP, STANDBY, EXIT_WAIT, FAIL = range(12)
+
+# Reset values of the outputs, as the interface gives them
+RESET_VALUES = {
+    "gate_en": 0, "cp_en": 0, "preset": 1, "vt_code": 32, "band": 0b1000,
+    "vco_en": 1, "icp": 0b01, "itail": 0b01, "gear": 0, "div_sync": 0,
+    "lock": 0, "prdata": 0, "pready": 1,
+}
+OUTPUTS = ("band", "itail", "icp", "vt_code", "gear", "cp_en", "preset", "vco_en",
+           "div_sync", "gate_en", "lock", "prdata", "pready")
+
+CTRL, BAND, STATUS, COUNT, VTUNE = range(5)
+TAP_V = 0.0143
+
+
+def record(name, ok, reason=""):
+    with RESULTS.open("a") as handle:
+        handle.write(json.dumps({"case": name, "pass": bool(ok), "reason": reason}) + "\n")
+
+
+def tap_v(code):
+    return 0.4 + TAP_V * code
+
+
+def now_s():
+    return get_sim_time("ps") * 1e-12
+
+
+# ======================================================================
+# Bench around one controller and one plant
+# ======================================================================
+
+class Bench:
+    def __init__(self, dut, pll):
+        self.dut = dut
+        self.pll = pll
+        self.loop_task = None
+        self.changes = {}
+        self.watchers = []
+        self.unknown = 0
+
+    # ---- Start, stop and waits ----------------------------------------
+
+    async def start(self, en=1):
+        dut = self.dut
+        for name in ("stby", "wide", "vt_lo", "vt_hi", "vt_above", "psel", "penable",
+                     "pwrite", "paddr", "pwdata", "clk_div", "ref"):
+            getattr(dut, name).value = 0
+        dut.en.value = en
+        dut.rst_n.value = 0
+        dut.presetn.value = 0
+        await Timer(1, "ns")
+        self.reset_sample = {name: getattr(dut, name).value for name in OUTPUTS}
+        self.pclk = Clock(dut.pclk, 20, "ns")
+        self.pclk.start()
+        self.loop_task = cocotb.start_soon(close_loop(dut, self.pll, 1.0))
+        await Timer(100, "ns")
+        for name in OUTPUTS:
+            self.watchers.append(cocotb.start_soon(self.watch(name)))
+        dut.rst_n.value = 1
+        dut.presetn.value = 1
+
+    async def stop(self):
+        for task in self.watchers:
+            task.cancel()
+        if self.loop_task is not None:
+            self.loop_task.cancel()
+        self.pclk.stop()
+        await Timer(1, "ns")
+
+    async def count_edges(self, name, seconds):
+        signal = getattr(self.dut, name)
+        count = 0
+        end = now_s() + seconds
+
+        async def counter():
+            nonlocal count
+            while True:
+                await RisingEdge(signal)
+                count += 1
+
+        task = cocotb.start_soon(counter())
+        await self.wait(max(end - now_s(), 1e-12))
+        task.cancel()
+        return count
+
+    async def watch(self, name):
+        signal = getattr(self.dut, name)
+        history = self.changes.setdefault(name, [(now_s(), str(signal.value))])
+        while True:
+            await signal.value_change
+            value = str(signal.value)
+            if any(bit not in "01" for bit in value):
+                self.unknown += 1
+            history.append((now_s(), value))
+
+    async def wait(self, seconds):
+        await Timer(round(seconds * 1e12), "ps")
+
+    async def wait_for(self, condition, timeout_s, step_s=20e-9):
+        end = now_s() + timeout_s
+        while now_s() < end:
+            if condition():
+                return True
+            await self.wait(step_s)
+        return condition()
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_div)
+
+    # ---- Probes --------------------------------------------------------
+
+    def value(self, name):
+        return int(getattr(self.dut, name).value)
+
+    def state(self):
+        return int(self.dut.sequencer.state.value)
+
+    def committed(self):
+        return int(self.dut.committed.value)
+
+    def valid(self):
+        return int(self.dut.valid.value)
+
+    def locked(self):
+        return self.value("lock") == 1
+
+    def rose(self, name, since, until=math.inf):
+        history = self.changes.get(name, [])
+        return [t for t, v in history if since <= t <= until and v == "1"]
+
+    def values_between(self, name, since, until=math.inf):
+        history = self.changes.get(name, [])
+        before = [v for t, v in history if t < since]
+        inside = [v for t, v in history if since <= t <= until]
+        return ([before[-1]] if before else []) + inside
+
+    # ---- Register bus --------------------------------------------------
+
+    async def apb(self, address, data=None):
+        dut = self.dut
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 1
+        dut.penable.value = 0
+        dut.pwrite.value = int(data is not None)
+        dut.paddr.value = address
+        dut.pwdata.value = data or 0
+        await RisingEdge(dut.pclk)
+        dut.penable.value = 1
+        await RisingEdge(dut.pclk)
+        read = int(dut.prdata.value)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        return read
+
+    # ---- Common sequences ----------------------------------------------
+
+    async def lock(self, timeout_s=25e-6):
+        return await self.wait_for(self.locked, timeout_s, 100e-9)
+
+    async def tracked(self, timeout_s=3e-6):
+        return await self.wait_for(lambda: self.valid() == 1, timeout_s, 50e-9)
+
+    async def tracking_step(self, timeout_s=4e-6):
+        """Wait for the next change of vt_code while locked and tracking."""
+        code = self.value("vt_code")
+        end = now_s() + timeout_s
+        while now_s() < end:
+            await RisingEdge(self.dut.clk_div)
+            if self.value("vt_code") != code and self.valid() and self.state() == LOCKED:
+                return True
+            code = self.value("vt_code")
+        return False
+
+
+# ======================================================================
+# Checks shared by the cases
+# ======================================================================
+
+class Verdict:
+    def __init__(self, name):
+        self.name = name
+        self.problems = []
+
+    def check(self, ok, message):
+        if not ok:
+            self.problems.append(message)
+        return ok
+
+    def close(self, bench=None):
+        if bench is not None and bench.unknown:
+            self.problems.append(f"{bench.unknown} unknown output values")
+        record(self.name, not self.problems, "; ".join(self.problems[:3]))
+
+
+async def locked_bench(dut, params=None, **hooks):
+    pll = Pll(params or Params.nominal(), seed=1)
+    for key, value in hooks.items():
+        setattr(pll, key, value)
+    bench = Bench(dut, pll)
+    await bench.start()
+    locked = await bench.lock()
+    return bench, locked
+
+
+REFERENCE_BAND = {}
+
+
+async def reference_band(dut):
+    """Band of an undisturbed cold start on the nominal plant."""
+    if "band" not in REFERENCE_BAND:
+        bench, locked = await locked_bench(dut)
+        REFERENCE_BAND["band"] = bench.value("band") if locked else None
+        await bench.stop()
+    return REFERENCE_BAND["band"]
+
+
+def gate_only_in_lock(bench, since=0.0):
+    """gate_en never high while lock is low (sampled at every change)."""
+    gate = bench.changes.get("gate_en", [])
+    lock = bench.changes.get("lock", [])
+    events = sorted([(t, "g", v) for t, v in gate] + [(t, "l", v) for t, v in lock])
+    g = l = "0"
+    for t, kind, v in events:
+        if kind == "g":
+            g = v
+        else:
+            l = v
+        if t >= since and g == "1" and l != "1":
+            # gate_en and lock are registered on the same edge
+            same = [x for x in events if x[0] == t]
+            if not any(x[1] == "l" and x[2] == "1" for x in same):
+                return False
+    return True
+
+
+# ======================================================================
+# Reset and cold start
+# ======================================================================
+
+@cocotb.test()
+async def reset_values(dut):
+    verdict = Verdict("reset_values")
+    bench = Bench(dut, Pll(Params.nominal(), seed=1))
+    await bench.start()
+    for name, expected in RESET_VALUES.items():
+        value = bench.reset_sample[name]
+        verdict.check(value.is_resolvable and int(value) == expected,
+                      f"{name} is {value} in reset, not {expected}")
+    await bench.stop()
+    verdict.close()
+
+
+@cocotb.test()
+async def cold_start(dut):
+    verdict = Verdict("cold_start")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked, "no lock within 25 us")
+    if locked:
+        verdict.check(0.6 <= bench.pll.vtune <= 1.1, f"vtune {bench.pll.vtune:.3f} V out of window")
+        verdict.check(await bench.tracked(), "VTUNE never valid after lock")
+        await bench.wait(1e-6)
+        status = await bench.apb(STATUS)
+        band = await bench.apb(BAND)
+        vtune = await bench.apb(VTUNE)
+        verdict.check(status & 0b1011001 == 0b1001001,
+                      f"STATUS {status:08b} lacks locked, calibrated and output on")
+        verdict.check(band >> 4 == bench.value("band"), f"BAND reads {band >> 4}, band is {bench.value('band')}")
+        verdict.check(vtune == 0x80 | bench.committed(), f"VTUNE reads {vtune:#x}")
+        verdict.check(abs(tap_v(bench.committed()) - bench.pll.vtune) < 0.03,
+                      f"held tap {tap_v(bench.committed()):.3f} V far from vtune {bench.pll.vtune:.3f} V")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
+
+
+async def cannot_succeed(dut, name, shift_hz):
+    verdict = Verdict(name)
+    params = detune(Params.nominal(), shift_hz)
+    bench = Bench(dut, Pll(params, seed=1))
+    await bench.start()
+    failed = await bench.wait_for(lambda: bench.state() == FAIL, 25e-6, 100e-9)
+    verdict.check(failed, "calibration did not fail")
+    await bench.wait(2e-6)
+    status = await bench.apb(STATUS)
+    verdict.check(status & 0x10, f"STATUS {status:08b} lacks calibration failed")
+    verdict.check(not bench.rose("gate_en", 0.0), "gate_en rose")
+    verdict.check(bench.value("preset") == 1 and bench.value("cp_en") == 0,
+                  "loop left closed after the failure")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def cal_fail_above_band0(dut):
+    await cannot_succeed(dut, "cal_fail_above_band0", -0.35e9)
+
+
+@cocotb.test()
+async def cal_fail_below_band15(dut):
+    await cannot_succeed(dut, "cal_fail_below_band15", +0.40e9)
+
+
+@cocotb.test()
+async def ref_late_start(dut):
+    verdict = Verdict("ref_late_start")
+    band = await reference_band(dut)
+    pll = Pll(Params.nominal(), seed=1)
+    pll.reference_on = False
+    bench = Bench(dut, pll)
+    await bench.start()
+    await bench.wait(5e-6)
+    verdict.check(bench.state() == START, "left the start state without a reference")
+    pll.reference_on = True
+    verdict.check(await bench.lock(), "no lock after the reference started")
+    verdict.check(bench.value("band") == band, f"band {bench.value('band')}, undisturbed {band}")
+    await bench.stop()
+    verdict.close(bench)
+
+
+# ======================================================================
+# Loss of reference
+# ======================================================================
+
+async def ref_loss_window(dut, window):
+    name = f"ref_loss_search_w{window}"
+    verdict = Verdict(name)
+    band = await reference_band(dut)
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    calibration = dut.band_calibration
+    found = await bench.wait_for(
+        lambda: int(calibration.step.value) == window and int(calibration.state.value) == 3, 15e-6, 10e-9)
+    verdict.check(found, f"window {window} never started")
+    edges = [32, 32, 64, 128, 128][window]
+    await bench.wait(edges * 10e-9)
+    pll.reference_on = False
+    await bench.wait(1e-6)
+    verdict.check(bench.state() == START, f"state {bench.state()} after the loss, not a restart")
+    verdict.check(bench.value("band") == 8 and bench.value("preset") == 1, "search not restarted from the preset")
+    pll.reference_on = True
+    verdict.check(await bench.lock(), "no lock after the reference returned")
+    verdict.check(bench.value("band") == band, f"band {bench.value('band')}, undisturbed {band}")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
+
+
+for _window in range(5):
+    def _make(window):
+        async def case(dut):
+            await ref_loss_window(dut, window)
+        case.__name__ = case.__qualname__ = f"ref_loss_search_w{window}"
+        return cocotb.test()(case)
+    globals()[f"ref_loss_search_w{_window}"] = _make(_window)
+
+
+def held_on_loss(bench, verdict, committed, since):
+    """After a declared loss: gate closed, pump off, preset on the committed code."""
+    verdict.check(bench.value("gate_en") == 0, "gate still open")
+    verdict.check(bench.value("cp_en") == 0, "pump still enabled")
+    verdict.check(bench.value("preset") == 1, "preset open")
+    verdict.check(bench.value("vt_code") == committed,
+                  f"preset holds code {bench.value('vt_code')}, committed {committed}")
+    codes = set(bench.values_between("band", since))
+    verdict.check(len(codes) <= 1, f"band moved during the loss: {sorted(codes)}")
+
+
+@cocotb.test()
+async def ref_loss_mid_lock(dut):
+    verdict = Verdict("ref_loss_mid_lock")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    await bench.wait(2e-6)
+    committed = bench.committed()
+    band = bench.value("band")
+    removed = now_s()
+    bench.pll.reference_on = False
+    await bench.wait(1e-6)
+    verdict.check(int(dut.ref_lost.value) == 1, "loss not declared")
+    verdict.check(bench.value("vco_en") == 1, "VCO stopped")
+    held_on_loss(bench, verdict, committed, removed)
+    status = await bench.apb(STATUS)
+    verdict.check(status & 0x04, f"STATUS {status:08b} lacks loss of reference")
+    verdict.check(bench.committed() == committed, "VTUNE changed on the loss")
+    bench.pll.reference_on = True
+    verdict.check(await bench.lock(5e-6), "no relock after the reference returned")
+    verdict.check(bench.value("band") == band, "band changed")
+    verdict.check(not [t for t in bench.rose("div_sync", removed) if t < removed + 1e-6],
+                  "realigned without a reference")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def ref_loss_after_step(dut):
+    verdict = Verdict("ref_loss_after_step")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    moved = []
+    for phase in range(16):
+        if not await bench.tracking_step():
+            verdict.check(False, f"phase {phase}: no tracking step")
+            continue
+        await bench.cycles(phase)
+        committed = bench.committed()
+        bench.pll.reference_on = False
+        held = []
+        for _ in range(8):
+            await bench.wait(100e-9)
+            held.append(bench.committed())
+        if any(code != committed for code in held) or bench.value("vt_code") != committed:
+            moved.append(phase)
+        bench.pll.reference_on = True
+        if not (await bench.lock(5e-6) and await bench.tracked()):
+            verdict.check(False, f"phase {phase}: no relock")
+            break
+        await bench.wait(0.5e-6)
+    verdict.check(not moved, f"VTUNE moved on the loss at phases {moved}")
+    await bench.stop()
+    verdict.close(bench)
+
+
+async def realign_loss(dut, name, prepare):
+    verdict = Verdict(name)
+    band = await reference_band(dut)
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    ok = await prepare(bench, verdict)
+    if ok:
+        # Reference removed on the edge that raises div_sync
+        await RisingEdge(dut.div_sync)
+        pll.reference_on = False
+        sync_at = now_s()
+        edges = await bench.count_edges("clk_div", 0.5e-6)
+        verdict.check(edges > 20, f"clk_div gave {edges} edges in 0.5 us after the sync")
+        verdict.check(int(dut.ref_lost.value) == 1, "loss not declared")
+        verdict.check(bench.state() in (START, NOREF), f"state {bench.state()} after a sync with no reference")
+        verdict.check(bench.value("gate_en") == 0 and bench.value("preset") == 1, "loop not opened")
+        pll.reference_on = True
+        verdict.check(await bench.lock(25e-6), "no lock after the reference returned")
+        verdict.check(bench.value("band") == band, f"band {bench.value('band')}, undisturbed {band}")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def ref_loss_realign_check(dut):
+    async def prepare(bench, verdict):
+        return True
+    await realign_loss(dut, "ref_loss_realign_check", prepare)
+
+
+@cocotb.test()
+async def ref_loss_realign_return(dut):
+    async def prepare(bench, verdict):
+        if not verdict.check(await bench.lock(), "no first lock"):
+            return False
+        bench.pll.reference_on = False
+        await bench.wait(0.5e-6)
+        bench.pll.reference_on = True
+        return True
+    await realign_loss(dut, "ref_loss_realign_return", prepare)
+
+
+@cocotb.test()
+async def ref_loss_realign_exit(dut):
+    async def prepare(bench, verdict):
+        if not verdict.check(await bench.lock() and await bench.tracked(), "no first lock"):
+            return False
+        bench.dut.stby.value = 1
+        await bench.wait(0.5e-6)
+        bench.dut.stby.value = 0
+        return True
+    await realign_loss(dut, "ref_loss_realign_exit", prepare)
+
+
+# ======================================================================
+# Standby
+# ======================================================================
+
+async def standby_cycle(bench, verdict, label, request, release, hold_s=1e-6):
+    """One standby by request()/release(); checks hold, band and relock."""
+    band = bench.value("band")
+    committed = bench.committed()
+    valid = bench.valid()
+    since = now_s()
+    await request()
+    await bench.wait(hold_s)
+    stopped = bench.value("vco_en") == 0
+    await release()
+    relocked = await bench.lock(5e-6)
+    verdict.check(relocked, f"{label}: no relock")
+    verdict.check(bench.value("band") == band, f"{label}: band changed")
+    verdict.check(int(bench.dut.calibrated.value) == 1, f"{label}: calibration lost")
+    searched = [t for t, v in bench.changes.get("band", []) if t >= since]
+    verdict.check(not searched, f"{label}: band searched again")
+    if valid:
+        verdict.check(abs(bench.committed() - committed) <= 2,
+                      f"{label}: VTUNE {committed} became {bench.committed()}")
+    verdict.check(gate_only_in_lock(bench, since), f"{label}: gate_en high without lock")
+    return stopped
+
+
+async def pin_pulse(bench, cycles):
+    bench.dut.stby.value = 1
+    await bench.cycles(cycles)
+    bench.dut.stby.value = 0
+
+
+@cocotb.test()
+async def standby_pin(dut):
+    verdict = Verdict("standby_pin")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+
+    async def request():
+        dut.stby.value = 1
+
+    async def release():
+        dut.stby.value = 0
+
+    stopped = await standby_cycle(bench, verdict, "pin", request, release)
+    verdict.check(stopped, "VCO not stopped by stby")
+    verdict.check(bench.rose("preset", 0.0), "preset never closed")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_pin_pulses(dut):
+    verdict = Verdict("standby_pin_pulses")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    for cycles in range(1, 9):
+        async def request(cycles=cycles):
+            await pin_pulse(bench, cycles)
+
+        async def release():
+            pass
+
+        await standby_cycle(bench, verdict, f"{cycles}-cycle pulse", request, release, 0.3e-6)
+        verdict.check(bench.value("vco_en") == 1, f"{cycles}-cycle pulse: VCO left stopped")
+        await bench.wait(0.5e-6)
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_register(dut):
+    verdict = Verdict("standby_register")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+
+    async def request():
+        await bench.apb(CTRL, 0x53)
+
+    async def release():
+        await bench.apb(CTRL, 0x51)
+
+    stopped = await standby_cycle(bench, verdict, "register", request, release)
+    verdict.check(stopped, "VCO not stopped by CTRL.standby")
+    status = await bench.apb(STATUS)
+    verdict.check(status & 0x80 == 0, "STATUS standby still set after the exit")
+
+    async def short_request():
+        await bench.apb(CTRL, 0x53)
+        await bench.apb(CTRL, 0x51)
+
+    async def nothing():
+        pass
+
+    await standby_cycle(bench, verdict, "register pulse", short_request, nothing, 0.3e-6)
+    verdict.check(bench.value("vco_en") == 1, "register pulse: VCO left stopped")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_pin_and_register(dut):
+    verdict = Verdict("standby_pin_and_register")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+
+    # Pin first, register overlapping, pin released first
+    async def request():
+        dut.stby.value = 1
+        await bench.wait(0.2e-6)
+        await bench.apb(CTRL, 0x53)
+        await bench.wait(0.2e-6)
+        dut.stby.value = 0
+        await bench.wait(0.3e-6)
+        verdict.check(bench.value("vco_en") == 0, "VCO restarted while CTRL.standby is set")
+
+    async def release():
+        await bench.apb(CTRL, 0x51)
+
+    await standby_cycle(bench, verdict, "pin then register", request, release, 0.2e-6)
+
+    # Register first, pin overlapping, register released first
+    async def request2():
+        await bench.apb(CTRL, 0x53)
+        await bench.wait(0.2e-6)
+        dut.stby.value = 1
+        await bench.apb(CTRL, 0x51)
+        await bench.wait(0.3e-6)
+        verdict.check(bench.value("vco_en") == 0, "VCO restarted while stby is high")
+
+    async def release2():
+        dut.stby.value = 0
+
+    await standby_cycle(bench, verdict, "register then pin", request2, release2, 0.2e-6)
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_during_exit_wait(dut):
+    verdict = Verdict("standby_during_exit_wait")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    for delay in range(0, 8):
+        async def request():
+            dut.stby.value = 1
+            await bench.wait(0.3e-6)
+            dut.stby.value = 0
+            await RisingEdge(dut.vco_en)
+            await bench.cycles(delay + 1)
+            dut.stby.value = 1
+            await bench.wait(0.3e-6)
+
+        async def release():
+            dut.stby.value = 0
+
+        await standby_cycle(bench, verdict, f"again {delay + 1} cycles into the wait",
+                            request, release, 0.1e-6)
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_late_reference(dut):
+    verdict = Verdict("standby_late_reference")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    committed = bench.committed()
+    dut.stby.value = 1
+    await bench.wait(1e-6)
+    bench.pll.reference_on = False
+    await bench.wait(0.2e-6)
+    dut.stby.value = 0
+    exit_at = now_s()
+    await bench.wait(0.3e-6)
+    verdict.check(not bench.rose("div_sync", exit_at), "realigned without a reference")
+    preset = bench.values_between("preset", exit_at)
+    verdict.check(preset == ["1"], f"preset opened before the reference returned ({preset})")
+    verdict.check(bench.value("vt_code") == committed, "preset not on the committed code")
+    verdict.check(bench.value("cp_en") == 0, "pump enabled without a reference")
+    bench.pll.reference_on = True
+    verdict.check(await bench.lock(5e-6), "no relock after the reference returned")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_step_phases(dut):
+    verdict = Verdict("standby_step_phases")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    worst = 0.0
+    for phase in range(-16, 16):
+        if not await bench.tracking_step():
+            verdict.check(False, f"phase {phase}: no tracking step")
+            break
+        # Negative phases are taken before the following step
+        await bench.cycles(phase if phase >= 0 else 16 + phase)
+        vtune = bench.pll.vtune
+        dut.stby.value = 1
+        await bench.wait(0.3e-6)
+        held = tap_v(bench.value("vt_code"))
+        worst = max(worst, abs(held - vtune))
+        verdict.check(held <= vtune + 0.005, f"phase {phase}: held tap {held:.4f} V above vtune {vtune:.4f} V")
+        dut.stby.value = 0
+        if not (await bench.lock(5e-6) and await bench.tracked()):
+            verdict.check(False, f"phase {phase}: no relock")
+            break
+        await bench.wait(0.3e-6)
+    verdict.check(worst <= 0.025, f"held tap up to {worst * 1e3:.1f} mV from vtune")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def standby_before_lock(dut):
+    verdict = Verdict("standby_before_lock")
+    band = await reference_band(dut)
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    passed = await bench.wait_for(lambda: bench.state() == ACQUIRE, 25e-6, 10e-9)
+    verdict.check(passed, "vtune check never passed")
+    await bench.cycles(30)
+    verdict.check(not bench.locked(), "locked within 30 cycles of the check")
+    vtune = pll.vtune
+    dut.stby.value = 1
+    await bench.wait(1e-6)
+    held = tap_v(bench.value("vt_code"))
+    verdict.check(bench.value("vco_en") == 0, "VCO not stopped")
+    verdict.check(bench.valid() == 1, "no valid code at standby entry")
+    verdict.check(abs(held - vtune) <= 0.03, f"held tap {held:.3f} V, vtune was {vtune:.3f} V")
+    dut.stby.value = 0
+    verdict.check(await bench.lock(5e-6), "no relock")
+    verdict.check(bench.value("band") == band, "band changed")
+    await bench.stop()
+    verdict.close(bench)
+
+
+# ======================================================================
+# Enable
+# ======================================================================
+
+@cocotb.test()
+async def en_low_search(dut):
+    verdict = Verdict("en_low_search")
+    band = await reference_band(dut)
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    calibration = dut.band_calibration
+    await bench.wait_for(lambda: int(calibration.step.value) == 2, 15e-6, 10e-9)
+    dut.en.value = 0
+    await bench.wait(1e-6)
+    verdict.check(bench.value("vco_en") == 0, "VCO not stopped by en")
+    verdict.check(bench.value("gate_en") == 0 and bench.value("cp_en") == 0, "loop or gate left on")
+    dut.en.value = 1
+    verdict.check(await bench.lock(), "no lock after en rose")
+    verdict.check(bench.value("band") == band, f"band {bench.value('band')}, undisturbed {band}")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def en_low_locked(dut):
+    verdict = Verdict("en_low_locked")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked, "no first lock")
+    band = bench.value("band")
+    since = now_s()
+    dut.en.value = 0
+    await bench.wait(1e-6)
+    verdict.check(bench.value("vco_en") == 0, "VCO not stopped by en")
+    dut.en.value = 1
+    verdict.check(await bench.lock(), "no lock after en rose")
+    verdict.check(bench.value("band") == band, "band changed")
+    verdict.check(len(bench.rose("div_sync", since)) >= 1, "no realignment")
+    verdict.check(len([t for t, v in bench.changes["band"] if t > since]) >= 2, "no new search (not a cold start)")
+    await bench.stop()
+    verdict.close(bench)
+
+
+# ======================================================================
+# Band search accuracy and drift
+# ======================================================================
+
+async def target_offset(dut, share):
+    name = f"target_{int(round(share * 10))}tenths_step"
+    verdict = Verdict(name)
+    misses = []
+    for phase in range(16):
+        step_hz = 22e6 if phase % 2 else 40e6
+        sign = 1 if phase % 4 < 2 else -1
+        params = Params.nominal()
+        params = detune(params, 0.0, code=7, share=sign * share, step_hz=step_hz)
+        pll = Pll(params, seed=1 + phase)
+        pll.ref_phase_s = phase / 16 * 10e-9
+        bench = Bench(dut, pll)
+        await bench.start()
+        locked = await bench.lock(25e-6)
+        vtune = pll.vtune
+        if not locked or not 0.6 <= vtune <= 1.1 or bench.state() == FAIL:
+            misses.append(f"phase {phase} ({'+' if sign > 0 else '-'}{step_hz / 1e6:.0f} MHz): "
+                          f"{'locked' if locked else 'no lock'}, band {bench.value('band')}, vtune {vtune:.2f}")
+        await bench.stop()
+    verdict.check(not misses, f"{len(misses)} of 16 missed: " + "; ".join(misses[:2]))
+    verdict.close()
+
+
+for _share in (0.3, 0.4, 0.5):
+    def _make(share):
+        async def case(dut):
+            await target_offset(dut, share)
+        case.__name__ = case.__qualname__ = f"target_{int(round(share * 10))}tenths_step"
+        return cocotb.test()(case)
+    globals()[f"target_{int(round(_share * 10))}tenths_step"] = _make(_share)
+
+
+async def ramp(dut, name, start_c, end_c):
+    verdict = Verdict(name)
+    pll = Pll(Params.nominal(), seed=1)
+    pll.temperature_c = start_c
+    bench = Bench(dut, pll)
+    await bench.start()
+    verdict.check(await bench.lock(), "no lock")
+    since = now_s()
+    steps = 100
+    outside = False
+    for k in range(steps + 1):
+        pll.temperature_c = start_c + (end_c - start_c) * k / steps
+        await bench.wait(0.2e-6)
+        outside = outside or not 0.6 <= pll.vtune <= 1.1
+    verdict.check(not bench.rose("div_sync", since), "loop realigned during the ramp")
+    lost = [t for t, v in bench.changes.get("lock", []) if t > since and v == "0"]
+    verdict.check(not lost, "lock lost during the ramp")
+    status = await bench.apb(STATUS)
+    verdict.check(bool(status & 0x20) == outside,
+                  f"STATUS vtune flag {bool(status & 0x20)}, vtune left the window {outside}")
+    verdict.check(not [t for t, v in bench.changes["band"] if t > since], "band moved")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def temperature_ramp_up(dut):
+    await ramp(dut, "temperature_ramp_up", -40.0, 125.0)
+
+
+@cocotb.test()
+async def temperature_ramp_down(dut):
+    await ramp(dut, "temperature_ramp_down", 125.0, -40.0)
+
+
+# ======================================================================
+# Relock and lock detection
+# ======================================================================
+
+@cocotb.test()
+async def relock_worst_tap(dut):
+    verdict = Verdict("relock_worst_tap")
+    slow = []
+    for k in range(8):
+        params = Params.nominal()
+        params = detune(params, 0.0, code=7, vtune=tap_v(41) - 0.001)
+        pll = Pll(params, seed=1 + k)
+        bench = Bench(dut, pll)
+        await bench.start()
+        if not (await bench.lock() and await bench.tracked()):
+            verdict.check(False, f"residual {k}: no first lock")
+            await bench.stop()
+            continue
+        await bench.wait(1e-6)
+        held = bench.committed()
+        error = pll.vtune - tap_v(held)
+        dut.stby.value = 1
+        await bench.wait(1e-6)
+        pll.residual_s = (k - 4) * 417e-12 / 8
+        dut.stby.value = 0
+        exit_at = now_s()
+        relocked = await bench.wait_for(lambda: pll.locked_within(5), 3e-6, 10e-9)
+        took = now_s() - exit_at
+        if not relocked or not bench.locked() and not await bench.lock(2e-6):
+            slow.append(f"residual {pll.residual_s * 1e12:.0f} ps (tap error {error * 1e3:.1f} mV)")
+        verdict.check(abs(error) <= 0.025, f"tap error {error * 1e3:.1f} mV")
+        verdict.check(took < 3e-6, f"relock took {took * 1e6:.2f} us")
+        await bench.stop()
+    verdict.check(not slow, "no relock for " + ", ".join(slow))
+    verdict.close()
+
+
+async def phase_step(bench, step_s):
+    """Jump the reference phase and watch wide against lock."""
+    pll = bench.pll
+    since = now_s()
+    pll.ref_phase_s += step_s
+    wides = []
+    end = since + 3e-6
+    while now_s() < end:
+        await RisingEdge(bench.dut.clk_div)
+        wides.append(int(bench.dut.wide_sync.value))
+    return since, wides
+
+
+@cocotb.test()
+async def wide_errors(dut):
+    verdict = Verdict("wide_errors")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked, "no lock")
+    for ns in range(1, 10):
+        for sign in (1, -1):
+            label = f"{sign * ns:+d} ns"
+            if not await bench.lock(5e-6):
+                verdict.check(False, f"{label}: not locked before the step")
+                continue
+            await bench.wait(1e-6)
+            since, wides = await phase_step(bench, sign * ns * 1e-9)
+            twice = any(sum(wides[k:k + 16]) >= 2 for k in range(len(wides)))
+            lost = [t for t, v in bench.changes.get("lock", []) if t > since and v == "0"]
+            verdict.check(bool(lost) == twice,
+                          f"{label}: lock dropped {bool(lost)}, two wide cycles in 16 {twice}")
+            if ns >= 2:
+                verdict.check(twice, f"{label}: no second wide cycle")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    status = await bench.apb(STATUS)
+    verdict.check(status & 0x02, "STATUS lacks the loss-of-lock flag")
+    await bench.stop()
+    verdict.close(bench)
+
+
+# ======================================================================
+# Registers
+# ======================================================================
+
+@cocotb.test()
+async def recalibrate(dut):
+    verdict = Verdict("recalibrate")
+    bench, locked = await locked_bench(dut)
+    verdict.check(locked and await bench.tracked(), "no tracked lock")
+    band = bench.value("band")
+    since = now_s()
+    await bench.apb(CTRL, 0x55)
+    await bench.wait(0.3e-6)
+    verdict.check(bench.valid() == 0, "valid bit not cleared by the recalibration")
+    verdict.check(bench.value("gate_en") == 0, "gate left open during the search")
+    verdict.check(await bench.lock(), "no lock after the recalibration")
+    verdict.check(bench.value("band") == band, "band differs after the recalibration")
+    verdict.check(len([t for t, v in bench.changes["band"] if t > since]) >= 2, "no new search")
+    ctrl = await bench.apb(CTRL)
+    verdict.check(ctrl == 0x51, f"CTRL reads {ctrl:#04x}")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@cocotb.test()
+async def manual_band(dut):
+    verdict = Verdict("manual_band")
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    await bench.apb(BAND, 0x07)
+    await bench.apb(CTRL, 0x5d)
+    verdict.check(await bench.lock(), "no lock in the manual band")
+    verdict.check(bench.value("band") == 7, f"band {bench.value('band')}, not 7")
+    await bench.apb(CTRL, 0x91)
+    await bench.wait(0.2e-6)
+    verdict.check(bench.value("icp") == 1 and bench.value("itail") == 2, "icp or itail not written")
+    await bench.stop()
+    verdict.close(bench)
