@@ -1,0 +1,275 @@
+# ======================================================================
+# test_model.py  Known-answer tests of the edge-by-edge loop model
+# ======================================================================
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from whirl.loop import phase_step
+from whirl.model import (ModelError, Params, Pll, Segment, filter_update, worst_bandwidth,
+                         worst_peaking)
+
+R1, C1, C2 = 19e3, 40e-12, 1.33e-12
+
+
+def locked_pll(params=None, icp=1, settle=3e-6):
+    params = params or Params.nominal()
+    band, vtune = params.lock_point()
+    pll = Pll(params)
+    pll.band, pll.icp = band, icp
+    pll.preset, pll.cp_en = False, True
+    pll.v1 = pll.v2 = vtune
+    while pll.time < settle:
+        pll.next_edge()
+    return pll
+
+
+# ---- Filter ----------------------------------------------------------
+
+def test_filter_matches_closed_form():
+    current, total = 150e-6, C1 + C2
+    tau = R1 * C1 * C2 / total
+    for t in (1e-9, 10e-9, 100e-9):
+        expected = current * t / total + current * R1 * (C1 / total) ** 2 * (1 - math.exp(-t / tau))
+        _, vtune = filter_update(0.0, 0.0, current, t, R1, C1, C2)
+        assert vtune == pytest.approx(expected, rel=1e-9)
+
+
+def test_filter_steps_compose():
+    v1, v2 = 0.7, 0.9
+    whole = filter_update(v1, v2, -80e-6, 30e-9, R1, C1, C2)
+    for _ in range(3):
+        v1, v2 = filter_update(v1, v2, -80e-6, 10e-9, R1, C1, C2)
+    assert (v1, v2) == pytest.approx(whole, abs=1e-12)
+
+
+def test_filter_without_current_shares_charge():
+    v1, v2 = filter_update(0.5, 1.0, 0.0, 1e-6, R1, C1, C2)
+    shared = (C1 * 0.5 + C2 * 1.0) / (C1 + C2)
+    assert v1 == pytest.approx(shared, abs=1e-9) and v2 == pytest.approx(shared, abs=1e-9)
+
+
+def test_preset_settles_on_the_tap():
+    segment = Segment(0.2, 1.4, 0.0, R1, C1, C2, hold_v=0.85, preset_ohm=2e3)
+    assert segment.state(20e-6) == pytest.approx([0.85, 0.85], abs=1e-6)
+    assert segment.state(0.0) == pytest.approx([0.2, 1.4], abs=1e-12)
+
+
+# ---- Pump and PFD ----------------------------------------------------
+
+def test_charge_per_cycle_is_the_pump_pulses():
+    params = Params.nominal()
+    pll = locked_pll(params)
+    while pll.next_edge()[1] != "div":
+        pass
+
+    # realign on a divided edge, as the controller does
+    pll.realign_residual_s = 300e-12
+    pll.div_sync = True
+    while True:
+        time, name = pll.next_edge()
+        pll.div_sync = False
+        if name == "div":
+            break
+        ref_at = time
+        charge = params.c1_f * pll.v1 + params.c2_f * pll.v2
+    assert time - ref_at == pytest.approx(300e-12, abs=1e-15)
+
+    while pll.next_edge()[1] != "ref":
+        pass
+    delivered = params.c1_f * pll.v1 + params.c2_f * pll.v2 - charge
+    up, down = params.pump_currents(1, False)
+    expected = up * (time - ref_at + params.pfd_on_s) - down * params.pfd_on_s
+    assert delivered == pytest.approx(expected, rel=1e-6)
+
+
+def test_static_offset_from_mismatch_and_on_time():
+    params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=202e-6,
+                                 pfd_on_s=400e-12)
+    assert params.static_offset_s(0) == pytest.approx(4e-12, rel=1e-9)
+    pll = locked_pll(params, icp=0, settle=5e-6)
+    assert pll.phase_error_s == pytest.approx(4e-12, abs=0.2e-12)
+    assert pll.locked_within(1)
+
+
+def test_gear_scales_current_and_halves_r1():
+    params = Params.nominal()
+    up, down = params.pump_currents(0, True)
+    assert up == pytest.approx(params.icp_up_a * params.gear_ratio)
+    assert params.r1(True) == pytest.approx(params.r1_ohm * params.r1_gear_ratio)
+
+
+def test_wide_flag_follows_the_error():
+    pll = locked_pll()
+    assert not pll.wide
+    pll.ref_phase_s = 3e-9
+    for _ in range(6):
+        pll.next_edge()
+    assert pll.wide
+    quiet = locked_pll()
+    quiet.ref_phase_s = 0.3e-9
+    for _ in range(6):
+        quiet.next_edge()
+    assert not quiet.wide
+
+
+# ---- Oscillator, dividers and monitors -------------------------------
+
+def test_band_table_interpolation():
+    params = Params.nominal()
+    row = params.band_hz[7]
+    assert params.frequency(7, 0.85) == pytest.approx(row[1])
+    assert params.frequency(7, 0.625) == pytest.approx(0.5 * (row[0] + row[1]))
+    assert params.kvco(7, 0.6) == pytest.approx((row[1] - row[0]) / 0.45)
+    warmer = params.frequency(7, 0.85, params.table_temp_c + 100)
+    assert warmer / row[1] - 1 == pytest.approx(params.drift_ppm_per_c * 1e-4)
+
+
+def test_higher_band_code_is_lower_in_frequency():
+    params = Params.nominal()
+    assert all(params.frequency(code + 1, 0.85) < params.frequency(code, 0.85)
+               for code in range(15))
+
+
+def test_realignment_without_reference_times_out():
+    params = Params.nominal()
+    pll = locked_pll(params)
+    pll.reference_on = False
+    pll.div_sync = True
+    held_at = pll.time
+    while True:
+        time, name = pll.next_edge()
+        if name == "div":
+            break
+    assert time - held_at == pytest.approx(params.timeout_restart_s, abs=1e-15)
+
+
+def test_no_divided_edge_while_the_oscillator_is_off():
+    pll = locked_pll()
+    pll.vco_en = False
+    names = [pll.next_edge()[1] for _ in range(20)]
+    assert set(names) == {"ref"}
+    assert pll.frequency_hz == 0
+
+
+def test_taps_are_ratiometric():
+    params = Params.nominal()
+    assert params.tap_v(32) == pytest.approx(0.4 + 32 * 14.3e-3)
+    low = dataclasses.replace(params, vdd=1.71)
+    assert low.tap_v(32) == pytest.approx(params.tap_v(32) * 1.71 / 1.80)
+
+
+def test_vtune_flags_with_hysteresis():
+    params = Params.nominal()
+    pll = Pll(params)
+    pll.vt_code = 10
+    pll.next_edge()
+    assert pll.vt_lo and not pll.vt_hi
+    pll.vt_code = 60
+    while pll.time < 4e-6:
+        pll.next_edge()
+    assert pll.vt_hi and not pll.vt_lo
+    assert not pll.vt_above
+
+
+def test_vt_above_against_the_held_tap():
+    params = Params.nominal()
+    pll = Pll(params)
+    pll.preset = False
+    pll.vco_en = False
+    pll.v1 = pll.v2 = params.tap_v(32) + 0.010
+    pll.next_edge()
+    assert pll.vt_above
+    pll.v1 = pll.v2 = params.tap_v(32) - 0.010
+    pll.next_edge()
+    assert not pll.vt_above
+
+
+# ---- Against the linear loop -----------------------------------------
+
+def test_small_step_agrees_with_linear_loop():
+    params = Params.nominal()
+    band, vtune = params.lock_point()
+    pll = locked_pll(params)
+    base = pll.phase_error_s
+    step = 20e-12
+    pll.ref_phase_s = step
+    times, errors = [], []
+    while pll.time < 6e-6:
+        time, name = pll.next_edge()
+        if name == "div":
+            times.append(time)
+            errors.append(pll.phase_error_s - base)
+    times, errors = np.array(times), np.array(errors)
+    first = np.flatnonzero(np.abs(errors) > step / 2)[0]
+    linear_t, linear = phase_step(params.loop(band, vtune), step, 3e-6, dt=10e-12)
+    expected = np.interp(times[first:] - times[first], linear_t, linear)
+    assert np.max(np.abs(errors[first:] - expected)) < 0.05 * step
+
+
+def test_linear_loop_at_the_operating_point():
+    params = Params.nominal()
+    band, vtune = params.lock_point()
+    loop = params.loop(band, vtune, icp_code=1)
+    assert loop.icp == pytest.approx(0.75 * 0.5 * (params.icp_up_a + params.icp_dn_a))
+    assert loop.kvco == pytest.approx(params.kvco(band, vtune))
+    geared = params.loop(band, vtune, icp_code=1, gear=True)
+    assert geared.bandwidth_hz() > 1.6 * loop.bandwidth_hz()
+
+
+# ---- Worst cases -----------------------------------------------------
+
+def test_worst_bandwidth_both_orders():
+    for values in ({"low": 1.7e6, "high": 3.9e6}, {"high": 3.9e6, "low": 1.7e6}):
+        assert worst_bandwidth(values) == ("high", 3.9e6)
+    for values in ({"a": 1.4e6, "b": 4.05e6}, {"b": 4.05e6, "a": 1.4e6}):
+        assert worst_bandwidth(values) == ("a", 1.4e6)
+    for values in ({"a": 2.0e6, "b": 1.55e6}, {"b": 1.55e6, "a": 2.0e6}):
+        assert worst_bandwidth(values) == ("b", 1.55e6)
+
+
+def test_worst_peaking_both_orders():
+    for values in ({"low": 0.8, "high": 1.1}, {"high": 1.1, "low": 0.8}):
+        assert worst_peaking(values) == ("high", 1.1)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": "fast"}, {"a": None}])
+def test_worst_rejects_garbage(values):
+    with pytest.raises(ModelError):
+        worst_bandwidth(values)
+    with pytest.raises(ModelError):
+        worst_peaking(values)
+
+
+# ---- Bad parameters --------------------------------------------------
+
+@pytest.mark.parametrize("change", [
+    {"band_hz": ()},
+    {"band_hz": Params.nominal().band_hz[:15]},
+    {"band_hz": tuple(row[:2] for row in Params.nominal().band_hz)},
+    {"band_hz": ((float("nan"),) * 3,) + Params.nominal().band_hz[1:]},
+    {"band_hz": (("2.4 GHz",) * 3,) * 16},
+    {"band_vtunes_v": (0.4, 1.3, 0.85)},
+    {"r1_ohm": None},
+    {"c1_f": -40e-12},
+    {"icp_up_a": float("inf")},
+    {"icp_scale": (1.0, 0.75)},
+    {"n": 24.5},
+    {"vt_lo_v": 1.2},
+])
+def test_bad_parameters_fail(change):
+    with pytest.raises(ModelError):
+        dataclasses.replace(Params.nominal(), **change)
+
+
+def test_bad_codes_fail():
+    pll = Pll(Params.nominal())
+    pll.band = 16
+    with pytest.raises(ModelError):
+        pll.next_edge()
+    pll = Pll(Params.nominal())
+    pll.vt_code = 64
+    with pytest.raises(ModelError):
+        pll.next_edge()

@@ -1,0 +1,599 @@
+# ======================================================================
+# model.py  Edge-by-edge model of the WHIRL loop
+# ======================================================================
+import bisect
+import math
+from dataclasses import dataclass, field, fields
+
+import numpy as np
+
+from whirl.loop import Loop
+
+BANDS = 16
+TAPS = 64
+HISTORY = 4096
+GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+@dataclass
+class Params:
+    # reference and dividers
+    fref_hz:              float = 100e6
+    n:                    int   = 24
+    vdd:                  float = 1.80
+    realign_low_s:        float = -212e-12
+    realign_high_s:       float = 170e-12
+    timeout_restart_s:    float = 37.1e-9
+
+    # oscillator
+    band_vtunes_v:        tuple = ()
+    band_hz:              tuple = ()
+    table_temp_c:         float = 25.0
+    drift_ppm_per_c:      float = -240.0
+    vco_start_s:          float = 7.2e-9
+
+    # PFD and pump
+    pfd_on_s:             float = 351e-12
+    wide_threshold_s:     float = 1.2e-9
+    wide_window_s:        float = 2.3e-9
+    icp_up_a:             float = 199.8e-6
+    icp_dn_a:             float = 200.3e-6
+    icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
+    gear_ratio:           float = 4.0
+
+    # filter
+    r1_ohm:               float = 19.0e3
+    r1_gear_ratio:        float = 0.515
+    c1_f:                 float = 40.06e-12
+    c2_f:                 float = 1.38e-12
+
+    # vtune monitor
+    vt_lo_v:              float = 0.599
+    vt_lo_hyst_v:         float = 0.022
+    vt_hi_v:              float = 1.102
+    vt_hi_hyst_v:         float = 0.022
+
+    # tune-voltage hold, design values until whirl_vtdac has a bench
+    tap_base_v:           float = 0.40
+    tap_step_v:           float = 14.3e-3
+    hold_offset_v:        float = 0.0
+    hold_hyst_v:          float = 4e-3
+    preset_ohm:           float = 2e3
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Raise ModelError on a missing, garbled or unphysical parameter."""
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if value is None:
+                raise ModelError(f"parameter {item.name} is missing")
+            if isinstance(value, (int, float)) and not isinstance(value, bool):
+                if not math.isfinite(value):
+                    raise ModelError(f"parameter {item.name} is not finite ({value})")
+        positive = ("fref_hz", "n", "vdd", "pfd_on_s", "wide_threshold_s", "wide_window_s",
+                    "icp_up_a", "icp_dn_a", "gear_ratio", "r1_ohm", "r1_gear_ratio",
+                    "c1_f", "c2_f", "vt_lo_v", "vt_hi_v", "tap_base_v", "tap_step_v",
+                    "preset_ohm", "timeout_restart_s", "vco_start_s")
+        for name in positive:
+            if getattr(self, name) <= 0:
+                raise ModelError(f"parameter {name} must be positive, got {getattr(self, name)}")
+        if int(self.n) != self.n or self.n < 2:
+            raise ModelError(f"division ratio {self.n} is not an integer of 2 or more")
+        if self.realign_low_s > self.realign_high_s:
+            raise ModelError("realignment residual range is reversed")
+        if self.vt_lo_v >= self.vt_hi_v:
+            raise ModelError("vt_lo trip is not below vt_hi trip")
+        if self.wide_threshold_s >= self.wide_window_s:
+            raise ModelError("wide threshold does not fit in its window")
+        scale = np.asarray(self.icp_scale, dtype=float)
+        if scale.shape != (4,) or not np.all(np.isfinite(scale)) or np.any(scale <= 0):
+            raise ModelError(f"icp_scale needs four positive factors, got {self.icp_scale}")
+        self._check_table()
+
+    def _check_table(self):
+        try:
+            vtunes = np.asarray(self.band_vtunes_v, dtype=float)
+            table = np.asarray(self.band_hz, dtype=float)
+        except (TypeError, ValueError) as exc:
+            raise ModelError(f"band table is garbled ({exc})") from exc
+        if vtunes.ndim != 1 or vtunes.size < 2:
+            raise ModelError("band table needs at least two vtune points")
+        if np.any(np.diff(vtunes) <= 0):
+            raise ModelError("band table vtune points are not increasing")
+        if table.shape != (BANDS, vtunes.size):
+            raise ModelError(f"band table has shape {table.shape}, "
+                             f"expected ({BANDS}, {vtunes.size})")
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ModelError("band table holds a frequency that is not a positive number")
+
+    # ---- Derived figures ---------------------------------------------
+
+    def frequency(self, band, vtune, temperature_c=None):
+        """VCO frequency (Hz), interpolated in vtune and held past the table's ends."""
+        if not 0 <= band < BANDS:
+            raise ModelError(f"band code {band} is outside 0 to {BANDS - 1}")
+        vtunes = self.band_vtunes_v
+        row = self.band_hz[band]
+        vtune = min(max(vtune, vtunes[0]), vtunes[-1])
+        index = min(max(bisect.bisect_right(vtunes, vtune) - 1, 0), len(vtunes) - 2)
+        slope = (row[index + 1] - row[index]) / (vtunes[index + 1] - vtunes[index])
+        f = row[index] + slope * (vtune - vtunes[index])
+        if temperature_c is not None:
+            f *= 1 + self.drift_ppm_per_c * 1e-6 * (temperature_c - self.table_temp_c)
+        return f
+
+    def kvco(self, band, vtune, step=0.025):
+        """Oscillator gain (Hz/V) by a central difference."""
+        return (self.frequency(band, vtune + step) - self.frequency(band, vtune - step)) / (2 * step)
+
+    def lock_point(self, target_hz=None):
+        """Band whose mid-table frequency is nearest the target, and its vtune there."""
+        target = target_hz or self.n * self.fref_hz
+        middle = 0.5 * (self.band_vtunes_v[0] + self.band_vtunes_v[-1])
+        band = min(range(BANDS), key=lambda code: abs(self.frequency(code, middle) - target))
+        low, high = self.band_vtunes_v[0], self.band_vtunes_v[-1]
+        if (self.frequency(band, low) - target) * (self.frequency(band, high) - target) > 0:
+            raise ModelError(f"band {band} does not reach {target / 1e9:.4f} GHz in its table")
+        for _ in range(60):
+            mid = 0.5 * (low + high)
+            if (self.frequency(band, low) - target) * (self.frequency(band, mid) - target) <= 0:
+                high = mid
+            else:
+                low = mid
+        return band, 0.5 * (low + high)
+
+    def pump_currents(self, icp_code, gear):
+        scale = self.icp_scale[icp_code] * (self.gear_ratio if gear else 1.0)
+        return self.icp_up_a * scale, self.icp_dn_a * scale
+
+    def r1(self, gear):
+        return self.r1_ohm * (self.r1_gear_ratio if gear else 1.0)
+
+    def tap_v(self, code):
+        if not 0 <= code < TAPS:
+            raise ModelError(f"vt_code {code} is outside 0 to {TAPS - 1}")
+        return (self.tap_base_v + code * self.tap_step_v) * self.vdd / 1.80
+
+    def static_offset_s(self, icp_code=1, gear=False):
+        """Divided-edge lag at which the charge per cycle is zero."""
+        up, down = self.pump_currents(icp_code, gear)
+        return self.pfd_on_s * (down - up) / min(up, down)
+
+    def loop(self, band, vtune, icp_code=1, gear=False):
+        """The linear loop (whirl.loop) at one operating point."""
+        up, down = self.pump_currents(icp_code, gear)
+        return Loop(icp=0.5 * (up + down), r1=self.r1(gear), c1=self.c1_f, c2=self.c2_f,
+                    kvco=self.kvco(band, vtune), n=self.n, fref=self.fref_hz)
+
+    @classmethod
+    def nominal(cls):
+        """Typed-in figures of the block benches at tt (schematic)."""
+        return cls(band_vtunes_v=NOMINAL_VTUNES, band_hz=NOMINAL_BANDS)
+
+
+# Band table of benches/vco.py at tt, schematic, whirl_bias (Hz)
+NOMINAL_VTUNES = (0.40, 0.85, 1.30)
+NOMINAL_BANDS = (
+    (2.5973e9, 2.6478e9, 2.6855e9),
+    (2.5606e9, 2.6096e9, 2.6460e9),
+    (2.5241e9, 2.5717e9, 2.6069e9),
+    (2.4904e9, 2.5366e9, 2.5706e9),
+    (2.4558e9, 2.5009e9, 2.5338e9),
+    (2.4248e9, 2.4687e9, 2.5004e9),
+    (2.3939e9, 2.4367e9, 2.4674e9),
+    (2.3651e9, 2.4069e9, 2.4365e9),
+    (2.3343e9, 2.3753e9, 2.4038e9),
+    (2.3075e9, 2.3475e9, 2.3749e9),
+    (2.2805e9, 2.3197e9, 2.3460e9),
+    (2.2551e9, 2.2936e9, 2.3188e9),
+    (2.2286e9, 2.2662e9, 2.2902e9),
+    (2.2044e9, 2.2413e9, 2.2641e9),
+    (2.1797e9, 2.2158e9, 2.2373e9),
+    (2.1565e9, 2.1916e9, 2.2119e9),
+)
+
+
+# ----------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------
+# State (v1, v2): v1 on C1 behind R1, v2 = vtune on C2. Between events the
+# pump current I and the preset drive are constant, so every segment is
+#
+#     x(t) = base + ramp t + sum_k mode_k exp(rate_k t)
+#
+# Without the preset the difference d = v2 - v1 relaxes with tau = R1 Cs
+# toward I R1 C1 / (C1 + C2), and the total charge grows as I t.
+
+class Segment:
+    def __init__(self, v1, v2, current, r1, c1, c2, hold_v=None, preset_ohm=None):
+        if hold_v is None:
+            total = c1 + c2
+            tau = r1 * c1 * c2 / total
+            charge = c1 * v1 + c2 * v2
+            d_end = current * r1 * c1 / total
+            self.base = np.array([(charge - c2 * d_end) / total, (charge + c1 * d_end) / total])
+            self.ramp = np.array([current / total, current / total])
+            self.modes = [(-1.0 / tau, (v2 - v1 - d_end) * np.array([-c2 / total, c1 / total]))]
+        else:
+            g1, gp = 1.0 / r1, 1.0 / preset_ohm
+            a = np.array([[-g1 / c1, g1 / c1],
+                          [g1 / c2, -(g1 + gp) / c2]])
+            b = np.array([0.0, (current + gp * hold_v) / c2])
+            end = np.linalg.solve(a, -b)
+            rates, vectors = np.linalg.eig(a)
+            weights = np.linalg.solve(vectors, np.array([v1, v2]) - end)
+            self.base = end
+            self.ramp = np.zeros(2)
+            self.modes = [(float(np.real(rates[k])), np.real(vectors[:, k] * weights[k]))
+                          for k in range(2)]
+
+    def state(self, t):
+        x = self.base + self.ramp * t
+        for rate, mode in self.modes:
+            x = x + mode * math.exp(rate * t)
+        return x
+
+    def vtune(self, t):
+        v = self.base[1] + self.ramp[1] * t
+        for rate, mode in self.modes:
+            v += mode[1] * math.exp(rate * t)
+        return v
+
+
+def filter_update(v1, v2, current, dt, r1, c1, c2):
+    """Exact (v1, v2) after dt of constant current into R1-C1 || C2."""
+    x = Segment(v1, v2, current, r1, c1, c2).state(dt)
+    return float(x[0]), float(x[1])
+
+
+# ----------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------
+
+INPUTS = ("band", "itail", "icp", "vt_code", "gear", "cp_en", "preset", "vco_en",
+          "div_sync", "gate_en")
+
+
+@dataclass
+class Comparator:
+    trip: float
+    hysteresis: float
+    rising: bool
+    state: bool = False
+
+    def update(self, v):
+        """Asserted above trip (rising) or below it, with half the hysteresis each way."""
+        half = 0.5 * self.hysteresis
+        if self.rising:
+            self.state = v > self.trip - half if self.state else v > self.trip + half
+        else:
+            self.state = v < self.trip + half if self.state else v < self.trip - half
+        return self.state
+
+
+@dataclass
+class Pfd:
+    up: bool = False
+    down: bool = False
+    reset_at: float = math.inf
+    lead_at: float = math.nan
+    ref_at: float = math.nan
+    div_at: float = math.nan
+
+
+class Pll:
+    def __init__(self, params, seed=1):
+        params.check()
+        self.params = params
+        self.random = np.random.default_rng(seed)
+
+        # controller outputs at reset
+        self.band = 8
+        self.itail = 1
+        self.icp = 1
+        self.vt_code = 32
+        self.gear = False
+        self.cp_en = False
+        self.preset = True
+        self.vco_en = True
+        self.div_sync = False
+        self.gate_en = False
+
+        # test hooks
+        self.reference_on = True
+        self.ref_phase_s = 0.0
+        self.temperature_c = params.table_temp_c
+        self.realign_residual_s = None
+
+        # outputs
+        self.wide = False
+        self.vt_lo = False
+        self.vt_hi = False
+        self.vt_above = False
+        self.phase_error_s = math.nan
+        self.errors = []
+
+        # state
+        self.time = 0.0
+        self.v1 = self.v2 = params.tap_v(self.vt_code)
+        self.cycles = 0.0
+        self.pfd = Pfd()
+        self.wide_at = math.inf
+        self.vco_on_at = 0.0
+        self.last_ref = -math.inf
+        self.realign_div_at = math.inf
+        self.last_reset_at = -math.inf
+        self.held = False
+        self.applied = {name: getattr(self, name) for name in INPUTS}
+        self.monitor_lo = Comparator(params.vt_lo_v, params.vt_lo_hyst_v, rising=False)
+        self.monitor_hi = Comparator(params.vt_hi_v, params.vt_hi_hyst_v, rising=True)
+        self.above = Comparator(0.0, params.hold_hyst_v, rising=True)
+        self._update_flags()
+
+    # ---- Inputs --------------------------------------------------------
+
+    def _apply_inputs(self):
+        """Latch the controls; they act from the last edge on."""
+        previous = self.applied
+        self.applied = {name: int(getattr(self, name)) for name in INPUTS}
+        self.params.tap_v(self.applied["vt_code"])
+        self.params.frequency(self.applied["band"], 0.0)
+        if not 0 <= self.applied["icp"] < 4:
+            raise ModelError(f"icp code {self.applied['icp']} is outside 0 to 3")
+        if self.applied["vco_en"] and not previous["vco_en"]:
+            self.vco_on_at = self.time + self.params.vco_start_s
+        if self.applied["div_sync"] and not previous["div_sync"]:
+            self._start_realignment()
+
+    def _start_realignment(self):
+        self.held = True
+        residual = self.realign_residual_s
+        if residual is None:
+            residual = self.random.uniform(self.params.realign_low_s, self.params.realign_high_s)
+        timeout = self.time + self.params.timeout_restart_s
+        release = self._next_ref_after(self.time)
+        if release + residual <= self.time:
+            release = self._next_ref_after(release)
+        self.realign_div_at = min(release + residual, timeout)
+
+    # ---- Reference -----------------------------------------------------
+
+    def _next_ref_after(self, t):
+        """First reference edge after t, and at least half a period after the last one."""
+        if not self.reference_on:
+            return math.inf
+        period = 1.0 / self.params.fref_hz
+        earliest = max(t, self.last_ref + 0.5 * period)
+        k = math.floor((earliest - self.ref_phase_s) / period) + 1
+        return k * period + self.ref_phase_s
+
+    # ---- Oscillator ----------------------------------------------------
+
+    def _vco_hz(self, vtune, t):
+        if not self.applied["vco_en"] or t < self.vco_on_at:
+            return 0.0
+        vtune = min(max(vtune, 0.0), self.params.vdd)
+        return self.params.frequency(self.applied["band"], vtune, self.temperature_c)
+
+    def _cycles_over(self, segment, start, t):
+        """VCO cycles from start to start + t, by Gauss-Legendre over the segment."""
+        if t <= 0:
+            return 0.0
+        on = max(self.vco_on_at - start, 0.0)
+        if not self.applied["vco_en"] or on >= t:
+            return 0.0
+        half, middle = 0.5 * (t - on), 0.5 * (t + on)
+        total = 0.0
+        for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):
+            s = middle + half * node
+            total += weight * self._vco_hz(segment.vtune(s), start + s)
+        return total * half
+
+    def _div_edge_in(self, segment, start, stop):
+        """Time of the divided edge due before stop, or None."""
+        if self.held or not self.applied["vco_en"]:
+            return None
+        needed = self.params.n - self.cycles
+        if self._cycles_over(segment, start, stop - start) < needed:
+            return None
+        low, high = 0.0, stop - start
+        t = high * needed / max(self._cycles_over(segment, start, high), 1e-30)
+        for _ in range(60):
+            t = min(max(t, low), high)
+            gap = self._cycles_over(segment, start, t) - needed
+            if gap < 0:
+                low = t
+            else:
+                high = t
+            rate = self._vco_hz(segment.vtune(t), start + t)
+            if abs(gap) < 1e-9 or high - low < 1e-16:
+                break
+            t = t - gap / rate if rate > 0 else 0.5 * (low + high)
+        return start + t
+
+    # ---- Pump and filter -----------------------------------------------
+
+    def _pump_current(self):
+        if not self.applied["cp_en"]:
+            return 0.0
+        up, down = self.params.pump_currents(self.applied["icp"], self.applied["gear"])
+        return up * self.pfd.up - down * self.pfd.down
+
+    def _segment(self):
+        p = self.params
+        r1 = p.r1(self.applied["gear"])
+        if self.applied["preset"]:
+            return Segment(self.v1, self.v2, self._pump_current(), r1, p.c1_f, p.c2_f,
+                           p.tap_v(self.applied["vt_code"]), p.preset_ohm)
+        return Segment(self.v1, self.v2, self._pump_current(), r1, p.c1_f, p.c2_f)
+
+    def _advance(self, segment, t):
+        dt = t - self.time
+        self.cycles += self._cycles_over(segment, self.time, dt)
+        self.v1, self.v2 = (float(value) for value in segment.state(dt))
+
+        # the pump leaves its compliance at the rails
+        self.v1 = min(max(self.v1, 0.0), self.params.vdd)
+        self.v2 = min(max(self.v2, 0.0), self.params.vdd)
+        self.time = t
+
+    # ---- PFD -----------------------------------------------------------
+
+    def _pfd_edge(self, name, t):
+        pfd = self.pfd
+        if pfd.reset_at < math.inf:
+            return
+
+        # leading edge opens the wide window
+        if not (pfd.up or pfd.down):
+            pfd.lead_at = t
+            self.wide_at = t + self.params.wide_window_s
+        if name == "ref":
+            pfd.up, pfd.ref_at = True, t
+        else:
+            pfd.down, pfd.div_at = True, t
+        if pfd.up and pfd.down:
+            pfd.reset_at = t + self.params.pfd_on_s
+            self._record_error(pfd.div_at - pfd.ref_at, t)
+
+    def _pfd_reset(self):
+        self.last_reset_at = self.pfd.reset_at
+        self.pfd = Pfd(lead_at=self.pfd.lead_at)
+
+    def _wide_close(self):
+        """Register wide: an output has been on longer than the threshold."""
+        pfd = self.pfd
+        end = self.time if (pfd.up or pfd.down) else self.last_reset_at
+        self.wide = (end - pfd.lead_at) > self.params.wide_threshold_s
+        self.wide_at = math.inf
+
+    def _record_error(self, error, t):
+        self.phase_error_s = error
+        self.errors.append((t, error))
+        if len(self.errors) > HISTORY:
+            del self.errors[:len(self.errors) - HISTORY]
+
+    # ---- Monitors --------------------------------------------------------
+
+    def _update_flags(self):
+        self.vt_lo = self.monitor_lo.update(self.v2)
+        self.vt_hi = self.monitor_hi.update(self.v2)
+        self.above.trip = self.params.tap_v(self.applied["vt_code"]) + self.params.hold_offset_v
+        self.vt_above = self.above.update(self.v2)
+
+    # ---- Edges -----------------------------------------------------------
+
+    def next_edge(self):
+        """Advance to the next rising edge of the reference or of clk_div."""
+        self._apply_inputs()
+        while True:
+            segment = self._segment()
+            events = {
+                "ref": self._next_ref_after(self.time),
+                "reset": self.pfd.reset_at,
+                "window": self.wide_at,
+                "vco": self.vco_on_at if self.vco_on_at > self.time else math.inf,
+                "realign": self.realign_div_at,
+            }
+            name = min(events, key=events.get)
+            t = events[name]
+            if not math.isfinite(t):
+                t = self.time + 1.0 / self.params.fref_hz
+                name = "idle"
+            found = self._div_edge_in(segment, self.time, t)
+            if found is not None and found < t:
+                name, t = "div", found
+            self._advance(segment, t)
+
+            if name == "ref":
+                self.last_ref = t
+                self._pfd_edge("ref", t)
+                self._update_flags()
+                return t, "ref"
+            if name == "realign":
+                self.held = False
+                self.realign_div_at = math.inf
+                self.cycles = 0.0
+                if self._vco_hz(self.v2, t) == 0:
+                    continue
+            if name in ("div", "realign"):
+                self.cycles = 0.0
+                self._pfd_edge("div", t)
+                self._update_flags()
+                return t, "div"
+            if name == "reset":
+                self._pfd_reset()
+            elif name == "window":
+                self._wide_close()
+
+    # ---- Checks ------------------------------------------------------------
+
+    @property
+    def vtune(self):
+        return self.v2
+
+    @property
+    def frequency_hz(self):
+        return self._vco_hz(self.v2, self.time)
+
+    def static_offset_s(self):
+        return self.params.static_offset_s(self.applied["icp"], self.applied["gear"])
+
+    def locked_within(self, ps, cycles=16):
+        """The last cycles' phase errors all lie within ps of the static offset."""
+        if len(self.errors) < cycles:
+            return False
+        period = 1.0 / self.params.fref_hz
+        recent = self.errors[-cycles:]
+        times = [t for t, _ in recent]
+        if self.time - times[-1] > 1.5 * period or max(np.diff(times)) > 1.5 * period:
+            return False
+        offset = self.static_offset_s()
+        return all(abs(error - offset) <= ps * 1e-12 for _, error in recent)
+
+
+# ----------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------
+
+def bandwidth_margin(value, low, high):
+    """Distance inside the nearer limit, negative once outside."""
+    return min(value - low, high - value)
+
+
+def worst_bandwidth(values, low=1.5e6, high=4.0e6):
+    """(name, value) nearest to a limit, or furthest beyond one."""
+    figures = checked(values)
+    name = min(figures, key=lambda key: bandwidth_margin(figures[key], low, high))
+    return name, figures[name]
+
+
+def worst_peaking(values):
+    figures = checked(values)
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+def checked(values):
+    if not values:
+        raise ModelError("no figures to choose from")
+    figures = {}
+    for name, value in values.items():
+        try:
+            value = float(value)
+        except (TypeError, ValueError) as exc:
+            raise ModelError(f"figure {name} is not a number ({value!r})") from exc
+        if not math.isfinite(value):
+            raise ModelError(f"figure {name} is not finite")
+        figures[name] = value
+    return figures
