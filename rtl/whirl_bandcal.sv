@@ -25,6 +25,7 @@ module whirl_bandcal (
     localparam int         CHECK_CYCLES   = 32;
     localparam int         RESTORE_CYCLES = 64;
     localparam int         CHECK_STEPS    = 2;
+    localparam int         STEADY_SAMPLES = 4;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -48,6 +49,8 @@ module whirl_bandcal (
     logic [1:0]  check_steps;
     logic [3:0]  best_band;
     logic [9:0]  best_distance;
+    logic [2:0]  low_run;
+    logic [2:0]  high_run;
 
     // ------------------------------------------------------------------
     // Window of each step
@@ -76,6 +79,29 @@ module whirl_bandcal (
     assign error    = {1'b0, count} - {1'b0, target};
     assign fast     = !error[10];
     assign distance = fast ? error[9:0] : 10'(-error);
+
+    // ------------------------------------------------------------------
+    // Window flags
+    // ------------------------------------------------------------------
+
+    // A flag counts only when it held for the last few samples, because the
+    // pump's ripple on vtune can toggle a comparator once a cycle while the
+    // loop pulls in.
+    logic low_steady;
+    logic high_steady;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            low_run  <= '0;
+            high_run <= '0;
+        end else begin
+            low_run  <= !vt_lo ? '0 : low_run + 3'(low_run != 3'(STEADY_SAMPLES));
+            high_run <= !vt_hi ? '0 : high_run + 3'(high_run != 3'(STEADY_SAMPLES));
+        end
+    end
+
+    assign low_steady  = low_run == 3'(STEADY_SAMPLES);
+    assign high_steady = high_run == 3'(STEADY_SAMPLES);
 
     // ------------------------------------------------------------------
     // Search and check
@@ -184,17 +210,17 @@ module whirl_bandcal (
                     timer <= timer + 7'd1;
                     if (timer == 7'(CHECK_CYCLES - 1)) begin
                         timer <= '0;
-                        if (!vt_lo && !vt_hi) begin
+                        if (!low_steady && !high_steady) begin
                             state <= PASSED;
-                        end else if ((vt_hi && band == 4'b0000) ||
-                                     (!vt_hi && band == 4'b1111)) begin
+                        end else if ((high_steady && band == 4'b0000) ||
+                                     (!high_steady && band == 4'b1111)) begin
                             loop_closed <= 1'b0;
                             state       <= FAILED;
                         end else if (check_steps == 2'(CHECK_STEPS)) begin
                             state <= PASSED;
                         end else begin
                             // vtune high asks for a faster band, a lower code
-                            band        <= vt_hi ? band - 4'd1 : band + 4'd1;
+                            band        <= high_steady ? band - 4'd1 : band + 4'd1;
                             check_steps <= check_steps + 2'd1;
                             loop_closed <= 1'b0;
                             state       <= CHECK_RESTORE;

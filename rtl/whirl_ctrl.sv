@@ -133,15 +133,27 @@ module whirl_ctrl #(
     // Inputs into clk_div
     // ------------------------------------------------------------------
 
-    localparam int INPUT_WIDTH = 19;
-
-    logic [INPUT_WIDTH-1:0] inputs_raw;
-    logic [INPUT_WIDTH-1:0] inputs_sync;
-
+    // The loop flags each get their own synchroniser, straight on the port
     logic       wide_sync;
     logic       vt_lo_sync;
     logic       vt_hi_sync;
     logic       vt_above_sync;
+
+    whirl_sync #(.WIDTH(1)) wide_synchroniser (
+        .clk (clk_div), .rst_n (rst_sync_n), .d (wide), .q (wide_sync));
+    whirl_sync #(.WIDTH(1)) vt_lo_synchroniser (
+        .clk (clk_div), .rst_n (rst_sync_n), .d (vt_lo), .q (vt_lo_sync));
+    whirl_sync #(.WIDTH(1)) vt_hi_synchroniser (
+        .clk (clk_div), .rst_n (rst_sync_n), .d (vt_hi), .q (vt_hi_sync));
+    whirl_sync #(.WIDTH(1)) vt_above_synchroniser (
+        .clk (clk_div), .rst_n (rst_sync_n), .d (vt_above), .q (vt_above_sync));
+
+    // Requests and register fields
+    localparam int FIELD_WIDTH = 15;
+
+    logic [FIELD_WIDTH-1:0] fields_raw;
+    logic [FIELD_WIDTH-1:0] fields_sync;
+
     logic       stby_sync;
     logic       en_sync;
     logic       cold_sync;
@@ -151,25 +163,22 @@ module whirl_ctrl #(
     logic       ctrl_manual_sync;
     logic [3:0] band_manual_sync;
 
-    assign inputs_raw = {band_manual, ctrl_itail, ctrl_icp, ctrl_manual, ctrl_recal,
-                         ctrl_standby, ctrl_enable, cold, en, stby,
-                         vt_above, vt_hi, vt_lo, wide};
+    assign fields_raw = {band_manual, ctrl_itail, ctrl_icp, ctrl_manual, ctrl_recal,
+                         ctrl_standby, ctrl_enable, cold, en, stby};
 
     whirl_sync #(
-        .WIDTH       (INPUT_WIDTH),
+        .WIDTH       (FIELD_WIDTH),
         .RESET_VALUE ({4'b1000, 2'b01, 2'b01, 1'b0, 1'b0,
-                       1'b0, 1'b1, 1'b1, 1'b1, 1'b0,
-                       1'b0, 1'b0, 1'b0, 1'b0})
-    ) input_synchroniser (
+                       1'b0, 1'b1, 1'b1, 1'b1, 1'b0})
+    ) field_synchroniser (
         .clk   (clk_div),
         .rst_n (rst_sync_n),
-        .d     (inputs_raw),
-        .q     (inputs_sync)
+        .d     (fields_raw),
+        .q     (fields_sync)
     );
 
     assign {band_manual_sync, itail, icp, ctrl_manual_sync, ctrl_recal_sync,
-            ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync, stby_sync,
-            vt_above_sync, vt_hi_sync, vt_lo_sync, wide_sync} = inputs_sync;
+            ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync, stby_sync} = fields_sync;
 
     logic sleep_request;
     logic recal_last;

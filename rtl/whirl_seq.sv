@@ -248,7 +248,7 @@ module whirl_seq #(
 
     assign cal_start      = state == START && timer == 7'(AMPLITUDE_CYCLES) &&
                             ref_present && !cold && !sleep_request;
-    assign cal_abort      = state == START || (state == CAL && (request || recal_now || !ref_clean));
+    assign cal_abort      = (state == START && !cal_start) || (state == CAL && (request || recal_now || !ref_clean));
     assign track_clear    = state == START;
     assign cold_clear     = state == START;
     assign lockdet_enable = state == ACQUIRE || state == LOCKED;

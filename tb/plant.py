@@ -3,27 +3,34 @@
 # ======================================================================
 import dataclasses
 
-from standin import Params, Pll, close_loop  # noqa: F401
+import numpy as np
+
+from whirl.cosim import close_loop  # noqa: F401
+from whirl.model import Params, Pll  # noqa: F401
 
 TARGET_HZ = 2.4e9
+CENTRE_V = 0.85
 
 
 def detune(params, shift_hz, code=None, share=None, step_hz=None, vtune=None):
-    """A copy of params with the band table moved.
+    """A copy of params with its band table moved.
 
-    shift_hz moves every band. With code, the band table gets uniform steps
-    of step_hz and code sits share of a step below the target at 0.85 V,
-    or has its lock point at vtune."""
-    params = dataclasses.replace(params)
-    params.f_band0_hz += shift_hz
-    if code is None:
-        return params
-    if step_hz is not None:
-        params.steps_hz = [step_hz] * 16
-    step = params.step_hz(code)
-    if vtune is not None:
-        at_code = TARGET_HZ - params.kvco_hz_per_v * (vtune - 0.85)
-    else:
-        at_code = TARGET_HZ - (share or 0.0) * step
-    params.f_band0_hz = at_code + sum(params.step_hz(k) for k in range(code))
-    return params
+    shift_hz moves every band. With code, the bands get even steps of
+    step_hz (by default the table's mean step) and keep their own tuning
+    curves, and band code sits share of a step below the target at 0.85 V,
+    or reaches the target at vtune."""
+    vtunes = np.asarray(params.band_vtunes_v, dtype=float)
+    table = np.asarray(params.band_hz, dtype=float) + shift_hz
+    if code is not None:
+        centres = np.array([np.interp(CENTRE_V, vtunes, row) for row in table])
+        shapes = table - centres[:, None]
+        if step_hz is None:
+            step_hz = (centres[0] - centres[-1]) / (len(centres) - 1)
+        if vtune is not None:
+            centre = TARGET_HZ - np.interp(vtune, vtunes, shapes[code])
+        else:
+            centre = TARGET_HZ - (share or 0.0) * step_hz
+        bands = np.arange(len(centres))
+        table = (centre - (bands - code) * step_hz)[:, None] + shapes
+    rows = tuple(tuple(float(value) for value in row) for row in table)
+    return dataclasses.replace(params, band_hz=rows)
