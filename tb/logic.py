@@ -116,15 +116,15 @@ def crashed_tests(results_xml):
 # Runs
 # ======================================================================
 
-def reset_test(workdir):
-    image = workdir / "reset_test.vvp"
+def reset_test(workdir, sources=SOURCES):
+    image = Path(workdir) / "reset_test.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
-                            str(ROOT / "tb" / "reset_test.sv"), *map(str, SOURCES)],
+                            str(ROOT / "tb" / "reset_test.sv"), *map(str, sources)],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError("iverilog failed on the reset test:\n" + build.stderr)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    (workdir / "reset_test.log").write_text(run.stdout + run.stderr)
+    (Path(workdir) / "reset_test.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError("vvp failed on the reset test:\n" + run.stderr)
     return parse_reset(run.stdout)

@@ -281,6 +281,8 @@ async def cold_start(dut):
     verdict = Verdict("cold_start")
     bench, locked = await locked_bench(dut)
     verdict.check(locked, "no lock within 25 us")
+    dut._log.info(f"cold_start: lock at {now_s() * 1e6:.2f} us of sim time, band {bench.value('band')}, "
+                  f"vtune {bench.pll.vtune:.3f} V")
     if locked:
         verdict.check(0.6 <= bench.pll.vtune <= 1.1, f"vtune {bench.pll.vtune:.3f} V out of window")
         verdict.check(await bench.tracked(), "VTUNE never valid after lock")
@@ -715,6 +717,7 @@ async def standby_step_phases(dut):
             verdict.check(False, f"phase {phase}: no relock")
             break
         await bench.wait(0.3e-6)
+    dut._log.info(f"standby_step_phases: held tap at most {worst * 1e3:.1f} mV from vtune")
     verdict.check(worst <= 0.025, f"held tap up to {worst * 1e3:.1f} mV from vtune")
     await bench.stop()
     verdict.close(bench)
@@ -891,6 +894,8 @@ async def relock_worst_tap(dut):
         took = now_s() - exit_at
         if not relocked or not bench.locked() and not await bench.lock(2e-6):
             slow.append(f"residual {pll.realign_residual_s * 1e12:.0f} ps (tap error {error * 1e3:.1f} mV)")
+        dut._log.info(f"relock_worst_tap: residual {pll.realign_residual_s * 1e12:.0f} ps, "
+                      f"tap error {error * 1e3:.1f} mV, within 5 ps after {took * 1e6:.2f} us")
         verdict.check(abs(error) <= 0.025, f"tap error {error * 1e3:.1f} mV")
         verdict.check(took < 3e-6, f"relock took {took * 1e6:.2f} us")
         await bench.stop()

@@ -1,0 +1,159 @@
+# whirl_ctrl
+
+## 1 Design
+
+whirl_ctrl is the controller of WHIRL, written as synthesisable SystemVerilog under rtl/. It runs from clk_div, the divided VCO at 100 MHz. Two small parts run in other domains: a 2-bit counter clocked by the reference, and the APB3 register block clocked by pclk. Every crossing passes a two-flop synchroniser (whirl_sync).
+
+The modules are listed in the following table.
+
+| Module | Function |
+|---|---|
+| whirl_ctrl | top level, reset synchroniser, cold-start flag and standby flip-flop |
+| whirl_seq | sequencer state machine, registered analog controls and the gear counter |
+| whirl_bandcal | binary band search by counting and the closed-loop vtune check |
+| whirl_lockdet | lock after 64 quiet cycles, loss of lock on two wide cycles in 16 |
+| whirl_refmon | reference-domain counter, toggle synchroniser, loss and return of the reference |
+| whirl_track | successive approximation and tracking of vtune on whirl_vtdac, committed code and valid bit |
+| whirl_regs | APB3 registers, status synchronisers and sticky flags |
+| whirl_sync | two-flop synchroniser for a vector of levels |
+
+The reference-domain counter divides the reference by 4, so its top bit holds each level for 20 ns and is sampled at least once by clk_div anywhere from 90 to 110 MHz. Each change of the synchronised bit is a reference edge for the controller and stands for two reference cycles. The band search counts clk_div cycles between these edges. Every other count of reference cycles (the 32-cycle check, the 16-cycle tracking interval, GEAR_CYCLES, lock and loss of lock) is counted in clk_div cycles, which equal reference cycles once the loop is near lock.
+
+The loop flags wide, vt_lo, vt_hi and vt_above each have their own synchroniser connected straight to the port. The reset is asserted asynchronously and released through a synchroniser on clk_div. The port ref is a SystemVerilog keyword, so it is declared as the escaped identifier `\ref`, whose name in the netlist and in cocotb is ref.
+
+## 2 Ports
+
+The ports are listed in the following table with their values during reset.
+
+| Port | Dir | Reset | Function |
+|---|---|---|---|
+| clk_div | in | | divided VCO, the logic clock |
+| ref | in | | buffered reference |
+| rst_n | in | | asynchronous reset, low active |
+| en | in | | enable; low stops the VCO and holds a cold start |
+| stby | in | | standby request |
+| wide, vt_lo, vt_hi, vt_above | in | | PFD lock-window flag, vtune window, vtune above the held tap |
+| pclk, presetn, psel, penable, pwrite, paddr[3:0], pwdata[7:0] | in | | APB3 bus |
+| prdata[7:0] | out | 0 | read data, registered in the setup phase |
+| pready | out | 1 | tied high, no wait states |
+| band[3:0] | out | 1000 | capacitor bank code |
+| itail[1:0], icp[1:0] | out | 01, 01 | tail and pump trims from CTRL |
+| vt_code[5:0] | out | 32 | whirl_vtdac tap |
+| gear | out | 0 | pump current × 4, R1 halved |
+| cp_en | out | 0 | pump enable |
+| preset | out | 1 | vtune connected to vhold |
+| vco_en | out | 1 | low stops the VCO |
+| div_sync | out | 0 | one-cycle realignment request |
+| gate_en | out | 0 | output gate |
+| lock | out | 0 | lock status |
+
+## 3 Sequencer
+
+All analog controls are registered in whirl_seq, so none of them can glitch. The states are listed in the following table.
+
+| State | preset | cp_en | gate_en | Leaves for |
+|---|---|---|---|---|
+| START | 1 | 0 | 0 | CAL after 64 cycles with the reference present (32 clean cycles) |
+| CAL | from whirl_bandcal | from whirl_bandcal | 0 | ACQUIRE when the check passes, FAIL, START when the reference stops or on recalibration |
+| REALIGN | 0 | 1 | 0 | ACQUIRE after one cycle, with div_sync raised and gear restarted |
+| ACQUIRE | 0 | 1 | 0 | LOCKED on lock, NOREF on loss of reference |
+| LOCKED | 0 | 1 | 1 | ACQUIRE on loss of lock, NOREF on loss of reference |
+| NOREF | 1 | 0 | 0 | REALIGN when the reference has been present for 32 cycles |
+| ENTRY | as before | as before | 0 | CLOSE after 2 cycles, and after the hold approximation when it runs |
+| CLOSE | 1 | 0 | 0 | STOP after 2 cycles |
+| STOP | 1 | 0 | 0 | STANDBY, setting the standby flip-flop |
+| STANDBY | 1 | 0 | 0 | EXIT_WAIT once the standby flip-flop is clear |
+| EXIT_WAIT | 1 | 0 | 0 | after 8 cycles: REALIGN if the reference toggled, else NOREF |
+| FAIL | 1 | 0 | 0 | START on recalibration |
+
+A standby request (stby, CTRL.standby, en low or CTRL.enable low) moves every running state to ENTRY. Recalibration, reset and a cold start clear the valid bit and return the band to 1000. Loss of the reference during CAL restarts the calibration from the preset, and so does a standby request there, whose exit goes to START. At the end of EXIT_WAIT the sequencer goes to START after a cold start or while uncalibrated, and to FAIL after a failed calibration. gear is high for GEAR_CYCLES (160) cycles from each div_sync while the pump is enabled.
+
+The standby flip-flop sets only at the end of the entry and is cleared asynchronously while neither stby nor CTRL.standby is asserted and en and CTRL.enable are both high. vco_en is its inverse, so the VCO stops only if it did set, and a request that ends early lets the sequencer run straight through EXIT_WAIT. A second flop is set asynchronously while en or CTRL.enable is low and cleared in START, so an enable pulse that comes and goes while the clock is stopped still causes a cold start. The first 3 cycles of EXIT_WAIT ignore the reference toggle, because the synchronisers still hold what they saw before the clock stopped.
+
+## 4 Band search and vtune check
+
+The search starts from 1000 with the preset closed and the pump off, and settles one bit per window, MSB first. A count at or above the window's length keeps the trial bit, because a higher code lowers the frequency. After 4 cycles of settling, each window starts on a reference edge. The windows are listed in the following table.
+
+| Step | Reference cycles | Decision |
+|---|---|---|
+| 0 to 2 | 64, 64, 128 | bits 3 to 1 |
+| 3 | 256 | bit 0 |
+| 4 | 256 | the other code of the pair that brackets the target, kept if its count error is smaller |
+
+COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear. After 32 cycles a steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for 64 cycles and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. With CTRL.manual set, the search and check are skipped and BAND.manual is used.
+
+## 5 Tracking
+
+When lock asserts, whirl_track runs a 6-bit successive approximation on vt_above, with 8 cycles of settling a bit, and then steps vt_code by one on vt_above every 16 cycles. An interval is clean when the synchronised reference toggle came within every 4 cycles and wide never rose. A step, or the approximation's result, is committed after the following interval is clean and 8 more cycles stay clean, so that a reference stopping just before a tick is seen through the toggle synchroniser first. The committed code is the lower code of each step, which is the lower code of a dithering pair. An unclean interval drops the pending step and returns vt_code to the committed code.
+
+The valid bit is set by the first commit and cleared by reset, recalibration, a cold start and any change of band. Whenever the preset is closed, vt_code is the committed code if it is valid and code 32 otherwise. At standby entry with the loop closed, a calibrated band and the valid bit clear, the approximation runs before the pump is disabled. Its result is committed after 8 clean cycles, with wide ignored because the loop may still be settling.
+
+## 6 Registers
+
+The registers are 8 bits wide at byte addresses. They are listed in the following table.
+
+| Address | Name | Access | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | read and write | 0x51 |
+| 0x1 | BAND | bits 3:0 read and write, bits 7:4 read only | 0x08 |
+| 0x2 | STATUS | read only, bits 1 and 5 cleared by writing 1 | 0x00 |
+| 0x3 | COUNT | read only | 0x00 |
+| 0x4 | VTUNE | read only | 0x00 |
+
+The fields of CTRL are listed in the following table.
+
+| Bits | Field | Function |
+|---|---|---|
+| 0 | enable | with the en pin, runs the controller; low acts as en low |
+| 1 | standby | standby request, with the stby pin |
+| 2 | recalibrate | writing 1 starts a new search, reads 0 |
+| 3 | manual | use BAND.manual instead of the search |
+| 5:4 | icp | pump current trim |
+| 7:6 | itail | tail current trim |
+
+BAND holds the manual code in bits 3:0 and reads back the band in use in bits 7:4. VTUNE reads the committed code in bits 5:0 and the valid bit in bit 7. The fields of STATUS are listed in the following table.
+
+| Bit | Field | Function |
+|---|---|---|
+| 0 | locked | lock output |
+| 1 | lock lost | sticky, set by each loss of lock |
+| 2 | reference lost | loss of reference declared |
+| 3 | calibrated | the band check passed |
+| 4 | calibration failed | an end code left vtune outside the window |
+| 5 | vtune out of window | sticky, set while locked with vt_lo or vt_hi |
+| 6 | output on | gate_en |
+| 7 | standby | the standby flip-flop is set |
+
+Status crosses into pclk through whirl_sync. A word is taken only when two successive samples agree, so COUNT and VTUNE are never read half updated. Recalibration crosses as a toggle, and the other CTRL and BAND fields as levels, so icp and itail may pass one cycle of a mixed code when they are written while the loop runs.
+
+## 7 Verification
+
+`python3 tb/logic.py` runs the reset test and then the cocotb bench (cocotb 2.1, Icarus 13 with -g2012) on whirl_ctrl, closed around the edge-by-edge model whirl.model with Params.nominal() through whirl.cosim. The bench prints one line per case, `failures` and `unknown_outputs`, and has no corners because the logic and the model's nominal figures are the same at every corner. The reset test (tb/reset_test.sv) holds rst_n and presetn low for 200 ns with all three clocks running, releases them and samples all 30 output bits every 0.5 ns for 700 ns. unknown_outputs counts the bits that were x or z in any sample.
+
+The cases set the band table of the model with tb/plant.py and are listed in the following table.
+
+| Case | Contents |
+|---|---|
+| reset_values | outputs during reset against section 2 |
+| cold_start | search, check, lock, valid code, registers read back |
+| cal_fail_above_band0, cal_fail_below_band15 | band table moved by -350 and +400 MHz: calibration fails, gate stays closed |
+| ref_late_start | reference starting 5 us after reset |
+| ref_loss_search_w0 to w4 | reference removed in each search window for 1 us: restart from the preset, same band |
+| ref_loss_mid_lock | loss while locked: gate closed, pump off, preset on the committed code, VTUNE kept, relock |
+| ref_loss_after_step | reference removed 0 to 15 cycles after a tracking step: VTUNE must not change |
+| ref_loss_realign_check, _return, _exit | reference removed on the div_sync of the check, of a return and of a standby exit: clk_div keeps running, the loss is declared, relock on the same band |
+| standby_pin, standby_register | entry and exit by stby and by CTRL.standby, and a register pulse |
+| standby_pin_pulses | stby pulses of 1 to 8 cycles |
+| standby_pin_and_register | overlapping requests in both orders |
+| standby_during_exit_wait | stby again 1 to 8 cycles into the exit wait |
+| standby_late_reference | reference returning 0.3 us after the exit: no div_sync, preset stays closed |
+| standby_step_phases | standby at 32 phases around a tracking step: held tap within 25 mV of vtune |
+| standby_before_lock | standby 30 cycles after the check, before lock: a valid code is held |
+| en_low_search, en_low_locked | en low during the search and while locked, then a cold start |
+| target_3tenths_step to target_5tenths_step | target 0.3, 0.4 and 0.5 step from band 7 at 16 reference phases, 22 and 40 MHz steps of both signs |
+| temperature_ramp_up, _down | ramp between -40 and 125 C after calibration: no realignment, flag set only if vtune left the window |
+| relock_worst_tap | lock point 1 mV under a tap, standby, relock with the residual swept over a VCO period |
+| wide_errors | reference phase steps of ±1 to 9 ns: lock drops exactly when two wide cycles fall in 16 |
+| recalibrate, manual_band | register-driven recalibration and manual band |
+
+The model can only see vco_en rise at an edge, so standby_late_reference stops the reference at the exit itself rather than during the standby. A target case passes when the loop locks with neither vt_lo nor vt_hi asserted and vtune inside 0.4 to 1.3 V.
