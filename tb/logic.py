@@ -151,6 +151,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/runs/logic"))
     parser.add_argument("--case", action="append", help="run only these cases")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case fails")
     args = parser.parse_args()
     workdir = Path(args.dir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -169,9 +170,10 @@ def main():
     for name in cases:
         passed, reason = verdicts[name]
         print(f"case {name} {'pass' if passed else 'FAIL'}" + (f" {reason}" if reason else ""))
-    print(f"failures = {sum(not passed for passed, _ in verdicts.values())}")
+    failures = sum(not passed for passed, _ in verdicts.values())
+    print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
-    return 0
+    return 1 if args.strict and (failures or unknown_outputs) else 0
 
 
 if __name__ == "__main__":

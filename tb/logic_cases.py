@@ -1,6 +1,7 @@
 # ======================================================================
 # logic_cases.py  Cases of the controller logic bench
 # ======================================================================
+import dataclasses
 import json
 import math
 import os
@@ -872,9 +873,12 @@ async def temperature_ramp_down(dut):
 async def relock_worst_tap(dut):
     verdict = Verdict("relock_worst_tap")
     slow = []
+    worst = 0.0
     for k in range(8):
-        params = Params.nominal()
-        params = detune(params, 0.0, code=7, vtune=tap_v(41) - 0.001)
+        # Comparator 10 mV high with no hysteresis, lock point 9 mV above
+        # tap 41: the hold keeps tap 40, about 23 mV under the lock point.
+        params = dataclasses.replace(Params.nominal(), hold_offset_v=0.010, hold_hyst_v=0.5e-3)
+        params = detune(params, 0.0, code=7, vtune=tap_v(41) + 0.009)
         pll = Pll(params, seed=1 + k)
         bench = Bench(dut, pll)
         await bench.start()
@@ -885,21 +889,23 @@ async def relock_worst_tap(dut):
         await bench.wait(1e-6)
         held = bench.committed()
         error = pll.vtune - tap_v(held)
+        worst = max(worst, abs(error))
         dut.stby.value = 1
-        await bench.wait(1e-6)
+        await bench.wait(5e-6)
         pll.realign_residual_s = (k - 4) * 417e-12 / 8
         dut.stby.value = 0
         exit_at = now_s()
-        relocked = await bench.wait_for(lambda: pll.locked_within(5), 3e-6, 10e-9)
+        relocked = await bench.wait_for(lambda: pll.locked_within(5), 2e-6, 10e-9)
         took = now_s() - exit_at
-        if not relocked or not bench.locked() and not await bench.lock(2e-6):
-            slow.append(f"residual {pll.realign_residual_s * 1e12:.0f} ps (tap error {error * 1e3:.1f} mV)")
         dut._log.info(f"relock_worst_tap: residual {pll.realign_residual_s * 1e12:.0f} ps, "
                       f"tap error {error * 1e3:.1f} mV, within 5 ps after {took * 1e6:.2f} us")
-        verdict.check(abs(error) <= 0.025, f"tap error {error * 1e3:.1f} mV")
-        verdict.check(took < 3e-6, f"relock took {took * 1e6:.2f} us")
+        if not relocked:
+            slow.append(f"{pll.realign_residual_s * 1e12:.0f} ps")
+        verdict.check(bench.value("band") == 7, f"band {bench.value('band')} after the relock")
         await bench.stop()
-    verdict.check(not slow, "no relock for " + ", ".join(slow))
+    verdict.check(worst >= 0.015, f"tap error only {worst * 1e3:.1f} mV, not the worst case")
+    verdict.check(worst <= 0.025, f"tap error {worst * 1e3:.1f} mV over 25 mV")
+    verdict.check(not slow, "not within 5 ps 2 us after the exit for residuals " + ", ".join(slow))
     verdict.close()
 
 

@@ -152,7 +152,7 @@ The cases set the band table of the model with tb/plant.py and are listed in the
 | en_low_search, en_low_locked | en low during the search and while locked, then a cold start |
 | target_3tenths_step to target_5tenths_step | target 0.3, 0.4 and 0.5 step from band 7 at 16 reference phases, 22 and 40 MHz steps of both signs |
 | temperature_ramp_up, _down | ramp between -40 and 125 C after calibration: no realignment, flag set only if vtune left the window |
-| relock_worst_tap | lock point 1 mV under a tap, standby, relock with the residual swept over a VCO period |
+| relock_worst_tap | comparator 10 mV high and lock point 9 mV above tap 41, so tap 40 is held 23 mV low for 5 us of standby: within 5 ps 2 us after the exit, residual swept over a VCO period |
 | wide_errors | reference phase steps of ±1 to 9 ns: lock drops exactly when two wide cycles fall in 16 |
 | recalibrate, manual_band | register-driven recalibration and manual band |
 
