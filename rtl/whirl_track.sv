@@ -186,8 +186,12 @@ module whirl_track (
                                 pending      <= 1'b1;
                                 pending_code <= step_code < vt_code ? step_code : vt_code;
                                 vt_code      <= step_code;
-                            end else begin
+                            end else if (valid) begin
                                 vt_code <= held_code;
+                            end else begin
+                                // Approximation spoilt, run it again
+                                vt_code <= held_code;
+                                state   <= IDLE;
                             end
                         end
                     end

@@ -157,3 +157,17 @@ The cases set the band table of the model with tb/plant.py and are listed in the
 | recalibrate, manual_band | register-driven recalibration and manual band |
 
 The model can only see vco_en rise at an edge, so standby_late_reference stops the reference at the exit itself rather than during the standby. A target case passes when the loop locks with neither vt_lo nor vt_hi asserted and vtune inside 0.4 to 1.3 V.
+
+## 8 Results
+
+The results below come from `python3 tb/logic.py` on whirl.model with Params.nominal(), in about 2.5 minutes of one core. They are listed in the following table.
+
+| Figure | Value |
+|---|---|
+| failures | 1 of 34 cases (target_4tenths_step, 4 of 16 starts, logic-check-transient.md) |
+| unknown_outputs | 0 of 30 output bits |
+| cold start, reset to lock | 9.8 us, band 7, vtune 0.77 V |
+| held tap from vtune, standby at 32 phases around a tracking step | 4.7 mV at most |
+| within 5 ps of lock after a standby exit with the tap held 23.3 mV low | 0.65 to 1.30 us over residuals of -208 to +156 ps |
+
+With tests/faults/bandcal_skip_vtune_check.patch applied, the bench reports 5 failures: cal_fail_above_band0 and cal_fail_below_band15 (calibration no longer fails) and the three target cases.
