@@ -133,6 +133,25 @@ def test_higher_band_code_is_lower_in_frequency():
                for code in range(15))
 
 
+def test_first_edge_after_realignment_is_a_period_after_release():
+    params = Params.nominal()
+    pll = locked_pll(params)
+    while pll.next_edge()[1] != "div":
+        pass
+    pll.realign_residual_s = -150e-12
+    pll.div_sync = True
+    held_at = pll.time
+    refs = []
+    while True:
+        time, name = pll.next_edge()
+        pll.div_sync = False
+        if name == "div":
+            break
+        refs.append(time)
+    release = min(t for t in refs if t > held_at + params.sync_setup_s)
+    assert time == pytest.approx(release + 1 / params.fref_hz - 150e-12, abs=1e-15)
+
+
 def test_realignment_without_reference_times_out():
     params = Params.nominal()
     pll = locked_pll(params)

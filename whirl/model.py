@@ -11,7 +11,7 @@ from whirl.loop import Loop
 
 BANDS = 16
 TAPS = 64
-HISTORY = 4096
+HISTORY = 200000
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(6)
 
 
@@ -32,6 +32,7 @@ class Params:
     realign_low_s:        float = -212e-12
     realign_high_s:       float = 170e-12
     timeout_restart_s:    float = 37.1e-9
+    sync_setup_s:         float = 0.5e-9
 
     # oscillator
     band_vtunes_v:        tuple = ()
@@ -83,7 +84,7 @@ class Params:
         positive = ("fref_hz", "n", "vdd", "pfd_on_s", "wide_threshold_s", "wide_window_s",
                     "icp_up_a", "icp_dn_a", "gear_ratio", "r1_ohm", "r1_gear_ratio",
                     "c1_f", "c2_f", "vt_lo_v", "vt_hi_v", "tap_base_v", "tap_step_v",
-                    "preset_ohm", "timeout_restart_s", "vco_start_s")
+                    "preset_ohm", "timeout_restart_s", "vco_start_s", "sync_setup_s")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive, got {getattr(self, name)}")
@@ -360,11 +361,11 @@ class Pll:
         residual = self.realign_residual_s
         if residual is None:
             residual = self.random.uniform(self.params.realign_low_s, self.params.realign_high_s)
-        timeout = self.time + self.params.timeout_restart_s
-        release = self._next_ref_after(self.time)
-        if release + residual <= self.time:
-            release = self._next_ref_after(release)
-        self.realign_div_at = min(release + residual, timeout)
+        # The preload puts the first divided edge one reference period after
+        # the releasing edge, so the PFD sees that edge's UP pulse unpaired.
+        release = self._next_ref_after(self.time + self.params.sync_setup_s)
+        first = release + 1.0 / self.params.fref_hz + residual
+        self.realign_div_at = min(first, self.time + self.params.timeout_restart_s)
 
     # ---- Reference -----------------------------------------------------
 

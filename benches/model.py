@@ -1,0 +1,319 @@
+#!/usr/bin/env python3
+# ======================================================================
+# model.py  Block fit and loop figures of the edge-by-edge model
+# ======================================================================
+import argparse
+import dataclasses
+import importlib.util
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(BENCHES))
+
+import divider                                           # noqa: E402
+import pump                                              # noqa: E402
+import vco                                               # noqa: E402
+from whirl import measure                                # noqa: E402
+from whirl.corners import setup                          # noqa: E402
+from whirl.model import BANDS, ModelError, Params, worst_bandwidth, worst_peaking  # noqa: E402
+from whirl.spice import SimulationError, read_table      # noqa: E402
+
+COARSE_VTUNES = (0.4, 0.85, 1.3)
+FINE_VTUNES   = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
+DRIFT_STEP_C  = 50.0
+REALIGN_PHASES = 12
+VCO_START_S   = 7.2e-9      # vco bench kick start, 7.2 ns at every corner
+FORCED_CURRENT = pump.FORCED_CURRENT
+
+# controller runs
+ICP_CODE       = 1
+HOLD_ERROR_V   = 0.025      # one tap step and the comparator offset
+LOCK_PS        = 5.0
+COLD_TIMEOUT_S = 60e-6
+SETTLE_S       = 4e-6
+STANDBY_S      = 1e-6
+RELOCK_RUN_S   = 5e-6
+RETRACK_S      = 3e-6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Block measurements
+# ----------------------------------------------------------------------
+
+def oscillator(header, netlist, vdd, use_bias, workdir, temp):
+    """Band table on a common vtune grid, with the lock band and its neighbours on the fine grid."""
+    coarse = vco.band_table(header, netlist, vdd, use_bias, workdir / "bands",
+                            codes=range(BANDS), vtunes=COARSE_VTUNES)
+    rows = [[coarse[(code, v)][0] for v in COARSE_VTUNES] for code in range(BANDS)]
+    band, _ = Params(band_vtunes_v=COARSE_VTUNES, band_hz=rows).lock_point()
+
+    near = [code for code in (band - 1, band, band + 1) if 0 <= code < BANDS]
+    extra = tuple(v for v in FINE_VTUNES if v not in COARSE_VTUNES)
+    fine = vco.band_table(header, netlist, vdd, use_bias, workdir / "lock_bands",
+                          codes=near, vtunes=extra)
+
+    # Bands off the fine grid are filled by the same straight lines the model draws
+    table = []
+    for code in range(BANDS):
+        if code in near:
+            measured = {**{v: coarse[(code, v)][0] for v in COARSE_VTUNES},
+                        **{v: fine[(code, v)][0] for v in extra}}
+            table.append([measured[v] for v in FINE_VTUNES])
+        else:
+            table.append(list(np.interp(FINE_VTUNES, COARSE_VTUNES, rows[code])))
+
+    other = temp + DRIFT_STEP_C if temp < 75 else temp - DRIFT_STEP_C
+    (workdir / "drift").mkdir(parents=True, exist_ok=True)
+    shifted = pump.header_for(header, workdir / "drift", other, None)
+    moved = vco.band_table(shifted, netlist, vdd, use_bias, workdir / "drift",
+                           codes=(band,), vtunes=(0.85,))
+    drift = (moved[(band, 0.85)][0] / coarse[(band, 0.85)][0] - 1) / (other - temp) * 1e6
+    return {"band_hz": table, "drift_ppm_per_c": drift, "near": near}
+
+
+def filter_caps(workdir):
+    """C1 and C2 from the forced-current run of the pump bench.
+
+    C2 takes the first 200 ps of the step, the total the late slope."""
+    table = read_table(Path(workdir) / "lpf.txt")
+    time, vtune = table["time"], table["v(vt0)"]
+    early = (time > 5e-9 + pump.EDGE + 20e-12) & (time < 5e-9 + 220e-12)
+    late = (time > 1.5e-6) & (time < 2.5e-6)
+    if early.sum() < 3 or late.sum() < 3:
+        raise BenchError("too few points in the filter run to read C1 and C2")
+    c2 = FORCED_CURRENT / np.polyfit(time[early], vtune[early], 1)[0]
+    total = FORCED_CURRENT / np.polyfit(time[late], vtune[late], 1)[0]
+    if not 0 < c2 < total:
+        raise BenchError(f"filter run gives C2 {c2:.3g} F against a total of {total:.3g} F")
+    return total - c2, c2
+
+
+def pump_and_filter(header, netlist, vdd, use_bias, workdir):
+    currents = pump.dc_currents(header, netlist, vdd, use_bias, workdir)
+    figures = pump.pump_currents(currents)
+    lpf = pump.lpf_run(header, netlist, vdd, workdir)
+    c1, c2 = filter_caps(workdir)
+    monitor = pump.vtmon_run(header, netlist, vdd, workdir)
+    pfd = pump.pfd_figures(*pump.pfd_run(header, netlist, vdd, use_bias, workdir), vdd)
+    up, down = figures["icp"], figures["idn"]
+    code01 = currents["code01"][1] / up
+    code10 = currents["code10"][1] / up
+    return {
+        "icp_up_a": up, "icp_dn_a": down,
+        "icp_scale": (1.0, code01, code10, code01 + code10 - 1.0),
+        "gear_ratio": figures["gear_up"] / up,
+        "r1_ohm": lpf["r1"], "r1_gear_ratio": lpf["r1_gear"] / lpf["r1"],
+        "c1_f": c1, "c2_f": c2,
+        "vt_lo_v": monitor["vt_lo"], "vt_lo_hyst_v": monitor["vt_lo_hyst"],
+        "vt_hi_v": monitor["vt_hi"], "vt_hi_hyst_v": monitor["vt_hi_hyst"],
+        "pfd_on_s": pfd["on_time"],
+    }
+
+
+def dividers(corner, workdir, temp=None, vdd=None):
+    bench = divider.Bench(corner, workdir, temp, vdd)
+    residuals, _ = divider.realignment(bench, REALIGN_PHASES)
+    timeouts, restarts = divider.timeout(bench)
+    _, latest = divider.timeout_figures(timeouts, restarts)
+    return {"realign_low_s": float(np.min(residuals)), "realign_high_s": float(np.max(residuals)),
+            "timeout_restart_s": latest}
+
+
+def fit(corner, workdir, temp_override=None, vdd_override=None):
+    header, netlist, vdd, temp = setup(corner, workdir, temp_override, vdd_override)
+    use_bias = "whirl_bias" in Path(netlist).read_text()
+    if not use_bias:
+        raise BenchError("whirl_bias is not in the netlist")
+    started = time.time()
+    osc = oscillator(header, netlist, vdd, use_bias, workdir / "vco", temp)
+    stamp("oscillator", started)
+    blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump")
+    stamp("pump", started)
+    divs = dividers(corner, workdir / "divider", temp_override, vdd_override)
+    stamp("divider", started)
+    params = Params(
+        vdd=vdd, band_vtunes_v=FINE_VTUNES, band_hz=tuple(tuple(row) for row in osc["band_hz"]),
+        table_temp_c=temp, drift_ppm_per_c=osc["drift_ppm_per_c"], vco_start_s=VCO_START_S,
+        **blocks, **divs)
+    return params, (header, netlist, vdd, temp)
+
+
+def stamp(step, started):
+    print(f"# {step} measured at {time.time() - started:.0f} s", file=sys.stderr)
+
+
+# ----------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------
+
+def loop_figures(params):
+    """Bandwidth and peaking at the lock band's Kvco at both ends of the vtune window."""
+    band, _ = params.lock_point()
+    ends = {"low": params.vt_lo_v, "high": params.vt_hi_v}
+    loops = {end: params.loop(band, vtune, ICP_CODE) for end, vtune in ends.items()}
+    bandwidth = {end: loop.bandwidth_hz() for end, loop in loops.items()}
+    peaking = {end: loop.peaking_db() for end, loop in loops.items()}
+    _, worst_bw = worst_bandwidth(bandwidth)
+    _, worst_pk = worst_peaking(peaking)
+    return {
+        "bandwidth_mhz": worst_bw / 1e6,
+        "peaking_db": worst_pk,
+        "bandwidth_kvco_low_end_mhz": bandwidth["low"] / 1e6,
+        "bandwidth_kvco_high_end_mhz": bandwidth["high"] / 1e6,
+        "kvco_window_low_mhz_per_v": loops["low"].kvco / 1e6,
+        "kvco_window_high_mhz_per_v": loops["high"].kvco / 1e6,
+        "phase_margin_deg": min(loop.phase_margin_deg() for loop in loops.values()),
+    }
+
+
+# ----------------------------------------------------------------------
+# Controller around the model
+# ----------------------------------------------------------------------
+# whirl_ctrl runs in Icarus through cocotb (model_cases.py): a cold start
+# from reset, then standby exits with the held vtune off by the hold error
+# of either sign and the realignment residual swept over a VCO period.
+
+def relock_cases(params):
+    residuals = np.linspace(params.realign_low_s, params.realign_high_s, REALIGN_PHASES)
+    return [(error, float(residual)) for error in (-HOLD_ERROR_V, HOLD_ERROR_V)
+            for residual in residuals]
+
+
+def controller_runs(params, workdir):
+    from cocotb_tools.runner import get_runner
+
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "whirl_ctrl.sv" for path in sources):
+        raise BenchError("rtl/whirl_ctrl.sv is missing")
+    setup = {
+        "params": dataclasses.asdict(params),
+        "cases": relock_cases(params),
+        "run_s": 1.0,
+        "cold_timeout_s": COLD_TIMEOUT_S,
+        "settle_s": SETTLE_S,
+        "standby_s": STANDBY_S,
+        "relock_run_s": RELOCK_RUN_S,
+        "retrack_s": RETRACK_S,
+    }
+    given, taken = workdir / "cases_in.json", workdir / "cases_out.json"
+    given.write_text(json.dumps(setup))
+    taken.unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="whirl_ctrl", build_dir=workdir / "build",
+                 timescale=("1ns", "1ps"), log_file=workdir / "build.log")
+    xml = runner.test(hdl_toplevel="whirl_ctrl", test_module="model_cases",
+                      build_dir=workdir / "build", test_dir=workdir,
+                      extra_env={"MODEL_CASES_IN": str(given), "MODEL_CASES_OUT": str(taken)},
+                      log_file=workdir / "cocotb.log")
+    from cocotb_tools.check_results import get_results
+    tests, failures = get_results(xml)
+    if tests != 1 or failures or not taken.exists():
+        raise BenchError(f"controller run failed, see {workdir / 'cocotb.log'}")
+    return json.loads(taken.read_text())
+
+
+def settle_after(errors, start, what):
+    """Time from start until the phase error stays within 5 ps of its settled value."""
+    if len(errors) < 20:
+        raise BenchError(f"{what}: only {len(errors)} phase comparisons")
+    times = np.array([t for t, _ in errors])
+    values = np.array([e for _, e in errors])
+    settled, _ = measure.lock_error(values, window=20, settle=5)
+    try:
+        return measure.settling_time(times, values, LOCK_PS * 1e-12, settled) - start
+    except measure.MeasureError as exc:
+        raise BenchError(f"{what}: {exc}") from exc
+
+
+def controller_figures(result):
+    if not result["cold_locked"]:
+        raise BenchError(f"lock never asserted within {COLD_TIMEOUT_S * 1e6:.0f} us of reset")
+    cold = settle_after(result["cold_errors"], result["release_s"], "cold start")
+    relocks = {}
+    for case in result["cases"]:
+        key = (case["error_v"], case["residual_s"])
+        if not case["entered"]:
+            raise BenchError(f"standby was never entered in case {key}")
+        relocks[key] = settle_after(case["errors"], case["exit_s"], f"relock {key}")
+    worst = max(relocks, key=relocks.get)
+    return cold, relocks[worst], worst
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
+                        choices=("tt", "ss", "ff"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
+    parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
+    args = parser.parse_args()
+    if not args.dir:
+        raise BenchError("give a run folder with --dir (or SIGNOFF_DIR)")
+    workdir = Path(args.dir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    params, (header, netlist, vdd, _) = fit(args.corner, workdir, args.temp, args.vdd)
+    (workdir / "params.txt").write_text(repr(params) + "\n")
+
+    figures = loop_figures(params)
+    band, lock_vtune = params.lock_point()
+    figures.update({
+        "lock_band": band,
+        "lock_vtune_v": lock_vtune,
+        "icp_ua": params.pump_currents(ICP_CODE, False)[0] * 1e6,
+        "static_offset_ps": params.static_offset_s(ICP_CODE) * 1e12,
+        "drift_ppm_per_c": params.drift_ppm_per_c,
+        "realign_low_ps": params.realign_low_s * 1e12,
+        "realign_high_ps": params.realign_high_s * 1e12,
+    })
+
+    cold_s, relock_s, (error, residual) = controller_figures(
+        controller_runs(params, workdir / "controller"))
+    figures["cold_start_us"] = cold_s * 1e6
+    figures["relock_us"] = relock_s * 1e6
+    print(f"# worst relock with the hold {error * 1e3:+.0f} mV off and a residual of "
+          f"{residual * 1e12:+.0f} ps", file=sys.stderr)
+    stamp("controller runs", started)
+
+    jitter = jitter_module()
+    if jitter is not None:
+        result = jitter.estimate(header, netlist, vdd, workdir / "jitter",
+                                 params.loop(band, lock_vtune, ICP_CODE))
+        figures["jitter_ps"] = result["jitter_ps"]
+    else:
+        print("# jitter_ps not printed: benches/jitter.py is not in this tree", file=sys.stderr)
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    stamp("model bench done", started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ModelError, SimulationError, measure.MeasureError,
+            vco.BenchError, pump.MeasureError, KeyError, ValueError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

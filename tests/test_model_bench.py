@@ -1,0 +1,114 @@
+# ======================================================================
+# test_model_bench.py  Known-answer tests of the model bench's readers
+# ======================================================================
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from whirl.model import Params
+from whirl.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("bench_model", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load()
+
+
+def write_lpf(path, c1, c2, r1=19e3, rows=True):
+    current = bench.FORCED_CURRENT
+    total, tau = c1 + c2, r1 * c1 * c2 / (c1 + c2)
+    time = np.concatenate([np.linspace(0, 5e-9, 20), 5e-9 + np.geomspace(1e-12, 3e-6, 6000)])
+    after = np.clip(time - 5e-9, 0, None)
+    vtune = current * after / total + current * r1 * (c1 / total) ** 2 * (1 - np.exp(-after / tau))
+    with open(path, "w") as handle:
+        handle.write("time v(vt0) v(xl0.rc) v(vt1) v(xl1.rc)\n")
+        if rows:
+            for t, v in zip(time, vtune):
+                handle.write(f"{t:.9e} {v:.9e} {v:.9e} {v:.9e} {v:.9e}\n")
+
+
+def test_filter_caps_known_answer(tmp_path):
+    write_lpf(tmp_path / "lpf.txt", 40e-12, 1.33e-12)
+    c1, c2 = bench.filter_caps(tmp_path)
+    assert c1 == pytest.approx(40e-12, rel=0.02)
+    assert c2 == pytest.approx(1.33e-12, rel=0.05)
+
+
+def test_filter_caps_garbled(tmp_path):
+    write_lpf(tmp_path / "lpf.txt", 40e-12, 1.33e-12, rows=False)
+    with pytest.raises((SimulationError, bench.BenchError)):
+        bench.filter_caps(tmp_path)
+
+
+def test_filter_caps_missing(tmp_path):
+    with pytest.raises((SimulationError, bench.BenchError)):
+        bench.filter_caps(tmp_path)
+
+
+def settling_errors(start, settle_at, size=400):
+    """Phase comparisons every 10 ns that stay 20 ps off until settle_at."""
+    times = start + 10e-9 * np.arange(1, size + 1)
+    return [(t, 20e-12 if t < settle_at else 1e-12) for t in times]
+
+
+def test_settle_after_known_answer():
+    value = bench.settle_after(settling_errors(1e-6, 2.5e-6), 1e-6, "case")
+    assert 1.49e-6 < value < 1.51e-6
+
+
+def test_settle_after_never_settles():
+    errors = [(1e-6 + 10e-9 * k, 20e-12 * (-1) ** k) for k in range(1, 400)]
+    with pytest.raises(bench.BenchError):
+        bench.settle_after(errors, 1e-6, "case")
+
+
+def result(cold_locked=True, relocks=(1.0e-6, 1.8e-6)):
+    cases = []
+    exit_at = 100e-6
+    for index, settle in enumerate(relocks):
+        cases.append({"error_v": (-1) ** index * 0.025, "residual_s": 1e-10 * index,
+                      "entered": True, "exit_s": exit_at,
+                      "errors": settling_errors(exit_at, exit_at + settle)})
+    return {"cold_locked": cold_locked, "release_s": 0.0,
+            "cold_errors": settling_errors(0.0, 12e-6, 2000), "cases": cases}
+
+
+def test_controller_figures_worst_relock_both_orders():
+    for relocks in ((1.0e-6, 1.8e-6), (1.8e-6, 1.0e-6)):
+        cold, relock, _ = bench.controller_figures(result(relocks=relocks))
+        assert cold == pytest.approx(12e-6, abs=20e-9)
+        assert relock == pytest.approx(1.8e-6, abs=20e-9)
+
+
+def test_controller_figures_without_lock_fail():
+    with pytest.raises(bench.BenchError):
+        bench.controller_figures(result(cold_locked=False))
+
+
+def test_relock_cases_cover_both_signs_and_the_range():
+    params = Params.nominal()
+    cases = bench.relock_cases(params)
+    assert len(cases) == 2 * bench.REALIGN_PHASES
+    assert {error for error, _ in cases} == {-bench.HOLD_ERROR_V, bench.HOLD_ERROR_V}
+    residuals = [residual for _, residual in cases]
+    assert min(residuals) == pytest.approx(params.realign_low_s)
+    assert max(residuals) == pytest.approx(params.realign_high_s)
+
+
+def test_loop_figures_pick_the_worse_end():
+    params = Params.nominal()
+    figures = bench.loop_figures(params)
+    ends = (figures["bandwidth_kvco_low_end_mhz"], figures["bandwidth_kvco_high_end_mhz"])
+    assert figures["bandwidth_mhz"] in ends
+    assert math.isfinite(figures["peaking_db"])
+    assert figures["kvco_window_low_mhz_per_v"] != figures["kvco_window_high_mhz_per_v"]

@@ -1,0 +1,65 @@
+# Edge-by-edge loop model
+
+## 1 Design
+
+whirl/model.py steps the loop from one event to the next: reference edges, divided edges, PFD resets and the closing of the wide window. Between two events the pump current is constant, so the filter and the oscillator phase have closed forms and no time step is involved. The model returns every rising edge of the buffered reference and of clk_div, and the controller's outputs are read back after each edge. whirl/cosim.py drives those edges into the controller in Icarus through cocotb, so the same model closes the loop around the logic bench and the model bench.
+
+## 2 Equations
+
+The filter holds v1 on C1 behind R1 and vtune on C2. With a pump current I, the charge Q = C1 v1 + C2 vtune grows as I t, and the difference d = vtune - v1 relaxes toward its end value:
+
+    d(t) = d_end + (d(0) - d_end) exp(-t / tau),   d_end = I R1 C1 / (C1 + C2),   tau = R1 C1 C2 / (C1 + C2)
+    v1 = (Q - C2 d) / (C1 + C2),   vtune = v1 + d
+
+While the preset is closed, vtune is also tied to the held tap through the preset resistance, and the two-state system is solved by its eigenvalues. R1 is R1 times r1_gear_ratio in gear.
+
+The PFD is tri-state. A reference edge sets UP and a divided edge sets DN, and once both are set they clear pfd_on_s later. An edge that arrives while the reset is pending is lost, as in the kit flip-flops. The pump current is
+
+    I = cp_en (UP Iup - DN Idn) icp_scale[icp] (gear_ratio if gear)
+
+The leading edge of each PFD cycle opens a window of wide_window_s. When it closes, wide is registered high if UP or DN has been on longer than wide_threshold_s, and it holds until the next window closes.
+
+The oscillator runs at f(band, vtune) (1 + drift (T - T_table)), with f interpolated linearly in the band table and held at its end values outside it. The VCO phase is integrated over each segment by six-point Gauss-Legendre quadrature, and a divided edge falls where the phase reaches N = 24 cycles since the last one. vco_en low stops the phase, and after vco_en rises the oscillator starts vco_start_s later.
+
+A rising div_sync holds the dividers. The first reference edge more than sync_setup_s after it releases them, and the preload puts the first divided edge one reference period later plus the realignment residual. Without a reference edge, the first divided edge comes timeout_restart_s after the sync. The residual is drawn uniformly from the measured range with the seed of the Pll, unless the test hook realign_residual_s fixes it.
+
+vt_lo and vt_hi compare vtune with the vtmon trips, with half the measured hysteresis either way. The taps of whirl_vtdac sit at (tap_base_v + k tap_step_v) vdd / 1.8 V, and vt_above compares vtune with the selected tap plus the comparator offset. The flags are updated at every returned edge.
+
+The static phase offset follows from zero charge per cycle:
+
+    offset = pfd_on_s (Idn - Iup) / min(Iup, Idn)
+
+locked_within(ps) is true when the last 16 reference cycles each paired a divided edge within ps of that offset.
+
+## 3 Parameters
+
+The model bench (benches/model.py) fits every parameter at its corner from the block benches' own functions. Params.nominal() holds the tt figures typed in from the same benches on the schematic. The parameters are listed in the following table.
+
+| Parameter | tt nominal | Source |
+|---|---|---|
+| band_hz, band_vtunes_v | 16 bands, 0.4 to 1.3 V | vco: band_table, lock band and neighbours at 11 vtunes, other bands at 3 |
+| drift_ppm_per_c | -240 | vco: band_table of the lock band at 0.85 V, 50 °C off the corner |
+| vco_start_s | 7.2 ns | vco: kick start, typed in (7.2 ns at every corner) |
+| icp_up_a, icp_dn_a | 199.8, 200.3 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
+| icp_scale | 1, 0.750, 1.250, 1.0 | pump: codes 01 and 10 measured, code 11 as the sum of their unit groups |
+| gear_ratio | 4.0 | pump: gear currents |
+| pfd_on_s | 351 ps | pump: pfd_run, on-time at zero error |
+| wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
+| r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
+| c1_f, c2_f | 40.06, 1.38 pF | pump: lpf_run table, C2 from the first 200 ps, C1 + C2 from the late slope |
+| vt_lo_v, vt_hi_v and hysteresis | 0.599, 1.102 V, 22 mV | pump: vtmon_run |
+| realign_low_s, realign_high_s | -212, +170 ps | divider: realignment over 12 tank phases |
+| timeout_restart_s | 37.1 ns | divider: timeout, latest restart of clk_div |
+| sync_setup_s | 0.5 ns | design value, the bench's shortest sync lead is 0.6 ns |
+| tap_base_v, tap_step_v | 0.4 V, 14.3 mV | whirl_vtdac design values |
+| hold_offset_v, hold_hyst_v, preset_ohm | 0, 4 mV, 2 kΩ | whirl_vtdac design values, until its bench measures them |
+
+## 4 Loop figures
+
+The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2, icp code 01, and the lock band's Kvco at both ends of the vtune window (the vtmon trips). The worse of the two is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the larger peaking. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
+
+Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). Cold start is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed.
+
+## 5 Limits of the model
+
+The model carries no noise, leakage or pump compliance. vtune and v1 are held inside 0 V to vdd at each event, and the pump current does not fall near the rails. The controller's asynchronous standby clear reaches the model at the next returned edge, up to one reference period late. Edges closer than 1 ps are driven 1 ps apart in the simulator, although the model keeps their exact times.
