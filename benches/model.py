@@ -53,26 +53,25 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def oscillator(header, netlist, vdd, use_bias, workdir, temp):
-    """Band table on a common vtune grid, with the lock band and its neighbours on the fine grid."""
+    """Band table on a common vtune grid, with the lock band measured on the fine grid."""
     coarse = vco.band_table(header, netlist, vdd, use_bias, workdir / "bands",
                             codes=range(BANDS), vtunes=COARSE_VTUNES)
     rows = [[coarse[(code, v)][0] for v in COARSE_VTUNES] for code in range(BANDS)]
     band, _ = Params(band_vtunes_v=COARSE_VTUNES, band_hz=rows).lock_point()
 
-    near = [code for code in (band - 1, band, band + 1) if 0 <= code < BANDS]
     extra = tuple(v for v in FINE_VTUNES if v not in COARSE_VTUNES)
-    fine = vco.band_table(header, netlist, vdd, use_bias, workdir / "lock_bands",
-                          codes=near, vtunes=extra)
+    fine = vco.band_table(header, netlist, vdd, use_bias, workdir / "lock_band",
+                          codes=(band,), vtunes=extra)
 
     # Bands off the fine grid are filled by the same straight lines the model draws
     table = []
     for code in range(BANDS):
-        if code in near:
+        if code == band:
             measured = {**{v: coarse[(code, v)][0] for v in COARSE_VTUNES},
                         **{v: fine[(code, v)][0] for v in extra}}
-            table.append([measured[v] for v in FINE_VTUNES])
+            table.append([float(measured[v]) for v in FINE_VTUNES])
         else:
-            table.append(list(np.interp(FINE_VTUNES, COARSE_VTUNES, rows[code])))
+            table.append([float(f) for f in np.interp(FINE_VTUNES, COARSE_VTUNES, rows[code])])
 
     other = temp + DRIFT_STEP_C if temp < 75 else temp - DRIFT_STEP_C
     (workdir / "drift").mkdir(parents=True, exist_ok=True)
@@ -80,7 +79,7 @@ def oscillator(header, netlist, vdd, use_bias, workdir, temp):
     moved = vco.band_table(shifted, netlist, vdd, use_bias, workdir / "drift",
                            codes=(band,), vtunes=(0.85,))
     drift = (moved[(band, 0.85)][0] / coarse[(band, 0.85)][0] - 1) / (other - temp) * 1e6
-    return {"band_hz": table, "drift_ppm_per_c": drift, "near": near}
+    return {"band_hz": table, "drift_ppm_per_c": drift}
 
 
 def filter_caps(workdir):
@@ -287,13 +286,19 @@ def main():
         "realign_high_ps": params.realign_high_s * 1e12,
     })
 
-    cold_s, relock_s, (error, residual) = controller_figures(
-        controller_runs(params, workdir / "controller"))
-    figures["cold_start_us"] = cold_s * 1e6
-    figures["relock_us"] = relock_s * 1e6
-    print(f"# worst relock with the hold {error * 1e3:+.0f} mV off and a residual of "
-          f"{residual * 1e12:+.0f} ps", file=sys.stderr)
+    # A controller that never locks leaves both rows without a figure, so they fail
+    result = controller_runs(params, workdir / "controller")
     stamp("controller runs", started)
+    if result["cold_locked"]:
+        cold_s, relock_s, (error, residual) = controller_figures(result)
+        figures["cold_start_us"] = cold_s * 1e6
+        figures["relock_us"] = relock_s * 1e6
+        print(f"# worst relock with the hold {error * 1e3:+.0f} mV off and a residual of "
+              f"{residual * 1e12:+.0f} ps", file=sys.stderr)
+    else:
+        print(f"# cold_start_us and relock_us not printed: whirl_ctrl never asserted lock "
+              f"within {COLD_TIMEOUT_S * 1e6:.0f} us of reset (band {result['band']})",
+              file=sys.stderr)
 
     jitter = jitter_module()
     if jitter is not None:

@@ -37,7 +37,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 
 | Parameter | tt nominal | Source |
 |---|---|---|
-| band_hz, band_vtunes_v | 16 bands, 0.4 to 1.3 V | vco: band_table, lock band and neighbours at 11 vtunes, other bands at 3 |
+| band_hz, band_vtunes_v | 16 bands, 0.4 to 1.3 V | vco: band_table, the lock band at 11 vtunes and the others at 3 |
 | drift_ppm_per_c | -240 | vco: band_table of the lock band at 0.85 V, 50 °C off the corner |
 | vco_start_s | 7.2 ns | vco: kick start, typed in (7.2 ns at every corner) |
 | icp_up_a, icp_dn_a | 199.8, 200.3 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
