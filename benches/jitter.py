@@ -1,0 +1,720 @@
+#!/usr/bin/env python3
+# ======================================================================
+# jitter.py  Phase noise and jitter estimate of the loop
+# ======================================================================
+import argparse
+import importlib.util
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from whirl import isf as isf_math                          # noqa: E402
+from whirl import measure                                  # noqa: E402
+from whirl import phase_noise as pn                        # noqa: E402
+from whirl.corners import setup                            # noqa: E402
+from whirl.loop import Loop                                # noqa: E402
+from whirl.measure import MeasureError                     # noqa: E402
+from whirl.spice import SimulationError, measures, read_table, run   # noqa: E402
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+vco = load_bench("vco")
+pump = load_bench("pump")
+
+TARGET_HZ = 2.40e9
+STEPS_PER_CYCLE = 200
+KICKS = 32
+FIRST_KICK = 20e-9
+SPACING = 5e-9               # 12 cycles, so the amplitude settles between kicks
+WINDOW = 4                   # cycles averaged for each phase reading
+KICK_SHARE = 0.005           # kick charge over qmax
+KICK_WIDTH = 8e-12
+KICK_EDGE = 2e-12
+INSTANTS = 32
+NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
+THERMAL_AT = 1e8
+REFERENCE_FLOOR = -150.0     # dBc/Hz, an assumption about the source
+OFFSET = 3e6
+BAND = (10e3, 40e6)
+STAGES = 20                  # gate stages on both PFD input paths
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Noise sources of the oscillator: kick pins (into the first, out of the
+# second), devices whose drain noise they carry, and how many alike copies
+# the circuit holds. M2 and M4 are M1 and M3 half a cycle later.
+SOURCES = {
+    "core":   ("outp", "xvco.sp", (("whirl_vco_core", "xm1"),), 2),
+    "tail":   ("xvco.sp", "xvco.xtail.tail", (("whirl_vco_tail", "xm3"),), 2),
+    "mirror": ("xvco.xtail.mirror", "0",
+               (("whirl_vco_tail", "xmsa"), ("whirl_vco_tail", "xmsb"),
+                ("whirl_vco_tail", "xms0")), 1),
+    "tank":   ("outp", "outn", (), 1),
+}
+INSTANCE_PATH = {"whirl_vco_core": "xvco.xcore", "whirl_vco_tail": "xvco.xtail"}
+
+
+# ----------------------------------------------------------------------
+# Lock setting of the oscillator
+# ----------------------------------------------------------------------
+
+def lock_setting(header, netlist, vdd, workdir, band=None):
+    """Band, vtune at 2.4 GHz and Kvco (Hz/V), as calibration would set them."""
+    workdir = Path(workdir)
+    if band is None:
+        table = vco.band_table(header, netlist, vdd, True, workdir / "bands",
+                               codes=range(16), vtunes=(vco.VTUNE_MID,))
+        band = min(range(16), key=lambda code: abs(table[(code, vco.VTUNE_MID)][0] - TARGET_HZ))
+    vtunes = (0.4, 0.625, 0.85, 1.075, 1.3)
+    table = vco.band_table(header, netlist, vdd, True, workdir / "tuning",
+                           codes=(band,), vtunes=vtunes)
+    curve = np.array([table[(band, vtune)][0] for vtune in vtunes])
+    if not (curve[0] < TARGET_HZ < curve[-1]) or np.any(np.diff(curve) <= 0):
+        raise BenchError(f"band {band} does not tune through {TARGET_HZ / 1e9} GHz "
+                         f"({curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz)")
+    vtune = float(np.interp(TARGET_HZ, curve, vtunes))
+    pair = (round(vtune - 0.05, 4), round(vtune + 0.05, 4))
+    table = vco.band_table(header, netlist, vdd, True, workdir / "kvco",
+                           codes=(band,), vtunes=pair)
+    kvco = (table[(band, pair[1])][0] - table[(band, pair[0])][0]) / 0.1
+    vtune += (TARGET_HZ - 0.5 * (table[(band, pair[0])][0] + table[(band, pair[1])][0])) / kvco
+    return band, vtune, kvco
+
+
+# ----------------------------------------------------------------------
+# Oscillator transients
+# ----------------------------------------------------------------------
+
+def device_lines(cells):
+    """(instance, model, parameter words, [d, g, s, b]) of every source device."""
+    missing = [cell for cell in ("whirl_vco", "whirl_vco_core", "whirl_vco_tail")
+               if cell not in cells]
+    if missing:
+        raise BenchError(f"cells missing from the netlist: {', '.join(missing)}")
+    flat = {inst: (model, pins) for inst, model, pins in vco_devices(cells)}
+    found = {}
+    for name, (_, _, devices, _) in SOURCES.items():
+        found[name] = []
+        for cell, device in devices:
+            words = [line for line in cells[cell][1] if line[0].lower() == device]
+            if len(words) != 1:
+                raise BenchError(f"{cell} holds no single {device}")
+            inst = f"{INSTANCE_PATH[cell]}.{device}"
+            if inst not in flat:
+                raise BenchError(f"{inst} is not a thin-oxide transistor under whirl_vco")
+            model, pins = flat[inst]
+            found[name].append((inst, model, [word for word in words[0] if "=" in word], pins))
+    return found
+
+
+def vco_devices(cells):
+    found = []
+    nets = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
+            "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
+    vco.flatten(cells, "whirl_vco", nets, "xvco", found)
+    return found
+
+
+def period_step(frequency):
+    return 1.0 / (STEPS_PER_CYCLE * frequency)
+
+
+def pwl_text(points):
+    pairs = [f"{time:.6e} {value:.6e}" for time, value in points]
+    lines = []
+    for start in range(0, len(pairs), 4):
+        lines.append("+ " + " ".join(pairs[start:start + 4]))
+    return "\n".join(lines)
+
+
+def vco_run(header, netlist, vdd, workdir, name, band, vtune, step, stop,
+            kick=None, saves=()):
+    """One transient of the VCO at the lock setting, with an optional kick train."""
+    body = [*vco.sources(vdd, True), *vco.VCO,
+            "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
+    if kick is not None:
+        into, out_of, points = kick
+        body += [f"Iisf    {out_of} {into} pwl(", pwl_text(points), "+ )"]
+    vectors = " ".join(["v(outp)", "v(outn)", *saves])
+    control = [*vco.control_levels(band, vdd),
+               f"alter Vtune dc = {vtune:.5f}",
+               f"save {vectors}",
+               f"tran {step:.5e} {stop:.5e} 0 {step:.5e}",
+               f"wrdata {name}.dat {vectors}"]
+    run(vco.deck(header, netlist, body, control), workdir, name)
+    return read_table(Path(workdir) / f"{name}.dat")
+
+
+def steady_figures(table, vdd, devices, stop):
+    """Frequency, amplitude a side and VCO power over the last 5 ns before stop."""
+    time = table["time"]
+    diff = table["v(outp)"] - table["v(outn)"]
+    last = (time >= stop - 5e-9) & (time <= stop)
+    rises = measure.crossings(time[last], diff[last], 0.0, "rise")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+    amplitude = 0.5 * np.ptp(table["v(outp)"][last])
+    supply = -vco.mean_current(table["i(Vdd)"][last], time[last])
+    buffers = sum(vco.mean_current(table[probe][last], time[last])
+                  for probe in vco.buffer_probes(devices))
+    ibias = vco.mean_current(table[vco.DIODE][last], time[last])
+    if not 0 < buffers < supply:
+        raise BenchError(f"buffer current {buffers:.4g} A does not fit in the supply's {supply:.4g} A")
+    return frequency, amplitude, vdd * (supply - buffers + ibias)
+
+
+def bias_points(table, before, nets):
+    """Node voltages at INSTANTS instants of the last whole cycle before a time."""
+    time = table["time"]
+    diff = table["v(outp)"] - table["v(outn)"]
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    period = float(np.median(np.diff(rises[-20:])))
+    start = rises[rises < before - 1.25 * period][-1]
+    instants = start + np.arange(INSTANTS) * period / INSTANTS
+    voltages = {}
+    for net in nets:
+        voltages[net] = (np.zeros(INSTANTS) if net == "0"
+                         else np.interp(instants, time, table[f"v({net})"]))
+    return np.arange(INSTANTS) / INSTANTS, voltages
+
+
+# ----------------------------------------------------------------------
+# Device noise at the bias points
+# ----------------------------------------------------------------------
+
+def noise_deck(header, netlist, devices, voltages):
+    """Every device copy at every instant, terminals held by sources.
+
+    Each copy's drain current is sensed by its own source, and the sensed
+    currents are summed by a chain of 1 ohm transresistances, so the output
+    carries each copy's drain-current noise as its own contribution."""
+    body, names, previous = [], {}, "0"
+    for name, group in devices.items():
+        for index, (inst, model, params, pins) in enumerate(group):
+            for instant in range(INSTANTS):
+                tag = f"{name}{index}_{instant:02d}"
+                nodes = []
+                for pin, net in zip("dgsb", pins):
+                    if net == "0":
+                        nodes.append("0")
+                        continue
+                    body.append(f"V{pin}_{tag} {pin}_{tag} 0 {voltages[net][instant]:.6f}")
+                    nodes.append(f"{pin}_{tag}")
+                body += [f"X{tag} x{tag} {' '.join(nodes[1:])} {model} {' '.join(params)}",
+                         f"Vsen_{tag} {nodes[0]} x{tag} 0",
+                         f"H{tag} h{tag} {previous} Vsen_{tag} 1"]
+                previous = f"h{tag}"
+                element = f"m.x{tag}.m{model}"
+                names[(name, index, instant)] = (f"onoise.{element}", f"onoise.{element}.1overf")
+    vectors = " ".join(v for pair in names.values() for v in pair)
+    points = len(NOISE_FREQUENCIES) - 1
+    text = "\n".join([
+        "* WHIRL VCO device noise at the cycle's bias points",
+        f".include {header}",
+        f".include {netlist}",
+        "* KLU breaks .noise, so the sparse solver is asked for",
+        ".options sparse",
+        *body,
+        "Vin in 0 dc 0 ac 1",
+        "Rin in 0 1k",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"noise v({previous}) Vin dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[-1]:g} 1",
+        "setplot previous",
+        f"wrdata device_noise.dat {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+    if points != round(math.log10(NOISE_FREQUENCIES[-1] / NOISE_FREQUENCIES[0])):
+        raise BenchError("noise frequencies must be one a decade")
+    return text, names
+
+
+def device_densities(header, netlist, devices, voltages, tau, workdir):
+    text, names = noise_deck(header, netlist, devices, voltages)
+    run(text, workdir, "device_noise")
+    table = read_table(Path(workdir) / "device_noise.dat")
+    f = table["frequency"]
+    if f.size != len(NOISE_FREQUENCIES) or not np.allclose(f, NOISE_FREQUENCIES, rtol=1e-6):
+        raise BenchError(f"noise ran at {f} Hz, expected {NOISE_FREQUENCIES}")
+    at = int(np.argmin(np.abs(f - THERMAL_AT)))
+    low, high = 0, 2
+    densities = {}
+    for name, group in devices.items():
+        thermal = np.zeros(INSTANTS)
+        flicker = np.zeros(INSTANTS)
+        exponent = np.zeros(INSTANTS)
+        for index in range(len(group)):
+            for instant in range(INSTANTS):
+                total, one_over_f = (table[vector] for vector in names[(name, index, instant)])
+                thermal[instant] += total[at] ** 2 - one_over_f[at] ** 2
+                flicker[instant] += one_over_f[low] ** 2
+                exponent[instant] += one_over_f[low] ** 2 * 2 * math.log10(
+                    one_over_f[low] / one_over_f[high]) / math.log10(f[high] / f[low])
+        exponent = np.where(flicker > 0, exponent / np.maximum(flicker, 1e-300), 1.0)
+        densities[name] = isf_math.Density(tau, thermal, flicker, exponent, float(f[low]))
+        densities[name].check()
+    return densities
+
+
+def tank_conductance(header, netlist, vdd, band, vtune, frequency, workdir):
+    """Re(Y) of the passive tank (coil, varactors, bank, buffers) at the carrier."""
+    body = [*vco.sources(vdd, True),
+            "Xcoil   tp     tn     vdd    0      whirl_coil",
+            "Xvar    tp     tn     vtune  vbvar  vdd    0      whirl_varactor",
+            "Xbank   tp     tn     band3  band2  band1  band0  vdd    0 whirl_cap_bank",
+            "Xbufp   tp     clkp   vdd    0      whirl_vco_buf",
+            "Xbufn   tn     clkn   vdd    0      whirl_vco_buf",
+            "Itank   tn     tp     dc 0 ac 1"]
+    control = [*vco.control_levels(band, vdd), f"alter Vtune dc = {vtune:.5f}",
+               f"ac lin 3 {frequency - 1e6:.6e} {frequency + 1e6:.6e}",
+               "wrdata tank.dat v(tp) v(tn)"]
+    run(vco.deck(header, netlist, body, control), workdir, "tank")
+    table = vco.read_complex(Path(workdir) / "tank.dat")
+    admittance = 1.0 / (table["v(tp)"][1] - table["v(tn)"][1])
+    if not admittance.real > 0:
+        raise BenchError(f"tank conductance {admittance.real:.4g} S is not a loss")
+    return float(admittance.real)
+
+
+# ----------------------------------------------------------------------
+# Oscillator phase noise
+# ----------------------------------------------------------------------
+
+def oscillator(header, netlist, vdd, workdir, band, vtune, temperature, share=KICK_SHARE,
+               names=tuple(SOURCES), second_share=None):
+    """ISF, NMF and free-running phase-noise terms of every oscillator source.
+
+    With second_share, every source is kicked again at that size, and the
+    second ISF is returned under "second" for the linearity check."""
+    workdir = Path(workdir)
+    cells = vco.subcircuits(Path(netlist).read_text() + vco.PARENT.read_text())
+    devices = device_lines(cells)
+    flat = vco.thin_oxide_devices(netlist)
+    nets = sorted({net for group in devices.values() for _, _, _, pins in group for net in pins}
+                  - {"0"})
+    probes = [*vco.buffer_probes(flat), vco.DIODE, "i(Vdd)"]
+    step = period_step(TARGET_HZ)
+    stop = FIRST_KICK + KICKS * SPACING
+    saves = [f"v({net})" for net in nets if net not in ("outp", "outn")] + probes
+    unkicked = vco_run(header, netlist, vdd, workdir, "unkicked", band, vtune, step, stop,
+                       saves=saves)
+    frequency, amplitude, power = steady_figures(unkicked, vdd, flat, FIRST_KICK - 0.5e-9)
+    if abs(frequency - TARGET_HZ) > 0.01 * TARGET_HZ:
+        raise BenchError(f"lock setting runs at {frequency / 1e9:.4f} GHz, not near "
+                         f"{TARGET_HZ / 1e9} GHz")
+
+    # qmax is the differential tank charge C_diff * V_diff at the peak
+    inductance = 2 * vco.coil_inductance(cells)
+    c_diff = 1.0 / ((2 * np.pi * frequency) ** 2 * inductance)
+    qmax = c_diff * 2 * amplitude
+    time = unkicked["time"]
+    diff = unkicked["v(outp)"] - unkicked["v(outn)"]
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    period = 1.0 / frequency
+    kicks = isf_math.kick_times(rises, period, KICKS, FIRST_KICK, SPACING)
+
+    isfs, second = {}, {}
+    sizes = [("", share, isfs)] + ([("_second", second_share, second)] if second_share else [])
+    for name in names:
+        into, out_of, _, _ = SOURCES[name]
+        for suffix, size, store in sizes:
+            points = isf_math.kick_pwl(kicks, size * qmax, KICK_WIDTH, KICK_EDGE)
+            kicked = vco_run(header, netlist, vdd, workdir, f"kicked_{name}{suffix}", band,
+                             vtune, step, stop, kick=(into, out_of, points))
+            store[name] = isf_math.isf_from_runs(time, diff, kicked["time"],
+                                                 kicked["v(outp)"] - kicked["v(outn)"],
+                                                 kicks, size * qmax, qmax, WINDOW)
+
+    tau, voltages = bias_points(unkicked, kicks[0], nets)
+    noisy = {name: group for name, group in devices.items() if group and name in names}
+    densities = device_densities(header, netlist, noisy, voltages, tau, workdir) if noisy else {}
+    if "tank" in names:
+        conductance = tank_conductance(header, netlist, vdd, band, vtune, frequency, workdir)
+        densities["tank"] = 4 * pn.BOLTZMANN * (273.15 + temperature) * conductance
+    return {"frequency": frequency, "amplitude": amplitude, "power": power, "qmax": qmax,
+            "charge": share * qmax, "isf": isfs, "second": second, "density": densities,
+            "kicks": kicks}
+
+
+def oscillator_noise(f, found):
+    """Free-running L(f) of each oscillator source (linear, 1/Hz)."""
+    terms = {}
+    for name, source_isf in found["isf"].items():
+        count = SOURCES[name][3]
+        density = found["density"][name]
+        if isinstance(density, isf_math.Density):
+            terms[name] = (isf_math.thermal_noise(f, source_isf, density, count)
+                           + isf_math.flicker_noise(f, source_isf, density, count))
+        else:
+            terms[name] = isf_math.stationary_noise(f, source_isf, density, count)
+    return terms
+
+
+# ----------------------------------------------------------------------
+# Pump, PFD and dividers
+# ----------------------------------------------------------------------
+
+def pump_density(header, netlist, vdd, vtune, workdir):
+    """Pump output-current noise with both switches steered to vtune, and Icp.
+
+    Returns (frequencies, thermal and flicker densities in A^2/Hz, Icp in A)
+    at icp code 01."""
+    levels = {"up": vdd, "upb": 0, "dn": vdd, "dnb": 0, "en": vdd, "preset": 0,
+              "gear": 0, "icp1": 0, "icp0": vdd}
+    deck = pump.deck_head("WHIRL pump output noise at lock, icp code 01", header, netlist)
+    deck = deck.replace(".options method=trap", "* KLU breaks .noise\n.options method=trap sparse")
+    deck += pump.bias_text(True)
+    deck += "\n".join([
+        "Vcp vdd vdd_cp 0",
+        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vpre vt vdd_cp 0 whirl_cp",
+        f"Vvt vt 0 {vtune:.5f}",
+        *(f"V{pin} {pin} 0 {level}" for pin, level in levels.items()),
+        "Hout out 0 Vvt 1",
+        "Vin in 0 dc 0 ac 1",
+        "Rin in 0 1k",
+        "",
+    ])
+    deck += pump.control([
+        "alter Vdn dc = 0", f"alter Vdnb dc = {vdd}", "op",
+        "let up_only = i(Vvt)", "print up_only",
+        f"alter Vdn dc = {vdd}", "alter Vdnb dc = 0",
+        "alter Vup dc = 0", f"alter Vupb dc = {vdd}", "op",
+        "let dn_only = i(Vvt)", "print dn_only",
+        f"alter Vup dc = {vdd}", "alter Vupb dc = 0",
+        f"noise v(out) Vin dec 10 {BAND[0] / 10:g} {BAND[1] * 10:g} 1",
+        "setplot previous",
+        "wrdata pump_noise.dat all",
+    ])
+    log = run(deck, workdir, "pump_noise")
+    found = measures(log, ["up_only", "dn_only"])
+    # i(Vvt) is the current into vt's source from vt, so up reads positive
+    icp = 0.5 * (found["up_only"] - found["dn_only"])
+    if not (found["up_only"] > 0 > found["dn_only"]):
+        raise BenchError(f"pump gives no current (up {found['up_only']:.3g} A, "
+                         f"dn {found['dn_only']:.3g} A)")
+    table = noise_columns(Path(workdir) / "pump_noise.dat")
+    flicker = sum(values ** 2 for name, values in table.items()
+                  if name.endswith("1overf") and name.startswith("onoise"))
+    thermal = table["onoise_spectrum"] ** 2 - flicker
+    if np.any(thermal < -1e-6 * table["onoise_spectrum"] ** 2):
+        raise BenchError("pump flicker parts add up to more than the total noise")
+    return table["frequency"], np.maximum(thermal, 0.0), flicker, icp
+
+
+def noise_columns(path):
+    """Every vector of a noise plot written by 'wrdata all' (frequency repeats)."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: no such noise table")
+    with path.open() as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: garbled noise table of shape {data.shape}")
+    table = {}
+    for index, name in enumerate(names):
+        table.setdefault(name, data[:, index])
+    if "onoise_spectrum" not in table:
+        raise BenchError(f"{path}: no onoise_spectrum")
+    return table
+
+
+def on_time(header, netlist, vdd, workdir):
+    """PFD up and dn pulse width at zero error, pump attached (s)."""
+    period = pump.REF_PERIOD
+    rises = [20e-9 + k * period for k in range(5)]
+    stop = rises[-1] + period
+    deck = pump.deck_head("WHIRL PFD on-time at zero error", header, netlist)
+    deck += pump.bias_text(True)
+    deck += "\n".join([
+        f"Vrefs refs 0 {pump.clock_pwl(rises, vdd, stop)}",
+        f"Vdivs divs 0 {pump.clock_pwl(rises, vdd, stop)}",
+        "* kit buffers as source impedance",
+        "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+        "Xpfd ref div up upb dn dnb wide vdd 0 whirl_pfd",
+        "Xcp up upb dn dnb vdd 0 0 0 vdd iref vpre vt vdd 0 whirl_cp",
+        "Vvt vt 0 0.85",
+        f".tran 5p {stop:.6e} 0 10p",
+        "",
+    ])
+    deck += pump.control(["run", "wrdata pfd.dat v(up) v(dn)"])
+    run(deck, workdir, "pfd")
+    table = read_table(Path(workdir) / "pfd.dat")
+    widths = []
+    for node in ("v(up)", "v(dn)"):
+        high, _ = measure.pulse_widths(table["time"], table[node], vdd / 2)
+        if high.size < 4:
+            raise BenchError(f"only {high.size} {node} pulses in 5 reference cycles")
+        widths += list(high[-3:])
+    return float(np.mean(widths))
+
+
+def stage_jitter(header, vdd, workdir):
+    """Edge jitter of a kit inverter at fan-out 4 (s rms), with its slope and current.
+
+    White drain noise S_i, taken from .noise at the switching point with the
+    output held at vdd/2, adds a charge of variance S_i t / 2 while the
+    edge lasts t = vdd / slope, so an edge driven by a current I moves by
+    sqrt(S_i t / 2) / I. The slope and I are read where a real edge of the
+    same stage crosses vdd/2."""
+    cells = pump.std_cells()
+    loads = [f"Xl{k} y 0 0 vdd vdd o{k} sky130_fd_sc_hd__inv_1" for k in range(4)]
+
+    def deck(lines, control):
+        return "\n".join([
+            "* WHIRL gate stage at fan-out 4",
+            f".include {header}",
+            f".include {cells}",
+            "* KLU breaks .noise",
+            ".options method=trap sparse",
+            f"Vdd vdd 0 {vdd}",
+            "Vdut vdd vdut 0",
+            "Vgnd gdut 0 0",
+            "Xdut a gdut 0 vdd vdut y sky130_fd_sc_hd__inv_1",
+            *lines,
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            *control,
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    edge = deck([f"Vin in 0 pulse(0 {vdd} 100p 30p 30p 400p 1n)",
+                 "Xdrv in 0 0 vdd vdd a sky130_fd_sc_hd__inv_1", *loads],
+                ["tran 0.5p 1.2n 0 0.5p", "wrdata edge.dat v(y) i(Vdut) i(Vgnd)"])
+    run(edge, workdir, "stage_edge")
+    table = read_table(Path(workdir) / "edge.dat")
+    time, out = table["time"], table["v(y)"]
+    edges = []
+    for direction, current in (("rise", table["i(Vdut)"]), ("fall", table["i(Vgnd)"])):
+        for crossing in measure.crossings(time, out, vdd / 2, direction):
+            span = np.abs(time - crossing) < 2e-12
+            slope = abs(np.polyfit(time[span], out[span], 1)[0])
+            edges.append((slope, abs(float(np.interp(crossing, time, current)))))
+    if len(edges) < 2 or min(current for _, current in edges) <= 0:
+        raise BenchError("the gate stage made no full edge")
+
+    run(deck([f"Vin a 0 dc {vdd / 2}", *loads], [f"dc Vin 0 {vdd} 1m", "wrdata sweep.dat v(y)"]),
+        workdir, "stage_sweep")
+    sweep = read_table(Path(workdir) / "sweep.dat")
+    scale = next(iter(sweep))
+    trip = float(measure.crossings(sweep[scale], sweep["v(y)"], vdd / 2, "fall")[0])
+    noise = deck([f"Vin a 0 dc {trip:.6f} ac 1", f"Vy y 0 {vdd / 2}", "Hout out 0 Vy 1"],
+                 ["noise v(out) Vin dec 1 1e8 1e9", "setplot previous",
+                  "let thermal = onoise_spectrum[1]", "print thermal"])
+    density = measures(run(noise, workdir, "stage_noise"), ["thermal"])["thermal"] ** 2
+    variances = [density * (vdd / slope) / 2 / current ** 2 for slope, current in edges]
+    return (math.sqrt(float(np.mean(variances))), float(np.mean([e[0] for e in edges])),
+            float(np.mean([e[1] for e in edges])))
+
+
+# ----------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------
+
+def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None):
+    """Random jitter and phase noise of the loop at one corner.
+
+    An estimate from simulated sensitivities and device noise: ngspice has
+    no periodic noise analysis and its devices are silent in transient."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    temperature = vco.temperature(header)
+    if band is None or vtune is None:
+        band, vtune, kvco = lock_setting(header, netlist, vdd, workdir, band)
+    else:
+        kvco = None
+
+    found = oscillator(header, netlist, vdd, workdir / "vco", band, vtune, temperature)
+    f = np.logspace(3, 9, 601)
+    free = oscillator_noise(f, found)
+    vco_free = sum(free.values())
+
+    pump_f, pump_thermal, pump_flicker, icp = pump_density(header, netlist, vdd, vtune,
+                                                           workdir / "pump")
+    duty = on_time(header, netlist, vdd, workdir / "pump") * loop.fref
+    thermal_at, flicker_at = (np.exp(np.interp(np.log(f), np.log(pump_f),
+                                               np.log(np.maximum(density, 1e-300))))
+                              for density in (pump_thermal, pump_flicker))
+    sigma_stage, _, _ = stage_jitter(header, vdd, workdir / "stage")
+    sigma_edge = sigma_stage * math.sqrt(STAGES)
+
+    sources = {
+        "vco": vco_free * pn.vco_gain(loop, f),
+        "pump": pn.pump_noise(loop, f, thermal_at, duty, flicker_at),
+        "r1": pn.resistor_noise(loop, f, 273.15 + temperature),
+        "divider": pn.edge_noise(loop, f, sigma_edge),
+        "reference": pn.reference_noise(loop, f, REFERENCE_FLOOR),
+    }
+    total = sum(sources.values())
+    f0 = found["frequency"]
+    level_3mhz = float(pn.dbc(np.exp(np.interp(math.log(OFFSET), np.log(f), np.log(vco_free)))))
+    result = {
+        "jitter_ps": pn.rms_jitter(f, total, f0, *BAND) * 1e12,
+        "vco_pn_3mhz_dbc": level_3mhz,
+        "fom_dbc_hz": pn.figure_of_merit(level_3mhz, OFFSET, f0, found["power"]),
+    }
+    for name, level in sources.items():
+        result[f"jitter_{name}_ps"] = pn.rms_jitter(f, level, f0, *BAND) * 1e12
+    for name, level in free.items():
+        result[f"vco_pn_3mhz_{name}_dbc"] = float(pn.dbc(np.interp(OFFSET, f, level)))
+    for name, source_isf in found["isf"].items():
+        result[f"isf_rms_{name}"] = source_isf.rms()
+        result[f"isf_dc_{name}"] = source_isf.dc()
+        density = found["density"][name]
+        if isinstance(density, isf_math.Density):
+            _, gamma_eff = isf_math.effective(source_isf, density)
+            result[f"isf_eff_rms_{name}"] = float(np.sqrt(np.mean(gamma_eff ** 2)))
+            result[f"isf_eff_dc_{name}"] = float(np.mean(gamma_eff))
+    result.update({
+        "vco_frequency_ghz": f0 / 1e9,
+        "vco_power_mw": found["power"] * 1e3,
+        "amplitude_v": found["amplitude"],
+        "qmax_pc": found["qmax"] * 1e12,
+        "lock_band": band,
+        "lock_vtune_v": vtune,
+        "pump_icp_ua": icp * 1e6,
+        "pfd_duty_pct": duty * 100,
+        "stage_jitter_fs": sigma_stage * 1e15,
+        "edge_jitter_fs": sigma_edge * 1e15,
+        "loop_bandwidth_mhz": loop.bandwidth_hz() / 1e6,
+    })
+    if kvco is not None:
+        result["kvco_mhz_per_v"] = kvco / 1e6
+    result["frequency"] = f
+    result["phase_noise"] = sources
+    result["vco_free"] = free
+    result["isf"] = found["isf"]
+    result["density"] = found["density"]
+    return result
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def plot(result, corner, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = result["frequency"]
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    for name, level in result["phase_noise"].items():
+        axes.semilogx(f, pn.dbc(level), label=f"{name} ({result[f'jitter_{name}_ps']:.3f} ps)")
+    axes.semilogx(f, pn.dbc(sum(result["phase_noise"].values())), "k",
+                  label=f"total ({result['jitter_ps']:.3f} ps)")
+    axes.semilogx(f, pn.dbc(sum(result["vco_free"].values())), "k:", label="VCO free-running")
+    axes.axvspan(*BAND, color="0.93", zorder=0)
+    axes.set_xlim(1e3, 1e9)
+    axes.set_ylim(-190, -60)
+    axes.set_xlabel("offset from 2.4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"WHIRL phase noise by source at {corner}: estimate from simulated\n"
+                   f"sensitivities and device noise (benches/jitter.py, schematic)", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
+def hand_loop(header, netlist, vdd, workdir):
+    """Loop of a hand run: measured Kvco and Icp (code 01), nominal filter."""
+    band, vtune, kvco = lock_setting(header, netlist, vdd, workdir)
+    _, _, _, icp = pump_density(header, netlist, vdd, vtune, Path(workdir) / "pump")
+    return Loop(icp=icp, kvco=kvco), band, vtune
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=("tt", "ss", "ff"))
+    parser.add_argument("--dir")
+    parser.add_argument("--plot")
+    parser.add_argument("--linearity", action="store_true",
+                        help="kick every source at two sizes and compare, no estimate")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
+    folder = os.environ.get("SIGNOFF_DIR") or args.dir
+    if not folder:
+        raise BenchError("give a run folder with --dir (or SIGNOFF_DIR)")
+    workdir = Path(folder).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist, vdd, _ = setup(corner, workdir)
+
+    if args.linearity:
+        linearity(header, netlist, vdd, workdir)
+        return
+    loop, band, vtune = hand_loop(header, netlist, vdd, workdir)
+    result = estimate(header, netlist, vdd, workdir, loop, band=band, vtune=vtune)
+    result["kvco_mhz_per_v"] = loop.kvco / 1e6
+    print("# estimate from simulated sensitivities and device noise, not a noise "
+          "simulation", file=sys.stderr)
+    for name, value in result.items():
+        if isinstance(value, (int, float, np.floating, np.integer)):
+            if not np.isfinite(value):
+                raise BenchError(f"{name} is not finite")
+            print(f"{name} = {value:.6g}")
+    write_isf(result, workdir / "isf.txt")
+    if args.plot:
+        plot(result, corner, args.plot)
+
+
+def linearity(header, netlist, vdd, workdir):
+    """ISF of every source at KICK_SHARE and at twice that, printed side by side."""
+    band, vtune, _ = lock_setting(header, netlist, vdd, workdir)
+    found = oscillator(header, netlist, vdd, workdir / "vco", band, vtune,
+                       vco.temperature(header), second_share=2 * KICK_SHARE)
+    for name, first in found["isf"].items():
+        other = found["second"][name]
+        spread = np.max(np.abs(other.gamma - first.gamma)) / np.max(np.abs(first.gamma))
+        print(f"linearity_{name}_pct = {100 * spread:.4g}")
+        print(f"isf_rms_{name} = {first.rms():.5g}")
+        print(f"isf_rms_{name}_double = {other.rms():.5g}")
+        print(f"isf_dc_{name} = {first.dc():.5g}")
+        print(f"isf_dc_{name}_double = {other.dc():.5g}")
+
+
+def write_isf(result, path):
+    """ISF, NMF and effective ISF of each source, one row an instant."""
+    lines = ["source tau gamma alpha gamma_eff thermal_a2_hz flicker_a2_hz_at_1khz"]
+    for name, source_isf in result["isf"].items():
+        density = result["density"][name]
+        if isinstance(density, isf_math.Density):
+            alpha, gamma_eff = isf_math.effective(source_isf, density)
+            for k, tau in enumerate(density.tau):
+                gamma = source_isf.over_charge(tau) * source_isf.qmax
+                lines.append(f"{name} {tau:.5f} {gamma:.5f} {alpha[k]:.5f} {gamma_eff[k]:.5f} "
+                             f"{density.thermal[k]:.4e} {density.flicker[k]:.4e}")
+        else:
+            for tau, gamma in zip(source_isf.tau, source_isf.gamma):
+                lines.append(f"{name} {tau:.5f} {gamma:.5f} 1 {gamma:.5f} {density:.4e} 0")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, MeasureError, isf_math.IsfError,
+            pn.PhaseNoiseError) as exc:
+        print(f"jitter bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
