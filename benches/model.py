@@ -24,7 +24,7 @@ import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
 from whirl.model import BANDS, ModelError, Params, worst_bandwidth, worst_peaking  # noqa: E402
-from whirl.spice import SimulationError, read_table      # noqa: E402
+from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES = (0.4, 0.85, 1.3)
 FINE_VTUNES   = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
@@ -99,13 +99,44 @@ def filter_caps(workdir):
     return total - c2, c2
 
 
+def pfd_on_time(header, netlist, vdd, use_bias, workdir):
+    """PFD on-time at zero error, on the pump bench's PFD deck cut to its zero-error cycles."""
+    rises = [20e-9 + k * pump.REF_PERIOD for k in range(pump.ZERO_CYCLES + 1)]
+    stop = rises[-1] + pump.REF_PERIOD
+    deck = pump.deck_head("PFD and pump at zero error", header, netlist)
+    deck += pump.bias_text(use_bias)
+    deck += "\n".join([
+        f"Vrefs refs 0 {pump.clock_pwl(rises, vdd, stop)}",
+        f"Vdivs divs 0 {pump.clock_pwl(rises, vdd, stop)}",
+        "* kit buffers as source impedance",
+        "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+        "Xpfd ref div up upb dn dnb wide vdd 0 whirl_pfd",
+        "* controller input register clocked by div",
+        "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
+        "Xcp up upb dn dnb vdd 0 0 0 0 iref vpre vt vdd 0 whirl_cp",
+        "Vvt vt 0 0.85",
+        f".tran 5p {stop:.6e} 0 10p",
+        "",
+    ])
+    deck += pump.control(["run", "wrdata pfd_zero.txt v(ref) v(up) v(dn)"])
+    run(deck, workdir, "pfd_zero")
+    table = read_table(Path(workdir) / "pfd_zero.txt")
+    time, half = pump.column(table, "time"), vdd / 2
+    ref_edges = pump.crossings(time, pump.column(table, "v(ref)"), half)
+    if len(ref_edges) != len(rises):
+        raise BenchError(f"found {len(ref_edges)} reference edges, expected {len(rises)}")
+    return pump.on_time(time, pump.column(table, "v(up)"), pump.column(table, "v(dn)"),
+                        ref_edges, half)
+
+
 def pump_and_filter(header, netlist, vdd, use_bias, workdir):
     currents = pump.dc_currents(header, netlist, vdd, use_bias, workdir)
     figures = pump.pump_currents(currents)
     lpf = pump.lpf_run(header, netlist, vdd, workdir)
     c1, c2 = filter_caps(workdir)
     monitor = pump.vtmon_run(header, netlist, vdd, workdir)
-    pfd = pump.pfd_figures(*pump.pfd_run(header, netlist, vdd, use_bias, workdir), vdd)
+    on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir)
     up, down = figures["icp"], figures["idn"]
     code01 = currents["code01"][1] / up
     code10 = currents["code10"][1] / up
@@ -117,7 +148,7 @@ def pump_and_filter(header, netlist, vdd, use_bias, workdir):
         "c1_f": c1, "c2_f": c2,
         "vt_lo_v": monitor["vt_lo"], "vt_lo_hyst_v": monitor["vt_lo_hyst"],
         "vt_hi_v": monitor["vt_hi"], "vt_hi_hyst_v": monitor["vt_hi_hyst"],
-        "pfd_on_s": pfd["on_time"],
+        "pfd_on_s": on_time,
     }
 
 
@@ -285,14 +316,14 @@ def main():
         "realign_low_ps": params.realign_low_s * 1e12,
         "realign_high_ps": params.realign_high_s * 1e12,
     })
+    report(figures)
 
     # A controller that never locks leaves both rows without a figure, so they fail
     result = controller_runs(params, workdir / "controller")
     stamp("controller runs", started)
     if result["cold_locked"]:
         cold_s, relock_s, (error, residual) = controller_figures(result)
-        figures["cold_start_us"] = cold_s * 1e6
-        figures["relock_us"] = relock_s * 1e6
+        report({"cold_start_us": cold_s * 1e6, "relock_us": relock_s * 1e6})
         print(f"# worst relock with the hold {error * 1e3:+.0f} mV off and a residual of "
               f"{residual * 1e12:+.0f} ps", file=sys.stderr)
     else:
@@ -303,22 +334,25 @@ def main():
     jitter = jitter_module()
     if jitter is not None:
         result = jitter.estimate(header, netlist, vdd, workdir / "jitter",
-                                 params.loop(band, lock_vtune, ICP_CODE))
-        figures["jitter_ps"] = result["jitter_ps"]
+                                 params.loop(band, lock_vtune, ICP_CODE),
+                                 band=band, vtune=lock_vtune)
+        report({name: result[name] for name in ("jitter_ps", "vco_pn_3mhz_dbc", "fom_dbc_hz")})
     else:
         print("# jitter_ps not printed: benches/jitter.py is not in this tree", file=sys.stderr)
 
+    stamp("model bench done", started)
+
+
+def report(figures):
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
-    stamp("model bench done", started)
+        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ModelError, SimulationError, measure.MeasureError,
-            vco.BenchError, pump.MeasureError, KeyError, ValueError) as exc:
+    except Exception as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@
 
 ## 1 Observation
 
-With rtl/whirl_ctrl (rtl commit 83a7976) in Icarus around the model with its tt parameters, the sequencer reached CAL 1.1 µs after reset, but whirl_bandcal stayed in IDLE and the band stayed at 1000. lock never asserted within 60 µs, so the model bench has no cold start or relock figure.
+With the first version of rtl/whirl_ctrl in Icarus around the model with its tt parameters, the sequencer reached CAL 1.1 µs after reset, but whirl_bandcal stayed in IDLE and the band stayed at 1000. lock never asserted within 60 µs, so the model bench had no cold start or relock figure.
 
 ## 2 Cause
 
@@ -10,7 +10,7 @@ whirl_seq raises cal_start in START when the amplitude wait ends, and cal_abort 
 
 ## 3 Fix
 
-The fix belongs to the controller: cal_abort must be low in the cycle that raises cal_start, for example `(state == START && !cal_start)`. With that one change on a scratch copy of rtl/, the nominal model calibrated to band 7 and settled to within 5 ps of lock 10.1 µs after reset. The worst standby exit then relocked in 1.39 µs. The copy was not committed. The model bench prints cold_start_us and relock_us only from the committed controller, so both stay open until the controller is fixed.
+cal_abort is now low in the cycle that raises cal_start, `(state == START && !cal_start)` in whirl_seq.sv. With that change the tt model calibrated to band 7 and settled to within 5 ps of lock 10.1 µs after reset, and the worst standby exit relocked in 1.39 µs (nominal parameters, before the corner runs of the model bench).
 
 ## 4 Run
 

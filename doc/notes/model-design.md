@@ -43,7 +43,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | icp_up_a, icp_dn_a | 199.8, 200.3 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
 | icp_scale | 1, 0.750, 1.250, 1.0 | pump: codes 01 and 10 measured, code 11 as the sum of their unit groups |
 | gear_ratio | 4.0 | pump: gear currents |
-| pfd_on_s | 351 ps | pump: pfd_run, on-time at zero error |
+| pfd_on_s | 351 ps | pump: the deck of pfd_run cut to its zero-error cycles, read by on_time |
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
 | r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
 | c1_f, c2_f | 40.06, 1.38 pF | pump: lpf_run table, C2 from the first 200 ps, C1 + C2 from the late slope |
