@@ -167,7 +167,7 @@ The results below come from `python3 tb/logic.py` on whirl.model with Params.nom
 | failures | 1 of 34 cases (target_4tenths_step, 4 of 16 starts, logic-check-transient.md) |
 | unknown_outputs | 0 of 30 output bits |
 | cold start, reset to lock | 9.8 us, band 7, vtune 0.77 V |
-| held tap from vtune, standby at 32 phases around a tracking step | 4.7 mV at most |
-| within 5 ps of lock after a standby exit with the tap held 23.3 mV low | 0.65 to 1.30 us over residuals of -208 to +156 ps |
+| held tap from vtune, standby at 32 phases around a tracking step | 4.6 mV at most |
+| within 5 ps of lock after a standby exit with the tap held 23.3 mV low | 0.53 to 1.25 us over residuals of -208 to +156 ps |
 
 With tests/faults/bandcal_skip_vtune_check.patch applied, the bench reports 5 failures: cal_fail_above_band0 and cal_fail_below_band15 (calibration no longer fails) and the three target cases.
