@@ -28,6 +28,7 @@ CASES = (
     "ref_loss_mid_lock",
     "ref_loss_after_step",
     "ref_loss_realign_check",
+    "ref_loss_realign_recheck",
     "ref_loss_realign_return",
     "ref_loss_realign_exit",
     "standby_pin",

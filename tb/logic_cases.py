@@ -451,10 +451,17 @@ async def ref_loss_after_step(dut):
     verdict.close(bench)
 
 
-async def realign_loss(dut, name, prepare):
+async def realign_loss(dut, name, prepare, params=None):
     verdict = Verdict(name)
-    band = await reference_band(dut)
-    pll = Pll(Params.nominal(), seed=1)
+    if params is None:
+        band = await reference_band(dut)
+    else:
+        bench, locked = await locked_bench(dut, params)
+        band = bench.value("band") if locked else None
+        syncs = len(bench.rose("div_sync", 0.0))
+        await bench.stop()
+        verdict.check(syncs >= 2, f"undisturbed start realigned {syncs} times before lock")
+    pll = Pll(params or Params.nominal(), seed=1)
     bench = Bench(dut, pll)
     await bench.start()
     ok = await prepare(bench, verdict)
@@ -462,7 +469,6 @@ async def realign_loss(dut, name, prepare):
         # Reference removed on the edge that raises div_sync
         await RisingEdge(dut.div_sync)
         pll.reference_on = False
-        sync_at = now_s()
         edges = await bench.count_edges("clk_div", 0.5e-6)
         verdict.check(edges > 20, f"clk_div gave {edges} edges in 0.5 us after the sync")
         verdict.check(int(dut.ref_lost.value) == 1, "loss not declared")
@@ -474,6 +480,18 @@ async def realign_loss(dut, name, prepare):
     verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
     await bench.stop()
     verdict.close(bench)
+
+
+@cocotb.test()
+async def ref_loss_realign_recheck(dut):
+    # 40 MHz steps with the target 0.4 step above band 7: the check steps
+    # the band once, and the reference goes on the second check's sync
+    params = detune(Params.nominal(), 0.0, code=7, share=0.4, step_hz=40e6)
+
+    async def prepare(bench, verdict):
+        await RisingEdge(bench.dut.div_sync)
+        return True
+    await realign_loss(dut, "ref_loss_realign_recheck", prepare, params)
 
 
 @cocotb.test()

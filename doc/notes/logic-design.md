@@ -141,7 +141,7 @@ The cases set the band table of the model with tb/plant.py and are listed in the
 | ref_loss_search_w0 to w4 | reference removed in each search window for 1 us: restart from the preset, same band |
 | ref_loss_mid_lock | loss while locked: gate closed, pump off, preset on the committed code, VTUNE kept, relock |
 | ref_loss_after_step | reference removed 0 to 15 cycles after a tracking step: VTUNE must not change |
-| ref_loss_realign_check, _return, _exit | reference removed on the div_sync of the check, of a return and of a standby exit: clk_div keeps running, the loss is declared, relock on the same band |
+| ref_loss_realign_check, _recheck, _return, _exit | reference removed on the div_sync of the check, of the check repeated after a band step (40 MHz steps, target 0.4 step above band 7), of a return and of a standby exit: clk_div keeps running, the loss is declared, relock on the undisturbed band |
 | standby_pin, standby_register | entry and exit by stby and by CTRL.standby, and a register pulse |
 | standby_pin_pulses | stby pulses of 1 to 8 cycles |
 | standby_pin_and_register | overlapping requests in both orders |
@@ -164,7 +164,7 @@ The results below come from `python3 tb/logic.py` on whirl.model with Params.nom
 
 | Figure | Value |
 |---|---|
-| failures | 1 of 34 cases (target_4tenths_step, 4 of 16 starts, logic-check-transient.md) |
+| failures | 1 of 35 cases (target_4tenths_step, 4 of 16 starts, logic-check-transient.md) |
 | unknown_outputs | 0 of 30 output bits |
 | cold start, reset to lock | 9.8 us, band 7, vtune 0.77 V |
 | held tap from vtune, standby at 32 phases around a tracking step | 4.6 mV at most |
