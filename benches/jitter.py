@@ -168,6 +168,9 @@ def steady_figures(table, vdd, devices, stop):
     rises = measure.crossings(time[last], diff[last], 0.0, "rise")
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
     amplitude = 0.5 * np.ptp(table["v(outp)"][last])
+    earlier = (time >= stop - 10e-9) & (time < stop - 5e-9)
+    if abs(0.5 * np.ptp(table["v(outp)"][earlier]) - amplitude) > 0.03 * amplitude:
+        raise BenchError(f"amplitude not settled {stop * 1e9:.1f} ns into the run")
     supply = -vco.mean_current(table["i(Vdd)"][last], time[last])
     buffers = sum(vco.mean_current(table[probe][last], time[last])
                   for probe in vco.buffer_probes(devices))
