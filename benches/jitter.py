@@ -45,6 +45,7 @@ KICK_EDGE = 2e-12
 INSTANTS = 32
 NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 THERMAL_AT = 1e8
+FLICKER_SLOPE = (1e3, 1e5)
 REFERENCE_FLOOR = -150.0     # dBc/Hz, an assumption about the source
 OFFSET = 3e6
 BAND = (10e3, 40e6)
@@ -224,7 +225,6 @@ def noise_deck(header, netlist, devices, voltages):
                 element = f"m.x{tag}.m{model}"
                 names[(name, index, instant)] = (f"onoise.{element}", f"onoise.{element}.1overf")
     vectors = " ".join(v for pair in names.values() for v in pair)
-    points = len(NOISE_FREQUENCIES) - 1
     text = "\n".join([
         "* WHIRL VCO device noise at the cycle's bias points",
         f".include {header}",
@@ -244,8 +244,6 @@ def noise_deck(header, netlist, devices, voltages):
         ".end",
         "",
     ])
-    if points != round(math.log10(NOISE_FREQUENCIES[-1] / NOISE_FREQUENCIES[0])):
-        raise BenchError("noise frequencies must be one a decade")
     return text, names
 
 
@@ -256,8 +254,8 @@ def device_densities(header, netlist, devices, voltages, tau, workdir):
     f = table["frequency"]
     if f.size != len(NOISE_FREQUENCIES) or not np.allclose(f, NOISE_FREQUENCIES, rtol=1e-6):
         raise BenchError(f"noise ran at {f} Hz, expected {NOISE_FREQUENCIES}")
-    at = int(np.argmin(np.abs(f - THERMAL_AT)))
-    low, high = 0, 2
+    at = NOISE_FREQUENCIES.index(THERMAL_AT)
+    low, high = (NOISE_FREQUENCIES.index(point) for point in FLICKER_SLOPE)
     densities = {}
     for name, group in devices.items():
         thermal = np.zeros(INSTANTS)
