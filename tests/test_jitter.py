@@ -140,3 +140,32 @@ def test_netlist_without_core_raises():
     cells = bench.vco.subcircuits(".subckt whirl_coil a b ct vss\nLa a b 1n\n.ends\n")
     with pytest.raises(bench.BenchError, match="whirl_vco_core"):
         bench.device_lines(cells)
+
+
+def test_noise_table_keeps_the_first_of_a_repeated_column(tmp_path):
+    bench = jitter_bench()
+    path = tmp_path / "noise.dat"
+    path.write_text(" frequency frequency onoise_spectrum onoise.m.x1.msky130_fd_pr__nfet_01v8.1overf\n"
+                    " 1e3 1e3 2e-10 1e-10\n 1e4 1e4 1e-10 3e-11\n")
+    table = bench.noise_columns(path)
+    assert np.allclose(table["frequency"], [1e3, 1e4])
+    assert np.allclose(table["onoise_spectrum"], [2e-10, 1e-10])
+
+
+@pytest.mark.parametrize("text", [
+    " frequency onoise_spectrum\n 1e3 nan\n 1e4 1e-10\n",
+    " frequency inoise_spectrum\n 1e3 1e-10\n 1e4 1e-10\n",
+    " frequency onoise_spectrum\n 1e3 1e-10\n",
+])
+def test_garbled_noise_table_raises(tmp_path, text):
+    bench = jitter_bench()
+    path = tmp_path / "noise.dat"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.noise_columns(path)
+
+
+def test_missing_noise_table_raises(tmp_path):
+    bench = jitter_bench()
+    with pytest.raises(bench.BenchError, match="no such"):
+        bench.noise_columns(tmp_path / "absent.dat")

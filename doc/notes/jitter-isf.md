@@ -106,7 +106,9 @@ Without the tail mirror's term the estimate at tt is -135.4 dBc/Hz at 3 MHz (a f
 
 Linearity was checked once at tt, with every source kicked at 0.5 % and at 1 % of qmax (`python3 benches/jitter.py --corner tt --linearity --dir build/runs/jitter/tt_linearity`). The two ISFs differ by at most 3.6 % (tail) to 4.5 % (mirror) of their peak, the rms values agree within 2.3 %, and the dc values within 0.004. A difference of 4 % of the peak is about 0.1 mrad of phase (6 fs of crossing time) at the smaller kick, which was accepted, so 0.5 % kicks were kept.
 
-Settling was checked once at tt by a single tank kick at the amplitude peak (τ = 0.25, 0.5 % of qmax) in a 60 ns transient against the unkicked run. The phase moved by -0.28 mrad at once, reached -0.82 mrad 5 ns later and -1.13 mrad after 30 ns, where it stayed. The slow part has time constants of tens of ns, like the AC-coupled bias nodes that move with the amplitude (the tail pair's gate bias, 20 k into 7.2 pF, and the core's gate bias, 50 k into 2 pF), and was not traced further. The ISF reads the step 3.2 to 5 ns after each kick, so about a quarter of the amplitude-to-phase step of that kick is left out, and part of it is read into the next kick's step instead. That slow part acts only below a few MHz, where the loop suppresses the VCO.
+The symmetry that counts M2 and M4 twice was checked once at tt, by one-off kicked runs of M2 (into outn, out of sn) and M4 (into sn, out of the tail node) with the bench's own functions against the unkicked run of build/runs/jitter/tt (folder build/runs/jitter/tt_symmetry). Their ISFs equal those of M1 and M3 half a cycle later within 0.021 and 0.014 (5 % and 2 % of the peak), and their rms values agree within 1.5 %.
+
+Settling was checked once at tt by a one-off run with a single tank kick at the amplitude peak (τ = 0.25, 0.5 % of qmax) in a 60 ns transient against the unkicked run. The phase moved by -0.28 mrad at once, reached -0.82 mrad 5 ns later and -1.13 mrad after 30 ns, where it stayed. The slow part has time constants of tens of ns, like the AC-coupled bias nodes that move with the amplitude (the tail pair's gate bias, 20 k into 7.2 pF, and the core's gate bias, 50 k into 2 pF), and was not traced further. The ISF reads the step 3.2 to 5 ns after each kick, so about a quarter of the amplitude-to-phase step of that kick is left out, and part of it is read into the next kick's step instead. That slow part acts only below a few MHz, where the loop suppresses the VCO.
 
 ## 5 Limits
 
