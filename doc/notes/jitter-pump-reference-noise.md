@@ -2,7 +2,7 @@
 
 ## 1 Observation
 
-The jitter estimate at tt (`python3 benches/jitter.py --corner tt --dir build/runs/jitter/tt`, schematic) gives 0.434 ps rms from the pump's output-current noise, against 0.2 ps in the jitter budget of the architecture (Section 4). The total of 0.49 ps still meets the specification's 1.5 ps and the 1.2 ps stretch row, but the pump takes most of it. The figures at ss and ff are in doc/notes/jitter-isf.md.
+The jitter estimate at tt (`python3 benches/jitter.py --corner tt --dir build/runs/jitter/tt`, schematic) gives 0.434 ps rms from the pump's output-current noise, against 0.2 ps in the design's jitter budget. The total of 0.49 ps still meets the specification's 1.5 ps and the 1.2 ps stretch row, but the pump takes most of it. The figures at ss and ff are in doc/notes/jitter-isf.md.
 
 ## 2 Cause
 

@@ -2,7 +2,7 @@
 
 ## 1 Observation
 
-The thermal noise of the filter resistor R1 adds 0.107 ps rms at tt and 0.133 ps at ss (`python3 benches/jitter.py --corner tt --dir build/runs/jitter/tt`, and the same with ss), against 0.1 ps in the jitter budget of the architecture (Section 4). At ff it adds 0.081 ps. The total jitter meets the specification at every corner (doc/notes/jitter-isf.md).
+The thermal noise of the filter resistor R1 adds 0.107 ps rms at tt and 0.133 ps at ss (`python3 benches/jitter.py --corner tt --dir build/runs/jitter/tt`, and the same with ss), against 0.1 ps in the design's jitter budget. At ff it adds 0.081 ps. The total jitter meets the specification at every corner (doc/notes/jitter-isf.md).
 
 ## 2 Cause
 
