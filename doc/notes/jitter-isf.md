@@ -46,7 +46,7 @@ The loop's sources are modelled as listed in the following table. Each L(f) is s
 | Divider and PFD | white edge jitter of 20 gate stages (14 on the divided path, 6 on the reference path), each the kit's inv_1 at fan-out 4. One stage moves an edge by sqrt(S_i t / 2) / I, with S_i from .noise at the switching point with the output held at vdd/2, and t = vdd / slope and I read where a real edge crosses vdd/2 |
 | Reference | flat -150 dBc/Hz at 100 MHz, an assumption about the source |
 
-The sources at the reference input reach the output as N² \|H\|², with H the closed-loop phase transfer. A hand run uses a loop with the measured Kvco and Icp (code 01) and the nominal filter (19 kΩ, 40 pF, 1.33 pF), and the model bench passes its own loop for the corner through `estimate()`. A corner takes about 6.5 minutes of one core at tt, of which the five oscillator transients take 3.8 minutes.
+The sources at the reference input reach the output as N² \|H\|², with H the closed-loop phase transfer. A hand run uses a loop with the measured Kvco and Icp (code 01) and the nominal filter (19 kΩ, 40 pF, 1.33 pF), and the model bench passes its own loop for the corner through `estimate()`. A corner takes about 6.5 minutes of one core at tt, of which the five oscillator transients take about 4 minutes.
 
 ## 2 Results
 
