@@ -8,7 +8,7 @@ RUNS   ?= build/runs
 
 BENCHES = vco divider pump bias gatecell loop
 
-.PHONY: all main test signoff behavioural plots $(BENCHES) clean
+.PHONY: all main test signoff behavioural logic plots $(BENCHES) clean
 
 all: test signoff
 
@@ -37,6 +37,13 @@ $(BENCHES):
 
 behavioural:
 	$(PYTHON) benches/behavioural.py --dir $(RUNS)/behavioural
+
+# ----------------------------------------------------------------------
+# Controller in Icarus, closed around the loop model
+# ----------------------------------------------------------------------
+
+logic:
+	$(PYTHON) tb/logic.py --dir $(RUNS)/logic
 
 # ----------------------------------------------------------------------
 # Sign-off, every configuration
