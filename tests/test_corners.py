@@ -37,3 +37,55 @@ def test_signoff_run_refuses_a_moved_corner(tmp_path, monkeypatch):
 def test_unknown_corner_raises():
     with pytest.raises(ValueError, match="unknown corner"):
         corners.header_text("nokit")
+
+
+def test_process_and_rescap_move_apart_from_the_corner():
+    skewed = corners.header_text("ss", process="sf")
+    assert "parameters_fet_sf.spice" in skewed and "corners/sf.spice" in skewed
+    assert "parameters_fet_ss.spice" not in skewed
+    assert "parameters_res_high.spice" in skewed and "res_high__cap_high.spice" in skewed
+    assert ".temp 125" in skewed and ".param vdd=1.71" in skewed
+    passives = corners.header_text("ff", rescap="high")
+    assert "parameters_fet_ff.spice" in passives
+    assert "parameters_cap_high.spice" in passives and "res_high__cap_high__lin.spice" in passives
+    assert "parameters_cap_low.spice" not in passives
+
+
+def test_nominal_rescap_uses_the_kits_typical_files():
+    text = corners.header_text("ss", rescap="nom")
+    assert "parameters_res_nom.spice" in text and "parameters_cap_nom.spice" in text
+    assert "res_typical__cap_typical.spice" in text
+    assert "res_nom" not in text.replace("parameters_res_nom", "")
+
+
+def test_header_names_every_moved_axis():
+    first = corners.header_text("tt", process="fs", temp=-40).splitlines()[0]
+    assert "fs" in first and "-40" in first
+    assert corners.header_text("tt").splitlines()[0] == "* tt"
+
+
+def test_unknown_sections_raise():
+    with pytest.raises(ValueError, match="process"):
+        corners.header_text("tt", process="nokit")
+    with pytest.raises(ValueError, match="res/cap"):
+        corners.header_text("tt", rescap="typical")
+
+
+@pytest.mark.parametrize("override", [{"process": "sf"}, {"rescap": "low"}, {"vdd": 1.71}])
+def test_signoff_run_refuses_every_override(tmp_path, monkeypatch, override):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    with pytest.raises(ValueError, match="signoff"):
+        corners.setup("tt", tmp_path, **override)
+
+
+def test_setup_writes_the_moved_sections(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    header, _, vdd, temp = corners.setup("ff", tmp_path, temp=125, vdd=1.71,
+                                         process="fs", rescap="high")
+    text = header.read_text()
+    assert (vdd, temp) == (1.71, 125)
+    assert "parameters_fet_fs.spice" in text and "parameters_res_high.spice" in text

@@ -14,10 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # name: (process, vdd, temp, res and cap)
 CORNERS = {
-    "tt": ("tt", 1.80, 25, "typical"),
+    "tt": ("tt", 1.80, 25, "nom"),
     "ss": ("ss", 1.71, 125, "high"),
     "ff": ("ff", 1.89, -40, "low"),
 }
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RESCAPS = ("low", "nom", "high")
 
 KIT_MODELS = [
     "continuous/models_global.spice",
@@ -39,63 +42,84 @@ def kit_root():
     return combined
 
 
-def header_text(corner, temp=None, vdd=None):
-    """Kit sections of a corner, optionally at another temperature or supply."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}")
-    process, corner_vdd, corner_temp, rescap = CORNERS[corner]
-    temp = corner_temp if temp is None else temp
-    vdd = corner_vdd if vdd is None else vdd
+def header_text(corner, temp=None, vdd=None, process=None, rescap=None):
+    """Kit sections of a corner, optionally moved in any of its four axes."""
+    title = describe(corner, temp, vdd, process, rescap)
+    process, vdd, temp, rescap = resolve(corner, temp, vdd, process, rescap)
     combined = kit_root()
-    res = "nom" if rescap == "typical" else rescap
+    # The rescap files name the nominal section typical.
+    section = "typical" if rescap == "nom" else rescap
     lines = [
-        f"* {corner}",
+        f"* {title}",
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
         ".param mismatch_factor=1",
         f".include {combined}/continuous/parameters_fet_{process}.spice",
-        f".include {combined}/continuous/parameters_res_{res}.spice",
-        f".include {combined}/continuous/parameters_cap_{res}.spice",
+        f".include {combined}/continuous/parameters_res_{rescap}.spice",
+        f".include {combined}/continuous/parameters_cap_{rescap}.spice",
     ]
     lines += [f".include {combined}/{name}" for name in KIT_MODELS]
     lines += [
         f".include {combined}/corners/{process}.spice",
         f".include {combined}/corners/{process}/specialized_cells.spice",
-        f".include {combined}/rescap/res_{rescap}__cap_{rescap}.spice",
-        f".include {combined}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+        f".include {combined}/rescap/res_{section}__cap_{section}.spice",
+        f".include {combined}/rescap/res_{section}__cap_{section}__lin.spice",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"
 
 
-def setup(corner, workdir, temp=None, vdd=None):
+def resolve(corner, temp=None, vdd=None, process=None, rescap=None):
+    """(process, vdd, temp, rescap) of a corner with any overrides applied."""
+    if corner not in CORNERS:
+        raise ValueError(f"unknown corner {corner!r}")
+    if process is not None and process not in PROCESSES:
+        raise ValueError(f"unknown process section {process!r}")
+    if rescap is not None and rescap not in RESCAPS:
+        raise ValueError(f"unknown res/cap section {rescap!r}")
+    corner_process, corner_vdd, corner_temp, corner_rescap = CORNERS[corner]
+    return (corner_process if process is None else process,
+            corner_vdd if vdd is None else vdd,
+            corner_temp if temp is None else temp,
+            corner_rescap if rescap is None else rescap)
+
+
+def describe(corner, temp=None, vdd=None, process=None, rescap=None):
+    """One-line name of a run's corner, with every moved axis spelled out."""
+    moved = [f"{name} {value}" for name, value in
+             (("process", process), ("res/cap", rescap), ("vdd", vdd), ("temp", temp))
+             if value is not None]
+    return corner + (f" ({', '.join(moved)})" if moved else "")
+
+
+def setup(corner, workdir, temp=None, vdd=None, process=None, rescap=None):
     """Return (header, netlist, vdd, temp) for a run, from signoff or by hand.
 
-    temp and vdd move a hand run off its corner (the crossings). Under
-    signoff the corner is signoff's, so an override there is an error.
+    temp, vdd, process and rescap move a hand run off its corner (the
+    crossings). Under signoff the corner is signoff's, so any override
+    there is an error.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
-        if temp is not None or vdd is not None:
-            raise ValueError("temperature and supply come from signoff in a signoff run")
+        if any(value is not None for value in (temp, vdd, process, rescap)):
+            raise ValueError("process, res/cap, temperature and supply come from "
+                             "signoff in a signoff run")
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         return Path(header), Path(netlist), vdd, temp
+    _, vdd, temp, _ = resolve(corner, temp, vdd, process, rescap)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
-    header.write_text(header_text(corner, temp, vdd))
+    header.write_text(header_text(corner, temp, vdd, process, rescap))
     netlist = workdir / "cells.spice"
     leaves = sorted(p for p in (ROOT / "circuits").glob("whirl_*.spice")
                     if p.stem not in PARENTS)
     netlist.write_text("".join(p.read_text() for p in leaves))
-    _, corner_vdd, corner_temp, _ = CORNERS[corner]
-    temp = corner_temp if temp is None else temp
-    vdd = corner_vdd if vdd is None else vdd
     return header, netlist, vdd, temp
 
 
