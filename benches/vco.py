@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from whirl.bands import coverage                     # noqa: E402
-from whirl.corners import setup                      # noqa: E402
+from whirl.corners import PROCESSES, RESCAPS, describe, setup   # noqa: E402
 from whirl.measure import MeasureError, crossings    # noqa: E402
 from whirl.spice import SimulationError, read_table, run   # noqa: E402
 
@@ -537,14 +537,21 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
     parser.add_argument("--dir")
+    parser.add_argument("--process", choices=PROCESSES, help="process section of a hand run")
+    parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
+    parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
+    parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     folder = os.environ.get("SIGNOFF_DIR") or args.dir
     if not folder:
         raise BenchError("give a run folder with --dir (or SIGNOFF_DIR)")
-    workdir = Path(folder)
+    # The decks run inside the run folder, so their includes must be absolute.
+    workdir = Path(folder).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist, vdd, _ = setup(corner, workdir)
+    moves = dict(temp=args.temp, vdd=args.vdd, process=args.process, rescap=args.rescap)
+    header, netlist, vdd, _ = setup(corner, workdir, **moves)
+    corner = describe(corner, **moves)
     cells = subcircuits(Path(netlist).read_text())
     missing = [cell for cell in ("whirl_coil", "whirl_vco_core", "whirl_vco_tail",
                                  "whirl_varactor", "whirl_cap_bank", "whirl_vco_buf")
@@ -607,7 +614,7 @@ def main():
 
     source = "whirl_bias" if use_bias else "stiff bias stand-ins"
     (workdir / "run.txt").write_text(
-        f"benches/vco.py --corner {corner}, bias from {source}, lock band {band}\n")
+        f"benches/vco.py at {corner}, bias from {source}, lock band {band}\n")
     with open(workdir / "band_table.txt", "w") as handle:
         handle.write("code " + " ".join(f"f_{vtune:.3f}" for vtune in VTUNES) + "\n")
         for code in CODES:
