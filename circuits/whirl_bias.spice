@@ -6,12 +6,14 @@
 
 * ---- Beta multiplier -------------------------------------------------
 
-* 10 uA a branch at tt, Vov about 0.2 V in the square-law region
-xmn1  vbn   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=4  l=2 nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-* K = 4 against xmn1
-xmn2  vbp   vbn   nsrc  vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3  ps=34.3
-* sets 10 uA with K = 4
-xrs   nsrc  vss   vss sky130_fd_pr__res_high_po_0p35 l=7.6
+* 10.9 uA a branch at tt, about 0.1 uA a square, in weak inversion
+xmn1  vbn   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=16 pd=103 ps=105
+* K = 8 against xmn1, so n VT ln 8 (about 70 mV at 25 C) falls across xrs
+xmn2  vbp   vbn   nsrc  vss sky130_fd_pr__nfet_01v8 w=800 l=1 nf=80 ad=116 as=117.5 pd=823 ps=825
+* Sets 10.9 uA at tt. In weak inversion the current is PTAT over R rather
+* than 1/(mu R^2), which holds the VCO start-up gain at hot and with the
+* passives against the devices.
+xrs   nsrc  vss   vss sky130_fd_pr__res_high_po_0p35 l=5.4
 * Vov about 0.2 V at 10 uA, leaves headroom for the outputs at 1.71 V
 xmp3  vbp   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=8  l=1 nf=2 ad=2.32 as=2.32 pd=16.6  ps=16.6
 * mirror of xmp3 into xmn1
@@ -25,8 +27,8 @@ xmp4  vbn   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=8  l=1 nf=2 ad=2.32 as=2.3
 * nodes near 0.6 V at ss and -40 C, below the threshold of xms2.
 * about 0.3 uA, weak against xms2
 xms1  start vss   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* on above Vth of vbn, so off only while the multiplier runs
-xms2  start vbn   vss   vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L = 20, so the weak-inversion vbn still pulls start down against xms1
+xms2  start vbn   vss   vss sky130_fd_pr__nfet_01v8 w=20   l=1  nf=2 ad=2.9  as=5.8  pd=21.2 ps=42.4
 * sinks a few uA from vbp at zero current
 xms3  vbp   start vss   vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -79,7 +81,7 @@ xrl36 vdd    lad35  vss sky130_fd_pr__res_high_po_0p35 l=10
 * ---- Pump reference --------------------------------------------------
 
 * 5 uA tail, half of xmn1
-xmat  ntail vbn   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmat  ntail vbn   vss   vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=7.25 as=8.7 pd=52 ps=54
 * long pair for gain and low offset
 xma   pgate vset  ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * matched to xma
@@ -104,11 +106,13 @@ xcp   pgate vdd  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ---- Core gate bias --------------------------------------------------
 
-* quarter of xmpf, 12.5 uA
-xmpg  vg    pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* core device replica at 30 uA/um
-xmng  vg    vg    gsrc  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* six R1 units at iref/4 put gsrc at 3/8 of vset (0.36 V)
+* Two branches of the multiplier (22 uA at tt), PTAT over R, so the drop on
+* the six units below is PTAT. vg then rises with temperature, which gives
+* the tail pair headroom at hot and keeps the ff amplitude down at cold.
+xmpg  vg    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+* one core finger (lvt, 5/0.15), so vg follows the core Vgs across skew
+xmng  vg    vg    gsrc  vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* six R1 units put gsrc near 0.61 V at tt, 0.78 V at ss and 0.50 V at ff
 xrg1  gsrc  gs1   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 xrg2  gs1   gs2   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 xrg3  gs2   gs3   vss sky130_fd_pr__res_high_po_1p41 l=19.44
