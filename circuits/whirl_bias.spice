@@ -6,14 +6,14 @@
 
 * ---- Beta multiplier -------------------------------------------------
 
-* 10.9 uA a branch at tt, about 0.1 uA a square, in weak inversion
+* 10.4 uA a branch at tt, about 0.1 uA a square, in weak inversion
 xmn1  vbn   vbn   vss   vss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=16 pd=103 ps=105
 * K = 8 against xmn1, so n VT ln 8 (about 70 mV at 25 C) falls across xrs
 xmn2  vbp   vbn   nsrc  vss sky130_fd_pr__nfet_01v8 w=800 l=1 nf=80 ad=116 as=117.5 pd=823 ps=825
-* Sets 10.9 uA at tt. In weak inversion the current is PTAT over R rather
+* Sets 10.4 uA at tt. In weak inversion the current is PTAT over R rather
 * than 1/(mu R^2), which holds the VCO start-up gain at hot and with the
 * passives against the devices.
-xrs   nsrc  vss   vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrs   nsrc  vss   vss sky130_fd_pr__res_high_po_0p35 l=5.7
 * Vov about 0.2 V at 10 uA, leaves headroom for the outputs at 1.71 V
 xmp3  vbp   vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=8  l=1 nf=2 ad=2.32 as=2.32 pd=16.6  ps=16.6
 * mirror of xmp3 into xmn1
@@ -106,13 +106,17 @@ xcp   pgate vdd  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ---- Core gate bias --------------------------------------------------
 
-* Two branches of the multiplier (22 uA at tt), PTAT over R, so the drop on
-* the six units below is PTAT. vg then rises with temperature, which gives
-* the tail pair headroom at hot and keeps the ff amplitude down at cold.
-xmpg  vg    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+* The drop under the replica is two parts. About 1.3 multiplier branches (PTAT
+* over R) lift vg at hot, where the tail pair needs headroom, and a small
+* share of the pump reference (vdd over R) holds vg up at cold. A larger
+* PTAT share raised the ff amplitude into the buffers' gate-stress limit,
+* and a larger vdd share raised the ss amplitude into the tail pair's.
+xmpg  vg    vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=4 ad=1.45 as=2.18 pd=12.2 ps=18.3
+* about iref/8
+xmpc  vg    pgate vdd   vdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=1 ad=0.81 as=0.81 pd=6.18 ps=6.18
 * one core finger (lvt, 5/0.15), so vg follows the core Vgs across skew
 xmng  vg    vg    gsrc  vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* six R1 units put gsrc near 0.61 V at tt, 0.78 V at ss and 0.50 V at ff
+* six R1 units put gsrc near 0.59 V at tt, 0.70 V at ss and 0.52 V at ff
 xrg1  gsrc  gs1   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 xrg2  gs1   gs2   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 xrg3  gs2   gs3   vss sky130_fd_pr__res_high_po_1p41 l=19.44
