@@ -5,7 +5,7 @@
 .subckt whirl_vco_tail sp sn outp outn ibias vco_en itail1 itail0 vdd vss
 
 * ---- Reference diode --------------------------------------------------
-* 50 uA at Vov near 0.14 V, the unit of the tail mirror
+* 52 uA at tt with Vov near 0.14 V, the unit of the tail mirror
 XMD     diode  diode  vss    vss    sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2
 +       ad=1.45 as=2.9 pd=10.6 ps=21.2
 * The ibias pin sits one 7 k drop (near 1.15 V) above the diode and biases

@@ -6,7 +6,7 @@ The oscillator follows the noise-shifting differential Colpitts topology of the 
 
 The tail pair M3 and M4 (whirl_vco_tail) has its drains at sp and sn and its sources on a common tail node. Each gate is driven through a 7.2 pF MIM from the opposite drain, so M3 (under M1) conducts while outn is high, which is the instant at which outp and M1's drain are at their minimum. The tail current therefore flows in the half whose core device is at its least sensitive point, and the noise of that current is injected where the impulse sensitivity is lowest. The pair's gates are biased from the ibias pin, one 7 k drop above the reference diode. The pair also adds negative conductance at start-up.
 
-The tail source mirrors the 50 µA that whirl_bias sources into the reference diode (nfet_01v8 10/0.5). The mirror gate is filtered by 100 k and about 11 pF. An NMOS switch gated by vco_en sits between the pair and the mirror, so a low vco_en stops the tail current while the filter stays charged, and the oscillator restarts from its bias.
+The tail source mirrors the current that whirl_bias sources into the reference diode (nfet_01v8 10/0.5), 52 µA at tt. That current comes from a weak-inversion beta multiplier, so it is PTAT over the res_high_po value, and the tail current therefore rises at hot, where the start-up gain per mA is lowest, and does not follow the PMOS or NMOS skew (doc/notes/vco-startup-crossings.md). The mirror gate is filtered by 100 k and about 11 pF. An NMOS switch gated by vco_en sits between the pair and the mirror, so a low vco_en stops the tail current while the filter stays charged, and the oscillator restarts from its bias.
 
 The tank contains the centre-tapped coil (whirl_coil), the varactors (whirl_varactor), the switched bank (whirl_cap_bank) and the two clock buffers. The coil is a pi model of 1.1 nH a side with a series resistance of 1.508 Ω, which gives Q = 11 at 2.4 GHz, and an oxide capacitance of 40 fF and a substrate capacitance of 60 fF (with 10 k of substrate resistance) at each end. Its centre tap is tied to vdd in whirl_vco.
 
@@ -24,8 +24,8 @@ The ports of whirl_vco are listed in the following table.
 | band3 to band0 | in | band code, a higher code lowers the frequency |
 | itail1, itail0 | in | tail current trim (Section 3) |
 | vco_en | in | high runs the oscillator, low opens the tail switch |
-| ibias | in | 50 µA sourced by whirl_bias into the tail's reference diode |
-| vg | in | core gate bias, 1.305 V from whirl_bias |
+| ibias | in | current sourced by whirl_bias into the tail's reference diode, 52 µA at tt |
+| vg | in | core gate bias from whirl_bias, 1.18 to 1.39 V over the corners |
 | vbvar | in | varactor channel bias, about 1.45 V from whirl_bias |
 | outp, outn | out | tank nodes, about 0.5 to 0.7 V peak a side around vdd |
 | clkp, clkn | out | CMOS clocks from whirl_vco_buf on outp and outn |
@@ -52,11 +52,11 @@ The bias levels from whirl_bias at each corner are listed in the following table
 
 | Input | tt | ss | ff | Load in the VCO |
 |---|---|---|---|---|
-| ibias | 50.0 µA | 54.8 µA | 48.6 µA | reference diode, pin near 1.15 V |
-| vg | 1.305 V | 1.305 V | 1.301 V | 50 k into 2 pF |
-| vbvar | 1.450 V | 1.289 V | 1.524 V | 50 k into 1 pF |
+| ibias | 52.0 µA | 58.2 µA | 49.9 µA | reference diode, pin near 1.1 to 1.2 V |
+| vg | 1.262 V | 1.385 V | 1.180 V | 50 k into 2 pF |
+| vbvar | 1.451 V | 1.292 V | 1.525 V | 50 k into 1 pF |
 
-The pair and the mirror need vg of at least 1.30 V at ss. A vg of 1.2 V would put the tail pair in triode at ss and cost about 10 % of start-up gain.
+vg is set high at hot, where the tail pair needs headroom for its start-up gain, and low at cold, where a higher source node would raise the amplitude and with it the gate stress of the clock buffers. At ss the tail pair's gate peaks at the ibias pin voltage plus the amplitude, so vg and the tail current at ss are also bounded by the tail pair's own gate stress (doc/notes/vco-bias-gate-stress.md).
 
 ## 5 Verification
 
@@ -70,42 +70,42 @@ The kick start is a separate transient in the lock band, started from a differen
 
 ## 6 Results
 
-The figures of the schematic with whirl_bias are listed in the following table, from benches/vco.py at each corner.
+The figures of the schematic with whirl_bias are listed in the following table, from benches/vco.py at each corner (run folders build/runs/vco/fin2_tt, fin2_ss and fin2_ff). The crossings are recorded in doc/notes/vco-crossings.md.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cover_low_ghz | 2.156 | 2.015 | 2.288 |
-| cover_high_ghz | 2.686 | 2.544 | 2.816 |
-| overlap_min_pct | 121 | 82 | 144 |
-| startup_gain_band0 | 5.23 | 4.29 | 6.07 |
-| startup_gain_band15 | 4.01 | 3.18 | 4.79 |
+| cover_low_ghz | 2.145 | 2.023 | 2.263 |
+| cover_high_ghz | 2.674 | 2.549 | 2.795 |
+| overlap_min_pct | 119 | 80 | 152 |
+| startup_gain_band0 | 5.41 | 4.62 | 5.93 |
+| startup_gain_band15 | 4.14 | 3.42 | 4.67 |
 | c2_over_c1 | 4.000 | 4.000 | 4.000 |
-| lock_band | 7 | 3 | 12 |
-| lock_vtune_v | 0.78 | 0.91 | 0.85 |
-| kvco_mhz_per_v | 100 | 93 | 93 |
-| band_step_min_mhz | 24.2 | 24.4 | 23.5 |
-| band_step_max_mhz | 38.3 | 39.2 | 37.7 |
-| fine_range_steps_min | 2.18 | 1.78 | 2.41 |
-| f_band0_ghz | 2.648 | 2.508 | 2.775 |
-| f_band15_ghz | 2.192 | 2.040 | 2.327 |
-| amplitude_v | 0.70 | 0.63 | 0.70 |
-| peak_gate_v | 1.865 | 1.794 | 1.950 |
-| tail_ma | 6.96 | 7.31 | 6.93 |
-| vco_power_mw | 12.72 | 12.70 | 13.37 |
-| kick_start_ns | 7.2 | 7.2 | 7.2 |
+| lock_band | 7 | 3 | 11 |
+| lock_vtune_v | 0.91 | 0.83 | 0.83 |
+| kvco_mhz_per_v | 89 | 92 | 101 |
+| band_step_min_mhz | 23.7 | 24.7 | 23.2 |
+| band_step_max_mhz | 38.3 | 38.9 | 37.8 |
+| fine_range_steps_min | 2.16 | 1.75 | 2.48 |
+| f_band0_ghz | 2.637 | 2.515 | 2.753 |
+| f_band15_ghz | 2.180 | 2.048 | 2.303 |
+| amplitude_v | 0.68 | 0.71 | 0.66 |
+| peak_gate_v | 1.865 | 1.907 | 1.949 |
+| tail_ma | 7.10 | 7.84 | 6.78 |
+| vco_power_mw | 12.97 | 13.62 | 13.07 |
+| kick_start_ns | 6.8 | 6.8 | 6.4 |
 | steer_share_pct | 100 | 100 | 100 |
 
-The 2.34 to 2.46 GHz range is covered by bands 1 to 14 alone at every corner (2.180 to 2.646 GHz at tt, 2.039 to 2.504 GHz at ss and 2.311 to 2.777 GHz at ff), so one band is left to spare at each end. The largest gate stress is on the clock buffer's output stage at tt and ff (1.950 V at ff) and on the tail pair at ss. Within the oscillator's own cells the largest stress at ff is 1.94 V, on the tail enable switch. The kick start takes 7.2 ns at every corner, most of it spent on the last 10 % of the amplitude while the bias settles.
+The 2.34 to 2.46 GHz range is covered by bands 1 to 14 alone at every corner (2.168 to 2.634 GHz at tt, 2.047 to 2.509 GHz at ss and 2.285 to 2.755 GHz at ff), so one band is left to spare at each end. The largest gate stress is on the clock buffer's output stage at tt and ff (1.949 V at ff) and on the tail pair's gate at ss (1.907 V). Within the oscillator's own cells the largest stress at ff is 1.929 V, on the tail enable switch.
 
-The tuning curves at tt are shown in doc/plots/vco_tuning_tt.png, and the tail steering over two cycles in doc/plots/vco_tail_steering.png. At the minimum of outp, M3 carries the whole tail current and M4 none, and the reverse holds half a cycle later.
+The tuning curves at tt are shown in doc/plots/vco_tuning_tt.png, and the tail steering over two cycles in doc/plots/vco_tail_steering.png, both drawn by benches/vco_plots.py from the tt run. At the minimum of outp, M3 carries the whole tail current and M4 none, and the reverse holds half a cycle later.
 
 ## 7 Limitations
 
-Kvco at the lock point is 93 to 100 MHz/V, 1.3 to 1.4 times the 70 MHz/V of the loop plan, although it holds within ±4 % across the corners. The tuning curve is S-shaped because the varactor channel cannot rise above vdd, and a varactor small enough for 70 MHz/V at the lock point leaves less than 1.7 steps of fine range at ss. The loop must be set for the measured Kvco.
+Kvco at the lock point is 89 to 101 MHz/V, 1.3 to 1.4 times the 70 MHz/V of the loop plan. The tuning curve is S-shaped because the varactor channel cannot rise above vdd, and a varactor small enough for 70 MHz/V at the lock point leaves less than 1.7 steps of fine range at ss. The loop must be set for the measured Kvco.
 
-The tank amplitude is 0.63 to 0.70 V a side with the nominal tail code, above the 0.5 V of the plan, and itail code 00 lowers it. The band step falls to about 23 MHz at the lowest bands, because a binary bank of equal units gives a step that grows with the cube of the frequency. The 1.1 nH coil keeps Q = 11 at 2.4 GHz with a series resistance, so its Q falls to about 9.4 at the lowest band at ss, which sets the start-up gain there.
+The tank amplitude is 0.66 to 0.71 V a side with the nominal tail code, above the 0.5 V of the plan, and itail code 00 lowers it. The VCO power is 12.97 mW at tt, above the plan's 12.6 mW line. The band step falls to about 23 MHz at the lowest bands, because a binary bank of equal units gives a step that grows with the cube of the frequency. The 1.1 nH coil keeps Q = 11 at 2.4 GHz with a series resistance, so its Q falls to about 9.4 at the lowest band at ss, which sets the start-up gain there.
 
-The gate stress at ff reaches the 1.95 V limit on the clock buffer's output stage, and comes within 10 mV of it on the tail enable switch (vco_en at vdd against the second-harmonic ripple of the tail node). Standby was checked once by a transient at tt (Section 8), not by the bench.
+The tail current is PTAT over the res_high_po value, so it is largest at 1.71 V and 125 °C with low resistors (9.5 to 10.2 mA), where the tail pair's gate stress exceeds 1.95 V. The gate stress at ff is within 1 mV of the 1.95 V limit on the clock buffer's output stage, and over it at the skewed cold crossings. Standby was checked once by a transient at tt (Section 8) with the previous bias, not by the bench.
 
 ## 8 Standby
 
