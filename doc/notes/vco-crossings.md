@@ -95,16 +95,32 @@ The start-up gain is 3 or more in every case, lowest with fast devices and high 
 |---|---|---|---|---|
 | ff hot | peak gate voltage | 1.976 V (tail pair) | 1.95 V | tail current 9.5 mA, amplitude 0.80 V |
 | ss, passives low | peak gate voltage | 2.111 V (tail pair) | 1.95 V | tail current 10.2 mA, amplitude 0.88 V |
-| ss, passives low | band step min | 21.9 MHz | 22 MHz | low MIM corner shrinks the bank unit |
+| ss, passives low | band step min | 21.9 MHz | 22 MHz | not traced (bank unit at the low MIM corner) |
 | sf cold | peak gate voltage | 1.958 V (clock buffer) | 1.95 V | buffer output stage at 1.89 V and -40 °C |
 | fs cold | peak gate voltage | 1.960 V (clock buffer) | 1.95 V | buffer output stage at 1.89 V and -40 °C |
-| ss cold | fine range | 1.35 steps | 1.7 steps | varactor C-V step moves with the cold threshold |
-| sf hot | fine range, band step max | 1.44 steps, 41.0 MHz | 1.7 steps, 40 MHz | varactor C-V step moves with the pfet threshold |
-| fs hot | fine range | 1.69 steps | 1.7 steps | as sf hot, by a smaller amount |
-| ff, passives high | fine range, band step max | 1.44 steps, 40.6 MHz | 1.7 steps, 40 MHz | high MIM corner enlarges the bank unit against the varactor |
+| ss cold | fine range | 1.35 steps | 1.7 steps | not traced (varactor C-V against the threshold) |
+| sf hot | fine range, band step max | 1.44 steps, 41.0 MHz | 1.7 steps, 40 MHz | not traced (varactor C-V against the threshold) |
+| fs hot | fine range | 1.69 steps | 1.7 steps | not traced |
+| ff, passives high | fine range, band step max | 1.44 steps, 40.6 MHz | 1.7 steps, 40 MHz | not traced (bank unit at the high MIM corner) |
 
 The two stress misses at hot come from the tail current, which follows 1/R by design. With low resistors at 1.71 V and 125 °C the multiplier gives 73 to 78 µA, the tail carries 9.5 to 10.2 mA, and the tail pair's gate peaks at the ibias pin voltage plus the amplitude. The previous bias, with its 1/(µ R²) law, gave even more current there (76 and 90 µA of ibias in the bias bench). Lowering the current at hot would take back the start-up gain that the skewed hot cases need, so these stay open until the amplitude is regulated (for example an amplitude detector acting on itail) or the tail reference stops following R.
 
 The two buffer misses at cold are on the output stage of whirl_vco_buf, whose stress stays within a few mV of 1.95 V at 1.89 V and -40 °C for any tank amplitude (doc/notes/vco-bias-gate-stress.md). A lower vg at cold would lower the amplitude further but cost the start-up gain with high passives, which is 3.06.
 
-The fine-range and band-step misses belong to the varactor and the bank. Their comparison with the previous bias is in section 5.
+The fine-range and band-step misses are set by the varactor and the bank, whose causes were not traced by simulation. Their comparison with the previous bias is in section 5.
+
+## 5 Against the previous bias
+
+The previous netlist (strong-inversion multiplier and narrow vg replica) was run through the same bench at two crossings, in build/runs/vco/old_ss_cold and old_sf_hot. The following table compares it with the kept netlist.
+
+| Figure | ss cold, previous | ss cold, kept | sf hot, previous | sf hot, kept |
+|---|---|---|---|---|
+| Smallest overlap (%) | 25.5 | 44 | 64 | 50 |
+| Start-up gain | 3.13 | 3.41 | 2.86 | 3.36 |
+| Band step max (MHz) | 39.0 | 39.5 | 41.5 | 41.0 |
+| Fine range (steps) | 1.17 | 1.35 | 1.58 | 1.44 |
+| Peak gate voltage (V) | 1.800 | 1.794 | 1.762 | 1.790 |
+| Tail current (mA) | 5.12 | 5.38 | 6.53 | 7.58 |
+| Amplitude a side (V) | 0.556 | 0.543 | 0.513 | 0.651 |
+
+The previous netlist also missed the fine range and the band step at these crossings, and it missed the start-up gain at sf hot and the overlap at ss cold as well. The fine range moves with the tank amplitude and the bias of the varactors, so neither netlist meets it at these crossings.
