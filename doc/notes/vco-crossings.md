@@ -123,4 +123,4 @@ The previous netlist (strong-inversion multiplier and narrow vg replica) was run
 | Tail current (mA) | 5.12 | 5.38 | 6.53 | 7.58 |
 | Amplitude a side (V) | 0.556 | 0.543 | 0.513 | 0.651 |
 
-The previous netlist also missed the fine range and the band step at these crossings, and it missed the start-up gain at sf hot and the overlap at ss cold as well. The fine range moves with the tank amplitude and the bias of the varactors, so neither netlist meets it at these crossings.
+The previous netlist also missed the fine range and the band step at these crossings, and it missed the start-up gain at sf hot and the overlap at ss cold as well. The fine range moved with the bias in both directions (up at ss cold, down at sf hot, where the amplitude grew from 0.51 to 0.65 V), and neither netlist meets it at these crossings.
