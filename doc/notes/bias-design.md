@@ -25,22 +25,22 @@ The ports are listed in the following table.
 
 ## 3 Results
 
-The results below come from benches/bias.py on the schematic, with an nfet_01v8 diode of W/L 10/1 behind 4 k of res_high_po on ibias, a W/L 10/1 diode on iref, and the R1 of whirl_lpf measured by AC with gear low. Power is the whole vdd current of the block, including the two output currents.
+The results below come from benches/bias.py on the schematic, with an nfet_01v8 diode of W/L 10/1 behind 4 k of res_high_po on ibias, a W/L 10/1 diode on iref, and the R1 of whirl_lpf measured by AC with gear low. Power is the whole vdd current of the block, including the two output currents. The crossings use the cases of doc/notes/vco-crossings.md (for example `python3 benches/bias.py --corner ss --process sf`), and each run has its folder build/runs/bias/fin2_CASE. They are listed in the following table.
 
-| Figure | tt | ss | ff | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
-|---|---|---|---|---|---|
-| ibias_ua | 49.96 | 54.83 | 48.56 | 35.13 | 76.22 |
-| iref_ua | 50.25 | 39.93 | 63.01 | 43.32 | 52.47 |
-| r1_kohm | 19.00 | 22.73 | 15.91 | 20.89 | 17.31 |
-| iref_r1_v | 0.955 | 0.908 | 1.003 | 0.905 | 0.908 |
-| vg_v | 1.305 | 1.305 | 1.301 | 1.374 | 1.177 |
-| vpre_v | 0.850 | 0.8075 | 0.8925 | 0.8075 | 0.8075 |
-| vbvar_v | 1.450 | 1.289 | 1.524 | 1.591 | 1.124 |
-| bias_power_mw | 0.349 | 0.303 | 0.419 | 0.264 | 0.409 |
-| startup_ok | 1 | 1 | 1 | 1 | 1 |
+| Figure | tt | ss | ff | ss cold | ff hot | sf hot | fs hot | sf cold | fs cold | ff, R/C high | ss, R/C low |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ibias_ua | 52.01 | 58.22 | 49.94 | 38.57 | 72.88 | 56.73 | 56.08 | 52.09 | 51.25 | 37.03 | 77.66 |
+| iref_ua | 50.27 | 39.95 | 63.02 | 43.33 | 52.48 | 39.71 | 39.62 | 63.52 | 63.44 | 47.30 | 53.25 |
+| r1_kohm | 19.00 | 22.73 | 15.91 | 20.89 | 17.31 | 22.91 | 22.91 | 15.79 | 15.79 | 21.21 | 17.04 |
+| iref_r1_v | 0.955 | 0.908 | 1.003 | 0.905 | 0.908 | 0.909 | 0.907 | 1.003 | 1.002 | 1.003 | 0.908 |
+| vg_v | 1.262 | 1.385 | 1.180 | 1.256 | 1.280 | 1.279 | 1.381 | 1.181 | 1.291 | 1.180 | 1.389 |
+| vpre_v | 0.8500 | 0.8075 | 0.8925 | 0.8075 | 0.8075 | 0.8075 | 0.8075 | 0.8925 | 0.8925 | 0.8925 | 0.8075 |
+| vbvar_v | 1.451 | 1.292 | 1.525 | 1.593 | 1.122 | 1.264 | 1.157 | 1.685 | 1.572 | 1.517 | 1.307 |
+| bias_power_mw | 0.370 | 0.331 | 0.436 | 0.284 | 0.425 | 0.326 | 0.325 | 0.443 | 0.443 | 0.327 | 0.441 |
+| startup_ok | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-iref x R1 stays within -5.3 % and +5.3 % of its tt value over every process, resistor corner, temperature from -40 to 125 C and supply of 1.71 or 1.89 V. Nearly all of that spread is the supply itself. ibias spans 30 to 93 uA over the same space, as expected of a constant-gm source.
+iref x R1 stays within -5.2 % and +5.1 % of its tt value over these cases, and nearly all of that spread is the supply itself. ibias spans 37 to 78 uA. It is lowest at -40 C with high resistors and highest at 125 C with low resistors, as expected of a current that is PTAT over R.
 
 ## 4 Start-up
 
-The bench ramps vdd from zero in 1 us and in 10 us, with every node starting at zero, and requires both output currents within 5 % of their operating-point values 4 us after the ramp. The block starts at all five corners in the table and over the 30-point sweep above. With the start-up transistor removed the same bench reads 0.5 nA on ibias, so the test does see a stuck multiplier.
+The bench ramps vdd from zero in 1 us and in 10 us, with every node starting at zero, and requires both output currents within 5 % of their operating-point values 4 us after the ramp. The block starts in all eleven cases of the table. With the start-up transistor xms3 removed, the same bench at tt reads 93 nA on ibias after the 1 us ramp and prints startup_ok = 0, so the test does see a stuck multiplier.
