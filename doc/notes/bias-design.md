@@ -41,6 +41,8 @@ The results below come from benches/bias.py on the schematic, with an nfet_01v8 
 
 iref x R1 stays within -5.2 % and +5.1 % of its tt value over these cases, and nearly all of that spread is the supply itself. ibias spans 37 to 78 uA. It is lowest at -40 C with high resistors and highest at 125 C with low resistors, as expected of a current that is PTAT over R.
 
+The pump reference is unchanged by the weak-inversion multiplier. benches/pump.py at tt (build/runs/pump/fin2_tt) gave icp_ua = 199.85, icp_r1_v = 3.798 and mismatch_max_pct = 0.35, the same as before the change.
+
 ## 4 Start-up
 
 The bench ramps vdd from zero in 1 us and in 10 us, with every node starting at zero, and requires both output currents within 5 % of their operating-point values 4 us after the ramp. The block starts in all eleven cases of the table. With the start-up transistor xms3 removed, the same bench at tt reads 93 nA on ibias after the 1 us ramp and prints startup_ok = 0, so the test does see a stuck multiplier.
