@@ -2,7 +2,13 @@
 // whirl_bandcal.sv  Binary band search and closed-loop vtune check
 // ======================================================================
 
-module whirl_bandcal (
+module whirl_bandcal #(
+    // The window is judged at the end of gear. The slow pole of the loop in
+    // gear has a time constant of about 33 cycles, so C1 has then settled to
+    // within 1 % of its pull-in. At 32 cycles it lay 0.13 V short, and the
+    // pump's proportional term held vtune past the window's edge.
+    parameter int CHECK_CYCLES = 160
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -22,10 +28,11 @@ module whirl_bandcal (
 
     localparam logic [3:0] BAND_RESET     = 4'b1000;
     localparam int         SETTLE_CYCLES  = 4;
-    localparam int         CHECK_CYCLES   = 32;
     localparam int         RESTORE_CYCLES = 64;
     localparam int         CHECK_STEPS    = 2;
     localparam int         STEADY_SAMPLES = 4;
+    localparam int         TIMER_WIDTH    = $clog2((CHECK_CYCLES > RESTORE_CYCLES ?
+                                                    CHECK_CYCLES : RESTORE_CYCLES) + 1);
 
     typedef enum logic [3:0] {
         IDLE,
@@ -40,17 +47,17 @@ module whirl_bandcal (
         FAILED
     } state_t;
 
-    state_t      state;
-    logic [2:0]  step;
-    logic [3:0]  trial_bit;
-    logic [6:0]  timer;
-    logic [7:0]  edges;
-    logic [9:0]  count;
-    logic [1:0]  check_steps;
-    logic [3:0]  best_band;
-    logic [9:0]  best_distance;
-    logic [2:0]  low_run;
-    logic [2:0]  high_run;
+    state_t                 state;
+    logic [2:0]             step;
+    logic [3:0]             trial_bit;
+    logic [TIMER_WIDTH-1:0] timer;
+    logic [7:0]             edges;
+    logic [9:0]             count;
+    logic [1:0]             check_steps;
+    logic [3:0]             best_band;
+    logic [9:0]             best_distance;
+    logic [2:0]             low_run;
+    logic [2:0]             high_run;
 
     // ------------------------------------------------------------------
     // Window of each step
@@ -146,8 +153,8 @@ module whirl_bandcal (
                 end
 
                 SETTLE: begin
-                    timer <= timer + 7'd1;
-                    if (timer == 7'(SETTLE_CYCLES - 1))
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1))
                         state <= ALIGN;
                 end
 
@@ -207,8 +214,8 @@ module whirl_bandcal (
                 end
 
                 CHECK_WAIT: begin
-                    timer <= timer + 7'd1;
-                    if (timer == 7'(CHECK_CYCLES - 1)) begin
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_WIDTH'(CHECK_CYCLES - 1)) begin
                         timer <= '0;
                         if (!low_steady && !high_steady) begin
                             state <= PASSED;
@@ -229,8 +236,8 @@ module whirl_bandcal (
                 end
 
                 CHECK_RESTORE: begin
-                    timer <= timer + 7'd1;
-                    if (timer == 7'(RESTORE_CYCLES - 1))
+                    timer <= timer + 1'b1;
+                    if (timer == TIMER_WIDTH'(RESTORE_CYCLES - 1))
                         state <= CHECK_OPEN;
                 end
 

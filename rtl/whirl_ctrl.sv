@@ -224,7 +224,7 @@ module whirl_ctrl #(
     logic cal_done;
     logic cal_failed;
 
-    whirl_bandcal band_calibration (
+    whirl_bandcal #(.CHECK_CYCLES(GEAR_CYCLES)) band_calibration (
         .clk         (clk_div),
         .rst_n       (rst_sync_n),
         .start       (cal_start),

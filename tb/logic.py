@@ -76,7 +76,8 @@ def parse_reset(text):
 def read_results(path, cases, crashed=()):
     """Verdict of every case, as {name: (passed, reason)}.
 
-    A case with no verdict line, or that ended in an exception, fails."""
+    A case with no verdict line, or that ended in an exception (a time-out
+    included), fails."""
     verdicts = {}
     text = Path(path).read_text() if Path(path).exists() else ""
     for number, line in enumerate(text.splitlines(), 1):
@@ -91,10 +92,10 @@ def read_results(path, cases, crashed=()):
             raise BenchError(f"{path}:{number}: second verdict for {name}")
         verdicts[name] = (passed, reason)
     for name in cases:
-        if name not in verdicts:
-            verdicts[name] = (False, "no verdict (the case did not finish)")
-        elif name in crashed:
+        if name in crashed:
             verdicts[name] = (False, "ended in an exception: " + crashed[name])
+        elif name not in verdicts:
+            verdicts[name] = (False, "no verdict (the case did not finish)")
     return verdicts
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,6 +36,25 @@ OUTPUTS = ("band", "itail", "icp", "vt_code", "gear", "cp_en", "preset", "vco_en
 CTRL, BAND, STATUS, COUNT, VTUNE = range(5)
 TAP_V = 0.0143
 
+# ----------------------------------------------------------------------
+# Counts of reference cycles
+# ----------------------------------------------------------------------
+
+REF_PERIOD_PS = round(1e12 / Params.nominal().fref_hz)
+
+COLD_START_CYCLES = 2500     # reset release to lock, 25 us
+RELOCK_CYCLES     = 200      # standby exit to within 5 ps, 2 us
+RETURN_CYCLES     = 500      # return of the reference or standby exit to lock
+TRACK_CYCLES      = 300      # lock to the first committed code
+STEP_CYCLES       = 400      # one tracking step
+SEARCH_CYCLES     = 800      # windows of 64, 64, 128, 256 and 256, with settling
+EDGE_CYCLES       = 4        # longest gap between two clk_div or pclk edges
+CASE_CYCLES       = 100_000  # whole case, a backstop behind the bounded waits
+
+
+class Stalled(Exception):
+    """A wait ran out of its cycles."""
+
 
 def record(name, ok, reason=""):
     with RESULTS.open("a") as handle:
@@ -50,20 +69,69 @@ def now_s():
     return get_sim_time("ps") * 1e-12
 
 
+def cycles_s(cycles):
+    return cycles * REF_PERIOD_PS * 1e-12
+
+
+def parameter(dut, path):
+    handle = dut
+    for part in path.split("."):
+        handle = getattr(handle, part)
+    return int(handle.value)
+
+
+@dataclasses.dataclass(frozen=True)
+class Timing:
+    """Counts of the controller, read from its parameters."""
+    amplitude:   int
+    check:       int
+    restore:     int
+    check_steps: int
+    gear:        int
+    quiet:       int
+
+    @classmethod
+    def read(cls, dut):
+        return cls(amplitude=parameter(dut, "sequencer.AMPLITUDE_CYCLES"),
+                   check=parameter(dut, "band_calibration.CHECK_CYCLES"),
+                   restore=parameter(dut, "band_calibration.RESTORE_CYCLES"),
+                   check_steps=parameter(dut, "band_calibration.CHECK_STEPS"),
+                   gear=parameter(dut, "GEAR_CYCLES"),
+                   quiet=parameter(dut, "lock_detector.QUIET_CYCLES"))
+
+    @property
+    def calibration(self):
+        """Longest calibration, with every check and restore, plus a quarter."""
+        nominal = (self.amplitude + SEARCH_CYCLES + (self.check_steps + 1) * self.check
+                   + self.check_steps * self.restore)
+        return math.ceil(1.25 * nominal)
+
+    @property
+    def recheck(self):
+        """From the sync of one check to that of the next."""
+        return self.check + self.restore + 16
+
+
 # ======================================================================
 # Bench around one controller and one plant
 # ======================================================================
 
 class Bench:
+    current = None
+
     def __init__(self, dut, pll):
         self.dut = dut
         self.pll = pll
         self.loop_task = None
+        self.pclk = None
         self.changes = {}
         self.watchers = []
         self.unknown = 0
+        self.timing = Timing.read(dut)
+        self.released_at = math.nan
+        Bench.current = self
 
-    # ---- Start, stop and waits ----------------------------------------
+    # ---- Start and stop ------------------------------------------------
 
     async def start(self, en=1):
         dut = self.dut
@@ -77,36 +145,35 @@ class Bench:
         self.reset_sample = {name: getattr(dut, name).value for name in OUTPUTS}
         self.pclk = Clock(dut.pclk, 20, "ns")
         self.pclk.start()
-        self.loop_task = cocotb.start_soon(close_loop(dut, self.pll, 1.0))
+        self.loop_task = cocotb.start_soon(close_loop(dut, self.pll, cycles_s(CASE_CYCLES)))
         await Timer(100, "ns")
         for name in OUTPUTS:
             self.watchers.append(cocotb.start_soon(self.watch(name)))
         dut.rst_n.value = 1
         dut.presetn.value = 1
+        self.released_at = now_s()
 
     async def stop(self):
         for task in self.watchers:
             task.cancel()
+        self.watchers = []
         if self.loop_task is not None:
             self.loop_task.cancel()
-        self.pclk.stop()
+            self.loop_task = None
+        if self.pclk is not None:
+            self.pclk.stop()
+            self.pclk = None
         await Timer(1, "ns")
 
-    async def count_edges(self, name, seconds):
-        signal = getattr(self.dut, name)
-        count = 0
-        end = now_s() + seconds
-
-        async def counter():
-            nonlocal count
-            while True:
-                await RisingEdge(signal)
-                count += 1
-
-        task = cocotb.start_soon(counter())
-        await self.wait(max(end - now_s(), 1e-12))
-        task.cancel()
-        return count
+    async def watch_settling(self, ps=5):
+        """settled_at: the instant from which the model has stayed within ps of lock."""
+        self.settled_at = math.nan
+        while True:
+            await self.wait(1)
+            if not self.pll.locked_within(ps):
+                self.settled_at = math.nan
+            elif math.isnan(self.settled_at):
+                self.settled_at = now_s()
 
     async def watch(self, name):
         signal = getattr(self.dut, name)
@@ -118,20 +185,43 @@ class Bench:
                 self.unknown += 1
             history.append((now_s(), value))
 
-    async def wait(self, seconds):
-        await Timer(round(seconds * 1e12), "ps")
+    # ---- Waits, each bounded by a count of reference cycles --------------
 
-    async def wait_for(self, condition, timeout_s, step_s=20e-9):
-        end = now_s() + timeout_s
-        while now_s() < end:
+    async def wait(self, cycles):
+        await Timer(round(cycles * REF_PERIOD_PS), "ps")
+
+    async def wait_for(self, condition, cycles, poll=2):
+        """True as soon as condition() holds, False once cycles have passed."""
+        for _ in range(0, cycles, poll):
             if condition():
                 return True
-            await self.wait(step_s)
+            await self.wait(poll)
         return condition()
+
+    async def edge(self, name, cycles):
+        """The next rising edge of name; raises Stalled when none comes in time."""
+        timer = Timer(round(cycles * REF_PERIOD_PS), "ps")
+        if await First(RisingEdge(getattr(self.dut, name)), timer) is timer:
+            raise Stalled(f"no rising edge of {name} within {cycles} reference cycles")
 
     async def cycles(self, count):
         for _ in range(count):
-            await RisingEdge(self.dut.clk_div)
+            await self.edge("clk_div", EDGE_CYCLES)
+
+    async def count_edges(self, name, cycles):
+        signal = getattr(self.dut, name)
+        count = 0
+
+        async def counter():
+            nonlocal count
+            while True:
+                await RisingEdge(signal)
+                count += 1
+
+        task = cocotb.start_soon(counter())
+        await self.wait(cycles)
+        task.cancel()
+        return count
 
     # ---- Probes --------------------------------------------------------
 
@@ -164,15 +254,15 @@ class Bench:
 
     async def apb(self, address, data=None):
         dut = self.dut
-        await RisingEdge(dut.pclk)
+        await self.edge("pclk", EDGE_CYCLES)
         dut.psel.value = 1
         dut.penable.value = 0
         dut.pwrite.value = int(data is not None)
         dut.paddr.value = address
         dut.pwdata.value = data or 0
-        await RisingEdge(dut.pclk)
+        await self.edge("pclk", EDGE_CYCLES)
         dut.penable.value = 1
-        await RisingEdge(dut.pclk)
+        await self.edge("pclk", EDGE_CYCLES)
         read = int(dut.prdata.value)
         dut.psel.value = 0
         dut.penable.value = 0
@@ -181,18 +271,17 @@ class Bench:
 
     # ---- Common sequences ----------------------------------------------
 
-    async def lock(self, timeout_s=25e-6):
-        return await self.wait_for(self.locked, timeout_s, 100e-9)
+    async def lock(self, cycles=COLD_START_CYCLES):
+        return await self.wait_for(self.locked, cycles, 10)
 
-    async def tracked(self, timeout_s=3e-6):
-        return await self.wait_for(lambda: self.valid() == 1, timeout_s, 50e-9)
+    async def tracked(self, cycles=TRACK_CYCLES):
+        return await self.wait_for(lambda: self.valid() == 1, cycles, 5)
 
-    async def tracking_step(self, timeout_s=4e-6):
+    async def tracking_step(self, cycles=STEP_CYCLES):
         """Wait for the next change of vt_code while locked and tracking."""
         code = self.value("vt_code")
-        end = now_s() + timeout_s
-        while now_s() < end:
-            await RisingEdge(self.dut.clk_div)
+        for _ in range(cycles):
+            await self.edge("clk_div", EDGE_CYCLES)
             if self.value("vt_code") != code and self.valid() and self.state() == LOCKED:
                 return True
             code = self.value("vt_code")
@@ -200,24 +289,56 @@ class Bench:
 
 
 # ======================================================================
-# Checks shared by the cases
+# Verdicts
 # ======================================================================
 
 class Verdict:
+    current = None
+
     def __init__(self, name):
         self.name = name
         self.problems = []
+        self.notes = []
+        self.closed = False
+        Verdict.current = self
 
     def check(self, ok, message):
         if not ok:
             self.problems.append(message)
         return ok
 
+    def note(self, message):
+        self.notes.append(message)
+
     def close(self, bench=None):
         if bench is not None and bench.unknown:
             self.problems.append(f"{bench.unknown} unknown output values")
-        record(self.name, not self.problems, "; ".join(self.problems[:3]))
+        reason = "; ".join(self.problems[:3]) if self.problems else ", ".join(self.notes)
+        record(self.name, not self.problems, reason)
+        self.closed = True
 
+
+def logic_case(body):
+    """A cocotb test whose stalled wait fails its verdict with the reason."""
+    async def case(dut):
+        Bench.current = Verdict.current = None
+        try:
+            await body(dut)
+        except Stalled as exc:
+            verdict = Verdict.current
+            if verdict is None or verdict.closed:
+                verdict = Verdict(body.__name__)
+            verdict.check(False, str(exc))
+            if Bench.current is not None:
+                await Bench.current.stop()
+            verdict.close(Bench.current)
+    case.__name__ = case.__qualname__ = body.__name__
+    return cocotb.test(timeout_time=CASE_CYCLES * REF_PERIOD_PS, timeout_unit="ps")(case)
+
+
+# ======================================================================
+# Checks shared by the cases
+# ======================================================================
 
 async def locked_bench(dut, params=None, **hooks):
     pll = Pll(params or Params.nominal(), seed=1)
@@ -264,7 +385,7 @@ def gate_only_in_lock(bench, since=0.0):
 # Reset and cold start
 # ======================================================================
 
-@cocotb.test()
+@logic_case
 async def reset_values(dut):
     verdict = Verdict("reset_values")
     bench = Bench(dut, Pll(Params.nominal(), seed=1))
@@ -277,17 +398,29 @@ async def reset_values(dut):
     verdict.close()
 
 
-@cocotb.test()
+@logic_case
 async def cold_start(dut):
     verdict = Verdict("cold_start")
-    bench, locked = await locked_bench(dut)
-    verdict.check(locked, "no lock within 25 us")
-    dut._log.info(f"cold_start: lock at {now_s() * 1e6:.2f} us of sim time, band {bench.value('band')}, "
-                  f"vtune {bench.pll.vtune:.3f} V")
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    bench.watchers.append(cocotb.start_soon(bench.watch_settling()))
+    locked = await bench.lock()
+    verdict.check(locked, f"no lock within {COLD_START_CYCLES} reference cycles")
     if locked:
-        verdict.check(0.6 <= bench.pll.vtune <= 1.1, f"vtune {bench.pll.vtune:.3f} V out of window")
+        lock_at = bench.rose("lock", bench.released_at)[0]
+        await bench.wait(bench.timing.gear)
+        settled = not math.isnan(bench.settled_at)
+        settle_s = bench.settled_at - bench.released_at
+        verdict.check(settled, "not within 5 ps of lock")
+        verdict.check(not settled or settle_s <= cycles_s(COLD_START_CYCLES),
+                      f"within 5 ps only {settle_s * 1e6:.2f} us after reset")
+        verdict.check(0.6 <= pll.vtune <= 1.1, f"vtune {pll.vtune:.3f} V out of window")
+        verdict.note(f"lock {(lock_at - bench.released_at) * 1e6:.2f} us and within 5 ps "
+                     f"{settle_s * 1e6:.2f} us after reset, band {bench.value('band')}, "
+                     f"vtune {pll.vtune:.3f} V")
         verdict.check(await bench.tracked(), "VTUNE never valid after lock")
-        await bench.wait(1e-6)
+        await bench.wait(100)
         status = await bench.apb(STATUS)
         band = await bench.apb(BAND)
         vtune = await bench.apb(VTUNE)
@@ -295,8 +428,8 @@ async def cold_start(dut):
                       f"STATUS {status:08b} lacks locked, calibrated and output on")
         verdict.check(band >> 4 == bench.value("band"), f"BAND reads {band >> 4}, band is {bench.value('band')}")
         verdict.check(vtune == 0x80 | bench.committed(), f"VTUNE reads {vtune:#x}")
-        verdict.check(abs(tap_v(bench.committed()) - bench.pll.vtune) < 0.03,
-                      f"held tap {tap_v(bench.committed()):.3f} V far from vtune {bench.pll.vtune:.3f} V")
+        verdict.check(abs(tap_v(bench.committed()) - pll.vtune) < 0.03,
+                      f"held tap {tap_v(bench.committed()):.3f} V far from vtune {pll.vtune:.3f} V")
     verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
     await bench.stop()
     verdict.close(bench)
@@ -307,9 +440,9 @@ async def cannot_succeed(dut, name, shift_hz):
     params = detune(Params.nominal(), shift_hz)
     bench = Bench(dut, Pll(params, seed=1))
     await bench.start()
-    failed = await bench.wait_for(lambda: bench.state() == FAIL, 25e-6, 100e-9)
+    failed = await bench.wait_for(lambda: bench.state() == FAIL, bench.timing.calibration, 10)
     verdict.check(failed, "calibration did not fail")
-    await bench.wait(2e-6)
+    await bench.wait(200)
     status = await bench.apb(STATUS)
     verdict.check(status & 0x10, f"STATUS {status:08b} lacks calibration failed")
     verdict.check(not bench.rose("gate_en", 0.0), "gate_en rose")
@@ -319,17 +452,17 @@ async def cannot_succeed(dut, name, shift_hz):
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def cal_fail_above_band0(dut):
     await cannot_succeed(dut, "cal_fail_above_band0", -0.35e9)
 
 
-@cocotb.test()
+@logic_case
 async def cal_fail_below_band15(dut):
     await cannot_succeed(dut, "cal_fail_below_band15", +0.40e9)
 
 
-@cocotb.test()
+@logic_case
 async def ref_late_start(dut):
     verdict = Verdict("ref_late_start")
     band = await reference_band(dut)
@@ -337,7 +470,7 @@ async def ref_late_start(dut):
     pll.reference_on = False
     bench = Bench(dut, pll)
     await bench.start()
-    await bench.wait(5e-6)
+    await bench.wait(500)
     verdict.check(bench.state() == START, "left the start state without a reference")
     pll.reference_on = True
     verdict.check(await bench.lock(), "no lock after the reference started")
@@ -359,12 +492,14 @@ async def ref_loss_window(dut, window):
     await bench.start()
     calibration = dut.band_calibration
     found = await bench.wait_for(
-        lambda: int(calibration.step.value) == window and int(calibration.state.value) == 3, 15e-6, 10e-9)
+        lambda: int(calibration.step.value) == window and int(calibration.state.value) == 3,
+        bench.timing.amplitude + SEARCH_CYCLES, 1)
     verdict.check(found, f"window {window} never started")
-    edges = [32, 32, 64, 128, 128][window]
-    await bench.wait(edges * 10e-9)
+
+    # Halfway through the window: a toggle edge stands for two reference cycles
+    await bench.wait(int(calibration.window_edges.value))
     pll.reference_on = False
-    await bench.wait(1e-6)
+    await bench.wait(100)
     verdict.check(bench.state() == START, f"state {bench.state()} after the loss, not a restart")
     verdict.check(bench.value("band") == 8 and bench.value("preset") == 1, "search not restarted from the preset")
     pll.reference_on = True
@@ -380,7 +515,7 @@ for _window in range(5):
         async def case(dut):
             await ref_loss_window(dut, window)
         case.__name__ = case.__qualname__ = f"ref_loss_search_w{window}"
-        return cocotb.test()(case)
+        return logic_case(case)
     globals()[f"ref_loss_search_w{_window}"] = _make(_window)
 
 
@@ -395,17 +530,17 @@ def held_on_loss(bench, verdict, committed, since):
     verdict.check(len(codes) <= 1, f"band moved during the loss: {sorted(codes)}")
 
 
-@cocotb.test()
+@logic_case
 async def ref_loss_mid_lock(dut):
     verdict = Verdict("ref_loss_mid_lock")
     bench, locked = await locked_bench(dut)
     verdict.check(locked and await bench.tracked(), "no tracked lock")
-    await bench.wait(2e-6)
+    await bench.wait(200)
     committed = bench.committed()
     band = bench.value("band")
     removed = now_s()
     bench.pll.reference_on = False
-    await bench.wait(1e-6)
+    await bench.wait(100)
     verdict.check(int(dut.ref_lost.value) == 1, "loss not declared")
     verdict.check(bench.value("vco_en") == 1, "VCO stopped")
     held_on_loss(bench, verdict, committed, removed)
@@ -413,16 +548,16 @@ async def ref_loss_mid_lock(dut):
     verdict.check(status & 0x04, f"STATUS {status:08b} lacks loss of reference")
     verdict.check(bench.committed() == committed, "VTUNE changed on the loss")
     bench.pll.reference_on = True
-    verdict.check(await bench.lock(5e-6), "no relock after the reference returned")
+    verdict.check(await bench.lock(RETURN_CYCLES), "no relock after the reference returned")
     verdict.check(bench.value("band") == band, "band changed")
-    verdict.check(not [t for t in bench.rose("div_sync", removed) if t < removed + 1e-6],
+    verdict.check(not [t for t in bench.rose("div_sync", removed) if t < removed + cycles_s(100)],
                   "realigned without a reference")
     verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def ref_loss_after_step(dut):
     verdict = Verdict("ref_loss_after_step")
     bench, locked = await locked_bench(dut)
@@ -437,21 +572,25 @@ async def ref_loss_after_step(dut):
         bench.pll.reference_on = False
         held = []
         for _ in range(8):
-            await bench.wait(100e-9)
+            await bench.wait(10)
             held.append(bench.committed())
         if any(code != committed for code in held) or bench.value("vt_code") != committed:
             moved.append(phase)
         bench.pll.reference_on = True
-        if not (await bench.lock(5e-6) and await bench.tracked()):
+        if not (await bench.lock(RETURN_CYCLES) and await bench.tracked()):
             verdict.check(False, f"phase {phase}: no relock")
             break
-        await bench.wait(0.5e-6)
+        await bench.wait(50)
     verdict.check(not moved, f"VTUNE moved on the loss at phases {moved}")
     await bench.stop()
     verdict.close(bench)
 
 
 async def realign_loss(dut, name, prepare, params=None):
+    """Reference removed on the edge that raises div_sync.
+
+    prepare() leads up to the sync and returns the cycles within which it
+    must come, or 0 when the lead-up failed."""
     verdict = Verdict(name)
     if params is None:
         band = await reference_band(dut)
@@ -464,64 +603,64 @@ async def realign_loss(dut, name, prepare, params=None):
     pll = Pll(params or Params.nominal(), seed=1)
     bench = Bench(dut, pll)
     await bench.start()
-    ok = await prepare(bench, verdict)
-    if ok:
-        # Reference removed on the edge that raises div_sync
-        await RisingEdge(dut.div_sync)
+    cycles = await prepare(bench, verdict)
+    if cycles:
+        await bench.edge("div_sync", cycles)
         pll.reference_on = False
-        edges = await bench.count_edges("clk_div", 0.5e-6)
-        verdict.check(edges > 20, f"clk_div gave {edges} edges in 0.5 us after the sync")
+        edges = await bench.count_edges("clk_div", 50)
+        verdict.check(edges > 20, f"clk_div gave {edges} edges in 50 reference cycles after the sync")
         verdict.check(int(dut.ref_lost.value) == 1, "loss not declared")
         verdict.check(bench.state() in (START, NOREF), f"state {bench.state()} after a sync with no reference")
         verdict.check(bench.value("gate_en") == 0 and bench.value("preset") == 1, "loop not opened")
         pll.reference_on = True
-        verdict.check(await bench.lock(25e-6), "no lock after the reference returned")
+        verdict.check(await bench.lock(), "no lock after the reference returned")
         verdict.check(bench.value("band") == band, f"band {bench.value('band')}, undisturbed {band}")
     verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def ref_loss_realign_recheck(dut):
-    # 40 MHz steps with the target 0.4 step above band 7: the check steps
-    # the band once, and the reference goes on the second check's sync
-    params = detune(Params.nominal(), 0.0, code=7, share=0.4, step_hz=40e6)
+    # 40 MHz steps with the target half a step above band 7, whose lock
+    # point (1.15 V) lies above the window: the check steps to band 6
+    # (0.64 V), and the reference goes on the second check's sync.
+    params = detune(Params.nominal(), 0.0, code=7, share=0.5, step_hz=40e6)
 
     async def prepare(bench, verdict):
-        await RisingEdge(bench.dut.div_sync)
-        return True
+        await bench.edge("div_sync", bench.timing.calibration)
+        return bench.timing.recheck
     await realign_loss(dut, "ref_loss_realign_recheck", prepare, params)
 
 
-@cocotb.test()
+@logic_case
 async def ref_loss_realign_check(dut):
     async def prepare(bench, verdict):
-        return True
+        return bench.timing.calibration
     await realign_loss(dut, "ref_loss_realign_check", prepare)
 
 
-@cocotb.test()
+@logic_case
 async def ref_loss_realign_return(dut):
     async def prepare(bench, verdict):
         if not verdict.check(await bench.lock(), "no first lock"):
-            return False
+            return 0
         bench.pll.reference_on = False
-        await bench.wait(0.5e-6)
+        await bench.wait(50)
         bench.pll.reference_on = True
-        return True
+        return RETURN_CYCLES
     await realign_loss(dut, "ref_loss_realign_return", prepare)
 
 
-@cocotb.test()
+@logic_case
 async def ref_loss_realign_exit(dut):
     async def prepare(bench, verdict):
         if not verdict.check(await bench.lock() and await bench.tracked(), "no first lock"):
-            return False
+            return 0
         bench.dut.stby.value = 1
-        await bench.wait(0.5e-6)
+        await bench.wait(50)
         bench.dut.stby.value = 0
-        return True
+        return RETURN_CYCLES
     await realign_loss(dut, "ref_loss_realign_exit", prepare)
 
 
@@ -529,17 +668,17 @@ async def ref_loss_realign_exit(dut):
 # Standby
 # ======================================================================
 
-async def standby_cycle(bench, verdict, label, request, release, hold_s=1e-6):
+async def standby_cycle(bench, verdict, label, request, release, hold=100):
     """One standby by request()/release(); checks hold, band and relock."""
     band = bench.value("band")
     committed = bench.committed()
     valid = bench.valid()
     since = now_s()
     await request()
-    await bench.wait(hold_s)
+    await bench.wait(hold)
     stopped = bench.value("vco_en") == 0
     await release()
-    relocked = await bench.lock(5e-6)
+    relocked = await bench.lock(RETURN_CYCLES)
     verdict.check(relocked, f"{label}: no relock")
     verdict.check(bench.value("band") == band, f"{label}: band changed")
     verdict.check(int(bench.dut.calibrated.value) == 1, f"{label}: calibration lost")
@@ -558,7 +697,7 @@ async def pin_pulse(bench, cycles):
     bench.dut.stby.value = 0
 
 
-@cocotb.test()
+@logic_case
 async def standby_pin(dut):
     verdict = Verdict("standby_pin")
     bench, locked = await locked_bench(dut)
@@ -577,7 +716,7 @@ async def standby_pin(dut):
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_pin_pulses(dut):
     verdict = Verdict("standby_pin_pulses")
     bench, locked = await locked_bench(dut)
@@ -589,14 +728,14 @@ async def standby_pin_pulses(dut):
         async def release():
             pass
 
-        await standby_cycle(bench, verdict, f"{cycles}-cycle pulse", request, release, 0.3e-6)
+        await standby_cycle(bench, verdict, f"{cycles}-cycle pulse", request, release, 30)
         verdict.check(bench.value("vco_en") == 1, f"{cycles}-cycle pulse: VCO left stopped")
-        await bench.wait(0.5e-6)
+        await bench.wait(50)
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_register(dut):
     verdict = Verdict("standby_register")
     bench, locked = await locked_bench(dut)
@@ -620,13 +759,13 @@ async def standby_register(dut):
     async def nothing():
         pass
 
-    await standby_cycle(bench, verdict, "register pulse", short_request, nothing, 0.3e-6)
+    await standby_cycle(bench, verdict, "register pulse", short_request, nothing, 30)
     verdict.check(bench.value("vco_en") == 1, "register pulse: VCO left stopped")
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_pin_and_register(dut):
     verdict = Verdict("standby_pin_and_register")
     bench, locked = await locked_bench(dut)
@@ -635,36 +774,36 @@ async def standby_pin_and_register(dut):
     # Pin first, register overlapping, pin released first
     async def request():
         dut.stby.value = 1
-        await bench.wait(0.2e-6)
+        await bench.wait(20)
         await bench.apb(CTRL, 0x53)
-        await bench.wait(0.2e-6)
+        await bench.wait(20)
         dut.stby.value = 0
-        await bench.wait(0.3e-6)
+        await bench.wait(30)
         verdict.check(bench.value("vco_en") == 0, "VCO restarted while CTRL.standby is set")
 
     async def release():
         await bench.apb(CTRL, 0x51)
 
-    await standby_cycle(bench, verdict, "pin then register", request, release, 0.2e-6)
+    await standby_cycle(bench, verdict, "pin then register", request, release, 20)
 
     # Register first, pin overlapping, register released first
     async def request2():
         await bench.apb(CTRL, 0x53)
-        await bench.wait(0.2e-6)
+        await bench.wait(20)
         dut.stby.value = 1
         await bench.apb(CTRL, 0x51)
-        await bench.wait(0.3e-6)
+        await bench.wait(30)
         verdict.check(bench.value("vco_en") == 0, "VCO restarted while stby is high")
 
     async def release2():
         dut.stby.value = 0
 
-    await standby_cycle(bench, verdict, "register then pin", request2, release2, 0.2e-6)
+    await standby_cycle(bench, verdict, "register then pin", request2, release2, 20)
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_during_exit_wait(dut):
     verdict = Verdict("standby_during_exit_wait")
     bench, locked = await locked_bench(dut)
@@ -672,48 +811,48 @@ async def standby_during_exit_wait(dut):
     for delay in range(0, 8):
         async def request():
             dut.stby.value = 1
-            await bench.wait(0.3e-6)
+            await bench.wait(30)
             dut.stby.value = 0
-            await RisingEdge(dut.vco_en)
+            await bench.edge("vco_en", 10)
             await bench.cycles(delay + 1)
             dut.stby.value = 1
-            await bench.wait(0.3e-6)
+            await bench.wait(30)
 
         async def release():
             dut.stby.value = 0
 
         await standby_cycle(bench, verdict, f"again {delay + 1} cycles into the wait",
-                            request, release, 0.1e-6)
+                            request, release, 10)
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_late_reference(dut):
     verdict = Verdict("standby_late_reference")
     bench, locked = await locked_bench(dut)
     verdict.check(locked and await bench.tracked(), "no tracked lock")
     committed = bench.committed()
     dut.stby.value = 1
-    await bench.wait(1e-6)
+    await bench.wait(100)
     # The reference stops at the exit itself, because a model with neither a
     # reference nor a running VCO has no edge at which to see vco_en rise.
     bench.pll.reference_on = False
     dut.stby.value = 0
     exit_at = now_s()
-    await bench.wait(0.3e-6)
+    await bench.wait(30)
     verdict.check(not bench.rose("div_sync", exit_at), "realigned without a reference")
     preset = bench.values_between("preset", exit_at)
     verdict.check(preset == ["1"], f"preset opened before the reference returned ({preset})")
     verdict.check(bench.value("vt_code") == committed, "preset not on the committed code")
     verdict.check(bench.value("cp_en") == 0, "pump enabled without a reference")
     bench.pll.reference_on = True
-    verdict.check(await bench.lock(5e-6), "no relock after the reference returned")
+    verdict.check(await bench.lock(RETURN_CYCLES), "no relock after the reference returned")
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_step_phases(dut):
     verdict = Verdict("standby_step_phases")
     bench, locked = await locked_bench(dut)
@@ -723,45 +862,49 @@ async def standby_step_phases(dut):
         if not await bench.tracking_step():
             verdict.check(False, f"phase {phase}: no tracking step")
             break
+
         # Negative phases are taken before the following step
         await bench.cycles(phase if phase >= 0 else 16 + phase)
         vtune = bench.pll.vtune
         dut.stby.value = 1
-        await bench.wait(0.3e-6)
+        await bench.wait(30)
         held = tap_v(bench.value("vt_code"))
         worst = max(worst, abs(held - vtune))
         verdict.check(held <= vtune + 0.005, f"phase {phase}: held tap {held:.4f} V above vtune {vtune:.4f} V")
         dut.stby.value = 0
-        if not (await bench.lock(5e-6) and await bench.tracked()):
+        if not (await bench.lock(RETURN_CYCLES) and await bench.tracked()):
             verdict.check(False, f"phase {phase}: no relock")
             break
-        await bench.wait(0.3e-6)
-    dut._log.info(f"standby_step_phases: held tap at most {worst * 1e3:.1f} mV from vtune")
+        await bench.wait(30)
     verdict.check(worst <= 0.025, f"held tap up to {worst * 1e3:.1f} mV from vtune")
+    verdict.note(f"held tap at most {worst * 1e3:.1f} mV from vtune")
     await bench.stop()
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def standby_before_lock(dut):
     verdict = Verdict("standby_before_lock")
     band = await reference_band(dut)
     pll = Pll(Params.nominal(), seed=1)
     bench = Bench(dut, pll)
     await bench.start()
-    passed = await bench.wait_for(lambda: bench.state() == ACQUIRE, 25e-6, 10e-9)
+    passed = await bench.wait_for(lambda: bench.state() == ACQUIRE, bench.timing.calibration, 1)
     verdict.check(passed, "vtune check never passed")
-    await bench.cycles(30)
-    verdict.check(not bench.locked(), "locked within 30 cycles of the check")
+
+    # Halfway through the quiet count that asserts lock
+    wait = bench.timing.quiet // 2
+    await bench.cycles(wait)
+    verdict.check(not bench.locked(), f"locked within {wait} cycles of the check")
     vtune = pll.vtune
     dut.stby.value = 1
-    await bench.wait(1e-6)
+    await bench.wait(100)
     held = tap_v(bench.value("vt_code"))
     verdict.check(bench.value("vco_en") == 0, "VCO not stopped")
     verdict.check(bench.valid() == 1, "no valid code at standby entry")
     verdict.check(abs(held - vtune) <= 0.03, f"held tap {held:.3f} V, vtune was {vtune:.3f} V")
     dut.stby.value = 0
-    verdict.check(await bench.lock(5e-6), "no relock")
+    verdict.check(await bench.lock(RETURN_CYCLES), "no relock")
     verdict.check(bench.value("band") == band, "band changed")
     await bench.stop()
     verdict.close(bench)
@@ -771,7 +914,7 @@ async def standby_before_lock(dut):
 # Enable
 # ======================================================================
 
-@cocotb.test()
+@logic_case
 async def en_low_search(dut):
     verdict = Verdict("en_low_search")
     band = await reference_band(dut)
@@ -779,9 +922,11 @@ async def en_low_search(dut):
     bench = Bench(dut, pll)
     await bench.start()
     calibration = dut.band_calibration
-    await bench.wait_for(lambda: int(calibration.step.value) == 2, 15e-6, 10e-9)
+    found = await bench.wait_for(lambda: int(calibration.step.value) == 2,
+                                 bench.timing.amplitude + SEARCH_CYCLES, 1)
+    verdict.check(found, "search never reached its third window")
     dut.en.value = 0
-    await bench.wait(1e-6)
+    await bench.wait(100)
     verdict.check(bench.value("vco_en") == 0, "VCO not stopped by en")
     verdict.check(bench.value("gate_en") == 0 and bench.value("cp_en") == 0, "loop or gate left on")
     dut.en.value = 1
@@ -791,7 +936,7 @@ async def en_low_search(dut):
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def en_low_locked(dut):
     verdict = Verdict("en_low_locked")
     bench, locked = await locked_bench(dut)
@@ -799,7 +944,7 @@ async def en_low_locked(dut):
     band = bench.value("band")
     since = now_s()
     dut.en.value = 0
-    await bench.wait(1e-6)
+    await bench.wait(100)
     verdict.check(bench.value("vco_en") == 0, "VCO not stopped by en")
     dut.en.value = 1
     verdict.check(await bench.lock(), "no lock after en rose")
@@ -827,9 +972,9 @@ async def target_offset(dut, share):
         pll.ref_phase_s = phase / 16 * 10e-9
         bench = Bench(dut, pll)
         await bench.start()
-        locked = await bench.lock(25e-6)
+        locked = await bench.lock()
         if locked:
-            await bench.wait(2e-6)
+            await bench.wait(200)
         vtune = pll.vtune
         flagged = pll.vt_lo or pll.vt_hi or not 0.4 <= vtune <= 1.3
         if not locked or flagged or bench.state() == FAIL:
@@ -845,7 +990,7 @@ for _share in (0.3, 0.4, 0.5):
         async def case(dut):
             await target_offset(dut, share)
         case.__name__ = case.__qualname__ = f"target_{int(round(share * 10))}tenths_step"
-        return cocotb.test()(case)
+        return logic_case(case)
     globals()[f"target_{int(round(_share * 10))}tenths_step"] = _make(_share)
 
 
@@ -861,7 +1006,7 @@ async def ramp(dut, name, start_c, end_c):
     outside = False
     for k in range(steps + 1):
         pll.temperature_c = start_c + (end_c - start_c) * k / steps
-        await bench.wait(0.2e-6)
+        await bench.wait(20)
         outside = outside or (bench.locked() and not 0.6 <= pll.vtune <= 1.1)
     verdict.check(not bench.rose("div_sync", since), "loop realigned during the ramp")
     verdict.check(gate_only_in_lock(bench, since), "gate_en high without lock")
@@ -873,12 +1018,12 @@ async def ramp(dut, name, start_c, end_c):
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def temperature_ramp_up(dut):
     await ramp(dut, "temperature_ramp_up", -40.0, 125.0)
 
 
-@cocotb.test()
+@logic_case
 async def temperature_ramp_down(dut):
     await ramp(dut, "temperature_ramp_down", 125.0, -40.0)
 
@@ -887,11 +1032,12 @@ async def temperature_ramp_down(dut):
 # Relock and lock detection
 # ======================================================================
 
-@cocotb.test()
+@logic_case
 async def relock_worst_tap(dut):
     verdict = Verdict("relock_worst_tap")
     slow = []
     worst = 0.0
+    took = []
     for k in range(8):
         # Comparator 10 mV high with no hysteresis, lock point 9 mV above
         # tap 41: the hold keeps tap 40, about 23 mV under the lock point.
@@ -904,43 +1050,44 @@ async def relock_worst_tap(dut):
             verdict.check(False, f"residual {k}: no first lock")
             await bench.stop()
             continue
-        await bench.wait(1e-6)
+        await bench.wait(100)
         held = bench.committed()
         error = pll.vtune - tap_v(held)
         worst = max(worst, abs(error))
         dut.stby.value = 1
-        await bench.wait(5e-6)
+        await bench.wait(500)
         pll.realign_residual_s = (k - 4) * 417e-12 / 8
         dut.stby.value = 0
         exit_at = now_s()
-        relocked = await bench.wait_for(lambda: pll.locked_within(5), 2e-6, 10e-9)
-        took = now_s() - exit_at
-        dut._log.info(f"relock_worst_tap: residual {pll.realign_residual_s * 1e12:.0f} ps, "
-                      f"tap error {error * 1e3:.1f} mV, within 5 ps after {took * 1e6:.2f} us")
-        if not relocked:
+        relocked = await bench.wait_for(lambda: pll.locked_within(5), RELOCK_CYCLES, 1)
+        if relocked:
+            took.append(now_s() - exit_at)
+        else:
             slow.append(f"{pll.realign_residual_s * 1e12:.0f} ps")
         verdict.check(bench.value("band") == 7, f"band {bench.value('band')} after the relock")
         await bench.stop()
     verdict.check(worst >= 0.015, f"tap error only {worst * 1e3:.1f} mV, not the worst case")
     verdict.check(worst <= 0.025, f"tap error {worst * 1e3:.1f} mV over 25 mV")
-    verdict.check(not slow, "not within 5 ps 2 us after the exit for residuals " + ", ".join(slow))
+    verdict.check(not slow, f"not within 5 ps {RELOCK_CYCLES} reference cycles after the exit "
+                            "for residuals " + ", ".join(slow))
+    if took:
+        verdict.note(f"within 5 ps {min(took) * 1e6:.2f} to {max(took) * 1e6:.2f} us after the exit, "
+                     f"tap {worst * 1e3:.1f} mV low")
     verdict.close()
 
 
-async def phase_step(bench, step_s):
+async def phase_step(bench, step_s, cycles=300):
     """Jump the reference phase and watch wide against lock."""
-    pll = bench.pll
     since = now_s()
-    pll.ref_phase_s += step_s
+    bench.pll.ref_phase_s += step_s
     wides = []
-    end = since + 3e-6
-    while now_s() < end:
-        await RisingEdge(bench.dut.clk_div)
+    for _ in range(cycles):
+        await bench.edge("clk_div", EDGE_CYCLES)
         wides.append(int(bench.dut.wide_sync.value))
     return since, wides
 
 
-@cocotb.test()
+@logic_case
 async def wide_errors(dut):
     verdict = Verdict("wide_errors")
     bench, locked = await locked_bench(dut)
@@ -949,10 +1096,10 @@ async def wide_errors(dut):
     for ns in range(1, 10):
         for sign in (1, -1):
             label = f"{sign * ns:+d} ns"
-            if not await bench.lock(5e-6):
+            if not await bench.lock(RETURN_CYCLES):
                 verdict.check(False, f"{label}: not locked before the step")
                 continue
-            await bench.wait(1e-6)
+            await bench.wait(100)
             since, wides = await phase_step(bench, sign * ns * 1e-9)
             twice = any(sum(wides[k:k + 16]) >= 2 for k in range(len(wides)))
             lost = [t for t, v in bench.changes.get("lock", []) if t > since and v == "0"]
@@ -971,7 +1118,7 @@ async def wide_errors(dut):
 # Registers
 # ======================================================================
 
-@cocotb.test()
+@logic_case
 async def recalibrate(dut):
     verdict = Verdict("recalibrate")
     bench, locked = await locked_bench(dut)
@@ -979,7 +1126,7 @@ async def recalibrate(dut):
     band = bench.value("band")
     since = now_s()
     await bench.apb(CTRL, 0x55)
-    await bench.wait(0.3e-6)
+    await bench.wait(30)
     verdict.check(bench.valid() == 0, "valid bit not cleared by the recalibration")
     verdict.check(bench.value("gate_en") == 0, "gate left open during the search")
     verdict.check(await bench.lock(), "no lock after the recalibration")
@@ -991,7 +1138,7 @@ async def recalibrate(dut):
     verdict.close(bench)
 
 
-@cocotb.test()
+@logic_case
 async def manual_band(dut):
     verdict = Verdict("manual_band")
     pll = Pll(Params.nominal(), seed=1)
@@ -1002,7 +1149,7 @@ async def manual_band(dut):
     verdict.check(await bench.lock(), "no lock in the manual band")
     verdict.check(bench.value("band") == 7, f"band {bench.value('band')}, not 7")
     await bench.apb(CTRL, 0x91)
-    await bench.wait(0.2e-6)
+    await bench.wait(20)
     verdict.check(bench.value("icp") == 1 and bench.value("itail") == 2, "icp or itail not written")
     await bench.stop()
     verdict.close(bench)

@@ -55,6 +55,14 @@ def test_case_that_raised_fails_even_after_a_pass(cases):
     assert verdicts["alpha"] == (False, "ended in an exception: ValueError")
 
 
+def test_case_that_timed_out_gives_the_exception(cases):
+    # A case stopped by its time-out writes no verdict of its own
+    verdicts = logic.read_results(cases / "logic_results_mixed.jsonl", ("alpha", "beta", "gamma"),
+                                  {"gamma": "SimTimeoutError"})
+    assert verdicts["gamma"] == (False, "ended in an exception: SimTimeoutError")
+    assert verdicts["alpha"] == (True, "")
+
+
 def test_garbled_or_unexpected_verdict_fails(cases):
     with pytest.raises(logic.BenchError):
         logic.read_results(cases / "logic_results_garbled.jsonl", ("alpha", "beta"))
