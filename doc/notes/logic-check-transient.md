@@ -2,18 +2,20 @@
 
 ## 1 Observation
 
-target_4tenths_step misses 4 of its 16 starts, all with 40 MHz steps and the target 0.4 step above band 7. The search ends on band 7, whose lock point is 1.09 V and inside the window, but the check steps to band 6. The loop then locks on band 6 at 0.597 V, where vt_lo stays asserted within its hysteresis and STATUS reports vtune out of window.
+target_4tenths_step missed 4 of its 16 starts, all with 40 MHz steps and the target 0.4 step above band 7. The search ended on band 7, whose lock point is 1.09 V and inside the window, but the check stepped to band 6. The loop then locked on band 6 at 0.597 V, where vt_lo stays asserted within its hysteresis, and STATUS reported vtune out of window.
+
+Raising the check to 96 cycles made the case pass, but the whole bench then never ended. ref_loss_realign_recheck used the same plant and relied on the check stepping the band, so it waited for a second realignment that no longer came. The wait had no bound, and the case ran for 13 ms of simulated time before it was stopped.
 
 ## 2 Cause
 
-After 32 cycles in gear, C1 has only reached 0.96 V of its final 1.09 V, and the pump's proportional term holds vtune at 1.20 V. vt_hi is therefore asserted for the whole second half of the check and passes the 4-sample filter. With the model's gain above 0.85 V (66 MHz/V on band 7) and below it (93 MHz/V), the window of 0.6 to 1.1 V covers about 40 MHz, one step of 40 MHz. A target 0.4 step above a code then lies within a few millivolts of the window's edge for both neighbours, and the flag at 32 cycles decides between two marginal bands.
+The check read the flags 32 reference cycles after the realignment. C1 had then reached only 0.96 V of its final 1.09 V, and the pump's proportional term held vtune at 1.20 V, so vt_hi was asserted for the whole second half of the check and passed the 4-sample filter. The slow pole of the loop in gear has a time constant of 32 to 34 reference cycles (whirl.loop with icp code 01 and a gain of 66 to 93 MHz/V), so the check judged the loop after one time constant. With the check removed (tests/faults/bandcal_skip_vtune_check.patch) the same four starts locked on band 7 inside the window.
 
-With the check removed (tests/faults/bandcal_skip_vtune_check.patch) the same four starts lock on band 7 inside the window, and the case misses only one start, in which the count chose band 8.
+## 3 Fix
 
-## 3 Status
+The check now waits the gear count before it reads the flags. whirl_ctrl passes GEAR_CYCLES (160) to whirl_bandcal as CHECK_CYCLES, so the window is judged at the end of gear, when C1 lies within 1 % of its pull-in. Each check takes 1.28 us longer, and the cold start to lock grew from 9.8 to 10.9 us.
 
-Open. The plan fixes the check at 32 reference cycles, and the case stays in the bench as a listed miss. A confirmation of the flag after C1 has settled (several hundred nanoseconds more in gear), or a window that covers more than one step at the largest band step, would close it. Both change the plan and need its review.
+Every wait of the logic bench is now bounded by a count of reference cycles, and a case whose wait runs out fails with the reason. The counts that depend on the check (the length of a calibration, the gap between two checks and the quiet count before lock) are read from the controller's parameters. ref_loss_realign_recheck now uses a target half a step above band 7 with 40 MHz steps. The lock point of band 7 (1.15 V) then lies above the window, so the check steps to band 6 (0.64 V) and the reference is removed on the second check's sync.
 
 ## 4 Run
 
-`python3 tb/logic.py --case target_4tenths_step`, whirl.model with Params.nominal() and the band table of tb/plant.py, no corner.
+`python3 tb/logic.py --case target_4tenths_step` before and after the change, and `python3 tb/logic.py` in build/runs/logic, with 0 failures in 35 cases. All runs use whirl.model with Params.nominal() and the band table of tb/plant.py, with no corner. With the recheck case set back to the target 0.4 step above band 7, the case fails with "no rising edge of div_sync within 240 reference cycles" instead of running on.

@@ -17,7 +17,7 @@ The modules are listed in the following table.
 | whirl_regs | APB3 registers, status synchronisers and sticky flags |
 | whirl_sync | two-flop synchroniser for a vector of levels |
 
-The reference-domain counter divides the reference by 4, so its top bit holds each level for 20 ns and is sampled at least once by clk_div anywhere from 90 to 110 MHz. Each change of the synchronised bit is a reference edge for the controller and stands for two reference cycles. The band search counts clk_div cycles between these edges. Every other count of reference cycles (the 32-cycle check, the 16-cycle tracking interval, GEAR_CYCLES, lock and loss of lock) is counted in clk_div cycles, which equal reference cycles once the loop is near lock.
+The reference-domain counter divides the reference by 4, so its top bit holds each level for 20 ns and is sampled at least once by clk_div anywhere from 90 to 110 MHz. Each change of the synchronised bit is a reference edge for the controller and stands for two reference cycles. The band search counts clk_div cycles between these edges. Every other count of reference cycles (the vtune check, the 16-cycle tracking interval, GEAR_CYCLES, lock and loss of lock) is counted in clk_div cycles, which equal reference cycles once the loop is near lock.
 
 The loop flags wide, vt_lo, vt_hi and vt_above each have their own synchroniser connected straight to the port. The reset is asserted asynchronously and released through a synchroniser on clk_div. The port ref is a SystemVerilog keyword, so it is declared as the escaped identifier `\ref`, whose name in the netlist and in cocotb is ref.
 
@@ -80,7 +80,7 @@ The search starts from 1000 with the preset closed and the pump off, and settles
 | 3 | 256 | bit 0 |
 | 4 | 256 | the other code of the pair that brackets the target, kept if its count error is smaller |
 
-COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear. After 32 cycles a steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for 64 cycles and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. With CTRL.manual set, the search and check are skipped and BAND.manual is used.
+COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (160), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 33 cycles, and a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for 64 cycles and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. With CTRL.manual set, the search and check are skipped and BAND.manual is used.
 
 ## 5 Tracking
 
@@ -128,27 +128,41 @@ Status crosses into pclk through whirl_sync. A word is taken only when two succe
 
 ## 7 Verification
 
-`python3 tb/logic.py` runs the reset test and then the cocotb bench (cocotb 2.1, Icarus 13 with -g2012) on whirl_ctrl, closed around the edge-by-edge model whirl.model with Params.nominal() through whirl.cosim. The bench prints one line per case, `failures` and `unknown_outputs`, and has no corners because the logic and the model's nominal figures are the same at every corner. The reset test (tb/reset_test.sv) holds rst_n and presetn low for 200 ns with all three clocks running, releases them and samples all 30 output bits every 0.5 ns for 700 ns. unknown_outputs counts the bits that were x or z in any sample.
+`python3 tb/logic.py` runs the reset test and then the cocotb bench (cocotb 2.1, Icarus 13 with -g2012) on whirl_ctrl, closed around the edge-by-edge model whirl.model with Params.nominal() through whirl.cosim. The bench prints one line per case, `failures` and `unknown_outputs`, and has no corners because the logic and the model's nominal figures are the same at every corner. Every wait in a case is bounded by a count of reference cycles, and a case whose wait runs out fails with the reason. The counts are listed in the following table. Those that depend on the vtune check are read from the controller's parameters at the start of each case.
+
+| Count | Reference cycles | Bounds |
+|---|---|---|
+| COLD_START_CYCLES | 2500 | reset release or a restart of the calibration to lock (25 us) |
+| RELOCK_CYCLES | 200 | standby exit to within 5 ps of lock (2 us) |
+| RETURN_CYCLES | 500 | return of the reference or standby exit to lock |
+| TRACK_CYCLES | 300 | lock to the first committed code |
+| STEP_CYCLES | 400 | one tracking step |
+| calibration | 1840 | 1.25 × (AMPLITUDE_CYCLES + 800 + 3 CHECK_CYCLES + 2 RESTORE_CYCLES), a whole calibration with both band steps |
+| recheck | 240 | CHECK_CYCLES + RESTORE_CYCLES + 16, from the sync of one check to the next |
+| EDGE_CYCLES | 4 | the next edge of clk_div or pclk |
+| CASE_CYCLES | 100 000 | a whole case, as a cocotb time-out, reported as an exception |
+
+The reset test (tb/reset_test.sv) holds rst_n and presetn low for 200 ns with all three clocks running, releases them and samples all 30 output bits every 0.5 ns for 700 ns. unknown_outputs counts the bits that were x or z in any sample.
 
 The cases set the band table of the model with tb/plant.py and are listed in the following table.
 
 | Case | Contents |
 |---|---|
 | reset_values | outputs during reset against section 2 |
-| cold_start | search, check, lock, valid code, registers read back |
+| cold_start | search, check, lock and settling within 5 ps, valid code, registers read back |
 | cal_fail_above_band0, cal_fail_below_band15 | band table moved by -350 and +400 MHz: calibration fails, gate stays closed |
 | ref_late_start | reference starting 5 us after reset |
 | ref_loss_search_w0 to w4 | reference removed in each search window for 1 us: restart from the preset, same band |
 | ref_loss_mid_lock | loss while locked: gate closed, pump off, preset on the committed code, VTUNE kept, relock |
 | ref_loss_after_step | reference removed 0 to 15 cycles after a tracking step: VTUNE must not change |
-| ref_loss_realign_check, _recheck, _return, _exit | reference removed on the div_sync of the check, of the check repeated after a band step (40 MHz steps, target 0.4 step above band 7), of a return and of a standby exit: clk_div keeps running, the loss is declared, relock on the undisturbed band |
+| ref_loss_realign_check, _recheck, _return, _exit | reference removed on the div_sync of the check, of the check repeated after a band step (40 MHz steps, target half a step above band 7), of a return and of a standby exit: clk_div keeps running, the loss is declared, relock on the undisturbed band |
 | standby_pin, standby_register | entry and exit by stby and by CTRL.standby, and a register pulse |
 | standby_pin_pulses | stby pulses of 1 to 8 cycles |
 | standby_pin_and_register | overlapping requests in both orders |
 | standby_during_exit_wait | stby again 1 to 8 cycles into the exit wait |
 | standby_late_reference | reference returning 0.3 us after the exit: no div_sync, preset stays closed |
 | standby_step_phases | standby at 32 phases around a tracking step: held tap within 25 mV of vtune |
-| standby_before_lock | standby 30 cycles after the check, before lock: a valid code is held |
+| standby_before_lock | standby halfway through the quiet count after the check, before lock: a valid code is held |
 | en_low_search, en_low_locked | en low during the search and while locked, then a cold start |
 | target_3tenths_step to target_5tenths_step | target 0.3, 0.4 and 0.5 step from band 7 at 16 reference phases, 22 and 40 MHz steps of both signs |
 | temperature_ramp_up, _down | ramp between -40 and 125 C after calibration: no realignment, flag set only if vtune left the window |
@@ -156,18 +170,19 @@ The cases set the band table of the model with tb/plant.py and are listed in the
 | wide_errors | reference phase steps of ±1 to 9 ns: lock drops exactly when two wide cycles fall in 16 |
 | recalibrate, manual_band | register-driven recalibration and manual band |
 
-The model can only see vco_en rise at an edge, so standby_late_reference stops the reference at the exit itself rather than during the standby. A target case passes when the loop locks with neither vt_lo nor vt_hi asserted and vtune inside 0.4 to 1.3 V.
+The model can only see vco_en rise at an edge, so standby_late_reference stops the reference at the exit itself rather than during the standby. A target case passes when the loop locks with neither vt_lo nor vt_hi asserted and vtune inside 0.4 to 1.3 V. cold_start, standby_step_phases and relock_worst_tap print their figures after the verdict. The settling figures use the model's own test, 16 successive phase errors within 5 ps of the static offset.
 
 ## 8 Results
 
-The results below come from `python3 tb/logic.py` on whirl.model with Params.nominal(), in about 2.5 minutes of one core. They are listed in the following table.
+The results below come from `python3 tb/logic.py` (build/runs/logic) on whirl.model with Params.nominal(), in about 2 minutes of one core. They are listed in the following table.
 
 | Figure | Value |
 |---|---|
-| failures | 1 of 35 cases (target_4tenths_step, 4 of 16 starts, logic-check-transient.md) |
+| failures | 0 of 35 cases |
 | unknown_outputs | 0 of 30 output bits |
-| cold start, reset to lock | 9.8 us, band 7, vtune 0.77 V |
+| cold start, reset to lock | 10.93 us, band 7, vtune 0.776 V |
+| cold start, reset to within 5 ps of lock | 10.24 us |
 | held tap from vtune, standby at 32 phases around a tracking step | 4.6 mV at most |
 | within 5 ps of lock after a standby exit with the tap held 23.3 mV low | 0.53 to 1.25 us over residuals of -208 to +156 ps |
 
-With tests/faults/bandcal_skip_vtune_check.patch applied, the bench reports 5 failures: cal_fail_above_band0 and cal_fail_below_band15 (calibration no longer fails) and the three target cases.
+With tests/faults/bandcal_skip_vtune_check.patch applied, the bench reports 6 failures: cal_fail_above_band0 and cal_fail_below_band15 (calibration no longer fails), ref_loss_realign_recheck (no second check) and the three target cases.
