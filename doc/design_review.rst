@@ -154,8 +154,8 @@ The cases of the second reading are listed in the following table.
 4 Found in simulation
 =====================
 
-The whole transistor loop showed one more case, which is listed in the
-following table.
+The whole transistor loop and the logic bench showed two more cases, which
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +176,18 @@ following table.
      - Open. Hold gear until the tail has settled, or make the gear change
        bumpless, in the controller that is not built yet.
      - loop bench lock_error_ps at every corner (row lock, listed).
+   * - S2
+     - The band search's vtune check read vt_lo and vt_hi 32 reference
+       cycles after the pump was enabled, while C1 was still 0.13 V short
+       of its lock point. With 40 MHz steps and the target 0.4 step above
+       band 7 (lock point 1.09 V, inside the window) the pump's
+       proportional term held vtune above 1.1 V, so the check stepped to
+       band 6, which locked at 0.60 V inside vt_lo's hysteresis (4 of 16
+       starts).
+     - serious
+     - The check lasts the whole gear count (CHECK_CYCLES = GEAR_CYCLES,
+       160), five time constants of the geared loop's slow pole, so the
+       window is read on a settled loop. Each check costs 1.28 µs more, and
+       the cold start grows from 9.8 to 10.9 µs in the logic bench.
+     - logic bench target_3tenths_step, target_4tenths_step and
+       target_5tenths_step at 16 window phases (0 failures of 35 cases).
