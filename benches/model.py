@@ -23,7 +23,7 @@ import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
-from whirl.model import BANDS, ModelError, Params, worst_bandwidth, worst_peaking  # noqa: E402
+from whirl.model import BANDS, Params, worst_bandwidth, worst_peaking  # noqa: E402
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES = (0.4, 0.85, 1.3)
@@ -282,6 +282,20 @@ def controller_figures(result):
         relocks[key] = settle_after(case["errors"], case["exit_s"], f"relock {key}")
     worst = max(relocks, key=relocks.get)
     return cold, relocks[worst], worst
+
+
+# ----------------------------------------------------------------------
+# Jitter
+# ----------------------------------------------------------------------
+
+def jitter_module():
+    path = BENCHES / "jitter.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("jitter", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ----------------------------------------------------------------------

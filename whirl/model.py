@@ -3,7 +3,7 @@
 # ======================================================================
 import bisect
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 
 import numpy as np
 
