@@ -76,6 +76,8 @@ def oscillator(header, netlist, vdd, use_bias, workdir, temp):
     other = temp + DRIFT_STEP_C if temp < 75 else temp - DRIFT_STEP_C
     (workdir / "drift").mkdir(parents=True, exist_ok=True)
     shifted = pump.header_for(header, workdir / "drift", other, None)
+    if f".temp {other}" not in Path(shifted).read_text():
+        raise BenchError(f"the corner header has no .temp line to move to {other} C")
     moved = vco.band_table(shifted, netlist, vdd, use_bias, workdir / "drift",
                            codes=(band,), vtunes=(0.85,))
     drift = (moved[(band, 0.85)][0] / coarse[(band, 0.85)][0] - 1) / (other - temp) * 1e6

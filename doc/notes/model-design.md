@@ -60,6 +60,8 @@ The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 an
 
 Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). Cold start is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed.
 
+The jitter figures (jitter_ps, vco_pn_3mhz_dbc, fom_dbc_hz) come from the estimate of benches/jitter.py, given the fitted linear loop at the lock band and lock vtune. They are estimates from simulated sensitivities and device noise, not from a noisy run.
+
 ## 5 Limits of the model
 
 The model carries no noise, leakage or pump compliance. vtune and v1 are held inside 0 V to vdd at each event, and the pump current does not fall near the rails. The controller's asynchronous standby clear reaches the model at the next returned edge, up to one reference period late. Edges closer than 1 ps are driven 1 ps apart in the simulator, although the model keeps their exact times.
