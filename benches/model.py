@@ -26,11 +26,11 @@ from whirl.corners import setup                          # noqa: E402
 from whirl.model import BANDS, Params, worst_bandwidth, worst_peaking  # noqa: E402
 from whirl.spice import read_table, run                  # noqa: E402
 
-COARSE_VTUNES = (0.4, 0.85, 1.3)
-FINE_VTUNES   = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
-DRIFT_STEP_C  = 50.0
+COARSE_VTUNES  = (0.4, 0.85, 1.3)
+FINE_VTUNES    = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
+DRIFT_STEP_C   = 50.0
 REALIGN_PHASES = 12
-VCO_START_S   = 7.2e-9      # vco bench kick start, 7.2 ns at every corner
+VCO_START_S    = 7.2e-9     # vco bench kick start, 7.2 ns at every corner
 FORCED_CURRENT = pump.FORCED_CURRENT
 
 # controller runs
