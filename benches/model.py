@@ -23,14 +23,14 @@ import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
-from whirl.model import BANDS, ModelError, Params, worst_bandwidth, worst_peaking  # noqa: E402
+from whirl.model import BANDS, Params, worst_bandwidth, worst_peaking  # noqa: E402
 from whirl.spice import read_table, run                  # noqa: E402
 
-COARSE_VTUNES = (0.4, 0.85, 1.3)
-FINE_VTUNES   = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
-DRIFT_STEP_C  = 50.0
+COARSE_VTUNES  = (0.4, 0.85, 1.3)
+FINE_VTUNES    = (0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 1.0, 1.1, 1.2, 1.3)
+DRIFT_STEP_C   = 50.0
 REALIGN_PHASES = 12
-VCO_START_S   = 7.2e-9      # vco bench kick start, 7.2 ns at every corner
+VCO_START_S    = 7.2e-9     # vco bench kick start, 7.2 ns at every corner
 FORCED_CURRENT = pump.FORCED_CURRENT
 
 # controller runs
@@ -76,6 +76,8 @@ def oscillator(header, netlist, vdd, use_bias, workdir, temp):
     other = temp + DRIFT_STEP_C if temp < 75 else temp - DRIFT_STEP_C
     (workdir / "drift").mkdir(parents=True, exist_ok=True)
     shifted = pump.header_for(header, workdir / "drift", other, None)
+    if f".temp {other}" not in Path(shifted).read_text():
+        raise BenchError(f"the corner header has no .temp line to move to {other} C")
     moved = vco.band_table(shifted, netlist, vdd, use_bias, workdir / "drift",
                            codes=(band,), vtunes=(0.85,))
     drift = (moved[(band, 0.85)][0] / coarse[(band, 0.85)][0] - 1) / (other - temp) * 1e6
@@ -282,6 +284,20 @@ def controller_figures(result):
         relocks[key] = settle_after(case["errors"], case["exit_s"], f"relock {key}")
     worst = max(relocks, key=relocks.get)
     return cold, relocks[worst], worst
+
+
+# ----------------------------------------------------------------------
+# Jitter
+# ----------------------------------------------------------------------
+
+def jitter_module():
+    path = BENCHES / "jitter.py"
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("jitter", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 # ----------------------------------------------------------------------
