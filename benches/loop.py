@@ -33,6 +33,7 @@ WINDOW = 20                  # reference cycles judged for lock
 POWER_SPAN = 200e-9          # supply averaged over the last part
 ITAIL_NOMINAL = 1
 ICP_NOMINAL = 1              # 75 %: the measured Kvco is 1.4 times the plan
+VT_CODE = 32                 # reset tap, 0.857 V at 1.8 V
 
 
 class BenchError(RuntimeError):
@@ -86,6 +87,7 @@ def controls(band, vdd):
         "itail1": (ITAIL_NOMINAL >> 1) & 1, "itail0": ITAIL_NOMINAL & 1,
         "icp1": (ICP_NOMINAL >> 1) & 1, "icp0": ICP_NOMINAL & 1,
         "vco_en": 1, "gate_en": 1,
+        **{f"vt_code{bit}": (VT_CODE >> bit) & 1 for bit in range(6)},
     }
     lines = []
     for pin, level in levels.items():
@@ -122,7 +124,8 @@ def loop_deck(header, netlist, vdd, band, stop):
         *controls(band, vdd),
         "Cload_div clk_div 0 10f",
         "Xpll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0",
-        "+ gear cp_en preset vco_en div_sync gate_en clk_out clk_div wide vt_lo vt_hi",
+        "+ gear cp_en preset vco_en div_sync gate_en vt_code5 vt_code4 vt_code3",
+        "+ vt_code2 vt_code1 vt_code0 clk_out clk_div wide vt_lo vt_hi vt_above",
         "+ vtune vdd 0 whirl_pll",
         "Cclk_out clk_out 0 250f",
         "* differential kick to leave the operating point",

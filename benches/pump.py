@@ -56,8 +56,18 @@ def deck_head(title, header, netlist):
     ])
 
 
-def bias_text(use_bias):
-    """iref and vpre from whirl_bias, or a stand-in until it exists."""
+def bias_text(use_bias, use_hold=True):
+    """iref from whirl_bias and vhold from whirl_vtdac, or stand-ins."""
+    if use_hold:
+        hold = [
+            "* hold at the reset tap 32, comparator on the filter node",
+            "Xvtdac vt vdd 0 0 0 0 0 vhold vt_above vdd 0 whirl_vtdac",
+        ]
+    else:
+        hold = [
+            "Vhold0 vhold0 0 0.85",
+            "XRhold vhold0 vhold 0 sky130_fd_pr__res_high_po_0p35 l=100",
+        ]
     if use_bias:
         return "\n".join([
             "Vbias vdd vdd_bias 0",
@@ -67,6 +77,7 @@ def bias_text(use_bias):
             "ad=1.45 as=1.45 pd=12.9 ps=12.9",
             "XCvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
             "XCvb vbvar 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
+            *hold,
             "",
         ])
     return "\n".join([
@@ -75,8 +86,7 @@ def bias_text(use_bias):
         "ad=1.45 as=1.45 pd=12.9 ps=12.9",
         "XMref iref iset vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 "
         "ad=1.45 as=1.45 pd=12.9 ps=12.9",
-        "Vpre0 vpre0 0 0.85",
-        "XRpre vpre0 vpre 0 sky130_fd_pr__res_high_po_0p35 l=100",
+        *hold,
         "",
     ])
 
@@ -136,7 +146,7 @@ def table_values(table):
 
 # ---- DC currents -----------------------------------------------------
 
-def dc_currents(header, netlist, vdd, use_bias, workdir):
+def dc_currents(header, netlist, vdd, use_bias, use_hold, workdir):
     # up upb dn dnb en gear icp1 icp0
     states = {
         "up": (vdd, 0.0, 0.0, vdd, vdd, 0.0, 0.0, 0.0),
@@ -152,10 +162,10 @@ def dc_currents(header, netlist, vdd, use_bias, workdir):
     start, stop = VTUNE_POINTS[0], VTUNE_POINTS[-1]
     step = VTUNE_POINTS[1] - VTUNE_POINTS[0]
     deck = deck_head("pump currents with forced switches", header, netlist)
-    deck += bias_text(use_bias)
+    deck += bias_text(use_bias, use_hold)
     deck += "\n".join([
         "Vcp vdd vdd_cp 0",
-        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vpre vt vdd_cp 0 whirl_cp",
+        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vhold vt vdd_cp 0 whirl_cp",
         "Xlpf vt gear vdd 0 whirl_lpf",
         "Xmon vt vt_lo vt_hi vdd 0 whirl_vtmon",
         "Vvt vt 0 0.85",
@@ -194,14 +204,14 @@ def error_schedule():
     return errors
 
 
-def pfd_run(header, netlist, vdd, use_bias, workdir):
+def pfd_run(header, netlist, vdd, use_bias, use_hold, workdir):
     errors = error_schedule()
     start = 20e-9
     ref_rises = [start + k * REF_PERIOD for k in range(len(errors) + 1)]
     div_rises = [r + e * 1e-9 for r, e in zip(ref_rises, errors + [0.0])]
     stop = ref_rises[-1] + REF_PERIOD
     deck = deck_head("PFD and pump in lock-window sweep", header, netlist)
-    deck += bias_text(use_bias)
+    deck += bias_text(use_bias, use_hold)
     deck += "\n".join([
         f"Vrefs refs 0 {clock_pwl(ref_rises, vdd, stop)}",
         f"Vdivs divs 0 {clock_pwl(div_rises, vdd, stop)}",
@@ -213,7 +223,7 @@ def pfd_run(header, netlist, vdd, use_bias, workdir):
         "* controller input register clocked by div",
         "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
         "Vcp vdd vdd_cp 0",
-        "Xcp up upb dn dnb vdd 0 0 0 0 iref vpre vt vdd_cp 0 whirl_cp",
+        "Xcp up upb dn dnb vdd 0 0 0 0 iref vhold vt vdd_cp 0 whirl_cp",
         "Vvt vt 0 0.85",
         f".tran 5p {stop:.6e} 0 10p",
         "",
@@ -362,33 +372,33 @@ def forced_resistance(time, vt, rc, step_at):
 
 # ---- Preset ----------------------------------------------------------
 
-def preset_run(header, netlist, vdd, use_bias, workdir):
+def preset_run(header, netlist, vdd, use_bias, use_hold, workdir):
     stop = 4e-6
     deck = deck_head("preset of vtune from zero", header, netlist)
-    deck += bias_text(use_bias)
+    deck += bias_text(use_bias, use_hold)
     deck += "\n".join([
-        "Xcp 0 vdd 0 vdd 0 vdd 0 0 0 iref vpre vt vdd 0 whirl_cp",
+        "Xcp 0 vdd 0 vdd 0 vdd 0 0 0 iref vhold vt vdd 0 whirl_cp",
         "Xlpf vt 0 vdd 0 whirl_lpf",
         "Xmon vt vt_lo vt_hi vdd 0 whirl_vtmon",
         ".ic v(vt)=0 v(xlpf.rc)=0",
         f".tran 1n {stop:.3e} 0 5n",
         "",
     ])
-    deck += control(["run", "wrdata preset.txt v(vt) v(vpre)"])
+    deck += control(["run", "wrdata preset.txt v(vt) v(vhold)"])
     run(deck, workdir, "preset")
     table = read_table(Path(workdir) / "preset.txt")
-    return preset_figures(column(table, "time"), column(table, "v(vt)"), column(table, "v(vpre)"))
+    return preset_figures(column(table, "time"), column(table, "v(vt)"), column(table, "v(vhold)"))
 
 
-def preset_figures(time, vt, vpre):
-    """Final vtune, its error to vpre and the time it enters 10 mV of its end."""
+def preset_figures(time, vt, vhold):
+    """Final vtune, its error to vhold and the time it enters 10 mV of its end."""
     if len(vt) < 10 or not np.all(np.isfinite(vt)):
         raise MeasureError("preset table is empty or garbled")
     final = vt[-1]
     outside = np.nonzero(np.abs(vt - final) > 0.01)[0]
     if len(outside) == 0 or outside[-1] >= len(time) - 10:
         raise MeasureError("vtune did not settle under preset")
-    return {"preset_v": final, "preset_error": final - vpre[-1],
+    return {"preset_v": final, "preset_error": final - vhold[-1],
             "preset_settle": time[outside[-1] + 1]}
 
 
@@ -497,12 +507,16 @@ def main():
     header = header_for(header, workdir, args.temp, args.vdd)
     if args.vdd is not None:
         vdd = args.vdd
-    use_bias = "whirl_bias" in Path(netlist).read_text()
+    cells = Path(netlist).read_text()
+    use_bias = "whirl_bias" in cells
+    use_hold = "whirl_vtdac" in cells
+    if not use_hold:
+        print("# whirl_vtdac not in the netlist, vhold from a 0.85 V stand-in", file=sys.stderr)
 
-    currents = dc_currents(header, netlist, vdd, use_bias, workdir)
-    pfd = pfd_figures(*pfd_run(header, netlist, vdd, use_bias, workdir), vdd)
+    currents = dc_currents(header, netlist, vdd, use_bias, use_hold, workdir)
+    pfd = pfd_figures(*pfd_run(header, netlist, vdd, use_bias, use_hold, workdir), vdd)
     lpf = lpf_run(header, netlist, vdd, workdir)
-    preset = preset_run(header, netlist, vdd, use_bias, workdir)
+    preset = preset_run(header, netlist, vdd, use_bias, use_hold, workdir)
     monitor = vtmon_run(header, netlist, vdd, workdir)
 
     pump = pump_currents(currents)

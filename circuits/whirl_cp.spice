@@ -2,7 +2,7 @@
 * whirl_cp.spice  Current-steering charge pump with replica amplifier
 * ======================================================================
 
-.subckt whirl_cp up upb dn dnb en preset gear icp1 icp0 iref vpre vtune vdd vss
+.subckt whirl_cp up upb dn dnb en preset gear icp1 icp0 iref vhold vtune vdd vss
 
 * ---- Reference branches ---------------------------------------------
 * Both references are self-biased low-voltage cascodes. The 4 k resistor
@@ -162,17 +162,10 @@ XCd1    dump vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 Cwdump  dump vss  20f
 * estimated wire load
 
-* ---- Preset buffer --------------------------------------------------
-XMbt    bt   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=19.2 l=1 nf=4 ad=2.78 as=2.78 pd=22.68 ps=22.68
-* 40 uA tail slews 40 pF by 0.85 V in about 0.9 us
-XMb1    bd1  vpre bt   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-* standard Vt is enough at a 0.85 V input
-XMb2    pbo  pbo  bt   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMb3    bd1  bd1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMb4    pbo  bd1  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9
-XMtn    vtune preset  pbo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- Preset switch -------------------------------------------------
+XMtn    vtune preset  vhold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * under 2 k, small against R1, and little leakage once off
-XMtp    vtune presetb pbo vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+XMtp    vtune presetb vhold vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 Cwvt    vtune vss 20f
 * estimated wire load
 

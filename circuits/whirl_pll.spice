@@ -3,8 +3,9 @@
 * ======================================================================
 
 .subckt whirl_pll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0
-+ gear cp_en preset vco_en div_sync gate_en clk_out clk_div wide vt_lo vt_hi
-+ vtune vdd vss
++ gear cp_en preset vco_en div_sync gate_en vt_code5 vt_code4 vt_code3
++ vt_code2 vt_code1 vt_code0 clk_out clk_div wide vt_lo vt_hi vt_above vtune
++ vdd vss
 
 * ---------------------------------------------------------------------
 * Bias
@@ -28,10 +29,16 @@ Xdiv12  clk_half clkp clkn ref div_sync rst2 clk_div vdd vss   whirl_div12
 * ---------------------------------------------------------------------
 Xref    ref_in ref vdd vss                                     whirl_refbuf
 Xpfd    ref clk_div up upb dn dnb wide vdd vss                 whirl_pfd
-Xcp     up upb dn dnb cp_en preset gear icp1 icp0 iref vpre vtune vdd vss
+Xcp     up upb dn dnb cp_en preset gear icp1 icp0 iref vhold vtune vdd vss
 +                                                              whirl_cp
 Xlpf    vtune gear vdd vss                                     whirl_lpf
 Xmon    vtune vt_lo vt_hi vdd vss                              whirl_vtmon
+
+* ---------------------------------------------------------------------
+* Tune-voltage hold
+* ---------------------------------------------------------------------
+Xhold   vtune vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0
++       vhold vt_above vdd vss                                 whirl_vtdac
 
 * ---------------------------------------------------------------------
 * Output
