@@ -1,0 +1,259 @@
+# ======================================================================
+# test_hold.py  Known answers for the hold bench's readers
+# ======================================================================
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from whirl.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+US = 1e-6
+MV = 1e-3
+VDD = 1.8
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+hold = load("hold")
+
+
+def garbled(values, index=3):
+    values = np.array(values, dtype=float)
+    values[index] = np.nan
+    return values
+
+
+# ---- Taps ------------------------------------------------------------
+
+def test_ideal_taps_span_the_plan():
+    taps = hold.ideal_taps(VDD)
+    assert taps[0] == pytest.approx(0.400, abs=1e-6)
+    assert taps[32] == pytest.approx(0.8571, abs=1e-4)
+    assert taps[63] == pytest.approx(1.300, abs=1e-6)
+    assert np.diff(taps) == pytest.approx(np.full(63, VDD / 126))
+    assert hold.ideal_taps(1.71)[63] == pytest.approx(1.235, abs=1e-6)
+
+
+def test_tap_figures_known_answer():
+    # every tap 2 mV high, tap 10 a further 7 mV low
+    vhold = hold.ideal_taps(VDD) + 2 * MV
+    vhold[10] -= 7 * MV
+    found = hold.tap_figures(vhold, VDD)
+    assert found["step_mean"] == pytest.approx(VDD / 126, abs=1e-9)
+    assert found["error_max"] == pytest.approx(-5 * MV, abs=1e-9)
+    assert found["error_code"] == 10
+    assert found["step_min"] == pytest.approx(VDD / 126 - 7 * MV, abs=1e-9)
+    assert found["step_max"] == pytest.approx(VDD / 126 + 7 * MV, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, code, error", [
+    (8 * MV, -6 * MV, 50, 8 * MV),
+    (6 * MV, -8 * MV, 20, -8 * MV),
+])
+def test_tap_figures_worst_in_both_orders(first, second, code, error):
+    vhold = hold.ideal_taps(VDD).copy()
+    vhold[50] += first
+    vhold[20] += second
+    found = hold.tap_figures(vhold, VDD)
+    assert found["error_max"] == pytest.approx(error, abs=1e-9)
+    assert found["error_code"] == code
+
+
+def test_tap_figures_reads_a_gain_error():
+    # vhold at 98 % of the ideal level: the step shrinks by 2 %
+    found = hold.tap_figures(0.98 * hold.ideal_taps(VDD), VDD)
+    assert found["step_mean"] == pytest.approx(0.98 * VDD / 126, rel=1e-9)
+    assert found["error_max"] == pytest.approx(-0.02 * 1.3, abs=1e-9)
+
+
+def test_tap_figures_faults_raise():
+    taps = hold.ideal_taps(VDD)
+    with pytest.raises(MeasureError):
+        hold.tap_figures(taps[:63], VDD)
+    with pytest.raises(MeasureError):
+        hold.tap_figures(garbled(taps), VDD)
+    with pytest.raises(MeasureError):
+        hold.tap_figures(taps, 0.0)
+    with pytest.raises(MeasureError):
+        hold.tap_figures(None, VDD)
+
+
+def tap_log(values):
+    return "\n".join(["Circuit: whirl_vtdac taps", "Doing analysis at TEMP = 25"]
+                     + [f"tap {code} {value:.6e}" for code, value in enumerate(values)])
+
+
+def test_parse_taps_known_answer():
+    values = hold.ideal_taps(VDD)[::-1]
+    assert hold.parse_taps(tap_log(values)) == pytest.approx(values)
+
+
+def test_parse_taps_faults_raise():
+    values = hold.ideal_taps(VDD)
+    lines = tap_log(values).splitlines()
+    with pytest.raises(MeasureError):
+        hold.parse_taps("\n".join(lines[:-1]))
+    with pytest.raises(MeasureError):
+        hold.parse_taps("\n".join(lines + ["tap 5 4.0e-01"]))
+    with pytest.raises(MeasureError):
+        hold.parse_taps("\n".join(lines + ["tap 64 4.0e-01"]))
+    with pytest.raises(MeasureError):
+        hold.parse_taps(tap_log(values).replace("tap 7 ", "tap 7 x"))
+    with pytest.raises(MeasureError):
+        hold.parse_taps("")
+
+
+# ---- Comparator ------------------------------------------------------
+
+def ramp_case(rise_at, fall_at, vhold_level=0.85, flips=None):
+    """vtune 40 mV either side of vhold, up over 40 us and down over 40 us.
+
+    vt_above rises where vtune - vhold passes rise_at going up and falls
+    where it passes fall_at coming down, with 10 ns edges."""
+    time = np.linspace(0, 80 * US, 8001)
+    vtune = vhold_level - 0.04 + 0.08 * np.where(time < 40 * US, time / (40 * US),
+                                                   2 - time / (40 * US))
+    vhold = np.full_like(time, vhold_level)
+    t_rise = (rise_at + 0.04) / 0.08 * 40 * US
+    t_fall = 80 * US - (fall_at + 0.04) / 0.08 * 40 * US
+    above = np.interp(time, [0, t_rise - 5e-9, t_rise + 5e-9, t_fall - 5e-9, t_fall + 5e-9,
+                             80 * US], [0, 0, VDD, VDD, 0, 0])
+    if flips:
+        for when in flips:
+            above = np.where(np.abs(time - when) < 50e-9, VDD - above, above)
+    return time, vtune, vhold, above
+
+
+def test_trip_figures_known_answer():
+    found = hold.trip_figures(*ramp_case(3 * MV, -1 * MV), VDD)
+    assert found["offset"] == pytest.approx(1 * MV, abs=20e-6)
+    assert found["hysteresis"] == pytest.approx(4 * MV, abs=20e-6)
+
+
+def test_trip_figures_sign_of_offset_and_hysteresis():
+    found = hold.trip_figures(*ramp_case(-2 * MV, -8 * MV), VDD)
+    assert found["offset"] == pytest.approx(-5 * MV, abs=20e-6)
+    assert found["hysteresis"] == pytest.approx(6 * MV, abs=20e-6)
+    # a comparator that trips down above its rising trip reads negative
+    found = hold.trip_figures(*ramp_case(-2 * MV, 2 * MV), VDD)
+    assert found["hysteresis"] == pytest.approx(-4 * MV, abs=20e-6)
+
+
+def test_trip_figures_follows_vhold():
+    time, vtune, vhold, above = ramp_case(3 * MV, -1 * MV)
+    found = hold.trip_figures(time, vtune + 0.3, vhold + 0.3, above, VDD)
+    assert found["offset"] == pytest.approx(1 * MV, abs=20e-6)
+
+
+def test_trip_figures_faults_raise():
+    time, vtune, vhold, above = ramp_case(3 * MV, -1 * MV)
+    with pytest.raises(MeasureError):
+        hold.trip_figures(time, vtune, vhold, np.zeros_like(time), VDD)
+    with pytest.raises(MeasureError):
+        hold.trip_figures(*ramp_case(3 * MV, -1 * MV, flips=[10 * US]), VDD)
+    with pytest.raises(MeasureError):
+        hold.trip_figures(time, garbled(vtune), vhold, above, VDD)
+    with pytest.raises(MeasureError):
+        hold.trip_figures(time, vtune, vhold[:-5], above, VDD)
+
+
+@pytest.mark.parametrize("values, name, value", [
+    ({0: 2 * MV, 32: -5 * MV, 63: 4 * MV}, 32, -5 * MV),
+    ({0: 5 * MV, 32: -2 * MV, 63: 4 * MV}, 0, 5 * MV),
+    ({0: 2 * MV, 32: -4 * MV, 63: 5 * MV}, 63, 5 * MV),
+])
+def test_worst_magnitude_in_every_order(values, name, value):
+    assert hold.worst_magnitude(values) == (name, pytest.approx(value))
+
+
+def test_worst_magnitude_faults_raise():
+    with pytest.raises(MeasureError):
+        hold.worst_magnitude({})
+    with pytest.raises(MeasureError):
+        hold.worst_magnitude({0: float("nan")})
+
+
+# ---- Hold ------------------------------------------------------------
+
+def hold_case(residual, start=0.04, tau=1 * US, stop=30.5 * US):
+    time = np.linspace(0, stop, 6101)
+    gap = np.where(time < hold.PRESET_AT, start,
+                   residual + (start - residual) * np.exp(-(time - hold.PRESET_AT) / tau))
+    return time, 0.4 + gap, 0.4
+
+
+def test_hold_figures_known_answer():
+    found = hold.hold_figures(*hold_case(0.3 * MV), hold.PRESET_AT)
+    assert found["drift"] == pytest.approx(0.3 * MV, abs=1e-6)
+    # 40 mV decays to within 1 mV of the tap after tau ln(39.7 / 0.7)
+    assert found["settle"] == pytest.approx(US * np.log(39.7 / 0.7), abs=0.02 * US)
+
+
+def test_hold_figures_keeps_a_negative_departure_as_its_size():
+    found = hold.hold_figures(*hold_case(-2 * MV, start=-0.04), hold.PRESET_AT)
+    assert found["drift"] == pytest.approx(2 * MV, abs=1e-6)
+    assert found["settle"] == pytest.approx(30 * US, abs=0.01 * US)
+
+
+def test_hold_figures_judges_against_the_held_tap():
+    time, vtune, held = hold_case(0.3 * MV)
+    found = hold.hold_figures(time, vtune, held + 5 * MV, hold.PRESET_AT)
+    assert found["drift"] == pytest.approx(4.7 * MV, abs=1e-6)
+
+
+def test_hold_figures_faults_raise():
+    time, vtune, held = hold_case(0.3 * MV, stop=15 * US)
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, vtune, held, hold.PRESET_AT)
+    time, vtune, held = hold_case(0.3 * MV)
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, garbled(vtune), held, hold.PRESET_AT)
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, vtune[:100], held, hold.PRESET_AT)
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, vtune, None, hold.PRESET_AT)
+
+
+def test_settle_time_known_answer():
+    time = np.linspace(0, 2 * US, 20001)
+    value = 0.8 + 0.014 * (1 - np.exp(-np.clip(time - 1 * US, 0, None) / (20e-9)))
+    # 14 mV step to within 1 mV after 20 ns ln(14)
+    found = hold.settle_time(time, value, 1 * US, 2 * US, 1 * MV)
+    assert found == pytest.approx(20e-9 * np.log(14), abs=0.3e-9)
+    falling = 1.6 - value
+    assert hold.settle_time(time, falling, 1 * US, 2 * US, 1 * MV) == pytest.approx(found, abs=1e-12)
+
+
+def test_settle_time_reads_a_late_glitch():
+    time = np.linspace(0, 2 * US, 20001)
+    value = np.where((time > 1.3 * US) & (time < 1.31 * US), 0.805, 0.8)
+    assert hold.settle_time(time, value, 1 * US, 2 * US, 1 * MV) == pytest.approx(0.31 * US, abs=0.2e-9)
+    assert hold.settle_time(time, np.full_like(time, 0.8), 1 * US, 2 * US, 1 * MV) == 0.0
+
+
+def test_settle_time_faults_raise():
+    time = np.linspace(0, 2 * US, 2001)
+    value = np.full_like(time, 0.8)
+    with pytest.raises(MeasureError):
+        hold.settle_time(time, value, 1 * US, 3 * US, 1 * MV)
+    with pytest.raises(MeasureError):
+        hold.settle_time(time, garbled(value), 1 * US, 2 * US, 1 * MV)
+    with pytest.raises(MeasureError):
+        hold.settle_time(time, value, 1 * US, 2 * US, 0.0)
+    with pytest.raises(MeasureError):
+        hold.settle_time(time, value[:10], 1 * US, 2 * US, 1 * MV)
+
+
+def test_hold_error_sums_the_budget_terms():
+    assert hold.hold_error(14.3 * MV, -3 * MV, 4 * MV, 0.5 * MV) == pytest.approx(19.8 * MV)
+    assert hold.hold_error(14.3 * MV, 3 * MV, 4 * MV, -0.5 * MV) == pytest.approx(19.8 * MV)
+    with pytest.raises(MeasureError):
+        hold.hold_error(14.3 * MV, "x", 4 * MV, 0.5 * MV)
