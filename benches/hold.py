@@ -23,6 +23,7 @@ TAPS = 64
 LADDER_UNITS = 126
 TAP_BASE = 28                # units below tap 0
 
+SUPPLY_CODE = 32
 COMPARE_CODES = (0, 32, 63)
 RAMP_SPAN = 0.04             # either side of the ideal tap
 RAMP_TIME = 40e-6            # each direction, 2 mV/us
@@ -95,6 +96,24 @@ def parse_taps(log_text):
     if extra:
         raise MeasureError(f"codes outside 0 to {TAPS - 1}: {extra}")
     return np.array([found[code] for code in range(TAPS)])
+
+
+def parse_supply(log_text):
+    """Supply current of the tap run, from its one 'supply VALUE' line."""
+    found = []
+    for line in log_text.splitlines():
+        words = line.split()
+        if words[:1] != ["supply"]:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"unreadable supply line {line!r}")
+        try:
+            found.append(float(words[1]))
+        except ValueError as exc:
+            raise MeasureError(f"unreadable supply line {line!r}") from exc
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} supply lines, expected one")
+    return measure._scalar(found[0], "supply")
 
 
 def trip_figures(time, vtune, vhold, above, vdd):
@@ -247,6 +266,8 @@ def taps_deck(header, netlist, vdd):
         for bit in range(6):
             steps.append(f"alter Vc{bit} dc = {vdd * ((code >> bit) & 1):.4f}")
         steps += ["op", "let held = v(vhold)", f"echo tap {code} $&held"]
+        if code == SUPPLY_CODE:
+            steps += ["let drawn = -i(Vsup)", "echo supply $&drawn"]
     return "\n".join(lines + control(steps))
 
 
@@ -331,7 +352,7 @@ def hold_deck(header, netlist, vdd, code, start, name):
 def run_taps(paths, vdd, workdir):
     log = run(taps_deck(*paths, vdd), workdir, "taps")
     held = parse_taps(log)
-    return tap_figures(held, vdd), held
+    return tap_figures(held, vdd), held, parse_supply(log)
 
 
 def run_compare(paths, vdd, workdir):
@@ -386,7 +407,7 @@ def main():
     header, netlist, vdd, _ = setup(args.corner, workdir, args.temp, args.vdd)
     paths = (header, netlist)
 
-    taps, held = run_taps(paths, vdd, workdir)
+    taps, held, supply = run_taps(paths, vdd, workdir)
     steps = run_steps(paths, vdd, workdir)
     offsets, hysteresis = run_compare(paths, vdd, workdir)
     drifts, settles = run_hold(paths, vdd, workdir, held)
@@ -410,6 +431,7 @@ def main():
         ("hold_settle_us", max(settles.values()) * 1e6),
         ("hold_error_mv", hold_error(taps["step_max"], offset, hysteresis[hyst_code],
                                      drift) * 1e3),
+        ("supply_ua", supply * 1e6),
     ]
     for code in COMPARE_CODES:
         figures += [(f"offset_{code}_mv", offsets[code] * 1e3),

@@ -5,12 +5,13 @@
 .subckt whirl_vtdac vtune code5 code4 code3 code2 code1 code0 vhold vt_above vdd vss
 
 * ---- Tap ladder -----------------------------------------------------
-* 126 equal units of 2.9 k from vss to vdd (5 uA). Tap k sits above
-* 28 + k units, so it is (28 + k)/126 of vdd: 0.400 V plus 14.29 mV a
-* step at 1.8 V. Every segment is the same unit, so the contact heads
-* scale with the count and the ratio holds over corners.
+* 126 equal units from vss to vdd. Tap k sits above 28 + k units, so it
+* is (28 + k)/126 of vdd: 0.400 V plus 14.29 mV a step at 1.8 V. Every
+* segment is the same unit, so the contact heads scale with the count
+* and the ratio holds over corners.
 
 XR1    vss    b1     vss  sky130_fd_pr__res_high_po_1p41 l=5
+* 1.43 k unit, 10 uA, so a mid tap drives the selector from 45 k
 XR2    b1     b2     vss  sky130_fd_pr__res_high_po_1p41 l=5
 XR3    b2     b3     vss  sky130_fd_pr__res_high_po_1p41 l=5
 XR4    b3     b4     vss  sky130_fd_pr__res_high_po_1p41 l=5
@@ -162,7 +163,9 @@ XJc5    cb5   vss vss vdd vdd c5  sky130_fd_sc_hd__inv_1
 * ---- Tap selector ----------------------------------------------------
 * Binary tree of transmission gates, code0 nearest the ladder. Low-Vt
 * devices on both sides, because at ss, -40 C and 1.71 V a standard-Vt
-* gate passing a mid-rail tap has both devices near threshold.
+* gate passing a mid-rail tap has both devices near threshold. Twice the
+* minimum width halves the series resistance of the six levels, which
+* with the ladder sets the settling after a code change.
 
 XN1_0a n1_0   cb0 t0     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XP1_0a n1_0   c0  t0     vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -428,17 +431,18 @@ XP6_0b sel    cb5 n5_1   vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 a
 * both conduct around mid-rail at every corner, so no tap depends on a
 * single pair's tail headroom.
 
-XMnt    nt     nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=1.74 as=1.74 pd=15.48 ps=15.48
-* 18 uA tail, 6 units
+XMnt    nt     nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=18 l=2 nf=2 ad=2.61 as=2.61 pd=21.22 ps=21.22
+* 27 uA tail, 9 units
 XMn1    nd1    sel    nt   vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* low Vt, so the pair conducts from about 0.6 V at ss and -40 C
+* low Vt, so the pair conducts from about 0.6 V at ss and -40 C, and
+* small gates, because the selector drives them
 XMn2    vhold  vhold  nt   vss  sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMn3    nd1    nd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * low-Vt load leaves the pair saturated with a 1.3 V tap at 1.71 V
 XMn4    vhold  nd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-XMpt    pt     pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=24 l=2 nf=4 ad=3.48 as=3.48 pd=27.48 ps=27.48
-* 18 uA tail, 6 units
+XMpt    pt     pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=36 l=2 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48
+* 27 uA tail, 9 units
 XMp1    pd1    sel    pt   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * low Vt, so the pair conducts up to about 1 V at ss and -40 C
 XMp2    vhold  vhold  pt   vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -446,8 +450,8 @@ XMp3    pd1    pd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16
 * low-Vt load leaves the pair saturated with a 0.4 V tap
 XMp4    vhold  pd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XCh     vhold  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-* 2 pF sets the dominant pole with the preset open, well below the
+XCh     vhold  vss  sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+* 1.5 pF sets the dominant pole with the preset open, well below the
 * mirror poles
 
 * ---- Comparator ------------------------------------------------------
@@ -457,10 +461,9 @@ XCh     vhold  vss  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * same balance from a 0.4 V to a 1.3 V tap.
 *
 * The reference is vhold through Rh. A 0.1 uA loop through Rh moves it
-* by about 2 mV either way, which gives the hysteresis. The source and
-* the sink stay on and only swap ends of Rh, so vhold sees the same net
-* current in both states. Both currents come from the same poly as Rh,
-* so the hysteresis holds over the resistor corners.
+* by about 2.5 mV either way, which gives the hysteresis. The source and
+* the sink stay on and only swap ends of Rh, because a switched current
+* into vhold would move the held level with the comparator's state.
 
 XRh     vhold  vref   vss  sky130_fd_pr__res_high_po_0p35 l=20
 * 19.5 k
@@ -503,6 +506,8 @@ XMh1    hs1    pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.
 XMh2    vref   vt_above hs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMh3    vhold  ca     hs1  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMh4    hs2    nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* both currents scale with 1/XRb, so the hysteresis holds over the poly
+* corners
 XMh5    vref   vt_above hs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMh6    vhold  ca     hs2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -111,6 +111,23 @@ def test_parse_taps_faults_raise():
         hold.parse_taps("")
 
 
+def test_parse_supply_known_answer():
+    log = tap_log(hold.ideal_taps(VDD)) + "\nsupply 6.512e-05\n"
+    assert hold.parse_supply(log) == pytest.approx(65.12e-6)
+
+
+def test_parse_supply_faults_raise():
+    log = tap_log(hold.ideal_taps(VDD))
+    with pytest.raises(MeasureError):
+        hold.parse_supply(log)
+    with pytest.raises(MeasureError):
+        hold.parse_supply(log + "\nsupply 6.5e-05\nsupply 6.6e-05")
+    with pytest.raises(MeasureError):
+        hold.parse_supply(log + "\nsupply nan")
+    with pytest.raises(MeasureError):
+        hold.parse_supply(log + "\nsupply 6.5e-05 A")
+
+
 # ---- Comparator ------------------------------------------------------
 
 def ramp_case(rise_at, fall_at, vhold_level=0.85, flips=None):
