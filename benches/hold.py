@@ -32,6 +32,7 @@ RAMP_START = 5e-6
 STEP_CODES = (0, 1, 31, 32, 63, 62)   # judged at every second change
 STEP_TIME = 1e-6
 STEP_EDGE = 100e-12
+DECISION_INDEX = 1           # 0 to 1 passes vtune, set between the two taps
 
 HOLD_CODES = (0, 63)
 HOLD_START = 0.04            # vtune away from the tap, towards mid-rail
@@ -169,6 +170,32 @@ def settle_time(time, value, start, stop, band):
     return float(time[inside][outside[-1]] - start)
 
 
+def decision_time(time, above, vdd, start):
+    """Delay from start to the one fall of vt_above through half the supply.
+
+    vt_above must be high at start and must not rise again afterwards."""
+    time, above = measure._signal(time, above, ("time", "vt_above"))
+    start = measure._scalar(start, "start")
+    half = measure._scalar(vdd, "vdd") / 2
+    try:
+        falls = measure.crossings(time, above, half, "fall")
+    except measure.NoCrossingError as exc:
+        raise MeasureError("vt_above never falls") from exc
+    if falls.size != 1:
+        raise MeasureError(f"vt_above falls {falls.size} times, expected once")
+    if falls[0] < start:
+        raise MeasureError(f"vt_above falls at {falls[0]:.4g} s, before the code change")
+    if np.interp(start, time, above) < half:
+        raise MeasureError("vt_above is low before the code change")
+    try:
+        rises = measure.crossings(time, above, half, "rise")
+    except measure.NoCrossingError:
+        rises = np.array([])
+    if np.any(rises > start):
+        raise MeasureError("vt_above rises again after the code change")
+    return float(falls[0] - start)
+
+
 def hold_figures(time, vtune, held, preset_at):
     """Departure of vtune from the held tap at the end of the hold, and its settling.
 
@@ -304,10 +331,11 @@ def step_deck(header, netlist, vdd):
             points += [(when, levels[index - 1]), (when + STEP_EDGE, levels[index])]
         text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
         lines += [f"Vc{bit} s{bit} 0 PWL({text})", f"Rc{bit} s{bit} c{bit} 1k"]
-    lines += [f"Vvt vts 0 {vdd / 2:.4f}", "Rvt vts vt 1k"]
+    before, after = ideal_taps(vdd)[list(STEP_CODES[DECISION_INDEX - 1:DECISION_INDEX + 1])]
+    lines += [f"Vvt vts 0 {(before + after) / 2:.6f}", "Rvt vts vt 1k"]
     lines += hold_instance("", "vt")
     lines.append(f".tran 1n {len(STEP_CODES) * STEP_TIME:.4e} 0 2n")
-    return "\n".join(lines + control(["run", "wrdata steps.txt v(vhold)"]))
+    return "\n".join(lines + control(["run", "wrdata steps.txt v(vhold) v(above)"]))
 
 
 def bias_lines():
@@ -370,13 +398,15 @@ def run_compare(paths, vdd, workdir):
 
 def run_steps(paths, vdd, workdir):
     run(step_deck(*paths, vdd), workdir, "steps")
-    time, vhold = measure.read_signals(workdir / "steps.txt", "time", "v(vhold)")
+    time, vhold, above = measure.read_signals(workdir / "steps.txt",
+                                              "time", "v(vhold)", "v(above)")
     settles = {}
     for index in range(1, len(STEP_CODES), 2):
         start = index * STEP_TIME
         key = f"{STEP_CODES[index - 1]}_{STEP_CODES[index]}"
         settles[key] = settle_time(time, vhold, start, start + STEP_TIME, SETTLE_BAND)
-    return settles
+    decision = decision_time(time, above, vdd, DECISION_INDEX * STEP_TIME)
+    return settles, decision
 
 
 def run_hold(paths, vdd, workdir, held):
@@ -408,7 +438,7 @@ def main():
     paths = (header, netlist)
 
     taps, held, supply = run_taps(paths, vdd, workdir)
-    steps = run_steps(paths, vdd, workdir)
+    steps, decision = run_steps(paths, vdd, workdir)
     offsets, hysteresis = run_compare(paths, vdd, workdir)
     drifts, settles = run_hold(paths, vdd, workdir, held)
 
@@ -422,6 +452,7 @@ def main():
         ("tap_error_max_mv", taps["error_max"] * 1e3),
         ("tap_error_code", taps["error_code"]),
         ("tap_settle_ns", max(steps.values()) * 1e9),
+        ("decision_ns", decision * 1e9),
         ("offset_mv", offset * 1e3),
         ("offset_code", offset_code),
         ("hysteresis_mv", hysteresis[hyst_code] * 1e3),
