@@ -377,6 +377,20 @@ def hold_deck(header, netlist, vdd, code, start, name):
 # Runs
 # ----------------------------------------------------------------------
 
+def mismatch_header(header, workdir, seed):
+    """Hand-run header with the kit's mismatch on, and the seed for every deck."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise ValueError("signoff sets the mismatch and its seed in a signoff run")
+    text = Path(header).read_text()
+    if ".param MC_MM_SWITCH=0" not in text:
+        raise ValueError(f"{header} has no mismatch switch to turn on")
+    path = workdir / "header_mismatch.spice"
+    path.write_text(text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1"))
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n"
+                                       f"set ng_nomodcheck\nset rndseed={seed}\n")
+    return path
+
+
 def run_taps(paths, vdd, workdir):
     log = run(taps_deck(*paths, vdd), workdir, "taps")
     held = parse_taps(log)
@@ -430,11 +444,14 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
+    parser.add_argument("--seed", type=int, help="device mismatch with this seed, for a hand run")
     args = parser.parse_args()
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
     workdir = Path(args.dir).resolve()
     header, netlist, vdd, _ = setup(args.corner, workdir, args.temp, args.vdd)
+    if args.seed is not None:
+        header = mismatch_header(header, workdir, args.seed)
     paths = (header, netlist)
 
     taps, held, supply = run_taps(paths, vdd, workdir)

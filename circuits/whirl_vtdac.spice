@@ -470,30 +470,31 @@ XRh     vhold  vref   vss  sky130_fd_pr__res_high_po_0p35 l=20
 
 XMct    ct     nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 6 uA tail
-XMc1    cd1    vtune  ct   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc2    cd2    vref   ct   vss  sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMc3    cd1    cd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* low-Vt diodes keep the pair saturated with a 1.3 V tap at 1.71 V
-XMc4    cd2    cd2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMc1    cd1    vtune  ct   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMc2    cd2    vref   ct   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMc3    cd1    cd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-Vt diodes keep the pair saturated with a 1.3 V tap at 1.71 V, and
+* every mirror is 4 um long because its mismatch adds to the offset
+XMc4    cd2    cd2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XMdt    dt     pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 * 6 uA tail
-XMd1    dd1    vtune  dt   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMd2    dd2    vref   dt   vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMd3    dd1    dd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1    dd1    vtune  dt   vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMd2    dd2    vref   dt   vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMd3    dd1    dd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * low-Vt diodes keep the pair saturated with a 0.4 V tap
-XMd4    dd2    dd2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd4    dd2    dd2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vtune side of the NMOS pair and vref side of the PMOS pair source
 * into cz, the other two sink from it
-XMs1    cz     cd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs2    cz     dd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs3    cm2    cd2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs4    cm2    cm2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs5    cz     cm2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs6    dm2    dd2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMs7    dm2    dm2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMs8    cz     dm2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs1    cz     cd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2    cz     dd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs3    cm2    cd2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs4    cm2    cm2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs5    cz     cm2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs6    dm2    dd2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs7    dm2    dm2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs8    cz     dm2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 XMe1    ca     cz     vdd  vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long gain stage keeps the crossover current small

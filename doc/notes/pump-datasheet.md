@@ -24,11 +24,11 @@ The ports of the four cells are listed in the following table. Digital levels ar
 | whirl_pfd | wide | out | high for a whole cycle after a cycle whose up or dn pulse exceeded about 1.2 ns |
 | whirl_cp | up, upb, dn, dnb | in | switch requests from whirl_pfd |
 | whirl_cp | en | in | low steers both sources to the dump node |
-| whirl_cp | preset | in | high drives vtune to vpre and steers both sources to the dump node |
+| whirl_cp | preset | in | high connects vtune to vhold and steers both sources to the dump node |
 | whirl_cp | gear | in | high multiplies the pump current by 4 |
 | whirl_cp | icp1, icp0 | in | current trim, see section 3 |
 | whirl_cp | iref | in | 50 uA sourced by whirl_bias, pin near 0.91 V (0.86 V at ss) |
-| whirl_cp | vpre | in | 0.85 V preset reference (gate load only) |
+| whirl_cp | vhold | in | held tap from whirl_vtdac, reaching vtune through the preset switch only |
 | whirl_cp | vtune | out | pump output (up sources current into vtune) |
 | whirl_lpf | vtune | inout | filter node |
 | whirl_lpf | gear | in | high shorts half of R1 |
@@ -47,9 +47,9 @@ In normal operation en is high and preset low. The pump current is set by icp1 a
 | 10 | 5 | 250 uA (125 %) |
 | 11 | 4 | 200 uA |
 
-Icp follows iref, which whirl_bias makes proportional to vdd over the reference resistor. Icp itself spreads from 159 uA at ss to 250 uA at ff, while Icp times R1 stays within 5 % of its tt value at the three corners. With en low both sources run into the dump node and vtune sees only switch and junction leakage. With preset high the sources are dumped as well, and a 40 uA follower with its own NMOS pair drives vtune to vpre through a transmission gate. From 0 V vtune settles within 10 mV of vpre in 2.4 us at tt and 2.9 us at ss, limited by R1 C1 (0.76 us). In gear the filter switch halves R1 (measured ratio 0.51 to 0.52, the gate adding 0.2 to 0.3 k).
+Icp follows iref, which whirl_bias makes proportional to vdd over the reference resistor. Icp itself spreads from 159 uA at ss to 250 uA at ff, while Icp times R1 stays within 5 % of its tt value at the three corners. With en low both sources run into the dump node and vtune sees only switch and junction leakage. With preset high the sources are dumped as well, and a transmission gate connects vtune to vhold, which the follower in whirl_vtdac drives to the held tap (vtdac-design.md). From 0 V vtune settles within 10 mV of its preset level in 2.4 to 2.9 us, limited by R1 C1 (0.76 us). In gear the filter switch halves R1 (measured ratio 0.51 to 0.52, the gate adding 0.2 to 0.3 k).
 
-The monitor thresholds are fixed fractions of vdd (12 and 22.5 units of 36.5), so they move in proportion to vdd, by 5 % at 1.71 and 1.89 V, as vpre does. Temperature and process do not move them beyond a few mV because the ladder is one resistor type.
+The monitor thresholds are fixed fractions of vdd (12 and 22.5 units of 36.5), so they move in proportion to vdd, by 5 % at 1.71 and 1.89 V, as the taps of whirl_vtdac do. Temperature and process do not move them beyond a few mV because the ladder is one resistor type.
 
 The dump follower has a 50 uA tail and can source or sink only part of one pump source. During acquisition with long pulses the dump node departs from vtune for part of the cycle, which costs only a small charge error while the loop is far from lock. Near lock the up and down pulses overlap and the dump node carries no net current.
 
@@ -84,6 +84,8 @@ Each figure comes from `python3 benches/pump.py --corner CORNER --dir /work/runs
 | vtune minus vpre under preset | mV | 1.4 | -3.4 | 3.2 | -7.3 | 6.0 |
 | Preset settling from 0 V to 10 mV | us | 2.35 | 2.93 | 1.72 | 2.98 | 2.11 |
 | Pump and PFD power | mW | 0.764 | 0.609 | 0.968 | 0.624 | 0.762 |
+
+The two preset rows were measured while the preset follower was still part of whirl_cp and followed vpre from whirl_bias. With whirl_vtdac holding tap 32 the tt run gave the figures of vtdac-design.md, section 4.
 
 Mismatch is (Iup - Idn)/Icp from DC points with both switches forced onto a held vtune. The charge per cycle is measured with the PFD driving the pump at zero error into vtune held at 0.85 V, and the static offset is that charge over Icp. The wide misses count the cases of 0.5, 1.5, 2, 3, 5, 7 and 9 ns of error of both signs in which a kit flip-flop clocked by div read the wrong value at the first div edge after the cycle. At 1 ns of error wide is low at ss and at the cold crossing, high at ff and at the hot crossing, and at tt it is high for ref leading and low for div leading, so the threshold lies between 0.5 and 1.5 ns everywhere.
 

@@ -1,0 +1,78 @@
+# Tune-voltage hold (whirl_vtdac)
+
+## 1 Design
+
+whirl_vtdac holds vtune at a tap chosen by the controller while the loop is open. A ladder of 126 equal res_high_po_1p41 units (l = 5 um, 1.43 k each) runs from vss to vdd and draws 10 uA. Tap k sits 28 + k units above vss, so it is (28 + k)/126 of vdd: 0.400 to 1.300 V in steps of 14.29 mV at 1.8 V, proportional to vdd like the rest of the vtune window. Every segment, the 28 units below tap 0 and the 35 above tap 63 included, is the same unit, so the contact heads scale with the count and the ratio holds at every corner.
+
+A binary tree of 126 transmission gates selects the tap, code0 nearest the ladder and code5 at the output (sel). Both devices of every gate are low-Vt (0.84/0.15 NMOS, 0.84/0.35 PMOS), because at ss, -40 C and 1.71 V a standard-Vt gate passing a mid-rail tap has both devices close to threshold. Twelve kit inverters (sky130_fd_sc_hd__inv_1) buffer the code and make its complement.
+
+The follower that was the preset buffer of whirl_cp now drives vhold. It has two input pairs whose outputs share vhold: a low-Vt NMOS pair with a low-Vt PMOS mirror and a low-Vt PMOS pair with a low-Vt NMOS mirror, each on a 27 uA tail. The PMOS pair carries the low taps, the NMOS pair the high taps, and both conduct around mid-rail. A 1.5 pF MIM capacitor on vhold sets the dominant pole while the preset switch is open.
+
+The comparator reads vtune against vhold, so the follower's offset lies inside the tracking loop. It has the same two pairs on 6 uA tails, but with diode loads, and the four branch currents are mirrored onto one summing node (cz). No pair device sits on cz, so cz swings from rail to rail at every input level and the inverters after it trip at the same balance from the lowest to the highest tap. The reference input is vhold through Rh (19.5 k). A loop of 0.1 uA through Rh, from a PMOS source to an NMOS sink that swap ends of Rh with vt_above, moves the reference by 2 to 3 mV either way and gives the hysteresis. Both currents keep flowing in both states, so vhold carries the same net current whatever the comparator decides.
+
+The block has no bias pin. A res_high_po_0p35 of 373 k from vdd into a diode-connected nfet_01v8 (2/2) sets a unit of about 3 uA at tt, which NMOS and PMOS mirrors of L = 2 um copy into every tail. The hysteresis currents come from the same unit, so the hysteresis follows the ratio of two poly resistors.
+
+## 2 Ports
+
+The ports are listed in the following table. Digital levels are 0 and vdd.
+
+| Port | Direction | Function |
+|---|---|---|
+| vtune | in | filter node, compared with vhold (gate load only) |
+| code5 to code0 | in | tap code from the controller, code5 the MSB, reset tap 32 (0.857 V at 1.8 V) |
+| vhold | out | held tap, to the preset switch of whirl_cp |
+| vt_above | out | high while vtune is above vhold |
+| vdd, vss | supply | 1.71 to 1.89 V |
+
+## 3 Operation
+
+While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 86 ns at tt and 110 ns at ss. After a single-bit change across vtune at the lowest tap, where only the PMOS pair works, vt_above changes 38 to 50 ns after the code.
+
+When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 1.8 to 3.6 us, set by R1 C1, and after 30 us vtune stays within a few uV of the tap's own vhold. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
+
+The held error against the lock point is the sum of the largest step (the tracking holds the lower code of a dithering pair), the comparator's offset, half its hysteresis and the hold's own departure. The bench prints that sum as hold_error_mv. It is 17 to 21 mV at the corners against the plan's budget of 25 mV.
+
+The review of the old preset buffer found that its NMOS pair lost tail headroom below about 0.85 V at ss, -40 C and 1.71 V. In this follower the PMOS pair takes over below mid-rail. At that crossing the NMOS tail has 0.11 V across it and the PMOS tail 0.13 V at a 0.76 V tap, so both pairs conduct where the two ranges meet, and the tap error runs smoothly through that region (within 1 mV of its neighbours' trend).
+
+## 4 Sizes
+
+The main sizes and the reasons for them are listed in the following table.
+
+| Device | Size | Reason |
+|---|---|---|
+| Ladder unit | res_high_po_1p41, l = 5 um, 1.43 k | 10 uA, so a mid tap drives the tree from 45 k and a one-step change settles within 110 ns |
+| Selector gates | 0.84/0.15 nfet_01v8_lvt, 0.84/0.35 pfet_01v8_lvt | low Vt for the mid-rail taps at ss and -40 C, twice minimum width to halve the six gates in series |
+| Follower pairs | 6/1 nfet_01v8_lvt, 12/1 pfet_01v8_lvt | low Vt so the ranges of the two pairs overlap at ss and -40 C, small gates because the tree drives them |
+| Follower mirrors | 16/2 pfet_01v8_lvt, 8/2 nfet_01v8_lvt | wide and low-Vt, so the NMOS pair stays saturated with a 1.3 V tap at 1.71 V and the PMOS pair with a 0.4 V tap |
+| Follower tails | 27 uA each | sets the settling at a low tap, where only the PMOS pair works |
+| vhold capacitor | 1.5 pF MIM | dominant pole below the mirror poles, no overshoot at ff and -40 C |
+| Comparator pairs | 8/2 nfet_01v8_lvt, 16/2 pfet_01v8_lvt, 6 uA tails | L = 2 um for gain and matching, low Vt for the same overlap as the follower |
+| Comparator mirrors | 4/2 pfet_01v8_lvt, 2/2 nfet_01v8_lvt | low-Vt diodes keep both pairs saturated at the ends of the tap range |
+| Rh and hysteresis currents | 19.5 k, 0.42/8 PMOS and 0.42/16 NMOS from the unit | 0.1 uA, so the mismatch of source and sink moves vhold by well under 1 mV |
+| Bias resistor | res_high_po_0p35, l = 400 um, 373 k | about 3 uA unit at tt from vdd alone |
+
+Estimated wire loads are 32 fF on each code line and on sel (160 um across the tree), 8 and 16 fF on the upper tree nodes, 40 fF on vhold (200 um to the pump), 20 fF on vtune and 60 fF on vt_above (300 um to the controller). Junction areas assume 0.29 um of diffusion beside each gate.
+
+## 5 Results
+
+Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders build/runs/hold/tt, ss, ff, ss_m40 (`--corner ss --temp -40`) and ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The tap figures come from 64 operating points with vtune at vdd/2. The comparator ramps vtune through a 1 k source by 40 mV either side of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The results are listed in the following table.
+
+| Figure | Unit | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
+|---|---|---|---|---|---|---|
+| Mean tap step (tap_step_mv) | mV | 14.10 | 13.37 | 14.82 | 13.37 | 13.34 |
+| Smallest and largest step | mV | 14.05, 14.19 | 13.35, 13.40 | 14.76, 14.95 | 13.26, 13.48 | 13.27, 13.35 |
+| Worst tap error (tap_error_max_mv), at code 0 | mV | 6.28 | 6.77 | 5.91 | 6.71 | 8.57 |
+| Settling to 1 mV after a code change (tap_settle_ns) | ns | 85.9 | 110.1 | 68.3 | 101.8 | 75.9 |
+| Code change to vt_above (decision_ns) | ns | 44.8 | 49.6 | 38.2 | 43.0 | 37.1 |
+| Comparator offset, worst of three taps (offset_mv) | mV | -1.87 | -1.53 | -2.38 | 1.61 | -2.53 |
+| Hysteresis, largest and smallest | mV | 5.53, 5.37 | 4.10, 3.99 | 6.53, 6.40 | 6.02, 5.98 | 4.97, 4.80 |
+| Departure after 30 us of hold (hold_drift_mv) | mV | 0.002 | 0.003 | 0.004 | 0.005 | 0.003 |
+| Hold settling to 1 mV from 40 mV | us | 2.58 | 3.54 | 1.82 | 3.06 | 2.16 |
+| Held error against the lock point (hold_error_mv) | mV | 18.83 | 16.99 | 20.60 | 18.11 | 18.37 |
+| Supply current | uA | 86.1 | 70.7 | 105.7 | 67.5 | 88.2 |
+
+The tap error is a gain error of the follower (about 1.3 %), largest at the lowest tap and falling linearly to the opposite sign at the highest. The tracking compares vtune with vhold, so it does not enter the held error. The offset and hysteresis at each tap, the settling after each code change and the departure at each held tap are printed beside the worst ones.
+
+## 6 Open points
+
+The hold adds 317 MOSFETs and 126 resistors to the transistor loop deck, which makes the loop bench about 45 % slower (vtdac-loop-runtime.md). The comparator offset above is the systematic one. Device mismatch is not part of the bench, and its spread is in section 7.
