@@ -40,6 +40,8 @@ PRESET_AT = 0.5e-6
 HOLD_TIME = 30e-6
 HOLD_MIN = 20e-6
 HOLD_WINDOW = 2e-6           # end of the hold that is judged
+HELD_WINDOW = 0.2e-6         # vhold read this long, ending 50 ns before the preset closes
+HELD_GUARD = 50e-9
 SETTLE_BAND = 1e-3
 
 ICP_CODE = 1
@@ -196,20 +198,25 @@ def decision_time(time, above, vdd, start):
     return float(falls[0] - start)
 
 
-def hold_figures(time, vtune, held, preset_at):
+def hold_figures(time, vtune, vhold, preset_at):
     """Departure of vtune from the held tap at the end of the hold, and its settling.
 
-    held is the tap's own vhold with nothing on it, the level that the
-    tracking compared vtune with. The departure is the largest
-    |vtune - held| over the last HOLD_WINDOW. Settling is the time after
-    preset_at from which vtune stays within SETTLE_BAND of held, or the
-    whole hold if it never does."""
+    The held tap is vhold over the HELD_WINDOW ending HELD_GUARD before
+    preset_at, when the preset switch is still open and vhold carries
+    nothing, so it is the level that the tracking compared vtune with. The departure is the
+    largest |vtune - held| over the last HOLD_WINDOW. Settling is the time
+    after preset_at from which vtune stays within SETTLE_BAND of held, or
+    the whole hold if it never does."""
     time, vtune = measure._signal(time, vtune, ("time", "vtune"))
-    held = measure._scalar(held, "held")
+    _, vhold = measure._signal(time, vhold, ("time", "vhold"))
     preset_at = measure._scalar(preset_at, "preset_at")
+    if preset_at - HELD_GUARD - HELD_WINDOW < time[0]:
+        raise MeasureError("no open-preset window before the hold")
     if time[-1] - preset_at < HOLD_MIN:
         raise MeasureError(f"hold of {(time[-1] - preset_at) * 1e6:.1f} us, "
                            f"at least {HOLD_MIN * 1e6:.0f} us needed")
+    held = measure.average(time, vhold, preset_at - HELD_GUARD - HELD_WINDOW,
+                           preset_at - HELD_GUARD)
     gap = vtune - held
     end = time >= time[-1] - HOLD_WINDOW
     if end.sum() < 3:
@@ -221,7 +228,7 @@ def hold_figures(time, vtune, held, preset_at):
         settle = float(time[outside[-1] + 1] - preset_at)
     else:
         settle = 0.0
-    return {"drift": float(np.max(np.abs(gap[end]))), "settle": settle}
+    return {"drift": float(np.max(np.abs(gap[end]))), "settle": settle, "held": held}
 
 
 def hold_error(step_max, offset, hysteresis, drift):
@@ -331,11 +338,23 @@ def step_deck(header, netlist, vdd):
             points += [(when, levels[index - 1]), (when + STEP_EDGE, levels[index])]
         text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
         lines += [f"Vc{bit} s{bit} 0 PWL({text})", f"Rc{bit} s{bit} c{bit} 1k"]
-    before, after = ideal_taps(vdd)[list(STEP_CODES[DECISION_INDEX - 1:DECISION_INDEX + 1])]
-    lines += [f"Vvt vts 0 {(before + after) / 2:.6f}", "Rvt vts vt 1k"]
+    lines += [f"Vvt vts 0 {vdd / 2:.4f}", "Rvt vts vt 1k"]
     lines += hold_instance("", "vt")
-    lines.append(f".tran 1n {len(STEP_CODES) * STEP_TIME:.4e} 0 2n")
-    return "\n".join(lines + control(["run", "wrdata steps.txt v(vhold) v(above)"]))
+    # A first run reads the two taps around the decision, and vtune is then
+    # set halfway between them as this deck's own follower holds them, since
+    # its error can exceed half a step and a mismatch sample differs per deck.
+    first, second = DECISION_INDEX * STEP_TIME, (DECISION_INDEX + 1) * STEP_TIME
+    stop = len(STEP_CODES) * STEP_TIME
+    steps = [
+        f"tran 1n {second:.4e} 0 2n",
+        f"meas tran before find v(vhold) at={first - 10e-9:.4e}",
+        f"meas tran after find v(vhold) at={second - 10e-9:.4e}",
+        "let middle = (before + after) / 2",
+        "alter Vvt dc = $&middle",
+        f"tran 1n {stop:.4e} 0 2n",
+        "wrdata steps.txt v(vhold) v(above)",
+    ]
+    return "\n".join(lines + control(steps))
 
 
 def bias_lines():
@@ -393,8 +412,7 @@ def mismatch_header(header, workdir, seed):
 
 def run_taps(paths, vdd, workdir):
     log = run(taps_deck(*paths, vdd), workdir, "taps")
-    held = parse_taps(log)
-    return tap_figures(held, vdd), held, parse_supply(log)
+    return tap_figures(parse_taps(log), vdd), parse_supply(log)
 
 
 def run_compare(paths, vdd, workdir):
@@ -423,7 +441,7 @@ def run_steps(paths, vdd, workdir):
     return settles, decision
 
 
-def run_hold(paths, vdd, workdir, held):
+def run_hold(paths, vdd, workdir):
     ideal = ideal_taps(vdd)
     middle = vdd / 2
     drifts, settles = {}, {}
@@ -431,8 +449,9 @@ def run_hold(paths, vdd, workdir, held):
         start = ideal[code] + HOLD_START * np.sign(middle - ideal[code])
         name = f"hold_{code}"
         run(hold_deck(*paths, vdd, code, start, name), workdir, name)
-        time, vtune = measure.read_signals(workdir / f"{name}.txt", "time", "v(vtune)")
-        found = hold_figures(time, vtune, held[code], PRESET_AT)
+        time, vtune, vhold = measure.read_signals(workdir / f"{name}.txt",
+                                                  "time", "v(vtune)", "v(vhold)")
+        found = hold_figures(time, vtune, vhold, PRESET_AT)
         drifts[code] = found["drift"]
         settles[code] = found["settle"]
     return drifts, settles
@@ -454,10 +473,10 @@ def main():
         header = mismatch_header(header, workdir, args.seed)
     paths = (header, netlist)
 
-    taps, held, supply = run_taps(paths, vdd, workdir)
+    taps, supply = run_taps(paths, vdd, workdir)
     steps, decision = run_steps(paths, vdd, workdir)
     offsets, hysteresis = run_compare(paths, vdd, workdir)
-    drifts, settles = run_hold(paths, vdd, workdir, held)
+    drifts, settles = run_hold(paths, vdd, workdir)
 
     offset_code, offset = worst_magnitude(offsets)
     hyst_code = max(hysteresis, key=hysteresis.get)

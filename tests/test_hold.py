@@ -200,15 +200,18 @@ def test_worst_magnitude_faults_raise():
 
 # ---- Hold ------------------------------------------------------------
 
-def hold_case(residual, start=0.04, tau=1 * US, stop=30.5 * US):
+def hold_case(residual, start=0.04, tau=1 * US, stop=30.5 * US, held=0.4):
     time = np.linspace(0, stop, 6101)
     gap = np.where(time < hold.PRESET_AT, start,
                    residual + (start - residual) * np.exp(-(time - hold.PRESET_AT) / tau))
-    return time, 0.4 + gap, 0.4
+    # vhold pulled by vtune once the preset closes, as the follower is
+    vhold = np.where(time < hold.PRESET_AT, held, held + 0.5 * (gap - residual))
+    return time, held + gap, vhold
 
 
 def test_hold_figures_known_answer():
     found = hold.hold_figures(*hold_case(0.3 * MV), hold.PRESET_AT)
+    assert found["held"] == pytest.approx(0.4, abs=1e-9)
     assert found["drift"] == pytest.approx(0.3 * MV, abs=1e-6)
     # 40 mV decays to within 1 mV of the tap after tau ln(39.7 / 0.7)
     assert found["settle"] == pytest.approx(US * np.log(39.7 / 0.7), abs=0.02 * US)
@@ -220,23 +223,25 @@ def test_hold_figures_keeps_a_negative_departure_as_its_size():
     assert found["settle"] == pytest.approx(30 * US, abs=0.01 * US)
 
 
-def test_hold_figures_judges_against_the_held_tap():
-    time, vtune, held = hold_case(0.3 * MV)
-    found = hold.hold_figures(time, vtune, held + 5 * MV, hold.PRESET_AT)
+def test_hold_figures_judges_against_vhold_before_the_preset():
+    # vhold that follows vtune after the preset closes must not hide a departure
+    time, vtune, vhold = hold_case(4.7 * MV)
+    found = hold.hold_figures(time, vtune, np.where(time < hold.PRESET_AT, vhold, vtune),
+                              hold.PRESET_AT)
     assert found["drift"] == pytest.approx(4.7 * MV, abs=1e-6)
 
 
 def test_hold_figures_faults_raise():
-    time, vtune, held = hold_case(0.3 * MV, stop=15 * US)
+    time, vtune, vhold = hold_case(0.3 * MV, stop=15 * US)
     with pytest.raises(MeasureError):
-        hold.hold_figures(time, vtune, held, hold.PRESET_AT)
-    time, vtune, held = hold_case(0.3 * MV)
+        hold.hold_figures(time, vtune, vhold, hold.PRESET_AT)
+    time, vtune, vhold = hold_case(0.3 * MV)
     with pytest.raises(MeasureError):
-        hold.hold_figures(time, garbled(vtune), held, hold.PRESET_AT)
+        hold.hold_figures(time, garbled(vtune), vhold, hold.PRESET_AT)
     with pytest.raises(MeasureError):
-        hold.hold_figures(time, vtune[:100], held, hold.PRESET_AT)
+        hold.hold_figures(time, vtune[:100], vhold, hold.PRESET_AT)
     with pytest.raises(MeasureError):
-        hold.hold_figures(time, vtune, None, hold.PRESET_AT)
+        hold.hold_figures(time, vtune, vhold, 0.1 * US)
 
 
 def test_settle_time_known_answer():
