@@ -468,8 +468,8 @@ XCh     vhold  vss  sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XRh     vhold  vref   vss  sky130_fd_pr__res_high_po_0p35 l=20
 * 19.5 k
 
-XMct    ct     nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6 uA tail
+XMct    ct     nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 12 uA tail, for speed at a few mV of overdrive
 XMc1    cd1    vtune  ct   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc2    cd2    vref   ct   vss  sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc3    cd1    cd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -477,8 +477,8 @@ XMc3    cd1    cd1    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16
 * every mirror is 4 um long because its mismatch adds to the offset
 XMc4    cd2    cd2    vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XMdt    dt     pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-* 6 uA tail
+XMdt    dt     pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 12 uA tail
 XMd1    dd1    vtune  dt   vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMd2    dd2    vref   dt   vdd  sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMd3    dd1    dd1    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,7 +8,7 @@ A binary tree of 126 transmission gates selects the tap, code0 nearest the ladde
 
 The follower that was the preset buffer of whirl_cp now drives vhold. It has two input pairs whose outputs share vhold: a low-Vt NMOS pair with a low-Vt PMOS mirror and a low-Vt PMOS pair with a low-Vt NMOS mirror, each on a 27 uA tail. The PMOS pair carries the low taps, the NMOS pair the high taps, and both conduct around mid-rail. A 1.5 pF MIM capacitor on vhold sets the dominant pole while the preset switch is open.
 
-The comparator reads vtune against vhold, so the follower's offset lies inside the tracking loop. It has the same two pairs on 6 uA tails, but with diode loads, and the four branch currents are mirrored onto one summing node (cz). No pair device sits on cz, so cz swings from rail to rail at every input level and the inverters after it trip at the same balance from the lowest to the highest tap. The reference input is vhold through Rh (19.5 k). A loop of 0.1 uA through Rh, from a PMOS source to an NMOS sink that swap ends of Rh with vt_above, moves the reference by 2 to 3 mV either way and gives the hysteresis. Both currents keep flowing in both states, so vhold carries the same net current whatever the comparator decides.
+The comparator reads vtune against vhold, so the follower's offset lies inside the tracking loop. It has two low-Vt pairs of the same kind on 6 uA tails, but with diode loads, and the four branch currents are mirrored onto one summing node (cz). No pair device sits on cz, so cz swings from rail to rail at every input level and the inverters after it trip at the same balance from the lowest to the highest tap. The reference input is vhold through Rh (19.5 k). A loop of 0.1 uA through Rh, from a PMOS source to an NMOS sink that swap ends of Rh with vt_above, moves the reference by 2 to 3 mV either way and gives the hysteresis. Both currents keep flowing in both states, so vhold carries the same net current whatever the comparator decides.
 
 The block has no bias pin. A res_high_po_0p35 of 373 k from vdd into a diode-connected nfet_01v8 (2/2) sets a unit of about 3 uA at tt, which NMOS and PMOS mirrors of L = 2 um copy into every tail. The hysteresis currents come from the same unit, so the hysteresis follows the ratio of two poly resistors.
 
@@ -46,8 +46,8 @@ The main sizes and the reasons for them are listed in the following table.
 | Follower mirrors | 16/2 pfet_01v8_lvt, 8/2 nfet_01v8_lvt | wide and low-Vt, so the NMOS pair stays saturated with a 1.3 V tap at 1.71 V and the PMOS pair with a 0.4 V tap |
 | Follower tails | 27 uA each | sets the settling at a low tap, where only the PMOS pair works |
 | vhold capacitor | 1.5 pF MIM | dominant pole below the mirror poles, no overshoot at ff and -40 C |
-| Comparator pairs | 8/2 nfet_01v8_lvt, 16/2 pfet_01v8_lvt, 6 uA tails | L = 2 um for gain and matching, low Vt for the same overlap as the follower |
-| Comparator mirrors | 4/2 pfet_01v8_lvt, 2/2 nfet_01v8_lvt | low-Vt diodes keep both pairs saturated at the ends of the tap range |
+| Comparator pairs | 16/2 nfet_01v8_lvt, 32/2 pfet_01v8_lvt, 6 uA tails | area for matching (low-Vt devices match poorly in this kit), low Vt for the same overlap as the follower |
+| Comparator mirrors | 8/4 pfet_01v8_lvt, 4/4 nfet_01v8_lvt | low-Vt diodes keep both pairs saturated at the ends of the tap range, and 4 um of length quarters their threshold spread |
 | Rh and hysteresis currents | 19.5 k, 0.42/8 PMOS and 0.42/16 NMOS from the unit | 0.1 uA, so the mismatch of source and sink moves vhold by well under 1 mV |
 | Bias resistor | res_high_po_0p35, l = 400 um, 373 k | about 3 uA unit at tt from vdd alone |
 
