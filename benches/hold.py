@@ -29,10 +29,11 @@ RAMP_SPAN = 0.04             # either side of the ideal tap
 RAMP_TIME = 40e-6            # each direction, 2 mV/us
 RAMP_START = 5e-6
 
-STEP_CODES = (0, 1, 31, 32, 63, 62)   # judged at every second change
+STEP_CODES = (0, 1, 31, 32, 63, 62, 0, 2)   # settling judged at every second change
 STEP_TIME = 1e-6
 STEP_EDGE = 100e-12
-DECISION_INDEX = 1           # 0 to 1 passes vtune, set between the two taps
+SETTLE_INDICES = (1, 3, 5)
+DECISION_INDEX = 7           # 0 to 2 passes vtune, set halfway between the two taps
 
 HOLD_CODES = (0, 63)
 HOLD_START = 0.04            # vtune away from the tap, towards mid-rail
@@ -172,28 +173,28 @@ def settle_time(time, value, start, stop, band):
     return float(time[inside][outside[-1]] - start)
 
 
-def decision_time(time, above, vdd, start):
-    """Delay from start to the one fall of vt_above through half the supply.
+def decision_time(time, above, vdd, start, stop):
+    """Delay from start to the first fall of vt_above through half the supply.
 
-    vt_above must be high at start and must not rise again afterwards."""
+    vt_above must be high at start, fall before stop and stay low until stop."""
     time, above = measure._signal(time, above, ("time", "vt_above"))
     start = measure._scalar(start, "start")
+    stop = measure._scalar(stop, "stop")
     half = measure._scalar(vdd, "vdd") / 2
-    try:
-        falls = measure.crossings(time, above, half, "fall")
-    except measure.NoCrossingError as exc:
-        raise MeasureError("vt_above never falls") from exc
-    if falls.size != 1:
-        raise MeasureError(f"vt_above falls {falls.size} times, expected once")
-    if falls[0] < start:
-        raise MeasureError(f"vt_above falls at {falls[0]:.4g} s, before the code change")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window [{start:g}, {stop:g}] does not fit the data")
     if np.interp(start, time, above) < half:
         raise MeasureError("vt_above is low before the code change")
+    inside = (time >= start) & (time <= stop)
     try:
-        rises = measure.crossings(time, above, half, "rise")
+        falls = measure.crossings(time[inside], above[inside], half, "fall")
+    except measure.NoCrossingError as exc:
+        raise MeasureError("vt_above does not fall after the code change") from exc
+    try:
+        rises = measure.crossings(time[inside], above[inside], half, "rise")
     except measure.NoCrossingError:
         rises = np.array([])
-    if np.any(rises > start):
+    if rises.size:
         raise MeasureError("vt_above rises again after the code change")
     return float(falls[0] - start)
 
@@ -346,7 +347,7 @@ def step_deck(header, netlist, vdd):
     first, second = DECISION_INDEX * STEP_TIME, (DECISION_INDEX + 1) * STEP_TIME
     stop = len(STEP_CODES) * STEP_TIME
     steps = [
-        f"tran 1n {second:.4e} 0 2n",
+        f"tran 1n {stop:.4e} 0 2n",
         f"meas tran before find v(vhold) at={first - 10e-9:.4e}",
         f"meas tran after find v(vhold) at={second - 10e-9:.4e}",
         "let middle = (before + after) / 2",
@@ -433,11 +434,12 @@ def run_steps(paths, vdd, workdir):
     time, vhold, above = measure.read_signals(workdir / "steps.txt",
                                               "time", "v(vhold)", "v(above)")
     settles = {}
-    for index in range(1, len(STEP_CODES), 2):
+    for index in SETTLE_INDICES:
         start = index * STEP_TIME
         key = f"{STEP_CODES[index - 1]}_{STEP_CODES[index]}"
         settles[key] = settle_time(time, vhold, start, start + STEP_TIME, SETTLE_BAND)
-    decision = decision_time(time, above, vdd, DECISION_INDEX * STEP_TIME)
+    start = DECISION_INDEX * STEP_TIME
+    decision = decision_time(time, above, vdd, start, start + STEP_TIME)
     return settles, decision
 
 

@@ -274,34 +274,44 @@ def test_settle_time_faults_raise():
         hold.settle_time(time, value[:10], 1 * US, 2 * US, 1 * MV)
 
 
-def above_case(fall_at, rise_at=None):
-    time = np.linspace(0, 6 * US, 60001)
-    times = [0, fall_at - 5e-9, fall_at + 5e-9, 6 * US]
+def above_case(fall_at, rise_at=None, early_toggle=False):
+    time = np.linspace(0, 8 * US, 80001)
+    times = [0, fall_at - 5e-9, fall_at + 5e-9, 8 * US]
     levels = [VDD, VDD, 0, 0]
     if rise_at is not None:
         times[-1:-1] = [rise_at - 5e-9, rise_at + 5e-9]
         levels[-1:-1] = [0, VDD]
         levels[-1] = VDD
-    return time, np.interp(time, times, levels)
+    above = np.interp(time, times, levels)
+    if early_toggle:
+        above = np.where((time > 2 * US) & (time < 3 * US), 0.0, above)
+    return time, above
 
 
 def test_decision_time_known_answer():
-    time, above = above_case(3 * US + 42e-9)
-    assert hold.decision_time(time, above, VDD, 3 * US) == pytest.approx(42e-9, abs=0.2e-9)
+    time, above = above_case(7 * US + 42e-9)
+    assert hold.decision_time(time, above, VDD, 7 * US, 8 * US) == pytest.approx(42e-9, abs=0.2e-9)
+
+
+def test_decision_time_ignores_what_came_before():
+    time, above = above_case(7 * US + 42e-9, early_toggle=True)
+    assert hold.decision_time(time, above, VDD, 7 * US, 8 * US) == pytest.approx(42e-9, abs=0.2e-9)
 
 
 def test_decision_time_faults_raise():
-    time, above = above_case(3 * US + 42e-9)
+    time, above = above_case(7 * US + 42e-9)
     with pytest.raises(MeasureError):
-        hold.decision_time(time, np.full_like(time, VDD), VDD, 3 * US)
+        hold.decision_time(time, np.full_like(time, VDD), VDD, 7 * US, 8 * US)
     with pytest.raises(MeasureError):
-        hold.decision_time(*above_case(2.5 * US), VDD, 3 * US)
+        hold.decision_time(*above_case(6.5 * US), VDD, 7 * US, 8 * US)
     with pytest.raises(MeasureError):
-        hold.decision_time(*above_case(3.1 * US, rise_at=3.5 * US), VDD, 3 * US)
+        hold.decision_time(*above_case(7.1 * US, rise_at=7.5 * US), VDD, 7 * US, 8 * US)
     with pytest.raises(MeasureError):
-        hold.decision_time(time, garbled(above), VDD, 3 * US)
+        hold.decision_time(time, garbled(above), VDD, 7 * US, 8 * US)
     with pytest.raises(MeasureError):
-        hold.decision_time(time, VDD - above, VDD, 3 * US)
+        hold.decision_time(time, VDD - above, VDD, 7 * US, 8 * US)
+    with pytest.raises(MeasureError):
+        hold.decision_time(time, above, VDD, 7 * US, 9 * US)
 
 
 def test_hold_error_sums_the_budget_terms():

@@ -26,11 +26,11 @@ The ports are listed in the following table. Digital levels are 0 and vdd.
 
 ## 3 Operation
 
-While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 86 ns at tt and 110 ns at ss. After a single-bit change across vtune at the lowest tap, where only the PMOS pair works, vt_above changes 38 to 50 ns after the code.
+While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 86 ns at tt and 110 ns at ss. With vtune halfway between taps 0 and 1 as held, which leaves 3.5 to 5 mV of overdrive after the offset and half the hysteresis, vt_above changes 72 to 104 ns after the code changes from 0 to 1. At that tap only the PMOS pairs work.
 
 When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 1.8 to 3.6 us, set by R1 C1, and after 30 us vtune stays within a few uV of the tap's own vhold. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
 
-The held error against the lock point is the sum of the largest step (the tracking holds the lower code of a dithering pair), the comparator's offset, half its hysteresis and the hold's own departure. The bench prints that sum as hold_error_mv. It is 17 to 21 mV at the corners against the plan's budget of 25 mV.
+The held error against the lock point is the sum of the largest step (the tracking holds the lower code of a dithering pair), the comparator's offset, half its hysteresis and the hold's own departure. The bench prints that sum as hold_error_mv. It is 16 to 19 mV at the corners and crossings against the plan's budget of 25 mV.
 
 The review of the old preset buffer found that its NMOS pair lost tail headroom below about 0.85 V at ss, -40 C and 1.71 V. In this follower the PMOS pair takes over below mid-rail. At that crossing the NMOS tail has 0.11 V across it and the PMOS tail 0.13 V at a 0.76 V tap, so both pairs conduct where the two ranges meet, and the tap error runs smoothly through that region (within 1 mV of its neighbours' trend).
 
@@ -62,17 +62,25 @@ Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on th
 | Mean tap step (tap_step_mv) | mV | 14.10 | 13.37 | 14.82 | 13.37 | 13.34 |
 | Smallest and largest step | mV | 14.05, 14.19 | 13.35, 13.40 | 14.76, 14.95 | 13.26, 13.48 | 13.27, 13.35 |
 | Worst tap error (tap_error_max_mv), at code 0 | mV | 6.28 | 6.77 | 5.91 | 6.71 | 8.57 |
-| Settling to 1 mV after a code change (tap_settle_ns) | ns | 85.9 | 110.1 | 68.3 | 101.8 | 75.9 |
-| Code change to vt_above (decision_ns) | ns | 44.8 | 49.6 | 38.2 | 43.0 | 37.1 |
-| Comparator offset, worst of three taps (offset_mv) | mV | -1.87 | -1.53 | -2.38 | 1.61 | -2.53 |
-| Hysteresis, largest and smallest | mV | 5.53, 5.37 | 4.10, 3.99 | 6.53, 6.40 | 6.02, 5.98 | 4.97, 4.80 |
-| Departure after 30 us of hold (hold_drift_mv) | mV | 0.002 | 0.003 | 0.004 | 0.005 | 0.003 |
-| Hold settling to 1 mV from 40 mV | us | 2.58 | 3.54 | 1.82 | 3.06 | 2.16 |
-| Held error against the lock point (hold_error_mv) | mV | 18.83 | 16.99 | 20.60 | 18.11 | 18.37 |
-| Supply current | uA | 86.1 | 70.7 | 105.7 | 67.5 | 88.2 |
+| Settling to 1 mV after a code change (tap_settle_ns) | ns | 86 | 110 | 68 | 102 | 76 |
+| Code change to vt_above (decision_ns) | ns | 89 | 104 | 72 | 91 | 87 |
+| Comparator offset, worst of three taps (offset_mv) | mV | 0.55 | 0.44 | 0.70 | 1.26 | -0.49 |
+| Hysteresis, largest and smallest | mV | 5.47, 5.31 | 4.18, 3.90 | 6.43, 6.26 | 6.03, 5.82 | 4.95, 4.80 |
+| Departure after 30 us of hold (hold_drift_mv) | uV | 1.1 | 1.9 | 2.2 | 0.3 | 1.9 |
+| Hold settling to 1 mV from 40 mV | us | 2.57 | 3.56 | 1.82 | 3.05 | 2.18 |
+| Held error against the lock point (hold_error_mv) | mV | 17.47 | 15.93 | 18.88 | 17.76 | 16.32 |
+| Supply current | uA | 105 | 87 | 128 | 83 | 108 |
 
 The tap error is a gain error of the follower (about 1.3 %), largest at the lowest tap and falling linearly to the opposite sign at the highest. The tracking compares vtune with vhold, so it does not enter the held error. The offset and hysteresis at each tap, the settling after each code change and the departure at each held tap are printed beside the worst ones.
 
-## 6 Open points
+## 6 Mismatch
 
-The hold adds 317 MOSFETs and 126 resistors to the transistor loop deck, which makes the loop bench about 45 % slower (vtdac-loop-runtime.md). The comparator offset above is the systematic one. Device mismatch is not part of the bench, and its spread is in section 7.
+The comparator's offset enters the held error directly, so its spread was checked with the kit's device mismatch. `python3 benches/hold.py --corner tt --seed N` turns the mismatch on for a hand run (run folders build/runs/hold/tt_seedN). Every deck of a run draws its own devices, so each figure is read against the same deck's own follower. The results of seeds 1 to 10 are listed in the following table.
+
+MISMATCH_TABLE
+
+The follower's own mismatch moves vhold by up to MISMATCH_VHOLD mV (tap_error_max_mv), which the tracking takes out. Under signoff a row with samples gives the same spread from signoff's own seeds.
+
+## 7 Open points
+
+The hold adds 317 MOSFETs and 126 resistors to the transistor loop deck, which makes the loop bench about 45 % slower (vtdac-loop-runtime.md). The decision time is measured with vtune halfway between two held taps, which leaves 3 to 5 mV of overdrive after the offset and half the hysteresis. Nearer its trip point the comparator decides later, and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive.
