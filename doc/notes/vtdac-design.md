@@ -8,7 +8,7 @@ A binary tree of 126 transmission gates selects the tap, code0 nearest the ladde
 
 The follower that was the preset buffer of whirl_cp now drives vhold. It has two input pairs whose outputs share vhold: a low-Vt NMOS pair with a low-Vt PMOS mirror and a low-Vt PMOS pair with a low-Vt NMOS mirror, each on a 27 uA tail. The PMOS pair carries the low taps, the NMOS pair the high taps, and both conduct around mid-rail. A 1.5 pF MIM capacitor on vhold sets the dominant pole while the preset switch is open.
 
-The comparator reads vtune against vhold, so the follower's offset lies inside the tracking loop. It has two low-Vt pairs of the same kind on 6 uA tails, but with diode loads, and the four branch currents are mirrored onto one summing node (cz). No pair device sits on cz, so cz swings from rail to rail at every input level and the inverters after it trip at the same balance from the lowest to the highest tap. The reference input is vhold through Rh (19.5 k). A loop of 0.1 uA through Rh, from a PMOS source to an NMOS sink that swap ends of Rh with vt_above, moves the reference by 2 to 3 mV either way and gives the hysteresis. Both currents keep flowing in both states, so vhold carries the same net current whatever the comparator decides.
+The comparator reads vtune against vhold, so the follower's offset lies inside the tracking loop. It has two low-Vt pairs of the same kind on 12 uA tails, but with diode loads, and the four branch currents are mirrored onto one summing node (cz). No pair device sits on cz, so cz swings from rail to rail at every input level and the inverters after it trip at the same balance from the lowest to the highest tap. The reference input is vhold through Rh (19.5 k). A loop of 0.1 uA through Rh, from a PMOS source to an NMOS sink that swap ends of Rh with vt_above, moves the reference by 2 to 3 mV either way and gives the hysteresis. Both currents keep flowing in both states, so vhold carries the same net current whatever the comparator decides.
 
 The block has no bias pin. A res_high_po_0p35 of 373 k from vdd into a diode-connected nfet_01v8 (2/2) sets a unit of about 3 uA at tt, which NMOS and PMOS mirrors of L = 2 um copy into every tail. The hysteresis currents come from the same unit, so the hysteresis follows the ratio of two poly resistors.
 
@@ -26,7 +26,7 @@ The ports are listed in the following table. Digital levels are 0 and vdd.
 
 ## 3 Operation
 
-While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 86 ns at tt and 110 ns at ss. With vtune halfway between taps 0 and 1 as held, which leaves 3.5 to 5 mV of overdrive after the offset and half the hysteresis, vt_above changes 72 to 104 ns after the code changes from 0 to 1. At that tap only the PMOS pairs work.
+While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 86 ns at tt and 110 ns at ss. With vtune halfway between taps 0 and 2 as held, vt_above changes 56 to 85 ns after the code changes from 0 to 2. At those taps only the PMOS pairs work. The change is two steps wide, so that the 14 mV on either side of vtune exceed any offset and half hysteresis that mismatch gives.
 
 When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 1.8 to 3.6 us, set by R1 C1, and after 30 us vtune stays within a few uV of the tap's own vhold. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
 
@@ -46,7 +46,7 @@ The main sizes and the reasons for them are listed in the following table.
 | Follower mirrors | 16/2 pfet_01v8_lvt, 8/2 nfet_01v8_lvt | wide and low-Vt, so the NMOS pair stays saturated with a 1.3 V tap at 1.71 V and the PMOS pair with a 0.4 V tap |
 | Follower tails | 27 uA each | sets the settling at a low tap, where only the PMOS pair works |
 | vhold capacitor | 1.5 pF MIM | dominant pole below the mirror poles, no overshoot at ff and -40 C |
-| Comparator pairs | 16/2 nfet_01v8_lvt, 32/2 pfet_01v8_lvt, 6 uA tails | area for matching (low-Vt devices match poorly in this kit), low Vt for the same overlap as the follower |
+| Comparator pairs | 16/2 nfet_01v8_lvt, 32/2 pfet_01v8_lvt, 12 uA tails | area for matching (low-Vt devices match poorly in this kit), low Vt for the same overlap as the follower |
 | Comparator mirrors | 8/4 pfet_01v8_lvt, 4/4 nfet_01v8_lvt | low-Vt diodes keep both pairs saturated at the ends of the tap range, and 4 um of length quarters their threshold spread |
 | Rh and hysteresis currents | 19.5 k, 0.42/8 PMOS and 0.42/16 NMOS from the unit | 0.1 uA, so the mismatch of source and sink moves vhold by well under 1 mV |
 | Bias resistor | res_high_po_0p35, l = 400 um, 373 k | about 3 uA unit at tt from vdd alone |
@@ -55,7 +55,7 @@ Estimated wire loads are 32 fF on each code line and on sel (160 um across the t
 
 ## 5 Results
 
-Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders build/runs/hold/tt, ss, ff, ss_m40 (`--corner ss --temp -40`) and ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The tap figures come from 64 operating points with vtune at vdd/2. The comparator ramps vtune through a 1 k source by 40 mV either side of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The results are listed in the following table.
+Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders build/runs/hold/tt, ss, ff, ss_m40 (`--corner ss --temp -40`) and ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The tap figures come from 64 operating points with vtune at vdd/2. The settling and decision figures come from one transient that steps the code through 0, 1, 31, 32, 63, 62, 0 and 2 at 1 us intervals, with vtune halfway between taps 0 and 2 as held. The comparator ramps vtune through a 1 k source by 40 mV either side of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The results are listed in the following table.
 
 | Figure | Unit | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on th
 | Smallest and largest step | mV | 14.05, 14.19 | 13.35, 13.40 | 14.76, 14.95 | 13.26, 13.48 | 13.27, 13.35 |
 | Worst tap error (tap_error_max_mv), at code 0 | mV | 6.28 | 6.77 | 5.91 | 6.71 | 8.57 |
 | Settling to 1 mV after a code change (tap_settle_ns) | ns | 86 | 110 | 68 | 102 | 76 |
-| Code change to vt_above (decision_ns) | ns | 89 | 104 | 72 | 91 | 87 |
+| Code change to vt_above (decision_ns) | ns | 70 | 85 | 56 | 72 | 69 |
 | Comparator offset, worst of three taps (offset_mv) | mV | 0.55 | 0.44 | 0.70 | 1.26 | -0.49 |
 | Hysteresis, largest and smallest | mV | 5.47, 5.31 | 4.18, 3.90 | 6.43, 6.26 | 6.03, 5.82 | 4.95, 4.80 |
 | Departure after 30 us of hold (hold_drift_mv) | uV | 1.1 | 1.9 | 2.2 | 0.3 | 1.9 |
@@ -77,10 +77,21 @@ The tap error is a gain error of the follower (about 1.3 %), largest at the lowe
 
 The comparator's offset enters the held error directly, so its spread was checked with the kit's device mismatch. `python3 benches/hold.py --corner tt --seed N` turns the mismatch on for a hand run (run folders build/runs/hold/tt_seedN). Every deck of a run draws its own devices, so each figure is read against the same deck's own follower. The results of seeds 1 to 10 are listed in the following table.
 
-MISMATCH_TABLE
+| Seed | Worst offset (mV) | Largest hysteresis (mV) | Largest step (mV) | Worst tap error (mV) | Departure (uV) | Held error (mV) |
+|---|---|---|---|---|---|---|
+| 1 | 3.48 | 5.69 | 14.97 | -8.01 | 1.5 | 21.29 |
+| 2 | 3.29 | 5.56 | 14.62 | 6.63 | 1.8 | 20.69 |
+| 3 | 3.89 | 5.33 | 14.45 | -7.83 | 0.9 | 21.00 |
+| 4 | 3.06 | 5.59 | 14.57 | 7.33 | 1.0 | 20.43 |
+| 5 | 3.34 | 5.51 | 14.32 | 9.95 | 1.8 | 20.42 |
+| 6 | 1.78 | 5.70 | 14.33 | 11.78 | 1.1 | 18.96 |
+| 7 | 2.80 | 5.50 | 14.44 | -8.92 | 0.9 | 20.00 |
+| 8 | 1.85 | 5.61 | 14.43 | 7.79 | 1.8 | 19.08 |
+| 9 | -5.86 | 5.46 | 14.74 | 5.71 | 1.1 | 23.34 |
+| 10 | 2.61 | 5.76 | 14.31 | 10.65 | 1.6 | 19.80 |
 
-The follower's own mismatch moves vhold by up to MISMATCH_VHOLD mV (tap_error_max_mv), which the tracking takes out. Under signoff a row with samples gives the same spread from signoff's own seeds.
+The 30 comparators of these runs (three in each) have a mean offset of 0.86 mV and a standard deviation of 2.3 mV, and the largest held error is 23.3 mV. An offset three standard deviations from the mean (7.7 mV) would bring the held error to about 25 mV at tt and 26 mV at ff, so the budget holds for these samples with little margin beyond them. The follower's own mismatch moves vhold by up to 11.8 mV (tap_error_max_mv), which the tracking takes out. These runs used the bench before its decision check moved to the two-step change, which changes no figure of the table.
 
 ## 7 Open points
 
-The hold adds 317 MOSFETs and 126 resistors to the transistor loop deck, which makes the loop bench about 45 % slower (vtdac-loop-runtime.md). The decision time is measured with vtune halfway between two held taps, which leaves 3 to 5 mV of overdrive after the offset and half the hysteresis. Nearer its trip point the comparator decides later, and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive.
+The hold adds 317 MOSFETs and 126 resistors to the transistor loop deck, which makes the loop bench about 45 % slower (vtdac-loop-runtime.md). The decision time is measured 14 mV from the trip region. Nearer its trip point the comparator decides later (89 and 104 ns at tt and ss in an earlier version of the bench, which changed the code by one step and left 3.5 to 5 mV of overdrive), and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive. The comparator's offset spread leaves the held error near 25 mV at three standard deviations (section 6). Larger input pairs, or a trim of the comparator, would buy margin and were not tried.
