@@ -85,7 +85,7 @@ Each figure comes from `python3 benches/pump.py --corner CORNER --dir /work/runs
 | Preset settling from 0 V to 10 mV | us | 2.35 | 2.93 | 1.72 | 2.98 | 2.11 |
 | Pump and PFD power | mW | 0.764 | 0.609 | 0.968 | 0.624 | 0.762 |
 
-The two preset rows were measured while the preset follower was still part of whirl_cp and followed vpre from whirl_bias. With whirl_vtdac holding tap 32 the tt run gave the figures of vtdac-design.md, section 4.
+The two preset rows were measured while the preset follower was still part of whirl_cp and followed vpre from whirl_bias. With whirl_vtdac holding tap 32 the tt run gave the figures of vtdac-design.md, section 5.
 
 Mismatch is (Iup - Idn)/Icp from DC points with both switches forced onto a held vtune. The charge per cycle is measured with the PFD driving the pump at zero error into vtune held at 0.85 V, and the static offset is that charge over Icp. The wide misses count the cases of 0.5, 1.5, 2, 3, 5, 7 and 9 ns of error of both signs in which a kit flip-flop clocked by div read the wrong value at the first div edge after the cycle. At 1 ns of error wide is low at ss and at the cold crossing, high at ff and at the hot crossing, and at tt it is high for ref leading and low for div leading, so the threshold lies between 0.5 and 1.5 ns everywhere.
 

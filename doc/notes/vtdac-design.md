@@ -71,6 +71,8 @@ Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on th
 | Held error against the lock point (hold_error_mv) | mV | 17.47 | 15.93 | 18.88 | 17.76 | 16.32 |
 | Supply current | uA | 105 | 87 | 128 | 83 | 108 |
 
+The pump bench (`python3 benches/pump.py --corner tt`, run folder build/runs/pump/tt_final) with whirl_vtdac at tap 32 gives a preset level of 0.855 V, vtune within 0.44 mV of vhold and a settling from 0 V to 10 mV in 2.39 us. Its other figures are those of the pump datasheet, except the pump power, which lost the 40 uA of the old preset buffer (0.697 mW at tt).
+
 The tap error is a gain error of the follower (about 1.3 %), largest at the lowest tap and falling linearly to the opposite sign at the highest. The tracking compares vtune with vhold, so it does not enter the held error. The offset and hysteresis at each tap, the settling after each code change and the departure at each held tap are printed beside the worst ones.
 
 ## 6 Mismatch
