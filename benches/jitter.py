@@ -384,7 +384,7 @@ def pump_density(header, netlist, vdd, vtune, workdir):
     deck += pump.bias_text(True)
     deck += "\n".join([
         "Vcp vdd vdd_cp 0",
-        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vpre vt vdd_cp 0 whirl_cp",
+        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vhold vt vdd_cp 0 whirl_cp",
         f"Vvt vt 0 {vtune:.5f}",
         *(f"V{pin} {pin} 0 {level}" for pin, level in levels.items()),
         "Hout out 0 Vvt 1",
@@ -451,7 +451,7 @@ def on_time(header, netlist, vdd, workdir):
         "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
         "Xpfd ref div up upb dn dnb wide vdd 0 whirl_pfd",
-        "Xcp up upb dn dnb vdd 0 0 0 vdd iref vpre vt vdd 0 whirl_cp",
+        "Xcp up upb dn dnb vdd 0 0 0 vdd iref vhold vt vdd 0 whirl_cp",
         "Vvt vt 0 0.85",
         f".tran 5p {stop:.6e} 0 10p",
         "",

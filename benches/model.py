@@ -116,7 +116,7 @@ def pfd_on_time(header, netlist, vdd, use_bias, workdir):
         "Xpfd ref div up upb dn dnb wide vdd 0 whirl_pfd",
         "* controller input register clocked by div",
         "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
-        "Xcp up upb dn dnb vdd 0 0 0 0 iref vpre vt vdd 0 whirl_cp",
+        "Xcp up upb dn dnb vdd 0 0 0 0 iref vhold vt vdd 0 whirl_cp",
         "Vvt vt 0 0.85",
         f".tran 5p {stop:.6e} 0 10p",
         "",
@@ -133,7 +133,7 @@ def pfd_on_time(header, netlist, vdd, use_bias, workdir):
 
 
 def pump_and_filter(header, netlist, vdd, use_bias, workdir):
-    currents = pump.dc_currents(header, netlist, vdd, use_bias, workdir)
+    currents = pump.dc_currents(header, netlist, vdd, use_bias, True, workdir)
     figures = pump.pump_currents(currents)
     lpf = pump.lpf_run(header, netlist, vdd, workdir)
     c1, c2 = filter_caps(workdir)
