@@ -150,6 +150,21 @@ The cases of the second reading are listed in the following table.
        27.4 / 39.3 / 19.4 ns and 37.1 / 48.9 / 29.1 ns at tt / ss / ff on
        the schematic; the logic bench case with the reference removed at
        every realignment.
+   * - C4
+     - vtune was held only by C1 and leakage, about 5 mV per 100 µs at
+       125 °C, so a standby of 10 ms left it 0.5 V off and relock took over
+       3 µs.
+     - serious
+     - The tune-voltage hold whirl_vtdac: a 126-unit res_high_po ladder, a
+       6-bit selector, the follower that drives vhold through the preset
+       switch, and a comparator of vtune against vhold. The controller
+       tracks vtune while locked and the preset holds the committed tap for
+       any standby length.
+     - hold bench at every corner (own rows hold_error, hold_drift,
+       hold_offset, hold_tap_error and the rest): held error 17.5 / 15.9 /
+       18.9 mV at tt / ss / ff and 23.3 mV worst of ten mismatch samples at
+       tt (row hold_error_mismatch), departure after 30 µs of hold under
+       3 µV; model relock_us with the hold 25 mV off.
 
 4 Found in simulation
 =====================
@@ -191,3 +206,67 @@ are listed in the following table.
        the cold start grows from 9.8 to 10.9 µs in the logic bench.
      - logic bench target_3tenths_step, target_4tenths_step and
        target_5tenths_step at 16 window phases (0 failures of 35 cases).
+
+5 Review of the revision
+========================
+
+The revision that added the tune-voltage hold, the realignment time-out and
+the faster loop bench was read once more against the measured figures of the
+first loop. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Gear ended when lock asserted, 64 cycles after release, so the rest
+       of the settling ran at half the rate and relock took 2.0 to 2.3 µs.
+     - serious
+     - Gear runs for GEAR_CYCLES (160) reference cycles from each
+       realignment in whirl_seq, and the loop bench holds it for the same
+       count.
+     - model relock_us with the hold 25 mV off and the residual swept over
+       a VCO period; loop bench settle_us and run time.
+   * - V2
+     - A ±1-step tracker with a binary comparator dithers about vtune, so
+       the held tap could be 45 mV off against a 25 mV hold budget.
+     - serious
+     - 64 taps of 14.3 mV, the comparator reads vtune against the
+       follower's own output, and the hold takes the lower code of a
+       dithering pair.
+     - hold bench hold_error_mv at every corner and with mismatch; logic
+       bench standby_step_phases (held tap within 4.6 mV of vtune at 32
+       phases) and relock_worst_tap.
+   * - V3
+     - Standby between the vtune check and lock held the reset tap or a
+       stale one, up to 0.2 V off.
+     - serious
+     - A valid bit, set by the approximation and cleared by reset,
+       recalibration and any band change. With the bit clear the
+       approximation runs at standby entry before the pump is disabled.
+     - logic bench standby_before_lock.
+   * - V4
+     - A tracking step taken while DN pulled vtune down before a loss of
+       reference was declared moved the held code by up to 70 mV.
+     - serious
+     - A step is committed only after the next 16-cycle interval is clean,
+       and the hold uses the last committed code.
+     - logic bench ref_loss_after_step (reference removed at 16 phases
+       after a step, VTUNE unchanged).
+   * - V5
+     - A standby exit whose reference returns late realigned without a
+       reference and drained C1 by 35 to 50 mV before the loss was
+       declared.
+     - serious
+     - The exit realigns only if the synchronised reference toggled during
+       the 8-cycle wait, and otherwise enters the loss-of-reference state
+       with the preset closed.
+     - logic bench standby_late_reference. The reference is stopped at
+       the exit itself rather than during standby, because the model does
+       not return an edge while both the reference and the VCO are stopped.
+
