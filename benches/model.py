@@ -23,7 +23,7 @@ import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
-from whirl.model import BANDS, Params, worst_bandwidth, worst_peaking  # noqa: E402
+from whirl.model import BANDS, Params, Pll, worst_bandwidth, worst_peaking  # noqa: E402
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES  = (0.4, 0.85, 1.3)
@@ -284,6 +284,216 @@ def controller_figures(result):
         relocks[key] = settle_after(case["errors"], case["exit_s"], f"relock {key}")
     worst = max(relocks, key=relocks.get)
     return cold, relocks[worst], worst
+
+
+# ----------------------------------------------------------------------
+# Phase step against the transistor loop
+# ----------------------------------------------------------------------
+
+STEP_ICP_CODE = 1           # loop bench's ICP_NOMINAL
+STEP_TARGET_HZ = 2.40e9
+STEP_REF_START_S = 5e-9
+STEP_SYNC_S = 30e-9
+STEP_SYNC_WIDTH_S = 5e-9
+STEP_PASSES = 3
+
+
+def step_currents(header, netlist, vdd, use_bias, workdir, icp_code=STEP_ICP_CODE):
+    """Up and down currents at one icp code, with gear low and high, at vtune 0.85 V."""
+    icp1, icp0 = (vdd if icp_code & 2 else 0.0), (vdd if icp_code & 1 else 0.0)
+    states = {}
+    for gear in (0.0, vdd):
+        prefix = "gear_" if gear else ""
+        states[prefix + "up"] = (vdd, 0.0, 0.0, vdd, gear)
+        states[prefix + "dn"] = (0.0, vdd, vdd, 0.0, gear)
+        states[prefix + "both"] = (vdd, 0.0, vdd, 0.0, gear)
+    deck = pump.deck_head("pump currents at the loop's icp code", header, netlist)
+    deck += pump.bias_text(use_bias)
+    deck += "\n".join([
+        "Vcp vdd vdd_cp 0",
+        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vpre vt vdd_cp 0 whirl_cp",
+        "Xlpf vt gear vdd 0 whirl_lpf",
+        "Xmon vt vt_lo vt_hi vdd 0 whirl_vtmon",
+        "Vvt vt 0 0.85",
+        "Vup up 0 0", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 0", f"Ven en 0 {vdd}",
+        "Vpreset preset 0 0", "Vgear gear 0 0", f"Vicp1 icp1 0 {icp1}", f"Vicp0 icp0 0 {icp0}",
+        "",
+    ])
+    lines = []
+    for name, (up, upb, dn, dnb, gear) in states.items():
+        lines += [f"alter Vup dc = {up}", f"alter Vupb dc = {upb}",
+                  f"alter Vdn dc = {dn}", f"alter Vdnb dc = {dnb}",
+                  f"alter Vgear dc = {gear}", "op", f"wrdata step_{name}.txt i(Vvt)"]
+    deck += pump.control(lines)
+    run(deck, workdir, "step_currents")
+
+    currents = {}
+    for name in states:
+        values = np.ravel(pump.column(read_table(Path(workdir) / f"step_{name}.txt"), "i(Vvt)"))
+        if values.size != 1 or not np.isfinite(values[0]):
+            raise BenchError(f"pump current {name} is missing or garbled")
+        currents[name] = float(values[0])
+
+    # Same reading as the pump bench: the single-switch sums and the both-on difference
+    found = {}
+    for prefix in ("", "gear_"):
+        mean = 0.5 * (currents[prefix + "up"] - currents[prefix + "dn"])
+        both = currents[prefix + "both"]
+        if mean <= 0:
+            raise BenchError(f"pump gave no current at icp code {icp_code}"
+                             f"{' in gear' if prefix else ''}")
+        found[prefix + "up"] = mean + both / 2
+        found[prefix + "dn"] = mean - both / 2
+    return found
+
+
+def fit_for_step(header, netlist, vdd, workdir, corner):
+    """Parameters for the phase step only: lock band curve, pump at its code, PFD on-time."""
+    workdir = Path(workdir)
+    started = time.time()
+    use_bias = "whirl_bias" in Path(netlist).read_text()
+    if not use_bias:
+        raise BenchError("whirl_bias is not in the netlist")
+    temp = vco.temperature(header)
+
+    # lock band as the loop bench picks it
+    mid = vco.band_table(header, netlist, vdd, use_bias, workdir / "bands",
+                         codes=range(BANDS), vtunes=(vco.VTUNE_MID,))
+    centres = [mid[(code, vco.VTUNE_MID)][0] for code in range(BANDS)]
+    band = min(range(BANDS), key=lambda code: abs(centres[code] - STEP_TARGET_HZ))
+    curve = vco.band_table(header, netlist, vdd, use_bias, workdir / "lock_band",
+                           codes=(band,), vtunes=FINE_VTUNES)
+
+    # Other bands are never selected during the step, so each is held flat at its centre
+    table = [[float(centres[code])] * len(FINE_VTUNES) for code in range(BANDS)]
+    table[band] = [float(curve[(band, v)][0]) for v in FINE_VTUNES]
+
+    currents = step_currents(header, netlist, vdd, use_bias, workdir / "pump")
+    on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir / "pump")
+
+    # Only the loop's icp code is measured, so it is given a scale of 1
+    scale = [1.0] * 4
+    params = Params(
+        vdd=vdd, band_vtunes_v=FINE_VTUNES, band_hz=tuple(tuple(row) for row in table),
+        table_temp_c=temp, vco_start_s=VCO_START_S,
+        icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=tuple(scale),
+        gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
+        pfd_on_s=float(on_time))
+    minutes = (time.time() - started) / 60
+    return params, {"corner": corner, "lock_band": band, "fit_minutes": minutes}
+
+
+def step_events(settling):
+    """Control changes of the loop bench's stimulus, as (time, name, value)."""
+    release = settling["release_s"]
+    gear_end = release + settling["gear_cycles"] / 100e6
+    return [
+        (STEP_SYNC_S, "div_sync", True),
+        (STEP_SYNC_S + STEP_SYNC_WIDTH_S, "div_sync", False),
+        (release, "preset", False),
+        (release, "cp_en", True),
+        (gear_end, "gear", False),
+    ]
+
+
+def model_step(params, band, vt_code, residual, settling):
+    """Model comparisons (reference edge, offset) after the loop bench's stimulus."""
+    pll = Pll(params)
+    pll.band, pll.vt_code, pll.icp = band, vt_code, STEP_ICP_CODE
+    pll.gear, pll.preset, pll.cp_en = True, True, False
+    pll.v1 = pll.v2 = params.tap_v(vt_code)
+    pll.ref_phase_s = STEP_REF_START_S
+    pll.realign_residual_s = residual
+
+    period = 1.0 / params.fref_hz
+    release, stop = settling["release_s"], settling["record_end_s"]
+    events = sorted(step_events(settling), key=lambda event: event[0])
+    stepped = False
+    last = 0.0
+    while last <= stop:
+        last, name = pll.next_edge()
+        if name == "ref" and not stepped and last + period > release:
+            pll.ref_phase_s = STEP_REF_START_S + settling["step_s"]
+            stepped = True
+
+        # The divider releases on the first reference edge after its request,
+        # so the model takes div_sync up to half a period early. Other controls
+        # change at the first edge after their time.
+        while events:
+            when, control, value = events[0]
+            early = 0.5 * period if (control == "div_sync" and value) else 0.0
+            if last < when - early:
+                break
+            setattr(pll, control, value)
+            events.pop(0)
+
+    times, offsets = [], []
+    for t, error in pll.errors:
+        reference = t - max(error, 0.0)
+        if release < reference <= stop:
+            times.append(reference)
+            offsets.append(error)
+    if not times:
+        raise BenchError("the model made no phase comparison after release")
+    return np.array(times), np.array(offsets)
+
+
+def settle_from(times, offsets, settling):
+    """Settling time (s) from release, by the loop bench's definition."""
+    settled = float(np.mean(offsets[-settling["settled_count"]:]))
+    try:
+        return measure.settling_time(times, offsets, settling["tolerance_s"], settled) \
+            - settling["release_s"]
+    except measure.MeasureError as exc:
+        raise BenchError(f"model loop does not settle: {exc}") from exc
+
+
+def step_start(transistor):
+    """Band, tap and first phase error after release of a transistor loop result."""
+    figures = transistor["figures"]
+    offsets = np.asarray(transistor["trace"]["offset_s"], dtype=float)
+    if offsets.size == 0:
+        raise BenchError("transistor trace holds no phase comparison")
+    return {"band": int(figures["lock_band"]), "vt_code": int(figures["vt_code"]),
+            "first_offset_s": float(offsets[0])}
+
+
+def step_settling(params, start, settling):
+    """Model phase-error trace and settling time after the loop bench's phase step.
+
+    The realignment residual is set so that the model's first comparison
+    after release matches the transistor loop's."""
+    for key in ("step_s", "release_s", "tolerance_s", "settled_count", "gear_cycles",
+                "record_end_s"):
+        if key not in settling:
+            raise BenchError(f"settling definition has no {key}")
+    target = start["first_offset_s"]
+    residual = target + settling["step_s"]
+    for _ in range(STEP_PASSES):
+        times, offsets = model_step(params, start["band"], start["vt_code"], residual, settling)
+        miss = target - offsets[0]
+        if abs(miss) < 0.1e-12:
+            break
+        residual += miss
+    return {"time_s": times, "offset_s": offsets, "residual_s": residual,
+            "settle_s": settle_from(times, offsets, settling)}
+
+
+def settle_error_pct(model_settle, transistor_settle):
+    """Model settling time against the transistor loop's, in percent (signed)."""
+    values = []
+    for name, value in (("model", model_settle), ("transistor", transistor_settle)):
+        try:
+            value = float(value)
+        except (TypeError, ValueError) as exc:
+            raise BenchError(f"{name} settling time is not a number ({value!r})") from exc
+        if not np.isfinite(value) or value < 0:
+            raise BenchError(f"{name} settling time is negative ({value})")
+        values.append(value)
+    model, transistor = values
+    if transistor == 0:
+        raise BenchError("transistor settling time is zero")
+    return 100.0 * (model - transistor) / transistor
 
 
 # ----------------------------------------------------------------------

@@ -112,3 +112,74 @@ def test_loop_figures_pick_the_worse_end():
     assert figures["bandwidth_mhz"] in ends
     assert math.isfinite(figures["peaking_db"])
     assert figures["kvco_window_low_mhz_per_v"] != figures["kvco_window_high_mhz_per_v"]
+
+
+# ---- Phase step against the transistor loop ---------------------------
+
+SETTLING = {"step_s": 200e-12, "release_s": 60e-9, "tolerance_s": 5e-12, "settled_count": 5,
+            "gear_cycles": 160, "record_end_s": 1.96e-6}
+
+
+def test_settle_error_pct_known_values_and_sign():
+    assert bench.settle_error_pct(1.5, 1.0) == pytest.approx(50.0)
+    assert bench.settle_error_pct(1.0, 1.5) == pytest.approx(-100.0 / 3)
+    assert bench.settle_error_pct(0.9e-6, 1.2e-6) == pytest.approx(-25.0)
+
+
+@pytest.mark.parametrize("transistor", [0.0, None, "", float("nan"), -1.0])
+def test_settle_error_pct_without_transistor_figure(transistor):
+    with pytest.raises(bench.BenchError):
+        bench.settle_error_pct(1.0, transistor)
+
+
+def test_settle_error_pct_without_model_figure():
+    with pytest.raises(bench.BenchError):
+        bench.settle_error_pct(None, 1.0)
+
+
+def test_settle_from_known_answer():
+    times = 65e-9 + 10e-9 * np.arange(190)
+    offsets = np.where(times < 0.5e-6, 30e-12, 2e-12)
+    settle = bench.settle_from(times, offsets, SETTLING)
+    assert settle == pytest.approx(0.5e-6 - 60e-9, abs=10e-9)
+
+
+def test_settle_from_never_settles():
+    times = 65e-9 + 10e-9 * np.arange(190)
+    offsets = 20e-12 * (-1.0) ** np.arange(190)
+    with pytest.raises(bench.BenchError):
+        bench.settle_from(times, offsets, SETTLING)
+
+
+def test_step_settling_matches_first_comparison():
+    params = Params.nominal()
+    band, _ = params.lock_point()
+    start = {"band": band, "vt_code": 32, "first_offset_s": -350e-12}
+    result = bench.step_settling(params, start, SETTLING)
+    times, offsets = result["time_s"], result["offset_s"]
+
+    # first comparison on the stepped reference edge after release
+    assert times[0] == pytest.approx(65.2e-9, abs=1e-12)
+    assert offsets[0] == pytest.approx(-350e-12, abs=0.1e-12)
+    assert np.all(np.diff(times) == pytest.approx(10e-9, abs=1e-12))
+    assert times[-1] <= SETTLING["record_end_s"]
+    assert 0 < result["settle_s"] < SETTLING["record_end_s"] - SETTLING["release_s"]
+
+    # a larger first error settles later
+    later = bench.step_settling(params, dict(start, first_offset_s=-700e-12), SETTLING)
+    assert later["settle_s"] > result["settle_s"]
+
+
+def test_step_settling_garbled_definition():
+    params = Params.nominal()
+    start = {"band": 7, "vt_code": 32, "first_offset_s": -350e-12}
+    definition = {key: value for key, value in SETTLING.items() if key != "gear_cycles"}
+    with pytest.raises(bench.BenchError):
+        bench.step_settling(params, start, definition)
+
+
+def test_step_start_without_trace():
+    transistor = {"figures": {"lock_band": 7, "vt_code": 27},
+                  "trace": {"time_s": np.array([]), "offset_s": np.array([])}}
+    with pytest.raises(bench.BenchError):
+        bench.step_start(transistor)
