@@ -348,7 +348,7 @@ def step_currents(header, netlist, vdd, use_bias, workdir, icp_code=STEP_ICP_COD
 
 
 def fit_for_step(header, netlist, vdd, workdir, corner):
-    """Parameters for the phase step only: lock band curve, pump at its code, PFD on-time."""
+    """Parameters for the phase step only: lock band curve, pump at its code, PFD, filter."""
     workdir = Path(workdir)
     started = time.time()
     use_bias = "whirl_bias" in Path(netlist).read_text()
@@ -370,15 +370,17 @@ def fit_for_step(header, netlist, vdd, workdir, corner):
 
     currents = step_currents(header, netlist, vdd, use_bias, workdir / "pump")
     on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir / "pump")
+    lpf = pump.lpf_run(header, netlist, vdd, workdir / "pump")
+    c1, c2 = filter_caps(workdir / "pump")
 
     # Only the loop's icp code is measured, so it is given a scale of 1
-    scale = [1.0] * 4
     params = Params(
         vdd=vdd, band_vtunes_v=FINE_VTUNES, band_hz=tuple(tuple(row) for row in table),
         table_temp_c=temp, vco_start_s=VCO_START_S,
-        icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=tuple(scale),
+        icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
-        pfd_on_s=float(on_time))
+        pfd_on_s=float(on_time), r1_ohm=float(lpf["r1"]),
+        r1_gear_ratio=float(lpf["r1_gear"] / lpf["r1"]), c1_f=float(c1), c2_f=float(c2))
     minutes = (time.time() - started) / 60
     return params, {"corner": corner, "lock_band": band, "fit_minutes": minutes}
 

@@ -26,10 +26,11 @@ measures only what the step needs. The following table lists them.
 | Lock band frequency            | vco bench, 11 vtunes from 0.4 to 1.3 V         |
 | Up and down current, gear ratio| whirl_cp DC operating points at icp code 01    |
 | PFD on-time                    | pump bench's PFD deck at zero error            |
-| Filter, monitor, dividers      | typed-in tt figures of whirl/model.py          |
+| R1, gear R1, C1 and C2         | pump bench's forced-current filter run         |
+| Monitor and dividers           | typed-in tt figures of whirl/model.py          |
 
 Other bands are held flat at their 0.85 V frequency, since the step never
-leaves the lock band. The fit takes 1.9 minutes at tt on one core.
+leaves the lock band. The fit takes 2.1 minutes at tt on one core.
 
 ## 2 Result at tt
 
