@@ -1037,3 +1037,48 @@ def test_mean_current():
     assert vco.mean_current(np.full_like(time, 3e-3), time) == pytest.approx(3e-3)
     assert vco.mean_current(np.where(time < 4.5 * NS, 2e-3, 4e-3), time) \
         == pytest.approx(3e-3, rel=1e-2)
+
+
+# ======================================================================
+# Loop bench
+# ======================================================================
+
+loop = load("loop")
+
+
+def test_tap_code_nearest_tap():
+    assert loop.tap_code(0.86, 1.8) == 32
+    assert loop.tap_code(0.4, 1.8) == 0
+    # ratiometric: the same code sits 5 % higher at 1.89 V
+    assert loop.tap_code(0.86 * 1.05, 1.89) == 32
+    assert loop.tap_voltage(32, 1.8) == pytest.approx(60 / 126 * 1.8)
+    assert loop.tap_voltage(33, 1.8) - loop.tap_voltage(32, 1.8) == pytest.approx(14.29e-3, rel=1e-3)
+
+
+def test_tap_code_outside_the_ladder_raises():
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.tap_code(1.6, 1.8)
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.tap_code(0.2, 1.8)
+
+
+def test_crossing_vtune_interpolates():
+    vtunes = np.array([0.7, 0.75, 0.8, 0.85])
+    frequencies = 2.35e9 + (vtunes - 0.7) * 1e9
+    assert loop.crossing_vtune(vtunes, frequencies, 2.40e9) == pytest.approx(0.75)
+    assert loop.crossing_vtune(vtunes, frequencies, 2.43e9) == pytest.approx(0.78)
+
+
+def test_crossing_vtune_needs_exactly_one_crossing():
+    vtunes = np.array([0.7, 0.75, 0.8, 0.85])
+    with pytest.raises(loop.BenchError, match="does not reach"):
+        loop.crossing_vtune(vtunes, np.full(4, 2.3e9), 2.40e9)
+    with pytest.raises(loop.BenchError, match="2 times"):
+        loop.crossing_vtune(vtunes, np.array([2.3e9, 2.5e9, 2.3e9, 2.3e9]), 2.40e9)
+    with pytest.raises(MeasureError):
+        loop.crossing_vtune(vtunes, garbled([2.3e9, 2.35e9, 2.45e9, 2.5e9], 1), 2.40e9)
+
+
+def test_run_ends_after_gear_and_window():
+    assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.6 * US)
+    assert loop.run_stop() - loop.gear_end() >= loop.WINDOW / loop.FREF

@@ -95,6 +95,48 @@ def phase_step(loop, step, duration, dt=50e-12):
     return times, offsets
 
 
+def gear_response(loop, offset, vtune_error, gear_cycles, duration, dt=50e-12):
+    """Offset from a start offset and a held vtune error, geared for a count.
+
+    vtune_error is the preset level minus the lock point, held on both
+    capacitors at the start. Gear runs for gear_cycles reference cycles,
+    then the nominal loop takes over with its state unchanged.
+    Returns (times, offsets)."""
+    geared = loop.geared()
+    gear_end = gear_cycles / loop.fref
+    count = int(round(duration / dt))
+    times = np.arange(count + 1) * dt
+    offsets = np.empty(count + 1)
+    vtune = vzero = vtune_error
+    for index in range(count + 1):
+        offsets[index] = offset
+        active = geared if times[index] < gear_end else loop
+        current = active.icp * active.fref * offset
+        through = (vtune - vzero) / active.r1
+        vtune += dt * (current - through) / active.c2
+        vzero += dt * through / active.c1
+        offset -= dt * active.kvco * vtune / (active.n * active.fref)
+    return times, offsets
+
+
+def gear_departure(loop, offset, vtune_error, gear_cycles, tail=1e-6):
+    """Largest offset left once gear has dropped."""
+    gear_end = gear_cycles / loop.fref
+    times, offsets = gear_response(loop, offset, vtune_error, gear_cycles, gear_end + tail)
+    return float(np.max(np.abs(offsets[times >= gear_end])))
+
+
+def gear_cycles(loops, starts, tolerance, step=10, limit=1000):
+    """Smallest count, in steps of step cycles, that leaves every start within tolerance.
+
+    starts holds (offset, vtune_error) pairs, tried on every loop."""
+    for cycles in range(step, limit + 1, step):
+        if all(gear_departure(loop, offset, error, cycles) <= tolerance
+               for loop in loops for offset, error in starts):
+            return cycles
+    raise ValueError(f"no gear count up to {limit} cycles settles within {tolerance:g} s")
+
+
 def summary(loop):
     return {
         "crossover_mhz": loop.crossover_hz() / 1e6,

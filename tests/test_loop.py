@@ -1,0 +1,72 @@
+# ======================================================================
+# test_loop.py  Linear loop and gear count checks
+# ======================================================================
+import numpy as np
+import pytest
+
+from whirl.loop import Loop, gear_cycles, gear_departure, gear_response
+
+PS = 1e-12
+
+
+@pytest.fixture
+def loop():
+    return Loop(icp=150e-6, kvco=100e6)
+
+
+# ---- Gear response ---------------------------------------------------
+
+def test_zero_start_stays_at_zero(loop):
+    _, offsets = gear_response(loop, 0.0, 0.0, 50, 1e-6)
+    assert np.all(offsets == 0.0)
+
+
+def test_first_step_follows_the_held_vtune_error(loop):
+    # 10 mV above the lock point runs the VCO fast, so the divided edge moves earlier
+    dt = 50e-12
+    _, offsets = gear_response(loop, 0.0, 0.01, 50, 2 * dt, dt=dt)
+    expected = -dt * loop.kvco * 0.01 / (loop.n * loop.fref)
+    assert offsets[1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_gear_settles_a_late_divider(loop):
+    times, offsets = gear_response(loop, 300 * PS, 0.0, 160, 2e-6)
+    assert offsets[0] == pytest.approx(300 * PS)
+    assert abs(offsets[-1]) < 1 * PS
+    assert np.min(offsets) > -300 * PS
+
+
+def test_gear_is_faster_than_the_nominal_loop(loop):
+    geared = gear_departure(loop, -500 * PS, 0.0, 100)
+    nominal = gear_departure(loop, -500 * PS, 0.0, 0)
+    assert geared < nominal / 2
+
+
+def test_longer_gear_leaves_less(loop):
+    short = gear_departure(loop, -500 * PS, -0.025, 100)
+    long = gear_departure(loop, -500 * PS, -0.025, 200)
+    assert long < short / 3
+
+
+# ---- Gear count ------------------------------------------------------
+
+def test_design_gear_count():
+    loops = [Loop(icp=150e-6, kvco=kvco) for kvco in (93e6, 100e6)]
+    starts = [(offset, error) for offset in (-500 * PS, 300 * PS) for error in (-0.025, 0.025)]
+    assert gear_cycles(loops, starts, 2 * PS) == 160
+
+
+def test_gear_count_takes_the_worst_start_in_either_order(loop):
+    # -25 mV leaves 1.75 ps at 160 cycles and +25 mV only 0.32 ps
+    easy, hard = (-500 * PS, 0.025), (-500 * PS, -0.025)
+    assert gear_cycles([loop], [easy, hard], 1 * PS) == gear_cycles([loop], [hard, easy], 1 * PS)
+    assert gear_cycles([loop], [hard], 1 * PS) > gear_cycles([loop], [easy], 1 * PS)
+
+
+def test_loose_tolerance_gives_the_first_step(loop):
+    assert gear_cycles([loop], [(-500 * PS, 0.0)], 1e-9) == 10
+
+
+def test_unreachable_tolerance_raises(loop):
+    with pytest.raises(ValueError, match="no gear count"):
+        gear_cycles([loop], [(-500 * PS, 0.0)], 1e-18, limit=40)

@@ -1,0 +1,25 @@
+# Gear count from each realignment
+
+## 1 Observation
+
+Gear (Icp x 4, R1 halved) first ran until lock would assert, 64 quiet reference cycles after release. At ff the lock error of the whole transistor loop was then 6.39 ps against the 5 ps row (`python3 benches/loop.py --corner ff`, schematic, in CI), because the filter's slow tail restarted at a quarter of the pump current when gear dropped (loop-slow-tail.md). A realignment residual of ±300 ps never raises wide, so lock asserts while the tail is still large.
+
+## 2 Cause
+
+The slow closed-loop pole sits near the filter zero (R1 C1 = 0.76 us, 0.38 us in gear). Whatever part of the start error is left on C1 when gear drops decays again at the nominal rate, and the phase error needed to move that charge is four times larger without gear.
+
+## 3 Fix
+
+Gear now runs for a fixed count of reference cycles from each realignment (GEAR_CYCLES in benches/loop.py and in the controller). The count is the smallest multiple of ten cycles for which the linear loop (whirl.loop.gear_cycles) leaves under 2 ps of offset at any time after the gear change, which is 0.4 of the lock row. It is found for every combination of the following starts:
+
+- start offsets of -500 ps and +300 ps (realignment residual and the 200 ps reference step, worst measured at ff and ss);
+- a vtune error of ±25 mV held on both filter capacitors (one 14.3 mV tap and the comparator's offset of whirl_vtdac);
+- Kvco of 93 and 100 MHz/V at icp code 01 (150 uA), R1 = 19 k, C1 = 40 pF and C2 = 1.33 pF.
+
+The largest offset left after the gear change is listed in the following table for the worst start (-500 ps with -25 mV at 100 MHz/V).
+
+| Gear cycles | 64 | 100 | 120 | 140 | 160 | 200 |
+|---|---|---|---|---|---|---|
+| Offset left after gear (ps) | 31.6 | 10.7 | 5.8 | 3.2 | 1.75 | 0.52 |
+
+The count is 160 cycles (1.6 us). tests/test_loop.py checks that whirl.loop.gear_cycles returns it for these starts.
