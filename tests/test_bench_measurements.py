@@ -1082,3 +1082,41 @@ def test_crossing_vtune_needs_exactly_one_crossing():
 def test_run_ends_after_gear_and_window():
     assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.6 * US)
     assert loop.run_stop() - loop.gear_end() >= loop.WINDOW / loop.FREF
+
+
+# ======================================================================
+# Offset bench
+# ======================================================================
+
+offset = load("offset")
+
+
+def test_zero_charge_known_line():
+    # 150 uA: 0.15 fC a ps, balanced with the divided edge 12 ps early
+    skews = np.array([-60, -30, 0, 30, 60]) * PS
+    charges = 150e-6 * (skews + 12 * PS)
+    found, slope = offset.zero_charge(skews, charges)
+    assert found == pytest.approx(-12 * PS, abs=1e-3 * PS)
+    assert slope == pytest.approx(150e-6, rel=1e-6)
+
+
+def test_zero_charge_sign_of_the_slope():
+    skews = np.array([-60, -30, 0, 30, 60]) * PS
+    with pytest.raises(MeasureError, match="does not rise"):
+        offset.zero_charge(skews, -150e-6 * skews)
+
+
+def test_zero_charge_bad_input_raises():
+    with pytest.raises(MeasureError):
+        offset.zero_charge([1 * PS], [1e-15])
+    with pytest.raises(MeasureError):
+        offset.zero_charge([1 * PS, 1 * PS], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        offset.zero_charge([0, 1 * PS, 2 * PS, 3 * PS], garbled([0, 1e-15, 2e-15, 3e-15], 2))
+
+
+def test_first_rise_inside_the_window():
+    edges = np.array([1.0, 2.0, 3.0]) * NS
+    assert offset.first_rise(edges, 1.5 * NS, 3.5 * NS) == pytest.approx(2 * NS)
+    with pytest.raises(MeasureError, match="no rising edge"):
+        offset.first_rise(edges, 3.5 * NS, 4.0 * NS)
