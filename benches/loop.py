@@ -54,7 +54,7 @@ def load_bench(name):
 
 
 # ----------------------------------------------------------------------
-# Band choice, as the calibration makes it
+# Band and tap choice, as the calibration makes them
 # ----------------------------------------------------------------------
 
 def lock_band(header, netlist, vdd, workdir):

@@ -1120,3 +1120,42 @@ def test_first_rise_inside_the_window():
     assert offset.first_rise(edges, 1.5 * NS, 3.5 * NS) == pytest.approx(2 * NS)
     with pytest.raises(MeasureError, match="no rising edge"):
         offset.first_rise(edges, 3.5 * NS, 4.0 * NS)
+
+
+def loop_table(path, offsets, supply_ma=10.0):
+    """wrdata table of a loop run whose divided edges sit at given offsets."""
+    rises = loop.T_RELEASE + 5 * NS + np.arange(len(offsets)) * 10 * NS
+    stop = rises[-1] + 10 * NS
+    ref_t, ref_v = logic(rises, [5 * NS] * len(rises), stop=stop)
+    div_t, div_v = logic(rises + np.asarray(offsets), [5 * NS] * len(rises), stop=stop)
+    time = np.union1d(np.union1d(ref_t, div_t), np.linspace(0, stop, 2001))
+    columns = [time, np.interp(time, ref_t, ref_v), np.interp(time, div_t, div_v),
+               np.full(time.size, 0.8), np.full(time.size, supply_ma * 1e-3)]
+    names = "time v(xpll.ref) v(clk_div) v(vtune) i(vsense)"
+    np.savetxt(path, np.column_stack(columns), header=names, comments="")
+    return stop
+
+
+def test_loop_figures_known_offsets(tmp_path):
+    # a tail from -100 ps settling to -4 ps, the last 20 cycles within 1 ps
+    offsets = list(-4 * PS - 96 * PS * np.exp(-np.arange(40) / 3.0))
+    offsets[-20:] = [-4 * PS + (0.5 * PS if index % 2 else -0.5 * PS) for index in range(20)]
+    stop = loop_table(tmp_path / "loop.txt", offsets)
+    found, trace = loop.figures(tmp_path / "loop.txt", VDD, stop)
+    assert found["static_offset_ps"] == pytest.approx(-4.0 + 0.1, abs=0.2)
+    assert found["lock_error_ps"] == pytest.approx(0.6, abs=0.1)
+    assert found["power_mw"] == pytest.approx(18.0, rel=1e-6)
+    assert 0.0 < found["settle_us"] < 0.2
+    assert len(trace[0]) == 40
+
+
+def test_loop_figures_late_divider_is_positive(tmp_path):
+    stop = loop_table(tmp_path / "loop.txt", [30 * PS] * 25)
+    found, _ = loop.figures(tmp_path / "loop.txt", VDD, stop)
+    assert found["static_offset_ps"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_loop_figures_short_record_raises(tmp_path):
+    stop = loop_table(tmp_path / "loop.txt", [0.0] * 10)
+    with pytest.raises(MeasureError):
+        loop.figures(tmp_path / "loop.txt", VDD, stop)
