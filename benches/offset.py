@@ -3,6 +3,7 @@
 # offset.py  Static offset of PFD and pump with loop edges
 # ======================================================================
 import argparse
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -37,6 +38,7 @@ LOCK_VTUNE = {"tt": 0.78, "ss": 0.91, "ff": 0.85}
 # pump output.
 C_VTUNE = 1.33e-12 + 80e-15
 C_ZERO = 40e-12 + 40e-15
+DRIFT_WINDOW = 100e-9
 ICP_CODES = {"00": (0, 0), "01": (0, 1)}
 
 
@@ -153,6 +155,37 @@ def offset_deck(header, netlist, vdd, corner, icp, stop, copy):
     return "\n".join(lines)
 
 
+def drift_deck(header, netlist, vdd, band, vtune, stop):
+    """Free-running VCO on the lock band with vtune held, from its kick start."""
+    vco = load_bench("vco")
+    body = [*vco.sources(vdd, True), *vco.VCO,
+            "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
+    control = [*vco.control_levels(band, vdd), f"alter Vtune dc = {vtune}",
+               f"tran {TMAX} {stop:.4e} 0 {TMAX}", "wrdata drift.txt v(outp) v(outn)"]
+    return vco.deck(header, netlist, body, control).replace("{vdd}", f"{vdd}")
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def drift_figures(path, window=DRIFT_WINDOW):
+    """VCO frequency in successive windows, as (window centre, Hz)."""
+    table = read_table(path)
+    time = table["time"]
+    edges = measure.crossings(time, table["v(outp)"] - table["v(outn)"], 0.0, "rise")
+    rows = []
+    for start in np.arange(50e-9, time[-1] - window + 1e-12, window):
+        inside = edges[(edges >= start) & (edges < start + window)]
+        if inside.size < 3:
+            raise MeasureError(f"too few VCO edges after {start:.3e} s")
+        rows.append((start + window / 2, (inside.size - 1) / (inside[-1] - inside[0])))
+    return np.array(rows)
+
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
@@ -219,11 +252,23 @@ def main():
     parser.add_argument("--corner", choices=("tt", "ss", "ff"), default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--icp", choices=sorted(ICP_CODES), default="01")
-    parser.add_argument("--copy", choices=("loop", "bench"), default="loop")
+    parser.add_argument("--copy", choices=("loop", "bench", "vco"), default="loop")
+    parser.add_argument("--band", type=int, help="VCO band for --copy vco")
+    parser.add_argument("--vtune", type=float, help="held vtune for --copy vco")
+    parser.add_argument("--stop", type=float, default=2e-6, help="run length for --copy vco")
     args = parser.parse_args()
     workdir = Path(args.dir or f"build/runs/offset/{args.corner}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd, _ = setup(args.corner, workdir)
+    if args.copy == "vco":
+        run(drift_deck(header, netlist, vdd, args.band, args.vtune, args.stop), workdir, "drift")
+        rows = drift_figures(workdir / "drift.txt")
+        for centre, frequency in rows:
+            print(f"# t {centre * 1e6:6.3f} us  f {frequency / 1e9:.6f} GHz")
+        slope = np.polyfit(rows[-5:, 0], rows[-5:, 1], 1)[0]
+        print(f"drift_mhz_per_us = {slope / 1e12:.6g}")
+        print(f"drift_total_mhz = {(rows[-1, 1] - rows[0, 1]) / 1e6:.6g}")
+        return
     stop = T_RELEASE + (len(SKEWS) * CYCLES_PER_SKEW + 1) / FREF
     run(offset_deck(header, netlist, vdd, args.corner, args.icp, stop, args.copy),
         workdir, "offset")

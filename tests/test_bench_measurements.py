@@ -1159,3 +1159,22 @@ def test_loop_figures_short_record_raises(tmp_path):
     stop = loop_table(tmp_path / "loop.txt", [0.0] * 10)
     with pytest.raises(MeasureError):
         loop.figures(tmp_path / "loop.txt", VDD, stop)
+
+
+def test_drift_figures_known_frequency(tmp_path):
+    time = np.arange(0, 400 * NS, 8 * PS)
+    phase = 2 * np.pi * 2.4e9 * time
+    table = np.column_stack([time, 1.8 + 0.7 * np.sin(phase), 1.8 - 0.7 * np.sin(phase)])
+    np.savetxt(tmp_path / "drift.txt", table, header="time v(outp) v(outn)", comments="")
+    rows = offset.drift_figures(tmp_path / "drift.txt")
+    assert rows.shape == (3, 2)
+    assert rows[:, 1] == pytest.approx(2.4e9, rel=1e-6)
+    assert rows[0, 0] == pytest.approx(100 * NS)
+
+
+def test_drift_figures_without_oscillation_raises(tmp_path):
+    time = np.arange(0, 400 * NS, 8 * PS)
+    table = np.column_stack([time, np.full(time.size, 1.8), np.full(time.size, 1.8)])
+    np.savetxt(tmp_path / "drift.txt", table, header="time v(outp) v(outn)", comments="")
+    with pytest.raises(MeasureError):
+        offset.drift_figures(tmp_path / "drift.txt")
