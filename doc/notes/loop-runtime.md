@@ -54,5 +54,9 @@ which is larger than the 5 ps lock row.
 whirl_vtdac adds about 310 MOSFETs (252 in the tap selector), which raises
 the cost of every iteration by about 1.4. Together with the fixed gear count
 (160 reference cycles, loop-gear-count.md) and 30 cycles after it, a corner
-runs 1.96 us of simulated time. The run times of the three corners are given
-in loop-lock-corners.md.
+runs 1.96 us of simulated time. The loop's ngspice run then took 71.5
+minutes at tt and 80.8 minutes at ff on the shared machine
+(loop-lock-corners.md), well over the 30 minutes of one core that the
+whole deck may take. No measure found here closes that gap, so the
+specification's two runs must serve in its place unless the deck itself
+shrinks.

@@ -1,0 +1,94 @@
+# Static offset of the transistor loop
+
+## 1 Observation
+
+The whole transistor loop settled with an offset between the reference and
+the divided edge of -34.9, +26.6 and -51.1 ps at tt, ss and ff (`python3
+benches/loop.py`, schematic, in CI), against a budget of 10 ps. That loop
+ran with the pump at icp code 01, started from the preset of whirl_bias
+(0.85 V) and dropped gear when lock would assert, 64 quiet cycles after
+release. The pump bench alone gives a charge per cycle at zero error of +1.2,
+-6.8 and +6.9 ps at icp code 00 with vtune held by a source at 0.85 V.
+
+## 2 Short decks
+
+benches/offset.py drives whirl_pfd, whirl_cp (icp code 01, gear off) and the
+real whirl_lpf with whirl_vtmon, with vtune started at the corner's lock
+point. It reads the charge of each reference cycle from the filter's two
+nodes and fits it against the skew between the edges. The zero of that fit
+is the static offset that the PFD and pump impose, measured both between the
+vdd/2 crossings of ref and clk_div (as the loop bench measures) and between
+the rising outputs of the PFD's two flip-flops (the PFD's own decision
+point). It has two forms:
+
+- `--copy bench`: both edges from kit buffers with 30 ps input edges, each
+  skew from -120 to +120 ps held for three cycles, as in the pump bench;
+- `--copy loop` (default): the reference through whirl_refbuf and its 50 ohm
+  source, and clk_div from whirl_div2 and whirl_div12, clocked by two
+  whirl_vco_buf driven with tank-like 0.7 V sines, realigned by div_sync.
+  The tank runs 6 ps a reference cycle fast, so the divided edge walks from
+  -52 to -172 ps after release.
+
+The results at tt are listed in the following table.
+
+| Run (tt, icp code 01, vtune 0.78 V) | Offset at vdd/2 (ps) | Offset at the flip-flops (ps) | Charge slope (uA) |
+|---|---|---|---|
+| `--copy bench` (first revision of the deck) | -0.2 | 0.0 | 127 |
+| `--copy loop` | +2.6 | -3.4 | 129 |
+
+With the loop's own edges the reference leaves whirl_refbuf with an 84 ps
+rise (10 to 90 %), loaded by the PFD and the divider's retimer, against 47 ps
+for clk_div. Its flip-flop switches 6 ps later after the vdd/2 crossing
+(246 against 240 ps), so 6 ps of the offset read at vdd/2 is where it is
+measured. At the decision point the PFD and pump balance within 3.4 ps, so
+code 01, the lock vtune, the real filter and the real edges do not explain
+the loop's -35 ps. The bench copy was run with the deck's first revision,
+which read the charge through a 0 V source in series with the filter. That
+source was taken out because the loop copy stopped on it (timestep too
+small), and the loop copy then also needed a sine reference (every PWL
+corner after release stopped it).
+
+## 3 Cause
+
+The new loop runs (loop-lock-corners.md) start on the tap nearest the lock
+vtune and hold gear for 160 cycles, yet the offset is still -17.9 ps at tt
+and -38.8 ps at ff, and vtune keeps falling through the whole run. In gear
+the offset sat at -3.4 ps (tt) and -14.3 ps (ff), and it grew about four
+times once gear dropped, so it scales with 1/Icp like a steady current
+drawn from C1.
+
+`python3 benches/offset.py --copy vco` runs whirl_vco with whirl_bias on the
+lock band, with vtune held by a source, from the same kick as the loop and
+reads the frequency in 100 ns windows over 2 us. At ff (band 12, 0.845 V)
+the frequency rose by 5.0 MHz from 0.1 to 1.9 us, still by 0.93 MHz a
+microsecond at the end, and by 1.1 MHz a microsecond at 1.6 us. The loop
+must then pull vtune down by 1.1 MHz/us over 93 MHz/V, or 12 mV a
+microsecond, which is what the ff loop run shows in gear. A type-2 loop
+tracks such a ramp with a phase error of C1 (dV/dt) Tref / Icp, which is
+7 ps in gear and 27 ps without it at ff, against -14 and -38 ps measured
+(the rest is the still-moving tail after the gear change). The drift runs
+at tt and ss are listed in the following table.
+
+| Run (`--copy vco`) | Band, held vtune | Drift over 0.1 to 1.9 us (MHz) | Drift at the end (MHz/us) |
+|---|---|---|---|
+| ff | 12, 0.845 V | +5.0 | +0.93 |
+TT_ROW
+SS_ROW
+
+The static offset of the loop bench is therefore mostly the loop tracking
+a VCO that has not settled since the run started, not a charge error of the
+PFD or pump (3.4 ps at the decision point at tt). In the product the VCO runs
+through the preset and the band search (about 9 us) before the loop first
+closes, but the bench starts the oscillator from its kick at 0 and closes the loop at 60 ns.
+The node that settles this slowly was not found yet (candidates with
+microsecond time constants are the varactor channel bias, about 0.28 us
+through 281 k, and the tail filter).
+
+## 4 Status
+
+No circuit was changed, and the row stays listed with this cause. To judge
+the offset and the lock rows on a settled oscillator, the bench must let the
+VCO settle before release (a preset run of a few microseconds) or start it
+from a settled state, which lengthens a run that already takes 70 to 80
+minutes. The slow node must also be found, because the same drift follows
+every standby exit, where the VCO restarts with the loop closed.
