@@ -72,17 +72,25 @@ at tt and ss are listed in the following table.
 | Run (`--copy vco`) | Band, held vtune | Drift over 0.1 to 1.9 us (MHz) | Drift at the end (MHz/us) |
 |---|---|---|---|
 | ff | 12, 0.845 V | +5.0 | +0.93 |
-TT_ROW
-SS_ROW
+| tt | 7, 0.80 V | +2.1 | +0.58 |
+| ss | 3, 0.91 V | -0.14 | +0.11 |
 
-The static offset of the loop bench is therefore mostly the loop tracking
-a VCO that has not settled since the run started, not a charge error of the
-PFD or pump (3.4 ps at the decision point at tt). In the product the VCO runs
-through the preset and the band search (about 9 us) before the loop first
-closes, but the bench starts the oscillator from its kick at 0 and closes the loop at 60 ns.
-The node that settles this slowly was not found yet (candidates with
-microsecond time constants are the varactor channel bias, about 0.28 us
-through 281 k, and the tail filter).
+At tt the drift asks for 5.8 mV a microsecond at 100 MHz/V, or 16 ps of
+tracking error without gear and 4 ps in gear, against -19 ps (still moving)
+and -3.4 ps in the tt run. At ss the oscillator barely drifts, so the old
++26.6 ps at ss is not explained by it. That run started 60 mV below the
+lock point and dropped gear after 64 cycles, and the new ss run was not
+made, so the ss offset stays unexplained.
+
+The static offset of the loop bench at tt and ff is therefore mostly the
+loop tracking a VCO that has not settled since the run started, not a
+charge error of the PFD or pump (3.4 ps at the decision point at tt). In the
+product the VCO runs through the preset and the band search (about 9 us)
+before the loop first closes, but the bench starts the oscillator from its
+kick at 0 and closes the loop at 60 ns.
+The node that settles this slowly was not found yet. The candidates are
+nodes that the oscillation itself charges through large resistors, such as
+the varactor channel bias, the tail filter and the outputs of whirl_bias.
 
 ## 4 Status
 
