@@ -29,24 +29,33 @@ point). It has two forms:
   The tank runs 6 ps a reference cycle fast, so the divided edge walks from
   -52 to -172 ps after release.
 
-The results at tt are listed in the following table.
+The results are listed in the following table (icp code 01, vtune at the
+lock point, 0.78 V at tt and 0.85 V at ff).
 
-| Run (tt, icp code 01, vtune 0.78 V) | Offset at vdd/2 (ps) | Offset at the flip-flops (ps) | Charge slope (uA) |
+| Run | Offset at vdd/2 (ps) | Offset at the flip-flops (ps) | Charge slope (uA) |
 |---|---|---|---|
-| `--copy bench` (first revision of the deck) | -0.2 | 0.0 | 127 |
-| `--copy loop` | +2.6 | -3.4 | 129 |
+| `--copy bench`, tt (first revision of the deck) | -0.2 | 0.0 | 127 |
+| `--copy loop`, tt | +2.6 | -3.4 | 129 |
+| `--copy loop`, ff | -13.1 | -16.7 | 170 |
 
 With the loop's own edges the reference leaves whirl_refbuf with an 84 ps
 rise (10 to 90 %), loaded by the PFD and the divider's retimer, against 47 ps
 for clk_div. Its flip-flop switches 6 ps later after the vdd/2 crossing
 (246 against 240 ps), so 6 ps of the offset read at vdd/2 is where it is
-measured. At the decision point the PFD and pump balance within 3.4 ps, so
+measured. At tt the PFD and pump balance within 3.4 ps at the decision point, so
 code 01, the lock vtune, the real filter and the real edges do not explain
-the loop's -35 ps. The bench copy was run with the deck's first revision,
+the loop's -35 ps. At ff they do not balance: the up side delivers about
+2.2 fC a cycle more than the down side at zero skew, which the loop offsets
+by -13 ps (-17 ps at the flip-flops). This is the same sign as the pump
+bench at ff (+1.73 fC at icp code 00) and the ff, 125 C, 1.71 V crossing
+(+2.29 fC) in pump-cp-static-offset.md, the switching charge of the unequal
+up and down switches. The bench copy was run with the deck's first revision,
 which read the charge through a 0 V source in series with the filter. That
-source was taken out because the loop copy stopped on it (timestep too
-small), and the loop copy then also needed a sine reference (every PWL
-corner after release stopped it).
+source was taken out while the loop copy kept stopping (timestep too small),
+and the loop copy then needed a sine reference, because every PWL corner of
+the reference after release stopped it. The present `--copy bench` stops the
+same way at its first edge after release (build/runs/offset/tt_bench2), so
+that mode needs the same change before it is used again.
 
 ## 3 Cause
 
@@ -82,9 +91,11 @@ and -3.4 ps in the tt run. At ss the oscillator barely drifts, so the old
 lock point and dropped gear after 64 cycles, and the new ss run was not
 made, so the ss offset stays unexplained.
 
-The static offset of the loop bench at tt and ff is therefore mostly the
-loop tracking a VCO that has not settled since the run started, not a
-charge error of the PFD or pump (3.4 ps at the decision point at tt). In the
+The static offset of the loop bench at tt is therefore mostly the loop
+tracking a VCO that has not settled since the run started, not a charge
+error of the PFD or pump (3.4 ps at the decision point). At ff the two add:
+-13 ps from the pump's switching charge and about -27 ps of tracking error
+give the -38.8 ps of the loop run. In the
 product the VCO runs through the preset and the band search (about 9 us)
 before the loop first closes, but the bench starts the oscillator from its
 kick at 0 and closes the loop at 60 ns.
@@ -94,7 +105,10 @@ the varactor channel bias, the tail filter and the outputs of whirl_bias.
 
 ## 4 Status
 
-No circuit was changed, and the row stays listed with this cause. To judge
+No circuit was changed, and the row stays listed with these causes. The
+pump's switching charge at ff must be brought under the budget in whirl_cp
+(the drivers of the PMOS and NMOS switches balance at tt but not at ff), and
+the pump bench rerun at tt and ss after that. To judge
 the offset and the lock rows on a settled oscillator, the bench must let the
 VCO settle before release (a preset run of a few microseconds) or start it
 from a settled state, which lengthens a run that already takes 70 to 80
