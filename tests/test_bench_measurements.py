@@ -1037,3 +1037,144 @@ def test_mean_current():
     assert vco.mean_current(np.full_like(time, 3e-3), time) == pytest.approx(3e-3)
     assert vco.mean_current(np.where(time < 4.5 * NS, 2e-3, 4e-3), time) \
         == pytest.approx(3e-3, rel=1e-2)
+
+
+# ======================================================================
+# Loop bench
+# ======================================================================
+
+loop = load("loop")
+
+
+def test_tap_code_nearest_tap():
+    assert loop.tap_code(0.86, 1.8) == 32
+    assert loop.tap_code(0.4, 1.8) == 0
+    # ratiometric: the same code sits 5 % higher at 1.89 V
+    assert loop.tap_code(0.86 * 1.05, 1.89) == 32
+    assert loop.tap_voltage(32, 1.8) == pytest.approx(60 / 126 * 1.8)
+    assert loop.tap_voltage(33, 1.8) - loop.tap_voltage(32, 1.8) == pytest.approx(14.29e-3, rel=1e-3)
+
+
+def test_tap_code_outside_the_ladder_raises():
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.tap_code(1.6, 1.8)
+    with pytest.raises(loop.BenchError, match="outside"):
+        loop.tap_code(0.2, 1.8)
+
+
+def test_crossing_vtune_interpolates():
+    vtunes = np.array([0.7, 0.75, 0.8, 0.85])
+    frequencies = 2.35e9 + (vtunes - 0.7) * 1e9
+    assert loop.crossing_vtune(vtunes, frequencies, 2.40e9) == pytest.approx(0.75)
+    assert loop.crossing_vtune(vtunes, frequencies, 2.43e9) == pytest.approx(0.78)
+
+
+def test_crossing_vtune_needs_exactly_one_crossing():
+    vtunes = np.array([0.7, 0.75, 0.8, 0.85])
+    with pytest.raises(loop.BenchError, match="does not reach"):
+        loop.crossing_vtune(vtunes, np.full(4, 2.3e9), 2.40e9)
+    with pytest.raises(loop.BenchError, match="2 times"):
+        loop.crossing_vtune(vtunes, np.array([2.3e9, 2.5e9, 2.3e9, 2.3e9]), 2.40e9)
+    with pytest.raises(MeasureError):
+        loop.crossing_vtune(vtunes, garbled([2.3e9, 2.35e9, 2.45e9, 2.5e9], 1), 2.40e9)
+
+
+def test_run_ends_after_gear_and_window():
+    assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.6 * US)
+    assert loop.run_stop() - loop.gear_end() >= loop.WINDOW / loop.FREF
+
+
+# ======================================================================
+# Offset bench
+# ======================================================================
+
+offset = load("offset")
+
+
+def test_zero_charge_known_line():
+    # 150 uA: 0.15 fC a ps, balanced with the divided edge 12 ps early
+    skews = np.array([-60, -30, 0, 30, 60]) * PS
+    charges = 150e-6 * (skews + 12 * PS)
+    found, slope = offset.zero_charge(skews, charges)
+    assert found == pytest.approx(-12 * PS, abs=1e-3 * PS)
+    assert slope == pytest.approx(150e-6, rel=1e-6)
+
+
+def test_zero_charge_sign_of_the_slope():
+    skews = np.array([-60, -30, 0, 30, 60]) * PS
+    with pytest.raises(MeasureError, match="does not rise"):
+        offset.zero_charge(skews, -150e-6 * skews)
+
+
+def test_zero_charge_bad_input_raises():
+    with pytest.raises(MeasureError):
+        offset.zero_charge([1 * PS], [1e-15])
+    with pytest.raises(MeasureError):
+        offset.zero_charge([1 * PS, 1 * PS], [1e-15, 2e-15])
+    with pytest.raises(MeasureError):
+        offset.zero_charge([0, 1 * PS, 2 * PS, 3 * PS], garbled([0, 1e-15, 2e-15, 3e-15], 2))
+
+
+def test_first_rise_inside_the_window():
+    edges = np.array([1.0, 2.0, 3.0]) * NS
+    assert offset.first_rise(edges, 1.5 * NS, 3.5 * NS) == pytest.approx(2 * NS)
+    with pytest.raises(MeasureError, match="no rising edge"):
+        offset.first_rise(edges, 3.5 * NS, 4.0 * NS)
+
+
+def loop_table(path, offsets, supply_ma=10.0):
+    """wrdata table of a loop run whose divided edges sit at given offsets."""
+    rises = loop.T_RELEASE + 5 * NS + np.arange(len(offsets)) * 10 * NS
+    stop = rises[-1] + 10 * NS
+    ref_t, ref_v = logic(rises, [5 * NS] * len(rises), stop=stop)
+    div_t, div_v = logic(rises + np.asarray(offsets), [5 * NS] * len(rises), stop=stop)
+    time = np.union1d(np.union1d(ref_t, div_t), np.linspace(0, stop, 2001))
+    columns = [time, np.interp(time, ref_t, ref_v), np.interp(time, div_t, div_v),
+               np.full(time.size, 0.8), np.full(time.size, supply_ma * 1e-3)]
+    names = "time v(xpll.ref) v(clk_div) v(vtune) i(vsense)"
+    np.savetxt(path, np.column_stack(columns), header=names, comments="")
+    return stop
+
+
+def test_loop_figures_known_offsets(tmp_path):
+    # a tail from -100 ps settling to -4 ps, the last 20 cycles within 1 ps
+    offsets = list(-4 * PS - 96 * PS * np.exp(-np.arange(40) / 3.0))
+    offsets[-20:] = [-4 * PS + (0.5 * PS if index % 2 else -0.5 * PS) for index in range(20)]
+    stop = loop_table(tmp_path / "loop.txt", offsets)
+    found, trace = loop.figures(tmp_path / "loop.txt", VDD, stop)
+    assert found["static_offset_ps"] == pytest.approx(-4.0 + 0.1, abs=0.2)
+    assert found["lock_error_ps"] == pytest.approx(0.6, abs=0.1)
+    assert found["power_mw"] == pytest.approx(18.0, rel=1e-6)
+    assert 0.0 < found["settle_us"] < 0.2
+    assert len(trace[0]) == 40
+
+
+def test_loop_figures_late_divider_is_positive(tmp_path):
+    stop = loop_table(tmp_path / "loop.txt", [30 * PS] * 25)
+    found, _ = loop.figures(tmp_path / "loop.txt", VDD, stop)
+    assert found["static_offset_ps"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_loop_figures_short_record_raises(tmp_path):
+    stop = loop_table(tmp_path / "loop.txt", [0.0] * 10)
+    with pytest.raises(MeasureError):
+        loop.figures(tmp_path / "loop.txt", VDD, stop)
+
+
+def test_drift_figures_known_frequency(tmp_path):
+    time = np.arange(0, 400 * NS, 8 * PS)
+    phase = 2 * np.pi * 2.4e9 * time
+    table = np.column_stack([time, 1.8 + 0.7 * np.sin(phase), 1.8 - 0.7 * np.sin(phase)])
+    np.savetxt(tmp_path / "drift.txt", table, header="time v(outp) v(outn)", comments="")
+    rows = offset.drift_figures(tmp_path / "drift.txt")
+    assert rows.shape == (3, 2)
+    assert rows[:, 1] == pytest.approx(2.4e9, rel=1e-6)
+    assert rows[0, 0] == pytest.approx(100 * NS)
+
+
+def test_drift_figures_without_oscillation_raises(tmp_path):
+    time = np.arange(0, 400 * NS, 8 * PS)
+    table = np.column_stack([time, np.full(time.size, 1.8), np.full(time.size, 1.8)])
+    np.savetxt(tmp_path / "drift.txt", table, header="time v(outp) v(outn)", comments="")
+    with pytest.raises(MeasureError):
+        offset.drift_figures(tmp_path / "drift.txt")
