@@ -18,15 +18,21 @@ measurements and loop equations are Python.
 ```
  ref_in ─► refbuf ─┬──────────────► PFD ─ up/dn ─► CP ─► LPF ─ vtune ─┬─► varactors ┐
                    │                 ▲ div    (wide)    ▲ en preset    │             ├─ core + tail pair ◄─ coil (pi)
-                   │                 │                  │ icp gear     vtmon         bank ◄─ band[3:0]
+                   │                 │                  │ icp gear     ├─ vtmon ─ vt_lo/vt_hi     bank ◄─ band[3:0]
+                   │                 │              vhold              └─ vtdac ─ vt_above
+                   │                 │                  └──────────────────┘ ▲ vt_code[5:0]
                    │    /12 ◄── /2 TSPC ◄── clkp buffer ◄── outp   outn ──► clkn buffer ──► gate ──► outbuf ──► clk_out
                    │     │ clk_div (100 MHz)
-                   └─► controller (not built yet) ─► band, itail, icp, gear, cp_en, preset, vco_en, div_sync, gate_en
+                   └─► controller (rtl/whirl_ctrl) ─► band, itail, icp, vt_code, gear, cp_en, preset, vco_en, div_sync, gate_en, lock
  bias (beta multiplier, vdd/R pump reference, vg, vpre, vbvar) ─► tail, pump, core, varactors
 ```
 
 Each block is one subcircuit under circuits/, and whirl_vco and whirl_pll
-only wire them together. The table below lists them.
+only wire them together. The controller is SystemVerilog under rtl/
+(whirl_ctrl with its sequencer, band search, lock detector, reference
+monitor, vtune tracking, APB3 registers and synchronisers), described in
+doc/notes/logic-design.md. The analog blocks are listed in the following
+table.
 
 | Cell | Function |
 |---|---|
@@ -40,10 +46,11 @@ only wire them together. The table below lists them.
 | whirl_div12 | static divide-by-12 with the realignment retimer |
 | whirl_refbuf | reference buffer with hysteresis |
 | whirl_pfd | tri-state PFD of kit flip-flops and the registered lock-window flag |
-| whirl_cp | current-steering pump with replica amplifier, enable, preset, gear and trim |
+| whirl_cp | current-steering pump with replica amplifier, enable, preset switch, gear and trim |
 | whirl_lpf | R1 (res_high_po, halved in gear), C1 and C2 (cap_mim_m3_1) |
 | whirl_vtmon | vtune window comparators at 0.6 and 1.1 V |
-| whirl_bias | beta multiplier, vdd/R pump reference, vg, vpre and vbvar |
+| whirl_vtdac | tune-voltage hold: 126-unit res_high_po ladder, 6-bit transmission-gate selector, follower driving vhold, comparator of vtune against vhold |
+| whirl_bias | weak-inversion beta multiplier (PTAT over R), vdd/R pump reference, vg, vpre and vbvar |
 | whirl_gate | static retiming flip-flops, latch and AND, cleared while vco_en is low |
 | whirl_outbuf | tapered buffer into 250 fF |
 
