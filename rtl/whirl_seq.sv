@@ -269,6 +269,10 @@ module whirl_seq #(
                          ((state == ENTRY) && loop_closed);
     assign realign_now = state == REALIGN || (state == CAL && cal_realign);
 
+    // The releasing reference edge sets UP a whole period before the first
+    // divided edge, so the pump stays off until the edge after that one,
+    // by which time the PFD has been reset. Its rise then never races the
+    // reset. The preset opens and gear starts with div_sync as before.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_en    <= 1'b0;
@@ -280,7 +284,7 @@ module whirl_seq #(
             gear_count <= '0;
         end else begin
             gate_en  <= state == LOCKED && lock_in && !request;
-            cp_en    <= closed_now;
+            cp_en    <= closed_now && !realign_now && !div_sync;
             preset   <= !closed_now;
             div_sync <= realign_now;
             lock     <= state == LOCKED && lock_in;
