@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ======================================================================
-# loop.py  Whole WHIRL loop on transistors after a phase step
+# loop.py  WHIRL loop settling and ten-cycle transistor runs
 # ======================================================================
 import argparse
 import importlib.util
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
 
@@ -30,6 +31,7 @@ T_SYNC = 30e-9               # realignment request
 T_RELEASE = 60e-9            # preset opens, pump enabled in gear
 GEAR_CYCLES = 160            # whirl.loop.gear_cycles, see doc/notes/loop-gear-count.md
 AFTER_GEAR = 30              # reference cycles run once gear has dropped
+SETTLING_AFTER_GEAR = 120    # the same in the settling run
 WINDOW = 20                  # reference cycles judged for lock
 SETTLED_COUNT = 5            # last offsets averaged for the settled value
 SETTLE_TOLERANCE = 5e-12
@@ -40,6 +42,21 @@ LOCK_VTUNES = np.round(np.arange(0.40, 1.301, 0.05), 3)
 TAP_OFFSET = 28             # whirl_vtdac tap k at (28 + k) / 126 of vdd
 LADDER_UNITS = 126
 TAP_COUNT = 64
+N = 24
+
+# ten-cycle run on transistors, started in lock
+SHORT_SYNC = 12e-9
+SHORT_RELEASE = 30e-9
+SHORT_CYCLES = 10
+SHORT_OFFSET = 50e-12        # reference moved late at release
+SHORT_POWER_CYCLES = 5
+COUNT_TOLERANCE = 0.25       # VCO periods
+VTUNE_LEAD = 1e-9            # vtune read this long before a reference edge
+
+# settling run
+SETTLING_TMAX = 50e-12
+EDGE_SHARPNESS = 20          # tanh gain on the divided sine
+ALIGN_EDGE = 35e-9           # reference edge that the divided phase is set on
 
 
 class BenchError(RuntimeError):
@@ -67,13 +84,18 @@ def lock_band(header, netlist, vdd, workdir):
     return band, mid
 
 
-def lock_vtune(header, netlist, vdd, band, workdir):
-    """vtune at which the band runs at the target, from a 50 mV table."""
+def lock_curve(header, netlist, vdd, band, workdir):
+    """The band's frequency against vtune, on a 50 mV table."""
     vco = load_bench("vco")
     table = vco.band_table(header, netlist, vdd, True, workdir,
                            codes=(band,), vtunes=LOCK_VTUNES)
-    curve = np.array([table[(band, vtune)][0] for vtune in LOCK_VTUNES])
-    return crossing_vtune(LOCK_VTUNES, curve, TARGET_HZ)
+    return LOCK_VTUNES, np.array([table[(band, vtune)][0] for vtune in LOCK_VTUNES])
+
+
+def lock_vtune(header, netlist, vdd, band, workdir):
+    """vtune at which the band runs at the target."""
+    vtunes, curve = lock_curve(header, netlist, vdd, band, workdir)
+    return crossing_vtune(vtunes, curve, TARGET_HZ)
 
 
 def crossing_vtune(vtunes, frequencies, target):
@@ -103,16 +125,44 @@ def tap_voltage(code, vdd):
 # Stimulus
 # ----------------------------------------------------------------------
 
-def reference_pwl(vdd, stop, edge=100e-12):
-    """100 MHz reference whose edges move 200 ps later at release."""
+@dataclass(frozen=True)
+class Stimulus:
+    sync: float
+    release: float
+    step: float
+    gear_off: float
+    gate_on: float
+    stop: float
+
+
+def whole_stimulus():
+    gear_off = T_RELEASE + GEAR_CYCLES / FREF
+    return Stimulus(T_SYNC, T_RELEASE, STEP, gear_off, gear_off, gear_off + AFTER_GEAR / FREF)
+
+
+def settling_stimulus():
+    gear_off = T_RELEASE + GEAR_CYCLES / FREF
+    return Stimulus(T_SYNC, T_RELEASE, STEP, gear_off, gear_off,
+                    gear_off + SETTLING_AFTER_GEAR / FREF)
+
+
+def short_stimulus():
+    # The tenth pumped edge is followed by 6 ns, enough for its divided
+    # edge and pump pulse. Gear stays on, as after every realignment.
+    stop = SHORT_RELEASE + (SHORT_CYCLES - 0.5) / FREF + 6e-9
+    return Stimulus(SHORT_SYNC, SHORT_RELEASE, SHORT_OFFSET, 2 * stop, 0.0, stop)
+
+
+def reference_pwl(vdd, stop, release=T_RELEASE, step=STEP, edge=100e-12):
+    """100 MHz reference whose edges move by step at release."""
     points = [(0.0, 0.0)]
     period = 1 / FREF
     start = 5e-9
     count = int((stop - start) / period) + 1
     for index in range(count):
         rise = start + index * period
-        if rise > T_RELEASE:
-            rise += STEP
+        if rise > release:
+            rise += step
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
@@ -126,7 +176,12 @@ def run_stop():
     return gear_end() + AFTER_GEAR / FREF
 
 
-def controls(band, code, vdd):
+def pwl_step(start, low, high, edge=100e-12):
+    return f"pwl(0 {low:g} {start:.4e} {low:g} {start + edge:.4e} {high:g})"
+
+
+def controls(band, code, vdd, stimulus=None):
+    stimulus = stimulus or whole_stimulus()
     levels = {
         "band3": (band >> 3) & 1, "band2": (band >> 2) & 1,
         "band1": (band >> 1) & 1, "band0": band & 1,
@@ -138,27 +193,30 @@ def controls(band, code, vdd):
     lines = []
     for pin, level in levels.items():
         lines += [f"V{pin} {pin}_src 0 {vdd * level:.4f}", f"R{pin} {pin}_src {pin} 1k"]
-    on, off = T_RELEASE, T_RELEASE + 100e-12
-    gear_off = gear_end()
+    sync = stimulus.sync
+    gate = (f"pwl(0 0 {stimulus.gate_on:.4e} 0 {stimulus.gate_on + 100e-12:.4e} {vdd})"
+            if stimulus.gate_on > 0 else f"dc {vdd}")
     lines += [
-        f"Vpreset preset_src 0 pwl(0 {vdd} {on:.4e} {vdd} {off:.4e} 0)",
+        f"Vpreset preset_src 0 {pwl_step(stimulus.release, vdd, 0)}",
         "Rpreset preset_src preset 1k",
-        f"Vcp_en cp_en_src 0 pwl(0 0 {on:.4e} 0 {off:.4e} {vdd})",
+        f"Vcp_en cp_en_src 0 {pwl_step(stimulus.release, 0, vdd)}",
         "Rcp_en cp_en_src cp_en 1k",
-        f"Vsync sync_src 0 pwl(0 0 {T_SYNC:.4e} 0 {T_SYNC + 100e-12:.4e} {vdd} "
-        f"{T_SYNC + 5e-9:.4e} {vdd} {T_SYNC + 5.1e-9:.4e} 0)",
+        f"Vsync sync_src 0 pwl(0 0 {sync:.4e} 0 {sync + 100e-12:.4e} {vdd} "
+        f"{sync + 5e-9:.4e} {vdd} {sync + 5.1e-9:.4e} 0)",
         "Rsync sync_src div_sync 1k",
-        f"Vgear gear_src 0 pwl(0 {vdd} {gear_off:.4e} {vdd} {gear_off + 100e-12:.4e} 0)",
+        f"Vgear gear_src 0 {pwl_step(stimulus.gear_off, vdd, 0)}",
         "Rgear gear_src gear 1k",
         "* The gate stays closed until gear drops, as the controller keeps it",
         "* closed until lock. It then opens, so the supply figure holds the output.",
-        f"Vgate_en gate_en_src 0 pwl(0 0 {gear_off:.4e} 0 {gear_off + 100e-12:.4e} {vdd})",
+        f"Vgate_en gate_en_src 0 {gate}",
         "Rgate_en gate_en_src gate_en 1k",
     ]
     return lines
 
 
-def loop_deck(header, netlist, vdd, band, code, stop):
+def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=()):
+    stimulus = stimulus or whole_stimulus()
+    vectors = " ".join(["v(xpll.ref) v(clk_div) v(vtune) i(vsense) v(clk_out) v(wide)", *saves])
     return "\n".join([
         "* WHIRL loop on transistors",
         f".include {header}",
@@ -169,9 +227,9 @@ def loop_deck(header, netlist, vdd, band, code, stop):
         ".options method=trap klu gmin=1e-15 abstol=1e-11",
         f"Vdd vdd_src 0 {vdd}",
         "Vsense vdd_src vdd 0",
-        f"Vref ref_src 0 pwl({reference_pwl(vdd, stop)})",
+        f"Vref ref_src 0 pwl({reference_pwl(vdd, stop, stimulus.release, stimulus.step)})",
         "Rref ref_src ref_in 50",
-        *controls(band, code, vdd),
+        *controls(band, code, vdd, stimulus),
         "Cload_div clk_div 0 10f",
         "Xpll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0",
         "+ gear cp_en preset vco_en div_sync gate_en",
@@ -181,12 +239,83 @@ def loop_deck(header, netlist, vdd, band, code, stop):
         "* differential kick to leave the operating point",
         "Ikick xpll.outn xpll.outp pulse(0 0.5m 0.1n 20p 20p 60p 1)",
         f".ic v(vtune)={tap_voltage(code, vdd):.4f}",
-        ".save v(xpll.ref) v(clk_div) v(vtune) i(vsense) v(clk_out) v(wide)",
+        f".save {vectors}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {TMAX} {stop:.6e} 0 {TMAX}",
-        "wrdata loop.txt v(xpll.ref) v(clk_div) v(vtune) i(vsense) v(clk_out) v(wide)",
+        f"wrdata loop.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------
+# Behavioural oscillator and dividers
+# ----------------------------------------------------------------------
+
+def frequency_pwl(vtunes, frequencies):
+    """B-source pwl of the divided frequency error against vtune."""
+    pairs = [f"{vtune:.4f}, {(frequency - TARGET_HZ) / N:.6e}"
+             for vtune, frequency in zip(vtunes, frequencies)]
+    return "pwl(v(vtune), " + ", ".join(pairs) + ")"
+
+
+def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
+    """PFD, pump, filter, hold and bias on transistors, the rest behavioural.
+
+    The phase node holds the divided phase in cycles away from the 100 MHz
+    grid, so its value stays small and keeps its resolution over the run."""
+    stimulus = settling_stimulus()
+    vtunes, frequencies = curve
+    first_edge = 5e-9 + 50e-12
+    phase = -first_edge * FREF + align
+    vectors = "v(ref) v(clk_div) v(vtune) i(vsense) v(phase)"
+    return "\n".join([
+        "* WHIRL loop settling with a behavioural oscillator and dividers",
+        f".include {header}",
+        f".include {Path(os.environ['PDK_ROOT']) / CELL_LIBRARY}",
+        f".include {netlist}",
+        ".options method=trap klu gmin=1e-15 abstol=1e-11",
+        f"Vdd vdd_src 0 {vdd}",
+        "Vsense vdd_src vdd 0",
+        f"Vref ref_src 0 pwl({reference_pwl(vdd, stop, stimulus.release, stimulus.step)})",
+        "Rref ref_src ref_in 50",
+        *controls(0, code, vdd, stimulus),
+        "",
+        "* ---- Transistor blocks, wired as in whirl_pll ----",
+        "Xbias ibias iref vg vpre vbvar vdd 0 whirl_bias",
+        "Xref ref_in ref vdd 0 whirl_refbuf",
+        "Xpfd ref clk_div up upb dn dnb wide vdd 0 whirl_pfd",
+        "Xcp up upb dn dnb cp_en preset gear icp1 icp0 iref vhold vtune vdd 0 whirl_cp",
+        "Xlpf vtune gear vdd 0 whirl_lpf",
+        "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
+        "Xhold vtune vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
+        "+ vhold vt_above vdd 0 whirl_vtdac",
+        "",
+        "* ---- Loads of the missing blocks ----",
+        "* The VCO's tail draws ibias through its reference diode, so the tail",
+        "* is kept with its enable low and its tank pins held at vdd.",
+        "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
+        "* the divider's retimer clocks from ref",
+        "Xretime ref vdd 0 0 vdd vdd retimed sky130_fd_sc_hd__dfxtp_1",
+        "Cload_div clk_div 0 10f",
+        "",
+        "* ---- Oscillator and divide-by-24 ----",
+        f"Bphase 0 phase I = {frequency_pwl(vtunes, frequencies)}",
+        "Cphase phase 0 1",
+        f"Bdiv divided 0 V = {vdd / 2:.4f}*(1 + tanh({EDGE_SHARPNESS}*sin(2*pi*"
+        f"({FREF:g}*time + {phase:.6f} + v(phase)))))",
+        "Xdivbuf divided 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_4",
+        "",
+        f".ic v(vtune)={tap_voltage(code, vdd):.4f} v(phase)=0",
+        f".save {vectors}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {SETTLING_TMAX} {stop:.6e} 0 {SETTLING_TMAX}",
+        f"wrdata settling.txt {vectors}",
         ".endc",
         ".end",
         "",
@@ -208,9 +337,9 @@ SETTLING = {
 }
 
 
-def figures(path, vdd, stop):
+def figures(path, vdd, stop, reference="v(xpll.ref)"):
     time, ref, div, vtune, current = measure.read_signals(
-        path, "time", "v(xpll.ref)", "v(clk_div)", "v(vtune)", "i(vsense)")
+        path, "time", reference, "v(clk_div)", "v(vtune)", "i(vsense)")
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
     div_edges = measure.crossings(time, div, vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > T_RELEASE]
@@ -231,6 +360,14 @@ def figures(path, vdd, stop):
     return found, (times, offsets, time, vtune)
 
 
+def lock_point(header, netlist, vdd, workdir):
+    """Band, tuning curve, lock vtune and tap, as the calibration finds them."""
+    band, _ = lock_band(header, netlist, vdd, workdir / "bands")
+    vtunes, curve = lock_curve(header, netlist, vdd, band, workdir / "lock_vtune")
+    vlock = crossing_vtune(vtunes, curve, TARGET_HZ)
+    return band, (vtunes, curve), vlock, tap_code(vlock, vdd)
+
+
 def transistor_loop(header, netlist, vdd, workdir, corner):
     """Whole loop at a corner: figures, phase-error trace and settling definition.
 
@@ -238,9 +375,7 @@ def transistor_loop(header, netlist, vdd, workdir, corner):
     vtune, both read from the vco bench's band table."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, _ = lock_band(header, netlist, vdd, workdir / "bands")
-    vlock = lock_vtune(header, netlist, vdd, band, workdir / "lock_vtune")
-    code = tap_code(vlock, vdd)
+    band, _, vlock, code = lock_point(header, netlist, vdd, workdir)
     stop = run_stop()
     start = monotonic()
     run(loop_deck(header, netlist, vdd, band, code, stop), workdir, "loop")
@@ -258,6 +393,101 @@ def transistor_loop(header, netlist, vdd, workdir, corner):
     }
 
 
+# ----------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------
+
+def alignment(path, vdd):
+    """Divided phase, in reference cycles, that puts clk_div on the aligning edge."""
+    time, ref, div = measure.read_signals(path, "time", "v(ref)", "v(clk_div)")
+    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(time, div, vdd / 2, "rise")
+    times, offsets = measure.edge_offsets(ref_edges, div_edges)
+    nearest = int(np.argmin(np.abs(times - ALIGN_EDGE)))
+    if abs(times[nearest] - ALIGN_EDGE) > 1e-9:
+        raise BenchError(f"no divided edge paired with the reference edge at {ALIGN_EDGE:.3g} s")
+    return float(offsets[nearest] * FREF)
+
+
+def settling_loop(header, netlist, vdd, workdir, corner, point=None):
+    """Settling after the phase step with the oscillator and dividers behavioural.
+
+    The divided phase is set on the reference edge at 35 ns by a short first
+    run, as the realignment at 30 ns sets it in the whole loop. Returns what
+    transistor_loop returns."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    band, curve, vlock, code = point or lock_point(header, netlist, vdd, workdir)
+    stop = settling_stimulus().stop
+    start = monotonic()
+    run(settling_deck(header, netlist, vdd, code, curve, T_RELEASE), workdir / "align", "settling")
+    align = alignment(workdir / "align" / "settling.txt", vdd)
+    run(settling_deck(header, netlist, vdd, code, curve, stop, align), workdir, "settling")
+    minutes = (monotonic() - start) / 60
+    found, trace = figures(workdir / "settling.txt", vdd, stop, reference="v(ref)")
+    found.pop("power_mw")
+    found.update({"run_minutes": minutes, "lock_band": band, "lock_vtune_v": vlock,
+                  "vt_code": code, "alignment_ps": align / FREF * 1e12})
+    times, offsets, _, _ = trace
+    return {
+        "corner": corner,
+        "figures": found,
+        "trace": {"time_s": times, "offset_s": offsets},
+        "settling": dict(SETTLING, gear_cycles=GEAR_CYCLES, record_end_s=stop),
+        "waveforms": trace,
+    }
+
+
+# ----------------------------------------------------------------------
+# Ten cycles on transistors, started in lock
+# ----------------------------------------------------------------------
+
+def short_figures(path, vdd, gain_sign, stimulus):
+    time, ref, div, clock, vtune, current = measure.read_signals(
+        path, "time", "v(xpll.ref)", "v(clk_div)", "v(xpll.clkp)", "v(vtune)", "i(vsense)")
+    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > stimulus.release]
+    div_edges = measure.crossings(time, div, vdd / 2, "rise")
+    vco_edges = measure.crossings(time, clock, vdd / 2, "rise")
+    if ref_edges.size != SHORT_CYCLES:
+        raise BenchError(f"{ref_edges.size} reference edges after release, "
+                         f"{SHORT_CYCLES} expected")
+    times, offsets = measure.edge_offsets(ref_edges, div_edges)
+    pumped = div_edges[(div_edges > stimulus.release - 5e-9) & (div_edges < vco_edges[-1])]
+
+    # vtune before the first pumped edge and after the last
+    before = np.interp(ref_edges[0] - VTUNE_LEAD, time, vtune)
+    after = np.interp(stimulus.stop, time, vtune)
+    move = float(after - before)
+
+    power_start = stimulus.stop - SHORT_POWER_CYCLES / FREF
+    return {
+        "count_ok": measure.count_ok(vco_edges, pumped, N, COUNT_TOLERANCE),
+        "correction_ok": measure.correction_ok(offsets, move, gain_sign),
+        "power_mw": vdd * measure.average(time, current, power_start, stimulus.stop) * 1e3,
+        "short_offset_ps": float(np.mean(offsets)) * 1e12,
+        "short_vtune_move_mv": move * 1e3,
+        "short_worst_count": float(np.max(np.abs(
+            measure.division_counts(vco_edges, pumped) - N))),
+    }
+
+
+def ten_cycle_loop(header, netlist, vdd, workdir, corner, point=None):
+    """Whole loop for ten reference cycles from lock, with the reference 50 ps late."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    band, (vtunes, curve), vlock, code = point or lock_point(header, netlist, vdd, workdir)
+    gain_sign = 1 if np.interp(vlock, vtunes, np.gradient(curve, vtunes)) > 0 else -1
+    stimulus = short_stimulus()
+    start = monotonic()
+    run(loop_deck(header, netlist, vdd, band, code, stimulus.stop, stimulus,
+                  saves=("v(xpll.clkp)",)), workdir / "short", "loop")
+    minutes = (monotonic() - start) / 60
+    found = short_figures(workdir / "short" / "loop.txt", vdd, gain_sign, stimulus)
+    found["short_run_minutes"] = minutes
+    return {"corner": corner, "figures": found}
+
+
 def plot(trace, band, corner, png):
     import matplotlib
     matplotlib.use("Agg")
@@ -266,8 +496,8 @@ def plot(trace, band, corner, png):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot(times * 1e6, offsets * 1e12, ".-", markersize=3)
     top.set_ylabel("div - ref edge (ps)")
-    top.set_title(f"WHIRL loop on transistors, {corner}, band {band} "
-                  f"(benches/loop.py --corner {corner}, schematic)", fontsize=9)
+    top.set_title(f"WHIRL loop settling, behavioural oscillator and dividers, {corner}, "
+                  f"band {band}\n(benches/loop.py --corner {corner}, schematic)", fontsize=9)
     top.grid(True)
     step = max(1, time.size // 4000)
     bottom.plot(time[::step] * 1e6, vtune[::step])
@@ -278,11 +508,18 @@ def plot(trace, band, corner, png):
     figure.savefig(png, dpi=90)
 
 
+def show(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
     parser.add_argument("--dir")
     parser.add_argument("--plot")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole loop on transistors after the phase step")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"build/runs/loop/{corner}")
@@ -290,11 +527,21 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd, _ = setup(corner, workdir)
 
-    result = transistor_loop(header, netlist, vdd, workdir, corner)
-    for name, value in result["figures"].items():
-        print(f"{name} = {value:.6g}")
+    if args.whole:
+        result = transistor_loop(header, netlist, vdd, workdir, corner)
+        show(result["figures"])
+        if args.plot:
+            plot(result["waveforms"], result["figures"]["lock_band"], corner, args.plot)
+        return
+
+    point = lock_point(header, netlist, vdd, workdir)
+    settling = settling_loop(header, netlist, vdd, workdir, corner, point)
+    print("# lock_error_ps from the settling run (behavioural oscillator and dividers)")
+    show(settling["figures"])
+    print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
+    show(ten_cycle_loop(header, netlist, vdd, workdir, corner, point)["figures"])
     if args.plot:
-        plot(result["waveforms"], result["figures"]["lock_band"], corner, args.plot)
+        plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
 
 
 if __name__ == "__main__":

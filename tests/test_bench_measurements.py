@@ -1178,3 +1178,46 @@ def test_drift_figures_without_oscillation_raises(tmp_path):
     np.savetxt(tmp_path / "drift.txt", table, header="time v(outp) v(outn)", comments="")
     with pytest.raises(MeasureError):
         offset.drift_figures(tmp_path / "drift.txt")
+
+
+def short_table(path, offset, vtune_slope, ratio=24, supply_ma=11.0):
+    """wrdata table of a ten-cycle run: reference, divided clock, VCO clock, vtune."""
+    stimulus = loop.short_stimulus()
+    rises = 5 * NS + np.arange(13) * 10 * NS
+    rises = rises[rises < stimulus.stop - 3 * NS]
+    ref_t, ref_v = logic(rises, [5 * NS] * len(rises), stop=stimulus.stop)
+    div_t, div_v = logic(rises + offset, [5 * NS] * len(rises), stop=stimulus.stop)
+    vco_period = 10 * NS / ratio
+    vco_rises = np.arange(1 * NS, stimulus.stop - NS, vco_period)
+    vco_t, vco_v = logic(vco_rises + offset, [vco_period / 2] * len(vco_rises), stop=stimulus.stop)
+    time = np.union1d(np.union1d(np.union1d(ref_t, div_t), vco_t),
+                      np.linspace(0, stimulus.stop, 2001))
+    vtune = 0.8 + vtune_slope * np.clip(time - stimulus.release, 0, None)
+    columns = [time, np.interp(time, ref_t, ref_v), np.interp(time, div_t, div_v),
+               np.interp(time, vco_t, vco_v), vtune, np.full(time.size, supply_ma * 1e-3)]
+    names = "time v(xpll.ref) v(clk_div) v(xpll.clkp) v(vtune) i(vsense)"
+    np.savetxt(path, np.column_stack(columns), header=names, comments="")
+    return stimulus
+
+
+def test_short_figures_late_divider_pulls_up(tmp_path):
+    stimulus = short_table(tmp_path / "loop.txt", 40 * PS, 1e5)
+    found = loop.short_figures(tmp_path / "loop.txt", VDD, 1, stimulus)
+    assert found["count_ok"] == 1
+    assert found["correction_ok"] == 1
+    assert found["short_offset_ps"] == pytest.approx(40.0, abs=0.5)
+    assert found["power_mw"] == pytest.approx(19.8, rel=1e-6)
+    assert found["short_vtune_move_mv"] > 0
+
+
+def test_short_figures_wrong_sign_and_count_read_zero(tmp_path):
+    stimulus = short_table(tmp_path / "loop.txt", 40 * PS, -1e5, ratio=23)
+    found = loop.short_figures(tmp_path / "loop.txt", VDD, 1, stimulus)
+    assert found["count_ok"] == 0
+    assert found["correction_ok"] == 0
+
+
+def test_short_figures_missing_clock_raises(tmp_path):
+    loop_table(tmp_path / "loop.txt", [0.0] * 12)
+    with pytest.raises(MeasureError):
+        loop.short_figures(tmp_path / "loop.txt", VDD, 1, loop.short_stimulus())

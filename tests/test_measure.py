@@ -359,3 +359,73 @@ def test_no_crossing_is_its_own_error():
     with pytest.raises(measure.MeasureError) as caught:
         measure.crossings(t, np.full(t.size, np.nan), 0.9, "rise")
     assert not isinstance(caught.value, measure.NoCrossingError)
+
+
+# ---- Division count and correction sign ------------------------------
+
+def test_division_by_24_reads_ok():
+    vco = 1 * NS + T_VCO * np.arange(24 * 10 + 5)
+    div = vco[:24 * 10 + 1:24] + 80 * PS
+    assert measure.count_ok(vco, div, 24) == 1
+    assert measure.division_counts(vco, div) == pytest.approx(np.full(10, 24.0))
+
+
+@pytest.mark.parametrize("ratio", [23, 25, 12, 48])
+def test_wrong_division_reads_zero(ratio):
+    vco = T_VCO * np.arange(ratio * 6 + 2)
+    assert measure.count_ok(vco, vco[:ratio * 6 + 1:ratio], 24) == 0
+
+
+def test_one_slipped_period_reads_zero():
+    vco = T_VCO * np.arange(24 * 6 + 4)
+    div = vco[:24 * 6 + 1:24].copy()
+    div[3:] += T_VCO
+    assert measure.count_ok(vco, div, 24) == 0
+
+
+def test_count_within_a_quarter_period():
+    vco = T_VCO * np.arange(24 * 4 + 4)
+    div = vco[:24 * 4 + 1:24].copy()
+    div[2] += 0.2 * T_VCO
+    assert measure.count_ok(vco, div, 24) == 1
+    div[2] += 0.1 * T_VCO
+    assert measure.count_ok(vco, div, 24) == 0
+
+
+def test_division_count_garbled_input_raises():
+    vco = T_VCO * np.arange(100)
+    with pytest.raises(MeasureError):
+        measure.count_ok(vco, [24 * T_VCO], 24)
+    with pytest.raises(MeasureError):
+        measure.count_ok(vco, [0.0, np.nan, 48 * T_VCO], 24)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.count_ok(vco, [0.0, 200 * T_VCO], 24)
+    with pytest.raises(MeasureError, match="increase"):
+        measure.count_ok(vco, [48 * T_VCO, 24 * T_VCO], 24)
+    with pytest.raises(MeasureError):
+        measure.count_ok(None, [0.0, 24 * T_VCO], 24)
+
+
+def test_late_divider_with_rising_vtune_corrects():
+    # divided edge 50 ps late asks for a faster VCO, so vtune rises on a positive slope
+    offsets = np.full(10, 50 * PS)
+    assert measure.correction_ok(offsets, +2e-3, 1) == 1
+    assert measure.correction_ok(-offsets, -2e-3, 1) == 1
+    assert measure.correction_ok(offsets, -2e-3, -1) == 1
+
+
+@pytest.mark.parametrize("offset, move, sign", [(50, -2e-3, 1), (-50, 2e-3, 1),
+                                                (50, 2e-3, -1), (50, 0.0, 1), (0, 2e-3, 1)])
+def test_wrong_or_missing_correction_reads_zero(offset, move, sign):
+    assert measure.correction_ok(np.full(10, offset * PS), move, sign) == 0
+
+
+def test_correction_garbled_input_raises():
+    with pytest.raises(MeasureError):
+        measure.correction_ok([], 1e-3, 1)
+    with pytest.raises(MeasureError):
+        measure.correction_ok([50 * PS, np.nan], 1e-3, 1)
+    with pytest.raises(MeasureError):
+        measure.correction_ok([50 * PS], None, 1)
+    with pytest.raises(MeasureError, match="gain_sign"):
+        measure.correction_ok([50 * PS], 1e-3, 0)

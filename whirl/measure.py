@@ -219,6 +219,44 @@ def settling_time(times, offsets, tolerance, settled):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
+def division_counts(vco_edges, div_edges):
+    """VCO periods in every divided period, as fractions of a VCO period.
+
+    Each divided edge is placed on the VCO edge index by interpolation, so a
+    divided period of exactly N VCO periods reads N whatever the edge delay."""
+    vco = _edges(vco_edges, "VCO edges", minimum=2)
+    div = _edges(div_edges, "divided edges", minimum=2)
+    if div[0] < vco[0] or div[-1] > vco[-1]:
+        raise MeasureError("divided edges run outside the VCO edges")
+    position = np.interp(div, vco, np.arange(vco.size, dtype=float))
+    return np.diff(position)
+
+
+def count_ok(vco_edges, div_edges, ratio, tolerance=0.25):
+    """1 if every divided period is ratio VCO periods within tolerance."""
+    ratio = _count(ratio, "ratio", 1)
+    tolerance = _scalar(tolerance, "tolerance")
+    if not 0 < tolerance < 0.5:
+        raise MeasureError(f"tolerance must lie between 0 and 0.5, got {tolerance:g}")
+    counts = division_counts(vco_edges, div_edges)
+    return int(np.all(np.abs(counts - ratio) < tolerance))
+
+
+def correction_ok(offsets, vtune_move, gain_sign):
+    """1 if vtune moved so as to pull the divided edge onto the reference.
+
+    offsets are divided minus reference edges (positive when the divided
+    edge lags, which asks for a faster VCO), gain_sign is the sign of the
+    tuning slope. A zero error or a zero move reads 0."""
+    offsets = _vector(offsets, "offsets")
+    vtune_move = _scalar(vtune_move, "vtune move")
+    if gain_sign not in (1, -1):
+        raise MeasureError(f"gain_sign must be +1 or -1, got {gain_sign!r}")
+    wanted = np.sign(np.mean(offsets))
+    got = np.sign(gain_sign * vtune_move)
+    return int(wanted != 0 and got == wanted)
+
+
 # ---- Figures ---------------------------------------------------------
 
 def worst(values, sense):
