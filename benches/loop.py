@@ -540,6 +540,18 @@ def main():
     show(settling["figures"])
     print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
     show(ten_cycle_loop(header, netlist, vdd, workdir, corner, point)["figures"])
+
+    # model after the same phase step
+    model = load_bench("model")
+    try:
+        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner)
+        step = model.step_settling(params, model.step_start(settling), settling["settling"])
+        model_settle = step["settle_s"] * 1e6
+        error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])
+    except model.BenchError as exc:
+        raise BenchError(f"model step: {exc}") from exc
+    print("# model_settle_us from the model after the settling run's phase step")
+    show({"model_settle_us": model_settle, "settle_error_pct": error})
     if args.plot:
         plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
 
