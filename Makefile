@@ -8,7 +8,7 @@ RUNS   ?= build/runs
 
 BENCHES = vco divider pump bias gatecell hold model loop
 
-.PHONY: all main test signoff behavioural logic plots $(BENCHES) clean
+.PHONY: all main test signoff behavioural logic loop-whole plots $(BENCHES) clean
 
 all: test signoff
 
@@ -34,6 +34,11 @@ test:
 
 $(BENCHES):
 	$(PYTHON) benches/$@.py --corner $(CORNER) --dir $(RUNS)/$@/$(CORNER)
+
+# Whole loop on transistors, 70 to 80 minutes a corner, results recorded
+# in doc/notes/loop-lock-corners.md
+loop-whole:
+	$(PYTHON) benches/loop.py --whole --corner $(CORNER) --dir $(RUNS)/loop-whole/$(CORNER)
 
 behavioural:
 	$(PYTHON) benches/behavioural.py --dir $(RUNS)/behavioural

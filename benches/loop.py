@@ -54,7 +54,7 @@ COUNT_TOLERANCE = 0.25       # VCO periods
 VTUNE_LEAD = 1e-9            # vtune read this long before a reference edge
 
 # settling run
-SETTLING_TMAX = 50e-12
+SETTLING_TMAX = 20e-12        # 50 ps left 5 ps of step noise on the refbuf edges
 EDGE_SHARPNESS = 20          # tanh gain on the divided sine
 ALIGN_EDGE = 35e-9           # reference edge that the divided phase is set on
 
