@@ -37,5 +37,6 @@ The settling run now uses a 20 ps maximum step (SETTLING_TMAX), at which the
 reference is periodic to within 0.05 ps and the lock error is set by the
 loop alone. Note that the settled offset moved by 3.7 ps with the step, so
 the 50 ps figures of the static offset were not reliable to better than
-about 4 ps. The run takes about 2.3 times as long, which keeps the whole
-loop bench under 30 minutes a corner.
+about 4 ps. The settling run takes about 2.3 times as long. The whole
+bench's time at each corner is recorded by the loop bench as run_minutes and
+short_run_minutes.
