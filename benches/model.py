@@ -23,7 +23,8 @@ import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
-from whirl.model import BANDS, Params, Pll, worst_bandwidth, worst_peaking  # noqa: E402
+from whirl.model import (BANDS, Params, Pll, committed_tap, raised_icp, step_icp,  # noqa: E402
+                         window_points, worst_bandwidth, worst_peaking)
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES  = (0.4, 0.85, 1.3)
@@ -191,23 +192,33 @@ def stamp(step, started):
 # ----------------------------------------------------------------------
 
 def loop_figures(params):
-    """Bandwidth and peaking at the lock band's Kvco at both ends of the vtune window."""
+    """Bandwidth and peaking over the vtune window, each point at the icp code
+    that the controller's pump step selects there."""
     band, _ = params.lock_point()
-    ends = {"low": params.vt_lo_v, "high": params.vt_hi_v}
-    loops = {end: params.loop(band, vtune, ICP_CODE) for end, vtune in ends.items()}
-    bandwidth = {end: loop.bandwidth_hz() for end, loop in loops.items()}
-    peaking = {end: loop.peaking_db() for end, loop in loops.items()}
+    points = window_points(params, ICP_CODE)
+    loops = {name: params.loop(band, vtune, code) for name, vtune, code in points}
+    bandwidth = {name: loop.bandwidth_hz() for name, loop in loops.items()}
+    peaking = {name: loop.peaking_db() for name, loop in loops.items()}
     _, worst_bw = worst_bandwidth(bandwidth)
     _, worst_pk = worst_peaking(peaking)
-    return {
-        "bandwidth_mhz": worst_bw / 1e6,
-        "peaking_db": worst_pk,
-        "bandwidth_kvco_low_end_mhz": bandwidth["low"] / 1e6,
-        "bandwidth_kvco_high_end_mhz": bandwidth["high"] / 1e6,
-        "kvco_window_low_mhz_per_v": loops["low"].kvco / 1e6,
-        "kvco_window_high_mhz_per_v": loops["high"].kvco / 1e6,
-        "phase_margin_deg": min(loop.phase_margin_deg() for loop in loops.values()),
-    }
+    figures = {"bandwidth_mhz": worst_bw / 1e6, "peaking_db": worst_pk}
+    for name, vtune, code in points:
+        loop = loops[name]
+        figures.update({
+            f"bandwidth_{name}_mhz": bandwidth[name] / 1e6,
+            f"peaking_{name}_db": peaking[name],
+            f"kvco_{name}_mhz_per_v": loop.kvco / 1e6,
+            f"icp_{name}_ua": loop.icp * 1e6,
+            f"vtune_{name}_v": vtune,
+        })
+    figures["phase_margin_deg"] = min(loop.phase_margin_deg() for loop in loops.values())
+    return figures
+
+
+def lock_icp(params, lock_vtune):
+    """icp code at the lock point after a cold start, which begins unstepped."""
+    stepped = step_icp(False, committed_tap(params, lock_vtune))
+    return raised_icp(ICP_CODE) if stepped else ICP_CODE
 
 
 # ----------------------------------------------------------------------
@@ -535,9 +546,11 @@ def main():
 
     figures = loop_figures(params)
     band, lock_vtune = params.lock_point()
+    lock_code = lock_icp(params, lock_vtune)
     figures.update({
         "lock_band": band,
         "lock_vtune_v": lock_vtune,
+        "lock_icp_code": lock_code,
         "icp_ua": params.pump_currents(ICP_CODE, False)[0] * 1e6,
         "static_offset_ps": params.static_offset_s(ICP_CODE) * 1e12,
         "drift_ppm_per_c": params.drift_ppm_per_c,
@@ -562,7 +575,7 @@ def main():
     jitter = jitter_module()
     if jitter is not None:
         result = jitter.estimate(header, netlist, vdd, workdir / "jitter",
-                                 params.loop(band, lock_vtune, ICP_CODE),
+                                 params.loop(band, lock_vtune, lock_code),
                                  band=band, vtune=lock_vtune)
         report({name: result[name] for name in ("jitter_ps", "vco_pn_3mhz_dbc", "fom_dbc_hz")})
     else:

@@ -3,7 +3,9 @@
 // ======================================================================
 
 module whirl_ctrl #(
-    parameter int GEAR_CYCLES = 160
+    parameter int GEAR_CYCLES   = 160,
+    parameter int ICP_STEP_UP   = 36,
+    parameter int ICP_STEP_DOWN = 32
 ) (
     input  logic       clk_div,
     input  logic       \ref ,
@@ -49,6 +51,7 @@ module whirl_ctrl #(
     logic [1:0] ctrl_icp;
     logic [1:0] ctrl_itail;
     logic [3:0] band_manual;
+    logic       pump_step;
 
     logic       lock_lost_toggle;
     logic       ref_lost;
@@ -77,6 +80,7 @@ module whirl_ctrl #(
         .ctrl_icp         (ctrl_icp),
         .ctrl_itail       (ctrl_itail),
         .band_manual      (band_manual),
+        .pump_step        (pump_step),
         .locked           (lock),
         .lock_lost_toggle (lock_lost_toggle),
         .ref_lost         (ref_lost),
@@ -88,7 +92,8 @@ module whirl_ctrl #(
         .band_cal         (band),
         .count_error      (count_error),
         .vtune_code       (committed),
-        .vtune_valid      (valid)
+        .vtune_valid      (valid),
+        .icp_used         (icp)
     );
 
     // ------------------------------------------------------------------
@@ -149,7 +154,7 @@ module whirl_ctrl #(
         .clk (clk_div), .rst_n (rst_sync_n), .d (vt_above), .q (vt_above_sync));
 
     // Requests and register fields
-    localparam int FIELD_WIDTH = 15;
+    localparam int FIELD_WIDTH = 16;
 
     logic [FIELD_WIDTH-1:0] fields_raw;
     logic [FIELD_WIDTH-1:0] fields_sync;
@@ -162,13 +167,15 @@ module whirl_ctrl #(
     logic       ctrl_recal_sync;
     logic       ctrl_manual_sync;
     logic [3:0] band_manual_sync;
+    logic [1:0] icp_base;
+    logic       pump_step_sync;
 
-    assign fields_raw = {band_manual, ctrl_itail, ctrl_icp, ctrl_manual, ctrl_recal,
+    assign fields_raw = {pump_step, band_manual, ctrl_itail, ctrl_icp, ctrl_manual, ctrl_recal,
                          ctrl_standby, ctrl_enable, cold, en, stby};
 
     whirl_sync #(
         .WIDTH       (FIELD_WIDTH),
-        .RESET_VALUE ({4'b1000, 2'b01, 2'b01, 1'b0, 1'b0,
+        .RESET_VALUE ({1'b1, 4'b1000, 2'b01, 2'b01, 1'b0, 1'b0,
                        1'b0, 1'b1, 1'b1, 1'b1, 1'b0})
     ) field_synchroniser (
         .clk   (clk_div),
@@ -177,7 +184,7 @@ module whirl_ctrl #(
         .q     (fields_sync)
     );
 
-    assign {band_manual_sync, itail, icp, ctrl_manual_sync, ctrl_recal_sync,
+    assign {pump_step_sync, band_manual_sync, itail, icp_base, ctrl_manual_sync, ctrl_recal_sync,
             ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync, stby_sync} = fields_sync;
 
     logic sleep_request;
@@ -290,6 +297,37 @@ module whirl_ctrl #(
         .valid      (valid),
         .hold_done  (hold_done)
     );
+
+    // ------------------------------------------------------------------
+    // Pump current step
+    // ------------------------------------------------------------------
+
+    // The pump runs one 50 uA unit above CTRL.icp while the committed tap
+    // is high, where the varactor's gain falls. The step moves only while
+    // locked and out of gear, so calibration and every acquisition run at
+    // the state they started with, and the hysteresis keeps a dithering
+    // tap from toggling it.
+    logic       icp_stepped;
+    logic       step_allowed;
+    logic [1:0] icp_raised;
+
+    assign step_allowed = mode_track && !gear && valid;
+    assign icp_raised   = icp_base[0] ? {icp_base[1], 1'b0} : 2'b10;
+
+    always_ff @(posedge clk_div or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            icp_stepped <= 1'b0;
+            icp         <= 2'b01;
+        end else begin
+            if (!valid || !pump_step_sync)
+                icp_stepped <= 1'b0;
+            else if (step_allowed && committed >= 6'(ICP_STEP_UP))
+                icp_stepped <= 1'b1;
+            else if (step_allowed && committed <= 6'(ICP_STEP_DOWN))
+                icp_stepped <= 1'b0;
+            icp <= icp_stepped ? icp_raised : icp_base;
+        end
+    end
 
     // ------------------------------------------------------------------
     // Sequencer

@@ -21,6 +21,7 @@ module whirl_regs (
     output logic [1:0] ctrl_icp,
     output logic [1:0] ctrl_itail,
     output logic [3:0] band_manual,
+    output logic       pump_step,
 
     // Status from the clk_div domain
     input  logic       locked,
@@ -34,7 +35,8 @@ module whirl_regs (
     input  logic [3:0] band_cal,
     input  logic [7:0] count_error,
     input  logic [5:0] vtune_code,
-    input  logic       vtune_valid
+    input  logic       vtune_valid,
+    input  logic [1:0] icp_used
 );
 
     // ------------------------------------------------------------------
@@ -46,8 +48,9 @@ module whirl_regs (
     localparam logic [3:0] ADDR_STATUS = 4'h2;
     localparam logic [3:0] ADDR_COUNT  = 4'h3;
     localparam logic [3:0] ADDR_VTUNE  = 4'h4;
+    localparam logic [3:0] ADDR_PUMP   = 4'h5;
 
-    localparam int STATUS_WIDTH = 27;
+    localparam int STATUS_WIDTH = 29;
 
     // ------------------------------------------------------------------
     // Status crossing
@@ -58,7 +61,7 @@ module whirl_regs (
     logic [STATUS_WIDTH-1:0] status_last;
     logic [STATUS_WIDTH-1:0] status;
 
-    assign status_raw = {vtune_valid, vtune_code, count_error, band_cal,
+    assign status_raw = {icp_used, vtune_valid, vtune_code, count_error, band_cal,
                          standby, output_on, vt_out, failed, calibrated,
                          ref_lost, lock_lost_toggle, locked};
 
@@ -94,8 +97,9 @@ module whirl_regs (
     logic [7:0] status_count;
     logic [5:0] status_vtune;
     logic       status_valid;
+    logic [1:0] status_icp;
 
-    assign {status_valid, status_vtune, status_count, status_band,
+    assign {status_icp, status_valid, status_vtune, status_count, status_band,
             status_standby, status_output_on, status_vt_out, status_failed,
             status_calibrated, status_ref_lost, status_lost_toggle,
             status_locked} = status;
@@ -123,6 +127,7 @@ module whirl_regs (
             ctrl_icp         <= 2'b01;
             ctrl_itail       <= 2'b01;
             band_manual      <= 4'b1000;
+            pump_step        <= 1'b1;
             lost_toggle_last <= 1'b0;
             lock_lost_sticky <= 1'b0;
             vt_out_sticky    <= 1'b0;
@@ -153,6 +158,9 @@ module whirl_regs (
 
             if (write && paddr == ADDR_BAND)
                 band_manual <= pwdata[3:0];
+
+            if (write && paddr == ADDR_PUMP)
+                pump_step <= pwdata[0];
         end
     end
 
@@ -172,6 +180,7 @@ module whirl_regs (
                                       lock_lost_sticky, status_locked};
             ADDR_COUNT:  read_word = status_count;
             ADDR_VTUNE:  read_word = {status_valid, 1'b0, status_vtune};
+            ADDR_PUMP:   read_word = {2'b00, status_icp, 3'b000, pump_step};
             default:     read_word = '0;
         endcase
     end

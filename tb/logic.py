@@ -46,6 +46,8 @@ CASES = (
     "target_5tenths_step",
     "temperature_ramp_up",
     "temperature_ramp_down",
+    "icp_step_ramp",
+    "icp_step_off",
     "relock_worst_tap",
     "wide_errors",
     "recalibrate",

@@ -33,7 +33,7 @@ RESET_VALUES = {
 OUTPUTS = ("band", "itail", "icp", "vt_code", "gear", "cp_en", "preset", "vco_en",
            "div_sync", "gate_en", "lock", "prdata", "pready")
 
-CTRL, BAND, STATUS, COUNT, VTUNE = range(5)
+CTRL, BAND, STATUS, COUNT, VTUNE, PUMP = range(6)
 TAP_V = 0.0143
 
 # ----------------------------------------------------------------------
@@ -1026,6 +1026,95 @@ async def temperature_ramp_up(dut):
 @logic_case
 async def temperature_ramp_down(dut):
     await ramp(dut, "temperature_ramp_down", 125.0, -40.0)
+
+
+# ======================================================================
+# Pump current step
+# ======================================================================
+
+def temperature_for(pll, vtune):
+    """Temperature at which the locked loop sits at vtune."""
+    params = pll.params
+    table_hz = params.frequency(pll.band, vtune)
+    return params.table_temp_c + (params.n * params.fref_hz / table_hz - 1) / (
+        params.drift_ppm_per_c * 1e-6)
+
+
+async def sweep_temperature(bench, start_c, end_c, cycles, steps=60):
+    """Move the temperature in even steps; True if vtune stayed in the window while locked."""
+    inside = True
+    for k in range(1, steps + 1):
+        bench.pll.temperature_c = start_c + (end_c - start_c) * k / steps
+        await bench.wait(cycles // steps)
+        inside = inside and 0.6 <= bench.pll.vtune <= 1.1
+    return inside
+
+
+async def icp_ramp(dut, name, step_on):
+    """Lock at 25 C, carry vtune four taps past the upper threshold and back."""
+    verdict = Verdict(name)
+    pll = Pll(Params.nominal(), seed=1)
+    bench = Bench(dut, pll)
+    await bench.start()
+    up = parameter(dut, "ICP_STEP_UP")
+    down = parameter(dut, "ICP_STEP_DOWN")
+    if not step_on:
+        await bench.apb(PUMP, 0x00)
+    if not (await bench.lock() and await bench.tracked()):
+        verdict.check(False, "no tracked lock")
+        await bench.stop()
+        verdict.close(bench)
+        return
+    await bench.wait(200)
+    start_tap = bench.committed()
+    verdict.check(start_tap < down, f"committed tap {start_tap} not below the lower threshold {down}")
+    home_c = pll.temperature_c
+    top_c = temperature_for(pll, tap_v(up + 4))
+    since = now_s()
+
+    inside = await sweep_temperature(bench, home_c, top_c, 3000)
+    await bench.wait(400)
+    top_tap = bench.committed()
+    top_icp = bench.value("icp")
+    top_read = await bench.apb(PUMP)
+    inside = await sweep_temperature(bench, top_c, home_c, 3000) and inside
+    await bench.wait(400)
+    end_tap = bench.committed()
+    end_read = await bench.apb(PUMP)
+
+    changes = [v for t, v in bench.changes["icp"] if t > since]
+    moments = [t for t, v in bench.changes["icp"] if t > since]
+    verdict.check(all(bench.values_between("gear", t, t)[0] == "0" and
+                      bench.values_between("lock", t, t)[0] == "1" for t in moments),
+                  "icp changed in gear or out of lock")
+    lost = [t for t, v in bench.changes["lock"] if t > since and v == "0"]
+    verdict.check(top_tap >= up, f"committed tap reached only {top_tap}, threshold {up}")
+    verdict.check(end_tap <= down, f"committed tap came back only to {end_tap}, threshold {down}")
+    if step_on:
+        verdict.check(changes == ["00", "01"], f"icp changed as {changes}, not 01 to 00 and back")
+        verdict.check(top_icp == 0b00 and top_read == 0x01,
+                      f"icp {top_icp:02b} and PUMP {top_read:#04x} at the top")
+    else:
+        verdict.check(not changes, f"icp changed as {changes} with the step off")
+        verdict.check(top_icp == 0b01 and top_read == 0x10,
+                      f"icp {top_icp:02b} and PUMP {top_read:#04x} at the top")
+    verdict.check(end_read == (0x11 if step_on else 0x10), f"PUMP reads {end_read:#04x} at the end")
+    verdict.check(not lost, f"lock lost {len(lost)} times during the ramp")
+    verdict.check(not bench.rose("div_sync", since), "loop realigned during the ramp")
+    verdict.check(inside, "vtune left the window")
+    verdict.note(f"taps {start_tap}, {top_tap}, {end_tap}, icp {' '.join(['01'] + changes)}")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@logic_case
+async def icp_step_ramp(dut):
+    await icp_ramp(dut, "icp_step_ramp", True)
+
+
+@logic_case
+async def icp_step_off(dut):
+    await icp_ramp(dut, "icp_step_off", False)
 
 
 # ======================================================================

@@ -108,10 +108,24 @@ def test_relock_cases_cover_both_signs_and_the_range():
 def test_loop_figures_pick_the_worse_end():
     params = Params.nominal()
     figures = bench.loop_figures(params)
-    ends = (figures["bandwidth_kvco_low_end_mhz"], figures["bandwidth_kvco_high_end_mhz"])
+    ends = (figures["bandwidth_low_mhz"], figures["bandwidth_high_mhz"],
+            figures["bandwidth_step_up_mhz"], figures["bandwidth_step_down_mhz"])
     assert figures["bandwidth_mhz"] in ends
-    assert math.isfinite(figures["peaking_db"])
-    assert figures["kvco_window_low_mhz_per_v"] != figures["kvco_window_high_mhz_per_v"]
+    assert figures["peaking_db"] == max(figures[f"peaking_{name}_db"]
+                                        for name in ("low", "high", "step_up", "step_down"))
+    assert figures["kvco_low_mhz_per_v"] != figures["kvco_high_mhz_per_v"]
+
+
+def test_loop_figures_raise_the_pump_at_the_top():
+    params = Params.nominal()
+    figures = bench.loop_figures(params)
+    up, _ = params.pump_currents(0, False)
+    base, _ = params.pump_currents(1, False)
+    assert figures["icp_low_ua"] == pytest.approx(0.5e6 * sum(params.pump_currents(1, False)))
+    assert figures["icp_high_ua"] / figures["icp_low_ua"] == pytest.approx(up / base)
+    band, _ = params.lock_point()
+    unstepped = params.loop(band, params.vt_hi_v, 1).bandwidth_hz() / 1e6
+    assert figures["bandwidth_high_mhz"] > 1.2 * unstepped
 
 
 # ---- Phase step against the transistor loop ---------------------------

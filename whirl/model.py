@@ -205,6 +205,64 @@ NOMINAL_BANDS = (
 
 
 # ----------------------------------------------------------------------
+# Pump current step
+# ----------------------------------------------------------------------
+# whirl_ctrl's ICP_STEP_UP and ICP_STEP_DOWN, checked against the RTL by
+# tests/test_icp_step.py. Each icp code carries 3 + !icp0 + icp1 units of
+# 50 uA, and the step adds one unit, held at code 10.
+
+ICP_STEP_UP   = 36
+ICP_STEP_DOWN = 32
+
+
+def raised_icp(code):
+    """icp code one unit above code (01 to 00, 00 and 11 to 10, 10 kept)."""
+    if not 0 <= code < 4:
+        raise ModelError(f"icp code {code} is outside 0 to 3")
+    return code & 2 if code & 1 else 2
+
+
+def step_icp(stepped, tap):
+    """Step state after the controller has seen the committed tap."""
+    if not 0 <= tap < TAPS:
+        raise ModelError(f"tap {tap} is outside 0 to {TAPS - 1}")
+    if tap >= ICP_STEP_UP:
+        return True
+    if tap <= ICP_STEP_DOWN:
+        return False
+    return stepped
+
+
+def committed_tap(params, vtune):
+    """Lower tap of the pair that brackets vtune, as the tracking commits it."""
+    scale = params.vdd / 1.80
+    code = math.floor(((vtune - params.hold_offset_v) / scale - params.tap_base_v)
+                      / params.tap_step_v)
+    return min(max(code, 0), TAPS - 1)
+
+
+def window_points(params, icp_code):
+    """(name, vtune, icp code) where the loop can run inside the vtune window.
+
+    Both ends of the window, with every code that the step can hold there,
+    and the two edges of the hysteresis, each with the code that runs up
+    to it."""
+    low, high = params.vt_lo_v, params.vt_hi_v
+    raised = raised_icp(icp_code)
+    points = []
+    for name, vtune in (("low", low), ("high", high)):
+        tap = committed_tap(params, vtune)
+        states = {step_icp(False, tap), step_icp(True, tap)}
+        for stepped in sorted(states):
+            suffix = "_raised" if stepped and len(states) == 2 else ""
+            points.append((name + suffix, vtune, raised if stepped else icp_code))
+    edges = (("step_up", params.tap_v(ICP_STEP_UP) + params.hold_offset_v, icp_code),
+             ("step_down", params.tap_v(ICP_STEP_DOWN + 1) + params.hold_offset_v, raised))
+    points += [(name, vtune, code) for name, vtune, code in edges if low < vtune < high]
+    return points
+
+
+# ----------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------
 # State (v1, v2): v1 on C1 behind R1, v2 = vtune on C2. Between events the

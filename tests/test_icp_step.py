@@ -1,0 +1,65 @@
+# ======================================================================
+# test_icp_step.py  Pump current step against whirl_ctrl
+# ======================================================================
+import re
+from pathlib import Path
+
+import pytest
+
+from whirl import model
+from whirl.model import ModelError, Params
+
+CTRL = Path(__file__).resolve().parent.parent / "rtl" / "whirl_ctrl.sv"
+
+
+def sv_parameter(text, name):
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", text)
+    if len(found) != 1:
+        raise ValueError(f"parameter {name} appears {len(found)} times")
+    return int(found[0])
+
+
+def test_thresholds_match_the_rtl():
+    text = CTRL.read_text()
+    assert sv_parameter(text, "ICP_STEP_UP") == model.ICP_STEP_UP
+    assert sv_parameter(text, "ICP_STEP_DOWN") == model.ICP_STEP_DOWN
+
+
+def test_thresholds_leave_hysteresis():
+    assert 2 <= model.ICP_STEP_UP - model.ICP_STEP_DOWN <= 8
+
+
+def test_reader_refuses_a_missing_parameter():
+    with pytest.raises(ValueError):
+        sv_parameter("module whirl_ctrl #(parameter int GEAR_CYCLES = 160) ();", "ICP_STEP_UP")
+
+
+def test_raised_codes():
+    assert [model.raised_icp(code) for code in range(4)] == [0b10, 0b00, 0b10, 0b10]
+    with pytest.raises(ModelError):
+        model.raised_icp(4)
+
+
+def test_step_hysteresis_both_ways():
+    up, down = model.ICP_STEP_UP, model.ICP_STEP_DOWN
+    assert model.step_icp(False, up) and not model.step_icp(False, up - 1)
+    assert not model.step_icp(True, down) and model.step_icp(True, down + 1)
+    with pytest.raises(ModelError):
+        model.step_icp(False, 64)
+
+
+def test_committed_tap_known_answer():
+    params = Params.nominal()
+    assert model.committed_tap(params, params.tap_v(40) + 0.005) == 40
+    assert model.committed_tap(params, params.tap_v(40) - 0.005) == 39
+    low = Params(band_vtunes_v=params.band_vtunes_v, band_hz=params.band_hz, vdd=1.71)
+    assert model.committed_tap(low, low.tap_v(40) + 0.005) == 40
+
+
+def test_window_points_codes():
+    params = Params.nominal()
+    points = {name: (vtune, code) for name, vtune, code in model.window_points(params, 1)}
+    assert points["low"] == (params.vt_lo_v, 1)
+    assert points["high"] == (params.vt_hi_v, 0)
+    assert points["step_up"][1] == 1 and points["step_down"][1] == 0
+    assert points["step_down"][0] < points["step_up"][0]
