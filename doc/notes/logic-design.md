@@ -37,7 +37,7 @@ The ports are listed in the following table with their values during reset.
 | prdata[7:0] | out | 0 | read data, registered in the setup phase |
 | pready | out | 1 | tied high, no wait states |
 | band[3:0] | out | 1000 | capacitor bank code |
-| itail[1:0], icp[1:0] | out | 01, 01 | tail and pump trims from CTRL |
+| itail[1:0], icp[1:0] | out | 01, 01 | tail trim from CTRL, pump current from CTRL and the pump step (section 6) |
 | vt_code[5:0] | out | 32 | whirl_vtdac tap |
 | gear | out | 0 | pump current × 4, R1 halved |
 | cp_en | out | 0 | pump enable |
@@ -88,7 +88,18 @@ When lock asserts, whirl_track runs a 6-bit successive approximation on vt_above
 
 The valid bit is set by the first commit and cleared by reset, recalibration, a cold start and any change of band. Whenever the preset is closed, vt_code is the committed code if it is valid and code 32 otherwise. At standby entry with the loop closed, a calibrated band and the valid bit clear, the approximation runs before the pump is disabled. Its result is committed after 8 clean cycles, with wide ignored because the loop may still be settling.
 
-## 6 Registers
+## 6 Pump current step
+
+The lock band's gain falls toward the top of the vtune window, most at ff (about 102 MHz/V at 0.6 V and 50 MHz/V at 1.1 V), so a fixed pump current leaves Icp times Kvco well under the loop's plan there. The controller therefore runs the pump one 50 µA unit above CTRL.icp while the committed tap is high. The thresholds are parameters of whirl_ctrl and are listed in the following table.
+
+| Parameter | Value | Function |
+|---|---|---|
+| ICP_STEP_UP | 36 | the step is taken once the committed code is at or above it (0.915 V at 1.8 V) |
+| ICP_STEP_DOWN | 32 | the step is dropped once the committed code is at or below it (0.858 V at 1.8 V) |
+
+The raised code is 00 for CTRL.icp 01, and 10 for 00, 11 and 10, so code 10 stays where it is. The step is evaluated only in LOCKED with gear low and a valid committed code, so it moves at a committed tracking step, or at the end of gear when the code was committed earlier. Calibration, its vtune check and every acquisition run with the state they started with. The state is cleared with the valid bit (reset, recalibration, a cold start, a band change) and while PUMP.step is low, and it is kept through loss of lock, loss of reference and standby, where vtune is held on the committed tap. The four taps of hysteresis (57 mV, about 8 °C of drift at ff) are far wider than the one-code dither of the tracking, whose committed code is already the lower of the pair. icp is registered, so the two bits change on the same edge.
+
+## 7 Registers
 
 The registers are 8 bits wide at byte addresses. They are listed in the following table.
 
@@ -99,6 +110,7 @@ The registers are 8 bits wide at byte addresses. They are listed in the followin
 | 0x2 | STATUS | read only, bits 1 and 5 cleared by writing 1 | 0x00 |
 | 0x3 | COUNT | read only | 0x00 |
 | 0x4 | VTUNE | read only | 0x00 |
+| 0x5 | PUMP | bit 0 read and write, bits 5:4 read only | 0x01 |
 
 The fields of CTRL are listed in the following table.
 
@@ -111,7 +123,14 @@ The fields of CTRL are listed in the following table.
 | 5:4 | icp | pump current trim |
 | 7:6 | itail | tail current trim |
 
-BAND holds the manual code in bits 3:0 and reads back the band in use in bits 7:4. VTUNE reads the committed code in bits 5:0 and the valid bit in bit 7. The fields of STATUS are listed in the following table.
+BAND holds the manual code in bits 3:0 and reads back the band in use in bits 7:4. VTUNE reads the committed code in bits 5:0 and the valid bit in bit 7. CTRL has no free bit, so the pump step has a register of its own. The fields of PUMP are listed in the following table.
+
+| Bits | Field | Function |
+|---|---|---|
+| 0 | step | pump current step enabled (section 6), reset 1 |
+| 5:4 | icp | pump code in use, read back |
+
+The fields of STATUS are listed in the following table.
 
 | Bit | Field | Function |
 |---|---|---|
@@ -124,9 +143,9 @@ BAND holds the manual code in bits 3:0 and reads back the band in use in bits 7:
 | 6 | output on | gate_en |
 | 7 | standby | the standby flip-flop is set |
 
-Status crosses into pclk through whirl_sync. A word is taken only when two successive samples agree, so COUNT and VTUNE are never read half updated. Recalibration crosses as a toggle, and the other CTRL and BAND fields as levels, so icp and itail may pass one cycle of a mixed code when they are written while the loop runs.
+Status crosses into pclk through whirl_sync. A word is taken only when two successive samples agree, so COUNT and VTUNE are never read half updated. Recalibration crosses as a toggle, and the other CTRL and BAND fields as levels, so icp and itail may pass one cycle of a mixed code when they are written while the loop runs. PUMP.step crosses as a level with the CTRL fields, and the icp in use returns with the status.
 
-## 7 Verification
+## 8 Verification
 
 `python3 tb/logic.py` runs the reset test and then the cocotb bench (cocotb 2.1, Icarus 13 with -g2012) on whirl_ctrl, closed around the edge-by-edge model whirl.model with Params.nominal() through whirl.cosim. The bench prints one line per case, `failures` and `unknown_outputs`, and has no corners because the logic and the model's nominal figures are the same at every corner. Every wait in a case is bounded by a count of reference cycles, and a case whose wait runs out fails with the reason. The counts are listed in the following table. Those that depend on the vtune check are read from the controller's parameters at the start of each case.
 
@@ -166,23 +185,28 @@ The cases set the band table of the model with tb/plant.py and are listed in the
 | en_low_search, en_low_locked | en low during the search and while locked, then a cold start |
 | target_3tenths_step to target_5tenths_step | target 0.3, 0.4 and 0.5 step from band 7 at 16 reference phases, 22 and 40 MHz steps of both signs |
 | temperature_ramp_up, _down | ramp between -40 and 125 C after calibration: no realignment, flag set only if vtune left the window |
+| icp_step_ramp | lock at 25 C (tap 26), then a temperature ramp that carries the committed code to ICP_STEP_UP + 4 and back: exactly one change of icp each way (01 to 00 and back), each in lock with gear low, no loss of lock, no realignment, PUMP read back |
+| icp_step_off | the same ramp with PUMP.step written 0 before lock: icp stays 01 |
 | relock_worst_tap | comparator 10 mV high and lock point 9 mV above tap 41, so tap 40 is held 23 mV low for 5 us of standby: within 5 ps 2 us after the exit, residual swept over a VCO period |
 | wide_errors | reference phase steps of ±1 to 9 ns: lock drops exactly when two wide cycles fall in 16 |
 | recalibrate, manual_band | register-driven recalibration and manual band |
 
 The model can only see vco_en rise at an edge, so standby_late_reference stops the reference at the exit itself rather than during the standby. A target case passes when the loop locks with neither vt_lo nor vt_hi asserted and vtune inside 0.4 to 1.3 V. cold_start, standby_step_phases and relock_worst_tap print their figures after the verdict. The settling figures use the model's own test, 16 successive phase errors within 5 ps of the static offset.
 
-## 8 Results
+## 9 Results
 
-The results below come from `python3 tb/logic.py` (build/runs/logic) on whirl.model with Params.nominal(), in about 2 minutes of one core. They are listed in the following table.
+The results below come from `python3 tb/logic.py --dir build/runs/icpgain/logic` on whirl.model with Params.nominal(), in about 2.5 minutes of one core. They are listed in the following table.
 
 | Figure | Value |
 |---|---|
-| failures | 0 of 35 cases |
+| failures | 0 of 37 cases |
 | unknown_outputs | 0 of 30 output bits |
 | cold start, reset to lock | 10.93 us, band 7, vtune 0.776 V |
-| cold start, reset to within 5 ps of lock | 10.24 us |
-| held tap from vtune, standby at 32 phases around a tracking step | 4.6 mV at most |
-| within 5 ps of lock after a standby exit with the tap held 23.3 mV low | 0.53 to 1.25 us over residuals of -208 to +156 ps |
+| cold start, reset to within 5 ps of lock | 10.07 us |
+| held tap from vtune, standby at 32 phases around a tracking step | 4.7 mV at most |
+| within 5 ps of lock after a standby exit with the tap held 23.3 mV low | 0.53 to 1.22 us over residuals of -208 to +156 ps |
+| committed taps and icp in icp_step_ramp | 26, 40, 26, and icp 01, 00, 01 |
+
+relock_worst_tap holds tap 40, above ICP_STEP_UP, so its relocks run at the raised code 00. The same three cases on the tree before the pump step gave 10.07 us, 4.7 mV and 0.62 to 1.31 us, so only the relock moved with the step.
 
 With tests/faults/bandcal_skip_vtune_check.patch applied, the bench reports 6 failures: cal_fail_above_band0 and cal_fail_below_band15 (calibration no longer fails), ref_loss_realign_recheck (no second check) and the three target cases.

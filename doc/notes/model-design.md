@@ -56,11 +56,11 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 
 ## 4 Loop figures
 
-The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2, icp code 01, and the lock band's Kvco at both ends of the vtune window (the vtmon trips). The worse of the two is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the larger peaking. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
+The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2 and the lock band's Kvco, at every point of the vtune window where the controller's pump step (logic-design.md, section 6) sets the current. These are both ends of the window (the vtmon trips) and both edges of the step's hysteresis: CTRL.icp 01 at 0.6 V and up to the tap ICP_STEP_UP, and the raised code 00 down to the tap ICP_STEP_DOWN + 1 and at 1.1 V. An end that falls inside the hysteresis is taken with both codes. Each code's current is the pump bench's measurement at the corner (code 00 directly, codes 01 and 10 as their ratios to it). The worst point is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the largest peaking. Each point's figures follow under its name (bandwidth_low_mhz, peaking_high_db, icp_step_up_ua and so on). The thresholds and the code mapping sit in whirl.model beside the RTL's parameters, and tests/test_icp_step.py reads the parameters from whirl_ctrl to keep the two equal. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
 
 Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). Cold start is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed.
 
-The jitter figures (jitter_ps, vco_pn_3mhz_dbc, fom_dbc_hz) come from the estimate of benches/jitter.py, given the fitted linear loop at the lock band and lock vtune. They are estimates from simulated sensitivities and device noise, not from a noisy run.
+The jitter figures (jitter_ps, vco_pn_3mhz_dbc, fom_dbc_hz) come from the estimate of benches/jitter.py, given the fitted linear loop at the lock band and lock vtune, with the icp code that a cold start selects there (lock_icp_code). They are estimates from simulated sensitivities and device noise, not from a noisy run.
 
 ## 5 Limits of the model
 
