@@ -97,7 +97,7 @@ The lock band's gain falls toward the top of the vtune window, most at ff (about
 | ICP_STEP_UP | 36 | the step is taken once the committed code is at or above it (0.915 V at 1.8 V) |
 | ICP_STEP_DOWN | 32 | the step is dropped once the committed code is at or below it (0.858 V at 1.8 V) |
 
-The raised code is 00 for CTRL.icp 01, and 10 for 00, 11 and 10, so code 10 stays where it is. The step is evaluated only in LOCKED with gear low and a valid committed code, so it moves at a committed tracking step, or at the end of gear when the code was committed earlier. Calibration, its vtune check and every acquisition run with the state they started with. The state is cleared with the valid bit (reset, recalibration, a cold start, a band change) and while PUMP.step is low, and it is kept through loss of lock, loss of reference and standby, where vtune is held on the committed tap. The four taps of hysteresis (57 mV, about 8 °C of drift at ff) are far wider than the one-code dither of the tracking, whose committed code is already the lower of the pair. icp is registered, so the two bits change on the same edge.
+The raised code is 00 for CTRL.icp 01, and 10 for 00, 11 and 10, so code 10 stays where it is. The step is evaluated only in LOCKED with gear low and a valid committed code, so it moves at a committed tracking step, or at the end of gear when the code was committed earlier. Calibration, its vtune check and every acquisition run with the state they started with. The state is cleared with the valid bit (reset, recalibration, a cold start, a band change) and while PUMP.step is low, and it is kept through loss of lock, loss of reference and standby, where vtune is held on the committed tap. The four taps of hysteresis (57 mV at 1.8 V, about 15 °C of drift at ff and tt) are far wider than the one-code dither of the tracking, whose committed code is already the lower of the pair. icp is registered, so the two bits change on the same edge.
 
 ## 7 Registers
 

@@ -8,7 +8,7 @@ At ff the model bench gave bandwidth_mhz = 1.37 MHz (limit 1.5 to 4 MHz) and pea
 
 The lock band's gain falls from 102 MHz/V at 0.6 V to 50 MHz/V at 1.1 V at ff (96 to 63 MHz/V at tt, 80 to 78 MHz/V at ss), as the varactor's C-V curve flattens above about 0.9 V. Icp times R1 holds over the corners, so the loop gain follows Kvco, and at 1.1 V Icp times Kvco is 9.4 mA·MHz/V (188 µA at icp code 01), two thirds of the planned 14 mA·MHz/V. The crossover then falls toward the zero, the damping drops, and the peaking rises above 1.5 dB. At the ff lock point (0.85 V) the loop has about 2.5 MHz and 1.0 dB.
 
-The window ends are where the loop runs after calibration once the temperature moves, because the band table drifts by about -140 to -250 ppm/°C and the band is not searched again while locked.
+The window ends are where the loop runs after calibration once the temperature moves, because the band table drifts by -130 to -145 ppm/°C (the runs of section 4) and the band is not searched again while locked.
 
 ## 3 Fix
 
