@@ -450,7 +450,7 @@ def on_time(header, netlist, vdd, workdir):
         "* kit buffers as source impedance",
         "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
-        "Xpfd ref div up upb dn dnb wide vdd 0 whirl_pfd",
+        "Xpfd ref div 0 up upb dn dnb wide vdd 0 whirl_pfd",
         "Xcp up upb dn dnb vdd 0 0 0 vdd iref vhold vt vdd 0 whirl_cp",
         "Vvt vt 0 0.85",
         f".tran 5p {stop:.6e} 0 10p",

@@ -287,7 +287,7 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
         "* ---- Transistor blocks, wired as in whirl_pll ----",
         "Xbias ibias iref vg vpre vbvar vdd 0 whirl_bias",
         "Xref ref_in ref vdd 0 whirl_refbuf",
-        "Xpfd ref clk_div up upb dn dnb wide vdd 0 whirl_pfd",
+        "Xpfd ref clk_div 0 up upb dn dnb wide vdd 0 whirl_pfd",
         "Xcp up upb dn dnb cp_en preset gear icp1 icp0 iref vhold vtune vdd 0 whirl_cp",
         "Xlpf vtune gear vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",

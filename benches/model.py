@@ -113,7 +113,7 @@ def pfd_on_time(header, netlist, vdd, use_bias, workdir):
         "* kit buffers as source impedance",
         "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
-        "Xpfd ref div up upb dn dnb wide vdd 0 whirl_pfd",
+        "Xpfd ref div 0 up upb dn dnb wide vdd 0 whirl_pfd",
         "* controller input register clocked by div",
         "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
         "Xcp up upb dn dnb vdd 0 0 0 0 iref vhold vt vdd 0 whirl_cp",

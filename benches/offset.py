@@ -86,7 +86,7 @@ def pump_chain(ref, div):
         "ad=1.45 as=1.45 pd=12.9 ps=12.9",
         "XCvg vg 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
         "XCvb vbvar 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
-        f"Xpfd {ref} {div} up upb dn dnb wide vdd 0 whirl_pfd",
+        f"Xpfd {ref} {div} 0 up upb dn dnb wide vdd 0 whirl_pfd",
         "Xcp up upb dn dnb cp_en 0 0 icp1 icp0 iref vpre vtune vdd 0 whirl_cp",
         "Xlpf vtune 0 vdd 0 whirl_lpf",
         "Xmon vtune lo hi vdd 0 whirl_vtmon",

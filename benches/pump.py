@@ -219,7 +219,7 @@ def pfd_run(header, netlist, vdd, use_bias, use_hold, workdir):
         "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
         "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
         "Vpfd vdd vdd_pfd 0",
-        "Xpfd ref div up upb dn dnb wide vdd_pfd 0 whirl_pfd",
+        "Xpfd ref div 0 up upb dn dnb wide vdd_pfd 0 whirl_pfd",
         "* controller input register clocked by div",
         "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
         "Vcp vdd vdd_cp 0",

@@ -2,7 +2,7 @@
 * whirl_pfd.spice  Tri-state phase-frequency detector with lock flag
 * ======================================================================
 
-.subckt whirl_pfd ref div up upb dn dnb wide vdd vss
+.subckt whirl_pfd ref div clr up upb dn dnb wide vdd vss
 
 * ---- Phase detector -------------------------------------------------
 XFu     ref vdd rstb vss vss vdd vdd qu qub sky130_fd_sc_hd__dfrbp_1
@@ -12,8 +12,16 @@ XFd     div vdd rstb vss vss vdd vdd qd qdb sky130_fd_sc_hd__dfrbp_1
 * Two buffers after the AND hold both outputs on for about 0.35 ns at
 * zero error (0.26 ns at ff, 0.49 ns at ss), which keeps the pump out of
 * its dead zone.
+* clr (rst2 of the divider) holds both flip-flops reset while the
+* dividers are held, so the reference edge that releases them is ignored
+* and the first pair is the next reference edge with the first divided
+* edge. rst2 falls a sampler delay and up to half a tank period after
+* that edge, and the gate and both buffers add their delay before rstb
+* rises. The single gate input keeps the added load on rst2 to about 2 fF.
 
-XNr     qu qd vss vss vdd vdd nrst sky130_fd_sc_hd__nand2_1
+XNr     qu qd clr vss vss vdd vdd nrst sky130_fd_sc_hd__a21oi_1
+Cwclr   clr vss 4f
+* estimated wire load, 20 um route from the divider
 XBr1    nrst  vss vss vdd vdd nrst1 sky130_fd_sc_hd__buf_1
 XBr2    nrst1 vss vss vdd vdd rstb  sky130_fd_sc_hd__buf_1
 

@@ -28,7 +28,7 @@ Xdiv12  clk_half clkp clkn ref div_sync rst2 clk_div vdd vss   whirl_div12
 * Phase detector, pump, filter and vtune window
 * ---------------------------------------------------------------------
 Xref    ref_in ref vdd vss                                     whirl_refbuf
-Xpfd    ref clk_div up upb dn dnb wide vdd vss                 whirl_pfd
+Xpfd    ref clk_div rst2 up upb dn dnb wide vdd vss            whirl_pfd
 Xcp     up upb dn dnb cp_en preset gear icp1 icp0 iref vhold vtune vdd vss
 +                                                              whirl_cp
 Xlpf    vtune gear vdd vss                                     whirl_lpf

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The phase detector (whirl_pfd) is a tri-state PFD made of two kit flip-flops (sky130_fd_sc_hd__dfrbp_1) with D tied high. ref sets the up flip-flop and div sets the down flip-flop, so up is asserted while ref leads div. A NAND of both outputs and two kit buffers reset them, which holds both outputs on for 260 to 490 ps at zero error and keeps the pump out of its dead zone. Four inverters drive up, upb, dn and dnb from the true and complement outputs.
+The phase detector (whirl_pfd) is a tri-state PFD made of two kit flip-flops (sky130_fd_sc_hd__dfrbp_1) with D tied high. ref sets the up flip-flop and div sets the down flip-flop, so up is asserted while ref leads div. An AND-NOR gate (sky130_fd_sc_hd__a21oi_1) of both outputs and two kit buffers reset them, which holds both outputs on for 260 to 490 ps at zero error and keeps the pump out of its dead zone. The third input of that gate is clr, which whirl_pll drives from rst2 of the divider. It holds both flip-flops reset while the dividers are held, so the reference edge that releases them is ignored and the first pair is the next reference edge with the first divided edge (see the note "model: relock from standby misses 2 µs at ss and ff", section 5). Four inverters drive up, upb, dn and dnb from the true and complement outputs.
 
 The lock-window flag wide is made inside the PFD. A poly-and-MIM RC with a fast discharge asserts a long flag when either output stays on for longer than about 1.2 ns. A one-shot started by the leading edge of each cycle opens a window of about 2.3 ns, timed by a second RC of the same kind. The long flag is caught during the window and copied into the wide flip-flop when the window closes. wide therefore changes about 2.5 ns after the leading edge of the cycle that it describes and holds for a whole reference cycle, so a register clocked on the rising div edge reads it with at least 5 ns of margin at 9 ns of error.
 
@@ -19,6 +19,7 @@ The ports of the four cells are listed in the following table. Digital levels ar
 | Cell | Port | Direction | Function |
 |---|---|---|---|
 | whirl_pfd | ref, div | in | buffered reference and divided VCO |
+| whirl_pfd | clr | in | high holds both flip-flops reset (rst2 of whirl_div12, vss in the block benches) |
 | whirl_pfd | up, upb | out | up request and its complement (up high while ref leads div) |
 | whirl_pfd | dn, dnb | out | down request and its complement |
 | whirl_pfd | wide | out | high for a whole cycle after a cycle whose up or dn pulse exceeded about 1.2 ns |
