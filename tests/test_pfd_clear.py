@@ -1,0 +1,81 @@
+# ======================================================================
+# test_pfd_clear.py  Known-answer tests of the PFD clear check
+# ======================================================================
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from whirl.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+CASES = [(10e-9, 0.6e-9)]
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("bench_pfd_clear",
+                                                  ROOT / "benches" / "pfd_clear.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load()
+
+
+def pulses(time, spans):
+    wave = np.zeros_like(time)
+    for start, stop in spans:
+        wave[(time >= start) & (time < stop)] = VDD
+    return wave
+
+
+def table(up, dn, rstb_low, rst2=((9.5e-9, 10.3e-9),)):
+    """One realignment: releasing edge at 10 ns, first divided edge at 19.8 ns."""
+    time = np.arange(0, 40e-9, 5e-12)
+    return {
+        "time": time,
+        "v(refo)": pulses(time, [(t, t + 5e-9) for t in (10e-9, 20e-9, 30e-9)]),
+        "v(sync)": pulses(time, [(9.4e-9, 11.4e-9)]),
+        "v(div)": pulses(time, [(19.8e-9, 24.8e-9), (29.8e-9, 34.8e-9)]),
+        "v(rst2)": pulses(time, rst2),
+        "v(up)": pulses(time, up),
+        "v(dn)": pulses(time, dn),
+        "v(xpfd.rstb)": VDD - pulses(time, rstb_low),
+    }
+
+
+def test_releasing_edge_ignored():
+    run = table(up=[(20.3e-9, 20.65e-9)], dn=[(20.1e-9, 20.65e-9)],
+                rstb_low=[(9.6e-9, 10.45e-9), (20.5e-9, 20.6e-9)])
+    [record] = bench.judge(run, CASES, VDD)
+    assert record["faults"] == []
+    assert record["asserted"]
+    assert record["margin_s"] == pytest.approx(0.45e-9, abs=10e-12)
+    assert record["release_s"] == pytest.approx(0.3e-9, abs=10e-12)
+    assert record["residual_s"] == pytest.approx(-0.2e-9, abs=10e-12)
+
+
+def test_releasing_edge_taken_is_a_fault():
+    # UP set by the releasing edge and paired with the first divided edge
+    run = table(up=[(10.3e-9, 20.45e-9)], dn=[(20.1e-9, 20.45e-9)],
+                rstb_low=[(9.6e-9, 9.9e-9), (20.35e-9, 20.4e-9)])
+    [record] = bench.judge(run, CASES, VDD)
+    assert "PFD not idle before the first pair" in record["faults"]
+    assert record["late_up"] == 1
+
+
+def test_pulse_at_the_clear_release_is_a_fault():
+    run = table(up=[(10.5e-9, 10.7e-9), (20.3e-9, 20.65e-9)], dn=[(20.1e-9, 20.65e-9)],
+                rstb_low=[(9.6e-9, 10.45e-9), (20.5e-9, 20.6e-9)])
+    [record] = bench.judge(run, CASES, VDD)
+    assert "pulse at the clear's release" in record["faults"]
+
+
+def test_missing_release_fails():
+    run = table(up=[(20.3e-9, 20.65e-9)], dn=[(20.1e-9, 20.65e-9)],
+                rstb_low=[(9.6e-9, 10.45e-9)], rst2=())
+    with pytest.raises(SimulationError):
+        bench.judge(run, CASES, VDD)
