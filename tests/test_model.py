@@ -68,13 +68,13 @@ def test_charge_per_cycle_is_the_pump_pulses():
     # realign on a divided edge, as the controller does
     pll.realign_residual_s = 300e-12
     pll.div_sync = True
+    charge = params.c1_f * pll.v1 + params.c2_f * pll.v2
     while True:
         time, name = pll.next_edge()
         pll.div_sync = False
         if name == "div":
             break
         ref_at = time
-        charge = params.c1_f * pll.v1 + params.c2_f * pll.v2
     assert time - ref_at == pytest.approx(300e-12, abs=1e-15)
 
     while pll.next_edge()[1] != "ref":
@@ -83,6 +83,26 @@ def test_charge_per_cycle_is_the_pump_pulses():
     up, down = params.pump_currents(1, False)
     expected = up * (time - ref_at + params.pfd_on_s) - down * params.pfd_on_s
     assert delivered == pytest.approx(expected, rel=1e-6)
+
+
+def test_releasing_reference_edge_is_ignored():
+    params = dataclasses.replace(Params.nominal(), pfd_on_s=264e-12)
+    pll = locked_pll(params)
+    while pll.next_edge()[1] != "div":
+        pass
+
+    # residual beyond the on-time, pump off so that the phase stays put
+    pll.cp_en = False
+    pll.realign_residual_s = -296e-12
+    pll.div_sync = True
+    held_at = pll.time
+    while pll.next_edge()[1] != "div":
+        pll.div_sync = False
+    for _ in range(8):
+        pll.next_edge()
+    errors = [error for t, error in pll.errors if t > held_at]
+    assert len(errors) == 4
+    assert errors == pytest.approx([-296e-12] * 4, abs=2e-12)
 
 
 def test_static_offset_from_mismatch_and_on_time():

@@ -165,9 +165,11 @@ def test_step_settling_matches_first_comparison():
     assert times[-1] <= SETTLING["record_end_s"]
     assert 0 < result["settle_s"] < SETTLING["record_end_s"] - SETTLING["release_s"]
 
-    # a larger first error settles later
-    later = bench.step_settling(params, dict(start, first_offset_s=-700e-12), SETTLING)
-    assert later["settle_s"] > result["settle_s"]
+    # an error beyond the PFD on-time is compared on the same edges, without a slip
+    wider = bench.step_settling(params, dict(start, first_offset_s=-700e-12), SETTLING)
+    assert wider["time_s"][0] == pytest.approx(times[0], abs=1e-12)
+    assert wider["offset_s"][0] == pytest.approx(-700e-12, abs=0.1e-12)
+    assert np.max(np.abs(wider["offset_s"])) < 701e-12
 
 
 def test_step_settling_garbled_definition():

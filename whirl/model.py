@@ -332,6 +332,7 @@ class Pll:
         self.wide_at = math.inf
         self.vco_on_at = 0.0
         self.last_ref = -math.inf
+        self.release_at = -math.inf
         self.realign_div_at = math.inf
         self.last_reset_at = -math.inf
         self.held = False
@@ -361,11 +362,16 @@ class Pll:
         residual = self.realign_residual_s
         if residual is None:
             residual = self.random.uniform(self.params.realign_low_s, self.params.realign_high_s)
-        # The preload puts the first divided edge one reference period after
-        # the releasing edge, so the PFD sees that edge's UP pulse unpaired.
+        period = 1.0 / self.params.fref_hz
         release = self._next_ref_after(self.time + self.params.sync_setup_s)
-        first = release + 1.0 / self.params.fref_hz + residual
-        self.realign_div_at = min(first, self.time + self.params.timeout_restart_s)
+        restart = self.time + self.params.timeout_restart_s
+        self.realign_div_at = min(release + period + residual, restart)
+
+        # rst2 holds the PFD cleared until the dividers are released, so the
+        # releasing edge is ignored and the first divided edge pairs with the
+        # next reference edge. A time-out releases a period before its restart.
+        self.release_at = min(release, restart - period)
+        self._pfd_clear()
 
     # ---- Reference -----------------------------------------------------
 
@@ -471,6 +477,11 @@ class Pll:
         self.last_reset_at = self.pfd.reset_at
         self.pfd = Pfd(lead_at=self.pfd.lead_at)
 
+    def _pfd_clear(self):
+        if self.pfd.up or self.pfd.down:
+            self.pfd.reset_at = self.time
+            self._pfd_reset()
+
     def _wide_close(self):
         """Register wide: an output has been on longer than the threshold."""
         pfd = self.pfd
@@ -518,7 +529,8 @@ class Pll:
 
             if name == "ref":
                 self.last_ref = t
-                self._pfd_edge("ref", t)
+                if t > self.release_at:
+                    self._pfd_edge("ref", t)
                 self._update_flags()
                 return t, "ref"
             if name == "realign":

@@ -21,7 +21,7 @@ The leading edge of each PFD cycle opens a window of wide_window_s. When it clos
 
 The oscillator runs at f(band, vtune) (1 + drift (T - T_table)), with f interpolated linearly in the band table and held at its end values outside it. The VCO phase is integrated over each segment by six-point Gauss-Legendre quadrature, and a divided edge falls where the phase reaches N = 24 cycles since the last one. vco_en low stops the phase, and after vco_en rises the oscillator starts vco_start_s later.
 
-A rising div_sync holds the dividers. The first reference edge more than sync_setup_s after it releases them, and the preload puts the first divided edge one reference period later plus the realignment residual. Without a reference edge, the first divided edge comes timeout_restart_s after the sync. The residual is drawn uniformly from the measured range with the seed of the Pll, unless the test hook realign_residual_s fixes it.
+A rising div_sync holds the dividers. The first reference edge more than sync_setup_s after it releases them, and the preload puts the first divided edge one reference period later plus the realignment residual. Without a reference edge, the first divided edge comes timeout_restart_s after the sync. The residual is drawn uniformly from the measured range with the seed of the Pll, unless the test hook realign_residual_s fixes it. The PFD is cleared at the rising div_sync and ignores every reference edge up to and including the releasing edge, as rst2 holds whirl_pfd cleared until the dividers are released. The first divided edge therefore pairs with the next reference edge. After a time-out the clear ends one reference period before the first divided edge.
 
 vt_lo and vt_hi compare vtune with the vtmon trips, with half the measured hysteresis either way. The taps of whirl_vtdac sit at (tap_base_v + k tap_step_v) vdd / 1.8 V, and vt_above compares vtune with the selected tap plus the comparator offset. The flags are updated at every returned edge.
 
