@@ -9,8 +9,8 @@ XFu     ref vdd rstb vss vss vdd vdd qu qub sky130_fd_sc_hd__dfrbp_1
 XFd     div vdd rstb vss vss vdd vdd qd qdb sky130_fd_sc_hd__dfrbp_1
 
 * ---- Reset path -----------------------------------------------------
-* Two buffers after the AND hold both outputs on for about 0.35 ns at
-* zero error (0.26 ns at ff, 0.49 ns at ss), which keeps the pump out of
+* Two buffers after the AND hold both outputs on for about 0.36 ns at
+* zero error (0.27 ns at ff, 0.52 ns at ss), which keeps the pump out of
 * its dead zone.
 * clr (rst2 of the divider) holds both flip-flops reset while the
 * dividers are held, so the reference edge that releases them is ignored

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The phase detector (whirl_pfd) is a tri-state PFD made of two kit flip-flops (sky130_fd_sc_hd__dfrbp_1) with D tied high. ref sets the up flip-flop and div sets the down flip-flop, so up is asserted while ref leads div. An AND-NOR gate (sky130_fd_sc_hd__a21oi_1) of both outputs and two kit buffers reset them, which holds both outputs on for 260 to 490 ps at zero error and keeps the pump out of its dead zone. The third input of that gate is clr, which whirl_pll drives from rst2 of the divider. It holds both flip-flops reset while the dividers are held, so the reference edge that releases them is ignored and the first pair is the next reference edge with the first divided edge (see the note "model: relock from standby misses 2 µs at ss and ff", section 5). Four inverters drive up, upb, dn and dnb from the true and complement outputs.
+The phase detector (whirl_pfd) is a tri-state PFD made of two kit flip-flops (sky130_fd_sc_hd__dfrbp_1) with D tied high. ref sets the up flip-flop and div sets the down flip-flop, so up is asserted while ref leads div. An AND-NOR gate (sky130_fd_sc_hd__a21oi_1) of both outputs and two kit buffers reset them, which holds both outputs on for 270 to 520 ps at zero error and keeps the pump out of its dead zone. The third input of that gate is clr, which whirl_pll drives from rst2 of the divider. It holds both flip-flops reset while the dividers are held, so the reference edge that releases them is ignored and the first pair is the next reference edge with the first divided edge (see the note "model: relock from standby misses 2 µs at ss and ff", section 5). Four inverters drive up, upb, dn and dnb from the true and complement outputs.
 
 The lock-window flag wide is made inside the PFD. A poly-and-MIM RC with a fast discharge asserts a long flag when either output stays on for longer than about 1.2 ns. A one-shot started by the leading edge of each cycle opens a window of about 2.3 ns, timed by a second RC of the same kind. The long flag is caught during the window and copied into the wide flip-flop when the window closes. wide therefore changes about 2.5 ns after the leading edge of the cycle that it describes and holds for a whole reference cycle, so a register clocked on the rising div edge reads it with at least 5 ns of margin at 9 ns of error.
 
@@ -85,6 +85,8 @@ Each figure comes from `python3 benches/pump.py --corner CORNER --dir /work/runs
 | vtune minus vpre under preset | mV | 1.4 | -3.4 | 3.2 | -7.3 | 6.0 |
 | Preset settling from 0 V to 10 mV | us | 2.35 | 2.93 | 1.72 | 2.98 | 2.11 |
 | Pump and PFD power | mW | 0.764 | 0.609 | 0.968 | 0.624 | 0.762 |
+
+The table predates the clear input of whirl_pfd, which replaced the NAND of the reset path by an AND-NOR. `python3 benches/pump.py --corner tt --dir build/runs/pfdclr/pump/tt` with the AND-NOR gave an on-time of 365 ps, a charge per cycle of 0.17 fC, a static offset of 0.84 ps and no wide misses at tt. Its current, mismatch, filter and monitor figures agree with the tt column within 0.01 in the table's units. The pump bench was not rerun at the other corners. The model bench's reading of the same on-time gave 274 ps at ff and 515 ps at ss (build/runs/pfdclr/model/ff and ss).
 
 The two preset rows were measured while the preset follower was still part of whirl_cp and followed vpre from whirl_bias. With whirl_vtdac holding tap 32 the tt run gave the figures of vtdac-design.md, section 5.
 
