@@ -43,6 +43,8 @@ The clear was checked at transistor level with `python3 benches/pfd_clear.py --c
 
 In every realignment rstb was still low when the releasing edge crossed mid-supply at the PFD, UP did not rise on that edge, and neither output rose when the clear was released. The first UP and DN pulses were the pair of the next reference edge with the first divided edge, and both were reset within 1 ns of the later one. Every short lead was still taken on the same reference edge as the standard leads, so the case of a sync that only just meets the edge, where the clear could arrive after it, was not reached. The residuals with the PFD on rst2 agree with the divider bench's within 0.4 ps (section 6), so the added load does not move the release.
 
+The same check was run once at ff on a scratch copy of the tree in which the reset gate was put back to the NAND with clr left unconnected (run folder build/runs/pfdclr/clear/ff_unclear). It failed, as it should. UP rose on the releasing edge in all 16 realignments. In the three with a sync lead of 8.1 ns UP stayed on until the first divided edge, which is the slip pattern of section 2. In the others UP was reset early by pairing with the rising edge that the hold forces on div when div is low at the sync. The model has no such edge, which is why it slipped at every exit with a residual beyond the on-time. With the clear, the outcome no longer depends on the level of div at the sync.
+
 ## 6 Runs with the clear
 
 The results of `python3 benches/model.py --corner C --dir build/runs/pfdclr/model/C` with the PFD clear are listed in the following table (model, with block figures from the schematic).
@@ -56,7 +58,7 @@ The PFD on-time with the AND-NOR is 274 ps at ff and 515 ps at ss, and the fitte
 
 At ff no exit slips any more. The 24 exits relock in 0.25 to 0.89 µs, the worst being the -296 ps residual with the hold 25 mV below the lock point, so relock meets 2 µs there.
 
-At ss relock is unchanged at 2.04 µs and still misses by 0.04 µs. The residual is positive at ss, so the old PFD never slipped there, and after the first pair, which the delayed pump enable already left out, both PFDs behave alike. The cause of the extra 0.5 µs is the end of gear. Every exit with the hold 25 mV above approaches the settled error from below along the R1 C1 tail, and gear ends 160 cycles after the realignment, about 1.7 µs after the exit, which pulls the error back by about 2 ps. With a residual of +304 ps the error is -3.9 ps at 1.9 µs against a settled +1.54 ps, so it enters the 5 ps band only at 2.04 µs. At +235 ps the dip just stays inside the band (-3.4 ps against an edge at -3.44 ps), which is why the worst time jumps from 1.47 to 1.99 µs between +235 and +269 ps. Every exit within the ±210 ps residual budget relocks in at most 1.47 µs, and the estimate of section 3 (1.46 µs at ss) holds only for those. The miss stays open until the residual is brought within its budget (the tracking retimer of the residual note) or the step at the end of gear is made smaller.
+At ss relock is unchanged at 2.04 µs and still misses by 0.04 µs. The residual is positive at ss, so the old PFD never slipped there, and after the first pair, which the delayed pump enable already left out, both PFDs behave alike. The cause of the extra 0.5 µs is the end of gear. Every exit with the hold 25 mV above approaches the settled error from below along a slow tail, and gear ends 160 cycles after the realignment, about 1.7 µs after the exit, which pulls the error back by about 2 ps. With a residual of +304 ps the error is -3.9 ps at 1.9 µs against a settled +1.54 ps, so it enters the 5 ps band only at 2.04 µs. At +235 ps the dip just stays inside the band (-3.4 ps against an edge at -3.44 ps), which is why the worst time jumps from 1.47 to 1.99 µs between +235 and +269 ps. Every exit within the ±210 ps residual budget relocks in at most 1.47 µs, and the estimate of section 3 (1.46 µs at ss) holds only for those. The miss stays open until the residual is brought within its budget (the tracking retimer in section 5 of the note "div: realignment residual beyond half a tank period at ss and ff") or the step at the end of gear is made smaller.
 
 The pump bench at tt (`python3 benches/pump.py --corner tt --dir build/runs/pfdclr/pump/tt`, schematic) gave pfd_on_ps = 365, static_offset_ps = 0.84, wide_misses = 0, mismatch_max_pct = 0.35 and icp_r1_v = 3.80, all inside their rows.
 
