@@ -500,7 +500,7 @@ def main():
     args = parser.parse_args()
     if not args.dir:
         parser.error("--dir is required outside signoff")
-    workdir = Path(args.dir)
+    workdir = Path(args.dir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
     header, netlist, vdd, _ = setup(args.corner, workdir)
