@@ -44,6 +44,11 @@ STANDBY_S      = 1e-6
 RELOCK_RUN_S   = 5e-6
 RETRACK_S      = 3e-6
 
+# varactor load on vtune
+LOAD_START_HZ  = 100e3
+LOAD_STOP_HZ   = 100e6
+LOAD_FIT_HZ    = 20e6
+
 
 class BenchError(RuntimeError):
     pass
@@ -100,6 +105,60 @@ def filter_caps(workdir):
     if not 0 < c2 < total:
         raise BenchError(f"filter run gives C2 {c2:.3g} F against a total of {total:.3g} F")
     return total - c2, c2
+
+
+def varactor_load(header, netlist, vdd, workdir, vtune):
+    """Series R and C that whirl_varactor puts on vtune, from an .ac run at vtune.
+
+    The tank sits at vdd through the coil and vbvar comes from whirl_bias,
+    as in whirl_vco."""
+    deck = "\n".join([
+        "* WHIRL varactor load on vtune",
+        f".include {header}",
+        f".include {netlist}",
+        f"Vdd     vdd    0      {vdd}",
+        "Xbias   ibias  iref   vg     vpre   vbvar  vdd    0      whirl_bias",
+        "XMiref  iref   iref   0      0      sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2",
+        "+       ad=1.45 as=2.9 pd=10.6 ps=21.2",
+        "* the tail's reference diode as the ibias load, tail disabled",
+        "Xtail   vdd    vdd    vdd    vdd    ibias  0      0      vdd    vdd    0 whirl_vco_tail",
+        "Xcoil   outp   outn   vdd    0      whirl_coil",
+        "Xvar    outp   outn   vtune  vbvar  vdd    0      whirl_varactor",
+        f"Vtune   vtune  0      dc {vtune:.4f} ac 1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac dec 20 {LOAD_START_HZ:g} {LOAD_STOP_HZ:g}",
+        "wrdata vtune_load.txt i(Vtune)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run(deck, workdir, "vtune_load")
+    table = vco.read_complex(Path(workdir) / "vtune_load.txt")
+    # The source current flows into its plus node, so the load draws its negative
+    return series_branch(table["frequency"], -table["i(Vtune)"])
+
+
+def series_branch(frequency, admittance, top=LOAD_FIT_HZ):
+    """Least-squares series R and C of an admittance, over the points up to top."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.shape != admittance.shape or frequency.ndim != 1:
+        raise BenchError("vtune load table is garbled")
+    band = (frequency > 0) & (frequency <= top)
+    if band.sum() < 5 or not np.all(np.isfinite(admittance[band])):
+        raise BenchError(f"vtune load table has {band.sum()} usable points up to {top:g} Hz")
+    omega, impedance = 2 * np.pi * frequency[band], 1 / admittance[band]
+
+    # Z = R + 1 / (j w C), so Re Z = R and -1 / (w Im Z) = C
+    capacitance = -1 / (omega * impedance.imag)
+    c, r = float(np.median(capacitance)), float(np.mean(impedance.real))
+    if not (0 < c < 1e-9 and 0 <= r < 1e6):
+        raise BenchError(f"vtune load fits to {r:.3g} ohm and {c:.3g} F")
+    model = 1j * omega * c / (1 + 1j * omega * r * c)
+    error = float(np.max(np.abs(model / admittance[band] - 1)))
+    return {"vtune_load_ohm": r, "vtune_load_f": c, "fit_error": error}
 
 
 def pfd_on_time(header, netlist, vdd, use_bias, workdir):
@@ -171,6 +230,8 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
         raise BenchError("whirl_bias is not in the netlist")
     started = time.time()
     osc = oscillator(header, netlist, vdd, use_bias, workdir / "vco", temp)
+    _, lock_vtune = Params(band_vtunes_v=FINE_VTUNES, band_hz=osc["band_hz"]).lock_point()
+    load = varactor_load(header, netlist, vdd, workdir / "vco" / "load", lock_vtune)
     stamp("oscillator", started)
     blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump")
     stamp("pump", started)
@@ -179,6 +240,7 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
     params = Params(
         vdd=vdd, band_vtunes_v=FINE_VTUNES, band_hz=tuple(tuple(row) for row in osc["band_hz"]),
         table_temp_c=temp, drift_ppm_per_c=osc["drift_ppm_per_c"], vco_start_s=VCO_START_S,
+        vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"],
         **blocks, **divs)
     return params, (header, netlist, vdd, temp)
 
@@ -378,6 +440,8 @@ def fit_for_step(header, netlist, vdd, workdir, corner):
     # Other bands are never selected during the step, so each is held flat at its centre
     table = [[float(centres[code])] * len(FINE_VTUNES) for code in range(BANDS)]
     table[band] = [float(curve[(band, v)][0]) for v in FINE_VTUNES]
+    _, lock_vtune = Params(band_vtunes_v=FINE_VTUNES, band_hz=table).lock_point(STEP_TARGET_HZ)
+    load = varactor_load(header, netlist, vdd, workdir / "load", lock_vtune)
 
     currents = step_currents(header, netlist, vdd, use_bias, workdir / "pump")
     on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir / "pump")
@@ -391,7 +455,8 @@ def fit_for_step(header, netlist, vdd, workdir, corner):
         icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
         pfd_on_s=float(on_time), r1_ohm=float(lpf["r1"]),
-        r1_gear_ratio=float(lpf["r1_gear"] / lpf["r1"]), c1_f=float(c1), c2_f=float(c2))
+        r1_gear_ratio=float(lpf["r1_gear"] / lpf["r1"]), c1_f=float(c1), c2_f=float(c2),
+        vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"])
     minutes = (time.time() - started) / 60
     return params, {"corner": corner, "lock_band": band, "fit_minutes": minutes}
 
@@ -414,7 +479,7 @@ def model_step(params, band, vt_code, residual, settling):
     pll = Pll(params)
     pll.band, pll.vt_code, pll.icp = band, vt_code, STEP_ICP_CODE
     pll.gear, pll.preset, pll.cp_en = True, True, False
-    pll.v1 = pll.v2 = params.tap_v(vt_code)
+    pll.v1 = pll.v2 = pll.v3 = params.tap_v(vt_code)
     pll.ref_phase_s = STEP_REF_START_S
     pll.realign_residual_s = residual
 
@@ -553,6 +618,8 @@ def main():
         "lock_icp_code": lock_code,
         "icp_ua": params.pump_currents(ICP_CODE, False)[0] * 1e6,
         "static_offset_ps": params.static_offset_s(ICP_CODE) * 1e12,
+        "vtune_load_pf": params.vtune_load_f * 1e12,
+        "vtune_load_ohm": params.vtune_load_ohm,
         "drift_ppm_per_c": params.drift_ppm_per_c,
         "realign_low_ps": params.realign_low_s * 1e12,
         "realign_high_ps": params.realign_high_s * 1e12,

@@ -70,3 +70,37 @@ def test_loose_tolerance_gives_the_first_step(loop):
 def test_unreachable_tolerance_raises(loop):
     with pytest.raises(ValueError, match="no gear count"):
         gear_cycles([loop], [(-500 * PS, 0.0)], 1e-18, limit=40)
+
+
+# ---- Varactor load on vtune ------------------------------------------
+
+def test_load_free_impedance_is_the_two_pole_form():
+    loop = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6)
+    s = 2j * np.pi * np.array([1e5, 1e6, 1e7])
+    series = loop.c1 * loop.c2 / (loop.c1 + loop.c2)
+    expected = (1 + s * loop.r1 * loop.c1) / (
+        s * (loop.c1 + loop.c2) * (1 + s * loop.r1 * series))
+    assert loop.impedance(s) == pytest.approx(expected, rel=1e-12)
+
+
+def test_load_moves_the_c2_pole():
+    loop = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6, r3=1.15e3, c3=5.16e-12)
+    shunt = 1.33e-12 + 5.16e-12
+    expected = 1 / (2 * np.pi * 19e3 * 40e-12 * shunt / (40e-12 + shunt))
+    assert loop.pole_hz() == pytest.approx(expected, rel=1e-9)
+    assert loop.pole_hz() == pytest.approx(1.500e6, rel=1e-3)
+
+
+def test_load_raises_the_peaking():
+    # 0.83 dB alone; 2.95 dB with the load, 3.12 dB without its R, 4.75 dB with twice its C
+    bare = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6)
+    loaded = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6, r3=1.15e3, c3=5.16e-12)
+    assert bare.peaking_db() == pytest.approx(0.832, abs=0.02)
+    assert loaded.peaking_db() == pytest.approx(2.951, abs=0.05)
+    assert loaded.bandwidth_hz() == pytest.approx(1.945e6, rel=0.01)
+
+
+def test_load_is_kept_in_gear():
+    loaded = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6, r3=1.15e3, c3=5.16e-12)
+    geared = loaded.geared()
+    assert (geared.r3, geared.c3) == (loaded.r3, loaded.c3)

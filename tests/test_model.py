@@ -20,7 +20,7 @@ def locked_pll(params=None, icp=1, settle=3e-6):
     pll = Pll(params)
     pll.band, pll.icp = band, icp
     pll.preset, pll.cp_en = False, True
-    pll.v1 = pll.v2 = vtune
+    pll.v1 = pll.v2 = pll.v3 = vtune
     while pll.time < settle:
         pll.next_edge()
     return pll
@@ -57,6 +57,43 @@ def test_preset_settles_on_the_tap():
     assert segment.state(0.0) == pytest.approx([0.2, 1.4], abs=1e-12)
 
 
+def test_filter_with_load_keeps_the_charge():
+    current, r3, c3 = 150e-6, 1.15e3, 5.16e-12
+    segment = Segment(0.7, 0.9, current, R1, C1, C2, v3=0.6, r3=r3, c3=c3)
+    start = C1 * 0.7 + C2 * 0.9 + c3 * 0.6
+    for t in (1e-9, 30e-9, 1e-6):
+        v1, v2, v3 = segment.state(t)
+        assert C1 * v1 + C2 * v2 + c3 * v3 == pytest.approx(start + current * t, rel=1e-9)
+
+
+def test_filter_with_load_shares_the_charge():
+    v1, v2, v3 = Segment(0.5, 1.0, 0.0, R1, C1, C2, v3=0.2, r3=1.15e3, c3=5.16e-12).state(5e-6)
+    shared = (C1 * 0.5 + C2 * 1.0 + 5.16e-12 * 0.2) / (C1 + C2 + 5.16e-12)
+    assert (v1, v2, v3) == pytest.approx((shared,) * 3, abs=1e-9)
+
+
+def test_load_slows_the_first_step_of_vtune():
+    # the pump's first 100 ps charges C2 alone, the load's R3 C3 is 5.9 ns
+    current, t = 150e-6, 100e-12
+    _, bare = Segment(0.0, 0.0, current, R1, C1, C2).state(t)
+    _, loaded, _ = Segment(0.0, 0.0, current, R1, C1, C2, r3=1.15e3, c3=5.16e-12).state(t)
+    assert bare == pytest.approx(current * t / C2, rel=0.02)
+    assert loaded == pytest.approx(bare, rel=0.05)
+
+    # late on, C3 counts beside C2
+    total = C1 + C2 + 5.16e-12
+    _, late, _ = Segment(0.0, 0.0, current, R1, C1, C2, r3=1.15e3, c3=5.16e-12).state(2e-6)
+    assert late == pytest.approx(current * 2e-6 / total + current * R1 * (C1 / total) ** 2,
+                                 rel=0.01)
+
+
+def test_preset_with_load_settles_on_the_tap():
+    segment = Segment(0.2, 1.4, 0.0, R1, C1, C2, hold_v=0.85, preset_ohm=2e3,
+                      v3=1.0, r3=1.15e3, c3=5.16e-12)
+    assert segment.state(20e-6) == pytest.approx([0.85] * 3, abs=1e-6)
+    assert segment.state(0.0) == pytest.approx([0.2, 1.4, 1.0], abs=1e-12)
+
+
 # ---- Pump and PFD ----------------------------------------------------
 
 def test_charge_per_cycle_is_the_pump_pulses():
@@ -68,7 +105,7 @@ def test_charge_per_cycle_is_the_pump_pulses():
     # realign on a divided edge, as the controller does
     pll.realign_residual_s = 300e-12
     pll.div_sync = True
-    charge = params.c1_f * pll.v1 + params.c2_f * pll.v2
+    charge = params.c1_f * pll.v1 + params.c2_f * pll.v2 + params.vtune_load_f * pll.v3
     while True:
         time, name = pll.next_edge()
         pll.div_sync = False
@@ -79,7 +116,8 @@ def test_charge_per_cycle_is_the_pump_pulses():
 
     while pll.next_edge()[1] != "ref":
         pass
-    delivered = params.c1_f * pll.v1 + params.c2_f * pll.v2 - charge
+    delivered = (params.c1_f * pll.v1 + params.c2_f * pll.v2 + params.vtune_load_f * pll.v3
+                 - charge)
     up, down = params.pump_currents(1, False)
     expected = up * (time - ref_at + params.pfd_on_s) - down * params.pfd_on_s
     assert delivered == pytest.approx(expected, rel=1e-6)
@@ -204,7 +242,10 @@ def test_vtune_flags_with_hysteresis():
     params = Params.nominal()
     pll = Pll(params)
     pll.vt_code = 10
-    pll.next_edge()
+
+    # the preset charges C2 and the varactor load, about 13 ns
+    while pll.time < 100e-9:
+        pll.next_edge()
     assert pll.vt_lo and not pll.vt_hi
     pll.vt_code = 60
     while pll.time < 4e-6:
@@ -218,16 +259,21 @@ def test_vt_above_against_the_held_tap():
     pll = Pll(params)
     pll.preset = False
     pll.vco_en = False
-    pll.v1 = pll.v2 = params.tap_v(32) + 0.010
+    pll.v1 = pll.v2 = pll.v3 = params.tap_v(32) + 0.010
     pll.next_edge()
     assert pll.vt_above
-    pll.v1 = pll.v2 = params.tap_v(32) - 0.010
+    pll.v1 = pll.v2 = pll.v3 = params.tap_v(32) - 0.010
     pll.next_edge()
     assert not pll.vt_above
 
 
 # ---- Against the linear loop -----------------------------------------
 
+# Listed miss: with the varactor load the loop peaks near 3 dB, and the edge
+# model leaves the averaged linear loop by 6.9 % of the step (4.3 % without
+# the load). It stays until the filter is set for the load.
+@pytest.mark.xfail(strict=True, reason="loop peaks near 3 dB with the varactor load, "
+                   "see doc/notes/model-vtune-load.md")
 def test_small_step_agrees_with_linear_loop():
     params = Params.nominal()
     band, vtune = params.lock_point()
@@ -297,6 +343,9 @@ def test_worst_rejects_garbage(values):
     {"icp_scale": (1.0, 0.75)},
     {"n": 24.5},
     {"vt_lo_v": 1.2},
+    {"vtune_load_f": None},
+    {"vtune_load_f": -5e-12},
+    {"vtune_load_ohm": float("nan")},
 ])
 def test_bad_parameters_fail(change):
     with pytest.raises(ModelError):

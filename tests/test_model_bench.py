@@ -183,7 +183,11 @@ def test_step_settling_matches_first_comparison():
     wider = bench.step_settling(params, dict(start, first_offset_s=-700e-12), SETTLING)
     assert wider["time_s"][0] == pytest.approx(times[0], abs=1e-12)
     assert wider["offset_s"][0] == pytest.approx(-700e-12, abs=0.1e-12)
-    assert np.max(np.abs(wider["offset_s"])) < 701e-12
+
+    # The varactor load takes part of each pulse's charge off C2 within a few
+    # nanoseconds, so the error grows by 1 ps over the first cycle. A slip
+    # would add a whole period.
+    assert np.max(np.abs(wider["offset_s"])) < 705e-12
 
 
 def test_step_settling_garbled_definition():
@@ -199,3 +203,41 @@ def test_step_start_without_trace():
                   "trace": {"time_s": np.array([]), "offset_s": np.array([])}}
     with pytest.raises(bench.BenchError):
         bench.step_start(transistor)
+
+
+# ---- Varactor load on vtune ------------------------------------------
+
+def branch_admittance(frequency, r, c):
+    omega = 2 * np.pi * frequency
+    return 1j * omega * c / (1 + 1j * omega * r * c)
+
+
+def test_series_branch_known_answer():
+    frequency = np.geomspace(100e3, 100e6, 61)
+    found = bench.series_branch(frequency, branch_admittance(frequency, 1.15e3, 5.16e-12))
+    assert found["vtune_load_ohm"] == pytest.approx(1.15e3, rel=1e-6)
+    assert found["vtune_load_f"] == pytest.approx(5.16e-12, rel=1e-6)
+    assert found["fit_error"] < 1e-9
+
+
+def test_series_branch_of_a_plain_capacitor():
+    frequency = np.geomspace(100e3, 100e6, 61)
+    found = bench.series_branch(frequency, 2j * np.pi * frequency * 2.5e-12)
+    assert found["vtune_load_ohm"] == pytest.approx(0.0, abs=1e-3)
+    assert found["vtune_load_f"] == pytest.approx(2.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "inductive", "shape"])
+def test_series_branch_garbled_raises(garble):
+    frequency = np.geomspace(100e3, 100e6, 61)
+    admittance = branch_admittance(frequency, 1.15e3, 5.16e-12)
+    if garble == "short":
+        frequency, admittance = frequency[-12:], admittance[-12:]
+    elif garble == "nan":
+        admittance[3] = np.nan
+    elif garble == "inductive":
+        admittance = np.conj(admittance)
+    else:
+        admittance = admittance[:-1]
+    with pytest.raises(bench.BenchError):
+        bench.series_branch(frequency, admittance)

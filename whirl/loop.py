@@ -5,6 +5,10 @@
 
 The pump and filter give a transimpedance Z(s) from pump current to vtune,
 
+    Z(s) = 1 / (s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3))
+
+where R3 and C3 are the oscillator's load on vtune. Without it (C3 = 0)
+
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)),   Cs = C1 C2 / (C1 + C2)
 
 and the open-loop gain from reference phase to divided phase is
@@ -27,11 +31,13 @@ class Loop:
     kvco: float = 70e6       # Hz/V
     n: int = 24
     fref: float = 100e6      # Hz
+    r3: float = 0.0          # ohm
+    c3: float = 0.0          # F
 
     def impedance(self, s):
-        series = self.c1 * self.c2 / (self.c1 + self.c2)
-        return (1 + s * self.r1 * self.c1) / (
-            s * (self.c1 + self.c2) * (1 + s * self.r1 * series))
+        admittance = (s * self.c2 + s * self.c1 / (1 + s * self.r1 * self.c1)
+                      + s * self.c3 / (1 + s * self.r3 * self.c3))
+        return 1 / admittance
 
     def open_loop(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -66,12 +72,15 @@ class Loop:
         return 1 / (2 * np.pi * self.r1 * self.c1)
 
     def pole_hz(self):
-        series = self.c1 * self.c2 / (self.c1 + self.c2)
+        """C2 pole, with the load's C3 taken beside C2."""
+        shunt = self.c2 + self.c3
+        series = self.c1 * shunt / (self.c1 + shunt)
         return 1 / (2 * np.pi * self.r1 * series)
 
     def geared(self):
         """Gear: pump current times 4 and R1 halved, so the damping holds."""
-        return Loop(self.icp * 4, self.r1 / 2, self.c1, self.c2, self.kvco, self.n, self.fref)
+        return Loop(self.icp * 4, self.r1 / 2, self.c1, self.c2, self.kvco, self.n, self.fref,
+                    self.r3, self.c3)
 
 
 def phase_step(loop, step, duration, dt=50e-12):
@@ -83,14 +92,16 @@ def phase_step(loop, step, duration, dt=50e-12):
     count = int(round(duration / dt))
     times = np.arange(count + 1) * dt
     offsets = np.empty(count + 1)
-    vtune = vzero = 0.0
+    vtune = vzero = vload = 0.0
     offset = -step
     for index in range(count + 1):
         offsets[index] = offset
         current = loop.icp * loop.fref * offset
         through = (vtune - vzero) / loop.r1
-        vtune += dt * (current - through) / loop.c2
+        loaded = (vtune - vload) / loop.r3 if loop.c3 else 0.0
+        vtune += dt * (current - through - loaded) / loop.c2
         vzero += dt * through / loop.c1
+        vload += dt * loaded / loop.c3 if loop.c3 else 0.0
         offset -= dt * loop.kvco * vtune / (loop.n * loop.fref)
     return times, offsets
 
@@ -107,14 +118,16 @@ def gear_response(loop, offset, vtune_error, gear_cycles, duration, dt=50e-12):
     count = int(round(duration / dt))
     times = np.arange(count + 1) * dt
     offsets = np.empty(count + 1)
-    vtune = vzero = vtune_error
+    vtune = vzero = vload = vtune_error
     for index in range(count + 1):
         offsets[index] = offset
         active = geared if times[index] < gear_end else loop
         current = active.icp * active.fref * offset
         through = (vtune - vzero) / active.r1
-        vtune += dt * (current - through) / active.c2
+        loaded = (vtune - vload) / active.r3 if active.c3 else 0.0
+        vtune += dt * (current - through - loaded) / active.c2
         vzero += dt * through / active.c1
+        vload += dt * loaded / active.c3 if active.c3 else 0.0
         offset -= dt * active.kvco * vtune / (active.n * active.fref)
     return times, offsets
 

@@ -56,6 +56,10 @@ class Params:
     c1_f:                 float = 40.06e-12
     c2_f:                 float = 1.38e-12
 
+    # whirl_varactor's load on vtune, a series R and C
+    vtune_load_ohm:       float = 1146.0
+    vtune_load_f:         float = 5.16e-12
+
     # vtune monitor
     vt_lo_v:              float = 0.599
     vt_lo_hyst_v:         float = 0.022
@@ -83,7 +87,7 @@ class Params:
                     raise ModelError(f"parameter {item.name} is not finite ({value})")
         positive = ("fref_hz", "n", "vdd", "pfd_on_s", "wide_threshold_s", "wide_window_s",
                     "icp_up_a", "icp_dn_a", "gear_ratio", "r1_ohm", "r1_gear_ratio",
-                    "c1_f", "c2_f", "vt_lo_v", "vt_hi_v", "tap_base_v", "tap_step_v",
+                    "c1_f", "c2_f", "vtune_load_ohm", "vtune_load_f", "vt_lo_v", "vt_hi_v", "tap_base_v", "tap_step_v",
                     "preset_ohm", "timeout_restart_s", "vco_start_s", "sync_setup_s")
         for name in positive:
             if getattr(self, name) <= 0:
@@ -174,7 +178,8 @@ class Params:
         """The linear loop (whirl.loop) at one operating point."""
         up, down = self.pump_currents(icp_code, gear)
         return Loop(icp=0.5 * (up + down), r1=self.r1(gear), c1=self.c1_f, c2=self.c2_f,
-                    kvco=self.kvco(band, vtune), n=self.n, fref=self.fref_hz)
+                    kvco=self.kvco(band, vtune), n=self.n, fref=self.fref_hz,
+                    r3=self.vtune_load_ohm, c3=self.vtune_load_f)
 
     @classmethod
     def nominal(cls):
@@ -265,17 +270,22 @@ def window_points(params, icp_code):
 # ----------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------
-# State (v1, v2): v1 on C1 behind R1, v2 = vtune on C2. Between events the
-# pump current I and the preset drive are constant, so every segment is
+# State (v1, v2, v3): v1 on C1 behind R1, v2 = vtune on C2, and v3 on the
+# varactor's C3 behind its R3. Between events the pump current I and the
+# preset drive are constant, so every segment is
 #
 #     x(t) = base + ramp t + sum_k mode_k exp(rate_k t)
 #
-# Without the preset the difference d = v2 - v1 relaxes with tau = R1 Cs
-# toward I R1 C1 / (C1 + C2), and the total charge grows as I t.
+# Without the preset and without C3 the difference d = v2 - v1 relaxes with
+# tau = R1 Cs toward I R1 C1 / (C1 + C2), and the total charge grows as I t.
+# Otherwise C dx/dt = -G x + b is solved by the eigenvalues of -C^-1 G. With
+# no preset G is singular, the nodes ramp together at I / (C1 + C2 + C3)
+# and its zero-rate mode holds the offset that the base leaves.
 
 class Segment:
-    def __init__(self, v1, v2, current, r1, c1, c2, hold_v=None, preset_ohm=None):
-        if hold_v is None:
+    def __init__(self, v1, v2, current, r1, c1, c2, hold_v=None, preset_ohm=None,
+                 v3=None, r3=0.0, c3=0.0):
+        if hold_v is None and c3 == 0:
             total = c1 + c2
             tau = r1 * c1 * c2 / total
             charge = c1 * v1 + c2 * v2
@@ -283,18 +293,33 @@ class Segment:
             self.base = np.array([(charge - c2 * d_end) / total, (charge + c1 * d_end) / total])
             self.ramp = np.array([current / total, current / total])
             self.modes = [(-1.0 / tau, (v2 - v1 - d_end) * np.array([-c2 / total, c1 / total]))]
+            return
+
+        g1 = 1.0 / r1
+        gp = 0.0 if hold_v is None else 1.0 / preset_ohm
+        drive = current + gp * (0.0 if hold_v is None else hold_v)
+        if c3 > 0:
+            g3 = 1.0 / r3
+            caps = np.array([c1, c2, c3])
+            g = np.array([[g1, -g1, 0.0],
+                          [-g1, g1 + g3 + gp, -g3],
+                          [0.0, -g3, g3]])
+            b = np.array([0.0, drive, 0.0])
+            start = np.array([v1, v2, v2 if v3 is None else v3])
         else:
-            g1, gp = 1.0 / r1, 1.0 / preset_ohm
-            a = np.array([[-g1 / c1, g1 / c1],
-                          [g1 / c2, -(g1 + gp) / c2]])
-            b = np.array([0.0, (current + gp * hold_v) / c2])
-            end = np.linalg.solve(a, -b)
-            rates, vectors = np.linalg.eig(a)
-            weights = np.linalg.solve(vectors, np.array([v1, v2]) - end)
-            self.base = end
-            self.ramp = np.zeros(2)
-            self.modes = [(float(np.real(rates[k])), np.real(vectors[:, k] * weights[k]))
-                          for k in range(2)]
+            caps = np.array([c1, c2])
+            g = np.array([[g1, -g1],
+                          [-g1, g1 + gp]])
+            b = np.array([0.0, drive])
+            start = np.array([v1, v2])
+        a = -g / caps[:, None]
+
+        self.ramp = np.zeros(len(caps)) if gp else np.full(len(caps), current / caps.sum())
+        self.base = np.linalg.lstsq(g, b - caps * self.ramp, rcond=None)[0]
+        rates, vectors = np.linalg.eig(a)
+        weights = np.linalg.solve(vectors, start - self.base)
+        self.modes = [(float(np.real(rates[k])), np.real(vectors[:, k] * weights[k]))
+                      for k in range(len(caps))]
 
     def state(self, t):
         x = self.base + self.ramp * t
@@ -384,7 +409,7 @@ class Pll:
 
         # state
         self.time = 0.0
-        self.v1 = self.v2 = params.tap_v(self.vt_code)
+        self.v1 = self.v2 = self.v3 = params.tap_v(self.vt_code)
         self.cycles = 0.0
         self.pfd = Pfd()
         self.wide_at = math.inf
@@ -497,19 +522,21 @@ class Pll:
     def _segment(self):
         p = self.params
         r1 = p.r1(self.applied["gear"])
+        load = {"v3": self.v3, "r3": p.vtune_load_ohm, "c3": p.vtune_load_f}
         if self.applied["preset"]:
             return Segment(self.v1, self.v2, self._pump_current(), r1, p.c1_f, p.c2_f,
-                           p.tap_v(self.applied["vt_code"]), p.preset_ohm)
-        return Segment(self.v1, self.v2, self._pump_current(), r1, p.c1_f, p.c2_f)
+                           p.tap_v(self.applied["vt_code"]), p.preset_ohm, **load)
+        return Segment(self.v1, self.v2, self._pump_current(), r1, p.c1_f, p.c2_f, **load)
 
     def _advance(self, segment, t):
         dt = t - self.time
         self.cycles += self._cycles_over(segment, self.time, dt)
-        self.v1, self.v2 = (float(value) for value in segment.state(dt))
+        self.v1, self.v2, self.v3 = (float(value) for value in segment.state(dt))
 
         # the pump leaves its compliance at the rails
         self.v1 = min(max(self.v1, 0.0), self.params.vdd)
         self.v2 = min(max(self.v2, 0.0), self.params.vdd)
+        self.v3 = min(max(self.v3, 0.0), self.params.vdd)
         self.time = t
 
     # ---- PFD -----------------------------------------------------------
