@@ -11,7 +11,7 @@ The filter holds v1 on C1 behind R1 and vtune on C2. With a pump current I, the 
     d(t) = d_end + (d(0) - d_end) exp(-t / tau),   d_end = I R1 C1 / (C1 + C2),   tau = R1 C1 C2 / (C1 + C2)
     v1 = (Q - C2 d) / (C1 + C2),   vtune = v1 + d
 
-While the preset is closed, vtune is also tied to the held tap through the preset resistance, and the two-state system is solved by its eigenvalues. R1 is R1 times r1_gear_ratio in gear.
+whirl_varactor loads vtune with a third branch, C3 behind R3 (its gate resistors into the tank coupling capacitors and the varactors), which holds a third state v3. With that branch, and while the preset is closed (vtune then also tied to the held tap through the preset resistance), the system C dx/dt = -G x + b is solved by the eigenvalues of -C^-1 G. Without the preset all three nodes ramp together at I / (C1 + C2 + C3). R1 is R1 times r1_gear_ratio in gear, and R3 and C3 are kept in gear. The linear loop (whirl/loop.py) uses the same three branches, Z(s) = 1 / (s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3)).
 
 The PFD is tri-state. A reference edge sets UP and a divided edge sets DN, and once both are set they clear pfd_on_s later. An edge that arrives while the reset is pending is lost, as in the kit flip-flops. The pump current is
 
@@ -47,6 +47,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
 | r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
 | c1_f, c2_f | 40.06, 1.38 pF | pump: lpf_run table, C2 from the first 200 ps, C1 + C2 from the late slope |
+| vtune_load_ohm, vtune_load_f | 1146 Ω, 5.16 pF | model: varactor_load, .ac of whirl_varactor at the lock vtune, series R and C fitted up to 20 MHz |
 | vt_lo_v, vt_hi_v and hysteresis | 0.599, 1.102 V, 22 mV | pump: vtmon_run |
 | realign_low_s, realign_high_s | -212, +170 ps | divider: realignment over 12 tank phases |
 | timeout_restart_s | 37.1 ns | divider: timeout, latest restart of clk_div |

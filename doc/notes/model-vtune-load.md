@@ -1,0 +1,54 @@
+# model: the oscillator's load on vtune raises the peaking
+
+## 1 Observation
+
+The loop model and the settling run of the loop bench took the filter as R1, C1 and C2 alone, as whirl_lpf is measured by the pump bench. In whirl_vco, vtune also drives whirl_varactor, whose two gate nodes sit behind 2 kΩ each and couple to the tank through 2 pF MIM capacitors and through the varactors to their channel nodes. With that load taken into the model, the worst peaking at ff is 2.95 dB against the 1.5 dB row, where the model without it gave 1.31 dB.
+
+## 2 Cause
+
+At the loop's frequencies the tank nodes are AC ground through the coil's centre tap, so both coupling capacitors and the varactors hang on vtune behind the gate resistors. An .ac run of whirl_varactor (tank at vdd through whirl_coil, vbvar from whirl_bias) gives a series branch that is four times C2. The fits from 100 kHz to 20 MHz are listed in the following table.
+
+| Corner | vtune (V) | R3 | C3 | Largest fit error | Run |
+|---|---|---|---|---|---|
+| tt | 0.776 | 1146 Ω | 5.16 pF | 6.7 % | build/runs/vtload/ac_tt |
+| ff | 0.831 | 981 Ω | 4.63 pF | 5.3 % | build/runs/vtload/model/ff/vco/load |
+
+The series capacitance reads 5.16 pF at 100 kHz and 4.95 pF at 18 MHz at tt, and the series resistance falls from 1.18 kΩ to 1.05 kΩ over the same range, so one series R and C is a fair fit. The R is not negligible, since ω R3 C3 reaches 0.7 at 20 MHz and leaving it out raises the peaking by a further 0.17 dB. The branch's own pole is near 27 MHz.
+
+The tank swings about 0.68 V a side. A transient of whirl_vco at tt (band 7, vtune 0.776 V from a source behind 1 kΩ, with 1.33 pF at vtune) was stepped by 20 mV at 40 ns while it oscillated, and the charge through the source resistor was read until 120 ns. It gives 4.80 pF, or 5.03 pF once the tail of the start-up transient (0.77 mV of vtune and 8.3 fC still to flow at the step) is taken out. This is within 3 to 7 % of the small-signal 5.16 pF, because the linear 2 pF coupling capacitors carry most of the load. The model therefore uses the small-signal fit, which the model bench measures at every corner in one short run (build/runs/vtload/tran_tt, make_deck.py and analyse.py, model not involved).
+
+## 3 Fix
+
+whirl.model.Params holds the branch as vtune_load_ohm and vtune_load_f (tt nominal 1146 Ω and 5.16 pF). The model bench measures them by varactor_load at the lock vtune of the corner, both in fit and in fit_for_step. The edge model's filter carries a third state behind R3 and is solved by its eigenvalues, and the linear loop's impedance has the third branch (model-design.md, section 2). The settling deck of the loop bench has one whirl_varactor on vtune with its tank pins at vdd and vbvar from the deck's whirl_bias.
+
+The peaking is then out of its row at every point of the window, and the fix is not a change of C2 alone. C2 is 1.33 pF against a load of 4.6 to 5.2 pF, so C2 cannot be cut by the varactor's share. Computed with the linear loop on the tt nominal parameters, the options are listed in the following table (bandwidth and peaking at the worst point of the window).
+
+| Change | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|
+| none | 1.53 | 2.97 |
+| C2 removed | 1.60 | 2.26 |
+| C2 removed, C1 120 pF | 1.61 | 1.58 |
+| gate resistors 50 kΩ each (R3 25 kΩ) | 1.27 | 1.78 |
+| gate resistors 100 kΩ each (R3 50 kΩ) | 1.29 | 1.50 |
+
+With C2 removed, C1 must exceed 160 pF (1.51 dB at 160 pF, four times the area of C1) at the same R1. Raising the varactor's gate resistors moves the branch's pole into the loop band, so the bandwidth falls below its row before the peaking meets its own, and their noise reaches the varactors. Either is a redesign of the filter or of the varactor, so it is open and whirl_lpf was not changed.
+
+The preset now charges C2 and C3 through 2 kΩ, which takes about 13 ns where C2 alone took 3 ns. The gear count stays at 160 cycles with the load (whirl.loop.gear_cycles on the loops of loop-gear-count.md, computed with the linear loop).
+
+## 4 Runs
+
+The model bench was run as `python3 benches/model.py --corner C --dir build/runs/vtload/model/C` (model fitted to the schematic). The results are listed in the following table.
+
+| Figure | ff | tt |
+|---|---|---|
+| vtune_load_pf, vtune_load_ohm | 4.63, 981 | |
+| bandwidth_mhz | 1.68 (high end) | |
+| peaking_db | 2.95 (step down) | |
+| peaking at low, high, step up, step down (dB) | 2.82, 2.45, 2.53, 2.95 | |
+| bandwidth at low, high, step up, step down (MHz) | 2.43, 1.68, 2.06, 2.55 | |
+| phase_margin_deg | 42.6 | |
+| cold_start_us | 9.46 | |
+| relock_us | 0.87 | |
+| jitter_ps | | |
+
+The edge model's 20 ps phase step now leaves the linear loop by 6.9 % of the step, against 4.3 % without the load and a test bound of 5 % (tests/test_model.py). The test is kept as a listed miss until the loop is set for the load.
