@@ -11,7 +11,10 @@ At the loop's frequencies the tank nodes are AC ground through the coil's centre
 | Corner | vtune (V) | R3 | C3 | Largest fit error | Run |
 |---|---|---|---|---|---|
 | tt | 0.776 | 1146 Ω | 5.16 pF | 6.7 % | build/runs/vtload/ac_tt |
+| tt | 0.907 | 1080 Ω | 4.96 pF | 3.6 % | build/runs/vtload/model/tt/vco/load |
 | ff | 0.831 | 981 Ω | 4.63 pF | 5.3 % | build/runs/vtload/model/ff/vco/load |
+
+The first tt row is varactor_load of the model bench called by hand at the lock vtune of the nominal parameters, and the others come from the model bench runs of section 4. The fit error is the largest relative error of the fitted branch's admittance up to 20 MHz.
 
 The series capacitance reads 5.16 pF at 100 kHz and 4.95 pF at 18 MHz at tt, and the series resistance falls from 1.18 kΩ to 1.05 kΩ over the same range, so one series R and C is a fair fit. The R is not negligible, since ω R3 C3 reaches 0.7 at 20 MHz and leaving it out raises the peaking by a further 0.17 dB. The branch's own pole is near 27 MHz.
 
@@ -41,14 +44,17 @@ The model bench was run as `python3 benches/model.py --corner C --dir build/runs
 
 | Figure | ff | tt |
 |---|---|---|
-| vtune_load_pf, vtune_load_ohm | 4.63, 981 | |
-| bandwidth_mhz | 1.68 (high end) | |
-| peaking_db | 2.95 (step down) | |
-| peaking at low, high, step up, step down (dB) | 2.82, 2.45, 2.53, 2.95 | |
-| bandwidth at low, high, step up, step down (MHz) | 2.43, 1.68, 2.06, 2.55 | |
-| phase_margin_deg | 42.6 | |
-| cold_start_us | 9.46 | |
-| relock_us | 0.87 | |
-| jitter_ps | | |
+| lock vtune (V) | 0.831 | 0.907 |
+| vtune_load_pf, vtune_load_ohm | 4.63, 981 | 4.96, 1080 |
+| bandwidth_mhz | 1.68 (high end) | 1.78 (high end) |
+| peaking_db | 2.95 (step down) | 3.53 (step down) |
+| bandwidth at low, high, step up, step down (MHz) | 2.43, 1.68, 2.06, 2.55 | 2.03, 1.78, 1.86, 2.38 |
+| peaking at low, high, step up, step down (dB) | 2.82, 2.45, 2.53, 2.95 | 2.99, 2.65, 2.75, 3.53 |
+| phase_margin_deg | 42.6 | 39.3 |
+| cold_start_us | 9.46 | 9.75 |
+| relock_us | 0.87 | 1.08 |
+| jitter_ps | 0.43 | 0.49 |
+
+The bandwidth meets its row (1.5 to 4 MHz) at both corners. The peaking misses its row (1.5 dB) by 1.45 dB at ff and 2.03 dB at tt, and every point of the window misses it. The ss corner was not run.
 
 The edge model's 20 ps phase step now leaves the linear loop by 6.9 % of the step, against 4.3 % without the load and a test bound of 5 % (tests/test_model.py). The test is kept as a listed miss until the loop is set for the load.
