@@ -57,4 +57,6 @@ The model bench was run as `python3 benches/model.py --corner C --dir build/runs
 
 The bandwidth meets its row (1.5 to 4 MHz) at both corners. The peaking misses its row (1.5 dB) by 1.45 dB at ff and 2.03 dB at tt, and every point of the window misses it. The ss corner was not run.
 
+The settling deck with the varactor was run once up to the release at 60 ns at tt (the loop bench's alignment run, Params.nominal() lock curve, tap 32, build/runs/vtload/settle_align_tt). Its operating point converged and vtune held the tap within 0.1 mV. The whole settling run was not made.
+
 The edge model's 20 ps phase step now leaves the linear loop by 6.9 % of the step, against 4.3 % without the load and a test bound of 5 % (tests/test_model.py). The test is kept as a listed miss until the loop is set for the load.
