@@ -544,14 +544,22 @@ def main():
     # model after the same phase step
     model = load_bench("model")
     try:
-        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner)
+        # The static charge is read with the settling run's own step
+        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner,
+                                       static_tmax=SETTLING_TMAX)
         step = model.step_settling(params, model.step_start(settling), settling["settling"])
         model_settle = step["settle_s"] * 1e6
         error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])
     except model.BenchError as exc:
         raise BenchError(f"model step: {exc}") from exc
     print("# model_settle_us from the model after the settling run's phase step")
-    show({"model_settle_us": model_settle, "settle_error_pct": error})
+    show({"model_settle_us": model_settle, "settle_error_pct": error,
+          "model_static_charge_fc": params.static_charge_c * 1e15,
+          "model_gear_static_charge_fc": params.gear_static_charge_c * 1e15,
+          "model_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE) * 1e12,
+          "model_gear_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE, True) * 1e12,
+          "model_settled_offset_ps": float(np.mean(
+              step["offset_s"][-SETTLED_COUNT:])) * 1e12})
     if args.plot:
         plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
 

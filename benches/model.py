@@ -23,7 +23,7 @@ import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
-from whirl.model import BANDS, Params, Pll, worst_bandwidth, worst_peaking  # noqa: E402
+from whirl.model import BANDS, TAPS, Params, Pll, worst_bandwidth, worst_peaking  # noqa: E402
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES  = (0.4, 0.85, 1.3)
@@ -172,6 +172,9 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
     osc = oscillator(header, netlist, vdd, use_bias, workdir / "vco", temp)
     stamp("oscillator", started)
     blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump")
+    _, lock_vtune = Params(band_vtunes_v=FINE_VTUNES, band_hz=osc["band_hz"]).lock_point()
+    blocks["static_charge_c"], blocks["gear_static_charge_c"] = static_charges(
+        header, netlist, vdd, workdir / "static", ICP_CODE, lock_vtune)
     stamp("pump", started)
     divs = dividers(corner, workdir / "divider", temp_override, vdd_override)
     stamp("divider", started)
@@ -347,7 +350,153 @@ def step_currents(header, netlist, vdd, use_bias, workdir, icp_code=STEP_ICP_COD
     return found
 
 
-def fit_for_step(header, netlist, vdd, workdir, corner):
+# ----------------------------------------------------------------------
+# Static charge of the PFD and pump
+# ----------------------------------------------------------------------
+# The reference comes through whirl_refbuf from a 50 ohm source and clk_div
+# from a kit buf_4, as in the loop bench's settling run. Each gear state
+# sweeps the divided edge around the reference, and the charge of every
+# cycle is read through a 0 V source between the pump and the filter.
+
+STATIC_SKEWS_S = (-24e-12, -8e-12, 8e-12, 24e-12)   # div source after ref source
+STATIC_HOLD    = 3          # cycles a skew is held, the first not read
+STATIC_LEAD    = 3          # cycles after a gear change, not read
+STATIC_START_S = 5e-9
+STATIC_ENABLE  = 2          # pump enabled after this many reference cycles
+STATIC_EDGE_S  = 100e-12
+STATIC_TMAX_S  = 50e-12     # the loop bench's settling run
+LADDER_UNITS   = 126
+TAP_OFFSET     = 28
+GEAR_STATES    = {"gear": (1, 1), "free": (0, 0)}
+
+
+def static_schedule(states):
+    """Per reference cycle: (state name, pump gear, filter gear, skew, read)."""
+    cycles = [(states[0][0], *states[0][1], 0.0, False)] * STATIC_ENABLE
+    for name, (pump_gear, filter_gear) in states:
+        cycles += [(name, pump_gear, filter_gear, 0.0, False)] * STATIC_LEAD
+        for skew in STATIC_SKEWS_S:
+            cycles += [(name, pump_gear, filter_gear, skew, index > 0)
+                       for index in range(STATIC_HOLD)]
+    return cycles
+
+
+def static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax=STATIC_TMAX_S, saves=()):
+    period = 1 / 100e6
+    stop = STATIC_START_S + (len(cycles) + 0.5) * period
+    tap = int(round(vtune / vdd * LADDER_UNITS - TAP_OFFSET))
+    if not 0 <= tap < TAPS:
+        raise BenchError(f"vtune {vtune:.3f} V lies outside the tap range")
+
+    ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, (_, _, _, skew, _) in enumerate(cycles):
+        rise = STATIC_START_S + index * period
+        for points, at in ((ref, rise), (div, rise + skew)):
+            points += [(at, 0.0), (at + STATIC_EDGE_S, vdd),
+                       (at + period / 2, vdd), (at + period / 2 + STATIC_EDGE_S, 0.0)]
+
+    # gear levels change half a period before the edge of their first cycle
+    gears = {"gear_cp": [], "gear_lpf": []}
+    for index, (_, pump_gear, filter_gear, _, _) in enumerate(cycles):
+        at = STATIC_START_S + (index - 0.5) * period
+        for node, level in (("gear_cp", pump_gear), ("gear_lpf", filter_gear)):
+            level *= vdd
+            if not gears[node]:
+                gears[node] = [(0.0, level)]
+            elif gears[node][-1][1] != level:
+                gears[node] += [(at, gears[node][-1][1]), (at + STATIC_EDGE_S, level)]
+    enable = STATIC_START_S + (STATIC_ENABLE - 0.5) * period
+
+    levels = {"icp1": (icp_code >> 1) & 1, "icp0": icp_code & 1, "itail1": 0, "itail0": 1,
+              **{f"vt_code{bit}": (tap >> bit) & 1 for bit in range(6)}}
+    lines = [
+        "* PFD and pump charge per cycle around zero error",
+        f".include {header}",
+        f".include {pump.std_cells()}",
+        f".include {netlist}",
+        ".options method=trap klu gmin=1e-15 abstol=1e-11",
+        f"Vdd vdd 0 {vdd}",
+        f"Vref ref_src 0 {pump.pwl(ref)}",
+        "Rref ref_src ref_in 50",
+        f"Vdivs div_src 0 {pump.pwl(div)}",
+        "Xdivbuf div_src 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_4",
+        "Cload_div clk_div 0 10f",
+    ]
+    for pin, level in levels.items():
+        lines += [f"V{pin} {pin}_src 0 {vdd * level:.4f}", f"R{pin} {pin}_src {pin} 1k"]
+    for node, points in gears.items():
+        lines += [f"V{node} {node}_src 0 {pump.pwl(points)}", f"R{node} {node}_src {node} 1k"]
+    lines += [
+        f"Vcp_en cp_en_src 0 {pump.pwl([(0, 0), (enable, 0), (enable + STATIC_EDGE_S, vdd)])}",
+        "Rcp_en cp_en_src cp_en 1k",
+        "Vpreset preset_src 0 0",
+        "Rpreset preset_src preset 1k",
+        "Xbias ibias iref vg vpre vbvar vdd 0 whirl_bias",
+        "Xref ref_in ref vdd 0 whirl_refbuf",
+        "Xpfd ref clk_div up upb dn dnb wide vdd 0 whirl_pfd",
+        "Xcp up upb dn dnb cp_en preset gear_cp icp1 icp0 iref vhold pump vdd 0 whirl_cp",
+        "Vcharge pump vtune 0",
+        "Xlpf vtune gear_lpf vdd 0 whirl_lpf",
+        "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
+        "Xhold vtune vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
+        "+ vhold vt_above vdd 0 whirl_vtdac",
+        "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
+        "Xretime ref vdd 0 0 vdd vdd retimed sky130_fd_sc_hd__dfxtp_1",
+        f".ic v(vtune)={vtune:.4f} v(xlpf.rc)={vtune:.4f}",
+    ]
+    vectors = " ".join(["v(ref)", "v(clk_div)", "i(vcharge)", "v(vtune)", "v(xlpf.rc)", *saves])
+    lines += [f".save {vectors}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {tmax:.3e} {stop:.6e} 0 {tmax:.3e}", f"wrdata static.txt {vectors}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def static_figures(table, cycles, vdd):
+    """Charge per cycle at zero error and its slope against the edge skew, per state.
+
+    The skew is clk_div after ref at their vdd/2 crossings, as the loop bench
+    measures its offset."""
+    time = pump.column(table, "time")
+    current = pump.column(table, "i(vcharge)")
+    refs = pump.crossings(time, pump.column(table, "v(ref)"), vdd / 2)
+    divs = pump.crossings(time, pump.column(table, "v(clk_div)"), vdd / 2)
+    if len(refs) < len(cycles):
+        raise BenchError(f"found {len(refs)} reference edges, expected {len(cycles)}")
+    rows = {}
+    for index, (name, _, _, _, read) in enumerate(cycles):
+        if not read:
+            continue
+        begin = refs[index] - 3e-9
+        end = refs[index + 1] - 3e-9 if index + 1 < len(refs) else refs[index] + 7e-9
+        paired = divs[(divs > refs[index] - 2e-9) & (divs < refs[index] + 3e-9)]
+        span = (time >= begin) & (time <= end)
+        if paired.size != 1 or span.sum() < 3 or end > time[-1]:
+            raise BenchError(f"cycle {index} has no single divided edge or no charge record")
+        charge = np.trapezoid(current[span], time[span])
+        rows.setdefault(name, []).append((paired[0] - refs[index], charge))
+    found = {}
+    for name, pairs in rows.items():
+        skews, charges = np.array(pairs).T
+        if np.ptp(skews) < 20e-12 or not np.all(np.isfinite(charges)):
+            raise BenchError(f"state {name}: skews too close or charges garbled")
+        slope, intercept = np.polyfit(skews, charges, 1)
+        if slope <= 0:
+            raise BenchError(f"state {name}: charge does not rise as the divided edge lags")
+        found[name] = {"charge_c": float(intercept), "slope_a": float(slope),
+                       "offset_s": float(-intercept / slope)}
+    return found
+
+
+def static_charges(header, netlist, vdd, workdir, icp_code, vtune, tmax=STATIC_TMAX_S):
+    """Charge per cycle at zero error, out of gear and in gear, at vtune."""
+    states = list(GEAR_STATES.items())
+    cycles = static_schedule(states)
+    run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax), workdir, "static")
+    found = static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd)
+    return found["free"]["charge_c"], found["gear"]["charge_c"]
+
+
+def fit_for_step(header, netlist, vdd, workdir, corner, static_tmax=STATIC_TMAX_S):
     """Parameters for the phase step only: lock band curve, pump at its code, PFD, filter."""
     workdir = Path(workdir)
     started = time.time()
@@ -372,6 +521,13 @@ def fit_for_step(header, netlist, vdd, workdir, corner):
     on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir / "pump")
     lpf = pump.lpf_run(header, netlist, vdd, workdir / "pump")
     c1, c2 = filter_caps(workdir / "pump")
+    found = measure.crossings(np.array(FINE_VTUNES), np.array(table[band]) - STEP_TARGET_HZ,
+                              0.0, "both")
+    if found.size != 1:
+        raise BenchError(f"band {band} crosses the target {found.size} times")
+    lock_vtune = float(found[0])
+    free, gear = static_charges(header, netlist, vdd, workdir / "static", STEP_ICP_CODE,
+                                lock_vtune, static_tmax)
 
     # Only the loop's icp code is measured, so it is given a scale of 1
     params = Params(
@@ -379,10 +535,12 @@ def fit_for_step(header, netlist, vdd, workdir, corner):
         table_temp_c=temp, vco_start_s=VCO_START_S,
         icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
+        static_charge_c=free, gear_static_charge_c=gear,
         pfd_on_s=float(on_time), r1_ohm=float(lpf["r1"]),
         r1_gear_ratio=float(lpf["r1_gear"] / lpf["r1"]), c1_f=float(c1), c2_f=float(c2))
     minutes = (time.time() - started) / 60
-    return params, {"corner": corner, "lock_band": band, "fit_minutes": minutes}
+    return params, {"corner": corner, "lock_band": band, "lock_vtune_v": lock_vtune,
+                    "fit_minutes": minutes}
 
 
 def step_events(settling):
@@ -540,6 +698,9 @@ def main():
         "lock_vtune_v": lock_vtune,
         "icp_ua": params.pump_currents(ICP_CODE, False)[0] * 1e6,
         "static_offset_ps": params.static_offset_s(ICP_CODE) * 1e12,
+        "gear_static_offset_ps": params.static_offset_s(ICP_CODE, True) * 1e12,
+        "static_charge_fc": params.static_charge_c * 1e15,
+        "gear_static_charge_fc": params.gear_static_charge_c * 1e15,
         "drift_ppm_per_c": params.drift_ppm_per_c,
         "realign_low_ps": params.realign_low_s * 1e12,
         "realign_high_ps": params.realign_high_s * 1e12,

@@ -81,17 +81,51 @@ def test_charge_per_cycle_is_the_pump_pulses():
         pass
     delivered = params.c1_f * pll.v1 + params.c2_f * pll.v2 - charge
     up, down = params.pump_currents(1, False)
-    expected = up * (time - ref_at + params.pfd_on_s) - down * params.pfd_on_s
+    expected = (up * (time - ref_at + params.pfd_on_s) - down * params.pfd_on_s
+                + params.static_charge_c)
     assert delivered == pytest.approx(expected, rel=1e-6)
 
 
 def test_static_offset_from_mismatch_and_on_time():
     params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=202e-6,
-                                 pfd_on_s=400e-12)
+                                 pfd_on_s=400e-12, static_charge_c=0.0)
     assert params.static_offset_s(0) == pytest.approx(4e-12, rel=1e-9)
     pll = locked_pll(params, icp=0, settle=5e-6)
     assert pll.phase_error_s == pytest.approx(4e-12, abs=0.2e-12)
     assert pll.locked_within(1)
+
+
+@pytest.mark.parametrize("gear, charge, offset", [
+    (False, -2e-15, 10e-12),
+    (False, 3e-15, -15e-12),
+    (True, -8e-15, 10e-12),
+])
+def test_static_offset_from_static_charge(gear, charge, offset):
+    # matched currents, so the offset is the charge over the current alone
+    charges = {"static_charge_c": 0.0, "gear_static_charge_c": 0.0}
+    charges["gear_static_charge_c" if gear else "static_charge_c"] = charge
+    params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=200e-6,
+                                 gear_ratio=4.0, **charges)
+    assert params.static_offset_s(0, gear) == pytest.approx(offset, rel=1e-9)
+    assert params.static_offset_s(0, not gear) == pytest.approx(0.0, abs=1e-18)
+
+    band, vtune = params.lock_point()
+    pll = Pll(params)
+    pll.band, pll.icp, pll.gear = band, 0, gear
+    pll.preset, pll.cp_en = False, True
+    pll.v1 = pll.v2 = vtune
+    while pll.time < 3e-6:
+        pll.next_edge()
+    assert pll.phase_error_s == pytest.approx(offset, abs=0.3e-12)
+    assert pll.locked_within(1)
+
+
+def test_static_charge_with_mismatch():
+    params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=202e-6,
+                                 pfd_on_s=400e-12, static_charge_c=-1e-15)
+    assert params.static_offset_s(0) == pytest.approx(9e-12, rel=1e-9)
+    params = dataclasses.replace(params, static_charge_c=2e-15)
+    assert params.static_offset_s(0) == pytest.approx(-6e-12 / 1.01, rel=1e-9)
 
 
 def test_gear_scales_current_and_halves_r1():
@@ -277,6 +311,12 @@ def test_worst_rejects_garbage(values):
     {"icp_scale": (1.0, 0.75)},
     {"n": 24.5},
     {"vt_lo_v": 1.2},
+    {"static_charge_c": None},
+    {"static_charge_c": "0.5 fC"},
+    {"static_charge_c": float("nan")},
+    {"gear_static_charge_c": None},
+    {"gear_static_charge_c": True},
+    {"gear_static_charge_c": float("inf")},
 ])
 def test_bad_parameters_fail(change):
     with pytest.raises(ModelError):

@@ -183,3 +183,47 @@ def test_step_start_without_trace():
                   "trace": {"time_s": np.array([]), "offset_s": np.array([])}}
     with pytest.raises(bench.BenchError):
         bench.step_start(transistor)
+
+
+# ---- Static charge -----------------------------------------------------
+
+def static_table(cycles, charges, slope=600e-6, delay=25e-12, vdd=1.8):
+    """Edges and pump current of a known charge per cycle: charge + slope * skew."""
+    step, period, edge = 2e-12, 10e-9, 40e-12
+    stop = bench.STATIC_START_S + (len(cycles) + 0.5) * period
+    time = np.arange(0.0, stop, step)
+    ref = np.zeros_like(time)
+    div = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for index, (name, _, _, skew, _) in enumerate(cycles):
+        rise = bench.STATIC_START_S + index * period
+        for wave, at in ((ref, rise), (div, rise + skew - delay)):
+            wave += vdd * (np.clip((time - at) / edge, 0, 1)
+                           - np.clip((time - at - period / 2) / edge, 0, 1))
+        window = (time >= rise) & (time < rise + 500e-12)
+        current[window] += (charges[name] + slope * (skew - delay)) / 500e-12
+    return {"time": time, "v(ref)": ref, "v(clk_div)": div, "i(vcharge)": current}
+
+
+def test_static_figures_known_answer():
+    cycles = bench.static_schedule(list(bench.GEAR_STATES.items()))
+    charges = {"gear": -7e-15, "free": 0.5e-15}
+    found = bench.static_figures(static_table(cycles, charges), cycles, 1.8)
+    for name, charge in charges.items():
+        assert found[name]["charge_c"] == pytest.approx(charge, abs=0.05e-15)
+        assert found[name]["slope_a"] == pytest.approx(600e-6, rel=0.01)
+        assert found[name]["offset_s"] == pytest.approx(-charge / 600e-6, abs=0.1e-12)
+
+
+def test_static_figures_missing_and_garbled():
+    cycles = bench.static_schedule(list(bench.GEAR_STATES.items()))
+    table = static_table(cycles, {"gear": -7e-15, "free": 0.5e-15})
+    missing = {key: value for key, value in table.items() if key != "i(vcharge)"}
+    with pytest.raises(bench.pump.MeasureError):
+        bench.static_figures(missing, cycles, 1.8)
+    garbled = dict(table, **{"i(vcharge)": np.where(table["time"] > 100e-9, np.nan, 0.0)})
+    with pytest.raises(bench.BenchError):
+        bench.static_figures(garbled, cycles, 1.8)
+    short = {key: value[: value.size // 2] for key, value in table.items()}
+    with pytest.raises(bench.BenchError):
+        bench.static_figures(short, cycles, 1.8)

@@ -49,6 +49,8 @@ class Params:
     icp_dn_a:             float = 200.3e-6
     icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
     gear_ratio:           float = 4.0
+    static_charge_c:      float = 0.5e-15     # net charge a comparison at zero error
+    gear_static_charge_c: float = -7.0e-15    # the same in gear
 
     # filter
     r1_ohm:               float = 19.0e3
@@ -96,6 +98,10 @@ class Params:
             raise ModelError("vt_lo trip is not below vt_hi trip")
         if self.wide_threshold_s >= self.wide_window_s:
             raise ModelError("wide threshold does not fit in its window")
+        for name in ("static_charge_c", "gear_static_charge_c"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ModelError(f"parameter {name} is not a number ({value!r})")
         scale = np.asarray(self.icp_scale, dtype=float)
         if scale.shape != (4,) or not np.all(np.isfinite(scale)) or np.any(scale <= 0):
             raise ModelError(f"icp_scale needs four positive factors, got {self.icp_scale}")
@@ -157,6 +163,9 @@ class Params:
         scale = self.icp_scale[icp_code] * (self.gear_ratio if gear else 1.0)
         return self.icp_up_a * scale, self.icp_dn_a * scale
 
+    def static_charge(self, gear):
+        return self.gear_static_charge_c if gear else self.static_charge_c
+
     def r1(self, gear):
         return self.r1_ohm * (self.r1_gear_ratio if gear else 1.0)
 
@@ -166,9 +175,13 @@ class Params:
         return (self.tap_base_v + code * self.tap_step_v) * self.vdd / 1.80
 
     def static_offset_s(self, icp_code=1, gear=False):
-        """Divided-edge lag at which the charge per cycle is zero."""
+        """Divided-edge lag at which the charge per cycle is zero.
+
+        A lag e gives up (on + e) - down on + Q, a lead gives
+        up on - down (on - e) + Q, with Q the static charge."""
         up, down = self.pump_currents(icp_code, gear)
-        return self.pfd_on_s * (down - up) / min(up, down)
+        excess = self.pfd_on_s * (down - up) - self.static_charge(gear)
+        return excess / (up if excess >= 0 else down)
 
     def loop(self, band, vtune, icp_code=1, gear=False):
         """The linear loop (whirl.loop) at one operating point."""
@@ -427,8 +440,14 @@ class Pll:
     def _pump_current(self):
         if not self.applied["cp_en"]:
             return 0.0
-        up, down = self.params.pump_currents(self.applied["icp"], self.applied["gear"])
-        return up * self.pfd.up - down * self.pfd.down
+        gear = self.applied["gear"]
+        up, down = self.params.pump_currents(self.applied["icp"], gear)
+        current = up * self.pfd.up - down * self.pfd.down
+
+        # The static charge of a comparison flows while both outputs are on
+        if self.pfd.up and self.pfd.down:
+            current += self.params.static_charge(gear) / self.params.pfd_on_s
+        return current
 
     def _segment(self):
         p = self.params
