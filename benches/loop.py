@@ -544,9 +544,7 @@ def main():
     # model after the same phase step
     model = load_bench("model")
     try:
-        # The static charge is read with the settling run's own step
-        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner,
-                                       static_tmax=SETTLING_TMAX)
+        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner)
         step = model.step_settling(params, model.step_start(settling), settling["settling"])
         model_settle = step["settle_s"] * 1e6
         error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])

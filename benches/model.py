@@ -360,11 +360,13 @@ def step_currents(header, netlist, vdd, use_bias, workdir, icp_code=STEP_ICP_COD
 
 STATIC_SKEWS_S = (-24e-12, -8e-12, 8e-12, 24e-12)   # div source after ref source
 STATIC_HOLD    = 3          # cycles a skew is held, the first not read
-STATIC_LEAD    = 3          # cycles after a gear change, not read
+STATIC_LEAD    = 8          # cycles after a gear change, not read
 STATIC_START_S = 5e-9
 STATIC_ENABLE  = 2          # pump enabled after this many reference cycles
 STATIC_EDGE_S  = 100e-12
-STATIC_TMAX_S  = 50e-12     # the loop bench's settling run
+# At a 50 ps step the charge of a cycle is off by several fC and does not
+# rise monotonically with the skew, so the fit runs at 5 ps.
+STATIC_TMAX_S  = 5e-12
 LADDER_UNITS   = 126
 TAP_OFFSET     = 28
 GEAR_STATES    = {"gear": (1, 1), "free": (0, 0)}

@@ -247,15 +247,34 @@ def figures(path, vdd, drifting):
             "icp_ua": slope * 1e6}, rows
 
 
+GEAR_SPLIT = [("gear", (1, 1)), ("pump_gear", (1, 0)), ("filter_gear", (0, 1)), ("free", (0, 0))]
+
+
+def gear_states(header, netlist, vdd, workdir, icp_code, vtune, tmax):
+    """Charge at zero error with the gear of the pump and of R1 set apart.
+
+    Uses the model fit's deck (the real reference buffer, PFD, pump, filter,
+    monitor and hold), with the two gear inputs driven separately."""
+    model = load_bench("model")
+    cycles = model.static_schedule(GEAR_SPLIT)
+    run(model.static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax), workdir, "static")
+    found = model.static_figures(read_table(workdir / "static.txt"), cycles, vdd)
+    for name, _ in GEAR_SPLIT:
+        print(f"{name}_charge_fc = {found[name]['charge_c'] * 1e15:.6g}")
+        print(f"{name}_slope_ua = {found[name]['slope_a'] * 1e6:.6g}")
+        print(f"{name}_offset_ps = {found[name]['offset_s'] * 1e12:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"), default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--icp", choices=sorted(ICP_CODES), default="01")
-    parser.add_argument("--copy", choices=("loop", "bench", "vco"), default="loop")
+    parser.add_argument("--copy", choices=("loop", "bench", "vco", "gear"), default="loop")
     parser.add_argument("--band", type=int, help="VCO band for --copy vco")
-    parser.add_argument("--vtune", type=float, help="held vtune for --copy vco")
+    parser.add_argument("--vtune", type=float, help="held vtune for --copy vco, start vtune for --copy gear")
     parser.add_argument("--stop", type=float, default=2e-6, help="run length for --copy vco")
+    parser.add_argument("--tmax", type=float, default=5e-12, help="time step for --copy gear")
     args = parser.parse_args()
     workdir = Path(args.dir or f"build/runs/offset/{args.corner}").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -268,6 +287,10 @@ def main():
         slope = np.polyfit(rows[-5:, 0], rows[-5:, 1], 1)[0]
         print(f"drift_mhz_per_us = {slope / 1e12:.6g}")
         print(f"drift_total_mhz = {(rows[-1, 1] - rows[0, 1]) / 1e6:.6g}")
+        return
+    if args.copy == "gear":
+        gear_states(header, netlist, vdd, workdir, int(args.icp, 2),
+                    args.vtune or LOCK_VTUNE[args.corner], args.tmax)
         return
     stop = T_RELEASE + (len(SKEWS) * CYCLES_PER_SKEW + 1) / FREF
     run(offset_deck(header, netlist, vdd, args.corner, args.icp, stop, args.copy),

@@ -15,7 +15,9 @@ While the preset is closed, vtune is also tied to the held tap through the prese
 
 The PFD is tri-state. A reference edge sets UP and a divided edge sets DN, and once both are set they clear pfd_on_s later. An edge that arrives while the reset is pending is lost, as in the kit flip-flops. The pump current is
 
-    I = cp_en (UP Iup - DN Idn) icp_scale[icp] (gear_ratio if gear)
+    I = cp_en [(UP Iup - DN Idn) icp_scale[icp] (gear_ratio if gear) + UP DN Qs / pfd_on_s]
+
+Qs is the static charge of one comparison, the net charge that the PFD and pump deliver at zero phase error beyond the DC currents times the on-time (static_charge_c, or gear_static_charge_c in gear). It flows while both outputs are on.
 
 The leading edge of each PFD cycle opens a window of wide_window_s. When it closes, wide is registered high if UP or DN has been on longer than wide_threshold_s, and it holds until the next window closes.
 
@@ -25,9 +27,12 @@ A rising div_sync holds the dividers. The first reference edge more than sync_se
 
 vt_lo and vt_hi compare vtune with the vtmon trips, with half the measured hysteresis either way. The taps of whirl_vtdac sit at (tap_base_v + k tap_step_v) vdd / 1.8 V, and vt_above compares vtune with the selected tap plus the comparator offset. The flags are updated at every returned edge.
 
-The static phase offset follows from zero charge per cycle:
+The static phase offset follows from zero charge per cycle. A divided edge that lags by e gives Iup (pfd_on_s + e) - Idn pfd_on_s + Qs, and one that leads gives Iup pfd_on_s - Idn (pfd_on_s - e) + Qs, so
 
-    offset = pfd_on_s (Idn - Iup) / min(Iup, Idn)
+    offset = (pfd_on_s (Idn - Iup) - Qs) / Iup    when the numerator is positive
+    offset = (pfd_on_s (Idn - Iup) - Qs) / Idn    otherwise
+
+with the currents and Qs of the gear state in force.
 
 locked_within(ps) is true when the last 16 reference cycles each paired a divided edge within ps of that offset.
 
@@ -43,6 +48,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | icp_up_a, icp_dn_a | 199.8, 200.3 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
 | icp_scale | 1, 0.750, 1.250, 1.0 | pump: codes 01 and 10 measured, code 11 as the sum of their unit groups |
 | gear_ratio | 4.0 | pump: gear currents |
+| static_charge_c, gear_static_charge_c | +0.5, -7.0 fC | model: static_charges, icp code 01 at the lock vtune, out of gear and in gear |
 | pfd_on_s | 351 ps | pump: the deck of pfd_run cut to its zero-error cycles, read by on_time |
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
 | r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
