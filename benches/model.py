@@ -397,10 +397,11 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax=STATIC_TMAX_
             points += [(at, 0.0), (at + STATIC_EDGE_S, vdd),
                        (at + period / 2, vdd), (at + period / 2 + STATIC_EDGE_S, 0.0)]
 
-    # gear levels change half a period before the edge of their first cycle
+    # Gear levels change 2 ns before the edge of their first cycle, inside
+    # that cycle's charge window, so the switching charge is not read.
     gears = {"gear_cp": [], "gear_lpf": []}
     for index, (_, pump_gear, filter_gear, _, _) in enumerate(cycles):
-        at = STATIC_START_S + (index - 0.5) * period
+        at = STATIC_START_S + index * period - 2e-9
         for node, level in (("gear_cp", pump_gear), ("gear_lpf", filter_gear)):
             level *= vdd
             if not gears[node]:
