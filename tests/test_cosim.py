@@ -44,9 +44,9 @@ def test_closure_locks_and_counts(tmp_path):
     assert abs(figures["ref_count"] - figures["div_count"]) <= 2
     assert 490 <= figures["ref_count"] <= 501
 
-    # the loop locks, and wide is read low once it does
+    # The loop locks on the model's static offset, and wide is read low once it does
     assert figures["locked"]
-    assert abs(figures["phase_error_ps"]) < 5
+    assert abs(figures["phase_error_ps"] - figures["static_offset_ps"]) < 5
     assert figures["wide_count"] < figures["div_count"] / 4
 
 

@@ -49,8 +49,8 @@ class Params:
     icp_dn_a:             float = 200.3e-6
     icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
     gear_ratio:           float = 4.0
-    static_charge_c:      float = 0.5e-15     # net charge a comparison at zero error
-    gear_static_charge_c: float = -7.0e-15    # the same in gear
+    static_charge_c:      float = 2.53e-15    # net charge a comparison at zero error
+    gear_static_charge_c: float = 3.87e-15    # the same in gear
 
     # filter
     r1_ohm:               float = 19.0e3

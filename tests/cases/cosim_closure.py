@@ -35,6 +35,7 @@ async def lock_around_fixed_controls(dut):
         "wide_count": int(dut.wide_count.value),
         "locked": bool(pll.locked_within(5)),
         "phase_error_ps": pll.phase_error_s * 1e12,
+        "static_offset_ps": pll.static_offset_s() * 1e12,
         "time_s": pll.time,
     }
     with open(os.environ["CLOSURE_RESULT"], "w") as handle:

@@ -114,3 +114,99 @@ VCO settle before release (a preset run of a few microseconds) or start it
 from a settled state, which lengthens a run that already takes 70 to 80
 minutes. The slow node must also be found, because the same drift follows
 every standby exit, where the VCO restarts with the loop closed.
+
+## 5 Offset in and out of gear
+
+### 5.1 Observation
+
+The settling run of the loop bench (`python3 benches/loop.py --corner tt
+--dir build/runs/loop2/tt`, schematic) settles at +10 to +12 ps while gear
+is on and moves to -3.4 ps once gear drops at 1.66 us (ss +10 to +12 and
+-3.3 ps, ff +2 and -8.4 ps). That move sets settle_us (1.78, 2.70 and
+2.48 us), and the model, which then knew only the DC mismatch, could not
+follow it. In gear the pump runs 600 uA at icp code 01, so +12 ps stands for
+about -7 fC a cycle at zero error, against +0.5 fC out of gear.
+
+### 5.2 Deck
+
+`static_deck` in benches/model.py is the settling run cut to the PFD and
+pump. The reference comes from a 50 ohm source with 100 ps edges through
+whirl_refbuf, clk_div from a buf_4 driven with 100 ps edges and loaded with
+10 fF, and whirl_bias, whirl_pfd, whirl_cp (icp code 01), whirl_lpf,
+whirl_vtmon, whirl_vtdac (tap 35) and the tail and retimer loads are wired
+as in the settling run. vtune starts at the lock vtune (0.907 V at tt). A 0 V
+source between the pump and the filter carries the charge of each cycle. In
+each state the divided edge is held for three cycles at each of four or five
+skews, the first cycle of each skew is not read, and the charge at zero
+skew and the skew of zero charge come from a straight line through the
+cycles within 25 ps of zero (skews read at the vdd/2 crossings of ref and
+clk_div, as the loop bench reads its offset). The gear input of the pump and
+the gear input of R1 are driven separately, so the two can be set apart
+(`python3 benches/offset.py --copy gear --vtune 0.907 --tmax T --dir D`).
+
+### 5.3 Runs
+
+The runs at tt are listed in the following table (schematic, charge into
+vtune at zero skew, offset as divided edge after reference). The first two
+were made by a driver of the same deck in the run folder
+(`build/runs/agreement/diag.py`), with five skews from -45 to +80 ps and three
+cycles after each change of state. The 2 ps run holds the present four skews
+with three cycles after the gear change.
+
+| Run (build/runs/agreement/) | Step | Pump and R1 in gear | Pump in gear | R1 in gear | Neither |
+|---|---|---|---|---|---|
+| diag50 | 50 ps | -4.3 fC, +8.0 ps | -4.0 fC, +7.9 ps | +0.7 fC, -3.9 ps | +1.3 fC, -7.7 ps |
+| diag5 | 5 ps | +3.4 fC, -6.2 ps | +3.7 fC, -7.1 ps | +2.2 fC, -13.8 ps | +2.7 fC, -19.7 ps |
+| fine2 | 2 ps | +3.8 fC, -7.1 ps | | | not read (gear-drop tail) |
+
+At the 50 ps step of the settling run the charge of a cycle does not even
+rise monotonically with the skew in gear. The model fit's own run at that
+step (build/runs/agreement/loop/tt/model/static) read -3.2 fC at -7 ps and
+-0.6 fC at +11 ps, and the two 50 ps decks disagree by 3 fC out of gear.
+With 5 and 2 ps steps the charge converges within 0.5 fC.
+
+### 5.4 Cause
+
+Two causes were found.
+
+1. The +10 to +12 ps in gear is mostly an error of the 50 ps time step of
+   the settling deck. At 5 ps and 2 ps the charge at zero error is about
+   +3.4 to +3.8 fC in gear and +2.7 fC out of gear, so the loop would sit
+   near -7 ps in gear and near -20 ps out of gear. The gear of R1 changes
+   the charge by less than 1 fC, and the gear legs of the pump by about
+   1 fC.
+2. The charge that remains is nearly the same in and out of gear, so it is
+   a fixed charge of each comparison, not a current error. In the 5 ps run,
+   2.8 fC flows into vtune in the 60 ps before either switch conducts,
+   while dng rises and the gates of the PMOS switches overshoot to 1.87 V,
+   which is the gate feedthrough of the steering switches. It is the same
+   in both states (2.83 fC). The NMOS switch also turns on about 70 ps
+   before the PMOS switch and turns off about 50 ps before it, which moves
+   vtune by 33 fC in gear within each pulse but cancels in the charge. A
+   fixed charge gives an offset of Q / Icp, so the offset still moves by
+   about 12 ps when the current falls four times, and out of gear it
+   exceeds the 10 ps budget.
+
+The gear drop itself puts +30 to +50 fC into vtune in the cycle in which
+gear falls (2 ps run and the 5 ps run of the model fit), and the following
+cycles are then short by 11 to 13 fC, 12 fC, 8 fC and less, roughly halving
+every cycle (about 40 fC in all). This tail
+belongs to the gear change, most likely the large gear cascodes whose gates
+minimum switches pull off, and it was not traced further.
+
+### 5.5 Status
+
+No circuit was changed. A gear path of three copies of the base switches and
+drivers, so that every switch carries the base current density in gear, was
+tried only at the 50 ps step in a copy of whirl_cp in the run folder
+(build/runs/agreement/split50) and gave no usable reading (a charge slope of
+2 mA against 600 uA). Because the charge that remains at a fine step is a
+fixed feedthrough charge and not a gear error, the fix belongs in the
+steering switches (feedthrough of the NMOS and PMOS switch gates balanced
+onto vtune, for example with half-size dummy switches driven from the
+complementary gates), and the pump bench must then be rerun at every corner.
+The settling deck of the loop bench needs a step of 5 ps or less around the
+pump pulses before its static offset can be judged.
+
+The model now carries the charge of each comparison, measured by the same
+deck at a 5 ps step in and out of gear (model-agreement.md).

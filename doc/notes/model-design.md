@@ -48,7 +48,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | icp_up_a, icp_dn_a | 199.8, 200.3 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
 | icp_scale | 1, 0.750, 1.250, 1.0 | pump: codes 01 and 10 measured, code 11 as the sum of their unit groups |
 | gear_ratio | 4.0 | pump: gear currents |
-| static_charge_c, gear_static_charge_c | +0.5, -7.0 fC | model: static_charges, icp code 01 at the lock vtune, out of gear and in gear |
+| static_charge_c, gear_static_charge_c | +2.53, +3.87 fC | model: static_charges, the loop's icp code 01 at the lock vtune with a 5 ps step, out of gear and in gear |
 | pfd_on_s | 351 ps | pump: the deck of pfd_run cut to its zero-error cycles, read by on_time |
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
 | r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
