@@ -26,13 +26,14 @@ measures only what the step needs. The following table lists them.
 | Lock band frequency            | vco bench, 11 vtunes from 0.4 to 1.3 V         |
 | Up and down current, gear ratio| whirl_cp DC operating points at icp code 01    |
 | PFD on-time                    | pump bench's PFD deck at zero error            |
+| Static charge, out of and in gear | `static_charges`, 5 ps step (section 4)     |
 | R1, gear R1, C1 and C2         | pump bench's forced-current filter run         |
 | Monitor and dividers           | typed-in tt figures of whirl/model.py          |
 
 Other bands are held flat at their 0.85 V frequency, since the step never
 leaves the lock band. The fit takes 2.1 minutes at tt on one core.
 
-## 2 Result at tt
+## 2 Result at tt, before the static charge
 
 The transistor record is the tt run of the loop bench (schematic, band 7,
 tap 27, build/runs/loop/tt of the loop branch's tree, 71.5 minutes). The model was
@@ -82,3 +83,60 @@ Two effects set the difference, and neither is found in the model.
 
 The comparison stays a miss until the loop's static offset is found and the
 record after gear drop is long enough for the offset to settle.
+
+## 4 Static charge of each comparison
+
+The offset that moves at the gear change was traced to two causes
+(loop-static-offset.md, section 5). The settling deck's 50 ps step puts
+several fC of error into the charge of each pump pulse, most of it in gear,
+and the PFD and pump deliver a fixed switching charge of about +2.5 fC out of
+gear and +3.9 fC in gear at zero error. The model therefore adds a static
+charge Qs to every comparison, spread over the time both PFD outputs are on
+(model-design.md). `static_charges` in benches/model.py measures Qs at the
+corner with the loop's icp code and the lock vtune, by a transient of the
+real reference buffer, PFD, pump, filter, monitor and hold with the divided
+edge swept within 25 ps of zero in each gear state. It runs at a 5 ps step,
+because at 50 ps the charge of a cycle does not rise monotonically with the
+skew.
+
+The loop bench now prints the fitted charges and the model's static
+offsets beside settle_error_pct. The settling run itself is unchanged, so
+its figures repeat those of build/runs/loop2 exactly. The results are given
+in the following table (`python3 benches/loop.py --corner C --dir
+build/runs/agreement/loop/C`, schematic; the first tt run fitted Qs at the
+settling deck's 50 ps step with three cycles after the gear change and is
+kept for comparison).
+
+| Figure                                   | tt, Qs at 50 ps (loop/tt) | tt (loop/tt2) | ff (loop/ff) | Unit |
+|------------------------------------------|------:|------:|------:|------|
+| Lock error, settling run                 | 2.30  | 2.30  | 2.02 | ps |
+| Settled offset, settling run             | -3.35 | -3.35 | -8.41 | ps |
+| settle_us, settling run                  | 1.784 | 1.784 | 2.479 | us |
+| Qs out of gear                           | -1.63 | +2.53 | +3.60 | fC |
+| Qs in gear                               | -2.97 | +3.87 | +8.63 | fC |
+| Model static offset out of gear          | +11.7 | -16.0 | -19.0 | ps |
+| Model static offset in gear              | +5.8  | -5.6  | -11.4 | ps |
+| Model settled offset, end of record      | +12.1 | -16.2 | -19.2 | ps |
+| model_settle_us                          | 1.633 | 1.698 | 1.651 | us |
+| settle_error_pct                         | -8.5  | -4.8  | -33.4 | % |
+| Whole command                            | 18    | 22    | 24 | min |
+
+At tt the settling times now agree within 5 %, because the model's offset
+also moves by about 10 ps when gear drops, so both records are settled by
+the gear change. The settled offsets do not agree: the model sits at
+-16 ps, where the PFD and pump put it at a fine step, and the transistor
+settling run at -3.4 ps, where its 50 ps step puts it. The row therefore
+passes for a reason that is shared by both records, the gear change, and
+not because the two offsets match. The comparison becomes like for like
+once the settling deck runs the pump pulses at a step of 5 ps or less.
+
+At ff the charge in gear is more than twice the charge out of gear
+(+8.6 against +3.6 fC), the up side's switching charge at ff adding to the
+fixed charge (loop-static-offset.md, section 2). The model's offset moves
+by 7.6 ps at the gear drop and settles 1.65 us after release, while the
+transistor offset moves from about +2 to -8.4 ps and settles only at
+2.48 us, so the row misses by -33 % at ff. Why the transistor record takes
+0.8 us longer after the gear drop was not found. The gear drop's own charge
+tail (about 40 fC at tt, loop-static-offset.md, section 5.4) is not in the
+model and is one candidate. ss was not run. The ringing of the transistor
+loop in gear (section 3) was not examined again.
