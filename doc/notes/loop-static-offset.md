@@ -159,7 +159,10 @@ with three cycles after the gear change.
 | diag5 | 5 ps | +3.4 fC, -6.2 ps | +3.7 fC, -7.1 ps | +2.2 fC, -13.8 ps | +2.7 fC, -19.7 ps |
 | fine2 | 2 ps | +3.8 fC, -7.1 ps | | | not read (gear-drop tail) |
 
-At the 50 ps step of the settling run the charge of a cycle does not even
+The states ran in the order of the columns. The R1 column follows the
+pump's gear drop by three cycles and is read within that drop's tail
+(section 5.4), so it reads low. At the 50 ps step of the settling run the
+charge of a cycle does not even
 rise monotonically with the skew in gear. The model fit's own run at that
 step (build/runs/agreement/loop/tt/model/static) read -3.2 fC at -7 ps and
 -0.6 fC at +11 ps, and the two 50 ps decks disagree by 3 fC out of gear.

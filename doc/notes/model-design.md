@@ -17,7 +17,7 @@ The PFD is tri-state. A reference edge sets UP and a divided edge sets DN, and o
 
     I = cp_en [(UP Iup - DN Idn) icp_scale[icp] (gear_ratio if gear) + UP DN Qs / pfd_on_s]
 
-Qs is the static charge of one comparison, the net charge that the PFD and pump deliver at zero phase error beyond the DC currents times the on-time (static_charge_c, or gear_static_charge_c in gear). It flows while both outputs are on.
+Qs is the static charge of one comparison, the net charge that the PFD and pump deliver at zero phase error beyond the DC currents times the on-time (static_charge_c, or gear_static_charge_c in gear). It flows while both outputs are on. It is measured at the loop's icp code 01 and used at every code.
 
 The leading edge of each PFD cycle opens a window of wide_window_s. When it closes, wide is registered high if UP or DN has been on longer than wide_threshold_s, and it holds until the next window closes.
 
