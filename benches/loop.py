@@ -554,7 +554,13 @@ def main():
     except model.BenchError as exc:
         raise BenchError(f"model step: {exc}") from exc
     print("# model_settle_us from the model after the settling run's phase step")
-    show({"model_settle_us": model_settle, "settle_error_pct": error})
+    show({"model_settle_us": model_settle, "settle_error_pct": error,
+          "model_static_charge_fc": params.static_charge_c * 1e15,
+          "model_gear_static_charge_fc": params.gear_static_charge_c * 1e15,
+          "model_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE) * 1e12,
+          "model_gear_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE, True) * 1e12,
+          "model_settled_offset_ps": float(np.mean(
+              step["offset_s"][-SETTLED_COUNT:])) * 1e12})
     if args.plot:
         plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
 

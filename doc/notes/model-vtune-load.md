@@ -59,4 +59,4 @@ The bandwidth meets its row (1.5 to 4 MHz) at both corners. The peaking misses i
 
 The settling deck with the varactor was run once up to the release at 60 ns at tt (the loop bench's alignment run, Params.nominal() lock curve, tap 32, build/runs/vtload/settle_align_tt). Its operating point converged and vtune held the tap within 0.1 mV. The whole settling run was not made.
 
-The edge model's 20 ps phase step now leaves the linear loop by 6.9 % of the step, against 4.3 % without the load and a test bound of 5 % (tests/test_model.py). The test is kept as a listed miss until the loop is set for the load.
+With the load, the edge model's 20 ps phase step follows the linear loop within 2.9 % of the step at the nominal parameters (3.9 % with a negligible load, test bound 5 %). Before the static charge of the PFD and pump was in the model, the lock sat within 1 ps of zero offset and the same comparison gave 6.9 % with the load and 4.3 % without, so the agreement depends on where the pump pulses sit at lock.
