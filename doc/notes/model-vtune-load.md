@@ -40,20 +40,20 @@ The preset now charges C2 and C3 through 2 kΩ, which takes about 13 ns where C2
 
 ## 4 Runs
 
-The model bench was run as `python3 benches/model.py --corner C --dir build/runs/vtload/model/C` (model fitted to the schematic). The results are listed in the following table.
+The model bench was run as `python3 benches/model.py --corner C --dir build/runs/vtload/model/C` (model fitted to the schematic), first on the model without the static charge of the PFD and pump, then once at ff after it was merged in (folder ff_merged). The results are listed in the following table.
 
-| Figure | ff | tt |
-|---|---|---|
-| lock vtune (V) | 0.831 | 0.907 |
-| vtune_load_pf, vtune_load_ohm | 4.63, 981 | 4.96, 1080 |
-| bandwidth_mhz | 1.68 (high end) | 1.78 (high end) |
-| peaking_db | 2.95 (step down) | 3.53 (step down) |
-| bandwidth at low, high, step up, step down (MHz) | 2.43, 1.68, 2.06, 2.55 | 2.03, 1.78, 1.86, 2.38 |
-| peaking at low, high, step up, step down (dB) | 2.82, 2.45, 2.53, 2.95 | 2.99, 2.65, 2.75, 3.53 |
-| phase_margin_deg | 42.6 | 39.3 |
-| cold_start_us | 9.46 | 9.75 |
-| relock_us | 0.87 | 1.08 |
-| jitter_ps | 0.43 | 0.49 |
+| Figure | ff | tt | ff, with static charge |
+|---|---|---|---|
+| lock vtune (V) | 0.831 | 0.907 | 0.831 |
+| vtune_load_pf, vtune_load_ohm | 4.63, 981 | 4.96, 1080 | 4.63, 981 |
+| bandwidth_mhz | 1.68 (high end) | 1.78 (high end) | 1.68 (high end) |
+| peaking_db | 2.95 (step down) | 3.53 (step down) | 2.95 (step down) |
+| bandwidth at low, high, step up, step down (MHz) | 2.43, 1.68, 2.06, 2.55 | 2.03, 1.78, 1.86, 2.38 | same as ff |
+| peaking at low, high, step up, step down (dB) | 2.82, 2.45, 2.53, 2.95 | 2.99, 2.65, 2.75, 3.53 | same as ff |
+| phase_margin_deg | 42.6 | 39.3 | 42.6 |
+| cold_start_us | 9.46 | 9.75 | 10.33 |
+| relock_us | 0.87 | 1.08 | 1.80 |
+| jitter_ps | 0.43 | 0.49 | 0.43 |
 
 The bandwidth meets its row (1.5 to 4 MHz) at both corners. The peaking misses its row (1.5 dB) by 1.45 dB at ff and 2.03 dB at tt, and every point of the window misses it. The ss corner was not run.
 
