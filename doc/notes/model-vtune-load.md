@@ -18,7 +18,7 @@ The first tt row is varactor_load of the model bench called by hand at the lock 
 
 The series capacitance reads 5.16 pF at 100 kHz and 4.95 pF at 18 MHz at tt, and the series resistance falls from 1.18 kΩ to 1.05 kΩ over the same range, so one series R and C is a fair fit. The R is not negligible, since ω R3 C3 reaches 0.7 at 20 MHz and leaving it out raises the peaking by a further 0.17 dB. The branch's own pole is near 27 MHz.
 
-The tank swings about 0.68 V a side. A transient of whirl_vco at tt (band 7, vtune 0.776 V from a source behind 1 kΩ, with 1.33 pF at vtune) was stepped by 20 mV at 40 ns while it oscillated, and the charge through the source resistor was read until 120 ns. It gives 4.80 pF, or 5.03 pF once the tail of the start-up transient (0.77 mV of vtune and 8.3 fC still to flow at the step) is taken out. This is within 3 to 7 % of the small-signal 5.16 pF, because the linear 2 pF coupling capacitors carry most of the load. The model therefore uses the small-signal fit, which the model bench measures at every corner in one short run (build/runs/vtload/tran_tt, make_deck.py and analyse.py, model not involved).
+The tank swings about 0.68 V a side. A transient of whirl_vco at tt (band 7, vtune 0.776 V from a source behind 1 kΩ, with 1.33 pF at vtune) was stepped by 20 mV at 40 ns while it oscillated, and the charge through the source resistor was read until 120 ns. It gives 4.80 pF, or 5.03 pF once the tail of the start-up transient (0.77 mV of vtune and 8.3 fC still to flow at the step) is taken out. This is within 3 to 7 % of the small-signal 5.16 pF, because the linear 2 pF coupling capacitors carry most of the load. The model therefore uses the small-signal fit, which the model bench measures at every corner in one short .ac run. The transient is in build/runs/vtload/tran_tt (make_deck.py and analyse.py, schematic).
 
 ## 3 Fix
 
