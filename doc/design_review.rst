@@ -270,3 +270,78 @@ first loop. Its findings are listed in the following table.
        the exit itself rather than during standby, because the model does
        not return an edge while both the reference and the VCO are stopped.
 
+
+6 Review of the third revision
+==============================
+
+The third revision raised the pump current with the tracked tap (R1), held
+the PFD cleared while the dividers are held (R2) and split the loop bench
+into the specification's two runs (R3). It was read once more, against the
+requirements and the revised plan alone. The findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The settling run ties the PFD clear low, so a realignment modelled
+       by setting the divided phase would let the releasing edge set UP
+       for a whole period and start the run from the wrong error.
+     - none
+     - No fault. The behavioural divider runs from the start of the run
+       and its phase is set on the reference edge at 35 ns, so the PFD
+       pairs every reference edge with a divided edge before release. The
+       first pumped comparison after the 200 ps step reads -193 / -201 /
+       -192 ps at tt / ss / ff.
+     - loop bench alignment_ps and the first offset of the settling trace.
+   * - W2
+     - Relock must hold at the measured residual, and at ss that residual
+       is +304 ps. The model relocks in 2.04 µs there, because the end of
+       gear lands before the loop has settled from that start.
+     - serious
+     - Open. A tracking retimer that met the residual budget stopped below
+       the divider's highest input and was not adopted (three attempts
+       recorded). A shorter gear count was not tried.
+     - model relock_us at ss (row relock, listed in signoff/pending).
+   * - W3
+     - The worst bandwidth point was judged at the tap below the step's
+       threshold, but a committed tap one below the threshold lets vtune
+       sit one step plus the comparator's offset higher, where Kvco at ff
+       is about 5 % lower (estimated 1.66 MHz and 1.35 dB).
+     - minor
+     - Open. The model judges the four points at the taps scaled to the
+       corner's supply, without the extra step and offset.
+     - model bandwidth_mhz and peaking_db at ff.
+   * - W4
+     - With the step taken, a loss of reference drains vtune faster during
+       the 8 to 10 cycles before it is declared (200 µA instead of
+       150 µA), so the hold must restore up to 0.48 V.
+     - minor
+     - Open. No bench runs a loss of reference at the stepped code on
+       transistors.
+     - not covered yet.
+   * - W5
+     - The step changes the code, and the pump's mismatch differs by code,
+       so the static phase offset moves when the step is taken.
+     - minor
+     - Open. The model takes each code's current as a ratio of the
+       measured code 00 and carries the mismatch of the loop's code only.
+     - not covered yet.
+   * - W6
+     - The behavioural oscillator of the settling run, and the model,
+       leave out the varactor network's load on vtune. The ten-cycle run
+       was also suspected to run with the output gate closed.
+     - serious
+     - The gate is open through the ten-cycle run, so its power includes
+       the output buffer. The load was measured at 4.6 to 5.2 pF behind
+       about 1 kΩ, four times C2, and is now in the model and in the
+       settling run. With it the model's peaking is 3.53 / 2.95 dB at tt /
+       ff against 1.5 dB. Open: at the fixed R1 the filter (C2 removed, C1
+       about 160 pF) or the varactor's coupling must be redesigned.
+     - model peaking_db (row peaking, listed); loop bench settle_error_pct.
