@@ -50,3 +50,24 @@ stays open.
 
 Every corner misses the 30-minute run time. See loop-runtime.md for what was
 measured.
+
+## 4 Whole loop at ss
+
+`make loop-whole CORNER=ss` (`python3 benches/loop.py --whole --corner ss
+--dir build/runs/loop-whole/ss`, schematic, commit aa25c74, with the PFD
+clear wired to rst2) gave the following figures, with the machine shared by
+three to six other runs.
+
+| Figure | ss |
+|---|---|
+| Band, tap code (lock vtune) | 3, 33 (0.825 V) |
+| Lock error, last 20 cycles (ps) | 4.23 |
+| Settled offset (ps) | +13.8 |
+| Settling to within 5 ps (us) | 1.44 |
+| Supply power, whole IP (mW) | 21.0 |
+| Run time of the loop's ngspice run (minutes) | 43.1 |
+| Whole command (minutes) | 44.6 |
+
+The lock row is met at ss on the whole transistor loop, and the settled
+offset misses the 10 ps budget. The run takes over 30 minutes, so the loop
+bench in CI runs the specification's two runs instead (loop-two-runs.md).
