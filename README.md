@@ -130,22 +130,26 @@ failure met so far has a note in doc/notes.
 
 ## 3 Use
 
-Two commands serve a fresh machine that has ngspice, the sky130A PDK under
-PDK_ROOT and Python 3 with the packages of requirements.txt
-(`python3 -m pip install -r requirements.txt`). The main job locks the whole
-transistor loop at the typical corner and writes the lock transient and the
-tuning curves to doc/plots:
+Two commands serve a fresh machine that has ngspice, Icarus Verilog, the
+sky130A PDK under PDK_ROOT and Python 3 with the packages of
+requirements.txt (`python3 -m pip install -r requirements.txt`). The main
+job runs the loop bench at the typical corner (the settling run, the
+ten-cycle transistor run and the model after the same phase step) and writes
+the lock transient and the tuning curves to doc/plots:
 
     make main
 
-The tests of the measurement code, the loop equations and the netlist rules
-run with:
+The tests of the measurement code, the model, the loop equations and the
+netlist rules run with:
 
     make test
 
-One bench at one corner runs with `make vco CORNER=ss` (also divider, pump,
-bias, gatecell and loop), and `make behavioural` runs the behavioural loop
-against the linear loop equations.
+One bench at one corner runs with `make vco CORNER=ss` (also divider,
+pfd_clear, pump, bias, gatecell, hold, model and loop). `make logic` runs
+the controller's cocotb bench around the model, `make loop-whole
+CORNER=ss` runs the whole loop on transistors (40 to 80 minutes a corner),
+and `make behavioural` runs the behavioural loop against the linear loop
+equations.
 
 ## 4 Sign-off
 
