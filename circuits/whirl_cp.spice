@@ -50,8 +50,8 @@ XOdnb   dnb liveb vss vss vdd vdd dnba sky130_fd_sc_hd__or2_1
 * Each driver is sized to its gate load (about 120 fF on the PMOS pair,
 * 15 fF on the NMOS pair), so all four edges have similar slopes. With
 * matched slopes the up and down pulses steer for nearly the same time.
-* The charge per cycle is very sensitive to the delay of the NMOS drivers
-* (buf_1 here gives +8 fC at tt, buf_4 -0.6 fC).
+* The charge per cycle depends strongly on the delay of the NMOS drivers
+* (buf_1 here adds 5.6 fC a cycle out of gear at tt).
 
 XBup    upa  vss vss vdd vdd upg  sky130_fd_sc_hd__buf_8
 XBupb   upba vss vss vdd vdd upbg sky130_fd_sc_hd__buf_8
