@@ -213,3 +213,123 @@ pump pulses before its static offset can be judged.
 
 The model now carries the charge of each comparison, measured by the same
 deck at a 5 ps step in and out of gear (model-agreement.md).
+
+## 6 Feedthrough dummies
+
+### 6.1 Fix
+
+Each vtune switch of whirl_cp now has a half-size dummy with both ends on
+vtune, gated by the complementary phase. The devices are listed in the
+following table.
+
+| Device | Type | Size | Gate | Dummy for |
+|---|---|---|---|---|
+| XMdn | nfet_01v8 | 4/0.15 | dnbg | XMsn1 (8/0.15) |
+| XMdp | pfet_01v8_lvt | 16/0.35, nf=2 | upg | XMsp1 (32/0.35) |
+
+The switches, their drivers, the sources, R1 and the dump amplifier are
+unchanged. Note that a device whose terminals all return to their starting
+voltages every cycle carries no net charge over the cycle, so the dummies do
+not cancel the charge by themselves. They take up the gate edges of the
+switches, so vtune is not stepped while the switches change over, and they
+add gate load to upg and dnbg (about 50 and 7 fF, estimated), which delays
+the edges of the dump switches. Either changes how the source and sink
+currents divide between vtune and the dump node during the changeover, and
+which of the two removes the charge was not separated.
+
+### 6.2 Runs at tt
+
+The variants were run side by side in two decks of three copies each
+(`python3 build/runs/feedthrough/go.py tt build/runs/feedthrough/multiA
+0.907 A`, and `multiB ... B`, schematic, drivers in the run folder). Each
+copy is the static deck of section 5.2 (whirl_refbuf, whirl_pfd, whirl_cp at
+icp code 01, whirl_lpf, whirl_vtmon, whirl_vtdac, tail and retimer loads, a
+0 V source in the pump output) with its own variant of whirl_cp, all driven
+by the same reference, divided edge and gear levels. vtune starts at the
+lock vtune (0.907 V), the step is 5 ps, gear is on first and then off, each
+state has 8 lead cycles and two skews (-16 and +16 ps at the sources), each
+held for three cycles of which the first is not read, and the charge at zero
+skew comes from the straight line through the four read cycles. The results
+are listed in the following table (charge into vtune at zero skew, offset as
+divided edge after reference).
+
+| Variant | Out of gear | In gear | Offset move when gear drops |
+|---|---|---|---|
+| Present whirl_cp | +2.39 fC, -17.9 ps | +3.55 fC, -6.9 ps | -11.0 ps |
+| Half-size dummies (adopted) | -0.62 fC, +4.8 ps | -1.71 fC, +3.4 ps | +1.4 ps |
+| NMOS pair 32/0.35 nf=4 on buf_8 | -1.24 fC, +9.3 ps | +2.83 fC, -5.7 ps | +15.0 ps |
+| NMOS pair 16/0.35 nf=2 on buf_4 | +1.34 fC, -9.8 ps | +2.08 fC, -4.1 ps | -5.7 ps |
+| NMOS drivers buf_4 | +1.82 fC, -13.5 ps | +2.08 fC, -4.0 ps | -9.5 ps |
+| NMOS drivers buf_1 | +8.02 fC, -54.8 ps | +15.76 fC, -29.7 ps | -25.1 ps |
+
+The present circuit repeats the model fit's figures (+2.53 and +3.87 fC,
+section 5) within 0.3 fC with the present PFD. With the dummies the charge
+falls by 3.0 fC out of gear and by 5.3 fC in gear, both offsets lie within
+the 10 ps budget, and the offset barely moves when gear drops. The NMOS
+variants match the up and down switching charge by geometry or by driver
+strength instead, but none of them brings both states under 10 ps, and the
+charge moves by 5.6 fC out of gear for one driver size, so the delay of the
+NMOS drivers stays the most sensitive term of this charge.
+
+### 6.3 Runs at ss and ff
+
+The adopted circuit was run alone in the same deck at the lock vtune of
+each corner (`python3 build/runs/feedthrough/fixed.py C
+build/runs/feedthrough/fix_C VTUNE`, schematic). The results are listed in
+the following table, with the model fit's readings of the circuit without
+dummies (section 5 and model-agreement.md, earlier PFD reset gate) for
+comparison.
+
+| Corner, lock vtune | Without dummies (model fit) | With dummies, out of gear | With dummies, in gear |
+|---|---|---|---|
+| tt, 0.907 V | +2.53 fC, +3.87 fC | -0.62 fC, +4.8 ps | -1.71 fC, +3.4 ps |
+| ss, 0.825 V | not run | SS_FREE | SS_GEAR |
+| ff, 0.831 V | +3.60 fC (-19.0 ps), +8.63 fC (-11.4 ps) | +1.84 fC, -12.0 ps | +4.96 fC, -7.9 ps |
+
+FF_TEXT
+
+### 6.4 Pump bench
+
+`python3 benches/pump.py --corner tt --dir build/runs/feedthrough/pump/tt`
+(schematic) gave the figures of the following table, against the same
+bench on the circuit without dummies (build/runs/pfdclr/pump/tt of the PFD
+clear work, same PFD and pump otherwise).
+
+| Figure | Row and limit | Without dummies | With dummies |
+|---|---|---|---|
+| mismatch_max_pct | pump_mismatch, at most 2 % | 0.353 | 0.353 |
+| icp_r1_v | pump_icp_r1, 3.572 to 4.028 V | 3.798 | 3.798 |
+| static_offset_ps | pump_static_offset, -10 to +10 ps | +0.84 | -4.98 |
+| wide_misses | pfd_wide_flag, 0 | 0 | 0 |
+| pfd_on_ps | record | 364.8 | 364.8 |
+| icp_ua | record | 199.85 | 199.85 |
+| charge_per_cycle_fc | | +0.17 | -1.00 |
+| gear_mismatch_0v85_pct | | -0.18 | -0.18 |
+| leak_na | | 0.004 | 0.006 |
+| pump_power_mw | | 0.698 | 0.704 |
+
+The other figures (vtune monitor trips and hysteresis, preset, R1 and its gear ratio,
+icp codes, gear ratio, wide flag at 1 ns) are unchanged or differ in the
+fifth digit. The pump bench was not run at ss and ff.
+
+The pump bench reads its static offset differently from the static deck,
+which is why it showed +0.84 ps while the loop saw -16 to -20 ps. It averages
+the third to fifth zero-error cycles after its start, at icp code 00
+(200 uA) with gear off, with vtune held at 0.85 V by a voltage source, with
+ref and div from kit buffers with equal 30 ps source edges, and at a
+maximum step of 10 ps. The static deck runs icp code 01 (150 uA) into the
+real filter at the lock vtune, with the reference through whirl_refbuf and a
+5 ps step, and fits the charge across skews read at the vdd/2 crossings.
+The held vtune cannot move within the pulse (the NMOS pair conducts ahead of
+the PMOS pair, which moves vtune by about 25 mV in gear), so the charge that
+the switch nodes share with vtune differs, and section 5.3 showed that the
+step alone moves the charge by several fC. Which of these accounts for the
+2.3 fC between the two benches was not run apart. The dummies moved the
+pump bench's charge by -1.2 fC against -3.0 fC in the static deck out of
+gear, so the pump bench sees part of the same charge. Its row cannot stand
+for the loop's static offset, and the row loop_static_offset or a bench
+with the loop's filter and edges must carry it.
+
+### 6.5 Status
+
+STATUS_TEXT
