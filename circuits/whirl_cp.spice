@@ -50,8 +50,9 @@ XOdnb   dnb liveb vss vss vdd vdd dnba sky130_fd_sc_hd__or2_1
 * Each driver is sized to its gate load (about 120 fF on the PMOS pair,
 * 15 fF on the NMOS pair), so all four edges have similar slopes. With
 * matched slopes the up and down pulses steer for nearly the same time.
-* The charge per cycle depends strongly on the delay of the NMOS drivers
-* (buf_1 here adds 5.6 fC a cycle out of gear at tt).
+* The charge per cycle at zero error still depends strongly on the delay
+* of the NMOS drivers (buf_1 here adds 5.6 fC a cycle out of gear at tt)
+* and spans +0.3 to +3.6 fC out of gear from ss to ff.
 
 XBup    upa  vss vss vdd vdd upg  sky130_fd_sc_hd__buf_8
 XBupb   upba vss vss vdd vdd upbg sky130_fd_sc_hd__buf_8
@@ -144,16 +145,6 @@ XMsn2   dump  dnbg nd  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.
 XMsp1   vtune upbg pu  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 * low Vt, so under 40 mV with vtune at 1.3 V and vdd at 1.71 V
 XMsp2   dump  upg  pu  vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-
-* ---- Feedthrough dummies --------------------------------------------
-* Each vtune switch has a half-size dummy with both ends on vtune, gated
-* by the complementary phase. Without them the PFD and pump left a nearly
-* fixed +2.4 fC a cycle in vtune at zero error (-18 ps out of gear at tt,
-* -7 ps in gear), so the offset moved when gear dropped.
-XMdn    vtune dnbg vtune vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* half of XMsn1
-XMdp    vtune upg  vtune vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32
-* half of XMsp1
 
 * ---- Dump replica amplifier -----------------------------------------
 * Low-Vt input pair and load, so the follower holds from 0.4 to 1.3 V

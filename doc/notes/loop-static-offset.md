@@ -263,7 +263,7 @@ divided edge after reference).
 | NMOS drivers buf_1 | +8.02 fC, -54.8 ps | +15.76 fC, -29.7 ps | -25.1 ps |
 
 The present circuit repeats the model fit's figures (+2.53 and +3.87 fC,
-section 5) within 0.3 fC with the present PFD. With the dummies the charge
+section 5) within 0.35 fC with the present PFD. With the dummies the charge
 falls by 3.0 fC out of gear and by 5.3 fC in gear, both offsets lie within
 the 10 ps budget, and the offset barely moves when gear drops. The NMOS
 variants match the up and down switching charge by geometry or by driver
