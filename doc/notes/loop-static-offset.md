@@ -214,11 +214,11 @@ pump pulses before its static offset can be judged.
 The model now carries the charge of each comparison, measured by the same
 deck at a 5 ps step in and out of gear (model-agreement.md).
 
-## 6 Feedthrough dummies
+## 6 Feedthrough dummies (attempt 1, withdrawn)
 
-### 6.1 Fix
+### 6.1 Attempt
 
-Each vtune switch of whirl_cp now has a half-size dummy with both ends on
+Each vtune switch of whirl_cp was given a half-size dummy with both ends on
 vtune, gated by the complementary phase. The devices are listed in the
 following table.
 
@@ -227,15 +227,15 @@ following table.
 | XMdn | nfet_01v8 | 4/0.15 | dnbg | XMsn1 (8/0.15) |
 | XMdp | pfet_01v8_lvt | 16/0.35, nf=2 | upg | XMsp1 (32/0.35) |
 
-The switches, their drivers, the sources, R1 and the dump amplifier are
-unchanged. Note that a device whose terminals all return to their starting
-voltages every cycle carries no net charge over the cycle, so the dummies do
-not cancel the charge by themselves. They take up the gate edges of the
-switches, so vtune is not stepped while the switches change over, and they
-add gate load to upg and dnbg (about 50 and 7 fF, estimated), which delays
-the edges of the dump switches. Either changes how the source and sink
-currents divide between vtune and the dump node during the changeover, and
-which of the two removes the charge was not separated.
+The switches, their drivers, the sources, R1 and the dump amplifier were
+left unchanged. Note that a device whose terminals all return to their
+starting voltages every cycle carries no net charge over the cycle, so the
+dummies cannot cancel the charge by themselves. They take up the gate edges
+of the switches, so vtune is not stepped while the switches change over,
+and they add gate load to upg and dnbg (about 50 and 7 fF, estimated), which
+delays the edges of the dump switches. Either changes how the source and
+sink currents divide between vtune and the dump node during the changeover,
+and which of the two moved the charge was not separated.
 
 ### 6.2 Runs at tt
 
@@ -256,7 +256,7 @@ divided edge after reference).
 | Variant | Out of gear | In gear | Offset move when gear drops |
 |---|---|---|---|
 | Present whirl_cp | +2.39 fC, -17.9 ps | +3.55 fC, -6.9 ps | -11.0 ps |
-| Half-size dummies (adopted) | -0.62 fC, +4.8 ps | -1.71 fC, +3.4 ps | +1.4 ps |
+| Half-size dummies | -0.62 fC, +4.8 ps | -1.71 fC, +3.4 ps | +1.4 ps |
 | NMOS pair 32/0.35 nf=4 on buf_8 | -1.24 fC, +9.3 ps | +2.83 fC, -5.7 ps | +15.0 ps |
 | NMOS pair 16/0.35 nf=2 on buf_4 | +1.34 fC, -9.8 ps | +2.08 fC, -4.1 ps | -5.7 ps |
 | NMOS drivers buf_4 | +1.82 fC, -13.5 ps | +2.08 fC, -4.0 ps | -9.5 ps |
@@ -273,29 +273,43 @@ NMOS drivers stays the most sensitive term of this charge.
 
 ### 6.3 Runs at ss and ff
 
-The adopted circuit was run alone in the same deck at the lock vtune of
-each corner (`python3 build/runs/feedthrough/fixed.py C
-build/runs/feedthrough/fix_C VTUNE`, schematic). The results are listed in
-the following table, with the model fit's readings of the circuit without
-dummies (section 5 and model-agreement.md, earlier PFD reset gate) for
-comparison.
+The circuit with dummies was then run alone in the same deck at the lock
+vtune of each corner (`python3 build/runs/feedthrough/fixed.py C
+build/runs/feedthrough/fix_C VTUNE`), and the circuit without dummies at ss
+(`python3 build/runs/feedthrough/go.py ss build/runs/feedthrough/base_ss
+0.825 D`), all on the schematic. The results are listed in the following
+table. The ff reading without dummies is the model fit's (section 5 and
+model-agreement.md), made with the earlier reset gate of the PFD.
 
-| Corner, lock vtune | Without dummies (model fit) | With dummies, out of gear | With dummies, in gear |
-|---|---|---|---|
-| tt, 0.907 V | +2.53 fC, +3.87 fC | -0.62 fC, +4.8 ps | -1.71 fC, +3.4 ps |
-| ss, 0.825 V | not run | SS_FREE | SS_GEAR |
-| ff, 0.831 V | +3.60 fC (-19.0 ps), +8.63 fC (-11.4 ps) | +1.84 fC, -12.0 ps | +4.96 fC, -7.9 ps |
+| Corner, lock vtune | Without dummies, out of gear | Without dummies, in gear | With dummies, out of gear | With dummies, in gear |
+|---|---|---|---|---|
+| tt, 0.907 V | +2.39 fC, -17.9 ps | +3.55 fC, -6.9 ps | -0.62 fC, +4.8 ps | -1.71 fC, +3.4 ps |
+| ss, 0.825 V | +0.27 fC, -2.2 ps | -2.01 fC, +5.1 ps | -2.26 fC, +19.1 ps | -6.54 fC, +17.1 ps |
+| ff, 0.831 V | +3.60 fC, -19.0 ps | +8.63 fC, -11.4 ps | +1.84 fC, -12.0 ps | +4.96 fC, -7.9 ps |
 
-FF_TEXT
+The dummies take 2.5 to 3 fC off out of gear and 4 to 5 fC in gear at every
+corner. That centres tt but moves ss from within the budget to +19 ps and
+leaves ff at -12 ps out of gear, so the attempt was withdrawn and whirl_cp
+is unchanged. Without dummies the charge out of gear spans +0.3 to +3.6 fC
+from ss to ff, while the 10 ps budget at 150 uA allows only 3 fC in all, so
+no fixed correction can serve every corner. With the dummies the rest
+grows with the current. A straight line through the two gear states gives
+an up pulse that steers about 10 ps less than the down pulse at ss and 7 ps
+more at ff, with a fixed part under 1 fC, so the rest is mostly a changeover
+skew that moves with the corner, not a fixed charge. The delay of the
+NMOS drivers against the PMOS drivers is the most sensitive term found
+(section 6.2), and it moves with the process corner. That skew must be
+taken out first, with the two pairs changing over at the same instant at
+every corner, before a fixed charge is trimmed.
 
 ### 6.4 Pump bench
 
 `python3 benches/pump.py --corner tt --dir build/runs/feedthrough/pump/tt`
-(schematic) gave the figures of the following table, against the same
-bench on the circuit without dummies (build/runs/pfdclr/pump/tt of the PFD
+(schematic, with the dummies) gave the figures of the following table,
+against the same bench on the circuit without dummies (build/runs/pfdclr/pump/tt of the PFD
 clear work, same PFD and pump otherwise).
 
-| Figure | Row and limit | Without dummies | With dummies |
+| Figure | Row and limit | Without dummies | With dummies (attempt 1) |
 |---|---|---|---|
 | mismatch_max_pct | pump_mismatch, at most 2 % | 0.353 | 0.353 |
 | icp_r1_v | pump_icp_r1, 3.572 to 4.028 V | 3.798 | 3.798 |
@@ -308,9 +322,9 @@ clear work, same PFD and pump otherwise).
 | leak_na | | 0.004 | 0.006 |
 | pump_power_mw | | 0.698 | 0.704 |
 
-The other figures (vtune monitor trips and hysteresis, preset, R1 and its gear ratio,
-icp codes, gear ratio, wide flag at 1 ns) are unchanged or differ in the
-fifth digit. The pump bench was not run at ss and ff.
+The other figures (vtune monitor trips and hysteresis, preset, R1 and its gear
+ratio, icp codes, gear ratio, wide flag at 1 ns) are unchanged or differ in
+the fifth digit. The pump bench was not run at ss and ff.
 
 The pump bench reads its static offset differently from the static deck,
 which is why it showed +0.84 ps while the loop saw -16 to -20 ps. It averages
@@ -332,4 +346,10 @@ with the loop's filter and edges must carry it.
 
 ### 6.5 Status
 
-STATUS_TEXT
+No circuit was changed. The comment on the switch drivers of whirl_cp now
+gives the driver sensitivity and the corner spread instead of the former
+2.5 fC bound, which the static deck does not bear out at ff. The charge
+stays open at tt and ff out of gear (-18 and -19 ps), and the next step is
+to match the changeover instants of the NMOS and PMOS pairs across corners,
+measured with this deck at all three corners before the pump bench is
+rerun. The pump bench at ss and ff was not run.
