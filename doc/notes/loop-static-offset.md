@@ -302,6 +302,15 @@ NMOS drivers against the PMOS drivers is the most sensitive term found
 taken out first, with the two pairs changing over at the same instant at
 every corner, before a fixed charge is trimmed.
 
+Two stronger forms were run at ff only (`python3
+build/runs/feedthrough/go.py ff build/runs/feedthrough/multiC_ff 0.831 C`,
+schematic, two copies). The dummies with buf_4 on the NMOS pair gave
++1.08 fC (-6.8 ps) out of gear and +1.76 fC (-2.8 ps) in gear, and the
+dummies with the PMOS dummy at 24/0.35 (nf=3) gave +0.57 fC (-3.8 ps) and
++2.58 fC (-4.2 ps). Both bring ff within the budget, but both take charge
+off in the same direction that already puts ss at +19 ps, so neither was
+run at tt or ss.
+
 ### 6.4 Pump bench
 
 `python3 benches/pump.py --corner tt --dir build/runs/feedthrough/pump/tt`
