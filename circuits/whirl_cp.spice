@@ -49,8 +49,10 @@ XOdnb   dnb liveb vss vss vdd vdd dnba sky130_fd_sc_hd__or2_1
 * ---- Switch drivers -------------------------------------------------
 * Each driver is sized to its gate load (about 120 fF on the PMOS pair,
 * 15 fF on the NMOS pair), so all four edges have similar slopes. With
-* matched slopes the up and down pulses steer for nearly the same time,
-* which keeps the charge per cycle at zero error within 2.5 fC.
+* matched slopes the up and down pulses steer for nearly the same time.
+* The charge per cycle at zero error still depends strongly on the delay
+* of the NMOS drivers (buf_1 here adds 5.6 fC a cycle out of gear at tt)
+* and spans +0.3 to +3.6 fC out of gear from ss to ff.
 
 XBup    upa  vss vss vdd vdd upg  sky130_fd_sc_hd__buf_8
 XBupb   upba vss vss vdd vdd upbg sky130_fd_sc_hd__buf_8
