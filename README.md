@@ -56,65 +56,88 @@ table.
 
 ## 2 Results
 
-All figures below come from schematic simulations (no block is drawn yet),
-each from the bench and corner named beside it. The corners are tt (1.80 V,
-25 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V,
--40 °C, low). They are listed in the following table.
+All figures below come from simulations of the schematic (no block is drawn
+yet) or from the loop model fitted to them, as run by `signoff run
+signoff/whirl.toml` in .ci/run on 2026-12-22 at commit 07d1296 (the same
+figures as `python3 benches/NAME.py --corner C`). The corners are tt
+(1.80 V, 25 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
+(1.89 V, -40 °C, low). Rows that are missed are listed in signoff/pending.
 
-The figures in the first table come from the block benches on the schematic,
-with whirl_bias supplying the bias, as run by `signoff run
-signoff/whirl.toml` in .ci/run on 2026-12-22 (the same figures as
-`python3 benches/NAME.py --corner C`).
+The block benches gave the figures in the following table (schematic, with
+whirl_bias supplying the bias).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Coverage holding 2.40 GHz (GHz) | vco | 2.156 to 2.686 | 2.015 to 2.544 | 2.288 to 2.816 | 2.34 to 2.46 |
-| Smallest band overlap (% of step) | vco | 121 | 82 | 144 | ≥ 30 |
-| Start-up loop gain, worse of band 0 and 15 | vco | 4.01 | 3.18 | 4.79 | ≥ 3 |
-| C2 / C1 from the netlist | vco | 4.000 | 4.000 | 4.000 | 3.95 to 4.05 |
-| Kvco at the lock point (MHz/V) | vco | 100 | 93 | 93 | 56 to 84 (budget, missed) |
-| Lock band, lock vtune (V) | vco | 7, 0.78 | 3, 0.91 | 12, 0.85 | |
-| Band step (MHz) | vco | 24.2 to 38.3 | 24.4 to 39.2 | 23.5 to 37.7 | 22 to 40 |
-| Tank amplitude a side (V) | vco | 0.70 | 0.63 | 0.70 | |
-| Peak thin-oxide gate voltage (V) | vco | 1.865 | 1.794 | 1.9496 | ≤ 1.95 |
-| Tail current (mA), VCO power (mW) | vco | 6.96, 12.7 | 7.31, 12.7 | 6.93, 13.4 | |
-| Start from a kT/C kick to 90 % amplitude (ns) | vco | 7.2 | 7.2 | 7.2 | |
+| Coverage holding 2.40 GHz (GHz) | vco | 2.145 to 2.674 | 2.023 to 2.549 | 2.263 to 2.795 | 2.34 to 2.46 |
+| Smallest band overlap (% of step) | vco | 119 | 80 | 152 | ≥ 30 |
+| Start-up loop gain, worse of band 0 and 15 | vco | 4.14 | 3.42 | 4.67 | ≥ 3 |
+| Kvco at the lock point (MHz/V) | vco | 89 | 92 | 101 | 56 to 84 (budget, missed) |
+| Fine range (band steps) | vco | 2.16 | 1.75 | 2.48 | ≥ 1.7 |
+| Peak thin-oxide gate voltage (V) | vco | 1.865 | 1.907 | 1.949 | ≤ 1.95 |
+| Tail current (mA), VCO power (mW) | vco | 7.10, 12.97 | 7.84, 13.62 | 6.78, 13.07 | |
 | Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
 | Realignment residual (ps) | divider | -212 | 304 | -296 | ±210 (budget, missed) |
 | Realignment time-out, reference stopped (ns) | divider | 27.4 | 39.3 | 19.4 | ≥ 14.3 |
-| Sync to first divided edge, reference stopped (ns) | divider | 37.1 | 48.9 | 29.1 | ≤ 60 |
-| Pump current (µA), icp code 00 | pump | 199.8 | 158.8 | 250.5 | |
+| PFD clear after the releasing edge (ps), faults | pfdclear | 453, 0 | 592, 0 | 357, 0 | ≥ 100, 0 |
+| Pump current (µA), icp code 00 | pump | 199.9 | 158.9 | 250.5 | |
 | Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.35 | 0.59 | 0.19 | ≤ 2 |
-| Icp · R1 (V) | pump | 3.797 | 3.610 | 3.986 | 3.8 ± 6 % |
-| PFD on-time (ps) | pump | 351 | 494 | 264 | |
-| Wide flag misread, errors 0.5 to 9 ns of both signs | pump | 0 | 0 | 0 | 0 |
+| Icp · R1 (V) | pump | 3.798 | 3.612 | 3.987 | 3.8 ± 6 % |
+| PFD on-time (ps) | pump | 365 | 515 | 274 | |
+| Held vtune error, worst tap (mV) | hold | 17.5 | 15.9 | 18.9 | ≤ 25 |
 | Narrowest output pulse, standby case included (%) | gatecell | 48.5 | 48.4 | 47.6 | ≥ 40 |
-| Output buffer power into 250 fF (mW) | gatecell | 5.31 | 4.88 | 5.78 | |
 
-The loop figures come from the whole transistor loop (`benches/loop.py`,
-schematic) as run by `signoff run signoff/whirl.toml` in .ci/run on
-2026-12-22. Each corner starts from the band that its own band table gives,
-vtune preset by the bias and a 200 ps reference phase step, with gear until
-lock would assert (64 quiet reference cycles) and 1.14 us without it.
+The loop model (whirl/model.py, fitted at each corner by benches/model.py
+from its own block runs, with whirl_ctrl in Icarus for cold start and
+relock) gave the figures in the following table. Bandwidth and peaking are
+the worst of four points across the vtune window, each at the pump code
+that the controller uses there. The jitter and the VCO's phase noise are
+estimates from simulated sensitivities (ISF) and device noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock band from the corner's band table | 7 | 3 | 12 | |
-| Lock error, last 20 reference cycles (ps) | 2.36 | 1.88 | 6.39 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | -34.9 | +26.6 | -51.1 | 10 (budget, missed) |
-| Settling to within 5 ps of the settled offset (µs) | 1.50 | 1.51 | 1.64 | |
-| Supply power, whole IP (mW) | 20.3 | 20.0 | 21.5 | ≤ 40 at tt |
+| Bandwidth (MHz) | 1.78 | 1.56 | 1.68 | 1.5 to 4 |
+| Peaking (dB) | 3.53 | 4.11 | 2.95 | ≤ 1.5 (missed) |
+| Cold start to within 5 ps of lock (µs) | 10.45 | 10.46 | 10.33 | ≤ 25 |
+| Relock from standby, worst case (µs) | 1.81 | 2.35 | 1.80 | ≤ 2 (missed at ss) |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.488 | 0.659 | 0.426 | |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.2 | | | |
+| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 179.1 | | | |
 
-The lock row is met at tt and ss and missed at ff, where the filter's slow
-tail is still decaying (doc/notes/loop-slow-tail.md). A loop run takes 38 to
-45 minutes of one core, over the 20-minute budget
-(doc/notes/loop-runtime.md), and the whole CI run took 39 to 41 minutes on 8
-cores.
+The peaking is missed because the varactor network loads vtune with about
+5 pF behind 1 kΩ, four times C2 (doc/notes/model-vtune-load.md).
 
-The lock transient below is drawn by benches/loop.py from the tt run of that
-CI run.
+The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
+(Section VI) is set beside WHIRL's VCO in the following table. Its figure of
+merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-![Lock transient at tt](doc/plots/loop_lock_tt.png)
+| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run) |
+|---|---|---|
+| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -132.2 dBc/Hz from 2.40 GHz |
+| Supply, current | 2.5 V, 4 mA | 1.8 V, 7.1 mA |
+| Figure of merit | 184.6 dBc/Hz | 179.1 dBc/Hz |
+
+The whole loop on transistors takes 40 to 80 minutes a corner, so the loop
+bench runs the specification's two runs (doc/notes/loop-two-runs.md). The
+settling run keeps the PFD, pump, filter, vtmon, vtdac and bias on
+transistors with a behavioural oscillator and dividers fitted to the vco
+bench, and the ten-cycle run is whirl_pll whole. Each figure in the
+following table names its run.
+
+| Figure | Run | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Lock error, last 20 reference cycles (ps) | settling | 0.47 | 0.74 | 0.05 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | -13.1 | -5.4 | -17.0 | ±10 (missed) |
+| Settling after the 200 ps step (µs) | settling | 1.89 | 2.37 | 1.13 | |
+| Model settling after the same step (µs) | model | 1.75 | 1.76 | 1.69 | |
+| Model against transistors (%) | both | -7.3 | -25.5 | +49.1 | ±20 (missed) |
+| Every divided period 24 VCO periods | ten-cycle | yes | yes | yes | yes |
+| Correction of the right sign | ten-cycle | yes | yes | yes | yes |
+| Supply power, whole IP (mW) | ten-cycle | 22.3 | 22.0 | 23.6 | ≤ 40 at tt |
+| Settling run, ten-cycle run (minutes) | both | 18.2, 3.9 | 16.9, 3.6 | 18.0, 4.3 | |
+
+The run times were taken with eight runs sharing eight cores. The whole
+loop on transistors (`make loop-whole`) locked at ss with a lock error of
+4.23 ps and an offset of +13.8 ps in 43 minutes (doc/notes/loop-lock-corners.md).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
@@ -123,10 +146,14 @@ minimum, as the following plot from the vco bench at tt shows.
 
 ![Tail steering at tt](doc/plots/vco_tail_steering.png)
 
-Rows that are not met, and every part of the specification not built yet,
-are listed in signoff/pending, which CI prints. The design review and the
-bench that covers each finding are in doc/design_review.rst, and each design
-failure met so far has a note in doc/notes.
+Phase noise by source at tt, an estimate from the ISF and the .noise
+densities (benches/jitter.py):
+
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+The design review and the bench that covers each finding are in
+doc/design_review.rst, and each design failure met so far has a note in
+doc/notes.
 
 ## 3 Use
 
