@@ -188,9 +188,16 @@ are listed in the following table.
        four and the tail restarts at twice the time constant. At ff the
        lock error was still 6.5 ps 1.8 us after release.
      - serious
-     - Open. Hold gear until the tail has settled, or make the gear change
-       bumpless, in the controller that is not built yet.
-     - loop bench lock_error_ps at every corner (row lock, listed).
+     - Closed. Gear runs for GEAR_CYCLES (160) reference cycles from each
+       realignment (V1), and the loop starts from the whirl_vtdac tap
+       nearest its lock point, so the slow tail settles in gear. The gear
+       change still moves the offset by the difference of the pump's
+       static charge in and out of gear (signoff/pending,
+       loop_static_offset).
+     - loop bench lock_error_ps at every corner (rows lock and
+       lock_typical): 0.47 / 0.74 / 0.05 ps at tt / ss / ff in the settling
+       run of the CI run at commit 07d1296, and 4.23 ps on the whole
+       transistor loop at ss (make loop-whole).
    * - S2
      - The band search's vtune check read vt_lo and vt_hi 32 reference
        cycles after the pump was enabled, while C1 was still 0.13 V short
