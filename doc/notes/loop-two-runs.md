@@ -61,22 +61,29 @@ defined as follows:
 
 ## 4 Results
 
-The figures of `python3 benches/loop.py --corner C --dir build/runs/loop2/C`
-(schematic) are listed in the following table. Wall times are those of the
-whole command on the shared machine, with a second corner running beside it.
+The figures of the loop bench in the CI run at commit 07d1296 (`signoff run
+signoff/whirl.toml`, schematic, 20 ps settling step, varactor load on vtune)
+are listed in the following table. The run times were taken with eight runs
+sharing eight cores.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lock band, tap code (lock vtune) | both | 7, 35 (0.907 V) | SS_BAND | FF_BAND | |
-| Lock error, last 20 cycles (ps) | settling | 2.30 | SS_LOCK | FF_LOCK | ≤ 5 |
-| Settled offset (ps) | settling | -3.35 | SS_OFFSET | FF_OFFSET | 10 (budget) |
-| Settling to within 5 ps (us) | settling | 1.78 | SS_SETTLE | FF_SETTLE | |
-| count_ok | ten-cycle | 1 | SS_COUNT | FF_COUNT | 1 |
-| correction_ok | ten-cycle | 1 | SS_CORR | FF_CORR | 1 |
-| Supply power, whole IP (mW) | ten-cycle | 22.3 | SS_POWER | FF_POWER | ≤ 40 at tt |
-| Settling run (min) | settling | 12.9 | SS_SMIN | FF_SMIN | |
-| Ten-cycle run (min) | ten-cycle | 5.4 | SS_TMIN | FF_TMIN | |
-| Whole command (min) | both | 20.3 | SS_WALL | FF_WALL | 30 |
+| Lock band, tap code (lock vtune) | both | 7, 35 (0.907 V) | 3, 33 (0.825 V) | 11, 27 (0.831 V) | |
+| Lock error, last 20 cycles (ps) | settling | 0.47 | 0.74 | 0.05 | ≤ 5 |
+| Settled offset (ps) | settling | -13.1 | -5.4 | -17.0 | ±10 |
+| Settling to within 5 ps (us) | settling | 1.89 | 2.37 | 1.13 | |
+| Model settling after the same step (us) | model | 1.75 | 1.76 | 1.69 | |
+| settle_error_pct | both | -7.3 | -25.5 | +49.1 | ±20 |
+| count_ok | ten-cycle | 1 | 1 | 1 | 1 |
+| correction_ok | ten-cycle | 1 | 1 | 1 | 1 |
+| Supply power, whole IP (mW) | ten-cycle | 22.3 | 22.0 | 23.6 | ≤ 40 at tt |
+| Settling run (min) | settling | 18.2 | 16.9 | 18.0 | |
+| Ten-cycle run (min) | ten-cycle | 3.9 | 3.6 | 4.3 | |
+
+The first tt run of the bench (50 ps step, no varactor load, before the
+model comparison was added) gave a lock error of 2.30 ps, a settled offset
+of -3.35 ps, 1.78 us of settling and a whole command of 20.3 minutes. The
+step was then cut to 20 ps (loop-settling-timestep.md).
 
 At tt the settling run's offset reaches +32 ps after the step, sits near
 +10 ps through gear and settles at -3 ps after gear drops, so the 1.78 us
