@@ -79,6 +79,12 @@ sharing eight cores.
 | Supply power, whole IP (mW) | ten-cycle | 22.3 | 22.0 | 23.6 | ≤ 40 at tt |
 | Settling run (min) | settling | 18.2 | 16.9 | 18.0 | |
 | Ten-cycle run (min) | ten-cycle | 3.9 | 3.6 | 4.3 | |
+| Whole command (min) | both | 35 | 33 | 36 | 30 |
+
+The whole command, from its run folder's first file to its log, missed 30
+minutes at every corner with the machine fully loaded. The settling run
+takes about half of it, and the model's step fit, which now measures the
+pump's static charge at a 5 ps step, most of the rest.
 
 The first tt run of the bench (50 ps step, no varactor load, before the
 model comparison was added) gave a lock error of 2.30 ps, a settled offset
