@@ -309,8 +309,9 @@ following table.
      - loop bench alignment_ps and the first offset of the settling trace.
    * - W2
      - Relock must hold at the measured residual, and at ss that residual
-       is +304 ps. The model relocks in 2.04 µs there, because the end of
-       gear lands before the loop has settled from that start.
+       is +304 ps. The model relocks in 2.35 µs there (CI run at commit
+       07d1296), because the end of gear lands before the loop has settled
+       from that start.
      - serious
      - Open. A tracking retimer that met the residual budget stopped below
        the divider's highest input and was not adopted (three attempts
