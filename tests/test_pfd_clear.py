@@ -32,14 +32,15 @@ def pulses(time, spans):
     return wave
 
 
-def table(up, dn, rstb_low, rst2=((9.5e-9, 10.3e-9),)):
+def table(up, dn, rstb_low, rst2=((9.5e-9, 10.3e-9),),
+          div=((19.8e-9, 24.8e-9), (29.8e-9, 34.8e-9))):
     """One realignment: releasing edge at 10 ns, first divided edge at 19.8 ns."""
     time = np.arange(0, 40e-9, 5e-12)
     return {
         "time": time,
         "v(refo)": pulses(time, [(t, t + 5e-9) for t in (10e-9, 20e-9, 30e-9)]),
         "v(sync)": pulses(time, [(9.4e-9, 11.4e-9)]),
-        "v(div)": pulses(time, [(19.8e-9, 24.8e-9), (29.8e-9, 34.8e-9)]),
+        "v(div)": pulses(time, div),
         "v(rst2)": pulses(time, rst2),
         "v(up)": pulses(time, up),
         "v(dn)": pulses(time, dn),
@@ -79,3 +80,40 @@ def test_missing_release_fails():
                 rstb_low=[(9.6e-9, 10.45e-9)], rst2=())
     with pytest.raises(SimulationError):
         bench.judge(run, CASES, VDD)
+
+
+def test_late_clear_catches_the_edge_up():
+    # clear at the flip-flops only after the releasing edge has set UP
+    run = table(up=[(10.3e-9, 10.5e-9), (20.3e-9, 20.65e-9)], dn=[(20.1e-9, 20.65e-9)],
+                rstb_low=[(10.45e-9, 10.8e-9), (20.5e-9, 20.6e-9)],
+                rst2=((9.95e-9, 10.25e-9),))
+    [record] = bench.judge(run, CASES, VDD)
+    assert not record["asserted"]
+    assert record["period_faults"] == []
+    assert record["clear_start_s"] == pytest.approx(0.45e-9, abs=10e-12)
+    assert record["clear_end_s"] == pytest.approx(0.8e-9, abs=10e-12)
+    assert record["edge_up_s"] == pytest.approx(0.2e-9, abs=10e-12)
+    assert record["aligned_s"] == pytest.approx(-0.2e-9, abs=10e-12)
+
+
+def test_divided_edge_in_the_releasing_period_is_a_fault():
+    # a short first divided period sets DN until the next reference edge
+    run = table(up=[(20.3e-9, 20.65e-9)], dn=[(11.2e-9, 20.65e-9)],
+                rstb_low=[(9.6e-9, 10.45e-9), (20.5e-9, 20.6e-9)],
+                div=((11.0e-9, 11.5e-9), (20.1e-9, 25.1e-9)))
+    [record] = bench.judge(run, CASES, VDD)
+    assert "divided edge in the releasing period" in record["period_faults"]
+    assert "UP or DN on in the releasing period" in record["period_faults"]
+    assert "DN of the first pair missing" in record["period_faults"]
+
+
+def test_latest_sync_bisects_to_the_edge():
+    boundary = -0.627e-9
+    taken, missed = bench.latest_sync(lambda lead, name: lead >= boundary)
+    assert missed < boundary <= taken
+    assert taken - missed < 2e-12
+
+
+def test_latest_sync_needs_the_edge_inside_its_bracket():
+    with pytest.raises(SimulationError):
+        bench.latest_sync(lambda lead, name: True)

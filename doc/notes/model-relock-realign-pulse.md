@@ -41,7 +41,7 @@ The clear was checked at transistor level with `python3 benches/pfd_clear.py --c
 | ff | build/runs/pfdclr/clear/ff2 | 357 | 0 | -296 to +85 |
 | ss | build/runs/pfdclr/clear/ss2 | 592 | 0 | -78 to +304 |
 
-In every realignment rstb was still low when the releasing edge crossed mid-supply at the PFD, UP did not rise on that edge, and neither output rose when the clear was released. The first UP and DN pulses were the pair of the next reference edge with the first divided edge, and both were reset within 1 ns of the later one. Every short lead was still taken on the same reference edge as the standard leads, so the case of a sync that only just meets the edge, where the clear could arrive after it, was not reached. The residuals with the PFD on rst2 agree with the divider bench's within 0.4 ps (section 6), so the added load does not move the release.
+In every realignment rstb was still low when the releasing edge crossed mid-supply at the PFD, UP did not rise on that edge, and neither output rose when the clear was released. The first UP and DN pulses were the pair of the next reference edge with the first divided edge, and both were reset within 1 ns of the later one. Every short lead was still taken on the same reference edge as the standard leads, so the case of a sync that only just meets the edge, where the clear could arrive after it, was not reached. The bench now adds those syncs, and their results are in the note "pfd: clear and realignment with a sync that only just meets the releasing edge". The residuals with the PFD on rst2 agree with the divider bench's within 0.4 ps (section 6), so the added load does not move the release.
 
 The same check was run once at ff on a scratch copy of the tree in which the reset gate was put back to the NAND with clr left unconnected (run folder build/runs/pfdclr/clear/ff_unclear). It failed, as it should. UP rose on the releasing edge in all 16 realignments. In the three with a sync lead of 8.1 ns UP stayed on until the first divided edge, which is the slip pattern of section 2. In the others UP was reset early by pairing with the rising edge that the hold forces on div when div is low at the sync. The model has no such edge, which is why it slipped at every exit with a residual beyond the on-time. With the clear, the outcome no longer depends on the level of div at the sync.
 
