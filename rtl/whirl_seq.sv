@@ -269,10 +269,10 @@ module whirl_seq #(
                          ((state == ENTRY) && loop_closed);
     assign realign_now = state == REALIGN || (state == CAL && cal_realign);
 
-    // The releasing reference edge sets UP a whole period before the first
-    // divided edge, so the pump stays off until the edge after that one,
-    // by which time the PFD has been reset. Its rise then never races the
-    // reset. The preset opens and gear starts with div_sync as before.
+    // The pump stays off while div_sync is high and until the divided edge
+    // after it, so the UP pulse that the releasing reference edge may set
+    // before the PFD clear resets it never reaches vtune. The preset opens
+    // and gear starts with div_sync as before.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             gate_en    <= 1'b0;
