@@ -74,6 +74,16 @@ def load_bench(name):
 # Band and tap choice, as the calibration makes them
 # ----------------------------------------------------------------------
 
+@dataclass(frozen=True)
+class LockPoint:
+    band: int
+    centres: tuple           # every band's frequency at the preset vtune
+    vtunes: np.ndarray
+    curve: np.ndarray        # the band's frequency at vtunes
+    vtune: float
+    code: int
+
+
 def lock_band(header, netlist, vdd, workdir):
     """Code whose frequency at the preset vtune is nearest the target."""
     vco = load_bench("vco")
@@ -365,10 +375,11 @@ def figures(path, vdd, stop, reference="v(xpll.ref)"):
 
 def lock_point(header, netlist, vdd, workdir):
     """Band, tuning curve, lock vtune and tap, as the calibration finds them."""
-    band, _ = lock_band(header, netlist, vdd, workdir / "bands")
+    band, mid = lock_band(header, netlist, vdd, workdir / "bands")
     vtunes, curve = lock_curve(header, netlist, vdd, band, workdir / "lock_vtune")
     vlock = crossing_vtune(vtunes, curve, TARGET_HZ)
-    return band, (vtunes, curve), vlock, tap_code(vlock, vdd)
+    return LockPoint(band, tuple(float(mid[code]) for code in range(16)), vtunes, curve,
+                     vlock, tap_code(vlock, vdd))
 
 
 def transistor_loop(header, netlist, vdd, workdir, corner):
@@ -378,7 +389,8 @@ def transistor_loop(header, netlist, vdd, workdir, corner):
     vtune, both read from the vco bench's band table."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, _, vlock, code = lock_point(header, netlist, vdd, workdir)
+    point = lock_point(header, netlist, vdd, workdir)
+    band, vlock, code = point.band, point.vtune, point.code
     stop = run_stop()
     start = monotonic()
     run(loop_deck(header, netlist, vdd, band, code, stop), workdir, "loop")
@@ -420,7 +432,9 @@ def settling_loop(header, netlist, vdd, workdir, corner, point=None):
     transistor_loop returns."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, curve, vlock, code = point or lock_point(header, netlist, vdd, workdir)
+    point = point or lock_point(header, netlist, vdd, workdir)
+    band, vlock, code = point.band, point.vtune, point.code
+    curve = (point.vtunes, point.curve)
     stop = settling_stimulus().stop
     start = monotonic()
     run(settling_deck(header, netlist, vdd, code, curve, T_RELEASE), workdir / "align", "settling")
@@ -479,8 +493,10 @@ def ten_cycle_loop(header, netlist, vdd, workdir, corner, point=None):
     """Whole loop for ten reference cycles from lock, with the reference 50 ps late."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, (vtunes, curve), vlock, code = point or lock_point(header, netlist, vdd, workdir)
-    gain_sign = 1 if np.interp(vlock, vtunes, np.gradient(curve, vtunes)) > 0 else -1
+    point = point or lock_point(header, netlist, vdd, workdir)
+    band, vlock, code = point.band, point.vtune, point.code
+    slope = np.gradient(point.curve, point.vtunes)
+    gain_sign = 1 if np.interp(vlock, point.vtunes, slope) > 0 else -1
     stimulus = short_stimulus()
     start = monotonic()
     run(loop_deck(header, netlist, vdd, band, code, stimulus.stop, stimulus,
@@ -513,7 +529,11 @@ def plot(trace, band, corner, png):
 
 def show(found):
     for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def stamp(step, started):
+    print(f"# {step} done at {(monotonic() - started) / 60:.1f} min", file=sys.stderr, flush=True)
 
 
 def main():
@@ -537,17 +557,23 @@ def main():
             plot(result["waveforms"], result["figures"]["lock_band"], corner, args.plot)
         return
 
+    started = monotonic()
     point = lock_point(header, netlist, vdd, workdir)
+    stamp("lock point", started)
     settling = settling_loop(header, netlist, vdd, workdir, corner, point)
+    stamp("settling run", started)
     print("# lock_error_ps from the settling run (behavioural oscillator and dividers)")
     show(settling["figures"])
     print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
     show(ten_cycle_loop(header, netlist, vdd, workdir, corner, point)["figures"])
+    stamp("ten-cycle run", started)
 
-    # model after the same phase step
+    # The model takes this run's band table, tuning curve and lock vtune.
     model = load_bench("model")
     try:
-        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner)
+        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner, point)
+        (workdir / "model" / "params.txt").write_text(repr(params) + "\n")
+        stamp("model fit", started)
         step = model.step_settling(params, model.step_start(settling), settling["settling"])
         model_settle = step["settle_s"] * 1e6
         error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])
@@ -561,6 +587,7 @@ def main():
           "model_gear_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE, True) * 1e12,
           "model_settled_offset_ps": float(np.mean(
               step["offset_s"][-SETTLED_COUNT:])) * 1e12})
+    stamp("model step", started)
     if args.plot:
         plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
 

@@ -366,7 +366,6 @@ def controller_figures(result):
 # ----------------------------------------------------------------------
 
 STEP_ICP_CODE = 1           # loop bench's ICP_NOMINAL
-STEP_TARGET_HZ = 2.40e9
 STEP_REF_START_S = 5e-9
 STEP_SYNC_S = 30e-9
 STEP_SYNC_WIDTH_S = 5e-9
@@ -571,8 +570,31 @@ def static_charges(header, netlist, vdd, workdir, icp_code, vtune, tmax=STATIC_T
     return found["free"]["charge_c"], found["gear"]["charge_c"]
 
 
-def fit_for_step(header, netlist, vdd, workdir, corner, static_tmax=STATIC_TMAX_S):
-    """Parameters for the phase step only: lock band curve, pump at its code, PFD, filter."""
+def step_band_table(band, centres, vtunes, curve):
+    """Band table for the phase step: the lock band's tuning curve, the rest flat.
+
+    Other bands are never selected during the step, so each is held at its
+    centre frequency over the lock band's vtune points."""
+    vtunes = tuple(float(v) for v in vtunes)
+    curve = [float(f) for f in curve]
+    if len(centres) != BANDS:
+        raise BenchError(f"{len(centres)} band centres given, expected {BANDS}")
+    if not 0 <= band < BANDS:
+        raise BenchError(f"lock band {band} is outside 0 to {BANDS - 1}")
+    if len(curve) != len(vtunes) or len(vtunes) < 2 or np.any(np.diff(vtunes) <= 0):
+        raise BenchError("lock band's tuning curve is garbled")
+    table = [(float(centres[code]),) * len(vtunes) for code in range(BANDS)]
+    table[band] = tuple(curve)
+    return vtunes, tuple(table)
+
+
+def fit_for_step(header, netlist, vdd, workdir, corner, lock, static_tmax=STATIC_TMAX_S):
+    """Parameters for the phase step only: lock band curve, pump at its code, PFD, filter.
+
+    lock is the loop bench's own lock point from the same run, so the band
+    decks are not simulated twice: band, centres (every band at the preset
+    vtune), vtunes and curve (the band's tuning curve) and vtune (where it
+    crosses the target)."""
     workdir = Path(workdir)
     started = time.time()
     use_bias = "whirl_bias" in Path(netlist).read_text()
@@ -580,34 +602,23 @@ def fit_for_step(header, netlist, vdd, workdir, corner, static_tmax=STATIC_TMAX_
         raise BenchError("whirl_bias is not in the netlist")
     temp = vco.temperature(header)
 
-    # lock band as the loop bench picks it
-    mid = vco.band_table(header, netlist, vdd, use_bias, workdir / "bands",
-                         codes=range(BANDS), vtunes=(vco.VTUNE_MID,))
-    centres = [mid[(code, vco.VTUNE_MID)][0] for code in range(BANDS)]
-    band = min(range(BANDS), key=lambda code: abs(centres[code] - STEP_TARGET_HZ))
-    curve = vco.band_table(header, netlist, vdd, use_bias, workdir / "lock_band",
-                           codes=(band,), vtunes=FINE_VTUNES)
-
-    # Other bands are never selected during the step, so each is held flat at its centre
-    table = [[float(centres[code])] * len(FINE_VTUNES) for code in range(BANDS)]
-    table[band] = [float(curve[(band, v)][0]) for v in FINE_VTUNES]
-    found = measure.crossings(np.array(FINE_VTUNES), np.array(table[band]) - STEP_TARGET_HZ,
-                              0.0, "both")
-    if found.size != 1:
-        raise BenchError(f"band {band} crosses the target {found.size} times")
-    lock_vtune = float(found[0])
+    vtunes, table = step_band_table(lock.band, lock.centres, lock.vtunes, lock.curve)
+    lock_vtune = float(lock.vtune)
     load = varactor_load(header, netlist, vdd, workdir / "load", lock_vtune)
+    stamp("varactor load", started)
 
     currents = step_currents(header, netlist, vdd, use_bias, workdir / "pump")
     on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir / "pump")
     lpf = pump.lpf_run(header, netlist, vdd, workdir / "pump")
     c1, c2 = filter_caps(workdir / "pump")
+    stamp("pump, PFD and filter", started)
     free, gear = static_charges(header, netlist, vdd, workdir / "static", STEP_ICP_CODE,
                                 lock_vtune, static_tmax)
+    stamp("static charge", started)
 
     # Only the loop's icp code is measured, so it is given a scale of 1
     params = Params(
-        vdd=vdd, band_vtunes_v=FINE_VTUNES, band_hz=tuple(tuple(row) for row in table),
+        vdd=vdd, band_vtunes_v=vtunes, band_hz=table,
         table_temp_c=temp, vco_start_s=VCO_START_S,
         icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
@@ -616,7 +627,7 @@ def fit_for_step(header, netlist, vdd, workdir, corner, static_tmax=STATIC_TMAX_
         r1_gear_ratio=float(lpf["r1_gear"] / lpf["r1"]), c1_f=float(c1), c2_f=float(c2),
         vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"])
     minutes = (time.time() - started) / 60
-    return params, {"corner": corner, "lock_band": band, "lock_vtune_v": lock_vtune,
+    return params, {"corner": corner, "lock_band": lock.band, "lock_vtune_v": lock_vtune,
                     "fit_minutes": minutes}
 
 

@@ -134,6 +134,25 @@ SETTLING = {"step_s": 200e-12, "release_s": 60e-9, "tolerance_s": 5e-12, "settle
             "gear_cycles": 160, "record_end_s": 1.96e-6}
 
 
+def test_step_band_table_takes_the_loop_curve():
+    vtunes = np.round(np.arange(0.40, 1.301, 0.05), 3)
+    curve = 2.3e9 + 90e6 * (vtunes - 0.4)
+    centres = [2.0e9 + 40e6 * code for code in range(16)]
+    grid, table = bench.step_band_table(7, centres, vtunes, curve)
+    assert grid == tuple(vtunes)
+    assert table[7] == pytest.approx(curve)
+    assert table[3] == (centres[3],) * vtunes.size
+    params = Params(band_vtunes_v=grid, band_hz=table)
+    assert params.frequency(7, 0.825) == pytest.approx(2.3e9 + 90e6 * 0.425)
+
+
+@pytest.mark.parametrize("band, count, points", [(16, 16, 19), (7, 15, 19), (7, 16, 18)])
+def test_step_band_table_garbled(band, count, points):
+    vtunes = np.round(np.arange(0.40, 1.301, 0.05), 3)
+    with pytest.raises(bench.BenchError):
+        bench.step_band_table(band, [2.4e9] * count, vtunes, np.full(points, 2.4e9))
+
+
 def test_settle_error_pct_known_values_and_sign():
     assert bench.settle_error_pct(1.5, 1.0) == pytest.approx(50.0)
     assert bench.settle_error_pct(1.0, 1.5) == pytest.approx(-100.0 / 3)
