@@ -6,6 +6,7 @@ import argparse
 import importlib.util
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
@@ -536,6 +537,26 @@ def stamp(step, started):
     print(f"# {step} done at {(monotonic() - started) / 60:.1f} min", file=sys.stderr, flush=True)
 
 
+def stages(jobs, started, work):
+    """Taker of each named stage's result, run in order or side by side.
+
+    With one job a stage runs when its result is first taken, in the order
+    taken. With more, every stage starts at once, each in its own ngspice runs."""
+    done = {}
+
+    def timed(name):
+        if name not in done:
+            done[name] = work[name]()
+            stamp(name, started)
+        return done[name]
+
+    if jobs == 1:
+        return timed, None
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    futures = {name: pool.submit(timed, name) for name in work}
+    return (lambda name: futures[name].result()), pool
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
@@ -543,6 +564,8 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--whole", action="store_true",
                         help="run the whole loop on transistors after the phase step")
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=1,
+                        help="settling run, ten-cycle run and model fit side by side")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"build/runs/loop/{corner}")
@@ -560,20 +583,33 @@ def main():
     started = monotonic()
     point = lock_point(header, netlist, vdd, workdir)
     stamp("lock point", started)
-    settling = settling_loop(header, netlist, vdd, workdir, corner, point)
-    stamp("settling run", started)
-    print("# lock_error_ps from the settling run (behavioural oscillator and dividers)")
-    show(settling["figures"])
-    print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
-    show(ten_cycle_loop(header, netlist, vdd, workdir, corner, point)["figures"])
-    stamp("ten-cycle run", started)
 
     # The model takes this run's band table, tuning curve and lock vtune.
     model = load_bench("model")
+    take, pool = stages(args.jobs, started, {
+        "settling run": lambda: settling_loop(header, netlist, vdd, workdir, corner, point),
+        "ten-cycle run": lambda: ten_cycle_loop(header, netlist, vdd, workdir, corner, point),
+        "model fit": lambda: model.fit_for_step(header, netlist, vdd, workdir / "model",
+                                                corner, point),
+    })
     try:
-        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner, point)
+        report(take, model, workdir, started)
+    finally:
+        if pool is not None:
+            pool.shutdown(cancel_futures=True)
+    if args.plot:
+        plot(take("settling run")["waveforms"], point.band, corner, args.plot)
+
+
+def report(take, model, workdir, started):
+    settling = take("settling run")
+    print("# lock_error_ps from the settling run (behavioural oscillator and dividers)")
+    show(settling["figures"])
+    print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
+    show(take("ten-cycle run")["figures"])
+    try:
+        params, _ = take("model fit")
         (workdir / "model" / "params.txt").write_text(repr(params) + "\n")
-        stamp("model fit", started)
         step = model.step_settling(params, model.step_start(settling), settling["settling"])
         model_settle = step["settle_s"] * 1e6
         error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])
@@ -588,8 +624,6 @@ def main():
           "model_settled_offset_ps": float(np.mean(
               step["offset_s"][-SETTLED_COUNT:])) * 1e12})
     stamp("model step", started)
-    if args.plot:
-        plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
 
 
 if __name__ == "__main__":

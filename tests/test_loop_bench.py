@@ -1,0 +1,76 @@
+# ======================================================================
+# test_loop_bench.py  Stage order and lock point of the loop bench
+# ======================================================================
+import importlib.util
+import threading
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("bench_loop", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load()
+
+
+def recorder():
+    calls = []
+    work = {name: (lambda name=name: calls.append(name) or name.upper())
+            for name in ("settling run", "ten-cycle run", "model fit")}
+    return calls, work
+
+
+def test_one_job_runs_each_stage_once_when_taken():
+    calls, work = recorder()
+    take, pool = bench.stages(1, 0.0, work)
+    assert pool is None and calls == []
+    assert take("settling run") == "SETTLING RUN"
+    assert take("ten-cycle run") == "TEN-CYCLE RUN"
+    assert take("settling run") == "SETTLING RUN"
+    assert calls == ["settling run", "ten-cycle run"]
+
+
+def test_three_jobs_start_every_stage_at_once():
+    barrier = threading.Barrier(3, timeout=10)
+    work = {name: (lambda name=name: barrier.wait() is not None and name)
+            for name in ("settling run", "ten-cycle run", "model fit")}
+    take, pool = bench.stages(3, 0.0, work)
+    try:
+        assert [take(name) for name in work] == list(work)
+    finally:
+        pool.shutdown()
+
+
+def test_stage_failure_reaches_the_taker():
+    def broken():
+        raise bench.BenchError("no crossing")
+
+    take, pool = bench.stages(2, 0.0, {"settling run": broken})
+    try:
+        with pytest.raises(bench.BenchError):
+            take("settling run")
+    finally:
+        pool.shutdown()
+
+
+def test_model_band_table_from_the_lock_point():
+    model_spec = importlib.util.spec_from_file_location("bench_model",
+                                                        ROOT / "benches" / "model.py")
+    model = importlib.util.module_from_spec(model_spec)
+    model_spec.loader.exec_module(model)
+    curve = 2.3e9 + 200e6 * (bench.LOCK_VTUNES - 0.4)
+    vlock = bench.crossing_vtune(bench.LOCK_VTUNES, curve, bench.TARGET_HZ)
+    point = bench.LockPoint(7, tuple(2.1e9 + 40e6 * code for code in range(16)),
+                            bench.LOCK_VTUNES, curve, vlock, bench.tap_code(vlock, 1.8))
+    vtunes, table = model.step_band_table(point.band, point.centres, point.vtunes, point.curve)
+    assert vtunes == tuple(bench.LOCK_VTUNES)
+    assert np.interp(vlock, vtunes, table[7]) == pytest.approx(bench.TARGET_HZ)
+    assert table[0] == (point.centres[0],) * len(vtunes)
