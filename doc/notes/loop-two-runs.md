@@ -12,7 +12,10 @@ under a comment line that names its run. The whole loop stays available as
 
 Both runs first choose the band and the lock vtune as the whole-loop bench
 does (vco bench band table at 0.85 V, then the band's frequency on a 50 mV
-vtune table), and start on the whirl_vtdac tap nearest the lock vtune.
+vtune table), and start on the whirl_vtdac tap nearest the lock vtune. The
+model's step fit (`fit_for_step` in benches/model.py) takes the same band
+centres, tuning curve and lock vtune from that run, in memory, so the band
+decks are simulated once a run.
 
 ## 2 Settling run
 
@@ -103,3 +106,75 @@ cycles, which slows the oscillator on its rising tuning curve. The
 correction therefore has the right sign, but the run shows it for the
 realignment residual (div-realign-residual.md) more than for the 50 ps
 offset. A copy with the reference 50 ps early was not run.
+
+## 5 Run time with the lock point shared
+
+The step fit used to simulate the 16 band centres and the lock band's
+tuning curve (11 vtunes) again. It now takes the loop bench's own lock point
+(`LockPoint`), which removes 27 oscillator transients. They were not timed
+apart. Scaled from the lock point stage, which runs 35 of the same
+transients, they cost about 1.4 minutes on this machine.
+
+The bench was then timed at tt on the schematic, once with its stages one
+after another (run folder /work/runs/looptime/tt, commit e636899) and once
+with `--jobs 3` (/work/runs/looptime/tt-jobs3, commit f146581), which runs
+the settling run, the ten-cycle run and the model fit side by side, each
+ngspice on one thread. The machine was shared with other runs. The load
+average was 4.0 to 7.1 (mean 5.4) on eight cores through the first run and
+3.5 to 8.9 (mean 6.6, three of it this run's) through the second. The stage
+times, from the bench's stamps on stderr and `/usr/bin/time -v`, are listed
+in the following table.
+
+| Stage | One after another (min) | Side by side (min) |
+|---|---|---|
+| Lock point (35 oscillator transients) | 1.8 | 1.6 |
+| Settling run, alignment and 2.86 us | 31.3 | 30.4 |
+| Ten-cycle run | 6.1 | 5.3 |
+| Model fit, varactor load | < 0.1 | < 0.1 |
+| Model fit, pump currents, PFD on-time and filter | 1.9 | 2.3 |
+| Model fit, static charge (5 ps deck) | 13.3 | 15.0 |
+| Model step | < 0.1 | < 0.1 |
+| Whole command, wall time | 54.4 | 32.1 |
+| Whole command, CPU time | 54.4 | 54.6 |
+
+Both runs printed the same figures, which are listed in the following table.
+The settling and ten-cycle figures are those of the CI run in section 4.
+
+| Figure | tt |
+|---|---|
+| lock_band, vt_code, lock_vtune_v | 7, 35, 0.9071 V |
+| lock_error_ps | 0.473 |
+| static_offset_ps | -13.14 |
+| settle_us | 1.893 |
+| alignment_ps | 28.5 |
+| count_ok, correction_ok | 1, 1 |
+| power_mw | 22.30 |
+| short_offset_ps | -111.1 |
+| short_vtune_move_mv | -32.4 |
+| model_settle_us | 1.751 |
+| settle_error_pct | -7.49 |
+| model_static_charge_fc, model_gear_static_charge_fc | 2.477, 3.556 |
+| model_static_offset_ps, model_gear_static_offset_ps | -15.62, -5.05 |
+| model_settled_offset_ps | -15.85 |
+
+The model's lock band now has the 19 points of the 50 mV table, the same
+curve that drives the settling run's oscillator, in place of 11 of them.
+Fed the 11 points of the same table, the model gives 1.754 us and -7.31 %,
+the CI run's figure, so the finer curve moves settle_error_pct by 0.18
+points. The lock vtune of the static deck moved by 0.3 mV with it.
+
+No other deck runs twice in one loop bench run. The pump currents, PFD
+on-time, filter and static charge are measured once, by the step fit. The
+band centre deck and the tuning curve both hold the lock band at 0.85 V,
+one transient of about 3 s, which was kept. The alignment run repeats the
+first 60 ns of the settling run (2 % of it), which was kept as well,
+because the aligned phase must hold from the start of the record.
+
+Neither run met 30 minutes. The settling run alone took 30 to 31 minutes
+here against 18.2 in CI with the same figures, so this machine ran it about
+1.7 times slower. At CI's speed the bench would take about 32 minutes one
+after another, of which 18 are the settling run and 8 the static deck, and
+about 20 minutes with `--jobs 3`, which keeps up to three cores busy until
+the model fit ends (18.8 minutes into the run here). Neither figure was
+measured on an idle machine. The CI command runs the stages one after
+another.
