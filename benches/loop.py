@@ -6,6 +6,7 @@ import argparse
 import importlib.util
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from time import monotonic
@@ -73,6 +74,16 @@ def load_bench(name):
 # ----------------------------------------------------------------------
 # Band and tap choice, as the calibration makes them
 # ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LockPoint:
+    band: int
+    centres: tuple           # every band's frequency at the preset vtune
+    vtunes: np.ndarray
+    curve: np.ndarray        # the band's frequency at vtunes
+    vtune: float
+    code: int
+
 
 def lock_band(header, netlist, vdd, workdir):
     """Code whose frequency at the preset vtune is nearest the target."""
@@ -365,10 +376,11 @@ def figures(path, vdd, stop, reference="v(xpll.ref)"):
 
 def lock_point(header, netlist, vdd, workdir):
     """Band, tuning curve, lock vtune and tap, as the calibration finds them."""
-    band, _ = lock_band(header, netlist, vdd, workdir / "bands")
+    band, mid = lock_band(header, netlist, vdd, workdir / "bands")
     vtunes, curve = lock_curve(header, netlist, vdd, band, workdir / "lock_vtune")
     vlock = crossing_vtune(vtunes, curve, TARGET_HZ)
-    return band, (vtunes, curve), vlock, tap_code(vlock, vdd)
+    return LockPoint(band, tuple(float(mid[code]) for code in range(16)), vtunes, curve,
+                     vlock, tap_code(vlock, vdd))
 
 
 def transistor_loop(header, netlist, vdd, workdir, corner):
@@ -378,7 +390,8 @@ def transistor_loop(header, netlist, vdd, workdir, corner):
     vtune, both read from the vco bench's band table."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, _, vlock, code = lock_point(header, netlist, vdd, workdir)
+    point = lock_point(header, netlist, vdd, workdir)
+    band, vlock, code = point.band, point.vtune, point.code
     stop = run_stop()
     start = monotonic()
     run(loop_deck(header, netlist, vdd, band, code, stop), workdir, "loop")
@@ -420,7 +433,9 @@ def settling_loop(header, netlist, vdd, workdir, corner, point=None):
     transistor_loop returns."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, curve, vlock, code = point or lock_point(header, netlist, vdd, workdir)
+    point = point or lock_point(header, netlist, vdd, workdir)
+    band, vlock, code = point.band, point.vtune, point.code
+    curve = (point.vtunes, point.curve)
     stop = settling_stimulus().stop
     start = monotonic()
     run(settling_deck(header, netlist, vdd, code, curve, T_RELEASE), workdir / "align", "settling")
@@ -479,8 +494,10 @@ def ten_cycle_loop(header, netlist, vdd, workdir, corner, point=None):
     """Whole loop for ten reference cycles from lock, with the reference 50 ps late."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    band, (vtunes, curve), vlock, code = point or lock_point(header, netlist, vdd, workdir)
-    gain_sign = 1 if np.interp(vlock, vtunes, np.gradient(curve, vtunes)) > 0 else -1
+    point = point or lock_point(header, netlist, vdd, workdir)
+    band, vlock, code = point.band, point.vtune, point.code
+    slope = np.gradient(point.curve, point.vtunes)
+    gain_sign = 1 if np.interp(vlock, point.vtunes, slope) > 0 else -1
     stimulus = short_stimulus()
     start = monotonic()
     run(loop_deck(header, netlist, vdd, band, code, stimulus.stop, stimulus,
@@ -513,7 +530,31 @@ def plot(trace, band, corner, png):
 
 def show(found):
     for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def stamp(step, started):
+    print(f"# {step} done at {(monotonic() - started) / 60:.1f} min", file=sys.stderr, flush=True)
+
+
+def stages(jobs, started, work):
+    """Taker of each named stage's result, run in order or side by side.
+
+    With one job a stage runs when its result is first taken, in the order
+    taken. With more, every stage starts at once, each in its own ngspice runs."""
+    done = {}
+
+    def timed(name):
+        if name not in done:
+            done[name] = work[name]()
+            stamp(name, started)
+        return done[name]
+
+    if jobs == 1:
+        return timed, None
+    pool = ThreadPoolExecutor(max_workers=jobs)
+    futures = {name: pool.submit(timed, name) for name in work}
+    return (lambda name: futures[name].result()), pool
 
 
 def main():
@@ -523,6 +564,8 @@ def main():
     parser.add_argument("--plot")
     parser.add_argument("--whole", action="store_true",
                         help="run the whole loop on transistors after the phase step")
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=1,
+                        help="settling run, ten-cycle run and model fit side by side")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"build/runs/loop/{corner}")
@@ -537,17 +580,36 @@ def main():
             plot(result["waveforms"], result["figures"]["lock_band"], corner, args.plot)
         return
 
+    started = monotonic()
     point = lock_point(header, netlist, vdd, workdir)
-    settling = settling_loop(header, netlist, vdd, workdir, corner, point)
+    stamp("lock point", started)
+
+    # The model takes this run's band table, tuning curve and lock vtune.
+    model = load_bench("model")
+    take, pool = stages(args.jobs, started, {
+        "settling run": lambda: settling_loop(header, netlist, vdd, workdir, corner, point),
+        "ten-cycle run": lambda: ten_cycle_loop(header, netlist, vdd, workdir, corner, point),
+        "model fit": lambda: model.fit_for_step(header, netlist, vdd, workdir / "model",
+                                                corner, point),
+    })
+    try:
+        report(take, model, workdir, started)
+    finally:
+        if pool is not None:
+            pool.shutdown(cancel_futures=True)
+    if args.plot:
+        plot(take("settling run")["waveforms"], point.band, corner, args.plot)
+
+
+def report(take, model, workdir, started):
+    settling = take("settling run")
     print("# lock_error_ps from the settling run (behavioural oscillator and dividers)")
     show(settling["figures"])
     print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
-    show(ten_cycle_loop(header, netlist, vdd, workdir, corner, point)["figures"])
-
-    # model after the same phase step
-    model = load_bench("model")
+    show(take("ten-cycle run")["figures"])
     try:
-        params, _ = model.fit_for_step(header, netlist, vdd, workdir / "model", corner)
+        params, _ = take("model fit")
+        (workdir / "model" / "params.txt").write_text(repr(params) + "\n")
         step = model.step_settling(params, model.step_start(settling), settling["settling"])
         model_settle = step["settle_s"] * 1e6
         error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])
@@ -561,8 +623,7 @@ def main():
           "model_gear_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE, True) * 1e12,
           "model_settled_offset_ps": float(np.mean(
               step["offset_s"][-SETTLED_COUNT:])) * 1e12})
-    if args.plot:
-        plot(settling["waveforms"], settling["figures"]["lock_band"], corner, args.plot)
+    stamp("model step", started)
 
 
 if __name__ == "__main__":
