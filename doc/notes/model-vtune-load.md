@@ -60,3 +60,54 @@ The bandwidth meets its row (1.5 to 4 MHz) at both corners. The peaking misses i
 The settling deck with the varactor was run once up to the release at 60 ns at tt (the loop bench's alignment run, Params.nominal() lock curve, tap 32, build/runs/vtload/settle_align_tt). Its operating point converged and vtune held the tap within 0.1 mV. The whole settling run was not made.
 
 With the load, the edge model's 20 ps phase step follows the linear loop within 2.9 % of the step at the nominal parameters (3.9 % with a negligible load, test bound 5 %). Before the static charge of the PFD and pump was in the model, the lock sat within 1 ps of zero offset and the same comparison gave 6.9 % with the load and 4.3 % without, so the agreement depends on where the pump pulses sit at lock.
+
+## 5 Filter redesign (attempt 1)
+
+### 5.1 Design
+
+The varactors' load acts as most of C2, so the filter was rescaled around it instead of fighting it. The C2 pole sits at 1 / (R1 Cs) with Cs near C2 plus the load, and the zero at 1 / (R1 C1). Halving R1 and doubling Icp keeps Icp times R1 and so the crossover, moves the pole up by two and the zero down by two. C1 then sets the spread between the zero and the pole, and C2 adds little beside the load. The changes are listed in the following table.
+
+| Part | Before | Now | Reason |
+|---|---|---|---|
+| R1 | 4 segments, 19 kΩ | 2 segments, 9.5 kΩ | pole above the crossover with the load |
+| Gear switch | shorts 2 segments | shorts 1 segment, twice as wide | R1 still about halved in gear |
+| C1 | 8 plates, 40 pF | 18 plates, 90 pF | zero a quarter of the crossover |
+| C2 | 1.33 pF | 0.3 pF | the load gives most of the shunt capacitance |
+| Pump output units | 50 µA | 100 µA (all widths doubled) | Icp times R1 stays 3.8 V |
+| Steering switches, drivers | 8/32 µm, buf_2/buf_8 | 16/64 µm, buf_4/buf_16 | same drop and edge rates |
+| Dump capacitor, amplifier tail | 2 pF, 50 µA | 4 pF, 100 µA | same step and settling at twice the current |
+| Gear count | 160 cycles | 180 cycles | whirl.loop.gear_cycles on the new loop (loop-gear-count.md criteria) |
+
+The pump reference in whirl_bias is unchanged, so iref is 50 µA through four R1 segments and Icp at code 00 is eight times iref into an R1 of two segments.
+
+C1 was chosen from the linear loop on the fitted parameters of the three corners (model bench runs of the unchanged design, `python3 benches/model.py --corner C --dir /work/runs/base/C`, schematic), with R1 halved, Icp doubled and C1 and C2 set as listed below. The worst peaking of the four window points is listed in the following table.
+
+| C1, C2 | tt | ss | ff | Gear cycles |
+|---|---|---|---|---|
+| 80 pF, 0.3 pF | 1.14 | 1.37 | 1.52 | 160 |
+| 85 pF, 0.3 pF | 1.08 | 1.34 | 1.44 | 170 |
+| 90 pF, 0.3 pF | 1.03 | 1.31 | 1.37 | 180 |
+| 100 pF, 0.3 pF | 0.96 | 1.26 | 1.24 | 200 |
+| 120 pF, 0.3 pF | 0.86 | 1.18 | 1.04 | 240 |
+
+A larger C1 lowers the zero, so the slow tail lasts longer and gear must run longer, and the gear count adds to every relock. 90 pF keeps 0.13 dB of margin at the worst corner with 180 cycles.
+
+### 5.2 Runs
+
+The model bench was run on the new design at every corner (`python3 benches/model.py --corner C --dir /work/runs/filter/model_C`, schematic, commit of branch filter with the static deck unchanged). The results are listed in the following table beside the unchanged design.
+
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| peaking_db | 3.53 | 1.05 | 4.11 | 1.34 | 2.95 | 1.37 |
+| bandwidth_mhz (worst point) | 1.78 | 2.08 | 1.56 | 1.93 | 1.68 | 1.79 |
+| phase_margin_deg | 39.3 | 55.8 | 36.6 | 52.7 | 42.6 | 58.9 |
+| jitter_ps | 0.49 | 0.44 | | 0.60 | 0.43 | 0.39 |
+| cold_start_us | 10.45 | 10.66 | 10.46 | 10.68 | 10.33 | 10.55 |
+| relock_us | 1.81 | 2.17 | 2.35 | 2.48 | 1.80 | 2.02 |
+| static_charge_fc (out of gear) | 2.47 | 18.07 | 0.65 | 11.49 | 3.52 | 18.15 |
+| gear_static_charge_fc | 3.55 | 36.86 | -2.01 | 28.29 | 8.11 | 43.09 |
+| static_offset_ps | -15.6 | -59.3 | -3.7 | -46.0 | -18.5 | -48.2 |
+
+The peaking and bandwidth rows are met at every corner. The pump bench at every corner (`python3 benches/pump.py --corner C --dir /work/runs/filter/pump_C`) gave Icp at code 00 of 399.7 / 317.8 / 500.9 µA, Icp times R1 of 3.80 / 3.61 / 3.99 V, mismatch under 0.64 % and a static offset of +6.1 / -3.6 / +9.3 ps with vtune forced, all inside their rows. The fault of model-fault-pump-reference.md, estimated on the new ff fit with the pump current scaled by 3.18 / 3.99, gives a worst bandwidth of 1.44 MHz, so it still falls out of the bandwidth row there.
+
+The relock row got worse, because the static charge at zero error rose by a factor of five to seven, while the current only doubled. The offset then moves by 18 to 30 ps when gear drops, which the loop must cross at the slow rate before the 5 ps criterion holds. Section 6 traces that charge.
