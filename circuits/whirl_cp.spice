@@ -47,17 +47,17 @@ XAdn    dn  live  vss vss vdd vdd dna  sky130_fd_sc_hd__and2_1
 XOdnb   dnb liveb vss vss vdd vdd dnba sky130_fd_sc_hd__or2_1
 
 * ---- Switch drivers -------------------------------------------------
-* Each driver is sized to its gate load (about 240 fF on the PMOS pair,
-* 30 fF on the NMOS pair), so all four edges have similar slopes. With
-* matched slopes the up and down pulses steer for nearly the same time.
-* The charge per cycle at zero error still depends strongly on the delay
-* of the NMOS drivers (buf_1 here added 5.6 fC a cycle out of gear at tt
-* to the half-size pump).
+* The NMOS pair is drawn as large as the PMOS pair and driven by the same
+* cell, so the up and down switches change over within about 15 ps. A
+* switch that leads its partner steps vtune by tens of millivolts, and the
+* large source and sink drains then share charge with vtune. With a 4x
+* smaller NMOS pair on buf_4 the down switch led by 90 ps and the charge
+* at zero error was 14 fC a cycle at tt.
 
 XBup    upa  vss vss vdd vdd upg  sky130_fd_sc_hd__buf_16
 XBupb   upba vss vss vdd vdd upbg sky130_fd_sc_hd__buf_16
-XBdn    dna  vss vss vdd vdd dng  sky130_fd_sc_hd__buf_4
-XBdnb   dnba vss vss vdd vdd dnbg sky130_fd_sc_hd__buf_4
+XBdn    dna  vss vss vdd vdd dng  sky130_fd_sc_hd__buf_16
+XBdnb   dnba vss vss vdd vdd dnbg sky130_fd_sc_hd__buf_16
 
 XIg0    gear   vss vss vdd vdd gearb sky130_fd_sc_hd__inv_1
 XIc0    icp0   vss vss vdd vdd e1    sky130_fd_sc_hd__inv_1
@@ -141,9 +141,9 @@ Cwpu    pu   vss  10f
 * estimated wire load
 
 * ---- Steering switches ----------------------------------------------
-XMsn1   vtune dng  nd  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=20.64 ps=20.64
-* 26 mV at 400 uA with vtune at 0.4 V
-XMsn2   dump  dnbg nd  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMsn1   vtune dng  nd  vss sky130_fd_pr__nfet_01v8 w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* same size as the PMOS pair, so both pairs load their drivers alike
+XMsn2   dump  dnbg nd  vss sky130_fd_pr__nfet_01v8 w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMsp1   vtune upbg pu  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * low Vt, so under 40 mV with vtune at 1.3 V and vdd at 1.71 V
 XMsp2   dump  upg  pu  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
