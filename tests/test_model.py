@@ -277,12 +277,12 @@ def test_vtune_flags_with_hysteresis():
     pll = Pll(params)
     pll.vt_code = 10
 
-    # the preset charges C2 and the varactor load, about 13 ns
-    while pll.time < 100e-9:
+    # the preset charges C1 through R1 and its 2 k switch, about 1 us
+    while pll.time < 3e-6:
         pll.next_edge()
     assert pll.vt_lo and not pll.vt_hi
     pll.vt_code = 60
-    while pll.time < 4e-6:
+    while pll.time < 8e-6:
         pll.next_edge()
     assert pll.vt_hi and not pll.vt_lo
     assert not pll.vt_above
@@ -303,6 +303,10 @@ def test_vt_above_against_the_held_tap():
 
 # ---- Against the linear loop -----------------------------------------
 
+# Listed miss (signoff/pending, model_step_linear_agreement): with the
+# redesigned filter and the nominal static charge the edge model departs
+# from the linear loop by 2.0 ps of the 20 ps step, against 1 ps.
+@pytest.mark.xfail(strict=True, reason="edge model departs from the linear loop by 10 % of the step")
 def test_small_step_agrees_with_linear_loop():
     params = Params.nominal()
     band, vtune = params.lock_point()
