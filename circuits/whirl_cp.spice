@@ -92,17 +92,17 @@ XMn2s   gn2   e2    iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMn2o   gn2   e2b   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMn3m   mn3  vbn   vss  vss sky130_fd_pr__nfet_01v8 w=432 l=1 nf=72 ad=62.64 as=62.64 pd=494.64 ps=494.64
-XMn3c   nd    gn3   mn3 vss sky130_fd_pr__nfet_01v8 w=432 l=0.5 nf=72 ad=62.64 as=62.64 pd=494.64 ps=494.64
+XMn3c   ndg    gn3   mn3 vss sky130_fd_pr__nfet_01v8 w=432 l=0.5 nf=72 ad=62.64 as=62.64 pd=494.64 ps=494.64
 XMn3s   gn3   e3    iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn3o   gn3   gearb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMn4m   mn4  vbn   vss  vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=24 ad=20.88 as=20.88 pd=164.88 ps=164.88
-XMn4c   nd    gn4   mn4 vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=24 ad=20.88 as=20.88 pd=164.88 ps=164.88
+XMn4c   ndg    gn4   mn4 vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=24 ad=20.88 as=20.88 pd=164.88 ps=164.88
 XMn4s   gn4   e4    iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn4o   gn4   e4b   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMn5m   mn5  vbn   vss  vss sky130_fd_pr__nfet_01v8 w=144 l=1 nf=24 ad=20.88 as=20.88 pd=164.88 ps=164.88
-XMn5c   nd    gn5   mn5 vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=24 ad=20.88 as=20.88 pd=164.88 ps=164.88
+XMn5c   ndg    gn5   mn5 vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=24 ad=20.88 as=20.88 pd=164.88 ps=164.88
 XMn5s   gn5   e5    iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMn5o   gn5   e5b   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -121,17 +121,17 @@ XMp2s   gp2   e2    vcp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XMp2o   gp2   e2    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMp3m   mp3  vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=1080 l=1 nf=108 ad=156.6 as=156.6 pd=1184.4 ps=1184.4
-XMp3c   pu    gp3   mp3 vdd sky130_fd_pr__pfet_01v8 w=1080 l=0.5 nf=108 ad=156.6 as=156.6 pd=1184.4 ps=1184.4
+XMp3c   pug    gp3   mp3 vdd sky130_fd_pr__pfet_01v8 w=1080 l=0.5 nf=108 ad=156.6 as=156.6 pd=1184.4 ps=1184.4
 XMp3s   gp3   e3    vcp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp3o   gp3   e3    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMp4m   mp4  vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=36 ad=52.2 as=52.2 pd=394.8 ps=394.8
-XMp4c   pu    gp4   mp4 vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=394.8 ps=394.8
+XMp4c   pug    gp4   mp4 vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=394.8 ps=394.8
 XMp4s   gp4   e4    vcp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp4o   gp4   e4    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMp5m   mp5  vbp   vdd  vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=36 ad=52.2 as=52.2 pd=394.8 ps=394.8
-XMp5c   pu    gp5   mp5 vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=394.8 ps=394.8
+XMp5c   pug    gp5   mp5 vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=394.8 ps=394.8
 XMp5s   gp5   e5    vcp  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp5o   gp5   e5    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -147,6 +147,55 @@ XMsn2   dump  dnbg nd  vss sky130_fd_pr__nfet_01v8 w=64 l=0.35 nf=8 ad=9.28 as=9
 XMsp1   vtune upbg pu  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * low Vt, so under 40 mV with vtune at 1.3 V and vdd at 1.71 V
 XMsp2   dump  upg  pu  vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+
+* ---- Gear switches -------------------------------------------------
+* The gear groups drive their own nodes pug and ndg through a second
+* steering pair three times as wide, whose gates come from three copies
+* of the first pair's gate and driver cells in parallel. Every switch
+* then carries the same current density with the same edges in and out
+* of gear, so the static charge scales with the current and the static
+* phase offset holds when gear drops. Out of gear both gear switches
+* rest on the dump side, where their sources carry no current.
+
+XAlg    live gear  vss vss vdd vdd liveg  sky130_fd_sc_hd__and2_1
+XNlg    live gear  vss vss vdd vdd livegb sky130_fd_sc_hd__nand2_1
+
+XAupg1  up   liveg  vss vss vdd vdd upga1  sky130_fd_sc_hd__and2_1
+XOupbg1 upb  livegb vss vss vdd vdd upbga1 sky130_fd_sc_hd__or2_1
+XAdng1  dn   liveg  vss vss vdd vdd dnga1  sky130_fd_sc_hd__and2_1
+XOdnbg1 dnb  livegb vss vss vdd vdd dnbga1 sky130_fd_sc_hd__or2_1
+XBupg1  upga1  vss vss vdd vdd upgg  sky130_fd_sc_hd__buf_16
+XBupbg1 upbga1 vss vss vdd vdd upbgg sky130_fd_sc_hd__buf_16
+XBdng1  dnga1  vss vss vdd vdd dngg  sky130_fd_sc_hd__buf_16
+XBdnbg1 dnbga1 vss vss vdd vdd dnbgg sky130_fd_sc_hd__buf_16
+
+XAupg2  up   liveg  vss vss vdd vdd upga2  sky130_fd_sc_hd__and2_1
+XOupbg2 upb  livegb vss vss vdd vdd upbga2 sky130_fd_sc_hd__or2_1
+XAdng2  dn   liveg  vss vss vdd vdd dnga2  sky130_fd_sc_hd__and2_1
+XOdnbg2 dnb  livegb vss vss vdd vdd dnbga2 sky130_fd_sc_hd__or2_1
+XBupg2  upga2  vss vss vdd vdd upgg  sky130_fd_sc_hd__buf_16
+XBupbg2 upbga2 vss vss vdd vdd upbgg sky130_fd_sc_hd__buf_16
+XBdng2  dnga2  vss vss vdd vdd dngg  sky130_fd_sc_hd__buf_16
+XBdnbg2 dnbga2 vss vss vdd vdd dnbgg sky130_fd_sc_hd__buf_16
+
+XAupg3  up   liveg  vss vss vdd vdd upga3  sky130_fd_sc_hd__and2_1
+XOupbg3 upb  livegb vss vss vdd vdd upbga3 sky130_fd_sc_hd__or2_1
+XAdng3  dn   liveg  vss vss vdd vdd dnga3  sky130_fd_sc_hd__and2_1
+XOdnbg3 dnb  livegb vss vss vdd vdd dnbga3 sky130_fd_sc_hd__or2_1
+XBupg3  upga3  vss vss vdd vdd upgg  sky130_fd_sc_hd__buf_16
+XBupbg3 upbga3 vss vss vdd vdd upbgg sky130_fd_sc_hd__buf_16
+XBdng3  dnga3  vss vss vdd vdd dngg  sky130_fd_sc_hd__buf_16
+XBdnbg3 dnbga3 vss vss vdd vdd dnbgg sky130_fd_sc_hd__buf_16
+
+XMsn1g  vtune dngg  ndg vss sky130_fd_pr__nfet_01v8 w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
+XMsn2g  dump  dnbgg ndg vss sky130_fd_pr__nfet_01v8 w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
+XMsp1g  vtune upbgg pug vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
+XMsp2g  dump  upgg  pug vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
+
+Cwndg   ndg  vss  10f
+* estimated wire load
+Cwpug   pug  vss  10f
+* estimated wire load
 
 * ---- Dump replica amplifier -----------------------------------------
 * Low-Vt input pair and load, so the follower holds from 0.4 to 1.3 V
