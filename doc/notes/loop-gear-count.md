@@ -23,3 +23,13 @@ The largest offset left after the gear change is listed in the following table f
 | Offset left after gear (ps) | 31.6 | 10.7 | 5.8 | 3.2 | 1.75 | 0.52 |
 
 The count is 160 cycles (1.6 us). tests/test_loop.py checks that whirl.loop.gear_cycles returns it for these starts.
+
+## 4 Redesigned filter
+
+The filter of model-vtune-load.md (section 5) has R1 = 9.5 k, C1 = 90 pF and C2 = 0.3 pF beside the varactors' load (about 1.1 k and 5 pF), with twice the pump current (300 uA at icp code 01). Its zero sits lower (R1 C1 = 0.86 us), so the slow tail is longer. With the same starts, Kvco values and 2 ps criterion as section 3, and the load in the linear loop, whirl.loop.gear_cycles gives 180 cycles. The largest offset left after the gear change is listed in the following table for the worst start (-500 ps with -25 mV at 100 MHz/V).
+
+| Gear cycles | 100 | 140 | 160 | 180 | 200 |
+|---|---|---|---|---|---|
+| Offset left after gear (ps) | 14.4 | 5.0 | 2.97 | 1.76 | 1.04 |
+
+GEAR_CYCLES is now 180 in whirl_ctrl (and the band search's closed-loop check, which runs for the same count) and in benches/loop.py, and tests/test_loop.py checks the count for the new loop.
