@@ -394,4 +394,27 @@ With the matched pair the gates cross vdd/2 within 15 ps of each other at turn-o
 
 ### 7.4 Status
 
-whirl_cp now has the NMOS pair at 64/0.35 µm (nf = 8) on buf_16, as the PMOS pair. The runs of the matched pair at ss and ff, and the model bench on it, are recorded in section 7.5. The offset still moves by about 27 ps at tt when gear drops, which sets the relock time, so the changeover in gear stays open.
+The matched pair was kept. The model bench on it (`python3 benches/model.py --corner C --dir /work/runs/filter/model2_C`, schematic) read -3.0 / -17.1 / -3.5 fC out of gear and +20.5 / -4.8 / +34.7 fC in gear at tt / ss / ff, so the offset moved by 27, 67 and 32 ps when gear dropped, and relock took 2.02 / 2.96 / 2.04 us.
+
+### 7.5 Gear pair of its own
+
+In gear the fourfold current crosses the same switches, so their drops and changeover instants differ from those out of gear. The gear groups now drive nodes of their own (pug and ndg) through a second steering pair three times as wide. Its gates come from three copies of the first pair's gate and driver cells (or2 and and2 cells into buf_16) in parallel, so every switch carries the same current density with the same edges in and out of gear. Out of gear the gear pair rests on the dump side, where its sources carry no current. Two earlier forms failed in the short deck at tt. Three copies of the first pair on pu and nd with three-input gates put the PMOS gates 60 ps behind the NMOS gates (-11 fC in gear). The same copies on two-input gates, still on pu and nd, held the gear dump switches to different cells from the first pair, so the dump and drain nodes moved by 20 mV before each pulse (+24 fC in gear).
+
+The model bench on the adopted form (`python3 benches/model.py --corner C --dir /work/runs/filter/model3_C`, schematic) gave the results listed in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Charge out of gear (fC) | +2.36 | -8.37 | +2.83 |
+| Charge in gear (fC) | +5.25 | -59.5 | +8.51 |
+| Static offset out of gear (ps) | -6.9 | +37.3 | -7.4 |
+| Static offset in gear (ps) | -3.5 | +64.5 | -5.6 |
+| relock_us | 1.36 | 3.74 | 1.10 |
+
+The offset moves by under 4 ps when gear drops at tt and ff, and both offsets lie within the 10 ps budget there. At ss the down switches conduct longer than the up switches in both pairs. The short deck at ss (`/work/runs/filter/gsw/diag_ss`) shows the NMOS gate falling 15 ps after the PMOS gate rises, where at tt it fell 20 ps before it, so the and2 path of the NMOS gates and the or2 path of the PMOS gates part by about 35 ps from tt to ss. The same form with the first NMOS pair (16/0.15 on buf_4) and a gear NMOS pair of 48/0.15 gave +7.4 / +4.8 / +6.7 fC out of gear but +59 / +51 / +51 fC in gear (static deck, `/work/runs/filter/pg`), and was not adopted.
+
+The pump bench's reading at tt rose to +10.3 fC (+25.7 ps) with the matched pairs, against +2.5 fC before, while the static deck with the loop's filter reads +2.4 fC. The pump bench holds vtune with a source at code 00, so no vtune step forms during the changeover, and the two readings part further than before (item pump_static_offset_reading).
+
+### 7.6 Status
+
+ss stays open for the loop's static offset and for relock. The next step is to drive both vtune gates through the same cell type, so that the two paths track over process, and to read the result with this deck at every corner. The three readings of the static charge still disagree (item static_charge_three_readings).
+

@@ -110,4 +110,19 @@ The model bench was run on the new design at every corner (`python3 benches/mode
 
 The peaking and bandwidth rows are met at every corner. The pump bench at every corner (`python3 benches/pump.py --corner C --dir /work/runs/filter/pump_C`) gave Icp at code 00 of 399.7 / 317.8 / 500.9 µA, Icp times R1 of 3.80 / 3.61 / 3.99 V, mismatch under 0.64 % and a static offset of +6.1 / -3.6 / +9.3 ps with vtune forced, all inside their rows. The fault of model-fault-pump-reference.md, estimated on the new ff fit with the pump current scaled by 3.18 / 3.99, gives a worst bandwidth of 1.44 MHz, so it still falls out of the bandwidth row there.
 
-The relock row got worse, because the static charge at zero error rose by a factor of five to seven, while the current only doubled. The offset then moves by 18 to 30 ps when gear drops, which the loop must cross at the slow rate before the 5 ps criterion holds. Section 6 traces that charge.
+The relock row got worse, because the static charge at zero error rose by a factor of five to seven, while the current only doubled. The offset then moves by 18 to 30 ps when gear drops, which the loop must cross at the slow rate before the 5 ps criterion holds. loop-static-offset.md, section 7, traces that charge.
+
+### 5.3 Adopted design
+
+The steering switches were then matched and the gear groups given a switch pair of their own (loop-static-offset.md, section 7), and the model bench was run again at every corner (`python3 benches/model.py --corner C --dir /work/runs/filter/model3_C`, schematic). The results are listed in the following table.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| peaking_db | 1.05 | 1.34 | 1.37 | at most 1.5 |
+| bandwidth_mhz (worst point) | 2.08 | 1.93 | 1.79 | 1.5 to 4 |
+| phase_margin_deg | 55.8 | 52.7 | 58.9 | |
+| cold_start_us | 10.37 | 10.83 | 9.51 | at most 25 |
+| relock_us | 1.36 | 3.74 | 1.10 | at most 2 |
+| static_offset_ps, out of gear and in gear | -6.9, -3.5 | +37.3, +64.5 | -7.4, -5.6 | |
+
+The peaking and bandwidth rows are met at every corner with at least 0.13 dB of margin, so the row is no longer on the pending list. The relock row is met at tt and ff and missed at ss, where the offset still moves by 27 ps when gear drops (loop-static-offset.md, section 7.5). The loop bench and the pump bench at ss and ff ran in the CI run of the README.
