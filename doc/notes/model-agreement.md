@@ -22,8 +22,8 @@ measures only what the step needs. The following table lists them.
 
 | Parameter                      | Source                                         |
 |--------------------------------|------------------------------------------------|
-| Lock band                      | vco bench, 16 codes at vtune 0.85 V            |
-| Lock band frequency            | vco bench, 11 vtunes from 0.4 to 1.3 V         |
+| Lock band                      | the loop bench's own lock point, 16 codes at vtune 0.85 V |
+| Lock band frequency            | the loop bench's own 19-point tuning curve of that band |
 | Up and down current, gear ratio| whirl_cp DC operating points at icp code 01    |
 | PFD on-time                    | pump bench's PFD deck at zero error            |
 | Static charge, out of and in gear | `static_charges`, 5 ps step (section 4)     |
@@ -31,7 +31,7 @@ measures only what the step needs. The following table lists them.
 | Monitor and dividers           | typed-in tt figures of whirl/model.py          |
 
 Other bands are held flat at their 0.85 V frequency, since the step never
-leaves the lock band. The fit takes 2.1 minutes at tt on one core.
+leaves the lock band. The fit first took 2.1 minutes at tt on one core. With the static deck of section 4 it took 15 to 17 minutes on a loaded machine (loop-two-runs.md, section 5), most of it in that deck, and it now takes the lock point and tuning curve that the loop bench measured in the same run instead of simulating them again.
 
 ## 2 Result at tt, before the static charge
 
