@@ -515,7 +515,6 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax=STATIC_TMAX_
         "Xhold vtune vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
         "+ vhold vt_above vdd 0 whirl_vtdac",
         "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
-        "Xvar vdd vdd vtune vbvar vdd 0 whirl_varactor",
         "Xretime ref vdd 0 0 vdd vdd retimed sky130_fd_sc_hd__dfxtp_1",
         f".ic v(vtune)={vtune:.4f} v(xlpf.rc)={vtune:.4f}",
     ]

@@ -36,8 +36,8 @@ LOCK_VTUNE = {"tt": 0.78, "ss": 0.91, "ff": 0.85}
 # The charge of a cycle is read from the filter's two nodes (C2 with the
 # wires and gates on vtune, C1 with its wire), so no source sits in the
 # pump output.
-C_VTUNE = 0.30e-12 + 80e-15
-C_ZERO = 90e-12 + 90e-15
+C_VTUNE = 1.33e-12 + 80e-15
+C_ZERO = 40e-12 + 40e-15
 DRIFT_WINDOW = 100e-9
 ICP_CODES = {"00": (0, 0), "01": (0, 1)}
 

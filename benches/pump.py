@@ -364,9 +364,9 @@ def forced_resistance(time, vt, rc, step_at):
         raise MeasureError("too few points to read the charging slope")
     slope = np.polyfit(time[late], vt[late], 1)[0]
     drop = np.mean(vt[late] - rc[late])
-    expected = FORCED_CURRENT / 90e-12
+    expected = FORCED_CURRENT / 50e-12
     if not (0.5 * expected < slope < 2 * expected) or drop <= 0 or c2 <= 0:
-        raise MeasureError("forced current did not charge the filter as a 90 pF load")
+        raise MeasureError("forced current did not charge the filter as a 40 pF load")
     return drop / (FORCED_CURRENT - c2 * slope)
 
 

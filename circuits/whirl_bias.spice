@@ -95,7 +95,7 @@ xmpf  vsense pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.9
 * copy of xmpf, iref pin sits 0.5 to 0.8 V
 xmpr  iref   pgate vdd  vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
 
-* four segments of the loop filter's R1 unit, twice R1, so 2 iref R1 = vset
+* four segments of the loop filter's R1 unit, so iref R1 = vset
 xrr1  vsense rr1   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 xrr2  rr1    rr2   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 xrr3  rr2    rr3   vss sky130_fd_pr__res_high_po_1p41 l=19.44

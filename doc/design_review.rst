@@ -348,13 +348,11 @@ following table.
      - serious
      - The gate is open through the ten-cycle run, so its power includes
        the output buffer. The load was measured at 4.6 to 5.2 pF behind
-       about 1 kΩ, four times C2, and is now in the model, in the settling
-       run and in the model's static deck. The filter was redesigned around
-       it: R1 halved to 9.5 kΩ with twice the pump current, C1 of 90 pF,
-       C2 of 0.3 pF and gear held for 180 cycles. The model's peaking is
-       1.05 / 1.34 / 1.37 dB at tt / ss / ff (model bench on the schematic,
-       /work/runs/filter/model3_C). The pump's static charge grew with the
-       smaller C2 and was brought back at tt and ff by matched steering
-       pairs and a gear pair of its own, and stays open at ss.
-     - model peaking_db and bandwidth_mhz (met); model relock_us and loop
-       bench static_offset_ps at ss (listed).
+       about 1 kΩ, four times C2, and is now in the model and in the
+       settling run. With it the model's peaking is 3.53 / 2.95 dB at tt /
+       ff against 1.5 dB. Open: a redesign with twice the pump current,
+       half the R1, C1 of 90 pF and C2 of 0.3 pF meets 1.05 / 1.34 / 1.37 dB
+       in the model, but its pump drivers made the benches run past CI's
+       time-outs, so it stays on branch filter (note model-vtune-load.md,
+       section 5).
+     - model peaking_db (row peaking, listed); loop bench settle_error_pct.

@@ -7,7 +7,7 @@ module whirl_bandcal #(
     // gear has a time constant of about 33 cycles, so C1 has then settled to
     // within 1 % of its pull-in. At 32 cycles it lay 0.13 V short, and the
     // pump's proportional term held vtune past the window's edge.
-    parameter int CHECK_CYCLES = 180
+    parameter int CHECK_CYCLES = 160
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -277,12 +277,12 @@ def test_vtune_flags_with_hysteresis():
     pll = Pll(params)
     pll.vt_code = 10
 
-    # the preset charges C1 through R1 and its 2 k switch, about 1 us
-    while pll.time < 3e-6:
+    # the preset charges C2 and the varactor load, about 13 ns
+    while pll.time < 100e-9:
         pll.next_edge()
     assert pll.vt_lo and not pll.vt_hi
     pll.vt_code = 60
-    while pll.time < 8e-6:
+    while pll.time < 4e-6:
         pll.next_edge()
     assert pll.vt_hi and not pll.vt_lo
     assert not pll.vt_above

@@ -24,10 +24,10 @@ import numpy as np
 
 @dataclass
 class Loop:
-    icp: float = 400e-6      # A
-    r1: float = 9.5e3        # ohm
-    c1: float = 90e-12       # F
-    c2: float = 0.3e-12      # F
+    icp: float = 200e-6      # A
+    r1: float = 19e3         # ohm
+    c1: float = 40e-12       # F
+    c2: float = 1.33e-12     # F
     kvco: float = 70e6       # Hz/V
     n: int = 24
     fref: float = 100e6      # Hz

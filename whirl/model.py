@@ -42,21 +42,21 @@ class Params:
     vco_start_s:          float = 7.2e-9
 
     # PFD and pump
-    pfd_on_s:             float = 365e-12
+    pfd_on_s:             float = 351e-12
     wide_threshold_s:     float = 1.2e-9
     wide_window_s:        float = 2.3e-9
-    icp_up_a:             float = 399.7e-6
-    icp_dn_a:             float = 400.6e-6
+    icp_up_a:             float = 199.8e-6
+    icp_dn_a:             float = 200.3e-6
     icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
     gear_ratio:           float = 4.0
-    static_charge_c:      float = 2.36e-15    # net charge a comparison at zero error
-    gear_static_charge_c: float = 5.25e-15    # the same in gear
+    static_charge_c:      float = 2.53e-15    # net charge a comparison at zero error
+    gear_static_charge_c: float = 3.87e-15    # the same in gear
 
     # filter
-    r1_ohm:               float = 9.50e3
-    r1_gear_ratio:        float = 0.521
-    c1_f:                 float = 90.1e-12
-    c2_f:                 float = 0.344e-12
+    r1_ohm:               float = 19.0e3
+    r1_gear_ratio:        float = 0.515
+    c1_f:                 float = 40.06e-12
+    c2_f:                 float = 1.38e-12
 
     # whirl_varactor's load on vtune, a series R and C
     vtune_load_ohm:       float = 1146.0
@@ -227,7 +227,7 @@ NOMINAL_BANDS = (
 # ----------------------------------------------------------------------
 # whirl_ctrl's ICP_STEP_UP and ICP_STEP_DOWN, checked against the RTL by
 # tests/test_icp_step.py. Each icp code carries 3 + !icp0 + icp1 units of
-# 100 uA, and the step adds one unit, held at code 10.
+# 50 uA, and the step adds one unit, held at code 10.
 
 ICP_STEP_UP   = 36
 ICP_STEP_DOWN = 32

@@ -32,4 +32,4 @@ The filter of model-vtune-load.md (section 5) has R1 = 9.5 k, C1 = 90 pF and C2 
 |---|---|---|---|---|---|
 | Offset left after gear (ps) | 14.4 | 5.0 | 2.97 | 1.76 | 1.04 |
 
-GEAR_CYCLES is now 180 in whirl_ctrl (and the band search's closed-loop check, which runs for the same count) and in benches/loop.py, and tests/test_loop.py checks the count for the new loop.
+On branch filter GEAR_CYCLES is 180 in whirl_ctrl (and the band search's closed-loop check, which runs for the same count) and in benches/loop.py, and tests/test_loop.py checks the count for the new loop. Main keeps 160 cycles with the filter of section 3 (model-vtune-load.md, section 5.4).

@@ -416,5 +416,5 @@ The pump bench's reading at tt rose to +10.3 fC (+25.7 ps) with the matched pair
 
 ### 7.6 Status
 
-ss stays open for the loop's static offset and for relock. One form with the PMOS vtune gates from nand2 cells on up (the same logic as or2 on upb) was run in the short deck at tt and ss (`/work/runs/filter/ssg`, schematic, not adopted). It loaded up with four more inputs, so up rose 25 ps after dn, and it read -8.9 fC at tt and -12.3 fC at ss, with the PMOS gate rising 0 and 30 ps before the NMOS gate fell. The gates still part by about 30 ps from tt to ss, so the cell type of the first stage is not the cause. The PMOS switches turn on with a falling edge of their buf_16 and the NMOS switches with a rising one, and the reverse at turn-off, so the next step is to time the rising and falling buf_16 edges against each other at ss and tt, and to read any change with this deck at every corner. The three readings of the static charge still disagree (item static_charge_three_readings).
+The forms of this section are on branch filter and not on main, whose pump is that of sections 1 to 6 (model-vtune-load.md, section 5.4). ss stays open for the loop's static offset and for relock. One form with the PMOS vtune gates from nand2 cells on up (the same logic as or2 on upb) was run in the short deck at tt and ss (`/work/runs/filter/ssg`, schematic, not adopted). It loaded up with four more inputs, so up rose 25 ps after dn, and it read -8.9 fC at tt and -12.3 fC at ss, with the PMOS gate rising 0 and 30 ps before the NMOS gate fell. The gates still part by about 30 ps from tt to ss, so the cell type of the first stage is not the cause. The PMOS switches turn on with a falling edge of their buf_16 and the NMOS switches with a rising one, and the reverse at turn-off, so the next step is to time the rising and falling buf_16 edges against each other at ss and tt, and to read any change with this deck at every corner. The three readings of the static charge still disagree (item static_charge_three_readings).
 

@@ -125,4 +125,9 @@ The steering switches were then matched and the gear groups given a switch pair 
 | relock_us | 1.36 | 3.74 | 1.10 | at most 2 |
 | static_offset_ps, out of gear and in gear | -6.9, -3.5 | +37.3, +64.5 | -7.4, -5.6 | |
 
-The peaking and bandwidth rows are met at every corner with at least 0.13 dB of margin, so the row is no longer on the pending list. The relock row is met at tt and ff and missed at ss, where the offset still moves by 27 ps when gear drops (loop-static-offset.md, section 7.5). The loop bench and the pump bench at ss and ff ran in the CI run of the README.
+The peaking and bandwidth rows are met at every corner with at least 0.13 dB of margin. The relock row is met at tt and ff and missed at ss, where the offset still moves by 27 ps when gear drops (loop-static-offset.md, section 7.5).
+
+### 5.4 Not merged
+
+The whole CI (.ci/run on a clean clone at commit fa6b12c) was started on this design and stopped after 55 minutes, because the pump, model and loop benches had run past their time-outs of 20, 25 and 40 minutes at every corner and had printed nothing. The sixteen buf_16 cells of the steering pairs hold 44 MOSFETs each, so they add about 700 MOSFETs to every deck that holds whirl_cp, and the model's static deck alone took about 21 minutes under load. The design therefore stays on branch filter, and main keeps the filter and pump of section 3, so the peaking row stays listed. Before it can be merged, the switch drivers must be drawn as hand-written tapered inverters of a few devices each, the ss changeover must be matched (loop-static-offset.md, section 7.6), and the three corners must be read again.
+

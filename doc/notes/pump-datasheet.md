@@ -6,9 +6,9 @@ The phase detector (whirl_pfd) is a tri-state PFD made of two kit flip-flops (sk
 
 The lock-window flag wide is made inside the PFD. A poly-and-MIM RC with a fast discharge asserts a long flag when either output stays on for longer than about 1.2 ns. A one-shot started by the leading edge of each cycle opens a window of about 2.3 ns, timed by a second RC of the same kind. The long flag is caught during the window and copied into the wide flip-flop when the window closes. wide therefore changes about 2.5 ns after the leading edge of the cycle that it describes and holds for a whole reference cycle, so a register clocked on the rising div edge reads it with at least 5 ns of margin at 9 ns of error.
 
-The charge pump (whirl_cp) mirrors the 50 uA that whirl_bias sources into iref. Both mirrors are self-biased low-voltage cascodes in which a 4 k resistor sets the cascode gate 0.2 V from the mirror gate, so every mirror device runs at the same Vds of about 0.2 V. The up and down sources are built of 100 uA units, each twice the reference device. The base sources steer between vtune and a dump node through one switch pair (64/0.35 low-Vt PMOS, 64/0.35 NMOS, both on buf_16). The gear groups drive nodes of their own through a second pair three times as wide, whose gates come from three copies of the first pair's gate and driver cells, so every switch carries the same current density in and out of gear. The dump node is held at vtune by a unity-gain follower with a low-Vt NMOS pair and a low-Vt PMOS load, which works from 0.4 to 1.3 V at 1.71 V, with 4 pF on its output. The sources and the follower stay on in every mode, so near lock the switches see no voltage step when they change over.
+The charge pump (whirl_cp) mirrors the 50 uA that whirl_bias sources into iref. Both mirrors are self-biased low-voltage cascodes in which a 4 k resistor sets the cascode gate 0.2 V from the mirror gate, so every mirror device runs at the same Vds of about 0.2 V. The up and down sources are built of 50 uA units. Each source steers between vtune and a dump node through a switch pair (32/0.35 low-Vt PMOS, 8/0.15 NMOS). The dump node is held at vtune by a unity-gain follower with a low-Vt NMOS pair and a low-Vt PMOS load, which works from 0.4 to 1.3 V at 1.71 V, with 2 pF on its output. The sources and the follower stay on in every mode, so near lock the switches see no voltage step when they change over.
 
-The loop filter (whirl_lpf) is R1 of two 4.75 k segments of res_high_po_1p41 (l = 19.44 um) in series with C1 of eighteen 5 pF MIM plates (90 pF), and C2 of one 0.3 pF plate from vtune to vss. The varactors' load on vtune (about 5 pF behind 1 k) serves as most of the shunt capacitance (model-vtune-load.md, section 5). A transmission gate shorts the segment next to C1 in gear. The pump reference resistor in whirl_bias is four segments of the same type, width and length, twice R1, so Icp times R1 holds over corners.
+The loop filter (whirl_lpf) is R1 of four 4.75 k segments of res_high_po_1p41 (l = 19.44 um) in series with C1 of eight 5 pF MIM plates, and C2 of one 1.33 pF plate from vtune to vss. A transmission gate shorts the two segments next to C1 in gear. The pump reference resistor in whirl_bias uses the same type, width and segment length, so Icp times R1 holds over corners.
 
 The monitor (whirl_vtmon) compares vtune with two taps of its own ladder of 36.5 equal 5 k units of res_high_po_0p35 from vdd. vt_hi uses an NMOS pair and vt_lo a low-Vt PMOS pair, each followed by a second gain stage and inverters. When a comparator trips it shorts one unit between the taps, which gives about 20 mV of hysteresis centred on the threshold. vtune reaches gates only.
 
@@ -32,27 +32,27 @@ The ports of the four cells are listed in the following table. Digital levels ar
 | whirl_cp | vhold | in | held tap from whirl_vtdac, reaching vtune through the preset switch only |
 | whirl_cp | vtune | out | pump output (up sources current into vtune) |
 | whirl_lpf | vtune | inout | filter node |
-| whirl_lpf | gear | in | high shorts one of the two R1 segments |
+| whirl_lpf | gear | in | high shorts half of R1 |
 | whirl_vtmon | vtune | in | monitored node (gate load only) |
 | whirl_vtmon | vt_lo | out | high while vtune is below 0.6 V |
 | whirl_vtmon | vt_hi | out | high while vtune is above 1.1 V |
 
 ## 3 Operation
 
-In normal operation en is high and preset low. The pump current is set by icp1 and icp0 as listed in the following table, and gear multiplies every code by 4 (measured 3.999 at tt). The reset code 00 is the nominal 400 uA.
+In normal operation en is high and preset low. The pump current is set by icp1 and icp0 as listed in the following table, and gear multiplies every code by 4 (measured 3.999 at tt). The reset code 00 is the nominal 200 uA.
 
-| icp1 icp0 | Units of 100 uA | Current at tt |
+| icp1 icp0 | Units of 50 uA | Current at tt |
 |---|---|---|
-| 00 | 4 | 400 uA (nominal) |
-| 01 | 3 | 300 uA (75 %) |
-| 10 | 5 | 500 uA (125 %) |
-| 11 | 4 | 400 uA |
+| 00 | 4 | 200 uA (nominal) |
+| 01 | 3 | 150 uA (75 %) |
+| 10 | 5 | 250 uA (125 %) |
+| 11 | 4 | 200 uA |
 
-Icp follows iref, which whirl_bias makes proportional to vdd over the reference resistor. Icp itself spreads from 318 uA at ss to 501 uA at ff, while Icp times R1 stays within 5 % of its tt value at the three corners. With en low both sources run into the dump node and vtune sees only switch and junction leakage. With preset high the sources are dumped as well, and a transmission gate connects vtune to vhold, which the follower in whirl_vtdac drives to the held tap (vtdac-design.md). From 0 V vtune settles within 10 mV of its preset level in 2.7 to 3.5 us, limited by R1 and the preset switch against C1 (about 1 us). In gear the filter switch halves R1 (measured ratio 0.51 to 0.52, the gate adding about 0.2 k).
+Icp follows iref, which whirl_bias makes proportional to vdd over the reference resistor. Icp itself spreads from 159 uA at ss to 250 uA at ff, while Icp times R1 stays within 5 % of its tt value at the three corners. With en low both sources run into the dump node and vtune sees only switch and junction leakage. With preset high the sources are dumped as well, and a transmission gate connects vtune to vhold, which the follower in whirl_vtdac drives to the held tap (vtdac-design.md). From 0 V vtune settles within 10 mV of its preset level in 2.4 to 2.9 us, limited by R1 C1 (0.76 us). In gear the filter switch halves R1 (measured ratio 0.51 to 0.52, the gate adding 0.2 to 0.3 k).
 
 The monitor thresholds are fixed fractions of vdd (12 and 22.5 units of 36.5), so they move in proportion to vdd, by 5 % at 1.71 and 1.89 V, as the taps of whirl_vtdac do. Temperature and process do not move them beyond a few mV because the ladder is one resistor type.
 
-The dump follower has a 100 uA tail and can source or sink only part of one pump source. During acquisition with long pulses the dump node departs from vtune for part of the cycle, which costs only a small charge error while the loop is far from lock. Near lock the up and down pulses overlap and the dump node carries no net current.
+The dump follower has a 50 uA tail and can source or sink only part of one pump source. During acquisition with long pulses the dump node departs from vtune for part of the cycle, which costs only a small charge error while the loop is far from lock. Near lock the up and down pulses overlap and the dump node carries no net current.
 
 ## 4 Results
 
@@ -87,8 +87,6 @@ Each figure comes from `python3 benches/pump.py --corner CORNER --dir /work/runs
 | Pump and PFD power | mW | 0.764 | 0.609 | 0.968 | 0.624 | 0.762 |
 
 The table predates the clear input of whirl_pfd, which replaced the NAND of the reset path by an AND-NOR. `python3 benches/pump.py --corner tt --dir build/runs/pfdclr/pump/tt` with the AND-NOR gave an on-time of 365 ps, a charge per cycle of 0.17 fC, a static offset of 0.84 ps and no wide misses at tt. Its current, mismatch, filter and monitor figures agree with the tt column within 0.01 in the table's units. The pump bench was not rerun at the other corners. The model bench's reading of the same on-time gave 274 ps at ff and 515 ps at ss (build/runs/pfdclr/model/ff and ss).
-
-The table also predates the redesign of the pump and filter (model-vtune-load.md, section 5, and loop-static-offset.md, section 7). The redesigned pump at tt (`python3 benches/pump.py --corner tt --dir /work/runs/filter/pump3_tt`, schematic) gave Icp of 399.7 uA at code 00, a largest mismatch of 0.37 %, a gear ratio of 4.000, R1 of 9.50 k with a gear ratio of 0.521, Icp times R1 of 3.798 V, an on-time of 358 ps, no wide misses, 1.29 mW of pump power, and a charge per cycle of +10.3 fC (static offset +25.7 ps, against +6.1 ps before the NMOS steering pair was matched to the PMOS pair). The three corners of the redesigned pump come from the CI run listed in the README.
 
 The two preset rows were measured while the preset follower was still part of whirl_cp and followed vpre from whirl_bias. With whirl_vtdac holding tap 32 the tt run gave the figures of vtdac-design.md, section 5.
 
