@@ -1,17 +1,16 @@
 # ======================================================================
 # test_bench_measurements.py  Known answers for the benches' own readers
 # ======================================================================
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.bench_loader import load_bench
+
 from whirl.measure import MeasureError
 from whirl.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
 
 PS = 1e-12
 NS = 1e-9
@@ -20,11 +19,7 @@ VDD = 1.8
 T_VCO = 1 / 2.4e9
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+load = load_bench
 
 
 vco = load("vco")

@@ -1,25 +1,20 @@
 # ======================================================================
 # test_hold.py  Known answers for the hold bench's readers
 # ======================================================================
-import importlib.util
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.bench_loader import load_bench
+
 from whirl.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
 MV = 1e-3
 VDD = 1.8
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+load = load_bench
 
 
 hold = load("hold")

@@ -1,24 +1,16 @@
 # ======================================================================
 # test_loop_bench.py  Stage order and lock point of the loop bench
 # ======================================================================
-import importlib.util
 import threading
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests.bench_loader import load_bench
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("bench_loop", ROOT / "benches" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
-
-bench = load()
+bench = load_bench("loop")
 
 
 def recorder():
@@ -62,10 +54,7 @@ def test_stage_failure_reaches_the_taker():
 
 
 def test_model_band_table_from_the_lock_point():
-    model_spec = importlib.util.spec_from_file_location("bench_model",
-                                                        ROOT / "benches" / "model.py")
-    model = importlib.util.module_from_spec(model_spec)
-    model_spec.loader.exec_module(model)
+    model = load_bench("model")
     curve = 2.3e9 + 200e6 * (bench.LOCK_VTUNES - 0.4)
     vlock = bench.crossing_vtune(bench.LOCK_VTUNES, curve, bench.TARGET_HZ)
     point = bench.LockPoint(7, tuple(2.1e9 + 40e6 * code for code in range(16)),

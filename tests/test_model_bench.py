@@ -1,27 +1,19 @@
 # ======================================================================
 # test_model_bench.py  Known-answer tests of the model bench's readers
 # ======================================================================
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.bench_loader import load_bench
+
 from whirl.model import Params
 from whirl.spice import SimulationError
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("bench_model", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load()
+bench = load_bench("model")
 
 
 def write_lpf(path, c1, c2, r1=19e3, rows=True):
