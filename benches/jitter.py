@@ -443,7 +443,8 @@ def on_time(header, netlist, vdd, workdir):
     rises = [20e-9 + k * period for k in range(5)]
     stop = rises[-1] + period
     deck = pump.deck_head("WHIRL PFD on-time at zero error", header, netlist)
-    deck += pump.bias_text(True)
+    # vt is forced and preset stays low: whirl_vtdac's stand-in, as in the pump bench
+    deck += pump.bias_text(True, use_hold=False)
     deck += "\n".join([
         f"Vrefs refs 0 {pump.clock_pwl(rises, vdd, stop)}",
         f"Vdivs divs 0 {pump.clock_pwl(rises, vdd, stop)}",
@@ -533,8 +534,11 @@ def stage_jitter(header, vdd, workdir):
 # Estimate
 # ----------------------------------------------------------------------
 
-def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None):
+def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time_s=None):
     """Random jitter and phase noise of the loop at one corner.
+
+    on_time_s is the PFD on-time at zero error where the caller has measured
+    it (the model bench's fit); otherwise it is measured here.
 
     An estimate from simulated sensitivities and device noise: ngspice has
     no periodic noise analysis and its devices are silent in transient."""
@@ -554,7 +558,9 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None):
 
     pump_f, pump_thermal, pump_flicker, icp = pump_density(header, netlist, vdd, vtune,
                                                            workdir / "pump")
-    duty = on_time(header, netlist, vdd, workdir / "pump") * loop.fref
+    if on_time_s is None:
+        on_time_s = on_time(header, netlist, vdd, workdir / "pump")
+    duty = on_time_s * loop.fref
     thermal_at, flicker_at = (np.exp(np.interp(np.log(f), np.log(pump_f),
                                                np.log(np.maximum(density, 1e-300))))
                               for density in (pump_thermal, pump_flicker))

@@ -541,7 +541,8 @@ def stages(jobs, started, work):
     """Taker of each named stage's result, run in order or side by side.
 
     With one job a stage runs when its result is first taken, in the order
-    taken. With more, every stage starts at once, each in its own ngspice runs."""
+    taken. With more, the stages start in the order given as jobs come free,
+    each in its own ngspice runs."""
     done = {}
 
     def timed(name):
@@ -565,7 +566,8 @@ def main():
     parser.add_argument("--whole", action="store_true",
                         help="run the whole loop on transistors after the phase step")
     parser.add_argument("--jobs", type=int, choices=(1, 2, 3), default=1,
-                        help="settling run, ten-cycle run and model fit side by side")
+                        help="settling run, ten-cycle run and model fit side by side, "
+                             "started in that order")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or f"build/runs/loop/{corner}")

@@ -161,12 +161,63 @@ def series_branch(frequency, admittance, top=LOAD_FIT_HZ):
     return {"vtune_load_ohm": r, "vtune_load_f": c, "fit_error": error}
 
 
+def vtune_shunt(header, netlist, vdd, use_bias, workdir, vtune):
+    """Capacitance on vtune of the hold comparator alone, and of the hold, the
+    monitor and the idle pump together, from an .ac run at the reference rate.
+
+    The hold sits at the tap nearest vtune, as it does in lock; the filter's
+    own C2 and the varactor are measured apart (filter_caps, varactor_load)."""
+    tap = hold_tap(vtune, vdd)
+    codes = " ".join("vdd" if (tap >> bit) & 1 else "0" for bit in range(5, -1, -1))
+    deck = "\n".join([
+        "* WHIRL shunt loads on vtune besides the filter and the varactor",
+        f".include {header}",
+        f".include {pump.std_cells()}",
+        f".include {netlist}",
+        f"Vdd vdd 0 {vdd}",
+        pump.bias_text(use_bias, use_hold=False),
+        f"Vhold_a vt_a 0 dc {vtune:.4f} ac 1",
+        f"Xhold_a vt_a {codes} vhold_a above_a vdd 0 whirl_vtdac",
+        f"Vshunt vt_b 0 dc {vtune:.4f} ac 1",
+        f"Xhold_b vt_b {codes} vhold_b above_b vdd 0 whirl_vtdac",
+        "Xmon vt_b vt_lo vt_hi vdd 0 whirl_vtmon",
+        "* pump enabled at the loop's code, both sources off, out of gear",
+        f"Xcp 0 vdd 0 vdd vdd 0 0 {'vdd' if ICP_CODE & 2 else '0'} {'vdd' if ICP_CODE & 1 else '0'}"
+        " iref vhold vt_b vdd 0 whirl_cp",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac lin 1 100e6 100e6",
+        "wrdata vtune_shunt.txt i(Vhold_a) i(Vshunt)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run(deck, workdir, "vtune_shunt")
+    return shunt_caps(Path(workdir) / "vtune_shunt.txt")
+
+
+def shunt_caps(path):
+    """hold_f and shunt_f from the one-point .ac table of the shunt run."""
+    table = vco.read_complex(path)
+    if len(table["frequency"]) != 1 or "i(Vhold_a)" not in table or "i(Vshunt)" not in table:
+        raise BenchError(f"{path}: expected one frequency with i(Vhold_a) and i(Vshunt)")
+    omega = 2 * np.pi * table["frequency"][0]
+    # The source current flows into its plus node, so a capacitor draws -j w C v
+    found = {"hold_f": float(-np.imag(table["i(Vhold_a)"][0]) / omega),
+             "shunt_f": float(-np.imag(table["i(Vshunt)"][0]) / omega)}
+    if not 0 < found["hold_f"] <= found["shunt_f"] < 5e-12:
+        raise BenchError(f"{path}: shunt capacitances out of range: {found}")
+    return found
+
+
 def pfd_on_time(header, netlist, vdd, use_bias, workdir):
     """PFD on-time at zero error, on the pump bench's PFD deck cut to its zero-error cycles."""
     rises = [20e-9 + k * pump.REF_PERIOD for k in range(pump.ZERO_CYCLES + 1)]
     stop = rises[-1] + pump.REF_PERIOD
     deck = pump.deck_head("PFD and pump at zero error", header, netlist)
-    deck += pump.bias_text(use_bias)
+    # vt is forced and preset stays low: whirl_vtdac's stand-in, as in the pump bench
+    deck += pump.bias_text(use_bias, use_hold=False)
     deck += "\n".join([
         f"Vrefs refs 0 {pump.clock_pwl(rises, vdd, stop)}",
         f"Vdivs divs 0 {pump.clock_pwl(rises, vdd, stop)}",
@@ -234,8 +285,10 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
     load = varactor_load(header, netlist, vdd, workdir / "vco" / "load", lock_vtune)
     stamp("oscillator", started)
     blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump")
+    shunt = vtune_shunt(header, netlist, vdd, use_bias, workdir / "pump", lock_vtune)
+    blocks["c2_f"] += shunt["shunt_f"]
     blocks["static_charge_c"], blocks["gear_static_charge_c"] = static_charges(
-        header, netlist, vdd, workdir / "static", ICP_CODE, lock_vtune)
+        header, netlist, vdd, workdir / "static", ICP_CODE, lock_vtune, shunt["hold_f"])
     stamp("pump", started)
     divs = dividers(corner, workdir / "divider", temp_override, vdd_override)
     stamp("divider", started)
@@ -443,6 +496,14 @@ TAP_OFFSET     = 28
 GEAR_STATES    = {"gear": (1, 1), "free": (0, 0)}
 
 
+def hold_tap(vtune, vdd):
+    """whirl_vtdac code of the tap nearest vtune."""
+    tap = int(round(vtune / vdd * LADDER_UNITS - TAP_OFFSET))
+    if not 0 <= tap < TAPS:
+        raise BenchError(f"vtune {vtune:.3f} V lies outside the tap range")
+    return tap
+
+
 def static_schedule(states):
     """Per reference cycle: (state name, pump gear, filter gear, skew, read)."""
     cycles = [(states[0][0], *states[0][1], 0.0, False)] * STATIC_ENABLE
@@ -454,12 +515,11 @@ def static_schedule(states):
     return cycles
 
 
-def static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax=STATIC_TMAX_S, saves=()):
+def static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax=STATIC_TMAX_S,
+                saves=()):
     period = 1 / 100e6
     stop = STATIC_START_S + (len(cycles) + 0.5) * period
-    tap = int(round(vtune / vdd * LADDER_UNITS - TAP_OFFSET))
-    if not 0 <= tap < TAPS:
-        raise BenchError(f"vtune {vtune:.3f} V lies outside the tap range")
+    tap = hold_tap(vtune, vdd)
 
     ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, (_, _, _, skew, _) in enumerate(cycles):
@@ -481,8 +541,7 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax=STATIC_TMAX_
                 gears[node] += [(at, gears[node][-1][1]), (at + STATIC_EDGE_S, level)]
     enable = STATIC_START_S + (STATIC_ENABLE - 0.5) * period
 
-    levels = {"icp1": (icp_code >> 1) & 1, "icp0": icp_code & 1, "itail1": 0, "itail0": 1,
-              **{f"vt_code{bit}": (tap >> bit) & 1 for bit in range(6)}}
+    levels = {"icp1": (icp_code >> 1) & 1, "icp0": icp_code & 1, "itail1": 0, "itail0": 1}
     lines = [
         "* PFD and pump charge per cycle around zero error",
         f".include {header}",
@@ -512,8 +571,13 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax=STATIC_TMAX_
         "Vcharge pump vtune 0",
         "Xlpf vtune gear_lpf vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
-        "Xhold vtune vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
-        "+ vhold vt_above vdd 0 whirl_vtdac",
+        # Preset stays low in this run, so whirl_vtdac reaches the loop only
+        # through the open preset switch and its comparator's gates on vtune:
+        # a source at the tap's level and the measured input capacitance
+        # stand in for it, where its 317 MOSFETs would double the run time
+        # (the hold bench measures whirl_vtdac itself).
+        f"Vhold vhold 0 {(tap + TAP_OFFSET) / LADDER_UNITS * vdd:.4f}",
+        f"Chold_in vtune 0 {hold_f:.4e}",
         "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
         "Xretime ref vdd 0 0 vdd vdd retimed sky130_fd_sc_hd__dfxtp_1",
         f".ic v(vtune)={vtune:.4f} v(xlpf.rc)={vtune:.4f}",
@@ -561,11 +625,12 @@ def static_figures(table, cycles, vdd):
     return found
 
 
-def static_charges(header, netlist, vdd, workdir, icp_code, vtune, tmax=STATIC_TMAX_S):
+def static_charges(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=STATIC_TMAX_S):
     """Charge per cycle at zero error, out of gear and in gear, at vtune."""
     states = list(GEAR_STATES.items())
     cycles = static_schedule(states)
-    run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax), workdir, "static")
+    run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax), workdir,
+        "static")
     found = static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd)
     return found["free"]["charge_c"], found["gear"]["charge_c"]
 
@@ -611,9 +676,11 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock, static_tmax=STATIC
     on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir / "pump")
     lpf = pump.lpf_run(header, netlist, vdd, workdir / "pump")
     c1, c2 = filter_caps(workdir / "pump")
+    shunt = vtune_shunt(header, netlist, vdd, use_bias, workdir / "pump", lock_vtune)
+    c2 += shunt["shunt_f"]
     stamp("pump, PFD and filter", started)
     free, gear = static_charges(header, netlist, vdd, workdir / "static", STEP_ICP_CODE,
-                                lock_vtune, static_tmax)
+                                lock_vtune, shunt["hold_f"], static_tmax)
     stamp("static charge", started)
 
     # Only the loop's icp code is measured, so it is given a scale of 1
@@ -816,7 +883,7 @@ def main():
     if jitter is not None:
         result = jitter.estimate(header, netlist, vdd, workdir / "jitter",
                                  params.loop(band, lock_vtune, lock_code),
-                                 band=band, vtune=lock_vtune)
+                                 band=band, vtune=lock_vtune, on_time_s=params.pfd_on_s)
         report({name: result[name] for name in ("jitter_ps", "vco_pn_3mhz_dbc", "fom_dbc_hz")})
     else:
         print("# jitter_ps not printed: benches/jitter.py is not in this tree", file=sys.stderr)

@@ -254,10 +254,13 @@ def gear_states(header, netlist, vdd, workdir, icp_code, vtune, tmax):
     """Charge at zero error with the gear of the pump and of R1 set apart.
 
     Uses the model fit's deck (the real reference buffer, PFD, pump, filter,
-    monitor and hold), with the two gear inputs driven separately."""
+    monitor and a stand-in for the hold), with the two gear inputs driven
+    separately."""
     model = load_bench("model")
     cycles = model.static_schedule(GEAR_SPLIT)
-    run(model.static_deck(header, netlist, vdd, icp_code, vtune, cycles, tmax), workdir, "static")
+    shunt = model.vtune_shunt(header, netlist, vdd, True, workdir, vtune)
+    run(model.static_deck(header, netlist, vdd, icp_code, vtune, cycles, shunt["hold_f"], tmax),
+        workdir, "static")
     found = model.static_figures(read_table(workdir / "static.txt"), cycles, vdd)
     for name, _ in GEAR_SPLIT:
         print(f"{name}_charge_fc = {found[name]['charge_c'] * 1e15:.6g}")

@@ -211,7 +211,11 @@ def pfd_run(header, netlist, vdd, use_bias, use_hold, workdir):
     div_rises = [r + e * 1e-9 for r, e in zip(ref_rises, errors + [0.0])]
     stop = ref_rises[-1] + REF_PERIOD
     deck = deck_head("PFD and pump in lock-window sweep", header, netlist)
-    deck += bias_text(use_bias, use_hold)
+    # Preset stays low and vt is forced here, so whirl_vtdac reaches the pump
+    # only through the open preset switch: the stand-in source carries that
+    # switch's leakage, and the block's 317 MOSFETs would triple the run
+    # (the hold bench measures whirl_vtdac itself, the preset run uses it).
+    deck += bias_text(use_bias, use_hold=False)
     deck += "\n".join([
         f"Vrefs refs 0 {clock_pwl(ref_rises, vdd, stop)}",
         f"Vdivs divs 0 {clock_pwl(div_rises, vdd, stop)}",

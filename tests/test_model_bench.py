@@ -47,6 +47,32 @@ def test_filter_caps_missing(tmp_path):
         bench.filter_caps(tmp_path)
 
 
+def write_shunt(path, hold, shunt, frequency=100e6):
+    """One-point .ac table as wrdata writes it: each current as a real and an imaginary column."""
+    omega = 2 * np.pi * frequency
+    with open(path, "w") as handle:
+        handle.write("frequency i(Vhold_a) i(Vhold_a) i(Vshunt) i(Vshunt)\n")
+        handle.write(f"{frequency:.6e} 1e-9 {-omega * hold:.6e} 2e-9 {-omega * shunt:.6e}\n")
+
+
+def test_shunt_caps_known_answer(tmp_path):
+    write_shunt(tmp_path / "shunt.txt", 0.22e-12, 0.40e-12)
+    found = bench.shunt_caps(tmp_path / "shunt.txt")
+    assert found["hold_f"] == pytest.approx(0.22e-12, rel=1e-3)
+    assert found["shunt_f"] == pytest.approx(0.40e-12, rel=1e-3)
+
+
+def test_shunt_caps_swapped_sign(tmp_path):
+    write_shunt(tmp_path / "shunt.txt", -0.22e-12, -0.40e-12)
+    with pytest.raises(bench.BenchError):
+        bench.shunt_caps(tmp_path / "shunt.txt")
+
+
+def test_shunt_caps_missing(tmp_path):
+    with pytest.raises((SimulationError, bench.BenchError)):
+        bench.shunt_caps(tmp_path / "shunt.txt")
+
+
 def settling_errors(start, settle_at, size=400):
     """Phase comparisons every 10 ns that stay 20 ps off until settle_at."""
     times = start + 10e-9 * np.arange(1, size + 1)

@@ -2,12 +2,13 @@
 
 ## 1 Observation
 
-The whole CI (.ci/run on a clean clone beside the shared folder, empty HOME) was run twice on 2026-12-23 and neither run was signed off.
+The whole CI (.ci/run on a clean clone beside the shared folder, empty HOME) was run twice here on 2026-12-23, and the project's CI ran once on the commit after; none of the three runs was signed off. Only part of the third run's output was read (the project's CI record).
 
 | Commit | Design | What ran past its time-out |
 |---|---|---|
 | fa6b12c | redesigned pump and filter (branch filter) | pump (20 min), model (25 min) and loop (40 min) at every corner, none of which printed a figure |
 | c839d25 | the pump and filter of the last passing run (07d1296) | model at tt (in its divider runs, after 24 min of block runs) and at ff (in its static deck), loop at every corner (tt and ss after the settling and ten-cycle figures, in the model fit) |
+| d91283c | the same as c839d25 | the project's CI record (5628 s, exit 1): the model bench left its figures unmeasured (record_model_static_offset and others), so bandwidth failed without the planted pump fault too, and the fault entry failed |
 
 The first run was stopped after 55 minutes. The second reached its verdict on the specification rows after 3494 s (ERROR spec, 37 of 58 items passed, every item in error being a time-out of the model or loop bench) and was stopped during its fault runs, which rerun the model bench at every corner. In it, the loop bench at tt and ss printed the same settling figures as the last passing run (lock error 0.47 and 0.74 ps, settled offset -13.1 and -5.4 ps), the model bench at ss printed its figures (peaking 4.11 dB), and the pump bench printed its figures at every corner (static offset +0.84 / -6.19 / +6.67 ps).
 
@@ -17,4 +18,28 @@ The benches of one configuration run side by side at three corners on eight core
 
 ## 3 Fix
 
-Not made yet. The loop bench's run time is open (loop_run_time), and the model's static deck (5 ps step, 42 cycles, 13 to 21 minutes under load) is the largest single cost of both the model and the loop bench. The choices are a cheaper static deck with the same reading, the late-sync sweep of the PFD clear bench as a make target with recorded results, or fewer benches side by side, and the next CI run must show which one brings every bench inside its time-out. No time-out was raised, and the configuration's patience setting, which multiplies every time-out, was not used.
+### 3.1 The hold block in decks that do not use it
+
+Four transient decks held the whole of whirl_vtdac (317 MOSFETs and 126 resistor units) although preset stays low and, in three of them, vt is forced: the pump bench's PFD sweep, the model fit's PFD on-time and static-charge decks, and the jitter stage's PFD on-time. A 60 ns cut of the pump bench's PFD deck took 63 s with the block and 21 s without it, at the same 6057 time points, so the block tripled the cost of each time point.
+
+In those decks a stand-in now takes its place: the pump bench's own stand-in for vhold (a source at the reset tap's level behind a poly resistor) where vt is forced, and in the static-charge deck, where vtune is the filter's node, a source at the tap's level and the comparator's input capacitance, measured by a new one-point .ac run (`vtune_shunt` in benches/model.py, 0.224 pF at tt at the reference rate). The hold bench still measures whirl_vtdac, the pump bench's preset run and the loop bench's decks still hold it, and the jitter stage now takes the PFD on-time from the model fit instead of simulating it a second time. The runs at tt (run folders /work/runs/speed/*, this machine, one to four ngspice runs at a time) are listed in the following table.
+
+| Run | With whirl_vtdac | With the stand-in |
+|---|---|---|
+| Pump bench, whole | 8.4 min | 3.8 min |
+| Pump bench, charge_per_cycle_fc and static_offset_ps | 0.16831 fC, +0.8422 ps | 0.16828 fC, +0.8420 ps |
+| Static-charge deck | 11.8 min | 6.8 min (0.262 pF typed in), 5.6 min (no capacitance) |
+| Static charge out of gear and in gear | 2.477 fC, 3.555 fC | 2.450 fC, 3.515 fC (0.262 pF); 2.729 fC, 3.960 fC (no capacitance) |
+| Model bench, whole, static charge | | 16.7 min, 2.484 fC, 3.569 fC (0.224 pF measured) |
+
+Every other figure of the pump bench was equal to six digits. Without the capacitance the static charge read 10 % high, so the comparator's gates on vtune matter and the stand-in keeps them.
+
+### 3.2 The model's C2 lacked the shunt loads on vtune
+
+The same .ac run reads the capacitance that the hold comparator, the vtune monitor and the idle pump put on vtune together: 0.398 pF at tt, against the filter's own C2 of 1.33 pF. The model's filter had only the latter, while the transistor loop has all of it, so the model fit now adds it to C2. In the model bench at tt (/work/runs/speed/model_tt) peaking rose from 3.53 to 3.76 dB and the phase margin is 38.2 degrees; the peaking row was already pending.
+
+### 3.3 Order and side-by-side stages
+
+The benches of one configuration started in the order of their first row (CI run of c839d25), so the PFD clear bench, 16 minutes a corner under load, started last and set the end of the run. Its rows now stand first among the block rows. The loop bench runs with `--jobs 2` in CI: the settling run beside the ten-cycle run and then the model fit, each ngspice on one thread. Three jobs would put 14 ngspice runs on the eight cores while the model bench runs.
+
+No time-out was raised, and the configuration's patience setting was not used. Whether these changes bring every bench inside its time-out is for the next CI run to show.
