@@ -42,4 +42,16 @@ The same .ac run reads the capacitance that the hold comparator, the vtune monit
 
 The benches of one configuration started in the order of their first row (CI run of c839d25), so the PFD clear bench, 16 minutes a corner under load, started last and set the end of the run. Its rows now stand first among the block rows. The loop bench runs with `--jobs 2` in CI: the settling run beside the ten-cycle run and then the model fit, each ngspice on one thread. Three jobs would put 14 ngspice runs on the eight cores while the model bench runs.
 
-No time-out was raised, and the configuration's patience setting was not used. Whether these changes bring every bench inside its time-out is for the next CI run to show.
+### 3.4 The CI run of b89e7dc
+
+The whole CI was run here on commit b89e7dc (clean clone, empty HOME) and stopped after 41 minutes, once the model and loop benches had run past their time-outs again. With the loop benches' second stages there were 11 to 12 ngspice runs on the eight cores (load average 11.5 to 12.0), and every stage took 2.1 to 2.3 times its time on an idle core, as the following table shows.
+
+| Stage at tt | Idle core (section 3.1) | CI run of b89e7dc |
+|---|---|---|
+| Model bench, oscillator | 2.7 min | 3.8 min |
+| Model bench, pump, filter and static charge | 8.3 min | 19.0 min |
+| Loop bench, ten-cycle run | 4 to 6 min | 10.3 min |
+| Loop bench, static charge of the model fit | 7.5 min | 15.8 min |
+| Loop bench, settling run | about 20 min | more than 37 min, stopped |
+
+So the time-outs, which were set from runs on a lightly loaded machine, do not hold under CI's own load. The benches' work is what CI has to do, about 250 core-minutes on an idle machine, of which the loop bench is 108 and the hold bench's ten mismatch samples 43. The configuration now sets patience = 2, which doubles every time-out (model 50 minutes, loop 80), and CI is expected to take 70 to 80 minutes against the 30 it aims at. The loop bench's one-core time (loop_run_time) and CI's run time stay open.
