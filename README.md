@@ -58,7 +58,7 @@ table.
 
 All figures below come from simulations of the schematic (no block is drawn
 yet) or from the loop model fitted to them, as run by `signoff run
-signoff/whirl.toml` in .ci/run on 2026-12-22 at commit 07d1296 (the same
+signoff/whirl.toml` in .ci/run on 2026-12-23 at commit b08a701 (the same
 figures as `python3 benches/NAME.py --corner C`). The corners are tt
 (1.80 V, 25 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
 (1.89 V, -40 °C, low). Rows that are missed are listed in signoff/pending.
@@ -95,16 +95,20 @@ estimates from simulated sensitivities (ISF) and device noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 1.78 | 1.56 | 1.68 | 1.5 to 4 |
-| Peaking (dB) | 3.53 | 4.11 | 2.95 | ≤ 1.5 (missed) |
+| Bandwidth (MHz) | 1.75 | 1.54 | 1.65 | 1.5 to 4 |
+| Peaking (dB) | 3.76 | 4.34 | 3.16 | ≤ 1.5 (missed) |
+| Phase margin, worst window point (degrees) | 38.2 | 35.6 | 41.4 | |
 | Cold start to within 5 ps of lock (µs) | 10.45 | 10.46 | 10.33 | ≤ 25 |
-| Relock from standby, worst case (µs) | 1.81 | 2.35 | 1.80 | ≤ 2 (missed at ss) |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.488 | 0.659 | 0.426 | |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.2 | | | |
-| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 179.1 | | | |
+| Relock from standby, worst case (µs) | 1.82 | 2.37 | 1.80 | ≤ 2 (missed at ss) |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.490 | 0.660 | 0.428 | |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.2 | -132.3 | -132.4 | |
+| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 179.1 | 179.0 | 179.3 | |
 
-The peaking is missed because the varactor network loads vtune with about
-5 pF behind 1 kΩ, four times C2 (doc/notes/model-vtune-load.md).
+These model figures come from the same CI run, whose fit puts
+on vtune, beside the filter, the varactors' network and the 0.40 pF of the
+hold and monitor comparators and the idle pump (doc/notes/ci-bench-timeouts.md,
+section 3.2). The peaking is missed because the varactor network loads vtune
+with about 5 pF behind 1 kΩ, four times C2 (doc/notes/model-vtune-load.md).
 
 The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
@@ -129,13 +133,13 @@ following table names its run.
 | Settled offset, divided minus reference edge (ps) | settling | -13.1 | -5.4 | -17.0 | ±10 (missed) |
 | Settling after the 200 ps step (µs) | settling | 1.89 | 2.37 | 1.13 | |
 | Model settling after the same step (µs) | model | 1.75 | 1.76 | 1.69 | |
-| Model against transistors (%) | both | -7.3 | -25.5 | +49.1 | ±20 (missed) |
+| Model against transistors (%) | both | -7.3 | -25.4 | +49.4 | ±20 (missed) |
 | Every divided period 24 VCO periods | ten-cycle | yes | yes | yes | yes |
 | Correction of the right sign | ten-cycle | yes | yes | yes | yes |
 | Supply power, whole IP (mW) | ten-cycle | 22.3 | 22.0 | 23.6 | ≤ 40 at tt |
-| Settling run, ten-cycle run (minutes) | both | 18.2, 3.9 | 16.9, 3.6 | 18.0, 4.3 | |
+| Settling run, ten-cycle run (minutes) | both | 37.3, 6.3 | 36.9, 6.3 | 37.6, 7.7 | |
 
-The run times were taken with eight runs sharing eight cores. The whole
+The run times were taken in CI, with 11 to 12 ngspice runs sharing eight cores, where each run takes about twice its time on an idle core (doc/notes/ci-bench-timeouts.md). The whole
 loop on transistors (`make loop-whole`) locked at ss with a lock error of
 4.23 ps and an offset of +13.8 ps in 43 minutes (doc/notes/loop-lock-corners.md).
 

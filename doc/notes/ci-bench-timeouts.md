@@ -55,3 +55,7 @@ The whole CI was run here on commit b89e7dc (clean clone, empty HOME) and stoppe
 | Loop bench, settling run | about 20 min | more than 37 min, stopped |
 
 So the time-outs, which were set from runs on a lightly loaded machine, do not hold under CI's own load. The benches' work is what CI has to do, about 250 core-minutes on an idle machine, of which the loop bench is 108 and the hold bench's ten mismatch samples 43. The configuration now sets patience = 2, which doubles every time-out (model 50 minutes, loop 80), and CI is expected to take 70 to 80 minutes against the 30 it aims at. The loop bench's one-core time (loop_run_time) and CI's run time stay open.
+
+## 4 The CI run of b08a701
+
+With patience = 2 the whole CI was run here on commit b08a701 (clean clone beside the shared folder, empty HOME). It ended with SIGNOFF OPEN in 59.8 minutes, every failing row on the pending list, and both planted faults caught (966 s). The model bench took 18 to 20 minutes a corner and the loop bench 39.0 / 38.3 / about 40 minutes, with its settling runs at 37.3 / 36.9 / 37.6 minutes, inside the doubled time-outs of 50 and 80 minutes but not inside the old ones. The later commit that only brings the docs and the pending list up to this run's figures was not run through CI again.

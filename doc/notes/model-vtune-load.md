@@ -131,3 +131,9 @@ The peaking and bandwidth rows are met at every corner with at least 0.13 dB of 
 
 The whole CI (.ci/run on a clean clone at commit fa6b12c) was started on this design and stopped after 55 minutes, because the pump, model and loop benches had run past their time-outs of 20, 25 and 40 minutes at every corner and had printed nothing. The sixteen buf_16 cells of the steering pairs hold 44 MOSFETs each, so they add about 700 MOSFETs to every deck that holds whirl_cp, and the model's static deck alone took about 21 minutes under load. The design therefore stays on branch filter, and main keeps the filter and pump of section 3, so the peaking row stays listed. Before it can be merged, the switch drivers must be drawn as hand-written tapered inverters of a few devices each, the ss changeover must be matched (loop-static-offset.md, section 7.6), and the three corners must be read again.
 
+## 6 Filter redesign (attempt 2, not finished)
+
+Attempt 2 keeps the filter and pump of attempt 1 and replaces its sixteen buf_16 switch and gear drivers with hand-written inverter chains (branch filter, commits 3ddb58e and the one after it). Every switch gate is now driven from up or dn alone, because the PFD's complementary outputs part by 85 ps at the start and 119 ps in width. whirl_cp holds 175 MOSFETs again, against 911 in attempt 1 and 177 on main.
+
+A short deck with vtune forced at 0.85 V (run folders /work/runs/filter2/edges, schematic) read a charge per cycle of +0.70 / +0.65 / +1.11 fC at tt / ss / ff out of gear, against +2.9 / +2.9 / +3.9 fC before the chains were skewed. With the real filter the picture is different. The model's static deck at tt (/work/runs/filter2/static) read -4.7 fC out of gear and -42 fC in gear, because the 1.2 mA of gear swings vtune by about 80 mV within each pulse and the NMOS switch conducts after the PMOS switch has stopped. Resizing the last stage of the gear copy's NMOS chain brought the in-gear charge of a six-cycle deck at tt to -13 fC (/work/runs/filter2/diag). The pump and model benches were not run to the end, so attempt 2 has no peaking, bandwidth or relock figure yet. The next step is to line up the two switches' conduction at their thresholds, in gear first, and then to run the pump and model benches at every corner.
+
