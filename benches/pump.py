@@ -204,7 +204,7 @@ def error_schedule():
     return errors
 
 
-def pfd_run(header, netlist, vdd, use_bias, use_hold, workdir):
+def pfd_run(header, netlist, vdd, use_bias, workdir):
     errors = error_schedule()
     start = 20e-9
     ref_rises = [start + k * REF_PERIOD for k in range(len(errors) + 1)]
@@ -518,7 +518,7 @@ def main():
         print("# whirl_vtdac not in the netlist, vhold from a 0.85 V stand-in", file=sys.stderr)
 
     currents = dc_currents(header, netlist, vdd, use_bias, use_hold, workdir)
-    pfd = pfd_figures(*pfd_run(header, netlist, vdd, use_bias, use_hold, workdir), vdd)
+    pfd = pfd_figures(*pfd_run(header, netlist, vdd, use_bias, workdir), vdd)
     lpf = lpf_run(header, netlist, vdd, workdir)
     preset = preset_run(header, netlist, vdd, use_bias, use_hold, workdir)
     monitor = vtmon_run(header, netlist, vdd, workdir)
