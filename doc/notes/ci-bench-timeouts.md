@@ -59,3 +59,12 @@ So the time-outs, which were set from runs on a lightly loaded machine, do not h
 ## 4 The CI run of b08a701
 
 With patience = 2 the whole CI was run here on commit b08a701 (clean clone beside the shared folder, empty HOME). It ended with SIGNOFF OPEN in 59.8 minutes, every failing row on the pending list, and both planted faults caught (966 s). The model bench took 18 to 20 minutes a corner and the loop bench 39.0 / 38.3 / about 40 minutes, with its settling runs at 37.3 / 36.9 / 37.6 minutes, inside the doubled time-outs of 50 and 80 minutes but not inside the old ones. The later commit that only brings the docs and the pending list up to this run's figures was not run through CI again.
+
+## 5 Review of the change
+
+The diff from d91283c was read in benches/model.py, benches/pump.py, benches/jitter.py, benches/loop.py, benches/offset.py, signoff/whirl.toml, signoff/pending, tests/test_model_bench.py, the README and these notes. Two things were found.
+
+- pfd_run in the pump bench kept a hold argument that the stand-in left unused. It was dropped, and the pump bench at tt (/work/runs/speed/pump_final) printed the same figures as before.
+- hold_tap in benches/model.py computes the same tap code as tap_code in benches/loop.py, which loads the model bench only at run time. The two were not merged.
+
+The static-charge deck still runs twice at each corner, once in the model bench and once in the loop bench's fit, because benches share no results. After b08a701, the whole CI was not run again on the commits that changed only docs, the pending list and the unused argument.
