@@ -35,7 +35,7 @@ pump = load_bench("pump")
 
 TARGET_HZ = 2.40e9
 STEPS_PER_CYCLE = 200
-KICKS = 32
+KICKS = 20                   # the fewest the ISF method asks for; each kick costs 5 ns of run
 FIRST_KICK = 20e-9
 SPACING = 5e-9               # 12 cycles, so the amplitude settles between kicks
 WINDOW = 4                   # cycles averaged for each phase reading

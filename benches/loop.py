@@ -3,6 +3,7 @@
 # loop.py  WHIRL loop settling and ten-cycle transistor runs
 # ======================================================================
 import argparse
+import dataclasses
 import importlib.util
 import os
 import sys
@@ -32,7 +33,12 @@ T_SYNC = 30e-9               # realignment request
 T_RELEASE = 60e-9            # preset opens, pump enabled in gear
 GEAR_CYCLES = 160            # whirl.loop.gear_cycles, see doc/notes/loop-gear-count.md
 AFTER_GEAR = 30              # reference cycles run once gear has dropped
-SETTLING_AFTER_GEAR = 120    # the same in the settling run
+
+# settling run: a second step in lock once gear has dropped, which no gear
+# change ends, so the model is compared on the loop's own dynamics
+DROP_CYCLES = 30             # reference cycles from the gear drop to the second step
+SECOND_STEP = 100e-12
+SECOND_CYCLES = 100          # reference cycles run after the second step
 WINDOW = 20                  # reference cycles judged for lock
 SETTLED_COUNT = 5            # last offsets averaged for the settled value
 SETTLE_TOLERANCE = 5e-12
@@ -144,6 +150,8 @@ class Stimulus:
     gear_off: float
     gate_on: float
     stop: float
+    second_at: float = float("inf")
+    second_step: float = 0.0
 
 
 def whole_stimulus():
@@ -153,8 +161,9 @@ def whole_stimulus():
 
 def settling_stimulus():
     gear_off = T_RELEASE + GEAR_CYCLES / FREF
+    second = gear_off + DROP_CYCLES / FREF
     return Stimulus(T_SYNC, T_RELEASE, STEP, gear_off, gear_off,
-                    gear_off + SETTLING_AFTER_GEAR / FREF)
+                    second + SECOND_CYCLES / FREF, second, SECOND_STEP)
 
 
 def short_stimulus():
@@ -164,8 +173,10 @@ def short_stimulus():
     return Stimulus(SHORT_SYNC, SHORT_RELEASE, SHORT_OFFSET, 2 * stop, 0.0, stop)
 
 
-def reference_pwl(vdd, stop, release=T_RELEASE, step=STEP, edge=100e-12):
-    """100 MHz reference whose edges move by step at release."""
+def reference_pwl(vdd, stop, release=T_RELEASE, step=STEP, edge=100e-12,
+                  second_at=float("inf"), second_step=0.0):
+    """100 MHz reference whose edges move by step at release, and by
+    second_step more from second_at."""
     points = [(0.0, 0.0)]
     period = 1 / FREF
     start = 5e-9
@@ -174,6 +185,8 @@ def reference_pwl(vdd, stop, release=T_RELEASE, step=STEP, edge=100e-12):
         rise = start + index * period
         if rise > release:
             rise += step
+        if rise > second_at:
+            rise += second_step
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
@@ -225,16 +238,33 @@ def controls(band, code, vdd, stimulus=None):
     return lines
 
 
-def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=()):
+def parent_with_fixed_hold(netlist, code):
+    """whirl_pll as whirl_pll_tap, whose hold is whirl_vtdac_tap at code."""
+    text = PARENT.read_text()
+    if text.count(" whirl_vtdac\n") != 1 or text.count(".subckt whirl_pll ") != 1:
+        raise BenchError(f"{PARENT} does not hold one whirl_vtdac instance in whirl_pll")
+    text = text.replace(".subckt whirl_pll ", ".subckt whirl_pll_tap ")
+    text = text.replace(".ends whirl_pll", ".ends whirl_pll_tap")
+    text = text.replace(" whirl_vtdac\n", " whirl_vtdac_tap\n")
+    return hold_stand_in(netlist, code) + text
+
+
+def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
+              fixed_hold=False):
+    """Whole loop; with fixed_hold, whirl_vtdac's selector is fixed at code
+    (hold_stand_in), since the preset is open for the whole run."""
     stimulus = stimulus or whole_stimulus()
     vectors = " ".join(["v(xpll.ref) v(clk_div) v(vtune) i(vsense) v(clk_out) v(wide)", *saves])
+    parent = (parent_with_fixed_hold(netlist, code) if fixed_hold
+              else f".include {PARENT}")
+    top = "whirl_pll_tap" if fixed_hold else "whirl_pll"
     return "\n".join([
         "* WHIRL loop on transistors",
         f".include {header}",
         f".include {Path(os.environ['PDK_ROOT']) / CELL_LIBRARY}",
         f".include {netlist}",
         f".include {VCO_PARENT}",
-        f".include {PARENT}",
+        parent,
         ".options method=trap klu gmin=1e-15 abstol=1e-11",
         f"Vdd vdd_src 0 {vdd}",
         "Vsense vdd_src vdd 0",
@@ -245,7 +275,7 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=()):
         "Xpll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0",
         "+ gear cp_en preset vco_en div_sync gate_en",
         "+ vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
-        "+ clk_out clk_div wide vt_lo vt_hi vt_above vtune vdd 0 whirl_pll",
+        f"+ clk_out clk_div wide vt_lo vt_hi vt_above vtune vdd 0 {top}",
         "Cclk_out clk_out 0 250f",
         "* differential kick to leave the operating point",
         "Ikick xpll.outn xpll.outp pulse(0 0.5m 0.1n 20p 20p 60p 1)",
@@ -266,11 +296,65 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=()):
 # Behavioural oscillator and dividers
 # ----------------------------------------------------------------------
 
-def frequency_pwl(vtunes, frequencies):
-    """B-source pwl of the divided frequency error against vtune."""
+# whirl_vtdac sections the stand-in keeps as drawn; the code drivers and the
+# tap selector go, and the follower reads the selected tap of the ladder
+HOLD_KEPT = ("Tap ladder", "Bias", "Preset buffer", "Comparator", "Wire loads")
+HOLD_WIRES_KEPT = ("Cwsel", "Cwvh", "Cwvt", "Cwva")
+
+
+def hold_stand_in(netlist, code):
+    """whirl_vtdac at a fixed code, as the subcircuit whirl_vtdac_tap.
+
+    The code is fixed for the whole settling run and the preset opens at
+    release, so the 64-way selector and its drivers (most of the block's
+    MOSFETs) never switch. The ladder, bias, follower and comparator are
+    taken from the simulated netlist itself, with the follower's input
+    on tap code of the ladder."""
+    text = Path(netlist).read_text()
+    start = text.find(".subckt whirl_vtdac ")
+    end = text.find(".ends whirl_vtdac", start)
+    if start < 0 or end < 0:
+        raise BenchError(f"{netlist} holds no whirl_vtdac subcircuit")
+    lines = text[start:end].splitlines()
+    header, body = lines[0], lines[1:]
+    sections, name = {}, None
+    for line in body:
+        if line.startswith("* ----"):
+            name = line.strip("* -").strip()
+            sections[name] = []
+        elif name is not None:
+            sections[name].append(line)
+    missing = [name for name in HOLD_KEPT + ("Tap selector",) if name not in sections]
+    if missing:
+        raise BenchError(f"whirl_vtdac has no section {', '.join(missing)}")
+    if not 0 <= code < TAP_COUNT:
+        raise BenchError(f"vt_code {code} is outside 0 to {TAP_COUNT - 1}")
+    tap = f"t{code}"
+    kept = []
+    for name in HOLD_KEPT:
+        for line in sections[name]:
+            words = line.split()
+            if name == "Wire loads" and words and not line.startswith("*") \
+                    and words[0] not in HOLD_WIRES_KEPT:
+                continue
+            if words and not line.startswith("*"):
+                line = " ".join(tap if word == "sel" else word for word in words)
+            kept.append(line)
+    if not any(f" {tap} " in f" {line} " for line in sections["Tap ladder"]):
+        raise BenchError(f"whirl_vtdac's ladder has no node {tap}")
+    return "\n".join([header.replace("whirl_vtdac", "whirl_vtdac_tap", 1), *kept,
+                      ".ends whirl_vtdac_tap", ""])
+
+
+def frequency_pwl(vtunes, frequencies, control="v(xvar.gatep)"):
+    """B-source pwl of the divided frequency error against the varactor gate.
+
+    The VCO follows the varactors' gate-to-channel voltage. The channel
+    nodes are held stiff, so the gate node behind its resistor is the
+    control, and at DC it sits at vtune, where the tuning curve was read."""
     pairs = [f"{vtune:.4f}, {(frequency - TARGET_HZ) / N:.6e}"
              for vtune, frequency in zip(vtunes, frequencies)]
-    return "pwl(v(vtune), " + ", ".join(pairs) + ")"
+    return f"pwl({control}, " + ", ".join(pairs) + ")"
 
 
 def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
@@ -279,6 +363,8 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
     The phase node holds the divided phase in cycles away from the 100 MHz
     grid, so its value stays small and keeps its resolution over the run."""
     stimulus = settling_stimulus()
+    reference = reference_pwl(vdd, stop, stimulus.release, stimulus.step,
+                              second_at=stimulus.second_at, second_step=stimulus.second_step)
     vtunes, frequencies = curve
     first_edge = 5e-9 + 50e-12
     phase = -first_edge * FREF + align
@@ -291,7 +377,7 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
         ".options method=trap klu gmin=1e-15 abstol=1e-11",
         f"Vdd vdd_src 0 {vdd}",
         "Vsense vdd_src vdd 0",
-        f"Vref ref_src 0 pwl({reference_pwl(vdd, stop, stimulus.release, stimulus.step)})",
+        f"Vref ref_src 0 pwl({reference})",
         "Rref ref_src ref_in 50",
         *controls(0, code, vdd, stimulus),
         "",
@@ -302,8 +388,10 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
         "Xcp up upb dn dnb cp_en preset gear icp1 icp0 iref vhold vtune vdd 0 whirl_cp",
         "Xlpf vtune gear vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
+        "* whirl_vtdac with its selector fixed at the run's code",
+        hold_stand_in(netlist, code),
         "Xhold vtune vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
-        "+ vhold vt_above vdd 0 whirl_vtdac",
+        "+ vhold vt_above vdd 0 whirl_vtdac_tap",
         "",
         "* ---- Loads of the missing blocks ----",
         "* The VCO's tail draws ibias through its reference diode, so the tail",
@@ -425,8 +513,43 @@ def alignment(path, vdd):
     return float(offsets[nearest] * FREF)
 
 
+def settled_before(times, offsets, at, what):
+    """Mean of the last settled_count offsets whose reference edge comes before at."""
+    before = offsets[times < at - 1e-9]
+    if before.size < SETTLED_COUNT:
+        raise BenchError(f"{before.size} comparisons before {what}, "
+                         f"{SETTLED_COUNT} needed")
+    return float(np.mean(before[-SETTLED_COUNT:]))
+
+
+def settling_figures(times, offsets, stimulus):
+    """Offsets in and out of gear, the gear-drop step, and the second step's settling.
+
+    settle_us runs from the second step, which no gear change ends."""
+    settled, departure = measure.lock_error(offsets, window=WINDOW, settle=SETTLED_COUNT)
+    in_gear = settled_before(times, offsets, stimulus.gear_off, "the gear drop")
+    free = settled_before(times, offsets, stimulus.second_at, "the second step")
+    found = {
+        "lock_error_ps": departure * 1e12,
+        "static_offset_ps": settled * 1e12,
+        "gear_offset_ps": in_gear * 1e12,
+        "free_offset_ps": free * 1e12,
+        "gear_step_ps": (free - in_gear) * 1e12,
+    }
+    for name, start, stop in (("settle_first_us", stimulus.release, stimulus.gear_off),
+                              ("settle_us", stimulus.second_at, stimulus.stop)):
+        span = (times > start) & (times <= stop)
+        level = in_gear if stop == stimulus.gear_off else settled
+        try:
+            found[name] = (measure.settling_time(times[span], offsets[span],
+                                                 SETTLE_TOLERANCE, level) - start) * 1e6
+        except MeasureError as exc:
+            print(f"# {name} not settled: {exc}", file=sys.stderr)
+    return found
+
+
 def settling_loop(header, netlist, vdd, workdir, corner, point=None):
-    """Settling after the phase step with the oscillator and dividers behavioural.
+    """Settling after the phase steps with the oscillator and dividers behavioural.
 
     The divided phase is set on the reference edge at 35 ns by a short first
     run, as the realignment at 30 ns sets it in the whole loop. Returns what
@@ -436,23 +559,29 @@ def settling_loop(header, netlist, vdd, workdir, corner, point=None):
     point = point or lock_point(header, netlist, vdd, workdir)
     band, vlock, code = point.band, point.vtune, point.code
     curve = (point.vtunes, point.curve)
-    stop = settling_stimulus().stop
+    stimulus = settling_stimulus()
     start = monotonic()
     run(settling_deck(header, netlist, vdd, code, curve, T_RELEASE), workdir / "align", "settling")
     align = alignment(workdir / "align" / "settling.txt", vdd)
-    run(settling_deck(header, netlist, vdd, code, curve, stop, align), workdir, "settling")
+    run(settling_deck(header, netlist, vdd, code, curve, stimulus.stop, align), workdir,
+        "settling")
     minutes = (monotonic() - start) / 60
-    found, trace = figures(workdir / "settling.txt", vdd, stop, reference="v(ref)")
-    found.pop("power_mw")
+    time, ref, div, vtune = measure.read_signals(
+        workdir / "settling.txt", "time", "v(ref)", "v(clk_div)", "v(vtune)")
+    ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
+    div_edges = measure.crossings(time, div, vdd / 2, "rise")
+    times, offsets = measure.edge_offsets(ref_edges[ref_edges > T_RELEASE], div_edges)
+    found = settling_figures(times, offsets, stimulus)
     found.update({"run_minutes": minutes, "lock_band": band, "lock_vtune_v": vlock,
-                  "vt_code": code, "alignment_ps": align / FREF * 1e12})
-    times, offsets, _, _ = trace
+                  "vt_code": code, "alignment_ps": align / FREF * 1e12,
+                  "vtune_v": float(np.mean(vtune[time > stimulus.stop - POWER_SPAN]))})
     return {
         "corner": corner,
         "figures": found,
         "trace": {"time_s": times, "offset_s": offsets},
-        "settling": dict(SETTLING, gear_cycles=GEAR_CYCLES, record_end_s=stop),
-        "waveforms": trace,
+        "settling": dict(SETTLING, gear_cycles=GEAR_CYCLES, record_end_s=stimulus.stop,
+                         second_at_s=stimulus.second_at, second_step_s=stimulus.second_step),
+        "waveforms": (times, offsets, time, vtune),
     }
 
 
@@ -501,7 +630,7 @@ def ten_cycle_loop(header, netlist, vdd, workdir, corner, point=None):
     stimulus = short_stimulus()
     start = monotonic()
     run(loop_deck(header, netlist, vdd, band, code, stimulus.stop, stimulus,
-                  saves=("v(xpll.clkp)",)), workdir / "short", "loop")
+                  saves=("v(xpll.clkp)",), fixed_hold=True), workdir / "short", "loop")
     minutes = (monotonic() - start) / 60
     found = short_figures(workdir / "short" / "loop.txt", vdd, gain_sign, stimulus)
     found["short_run_minutes"] = minutes
@@ -611,20 +740,28 @@ def report(take, model, workdir, started):
     show(take("ten-cycle run")["figures"])
     try:
         params, _ = take("model fit")
+        found = settling["figures"]
+        free, gear = model.charges_from_offsets(params, found["gear_offset_ps"] * 1e-12,
+                                                found["free_offset_ps"] * 1e-12)
+        params = dataclasses.replace(params, static_charge_c=free, gear_static_charge_c=gear)
         (workdir / "model" / "params.txt").write_text(repr(params) + "\n")
         step = model.step_settling(params, model.step_start(settling), settling["settling"])
         model_settle = step["settle_s"] * 1e6
-        error = model.settle_error_pct(model_settle, settling["figures"]["settle_us"])
-    except model.BenchError as exc:
+        error = model.settle_error_pct(model_settle, found["settle_us"])
+    except (KeyError, model.BenchError) as exc:
         raise BenchError(f"model step: {exc}") from exc
-    print("# model_settle_us from the model after the settling run's phase step")
+    times, offsets = step["time_s"], step["offset_s"]
+    stimulus = settling_stimulus()
+    print("# model_settle_us from the model after the settling run's second step, with the")
+    print("# static charges that put its settled offsets where the settling run's are")
     show({"model_settle_us": model_settle, "settle_error_pct": error,
-          "model_static_charge_fc": params.static_charge_c * 1e15,
-          "model_gear_static_charge_fc": params.gear_static_charge_c * 1e15,
-          "model_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE) * 1e12,
-          "model_gear_static_offset_ps": params.static_offset_s(model.STEP_ICP_CODE, True) * 1e12,
-          "model_settled_offset_ps": float(np.mean(
-              step["offset_s"][-SETTLED_COUNT:])) * 1e12})
+          "model_static_charge_fc": free * 1e15,
+          "model_gear_static_charge_fc": gear * 1e15,
+          "model_gear_offset_ps": settled_before(times, offsets, stimulus.gear_off,
+                                                 "the model's gear drop") * 1e12,
+          "model_free_offset_ps": settled_before(times, offsets, stimulus.second_at,
+                                                 "the model's second step") * 1e12,
+          "model_settled_offset_ps": float(np.mean(offsets[-SETTLED_COUNT:])) * 1e12})
     stamp("model step", started)
 
 

@@ -6,6 +6,7 @@ import argparse
 import dataclasses
 import importlib.util
 import json
+import math
 import os
 import sys
 import time
@@ -36,6 +37,7 @@ FORCED_CURRENT = pump.FORCED_CURRENT
 
 # controller runs
 ICP_CODE       = 1
+ICP_CODES      = (0, 1, 2, 3)  # every code that CTRL.icp accepts (whirl_regs)
 HOLD_ERROR_V   = 0.025      # one tap step and the comparator offset
 LOCK_PS        = 5.0
 COLD_TIMEOUT_S = 60e-6
@@ -243,13 +245,12 @@ def pfd_on_time(header, netlist, vdd, use_bias, workdir):
                         ref_edges, half)
 
 
-def pump_and_filter(header, netlist, vdd, use_bias, workdir):
+def pump_and_filter(header, netlist, vdd, use_bias, workdir, with_on_time=True):
     currents = pump.dc_currents(header, netlist, vdd, use_bias, True, workdir)
     figures = pump.pump_currents(currents)
     lpf = pump.lpf_run(header, netlist, vdd, workdir)
     c1, c2 = filter_caps(workdir)
     monitor = pump.vtmon_run(header, netlist, vdd, workdir)
-    on_time = pfd_on_time(header, netlist, vdd, use_bias, workdir)
     up, down = figures["icp"], figures["idn"]
     code01 = currents["code01"][1] / up
     code10 = currents["code10"][1] / up
@@ -261,7 +262,8 @@ def pump_and_filter(header, netlist, vdd, use_bias, workdir):
         "c1_f": c1, "c2_f": c2,
         "vt_lo_v": monitor["vt_lo"], "vt_lo_hyst_v": monitor["vt_lo_hyst"],
         "vt_hi_v": monitor["vt_hi"], "vt_hi_hyst_v": monitor["vt_hi_hyst"],
-        "pfd_on_s": on_time,
+        **({"pfd_on_s": pfd_on_time(header, netlist, vdd, use_bias, workdir)}
+           if with_on_time else {}),
     }
 
 
@@ -300,6 +302,34 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
     return params, (header, netlist, vdd, temp)
 
 
+def fit_linear(corner, workdir):
+    """The short run: only what the linear loop reads (band table at the preset
+    vtune, the lock band's tuning curve, pump currents by code and gear, the
+    filter and every shunt load on vtune, the varactor branch)."""
+    header, netlist, vdd, temp = setup(corner, workdir)
+    use_bias = "whirl_bias" in Path(netlist).read_text()
+    if not use_bias:
+        raise BenchError("whirl_bias is not in the netlist")
+    middle = FINE_VTUNES[len(FINE_VTUNES) // 2]
+    mids = vco.band_table(header, netlist, vdd, use_bias, workdir / "vco" / "bands",
+                          codes=range(BANDS), vtunes=(middle,))
+    centres = [mids[(code, middle)][0] for code in range(BANDS)]
+    band = min(range(BANDS), key=lambda code: abs(centres[code] - 24 * 100e6))
+    extra = tuple(v for v in FINE_VTUNES if v != middle)
+    fine = vco.band_table(header, netlist, vdd, use_bias, workdir / "vco" / "lock_band",
+                          codes=(band,), vtunes=extra)
+    curve = [mids[(band, v)][0] if v == middle else fine[(band, v)][0] for v in FINE_VTUNES]
+    vtunes, table = step_band_table(band, centres, FINE_VTUNES, curve)
+    _, lock_vtune = Params(band_vtunes_v=vtunes, band_hz=table).lock_point()
+    load = varactor_load(header, netlist, vdd, workdir / "vco" / "load", lock_vtune)
+    blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump", with_on_time=False)
+    shunt = vtune_shunt(header, netlist, vdd, use_bias, workdir / "pump", lock_vtune)
+    blocks["c2_f"] += shunt["shunt_f"]
+    return Params(vdd=vdd, band_vtunes_v=vtunes, band_hz=table, table_temp_c=temp,
+                  vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"],
+                  **blocks)
+
+
 def stamp(step, started):
     print(f"# {step} measured at {time.time() - started:.0f} s", file=sys.stderr)
 
@@ -308,26 +338,32 @@ def stamp(step, started):
 # Loop figures
 # ----------------------------------------------------------------------
 
-def loop_figures(params):
-    """Bandwidth and peaking over the vtune window, each point at the icp code
-    that the controller's pump step selects there."""
+def loop_figures(params, codes=None):
+    """Bandwidth and peaking over the vtune window, for every icp code that
+    CTRL.icp can set, each point at the code that the pump step selects there.
+
+    The worst over all codes is printed as bandwidth_mhz and peaking_db; the
+    points of the default code keep their plain names, others carry _codeNN."""
     band, _ = params.lock_point()
-    points = window_points(params, ICP_CODE)
-    loops = {name: params.loop(band, vtune, code) for name, vtune, code in points}
-    bandwidth = {name: loop.bandwidth_hz() for name, loop in loops.items()}
-    peaking = {name: loop.peaking_db() for name, loop in loops.items()}
+    codes = ICP_CODES if codes is None else codes
+    bandwidth, peaking, figures, loops = {}, {}, {}, {}
+    for base in codes:
+        suffix = "" if base == ICP_CODE else f"_code{base:02b}"
+        for name, vtune, code in window_points(params, base):
+            key = name + suffix
+            loop = params.loop(band, vtune, code)
+            loops[key] = loop
+            bandwidth[key], peaking[key] = loop.bandwidth_hz(), loop.peaking_db()
+            figures.update({
+                f"bandwidth_{key}_mhz": bandwidth[key] / 1e6,
+                f"peaking_{key}_db": peaking[key],
+                f"kvco_{key}_mhz_per_v": loop.kvco / 1e6,
+                f"icp_{key}_ua": loop.icp * 1e6,
+                f"vtune_{key}_v": vtune,
+            })
     _, worst_bw = worst_bandwidth(bandwidth)
     _, worst_pk = worst_peaking(peaking)
-    figures = {"bandwidth_mhz": worst_bw / 1e6, "peaking_db": worst_pk}
-    for name, vtune, code in points:
-        loop = loops[name]
-        figures.update({
-            f"bandwidth_{name}_mhz": bandwidth[name] / 1e6,
-            f"peaking_{name}_db": peaking[name],
-            f"kvco_{name}_mhz_per_v": loop.kvco / 1e6,
-            f"icp_{name}_ua": loop.icp * 1e6,
-            f"vtune_{name}_v": vtune,
-        })
+    figures = {"bandwidth_mhz": worst_bw / 1e6, "peaking_db": worst_pk, **figures}
     figures["phase_margin_deg"] = min(loop.phase_margin_deg() for loop in loops.values())
     return figures
 
@@ -482,9 +518,9 @@ def step_currents(header, netlist, vdd, use_bias, workdir, icp_code=STEP_ICP_COD
 # sweeps the divided edge around the reference, and the charge of every
 # cycle is read through a 0 V source between the pump and the filter.
 
-STATIC_SKEWS_S = (-24e-12, -8e-12, 8e-12, 24e-12)   # div source after ref source
-STATIC_HOLD    = 3          # cycles a skew is held, the first not read
-STATIC_LEAD    = 8          # cycles after a gear change, not read
+STATIC_SKEWS_S = (-16e-12, 0.0, 16e-12)   # div source after ref source
+STATIC_HOLD    = 2          # cycles a skew is held, the first not read
+STATIC_LEAD    = 6          # cycles after a gear change, not read
 STATIC_START_S = 5e-9
 STATIC_ENABLE  = 2          # pump enabled after this many reference cycles
 STATIC_EDGE_S  = 100e-12
@@ -653,8 +689,12 @@ def step_band_table(band, centres, vtunes, curve):
     return vtunes, tuple(table)
 
 
-def fit_for_step(header, netlist, vdd, workdir, corner, lock, static_tmax=STATIC_TMAX_S):
+def fit_for_step(header, netlist, vdd, workdir, corner, lock):
     """Parameters for the phase step only: lock band curve, pump at its code, PFD, filter.
+
+    The static charges are left at zero here and set from the settling run's
+    own settled offsets (charges_from_offsets), so the model meets the same
+    charge as the transistors do.
 
     lock is the loop bench's own lock point from the same run, so the band
     decks are not simulated twice: band, centres (every band at the preset
@@ -679,9 +719,6 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock, static_tmax=STATIC
     shunt = vtune_shunt(header, netlist, vdd, use_bias, workdir / "pump", lock_vtune)
     c2 += shunt["shunt_f"]
     stamp("pump, PFD and filter", started)
-    free, gear = static_charges(header, netlist, vdd, workdir / "static", STEP_ICP_CODE,
-                                lock_vtune, shunt["hold_f"], static_tmax)
-    stamp("static charge", started)
 
     # Only the loop's icp code is measured, so it is given a scale of 1
     params = Params(
@@ -689,13 +726,29 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock, static_tmax=STATIC
         table_temp_c=temp, vco_start_s=VCO_START_S,
         icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
-        static_charge_c=free, gear_static_charge_c=gear,
+        static_charge_c=0.0, gear_static_charge_c=0.0,
         pfd_on_s=float(on_time), r1_ohm=float(lpf["r1"]),
         r1_gear_ratio=float(lpf["r1_gear"] / lpf["r1"]), c1_f=float(c1), c2_f=float(c2),
         vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"])
     minutes = (time.time() - started) / 60
     return params, {"corner": corner, "lock_band": lock.band, "lock_vtune_v": lock_vtune,
                     "fit_minutes": minutes}
+
+
+def charges_from_offsets(params, gear_offset_s, free_offset_s, icp_code=STEP_ICP_CODE):
+    """Static charges (free, gear) that put the model's offsets where the settling run's are.
+
+    Inverts Params.static_offset_s: an offset e leaves excess = e * up (lag) or
+    e * down (lead), and Q = on (down - up) - excess."""
+    charges = []
+    for offset, gear in ((free_offset_s, False), (gear_offset_s, True)):
+        offset = float(offset)
+        if not np.isfinite(offset):
+            raise BenchError(f"settled offset {'in' if gear else 'out of'} gear is not a number")
+        up, down = params.pump_currents(icp_code, gear)
+        excess = offset * (up if offset >= 0 else down)
+        charges.append(params.pfd_on_s * (down - up) - excess)
+    return tuple(charges)
 
 
 def step_events(settling):
@@ -722,14 +775,18 @@ def model_step(params, band, vt_code, residual, settling):
 
     period = 1.0 / params.fref_hz
     release, stop = settling["release_s"], settling["record_end_s"]
+    second_at = settling.get("second_at_s", math.inf)
     events = sorted(step_events(settling), key=lambda event: event[0])
-    stepped = False
+    stepped = second = False
     last = 0.0
     while last <= stop:
         last, name = pll.next_edge()
         if name == "ref" and not stepped and last + period > release:
             pll.ref_phase_s = STEP_REF_START_S + settling["step_s"]
             stepped = True
+        if name == "ref" and not second and last + period > second_at:
+            pll.ref_phase_s += settling["second_step_s"]
+            second = True
 
         # The divider releases on the first reference edge after its request,
         # so the model takes div_sync up to half a period early. Other controls
@@ -754,11 +811,14 @@ def model_step(params, band, vt_code, residual, settling):
 
 
 def settle_from(times, offsets, settling):
-    """Settling time (s) from release, by the loop bench's definition."""
+    """Settling time (s) from the second step (from release without one), by the
+    loop bench's definition."""
+    start = settling.get("second_at_s", settling["release_s"])
     settled = float(np.mean(offsets[-settling["settled_count"]:]))
+    span = times > start
     try:
-        return measure.settling_time(times, offsets, settling["tolerance_s"], settled) \
-            - settling["release_s"]
+        return measure.settling_time(times[span], offsets[span], settling["tolerance_s"],
+                                     settled) - start
     except measure.MeasureError as exc:
         raise BenchError(f"model loop does not settle: {exc}") from exc
 
@@ -836,12 +896,21 @@ def main():
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
+    parser.add_argument("--linear", action="store_true",
+                        help="the short run: bandwidth and peaking of the linear loop only")
     args = parser.parse_args()
     if not args.dir:
         raise BenchError("give a run folder with --dir (or SIGNOFF_DIR)")
     workdir = Path(args.dir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = time.time()
+
+    if args.linear:
+        params = fit_linear(args.corner, workdir)
+        (workdir / "params.txt").write_text(repr(params) + "\n")
+        report(loop_figures(params))
+        stamp("linear loop done", started)
+        return
 
     params, (header, netlist, vdd, _) = fit(args.corner, workdir, args.temp, args.vdd)
     (workdir / "params.txt").write_text(repr(params) + "\n")
@@ -856,6 +925,8 @@ def main():
         "icp_ua": params.pump_currents(ICP_CODE, False)[0] * 1e6,
         "static_offset_ps": params.static_offset_s(ICP_CODE) * 1e12,
         "gear_static_offset_ps": params.static_offset_s(ICP_CODE, True) * 1e12,
+        "gear_step_ps": (params.static_offset_s(ICP_CODE) - params.static_offset_s(ICP_CODE, True))
+        * 1e12,
         "static_charge_fc": params.static_charge_c * 1e15,
         "gear_static_charge_fc": params.gear_static_charge_c * 1e15,
         "vtune_load_pf": params.vtune_load_f * 1e12,

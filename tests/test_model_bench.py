@@ -123,15 +123,25 @@ def test_relock_cases_cover_both_signs_and_the_range():
     assert max(residuals) == pytest.approx(params.realign_high_s)
 
 
-def test_loop_figures_pick_the_worse_end():
+def test_loop_figures_pick_the_worst_point_of_every_code():
     params = Params.nominal()
     figures = bench.loop_figures(params)
-    ends = (figures["bandwidth_low_mhz"], figures["bandwidth_high_mhz"],
-            figures["bandwidth_step_up_mhz"], figures["bandwidth_step_down_mhz"])
-    assert figures["bandwidth_mhz"] in ends
-    assert figures["peaking_db"] == max(figures[f"peaking_{name}_db"]
-                                        for name in ("low", "high", "step_up", "step_down"))
+    points = [name for name in figures if name.startswith("bandwidth_") and name != "bandwidth_mhz"]
+    assert {"bandwidth_low_mhz", "bandwidth_high_mhz", "bandwidth_low_code00_mhz",
+            "bandwidth_high_code10_mhz"} <= set(points)
+    assert figures["bandwidth_mhz"] in [figures[name] for name in points]
+    peaks = [figures[name] for name in figures
+             if name.startswith("peaking_") and name != "peaking_db"]
+    assert figures["peaking_db"] == max(peaks)
     assert figures["kvco_low_mhz_per_v"] != figures["kvco_high_mhz_per_v"]
+
+
+def test_loop_figures_judge_only_the_codes_given():
+    params = Params.nominal()
+    one = bench.loop_figures(params, codes=(1,))
+    every = bench.loop_figures(params)
+    assert not any("_code" in name for name in one)
+    assert every["peaking_db"] >= one["peaking_db"]
 
 
 def test_loop_figures_raise_the_pump_at_the_top():
@@ -246,7 +256,7 @@ def test_step_start_without_trace():
 
 def static_table(cycles, charges, slope=600e-6, delay=25e-12, vdd=1.8):
     """Edges and pump current of a known charge per cycle: charge + slope * skew."""
-    step, period, edge = 2e-12, 10e-9, 40e-12
+    step, period, edge = 1e-12, 10e-9, 40e-12
     stop = bench.STATIC_START_S + (len(cycles) + 0.5) * period
     time = np.arange(0.0, stop, step)
     ref = np.zeros_like(time)
