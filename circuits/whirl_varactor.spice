@@ -33,14 +33,41 @@ XRtp    vtune  gatep  vss    sky130_fd_pr__res_high_po_0p69 l=3.12
 XRtn    vtune  gaten  vss    sky130_fd_pr__res_high_po_0p69 l=3.12
 
 * ---- Channel bias -----------------------------------------------------
-* 1 pF on each channel node takes the second-harmonic charge of the
-* channels, so the bias lines see none
-XRcha   vbvar  chana  vss    sky130_fd_pr__res_high_po_0p35 l=49.2
-XCcha   chana  vss           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 10 k from vbvar, no DC current, so chana sits exactly at vbvar
+XRcha   vbvar  chana  vss    sky130_fd_pr__res_high_po_0p35 l=9.84
 * 6 k over 194 k, 9 uA from vdd
 XRup    vdd    chanb  vss    sky130_fd_pr__res_high_po_0p35 l=5.05
 XRdown  chanb  vss    vss    sky130_fd_pr__res_high_po_0p35 l=193.6
-XCchb   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---- Channel decoupling -----------------------------------------------
+* Each channel node must hold still against the varactors' 0.2 pF (a) and
+* 1.2 pF (b) up to 25 MHz, so that the gate-to-channel voltage follows the
+* gate within 3 %. chana is decoupled to chanb, not to vss, because vbvar
+* pulls up with only 1 uA: at power-up the fast chanb divider lifts chana
+* above vbvar and the replica pulls it down, within 5 to 9 us.
+* 20 pF, 100 times group a
+XCab0   chana  chanb         sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCab1   chana  chanb         sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCab2   chana  chanb         sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCab3   chana  chanb         sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+* 80 pF, about 60 times both groups, which also carries the second
+* harmonic of the channels
+XCb0    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb1    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb2    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb3    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb4    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb5    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb6    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb7    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb8    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb9    chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb10   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb11   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb12   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb13   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb14   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XCb15   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * ---- Wire loads -------------------------------------------------------
 * estimated wire load, 30 um of tank route

@@ -92,12 +92,28 @@ def test_load_moves_the_c2_pole():
 
 
 def test_load_raises_the_peaking():
-    # 0.83 dB alone; 2.95 dB with the load, 3.12 dB without its R, 4.75 dB with twice its C
+    # 0.83 dB alone; 3.38 dB with the load and the oscillator on C3 (2.95 dB
+    # when it read vtune), 3.12 dB without its R, 5.72 dB with twice its C
     bare = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6)
     loaded = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6, r3=1.15e3, c3=5.16e-12)
     assert bare.peaking_db() == pytest.approx(0.832, abs=0.02)
-    assert loaded.peaking_db() == pytest.approx(2.951, abs=0.05)
-    assert loaded.bandwidth_hz() == pytest.approx(1.945e6, rel=0.01)
+    assert loaded.peaking_db() == pytest.approx(3.376, abs=0.05)
+    assert loaded.bandwidth_hz() == pytest.approx(1.979e6, rel=0.01)
+
+
+def test_oscillator_follows_the_varactor_branch():
+    loaded = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6, r3=1.15e3, c3=5.16e-12)
+    f = np.array([1e5, 2e6, 5e6, 2e7])
+    s = 2j * np.pi * f
+    expected = (loaded.icp * loaded.kvco * loaded.impedance(s)
+                / (1 + s * 1.15e3 * 5.16e-12) / (s * loaded.n))
+    assert loaded.open_loop(f) == pytest.approx(expected, rel=1e-12)
+
+    # 4.25 degrees of lag at 2 MHz, and none without the branch's R
+    lag = np.degrees(np.angle(loaded.control(2j * np.pi * 2e6)))
+    assert lag == pytest.approx(-4.25, abs=0.02)
+    bare_r = Loop(icp=200e-6, r1=19e3, c1=40e-12, c2=1.33e-12, kvco=70e6, r3=0.0, c3=5.16e-12)
+    assert bare_r.control(s) == pytest.approx(np.ones(4))
 
 
 def test_load_is_kept_in_gear():

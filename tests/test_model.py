@@ -94,6 +94,15 @@ def test_preset_with_load_settles_on_the_tap():
     assert segment.state(0.0) == pytest.approx([0.2, 1.4, 1.0], abs=1e-12)
 
 
+def test_control_is_the_varactor_state():
+    segment = Segment(0.7, 0.9, 150e-6, R1, C1, C2, v3=0.6, r3=1.15e3, c3=5.16e-12)
+    for t in (0.0, 3e-9, 1e-6):
+        assert segment.control(t) == pytest.approx(segment.state(t)[2], abs=1e-12)
+        assert segment.vtune(t) == pytest.approx(segment.state(t)[1], abs=1e-12)
+    bare = Segment(0.7, 0.9, 150e-6, R1, C1, C2)
+    assert bare.control(3e-9) == pytest.approx(bare.vtune(3e-9), abs=1e-15)
+
+
 # ---- Pump and PFD ----------------------------------------------------
 
 def test_charge_per_cycle_is_the_pump_pulses():
@@ -263,6 +272,45 @@ def test_no_divided_edge_while_the_oscillator_is_off():
     names = [pll.next_edge()[1] for _ in range(20)]
     assert set(names) == {"ref"}
     assert pll.frequency_hz == 0
+
+
+def test_oscillator_reads_the_varactor_branch():
+    # vtune (v2) drives the monitors, v3 behind R3 drives the oscillator
+    params = Params.nominal()
+    band, vtune = params.lock_point()
+    pll = Pll(params)
+    pll.band, pll.preset = band, False
+    pll._apply_inputs()
+    pll.v1 = pll.v2 = 1.2
+    pll.v3 = vtune
+    pll._update_flags()
+    assert pll.vt_hi and pll.vtune == 1.2
+    assert pll.frequency_hz == pytest.approx(params.frequency(band, pll.v3), rel=1e-12)
+    assert pll.frequency_hz != pytest.approx(params.frequency(band, pll.v2), rel=1e-3)
+
+
+def test_cycles_follow_the_lagging_control():
+    # 100 mV more on vtune than on the varactors, so the count falls short of
+    # what vtune gives by Kvco times the area between the two
+    params = Params.nominal()
+    band, vtune = params.lock_point()
+    pll = Pll(params)
+    pll.band, pll.preset = band, False
+    pll._apply_inputs()
+    segment = Segment(vtune + 0.1, vtune + 0.1, 0.0, params.r1_ohm, params.c1_f, params.c2_f,
+                      v3=vtune, r3=params.vtune_load_ohm, c3=params.vtune_load_f)
+    span = 10e-9
+    times = np.linspace(0.0, span, 20001)
+    rates = [params.frequency(band, segment.control(t)) for t in times]
+    expected = float(np.sum(0.5 * (np.array(rates[1:]) + rates[:-1]) * np.diff(times)))
+    assert pll._cycles_over(segment, 0.0, span) == pytest.approx(expected, abs=1e-6)
+
+    gap = [segment.vtune(t) - segment.control(t) for t in times]
+    area = float(np.sum(0.5 * (np.array(gap[1:]) + gap[:-1]) * np.diff(times)))
+    rates = [params.frequency(band, segment.vtune(t)) for t in times]
+    plain = float(np.sum(0.5 * (np.array(rates[1:]) + rates[:-1]) * np.diff(times)))
+    assert area > 0.1e-9
+    assert plain - expected == pytest.approx(params.kvco(band, vtune) * area, rel=0.05)
 
 
 def test_taps_are_ratiometric():

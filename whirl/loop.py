@@ -11,11 +11,13 @@ where R3 and C3 are the oscillator's load on vtune. Without it (C3 = 0)
 
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)),   Cs = C1 C2 / (C1 + C2)
 
-and the open-loop gain from reference phase to divided phase is
+The oscillator follows the voltage on C3, the varactors' gate-to-channel
+voltage, so the open-loop gain from reference phase to divided phase is
 
-    G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (s N) = Icp Kvco Z(s) / (s N)
+    G(s) = Icp / (2 pi) * Z(s) * H(s) * 2 pi Kvco / (s N) = Icp Kvco Z(s) H(s) / (s N)
 
-with Kvco in Hz/V.  The closed-loop transfer to the output is N G / (1 + G).
+with H(s) = 1 / (1 + s R3 C3) and Kvco in Hz/V.  The closed-loop transfer
+to the output is N G / (1 + G).
 """
 from dataclasses import dataclass
 
@@ -39,9 +41,13 @@ class Loop:
                       + s * self.c3 / (1 + s * self.r3 * self.c3))
         return 1 / admittance
 
+    def control(self, s):
+        """Transfer from vtune to the varactors' control voltage."""
+        return 1 / (1 + s * self.r3 * self.c3)
+
     def open_loop(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return self.icp * self.kvco * self.impedance(s) / (s * self.n)
+        return self.icp * self.kvco * self.impedance(s) * self.control(s) / (s * self.n)
 
     def closed_loop(self, f):
         g = self.open_loop(f)
@@ -102,7 +108,8 @@ def phase_step(loop, step, duration, dt=50e-12):
         vtune += dt * (current - through - loaded) / loop.c2
         vzero += dt * through / loop.c1
         vload += dt * loaded / loop.c3 if loop.c3 else 0.0
-        offset -= dt * loop.kvco * vtune / (loop.n * loop.fref)
+        control = vload if loop.c3 else vtune
+        offset -= dt * loop.kvco * control / (loop.n * loop.fref)
     return times, offsets
 
 
@@ -128,7 +135,8 @@ def gear_response(loop, offset, vtune_error, gear_cycles, duration, dt=50e-12):
         vtune += dt * (current - through - loaded) / active.c2
         vzero += dt * through / active.c1
         vload += dt * loaded / active.c3 if active.c3 else 0.0
-        offset -= dt * active.kvco * vtune / (active.n * active.fref)
+        control = vload if active.c3 else vtune
+        offset -= dt * active.kvco * control / (active.n * active.fref)
     return times, offsets
 
 

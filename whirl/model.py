@@ -284,8 +284,10 @@ def window_points(params, icp_code):
 # Filter
 # ----------------------------------------------------------------------
 # State (v1, v2, v3): v1 on C1 behind R1, v2 = vtune on C2, and v3 on the
-# varactor's C3 behind its R3. Between events the pump current I and the
-# preset drive are constant, so every segment is
+# varactor's C3 behind its R3. The oscillator follows v3, the varactors'
+# gate-to-channel voltage, which lags vtune by the branch's own pole, while
+# the vtune monitor and the hold comparator read v2. Between events the
+# pump current I and the preset drive are constant, so every segment is
 #
 #     x(t) = base + ramp t + sum_k mode_k exp(rate_k t)
 #
@@ -341,9 +343,16 @@ class Segment:
         return x
 
     def vtune(self, t):
-        v = self.base[1] + self.ramp[1] * t
+        return self._node(1, t)
+
+    def control(self, t):
+        """Voltage that tunes the oscillator, v3 where the varactor branch is carried."""
+        return self._node(len(self.base) - 1, t)
+
+    def _node(self, index, t):
+        v = self.base[index] + self.ramp[index] * t
         for rate, mode in self.modes:
-            v += mode[1] * math.exp(rate * t)
+            v += mode[index] * math.exp(rate * t)
         return v
 
 
@@ -482,11 +491,11 @@ class Pll:
 
     # ---- Oscillator ----------------------------------------------------
 
-    def _vco_hz(self, vtune, t):
+    def _vco_hz(self, control, t):
         if not self.applied["vco_en"] or t < self.vco_on_at:
             return 0.0
-        vtune = min(max(vtune, 0.0), self.params.vdd)
-        return self.params.frequency(self.applied["band"], vtune, self.temperature_c)
+        control = min(max(control, 0.0), self.params.vdd)
+        return self.params.frequency(self.applied["band"], control, self.temperature_c)
 
     def _cycles_over(self, segment, start, t):
         """VCO cycles from start to start + t, by Gauss-Legendre over the segment."""
@@ -499,7 +508,7 @@ class Pll:
         total = 0.0
         for node, weight in zip(GAUSS_NODES, GAUSS_WEIGHTS):
             s = middle + half * node
-            total += weight * self._vco_hz(segment.vtune(s), start + s)
+            total += weight * self._vco_hz(segment.control(s), start + s)
         return total * half
 
     def _div_edge_in(self, segment, start, stop):
@@ -518,7 +527,7 @@ class Pll:
                 low = t
             else:
                 high = t
-            rate = self._vco_hz(segment.vtune(t), start + t)
+            rate = self._vco_hz(segment.control(t), start + t)
             if abs(gap) < 1e-9 or high - low < 1e-16:
                 break
             t = t - gap / rate if rate > 0 else 0.5 * (low + high)
@@ -641,7 +650,7 @@ class Pll:
                 self.held = False
                 self.realign_div_at = math.inf
                 self.cycles = 0.0
-                if self._vco_hz(self.v2, t) == 0:
+                if self._vco_hz(self.v3, t) == 0:
                     continue
             if name in ("div", "realign"):
                 self.cycles = 0.0
@@ -661,7 +670,7 @@ class Pll:
 
     @property
     def frequency_hz(self):
-        return self._vco_hz(self.v2, self.time)
+        return self._vco_hz(self.v3, self.time)
 
     def static_offset_s(self):
         return self.params.static_offset_s(self.applied["icp"], self.applied["gear"])
