@@ -16,14 +16,20 @@ sys.path.insert(0, str(BENCHES))
 
 import vco                                               # noqa: E402
 from whirl.corners import describe, setup                # noqa: E402
-from whirl.spice import SimulationError, run             # noqa: E402
+from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
-START_HZ     = 100e3
-STOP_HZ      = 100e6
-POINTS       = 40           # per decade
-FLAT_STOP_HZ = 25e6         # ten times the loop bandwidth
-LAG_HZ       = (2e6, 5e6)
-VTUNES       = (0.6, 0.85, 1.1)
+START_HZ      = 100e3
+STOP_HZ       = 100e6
+POINTS        = 40           # per decade
+FLAT_STOP_HZ  = 25e6         # ten times the loop bandwidth
+LAG_HZ        = (2e6, 5e6)
+VTUNES        = (0.6, 0.85, 1.1)
+
+# power-up
+RAMP_S        = 1e-6
+POWERUP_S     = 30e-6
+SETTLED_V     = 1e-3
+POWERUP_NODES = ("vbvar", "xvar.chana", "xvar.chanb")
 
 # group name: channel node inside whirl_varactor
 GROUPS = {"a": "chana", "b": "chanb"}
@@ -38,6 +44,23 @@ class ControlError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------
 
+def network(header, netlist, supply, tune):
+    """whirl_varactor with its tank at vdd through the coil and vbvar from whirl_bias."""
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f"Vdd     vdd    0      {supply}",
+        "Xbias   ibias  iref   vg     vpre   vbvar  vdd    0      whirl_bias",
+        "XMiref  iref   iref   0      0      sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2",
+        "+       ad=1.45 as=2.9 pd=10.6 ps=21.2",
+        "* the tail's reference diode as the ibias load, tail disabled",
+        "Xtail   vdd    vdd    vdd    vdd    ibias  0      0      vdd    vdd    0 whirl_vco_tail",
+        "Xcoil   outp   outn   vdd    0      whirl_coil",
+        "Xvar    outp   outn   vtune  vbvar  vdd    0      whirl_varactor",
+        f"Vtune   vtune  0      {tune}",
+    ]
+
+
 def control_deck(header, netlist, vdd, vtunes):
     """.ac of whirl_varactor on vtune at each vtune, tank at vdd through the coil."""
     probes = " ".join(["v(vtune)", "i(Vtune)"]
@@ -50,17 +73,7 @@ def control_deck(header, netlist, vdd, vtunes):
                     "destroy all"]
     return "\n".join([
         "* WHIRL varactor control transfer",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vdd     vdd    0      {vdd}",
-        "Xbias   ibias  iref   vg     vpre   vbvar  vdd    0      whirl_bias",
-        "XMiref  iref   iref   0      0      sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2",
-        "+       ad=1.45 as=2.9 pd=10.6 ps=21.2",
-        "* the tail's reference diode as the ibias load, tail disabled",
-        "Xtail   vdd    vdd    vdd    vdd    ibias  0      0      vdd    vdd    0 whirl_vco_tail",
-        "Xcoil   outp   outn   vdd    0      whirl_coil",
-        "Xvar    outp   outn   vtune  vbvar  vdd    0      whirl_varactor",
-        f"Vtune   vtune  0      dc {vtunes[0]:.4f} ac 1",
+        *network(header, netlist, vdd, f"dc {vtunes[0]:.4f} ac 1"),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -81,6 +94,55 @@ def control_transfers(header, netlist, vdd, workdir, vtunes):
 def control_transfer(header, netlist, vdd, workdir, vtune):
     """Frequency, admittance into vtune, gate and gate-to-channel transfers at one vtune."""
     return control_transfers(header, netlist, vdd, workdir, (vtune,))[0]
+
+
+def powerup_deck(header, netlist, vdd, vtune):
+    """Supply and vtune ramped from 0 V together, every node starting at 0 V."""
+    nodes = " ".join(f"v({name})" for name in POWERUP_NODES)
+    return "\n".join([
+        "* WHIRL varactor channel bias at power-up",
+        *network(header, netlist, f"pwl(0 0 {RAMP_S:g} {vdd})",
+                 f"pwl(0 0 {RAMP_S:g} {vtune:.4f})"),
+        ".options method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 10n {POWERUP_S:g} uic",
+        f"wrdata powerup.txt {nodes}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+
+def powerup(header, netlist, vdd, workdir, vtune=0.85):
+    """Time (s) from the start of the supply ramp until each bias node stays within 1 mV."""
+    workdir = Path(workdir)
+    run(powerup_deck(header, netlist, vdd, vtune), workdir, "powerup")
+    table = read_table(workdir / "powerup.txt")
+    return {name: settling_time(table["time"], table[f"v({name})"]) for name in POWERUP_NODES}
+
+
+def settling_time(time, values, tolerance=SETTLED_V):
+    """Last time at which values stand further than tolerance from their end value.
+
+    The last fifth of the run must already lie within the tolerance, so a
+    node still moving at the end is an error, not a long settling time."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 10 or time.shape != values.shape:
+        raise ControlError("power-up table is short or garbled")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ControlError("power-up table holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise ControlError("power-up time column is not increasing")
+    away = np.abs(values - values[-1]) > tolerance
+    tail = time >= time[0] + 0.8 * (time[-1] - time[0])
+    if np.any(away[tail]):
+        raise ControlError(f"node still moves by more than {tolerance:g} V in the last "
+                           f"fifth of the run")
+    return float(time[np.flatnonzero(away)[-1]]) if away.any() else float(time[0])
 
 
 # ----------------------------------------------------------------------
@@ -206,6 +268,7 @@ def main():
     parser.add_argument("--corner", choices=("tt", "ss", "ff"))
     parser.add_argument("--dir")
     parser.add_argument("--vtunes", type=float, nargs="+", default=VTUNES)
+    parser.add_argument("--powerup", action="store_true", help="also ramp the supply from 0 V")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     folder = os.environ.get("SIGNOFF_DIR") or args.dir
@@ -242,6 +305,11 @@ def main():
             print(f"flat_{name}_{vtune:.3f}_pct = {gain:.6g}")
     print(f"control_lag_deg = {worst_phase:.6g}")
     print(f"control_gain_error_pct = {worst_gain:.6g}")
+
+    if args.powerup:
+        settled = powerup(header, netlist, vdd, workdir)
+        for name, seconds in settled.items():
+            print(f"{name.split('.')[-1]}_settle_us = {seconds * 1e6:.6g}")
 
 
 if __name__ == "__main__":

@@ -140,3 +140,30 @@ def test_table_without_a_channel_raises(tmp_path):
     write_table(tmp_path / "control0.txt", GRID, columns)
     with pytest.raises(bench.ControlError):
         bench.transfer_table(tmp_path / "control0.txt")
+
+
+# ---- Power-up settling ---------------------------------------------------
+
+def test_settling_of_an_exponential():
+    # 1 mV of 1.45 V is left after tau ln(1450)
+    tau = 0.4e-6
+    time = np.linspace(0, 30e-6, 30001)
+    values = 1.45 * (1 - np.exp(-time / tau))
+    assert bench.settling_time(time, values) == pytest.approx(tau * math.log(1450), abs=2e-9)
+    assert bench.settling_time(time, 1.45 + 0 * time) == 0.0
+
+
+@pytest.mark.parametrize("garble", ["nan", "moving", "short", "backward"])
+def test_settling_garbled_raises(garble):
+    time = np.linspace(0, 30e-6, 3001)
+    values = 1.45 * (1 - np.exp(-time / 0.4e-6))
+    if garble == "nan":
+        values[100] = np.nan
+    elif garble == "moving":
+        values = 1.45 * (1 - np.exp(-time / 20e-6))
+    elif garble == "short":
+        values = values[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(bench.ControlError):
+        bench.settling_time(time, values)

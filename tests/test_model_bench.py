@@ -221,10 +221,11 @@ def test_step_settling_matches_first_comparison():
     assert wider["time_s"][0] == pytest.approx(times[0], abs=1e-12)
     assert wider["offset_s"][0] == pytest.approx(-700e-12, abs=0.1e-12)
 
-    # The varactor load takes part of each pulse's charge off C2 within a few
-    # nanoseconds, so the error grows by 1 ps over the first cycle. A slip
-    # would add a whole period.
-    assert np.max(np.abs(wider["offset_s"])) < 705e-12
+    # The start at tap 32 runs the oscillator fast, and the first pulse reaches
+    # it only through the varactor branch's R3 C3, so the error grows by 13 ps
+    # over the first cycle (1 ps when the oscillator read vtune). A slip
+    # would add a whole VCO period.
+    assert np.max(np.abs(wider["offset_s"])) < 720e-12
 
 
 def test_step_settling_garbled_definition():

@@ -11,7 +11,7 @@ The filter holds v1 on C1 behind R1 and vtune on C2. With a pump current I, the 
     d(t) = d_end + (d(0) - d_end) exp(-t / tau),   d_end = I R1 C1 / (C1 + C2),   tau = R1 C1 C2 / (C1 + C2)
     v1 = (Q - C2 d) / (C1 + C2),   vtune = v1 + d
 
-whirl_varactor loads vtune with a third branch, C3 behind R3 (its gate resistors into the tank coupling capacitors and the varactors), which holds a third state v3. With that branch, and while the preset is closed (vtune then also tied to the held tap through the preset resistance), the system C dx/dt = -G x + b is solved by the eigenvalues of -C^-1 G. Without the preset all three nodes ramp together at I / (C1 + C2 + C3). R1 is R1 times r1_gear_ratio in gear, and R3 and C3 are kept in gear. The linear loop (whirl/loop.py) uses the same three branches, Z(s) = 1 / (s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3)).
+whirl_varactor loads vtune with a third branch, C3 behind R3 (its gate resistors into the tank coupling capacitors and the varactors), which holds a third state v3. With that branch, and while the preset is closed (vtune then also tied to the held tap through the preset resistance), the system C dx/dt = -G x + b is solved by the eigenvalues of -C^-1 G. Without the preset all three nodes ramp together at I / (C1 + C2 + C3). R1 is R1 times r1_gear_ratio in gear, and R3 and C3 are kept in gear. The linear loop (whirl/loop.py) uses the same three branches, Z(s) = 1 / (s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R3 C3)). The oscillator follows v3, the gate voltage behind R3, so the linear loop's open-loop gain carries 1 / (1 + s R3 C3) as well (varactor-control-lag.md).
 
 The PFD is tri-state. A reference edge sets UP and a divided edge sets DN, and once both are set they clear pfd_on_s later. An edge that arrives while the reset is pending is lost, as in the kit flip-flops. The pump current is
 
@@ -21,7 +21,7 @@ Qs is the static charge of one comparison, the net charge that the PFD and pump 
 
 The leading edge of each PFD cycle opens a window of wide_window_s. When it closes, wide is registered high if UP or DN has been on longer than wide_threshold_s, and it holds until the next window closes.
 
-The oscillator runs at f(band, vtune) (1 + drift (T - T_table)), with f interpolated linearly in the band table and held at its end values outside it. The VCO phase is integrated over each segment by six-point Gauss-Legendre quadrature, and a divided edge falls where the phase reaches N = 24 cycles since the last one. vco_en low stops the phase, and after vco_en rises the oscillator starts vco_start_s later.
+The oscillator runs at f(band, v3) (1 + drift (T - T_table)), with f interpolated linearly in the band table and held at its end values outside it. The VCO phase is integrated over each segment by six-point Gauss-Legendre quadrature, and a divided edge falls where the phase reaches N = 24 cycles since the last one. vco_en low stops the phase, and after vco_en rises the oscillator starts vco_start_s later.
 
 A rising div_sync holds the dividers. The first reference edge more than sync_setup_s after it releases them, and the preload puts the first divided edge one reference period later plus the realignment residual. Without a reference edge, the first divided edge comes timeout_restart_s after the sync. The residual is drawn uniformly from the measured range with the seed of the Pll, unless the test hook realign_residual_s fixes it. The PFD is cleared at the rising div_sync and ignores every reference edge up to and including the releasing edge, as rst2 holds whirl_pfd cleared until the dividers are released. The first divided edge therefore pairs with the next reference edge. After a time-out the clear ends one reference period before the first divided edge.
 

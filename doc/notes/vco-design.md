@@ -10,7 +10,7 @@ The tail source mirrors the current that whirl_bias sources into the reference d
 
 The tank contains the centre-tapped coil (whirl_coil), the varactors (whirl_varactor), the switched bank (whirl_cap_bank) and the two clock buffers. The coil is a pi model of 1.1 nH a side with a series resistance of 1.508 Ω, which gives Q = 11 at 2.4 GHz, and an oxide capacitance of 40 fF and a substrate capacitance of 60 fF (with 10 k of substrate resistance) at each end. Its centre tap is tied to vdd in whirl_vco.
 
-The varactors are inversion-mode pfet_01v8 devices (L = 0.25 µm) with their nwell at vdd. Each side is AC-coupled to the tank by 2 pF, and its gates follow vtune through 2 k. Each side is split in two parts, 110 µm with its channel at vbvar and 290 µm with its channel at 0.97 vdd from a divider inside the cell. The C-V step of each part lies about 0.85 V below its channel, so the two steps sit near 0.6 V and 0.9 V of vtune and together cover the pump's range. A higher vtune lowers the source-gate voltage and the capacitance, so the frequency rises with vtune (positive Kvco). The 2 k gate resistors and about 2.9 pF a side put a pole near 27 MHz on vtune.
+The varactors are inversion-mode pfet_01v8 devices (L = 0.25 µm) with their nwell at vdd. Each side is AC-coupled to the tank by 2 pF, and its gates follow vtune through 2 k. Each side is split in two parts, 110 µm with its channel at vbvar and 290 µm with its channel at 0.97 vdd from a divider inside the cell. The C-V step of each part lies about 0.85 V below its channel, so the two steps sit near 0.6 V and 0.9 V of vtune and together cover the pump's range. A higher vtune lowers the source-gate voltage and the capacitance, so the frequency rises with vtune (positive Kvco). The 2 k gate resistors and about 2.9 pF a side put a pole near 27 MHz on vtune. The channel nodes hold still up to 25 MHz, so the gate-to-channel voltages follow the gates within 1° and 3 %. chanb carries 80 pF to ground and chana 20 pF to chanb, which also lifts chana at power-up (varactor-control-lag.md).
 
 The bank holds 15 switched units of 120 fF a side (binary weights 1, 2, 4 and 8) and a fixed 0.79 pF across the tank. Each unit is a MIM on each side with a 40 µm NMOS switch between the two plates. A higher band code adds capacitance and lowers the frequency. A switch that is off has its plates held at 0.55 vdd, and a switch that is on has them at vdd/11, which keeps the gate oxide under 1.95 V against the second harmonic on the plates.
 
@@ -54,7 +54,7 @@ The bias levels from whirl_bias at each corner are listed in the following table
 |---|---|---|---|---|
 | ibias | 52.0 µA | 58.2 µA | 49.9 µA | reference diode, pin near 1.1 to 1.2 V |
 | vg | 1.262 V | 1.385 V | 1.180 V | 50 k into 2 pF |
-| vbvar | 1.451 V | 1.292 V | 1.525 V | 50 k into 1 pF |
+| vbvar | 1.451 V | 1.292 V | 1.525 V | 10 k into 20 pF to chanb |
 
 vg is set high at hot, where the tail pair needs headroom for its start-up gain, and low at cold, where a higher source node would raise the amplitude and with it the gate stress of the clock buffers. At ss the tail pair's gate peaks at the ibias pin voltage plus the amplitude, so vg and the tail current at ss are also bounded by the tail pair's own gate stress (doc/notes/vco-bias-gate-stress.md).
 
