@@ -115,7 +115,6 @@ def powerup_deck(header, netlist, vdd, vtune):
     ])
 
 
-
 def powerup(header, netlist, vdd, workdir, vtune=0.85):
     """Time (s) from the start of the supply ramp until each bias node stays within 1 mV."""
     workdir = Path(workdir)
@@ -276,7 +275,7 @@ def main():
         raise ControlError("give a run folder with --dir (or SIGNOFF_DIR)")
     workdir = Path(folder).resolve()
     header, netlist, vdd, _ = setup(corner, workdir)
-    import model                                         # noqa: E402
+    import model
     print(f"# corner {describe(corner)}", file=sys.stderr)
 
     tables = control_transfers(header, netlist, vdd, workdir, args.vtunes)
