@@ -19,6 +19,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
+import control                                           # noqa: E402
 import divider                                           # noqa: E402
 import pump                                              # noqa: E402
 import vco                                               # noqa: E402
@@ -140,6 +141,17 @@ def varactor_load(header, netlist, vdd, workdir, vtune):
     table = vco.read_complex(Path(workdir) / "vtune_load.txt")
     # The source current flows into its plus node, so the load draws its negative
     return series_branch(table["frequency"], -table["i(Vtune)"])
+
+
+def control_load(header, netlist, vdd, workdir, vtune):
+    """whirl_varactor's series branch on vtune, and how far the model's control
+    transfer (the voltage on the branch's C3) is from each varactor group's
+    gate-to-channel voltage at 2 and 5 MHz, from one .ac run at vtune."""
+    table = control.control_transfer(header, netlist, vdd, workdir, vtune)
+    load = series_branch(table["frequency"], table["admittance"])
+    lag_deg, gain_pct = control.lag_figures(table["frequency"], table["groups"],
+                                            load["vtune_load_ohm"], load["vtune_load_f"])
+    return load, {"control_lag_deg": lag_deg, "control_gain_error_pct": gain_pct}
 
 
 def series_branch(frequency, admittance, top=LOAD_FIT_HZ):
@@ -284,7 +296,7 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
     started = time.time()
     osc = oscillator(header, netlist, vdd, use_bias, workdir / "vco", temp)
     _, lock_vtune = Params(band_vtunes_v=FINE_VTUNES, band_hz=osc["band_hz"]).lock_point()
-    load = varactor_load(header, netlist, vdd, workdir / "vco" / "load", lock_vtune)
+    load, lag = control_load(header, netlist, vdd, workdir / "vco" / "control", lock_vtune)
     stamp("oscillator", started)
     blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump")
     shunt = vtune_shunt(header, netlist, vdd, use_bias, workdir / "pump", lock_vtune)
@@ -299,7 +311,7 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
         table_temp_c=temp, drift_ppm_per_c=osc["drift_ppm_per_c"], vco_start_s=VCO_START_S,
         vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"],
         **blocks, **divs)
-    return params, (header, netlist, vdd, temp)
+    return params, (header, netlist, vdd, temp), lag
 
 
 def fit_linear(corner, workdir):
@@ -321,13 +333,14 @@ def fit_linear(corner, workdir):
     curve = [mids[(band, v)][0] if v == middle else fine[(band, v)][0] for v in FINE_VTUNES]
     vtunes, table = step_band_table(band, centres, FINE_VTUNES, curve)
     _, lock_vtune = Params(band_vtunes_v=vtunes, band_hz=table).lock_point()
-    load = varactor_load(header, netlist, vdd, workdir / "vco" / "load", lock_vtune)
+    load, lag = control_load(header, netlist, vdd, workdir / "vco" / "control", lock_vtune)
     blocks = pump_and_filter(header, netlist, vdd, use_bias, workdir / "pump", with_on_time=False)
     shunt = vtune_shunt(header, netlist, vdd, use_bias, workdir / "pump", lock_vtune)
     blocks["c2_f"] += shunt["shunt_f"]
-    return Params(vdd=vdd, band_vtunes_v=vtunes, band_hz=table, table_temp_c=temp,
-                  vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"],
-                  **blocks)
+    params = Params(vdd=vdd, band_vtunes_v=vtunes, band_hz=table, table_temp_c=temp,
+                    vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"],
+                    **blocks)
+    return params, lag
 
 
 def stamp(step, started):
@@ -906,13 +919,13 @@ def main():
     started = time.time()
 
     if args.linear:
-        params = fit_linear(args.corner, workdir)
+        params, lag = fit_linear(args.corner, workdir)
         (workdir / "params.txt").write_text(repr(params) + "\n")
-        report(loop_figures(params))
+        report({**loop_figures(params), **lag})
         stamp("linear loop done", started)
         return
 
-    params, (header, netlist, vdd, _) = fit(args.corner, workdir, args.temp, args.vdd)
+    params, (header, netlist, vdd, _), lag = fit(args.corner, workdir, args.temp, args.vdd)
     (workdir / "params.txt").write_text(repr(params) + "\n")
 
     figures = loop_figures(params)
@@ -934,6 +947,7 @@ def main():
         "drift_ppm_per_c": params.drift_ppm_per_c,
         "realign_low_ps": params.realign_low_s * 1e12,
         "realign_high_ps": params.realign_high_s * 1e12,
+        **lag,
     })
     report(figures)
 
