@@ -86,16 +86,19 @@ def pump_noise(loop, f, thermal, duty, flicker=0.0):
 def resistor_noise(loop, f, temperature_k):
     """Thermal noise of R1 in series with C1, through the closed loop.
 
-    The voltage e of R1 reaches vtune as e / (sC2) / (1/(sC2) + R1 + 1/(sC1))
-    with the pump open, and vtune moves the output phase by 2 pi Kvco / s,
-    suppressed in band by 1 + G."""
+    The voltage e of R1 reaches vtune as e Zs / (Zs + R1 + 1/(sC1)) with the
+    pump open, Zs being C2 beside the varactor branch R3-C3, and reaches the
+    oscillator's control through the branch, which moves the output phase by
+    2 pi Kvco / s, suppressed in band by 1 + G."""
     loop = _loop(loop)
     f = _frequencies(f)
     if not temperature_k > 0:
         raise PhaseNoiseError(f"temperature must be positive, got {temperature_k!r} K")
     s = 2j * np.pi * f
-    divider = (1 / (s * loop.c2)) / (1 / (s * loop.c2) + loop.r1 + 1 / (s * loop.c1))
-    transfer = 2 * np.pi * loop.kvco * divider / (s * (1 + loop.open_loop(f)))
+    shunt = 1 / (s * loop.c2 + (s * loop.c3 / (1 + s * loop.r3 * loop.c3) if loop.c3 else 0))
+    divider = shunt / (shunt + loop.r1 + 1 / (s * loop.c1))
+    transfer = (2 * np.pi * loop.kvco * divider * loop.control(s)
+                / (s * (1 + loop.open_loop(f))))
     return 4 * BOLTZMANN * temperature_k * loop.r1 * np.abs(transfer) ** 2 / 2
 
 
