@@ -35,6 +35,8 @@ class Loop:
     fref: float = 100e6      # Hz
     r3: float = 0.0          # ohm
     c3: float = 0.0          # F
+    gear_icp: float = 4.0    # pump current in gear over the normal current
+    gear_r1: float = 0.5     # R1 in gear over the normal R1
 
     def impedance(self, s):
         admittance = (s * self.c2 + s * self.c1 / (1 + s * self.r1 * self.c1)
@@ -84,9 +86,9 @@ class Loop:
         return 1 / (2 * np.pi * self.r1 * series)
 
     def geared(self):
-        """Gear: pump current times 4 and R1 halved, so the damping holds."""
-        return Loop(self.icp * 4, self.r1 / 2, self.c1, self.c2, self.kvco, self.n, self.fref,
-                    self.r3, self.c3)
+        """The loop in gear: pump current times gear_icp, R1 times gear_r1."""
+        return Loop(self.icp * self.gear_icp, self.r1 * self.gear_r1, self.c1, self.c2,
+                    self.kvco, self.n, self.fref, self.r3, self.c3, self.gear_icp, self.gear_r1)
 
 
 def phase_step(loop, step, duration, dt=50e-12):
