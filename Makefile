@@ -18,7 +18,7 @@ all: test signoff
 
 main:
 	$(PYTHON) benches/loop.py --corner tt --dir $(RUNS)/loop/tt --plot doc/plots/loop_lock_tt.png
-	$(PYTHON) benches/vco.py --corner tt --dir $(RUNS)/vco/tt
+	$(PYTHON) benches/vco.py --corner tt --dir $(RUNS)/vco/tt --full-table
 	$(PYTHON) benches/vco_plots.py --dir $(RUNS)/vco/tt
 
 # ----------------------------------------------------------------------

@@ -30,6 +30,7 @@ RETIMING_CYCLES = 4
 CLOSE_CYCLES = 6
 HOLD = 1e-6
 STEPS_PER_CYCLE = 50
+STANDBY_TMAX = 1e-9
 
 
 def fail(message):
@@ -71,7 +72,8 @@ def growing_clock(vdd, start, stop, decay, period):
 # ---- Deck ------------------------------------------------------------
 
 def deck(header, netlist, vdd, clock, gate_en, vco_en, stop, period, table,
-         initial="", vectors="v(out) v(gout)"):
+         initial="", vectors="v(out) v(gout)", tmax=None):
+    step = period / STEPS_PER_CYCLE
     return f"""* output gate and buffer
 .include {header}
 .include {netlist}
@@ -94,7 +96,7 @@ xout gout out vddo 0 whirl_outbuf
 cload out 0 250f
 {initial}
 .control
-tran {period / STEPS_PER_CYCLE:.4e} {stop:.4e} 0 {period / STEPS_PER_CYCLE:.4e}
+tran {step:.4e} {stop:.4e} 0 {tmax or step:.4e}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {vectors}
@@ -182,8 +184,8 @@ def enable_phases(header, netlist, vdd, workdir):
     stop = previous_fall + 10 * period
     lows.append((previous_fall, np.inf))
     table = workdir / "gate_phases.txt"
-    text = deck(header, netlist, vdd, sine(vdd, FREQUENCY), steps(edges, vdd),
-                steps([(1e-9, 1)], vdd), stop, period, table.name)
+    text = deck(header, netlist, vdd, sine(vdd, FREQUENCY),
+                steps(edges, vdd), steps([(1e-9, 1)], vdd), stop, period, table.name)
     run(text, workdir, "gate_phases")
     data = read_table(table)
     found = pulses(data["time"], data["v(out)"], vdd, period)
@@ -211,8 +213,10 @@ def standby(header, netlist, vdd, workdir):
     nodes += [f"v(xgate.lat)={vdd}", "v(xgate.latb)=0", f"v(xgate.lfb)={vdd}"]
     initial = ".ic " + " ".join(nodes)
     table = workdir / "gate_standby.txt"
-    text = deck(header, netlist, vdd, clock, gate_en, vco_en, stop, period,
-                table.name, initial)
+    # Nothing moves during the hold, so its step is left free. After wake the
+    # corners of the clock's PWL, every period/64, set the step as before.
+    text = deck(header, netlist, vdd, clock, gate_en, vco_en, stop,
+                period, table.name, initial, tmax=STANDBY_TMAX)
     run(text, workdir, "gate_standby")
     data = read_table(table)
     found = pulses(data["time"], data["v(out)"], vdd, period)

@@ -23,6 +23,7 @@ PARENT = ROOT / "circuits" / "whirl_vco.spice"
 CODES = range(16)
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.4, 0.85, 1.3
 VTUNES = (0.4, 0.625, 0.85, 1.075, 1.3)
+ROW_VTUNES = (VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)
 TARGET_GHZ = 2.40
 TMAX = 7e-12                 # 1/(50 f) at 2.86 GHz, above the top band
 SETTLE = 15e-9
@@ -260,6 +261,21 @@ def band_table(header, netlist, vdd, use_bias, workdir, codes=CODES, vtunes=VTUN
     return table
 
 
+def bench_table(header, netlist, vdd, use_bias, workdir, full=False):
+    """Band table of the rows: every band at 0.4, 0.85 and 1.3 V, the lock band at all five.
+
+    The lock band's other two vtunes, which only its crossing of 2.4 GHz
+    reads, take a second run once the band is known."""
+    table = band_table(header, netlist, vdd, use_bias, workdir,
+                       vtunes=VTUNES if full else ROW_VTUNES)
+    band = nearest_band(table)
+    missing = tuple(vtune for vtune in VTUNES if (band, vtune) not in table)
+    if missing:
+        table.update(band_table(header, netlist, vdd, use_bias, Path(workdir) / "lock_band",
+                                codes=(band,), vtunes=missing))
+    return table
+
+
 def band_steps(table):
     """Centre steps between neighbouring bands (MHz) and each band's fine range in steps.
 
@@ -277,10 +293,18 @@ def band_steps(table):
     return steps, ranges
 
 
-def lock_point(table):
-    """Calibration's band (f at 0.85 V nearest 2.4 GHz) and its vtune at 2.4 GHz."""
+def nearest_band(table):
+    """Calibration's band, whose frequency at 0.85 V is nearest 2.4 GHz."""
     mid = {code: table[(code, VTUNE_MID)][0] for code in CODES}
-    band = min(CODES, key=lambda code: abs(mid[code] - TARGET_GHZ * 1e9))
+    return min(CODES, key=lambda code: abs(mid[code] - TARGET_GHZ * 1e9))
+
+
+def lock_point(table):
+    """Calibration's band and its vtune at 2.4 GHz, on the band's five vtunes."""
+    band = nearest_band(table)
+    absent = [vtune for vtune in VTUNES if (band, vtune) not in table]
+    if absent:
+        raise BenchError(f"band {band} was not run at vtune {', '.join(map(str, absent))} V")
     curve = np.array([table[(band, vtune)][0] for vtune in VTUNES])
     try:
         found = crossings(VTUNES, curve, TARGET_GHZ * 1e9)
@@ -541,6 +565,8 @@ def main():
     parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
+    parser.add_argument("--full-table", action="store_true",
+                        help="every band at all five vtunes, for the tuning plot")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner or "tt"
     folder = os.environ.get("SIGNOFF_DIR") or args.dir
@@ -564,7 +590,7 @@ def main():
 
     ratio, _ = c2_over_c1(cells, Path(header).read_text())
 
-    table = band_table(header, netlist, vdd, use_bias, workdir)
+    table = bench_table(header, netlist, vdd, use_bias, workdir, args.full_table)
     f_high = {code: table[(code, VTUNE_HIGH)][0] / 1e9 for code in CODES}
     f_low = {code: table[(code, VTUNE_LOW)][0] / 1e9 for code in CODES}
     cover_low, cover_high, overlap = coverage(f_high, f_low, target=TARGET_GHZ)
@@ -618,8 +644,9 @@ def main():
     with open(workdir / "band_table.txt", "w") as handle:
         handle.write("code " + " ".join(f"f_{vtune:.3f}" for vtune in VTUNES) + "\n")
         for code in CODES:
-            handle.write(f"{code} " + " ".join(f"{table[(code, vtune)][0]:.6e}"
-                                               for vtune in VTUNES) + "\n")
+            handle.write(f"{code} " + " ".join(
+                f"{table[(code, vtune)][0]:.6e}" if (code, vtune) in table else "nan"
+                for vtune in VTUNES) + "\n")
 
 
 def coil_inductance(cells):

@@ -28,7 +28,10 @@ def tuning(run, label, out):
         if not line.strip():
             continue
         values = line.split()
-        axes.plot(vtunes, np.array(values[1:], dtype=float) / 1e9, marker=".",
+        # a bench run without --full-table leaves nan where it ran no point
+        found = np.array(values[1:], dtype=float)
+        measured = np.isfinite(found)
+        axes.plot(np.array(vtunes)[measured], found[measured] / 1e9, marker=".",
                   linewidth=1, label=f"{int(values[0])}")
     axes.axhspan(2.34, 2.46, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")

@@ -592,6 +592,15 @@ def test_gate_crossings_in_time_order_with_direction():
         gatecell.crossings(time, garbled(wave, 2), 0.9)
 
 
+def test_gate_deck_step_is_period_over_fifty_unless_freed():
+    def tran(**options):
+        text = gatecell.deck("h.spice", "c.spice", VDD, "dc 0", "dc 0", "dc 0", 100 * NS,
+                             T_VCO, "out.txt", **options)
+        return [line for line in text.splitlines() if line.startswith("tran ")]
+    assert tran() == ["tran 8.3333e-12 1.0000e-07 0 8.3333e-12"]
+    assert tran(tmax=gatecell.STANDBY_TMAX) == ["tran 8.3333e-12 1.0000e-07 0 1.0000e-09"]
+
+
 def bursts_with_runt():
     rises = [1 * NS + k * T_VCO for k in range(5)] + [10 * NS + k * T_VCO for k in range(5)]
     time, wave = logic(rises, [T_VCO / 2] * 10, stop=15 * NS)
@@ -931,6 +940,40 @@ def test_lock_point_picks_the_nearest_band_either_side(shift, band, vtune):
     found_band, found = vco.lock_point(band_table(shift=shift))
     assert found_band == band
     assert found == pytest.approx(vtune, abs=1e-9)
+
+
+def test_nearest_band_reads_the_middle_vtune_only():
+    table = {key: value for key, value in band_table(shift=15e6).items()
+             if key[1] in vco.ROW_VTUNES}
+    assert vco.nearest_band(table) == 8
+    assert vco.nearest_band(band_table(shift=-8e6)) == 7
+
+
+def test_lock_point_needs_the_lock_band_at_every_vtune():
+    table = {key: value for key, value in band_table().items()
+             if key[1] in vco.ROW_VTUNES or key[0] != 7}
+    with pytest.raises(vco.BenchError, match="band 7 was not run at vtune 0.625, 1.075"):
+        vco.lock_point(table)
+    table.update({(7, vtune): band_table()[(7, vtune)] for vtune in (0.625, 1.075)})
+    assert vco.lock_point(table) == (7, pytest.approx(0.75, abs=1e-9))
+
+
+@pytest.mark.parametrize("full, runs, points", [
+    (False, [(16, vco.ROW_VTUNES), (1, (0.625, 1.075))], 50),
+    (True, [(16, vco.VTUNES)], 80)])
+def test_bench_table_runs_the_lock_band_at_every_vtune(monkeypatch, tmp_path, full, runs, points):
+    model = band_table(shift=-8e6)
+    calls = []
+
+    def measured(header, netlist, vdd, use_bias, workdir, codes=vco.CODES, vtunes=vco.VTUNES):
+        calls.append((len(codes), tuple(vtunes)))
+        return {(code, vtune): model[(code, vtune)] for code in codes for vtune in vtunes}
+
+    monkeypatch.setattr(vco, "band_table", measured)
+    table = vco.bench_table("h", "n", 1.8, True, tmp_path, full)
+    assert calls == runs
+    assert vco.lock_point(table) == (7, pytest.approx(0.83, abs=1e-9))
+    assert len(table) == points
 
 
 def test_lock_point_without_crossing_raises():

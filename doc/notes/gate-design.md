@@ -33,7 +33,7 @@ The gate loads clk with one inverter of W/L 3/6 um over 0.15 um, about 12 fF.
 benches/gatecell.py drives a sine of 0.5 V amplitude through 100 ohm into whirl_vco_buf, whose output is loaded by the gate and by a kit inverter standing in for the clock input of the divide-by-12. gate_en and vco_en come through 50 ohm with 30 ps edges. The bench runs three cases at 2.4 GHz.
 
 1. gate_en rises at 16 phases across one clock period and falls at 16 phases, ten periods later each time.
-2. vco_en is low and the clock stopped for 1 us, with every storage node of the gate started by .ic in the state that would pass a pulse. vco_en then rises while the clock amplitude grows from 0.1 % of full scale with a time constant of three periods. gate_en rises 40 ns later and falls 20 ns after that.
+2. vco_en is low and the clock stopped for 1 us, with every storage node of the gate started by .ic in the state that would pass a pulse. The time step is free during the hold, since no input moves in it. vco_en then rises while the clock amplitude grows from 0.1 % of full scale with a time constant of three periods. gate_en rises 40 ns later and falls 20 ns after that.
 3. The clock decays with a time constant of four periods while the gate is closed, and vco_en falls 5 ns later.
 
 A pulse is a whole high or low phase of out at vdd/2 while out toggles. A low phase longer than two periods is a gap between bursts. An excursion that crosses 20 % (or 80 %) of vdd and turns back before vdd/2 counts as a runt, with its width taken at that level. A pulse is false when it starts more than four clock periods after gate_en fell and before gate_en rises again. The frequency sweep runs from 2.4 to 3.5 GHz and requires whole pulses (40 % of the period or more, 10 to 90 % swing) at the gate output and no pulse more than six periods after gate_en falls. Power is averaged over twelve periods with the gate open at 2.4 GHz. Edges are the mean 10 to 90 % times at out at 2.64 GHz.
