@@ -62,25 +62,38 @@ class BenchError(RuntimeError):
 # ----------------------------------------------------------------------
 
 def oscillator(header, netlist, vdd, use_bias, workdir, temp):
-    """Band table on a common vtune grid, with the lock band measured on the fine grid."""
-    coarse = vco.band_table(header, netlist, vdd, use_bias, workdir / "bands",
-                            codes=range(BANDS), vtunes=COARSE_VTUNES)
-    rows = [[coarse[(code, v)][0] for v in COARSE_VTUNES] for code in range(BANDS)]
-    band, _ = Params(band_vtunes_v=COARSE_VTUNES, band_hz=rows).lock_point()
+    """Band table on a common vtune grid, with the lock band measured on the fine grid.
 
-    extra = tuple(v for v in FINE_VTUNES if v not in COARSE_VTUNES)
+    Every band is measured at the preset vtune, where the band search counts,
+    and the lock band's two neighbours, where the vtune check can step, also
+    at both ends of the pump's range. Every other band takes the lock band's
+    curve shape scaled to its own centre."""
+    middle = COARSE_VTUNES[1]
+    mids = vco.band_table(header, netlist, vdd, use_bias, workdir / "bands",
+                          codes=range(BANDS), vtunes=(middle,))
+    centres = [mids[(code, middle)][0] for code in range(BANDS)]
+    band = min(range(BANDS), key=lambda code: abs(centres[code] - 24 * 100e6))
+    extra = tuple(v for v in FINE_VTUNES if v != middle)
     fine = vco.band_table(header, netlist, vdd, use_bias, workdir / "lock_band",
                           codes=(band,), vtunes=extra)
+    curve = np.array([centres[band] if v == middle else fine[(band, v)][0]
+                      for v in FINE_VTUNES])
+    ends = tuple(v for v in COARSE_VTUNES if v != middle)
+    neighbours = tuple(code for code in (band - 1, band + 1) if 0 <= code < BANDS)
+    sides = vco.band_table(header, netlist, vdd, use_bias, workdir / "neighbours",
+                           codes=neighbours, vtunes=ends)
 
-    # Bands off the fine grid are filled by the same straight lines the model draws
     table = []
     for code in range(BANDS):
         if code == band:
-            measured = {**{v: coarse[(code, v)][0] for v in COARSE_VTUNES},
-                        **{v: fine[(code, v)][0] for v in extra}}
-            table.append([float(measured[v]) for v in FINE_VTUNES])
+            table.append([float(f) for f in curve])
+        elif code in neighbours:
+            points = {middle: centres[code], **{v: sides[(code, v)][0] for v in ends}}
+            table.append([float(f) for f in np.interp(
+                FINE_VTUNES, COARSE_VTUNES, [points[v] for v in COARSE_VTUNES])])
         else:
-            table.append([float(f) for f in np.interp(FINE_VTUNES, COARSE_VTUNES, rows[code])])
+            table.append([float(f) for f in curve * centres[code] / centres[band]])
+    coarse = {(band, middle): mids[(band, middle)]}
 
     other = temp + DRIFT_STEP_C if temp < 75 else temp - DRIFT_STEP_C
     (workdir / "drift").mkdir(parents=True, exist_ok=True)
