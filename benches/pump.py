@@ -25,7 +25,9 @@ WIDE_LOW = (0.5,)
 WIDE_RAMP = (0.5, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 9.0)
 CYCLES_PER_STEP = 1
 ZERO_CYCLES = 6
-FORCED_CURRENT = 10e-6
+FORCED_CURRENT = 40e-6
+C1_NOMINAL = 160e-12
+PRESET_STOP = 12e-6
 
 
 class MeasureError(RuntimeError):
@@ -240,6 +242,44 @@ def pfd_run(header, netlist, vdd, use_bias, workdir):
     return table, errors, ref_rises, div_rises
 
 
+def gear_run(header, netlist, vdd, use_bias, workdir):
+    """Zero-error cycles with the pump in gear, on the edges of pfd_run."""
+    rises = [20e-9 + k * REF_PERIOD for k in range(ZERO_CYCLES + 1)]
+    stop = rises[-1] + REF_PERIOD
+    deck = deck_head("PFD and pump in gear at zero error", header, netlist)
+    deck += bias_text(use_bias, use_hold=False)
+    deck += "\n".join([
+        f"Vrefs refs 0 {clock_pwl(rises, vdd, stop)}",
+        f"Vdivs divs 0 {clock_pwl(rises, vdd, stop)}",
+        "* kit buffers as source impedance",
+        "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+        "Vpfd vdd vdd_pfd 0",
+        "Xpfd ref div 0 up upb dn dnb wide vdd_pfd 0 whirl_pfd",
+        "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
+        "Vcp vdd vdd_cp 0",
+        "Xcp up upb dn dnb vdd 0 vdd 0 0 iref vhold vt vdd_cp 0 whirl_cp",
+        "Vvt vt 0 0.85",
+        f".tran 5p {stop:.6e} 0 10p",
+        "",
+    ])
+    deck += control(["run", "wrdata gear.txt v(ref) i(Vvt) i(Vpfd) i(Vcp)"])
+    run(deck, workdir, "gear")
+    table = read_table(Path(workdir) / "gear.txt")
+    return gear_figures(table, len(rises), vdd)
+
+
+def gear_figures(table, count, vdd):
+    """Charge per cycle at zero error in gear, and PFD and pump power."""
+    time = column(table, "time")
+    ref_edges = crossings(time, column(table, "v(ref)"), vdd / 2)
+    if len(ref_edges) != count:
+        raise MeasureError(f"found {len(ref_edges)} reference edges in gear, expected {count}")
+    charge, power = zero_error_charge(time, column(table, "i(vvt)"), column(table, "i(vpfd)"),
+                                      column(table, "i(vcp)"), ref_edges, vdd)
+    return {"charge": charge, "power": power["i(vpfd)"] + power["i(vcp)"]}
+
+
 def pfd_figures(table, errors, ref_rises, div_rises, vdd):
     time = column(table, "time")
     half = vdd / 2
@@ -368,16 +408,18 @@ def forced_resistance(time, vt, rc, step_at):
         raise MeasureError("too few points to read the charging slope")
     slope = np.polyfit(time[late], vt[late], 1)[0]
     drop = np.mean(vt[late] - rc[late])
-    expected = FORCED_CURRENT / 50e-12
+    expected = FORCED_CURRENT / C1_NOMINAL
     if not (0.5 * expected < slope < 2 * expected) or drop <= 0 or c2 <= 0:
-        raise MeasureError("forced current did not charge the filter as a 40 pF load")
+        raise MeasureError("forced current did not charge the filter as a 160 pF load")
     return drop / (FORCED_CURRENT - c2 * slope)
 
 
 # ---- Preset ----------------------------------------------------------
 
 def preset_run(header, netlist, vdd, use_bias, use_hold, workdir):
-    stop = 4e-6
+    # The hold's follower charges 160 pF at about 40 uA, so the preset from
+    # 0 V takes several microseconds
+    stop = PRESET_STOP
     deck = deck_head("preset of vtune from zero", header, netlist)
     deck += bias_text(use_bias, use_hold)
     deck += "\n".join([
@@ -385,7 +427,7 @@ def preset_run(header, netlist, vdd, use_bias, use_hold, workdir):
         "Xlpf vt 0 vdd 0 whirl_lpf",
         "Xmon vt vt_lo vt_hi vdd 0 whirl_vtmon",
         ".ic v(vt)=0 v(xlpf.rc)=0",
-        f".tran 1n {stop:.3e} 0 5n",
+        f".tran 2n {stop:.3e} 0 10n",
         "",
     ])
     deck += control(["run", "wrdata preset.txt v(vt) v(vhold)"])
@@ -519,6 +561,7 @@ def main():
 
     currents = dc_currents(header, netlist, vdd, use_bias, use_hold, workdir)
     pfd = pfd_figures(*pfd_run(header, netlist, vdd, use_bias, workdir), vdd)
+    geared = gear_run(header, netlist, vdd, use_bias, workdir)
     lpf = lpf_run(header, netlist, vdd, workdir)
     preset = preset_run(header, netlist, vdd, use_bias, use_hold, workdir)
     monitor = vtmon_run(header, netlist, vdd, workdir)
@@ -548,6 +591,10 @@ def main():
         ("r1_gear_ratio", lpf["r1_gear"] / lpf["r1"]),
         ("charge_per_cycle_fc", pfd["charge"] * 1e15),
         ("static_offset_ps", pfd["charge"] / icp * 1e12),
+        ("gear_charge_per_cycle_fc", geared["charge"] * 1e15),
+        ("gear_static_offset_ps", geared["charge"] / pump["gear_up"] * 1e12),
+        ("gear_offset_step_ps", (geared["charge"] / pump["gear_up"] - pfd["charge"] / icp) * 1e12),
+        ("gear_pump_power_mw", geared["power"] * 1e3),
         ("wide_1ns_pos_high_pct", pfd["between"]["pos"]),
         ("wide_1ns_neg_high_pct", pfd["between"]["neg"]),
         ("wide_zero_error_high", pfd["zero_high"]),
