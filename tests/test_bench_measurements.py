@@ -384,7 +384,7 @@ def test_wide_figures_missing_step_raises(drop):
 
 # ---- Filter resistor -------------------------------------------------
 
-def filter_response(r1, c1=40e-12, c2=1.33e-12, step_at=5 * NS):
+def filter_response(r1, c1=160e-12, c2=1.33e-12, step_at=5 * NS):
     """vtune and the C1 node after a forced current step into R1-C1 parallel with C2."""
     time = np.concatenate((np.arange(0, step_at + 400 * PS, 2 * PS),
                            np.arange(step_at + 400 * PS, 3 * US, 2 * NS)))
@@ -397,13 +397,13 @@ def filter_response(r1, c1=40e-12, c2=1.33e-12, step_at=5 * NS):
     return time, vt, rc, step_at
 
 
-@pytest.mark.parametrize("r1", [19e3, 9.5e3])
+@pytest.mark.parametrize("r1", [4.75e3, 1.58e3])
 def test_forced_resistance(r1):
     assert pump.forced_resistance(*filter_response(r1)) == pytest.approx(r1, rel=2e-3)
 
 
 def test_forced_resistance_swapped_nodes_or_short_run_raise():
-    time, vt, rc, step_at = filter_response(19e3)
+    time, vt, rc, step_at = filter_response(4.75e3)
     with pytest.raises(pump.MeasureError):
         pump.forced_resistance(time, rc, vt, step_at)
     short = time < 1 * US
