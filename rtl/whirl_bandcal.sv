@@ -4,10 +4,11 @@
 
 module whirl_bandcal #(
     // The window is judged at the end of gear. The slow pole of the loop in
-    // gear has a time constant of about 33 cycles, so C1 has then settled to
-    // within 1 % of its pull-in. At 32 cycles it lay 0.13 V short, and the
-    // pump's proportional term held vtune past the window's edge.
-    parameter int CHECK_CYCLES = 160
+    // gear (R1 C1 / 3 = 0.25 us) has a time constant of about 25 cycles, so
+    // C1 has then settled to within 2 % of its pull-in. A check of 32 cycles
+    // once left vtune 0.13 V short, with the pump's proportional term holding
+    // it past the window's edge.
+    parameter int CHECK_CYCLES = 100
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -3,7 +3,7 @@
 // ======================================================================
 
 module whirl_ctrl #(
-    parameter int GEAR_CYCLES   = 160,
+    parameter int GEAR_CYCLES   = 100,
     parameter int ICP_STEP_UP   = 36,
     parameter int ICP_STEP_DOWN = 32
 ) (

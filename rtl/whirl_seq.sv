@@ -3,7 +3,7 @@
 // ======================================================================
 
 module whirl_seq #(
-    parameter int GEAR_CYCLES = 160
+    parameter int GEAR_CYCLES = 100
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -1118,8 +1118,20 @@ def test_crossing_vtune_needs_exactly_one_crossing():
 
 
 def test_run_ends_after_gear_and_window():
-    assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.6 * US)
+    assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.0 * US)
     assert loop.run_stop() - loop.gear_end() >= loop.WINDOW / loop.FREF
+
+
+def test_settling_run_steps_again_after_gear():
+    stimulus = loop.settling_stimulus()
+    assert stimulus.gear_off == pytest.approx(loop.gear_end())
+    assert stimulus.second_at - stimulus.gear_off == pytest.approx(loop.DROP_CYCLES / loop.FREF)
+    assert stimulus.stop - stimulus.second_at >= loop.WINDOW / loop.FREF
+    edges = loop.reference_pwl(1.8, stimulus.stop, stimulus.release, 200e-12,
+                               second_at=stimulus.second_at, second_step=100e-12).split()
+    rises = [float(t) for t, level in zip(edges[0::2], edges[1::2]) if float(level) == 0.0][1::2]
+    late = [rise for rise in rises if rise > stimulus.second_at + 1e-9]
+    assert (late[0] - 5e-9) % 10e-9 == pytest.approx(300e-12, abs=1e-15)
 
 
 # ======================================================================

@@ -56,6 +56,15 @@ def test_design_gear_count():
     assert gear_cycles(loops, starts, 2 * PS) == 160
 
 
+def test_design_gear_count_of_the_four_times_pump():
+    # code 01 (600 uA), R1 4.75 k, C1 160 pF, C2 with the shunt loads,
+    # the varactor branch, and gear at three times the current into R1 / 2.87
+    loops = [Loop(icp=600e-6, r1=4.75e3, c1=160e-12, c2=3.3e-12, kvco=kvco, r3=1021,
+                  c3=5.0e-12, gear_icp=3.0, gear_r1=0.348) for kvco in (85e6, 105e6)]
+    starts = [(offset, error) for offset in (-500 * PS, 300 * PS) for error in (-0.025, 0.025)]
+    assert gear_cycles(loops, starts, 2 * PS) == 100
+
+
 def test_gear_count_takes_the_worst_start_in_either_order(loop):
     # -25 mV leaves 1.75 ps at 160 cycles and +25 mV only 0.32 ps
     easy, hard = (-500 * PS, 0.025), (-500 * PS, -0.025)
