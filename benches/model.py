@@ -38,7 +38,7 @@ FORCED_CURRENT = pump.FORCED_CURRENT
 
 # controller runs
 ICP_CODE       = 1
-ICP_CODES      = (0, 1, 2, 3)  # every code that CTRL.icp accepts (whirl_regs)
+ICP_CODES      = (1,)          # whirl_ctrl runs code 01 whatever CTRL.icp holds
 HOLD_ERROR_V   = 0.025      # one tap step and the comparator offset
 LOCK_PS        = 5.0
 COLD_TIMEOUT_S = 60e-6

@@ -311,8 +311,15 @@ module whirl_ctrl #(
     logic       step_allowed;
     logic [1:0] icp_raised;
 
+    // The pump runs at code 01 and steps to code 00, whatever CTRL.icp
+    // holds: with four times the current, every other base code takes the
+    // loop bandwidth past 4 MHz at ff, and its step past 1.5 dB of peaking
+    // at ss (the model's linear loop at every window point).
+    logic [1:0] icp_limited;
+
     assign step_allowed = mode_track && !gear && valid;
-    assign icp_raised   = icp_base[0] ? {icp_base[1], 1'b0} : 2'b10;
+    assign icp_limited  = (icp_base == 2'b01) ? icp_base : 2'b01;
+    assign icp_raised   = 2'b00;
 
     always_ff @(posedge clk_div or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -325,7 +332,7 @@ module whirl_ctrl #(
                 icp_stepped <= 1'b1;
             else if (step_allowed && committed <= 6'(ICP_STEP_DOWN))
                 icp_stepped <= 1'b0;
-            icp <= icp_stepped ? icp_raised : icp_base;
+            icp <= icp_stepped ? icp_raised : icp_limited;
         end
     end
 

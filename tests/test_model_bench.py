@@ -125,7 +125,7 @@ def test_relock_cases_cover_both_signs_and_the_range():
 
 def test_loop_figures_pick_the_worst_point_of_every_code():
     params = Params.nominal()
-    figures = bench.loop_figures(params)
+    figures = bench.loop_figures(params, codes=(0, 1, 2, 3))
     points = [name for name in figures if name.startswith("bandwidth_") and name != "bandwidth_mhz"]
     assert {"bandwidth_low_mhz", "bandwidth_high_mhz", "bandwidth_low_code00_mhz",
             "bandwidth_high_code10_mhz"} <= set(points)
@@ -139,7 +139,7 @@ def test_loop_figures_pick_the_worst_point_of_every_code():
 def test_loop_figures_judge_only_the_codes_given():
     params = Params.nominal()
     one = bench.loop_figures(params, codes=(1,))
-    every = bench.loop_figures(params)
+    every = bench.loop_figures(params, codes=(0, 1, 2, 3))
     assert not any("_code" in name for name in one)
     assert every["peaking_db"] >= one["peaking_db"]
 
