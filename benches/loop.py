@@ -433,9 +433,9 @@ SETTLING = {
     "release_s": T_RELEASE,
     "tolerance_s": SETTLE_TOLERANCE,
     "settled_count": SETTLED_COUNT,
-    "definition": "time from release after which every reference-to-divided offset stays "
-                  "within tolerance_s of the settled value, the mean of the last "
-                  "settled_count offsets of the record, interpolated between edges",
+    "definition": "integral of the offset's distance from its settled value (the mean of "
+                  "the last settled_count offsets of the record) from the second step on, "
+                  "over the second step",
 }
 
 
@@ -525,7 +525,9 @@ def settled_before(times, offsets, at, what):
 def settling_figures(times, offsets, stimulus):
     """Offsets in and out of gear, the gear-drop step, and the second step's settling.
 
-    settle_us runs from the second step, which no gear change ends."""
+    settle_us is the integrated settling after the second step, which no
+    gear change ends; settle_band_us the last exit from the 5 ps band, which
+    jumps with the threshold where a slow tail grazes the band."""
     settled, departure = measure.lock_error(offsets, window=WINDOW, settle=SETTLED_COUNT)
     in_gear = settled_before(times, offsets, stimulus.gear_off, "the gear drop")
     free = settled_before(times, offsets, stimulus.second_at, "the second step")
@@ -536,8 +538,10 @@ def settling_figures(times, offsets, stimulus):
         "free_offset_ps": free * 1e12,
         "gear_step_ps": (free - in_gear) * 1e12,
     }
+    found["settle_us"] = measure.integrated_settling(
+        times, offsets, stimulus.second_at, stimulus.second_step, settled) * 1e6
     for name, start, stop in (("settle_first_us", stimulus.release, stimulus.gear_off),
-                              ("settle_us", stimulus.second_at, stimulus.stop)):
+                              ("settle_band_us", stimulus.second_at, stimulus.stop)):
         span = (times > start) & (times <= stop)
         level = in_gear if stop == stimulus.gear_off else settled
         try:

@@ -837,14 +837,16 @@ def model_step(params, band, vt_code, residual, settling):
 
 
 def settle_from(times, offsets, settling):
-    """Settling time (s) from the second step (from release without one), by the
-    loop bench's definition."""
-    start = settling.get("second_at_s", settling["release_s"])
+    """Settling time (s) by the loop bench's definition: integrated after the
+    second step where there is one, otherwise the last exit from the band
+    after release."""
     settled = float(np.mean(offsets[-settling["settled_count"]:]))
-    span = times > start
     try:
-        return measure.settling_time(times[span], offsets[span], settling["tolerance_s"],
-                                     settled) - start
+        if "second_at_s" in settling:
+            return measure.integrated_settling(times, offsets, settling["second_at_s"],
+                                               settling["second_step_s"], settled)
+        return measure.settling_time(times, offsets, settling["tolerance_s"], settled) \
+            - settling["release_s"]
     except measure.MeasureError as exc:
         raise BenchError(f"model loop does not settle: {exc}") from exc
 

@@ -429,3 +429,28 @@ def test_correction_garbled_input_raises():
         measure.correction_ok([50 * PS], None, 1)
     with pytest.raises(MeasureError, match="gain_sign"):
         measure.correction_ok([50 * PS], 1e-3, 0)
+
+
+# ---- Integrated settling --------------------------------------------
+
+def test_integrated_settling_of_an_exponential():
+    times = np.arange(0, 5e-6, 10e-9)
+    step, tau, settled = 100e-12, 0.3e-6, 8e-12
+    offsets = settled - step * np.exp(-(times - 1e-6) / tau)
+    offsets[times <= 1e-6] = settled
+    found = measure.integrated_settling(times, offsets, 1e-6, step, settled)
+    assert found == pytest.approx(tau, rel=0.02)
+    assert measure.integrated_settling(times, offsets, 1e-6, -step, settled) == found
+    assert measure.integrated_settling(times, offsets, 1e-6, step / 2, settled) == \
+        pytest.approx(2 * tau, rel=0.02)
+
+
+def test_integrated_settling_garbled_or_short():
+    times = np.arange(0, 1e-6, 10e-9)
+    offsets = np.zeros_like(times)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_settling(times, offsets, 0.99e-6, 1e-10, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_settling(times, np.where(times > 5e-7, np.nan, 0.0), 0.0, 1e-10, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_settling(times, offsets, 0.0, 0.0, 0.0)

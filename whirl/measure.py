@@ -219,6 +219,26 @@ def settling_time(times, offsets, tolerance, settled):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
+def integrated_settling(times, offsets, start, step, settled):
+    """Settling time as the integrated absolute error after a step, over the step.
+
+    An error that decays as step exp(-t / tau) gives tau. Unlike a band
+    crossing, the figure does not jump when a slow tail just touches the band."""
+    times, offsets = _signal(times, offsets, ("times", "offsets"))
+    start, step, settled = (_scalar(value, name) for value, name in
+                            ((start, "start"), (step, "step"), (settled, "settled")))
+    if step == 0:
+        raise MeasureError("step must not be zero")
+    after = times > start
+    if after.sum() < 3:
+        raise MeasureError(f"{after.sum()} offsets after the step at {start:.4g} s")
+    # the first comparison's error is held back to the step
+    error = np.abs(offsets[after] - settled)
+    span = np.concatenate(([0.0], times[after] - start))
+    error = np.concatenate((error[:1], error))
+    return float(np.trapezoid(error, span) / abs(step))
+
+
 def division_counts(vco_edges, div_edges):
     """VCO periods in every divided period, as fractions of a VCO period.
 
