@@ -743,7 +743,7 @@ def report(take, model, workdir, started):
     print("# power_mw, count_ok and correction_ok from the ten-cycle run on transistors")
     show(take("ten-cycle run")["figures"])
     try:
-        params, _ = take("model fit")
+        params, fitted = take("model fit")
         found = settling["figures"]
         free, gear = model.charges_from_offsets(params, found["gear_offset_ps"] * 1e-12,
                                                 found["free_offset_ps"] * 1e-12)
@@ -759,6 +759,7 @@ def report(take, model, workdir, started):
     print("# model_settle_us from the model after the settling run's second step, with the")
     print("# static charges that put its settled offsets where the settling run's are")
     show({"model_settle_us": model_settle, "settle_error_pct": error,
+          "model_pump_gain": fitted["pump_gain"],
           "model_static_charge_fc": free * 1e15,
           "model_gear_static_charge_fc": gear * 1e15,
           "model_gear_offset_ps": settled_before(times, offsets, stimulus.gear_off,
