@@ -4,17 +4,19 @@
 # ======================================================================
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from whirl import measure  # noqa: E402
+from whirl import measure, stepping  # noqa: E402
 from whirl.corners import setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BENCH_CELLS = {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"}
 
 TANK_PEAK = 0.4           # V, sine around vdd on each tank node
 TANK_SOURCE = 100         # ohm, tank output impedance
@@ -24,6 +26,7 @@ LOCK_GHZ = 2.4
 RATIO = 24
 PERIODS_AFTER_RESET = 4
 PERIOD_TOLERANCE = 0.25   # input periods a divided period may differ by
+REF_WINDOW = (0.3e-9, 2.0e-9)  # fine steps from the start of a reference ramp
 
 # ---- Loads -------------------------------------------------------------
 # stated equivalents for the blocks outside this bench
@@ -51,10 +54,35 @@ def pulse_train(rises, width, edge, high):
     return points
 
 
-def header_lines(header, netlist, title):
+def kit_library():
     if "PDK_ROOT" not in os.environ:
         raise SimulationError("PDK_ROOT is not set, so the kit cells cannot be found")
-    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    return Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+
+
+def kit_subset(library_text, names):
+    """The .subckt blocks of the named kit cells, in library order."""
+    kept, keep, found = [], False, set()
+    for line in library_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            keep = words[1] in names
+            if keep:
+                found.add(words[1])
+        if keep:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            keep = False
+    missing = sorted(set(names) - found)
+    if missing:
+        raise SimulationError(f"kit cells not in the library: {', '.join(missing)}")
+    return "\n".join(kept) + "\n"
+
+
+def header_lines(paths, title):
+    """Corner, cells and kit cells: paths is (header, netlist) or (header, netlist, kit)."""
+    header, netlist, *kit = paths
+    kit = kit[0] if kit else kit_library()
     return [f"* {title}", f".include {header}", f".include {netlist}",
             f".include {kit}", ".options method=trap"]
 
@@ -64,9 +92,11 @@ def reference_wave(rises, edge, vdd):
     return pulse_train(rises, REF_PERIOD / 2 - edge, edge, vdd)
 
 
-def chain_deck(paths, vdd, freq, ref_points, sync_rises, tstop, table):
-    """Both tank buffers, the /2, the /12 and the reference buffer."""
-    lines = header_lines(*paths, f"divider chain at {freq / 1e9:.3f} GHz")
+def chain_deck(paths, vdd, freq, ref_points, sync_rises, tstop, table, fine=None):
+    """Both tank buffers, the /2, the /12 and the reference buffer.
+
+    fine=None steps the run exactly, else it is coarse outside the given windows."""
+    lines = header_lines(paths, f"divider chain at {freq / 1e9:.3f} GHz")
     lines += [
         "Vbuf vbuf 0 {vdd}",
         "Vd2 vd2 0 {vdd}",
@@ -98,11 +128,11 @@ def chain_deck(paths, vdd, freq, ref_points, sync_rises, tstop, table):
         f"Vsync syncb 0 {pwl([(t, vdd - v) for t, v in pulse_train(sync_rises, 2e-9, 50e-12, vdd)])}",
         "Xsync syncb 0 0 vaux vaux sync sky130_fd_sc_hd__inv_2",
         "",
-        f".tran {1 / (50 * freq):.4e} {tstop:.4e}",
+        stepping.tran_line(freq, tstop, fine),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *stepping.run_lines(tstop, fine),
         f"wrdata {table} v(refin) v(refo) v(sync) v(div) v(rst2) v(clkp) "
         "vbuf#branch vd2#branch vd12#branch",
         ".endc",
@@ -111,12 +141,12 @@ def chain_deck(paths, vdd, freq, ref_points, sync_rises, tstop, table):
     return "\n".join(lines) + "\n"
 
 
-def div12_deck(paths, vdd, freq, tstop, table):
+def div12_deck(paths, vdd, freq, tstop, table, fine=None):
     """The /12 alone, clocked from a kit inverter."""
     period = 1 / freq
     edge = 30e-12
     high = period / 2 - edge
-    lines = header_lines(*paths, f"divide-by-12 alone at {freq / 1e9:.3f} GHz")
+    lines = header_lines(paths, f"divide-by-12 alone at {freq / 1e9:.3f} GHz")
     lines += [
         "Vd12 vd12 0 {vdd}",
         "Vaux vaux 0 {vdd}",
@@ -132,11 +162,11 @@ def div12_deck(paths, vdd, freq, tstop, table):
         "Xrefo refb 0 0 vaux vaux refo sky130_fd_sc_hd__inv_2",
         f"Vsync syncb 0 {pwl([(t, vdd - v) for t, v in pulse_train([1.2e-9], 0.6e-9, 50e-12, vdd)])}",
         "Xsync syncb 0 0 vaux vaux sync sky130_fd_sc_hd__inv_2",
-        f".tran {period / 50:.4e} {tstop:.4e}",
+        stepping.tran_line(freq, tstop, fine),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "run",
+        *stepping.run_lines(tstop, fine),
         f"wrdata {table} v(div) v(rst2) v(clk)",
         ".endc",
         ".end",
@@ -183,15 +213,23 @@ class Bench:
     def __init__(self, corner, workdir, temp=None, vdd=None):
         self.workdir = Path(workdir).resolve()
         header, netlist, self.vdd, _ = setup(corner, self.workdir, temp, vdd)
-        self.paths = (header, netlist)
+        # Only the kit cells in use are included, since parsing the whole
+        # library costs about 0.3 s a run.
+        names = set(re.findall(r"sky130_fd_sc_hd__\w+", Path(netlist).read_text())) | BENCH_CELLS
+        kit = self.workdir / "kit_cells.spice"
+        kit.write_text(kit_subset(kit_library().read_text(), names))
+        self.paths = (header, netlist, kit)
         self.runs = 0
 
-    def simulate(self, deck, name):
+    def simulate(self, deck, name, stop=None):
         self.runs += 1
         run(deck, self.workdir, name)
-        return read_table(self.workdir / f"{name}.txt")
+        table = read_table(self.workdir / f"{name}.txt")
+        if stop is not None:
+            stepping.check_end(table, stop, name)
+        return table
 
-    def chain(self, freq, name):
+    def chain(self, freq, name, fine=None):
         """Realign at 4 ns, then run long enough for the divided periods."""
         # The first reference edge clears whatever retimer state the operating
         # point left. The tank buffers need a few nanoseconds to settle from
@@ -201,16 +239,16 @@ class Bench:
         tstop = 4.5e-9 + (PERIODS_AFTER_RESET + 1.2) * RATIO / freq
         deck = chain_deck(self.paths, self.vdd, freq,
                           reference_wave(ref_rises, 200e-12, self.vdd),
-                          [3.2e-9], tstop, f"{name}.txt")
-        table = self.simulate(deck, name)
+                          [3.2e-9], tstop, f"{name}.txt", fine)
+        table = self.simulate(deck, name, tstop)
         ok, edges = divides_exactly(table["time"], table["v(div)"], table["v(rst2)"],
                                     self.vdd, 1 / freq, RATIO)
         return ok, edges, table
 
-    def div12(self, freq, name):
+    def div12(self, freq, name, fine=None):
         tstop = 2.5e-9 + (PERIODS_AFTER_RESET + 2.4) * 12 / freq
-        deck = div12_deck(self.paths, self.vdd, freq, tstop, f"{name}.txt")
-        table = self.simulate(deck, name)
+        deck = div12_deck(self.paths, self.vdd, freq, tstop, f"{name}.txt", fine)
+        table = self.simulate(deck, name, tstop)
         # The clock runs through the release here, so the first period is
         # left out and only the steady division is judged.
         ok, _ = divides_exactly(table["time"], table["v(div)"], table["v(rst2)"],
@@ -241,6 +279,40 @@ def highest_passing(check, start, coarse, fine, top):
     return good
 
 
+def confirmed_highest(estimate, check, start, coarse, fine, top):
+    """The limit on the fine grid, bracketed by estimates and settled by exact checks.
+
+    The estimates bisect to twice the fine step and take start as passing.
+    The exact checks then walk from the middle of that bracket until a pass
+    lies next to a failure, so the answer is the one that exact checks alone
+    would give wherever the estimate erred."""
+    verdicts = {}
+
+    def grid(freq):
+        return start + round((freq - start) / fine) * fine
+
+    def exact(freq):
+        key = round((freq - start) / fine)
+        if key not in verdicts:
+            verdicts[key] = check(freq)
+        return verdicts[key]
+
+    low = highest_passing(lambda freq: freq <= start + fine / 2 or estimate(freq),
+                          start, coarse, 2 * fine, top)
+    good = grid(low + fine)
+    while not exact(good):
+        if good <= start + fine / 2:
+            raise SimulationError(f"fails already at the lowest frequency, {start / 1e9:.2f} GHz")
+        good = grid(good - fine)
+    while True:
+        higher = grid(good + fine)
+        if higher > top + 1e-3:
+            raise SimulationError(f"still dividing at the top of the sweep, {top / 1e9:.2f} GHz")
+        if not exact(higher):
+            return good
+        good = higher
+
+
 def realignment(bench, phases=12):
     """Residual of the first divided edge after release, over tank phases."""
     freq = LOCK_GHZ * 1e9
@@ -258,8 +330,9 @@ def realignment(bench, phases=12):
     tstop = start + phases * event + period
     deck = chain_deck(bench.paths, bench.vdd, freq,
                       reference_wave(ref_rises, 1e-9, bench.vdd),
-                      sync_rises, tstop, "realign.txt")
-    table = bench.simulate(deck, "realign")
+                      sync_rises, tstop, "realign.txt",
+                      stepping.around(ref_rises, *REF_WINDOW))
+    table = bench.simulate(deck, "realign", tstop)
     time, vdd = table["time"], bench.vdd
     ref_edges = crossings(time, table["v(refo)"], vdd / 2)
     in_edges = crossings(time, table["v(refin)"], vdd / 2)
@@ -309,9 +382,11 @@ def timeout(bench):
                   (5.5e-9, vdd), (5.5e-9 + edge, 0.0),
                   (ref_back, 0.0), (ref_back + edge, vdd)]
     tstop = second_sync + 72e-9
+    # Coarse throughout: the figures are read to 0.1 ns, and the coarse step
+    # moves them by about 12 ps.
     deck = chain_deck(bench.paths, vdd, freq, ref_points, [first_sync, second_sync],
-                      tstop, "timeout.txt")
-    table = bench.simulate(deck, "timeout")
+                      tstop, "timeout.txt", fine=())
+    table = bench.simulate(deck, "timeout", tstop)
     return timeout_releases(table["time"], table["v(sync)"], table["v(rst2)"],
                             table["v(div)"], vdd, 1 / freq, RATIO, [ref_back, tstop])
 
@@ -393,22 +468,32 @@ def main():
         raise SimulationError(f"the chain does not divide by {RATIO} at {LOCK_GHZ} GHz")
     power = power_mw(table, bench.vdd, edges, PERIODS_AFTER_RESET)
 
-    # chain speed
-    verdicts = {round(LOCK_GHZ * 1e2): True}
+    # chain speed, estimated by coarse runs and confirmed by exact ones
+    exact = {round(LOCK_GHZ * 1e2): True}
 
-    def chain_ok(freq):
+    def chain_exact(freq):
         key = round(freq / 1e7)
-        if key not in verdicts:
-            verdicts[key] = bench.chain(freq, f"chain_{freq / 1e9:.2f}")[0]
-        return verdicts[key]
+        if key not in exact:
+            exact[key] = bench.chain(freq, f"chain_{freq / 1e9:.2f}")[0]
+        return exact[key]
 
-    max_chain = highest_passing(chain_ok, LOCK_GHZ * 1e9, 1.6e9, 0.1e9, 10e9)
+    def chain_estimate(freq):
+        key = round(freq / 1e7)
+        if key in exact:
+            return exact[key]
+        return bench.chain(freq, f"chain_coarse_{freq / 1e9:.2f}", fine=())[0]
+
+    max_chain = confirmed_highest(chain_estimate, chain_exact, LOCK_GHZ * 1e9,
+                                  1.6e9, 0.1e9, 10e9)
 
     # /12 alone
-    def div12_ok(freq):
+    def div12_exact(freq):
         return bench.div12(freq, f"div12_{freq / 1e9:.2f}")
 
-    max_div12 = highest_passing(div12_ok, 1.2e9, 0.8e9, 0.1e9, 6e9)
+    def div12_estimate(freq):
+        return bench.div12(freq, f"div12_coarse_{freq / 1e9:.2f}", fine=())
+
+    max_div12 = confirmed_highest(div12_estimate, div12_exact, 1.2e9, 0.8e9, 0.1e9, 6e9)
 
     residuals, ref_delay = realignment(bench, args.phases)
     worst = worst_residual(residuals)

@@ -14,13 +14,17 @@ sys.path.insert(0, str(BENCHES.parent))
 sys.path.insert(0, str(BENCHES))
 
 import divider                                   # noqa: E402
+from whirl import stepping                       # noqa: E402
 from whirl.spice import SimulationError          # noqa: E402
 
 TANK_PHASES = 12
 STANDARD_LEADS = (0.6e-9, 3.1e-9, 5.6e-9, 8.1e-9)
 SHORT_LEADS = (0.3e-9, 0.2e-9, 0.1e-9, 0.05e-9)
-EVENT = 3 * divider.REF_PERIOD
+EVENT = 3 * divider.REF_PERIOD          # a late sync may be released one edge later
+EARLY_EVENT = 2 * divider.REF_PERIOD
 START = 10e-9
+CLEARING_EDGE = 0.5e-9                   # clears the retimer state of the operating point
+SYNC_WINDOW = (-0.3e-9, 0.8e-9)          # fine steps around each sync
 SWITCH_LOAD = 10e-15      # one pump switch gate and its route, stated equivalent
 PAIR_SLACK = 1e-9         # longest on-time after the later output rises
 QUIET = 50e-12            # the PFD must be idle this long before the first pair
@@ -30,6 +34,8 @@ LATE_MARGINS = (0.0, 5e-12, 20e-12, 60e-12)
 LATE_PHASES = (0, 4, 8)
 MISSED = ((0, 0.0), (6, 0.0), (3, -20e-12))  # (tank phase, lead below the last one missed)
 MOVED = 20e-12            # a first comparison moved this far took another tank edge
+STEPS = {"exact": lambda cases, rises: None, "coarse": lambda cases, rises: (),
+         "windowed": lambda cases, rises: fine_windows(cases, rises)}
 VECTORS = "v(refo) v(sync) v(div) v(rst2) v(up) v(dn) v(xpfd.rstb)"
 
 
@@ -38,25 +44,53 @@ VECTORS = "v(refo) v(sync) v(div) v(rst2) v(up) v(dn) v(xpfd.rstb)"
 # ----------------------------------------------------------------------
 
 def windows(phases=TANK_PHASES, late=()):
-    """(releasing edge, sync lead) of every realignment, three reference edges apart."""
+    """(releasing edge, sync lead) of every realignment.
+
+    The early realignments are two reference edges apart and the late ones
+    three, since a late sync may be released on the edge after its own."""
     period = 1 / (divider.LOCK_GHZ * 1e9)
-    cases = [(index, STANDARD_LEADS[index % len(STANDARD_LEADS)]) for index in range(phases)]
-    cases += [(3 * index, lead) for index, lead in enumerate(SHORT_LEADS)]
-    cases += list(late)
-    return [(START + number * EVENT + phase * period / phases, lead)
-            for number, (phase, lead) in enumerate(cases)]
+    early = [(index, STANDARD_LEADS[index % len(STANDARD_LEADS)]) for index in range(phases)]
+    early += [(3 * index, lead) for index, lead in enumerate(SHORT_LEADS)]
+    cases, start = [], START
+    for number, (phase, lead) in enumerate(early + list(late)):
+        cases.append((start + phase * period / phases, lead))
+        start += EARLY_EVENT if number < len(early) else EVENT
+    return cases
 
 
-def clear_deck(bench, cases, stop=None, name="clear"):
-    """The divider bench's chain with whirl_pfd on its ref, div and rst2."""
-    ref_rises, sync_rises = [0.5e-9], []
-    for release, lead in cases:
-        ref_rises += [release + k * divider.REF_PERIOD for k in range(3)]
-        sync_rises.append(release - lead)
+def reference_edges(cases, stop):
+    """Reference ramps of every realignment, up to the next one or the stop time."""
+    rises = []
+    for index, (release, _) in enumerate(cases):
+        end = cases[index + 1][0] if index + 1 < len(cases) else stop
+        rises.append([release + k * divider.REF_PERIOD
+                      for k in range(3) if release + k * divider.REF_PERIOD < end - 1e-9])
+    return rises
+
+
+def fine_windows(cases, rises):
+    """Fine steps around the clearing edge, every sync and every reference ramp."""
+    spans = stepping.around([CLEARING_EDGE], *divider.REF_WINDOW)
+    spans += stepping.around([release - lead for release, lead in cases], *SYNC_WINDOW)
+    spans += stepping.around([edge for edges in rises for edge in edges], *divider.REF_WINDOW)
+    return spans
+
+
+def clear_deck(bench, cases, stop=None, name="clear", step="exact"):
+    """The divider bench's chain with whirl_pfd on its ref, div and rst2.
+
+    step is exact, coarse, or windowed (coarse between the windows of
+    fine_windows)."""
+    if step not in STEPS:
+        raise SimulationError(f"unknown step {step!r}")
     stop = stop or cases[-1][0] + EVENT
+    rises = reference_edges(cases, stop)
+    ref_rises = [CLEARING_EDGE] + [edge for edges in rises for edge in edges]
+    sync_rises = [release - lead for release, lead in cases]
     deck = divider.chain_deck(bench.paths, bench.vdd, divider.LOCK_GHZ * 1e9,
                               divider.reference_wave(ref_rises, 1e-9, bench.vdd),
-                              sync_rises, stop, f"{name}.txt")
+                              sync_rises, stop, f"{name}.txt",
+                              STEPS[step](cases, rises))
     anchor = f"Cref refo 0 {divider.REF_LOAD:.3e}\n"
     wrdata = f"wrdata {name}.txt v(refin) v(refo) v(sync) v(div) v(rst2) v(clkp) " \
              "vbuf#branch vd2#branch vd12#branch"
@@ -87,10 +121,10 @@ def late_cases(taken, missed):
 # Latest sync
 # ----------------------------------------------------------------------
 
-def edge_takes(bench, lead, name):
+def edge_takes(bench, lead, name, step="exact"):
     """True when the reference edge at START releases a sync of this lead."""
     stop = START + divider.REF_PERIOD / 2
-    table = bench.simulate(clear_deck(bench, [(START, lead)], stop, name), name)
+    table = bench.simulate(clear_deck(bench, [(START, lead)], stop, name, step), name, stop)
     time, half = table["time"], bench.vdd / 2
     refs = divider.crossings(time, table["v(refo)"], half)
     edge = refs[refs > START]
@@ -100,10 +134,14 @@ def edge_takes(bench, lead, name):
     return bool(np.any(falls > edge[0]))
 
 
-def latest_sync(takes):
-    """Bisect the sync lead: (least lead taken, greatest lead missed)."""
+def latest_sync(takes, bracket_takes=None):
+    """Bisect the sync lead: (least lead taken, greatest lead missed).
+
+    bracket_takes, if given, checks the two ends of the bracket, which lie
+    hundreds of picoseconds from the edge and need no exact step."""
+    bracket_takes = bracket_takes or takes
     missed, taken = LATE_BRACKET
-    if takes(missed, "lead_missed") or not takes(taken, "lead_taken"):
+    if bracket_takes(missed, "lead_missed") or not bracket_takes(taken, "lead_taken"):
         raise SimulationError("the releasing edge is not inside the bracket of sync leads")
     for step in range(LATE_STEPS):
         middle = (missed + taken) / 2
@@ -246,10 +284,15 @@ def main():
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
     bench = divider.Bench(args.corner, args.dir)
-    taken, missed = latest_sync(lambda lead, name: edge_takes(bench, lead, name))
+
+    # The bisection keeps the exact step: windowed runs put the least lead
+    # taken 1.5 ps lower, and the late figures follow that lead.
+    taken, missed = latest_sync(lambda lead, name: edge_takes(bench, lead, name),
+                                lambda lead, name: edge_takes(bench, lead, name, "coarse"))
     late = late_cases(taken, missed)
     cases = windows(late=late)
-    table = bench.simulate(clear_deck(bench, cases), "clear")
+    stop = cases[-1][0] + EVENT
+    table = bench.simulate(clear_deck(bench, cases, stop, step="windowed"), "clear", stop)
     records = judge(table, cases, bench.vdd)
     count = len(cases) - len(late)
     early, late_records = records[:count], records[count:]

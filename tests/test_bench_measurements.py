@@ -131,6 +131,34 @@ def test_divides_exactly_without_release_or_with_garbage():
         divider.divides_exactly(time, garbled(div, 20), rst2, VDD, T_VCO, 24)
 
 
+# ---- Kit cells -------------------------------------------------------
+
+KIT = """* library
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+.ends
+"""
+
+
+def test_kit_subset_keeps_only_the_named_cells():
+    text = divider.kit_subset(KIT, {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1"})
+    assert text.count(".subckt") == 2 and text.count(".ends") == 2
+    assert "inv_1" not in text
+    assert "X1 Y A VPWR VPB" in text
+
+
+def test_kit_subset_missing_cell_raises():
+    with pytest.raises(SimulationError, match="inv_4"):
+        divider.kit_subset(KIT, {"sky130_fd_sc_hd__inv_4"})
+
+
 # ---- Frequency search ------------------------------------------------
 
 def test_highest_passing_finds_the_limit_on_the_fine_grid():
@@ -147,6 +175,32 @@ def test_highest_passing_refuses_an_open_search():
         divider.highest_passing(lambda f: False, 2.4e9, 1.6e9, 0.1e9, 10e9)
     with pytest.raises(SimulationError, match="top"):
         divider.highest_passing(lambda f: True, 2.4e9, 1.6e9, 0.1e9, 10e9)
+
+
+def test_confirmed_highest_corrects_a_biased_estimate():
+    for limit in (6.25e9, 5.65e9, 5.95e9):
+        calls = []
+
+        def exact(freq):
+            calls.append(freq)
+            return freq <= 5.93e9
+
+        found = divider.confirmed_highest(lambda f: f <= limit, exact, 2.4e9, 1.6e9, 0.1e9, 10e9)
+        assert found == pytest.approx(5.9e9, abs=1e6)
+        assert min(abs(f - 5.9e9) for f in calls) < 1e6
+        assert min(abs(f - 6.0e9) for f in calls) < 1e6
+        assert len({round(f / 1e6) for f in calls}) == len(calls)
+    calls = []
+    divider.confirmed_highest(lambda f: f <= 5.95e9, lambda f: calls.append(f) or f <= 5.93e9,
+                              2.4e9, 1.6e9, 0.1e9, 10e9)
+    assert len(calls) == 2
+
+
+def test_confirmed_highest_refuses_an_open_search():
+    with pytest.raises(SimulationError, match="lowest"):
+        divider.confirmed_highest(lambda f: f <= 3e9, lambda f: False, 2.4e9, 1.6e9, 0.1e9, 10e9)
+    with pytest.raises(SimulationError, match="top"):
+        divider.confirmed_highest(lambda f: f <= 9.95e9, lambda f: True, 2.4e9, 1.6e9, 0.1e9, 10e9)
 
 
 # ---- Realignment and reference buffer --------------------------------

@@ -117,3 +117,38 @@ def test_latest_sync_bisects_to_the_edge():
 def test_latest_sync_needs_the_edge_inside_its_bracket():
     with pytest.raises(SimulationError):
         bench.latest_sync(lambda lead, name: True)
+
+
+def test_latest_sync_checks_the_bracket_with_its_own_runs():
+    bracket, steps = [], []
+    taken, missed = bench.latest_sync(lambda lead, name: steps.append(name) or lead >= -0.627e-9,
+                                      lambda lead, name: bracket.append(name) or lead >= -0.627e-9)
+    assert bracket == ["lead_missed", "lead_taken"]
+    assert len(steps) == bench.LATE_STEPS
+    assert missed < -0.627e-9 <= taken
+
+
+def test_clear_deck_refuses_an_unknown_step():
+    with pytest.raises(SimulationError):
+        bench.clear_deck(None, CASES, step="fast")
+
+
+def test_layout_keeps_the_tank_phase():
+    period = 1 / 2.4e9
+    late = [(0, -0.6e-9), (4, -0.6e-9), (8, -0.6e-9)]
+    cases = bench.windows(late=late)
+    early = len(cases) - len(late)
+    starts = [bench.START + min(number, early) * bench.EARLY_EVENT
+              + max(number - early, 0) * bench.EVENT for number in range(len(cases))]
+    offsets = [(release - start) / period for (release, _), start in zip(cases, starts)]
+    assert all(-1e-6 < offset < 1 for offset in offsets)
+    assert offsets[early + 1] == pytest.approx(4 / 12)
+    for spacing in (bench.EARLY_EVENT, bench.EVENT):
+        assert abs(spacing / period - round(spacing / period)) < 1e-6
+
+
+def test_reference_edges_stop_before_the_next_realignment():
+    cases = [(10e-9, 0.6e-9), (30e-9, 0.6e-9)]
+    rises = bench.reference_edges(cases, 60e-9)
+    assert rises[0] == pytest.approx([10e-9, 20e-9])
+    assert rises[1] == pytest.approx([30e-9, 40e-9, 50e-9])
