@@ -296,9 +296,9 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
 # Behavioural oscillator and dividers
 # ----------------------------------------------------------------------
 
-# whirl_vtdac sections the stand-in keeps as drawn; the code drivers and the
-# tap selector go, and the follower reads the selected tap of the ladder
-HOLD_KEPT = ("Tap ladder", "Bias", "Preset buffer", "Comparator", "Wire loads")
+# whirl_vtdac sections the stand-in leaves out; every other section is kept
+# as drawn, and the follower reads the selected tap of the ladder
+HOLD_DROPPED = ("Code drivers", "Tap selector")
 HOLD_WIRES_KEPT = ("Cwsel", "Cwvh", "Cwvt", "Cwva")
 
 
@@ -324,14 +324,15 @@ def hold_stand_in(netlist, code):
             sections[name] = []
         elif name is not None:
             sections[name].append(line)
-    missing = [name for name in HOLD_KEPT + ("Tap selector",) if name not in sections]
+    missing = [name for name in HOLD_DROPPED + ("Tap ladder", "Wire loads")
+               if name not in sections]
     if missing:
         raise BenchError(f"whirl_vtdac has no section {', '.join(missing)}")
     if not 0 <= code < TAP_COUNT:
         raise BenchError(f"vt_code {code} is outside 0 to {TAP_COUNT - 1}")
     tap = f"t{code}"
     kept = []
-    for name in HOLD_KEPT:
+    for name in (name for name in sections if name not in HOLD_DROPPED):
         for line in sections[name]:
             words = line.split()
             if name == "Wire loads" and words and not line.startswith("*") \
