@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ======================================================================
-# hold.py  Tune-voltage hold bench: taps, comparator and hold
+# hold.py  Tune-voltage hold bench: taps, comparator, hold, preset
 # ======================================================================
 import argparse
 import os
@@ -24,10 +24,14 @@ LADDER_UNITS = 126
 TAP_BASE = 28                # units below tap 0
 
 SUPPLY_CODE = 32
+TAP_DWELL = 250e-9           # each code of the staircase, read 2 ns before its end
+TAP_READ = 2e-9
+SUPPLY_READ = 50e-9          # supply current averaged over the end of code 32's dwell
+
 COMPARE_CODES = (0, 32, 63)
-RAMP_SPAN = 0.04             # either side of the ideal tap
-RAMP_TIME = 40e-6            # each direction, 2 mV/us
-RAMP_START = 5e-6
+RAMP_SPAN = 0.012            # either side of the held tap, beyond offset and half hysteresis
+RAMP_TIME = 12e-6            # each direction, 2 mV/us
+RAMP_SETTLE = 2e-6
 
 STEP_CODES = (0, 1, 31, 32, 63, 62, 0, 2)   # settling judged at every second change
 STEP_TIME = 1e-6
@@ -36,14 +40,21 @@ SETTLE_INDICES = (1, 3, 5)
 DECISION_INDEX = 7           # 0 to 2 passes vtune, set halfway between the two taps
 
 HOLD_CODES = (0, 63)
+SAMPLE_HOLD_CODE = 63        # the larger departure at every corner
 HOLD_START = 0.04            # vtune away from the tap, towards mid-rail
 PRESET_AT = 0.5e-6
 HOLD_TIME = 30e-6
 HOLD_MIN = 20e-6
+SAMPLE_HOLD_TIME = 12e-6     # about twelve time constants of the redesigned filter
+SAMPLE_HOLD_MIN = 10e-6
 HOLD_WINDOW = 2e-6           # end of the hold that is judged
 HELD_WINDOW = 0.2e-6         # vhold read this long, ending 50 ns before the preset closes
 HELD_GUARD = 50e-9
 SETTLE_BAND = 1e-3
+
+PRESET_CODES = (0, 32, 63)
+PRESET_BAND = 5e-3
+PRESET_TIME = 8e-6           # after the preset closes
 
 ICP_CODE = 1
 
@@ -79,45 +90,29 @@ def tap_figures(vhold, vdd):
     }
 
 
-def parse_taps(log_text):
-    """vhold of every code from the 'tap CODE VALUE' lines of the tap run."""
-    found = {}
-    for line in log_text.splitlines():
-        words = line.split()
-        if len(words) != 3 or words[0] != "tap":
-            continue
-        try:
-            code, value = int(words[1]), float(words[2])
-        except ValueError as exc:
-            raise MeasureError(f"unreadable tap line {line!r}") from exc
-        if code in found:
-            raise MeasureError(f"tap {code} printed twice")
-        found[code] = value
-    missing = [code for code in range(TAPS) if code not in found]
-    if missing:
-        raise MeasureError(f"no vhold for codes {missing[:8]}")
-    extra = sorted(set(found) - set(range(TAPS)))
-    if extra:
-        raise MeasureError(f"codes outside 0 to {TAPS - 1}: {extra}")
-    return np.array([found[code] for code in range(TAPS)])
+def staircase_taps(time, vhold):
+    """vhold of every code of the staircase, read TAP_READ before each dwell ends."""
+    time, vhold = measure._signal(time, vhold, ("time", "vhold"))
+    ends = TAP_DWELL * np.arange(1, TAPS + 1) - TAP_READ
+    if ends[-1] > time[-1] or time[0] > 0:
+        raise MeasureError(f"staircase of {time[-1] * 1e6:.2f} us, "
+                           f"{TAPS * TAP_DWELL * 1e6:.2f} us needed")
+    return np.interp(ends, time, vhold)
 
 
-def parse_supply(log_text):
-    """Supply current of the tap run, from its one 'supply VALUE' line."""
-    found = []
-    for line in log_text.splitlines():
-        words = line.split()
-        if words[:1] != ["supply"]:
-            continue
-        if len(words) != 2:
-            raise MeasureError(f"unreadable supply line {line!r}")
-        try:
-            found.append(float(words[1]))
-        except ValueError as exc:
-            raise MeasureError(f"unreadable supply line {line!r}") from exc
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} supply lines, expected one")
-    return measure._scalar(found[0], "supply")
+def staircase_supply(time, current):
+    """Supply current averaged over the end of SUPPLY_CODE's dwell."""
+    end = (SUPPLY_CODE + 1) * TAP_DWELL - TAP_READ
+    return measure.average(time, current, end - SUPPLY_READ, end)
+
+
+def section(time, values, start, stop):
+    """The samples of each signal in values between start and stop."""
+    time = measure._vector(time, "time", minimum=2)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError(f"too few points between {start:g} and {stop:g}")
+    return time[inside], [measure._vector(value, "signal")[inside] for value in values]
 
 
 def trip_figures(time, vtune, vhold, above, vdd):
@@ -199,7 +194,7 @@ def decision_time(time, above, vdd, start, stop):
     return float(falls[0] - start)
 
 
-def hold_figures(time, vtune, vhold, preset_at):
+def hold_figures(time, vtune, vhold, preset_at, minimum=HOLD_MIN):
     """Departure of vtune from the held tap at the end of the hold, and its settling.
 
     The held tap is vhold over the HELD_WINDOW ending HELD_GUARD before
@@ -213,9 +208,9 @@ def hold_figures(time, vtune, vhold, preset_at):
     preset_at = measure._scalar(preset_at, "preset_at")
     if preset_at - HELD_GUARD - HELD_WINDOW < time[0]:
         raise MeasureError("no open-preset window before the hold")
-    if time[-1] - preset_at < HOLD_MIN:
+    if time[-1] - preset_at < minimum:
         raise MeasureError(f"hold of {(time[-1] - preset_at) * 1e6:.1f} us, "
-                           f"at least {HOLD_MIN * 1e6:.0f} us needed")
+                           f"at least {minimum * 1e6:.0f} us needed")
     held = measure.average(time, vhold, preset_at - HELD_GUARD - HELD_WINDOW,
                            preset_at - HELD_GUARD)
     gap = vtune - held
@@ -230,6 +225,34 @@ def hold_figures(time, vtune, vhold, preset_at):
     else:
         settle = 0.0
     return {"drift": float(np.max(np.abs(gap[end]))), "settle": settle, "held": held}
+
+
+def preset_figures(time, vtune, vhold, supply, preset_at):
+    """Settling of vtune from 0 V after the preset closes, and the follower's peak drive.
+
+    The tap is vhold over the HELD_WINDOW ending HELD_GUARD before
+    preset_at. The settling is the time after preset_at from which vtune
+    stays within PRESET_BAND of it, and a run that ends outside the band
+    fails. The drive is the peak of whirl_vtdac's supply current after
+    preset_at above its level over the same window."""
+    time, vtune = measure._signal(time, vtune, ("time", "vtune"))
+    _, vhold = measure._signal(time, vhold, ("time", "vhold"))
+    _, supply = measure._signal(time, supply, ("time", "supply"))
+    preset_at = measure._scalar(preset_at, "preset_at")
+    if preset_at - HELD_GUARD - HELD_WINDOW < time[0] or preset_at >= time[-1]:
+        raise MeasureError("no open-preset window before the preset closes")
+    if abs(np.interp(preset_at, time, vtune)) > 1e-3:
+        raise MeasureError("vtune does not start from 0 V")
+    window = (preset_at - HELD_GUARD - HELD_WINDOW, preset_at - HELD_GUARD)
+    tap = measure.average(time, vhold, *window)
+    quiescent = measure.average(time, supply, *window)
+    after = time >= preset_at
+    outside = np.flatnonzero((np.abs(vtune - tap) > PRESET_BAND) & after)
+    if outside.size and outside[-1] == time.size - 1:
+        raise MeasureError(f"vtune is still {abs(vtune[-1] - tap) * 1e3:.1f} mV from the tap "
+                           f"{(time[-1] - preset_at) * 1e6:.1f} us after the preset closed")
+    settle = float(time[outside[-1] + 1] - preset_at) if outside.size else 0.0
+    return {"settle": settle, "drive": float(supply[after].max() - quiescent), "tap": tap}
 
 
 def hold_error(step_max, offset, hysteresis, drift):
@@ -291,71 +314,77 @@ def control(lines):
     return [".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""]
 
 
-def taps_deck(header, netlist, vdd):
-    lines = deck_head("whirl_vtdac taps", header, netlist, vdd)
-    lines += code_sources("", 0, vdd)
-    lines += [f"Vvt vts 0 {vdd / 2:.4f}", "Rvt vts vt 1k"]
-    lines += hold_instance("", "vt")
-    steps = []
-    for code in range(TAPS):
-        for bit in range(6):
-            steps.append(f"alter Vc{bit} dc = {vdd * ((code >> bit) & 1):.4f}")
-        steps += ["op", "let held = v(vhold)", f"echo tap {code} $&held"]
-        if code == SUPPLY_CODE:
-            steps += ["let drawn = -i(Vsup)", "echo supply $&drawn"]
-    return "\n".join(lines + control(steps))
-
-
-def ramp_points(centre):
-    low, high = centre - RAMP_SPAN, centre + RAMP_SPAN
-    peak = RAMP_START + RAMP_TIME
-    return [(0.0, low), (RAMP_START, low), (peak, high), (peak + RAMP_TIME, low)]
-
-
-def compare_deck(header, netlist, vdd):
-    ideal = ideal_taps(vdd)
-    lines = deck_head("whirl_vtdac comparator on slow ramps", header, netlist, vdd)
-    saved = ["time"]
-    for index, code in enumerate(COMPARE_CODES):
-        prefix = f"k{index}"
-        points = " ".join(f"{t:.6e} {v:.6f}" for t, v in ramp_points(ideal[code]))
-        lines += code_sources(prefix, code, vdd)
-        lines += [f"V{prefix}vt {prefix}vts 0 PWL({points})",
-                  f"R{prefix}vt {prefix}vts {prefix}vt 1k"]
-        lines += hold_instance(prefix, f"{prefix}vt")
-        saved += [f"v({prefix}vt)", f"v({prefix}vhold)", f"v({prefix}above)"]
-    stop = RAMP_START + 2 * RAMP_TIME
-    lines.append(f".tran 5n {stop:.4e} 0 20n")
-    return "\n".join(lines + control(["run", f"wrdata compare.txt {' '.join(saved[1:])}"]))
-
-
-def step_deck(header, netlist, vdd):
-    lines = deck_head("whirl_vtdac one-step code changes", header, netlist, vdd)
+def code_steps(changes, vdd):
+    """Code pins starting at code 0 and changing to each (time, code) in turn."""
+    lines = []
     for bit in range(6):
-        levels = [vdd * ((code >> bit) & 1) for code in STEP_CODES]
-        points = [(0.0, levels[0])]
-        for index in range(1, len(levels)):
-            when = index * STEP_TIME
-            points += [(when, levels[index - 1]), (when + STEP_EDGE, levels[index])]
+        points = [(0.0, 0.0)]
+        previous = 0
+        for when, code in changes:
+            points += [(when, vdd * ((previous >> bit) & 1)),
+                       (when + STEP_EDGE, vdd * ((code >> bit) & 1))]
+            previous = code
         text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
         lines += [f"Vc{bit} s{bit} 0 PWL({text})", f"Rc{bit} s{bit} c{bit} 1k"]
+    return lines
+
+
+def staircase_changes():
+    return [(code * TAP_DWELL, code) for code in range(1, TAPS)]
+
+
+def compare_section(index):
+    """(start, ramp start, ramp end) of the section of COMPARE_CODES[index]."""
+    length = RAMP_SETTLE + 2 * RAMP_TIME
+    start = index * length
+    return start, start + RAMP_SETTLE, start + length
+
+
+def compare_changes():
+    return [(compare_section(index)[0], code) for index, code in enumerate(COMPARE_CODES)
+            if index > 0 or code != 0]
+
+
+def tap_deck(header, netlist, vdd):
+    lines = deck_head("whirl_vtdac taps on a code staircase", header, netlist, vdd)
+    # Gear, because trap rings after each code change and leaves tens of uV
+    # at the end of a 250 ns dwell, where gear leaves under 10 uV.
+    lines = [line.replace("method=trap", "method=gear") for line in lines]
+    lines += code_steps(staircase_changes(), vdd)
     lines += [f"Vvt vts 0 {vdd / 2:.4f}", "Rvt vts vt 1k"]
     lines += hold_instance("", "vt")
-    # A first run reads the two taps around the decision, and vtune is then
-    # set halfway between them as this deck's own follower holds them, since
-    # its error can exceed half a step and a mismatch sample differs per deck.
-    first, second = DECISION_INDEX * STEP_TIME, (DECISION_INDEX + 1) * STEP_TIME
-    stop = len(STEP_CODES) * STEP_TIME
-    steps = [
-        f"tran 1n {stop:.4e} 0 2n",
-        f"meas tran before find v(vhold) at={first - 10e-9:.4e}",
-        f"meas tran after find v(vhold) at={second - 10e-9:.4e}",
-        "let middle = (before + after) / 2",
-        "alter Vvt dc = $&middle",
-        f"tran 1n {stop:.4e} 0 2n",
-        "wrdata steps.txt v(vhold) v(above)",
-    ]
-    return "\n".join(lines + control(steps))
+    lines.append(f".tran 1n {TAPS * TAP_DWELL:.6e} 0 20n")
+    return "\n".join(lines + control(["run", "wrdata taps.txt v(vhold) i(Vsup)"]))
+
+
+def compare_deck(header, netlist, vdd, centres):
+    """One slow ramp up and down about each comparator code's own held level."""
+    lines = deck_head("whirl_vtdac comparator on slow ramps", header, netlist, vdd)
+    lines += code_steps(compare_changes(), vdd)
+    points = []
+    for index, code in enumerate(COMPARE_CODES):
+        start, ramp, stop = compare_section(index)
+        low, high = centres[code] - RAMP_SPAN, centres[code] + RAMP_SPAN
+        if points:
+            points.append((start, points[-1][1]))
+        points += [(start + STEP_EDGE if points else 0.0, low), (ramp, low),
+                   (ramp + RAMP_TIME, high), (stop, low)]
+    text = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+    lines += [f"Vvt vts 0 PWL({text})", "Rvt vts vt 1k"]
+    lines += hold_instance("", "vt")
+    lines.append(f".tran 5n {compare_section(len(COMPARE_CODES) - 1)[2]:.6e} 0 20n")
+    return "\n".join(lines + control(["run", "wrdata compare.txt v(vt) v(vhold) v(above)"]))
+
+
+def step_deck(header, netlist, vdd, middle):
+    """One-step code changes with vtune halfway between the taps of the decision."""
+    lines = deck_head("whirl_vtdac one-step code changes", header, netlist, vdd)
+    lines += code_steps([(index * STEP_TIME, code) for index, code in enumerate(STEP_CODES)
+                         if index], vdd)
+    lines += [f"Vvt vts 0 {middle:.6f}", "Rvt vts vt 1k"]
+    lines += hold_instance("", "vt")
+    lines.append(f".tran 1n {len(STEP_CODES) * STEP_TIME:.4e} 0 2n")
+    return "\n".join(lines + control(["run", "wrdata steps.txt v(vhold) v(above)"]))
 
 
 def bias_lines():
@@ -369,7 +398,7 @@ def bias_lines():
     ]
 
 
-def hold_deck(header, netlist, vdd, code, start, name):
+def hold_deck(header, netlist, vdd, code, start, name, length=HOLD_TIME):
     lines = deck_head(f"hold of tap {code} with the pump disabled", header, netlist, vdd)
     lines += bias_lines()
     lines += code_sources("", code, vdd)
@@ -388,9 +417,43 @@ def hold_deck(header, netlist, vdd, code, start, name):
         "Xlpf vtune gear vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
         f".ic v(vtune)={start:.6f} v(xlpf.rc)={start:.6f}",
-        f".tran 5n {PRESET_AT + HOLD_TIME:.4e} 0 20n",
+        f".tran 5n {PRESET_AT + length:.4e} 0 20n",
     ]
     return "\n".join(lines + control(["run", f"wrdata {name}.txt v(vtune) v(vhold)"]))
+
+
+def preset_deck(header, netlist, vdd, code, name):
+    """Preset from 0 V on vtune and C1, with whirl_vtdac on a supply of its own."""
+    lines = deck_head(f"preset of tap {code} from 0 V", header, netlist, vdd)
+    lines += bias_lines()
+    lines += code_sources("", code, vdd)
+    pins = " ".join(f"c{bit}" for bit in range(5, -1, -1))
+    # The block's own supply shows the current that the follower draws to
+    # source the preset. Its output capacitance discharges through vss when
+    # the preset closes, so that spike stays out of the figure.
+    lines += [f"Vholdsup vddh 0 {vdd}",
+              f"Xhold vtune {pins} vhold above vddh 0 whirl_vtdac",
+              "* controller input",
+              "Xload above 0 0 vdd vdd above_q sky130_fd_sc_hd__buf_1"]
+    pins = {"up": 0, "upb": 1, "dn": 1, "dnb": 0, "en": 0, "gear": 0,
+            "icp1": (ICP_CODE >> 1) & 1, "icp0": ICP_CODE & 1}
+    for pin, level in pins.items():
+        lines += [f"V{pin} {pin}s 0 {vdd * level:.4f}", f"R{pin} {pin}s {pin} 1k"]
+    on = PRESET_AT
+    # The design runs put 120 pF of MIM beside whirl_lpf's C1 node (xlpf.rc)
+    # for the 160 pF of the redesigned filter. This deck uses whirl_lpf
+    # alone, which is that filter once it is merged.
+    lines += [
+        f"Vpreset presets 0 PWL(0 0 {on:.4e} 0 {on + 100e-12:.4e} {vdd})",
+        "Rpreset presets preset 1k",
+        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vhold vtune vdd 0 whirl_cp",
+        "Xlpf vtune gear vdd 0 whirl_lpf",
+        "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
+        ".ic v(vtune)=0 v(xlpf.rc)=0",
+        f".tran 5n {PRESET_AT + PRESET_TIME:.4e} 0 20n",
+    ]
+    saved = "v(vtune) v(vhold) v(xlpf.rc) i(Vholdsup)"
+    return "\n".join(lines + control(["run", f"wrdata {name}.txt {saved}"]))
 
 
 # ----------------------------------------------------------------------
@@ -411,52 +474,102 @@ def mismatch_header(header, workdir, seed):
     return path
 
 
+def sample_seed(hand_seed):
+    """Mismatch seed of this run: signoff's SIGNOFF_SEED, a hand run's --seed, or None."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    if hand_seed is not None:
+        if text:
+            raise ValueError("signoff sets the seed in a signoff run")
+        return hand_seed
+    if not text:
+        return None
+    try:
+        return int(text)
+    except ValueError as exc:
+        raise ValueError(f"SIGNOFF_SEED {text!r} is not a seed") from exc
+
+
+def check_mismatch(header, sample):
+    """A sample run must have the kit's mismatch on, a nominal run off."""
+    text = Path(header).read_text()
+    on = ".param MC_MM_SWITCH=1" in text
+    off = ".param MC_MM_SWITCH=0" in text
+    if on == off:
+        raise ValueError(f"{header} sets no single mismatch switch")
+    if sample != on:
+        raise ValueError(f"{'sample' if sample else 'nominal'} run with the mismatch "
+                         f"{'on' if on else 'off'} in {header}")
+
+
 def run_taps(paths, vdd, workdir):
-    log = run(taps_deck(*paths, vdd), workdir, "taps")
-    return tap_figures(parse_taps(log), vdd), parse_supply(log)
+    run(tap_deck(*paths, vdd), workdir, "taps")
+    table = read_table(workdir / "taps.txt")
+    vhold = staircase_taps(table["time"], table["v(vhold)"])
+    supply = staircase_supply(table["time"], -table["i(Vsup)"])
+    return vhold, supply
 
 
-def run_compare(paths, vdd, workdir):
-    run(compare_deck(*paths, vdd), workdir, "compare")
+def run_compare(paths, vdd, workdir, vhold):
+    centres = {code: vhold[code] for code in COMPARE_CODES}
+    run(compare_deck(*paths, vdd, centres), workdir, "compare")
     table = read_table(workdir / "compare.txt")
     offsets, hysteresis = {}, {}
     for index, code in enumerate(COMPARE_CODES):
-        prefix = f"k{index}"
-        found = trip_figures(table["time"], table[f"v({prefix}vt)"],
-                             table[f"v({prefix}vhold)"], table[f"v({prefix}above)"], vdd)
+        _, ramp, stop = compare_section(index)
+        part, (vtune, held, above) = section(table["time"], [table["v(vt)"], table["v(vhold)"],
+                                                             table["v(above)"]], ramp, stop)
+        found = trip_figures(part, vtune, held, above, vdd)
         offsets[code] = found["offset"]
         hysteresis[code] = found["hysteresis"]
     return offsets, hysteresis
 
 
-def run_steps(paths, vdd, workdir):
-    run(step_deck(*paths, vdd), workdir, "steps")
-    time, vhold, above = measure.read_signals(workdir / "steps.txt",
-                                              "time", "v(vhold)", "v(above)")
+def run_steps(paths, vdd, workdir, vhold):
+    first = STEP_CODES[DECISION_INDEX - 1]
+    second = STEP_CODES[DECISION_INDEX]
+    middle = (vhold[first] + vhold[second]) / 2
+    run(step_deck(*paths, vdd, middle), workdir, "steps")
+    time, held, above = measure.read_signals(workdir / "steps.txt",
+                                             "time", "v(vhold)", "v(above)")
     settles = {}
     for index in SETTLE_INDICES:
         start = index * STEP_TIME
         key = f"{STEP_CODES[index - 1]}_{STEP_CODES[index]}"
-        settles[key] = settle_time(time, vhold, start, start + STEP_TIME, SETTLE_BAND)
+        settles[key] = settle_time(time, held, start, start + STEP_TIME, SETTLE_BAND)
     start = DECISION_INDEX * STEP_TIME
     decision = decision_time(time, above, vdd, start, start + STEP_TIME)
     return settles, decision
 
 
-def run_hold(paths, vdd, workdir):
+def run_hold(paths, vdd, workdir, codes=HOLD_CODES, length=HOLD_TIME, minimum=HOLD_MIN):
     ideal = ideal_taps(vdd)
     middle = vdd / 2
     drifts, settles = {}, {}
-    for code in HOLD_CODES:
+    for code in codes:
         start = ideal[code] + HOLD_START * np.sign(middle - ideal[code])
         name = f"hold_{code}"
-        run(hold_deck(*paths, vdd, code, start, name), workdir, name)
+        run(hold_deck(*paths, vdd, code, start, name, length), workdir, name)
         time, vtune, vhold = measure.read_signals(workdir / f"{name}.txt",
                                                   "time", "v(vtune)", "v(vhold)")
-        found = hold_figures(time, vtune, vhold, PRESET_AT)
+        found = hold_figures(time, vtune, vhold, PRESET_AT, minimum)
         drifts[code] = found["drift"]
         settles[code] = found["settle"]
     return drifts, settles
+
+
+def run_preset(paths, vdd, workdir):
+    settles, drives = {}, {}
+    for code in PRESET_CODES:
+        name = f"preset_{code}"
+        run(preset_deck(*paths, vdd, code, name), workdir, name)
+        table = read_table(workdir / f"{name}.txt")
+        if abs(np.interp(PRESET_AT, table["time"], table["v(xlpf.rc)"])) > 1e-3:
+            raise MeasureError(f"{name}: C1 does not start from 0 V")
+        found = preset_figures(table["time"], table["v(vtune)"], table["v(vhold)"],
+                               -table["i(Vholdsup)"], PRESET_AT)
+        settles[code] = found["settle"]
+        drives[code] = found["drive"]
+    return settles, drives
 
 
 def main():
@@ -470,16 +583,27 @@ def main():
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
     workdir = Path(args.dir).resolve()
+    seed = sample_seed(args.seed)
     header, netlist, vdd, _ = setup(args.corner, workdir, args.temp, args.vdd)
     if args.seed is not None:
         header = mismatch_header(header, workdir, args.seed)
+    check_mismatch(header, seed is not None)
     paths = (header, netlist)
 
-    taps, supply = run_taps(paths, vdd, workdir)
-    steps, decision = run_steps(paths, vdd, workdir)
-    offsets, hysteresis = run_compare(paths, vdd, workdir)
-    drifts, settles = run_hold(paths, vdd, workdir)
+    # A mismatch sample is judged only on the held error, so it reads the
+    # taps and comparator and one short hold. A nominal run adds the code
+    # steps, both full holds and the presets from 0 V.
+    vhold, supply = run_taps(paths, vdd, workdir)
+    offsets, hysteresis = run_compare(paths, vdd, workdir, vhold)
+    if seed is None:
+        steps, decision = run_steps(paths, vdd, workdir, vhold)
+        drifts, settles = run_hold(paths, vdd, workdir)
+        presets, drives = run_preset(paths, vdd, workdir)
+    else:
+        drifts, _ = run_hold(paths, vdd, workdir, (SAMPLE_HOLD_CODE,), SAMPLE_HOLD_TIME,
+                             SAMPLE_HOLD_MIN)
 
+    taps = tap_figures(vhold, vdd)
     offset_code, offset = worst_magnitude(offsets)
     hyst_code = max(hysteresis, key=hysteresis.get)
     drift_code, drift = worst_magnitude(drifts)
@@ -489,26 +613,37 @@ def main():
         ("tap_step_max_mv", taps["step_max"] * 1e3),
         ("tap_error_max_mv", taps["error_max"] * 1e3),
         ("tap_error_code", taps["error_code"]),
-        ("tap_settle_ns", max(steps.values()) * 1e9),
-        ("decision_ns", decision * 1e9),
         ("offset_mv", offset * 1e3),
         ("offset_code", offset_code),
         ("hysteresis_mv", hysteresis[hyst_code] * 1e3),
         ("hysteresis_min_mv", min(hysteresis.values()) * 1e3),
         ("hold_drift_mv", drift * 1e3),
         ("hold_drift_code", drift_code),
-        ("hold_settle_us", max(settles.values()) * 1e6),
         ("hold_error_mv", hold_error(taps["step_max"], offset, hysteresis[hyst_code],
                                      drift) * 1e3),
         ("supply_ua", supply * 1e6),
     ]
+    if seed is None:
+        preset_code = max(presets, key=presets.get)
+        figures += [
+            ("tap_settle_ns", max(steps.values()) * 1e9),
+            ("decision_ns", decision * 1e9),
+            ("hold_settle_us", max(settles.values()) * 1e6),
+            ("hold_preset_us", presets[preset_code] * 1e6),
+            ("hold_preset_code", preset_code),
+            ("hold_preset_ma", max(drives.values()) * 1e3),
+        ]
     for code in COMPARE_CODES:
         figures += [(f"offset_{code}_mv", offsets[code] * 1e3),
                     (f"hysteresis_{code}_mv", hysteresis[code] * 1e3)]
-    for code in HOLD_CODES:
-        figures.append((f"hold_drift_{code}_mv", drifts[code] * 1e3))
-    for key, value in steps.items():
-        figures.append((f"tap_settle_{key}_ns", value * 1e9))
+    for code, value in drifts.items():
+        figures.append((f"hold_drift_{code}_mv", value * 1e3))
+    if seed is None:
+        for key, value in steps.items():
+            figures.append((f"tap_settle_{key}_ns", value * 1e9))
+        for code in PRESET_CODES:
+            figures += [(f"hold_preset_{code}_us", presets[code] * 1e6),
+                        (f"hold_preset_{code}_ma", drives[code] * 1e3)]
     for name, value in figures:
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not a number")

@@ -81,46 +81,114 @@ def test_tap_figures_faults_raise():
         hold.tap_figures(None, VDD)
 
 
-def tap_log(values):
-    return "\n".join(["Circuit: whirl_vtdac taps", "Doing analysis at TEMP = 25"]
-                     + [f"tap {code} {value:.6e}" for code, value in enumerate(values)])
+def staircase(values, dwell=None, points=20):
+    """vhold stepping to each value with a 20 ns time constant, as the staircase does."""
+    dwell = dwell or hold.TAP_DWELL
+    time = np.linspace(0, dwell * len(values), points * len(values) + 1)
+    index = np.minimum((time // dwell).astype(int), len(values) - 1)
+    previous = np.concatenate([[values[0]], values[:-1]])[index]
+    rise = 1 - np.exp(-(time - index * dwell) / 20e-9)
+    return time, previous + (np.asarray(values)[index] - previous) * rise
 
 
-def test_parse_taps_known_answer():
-    values = hold.ideal_taps(VDD)[::-1]
-    assert hold.parse_taps(tap_log(values)) == pytest.approx(values)
-
-
-def test_parse_taps_faults_raise():
+def test_staircase_taps_known_answer():
     values = hold.ideal_taps(VDD)
-    lines = tap_log(values).splitlines()
-    with pytest.raises(MeasureError):
-        hold.parse_taps("\n".join(lines[:-1]))
-    with pytest.raises(MeasureError):
-        hold.parse_taps("\n".join(lines + ["tap 5 4.0e-01"]))
-    with pytest.raises(MeasureError):
-        hold.parse_taps("\n".join(lines + ["tap 64 4.0e-01"]))
-    with pytest.raises(MeasureError):
-        hold.parse_taps(tap_log(values).replace("tap 7 ", "tap 7 x"))
-    with pytest.raises(MeasureError):
-        hold.parse_taps("")
+    time, vhold = staircase(values, points=250)
+    found = hold.staircase_taps(time, vhold)
+    # 248 ns into each dwell a 14 mV step is 14 mV exp(-12.4) from its level
+    assert found == pytest.approx(values, abs=2e-6)
+    assert hold.staircase_taps(time, vhold[::-1])[0] != pytest.approx(values[0], abs=1e-3)
 
 
-def test_parse_supply_known_answer():
-    log = tap_log(hold.ideal_taps(VDD)) + "\nsupply 6.512e-05\n"
-    assert hold.parse_supply(log) == pytest.approx(65.12e-6)
+def test_staircase_taps_faults_raise():
+    values = hold.ideal_taps(VDD)
+    time, vhold = staircase(values[:40])
+    with pytest.raises(MeasureError):
+        hold.staircase_taps(time, vhold)
+    time, vhold = staircase(values)
+    with pytest.raises(MeasureError):
+        hold.staircase_taps(time, garbled(vhold))
+    with pytest.raises(MeasureError):
+        hold.staircase_taps(time[:-3], vhold)
 
 
-def test_parse_supply_faults_raise():
-    log = tap_log(hold.ideal_taps(VDD))
+def test_staircase_supply_reads_code_32():
+    time = np.linspace(0, hold.TAPS * hold.TAP_DWELL, 64001)
+    code = np.minimum((time // hold.TAP_DWELL).astype(int), hold.TAPS - 1)
+    current = 100e-6 + 1e-7 * code
+    assert hold.staircase_supply(time, current) == pytest.approx(103.2e-6, rel=1e-6)
     with pytest.raises(MeasureError):
-        hold.parse_supply(log)
+        hold.staircase_supply(time, garbled(current, 100))
+
+
+def test_section_keeps_the_window():
+    time = np.linspace(0, 10 * US, 1001)
+    part, (value,) = hold.section(time, [2 * time], 2 * US, 3 * US)
+    assert part[0] == pytest.approx(2 * US) and part[-1] == pytest.approx(3 * US)
+    assert value == pytest.approx(2 * part)
     with pytest.raises(MeasureError):
-        hold.parse_supply(log + "\nsupply 6.5e-05\nsupply 6.6e-05")
-    with pytest.raises(MeasureError):
-        hold.parse_supply(log + "\nsupply nan")
-    with pytest.raises(MeasureError):
-        hold.parse_supply(log + "\nsupply 6.5e-05 A")
+        hold.section(time, [time], 11 * US, 12 * US)
+
+
+def pwl_codes(lines):
+    levels = {}
+    for line in lines:
+        if line.startswith("Vc"):
+            text = line[line.index("PWL(") + 4:-1].split()
+            levels[int(line[2])] = (np.array(text[0::2], float), np.array(text[1::2], float))
+    return lambda when: sum(int(np.interp(when, *levels[bit]) > VDD / 2) << bit for bit in range(6))
+
+
+def test_staircase_holds_each_code_through_its_dwell():
+    code_at = pwl_codes(hold.code_steps(hold.staircase_changes(), VDD))
+    for code in range(hold.TAPS):
+        assert code_at((code + 0.5) * hold.TAP_DWELL) == code
+        assert code_at((code + 1) * hold.TAP_DWELL - hold.TAP_READ) == code
+
+
+def test_compare_deck_holds_each_code_through_its_ramps():
+    code_at = pwl_codes(hold.code_steps(hold.compare_changes(), VDD))
+    for index, code in enumerate(hold.COMPARE_CODES):
+        _, ramp, stop = hold.compare_section(index)
+        assert code_at(ramp) == code and code_at(stop - 1e-9) == code
+
+
+# ---- Sample runs -----------------------------------------------------
+
+def test_sample_seed_from_signoff_or_hand(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert hold.sample_seed(None) is None
+    assert hold.sample_seed(4) == 4
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert hold.sample_seed(None) is None
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert hold.sample_seed(None) == 7
+
+
+def test_sample_seed_faults_raise(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "seven")
+    with pytest.raises(ValueError):
+        hold.sample_seed(None)
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    with pytest.raises(ValueError):
+        hold.sample_seed(3)
+
+
+def test_check_mismatch_matches_the_run(tmp_path):
+    on = tmp_path / "on.spice"
+    on.write_text(".param MC_MM_SWITCH=1\n.option seed=3\n")
+    off = tmp_path / "off.spice"
+    off.write_text(".param MC_MM_SWITCH=0\n")
+    hold.check_mismatch(on, True)
+    hold.check_mismatch(off, False)
+    with pytest.raises(ValueError):
+        hold.check_mismatch(on, False)
+    with pytest.raises(ValueError):
+        hold.check_mismatch(off, True)
+    neither = tmp_path / "neither.spice"
+    neither.write_text("* no switch\n")
+    with pytest.raises(ValueError):
+        hold.check_mismatch(neither, False)
 
 
 # ---- Comparator ------------------------------------------------------
@@ -237,6 +305,49 @@ def test_hold_figures_faults_raise():
         hold.hold_figures(time, vtune[:100], vhold, hold.PRESET_AT)
     with pytest.raises(MeasureError):
         hold.hold_figures(time, vtune, vhold, 0.1 * US)
+
+
+def test_hold_figures_short_hold_with_its_own_minimum():
+    time, vtune, vhold = hold_case(0.3 * MV, tau=0.5 * US, stop=12.5 * US)
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, vtune, vhold, hold.PRESET_AT)
+    found = hold.hold_figures(time, vtune, vhold, hold.PRESET_AT, hold.SAMPLE_HOLD_MIN)
+    assert found["drift"] == pytest.approx(0.3 * MV, abs=1e-6)
+
+
+def preset_case(tap=0.857, tau=0.5 * US, stop=8.5 * US, peak=1.2e-3):
+    time = np.linspace(0, stop, 17001)
+    after = np.clip(time - hold.PRESET_AT, 0, None)
+    vtune = np.where(time < hold.PRESET_AT, 0.0, tap * (1 - np.exp(-after / tau)))
+    vhold = np.where(time < hold.PRESET_AT, tap, tap - 0.3 * tap * np.exp(-after / (0.02 * US)))
+    supply = 0.1e-3 + np.where(time < hold.PRESET_AT, 0.0, peak * np.exp(-after / tau))
+    return time, vtune, vhold, supply
+
+
+def test_preset_figures_known_answer():
+    found = hold.preset_figures(*preset_case(), hold.PRESET_AT)
+    # 857 mV decays to 5 mV after tau ln(857 / 5)
+    assert found["settle"] == pytest.approx(0.5 * US * np.log(857 / 5), abs=0.01 * US)
+    # the drive is the rise above the 0.1 mA drawn before the preset closed
+    assert found["drive"] == pytest.approx(1.2e-3, rel=1e-3)
+    assert found["tap"] == pytest.approx(0.857, abs=1e-9)
+    slow = hold.preset_figures(*preset_case(tau=1 * US), hold.PRESET_AT)
+    assert slow["settle"] == pytest.approx(2 * found["settle"], rel=0.01)
+
+
+def test_preset_figures_faults_raise():
+    time, vtune, vhold, current = preset_case(tau=2 * US)
+    with pytest.raises(MeasureError):
+        hold.preset_figures(time, vtune, vhold, current, hold.PRESET_AT)
+    time, vtune, vhold, current = preset_case()
+    with pytest.raises(MeasureError):
+        hold.preset_figures(time, vtune + 0.1, vhold, current, hold.PRESET_AT)
+    with pytest.raises(MeasureError):
+        hold.preset_figures(time, garbled(vtune, 5000), vhold, current, hold.PRESET_AT)
+    with pytest.raises(MeasureError):
+        hold.preset_figures(time, vtune, vhold, current[:-2], hold.PRESET_AT)
+    with pytest.raises(MeasureError):
+        hold.preset_figures(time, vtune, vhold, current, 0.1 * US)
 
 
 def test_settle_time_known_answer():
