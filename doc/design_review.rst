@@ -356,3 +356,93 @@ following table.
        time-outs, so it stays on branch filter (note model-vtune-load.md,
        section 5).
      - model peaking_db (row peaking, listed); loop bench settle_error_pct.
+
+7 Review after the controller and model landed
+==============================================
+
+The landed controller, model, hold and loop bench were reviewed by reading
+and by recomputing their figures. The findings that this revision fixes are
+listed in the following table. The others of the same review (J1, J2, G1 to
+G4) are not fixed yet and stand in signoff/pending where their part is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The varactor branch (about 1 kΩ into 5 pF) puts a pole at 1.45 MHz
+       against a 2.4 MHz crossover, so no change of R1, C1, C2 or the gate
+       resistors at 200 µA meets peaking and bandwidth together (3.2 to
+       4.3 dB, 36 to 41° of phase margin).
+     - serious
+     - Four times the pump current (code 00 800 µA, the loop's code 01
+       600 µA) into R1 of 4.75 kΩ and C1 of 160 pF, with gear a slice of
+       twice the current of its own and two thirds of R1 shorted.
+     - model and loopgain benches, bandwidth_mhz and peaking_db at every
+       window point
+   * - L2
+     - The VCO follows each varactor group's gate-to-channel voltage, which
+       lags vtune by 4 to 10° at 2 MHz, while the model and the settling
+       run's oscillator read vtune.
+     - serious
+     - The channel nodes are held by 100 pF of MIM (80 pF to ground, 20 pF
+       between the channels), so each group's gate-to-channel voltage stays
+       within 1° and 3 % of the gate node up to 25 MHz, and the model and
+       the settling run take the frequency from the gate behind its
+       resistor.
+     - model bench rows model_control_lag and model_control_gain, tests of
+       benches/control.py
+   * - L3
+     - Relock was set by the offset jump when gear dropped (8 to 11 ps),
+       not by the loop's dynamics, and ss missed 2 µs.
+     - serious
+     - The gear slice carries the same current density in the same
+       switches, so the static charge per unit of current is equal in and
+       out of gear, and gear runs for 100 reference cycles, the count that
+       the linear loop needs for 2 ps.
+     - rows loop_gear_step and model_gear_step, model relock_us
+   * - L4
+     - The model was compared on a step that the gear change ended, with
+       static charges from another deck, and the band-threshold settling
+       time jumped by tens of points with the threshold.
+     - serious
+     - A second 100 ps step in lock after gear has dropped, the model's
+       static charges set from the settling run's own settled offsets, its
+       pump currents scaled to the charge slope near zero error, and the
+       settling read as the integrated error over the step.
+     - loop bench settle_error_pct
+   * - K1
+     - CI held 285 core-minutes of simulation.
+     - serious
+     - The hold's selector fixed at the run's code in the settling and
+       ten-cycle runs, cheap mismatch samples of the hold, coarse steps
+       between the measured edges of the divider and PFD clear benches,
+       fewer band-table points, a shorter static deck, 20 ISF kicks, and
+       the pump reference fault aimed at the model's short run.
+     - user time of .ci/run, doc/notes/ci-simulation-budget.md
+   * - T2
+     - The plan's own allowances broke the 120 core-minute budget.
+     - serious
+     - An allocation table from a timed run (doc/notes/ci-simulation-budget.md).
+     - user time of .ci/run
+   * - T3
+     - With four times the current every base code other than 01 takes
+       the bandwidth past 4 MHz at ff, or the step's peaking past 1.5 dB
+       at ss.
+     - moderate
+     - whirl_ctrl runs code 01, stepped to code 00 at the top of the
+       window, whatever CTRL.icp holds, and the model judges every code
+       that the controller can set.
+     - model and loopgain benches
+   * - T4
+     - The follower charged 160 pF at 35 to 48 µA, so the preset from 0 V
+       took 5.7 / 7.6 µs at tt / ss.
+     - moderate
+     - A two-stage class-AB follower. Open: the preset still takes 1.3 to
+       2.6 µs, set by the preset switch and R1, against 1 µs.
+     - hold bench hold_preset_us (row hold_preset, listed)

@@ -33,3 +33,13 @@ The filter of model-vtune-load.md (section 5) has R1 = 9.5 k, C1 = 90 pF and C2 
 | Offset left after gear (ps) | 14.4 | 5.0 | 2.97 | 1.76 | 1.04 |
 
 On branch filter GEAR_CYCLES is 180 in whirl_ctrl (and the band search's closed-loop check, which runs for the same count) and in benches/loop.py, and tests/test_loop.py checks the count for the new loop. Main keeps 160 cycles with the filter of section 3 (model-vtune-load.md, section 5.4).
+
+## 5 Four-times pump
+
+With the pump of four times the current (600 uA at icp code 01), R1 = 4.75 k, C1 = 160 pF, C2 of 3.3 pF with the shunt loads on vtune, the varactor branch (1021 Ω, 5.0 pF, with the oscillator on the branch's capacitor) and gear at three times the current into 0.348 of R1, whirl.loop.gear_cycles gives 100 cycles for the starts of section 3 and Kvco of 85 and 105 MHz/V. The largest offset left after the gear change is listed in the following table for the worst start.
+
+| Gear cycles | 80 | 100 | 120 | 140 | 160 |
+|---|---|---|---|---|---|
+| Offset left after gear (ps) | 7.99 | 1.63 | 1.12 | 0.44 | 0.09 |
+
+GEAR_CYCLES is 100 in whirl_ctrl (and the band search's closed-loop check) and in benches/loop.py, and tests/test_loop.py checks the count for this loop.
