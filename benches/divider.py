@@ -212,6 +212,7 @@ def divides_exactly(time, div, rst2, vdd, in_period, ratio, skip=0):
 class Bench:
     def __init__(self, corner, workdir, temp=None, vdd=None):
         self.workdir = Path(workdir).resolve()
+        self.workdir.mkdir(parents=True, exist_ok=True)
         header, netlist, self.vdd, _ = setup(corner, self.workdir, temp, vdd)
         # Only the kit cells in use are included, since parsing the whole
         # library costs about 0.3 s a run.

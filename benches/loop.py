@@ -6,6 +6,7 @@ import argparse
 import dataclasses
 import importlib.util
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -296,54 +297,46 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
 # Behavioural oscillator and dividers
 # ----------------------------------------------------------------------
 
-# whirl_vtdac sections the stand-in leaves out; every other section is kept
-# as drawn, and the follower reads the selected tap of the ladder
-HOLD_DROPPED = ("Code drivers", "Tap selector")
-HOLD_WIRES_KEPT = ("Cwsel", "Cwvh", "Cwvt", "Cwva")
+# whirl_vtdac instances that the stand-in leaves out: the code drivers, the
+# selector's transmission gates and the selector's wire loads. The names are
+# used, since the simulated netlist need not keep the file's comments.
+HOLD_DROPPED = re.compile(r"^(X[IJ]c\d|X[NP]\d_\d+[ab]|Cw[cb]\d|Cwn\d+)\b", re.IGNORECASE)
 
 
 def hold_stand_in(netlist, code):
     """whirl_vtdac at a fixed code, as the subcircuit whirl_vtdac_tap.
 
-    The code is fixed for the whole settling run and the preset opens at
-    release, so the 64-way selector and its drivers (most of the block's
-    MOSFETs) never switch. The ladder, bias, follower and comparator are
-    taken from the simulated netlist itself, with the follower's input
-    on tap code of the ladder."""
-    text = Path(netlist).read_text()
-    start = text.find(".subckt whirl_vtdac ")
-    end = text.find(".ends whirl_vtdac", start)
-    if start < 0 or end < 0:
-        raise BenchError(f"{netlist} holds no whirl_vtdac subcircuit")
-    lines = text[start:end].splitlines()
-    header, body = lines[0], lines[1:]
-    sections, name = {}, None
-    for line in body:
-        if line.startswith("* ----"):
-            name = line.strip("* -").strip()
-            sections[name] = []
-        elif name is not None:
-            sections[name].append(line)
-    missing = [name for name in HOLD_DROPPED + ("Tap ladder", "Wire loads")
-               if name not in sections]
-    if missing:
-        raise BenchError(f"whirl_vtdac has no section {', '.join(missing)}")
+    The code is fixed for the whole run and the preset is open, so the
+    64-way selector and its drivers (most of the block's MOSFETs) never
+    switch. Everything else (ladder, bias, follower, comparator, their wire
+    loads) is taken from the simulated netlist itself, with the follower's
+    input on tap code of the ladder."""
     if not 0 <= code < TAP_COUNT:
         raise BenchError(f"vt_code {code} is outside 0 to {TAP_COUNT - 1}")
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt whirl_vtdac .*?^\.ends whirl_vtdac\b", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise BenchError(f"{netlist} holds no whirl_vtdac subcircuit")
+    lines = match.group(0).splitlines()
+    header, body = lines[0], lines[1:-1]
     tap = f"t{code}"
-    kept = []
-    for name in (name for name in sections if name not in HOLD_DROPPED):
-        for line in sections[name]:
-            words = line.split()
-            if name == "Wire loads" and words and not line.startswith("*") \
-                    and words[0] not in HOLD_WIRES_KEPT:
-                continue
-            if words and not line.startswith("*"):
-                line = " ".join(tap if word == "sel" else word for word in words)
-            kept.append(line)
-    if not any(f" {tap} " in f" {line} " for line in sections["Tap ladder"]):
+    kept, dropped = [], 0
+    for line in body:
+        if HOLD_DROPPED.match(line):
+            dropped += 1
+            continue
+        words = line.split()
+        if words and not line.startswith(("*", "+")):
+            line = " ".join(tap if word.lower() == "sel" else word for word in words)
+        kept.append(line)
+    if dropped < 2 * TAP_COUNT:
+        raise BenchError(f"whirl_vtdac's selector was not found ({dropped} instances left out)")
+    if not any(tap in line.split() for line in kept):
         raise BenchError(f"whirl_vtdac's ladder has no node {tap}")
-    return "\n".join([header.replace("whirl_vtdac", "whirl_vtdac_tap", 1), *kept,
+    if any("sel" in line.lower().split() for line in kept):
+        raise BenchError("whirl_vtdac's node sel is still driven after the selector was left out")
+    return "\n".join([re.sub("whirl_vtdac", "whirl_vtdac_tap", header, count=1), *kept,
                       ".ends whirl_vtdac_tap", ""])
 
 
