@@ -57,8 +57,8 @@ benches/divider.py drives both buffers with a sine of 0.4 V peak around vdd thro
 
 The figures are measured as follows:
 
-1. max_input_ghz is the highest tank frequency at which every divided period after the release equals 24 input periods within a quarter of an input period, over at least 4 periods. The sweep steps by 1.6 GHz from 2.4 GHz and then bisects down to a 0.1 GHz step.
-2. max_div12_input_ghz is the same for the /12 alone, clocked by a pulse source with 30 ps edges through a kit inverter (sky130_fd_sc_hd__inv_4), with the first period after release left out because its clock runs through the release. This sweep steps by 0.8 GHz from 1.2 GHz before bisecting.
+1. max_input_ghz is the highest tank frequency at which every divided period after the release equals 24 input periods within a quarter of an input period, over at least 4 periods. Coarse runs step by 1.6 GHz from 2.4 GHz and bisect down to 0.2 GHz, and exact runs then settle the answer on the 0.1 GHz grid, so the figure is the one that exact runs alone would give.
+2. max_div12_input_ghz is the same for the /12 alone, clocked by a pulse source with 30 ps edges through a kit inverter (sky130_fd_sc_hd__inv_4), with the first period after release left out because its clock runs through the release. This search steps by 0.8 GHz from 1.2 GHz.
 3. realign_residual_ps is the first rising edge of div after each release minus the nearest rising edge of the buffered reference, at 2.4 GHz. One run holds 12 realignments, whose reference edges step by 1/12 of a tank period (35 ps) and so cover both tank phases, with 4 sync-to-reference leads (0.6, 3.1, 5.6 and 8.1 ns). The signed value of largest magnitude is printed.
 4. refbuf_delay_ps is the mean delay from the reference buffer input to its output at vdd/2 on rising edges of 1 ns.
 5. divider_power_mw is the supply power of both buffers, the /2 and the /12 at 2.4 GHz, averaged over 4 divided periods after release.
@@ -67,7 +67,7 @@ The figures are measured as follows:
 
 The chain runs that find max_input_ghz give one reference edge at 0.2 ns, the sync at 3.2 ns and the realigning reference edge at 4 ns, so the tank buffers have settled from the operating point before the samplers must clear.
 
-A corner takes 3.5 to 5 minutes on one core (13 to 18 ngspice runs, of which the time-out run takes about 35 s).
+An exact run takes 50 time steps a tank cycle. A coarse run limits the step to 12.5 a cycle, and the realignment run is coarse except from 0.3 to 2 ns after the start of each reference ramp, where a tighter truncation tolerance sets the step. The time-out run is coarse throughout, which moves its figures by 10 to 20 ps. The cost of a corner and the check of these steps against exact runs are given in the note on the simulation cost of the divider and PFD clear benches.
 
 ## 6 Results
 

@@ -36,3 +36,13 @@ The faulty window is less than 6.4 ps wide at tt, between the lead last missed (
 ## 4 Runs
 
 `PYTHONPATH=. python3 benches/pfd_clear.py --corner tt --dir /work/runs/pfdlate/tt` (schematic netlists, one run at tt) took 12 min 35 s of wall time with the load average between 4 and 7 on eight cores, about 3 minutes of it for the twelve bisection runs. ss and ff were not run. The scratch runs in /work/runs/pfdlate/explore used the same deck with more vectors written out.
+
+## 5 A late sync after a realignment one tank period off
+
+A run of the same fifteen late realignments with every lead 1.5 ps lower (least lead taken -628.4 ps, one step of the bisection below the bench's -627.0 ps) showed a fault that the bench's own leads miss. The sync 5 ps above the least lead taken at tank phase 8 was released one tank period late (first comparison moved +416 ps). Every late sync after it, 20 and 60 ps above the least lead taken and at all three phases, then gave a divided edge 0.6 ns after the release, DN left on into the first pair, and a first comparison moved +833 ps and +1666 ps. The same sync 60 ps above the least lead taken, run after five early realignments and without the shifted one before it, was released normally.
+
+At ss the bench itself shows the same failure with its own leads (run folder /work/runs/blocks2/before/pfd_clear_ss, the bench before its cost was cut). The least lead taken is -646.0 ps, and the syncs 20 and 60 ps above it fail at all three phases, 12 of the 15 late realignments in all (pfd_late_faults 12, pfd_late_up_ps 1639.4).
+
+So the counter's partial preload under a late sync depends on the state that the previous realignment left, and a sync 20 to 60 ps after the edge, far outside the few picoseconds of section 3, can still give a wrong first period. The fix of section 3 (a delayed copy of pend into the reference sampler, so that the counter is held for the whole delay) covers this case as well, since it removes the short reset of the counter. No fix was made.
+
+The runs were made on the schematic netlists at tt, with the exact step (scratch script /work/runs/blocks2/tools/probe_late_exact.py, run folder /work/runs/blocks2/probe/late_exact595) and with an earlier windowed version of the bench whose bisection gave the lower lead (/work/runs/blocks2/after2/pfd_clear_tt). The two agreed within 1 ps on every first comparison. The short run after five early realignments, exact, is /work/runs/blocks2/probe/late_exact.
