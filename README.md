@@ -57,91 +57,115 @@ table.
 ## 2 Results
 
 All figures below come from simulations of the schematic (no block is drawn
-yet) or from the loop model fitted to them, as run by `signoff run
-signoff/whirl.toml` in .ci/run on 2026-12-23 at commit b08a701 (the same
-figures as `python3 benches/NAME.py --corner C`). The corners are tt
-(1.80 V, 25 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff
-(1.89 V, -40 °C, low). Rows that are missed are listed in signoff/pending.
+yet) or from the loop model fitted to them. The block benches' figures are
+from `signoff run signoff/whirl.toml` in .ci/run on a clean clone at commit
+7a00c8c (2026-12-23), a run that was stopped after its block benches had
+finished, because the loop and model benches failed on two bench faults
+mended in 301b9a1 (section 2.4). The corners are tt (1.80 V, 25 °C), ss
+(1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C,
+low). Rows that are missed are listed in signoff/pending.
+
+### 2.1 Blocks
 
 The block benches gave the figures in the following table (schematic, with
 whirl_bias supplying the bias).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Coverage holding 2.40 GHz (GHz) | vco | 2.145 to 2.674 | 2.023 to 2.549 | 2.263 to 2.795 | 2.34 to 2.46 |
-| Smallest band overlap (% of step) | vco | 119 | 80 | 152 | ≥ 30 |
+| Coverage holding 2.40 GHz (GHz) | vco | 2.146 to 2.672 | 2.028 to 2.547 | 2.263 to 2.793 | 2.34 to 2.46 |
+| Smallest band overlap (% of step) | vco | 123 | 81 | 154 | ≥ 30 |
 | Start-up loop gain, worse of band 0 and 15 | vco | 4.14 | 3.42 | 4.67 | ≥ 3 |
-| Kvco at the lock point (MHz/V) | vco | 89 | 92 | 101 | 56 to 84 (budget, missed) |
-| Fine range (band steps) | vco | 2.16 | 1.75 | 2.48 | ≥ 1.7 |
-| Peak thin-oxide gate voltage (V) | vco | 1.865 | 1.907 | 1.949 | ≤ 1.95 |
-| Tail current (mA), VCO power (mW) | vco | 7.10, 12.97 | 7.84, 13.62 | 6.78, 13.07 | |
+| Kvco at the lock point (MHz/V) | vco | 87.5 | 89.8 | 100.1 | 56 to 84 (budget, missed) |
+| Fine range (band steps) | vco | 2.20 | 1.77 | 2.51 | ≥ 1.7 |
+| Peak thin-oxide gate voltage (V) | vco | 1.864 | 1.929 | 1.950 | ≤ 1.95 |
+| Tail current (mA), VCO power (mW) | vco | 7.09, 12.96 | 7.84, 13.61 | 6.77, 13.04 | |
 | Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
-| Realignment residual (ps) | divider | -212 | 304 | -296 | ±210 (budget, missed) |
-| Realignment time-out, reference stopped (ns) | divider | 27.4 | 39.3 | 19.4 | ≥ 14.3 |
-| PFD clear after the releasing edge (ps), faults | pfdclear | 453, 0 | 592, 0 | 357, 0 | ≥ 100, 0 |
-| Pump current (µA), icp code 00 | pump | 199.9 | 158.9 | 250.5 | |
-| Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.35 | 0.59 | 0.19 | ≤ 2 |
-| Icp · R1 (V) | pump | 3.798 | 3.612 | 3.987 | 3.8 ± 6 % |
-| PFD on-time (ps) | pump | 365 | 515 | 274 | |
-| Held vtune error, worst tap (mV) | hold | 17.5 | 15.9 | 18.9 | ≤ 25 |
+| Realignment residual (ps) | divider | -211 | 305 | -292 | ±210 (budget, missed) |
+| PFD clear after the releasing edge (ps), faults | pfdclear | 452, 0 | 593, 0 | 356, 0 | ≥ 100, 0 |
+| Late syncs with a fault (of 15) | pfdclear | 5 | 14 | 5 | 0 (missed) |
+| Pump current (µA), icp code 00 | pump | 799 | 636 | (stopped) | |
+| Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | (stopped) | ≤ 2 |
+| Icp · R1 (V) | pump | 3.798 | 3.613 | (stopped) | 3.8 ± 6 % |
+| Offset step at the gear change, pump bench (ps) | pump | 0.50 | 0.67 | (stopped) | |
+| Pump and PFD power (mW), out of gear | pump | 5.63 | 4.43 | (stopped) | |
+| Held vtune error, worst tap (mV) | hold | 17.4 | 16.0 | 18.9 | ≤ 25 |
+| Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.7 | | | ≤ 25 |
+| Preset from 0 V into the filter (µs) | hold | 3.23 | 4.55 | 2.30 | ≤ 1 (missed) |
 | Narrowest output pulse, standby case included (%) | gatecell | 48.5 | 48.4 | 47.6 | ≥ 40 |
+
+The pump carries four times the current of the first design: code 01, which
+the loop runs, is 600 µA at tt, and gear adds a slice of twice that with
+the same current density in its own switches, while whirl_lpf shorts two
+thirds of R1 (4.75 kΩ). C1 is 160 pF of cap_mim_m3_1, 32 plates of 50 µm on
+a side (about 0.08 mm²), and the varactor channels carry another 100 pF
+(about 0.05 mm²).
+
+### 2.2 Loop model
 
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
-relock) gave the figures in the following table. Bandwidth and peaking are
-the worst of four points across the vtune window, each at the pump code
-that the controller uses there. The jitter and the VCO's phase noise are
-estimates from simulated sensitivities (ISF) and device noise.
+relock) gave the figures in the following table, from `python3
+benches/model.py --corner tt` at commit 50bca0f (run folder
+/work/runs/main/model2, which judged every icp code, before whirl_ctrl was
+limited to code 01) and from the model's short run (`python3
+benches/model.py --linear`, run folders /work/runs/main/lin_ss and lin_ff,
+code 01 alone read here). Bandwidth and peaking are the worst of the
+window's points, each at the code that the pump step selects there. The
+oscillator takes its frequency from the varactors' gate behind its
+resistor. The jitter and the VCO's phase noise are estimates from simulated
+sensitivities (ISF) and device noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 1.75 | 1.54 | 1.65 | 1.5 to 4 |
-| Peaking (dB) | 3.76 | 4.34 | 3.16 | ≤ 1.5 (missed) |
-| Phase margin, worst window point (degrees) | 38.2 | 35.6 | 41.4 | |
-| Cold start to within 5 ps of lock (µs) | 10.45 | 10.46 | 10.33 | ≤ 25 |
-| Relock from standby, worst case (µs) | 1.82 | 2.37 | 1.80 | ≤ 2 (missed at ss) |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.490 | 0.660 | 0.428 | |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.2 | -132.3 | -132.4 | |
-| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 179.1 | 179.0 | 179.3 | |
-
-These model figures come from the same CI run, whose fit puts
-on vtune, beside the filter, the varactors' network and the 0.40 pF of the
-hold and monitor comparators and the idle pump (doc/notes/ci-bench-timeouts.md,
-section 3.2). The peaking is missed because the varactor network loads vtune
-with about 5 pF behind 1 kΩ, four times C2 (doc/notes/model-vtune-load.md).
+| Bandwidth, code 01 (MHz) | | 2.06 to 2.99 | 2.01 to 3.42 | 1.5 to 4 |
+| Peaking, code 01 (dB) | | 1.26 | 1.41 | ≤ 1.5 |
+| Bandwidth, peaking over every code (MHz, dB) | 4.08, 1.35 | 3.54, 1.78 | 4.89, 1.41 | (why code 01 alone runs) |
+| Control lag against the varactors' .ac (degrees) | 0.14 | 0.27 | | ≤ 1 |
+| Offset step at the gear change (ps) | 0.46 | | | ±3 |
+| Cold start to within 5 ps of lock (µs) | 9.45 | | | ≤ 25 |
+| Relock from standby, worst case (µs) | 0.88 | | | ≤ 2 |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.370 | | | ≤ 1.5 |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.6 | | | |
 
 The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, /work/runs/main/model2) |
 |---|---|---|
-| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -132.2 dBc/Hz from 2.40 GHz |
+| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -132.6 dBc/Hz from 2.40 GHz |
 | Supply, current | 2.5 V, 4 mA | 1.8 V, 7.1 mA |
-| Figure of merit | 184.6 dBc/Hz | 179.1 dBc/Hz |
+| Figure of merit | 184.6 dBc/Hz | 179.5 dBc/Hz |
 
-The whole loop on transistors takes 40 to 80 minutes a corner, so the loop
-bench runs the specification's two runs (doc/notes/loop-two-runs.md). The
-settling run keeps the PFD, pump, filter, vtmon, vtdac and bias on
+### 2.3 Loop on transistors
+
+The loop bench runs the specification's two runs: the settling run keeps
+the PFD, pump, filter, vtmon, vtdac (at its fixed code) and bias on
 transistors with a behavioural oscillator and dividers fitted to the vco
-bench, and the ten-cycle run is whirl_pll whole. Each figure in the
-following table names its run.
+bench, and the ten-cycle run is whirl_pll whole. The settling run steps the
+reference by 200 ps at release, drops gear after 100 cycles, and steps it
+by another 100 ps in lock (doc/notes/loop-second-step.md). The figures of
+`python3 benches/loop.py --corner tt --jobs 2` at commit 50bca0f (run folder
+/work/runs/main/loop2) are listed in the following table.
 
-| Figure | Run | tt | ss | ff | Limit |
-|---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 0.47 | 0.74 | 0.05 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | -13.1 | -5.4 | -17.0 | ±10 (missed) |
-| Settling after the 200 ps step (µs) | settling | 1.89 | 2.37 | 1.13 | |
-| Model settling after the same step (µs) | model | 1.75 | 1.76 | 1.69 | |
-| Model against transistors (%) | both | -7.3 | -25.4 | +49.4 | ±20 (missed) |
-| Every divided period 24 VCO periods | ten-cycle | yes | yes | yes | yes |
-| Correction of the right sign | ten-cycle | yes | yes | yes | yes |
-| Supply power, whole IP (mW) | ten-cycle | 22.3 | 22.0 | 23.6 | ≤ 40 at tt |
-| Settling run, ten-cycle run (minutes) | both | 37.3, 6.3 | 36.9, 6.3 | 37.6, 7.7 | |
+| Figure | Run | tt | Limit |
+|---|---|---|---|
+| Lock error, last 20 reference cycles (ps) | settling | 0.46 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +9.98 | ±10 |
+| Offset step at the gear change (ps) | settling | +0.52 | ±3 |
+| Integrated settling after the second step (µs) | settling | 0.111 | |
+| Model against transistors (%) | both | +17 (+13 with the pump's gain near zero error, section 2.4) | ±20 |
+| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes |
+| Supply power, whole IP (mW) | ten-cycle | 26.9 | ≤ 40 at tt |
+| Settling run, ten-cycle run (minutes) | both | 10.7, 3.9 | |
 
-The run times were taken in CI, with 11 to 12 ngspice runs sharing eight cores, where each run takes about twice its time on an idle core (doc/notes/ci-bench-timeouts.md). The whole
-loop on transistors (`make loop-whole`) locked at ss with a lock error of
-4.23 ps and an offset of +13.8 ps in 43 minutes (doc/notes/loop-lock-corners.md).
+### 2.4 The CI run
+
+The CI run of commit 301b9a1 is recorded in doc/notes/ci-simulation-budget.md
+with its user time. The earlier run of 7a00c8c stopped its loop bench at
+every corner (signoff's netlist drops the comments that the fixed-code hold
+looked for) and its model bench's divider stage (the divider bench wrote
+into a run folder it had not made); both are mended.
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
