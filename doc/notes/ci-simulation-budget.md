@@ -19,3 +19,29 @@ Every bench was run once at tt on this machine on 2026-12-23 at commit e54f831 (
 | logic | 203 s | 1, and the band search fault | 4 |
 
 The model bench's 878 s were 189 s for the band table (57 oscillator transients), 340 s for the pump, filter and static charge (275 s of it the static deck), 95 s for the divider runs, 29 s for the controller in Icarus and 234 s for the jitter stage (five transients of 180 ns at 200 steps a cycle). That is about 330 core-minutes, against the 120 that CI may spend.
+
+## 2 Cuts
+
+Each cut was measured before it was adopted, with the figures before and after in the note named, and none drops a row, corner, sample or fault.
+
+| Bench | Cut | Note |
+|---|---|---|
+| vco | band table at three vtunes, the lock band's two extra points in a second session; gatecell's standby hold at a 1 ns step | bench-cost-vco-gatecell.md |
+| divider, pfdclear | coarse steps between the edges they measure, searches settled by exact runs, only the kit cells in use | bench-cost-divider-pfdclear.md |
+| hold | mismatch samples read only what the held error needs; taps on a code staircase, comparator on short ramps | hold-bench-cost.md |
+| loop | whirl_vtdac at its fixed code in the settling and ten-cycle runs (same figures, 44 % and 29 % less time); no static deck in the fit, whose charges come from the settling run's own offsets; one short free-state deck for the pump's gain near zero error | loop-second-step.md |
+| model | band table at the preset vtune for every band and over the range for the lock band and its neighbours (31 transients, was 57); static deck of 26 cycles (was 42); 20 ISF kicks (was 32) | this note |
+| pump reference fault | aimed at the model's short run (loopgain bench, about 2 minutes a corner) instead of the whole model bench | this note |
+
+The runs at tt that measured the benches after the cuts (user CPU, machine loaded by four to eight other runs) are listed in the following table.
+
+| Bench | User CPU at tt | Run folder |
+|---|---|---|
+| model | 752 s (was 878) | /work/runs/main/model2 |
+| loopgain (model's short run) | 117 s at ss, 280 s at ff under a load near 12 | /work/runs/main/lin_ss, lin_ff |
+| loop, four stages | 1064 s (about 2200 before) | /work/runs/main/loop2 |
+| vco, gatecell, divider, pfdclear, hold | see the notes of the table above | |
+
+## 3 The CI run
+
+The whole CI of commit 301b9a1 was run on a clean clone beside the shared folder with an empty HOME (/work/ci_b). For most of its first 16 minutes a stopped earlier CI run (/work/ci_a, commit 7a00c8c) was still simulating beside it, and other design runs shared the eight cores, so its wall time is not CI's own; its user time is.
