@@ -559,7 +559,10 @@ def main():
     if not use_hold:
         print("# whirl_vtdac not in the netlist, vhold from a 0.85 V stand-in", file=sys.stderr)
 
-    currents = dc_currents(header, netlist, vdd, use_bias, use_hold, workdir)
+    # The sweeps leave preset low, so the hold reaches the pump only through the
+    # open preset switch, and its stand-in spares the sweep the 317 MOSFETs that
+    # slowed its operating points three times at ff
+    currents = dc_currents(header, netlist, vdd, use_bias, False, workdir)
     pfd = pfd_figures(*pfd_run(header, netlist, vdd, use_bias, workdir), vdd)
     geared = gear_run(header, netlist, vdd, use_bias, workdir)
     lpf = lpf_run(header, netlist, vdd, workdir)

@@ -38,6 +38,7 @@ XIpre   preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1
 XAk     en presetb vss vss vdd vdd live sky130_fd_sc_hd__and2_1
 XAkg    live gear  vss vss vdd vdd liveg sky130_fd_sc_hd__and2_1
 
+* code groups of both slices
 XIc0    icp0   vss vss vdd vdd e1    sky130_fd_sc_hd__inv_1
 XIc1    e1     vss vss vdd vdd e1b   sky130_fd_sc_hd__inv_1
 XIc2    icp1   vss vss vdd vdd e2b   sky130_fd_sc_hd__inv_1
@@ -45,16 +46,16 @@ XIc3    e2b    vss vss vdd vdd e2    sky130_fd_sc_hd__inv_1
 
 * ---- Switch drivers -------------------------------------------------
 XMua    xu     up     nau    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-* NAND of up and live, then an even and an odd branch of equal depth. The
-* odd branch starts with an inverter and the even one with a transmission
-* gate sized to the same delay, so the vtune and dump gates of each pair
-* cross together. A few ps of skew between the branches moves the charge
-* at zero error by about 1.5 fC a ps at 0.8 mA (doc/notes/pump-four-times.md).
+* Each chain is a NAND of up (or dn) and live, then an even and an odd
+* branch of equal depth into the vtune and dump gates of one pair. The odd
+* branch starts with an inverter and the even one with an always-on
+* transmission gate of about the same delay, and a weak cross-coupled pair
+* after the second stage pulls the two branches together. Every ps of skew
+* left between them moves the charge at zero error by 1 to 3 fC at 0.8 mA.
 XMub    nau    live   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMuc    xu     up     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMud    xu     live   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMue    e1u    vdd    xu     vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
-* always-on transmission gate of the even branch, trimmed against XMug
 XMuf    e1u    vss    xu     vdd  sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=0.551 as=0.551 pd=4.09 ps=4.09
 XMug    o1u    xu     vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XMuh    o1u    xu     vdd    vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
@@ -62,12 +63,14 @@ XMuin   e2u    e1u    vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.1
 XMuip   e2u    e1u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMujn   o2u    o1u    vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMujp   o2u    o1u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMumn   o2u    e2u    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XMump   o2u    e2u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMuon   e2u    o2u    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XMuop   e2u    o2u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMumn   o2u    e2u    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+* weak cross-coupled pair, a quarter of the second stage, so the DC operating
+* point still converges at ff
+XMump   o2u    e2u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMuon   e2u    o2u    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XMuop   e2u    o2u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XMukn   upbg   e2u    vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
-* last stage, 0.45 pF of switch gate and dummy with 25 ps edges
+* last stage, 0.6 pF of switch gate and dummy with 25 ps edges
 XMukp   upbg   e2u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMuln   upg    o2u    vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMulp   upg    o2u    vdd    vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
@@ -77,6 +80,11 @@ XMda    xd     dn     nad    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=
 * over at the same instant at every corner
 XMdb    nad    live   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMdc    xd     dn     vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=0.5104 as=0.5104 pd=3.81 ps=3.81
+* 3.52 um against 4 in the up chain. The weaker pull-up stretches the down
+* pulse by about 8 ps, which takes out the up excess of about 9 ps that
+* the PFD shows at zero error with the bench's edges and with the loop's.
+* The gear copy carries the same trim, so the charge per unit current
+* stays equal in and out of gear.
 XMdd    xd     live   vdd    vdd  sky130_fd_pr__pfet_01v8 w=3.52 l=0.15 ad=0.5104 as=0.5104 pd=3.81 ps=3.81
 XMde    e1d    vdd    xd     vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.2175 pd=1.79 ps=1.79
 XMdf    e1d    vss    xd     vdd  sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=0.551 as=0.551 pd=4.09 ps=4.09
@@ -86,10 +94,10 @@ XMdin   e2d    e1d    vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.1
 XMdip   e2d    e1d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMdjn   o2d    o1d    vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdjp   o2d    o1d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMdmn   o2d    e2d    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XMdmp   o2d    e2d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdon   e2d    o2d    vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XMdop   e2d    o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdmn   o2d    e2d    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XMdmp   o2d    e2d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMdon   e2d    o2d    vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XMdop   e2d    o2d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XMdkn   dnbg   e2d    vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XMdkp   dnbg   e2d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMdln   dng    o2d    vss    vss  sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -110,10 +118,10 @@ XMugin  e2ug   e1ug   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.
 XMugip  e2ug   e1ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMugjn  o2ug   o1ug   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMugjp  o2ug   o1ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMugmn  o2ug   e2ug   vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMugmp  o2ug   e2ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMugon  e2ug   o2ug   vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMugop  e2ug   o2ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMugmn  o2ug   e2ug   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMugmp  o2ug   e2ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMugon  e2ug   o2ug   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMugop  e2ug   o2ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMugkn  upbgg  e2ug   vss    vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMugkp  upbgg  e2ug   vdd    vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.3 ps=169.3
 XMugln  upgg   o2ug   vss    vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
@@ -131,10 +139,10 @@ XMdgin  e2dg   e1dg   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.
 XMdgip  e2dg   e1dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XMdgjn  o2dg   o1dg   vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMdgjp  o2dg   o1dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XMdgmn  o2dg   e2dg   vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdgmp  o2dg   e2dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMdgon  e2dg   o2dg   vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdgop  e2dg   o2dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMdgmn  o2dg   e2dg   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdgmp  o2dg   e2dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdgon  e2dg   o2dg   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdgop  e2dg   o2dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMdgkn  dnbgg  e2dg   vss    vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
 XMdgkp  dnbgg  e2dg   vdd    vdd  sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=169.3 ps=169.3
 XMdgln  dngg   o2dg   vss    vss  sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=9.28 pd=68.64 ps=68.64
@@ -151,7 +159,6 @@ Cwdngg  dngg  vss  40f
 * estimated wire loads
 
 * ---- Source groups --------------------------------------------------
-* 50 uA a unit at Vov 0.15 V
 * Units of 50 uA. The first slice holds base 12, icp0 low 4 and icp1 high 4
 * units, and the gear slice exactly twice each on nodes of its own (ndg,
 * pug). Every source stays on. Out of gear the gear slice runs into the
@@ -159,6 +166,7 @@ Cwdngg  dngg  vss  40f
 * node. The groups are switched by icp at their cascode gates, so the
 * mirror gates vbn and vbp carry no switch.
 
+* 50 uA a unit at Vov 0.15 V
 XMn0m   mn0    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=288 l=1 nf=48 ad=41.76 as=41.76 pd=301.9 ps=301.9
 XMn0c   nd     iref   mn0    vss  sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=48 ad=41.76 as=41.76 pd=301.9 ps=301.9
 XMn1m   mn1    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
@@ -216,18 +224,18 @@ XMsp1   vtune  upbg   pu     vdd  sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16
 * low Vt, so under 40 mV at 0.8 mA with vtune at 1.3 V and vdd at 1.71 V
 XMsp2   dump   upg    pu     vdd  sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.6 ps=132.6
 
-XMfp1   vtune  upg    vtune  vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
-* three eighths of the switch, driven by the opposite phase, so the gate
-* edges of the vtune switches leave vtune still within each pulse
-XMfn1   vtune  dnbg   vtune  vss  sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
-XMfp2   dump   upbg   dump   vdd  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XMfp1   vtune  upg    vtune  vdd  sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=7 ad=8.12 as=8.12 pd=58.03 ps=58.03
+* seven of the switch's sixteen fingers, driven by the opposite phase, so the
+* gate edges of the vtune switches leave vtune nearly still within a pulse
+XMfn1   vtune  dnbg   vtune  vss  sky130_fd_pr__nfet_01v8 w=56 l=0.35 nf=7 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XMfp2   dump   upbg   dump   vdd  sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=7 ad=8.12 as=8.12 pd=58.03 ps=58.03
 * the same on the dump side, so each driver output sees one switch and one
 * dummy of its own type
-XMfn2   dump   dng    dump   vss  sky130_fd_pr__nfet_01v8 w=48 l=0.35 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74
-XMfp1g  vtune  upgg   vtune  vdd  sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMfn1g  vtune  dnbgg  vtune  vss  sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMfp2g  dump   upbgg  dump   vdd  sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XMfn2g  dump   dngg   dump   vss  sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XMfn2   dump   dng    dump   vss  sky130_fd_pr__nfet_01v8 w=56 l=0.35 nf=7 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XMfp1g  vtune  upgg   vtune  vdd  sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=16.24 as=16.24 pd=116.1 ps=116.1
+XMfn1g  vtune  dnbgg  vtune  vss  sky130_fd_pr__nfet_01v8 w=112 l=0.35 nf=14 ad=16.24 as=16.24 pd=116.1 ps=116.1
+XMfp2g  dump   upbgg  dump   vdd  sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=16.24 as=16.24 pd=116.1 ps=116.1
+XMfn2g  dump   dngg   dump   vss  sky130_fd_pr__nfet_01v8 w=112 l=0.35 nf=14 ad=16.24 as=16.24 pd=116.1 ps=116.1
 XMsn1g  vtune  dngg   ndg    vss  sky130_fd_pr__nfet_01v8 w=256 l=0.35 nf=32 ad=37.12 as=37.12 pd=265.3 ps=265.3
 * gear pair, two copies of the first pair's fingers
 XMsn2g  dump   dnbgg  ndg    vss  sky130_fd_pr__nfet_01v8 w=256 l=0.35 nf=32 ad=37.12 as=37.12 pd=265.3 ps=265.3
@@ -238,7 +246,8 @@ XMsp2g  dump   upgg   pug    vdd  sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=32
 XMat    at     vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
 * 200 uA tail, four times the former amplifier for four times the current
 XMa1    ad1    vtune  at     vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=169.3 ps=169.3
-* weak inversion, so the tail keeps headroom at 0.4 V in
+* weak inversion, so the tail keeps headroom near 0.4 V in (at ff and
+* -40 C the tail is just out of saturation there)
 XMa2    dump   dump   at     vss  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=23.2 pd=169.3 ps=169.3
 XMa3    ad1    ad1    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32
 * low-Vt load, so the pair stays saturated at 1.3 V in

@@ -323,6 +323,31 @@ def test_zero_error_charge_per_cycle_and_power(current):
     assert power["i(vcp)"] == pytest.approx(VDD * 200e-6, rel=1e-3)
 
 
+def gear_table(current, edges=REF_EDGES[:7]):
+    time = np.linspace(0, 100 * NS, 20001)
+    ref = np.zeros_like(time)
+    for edge in edges:
+        ref[(time >= edge) & (time < edge + 5 * NS)] = VDD
+    return {"time": time, "v(ref)": ref, "i(Vvt)": np.full_like(time, current),
+            "i(Vpfd)": np.full_like(time, 40e-6), "i(Vcp)": np.full_like(time, 3e-3)}
+
+
+@pytest.mark.parametrize("current", [0.5e-6, -3e-6])
+def test_gear_figures_charge_and_power(current):
+    found = pump.gear_figures(gear_table(current), 7, VDD)
+    assert found["charge"] == pytest.approx(current * 10 * NS, rel=2e-3)
+    assert found["power"] == pytest.approx(VDD * 3.04e-3, rel=2e-3)
+
+
+def test_gear_figures_missing_edges_or_vectors_raise():
+    with pytest.raises(pump.MeasureError, match="reference edges"):
+        pump.gear_figures(gear_table(1e-6, REF_EDGES[:5]), 7, VDD)
+    table = gear_table(1e-6)
+    del table["i(Vcp)"]
+    with pytest.raises(pump.MeasureError, match="missing"):
+        pump.gear_figures(table, 7, VDD)
+
+
 def test_wide_reads_sample_after_the_next_div_edge():
     time = np.linspace(0, 60 * NS, 601)
     sampled = np.where((time > 31 * NS) & (time < 32 * NS), VDD, 0.0)
@@ -384,7 +409,7 @@ def test_wide_figures_missing_step_raises(drop):
 
 # ---- Filter resistor -------------------------------------------------
 
-def filter_response(r1, c1=40e-12, c2=1.33e-12, step_at=5 * NS):
+def filter_response(r1, c1=160e-12, c2=1.33e-12, step_at=5 * NS):
     """vtune and the C1 node after a forced current step into R1-C1 parallel with C2."""
     time = np.concatenate((np.arange(0, step_at + 400 * PS, 2 * PS),
                            np.arange(step_at + 400 * PS, 3 * US, 2 * NS)))
@@ -397,13 +422,18 @@ def filter_response(r1, c1=40e-12, c2=1.33e-12, step_at=5 * NS):
     return time, vt, rc, step_at
 
 
-@pytest.mark.parametrize("r1", [19e3, 9.5e3])
+@pytest.mark.parametrize("r1", [4.75e3, 1.65e3])
 def test_forced_resistance(r1):
     assert pump.forced_resistance(*filter_response(r1)) == pytest.approx(r1, rel=2e-3)
 
 
+def test_forced_resistance_rejects_a_filter_of_the_wrong_c1():
+    with pytest.raises(pump.MeasureError, match="160 pF"):
+        pump.forced_resistance(*filter_response(4.75e3, c1=40e-12))
+
+
 def test_forced_resistance_swapped_nodes_or_short_run_raise():
-    time, vt, rc, step_at = filter_response(19e3)
+    time, vt, rc, step_at = filter_response(4.75e3)
     with pytest.raises(pump.MeasureError):
         pump.forced_resistance(time, rc, vt, step_at)
     short = time < 1 * US
