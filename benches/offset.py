@@ -37,7 +37,7 @@ LOCK_VTUNE = {"tt": 0.78, "ss": 0.91, "ff": 0.85}
 # wires and gates on vtune, C1 with its wire), so no source sits in the
 # pump output.
 C_VTUNE = 1.33e-12 + 80e-15
-C_ZERO = 40e-12 + 40e-15
+C_ZERO = 160e-12 + 80e-15
 DRIFT_WINDOW = 100e-9
 ICP_CODES = {"00": (0, 0), "01": (0, 1)}
 
