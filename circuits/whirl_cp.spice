@@ -45,13 +45,13 @@ XIc2    icp1   vss vss vdd vdd e2b   sky130_fd_sc_hd__inv_1
 XIc3    e2b    vss vss vdd vdd e2    sky130_fd_sc_hd__inv_1
 
 * ---- Switch drivers -------------------------------------------------
-XMua    xu     up     nau    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 * Each chain is a NAND of up (or dn) and live, then an even and an odd
 * branch of equal depth into the vtune and dump gates of one pair. The odd
 * branch starts with an inverter and the even one with an always-on
 * transmission gate of about the same delay, and a weak cross-coupled pair
 * after the second stage pulls the two branches together. Every ps of skew
 * left between them moves the charge at zero error by 1 to 3 fC at 0.8 mA.
+XMua    xu     up     nau    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMub    nau    live   vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMuc    xu     up     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMud    xu     live   vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
