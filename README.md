@@ -104,28 +104,28 @@ a side (about 0.08 mm²), and the varactor channels carry another 100 pF
 
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
-relock) gave the figures in the following table, from `python3
-benches/model.py --corner tt` at commit 50bca0f (run folder
-/work/runs/main/model2, which judged every icp code, before whirl_ctrl was
-limited to code 01) and from the model's short run (`python3
-benches/model.py --linear`, run folders /work/runs/main/lin_ss and lin_ff,
-code 01 alone read here). Bandwidth and peaking are the worst of the
-window's points, each at the code that the pump step selects there. The
-oscillator takes its frequency from the varactors' gate behind its
-resistor. The jitter and the VCO's phase noise are estimates from simulated
-sensitivities (ISF) and device noise.
+relock) gave the figures in the following table, in the CI run of commit
+301b9a1 (/work/ci_b, model bench). Bandwidth and peaking are the worst of
+the window's points at icp code 01 and its step to code 00, which are the
+only codes whirl_ctrl runs. The oscillator takes its frequency from the
+varactors' gate behind its resistor. The jitter and the VCO's phase noise
+are estimates from simulated sensitivities (ISF) and device noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth, code 01 (MHz) | | 2.06 to 2.99 | 2.01 to 3.42 | 1.5 to 4 |
-| Peaking, code 01 (dB) | | 1.26 | 1.41 | ≤ 1.5 |
-| Bandwidth, peaking over every code (MHz, dB) | 4.08, 1.35 | 3.54, 1.78 | 4.89, 1.41 | (why code 01 alone runs) |
-| Control lag against the varactors' .ac (degrees) | 0.14 | 0.27 | | ≤ 1 |
-| Offset step at the gear change (ps) | 0.46 | | | ±3 |
-| Cold start to within 5 ps of lock (µs) | 9.45 | | | ≤ 25 |
-| Relock from standby, worst case (µs) | 0.88 | | | ≤ 2 |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.370 | | | ≤ 1.5 |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.6 | | | |
+| Bandwidth (MHz) | 3.39 | 2.06 | 2.01 | 1.5 to 4 |
+| Peaking (dB) | 1.04 | 1.26 | 1.41 | ≤ 1.5 |
+| Phase margin, worst window point (degrees) | 55.5 | 52.5 | 58.5 | |
+| Control lag against the varactors' .ac (degrees) | 0.14 | 0.27 | 0.25 | ≤ 1 |
+| Offset step at the gear change (ps) | +0.46 | -1.67 | -17.3 | ±3 (missed at ff) |
+| Cold start to within 5 ps of lock (µs) | 9.45 | 9.68 | 9.75 | ≤ 25 |
+| Relock from standby, worst case (µs) | 0.88 | 1.20 | 1.21 | ≤ 2 |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.370 | 0.564 | 0.350 | ≤ 1.5 |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.6 | -132.7 | | |
+
+Every base code other than 01 took the bandwidth to 4.89 MHz at ff or the
+peaking to 1.78 dB at ss in the model's short run (/work/runs/main/lin_ff
+and lin_ss), so whirl_ctrl runs code 01 whatever CTRL.icp holds.
 
 The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
@@ -144,25 +144,24 @@ the PFD, pump, filter, vtmon, vtdac (at its fixed code) and bias on
 transistors with a behavioural oscillator and dividers fitted to the vco
 bench, and the ten-cycle run is whirl_pll whole. The settling run steps the
 reference by 200 ps at release, drops gear after 100 cycles, and steps it
-by another 100 ps in lock (doc/notes/loop-second-step.md). The figures of
-`python3 benches/loop.py --corner tt --jobs 2` at commit 50bca0f (run folder
-/work/runs/main/loop2) are listed in the following table.
+by another 100 ps in lock (doc/notes/loop-second-step.md). Its figures in
+the CI run of 301b9a1 are listed in the following table.
 
-| Figure | Run | tt | Limit |
-|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 0.46 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | +9.98 | ±10 |
-| Offset step at the gear change (ps) | settling | +0.52 | ±3 |
-| Integrated settling after the second step (µs) | settling | 0.111 | |
-| Model against transistors (%) | both | +17 (+13 with the pump's gain near zero error, section 2.4) | ±20 |
-| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes |
-| Supply power, whole IP (mW) | ten-cycle | 26.9 | ≤ 40 at tt |
-| Settling run, ten-cycle run (minutes) | both | 10.7, 3.9 | |
+| Figure | Run | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Lock error, last 20 reference cycles (ps) | settling | 0.46 | 0.74 | 0.51 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +9.98 | +7.80 | +12.50 | ±10 (missed at ff) |
+| Offset step at the gear change (ps) | settling | +0.52 | -3.73 | +3.65 | ±3 (missed) |
+| Integrated settling after the second step (µs) | settling | 0.116 | 0.150 | 0.099 | |
+| Model against transistors (%) | both | +13.0 | +7.2 | +801.5 | ≤ 20 (missed at ff) |
+| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
+| Supply power, whole IP (mW) | ten-cycle | 26.9 | 25.9 | 29.1 | ≤ 40 at tt |
 
 ### 2.4 The CI run
 
-The CI run of commit 301b9a1 is recorded in doc/notes/ci-simulation-budget.md
-with its user time. The earlier run of 7a00c8c stopped its loop bench at
+The CI run of commit 301b9a1 had printed the model and loop figures above
+when the working session ended, and had not reached its verdict, so its
+user time is not recorded (doc/notes/ci-simulation-budget.md). The earlier run of 7a00c8c stopped its loop bench at
 every corner (signoff's netlist drops the comments that the fixed-code hold
 looked for) and its model bench's divider stage (the divider bench wrote
 into a run folder it had not made); both are mended.
