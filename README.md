@@ -61,7 +61,8 @@ yet) or from the loop model fitted to them. The block benches' figures are
 from `signoff run signoff/whirl.toml` in .ci/run on a clean clone at commit
 7a00c8c (2026-12-23), a run that was stopped after its block benches had
 finished, because the loop and model benches failed on two bench faults
-mended in 301b9a1 (section 2.4). The corners are tt (1.80 V, 25 °C), ss
+mended in 301b9a1 (section 2.4); the pump at ff is from the CI run of
+301b9a1. The corners are tt (1.80 V, 25 °C), ss
 (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C,
 low). Rows that are missed are listed in signoff/pending.
 
@@ -83,11 +84,11 @@ whirl_bias supplying the bias).
 | Realignment residual (ps) | divider | -211 | 305 | -292 | ±210 (budget, missed) |
 | PFD clear after the releasing edge (ps), faults | pfdclear | 452, 0 | 593, 0 | 356, 0 | ≥ 100, 0 |
 | Late syncs with a fault (of 15) | pfdclear | 5 | 14 | 5 | 0 (missed) |
-| Pump current (µA), icp code 00 | pump | 799 | 636 | (stopped) | |
-| Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | (stopped) | ≤ 2 |
-| Icp · R1 (V) | pump | 3.798 | 3.613 | (stopped) | 3.8 ± 6 % |
-| Offset step at the gear change, pump bench (ps) | pump | 0.50 | 0.67 | (stopped) | |
-| Pump and PFD power (mW), out of gear | pump | 5.63 | 4.43 | (stopped) | |
+| Pump current (µA), icp code 00 | pump | 799 | 636 | 1002 | |
+| Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | 0.56 | ≤ 2 |
+| Icp · R1 (V) | pump | 3.798 | 3.613 | 3.987 | 3.8 ± 6 % |
+| Offset step at the gear change, pump bench (ps) | pump | 0.50 | 0.67 | 1.47 | |
+| Pump and PFD power (mW), out of gear | pump | 5.63 | 4.43 | 7.21 | |
 | Held vtune error, worst tap (mV) | hold | 17.4 | 16.0 | 18.9 | ≤ 25 |
 | Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.7 | | | ≤ 25 |
 | Preset from 0 V into the filter (µs) | hold | 3.23 | 4.55 | 2.30 | ≤ 1 (missed) |
