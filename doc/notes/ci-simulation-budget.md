@@ -45,3 +45,5 @@ The runs at tt that measured the benches after the cuts (user CPU, machine loade
 ## 3 The CI run
 
 The whole CI of commit 301b9a1 was run on a clean clone beside the shared folder with an empty HOME (/work/ci_b). For most of its first 16 minutes a stopped earlier CI run (/work/ci_a, commit 7a00c8c) was still simulating beside it, and other design runs shared the eight cores, so its wall time is not CI's own; its user time is.
+
+Its specification stage took 2160 s of wall time and ended with 51 of 65 items passed. The three rows that it missed beyond the pending list of that commit (model_agreement at ff, loop_gear_step at ss and ff, model_gear_step at ff) are now listed, with their figures. The loop bench took 21 to 27 minutes a corner of wall time with two jobs under that load. The run had not reached its fault stage's end when the working session closed, so the user time of .ci/run, the figure that the 120 core-minute budget is judged by, was not read; it stays open (ci_run_time).
