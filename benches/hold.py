@@ -32,6 +32,7 @@ COMPARE_CODES = (0, 32, 63)
 RAMP_SPAN = 0.012            # either side of the held tap, beyond offset and half hysteresis
 RAMP_TIME = 12e-6            # each direction, 2 mV/us
 RAMP_SETTLE = 2e-6
+MIN_PULSE = 50e-9            # shorter vt_above pulses are runts, not decisions
 
 STEP_CODES = (0, 1, 31, 32, 63, 62, 0, 2)   # settling judged at every second change
 STEP_TIME = 1e-6
@@ -120,19 +121,32 @@ def trip_figures(time, vtune, vhold, above, vdd):
 
     Each trip point is vtune minus vhold where vt_above crosses half
     the supply. The offset is the mean of the two and the hysteresis
-    the rising trip minus the falling one."""
+    the rising trip minus the falling one. A pulse of vt_above shorter
+    than MIN_PULSE is dropped first, since the comparator can leave a
+    runt of 10 to 20 ns at a slow trip, far inside a tracking interval."""
     time, vtune = measure._signal(time, vtune, ("time", "vtune"))
     _, vhold = measure._signal(time, vhold, ("time", "vhold"))
     _, above = measure._signal(time, above, ("time", "vt_above"))
     half = measure._scalar(vdd, "vdd") / 2
-    trips = {}
+    events = []
     for direction in ("rise", "fall"):
         try:
-            edges = measure.crossings(time, above, half, direction)
+            events += [(edge, direction) for edge in measure.crossings(time, above, half, direction)]
         except measure.NoCrossingError as exc:
             raise MeasureError(f"vt_above has no {direction} on the ramp") from exc
-        if edges.size != 1:
-            raise MeasureError(f"vt_above changed {edges.size} times in one direction "
+    events.sort()
+    index = 0
+    while index < len(events) - 1:
+        if events[index + 1][0] - events[index][0] < MIN_PULSE:
+            del events[index:index + 2]
+            index = max(index - 1, 0)
+        else:
+            index += 1
+    trips = {}
+    for direction in ("rise", "fall"):
+        edges = [edge for edge, kind in events if kind == direction]
+        if len(edges) != 1:
+            raise MeasureError(f"vt_above changed {len(edges)} times in one direction "
                                f"({direction})")
         trips[direction] = float(np.interp(edges[0], time, vtune - vhold))
     return {

@@ -245,6 +245,16 @@ def test_trip_figures_faults_raise():
         hold.trip_figures(time, vtune, vhold[:-5], above, VDD)
 
 
+def test_trip_figures_drops_a_runt_at_the_trip():
+    time, vtune, vhold, above = ramp_case(3 * MV, -1 * MV)
+    t_rise = (3 * MV + 0.04) / 0.08 * 40 * US
+    runt = np.interp(time, [0, t_rise - 40e-9, t_rise - 35e-9, t_rise - 25e-9, t_rise - 20e-9, 80 * US],
+                     [0, 0, VDD, VDD, 0, 0])
+    found = hold.trip_figures(time, vtune, vhold, np.maximum(above, runt), VDD)
+    assert found["offset"] == pytest.approx(1 * MV, abs=20e-6)
+    assert found["hysteresis"] == pytest.approx(4 * MV, abs=20e-6)
+
+
 @pytest.mark.parametrize("values, name, value", [
     ({0: 2 * MV, 32: -5 * MV, 63: 4 * MV}, 32, -5 * MV),
     ({0: 5 * MV, 32: -2 * MV, 63: 4 * MV}, 0, 5 * MV),
