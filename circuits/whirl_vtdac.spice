@@ -435,7 +435,7 @@ XP6_0b sel    cb5 n5_1   vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 a
 * ---- Preset buffer ---------------------------------------------------
 * Two-stage follower: complementary input pairs folded into one cascoded
 * summing circuit, whose output (stage1) drives a PMOS common-source
-* output against a 24 uA sink. The loop gain of 60 to 75 dB leaves an
+* output against a 24 uA sink. The loop gain of 59 to 75 dB leaves an
 * output resistance of ohms, so with the preset closed vtune lags the
 * tap only by the preset switch's drop, and the output sources over
 * 0.5 mA into a discharged filter. The PMOS pair carries the low taps
