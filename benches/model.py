@@ -48,8 +48,6 @@ RELOCK_RUN_S   = 5e-6
 RETRACK_S      = 3e-6
 
 # varactor load on vtune
-LOAD_START_HZ  = 100e3
-LOAD_STOP_HZ   = 100e6
 LOAD_FIT_HZ    = 20e6
 
 
@@ -123,39 +121,6 @@ def filter_caps(workdir):
     return total - c2, c2
 
 
-def varactor_load(header, netlist, vdd, workdir, vtune):
-    """Series R and C that whirl_varactor puts on vtune, from an .ac run at vtune.
-
-    The tank sits at vdd through the coil and vbvar comes from whirl_bias,
-    as in whirl_vco."""
-    deck = "\n".join([
-        "* WHIRL varactor load on vtune",
-        f".include {header}",
-        f".include {netlist}",
-        f"Vdd     vdd    0      {vdd}",
-        "Xbias   ibias  iref   vg     vpre   vbvar  vdd    0      whirl_bias",
-        "XMiref  iref   iref   0      0      sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2",
-        "+       ad=1.45 as=2.9 pd=10.6 ps=21.2",
-        "* the tail's reference diode as the ibias load, tail disabled",
-        "Xtail   vdd    vdd    vdd    vdd    ibias  0      0      vdd    vdd    0 whirl_vco_tail",
-        "Xcoil   outp   outn   vdd    0      whirl_coil",
-        "Xvar    outp   outn   vtune  vbvar  vdd    0      whirl_varactor",
-        f"Vtune   vtune  0      dc {vtune:.4f} ac 1",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"ac dec 20 {LOAD_START_HZ:g} {LOAD_STOP_HZ:g}",
-        "wrdata vtune_load.txt i(Vtune)",
-        ".endc",
-        ".end",
-        "",
-    ])
-    run(deck, workdir, "vtune_load")
-    table = vco.read_complex(Path(workdir) / "vtune_load.txt")
-    # The source current flows into its plus node, so the load draws its negative
-    return series_branch(table["frequency"], -table["i(Vtune)"])
-
-
 def control_load(header, netlist, vdd, workdir, vtune):
     """whirl_varactor's series branch on vtune, and how far the model's control
     transfer (the voltage on the branch's C3) is from each varactor group's
@@ -193,7 +158,7 @@ def vtune_shunt(header, netlist, vdd, use_bias, workdir, vtune):
     monitor and the idle pump together, from an .ac run at the reference rate.
 
     The hold sits at the tap nearest vtune, as it does in lock; the filter's
-    own C2 and the varactor are measured apart (filter_caps, varactor_load)."""
+    own C2 and the varactor are measured apart (filter_caps, control_load)."""
     tap = hold_tap(vtune, vdd)
     codes = " ".join("vdd" if (tap >> bit) & 1 else "0" for bit in range(5, -1, -1))
     deck = "\n".join([
@@ -744,7 +709,7 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock):
 
     vtunes, table = step_band_table(lock.band, lock.centres, lock.vtunes, lock.curve)
     lock_vtune = float(lock.vtune)
-    load = varactor_load(header, netlist, vdd, workdir / "load", lock_vtune)
+    load, _ = control_load(header, netlist, vdd, workdir / "control", lock_vtune)
     stamp("varactor load", started)
 
     currents = step_currents(header, netlist, vdd, use_bias, workdir / "pump")

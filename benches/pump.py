@@ -206,13 +206,9 @@ def error_schedule():
     return errors
 
 
-def pfd_run(header, netlist, vdd, use_bias, workdir):
-    errors = error_schedule()
-    start = 20e-9
-    ref_rises = [start + k * REF_PERIOD for k in range(len(errors) + 1)]
-    div_rises = [r + e * 1e-9 for r, e in zip(ref_rises, errors + [0.0])]
-    stop = ref_rises[-1] + REF_PERIOD
-    deck = deck_head("PFD and pump in lock-window sweep", header, netlist)
+def pfd_deck(title, header, netlist, vdd, use_bias, ref_rises, div_rises, stop, gear=False):
+    """PFD from kit buffers into the pump at vt forced to 0.85 V, with the wide register."""
+    deck = deck_head(title, header, netlist)
     # Preset stays low and vt is forced here, so whirl_vtdac reaches the pump
     # only through the open preset switch: the stand-in source carries that
     # switch's leakage, and the block's 317 MOSFETs would triple the run
@@ -229,11 +225,22 @@ def pfd_run(header, netlist, vdd, use_bias, workdir):
         "* controller input register clocked by div",
         "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
         "Vcp vdd vdd_cp 0",
-        "Xcp up upb dn dnb vdd 0 0 0 0 iref vhold vt vdd_cp 0 whirl_cp",
+        f"Xcp up upb dn dnb vdd 0 {'vdd' if gear else '0'} 0 0 iref vhold vt vdd_cp 0 whirl_cp",
         "Vvt vt 0 0.85",
         f".tran 5p {stop:.6e} 0 10p",
         "",
     ])
+    return deck
+
+
+def pfd_run(header, netlist, vdd, use_bias, workdir):
+    errors = error_schedule()
+    start = 20e-9
+    ref_rises = [start + k * REF_PERIOD for k in range(len(errors) + 1)]
+    div_rises = [r + e * 1e-9 for r, e in zip(ref_rises, errors + [0.0])]
+    stop = ref_rises[-1] + REF_PERIOD
+    deck = pfd_deck("PFD and pump in lock-window sweep", header, netlist, vdd, use_bias,
+                    ref_rises, div_rises, stop)
     deck += control(["run",
                      "wrdata pfd.txt v(ref) v(div) v(up) v(dn) v(wide) v(wide_q) "
                      "i(Vvt) i(Vpfd) i(Vcp)"])
@@ -246,23 +253,8 @@ def gear_run(header, netlist, vdd, use_bias, workdir):
     """Zero-error cycles with the pump in gear, on the edges of pfd_run."""
     rises = [20e-9 + k * REF_PERIOD for k in range(ZERO_CYCLES + 1)]
     stop = rises[-1] + REF_PERIOD
-    deck = deck_head("PFD and pump in gear at zero error", header, netlist)
-    deck += bias_text(use_bias, use_hold=False)
-    deck += "\n".join([
-        f"Vrefs refs 0 {clock_pwl(rises, vdd, stop)}",
-        f"Vdivs divs 0 {clock_pwl(rises, vdd, stop)}",
-        "* kit buffers as source impedance",
-        "XBref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "XBdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
-        "Vpfd vdd vdd_pfd 0",
-        "Xpfd ref div 0 up upb dn dnb wide vdd_pfd 0 whirl_pfd",
-        "XFs div wide vdd 0 0 vdd vdd wide_q sky130_fd_sc_hd__dfrtp_1",
-        "Vcp vdd vdd_cp 0",
-        "Xcp up upb dn dnb vdd 0 vdd 0 0 iref vhold vt vdd_cp 0 whirl_cp",
-        "Vvt vt 0 0.85",
-        f".tran 5p {stop:.6e} 0 10p",
-        "",
-    ])
+    deck = pfd_deck("PFD and pump in gear at zero error", header, netlist, vdd, use_bias,
+                    rises, rises, stop, gear=True)
     deck += control(["run", "wrdata gear.txt v(ref) i(Vvt) i(Vpfd) i(Vcp)"])
     run(deck, workdir, "gear")
     table = read_table(Path(workdir) / "gear.txt")

@@ -1,5 +1,7 @@
 # Hold bench: cost of a nominal and of a mismatch sample run
 
+The hold bench on main is that of commit d91a766. Its successor at commit fc3d749 (in main's history, not adopted with the class-A follower it was written for) also drops vt_above runts shorter than 50 ns when it reads the comparator's trip points. In the CI run of 301b9a1 signoff ran the ten mismatch samples at tt only.
+
 ## 1 Observation
 
 The hold bench took about 95 s of one core at tt, and signoff runs it at three corners with ten mismatch samples at each, so the bench cost about 52 core-minutes of the 120 that CI may spend (review findings K1 and T2). The two-stage follower of vtdac-preset-boost.md made it dearer: the previous bench took 219 s at tt on the follower's design netlist, which differs from the committed one only in junction areas (`python3 benches/hold.py --corner tt --dir /work/runs/hold/m7_tt`).

@@ -53,7 +53,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
 | r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
 | c1_f, c2_f | 40.06, 1.38 pF | pump: lpf_run table, C2 from the first 200 ps, C1 + C2 from the late slope; the fit adds to C2 the shunt capacitance of the hold and monitor comparators and the idle pump on vtune (vtune_shunt, 0.40 pF at tt), which these nominal values leave out |
-| vtune_load_ohm, vtune_load_f | 1146 Ω, 5.16 pF | model: varactor_load, .ac of whirl_varactor at the lock vtune, series R and C fitted up to 20 MHz |
+| vtune_load_ohm, vtune_load_f | 1146 Ω, 5.16 pF | model: control_load (benches/control.py), .ac of whirl_varactor at the lock vtune, series R and C fitted up to 20 MHz |
 | vt_lo_v, vt_hi_v and hysteresis | 0.599, 1.102 V, 22 mV | pump: vtmon_run |
 | realign_low_s, realign_high_s | -212, +170 ps | divider: realignment over 12 tank phases |
 | timeout_restart_s | 37.1 ns | divider: timeout, latest restart of clk_div |

@@ -135,7 +135,7 @@ print(f"control_lag_deg = {lag_deg:.6g}")
 print(f"control_gain_error_pct = {gain_pct:.6g}")
 ```
 
-The same table can replace the separate run of varactor_load, since its admittance covers 100 kHz to 100 MHz at 40 points a decade.
+The same table replaced the separate run of varactor_load, since its admittance covers 100 kHz to 100 MHz at 40 points a decade (model bench, its short run and the loop bench's fit).
 
 ## 9 Not run
 

@@ -1,5 +1,7 @@
 # vtdac: preset from 0 V into the redesigned filter
 
+Main carries the follower's first, class-AB version (commit 5f27a01), which the CI run of 301b9a1 measured at tt, ss and ff. Sections 3 to 5 describe its successor with a class-A output and a 24 uA sink, kept in main's history at commit fc3d749 and not adopted, because the class-AB version was the one run through CI. The class-AB version loses its quiescent current and oscillates at ss, -40 C and 1.71 V (section 4), so it must be replaced (pending, hold_follower_cold_low_supply).
+
 ## 1 Observation
 
 The review of the third revision (finding T4) found that the hold's follower charged the redesigned filter (R1 about 4.75 k, C1 about 160 pF, C2 1.33 pF) from 0 V in 5.7 us at tt and 7.6 us at ss, against the 1 us that the cold-start budget allows. Design runs of the previous follower with that filter (a deck of whirl_cp, whirl_vtmon and whirl_bias with a stand-in of the filter's values in kit devices) confirmed it. vtune took 8.65, 6.71 and 9.08 us to stay within 5 mV of taps 0, 32 and 63 at tt, and 6.10, 4.67 and 6.51 us at ff. At ss, taps 0 and 63 were still outside the band 11.8 us after the preset closed.
