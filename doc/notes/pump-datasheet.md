@@ -1,5 +1,7 @@
 # PFD, charge pump, loop filter and vtune monitor
 
+This datasheet describes the pump of 200 uA into R1 of 19 k and C1 of 40 pF. The pump and filter on main now carry four times the current into 4.75 k and 160 pF (pump-four-times.md); the PFD and the vtune monitor are unchanged. Its figures are in the README, section 2.1.
+
 ## 1 Design
 
 The phase detector (whirl_pfd) is a tri-state PFD made of two kit flip-flops (sky130_fd_sc_hd__dfrbp_1) with D tied high. ref sets the up flip-flop and div sets the down flip-flop, so up is asserted while ref leads div. An AND-NOR gate (sky130_fd_sc_hd__a21oi_1) of both outputs and two kit buffers reset them, which holds both outputs on for 270 to 520 ps at zero error and keeps the pump out of its dead zone. The third input of that gate is clr, which whirl_pll drives from rst2 of the divider. It holds both flip-flops reset while the dividers are held, so the reference edge that releases them is ignored and the first pair is the next reference edge with the first divided edge (see the note "model: relock from standby misses 2 µs at ss and ff", section 5). Four inverters drive up, upb, dn and dnb from the true and complement outputs.
