@@ -160,16 +160,11 @@ the CI run of 301b9a1 are listed in the following table.
 
 ### 2.4 The CI run
 
-The CI run of commit 301b9a1 (clean clone, empty HOME) took 41.5 minutes
-and 189 core-minutes, against the 120 it may spend, and ended with SIGNOFF
-FAIL: three rows that it missed were not yet on the pending list, and the
-pump reference fault, then aimed at the short run's bandwidth, moved that
-figure only inside its limits while it took the peaking to 2.26 dB at ss.
-Those rows are now listed and the fault is aimed at the peaking; that
-change was not run through CI again (doc/notes/ci-simulation-budget.md). The earlier run of 7a00c8c stopped its loop bench at
-every corner (signoff's netlist drops the comments that the fixed-code hold
-looked for) and its model bench's divider stage (the divider bench wrote
-into a run folder it had not made); both are mended.
+The CI run of commit 236d215 (clean clone, empty HOME) passed with SIGNOFF
+OPEN, every failing row on the pending list and both planted faults caught,
+in 30.3 minutes and 190 core-minutes, against the 120 that CI may spend
+(doc/notes/ci-simulation-budget.md, section 4). Its model and loop figures
+equal those of the run of 301b9a1 given above.
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 

@@ -47,3 +47,7 @@ The runs at tt that measured the benches after the cuts (user CPU, machine loade
 The whole CI of commit 301b9a1 was run on a clean clone beside the shared folder with an empty HOME (/work/ci_b). For most of its first 16 minutes a stopped earlier CI run (/work/ci_a, commit 7a00c8c) was still simulating beside it, and other design runs shared the eight cores, so its wall time is not CI's own; its user time is.
 
 Its specification stage took 2160 s of wall time and ended with 51 of 65 items passed. The three rows that it missed beyond the pending list of that commit (model_agreement at ff, loop_gear_step at ss and ff, model_gear_step at ff) are now listed, with their figures. The loop bench took 21 to 27 minutes a corner of wall time with two jobs under that load. The whole run took 41.5 minutes of wall time and 11366 s of user time (189 core-minutes), against the 120 that CI may spend, so the budget is not met yet; part of that user time was spent under a load of 12 to 20 on eight cores, which slows every run, and the loop bench alone is about 19 core-minutes a corner on a lighter machine (ci_run_time, loop_run_time). It ended with SIGNOFF FAIL: besides those three rows, the pump reference fault was aimed at loopgain_bandwidth and moved it only to 3.97 MHz at ss and 1.61 MHz at ff, inside 1.5 to 4 MHz, while it took the short run's peaking to 2.26 dB at ss and 1.62 dB at ff (build/signoff/whirl/faults/pump_reference_scaling of that run). The fault is now aimed at loopgain_peaking, which it moves from pass to fail at ss and ff. That change and the pending rows were not run through CI again before the session closed.
+
+## 4 The CI run of 236d215
+
+With the pending rows and the fault's new target, the whole CI was run again on a clean clone beside the shared folder with an empty HOME (/work/ci_c, `time bash .ci/run` read by /usr/bin/time), this time with nothing else simulating. It passed (exit 0, SIGNOFF OPEN, 51 of 65 specification items passed, every failing item on the pending list, both planted faults caught, the pump reference fault by loopgain_peaking). It took 30.3 minutes of wall time and 11417 s of user time, 190 core-minutes. So the load of the earlier run did not inflate its user time, and CI's simulation is 190 core-minutes against the 120 it may spend: on a 2-core machine it would take about 95 minutes of simulation alone. The loop bench (about 19 core-minutes a corner), the model bench (about 12.5) and the pump, vco and PFD clear benches are the largest parts; no further cut was made.
