@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure, stepping  # noqa: E402
 from whirl.corners import setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
@@ -522,3 +523,5 @@ if __name__ == "__main__":
     except (SimulationError, KeyError, ValueError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("divider")

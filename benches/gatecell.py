@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                            # noqa: E402
 from whirl.corners import setup                      # noqa: E402
 from whirl.spice import SimulationError, read_table, run   # noqa: E402
@@ -347,4 +348,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        report_cpu("gatecell")

@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                        # noqa: E402
 from whirl.corners import setup                  # noqa: E402
 from whirl.measure import MeasureError           # noqa: E402
@@ -656,3 +657,5 @@ if __name__ == "__main__":
     except (SimulationError, MeasureError, ValueError) as exc:
         print(f"hold bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("hold")

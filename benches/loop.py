@@ -18,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                                  # noqa: E402
 from whirl.corners import setup                            # noqa: E402
 from whirl.measure import MeasureError, NoCrossingError    # noqa: E402
@@ -753,7 +754,6 @@ def report(take, model, workdir, started):
     print("# model_settle_us from the model after the settling run's second step, with the")
     print("# static charges that put its settled offsets where the settling run's are")
     show({"model_settle_us": model_settle, "settle_error_pct": error,
-          "model_pump_gain": fitted["pump_gain"],
           "model_static_charge_fc": free * 1e15,
           "model_gear_static_charge_fc": gear * 1e15,
           "model_gear_offset_ps": settled_before(times, offsets, stimulus.gear_off,
@@ -770,3 +770,5 @@ if __name__ == "__main__":
     except (BenchError, SimulationError, MeasureError) as exc:
         print(f"loop bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("loop")

@@ -23,6 +23,7 @@ import control                                           # noqa: E402
 import divider                                           # noqa: E402
 import pump                                              # noqa: E402
 import vco                                               # noqa: E402
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
 from whirl.model import (BANDS, TAPS, Params, Pll, committed_tap, raised_icp,  # noqa: E402
@@ -662,15 +663,6 @@ def static_charges(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=
     return found["free"]["charge_c"], found["gear"]["charge_c"]
 
 
-def static_slope(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=STATIC_TMAX_S):
-    """Charge per cycle against the edge skew (A), out of gear, at vtune."""
-    states = [("free", GEAR_STATES["free"])]
-    cycles = static_schedule(states)
-    run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax), workdir,
-        "static")
-    return static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd)["free"]["slope_a"]
-
-
 def step_band_table(band, centres, vtunes, curve):
     """Band table for the phase step: the lock band's tuning curve, the rest flat.
 
@@ -720,19 +712,16 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock):
     c2 += shunt["shunt_f"]
     stamp("pump, PFD and filter", started)
 
-    # Near zero error the charge a comparison delivers grows faster with the
-    # edge skew than the DC currents say, so both currents are scaled to the
-    # slope read with the settling run's edges and filter (out of gear).
-    slope = static_slope(header, netlist, vdd, workdir / "static", STEP_ICP_CODE, lock_vtune,
-                         shunt["hold_f"])
-    gain = slope / (0.5 * (currents["up"] + currents["dn"]))
-    stamp("pump gain at zero error", started)
-
+    # The currents are the DC currents at the loop's code. Scaling them to
+    # the static deck's charge slope near zero error (1.05 / 0.85 / 0.058 at
+    # tt / ss / ff in the CI run of 236d215) took the ff comparison to +801 %,
+    # since that deck's charge is far from linear there
+    # (doc/notes/loop-second-step.md, section 5).
     # Only the loop's icp code is measured, so it is given a scale of 1
     params = Params(
         vdd=vdd, band_vtunes_v=vtunes, band_hz=table,
         table_temp_c=temp, vco_start_s=VCO_START_S,
-        icp_up_a=currents["up"] * gain, icp_dn_a=currents["dn"] * gain, icp_scale=(1.0,) * 4,
+        icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
         static_charge_c=0.0, gear_static_charge_c=0.0,
         pfd_on_s=float(on_time), r1_ohm=float(lpf["r1"]),
@@ -740,7 +729,7 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock):
         vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"])
     minutes = (time.time() - started) / 60
     return params, {"corner": corner, "lock_band": lock.band, "lock_vtune_v": lock_vtune,
-                    "fit_minutes": minutes, "pump_gain": gain}
+                    "fit_minutes": minutes}
 
 
 def charges_from_offsets(params, gear_offset_s, free_offset_s, icp_code=STEP_ICP_CODE):
@@ -986,3 +975,5 @@ if __name__ == "__main__":
     except Exception as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("model")

@@ -14,6 +14,7 @@ sys.path.insert(0, str(BENCHES.parent))
 sys.path.insert(0, str(BENCHES))
 
 import divider                                   # noqa: E402
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import stepping                       # noqa: E402
 from whirl.spice import SimulationError          # noqa: E402
 
@@ -348,3 +349,5 @@ if __name__ == "__main__":
     except (SimulationError, KeyError, ValueError, IndexError) as error:
         print(f"pfd_clear: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("pfd_clear")

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure  # noqa: E402
 from whirl.corners import setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
@@ -610,3 +611,5 @@ if __name__ == "__main__":
     except (SimulationError, MeasureError, measure.MeasureError) as exc:
         print(f"pump bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("pump")

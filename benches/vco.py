@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from whirl.spice import report_cpu  # noqa: E402
 from whirl.bands import coverage                     # noqa: E402
 from whirl.corners import PROCESSES, RESCAPS, describe, setup   # noqa: E402
 from whirl.measure import MeasureError, crossings    # noqa: E402
@@ -663,3 +664,5 @@ if __name__ == "__main__":
     except (BenchError, SimulationError, MeasureError, KeyError, ValueError) as exc:
         print(f"vco bench failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        report_cpu("vco")

@@ -180,5 +180,17 @@ def main():
     return 1 if args.strict and (failures or unknown_outputs) else 0
 
 
+def report_cpu():
+    """User CPU of the bench and its simulators, for the CI budget table."""
+    import resource
+    used = sum(resource.getrusage(who).ru_utime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"# logic user CPU {used / 60:.2f} core-minutes", file=sys.stderr)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        status = main()
+    finally:
+        report_cpu()
+    sys.exit(status)

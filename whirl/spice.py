@@ -2,7 +2,9 @@
 # spice.py  Run ngspice decks and read their wrdata tables
 # ======================================================================
 import os
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -23,10 +25,18 @@ def run(deck_text, workdir, name="run"):
     spinit = workdir / ".spiceinit"
     if not spinit.exists():
         spinit.write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env,
-                          capture_output=True, text=True)
-    log.write_text(proc.stdout + proc.stderr)
-    text = proc.stdout + proc.stderr
+    # stdout and stderr go to files and the child is reaped with wait4, so
+    # that its own CPU time is known even when runs share the process
+    out, err = workdir / f"{name}.stdout", workdir / f"{name}.stderr"
+    with out.open("w") as out_file, err.open("w") as err_file:
+        proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, env=env,
+                                stdout=out_file, stderr=err_file)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    text = out.read_text(errors="replace") + err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    log.write_text(text + f"\n* ngspice user CPU {usage.ru_utime:.1f} s\n")
     if proc.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {proc.returncode}, see {log}")
     # A guessed operating point counts as a failure too. The transient
@@ -40,6 +50,18 @@ def run(deck_text, workdir, name="run"):
     if "Transient op started" in text and "Transient op finished successfully" not in text:
         raise SimulationError(f"{deck}: no operating point converged, see {log}")
     return text
+
+
+def cpu_minutes():
+    """User CPU of this process and every child it has reaped, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    return (own + children) / 60
+
+
+def report_cpu(bench, stream=None):
+    """Print the bench's user CPU as a comment line, for the CI budget table."""
+    print(f"# {bench} user CPU {cpu_minutes():.2f} core-minutes", file=stream or sys.stderr)
 
 
 def read_table(path):
