@@ -462,8 +462,9 @@ def step_currents(header, netlist, vdd, use_bias, workdir, icp_code=STEP_ICP_COD
         states[prefix + "up"] = (vdd, 0.0, 0.0, vdd, gear)
         states[prefix + "dn"] = (0.0, vdd, vdd, 0.0, gear)
         states[prefix + "both"] = (vdd, 0.0, vdd, 0.0, gear)
+    # hold at tap 0, away from the forced vtune, as in the pump bench's DC deck
     deck = pump.deck_head("pump currents at the loop's icp code", header, netlist)
-    deck += pump.bias_text(use_bias)
+    deck += pump.bias_text(use_bias, hold_code=0)
     deck += "\n".join([
         "Vcp vdd vdd_cp 0",
         "Xcp up upb dn dnb en preset gear icp1 icp0 iref vpre vt vdd_cp 0 whirl_cp",

@@ -59,12 +59,13 @@ def deck_head(title, header, netlist):
     ])
 
 
-def bias_text(use_bias, use_hold=True):
+def bias_text(use_bias, use_hold=True, hold_code=32):
     """iref from whirl_bias and vhold from whirl_vtdac, or stand-ins."""
     if use_hold:
+        bits = " ".join("vdd" if hold_code >> bit & 1 else "0" for bit in range(5, -1, -1))
         hold = [
-            "* hold at the reset tap 32, comparator on the filter node",
-            "Xvtdac vt vdd 0 0 0 0 0 vhold vt_above vdd 0 whirl_vtdac",
+            f"* hold at tap {hold_code}, comparator on the filter node",
+            f"Xvtdac vt {bits} vhold vt_above vdd 0 whirl_vtdac",
         ]
     else:
         hold = [
@@ -164,8 +165,12 @@ def dc_currents(header, netlist, vdd, use_bias, use_hold, workdir):
     }
     start, stop = VTUNE_POINTS[0], VTUNE_POINTS[-1]
     step = VTUNE_POINTS[1] - VTUNE_POINTS[0]
+    # The preset is open, so the hold is only a load here. At the reset tap
+    # (0.857 V) beside the forced 0.85 V every operating point took 2.5 times
+    # as long, and KLU found a second solution 7 uA off there; at tap 0 both
+    # solvers agree to 1 pA (doc/notes/ci-simulation-budget.md, section 5).
     deck = deck_head("pump currents with forced switches", header, netlist)
-    deck += bias_text(use_bias, use_hold)
+    deck += bias_text(use_bias, use_hold, hold_code=0)
     deck += "\n".join([
         "Vcp vdd vdd_cp 0",
         "Xcp up upb dn dnb en preset gear icp1 icp0 iref vhold vt vdd_cp 0 whirl_cp",

@@ -412,18 +412,23 @@ G4) are not fixed yet and stand in signoff/pending where their part is open.
        time jumped by tens of points with the threshold.
      - serious
      - A second 100 ps step in lock after gear has dropped, the model's
-       static charges set from the settling run's own settled offsets, its
-       pump currents scaled to the charge slope near zero error, and the
-       settling read as the integrated error over the step.
-     - loop bench settle_error_pct
+       static charges set from the settling run's own settled offsets, and
+       the settling read as the integrated error over the step. The pump
+       currents were scaled to the charge slope near zero error until that
+       slope read 0.058 of the DC current at ff; the DC currents now stand.
+       Open: +22.9 % at ff.
+     - loop bench settle_error_pct (row model_agreement, listed)
    * - K1
      - CI held 285 core-minutes of simulation.
      - serious
      - The hold's selector fixed at the run's code in the settling and
        ten-cycle runs, cheap mismatch samples of the hold, coarse steps
        between the measured edges of the divider and PFD clear benches,
-       fewer band-table points, a shorter static deck, 20 ISF kicks, and
-       the pump reference fault aimed at the model's short run.
+       fewer band-table points, a shorter static deck, 20 ISF kicks, the
+       pump reference fault aimed at the model's short run, the hold's tap
+       moved away from the forced vtune in the DC decks, and no free-state
+       static deck in the loop's fit. Open: CI still needs more than 120
+       core-minutes.
      - user time of .ci/run, doc/notes/ci-simulation-budget.md
    * - T2
      - The plan's own allowances broke the 120 core-minute budget.
