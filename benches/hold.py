@@ -33,6 +33,7 @@ COMPARE_CODES = (0, 32, 63)
 RAMP_SPAN = 0.012            # either side of the held tap, beyond offset and half hysteresis
 RAMP_TIME = 12e-6            # each direction, 2 mV/us
 RAMP_SETTLE = 2e-6
+MIN_PULSE = 50e-9            # shorter vt_above pulses are runts, not decisions
 
 STEP_CODES = (0, 1, 31, 32, 63, 62, 0, 2)   # settling judged at every second change
 STEP_TIME = 1e-6
@@ -43,6 +44,7 @@ DECISION_INDEX = 7           # 0 to 2 passes vtune, set halfway between the two 
 HOLD_CODES = (0, 63)
 SAMPLE_HOLD_CODE = 63        # the larger departure at every corner
 HOLD_START = 0.04            # vtune away from the tap, towards mid-rail
+START_BAND = 1e-3            # vtune at time 0 against its .ic
 PRESET_AT = 0.5e-6
 HOLD_TIME = 30e-6
 HOLD_MIN = 20e-6
@@ -56,6 +58,13 @@ SETTLE_BAND = 1e-3
 PRESET_CODES = (0, 32, 63)
 PRESET_BAND = 5e-3
 PRESET_TIME = 8e-6           # after the preset closes
+
+# The vtune check's restore closes the preset on the middle tap from where
+# the check left vtune. The ends of the tap range bound a check whose band
+# was one step off.
+RESTORE_CODE = 32
+RESTORE_STARTS = (0.4, 1.3)
+RESTORE_C1_BAND = 0.1        # C1 near enough the tap that the next check reads right
 
 ICP_CODE = 1
 
@@ -121,19 +130,32 @@ def trip_figures(time, vtune, vhold, above, vdd):
 
     Each trip point is vtune minus vhold where vt_above crosses half
     the supply. The offset is the mean of the two and the hysteresis
-    the rising trip minus the falling one."""
+    the rising trip minus the falling one. A pulse of vt_above shorter
+    than MIN_PULSE is dropped first, since the comparator can leave a
+    runt of 10 to 20 ns at a slow trip, far inside a tracking interval."""
     time, vtune = measure._signal(time, vtune, ("time", "vtune"))
     _, vhold = measure._signal(time, vhold, ("time", "vhold"))
     _, above = measure._signal(time, above, ("time", "vt_above"))
     half = measure._scalar(vdd, "vdd") / 2
-    trips = {}
+    events = []
     for direction in ("rise", "fall"):
         try:
-            edges = measure.crossings(time, above, half, direction)
+            events += [(edge, direction) for edge in measure.crossings(time, above, half, direction)]
         except measure.NoCrossingError as exc:
             raise MeasureError(f"vt_above has no {direction} on the ramp") from exc
-        if edges.size != 1:
-            raise MeasureError(f"vt_above changed {edges.size} times in one direction "
+    events.sort()
+    index = 0
+    while index < len(events) - 1:
+        if events[index + 1][0] - events[index][0] < MIN_PULSE:
+            del events[index:index + 2]
+            index = max(index - 1, 0)
+        else:
+            index += 1
+    trips = {}
+    for direction in ("rise", "fall"):
+        edges = [edge for edge, kind in events if kind == direction]
+        if len(edges) != 1:
+            raise MeasureError(f"vt_above changed {len(edges)} times in one direction "
                                f"({direction})")
         trips[direction] = float(np.interp(edges[0], time, vtune - vhold))
     return {
@@ -195,7 +217,7 @@ def decision_time(time, above, vdd, start, stop):
     return float(falls[0] - start)
 
 
-def hold_figures(time, vtune, vhold, preset_at, minimum=HOLD_MIN):
+def hold_figures(time, vtune, vhold, preset_at, minimum=HOLD_MIN, start=None):
     """Departure of vtune from the held tap at the end of the hold, and its settling.
 
     The held tap is vhold over the HELD_WINDOW ending HELD_GUARD before
@@ -203,10 +225,14 @@ def hold_figures(time, vtune, vhold, preset_at, minimum=HOLD_MIN):
     nothing, so it is the level that the tracking compared vtune with. The departure is the
     largest |vtune - held| over the last HOLD_WINDOW. Settling is the time
     after preset_at from which vtune stays within SETTLE_BAND of held, or
-    the whole hold if it never does."""
+    the whole hold if it never does. With start, vtune must begin within
+    START_BAND of it, since an operating point that fell back to ngspice's
+    transient op can drop the .ic and start vtune hundreds of mV away."""
     time, vtune = measure._signal(time, vtune, ("time", "vtune"))
     _, vhold = measure._signal(time, vhold, ("time", "vhold"))
     preset_at = measure._scalar(preset_at, "preset_at")
+    if start is not None and abs(vtune[0] - measure._scalar(start, "start")) > START_BAND:
+        raise MeasureError(f"vtune starts at {vtune[0]:.4f} V, not at its .ic of {start:.4f} V")
     if preset_at - HELD_GUARD - HELD_WINDOW < time[0]:
         raise MeasureError("no open-preset window before the hold")
     if time[-1] - preset_at < minimum:
@@ -228,8 +254,9 @@ def hold_figures(time, vtune, vhold, preset_at, minimum=HOLD_MIN):
     return {"drift": float(np.max(np.abs(gap[end]))), "settle": settle, "held": held}
 
 
-def preset_figures(time, vtune, vhold, supply, preset_at):
-    """Settling of vtune from 0 V after the preset closes, and the follower's peak drive.
+def preset_figures(time, vtune, vhold, supply, preset_at, start=0.0):
+    """Settling of vtune from start (0 V by default) after the preset closes, and
+    the follower's peak drive.
 
     The tap is vhold over the HELD_WINDOW ending HELD_GUARD before
     preset_at. The settling is the time after preset_at from which vtune
@@ -242,8 +269,9 @@ def preset_figures(time, vtune, vhold, supply, preset_at):
     preset_at = measure._scalar(preset_at, "preset_at")
     if preset_at - HELD_GUARD - HELD_WINDOW < time[0] or preset_at >= time[-1]:
         raise MeasureError("no open-preset window before the preset closes")
-    if abs(np.interp(preset_at, time, vtune)) > 1e-3:
-        raise MeasureError("vtune does not start from 0 V")
+    start = measure._scalar(start, "start")
+    if abs(np.interp(preset_at, time, vtune) - start) > START_BAND:
+        raise MeasureError(f"vtune does not start from {start:g} V")
     window = (preset_at - HELD_GUARD - HELD_WINDOW, preset_at - HELD_GUARD)
     tap = measure.average(time, vhold, *window)
     quiescent = measure.average(time, supply, *window)
@@ -254,6 +282,21 @@ def preset_figures(time, vtune, vhold, supply, preset_at):
                            f"{(time[-1] - preset_at) * 1e6:.1f} us after the preset closed")
     settle = float(time[outside[-1] + 1] - preset_at) if outside.size else 0.0
     return {"settle": settle, "drive": float(supply[after].max() - quiescent), "tap": tap}
+
+
+def within_time(time, value, target, start, band):
+    """Time after start from which value stays within band of target; the run
+    must end inside the band."""
+    time, value = measure._signal(time, value, ("time", "value"))
+    target = measure._scalar(target, "target")
+    start = measure._scalar(start, "start")
+    band = measure._scalar(band, "band")
+    if not time[0] <= start < time[-1] or band <= 0:
+        raise MeasureError(f"start {start:g} or band {band:g} does not fit the data")
+    outside = np.flatnonzero((np.abs(value - target) > band) & (time >= start))
+    if outside.size and outside[-1] == time.size - 1:
+        raise MeasureError(f"still {abs(value[-1] - target) * 1e3:.1f} mV off at the end of the run")
+    return float(time[outside[-1] + 1] - start) if outside.size else 0.0
 
 
 def hold_error(step_max, offset, hysteresis, drift):
@@ -418,14 +461,18 @@ def hold_deck(header, netlist, vdd, code, start, name, length=HOLD_TIME):
         "Xlpf vtune gear vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
         f".ic v(vtune)={start:.6f} v(xlpf.rc)={start:.6f}",
+        # Without the nodeset, gmin and source stepping both fail at ff with
+        # the class-A follower at tap 63, and the transient op drops the .ic.
+        f".nodeset v(vhold)={ideal_taps(vdd)[code]:.6f}",
         f".tran 5n {PRESET_AT + length:.4e} 0 20n",
     ]
     return "\n".join(lines + control(["run", f"wrdata {name}.txt v(vtune) v(vhold)"]))
 
 
-def preset_deck(header, netlist, vdd, code, name):
-    """Preset from 0 V on vtune and C1, with whirl_vtdac on a supply of its own."""
-    lines = deck_head(f"preset of tap {code} from 0 V", header, netlist, vdd)
+def preset_deck(header, netlist, vdd, code, name, start=0.0):
+    """Preset from start (0 V by default) on vtune and C1, with whirl_vtdac on a
+    supply of its own."""
+    lines = deck_head(f"preset of tap {code} from {start:g} V", header, netlist, vdd)
     lines += bias_lines()
     lines += code_sources("", code, vdd)
     pins = " ".join(f"c{bit}" for bit in range(5, -1, -1))
@@ -450,7 +497,7 @@ def preset_deck(header, netlist, vdd, code, name):
         "Xcp up upb dn dnb en preset gear icp1 icp0 iref vhold vtune vdd 0 whirl_cp",
         "Xlpf vtune gear vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
-        ".ic v(vtune)=0 v(xlpf.rc)=0",
+        f".ic v(vtune)={start:.6f} v(xlpf.rc)={start:.6f}",
         f".tran 5n {PRESET_AT + PRESET_TIME:.4e} 0 20n",
     ]
     saved = "v(vtune) v(vhold) v(xlpf.rc) i(Vholdsup)"
@@ -552,7 +599,7 @@ def run_hold(paths, vdd, workdir, codes=HOLD_CODES, length=HOLD_TIME, minimum=HO
         run(hold_deck(*paths, vdd, code, start, name, length), workdir, name)
         time, vtune, vhold = measure.read_signals(workdir / f"{name}.txt",
                                                   "time", "v(vtune)", "v(vhold)")
-        found = hold_figures(time, vtune, vhold, PRESET_AT, minimum)
+        found = hold_figures(time, vtune, vhold, PRESET_AT, minimum, start)
         drifts[code] = found["drift"]
         settles[code] = found["settle"]
     return drifts, settles
@@ -573,6 +620,24 @@ def run_preset(paths, vdd, workdir):
     return settles, drives
 
 
+def run_restore(paths, vdd, workdir):
+    """Restore of the middle tap from each of RESTORE_STARTS, as the vtune check
+    runs it."""
+    settles = {}
+    for start in RESTORE_STARTS:
+        name = f"restore_{start * 1e3:.0f}mv"
+        run(preset_deck(*paths, vdd, RESTORE_CODE, name, start), workdir, name)
+        table = read_table(workdir / f"{name}.txt")
+        if abs(np.interp(PRESET_AT, table["time"], table["v(xlpf.rc)"]) - start) > START_BAND:
+            raise MeasureError(f"{name}: C1 does not start from {start:g} V")
+        found = preset_figures(table["time"], table["v(vtune)"], table["v(vhold)"],
+                               -table["i(Vholdsup)"], PRESET_AT, start)
+        c1 = within_time(table["time"], table["v(xlpf.rc)"], found["tap"], PRESET_AT,
+                         RESTORE_C1_BAND)
+        settles[start] = (found["settle"], c1)
+    return settles
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -580,6 +645,8 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     parser.add_argument("--seed", type=int, help="device mismatch with this seed, for a hand run")
+    parser.add_argument("--restore", action="store_true",
+                        help="only the vtune check's restore of the middle tap, for a hand run")
     args = parser.parse_args()
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
@@ -590,6 +657,17 @@ def main():
         header = mismatch_header(header, workdir, args.seed)
     check_mismatch(header, seed is not None)
     paths = (header, netlist)
+
+    if args.restore:
+        if seed is not None:
+            raise ValueError("the restore runs without mismatch")
+        restores = run_restore(paths, vdd, workdir)
+        print(f"hold_restore_us = {max(v for v, _ in restores.values()) * 1e6:.6g}")
+        print(f"hold_restore_c1_us = {max(c for _, c in restores.values()) * 1e6:.6g}")
+        for start, (vtune, c1) in restores.items():
+            print(f"hold_restore_{start * 1e3:.0f}mv_us = {vtune * 1e6:.6g}")
+            print(f"hold_restore_c1_{start * 1e3:.0f}mv_us = {c1 * 1e6:.6g}")
+        return
 
     # A mismatch sample is judged only on the held error, so it reads the
     # taps and comparator and one short hold. A nominal run adds the code

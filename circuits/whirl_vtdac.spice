@@ -146,28 +146,12 @@ XMb1    nbias  nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 XMb2    pbias  nbias  vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb3    pbias  pbias  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- Output stage bias ----------------------------------------------
-* Cascode gates and the class-AB stacks, each fed by one 3 uA unit.
-* Each stack repeats the floating control device and an eighth of the
-* output device it sets, so the output quiescent current follows the
-* unit at every corner.
-
+* ---- Cascode bias ---------------------------------------------------
 XMq1   vcb    pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMq2   vcb    vcb    vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * narrow diode sets vcb near 0.85 V, 0.2 V of drain for the mirror
 XMq3   vct    nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMq4   vct    vct    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-XMq5   vabn   pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMq6   vabn   vabn   vabn1  vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* copy of XMfn
-XMq7   vabn1  vabn1  vss    vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* an eighth of XMno
-XMq8   vabp   nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMq9   vabp   vabp   vabp1  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* copy of XMfp
-XMq10  vabp1  vabp1  vdd    vdd  sky130_fd_pr__pfet_01v8 w=1.25 l=0.35 ad=0.362 as=0.362 pd=3.08 ps=3.08
-* an eighth of XMpo
 
 * ---- Code drivers ----------------------------------------------------
 XIc0    code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
@@ -449,14 +433,13 @@ XN6_0b sel    c5  n5_1   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 a
 XP6_0b sel    cb5 n5_1   vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- Preset buffer ---------------------------------------------------
-* Two-stage follower: complementary input pairs folded into one summing
-* circuit, and a class-AB output whose quiescent current is set by the
-* floating control (XMfp, XMfn) between the two output gates. The loop
-* gain of about 60 dB leaves a closed-loop output resistance of a few
-* ohms, so with the preset closed vtune lags the tap only by the preset
-* switch's drop, and the output sources over 1 mA when vhold is pulled
-* far from the tap. The PMOS pair carries the low taps and the NMOS
-* pair the high taps.
+* Two-stage follower: complementary input pairs folded into one cascoded
+* summing circuit, whose output (stage1) drives a PMOS common-source
+* output against a 24 uA sink. The loop gain of 59 to 75 dB leaves an
+* output resistance of ohms, so with the preset closed vtune lags the
+* tap only by the preset switch's drop, and the output sources over
+* 0.5 mA into a discharged filter. The PMOS pair carries the low taps
+* and the NMOS pair the high taps.
 
 XMnt   nt     nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 12 uA tail, 4 units
@@ -474,33 +457,30 @@ XMp2   ga     vhold  pt     vdd  sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.
 XMt1   fa     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 15 uA, above the NMOS pair's whole tail
 XMt2   fb     pbias  vdd    vdd  sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMtc1  ua     vct    fa     vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMtc2  zp     vct    fb     vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMfl1  la     vabp   ua     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* floating source, a copy of the class-AB control
-XMfl2  ua     vabn   la     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMmc1  la     vcb    ga     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMmc2  zn     vcb    gb     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMm1   ga     la     vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtc1  mir    vct    fa     vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtc2  stage1 vct    fb     vdd  sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMmc1  mir    vcb    ga     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMmc2  stage1 vcb    gb     vss  sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMm1   ga     mir    vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * long mirror, because its mismatch adds to the follower's offset
-XMm2   gb     la     vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMm2   gb     mir    vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* class-AB control and output
-XMfp   zn     vabp   zp     vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfn   zp     vabn   zn     vss  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpo   vhold  zp     vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 4 to 7 uA quiescent, over 1 mA at full drive
-XMno   vhold  zn     vss    vss  sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output stage
+XMpo   vhold  stage1 vdd    vdd  sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* standard Vt. A low-Vt device sits within 0.1 V of vdd at ff and
+* 125 C and leaves the summing circuit no headroom.
+XMno   vhold  nbias  vss    vss  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 24 uA sink, 8 units. A class-AB stage whose PMOS control sits on two
+* stacked gate voltages lost its quiescent current at ss, -40 C and
+* 1.71 V, and oscillated.
 
 * compensation
-XCc1   zc1    vhold  sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-* 0.34 pF on each output gate
-XRz1   zp     zc1    vss  sky130_fd_pr__res_high_po_0p35 l=30
-* about 29 k, moves the Miller zero into the left half-plane
-XCc2   zc2    vhold  sky130_fd_pr__cap_mim_m3_1 w=13 l=13
-XRz2   zn     zc2    vss  sky130_fd_pr__res_high_po_0p35 l=30
+XCc    comp   vhold  sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+* 0.68 pF
+XRz    stage1 comp   vss  sky130_fd_pr__res_high_po_0p35 l=6
+* about 6 k, near 1/gm of XMpo, cancels the Miller zero
 XCh    vhold  vss  sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-* 0.45 pF. A larger load capacitor lowers the gain margin at ff.
+* 0.45 pF
 
 * ---- Comparator ------------------------------------------------------
 * Complementary pairs with diode loads, their branch currents mirrored

@@ -245,6 +245,16 @@ def test_trip_figures_faults_raise():
         hold.trip_figures(time, vtune, vhold[:-5], above, VDD)
 
 
+def test_trip_figures_drops_a_runt_at_the_trip():
+    time, vtune, vhold, above = ramp_case(3 * MV, -1 * MV)
+    t_rise = (3 * MV + 0.04) / 0.08 * 40 * US
+    runt = np.interp(time, [0, t_rise - 40e-9, t_rise - 35e-9, t_rise - 25e-9, t_rise - 20e-9, 80 * US],
+                     [0, 0, VDD, VDD, 0, 0])
+    found = hold.trip_figures(time, vtune, vhold, np.maximum(above, runt), VDD)
+    assert found["offset"] == pytest.approx(1 * MV, abs=20e-6)
+    assert found["hysteresis"] == pytest.approx(4 * MV, abs=20e-6)
+
+
 @pytest.mark.parametrize("values, name, value", [
     ({0: 2 * MV, 32: -5 * MV, 63: 4 * MV}, 32, -5 * MV),
     ({0: 5 * MV, 32: -2 * MV, 63: 4 * MV}, 0, 5 * MV),
@@ -307,6 +317,17 @@ def test_hold_figures_faults_raise():
         hold.hold_figures(time, vtune, vhold, 0.1 * US)
 
 
+def test_hold_figures_checks_the_start():
+    time, vtune, vhold = hold_case(0.3 * MV)
+    found = hold.hold_figures(time, vtune, vhold, hold.PRESET_AT, start=0.44)
+    assert found["drift"] == pytest.approx(0.3 * MV, abs=1e-6)
+    # an operating point that dropped the .ic starts vtune far from it
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, vtune - 0.5, vhold, hold.PRESET_AT, start=0.44)
+    with pytest.raises(MeasureError):
+        hold.hold_figures(time, vtune, vhold, hold.PRESET_AT, start=0.442)
+
+
 def test_hold_figures_short_hold_with_its_own_minimum():
     time, vtune, vhold = hold_case(0.3 * MV, tau=0.5 * US, stop=12.5 * US)
     with pytest.raises(MeasureError):
@@ -333,6 +354,32 @@ def test_preset_figures_known_answer():
     assert found["tap"] == pytest.approx(0.857, abs=1e-9)
     slow = hold.preset_figures(*preset_case(tau=1 * US), hold.PRESET_AT)
     assert slow["settle"] == pytest.approx(2 * found["settle"], rel=0.01)
+
+
+def test_preset_figures_from_above_the_tap():
+    time, vtune, vhold, supply = preset_case()
+    above = np.where(time < hold.PRESET_AT, 1.3, 1.3 - (1.3 - 0.857) * (vtune / 0.857))
+    found = hold.preset_figures(time, above, vhold, supply, hold.PRESET_AT, start=1.3)
+    # 443 mV decays to 5 mV after tau ln(443 / 5)
+    assert found["settle"] == pytest.approx(0.5 * US * np.log(443 / 5), abs=0.01 * US)
+    with pytest.raises(MeasureError):
+        hold.preset_figures(time, above, vhold, supply, hold.PRESET_AT)
+
+
+def test_within_time_known_answer_and_faults():
+    time = np.linspace(0, 8.5 * US, 17001)
+    after = np.clip(time - hold.PRESET_AT, 0, None)
+    c1 = 0.857 + 0.443 * np.exp(-after / US)
+    # 443 mV decays to 100 mV after tau ln(4.43)
+    found = hold.within_time(time, c1, 0.857, hold.PRESET_AT, 0.1)
+    assert found == pytest.approx(US * np.log(4.43), abs=0.01 * US)
+    assert hold.within_time(time, 1.714 - c1, 0.857, hold.PRESET_AT, 0.1) == pytest.approx(found)
+    with pytest.raises(MeasureError):
+        hold.within_time(time, c1, 0.857, hold.PRESET_AT, 1e-4)
+    with pytest.raises(MeasureError):
+        hold.within_time(time, garbled(c1, 5000), 0.857, hold.PRESET_AT, 0.1)
+    with pytest.raises(MeasureError):
+        hold.within_time(time, c1, 0.857, 9 * US, 0.1)
 
 
 def test_preset_figures_faults_raise():
