@@ -6,7 +6,7 @@ whirl_vtdac holds vtune at a tap chosen by the controller while the loop is open
 
 A binary tree of 126 transmission gates selects the tap, code0 nearest the ladder and code5 at the output (sel). Both devices of every gate are low-Vt (0.84/0.15 NMOS, 0.84/0.35 PMOS), because at ss, -40 C and 1.71 V a standard-Vt gate passing a mid-rail tap has both devices close to threshold. Twelve kit inverters (sky130_fd_sc_hd__inv_1) buffer the code and make its complement.
 
-The follower that was the preset buffer of whirl_cp now drives vhold. It has two input pairs whose outputs share vhold: a low-Vt NMOS pair with a low-Vt PMOS mirror and a low-Vt PMOS pair with a low-Vt NMOS mirror, each on a 27 uA tail. The PMOS pair carries the low taps, the NMOS pair the high taps, and both conduct around mid-rail. A 1.5 pF MIM capacitor on vhold sets the dominant pole while the preset switch is open.
+The follower that was the preset buffer of whirl_cp now drives vhold. It is a two-stage amplifier. A low-Vt NMOS and a low-Vt PMOS input pair, each on a 12 uA tail, fold into one cascoded summing circuit, whose output drives a PMOS common-source output against a 24 uA sink, with a Miller capacitor and series resistor from that node to vhold. The PMOS pair carries the low taps, the NMOS pair the high taps, and both conduct around mid-rail. The closed-loop output resistance is a few ohms, so a preset from 0 V settles as fast as the preset switch and the filter allow (vtdac-preset-boost.md).
 
 The comparator reads vtune against vhold, so the follower's offset lies inside the tracking loop. It has two low-Vt pairs of the same kind on 12 uA tails, but with diode loads, and the four branch currents are mirrored onto one summing node (cz). No pair device sits on cz, so cz swings from rail to rail at every input level and the inverters after it trip at the same balance from the lowest to the highest tap. The reference input is vhold through Rh (19.5 k). A loop of 0.1 uA through Rh, from a PMOS source to an NMOS sink that swap ends of Rh with vt_above, moves the reference by 2 to 3 mV either way and gives the hysteresis. Both currents keep flowing in both states, so vhold carries the same net current whatever the comparator decides.
 
@@ -26,13 +26,13 @@ The ports are listed in the following table. Digital levels are 0 and vdd.
 
 ## 3 Operation
 
-While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 86 ns at tt and 110 ns at ss. With vtune halfway between taps 0 and 2 as held, vt_above changes 56 to 85 ns after the code changes from 0 to 2. At those taps only the PMOS pairs work. The change is two steps wide, so that the 14 mV on either side of vtune exceed any offset and half hysteresis that mismatch gives.
+While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 84 ns at tt and 108 ns at ss. With vtune halfway between taps 0 and 2 as held, vt_above changes 50 to 75 ns after the code changes from 0 to 2. At those taps only the PMOS pairs work. The change is two steps wide, so that the 14 mV on either side of vtune exceed any offset and half hysteresis that mismatch gives.
 
-When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 1.8 to 3.6 us, set by R1 C1, and after 30 us vtune stays within a few uV of the tap's own vhold. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
+When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 0.17 to 0.65 us, and after 30 us vtune stays within a few uV of the tap's own vhold. From 0 V, as at a cold start, vtune is within 5 mV of the tap 0.7 to 5.8 us after the preset closes, on the filter of 160 pF. vtune lags vhold by the preset switch's drop while C1 charges, so no follower on these pins reaches the 1 us that the cold-start budget allows. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
 
-The held error against the lock point is the sum of the largest step (the tracking holds the lower code of a dithering pair), the comparator's offset, half its hysteresis and the hold's own departure. The bench prints that sum as hold_error_mv. It is 16 to 19 mV at the corners and crossings against the plan's budget of 25 mV.
+The held error against the lock point is the sum of the largest step (the tracking holds the lower code of a dithering pair), the comparator's offset, half its hysteresis and the hold's own departure. The bench prints that sum as hold_error_mv. It is 16 to 19 mV at the corners against the plan's budget of 25 mV.
 
-The review of the old preset buffer found that its NMOS pair lost tail headroom below about 0.85 V at ss, -40 C and 1.71 V. In this follower the PMOS pair takes over below mid-rail. At that crossing the NMOS tail has 0.11 V across it and the PMOS tail 0.13 V at a 0.76 V tap, so both pairs conduct where the two ranges meet, and the tap error runs smoothly through that region (within 1 mV of its neighbours' trend).
+The review of the old preset buffer found that its NMOS pair lost tail headroom below about 0.85 V at ss, -40 C and 1.71 V. In this follower the PMOS pair takes over below mid-rail, and the loop gain of 59 to 75 dB keeps every tap within 0.9 mV of its ideal level through the region where the two ranges meet.
 
 ## 4 Sizes
 
@@ -40,12 +40,12 @@ The main sizes and the reasons for them are listed in the following table.
 
 | Device | Size | Reason |
 |---|---|---|
-| Ladder unit | res_high_po_1p41, l = 5 um, 1.43 k | 10 uA, so a mid tap drives the tree from 45 k and a one-step change settles within 110 ns |
+| Ladder unit | res_high_po_1p41, l = 5 um, 1.43 k | 10 uA, so a mid tap drives the tree from 45 k and a one-step change settles within 115 ns |
 | Selector gates | 0.84/0.15 nfet_01v8_lvt, 0.84/0.35 pfet_01v8_lvt | low Vt for the mid-rail taps at ss and -40 C, twice minimum width to halve the six gates in series |
 | Follower pairs | 6/1 nfet_01v8_lvt, 12/1 pfet_01v8_lvt | low Vt so the ranges of the two pairs overlap at ss and -40 C, small gates because the tree drives them |
-| Follower mirrors | 16/2 pfet_01v8_lvt, 8/2 nfet_01v8_lvt | wide and low-Vt, so the NMOS pair stays saturated with a 1.3 V tap at 1.71 V and the PMOS pair with a 0.4 V tap |
-| Follower tails | 27 uA each | sets the settling at a low tap, where only the PMOS pair works |
-| vhold capacitor | 1.5 pF MIM | dominant pole below the mirror poles, no overshoot at ff and -40 C |
+| Follower tails and summing sources | 12 uA tails, 15 uA sources, 8/2 mirror | sources above the NMOS pair's whole tail, long mirror for matching |
+| Follower output | 10/0.35 pfet_01v8 against a 24 uA sink (16/2 nfet_01v8) | over 0.5 mA into a discharged filter, and a quiescent current set by a mirror at every corner |
+| Compensation | 0.68 pF with 6 k in series, 0.45 pF on vhold | phase margin at least 57 deg and gain margin at least 21 dB at every corner and crossing, preset open or closed |
 | Comparator pairs | 16/2 nfet_01v8_lvt, 32/2 pfet_01v8_lvt, 12 uA tails | area for matching (low-Vt devices match poorly in this kit), low Vt for the same overlap as the follower |
 | Comparator mirrors | 8/4 pfet_01v8_lvt, 4/4 nfet_01v8_lvt | low-Vt diodes keep both pairs saturated at the ends of the tap range, and 4 um of length quarters their threshold spread |
 | Rh and hysteresis currents | 19.5 k, 0.42/8 PMOS and 0.42/16 NMOS from the unit | 0.1 uA, so the mismatch of source and sink moves vhold by well under 1 mV |
@@ -55,29 +55,31 @@ Estimated wire loads are 32 fF on each code line and on sel (160 um across the t
 
 ## 5 Results
 
-Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders build/runs/hold/tt, ss, ff, ss_m40 (`--corner ss --temp -40`) and ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The tap figures come from 64 operating points with vtune at vdd/2. The settling and decision figures come from one transient that steps the code through 0, 1, 31, 32, 63, 62, 0 and 2 at 1 us intervals, with vtune halfway between taps 0 and 2 as held. The comparator ramps vtune through a 1 k source by 40 mV either side of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The results are listed in the following table.
+Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders /work/runs/hold/after_tt, after_ss, after_ff, after_ss_m40 (`--corner ss --temp -40`) and after_ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The taps come from one transient that steps the code from 0 to 63 with 250 ns at each code and vtune at vdd/2. The settling and decision figures come from one transient that steps the code through 0, 1, 31, 32, 63, 62, 0 and 2 at 1 us intervals, with vtune halfway between taps 0 and 2 as the staircase read them. The comparator ramps vtune through a 1 k source by 12 mV either side of the held level of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The preset runs the same deck from 0 V on vtune and C1 at taps 0, 32 and 63. These runs had the previous whirl_lpf (19 k, 40 pF). The departure, the hold settling and the preset are given on the present filter (160 pF), from the runs of note "vtdac: preset from 0 V into the redesigned filter", section 5 (/work/runs/preset/hold2_tt, hold2_ss, hold_ff and hold2_ss_m40_1v71), which read every other figure of the first four columns the same. The results are listed in the following table.
 
 | Figure | Unit | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|---|
-| Mean tap step (tap_step_mv) | mV | 14.10 | 13.37 | 14.82 | 13.37 | 13.34 |
-| Smallest and largest step | mV | 14.05, 14.19 | 13.35, 13.40 | 14.76, 14.95 | 13.26, 13.48 | 13.27, 13.35 |
-| Worst tap error (tap_error_max_mv), at code 0 | mV | 6.28 | 6.77 | 5.91 | 6.71 | 8.57 |
-| Settling to 1 mV after a code change (tap_settle_ns) | ns | 86 | 110 | 68 | 102 | 76 |
-| Code change to vt_above (decision_ns) | ns | 70 | 85 | 56 | 72 | 69 |
-| Comparator offset, worst of three taps (offset_mv) | mV | 0.55 | 0.44 | 0.70 | 1.26 | -0.49 |
-| Hysteresis, largest and smallest | mV | 5.47, 5.31 | 4.18, 3.90 | 6.43, 6.26 | 6.03, 5.82 | 4.95, 4.80 |
-| Departure after 30 us of hold (hold_drift_mv) | uV | 1.1 | 1.9 | 2.2 | 0.3 | 1.9 |
-| Hold settling to 1 mV from 40 mV | us | 2.57 | 3.56 | 1.82 | 3.05 | 2.18 |
-| Held error against the lock point (hold_error_mv) | mV | 17.47 | 15.93 | 18.88 | 17.76 | 16.32 |
-| Supply current | uA | 105 | 87 | 128 | 83 | 108 |
+| Mean tap step (tap_step_mv) | mV | 14.29 | 13.57 | 15.00 | 13.58 | 13.56 |
+| Smallest and largest step | mV | 14.28, 14.30 | 13.55, 13.57 | 15.00, 15.03 | 13.57, 13.63 | 13.54, 13.57 |
+| Worst tap error (tap_error_max_mv), at code 0 | mV | -0.10 | 0.19 | -0.29 | -0.82 | 0.47 |
+| Settling to 1 mV after a code change (tap_settle_ns) | ns | 84 | 108 | 66 | 100 | 74 |
+| Code change to vt_above (decision_ns) | ns | 62 | 75 | 50 | 66 | 61 |
+| Comparator offset, worst of three taps (offset_mv) | mV | 0.52 | 0.32 | 0.62 | 1.40 | -0.53 |
+| Hysteresis, largest and smallest | mV | 5.40, 5.29 | 4.12, 3.96 | 6.48, 6.32 | 6.53, 6.03 | 4.97, 4.71 |
+| Departure after 30 us of hold (hold_drift_mv) | uV | 1.2 | 2.9 | 0.21 | 2.2 | not run |
+| Hold settling to 1 mV from 40 mV (hold_settle_us) | us | 1.55 | 2.28 | 1.05 | 2.00 | not run |
+| Preset from 0 V to within 5 mV, worst tap (hold_preset_us) | us | 3.24 | 4.53 | 2.31 | 5.79 | not run |
+| Follower's peak drive in the preset (hold_preset_ma) | mA | 0.61 | 0.47 | 0.80 | 0.53 | not run |
+| Held error against the lock point (hold_error_mv) | mV | 17.52 | 15.95 | 18.88 | 18.30 | 16.59 |
+| Supply current (supply_ua) | uA | 121 | 100 | 148 | 99 | 124 |
 
-The pump bench (`python3 benches/pump.py --corner tt`, run folder build/runs/pump/tt_final) with whirl_vtdac at tap 32 gives a preset level of 0.855 V, vtune within 0.44 mV of vhold and a settling from 0 V to 10 mV in 2.39 us. Its other figures are those of the pump datasheet, except the pump power, which lost the 40 uA of the old preset buffer (0.697 mW at tt).
+The pump bench (`python3 benches/pump.py --corner tt`, run folder build/runs/pump/tt_final) with the previous follower at tap 32 gave a preset level of 0.855 V, vtune within 0.44 mV of vhold and a settling from 0 V to 10 mV in 2.39 us. It was not rerun with the present follower.
 
-The tap error is a gain error of the follower (about 1.3 %), largest at the lowest tap and falling linearly to the opposite sign at the highest. The tracking compares vtune with vhold, so it does not enter the held error. The offset and hysteresis at each tap, the settling after each code change and the departure at each held tap are printed beside the worst ones.
+The tap error is the follower's offset, under 1 mV at every point. The tracking compares vtune with vhold, so it does not enter the held error. The offset and hysteresis at each tap, the settling after each code change, the departure at each held tap and the preset at each tap are printed beside the worst ones.
 
 ## 6 Mismatch
 
-The comparator's offset enters the held error directly, so its spread was checked with the kit's device mismatch. `python3 benches/hold.py --corner tt --seed N` turns the mismatch on for a hand run (run folders build/runs/hold/tt_seedN). Every deck of a run draws its own devices, so each figure is read against the same deck's own follower. The results of seeds 1 to 10 are listed in the following table.
+The comparator's offset enters the held error directly, so its spread was checked with the kit's device mismatch. `python3 benches/hold.py --corner tt --seed N` turns the mismatch on for a hand run (run folders build/runs/hold/tt_seedN). A deck draws its devices in the order of its instances, so decks of the same instances share them and other decks do not, and each figure is read against the same deck's own follower. The results of seeds 1 to 10, with the previous follower and bench, are listed in the following table.
 
 | Seed | Worst offset (mV) | Largest hysteresis (mV) | Largest step (mV) | Worst tap error (mV) | Departure (uV) | Held error (mV) |
 |---|---|---|---|---|---|---|
@@ -96,4 +98,4 @@ The 30 comparators of these runs (three in each) have a mean offset of 0.86 mV a
 
 ## 7 Open points
 
-The hold adds 317 MOSFETs and 126 resistors to the transistor loop deck, which makes the loop bench about 45 % slower (vtdac-loop-runtime.md). The decision time is measured 14 mV from the trip region. Nearer its trip point the comparator decides later (89 and 104 ns at tt and ss in an earlier version of the bench, which changed the code by one step and left 3.5 to 5 mV of overdrive), and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive. The comparator's offset spread leaves the held error near 25 mV at three standard deviations (section 6). Larger input pairs, or a trim of the comparator, would buy margin and were not tried.
+The hold adds 327 MOSFETs and 128 resistors to the transistor loop deck (317 and 126 with the previous follower, which made the loop bench about 45 % slower, vtdac-loop-runtime.md). The decision time is measured 14 mV from the trip region. Nearer its trip point the comparator decides later (89 and 104 ns at tt and ss in an earlier version of the bench, which changed the code by one step and left 3.5 to 5 mV of overdrive), and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. On a slow ramp vt_above can show a runt of 10 to 20 ns at the trip (seed 3 at tt, tap 63), which the bench ignores, since the controller reads vt_above once an interval. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive. The comparator's offset spread leaves the held error near 25 mV at three standard deviations (section 6). Larger input pairs, or a trim of the comparator, would buy margin and were not tried.

@@ -1,6 +1,6 @@
 # vtdac: preset from 0 V into the redesigned filter
 
-Main carries the follower's first, class-AB version (commit 5f27a01), which the CI run of 301b9a1 measured at tt, ss and ff. Sections 3 to 5 describe its successor with a class-A output and a 24 uA sink, kept in main's history at commit fc3d749 and not adopted, because the class-AB version was the one run through CI. The class-AB version loses its quiescent current and oscillates at ss, -40 C and 1.71 V (section 4), so it must be replaced (pending, hold_follower_cold_low_supply).
+Main carries the follower of section 3, a two-stage amplifier whose class-A output sinks a fixed 24 uA (commit fc3d749, adopted in place of the class-AB version of commit 5f27a01, which loses its quiescent current and oscillates at ss, -40 C and 1.71 V). Its hold rows and presets on the present filter are those of section 5.
 
 ## 1 Observation
 
@@ -8,7 +8,7 @@ The review of the third revision (finding T4) found that the hold's follower cha
 
 ## 2 Cause
 
-Two limits lie in series. The first was the follower. Its closed-loop output resistance was 3.3 k at the middle tap, 4.5 k at tap 63 and 8 k at tap 0 (5 uA forced into vhold at tt), and its two 27 uA tails capped what it could source. The second is outside whirl_vtdac. While C1 charges through R1, vtune sits below vhold by the drop across the preset switch of whirl_cp, whose resistance is listed in the following table (20 uA through the closed switch).
+Two limits lie in series. The first was the follower. Its closed-loop output resistance was 3.3 k at the middle tap, 4.5 k at tap 63 and 8 k at tap 0 (5 uA forced into vhold at tt), and its two 27 uA tails capped what it could source. The second lies outside whirl_vtdac. While C1 charges through R1, vtune sits below vhold by the drop across the preset switch of whirl_cp, whose resistance in ohms is listed in the following table (20 uA through the closed switch).
 
 | vhold | tt | ss | ff |
 |---|---|---|---|
@@ -16,81 +16,91 @@ Two limits lie in series. The first was the follower. Its closed-loop output res
 | 0.85 V | 790 | 1379 | 375 |
 | 1.30 V | 811 | 1039 | 631 |
 
-The switch limit holds for any follower that regulates vhold. A characterisation deck that held vhold at the ideal tap with a voltage source, with the real switch and filter, gave the settling times listed in the following table, in us.
+The switch limit holds for any follower that regulates vhold. A characterisation deck that held vhold at the ideal tap with a voltage source, with the real switch and filter, gave the settling times listed in the following table, in us for taps 0, 32 and 63.
 
-| Load | tt (taps 0, 32, 63) | ss | ff |
-|---|---|---|---|
-| Redesigned filter (4.75 k, 160 pF) | 1.18, 2.87, 3.24 | 1.80, 4.18, 4.55 | 0.71, 1.82, 2.30 |
-| whirl_lpf and 120 pF beside C1 (19 k, 160 pF) | 0.39, 6.28, 7.48 | 1.31, 9.30, 10.50 | 0.00, 3.74, 5.29 |
+| Load | tt | ss | ff | ss, -40 C |
+|---|---|---|---|---|
+| Redesigned filter (4.75 k, 160 pF) | 1.18, 2.87, 3.24 | 1.80, 4.18, 4.55 | 0.71, 1.82, 2.30 | 1.36, 5.77, 4.06 |
+| whirl_lpf and 120 pF beside C1 (19 k, 160 pF) | 0.39, 6.28, 7.48 | 1.31, 9.30, 10.50 | 0.00, 3.74, 5.29 | not run |
 
 A preset within 1 us is therefore out of reach for any design of whirl_vtdac on its present pins, and the follower can at best reach these figures.
 
 ## 3 Design
 
-The follower is now a two-stage amplifier. The complementary input pairs of the previous follower are kept (6/1 and 12/1 low-Vt, now on 12 uA tails), so the selector sees the same gates. Their drains fold into a cascoded summing circuit (15 uA PMOS sources, an NMOS cascode mirror), whose right branch drives the gates of the output devices (pfet 10/0.35, nfet 4/0.35). A floating class-AB control between the two gates (a low-Vt PMOS and NMOS whose gates are set by stacks that repeat the control device and an eighth of the output device) holds the output at 3.5 to 7.5 uA while vhold is at its tap. Each output gate has a Miller capacitor of 0.34 pF with a 29 k poly resistor in series, which moves the Miller zero into the left half-plane. The load capacitor on vhold is 0.45 pF, since a larger one lowered the gain margin at ff.
+The follower is now a two-stage amplifier. The complementary input pairs of the previous follower are kept (6/1 and 12/1 low-Vt, now on 12 uA tails), so the selector sees the same gates. Their drains fold into a cascoded summing circuit (15 uA PMOS sources, an NMOS cascode mirror), whose output drives a standard-Vt PMOS common-source device (10/0.35) against a 24 uA NMOS sink copied from the bias unit. A Miller capacitor of 0.68 pF with a 6 k poly resistor in series (near 1/gm of the output device) compensates the loop, and the load capacitor on vhold is 0.45 pF.
 
-The loop gain is 59 to 75 dB, so the closed-loop output resistance is 1 to 2 ohm at the middle and top taps and 12 to 18 ohm at tap 0 (20 uA forced into and out of vhold at tt, run folder /work/runs/hold/explore/op_final_tt). When the preset closes on a discharged filter the output sources up to 0.6 mA, and vhold returns to its tap within about 0.1 us. From then on vtune approaches the tap as fast as the switch and filter allow. The gain error of the old follower (about 1.3 %) is gone, so every tap now lies within 0.5 mV of (28 + k)/126 of vdd.
+The loop gain is 59 to 75 dB, so the closed-loop output resistance is 1 to 5 ohm at the middle and top taps and 10 to 35 ohm at tap 0 (20 uA forced into and out of vhold at the five points of the following table). When the preset closes on a discharged filter the output sources up to 0.7 mA, and vhold returns to its tap within about 0.1 us. From then on vtune approaches the tap as fast as the switch and filter allow. The follower sinks at most its 24 uA, which is ample for the hold, where it sinks under 10 uA. The gain error of the old follower (about 1.3 %) is gone, so every tap lies within 0.9 mV of (28 + k)/126 of vdd. The block has 327 MOSFETs (the code inverters included) in place of 317, and draws 13 to 19 uA more than before, most of it the sink's.
 
-The loop margins, from the loop broken at the feedback gates (1 MH in series, 1 F injection) with the preset open and with the preset closed on the redesigned filter, are listed in the following table.
+The loop margins, from the loop broken at the feedback gates (1 MH in series, 1 F injection) with the preset open and with the preset closed on the redesigned filter, are listed in the following table for taps 0, 32 and 63 (run folders ac_final2_* under /work/runs/hold/explore).
 
-| Corner | Preset open (phase margin, gain margin) | Preset closed |
+| Point | Preset open (phase margin, gain margin) | Preset closed |
 |---|---|---|
-| tt | 67 to 80 deg, 11 to 25 dB | 81 to 87 deg, 27 to 52 dB |
-| ss | 77 to 92 deg, 11 to 23 dB | 86 to 94 deg, 26 to 47 dB |
-| ff | 60 to 74 deg, 11 to 25 dB | 76 to 80 deg, 28 to 39 dB |
+| tt | 71 to 79 deg, 24 to 42 dB | 67 to 76 deg, 39 to 54 dB |
+| ss | 66 to 76 deg, 24 to 47 dB | 66 to 75 deg, 42 to 58 dB |
+| ff | 73 to 81 deg, 23 to 38 dB | 66 to 76 deg, 37 to 52 dB |
+| ss, -40 C | 77 to 85 deg, 21 to 40 dB | 72 to 80 deg, 28 to 53 dB |
+| ff, 125 C, 1.71 V | 57 to 68 deg, 22 to 46 dB | 61 to 72 deg, at least 44 dB |
 
-A supply ramp of 1 us and of 10 us brings vhold to within 2 mV of tap 32 within 0.04 us of the ramp's end at ss and ff (pu_final_ss, pu_final_ff). The block has 337 MOSFETs in place of 317.
+A supply ramp of 1 us and of 10 us brings vhold to within 2 mV of tap 32 within 0.05 us of the ramp's end at ss, at ss and -40 C, and at ff (pu_final2_ss, pu_final2m40_ss, pu_final2_ff).
 
 ## 4 Attempts
 
-The attempts are listed in the following table. Each run is a design deck of the circuit named, with its folder under /work/runs/hold/explore unless a full path is given.
+The attempts are listed in the following table. Each run is a design deck of the circuit named, in a folder under /work/runs/hold/explore unless a full path is given.
 
 | Attempt | Figure | Run |
 |---|---|---|
-| Folded cascode and class-AB output, Miller capacitors of 1 pF from the output gates, load capacitor 1.5 pF | preset 2.81 and 3.16 us at taps 32 and 63 at tt, at the bound, but the code steps rang at 7 MHz and tap_settle_ns was 664 | /work/runs/hold/v2_tt, st_v2_tt |
+| Folded cascode with a class-AB output (Monticelli control), Miller capacitors of 1 pF on both output gates, load capacitor 1.5 pF | preset 2.81 and 3.16 us at taps 32 and 63 at tt, at the bound, but the code steps rang at 7 MHz and tap_settle_ns was 664 | /work/runs/hold/v2_tt, st_v2_tt |
 | Same with the capacitors moved to the cascode sources, 1 pF | tap settling 82 to 96 ns at tt, but 128 ns at ss against 120 | st_v3a_tt, st_v3a_ss |
 | Cascode compensation with 0.5 pF | 112 ns at ss, gain margin 5 and 6 dB at the middle tap at ff | st_v3e_ss, ac_v3e_ff |
 | Cascode compensation with 0.3 pF | settled at ss, rang after the change from code 31 to 32 at ff | st_v3f_ss, st_v3f_ff |
 | Cascode compensation with a 2.5 pF load capacitor, or with the class-AB stacks resized | gain margin 2 to 5 dB at the middle tap at ff | ac_v3g_ff, ac_v3h_ff, ac_v3i_ff |
-| Miller capacitors of 0.5 pF with 8 k or 15 k in series | phase margin 27 and 40 deg at tap 0 at ff | ac_m1_ff, ac_m2_ff |
-| Miller capacitors of 0.5 pF with 24 k in series | margins met, tap settling 120 to 122 ns at ss | ac_m3_ss, st_m3_ss, st_m6_ss |
-| Miller capacitors of 0.34 pF with 29 k in series, load capacitor 0.45 pF (the design) | margins of section 3, tap settling 114 ns at ss, preset at the bound | ac_final_tt, ac_final_ss, ac_final_ff |
+| Class-AB output, Miller capacitors of 0.5 pF with 8 k or 15 k in series | phase margin 27 and 40 deg at tap 0 at ff | ac_m1_ff, ac_m2_ff |
+| Class-AB output, 0.34 pF with 29 k in series, load capacitor 0.45 pF | margins and settling met at tt, ss and ff, preset at the bound, but at ss, -40 C and 1.71 V the stacks of two gate voltages ran out of supply (vabp 4 mV), the output current fell to 0.5 uA and the loop oscillated (phase margin -25 deg, and vt_above toggled on every comparator ramp of the hold bench) | ac_final_ss-40, op_final-40_ss |
+| Low-Vt output devices in the class-AB stage | fits at ss and -40 C, but at ss and at ff, 125 C and 1.71 V the PMOS output sits 0.11 V below vdd, the summing circuit loses its headroom and tap 0 is off by 15.7 mV | op_lvt1125_ff, op_st3a125_ff, op_st4_4125_ff |
+| Wider control devices and half-size replicas, or the PMOS control device's body tied to its source | output current still 0.5 to 1 uA at ss and -40 C | op_st2-40_ss, op_st3b-40_ss |
+| Class-AB control on the NMOS side only | a second operating point with vhold at 0 V and the output off | op_st5_tt |
+| Class-A output with an 18 uA sink | cannot sink 20 uA, phase margin 49 deg at ff, 125 C and 1.71 V | ac_A6s_ff125, op_A6s_tt |
+| Class-A output with a 24 uA sink, 0.68 pF with 29 k | crossover above 100 MHz, phase margin down to -11 deg | ac_A1_* |
+| Class-A output with a 24 uA sink, 0.68 pF with 6 k (the design) | margins of section 3, settling at or below the previous follower's | ac_final2_*, st_A6_* |
 
 ## 5 Results
 
-The preset times of the design are listed in the following table, in us for taps 0, 32 and 63, with the worst of the three first. The first two rows come from the design decks (`python3 go.py CORNER CODE big|new final ab/final.spice`, run folders run_final_CORNER_LOAD_CODE under /work/runs/hold/explore). The last two come from the hold bench (`python3 benches/hold.py --corner CORNER --dir /work/runs/hold/after_CORNER`), and for the previous follower from the bench's preset decks on the previous circuits (/work/runs/hold/before_preset_CORNER). All are schematic figures.
+The hold bench was run on the present filter (whirl_lpf, R1 4.75 k, C1 160 pF) with `python3 benches/hold.py --corner CORNER --dir DIR`, adding `--temp -40 --vdd 1.71` for the crossing. The class-AB figures are those of the CI run of 236d215 (/work/ci_c, build/signoff/whirl/spec/hold). The class-A run folders are /work/runs/preset/hold2_tt, hold2_ss, hold_ff and hold2_ss_m40_1v71. All are schematic figures, listed in the following table.
 
-| Load and follower | tt | ss | ff |
-|---|---|---|---|
-| Redesigned filter, this follower | 3.22 (1.10, 2.85, 3.22) | 4.52 (1.70, 4.17, 4.52) | 2.28 (0.66, 1.81, 2.28) |
-| whirl_lpf and 120 pF, this follower | 7.46 (0.41, 6.27, 7.46) | 10.48 (1.30, 9.28, 10.48) | 5.27 (0.04, 3.72, 5.27) |
-| whirl_lpf alone, this follower (hold_preset_us) | 1.85 (0.05, 1.57, 1.85) | 2.61 (0.23, 2.33, 2.61) | 1.32 (0.03, 0.94, 1.32) |
-| whirl_lpf alone, previous follower | 4.00 (3.58, 3.21, 4.00) | 5.43 (4.88, 4.50, 5.43) | 2.89 (2.57, 2.26, 2.89) |
+| Figure | Limit | tt AB | tt A | ss AB | ss A | ff AB | ff A | ss, -40 C, 1.71 V, A |
+|---|---|---|---|---|---|---|---|---|
+| hold_error_mv | 25 | 17.45 | 17.52 | 16.03 | 15.95 | 18.94 | 18.88 | 18.30 |
+| hold_drift_mv (uV) | 1000 | 1.18 | 1.18 | 2.82 | 2.88 | 0.28 | 0.21 | 2.18 |
+| offset_mv | ±5 | 0.43 | 0.52 | 0.38 | 0.32 | 0.67 | 0.62 | 1.40 |
+| hysteresis_mv, largest | 8 | 5.39 | 5.40 | 4.12 | 4.12 | 6.44 | 6.48 | 6.53 |
+| hysteresis_min_mv | 2 | 5.16 | 5.29 | 4.01 | 3.96 | 6.38 | 6.32 | 6.03 |
+| tap_step_min_mv | 10 | 14.28 | 14.28 | 13.57 | 13.55 | 15.00 | 15.00 | 13.57 |
+| tap_step_max_mv | 16 | 14.32 | 14.30 | 13.59 | 13.57 | 15.05 | 15.03 | 13.63 |
+| tap_error_max_mv | ±10 | -0.38 | -0.10 | -0.33 | 0.19 | -0.50 | -0.29 | -0.82 |
+| tap_settle_ns | 120 | 87.9 | 83.9 | 114.1 | 108.1 | 67.1 | 65.7 | 99.8 |
+| decision_ns | 140 | 62.4 | 62.4 | 76.4 | 75.4 | 48.1 | 49.9 | 66.3 |
+| hold_settle_us | | 1.54 | 1.55 | 2.29 | 2.28 | 1.03 | 1.05 | 2.00 |
+| supply_ua | | 107.0 | 121.1 | 93.5 | 100.4 | 127.0 | 147.7 | 99.4 |
+| hold_preset_us, worst tap | 1 | 3.23 | 3.24 | 4.55 | 4.53 | 2.30 | 2.31 | 5.79 |
+| hold_preset_32_us (cold-start tap) | | 2.87 | 2.88 | 4.19 | 4.19 | 1.83 | 1.83 | 5.79 |
+| hold_preset_ma | | 0.55 | 0.61 | 0.44 | 0.47 | 0.72 | 0.80 | 0.53 |
 
-The first two rows lie within 0.1 us of the bounds of section 2. The peak current that the follower draws to source the preset (hold_preset_ma, the rise of the block's supply current above its level before the preset closes) is 0.46, 0.37 and 0.59 mA at tt, ss and ff with whirl_lpf alone, and 0.48, 0.38 and 0.62 mA with the redesigned filter, against 0.06, 0.04 and 0.08 mA for the previous follower. The block's output capacitance discharges into vtune through vss when the preset closes, so the block's total output current peaks at 1 to 2.3 mA for a few ns, before and after alike.
+Every row that the class-AB follower met is met with the class-A follower, and the preset from 0 V is unchanged within 0.03 us, because the switch and filter set it (section 2). The ten mismatch samples of hold_error_mismatch at tt read 18.25, 18.68, 19.00, 21.31, 19.36, 20.75, 20.78, 20.40, 18.21 and 19.62 mV against 25 mV (`signoff sim signoff/whirl.toml hold --corner tt --samples 10`, /work/runs/preset/hold_samples_tt, and sample 3 rerun on the same header and netlist in /work/runs/preset/hold_sample3_runt). On the bench of commit 65bf273 sample 3 gave no figure, since its comparator left a runt at the rising trip of tap 63, and the bench now drops vt_above pulses shorter than 50 ns, as the bench written with this follower did (note "Hold bench: cost of a nominal and of a mismatch sample run", section 3). At ff the hold deck of tap 63 found no operating point by gmin or source stepping, and ngspice's transient operating point dropped the deck's .ic, so vtune started 0.5 V below the tap and hold_settle_us read 2.72 us (/work/runs/preset/hold_ff_old). A nodeset of vhold at its tap now lets gmin stepping converge, and the bench fails a hold whose vtune starts more than 1 mV from its .ic.
 
-The hold rows at the three corners are listed in the following table, before (the previous bench and follower, run folders /work/runs/hold/base_tt through signoff, /work/runs/hold/before_ss and before_ff) and after (the present bench and follower, /work/runs/hold/after_tt, after_ss and after_ff). Both are schematic figures.
+## 6 Restore from above the tap
 
-| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
-|---|---|---|---|---|---|---|
-| tap_step_mv | 14.10 | 14.29 | 13.37 | 13.58 | 14.82 | 15.01 |
-| tap_step_min_mv | 14.05 | 14.28 | 13.35 | 13.57 | 14.76 | 15.00 |
-| tap_step_max_mv | 14.19 | 14.32 | 13.40 | 13.59 | 14.95 | 15.05 |
-| tap_error_max_mv | 6.28 | -0.38 | 6.77 | -0.33 | 5.91 | -0.50 |
-| tap_settle_ns | 85.9 | 87.9 | 110.1 | 114.1 | 68.0 | 67.1 |
-| decision_ns | 70.4 | 62.4 | 85.4 | 76.4 | 55.9 | 48.1 |
-| offset_mv | 0.55 | 0.43 | 0.44 | 0.38 | 0.70 | 0.67 |
-| hysteresis_mv | 5.47 | 5.39 | 4.18 | 4.12 | 6.43 | 6.44 |
-| hysteresis_min_mv | 5.31 | 5.16 | 3.90 | 4.01 | 6.26 | 6.38 |
-| hold_drift_mv | 0.0011 | 0.0006 | 0.0019 | 0.0007 | 0.0023 | 0.0020 |
-| hold_settle_us | 2.57 | 0.37 | 3.56 | 0.66 | 1.82 | 0.18 |
-| hold_error_mv | 17.47 | 17.45 | 15.93 | 16.03 | 18.88 | 18.94 |
-| supply_ua | 105.2 | 107.0 | 87.0 | 93.5 | 128.4 | 127.0 |
+The follower sinks at most its 24 uA, so a preset that must pull vtune down is slew-limited at about 0.15 V/us. The vtune check's restore is the case, where the preset closes on the middle tap from wherever the check left vtune. `python3 benches/hold.py --restore` starts vtune and C1 at 0.4 V and at 1.3 V, and gives the times listed in the following table, in us (run folders /work/runs/preset/restore_POINT).
 
-The tap steps now equal the ideal step (vdd/126), since the follower's gain error is gone, and the held error rises by the same amount. The hysteresis and offset figures come from shorter ramps in the present bench and move within their numerical noise (hold-bench-cost.md, section 3).
+| Start | tt | ss | ff | ss, -40 C, 1.71 V | ss, class-AB |
+|---|---|---|---|---|---|
+| 0.4 V, vtune within 5 mV | 2.33 | 3.37 | 1.47 | 4.97 | 3.37 |
+| 1.3 V, vtune within 5 mV | 3.18 | 5.01 | 1.83 | 6.48 | 3.65 |
+| 1.3 V, C1 within 0.1 V | 2.20 | 3.39 | 1.39 | 3.28 | not read |
 
-## 6 Open points
+The class-AB column is the same run with the follower of commit 5f27a01 (/work/runs/preset/restore_ab_ss). What the restore means for the controller is in note "Logic: band search started before the preset settled", section 4.
 
-A preset within 1 us cannot be met, so the hold_preset_us row (at most 1.0 us) fails with this design at every corner once the redesigned filter is merged (2.3 to 4.5 us). Three routes remain, none of them inside whirl_vtdac on its present pins. The controller can hold the band search until vtune has settled, about 5 us at ss, which leaves the cold start near 21 us against 25 us. A preset input on whirl_vtdac would let the follower sense vtune in place of vhold while the preset is closed, which takes the switch out of the loop, but the pin list is fixed by the model and loop benches and by whirl_pll's deck. That route was not simulated. A lower-resistance preset switch in whirl_cp would shorten the bound in proportion. The model's cold start should preset through the times of section 5.
+## 7 Open points
 
-The follower's operating point is harder for ngspice to find (about 1400 Newton iterations in place of 370), which made every deck's operating point dearer (hold-bench-cost.md, section 2).
+The hold_preset row (1 us) is missed at every corner. While C1 charges through R1, vtune sits between vhold and C1, at Rs / (R1 + Rs) of C1's distance from the tap, where Rs is the preset switch of whirl_cp, and that distance decays with (R1 + Rs) C1. From the preset runs of section 5 Rs is about 0.8 k at tt, 1.0 k at ss, 0.53 k at ff and 1.7 to 2.6 k at ss, -40 C and 1.71 V near the middle tap. For vtune to come within 5 mV of 0.857 V in 1 us, 0.857 V Rs / (R1 + Rs) exp(-1 us / ((R1 + Rs) C1)) must fall below 5 mV, and since (R1 + Rs) C1 is at least R1 C1 = 0.76 us, Rs must be about 100 ohm or less (the model's preset gives 1.0 us with 102 ohm on the tt fit's R1, C1 and C2). No follower on whirl_vtdac's pins reaches the row with the present switch. A switch of about 100 ohm at mid-rail, 8 to 25 times below the present one, would be the route, and it lies in whirl_cp, whose charge injection and leakage on vtune it would raise; it was not designed. The controller instead waits for the preset before the band search (note "Logic: band search started before the preset settled"), and the model presets through the resistance that reproduces the bench's preset of the middle tap at its corner.
+
+The follower's operating point is harder for ngspice to find (about 1900 Newton iterations in place of 370), which made every deck's operating point dearer (note "Hold bench: cost of a nominal and of a mismatch sample run", section 2).
