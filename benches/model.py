@@ -21,13 +21,15 @@ sys.path.insert(0, str(BENCHES))
 
 import control                                           # noqa: E402
 import divider                                           # noqa: E402
+import hold                                              # noqa: E402
 import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
-from whirl.model import (BANDS, TAPS, Params, Pll, committed_tap, raised_icp,  # noqa: E402
-                         step_icp, window_points, worst_bandwidth, worst_peaking)
+from whirl.model import (BANDS, PRESET_BAND_V, PRESET_CODE, TAPS, Params, Pll,  # noqa: E402
+                         committed_tap, preset_ohm_for, raised_icp, step_icp, window_points,
+                         worst_bandwidth, worst_peaking)
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES  = (0.4, 0.85, 1.3)
@@ -43,6 +45,7 @@ ICP_CODES      = (1,)          # whirl_ctrl runs code 01 whatever CTRL.icp holds
 HOLD_ERROR_V   = 0.025      # one tap step and the comparator offset
 LOCK_PS        = 5.0
 COLD_TIMEOUT_S = 60e-6
+COLD_START_V   = 0.0        # vtune and C1 at reset release
 SETTLE_S       = 4e-6
 STANDBY_S      = 1e-6
 RELOCK_RUN_S   = 5e-6
@@ -379,6 +382,20 @@ def relock_cases(params):
             for residual in residuals]
 
 
+def preset_resistance(params, header, netlist, vdd, workdir):
+    """The hold bench's preset of the middle tap from 0 V at this corner, and the
+    preset resistance that gives the model's R1, C1 and C2 the same time."""
+    workdir = Path(workdir)
+    name = f"preset_{PRESET_CODE}"
+    run(hold.preset_deck(header, netlist, vdd, PRESET_CODE, name), workdir, name)
+    table = read_table(workdir / f"{name}.txt")
+    if abs(np.interp(hold.PRESET_AT, table["time"], table["v(xlpf.rc)"])) > 1e-3:
+        raise BenchError(f"{name}: C1 does not start from 0 V")
+    found = hold.preset_figures(table["time"], table["v(vtune)"], table["v(vhold)"],
+                                -table["i(Vholdsup)"], hold.PRESET_AT)
+    return found["settle"], preset_ohm_for(params, found["settle"])
+
+
 def controller_runs(params, workdir):
     from cocotb_tools.runner import get_runner
 
@@ -392,6 +409,7 @@ def controller_runs(params, workdir):
         "cases": relock_cases(params),
         "run_s": 1.0,
         "cold_timeout_s": COLD_TIMEOUT_S,
+        "cold_start_v": COLD_START_V,
         "settle_s": SETTLE_S,
         "standby_s": STANDBY_S,
         "relock_run_s": RELOCK_RUN_S,
@@ -426,6 +444,18 @@ def settle_after(errors, start, what):
         return measure.settling_time(times, values, LOCK_PS * 1e-12, settled) - start
     except measure.MeasureError as exc:
         raise BenchError(f"{what}: {exc}") from exc
+
+
+def count_start(result):
+    """(vtune minus the held tap, time after reset) when the first band count began."""
+    try:
+        error = float(result["count_vtune_error_v"])
+        at = float(result["count_s"]) - float(result["release_s"])
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BenchError(f"the band search never counted ({exc})") from exc
+    if not (math.isfinite(error) and math.isfinite(at)) or at <= 0:
+        raise BenchError(f"first band count garbled: {error!r} V at {at!r} s")
+    return error, at
 
 
 def controller_figures(result):
@@ -912,6 +942,9 @@ def main():
         return
 
     params, (header, netlist, vdd, _), lag = fit(args.corner, workdir, args.temp, args.vdd)
+    preset_s, preset_ohm = preset_resistance(params, header, netlist, vdd, workdir / "preset")
+    params = dataclasses.replace(params, preset_ohm=preset_ohm)
+    stamp("preset", started)
     (workdir / "params.txt").write_text(repr(params) + "\n")
 
     figures = loop_figures(params)
@@ -933,6 +966,8 @@ def main():
         "drift_ppm_per_c": params.drift_ppm_per_c,
         "realign_low_ps": params.realign_low_s * 1e12,
         "realign_high_ps": params.realign_high_s * 1e12,
+        "preset_us": preset_s * 1e6,
+        "preset_ohm": preset_ohm,
         **lag,
     })
     report(figures)
@@ -942,7 +977,15 @@ def main():
     stamp("controller runs", started)
     if result["cold_locked"]:
         cold_s, relock_s, (error, residual) = controller_figures(result)
-        report({"cold_start_us": cold_s * 1e6, "relock_us": relock_s * 1e6})
+        count_v, count_s = count_start(result)
+        report({"count_start_us": count_s * 1e6, "count_vtune_error_mv": count_v * 1e3})
+        # A search that counted before the preset settled read the wrong band table
+        if abs(count_v) <= PRESET_BAND_V:
+            report({"cold_start_us": cold_s * 1e6})
+        else:
+            print(f"# cold_start_us not printed: the first band count began with vtune "
+                  f"{count_v * 1e3:+.1f} mV from the tap", file=sys.stderr)
+        report({"relock_us": relock_s * 1e6})
         print(f"# worst relock with the hold {error * 1e3:+.0f} mV off and a residual of "
               f"{residual * 1e12:+.0f} ps", file=sys.stderr)
     else:

@@ -20,6 +20,7 @@ from whirl.model import Params, Pll     # noqa: E402
 INPUTS = ("stby", "wide", "vt_lo", "vt_hi", "vt_above", "psel", "penable", "pwrite",
           "paddr", "pwdata", "clk_div", "ref")
 STEP_S = 20e-9
+COUNT = 3    # whirl_bandcal's state of a counting window
 
 
 def model_time(pll):
@@ -52,13 +53,22 @@ def hold_temperature(pll, tap_v, error_v):
     return params.table_temp_c + (target / table_hz - 1) / (params.drift_ppm_per_c * 1e-6)
 
 
+async def first_count(dut, pll, result):
+    """vtune against the held tap as the first band count begins."""
+    state = dut.band_calibration.state
+    while int(state.value) != COUNT:
+        await state.value_change
+    result["count_s"] = model_time(pll)
+    result["count_vtune_error_v"] = pll.vtune - pll.params.tap_v(int(dut.vt_code.value))
+
+
 @cocotb.test()
 async def cold_start_and_relock(dut):
     setup = json.loads(Path(os.environ["MODEL_CASES_IN"]).read_text())
     params = Params(**{key: tuple(map(tuple, value)) if key == "band_hz" else
                        tuple(value) if isinstance(value, list) else value
                        for key, value in setup["params"].items()})
-    pll = Pll(params, seed=1)
+    pll = Pll(params, seed=1, start_v=setup["cold_start_v"])
     result = {"cases": []}
 
     for name in INPUTS:
@@ -70,12 +80,16 @@ async def cold_start_and_relock(dut):
     loop = cocotb.start_soon(close_loop(dut, pll, setup["run_s"]))
 
     # ---- Cold start ------------------------------------------------
+    # vtune and C1 start discharged, with the preset closed through reset
     await wait_s(100e-9)
+    counting = cocotb.start_soon(first_count(dut, pll, result))
     dut.rst_n.value = 1
     dut.presetn.value = 1
     release = model_time(pll)
     locked = await wait_for(dut, "lock", 1, setup["cold_timeout_s"])
     await wait_s(setup["settle_s"])
+    if not counting.done():
+        counting.cancel()
     result["release_s"] = release
     result["cold_locked"] = locked
     result["cold_errors"] = errors_since(pll, release)

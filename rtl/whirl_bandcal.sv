@@ -27,6 +27,11 @@ module whirl_bandcal #(
     output logic [7:0] count_error
 );
 
+    // The restore leaves vtune short of the middle tap (1.8 to 6.5 us to
+    // settle within 5 mV from 0.4 or 1.3 V, hold bench), but the loop pulls
+    // in from anywhere in that range within the check's gear, so its reading
+    // moves by under 5 mV at tt and ff and up to 23 mV at ss (model). A
+    // settled restore would take a calibration with both steps past 25 us.
     localparam logic [3:0] BAND_RESET     = 4'b1000;
     localparam int         SETTLE_CYCLES  = 4;
     localparam int         RESTORE_CYCLES = 64;

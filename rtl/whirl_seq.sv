@@ -51,11 +51,20 @@ module whirl_seq #(
     output logic failed
 );
 
+    // The search counts with vtune held by the preset, so START waits for
+    // the preset of the middle tap from 0 V as well as for the amplitude.
+    // That preset takes up to 5.79 us (hold bench, ss, -40 C, 1.71 V), and
+    // 768 cycles leave a quarter of margin with clk_div 5 % above the
+    // reference.
     localparam int AMPLITUDE_CYCLES = 64;
+    localparam int PRESET_CYCLES    = 768;
+    localparam int START_CYCLES     = PRESET_CYCLES > AMPLITUDE_CYCLES ?
+                                      PRESET_CYCLES : AMPLITUDE_CYCLES;
     localparam int GATE_CYCLES      = 2;
     localparam int EXIT_CYCLES      = 8;
     localparam int FLUSH_CYCLES     = 3;
     localparam int GEAR_WIDTH       = $clog2(GEAR_CYCLES + 1);
+    localparam int TIMER_WIDTH      = $clog2(START_CYCLES + 1);
 
     typedef enum logic [3:0] {
         START,
@@ -72,13 +81,13 @@ module whirl_seq #(
         FAIL
     } state_t;
 
-    state_t                state;
-    logic [6:0]            timer;
-    logic                  loop_closed;
-    logic                  hold_needed;
-    logic                  toggled;
-    logic                  recal_pending;
-    logic [GEAR_WIDTH-1:0] gear_count;
+    state_t                 state;
+    logic [TIMER_WIDTH-1:0] timer;
+    logic                   loop_closed;
+    logic                   hold_needed;
+    logic                   toggled;
+    logic                   recal_pending;
+    logic [GEAR_WIDTH-1:0]  gear_count;
 
     // ------------------------------------------------------------------
     // Requests seen by every running state
@@ -114,12 +123,12 @@ module whirl_seq #(
                     failed        <= 1'b0;
                     loop_closed   <= 1'b0;
                     recal_pending <= 1'b0;
-                    if (timer != 7'(AMPLITUDE_CYCLES))
-                        timer <= timer + 7'd1;
+                    if (timer != TIMER_WIDTH'(START_CYCLES))
+                        timer <= timer + TIMER_WIDTH'(1);
                     if (sleep_request) begin
                         timer <= '0;
                         state <= ENTRY;
-                    end else if (timer == 7'(AMPLITUDE_CYCLES) && ref_present && !cold) begin
+                    end else if (timer == TIMER_WIDTH'(START_CYCLES) && ref_present && !cold) begin
                         state <= CAL;
                     end
                 end
@@ -181,9 +190,9 @@ module whirl_seq #(
                 ENTRY: begin
                     if (timer == '0)
                         hold_needed <= loop_closed && calibrated && !track_valid;
-                    if (timer != 7'(GATE_CYCLES))
-                        timer <= timer + 7'd1;
-                    if (timer == 7'(GATE_CYCLES) && (!hold_needed || hold_done)) begin
+                    if (timer != TIMER_WIDTH'(GATE_CYCLES))
+                        timer <= timer + TIMER_WIDTH'(1);
+                    if (timer == TIMER_WIDTH'(GATE_CYCLES) && (!hold_needed || hold_done)) begin
                         hold_needed <= 1'b0;
                         loop_closed <= 1'b0;
                         timer       <= '0;
@@ -192,8 +201,8 @@ module whirl_seq #(
                 end
 
                 CLOSE: begin
-                    timer <= timer + 7'd1;
-                    if (timer == 7'd1)
+                    timer <= timer + TIMER_WIDTH'(1);
+                    if (timer == TIMER_WIDTH'(1))
                         state <= STOP;
                 end
 
@@ -208,13 +217,13 @@ module whirl_seq #(
                 // The synchronisers still hold what they saw before the
                 // clock stopped, so the first cycles of the wait are ignored.
                 EXIT_WAIT: begin
-                    timer <= timer + 7'd1;
-                    if (timer >= 7'(FLUSH_CYCLES) && ref_edge)
+                    timer <= timer + TIMER_WIDTH'(1);
+                    if (timer >= TIMER_WIDTH'(FLUSH_CYCLES) && ref_edge)
                         toggled <= 1'b1;
-                    if (timer >= 7'(FLUSH_CYCLES - 1) && sleep_request) begin
+                    if (timer >= TIMER_WIDTH'(FLUSH_CYCLES - 1) && sleep_request) begin
                         timer <= '0;
                         state <= ENTRY;
-                    end else if (timer == 7'(EXIT_CYCLES - 1)) begin
+                    end else if (timer == TIMER_WIDTH'(EXIT_CYCLES - 1)) begin
                         timer <= '0;
                         if (cold || !calibrated || recal_now)
                             state <= START;
@@ -246,7 +255,7 @@ module whirl_seq #(
     // Controls of the other modules
     // ------------------------------------------------------------------
 
-    assign cal_start      = state == START && timer == 7'(AMPLITUDE_CYCLES) &&
+    assign cal_start      = state == START && timer == TIMER_WIDTH'(START_CYCLES) &&
                             ref_present && !cold && !sleep_request;
     assign cal_abort      = (state == START && !cal_start) || (state == CAL && (request || recal_now || !ref_clean));
     assign track_clear    = state == START;
@@ -255,7 +264,7 @@ module whirl_seq #(
     assign mode_track     = state == LOCKED;
     assign mode_hold      = state == ENTRY && hold_needed && timer != '0;
     assign standby_set    = state == STOP;
-    assign refmon_restart = state == EXIT_WAIT && timer == 7'(EXIT_CYCLES - 1);
+    assign refmon_restart = state == EXIT_WAIT && timer == TIMER_WIDTH'(EXIT_CYCLES - 1);
 
     // ------------------------------------------------------------------
     // Registered analog controls

@@ -17,6 +17,7 @@ SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = (
     "reset_values",
     "cold_start",
+    "cold_start_preset",
     "cal_fail_above_band0",
     "cal_fail_below_band15",
     "ref_late_start",

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT))
 
-from plant import Params, Pll, close_loop, detune  # noqa: E402
+from plant import Params, Pll, close_loop, detune, preset_ohm_for  # noqa: E402
 
 RESULTS = Path(os.environ.get("WHIRL_LOGIC_RESULTS", "logic_results.jsonl"))
 
@@ -83,7 +83,7 @@ def parameter(dut, path):
 @dataclasses.dataclass(frozen=True)
 class Timing:
     """Counts of the controller, read from its parameters."""
-    amplitude:   int
+    start:       int
     check:       int
     restore:     int
     check_steps: int
@@ -92,7 +92,7 @@ class Timing:
 
     @classmethod
     def read(cls, dut):
-        return cls(amplitude=parameter(dut, "sequencer.AMPLITUDE_CYCLES"),
+        return cls(start=parameter(dut, "sequencer.START_CYCLES"),
                    check=parameter(dut, "band_calibration.CHECK_CYCLES"),
                    restore=parameter(dut, "band_calibration.RESTORE_CYCLES"),
                    check_steps=parameter(dut, "band_calibration.CHECK_STEPS"),
@@ -102,7 +102,7 @@ class Timing:
     @property
     def calibration(self):
         """Longest calibration, with every check and restore, plus a quarter."""
-        nominal = (self.amplitude + SEARCH_CYCLES + (self.check_steps + 1) * self.check
+        nominal = (self.start + SEARCH_CYCLES + (self.check_steps + 1) * self.check
                    + self.check_steps * self.restore)
         return math.ceil(1.25 * nominal)
 
@@ -435,6 +435,39 @@ async def cold_start(dut):
     verdict.close(bench)
 
 
+# Slowest preset of the middle tap from 0 V on the hold bench (ss, -40 C,
+# 1.71 V, class-A follower)
+SLOWEST_PRESET_S = 5.79e-6
+COUNT = 3    # whirl_bandcal's state of a counting window
+
+
+@logic_case
+async def cold_start_preset(dut):
+    verdict = Verdict("cold_start_preset")
+    params = Params.nominal()
+    params = dataclasses.replace(params, preset_ohm=preset_ohm_for(params, SLOWEST_PRESET_S))
+    pll = Pll(params, seed=1, start_v=0.0)
+    bench = Bench(dut, pll)
+    await bench.start()
+    calibration = dut.band_calibration
+    counting = await bench.wait_for(lambda: int(calibration.state.value) == COUNT,
+                                    bench.timing.start + SEARCH_CYCLES, 1)
+    verdict.check(counting, "the band search never counted")
+    if counting:
+        started_s = now_s() - bench.released_at
+        tap = params.tap_v(bench.value("vt_code"))
+        error = pll.vtune - tap
+        verdict.check(abs(error) <= 5e-3,
+                      f"first band count {started_s * 1e6:.2f} us after reset with vtune "
+                      f"{error * 1e3:+.1f} mV from the tap")
+        verdict.note(f"first band count {started_s * 1e6:.2f} us after reset, vtune "
+                     f"{error * 1e3:+.2f} mV from the tap")
+    verdict.check(await bench.lock(), f"no lock within {COLD_START_CYCLES} reference cycles")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
+
+
 async def cannot_succeed(dut, name, shift_hz):
     verdict = Verdict(name)
     params = detune(Params.nominal(), shift_hz)
@@ -493,7 +526,7 @@ async def ref_loss_window(dut, window):
     calibration = dut.band_calibration
     found = await bench.wait_for(
         lambda: int(calibration.step.value) == window and int(calibration.state.value) == 3,
-        bench.timing.amplitude + SEARCH_CYCLES, 1)
+        bench.timing.start + SEARCH_CYCLES, 1)
     verdict.check(found, f"window {window} never started")
 
     # Halfway through the window: a toggle edge stands for two reference cycles
@@ -923,7 +956,7 @@ async def en_low_search(dut):
     await bench.start()
     calibration = dut.band_calibration
     found = await bench.wait_for(lambda: int(calibration.step.value) == 2,
-                                 bench.timing.amplitude + SEARCH_CYCLES, 1)
+                                 bench.timing.start + SEARCH_CYCLES, 1)
     verdict.check(found, "search never reached its third window")
     dut.en.value = 0
     await bench.wait(100)

@@ -6,7 +6,7 @@ import dataclasses
 import numpy as np
 
 from whirl.cosim import close_loop  # noqa: F401
-from whirl.model import Params, Pll  # noqa: F401
+from whirl.model import Params, Pll, preset_ohm_for  # noqa: F401
 
 TARGET_HZ = 2.4e9
 CENTRE_V = 0.85

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from whirl.loop import phase_step
-from whirl.model import (ModelError, Params, Pll, Segment, filter_update, worst_bandwidth,
-                         worst_peaking)
+from whirl.model import (ModelError, Params, Pll, Segment, filter_update, preset_ohm_for,
+                         preset_settle_s, worst_bandwidth, worst_peaking)
 
 R1, C1, C2 = 19e3, 40e-12, 1.33e-12
 
@@ -55,6 +55,39 @@ def test_preset_settles_on_the_tap():
     segment = Segment(0.2, 1.4, 0.0, R1, C1, C2, hold_v=0.85, preset_ohm=2e3)
     assert segment.state(20e-6) == pytest.approx([0.85, 0.85], abs=1e-6)
     assert segment.state(0.0) == pytest.approx([0.2, 1.4], abs=1e-12)
+
+
+def preset_params():
+    # a C2 that small leaves vtune on the divider of the switch and R1
+    return dataclasses.replace(Params.nominal(), r1_ohm=4750.0, c1_f=160e-12, c2_f=1e-15)
+
+
+def test_preset_time_known_answer():
+    params = preset_params()
+    tap = params.tap_v(32)
+    # vtune sits R / (R1 + R) of C1's distance from the tap, which decays with (R1 + R) C1
+    expected = 5540 * 160e-12 * math.log(tap * 790 / 5540 / 5e-3)
+    assert preset_settle_s(params, 790.0) == pytest.approx(expected, rel=2e-3)
+    assert preset_settle_s(params, 790.0, start_v=tap) == 0.0
+    assert preset_ohm_for(params, expected) == pytest.approx(790.0, rel=5e-3)
+    assert preset_ohm_for(params, 2 * expected) > 2 * 790.0
+
+
+def test_preset_time_faults_raise():
+    params = preset_params()
+    with pytest.raises(ModelError):
+        preset_settle_s(params, -10.0)
+    with pytest.raises(ModelError):
+        preset_ohm_for(params, 0.0)
+    with pytest.raises(ModelError):
+        preset_ohm_for(params, 1.0)
+
+
+def test_cold_start_begins_where_asked():
+    params = Params.nominal()
+    assert Pll(params).v1 == pytest.approx(params.tap_v(32))
+    pll = Pll(params, start_v=0.0)
+    assert (pll.v1, pll.v2, pll.v3) == (0.0, 0.0, 0.0)
 
 
 def test_filter_with_load_keeps_the_charge():
@@ -351,12 +384,11 @@ def test_vt_above_against_the_held_tap():
 
 # ---- Against the linear loop -----------------------------------------
 
-def test_small_step_agrees_with_linear_loop():
-    params = Params.nominal()
+def step_departure(params, step=20e-12):
+    """Largest departure of the model's response to a phase step from the linear loop's."""
     band, vtune = params.lock_point()
     pll = locked_pll(params)
     base = pll.phase_error_s
-    step = 20e-12
     pll.ref_phase_s = step
     times, errors = [], []
     while pll.time < 6e-6:
@@ -368,7 +400,24 @@ def test_small_step_agrees_with_linear_loop():
     first = np.flatnonzero(np.abs(errors) > step / 2)[0]
     linear_t, linear = phase_step(params.loop(band, vtune), step, 3e-6, dt=10e-12)
     expected = np.interp(times[first:] - times[first], linear_t, linear)
-    assert np.max(np.abs(errors[first:] - expected)) < 0.05 * step
+    return np.max(np.abs(errors[first:] - expected)) / step
+
+
+def test_small_step_agrees_with_linear_loop():
+    # The first pump's filter spreads each comparison's kick over R1 (C2 + C3),
+    # about 12 reference periods, where the continuous loop holds closely.
+    first_pump = dataclasses.replace(
+        Params.nominal(), icp_up_a=199.8e-6, icp_dn_a=200.3e-6, gear_ratio=4.0,
+        r1_ohm=19.0e3, r1_gear_ratio=0.515, c1_f=40.06e-12, c2_f=1.38e-12,
+        vtune_load_ohm=1146.0, vtune_load_f=5.16e-12, pfd_on_s=351e-12,
+        static_charge_c=2.53e-15, gear_static_charge_c=3.87e-15)
+    assert step_departure(first_pump) < 0.05
+
+
+def test_small_step_of_the_four_times_pump():
+    # With a quarter of R1 that span is about 4 periods, so the sampled loop
+    # answers a little ahead of the continuous one: 8.1 % of the step at most.
+    assert step_departure(Params.nominal()) < 0.10
 
 
 def test_linear_loop_at_the_operating_point():
@@ -377,8 +426,12 @@ def test_linear_loop_at_the_operating_point():
     loop = params.loop(band, vtune, icp_code=1)
     assert loop.icp == pytest.approx(0.75 * 0.5 * (params.icp_up_a + params.icp_dn_a))
     assert loop.kvco == pytest.approx(params.kvco(band, vtune))
+    # Gear triples the current and cuts R1 to about a third, so Icp R1 and the
+    # bandwidth barely move while the slow pole R1 C1 falls to a third
     geared = params.loop(band, vtune, icp_code=1, gear=True)
-    assert geared.bandwidth_hz() > 1.6 * loop.bandwidth_hz()
+    assert geared.icp * geared.r1 == pytest.approx(loop.icp * loop.r1 * 3.0 * 0.348, rel=1e-9)
+    assert geared.r1 < 0.4 * loop.r1
+    assert 0.9 < geared.bandwidth_hz() / loop.bandwidth_hz() < 1.3
 
 
 # ---- Worst cases -----------------------------------------------------

@@ -113,6 +113,23 @@ def test_controller_figures_without_lock_fail():
         bench.controller_figures(result(cold_locked=False))
 
 
+def test_count_start_known_answer():
+    found = bench.count_start({"release_s": 1e-6, "count_s": 8.7e-6,
+                               "count_vtune_error_v": -1.2e-3})
+    assert found == (pytest.approx(-1.2e-3), pytest.approx(7.7e-6))
+
+
+@pytest.mark.parametrize("given", [
+    {"release_s": 1e-6},
+    {"release_s": 1e-6, "count_s": 8.7e-6, "count_vtune_error_v": float("nan")},
+    {"release_s": 1e-6, "count_s": 0.5e-6, "count_vtune_error_v": 0.0},
+    {"release_s": 1e-6, "count_s": "x", "count_vtune_error_v": 0.0},
+])
+def test_count_start_missing_or_garbled_fails(given):
+    with pytest.raises(bench.BenchError):
+        bench.count_start(given)
+
+
 def test_relock_cases_cover_both_signs_and_the_range():
     params = Params.nominal()
     cases = bench.relock_cases(params)

@@ -42,25 +42,25 @@ class Params:
     vco_start_s:          float = 7.2e-9
 
     # PFD and pump
-    pfd_on_s:             float = 351e-12
+    pfd_on_s:             float = 290e-12
     wide_threshold_s:     float = 1.2e-9
     wide_window_s:        float = 2.3e-9
-    icp_up_a:             float = 199.8e-6
-    icp_dn_a:             float = 200.3e-6
+    icp_up_a:             float = 799.4e-6
+    icp_dn_a:             float = 801.4e-6
     icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
-    gear_ratio:           float = 4.0
-    static_charge_c:      float = 2.53e-15    # net charge a comparison at zero error
-    gear_static_charge_c: float = 3.87e-15    # the same in gear
+    gear_ratio:           float = 3.0
+    static_charge_c:      float = -1.91e-15   # net charge a comparison at zero error
+    gear_static_charge_c: float = -4.91e-15   # the same in gear
 
     # filter
-    r1_ohm:               float = 19.0e3
-    r1_gear_ratio:        float = 0.515
-    c1_f:                 float = 40.06e-12
-    c2_f:                 float = 1.38e-12
+    r1_ohm:               float = 4750.0
+    r1_gear_ratio:        float = 0.348
+    c1_f:                 float = 160.17e-12
+    c2_f:                 float = 3.36e-12
 
     # whirl_varactor's load on vtune, a series R and C
-    vtune_load_ohm:       float = 1146.0
-    vtune_load_f:         float = 5.16e-12
+    vtune_load_ohm:       float = 1017.0
+    vtune_load_f:         float = 4.91e-12
 
     # vtune monitor
     vt_lo_v:              float = 0.599
@@ -68,12 +68,12 @@ class Params:
     vt_hi_v:              float = 1.102
     vt_hi_hyst_v:         float = 0.022
 
-    # tune-voltage hold, design values until whirl_vtdac has a bench
+    # tune-voltage hold; preset_ohm reproduces the hold bench's preset of tap 32
     tap_base_v:           float = 0.40
     tap_step_v:           float = 14.3e-3
     hold_offset_v:        float = 0.0
     hold_hyst_v:          float = 4e-3
-    preset_ohm:           float = 2e3
+    preset_ohm:           float = 816.0
 
     def __post_init__(self):
         self.check()
@@ -196,7 +196,9 @@ class Params:
 
     @classmethod
     def nominal(cls):
-        """Typed-in figures of the block benches at tt (schematic)."""
+        """Typed-in figures of the block benches at tt (schematic): the band table
+        of the vco bench, the rest from the model bench's fit of the four-times
+        pump (/work/runs/preset/model_tt)."""
         return cls(band_vtunes_v=NOMINAL_VTUNES, band_hz=NOMINAL_BANDS)
 
 
@@ -363,6 +365,61 @@ def filter_update(v1, v2, current, dt, r1, c1, c2):
 
 
 # ----------------------------------------------------------------------
+# Preset
+# ----------------------------------------------------------------------
+# The hold bench's preset deck has whirl_cp, whirl_lpf and whirl_vtmon on
+# vtune but not the varactors, so the preset is judged on R1, C1 and C2
+# alone. The varactor branch only slows the model's own preset.
+
+PRESET_BAND_V = 5e-3
+PRESET_CODE = 32
+
+
+def preset_settle_s(params, preset_ohm=None, code=PRESET_CODE, start_v=0.0, band=PRESET_BAND_V):
+    """Time after the preset closes from which vtune stays within band of the tap,
+    with vtune and C1 starting at start_v."""
+    ohm = params.preset_ohm if preset_ohm is None else preset_ohm
+    if not ohm > 0 or not band > 0:
+        raise ModelError(f"preset resistance {ohm} and band {band} must be positive")
+    tap = params.tap_v(code)
+    segment = Segment(start_v, start_v, 0.0, params.r1_ohm, params.c1_f, params.c2_f,
+                      hold_v=tap, preset_ohm=ohm)
+    slowest = -1.0 / max(rate for rate, _ in segment.modes)
+    times = np.linspace(0.0, 40 * slowest, 4001)
+    gaps = np.array([abs(segment.vtune(t) - tap) for t in times])
+    outside = np.flatnonzero(gaps > band)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == times.size - 1:
+        raise ModelError("vtune does not settle within 40 time constants")
+    low, high = times[outside[-1]], times[outside[-1] + 1]
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if abs(segment.vtune(middle) - tap) > band:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def preset_ohm_for(params, settle_s, code=PRESET_CODE, band=PRESET_BAND_V):
+    """Preset resistance that gives the model a preset from 0 V of settle_s."""
+    if not settle_s > 0:
+        raise ModelError(f"preset time {settle_s} must be positive")
+    low, high = math.log(1.0), math.log(1e6)
+    if not (preset_settle_s(params, math.exp(low), code, band=band) < settle_s
+            < preset_settle_s(params, math.exp(high), code, band=band)):
+        raise ModelError(f"no preset resistance from 1 ohm to 1 Mohm gives {settle_s:g} s")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if preset_settle_s(params, math.exp(middle), code, band=band) < settle_s:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
+
+
+# ----------------------------------------------------------------------
 # Loop
 # ----------------------------------------------------------------------
 
@@ -398,7 +455,7 @@ class Pfd:
 
 
 class Pll:
-    def __init__(self, params, seed=1):
+    def __init__(self, params, seed=1, start_v=None):
         params.check()
         self.params = params
         self.random = np.random.default_rng(seed)
@@ -431,7 +488,9 @@ class Pll:
 
         # state
         self.time = 0.0
-        self.v1 = self.v2 = self.v3 = params.tap_v(self.vt_code)
+        # vtune, C1 and the varactors start at the preset tap, or at start_v
+        # (0 V for a cold start)
+        self.v1 = self.v2 = self.v3 = params.tap_v(self.vt_code) if start_v is None else start_v
         self.cycles = 0.0
         self.pfd = Pfd()
         self.wide_at = math.inf

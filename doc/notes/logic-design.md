@@ -53,7 +53,7 @@ All analog controls are registered in whirl_seq, so none of them can glitch. The
 
 | State | preset | cp_en | gate_en | Leaves for |
 |---|---|---|---|---|
-| START | 1 | 0 | 0 | CAL after 64 cycles with the reference present (32 clean cycles) |
+| START | 1 | 0 | 0 | CAL after START_CYCLES (768, the preset of the middle tap from 0 V and the amplitude) with the reference present (32 clean cycles) |
 | CAL | from whirl_bandcal | from whirl_bandcal | 0 | ACQUIRE when the check passes, FAIL, START when the reference stops or on recalibration |
 | REALIGN | 0 | 0 | 0 | ACQUIRE after one cycle, with div_sync raised and gear restarted |
 | ACQUIRE | 0 | 1 | 0 | LOCKED on lock, NOREF on loss of reference |
@@ -156,7 +156,7 @@ Status crosses into pclk through whirl_sync. A word is taken only when two succe
 | RETURN_CYCLES | 500 | return of the reference or standby exit to lock |
 | TRACK_CYCLES | 300 | lock to the first committed code |
 | STEP_CYCLES | 400 | one tracking step |
-| calibration | 1840 | 1.25 × (AMPLITUDE_CYCLES + 800 + 3 CHECK_CYCLES + 2 RESTORE_CYCLES), a whole calibration with both band steps |
+| calibration | 2495 | 1.25 × (START_CYCLES + 800 + 3 CHECK_CYCLES + 2 RESTORE_CYCLES), a whole calibration with both band steps, with whirl_ctrl's CHECK_CYCLES of 100 |
 | recheck | 240 | CHECK_CYCLES + RESTORE_CYCLES + 16, from the sync of one check to the next |
 | EDGE_CYCLES | 4 | the next edge of clk_div or pclk |
 | CASE_CYCLES | 100 000 | a whole case, as a cocotb time-out, reported as an exception |

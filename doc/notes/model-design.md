@@ -38,34 +38,35 @@ locked_within(ps) is true when the last 16 reference cycles each paired a divide
 
 ## 3 Parameters
 
-The model bench (benches/model.py) fits every parameter at its corner from the block benches' own functions. Params.nominal() holds the tt figures typed in from the same benches on the schematic. The parameters are listed in the following table.
+The model bench (benches/model.py) fits every parameter at its corner from the block benches' own functions. Params.nominal() holds tt figures typed in from the same benches on the schematic: the band table of the vco bench, and the pump, filter, varactor load and preset of the four-times pump from the model bench's tt fit (`python3 benches/model.py --corner tt --dir /work/runs/preset/model_tt`). The parameters are listed in the following table.
 
 | Parameter | tt nominal | Source |
 |---|---|---|
 | band_hz, band_vtunes_v | 16 bands, 0.4 to 1.3 V | vco: band_table, the lock band at 11 vtunes and the others at 3 |
 | drift_ppm_per_c | -240 | vco: band_table of the lock band at 0.85 V, 50 °C off the corner |
 | vco_start_s | 7.2 ns | vco: kick start, typed in (7.2 ns at every corner) |
-| icp_up_a, icp_dn_a | 199.8, 200.3 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
+| icp_up_a, icp_dn_a | 799.4, 801.4 µA | pump: dc_currents and pump_currents at 0.85 V, icp code 00 |
 | icp_scale | 1, 0.750, 1.250, 1.0 | pump: codes 01 and 10 measured, code 11 as the sum of their unit groups |
-| gear_ratio | 4.0 | pump: gear currents |
-| static_charge_c, gear_static_charge_c | +2.53, +3.87 fC | model: static_charges, the loop's icp code 01 at the lock vtune with a 5 ps step, out of gear and in gear |
-| pfd_on_s | 351 ps | pump: the deck of pfd_run cut to its zero-error cycles, read by on_time |
+| gear_ratio | 3.0 | pump: gear currents |
+| static_charge_c, gear_static_charge_c | -1.91, -4.91 fC | model: static_charges, the loop's icp code 01 at the lock vtune with a 5 ps step, out of gear and in gear |
+| pfd_on_s | 290 ps | pump: the deck of pfd_run cut to its zero-error cycles, read by on_time |
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
-| r1_ohm, r1_gear_ratio | 19.0 kΩ, 0.515 | pump: lpf_run |
-| c1_f, c2_f | 40.06, 1.38 pF | pump: lpf_run table, C2 from the first 200 ps, C1 + C2 from the late slope; the fit adds to C2 the shunt capacitance of the hold and monitor comparators and the idle pump on vtune (vtune_shunt, 0.40 pF at tt), which these nominal values leave out |
-| vtune_load_ohm, vtune_load_f | 1146 Ω, 5.16 pF | model: control_load (benches/control.py), .ac of whirl_varactor at the lock vtune, series R and C fitted up to 20 MHz |
+| r1_ohm, r1_gear_ratio | 4.75 kΩ, 0.348 | pump: lpf_run |
+| c1_f, c2_f | 160.17, 3.36 pF | pump: lpf_run table, C2 from the first 200 ps, C1 + C2 from the late slope; the fit adds to C2 the shunt capacitance of the hold and monitor comparators and the idle pump on vtune (vtune_shunt) |
+| vtune_load_ohm, vtune_load_f | 1017 Ω, 4.91 pF | model: control_load (benches/control.py), .ac of whirl_varactor at the lock vtune, series R and C fitted up to 20 MHz |
 | vt_lo_v, vt_hi_v and hysteresis | 0.599, 1.102 V, 22 mV | pump: vtmon_run |
 | realign_low_s, realign_high_s | -212, +170 ps | divider: realignment over 12 tank phases |
 | timeout_restart_s | 37.1 ns | divider: timeout, latest restart of clk_div |
 | sync_setup_s | 0.5 ns | design value, the bench's shortest sync lead is 0.6 ns |
 | tap_base_v, tap_step_v | 0.4 V, 14.3 mV | whirl_vtdac design values |
-| hold_offset_v, hold_hyst_v, preset_ohm | 0, 4 mV, 2 kΩ | whirl_vtdac design values, until its bench measures them |
+| hold_offset_v, hold_hyst_v | 0, 4 mV | whirl_vtdac design values |
+| preset_ohm | 816 Ω | hold: preset of tap 32 from 0 V (2.88 µs at tt), and the resistance that gives the model's R1, C1 and C2 the same time (preset_ohm_for) |
 
 ## 4 Loop figures
 
 The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2 and the lock band's Kvco, at every point of the vtune window where the controller's pump step (logic-design.md, section 6) sets the current. These are both ends of the window (the vtmon trips) and both edges of the step's hysteresis: CTRL.icp 01 at 0.6 V and up to the tap ICP_STEP_UP, and the raised code 00 down to the tap ICP_STEP_DOWN + 1 and at 1.1 V. An end that falls inside the hysteresis is taken with both codes. Each code's current is the pump bench's measurement at the corner (code 00 directly, codes 01 and 10 as their ratios to it). The worst point is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the largest peaking. Each point's figures follow under its name (bandwidth_low_mhz, peaking_high_db, icp_step_up_ua and so on). The thresholds and the code mapping sit in whirl.model beside the RTL's parameters, and tests/test_icp_step.py reads the parameters from whirl_ctrl to keep the two equal. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
 
-Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). Cold start is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed.
+Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). The cold start begins with vtune, C1 and the varactor node at 0 V and the preset closed, and it is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. The preset runs through the fitted preset_ohm, which is read at the corner from the hold bench's preset deck of tap 32 (one run of about 10 s). The bench prints where vtune stood against the held tap when whirl_bandcal began its first count (count_start_us, count_vtune_error_mv), and withholds cold_start_us when that is more than 5 mV. The preset resistance does not carry the follower's 24 µA sink limit, so the model's restores from above the tap are faster than the circuit's. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed. At tt the bench gave a preset of 2.88 us (816 ohm), a first count 7.90 us after reset with vtune 0.02 mV below the tap, cold_start_us 16.61 and relock_us 0.88 (/work/runs/preset/model_tt, model, 11.5 core-minutes), against 9.45 and 0.88 in the CI run of 301b9a1, whose model started at the tap and whose controller waited 64 cycles.
 
 The jitter figures (jitter_ps, vco_pn_3mhz_dbc, fom_dbc_hz) come from the estimate of benches/jitter.py, given the fitted linear loop at the lock band and lock vtune, with the icp code that a cold start selects there (lock_icp_code). They are estimates from simulated sensitivities and device noise, not from a noisy run.
 
