@@ -63,7 +63,9 @@ COUNT_TOLERANCE = 0.25       # VCO periods
 VTUNE_LEAD = 1e-9            # vtune read this long before a reference edge
 
 # settling run
-SETTLING_TMAX = 20e-12        # 50 ps left 5 ps of step noise on the refbuf edges
+# At 20 ps the settled offsets read 5 to 6 ps high against runs at 10 and
+# 5 ps, which agree within 0.5 ps (doc/notes/loop-settling-timestep.md)
+SETTLING_TMAX = 10e-12
 EDGE_SHARPNESS = 20          # tanh gain on the divided sine
 ALIGN_EDGE = 35e-9           # reference edge that the divided phase is set on
 
@@ -754,6 +756,7 @@ def report(take, model, workdir, started):
     print("# model_settle_us from the model after the settling run's second step, with the")
     print("# static charges that put its settled offsets where the settling run's are")
     show({"model_settle_us": model_settle, "settle_error_pct": error,
+          "model_pump_gain": fitted["pump_gain"],
           "model_static_charge_fc": free * 1e15,
           "model_gear_static_charge_fc": gear * 1e15,
           "model_gear_offset_ps": settled_before(times, offsets, stimulus.gear_off,

@@ -551,6 +551,7 @@ STATIC_EDGE_S  = 100e-12
 # rise monotonically with the skew, so the fit runs at 5 ps.
 STATIC_TMAX_S  = 5e-12
 LADDER_UNITS   = 126
+STATIC_START_TOLERANCE_V = 2e-3   # vtune at the first edge against the tap
 TAP_OFFSET     = 28
 GEAR_STATES    = {"gear": (1, 1), "free": (0, 0)}
 
@@ -579,6 +580,7 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax=STAT
     period = 1 / 100e6
     stop = STATIC_START_S + (len(cycles) + 0.5) * period
     tap = hold_tap(vtune, vdd)
+    tap_level = static_start(vtune, vdd)
 
     ref, div = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, (_, _, _, skew, _) in enumerate(cycles):
@@ -618,10 +620,14 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax=STAT
         lines += [f"V{pin} {pin}_src 0 {vdd * level:.4f}", f"R{pin} {pin}_src {pin} 1k"]
     for node, points in gears.items():
         lines += [f"V{node} {node}_src 0 {pump.pwl(points)}", f"R{node} {node}_src {node} 1k"]
+    # The preset holds vtune on the tap until the pump is enabled, as in the
+    # loop. With the preset open from the start, the operating point at ff
+    # (1.89 V, -40 C) dropped the initial condition and vtune began at
+    # 0.135 V (doc/notes/model-static-deck-start.md).
     lines += [
         f"Vcp_en cp_en_src 0 {pump.pwl([(0, 0), (enable, 0), (enable + STATIC_EDGE_S, vdd)])}",
         "Rcp_en cp_en_src cp_en 1k",
-        "Vpreset preset_src 0 0",
+        f"Vpreset preset_src 0 {pump.pwl([(0, vdd), (enable, vdd), (enable + STATIC_EDGE_S, 0)])}",
         "Rpreset preset_src preset 1k",
         "Xbias ibias iref vg vpre vbvar vdd 0 whirl_bias",
         "Xref ref_in ref vdd 0 whirl_refbuf",
@@ -630,16 +636,16 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax=STAT
         "Vcharge pump vtune 0",
         "Xlpf vtune gear_lpf vdd 0 whirl_lpf",
         "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
-        # Preset stays low in this run, so whirl_vtdac reaches the loop only
-        # through the open preset switch and its comparator's gates on vtune:
-        # a source at the tap's level and the measured input capacitance
-        # stand in for it, where its 317 MOSFETs would double the run time
-        # (the hold bench measures whirl_vtdac itself).
-        f"Vhold vhold 0 {(tap + TAP_OFFSET) / LADDER_UNITS * vdd:.4f}",
+        # The preset opens before the first read cycle, so whirl_vtdac reaches
+        # the loop only through the open preset switch and its comparator's
+        # gates on vtune: a source at the tap's level and the measured input
+        # capacitance stand in for it, where its MOSFETs would double the run
+        # time (the hold bench measures whirl_vtdac itself).
+        f"Vhold vhold 0 {tap_level:.4f}",
         f"Chold_in vtune 0 {hold_f:.4e}",
         "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
         "Xretime ref vdd 0 0 vdd vdd retimed sky130_fd_sc_hd__dfxtp_1",
-        f".ic v(vtune)={vtune:.4f} v(xlpf.rc)={vtune:.4f}",
+        f".ic v(vtune)={tap_level:.4f} v(xlpf.rc)={tap_level:.4f}",
     ]
     vectors = " ".join(["v(ref)", "v(clk_div)", "i(vcharge)", "v(vtune)", "v(xlpf.rc)", *saves])
     lines += [f".save {vectors}", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -648,17 +654,28 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax=STAT
     return "\n".join(lines)
 
 
-def static_figures(table, cycles, vdd):
+def static_start(vtune, vdd):
+    """vtune at the start of the static deck: the level of the tap nearest vtune."""
+    return (hold_tap(vtune, vdd) + TAP_OFFSET) / LADDER_UNITS * vdd
+
+
+def static_figures(table, cycles, vdd, start_vtune=None):
     """Charge per cycle at zero error and its slope against the edge skew, per state.
 
     The skew is clk_div after ref at their vdd/2 crossings, as the loop bench
-    measures its offset."""
+    measures its offset. With start_vtune, vtune at the first reference edge
+    must lie within STATIC_START_TOLERANCE_V of it."""
     time = pump.column(table, "time")
     current = pump.column(table, "i(vcharge)")
     refs = pump.crossings(time, pump.column(table, "v(ref)"), vdd / 2)
     divs = pump.crossings(time, pump.column(table, "v(clk_div)"), vdd / 2)
     if len(refs) < len(cycles):
         raise BenchError(f"found {len(refs)} reference edges, expected {len(cycles)}")
+    if start_vtune is not None:
+        began = float(np.interp(refs[0], time, pump.column(table, "v(vtune)")))
+        if abs(began - start_vtune) > STATIC_START_TOLERANCE_V:
+            raise BenchError(f"vtune began at {began:.4f} V, not at its initial "
+                             f"{start_vtune:.4f} V")
     rows = {}
     for index, (name, _, _, _, read) in enumerate(cycles):
         if not read:
@@ -690,8 +707,20 @@ def static_charges(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=
     cycles = static_schedule(states)
     run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax), workdir,
         "static")
-    found = static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd)
+    found = static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd,
+                           static_start(vtune, vdd))
     return found["free"]["charge_c"], found["gear"]["charge_c"]
+
+
+def static_slope(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=STATIC_TMAX_S):
+    """Charge per cycle against the edge skew (A), out of gear, at vtune."""
+    states = [("free", GEAR_STATES["free"])]
+    cycles = static_schedule(states)
+    run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax), workdir,
+        "static")
+    found = static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd,
+                           static_start(vtune, vdd))
+    return found["free"]["slope_a"]
 
 
 def step_band_table(band, centres, vtunes, curve):
@@ -743,16 +772,19 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock):
     c2 += shunt["shunt_f"]
     stamp("pump, PFD and filter", started)
 
-    # The currents are the DC currents at the loop's code. Scaling them to
-    # the static deck's charge slope near zero error (1.05 / 0.85 / 0.058 at
-    # tt / ss / ff in the CI run of 236d215) took the ff comparison to +801 %,
-    # since that deck's charge is far from linear there
-    # (doc/notes/loop-second-step.md, section 5).
+    # Near zero error the charge a comparison delivers grows faster with the
+    # edge skew than the DC currents say, so both currents are scaled to the
+    # slope read with the settling run's edges and filter (out of gear).
+    slope = static_slope(header, netlist, vdd, workdir / "static", STEP_ICP_CODE, lock_vtune,
+                         shunt["hold_f"])
+    gain = slope / (0.5 * (currents["up"] + currents["dn"]))
+    stamp("pump gain at zero error", started)
+
     # Only the loop's icp code is measured, so it is given a scale of 1
     params = Params(
         vdd=vdd, band_vtunes_v=vtunes, band_hz=table,
         table_temp_c=temp, vco_start_s=VCO_START_S,
-        icp_up_a=currents["up"], icp_dn_a=currents["dn"], icp_scale=(1.0,) * 4,
+        icp_up_a=currents["up"] * gain, icp_dn_a=currents["dn"] * gain, icp_scale=(1.0,) * 4,
         gear_ratio=(currents["gear_up"] + currents["gear_dn"]) / (currents["up"] + currents["dn"]),
         static_charge_c=0.0, gear_static_charge_c=0.0,
         pfd_on_s=float(on_time), r1_ohm=float(lpf["r1"]),
@@ -760,7 +792,7 @@ def fit_for_step(header, netlist, vdd, workdir, corner, lock):
         vtune_load_ohm=load["vtune_load_ohm"], vtune_load_f=load["vtune_load_f"])
     minutes = (time.time() - started) / 60
     return params, {"corner": corner, "lock_band": lock.band, "lock_vtune_v": lock_vtune,
-                    "fit_minutes": minutes}
+                    "fit_minutes": minutes, "pump_gain": gain}
 
 
 def charges_from_offsets(params, gear_offset_s, free_offset_s, icp_code=STEP_ICP_CODE):

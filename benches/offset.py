@@ -261,7 +261,8 @@ def gear_states(header, netlist, vdd, workdir, icp_code, vtune, tmax):
     shunt = model.vtune_shunt(header, netlist, vdd, True, workdir, vtune)
     run(model.static_deck(header, netlist, vdd, icp_code, vtune, cycles, shunt["hold_f"], tmax),
         workdir, "static")
-    found = model.static_figures(read_table(workdir / "static.txt"), cycles, vdd)
+    found = model.static_figures(read_table(workdir / "static.txt"), cycles, vdd,
+                                 model.static_start(vtune, vdd))
     for name, _ in GEAR_SPLIT:
         print(f"{name}_charge_fc = {found[name]['charge_c'] * 1e15:.6g}")
         print(f"{name}_slope_ua = {found[name]['slope_a'] * 1e6:.6g}")

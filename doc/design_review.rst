@@ -414,9 +414,9 @@ G4) are not fixed yet and stand in signoff/pending where their part is open.
      - A second 100 ps step in lock after gear has dropped, the model's
        static charges set from the settling run's own settled offsets, and
        the settling read as the integrated error over the step. The pump
-       currents were scaled to the charge slope near zero error until that
-       slope read 0.058 of the DC current at ff; the DC currents now stand.
-       Open: +22.9 % at ff.
+       currents are scaled to the charge slope near zero error, read by the
+       static deck with the preset holding vtune on the tap until the pump
+       is enabled (its start at ff had dropped to 0.135 V).
      - loop bench settle_error_pct (row model_agreement, listed)
    * - K1
      - CI held 285 core-minutes of simulation.

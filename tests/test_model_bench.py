@@ -314,6 +314,18 @@ def test_static_figures_missing_and_garbled():
         bench.static_figures(short, cycles, 1.8)
 
 
+def test_static_figures_start_away_from_the_tap():
+    cycles = bench.static_schedule(list(bench.GEAR_STATES.items()))
+    table = static_table(cycles, {"gear": -7e-15, "free": 0.5e-15})
+    start = bench.static_start(0.85, 1.8)
+    held = dict(table, **{"v(vtune)": np.full_like(table["time"], start)})
+    assert bench.static_figures(held, cycles, 1.8, start)["free"]["charge_c"] == \
+        pytest.approx(0.5e-15, abs=0.05e-15)
+    dropped = dict(table, **{"v(vtune)": np.full_like(table["time"], 0.135)})
+    with pytest.raises(bench.BenchError):
+        bench.static_figures(dropped, cycles, 1.8, start)
+
+
 # ---- Varactor load on vtune ------------------------------------------
 
 def branch_admittance(frequency, r, c):

@@ -32,15 +32,15 @@ The comparison was fixed, not the threshold. The settling time is now the integr
 
 The model responded about 15 % slower than the transistors. The charge that a comparison delivers rises with the edge skew faster than the pump's DC currents say: the static deck with the settling run's edges and filter reads 628 uA per unit of skew against 600 uA of DC current at tt (gain 1.047). The loop bench's fit now reads that slope out of gear and scales the model's currents by it. On the records of /work/runs/main/loop2 the model's figure moved from +17 % to +13 % (scratch run, /work/runs/main/slope_tt). The model bench itself still uses the DC currents (model_pump_gain, pending).
 
-## 5 The scaling dropped at ff
+## 5 The slope at ff
 
-The CI run of 236d215 read the charge slope near zero error as 1.047 / 0.849 / 0.058 of the DC currents at tt / ss / ff. At ff the static deck's charge is far from linear around zero skew (its static offset there is -95 ps, while the settling run settles at +9 ps), so the scaled model barely moved and settle_error_pct read +801.5 %. The model step was run again on that run's own records (/work/ci_c/main/build/signoff/whirl/spec/loop, scratch script /work/runs/s3/restep.py) with the model's currents scaled by hand, which gave the following figures.
+The CI run of 236d215 read the charge slope near zero error as 1.047 / 0.849 / 0.058 of the DC currents at tt / ss / ff, and the scaled model read settle_error_pct +13.0 / +7.2 / +801.5 %. The model step was run again on that run's own records (/work/ci_c/main/build/signoff/whirl/spec/loop, scratch script /work/runs/s3/restep.py) with the model's currents scaled by hand, which gave the following figures.
 
 | Model's pump currents | tt | ss | ff |
 |---|---|---|---|
 | scaled to the slope near zero error (as run) | +13.0 % | +7.2 % | +801.5 % |
 | DC currents at the loop's code | +16.2 % | -2.8 % | +22.9 % |
-| DC currents times 1.05 (ff only) | | | +19.1 % |
+| DC currents times 1.1 (ff only) | | | +15.7 % |
 | DC currents times 1.2 (ff only) | | | +9.6 % |
 
-The bench now takes the DC currents, which also drops the free-state static deck from the loop bench's fit (about 165 s of one core a corner). At ff the transistors settle as if the pump delivered about 1.3 times its DC current, a gain that no measurement of the fit reproduces yet, so model_agreement stays listed at +22.9 % at ff. The attempts at this row are the band-threshold settling of the first loop (+49 % at ff, CI run of e54f831), the integrated settling with the slope scaling (+801.5 %), and the DC currents (+22.9 %).
+The slope of 0.058 at ff was not the pump's. The free-state deck that reads it is the static deck of the model bench, whose vtune began at 0.135 V at ff instead of the tap (model-static-deck-start.md). With the preset holding vtune on the tap until the pump is enabled, the deck reads 879 uA per unit of skew at ff against about 751 uA of DC current, a gain of 1.17, which the table above puts near +11 %. The scaling therefore stays, on the fixed deck. The attempts at this row are the band-threshold settling of the first loop (+49 % at ff, CI run of e54f831), the integrated settling with the slope scaling on the broken deck (+801.5 %), and the DC currents (+22.9 %, records of the same run).
