@@ -248,9 +248,26 @@ XCd1    dump vss sky130_fd_pr__cap_mim_m3_1 w=63.10 l=63.10
 Cwdump  dump vss  40f
 
 * ---- Preset switch -------------------------------------------------
-XMtn    vtune  preset vhold  vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
-* under 2 k, small against R1, and little leakage once off
-XMtp    vtune  presetb vhold  vdd  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* While C1 charges, vtune trails the tap by Rs / (R1 + Rs) of C1's distance
+* from it, so a preset from 0 V within 1 us needs Rs times the tap voltage
+* under about 85 ohm V at every tap and corner.
+XMtn    vtune  prn    vhold  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* low Vt, 53 ohm at the middle tap at ss, -40 C, 1.71 V (153 standard)
+XMtp    vtune  prp    vhold  vdd  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96
+* sized at 0.95 V, ss, -40 C, 1.71 V, where the NMOS gives out (88 ohm)
+
+* Each gate turns on hard and off on a 40 to 90 ns ramp from a copy of the
+* reference, slow against the hold's follower, so the channel charge drains
+* into vhold while the switch still conducts. Hard edges left up to 1.5 mV
+* on C1 at the top tap.
+XMpna   prn    presetb pns   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XMpnb   pns    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.145 pd=1.29 ps=1.29
+* 2 uA
+XMpnp   prn    presetb vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XMppn   prp    preset vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMppa   prp    preset pps    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMppb   pps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+* 7 uA
 Cwvt    vtune vss 20f
 
 .ends whirl_cp
