@@ -265,9 +265,10 @@ XMpnb   pns    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.145 as=0.
 * 2 uA
 XMpnp   prn    presetb vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XMppn   prp    preset vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMppa   prp    preset pps    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMppb   pps    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-* 7 uA
+XMppa   pps    preset vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMppb   prp    vbp    pps    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+* 7 uA; beside the gate, since with the switch there the ff hold
+* deck of tap 63 found no operating point
 Cwvt    vtune vss 20f
 
 .ends whirl_cp
