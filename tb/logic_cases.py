@@ -436,8 +436,8 @@ async def cold_start(dut):
 
 
 # Slowest preset of the middle tap from 0 V on the hold bench (ss, -40 C,
-# 1.71 V, class-A follower)
-SLOWEST_PRESET_S = 5.79e-6
+# 1.71 V, class-A follower, low-Vt preset switch)
+SLOWEST_PRESET_S = 0.348e-6
 COUNT = 3    # whirl_bandcal's state of a counting window
 
 

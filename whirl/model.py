@@ -73,7 +73,7 @@ class Params:
     tap_step_v:           float = 14.3e-3
     hold_offset_v:        float = 0.0
     hold_hyst_v:          float = 4e-3
-    preset_ohm:           float = 816.0
+    preset_ohm:           float = 28.7
 
     def __post_init__(self):
         self.check()
