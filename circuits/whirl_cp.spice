@@ -256,7 +256,7 @@ XMtn    vtune  prn    vhold  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 a
 XMtp    vtune  prp    vhold  vdd  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96
 * sized at 0.95 V, ss, -40 C, 1.71 V, where the NMOS gives out (88 ohm)
 
-* Each gate turns on hard and off on a 40 to 90 ns ramp from a copy of the
+* Each gate turns on hard and off on a 25 to 90 ns ramp from a copy of the
 * reference, slow against the hold's follower, so the channel charge drains
 * into vhold while the switch still conducts. Hard edges left up to 1.5 mV
 * on C1 at the top tap.
@@ -267,8 +267,8 @@ XMpnp   prn    presetb vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=
 XMppn   prp    preset vss    vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMppa   pps    preset vdd    vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMppb   prp    vbp    pps    vdd  sky130_fd_pr__pfet_01v8 w=8 l=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-* 7 uA; beside the gate, since with the switch there the ff hold
-* deck of tap 63 found no operating point
+* 7 uA, next to the gate, since with the switch device there the hold
+* deck of tap 63 at ff found no operating point
 Cwvt    vtune vss 20f
 
 .ends whirl_cp

@@ -198,7 +198,8 @@ class Params:
     def nominal(cls):
         """Typed-in figures of the block benches at tt (schematic): the band table
         of the vco bench, the rest from the model bench's fit of the four-times
-        pump (/work/runs/preset/model_tt)."""
+        pump (/work/runs/preset/model_tt), and preset_ohm from the low-Vt preset
+        switch (/work/runs/switch/model_tt)."""
         return cls(band_vtunes_v=NOMINAL_VTUNES, band_hz=NOMINAL_BANDS)
 
 

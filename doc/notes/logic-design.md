@@ -53,7 +53,7 @@ All analog controls are registered in whirl_seq, so none of them can glitch. The
 
 | State | preset | cp_en | gate_en | Leaves for |
 |---|---|---|---|---|
-| START | 1 | 0 | 0 | CAL after START_CYCLES (768, the preset of the middle tap from 0 V and the amplitude) with the reference present (32 clean cycles) |
+| START | 1 | 0 | 0 | CAL after START_CYCLES (64, the longer of the amplitude wait and the 48-cycle preset of the middle tap from 0 V) with the reference present (32 clean cycles) |
 | CAL | from whirl_bandcal | from whirl_bandcal | 0 | ACQUIRE when the check passes, FAIL, START when the reference stops or on recalibration |
 | REALIGN | 0 | 0 | 0 | ACQUIRE after one cycle, with div_sync raised and gear restarted |
 | ACQUIRE | 0 | 1 | 0 | LOCKED on lock, NOREF on loss of reference |

@@ -28,7 +28,7 @@ The ports are listed in the following table. Digital levels are 0 and vdd.
 
 While the loop is locked the preset switch in whirl_cp is open and vhold drives only the comparator. The controller changes the code by one step every 16 reference cycles and reads vt_above at the end of the next interval. vhold must therefore be within 1 mV of its new level, and vt_above must have followed, well inside 160 ns. After the change from code 31 to 32, in which all six bits change and the tree passes other taps for a moment, vhold settles within 1 mV in 84 ns at tt and 108 ns at ss. With vtune halfway between taps 0 and 2 as held, vt_above changes 50 to 75 ns after the code changes from 0 to 2. At those taps only the PMOS pairs work. The change is two steps wide, so that the 14 mV on either side of vtune exceed any offset and half hysteresis that mismatch gives.
 
-When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 0.17 to 0.65 us, and after 30 us vtune stays within a few uV of the tap's own vhold. From 0 V, as at a cold start, vtune is within 5 mV of the tap 0.7 to 5.8 us after the preset closes, on the filter of 160 pF. vtune lags vhold by the preset switch's drop while C1 charges, so no follower on these pins reaches the 1 us that the cold-start budget allows. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
+When the loop opens (standby, loss of reference) the preset switch closes and the follower drives vtune and, through R1, C1. A start 40 mV from the tap settles within 1 mV in 0.08 to 0.13 us, and after 30 us vtune stays within about 10 uV of the tap's own vhold. From 0 V, as at a cold start, vtune is within 5 mV of the tap 0.015 to 0.34 us after the preset closes, on the filter of 160 pF. vtune lags vhold by the preset switch's drop while C1 charges, so the preset time is set by the low-Vt switch of whirl_cp (note "vtdac: preset from 0 V into the redesigned filter", section 7). With the previous switch it took 0.7 to 5.8 us. The pump's switch leakage at 125 C (under 1 nA) is far below what the follower can sink or source, so the hold lasts for any length of time.
 
 The held error against the lock point is the sum of the largest step (the tracking holds the lower code of a dithering pair), the comparator's offset, half its hysteresis and the hold's own departure. The bench prints that sum as hold_error_mv. It is 16 to 19 mV at the corners against the plan's budget of 25 mV.
 
@@ -55,7 +55,7 @@ Estimated wire loads are 32 fF on each code line and on sel (160 um across the t
 
 ## 5 Results
 
-Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders /work/runs/hold/after_tt, after_ss, after_ff, after_ss_m40 (`--corner ss --temp -40`) and after_ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The taps come from one transient that steps the code from 0 to 63 with 250 ns at each code and vtune at vdd/2. The settling and decision figures come from one transient that steps the code through 0, 1, 31, 32, 63, 62, 0 and 2 at 1 us intervals, with vtune halfway between taps 0 and 2 as the staircase read them. The comparator ramps vtune through a 1 k source by 12 mV either side of the held level of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The preset runs the same deck from 0 V on vtune and C1 at taps 0, 32 and 63. These runs had the previous whirl_lpf (19 k, 40 pF). The departure, the hold settling and the preset are given on the present filter (160 pF), from the runs of note "vtdac: preset from 0 V into the redesigned filter", section 5 (/work/runs/preset/hold2_tt, hold2_ss, hold_ff and hold2_ss_m40_1v71), which read every other figure of the first four columns the same. The results are listed in the following table.
+Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on the schematic, with the run folders /work/runs/hold/after_tt, after_ss, after_ff, after_ss_m40 (`--corner ss --temp -40`) and after_ff_125_1v71 (`--corner ff --temp 125 --vdd 1.71`). The taps come from one transient that steps the code from 0 to 63 with 250 ns at each code and vtune at vdd/2. The settling and decision figures come from one transient that steps the code through 0, 1, 31, 32, 63, 62, 0 and 2 at 1 us intervals, with vtune halfway between taps 0 and 2 as the staircase read them. The comparator ramps vtune through a 1 k source by 12 mV either side of the held level of taps 0, 32 and 63 at 2 mV/us in each direction. The hold runs whirl_cp (cp_en low, DN held as a PFD holds it without a reference, preset closing at 0.5 us), whirl_lpf, whirl_vtmon and whirl_bias with whirl_vtdac at taps 0 and 63 for 30 us, started 40 mV from the tap towards mid-rail. The preset runs the same deck from 0 V on vtune and C1 at taps 0, 32 and 63. These runs had the previous whirl_lpf (19 k, 40 pF). The departure, the hold settling and the preset are given on the present filter (160 pF) and preset switch, from the runs of note "vtdac: preset from 0 V into the redesigned filter", section 7.4 (/work/runs/switch/hold_tt, hold_ss, hold_ff and hold_ss_m40_1v71), which read every other figure of the first four columns the same. The results are listed in the following table.
 
 | Figure | Unit | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|---|
@@ -66,11 +66,11 @@ Each figure comes from `python3 benches/hold.py --corner CORNER --dir DIR` on th
 | Code change to vt_above (decision_ns) | ns | 62 | 75 | 50 | 66 | 61 |
 | Comparator offset, worst of three taps (offset_mv) | mV | 0.52 | 0.32 | 0.62 | 1.40 | -0.53 |
 | Hysteresis, largest and smallest | mV | 5.40, 5.29 | 4.12, 3.96 | 6.48, 6.32 | 6.53, 6.03 | 4.97, 4.71 |
-| Departure after 30 us of hold (hold_drift_mv) | uV | 1.2 | 2.9 | 0.21 | 2.2 | not run |
-| Hold settling to 1 mV from 40 mV (hold_settle_us) | us | 1.55 | 2.28 | 1.05 | 2.00 | not run |
-| Preset from 0 V to within 5 mV, worst tap (hold_preset_us) | us | 3.24 | 4.53 | 2.31 | 5.79 | not run |
-| Follower's peak drive in the preset (hold_preset_ma) | mA | 0.61 | 0.47 | 0.80 | 0.53 | not run |
-| Held error against the lock point (hold_error_mv) | mV | 17.52 | 15.95 | 18.88 | 18.30 | 16.59 |
+| Departure after 30 us of hold (hold_drift_mv) | uV | 11.3 | 9.9 | 5.4 | 9.7 | not run |
+| Hold settling to 1 mV from 40 mV (hold_settle_us) | us | 0.110 | 0.126 | 0.076 | 0.102 | not run |
+| Preset from 0 V to within 5 mV, worst tap (hold_preset_us) | us | 0.223 | 0.343 | 0.113 | 0.343 | not run |
+| Follower's peak drive in the preset (hold_preset_ma) | mA | 0.66 | 0.52 | 0.84 | 0.64 | not run |
+| Held error against the lock point (hold_error_mv) | mV | 17.53 | 15.96 | 18.88 | 18.31 | 16.59 |
 | Supply current (supply_ua) | uA | 121 | 100 | 148 | 99 | 124 |
 
 The pump bench (`python3 benches/pump.py --corner tt`, run folder build/runs/pump/tt_final) with the previous follower at tap 32 gave a preset level of 0.855 V, vtune within 0.44 mV of vhold and a settling from 0 V to 10 mV in 2.39 us. It was not rerun with the present follower.

@@ -1,6 +1,6 @@
 # vtdac: preset from 0 V into the redesigned filter
 
-Main carries the follower of section 3, a two-stage amplifier whose class-A output sinks a fixed 24 uA (commit fc3d749, adopted in place of the class-AB version of commit 5f27a01, which loses its quiescent current and oscillates at ss, -40 C and 1.71 V). Its hold rows and presets on the present filter are those of section 5.
+Main carries the follower of section 3, a two-stage amplifier whose class-A output sinks a fixed 24 uA (commit fc3d749, adopted in place of the class-AB version of commit 5f27a01, which loses its quiescent current and oscillates at ss, -40 C and 1.71 V), and the low-Vt preset switch of section 7 in whirl_cp, which brings the preset from 0 V within 0.35 us at every point. The follower's hold rows and presets with the previous switch are those of section 5.
 
 ## 1 Observation
 
@@ -89,18 +89,94 @@ Every row that the class-AB follower met is met with the class-A follower, and t
 
 ## 6 Restore from above the tap
 
-The follower sinks at most its 24 uA, so a preset that must pull vtune down is slew-limited at about 0.15 V/us. The vtune check's restore is the case, where the preset closes on the middle tap from wherever the check left vtune. `python3 benches/hold.py --restore` starts vtune and C1 at 0.4 V and at 1.3 V, and gives the times listed in the following table, in us (run folders /work/runs/preset/restore_POINT).
+The follower sinks at most its 24 uA, so a preset that must pull vtune down is slew-limited at about 0.15 V/us. The vtune check's restore is the case, where the preset closes on the middle tap from wherever the check left vtune. `python3 benches/hold.py --restore` starts vtune and C1 at 0.4 V and at 1.3 V, and gives the times listed in the following table, in us. The previous switch's runs are in /work/runs/preset/restore_POINT, the present switch's (section 7) in /work/runs/switch/restore_POINT.
 
-| Start | tt | ss | ff | ss, -40 C, 1.71 V | ss, class-AB |
+| Start | Switch | tt | ss | ff | ss, -40 C, 1.71 V |
 |---|---|---|---|---|---|
-| 0.4 V, vtune within 5 mV | 2.33 | 3.37 | 1.47 | 4.97 | 3.37 |
-| 1.3 V, vtune within 5 mV | 3.18 | 5.01 | 1.83 | 6.48 | 3.65 |
-| 1.3 V, C1 within 0.1 V | 2.20 | 3.39 | 1.39 | 3.28 | not read |
+| 0.4 V, vtune within 5 mV | previous | 2.33 | 3.37 | 1.47 | 4.97 |
+| 0.4 V, vtune within 5 mV | present | 0.03 | 0.04 | 0.02 | 0.02 |
+| 1.3 V, vtune within 5 mV | previous | 3.18 | 5.01 | 1.83 | 6.48 |
+| 1.3 V, vtune within 5 mV | present | 2.28 | 3.46 | 1.45 | 3.14 |
+| 1.3 V, C1 within 0.1 V | previous | 2.20 | 3.39 | 1.39 | 3.28 |
+| 1.3 V, C1 within 0.1 V | present | 2.15 | 3.32 | 1.38 | 3.00 |
 
-The class-AB column is the same run with the follower of commit 5f27a01 (/work/runs/preset/restore_ab_ss). What the restore means for the controller is in note "Logic: band search started before the preset settled", section 4.
+With the class-AB follower of commit 5f27a01 the previous switch gave 3.37 and 3.65 us at ss from 0.4 and 1.3 V (/work/runs/preset/restore_ab_ss). From 0.4 V the present switch lets the follower source the charge at once. From 1.3 V the restore is still the sink's slew, since C1 alone must lose 70 pC. What the restore means for the controller is in note "Logic: band search started before the preset settled", section 4.
 
-## 7 Open points
+## 7 Preset switch
 
-The hold_preset row (1 us) is missed at every corner. While C1 charges through R1, vtune sits between vhold and C1, at Rs / (R1 + Rs) of C1's distance from the tap, where Rs is the preset switch of whirl_cp, and that distance decays with (R1 + Rs) C1. From the preset runs of section 5 Rs is about 0.8 k at tt, 1.0 k at ss, 0.53 k at ff and 1.7 to 2.6 k at ss, -40 C and 1.71 V near the middle tap. For vtune to come within 5 mV of 0.857 V in 1 us, 0.857 V Rs / (R1 + Rs) exp(-1 us / ((R1 + Rs) C1)) must fall below 5 mV, and since (R1 + Rs) C1 is at least R1 C1 = 0.76 us, Rs must be about 100 ohm or less (the model's preset gives 1.0 us with 102 ohm on the tt fit's R1, C1 and C2). No follower on whirl_vtdac's pins reaches the row with the present switch. A switch of about 100 ohm at mid-rail, 8 to 25 times below the present one, would be the route, and it lies in whirl_cp, whose charge injection and leakage on vtune it would raise; it was not designed. The controller instead waits for the preset before the band search (note "Logic: band search started before the preset settled"), and the model presets through the resistance that reproduces the bench's preset of the middle tap at its corner.
+### 7.1 Design
+
+While C1 charges through R1, vtune sits at Rs / (R1 + Rs) of C1's distance from the tap, and that distance decays with (R1 + Rs) C1, at least R1 C1 = 0.76 us. For vtune to come within 5 mV of a tap V within 1 us, Rs V must stay under about 85 ohm V (the model's preset gives 1.0 us at the middle tap with 100 ohm), which the previous switch (4/0.15 NMOS, 8/0.35 low-Vt PMOS) missed by 15 to 30 times. The switch of whirl_cp is now a 64/0.15 low-Vt NMOS (nf 8) beside a 192/0.35 low-Vt PMOS (nf 24), sized over the whole tap range at the four points of the hold bench. The hardest point is ss, -40 C and 1.71 V near 0.95 V, where the NMOS has given out and the PMOS is barely on. The low-Vt NMOS gives 53 ohm at the middle tap there, against 153 ohm for a standard NMOS of the same size. Off, its gate sits about 0.4 V or more below both of its ends over the tap range.
+
+Each gate turns on hard and turns off on a ramp. The NMOS gate is pulled down through a 2 uA copy of the pump's NMOS reference (1/1, gate on vbn), and the PMOS gate is pulled up through a 7 uA copy of the PMOS reference (8/1, gate on vbp), so both gates leave in 25 to 90 ns. That is slow against the follower, so most of the channel charge flows into vhold while the switch still conducts, and the follower returns it. The drivers are hand-written inverters of two or three devices (NMOS gate from presetb of the kit inv_1, PMOS gate from preset), 8 MOSFETs in place of 2.
+
+The on-resistance was read in whirl_cp with vhold forced and vtune 2 mV above it (preset high minus preset low), and is listed in ohms in the following table (design runs, /work/runs/switch/cand/main/POINT, `cand.py ron`).
+
+| Point | Tap 0 | Tap 32 | Tap 63 | Worst Rs V over the tap range |
+|---|---|---|---|---|
+| tt | 15 | 27 | 32 | 45 ohm V at 1.13 V |
+| ss | 25 | 45 | 44 | 60 ohm V at 1.06 V |
+| ff | 10 | 16 | 24 | 33 ohm V at 1.23 V |
+| ss, -40 C, 1.71 V | 14 | 53 | 38 | 84 ohm V at 0.95 V |
+| ff, 125 C, 1.71 V | 19 | 30 | 33 | 44 ohm V at 1.18 V |
+| tt, previous switch | 274 | 820 | 803 | 1282 ohm V at 1.03 V |
+
+### 7.2 Costs
+
+The costs of the larger switch are listed in the following table. Each comes from a design deck in /work/runs/switch/cand (cand.py and leak.py), with the previous switch beside it where it was run.
+
+| Cost | Present | Previous |
+|---|---|---|
+| Capacitance of whirl_cp on vtune at 0.85 V, 100 MHz, tt | 1.744 pF | 1.672 pF |
+| C1 moved by the opening, taps 0, 32, 63, tt | -0.21, +0.02, +0.18 mV | -0.02, 0.00, +0.04 mV |
+| Worst over tt, ss, ff, ss -40 C, ff 125 C 1.71 V | -0.28 mV (ff, 125 C, tap 0) | not run |
+| Largest vtune step at the opening, all points | 7.1 mV | 2.2 mV (tt) |
+| Switch leakage, vhold and vtune 0.9 V apart, ff, 125 C, 1.71 V | 4.9 nA | 0.43 nA |
+| Switch leakage, 125 C, vtune near vhold | 0.2 nA | 0.012 nA |
+| Follower phase margin, preset closed on whirl_lpf, taps 0, 32, 63 | 46 to 73 deg | 56 to 75 deg |
+| Follower gain margin, preset closed | 23 to 61 dB | 29 to 60 dB |
+| Gate ramps after preset falls | 25 to 90 ns | under 1 ns |
+
+The opening was run with the pump disabled, the preset closed for 2 us on a tap and then opened, and C1's move read 0.8 us later. With hard edges (inverters of 2/4 and 8/16) the same switch moved C1 by -0.34, +0.34 and +1.45 mV at taps 0, 32 and 63 at tt, and stepped vtune by 80 mV at tap 63. The leakage is 5 nA only with the two nodes 0.9 V apart, which in lock they never are (the tracked tap lies within a step of vtune). At 0.8 mA of pump current 5 nA is 0.06 ps of static offset. The phase margin is the follower's loop broken at its feedback gates (1 MH in series, 1 F injection) with the preset closed, and the lowest figures, 46 and 47 deg, are at taps 32 and 63 at ff, 125 C and 1.71 V. The present switch hands the follower C2 and the pump's capacitance through 30 ohm instead of 800 ohm.
+
+The extra 72 fF on vtune moves the linear loop's peaking at icp code 01 from 1.262 to 1.281 dB at ss and from 1.405 to 1.409 dB at ff, with the bandwidth at 2.062 and 2.011 MHz (model's short run, `python3 benches/model.py --linear --corner CORNER`, /work/runs/switch/lin_ss and lin_ff against lin_ss_base and lin_ff_base of the previous switch).
+
+### 7.3 Attempts
+
+The attempts are listed in the following table (design runs of whirl_cp's preset section alone, folders under /work/runs/switch/cand named by variant).
+
+| Attempt | Figure | Variant |
+|---|---|---|
+| Switch of 64 and 192 um, hard-edged drivers | preset 0.25 and 0.35 us worst at tt and ss -40 C, but C1 moved +1.45 mV and vtune 80 mV at tap 63 at tt | A |
+| Same with half-size dummies on vtune, driven one inverter late | C1 +0.46 mV at tap 63, but 0.38 pF more on vtune (2.12 pF) and 80 mV still on vtune | B |
+| Weak turn-off devices of 0.42/2 | C1 +0.15 mV at tap 63, but the NMOS gate still left in 10 ns and tap 0 moved -0.41 mV | C1 |
+| Reference-fed ramps of 3 and 15 uA | C1 +0.43 mV at tap 63 | C3 |
+| Reference-fed ramps of 0.5/1 and 5/1 | C1 within 0.18 mV, but the NMOS gate took 130 ns | C4 |
+| Reference-fed ramps of 1/1 and 8/1, PMOS current source at the rail | C1 within 0.23 mV at tt, ss, ff and ss -40 C, but the ff hold deck of tap 63 found no operating point (gmin and source stepping failed and the transient operating point dropped vtune's .ic, /work/runs/switch/conv_ff) | D |
+| The same with the PMOS current source beside the gate (the design) | every hold deck converges, figures of section 7.4 | main |
+
+### 7.4 Results
+
+The hold bench was run with `python3 benches/hold.py --corner CORNER --dir /work/runs/switch/hold_POINT` (hold_tt, hold_ss, hold_ff, hold_ss_m40_1v71, the last with `--temp -40 --vdd 1.71`), on the schematic. Its figures are listed in the following table.
+
+| Figure | Limit | tt | ss | ff | ss, -40 C, 1.71 V |
+|---|---|---|---|---|---|
+| hold_preset_us, worst tap | 1 | 0.223 | 0.343 | 0.113 | 0.343 |
+| Worst tap | | 63 | 63 | 63 | 32 |
+| hold_preset_0_us, _32_us, _63_us | | 0.050, 0.022, 0.223 | 0.060, 0.033, 0.343 | 0.030, 0.015, 0.113 | 0.063, 0.343, 0.318 |
+| hold_preset_ma | | 0.66 | 0.52 | 0.84 | 0.64 |
+| hold_settle_us | | 0.110 | 0.126 | 0.076 | 0.102 |
+| hold_drift_mv (uV) | 1000 | 11.3 | 9.9 | 5.4 | 9.7 |
+| hold_error_mv | 25 | 17.53 | 15.96 | 18.88 | 18.31 |
+| tap_settle_ns | 120 | 83.9 | 108.1 | 65.7 | 99.8 |
+| decision_ns | 140 | 62.4 | 75.4 | 49.9 | 66.3 |
+
+Every other figure (taps, comparator offset and hysteresis, supply) reads as in section 5. The hold now settles from 40 mV in about 0.1 us in place of 1 to 2.3 us. The departure grew from 1 to 3 uV to 5 to 11 uV, about a hundredth of its row.
+
+The pump bench at tt (`python3 benches/pump.py --corner tt --dir /work/runs/switch/pump_tt`) reads leak_na 0.00882, static_offset_ps -1.7357, mismatch_max_pct 0.3724, preset_v 0.857143, preset_error_mv 0.00004 and preset_settle_us 0.027, against 0.00883, -1.7357, 0.3724, 0.857143, 0.00016 and 2.243 for the tree before the change (/work/runs/switch/pump_tt_base). The pump's DC decks hold the switch open at tap 0, where its leakage at tt is a few pA.
+
+## 8 Open points
+
+The preset from 0 V now meets its row at every point, and the controller's preset wait no longer sets the start (note "Logic: band search started before the preset settled"). The restore from above the tap is still the follower's 24 uA slew (section 6). The opening ramp overlaps the first cycles in which the pump runs, so a few of the first pulses partly reach vhold, and the model opens the preset at once. The follower's phase margin with the preset closed is 10 deg lower than before at ff, 125 C and 1.71 V, and was read by the broken-loop run only. The pump bench was run at tt alone.
 
 The follower's operating point is harder for ngspice to find (about 1900 Newton iterations in place of 370), which made every deck's operating point dearer (note "Hold bench: cost of a nominal and of a mismatch sample run", section 2).
