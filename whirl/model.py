@@ -73,7 +73,7 @@ class Params:
     tap_step_v:           float = 14.3e-3
     hold_offset_v:        float = 0.0
     hold_hyst_v:          float = 4e-3
-    preset_ohm:           float = 816.0
+    preset_ohm:           float = 28.7
 
     def __post_init__(self):
         self.check()
@@ -198,7 +198,8 @@ class Params:
     def nominal(cls):
         """Typed-in figures of the block benches at tt (schematic): the band table
         of the vco bench, the rest from the model bench's fit of the four-times
-        pump (/work/runs/preset/model_tt)."""
+        pump (/work/runs/preset/model_tt), and preset_ohm from the low-Vt preset
+        switch (/work/runs/switch/model_tt)."""
         return cls(band_vtunes_v=NOMINAL_VTUNES, band_hz=NOMINAL_BANDS)
 
 
