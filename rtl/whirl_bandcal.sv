@@ -27,14 +27,13 @@ module whirl_bandcal #(
     output logic [7:0] count_error
 );
 
-    // The restore leaves vtune short of the middle tap (1.8 to 6.5 us to
-    // settle within 5 mV from 0.4 or 1.3 V, hold bench), but the loop pulls
-    // in from anywhere in that range within the check's gear, so its reading
-    // moves by under 5 mV at tt and ff and up to 23 mV at ss (model). A
-    // settled restore would take a calibration with both steps past 25 us.
+    // The follower sinks only 24 uA, so a restore from 1.3 V takes up to
+    // 3.46 us to bring vtune within 5 mV of the middle tap (hold bench, ss).
+    // 456 cycles are 1.25 times that with clk_div 5 % above the reference;
+    // the search now starts 0.72 us after reset, which leaves the room.
     localparam logic [3:0] BAND_RESET     = 4'b1000;
     localparam int         SETTLE_CYCLES  = 4;
-    localparam int         RESTORE_CYCLES = 64;
+    localparam int         RESTORE_CYCLES = 456;
     localparam int         CHECK_STEPS    = 2;
     localparam int         STEADY_SAMPLES = 4;
     localparam int         TIMER_WIDTH    = $clog2((CHECK_CYCLES > RESTORE_CYCLES ?

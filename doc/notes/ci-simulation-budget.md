@@ -51,3 +51,34 @@ Its specification stage took 2160 s of wall time and ended with 51 of 65 items p
 ## 4 The CI run of 236d215
 
 With the pending rows and the fault's new target, the whole CI was run again on a clean clone beside the shared folder with an empty HOME (/work/ci_c, `time bash .ci/run` read by /usr/bin/time), this time with nothing else simulating. It passed (exit 0, SIGNOFF OPEN, 51 of 65 specification items passed, every failing item on the pending list, both planted faults caught, the pump reference fault by loopgain_peaking). It took 30.3 minutes of wall time and 11417 s of user time, 190 core-minutes. So the load of the earlier run did not inflate its user time, and CI's simulation is 190 core-minutes against the 120 it may spend: on a 2-core machine it would take about 95 minutes of simulation alone. The loop bench (about 19 core-minutes a corner), the model bench (about 12.5) and the pump, vco and PFD clear benches are the largest parts; no further cut was made.
+
+## 5 Where the time goes now
+
+Every ngspice run is now reaped with wait4, its user CPU is written at the end of its log, and every bench prints its own user CPU in core-minutes when it ends, so a CI run gives the table per bench and corner (its command.log) without a separate timed run. The benches were run one at a time at tt on the otherwise idle machine on 2026-12-24 (commit 65bf273, run folders /work/runs/s3/NAME). Their user CPU is listed in the following table.
+
+| Bench | Core-minutes at tt | Largest runs |
+|---|---|---|
+| loop (settling run at 20 ps) | 19.41 | settling 656 s, ten-cycle 273 s, band table 70 s, lock curve 61 s, PFD on-time 40 s |
+| model | 12.46 | static deck 200 s, DC currents 109 s, band table 78 s, five kicked oscillator runs 140 s |
+| pump | 5.94 | PFD sweep 189 s, DC currents 119 s, gear 37 s |
+| pfdclear | 5.77 | clear run 224 s, ten leads 110 s |
+| vco | 3.38 | band table 172 s |
+| logic (no corner) | 3.14 | Icarus |
+| loopgain | 2.52 | band table 51 s, DC currents 49 s |
+| divider | 2.40 | |
+| hold, nominal | 1.29 | |
+| gatecell | 1.07 | |
+| bias | 0.05 | |
+
+The DC currents of the pump (pump, model and loopgain benches, and the loop bench's step currents) held whirl_vtdac at the reset tap, 0.857 V, beside the forced vtune of 0.85 V. There every operating point went through gmin stepping at 4.4 s a point, and with KLU one point settled on a second solution up to 7 uA away. With the hold at tap 0 (its preset is open, so it is only a load) the same deck took 45 s in place of 119 s, and the pump bench's figures at tt were identical to the last printed digit (/work/runs/s3/pump and pump2).
+
+The attempts at the 120 core-minute budget are listed in the following table.
+
+| Attempt | Saving | Outcome |
+|---|---|---|
+| Cuts of sections 2 and 4 (previous session) | 285 to 190 core-minutes | adopted |
+| Hold at tap 0 in the DC decks | about 4.8 core-minutes a corner | adopted |
+| Free-state static deck dropped from the loop's fit | 165 s a corner | restored, since the deck's start at ff was the fault (loop-second-step.md, section 5) |
+| Settling run with breakpoint windows around the reference edges and a coarse step between them | 656 to 220 to 300 s at tt | not adopted, the settled offsets moved by 2 to 7 ps with the spacing (loop-settling-timestep.md, section 4) |
+
+The same study showed that the settling run was not converged at its 20 ps step, and it now runs at 10 ps (1122 s at tt in place of 656 s). That adds about 23 core-minutes over the three corners, more than the cuts above saved, so CI stays well above 120 core-minutes (ci_run_time, pending). The settling run alone now needs about 56 core-minutes of the 120, and the other transistor runs of the loop bench about 20 more.
