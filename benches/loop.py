@@ -68,6 +68,7 @@ VTUNE_LEAD = 1e-9            # vtune read this long before a reference edge
 SETTLING_TMAX = 10e-12
 EDGE_SHARPNESS = 20          # tanh gain on the divided sine
 ALIGN_EDGE = 35e-9           # reference edge that the divided phase is set on
+PHASE_START = 20e-9          # the divided phase runs from here
 
 
 class BenchError(RuntimeError):
@@ -402,7 +403,12 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
         "Cload_div clk_div 0 10f",
         "",
         "* ---- Oscillator and divide-by-24 ----",
-        f"Bphase 0 phase I = {frequency_pwl(vtunes, frequencies)}",
+        "* The phase is clamped to zero until PHASE_START and integrates from",
+        "* there. At ff every homotopy of the operating point fails, and the",
+        "* transient op left up to 0.44 cycles on a free phase node, a different",
+        "* amount in the aligning run than in the run it aligns.",
+        f"Bphase 0 phase I = u(time - {PHASE_START:.4e}) * {frequency_pwl(vtunes, frequencies)}",
+        f"Bclamp phase 0 I = 1e3 * v(phase) * (1 - u(time - {PHASE_START:.4e}))",
         "Cphase phase 0 1",
         f"Bdiv divided 0 V = {vdd / 2:.4f}*(1 + tanh({EDGE_SHARPNESS}*sin(2*pi*"
         f"({FREF:g}*time + {phase:.6f} + v(phase)))))",
@@ -500,7 +506,10 @@ def transistor_loop(header, netlist, vdd, workdir, corner):
 
 def alignment(path, vdd):
     """Divided phase, in reference cycles, that puts clk_div on the aligning edge."""
-    time, ref, div = measure.read_signals(path, "time", "v(ref)", "v(clk_div)")
+    time, ref, div, phase = measure.read_signals(path, "time", "v(ref)", "v(clk_div)",
+                                                 "v(phase)")
+    if abs(phase[0]) > 1e-9:
+        raise BenchError(f"the divided phase began at {phase[0]:.3g} cycles, not at zero")
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
     div_edges = measure.crossings(time, div, vdd / 2, "rise")
     times, offsets = measure.edge_offsets(ref_edges, div_edges)

@@ -448,6 +448,10 @@ G4) are not fixed yet and stand in signoff/pending where their part is open.
      - The follower charged 160 pF at 35 to 48 µA, so the preset from 0 V
        took 5.7 / 7.6 µs at tt / ss.
      - moderate
-     - A two-stage class-AB follower. Open: the preset still takes 1.3 to
-       2.6 µs, set by the preset switch and R1, against 1 µs.
-     - hold bench hold_preset_us (row hold_preset, listed)
+     - A two-stage follower with a class-A output (24 µA sink), and a
+       low-Vt preset switch in whirl_cp (64 and 192 µm) whose gates turn off
+       on a ramp, so the preset from 0 V takes 0.22 / 0.34 / 0.11 µs at
+       tt / ss / ff. The sequencer waits 48 cycles for it and gives the
+       vtune check's restore 456 cycles, since the follower sinks only
+       24 µA.
+     - hold bench hold_preset_us and --restore, logic bench
