@@ -57,12 +57,10 @@ table.
 ## 2 Results
 
 All figures below come from simulations of the schematic (no block is drawn
-yet) or from the loop model fitted to them. The block benches' figures are
-from `signoff run signoff/whirl.toml` in .ci/run on a clean clone at commit
-7a00c8c (2026-12-23), a run that was stopped after its block benches had
-finished, because the loop and model benches failed on two bench faults
-mended in 301b9a1 (section 2.4); the pump at ff is from the CI run of
-301b9a1. The corners are tt (1.80 V, 25 °C), ss
+yet) or from the loop model fitted to them. The block and model benches'
+figures are from `signoff run signoff/whirl.toml` in .ci/run on a clean
+clone at commit e1039b5 (2026-12-24, /work/ci_e), and the loop bench's from
+the CI run named in section 2.3. The corners are tt (1.80 V, 25 °C), ss
 (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C,
 low). Rows that are missed are listed in signoff/pending.
 
@@ -79,19 +77,18 @@ whirl_bias supplying the bias).
 | Kvco at the lock point (MHz/V) | vco | 87.5 | 89.8 | 100.1 | 56 to 84 (budget, missed) |
 | Fine range (band steps) | vco | 2.20 | 1.77 | 2.51 | ≥ 1.7 |
 | Peak thin-oxide gate voltage (V) | vco | 1.864 | 1.929 | 1.950 | ≤ 1.95 |
-| Tail current (mA), VCO power (mW) | vco | 7.09, 12.96 | 7.84, 13.61 | 6.77, 13.04 | |
+| VCO power (mW) | vco | 12.96 | 13.61 | 13.04 | |
 | Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
 | Realignment residual (ps) | divider | -211 | 305 | -292 | ±210 (budget, missed) |
 | PFD clear after the releasing edge (ps), faults | pfdclear | 452, 0 | 593, 0 | 356, 0 | ≥ 100, 0 |
 | Late syncs with a fault (of 15) | pfdclear | 5 | 14 | 5 | 0 (missed) |
 | Pump current (µA), icp code 00 | pump | 799 | 636 | 1002 | |
-| Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | 0.56 | ≤ 2 |
-| Icp · R1 (V) | pump | 3.798 | 3.613 | 3.987 | 3.8 ± 6 % |
-| Offset step at the gear change, pump bench (ps) | pump | 0.50 | 0.67 | 1.47 | |
-| Pump and PFD power (mW), out of gear | pump | 5.63 | 4.43 | 7.21 | |
-| Held vtune error, worst tap (mV) | hold | 17.4 | 16.0 | 18.9 | ≤ 25 |
-| Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.7 | | | ≤ 25 |
-| Preset from 0 V into the filter (µs) | hold | 3.23 | 4.55 | 2.30 | ≤ 1 (missed) |
+| Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | 0.22 | ≤ 2 |
+| Icp · R1 (V) | pump | 3.798 | 3.613 | 3.986 | 3.8 ± 6 % |
+| Static offset, pump bench with vtune forced (ps) | pump | -1.74 | -4.15 | -3.98 | ±10 |
+| Held vtune error, worst tap (mV) | hold | 17.5 | 16.0 | 18.9 | ≤ 25 |
+| Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.3 | | | ≤ 25 |
+| Preset from 0 V into the filter (µs) | hold | 0.223 | 0.343 | 0.113 | ≤ 1 |
 | Narrowest output pulse, standby case included (%) | gatecell | 48.5 | 48.4 | 47.6 | ≥ 40 |
 
 The pump carries four times the current of the first design: code 01, which
@@ -99,30 +96,35 @@ the loop runs, is 600 µA at tt, and gear adds a slice of twice that with
 the same current density in its own switches, while whirl_lpf shorts two
 thirds of R1 (4.75 kΩ). C1 is 160 pF of cap_mim_m3_1, 32 plates of 50 µm on
 a side (about 0.08 mm²), and the varactor channels carry another 100 pF
-(about 0.05 mm²).
+(about 0.05 mm²). The pump and PFD draw 5.6 mW at tt out of gear. The
+preset switch in whirl_cp is a low-Vt pair (64 and 192 µm) whose gates turn
+off on a ramp, and the hold's follower has a class-A output with a 24 µA
+sink, so the sequencer waits 48 reference cycles for the preset after reset
+and 456 for the vtune check's restore (doc/notes/vtdac-preset-boost.md).
 
 ### 2.2 Loop model
 
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
 relock) gave the figures in the following table, in the CI run of commit
-301b9a1 (/work/ci_b, model bench). Bandwidth and peaking are the worst of
-the window's points at icp code 01 and its step to code 00, which are the
-only codes whirl_ctrl runs. The oscillator takes its frequency from the
-varactors' gate behind its resistor. The jitter and the VCO's phase noise
-are estimates from simulated sensitivities (ISF) and device noise.
+e1039b5. Bandwidth and peaking are the worst of the window's points at icp
+code 01 and its step to code 00, which are the only codes whirl_ctrl runs.
+The oscillator takes its frequency from the varactors' gate behind its
+resistor. The cold start begins with vtune and C1 at 0 V. The jitter and
+the VCO's phase noise are estimates from simulated sensitivities (ISF) and
+device noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 3.39 | 2.06 | 2.01 | 1.5 to 4 |
-| Peaking (dB) | 1.04 | 1.26 | 1.41 | ≤ 1.5 |
-| Phase margin, worst window point (degrees) | 55.5 | 52.5 | 58.5 | |
+| Bandwidth (MHz) | 3.38 | 2.06 | 2.01 | 1.5 to 4 |
+| Peaking (dB) | 1.04 | 1.28 | 1.41 | ≤ 1.5 |
 | Control lag against the varactors' .ac (degrees) | 0.14 | 0.27 | 0.25 | ≤ 1 |
-| Offset step at the gear change (ps) | +0.46 | -1.67 | -17.3 | ±3 (missed at ff) |
-| Cold start to within 5 ps of lock (µs) | 9.45 | 9.68 | 9.75 | ≤ 25 |
-| Relock from standby, worst case (µs) | 0.88 | 1.20 | 1.21 | ≤ 2 |
+| Static offset from the static deck, out of gear (ps) | +3.98 | +11.94 | +13.54 | |
+| Offset step at the gear change (ps) | -0.39 | -3.28 | -9.66 | ±3 (missed at ss and ff) |
+| Cold start to within 5 ps of lock (µs) | 9.47 | 9.74 | 9.68 | ≤ 25 |
+| Relock from standby, worst case (µs) | 0.88 | 1.19 | 1.14 | ≤ 2 |
 | Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.370 | 0.564 | 0.350 | ≤ 1.5 |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.6 | -132.7 | | |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.6 | -132.7 | -132.8 | |
 
 Every base code other than 01 took the bandwidth to 4.89 MHz at ff or the
 peaking to 1.78 dB at ss in the model's short run (/work/runs/main/lin_ff
@@ -132,7 +134,7 @@ The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, /work/runs/main/model2) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of e1039b5) |
 |---|---|---|
 | Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -132.6 dBc/Hz from 2.40 GHz |
 | Supply, current | 2.5 V, 4 mA | 1.8 V, 7.1 mA |
@@ -145,26 +147,33 @@ the PFD, pump, filter, vtmon, vtdac (at its fixed code) and bias on
 transistors with a behavioural oscillator and dividers fitted to the vco
 bench, and the ten-cycle run is whirl_pll whole. The settling run steps the
 reference by 200 ps at release, drops gear after 100 cycles, and steps it
-by another 100 ps in lock (doc/notes/loop-second-step.md). Its figures in
-the CI run of 301b9a1 are listed in the following table.
+by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
+10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
+(doc/notes/loop-settling-timestep.md). Its figures are listed in the
+following table, from the CI run of e1039b5 at tt and ss and from the same
+bench at ff after its phase start was mended (/work/runs/s3/loop_ff2,
+doc/notes/loop-settling-phase-start.md); section 2.4 gives the CI run of
+the commit that carries the mend.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 0.46 | 0.74 | 0.51 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | +9.98 | +7.80 | +12.50 | ±10 (missed at ff) |
-| Offset step at the gear change (ps) | settling | +0.52 | -3.73 | +3.65 | ±3 (missed) |
-| Integrated settling after the second step (µs) | settling | 0.116 | 0.150 | 0.099 | |
-| Model against transistors (%) | both | +13.0 | +7.2 | +801.5 | ≤ 20 (missed at ff) |
+| Lock error, last 20 reference cycles (ps) | settling | 1.16 | 0.84 | 1.08 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +4.50 | +8.67 | +10.13 | ±10 (missed at ff) |
+| Offset step at the gear change (ps) | settling | -0.37 | -2.61 | -2.98 | ±3 |
+| Integrated settling after the second step (µs) | settling | 0.124 | 0.141 | 0.110 | |
+| Model against transistors (%) | both | +4.8 | +13.4 | -1.5 | ≤ 20 |
 | Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
 | Supply power, whole IP (mW) | ten-cycle | 26.9 | 25.9 | 29.1 | ≤ 40 at tt |
 
 ### 2.4 The CI run
 
-The CI run of commit 236d215 (clean clone, empty HOME) passed with SIGNOFF
-OPEN, every failing row on the pending list and both planted faults caught,
-in 30.3 minutes and 190 core-minutes, against the 120 that CI may spend
-(doc/notes/ci-simulation-budget.md, section 4). Its model and loop figures
-equal those of the run of 301b9a1 given above.
+The CI run of commit e1039b5 (clean clone, empty HOME, /work/ci_e) took
+38.3 minutes and 233 core-minutes, against the 120 that CI may spend
+(doc/notes/ci-simulation-budget.md, section 6). It ended with SIGNOFF FAIL
+on two rows that no longer failed (model_agreement and loop_static_offset
+at that run) and on the settling run's phase start at ff. The run of the
+commit that mends them is recorded in doc/notes/ci-simulation-budget.md,
+section 7.
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 

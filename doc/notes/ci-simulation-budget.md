@@ -82,3 +82,23 @@ The attempts at the 120 core-minute budget are listed in the following table.
 | Settling run with breakpoint windows around the reference edges and a coarse step between them | 656 to 220 to 300 s at tt | not adopted, the settled offsets moved by 2 to 7 ps with the spacing (loop-settling-timestep.md, section 4) |
 
 The same study showed that the settling run was not converged at its 20 ps step, and it now runs at 10 ps (1122 s at tt in place of 656 s). That adds about 23 core-minutes over the three corners, more than the cuts above saved, so CI stays well above 120 core-minutes (ci_run_time, pending). The settling run alone now needs about 56 core-minutes of the 120, and the other transistor runs of the loop bench about 20 more.
+
+## 6 The CI run of e1039b5
+
+The whole CI of commit e1039b5 was run on a clean clone beside the shared folder with an empty HOME, with nothing else simulating (/work/ci_e). It took 38.3 minutes of wall time and 13987 s of user time, 233 core-minutes. Each bench's own report of its user CPU (the last line of its command.log) is listed in the following table, in core-minutes.
+
+| Bench | tt | ss | ff | Samples and faults | Total |
+|---|---|---|---|---|---|
+| loop | 32.5 | 31.5 | 36.4 | | 100.4 |
+| model | 12.9 | 11.3 | 15.6 | | 39.8 |
+| pfdclear | 6.9 | 6.7 | 7.5 | | 21.0 |
+| loopgain | 2.6 | 2.0 | 4.5 | pump reference fault 2.8, 2.4, 4.5 | 18.8 |
+| pump | 4.8 | 4.1 | 6.0 | | 14.9 |
+| hold | 1.5 | 1.3 | 2.5 | ten samples at tt 6.3 | 11.5 |
+| vco | 3.2 | 2.7 | 3.6 | | 9.5 |
+| divider | 2.9 | 2.4 | 3.7 | | 8.9 |
+| logic | 4.0 (no corner) | | | band search fault 0.2 | 4.2 |
+| gatecell | 1.1 | 1.1 | 1.1 | | 3.3 |
+| bias | 0.0 | 0.0 | 0.0 | | 0.1 |
+
+The benches sum to 232 core-minutes, and the unit tests, pip and signoff's own work take the rest. The loop bench alone, with its settling run now at a 10 ps step, is 100 core-minutes, nearly the whole budget. Its settling run takes about 25 to 28 minutes of wall time a corner under CI's load, so the loop bench sets CI's wall time too. That run failed on two stale pending rows and on the settling run's start at ff (loop-settling-phase-start.md), and the same configuration was run again after both were mended (README, section 2.4).
