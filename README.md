@@ -171,9 +171,10 @@ The CI run of commit e1039b5 (clean clone, empty HOME, /work/ci_e) took
 38.3 minutes and 233 core-minutes, against the 120 that CI may spend
 (doc/notes/ci-simulation-budget.md, section 6). It ended with SIGNOFF FAIL
 on two rows that no longer failed (model_agreement and loop_static_offset
-at that run) and on the settling run's phase start at ff. The run of the
-commit that mends them is recorded in doc/notes/ci-simulation-budget.md,
-section 7.
+at that run) and on the settling run's phase start at ff. The CI run of
+commit f55a8da, which mends them (/work/ci_f), ended with SIGNOFF OPEN,
+in 41:12.76 of wall time and 258 core-minutes (doc/notes/ci-simulation-budget.md,
+section 7).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 

@@ -102,3 +102,7 @@ The whole CI of commit e1039b5 was run on a clean clone beside the shared folder
 | bias | 0.0 | 0.0 | 0.0 | | 0.1 |
 
 The benches sum to 232 core-minutes, and the unit tests, pip and signoff's own work take the rest. The loop bench alone, with its settling run now at a 10 ps step, is 100 core-minutes, nearly the whole budget. Its settling run takes about 25 to 28 minutes of wall time a corner under CI's load, so the loop bench sets CI's wall time too. That run failed on two stale pending rows and on the settling run's start at ff (loop-settling-phase-start.md), and the same configuration was run again after both were mended (README, section 2.4).
+
+## 7 The CI run of f55a8da
+
+The whole CI of commit f55a8da, which carries the mended phase start and the pending list of section 6's findings, was run the same way (/work/ci_f). It took 41:12.76 of wall time and 15490.00 s of user time, 258 core-minutes. Its verdict line was: SIGNOFF OPEN whirl (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals. Its spec line was: OPEN spec 54 of 65 items passed, 2097 s.

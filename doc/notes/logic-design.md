@@ -66,7 +66,7 @@ All analog controls are registered in whirl_seq, so none of them can glitch. The
 | EXIT_WAIT | 1 | 0 | 0 | after 8 cycles: REALIGN if the reference toggled, else NOREF |
 | FAIL | 1 | 0 | 0 | START on recalibration |
 
-A standby request (stby, CTRL.standby, en low or CTRL.enable low) moves every running state to ENTRY. Recalibration, reset and a cold start clear the valid bit and return the band to 1000. Loss of the reference during CAL restarts the calibration from the preset, and so does a standby request there, whose exit goes to START. At the end of EXIT_WAIT the sequencer goes to START after a cold start or while uncalibrated, and to FAIL after a failed calibration. gear is high for GEAR_CYCLES (160) cycles from each div_sync while the loop is closed. After every realignment cp_en rises two clk_div cycles after div_sync, on the second divided edge after the release. The releasing reference edge sets UP in the PFD a whole period before the first divided edge, and the pump is kept off until that pair has been reset (model-relock-realign-pulse.md).
+A standby request (stby, CTRL.standby, en low or CTRL.enable low) moves every running state to ENTRY. Recalibration, reset and a cold start clear the valid bit and return the band to 1000. Loss of the reference during CAL restarts the calibration from the preset, and so does a standby request there, whose exit goes to START. At the end of EXIT_WAIT the sequencer goes to START after a cold start or while uncalibrated, and to FAIL after a failed calibration. gear is high for GEAR_CYCLES (100) cycles from each div_sync while the loop is closed. After every realignment cp_en rises two clk_div cycles after div_sync, on the second divided edge after the release. The releasing reference edge sets UP in the PFD a whole period before the first divided edge, and the pump is kept off until that pair has been reset (model-relock-realign-pulse.md).
 
 The standby flip-flop sets only at the end of the entry and is cleared asynchronously while neither stby nor CTRL.standby is asserted and en and CTRL.enable are both high. vco_en is its inverse, so the VCO stops only if it did set, and a request that ends early lets the sequencer run straight through EXIT_WAIT. A second flop is set asynchronously while en or CTRL.enable is low and cleared in START, so an enable pulse that comes and goes while the clock is stopped still causes a cold start. The first 3 cycles of EXIT_WAIT ignore the reference toggle, because the synchronisers still hold what they saw before the clock stopped.
 
@@ -80,7 +80,7 @@ The search starts from 1000 with the preset closed and the pump off, and settles
 | 3 | 256 | bit 0 |
 | 4 | 256 | the other code of the pair that brackets the target, kept if its count error is smaller |
 
-COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear two cycles later. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (160), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 33 cycles, and a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for 64 cycles and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. With CTRL.manual set, the search and check are skipped and BAND.manual is used.
+COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear two cycles later. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (100), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 33 cycles, and a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for RESTORE_CYCLES (456) cycles, the follower's slowest restore from 1.3 V with a quarter of margin, and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. With CTRL.manual set, the search and check are skipped and BAND.manual is used.
 
 ## 5 Tracking
 
