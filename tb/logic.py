@@ -10,9 +10,11 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+PENDING = ROOT / "signoff" / "pending"
 
 CASES = (
     "reset_values",
@@ -20,6 +22,9 @@ CASES = (
     "cold_start_preset",
     "cal_fail_above_band0",
     "cal_fail_below_band15",
+    "fail_standby_pin",
+    "fail_standby_register",
+    "fail_en_cycle",
     "ref_late_start",
     "ref_loss_search_w0",
     "ref_loss_search_w1",
@@ -32,6 +37,7 @@ CASES = (
     "ref_loss_realign_recheck",
     "ref_loss_realign_return",
     "ref_loss_realign_exit",
+    "ref_loss_before_commit",
     "standby_pin",
     "standby_pin_pulses",
     "standby_register",
@@ -47,17 +53,27 @@ CASES = (
     "target_5tenths_step",
     "temperature_ramp_up",
     "temperature_ramp_down",
+    "acquisition_timeout",
     "icp_step_ramp",
     "icp_step_off",
     "relock_worst_tap",
     "wide_errors",
     "recalibrate",
+    "recalibrate_bus_reset",
     "manual_band",
 )
 
 
 class BenchError(Exception):
     pass
+
+
+class Result(NamedTuple):
+    passed: bool
+    reason: str
+    misses: tuple = ()
+    figures: tuple = ()
+    acquire_cycles: float = 0.0
 
 
 # ======================================================================
@@ -77,7 +93,7 @@ def parse_reset(text):
 
 
 def read_results(path, cases, crashed=()):
-    """Verdict of every case, as {name: (passed, reason)}.
+    """Result of every case, by name.
 
     A case with no verdict line, or that ended in an exception (a time-out
     included), fails."""
@@ -87,19 +103,47 @@ def read_results(path, cases, crashed=()):
         try:
             entry = json.loads(line)
             name, passed, reason = entry["case"], entry["pass"], entry["reason"]
-        except (ValueError, KeyError, TypeError) as exc:
+            misses = tuple((str(miss["key"]), str(miss["text"])) for miss in entry.get("misses", ()))
+            figures = tuple((str(key), float(value)) for key, value in entry.get("figures", {}).items())
+            acquire = float(entry.get("acquire_cycles", 0.0))
+        except (ValueError, KeyError, TypeError, AttributeError) as exc:
             raise BenchError(f"{path}:{number}: unreadable verdict ({exc})") from exc
         if not isinstance(passed, bool) or name not in cases:
             raise BenchError(f"{path}:{number}: unexpected verdict {line!r}")
         if name in verdicts:
             raise BenchError(f"{path}:{number}: second verdict for {name}")
-        verdicts[name] = (passed, reason)
+        verdicts[name] = Result(passed, reason, misses, figures, acquire)
     for name in cases:
         if name in crashed:
-            verdicts[name] = (False, "ended in an exception: " + crashed[name])
+            verdicts[name] = Result(False, "ended in an exception: " + crashed[name])
         elif name not in verdicts:
-            verdicts[name] = (False, "no verdict (the case did not finish)")
+            verdicts[name] = Result(False, "no verdict (the case did not finish)")
     return verdicts
+
+
+def pending_keys(path=PENDING):
+    """Keys of the pending list; a missing list raises."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} missing: listed misses cannot be checked")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def judge(verdicts, listed):
+    """Failures, after every miss not on the pending list is made a failure."""
+    judged = {}
+    for name, result in verdicts.items():
+        unlisted = [key for key, _ in result.misses if key not in listed]
+        if unlisted:
+            reason = f"miss not on the pending list ({', '.join(unlisted)})"
+            result = result._replace(passed=False,
+                                     reason="; ".join(filter(None, (result.reason, reason))))
+        judged[name] = result
+    return judged
 
 
 def crashed_tests(results_xml):
@@ -167,17 +211,28 @@ def main():
 
     try:
         unknown_outputs = reset_test(workdir)
-        verdicts = cocotb_cases(workdir, cases)
+        verdicts = judge(cocotb_cases(workdir, cases), pending_keys())
     except BenchError as exc:
         print(f"logic bench: {exc}", file=sys.stderr)
         return 1
 
     for name in cases:
-        passed, reason = verdicts[name]
-        print(f"case {name} {'pass' if passed else 'FAIL'}" + (f" {reason}" if reason else ""))
-    failures = sum(not passed for passed, _ in verdicts.values())
+        result = verdicts[name]
+        print(f"case {name} {'pass' if result.passed else 'FAIL'}"
+              + (f" {result.reason}" if result.reason else ""))
+        for key, text in result.misses:
+            print(f"case {name} MISS {key}: {text}")
+    failures = sum(not result.passed for result in verdicts.values())
+    misses = sum(len(result.misses) for result in verdicts.values())
     print(f"failures = {failures}")
+    print(f"listed_misses = {misses}")
     print(f"unknown_outputs = {unknown_outputs}")
+    for result in verdicts.values():
+        for key, value in result.figures:
+            print(f"{key} = {value:.6g}")
+    longest = max(result.acquire_cycles for result in verdicts.values())
+    if longest > 0:
+        print(f"acquisition_longest_cycles = {longest:.0f}")
     return 1 if args.strict and (failures or unknown_outputs) else 0
 
 

@@ -33,7 +33,7 @@ RESET_VALUES = {
 OUTPUTS = ("band", "itail", "icp", "vt_code", "gear", "cp_en", "preset", "vco_en",
            "div_sync", "gate_en", "lock", "prdata", "pready")
 
-CTRL, BAND, STATUS, COUNT, VTUNE, PUMP = range(6)
+CTRL, BAND, STATUS, COUNT, VTUNE, PUMP, TIMEOUT = range(7)
 TAP_V = 0.0143
 
 # ----------------------------------------------------------------------
@@ -49,16 +49,25 @@ TRACK_CYCLES      = 300      # lock to the first committed code
 STEP_CYCLES       = 400      # one tracking step
 SEARCH_CYCLES     = 800      # windows of 64, 64, 128, 256 and 256, with settling
 EDGE_CYCLES       = 4        # longest gap between two clk_div or pclk edges
+SEED_CYCLES       = 64       # seed approximation after the vtune check, 6 bits of 8 and 8 to commit
 CASE_CYCLES       = 100_000  # whole case, a backstop behind the bounded waits
+TIMEOUT_BOUND     = 2000     # acquisition time-out, where the controller has no count of its own
 
 
 class Stalled(Exception):
     """A wait ran out of its cycles."""
 
 
-def record(name, ok, reason=""):
+def record(name, ok, reason="", misses=(), figures=None, acquire_cycles=None):
+    entry = {"case": name, "pass": bool(ok), "reason": reason}
+    if misses:
+        entry["misses"] = [{"key": key, "text": text} for key, text in misses]
+    if figures:
+        entry["figures"] = figures
+    if acquire_cycles is not None:
+        entry["acquire_cycles"] = acquire_cycles
     with RESULTS.open("a") as handle:
-        handle.write(json.dumps({"case": name, "pass": bool(ok), "reason": reason}) + "\n")
+        handle.write(json.dumps(entry) + "\n")
 
 
 def tap_v(code):
@@ -80,6 +89,13 @@ def parameter(dut, path):
     return int(handle.value)
 
 
+def parameter_or_none(dut, path):
+    try:
+        return parameter(dut, path)
+    except AttributeError:
+        return None
+
+
 @dataclasses.dataclass(frozen=True)
 class Timing:
     """Counts of the controller, read from its parameters."""
@@ -89,6 +105,7 @@ class Timing:
     check_steps: int
     gear:        int
     quiet:       int
+    acquire:     int | None
 
     @classmethod
     def read(cls, dut):
@@ -97,13 +114,15 @@ class Timing:
                    restore=parameter(dut, "band_calibration.RESTORE_CYCLES"),
                    check_steps=parameter(dut, "band_calibration.CHECK_STEPS"),
                    gear=parameter(dut, "GEAR_CYCLES"),
-                   quiet=parameter(dut, "lock_detector.QUIET_CYCLES"))
+                   quiet=parameter(dut, "lock_detector.QUIET_CYCLES"),
+                   acquire=parameter_or_none(dut, "sequencer.ACQUIRE_CYCLES"))
 
     @property
     def calibration(self):
-        """Longest calibration, with every check and restore, plus a quarter."""
+        """Longest calibration, with every check and restore and the seed
+        approximation after the last check, plus a quarter."""
         nominal = (self.start + SEARCH_CYCLES + (self.check_steps + 1) * self.check
-                   + self.check_steps * self.restore)
+                   + self.check_steps * self.restore + SEED_CYCLES)
         return math.ceil(1.25 * nominal)
 
     @property
@@ -129,6 +148,8 @@ class Bench:
         self.unknown = 0
         self.timing = Timing.read(dut)
         self.released_at = math.nan
+        self.states = []
+        self.probe_acquisition = True
         Bench.current = self
 
     # ---- Start and stop ------------------------------------------------
@@ -149,6 +170,7 @@ class Bench:
         await Timer(100, "ns")
         for name in OUTPUTS:
             self.watchers.append(cocotb.start_soon(self.watch(name)))
+        self.watchers.append(cocotb.start_soon(self.watch_state()))
         dut.rst_n.value = 1
         dut.presetn.value = 1
         self.released_at = now_s()
@@ -157,6 +179,8 @@ class Bench:
         for task in self.watchers:
             task.cancel()
         self.watchers = []
+        if self.probe_acquisition:
+            Longest.acquire_cycles = max(Longest.acquire_cycles, self.longest_acquisition())
         if self.loop_task is not None:
             self.loop_task.cancel()
             self.loop_task = None
@@ -174,6 +198,21 @@ class Bench:
                 self.settled_at = math.nan
             elif math.isnan(self.settled_at):
                 self.settled_at = now_s()
+
+    async def watch_state(self):
+        signal = self.dut.sequencer.state
+        self.states.append((now_s(), int(signal.value)))
+        while True:
+            await signal.value_change
+            self.states.append((now_s(), int(signal.value)))
+
+    def longest_acquisition(self):
+        """Longest stay in ACQUIRE that ended in LOCKED, in reference cycles."""
+        longest = 0.0
+        for (entered, state), (left, following) in zip(self.states, self.states[1:]):
+            if state == ACQUIRE and following == LOCKED:
+                longest = max(longest, (left - entered) / cycles_s(1))
+        return longest
 
     async def watch(self, name):
         signal = getattr(self.dut, name)
@@ -292,6 +331,11 @@ class Bench:
 # Verdicts
 # ======================================================================
 
+class Longest:
+    """Longest acquisition seen by the benches of the running case."""
+    acquire_cycles = 0.0
+
+
 class Verdict:
     current = None
 
@@ -299,6 +343,8 @@ class Verdict:
         self.name = name
         self.problems = []
         self.notes = []
+        self.misses = []
+        self.figures = {}
         self.closed = False
         Verdict.current = self
 
@@ -307,6 +353,15 @@ class Verdict:
             self.problems.append(message)
         return ok
 
+    def miss(self, ok, key, message):
+        """A shortfall listed under key in signoff/pending: reported, not failed."""
+        if not ok:
+            self.misses.append((key, message))
+        return ok
+
+    def figure(self, name, value):
+        self.figures[name] = value
+
     def note(self, message):
         self.notes.append(message)
 
@@ -314,7 +369,8 @@ class Verdict:
         if bench is not None and bench.unknown:
             self.problems.append(f"{bench.unknown} unknown output values")
         reason = "; ".join(self.problems[:3]) if self.problems else ", ".join(self.notes)
-        record(self.name, not self.problems, reason)
+        record(self.name, not self.problems, reason, self.misses, self.figures,
+               Longest.acquire_cycles or None)
         self.closed = True
 
 
@@ -322,6 +378,7 @@ def logic_case(body):
     """A cocotb test whose stalled wait fails its verdict with the reason."""
     async def case(dut):
         Bench.current = Verdict.current = None
+        Longest.acquire_cycles = 0.0
         try:
             await body(dut)
         except Stalled as exc:
@@ -493,6 +550,132 @@ async def cal_fail_above_band0(dut):
 @logic_case
 async def cal_fail_below_band15(dut):
     await cannot_succeed(dut, "cal_fail_below_band15", +0.40e9)
+
+
+async def failed_bench(dut, verdict):
+    """A bench whose calibration has failed (band table 350 MHz low), or None."""
+    bench = Bench(dut, Pll(detune(Params.nominal(), -0.35e9), seed=1))
+    await bench.start()
+    failed = await bench.wait_for(lambda: bench.state() == FAIL, bench.timing.calibration, 10)
+    if verdict.check(failed, "calibration did not fail"):
+        await bench.wait(100)
+        return bench
+    await bench.stop()
+    verdict.close(bench)
+    return None
+
+
+async def standby_from_fail(dut, name, request, release):
+    verdict = Verdict(name)
+    bench = await failed_bench(dut, verdict)
+    if bench is None:
+        return
+    since = now_s()
+    await request(bench)
+    await bench.wait(100)
+    verdict.check(bench.value("vco_en") == 0, "VCO not stopped")
+    await release(bench)
+    await bench.wait(bench.timing.start + SEARCH_CYCLES // 2)
+    verdict.check(not [t for t, v in bench.changes["band"] if t > since],
+                  "band searched again after the standby")
+    verdict.check(bench.state() == FAIL, f"state {bench.state()} after the standby, not FAIL")
+    status = await bench.apb(STATUS)
+    verdict.check(status & 0x18 == 0x10, f"STATUS {status:08b}: failed not held, or calibrated set")
+    verdict.check(bench.value("vco_en") == 1, "VCO left stopped")
+    verdict.check(not bench.rose("gate_en", 0.0), "gate_en rose")
+    verdict.check(bench.value("preset") == 1 and bench.value("cp_en") == 0, "loop closed in FAIL")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@logic_case
+async def fail_standby_pin(dut):
+    async def request(bench):
+        bench.dut.stby.value = 1
+
+    async def release(bench):
+        bench.dut.stby.value = 0
+
+    await standby_from_fail(dut, "fail_standby_pin", request, release)
+
+
+@logic_case
+async def fail_standby_register(dut):
+    async def request(bench):
+        await bench.apb(CTRL, 0x53)
+
+    async def release(bench):
+        await bench.apb(CTRL, 0x51)
+
+    await standby_from_fail(dut, "fail_standby_register", request, release)
+
+
+@logic_case
+async def fail_en_cycle(dut):
+    verdict = Verdict("fail_en_cycle")
+    bench = await failed_bench(dut, verdict)
+    if bench is None:
+        return
+    dut.en.value = 0
+    await bench.wait(100)
+    verdict.check(bench.value("vco_en") == 0, "VCO not stopped by en")
+    rose_at = now_s()
+    dut.en.value = 1
+    searched = await recalibration_searched(bench, rose_at)
+    verdict.check(searched, "no new search after en rose")
+    if searched:
+        status = await bench.apb(STATUS)
+        verdict.check(not status & 0x10, f"STATUS {status:08b} still failed during the new search")
+    failed = await bench.wait_for(lambda: bench.state() == FAIL, bench.timing.calibration, 10)
+    verdict.check(failed, "the new search did not fail again")
+    await bench.wait(100)
+    status = await bench.apb(STATUS)
+    verdict.check(status & 0x10, f"STATUS {status:08b} lacks calibration failed")
+    verdict.check(not bench.rose("gate_en", 0.0), "gate_en rose")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@logic_case
+async def ref_loss_before_commit(dut):
+    """Reference removed between the vtune check and the tracking's first
+    commit (about 140 cycles): the held tap must be the lock point."""
+    verdict = Verdict("ref_loss_before_commit")
+    params = Params.nominal()
+    # one tap step plus the plant's comparator offset, half its hysteresis included
+    budget = params.tap_step_v + abs(params.hold_offset_v) + 0.5 * params.hold_hyst_v
+    bench, locked = await locked_bench(dut, params)
+    await bench.wait(300)
+    lock_v = bench.pll.vtune
+    await bench.stop()
+    if not verdict.check(locked, "no undisturbed lock"):
+        verdict.close(bench)
+        return
+    worst, far = 0.0, []
+    for delay in range(0, 144, 16):
+        pll = Pll(params, seed=1)
+        bench = Bench(dut, pll)
+        await bench.start()
+        closed = await bench.wait_for(lambda: bench.state() == ACQUIRE, bench.timing.calibration, 1)
+        if not verdict.check(closed, f"{delay} cycles: the vtune check never passed"):
+            await bench.stop()
+            continue
+        await bench.cycles(delay)
+        pll.reference_on = False
+        await bench.wait(100)
+        verdict.check(bench.state() == NOREF and bench.value("preset") == 1,
+                      f"{delay} cycles: state {bench.state()}, preset {bench.value('preset')} "
+                      "after the loss")
+        held = params.tap_v(bench.value("vt_code"))
+        worst = max(worst, abs(lock_v - held))
+        if abs(lock_v - held) > budget:
+            far.append(f"{delay} cycles: tap {bench.value('vt_code')} ({held:.3f} V)")
+        verdict.check(not bench.unknown, f"{delay} cycles: {bench.unknown} unknown output values")
+        await bench.stop()
+    verdict.check(not far, f"held tap over {budget * 1e3:.1f} mV from the lock point "
+                           f"{lock_v:.3f} V: " + ", ".join(far[:3]))
+    verdict.note(f"held tap at most {worst * 1e3:.1f} mV from the lock point {lock_v:.3f} V")
+    verdict.close()
 
 
 @logic_case
@@ -1027,38 +1210,149 @@ for _share in (0.3, 0.4, 0.5):
     globals()[f"target_{int(round(_share * 10))}tenths_step"] = _make(_share)
 
 
-async def ramp(dut, name, start_c, end_c):
+RAMP_STEP_C      = 1.0
+RAMP_STEP_CYCLES = 20
+SPAN_KEY         = "logic_temperature_span"
+
+
+async def ramp(dut, name, start_c, end_c, figure):
+    """Calibrate at start_c and ramp to end_c in steps of 1 K.
+
+    The span held (lock and vtune inside the window at every sample) is a
+    figure and, while it falls short of the range, a listed miss. Once lock
+    is lost the acquisition must time out, with no recalibration while
+    TIMEOUT.recalibrate is clear."""
     verdict = Verdict(name)
     pll = Pll(Params.nominal(), seed=1)
     pll.temperature_c = start_c
     bench = Bench(dut, pll)
+    bench.probe_acquisition = False
     await bench.start()
-    verdict.check(await bench.lock(), "no lock")
+    if not verdict.check(await bench.lock(), "no lock at the calibration temperature"):
+        await bench.stop()
+        verdict.close(bench)
+        return
+    band = bench.value("band")
     since = now_s()
-    steps = 100
+    steps = round(abs(end_c - start_c) / RAMP_STEP_C)
+    held_c, lost = start_c, ""
     outside = False
-    for k in range(steps + 1):
+    for k in range(1, steps + 1):
         pll.temperature_c = start_c + (end_c - start_c) * k / steps
-        await bench.wait(20)
-        outside = outside or (bench.locked() and not 0.6 <= pll.vtune <= 1.1)
+        await bench.wait(RAMP_STEP_CYCLES)
+        inside = 0.6 <= pll.vtune <= 1.1
+        outside = outside or not inside
+        if lost:
+            continue
+        if bench.locked() and inside:
+            held_c = pll.temperature_c
+        else:
+            lost = (f"{'vtune left the window' if bench.locked() else 'lock lost'} at "
+                    f"{pll.temperature_c:.0f} C (vtune {pll.vtune:.3f} V)")
+    span = abs(held_c - start_c)
+    verdict.figure(figure, span)
+    verdict.miss(not lost, SPAN_KEY,
+                 f"{lost}, {span:.0f} K held after a calibration at {start_c:.0f} C")
+
     verdict.check(not bench.rose("div_sync", since), "loop realigned during the ramp")
+    verdict.check(not [t for t, v in bench.changes["band"] if t > since], "band moved")
     verdict.check(gate_only_in_lock(bench, since), "gate_en high without lock")
     status = await bench.apb(STATUS)
     verdict.check(bool(status & 0x20) == outside,
                   f"STATUS vtune flag {bool(status & 0x20)}, vtune left the window {outside}")
-    verdict.check(not [t for t, v in bench.changes["band"] if t > since], "band moved")
+
+    # Out of lock at the end: the acquisition times out and waits
+    limit = bench.timing.acquire
+    verdict.check(limit is not None, "the controller has no acquisition time-out")
+    limit = limit or TIMEOUT_BOUND
+    if not bench.locked():
+        falls = [t for t, v in bench.changes["lock"] if v == "0"]
+        waited = (now_s() - falls[-1]) / cycles_s(1)
+        await bench.wait(max(0, math.ceil(limit + 60 - waited)))
+        flags = await bench.apb(TIMEOUT)
+        verdict.check(flags & 0x10, f"TIMEOUT {flags:#04x} lacks the time-out "
+                                    f"{limit + 60} cycles after lock was lost")
+        verdict.check(bench.state() == ACQUIRE, f"state {bench.state()} after the time-out, "
+                                                "not ACQUIRE, with the recalibration off")
+        verdict.check(bench.value("band") == band and not bench.rose("div_sync", since),
+                      "recalibrated with TIMEOUT.recalibrate clear")
+        if not 0.6 <= pll.vtune <= 1.1:
+            await bench.apb(STATUS, 0x20)
+            await bench.wait(20)
+            status = await bench.apb(STATUS)
+            verdict.check(status & 0x20, "STATUS vtune flag not set again out of lock "
+                                         f"with vtune at {pll.vtune:.2f} V")
+    else:
+        flags = await bench.apb(TIMEOUT)
+        verdict.check(not flags & 0x10, "time-out flagged with the loop in lock")
+    verdict.note(f"{span:.0f} K held after a calibration at {start_c:.0f} C")
     await bench.stop()
     verdict.close(bench)
 
 
 @logic_case
 async def temperature_ramp_up(dut):
-    await ramp(dut, "temperature_ramp_up", -40.0, 125.0)
+    await ramp(dut, "temperature_ramp_up", -40.0, 125.0, "held_span_cold_cal_c")
 
 
 @logic_case
 async def temperature_ramp_down(dut):
-    await ramp(dut, "temperature_ramp_down", 125.0, -40.0)
+    await ramp(dut, "temperature_ramp_down", 125.0, -40.0, "held_span_hot_cal_c")
+
+
+@logic_case
+async def acquisition_timeout(dut):
+    verdict = Verdict("acquisition_timeout")
+    bench, locked = await locked_bench(dut)
+    bench.probe_acquisition = False
+    pll = bench.pll
+    if not verdict.check(locked and await bench.tracked(), "no tracked lock"):
+        await bench.stop()
+        verdict.close(bench)
+        return
+    limit = bench.timing.acquire
+    verdict.check(limit is not None, "the controller has no acquisition time-out")
+    limit = limit or TIMEOUT_BOUND
+    band = bench.value("band")
+
+    # Pump held off and the VCO moved 23 MHz: the loop can never lock again
+    pll.pump_blocked = True
+    pll.temperature_c += 40.0
+    dropped = await bench.wait_for(lambda: not bench.locked(), 300, 1)
+    verdict.check(dropped, "lock held with the pump off and the VCO 23 MHz away")
+    lost_at = now_s()
+    await bench.wait(int(0.9 * limit))
+    early = await bench.apb(TIMEOUT)
+    verdict.check(not early & 0x10, f"time-out flagged {int(0.9 * limit)} cycles after "
+                                    f"lock was lost, count {limit}")
+    await bench.wait(limit - int(0.9 * limit) + 60)
+    flags = await bench.apb(TIMEOUT)
+    verdict.check(flags & 0x10, f"TIMEOUT {flags:#04x} lacks the time-out {limit + 60} cycles "
+                                "after lock was lost")
+    verdict.check(bench.state() == ACQUIRE, f"state {bench.state()}, not ACQUIRE, "
+                                            "with the recalibration off")
+    verdict.check(bench.value("band") == band and not bench.rose("div_sync", lost_at),
+                  "recalibrated with TIMEOUT.recalibrate clear")
+    verdict.check(bench.value("gate_en") == 0, "gate open without lock")
+
+    # Recalibration enabled: a new search at once, and lock once the pump works
+    enabled_at = now_s()
+    await bench.apb(TIMEOUT, 0x01)
+    restarted = await bench.wait_for(lambda: bench.state() in (START, CAL), 20, 1)
+    verdict.check(restarted, "no recalibration after TIMEOUT.recalibrate was set")
+    pll.pump_blocked = False
+    verdict.check(await bench.lock(bench.timing.calibration + limit),
+                  "no lock after the recalibration")
+    searched = [t for t, v in bench.changes["band"] if t > enabled_at]
+    verdict.check(len(searched) >= 2, "no new search")
+    flags = await bench.apb(TIMEOUT)
+    verdict.check(flags == 0x11, f"TIMEOUT reads {flags:#04x}, not 0x11")
+    await bench.apb(TIMEOUT, 0x11)
+    flags = await bench.apb(TIMEOUT)
+    verdict.check(flags == 0x01, f"TIMEOUT reads {flags:#04x} after clearing the flag")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
 
 
 # ======================================================================
@@ -1258,6 +1552,57 @@ async def recalibrate(dut):
     verdict.check(ctrl == 0x51, f"CTRL reads {ctrl:#04x}")
     await bench.stop()
     verdict.close(bench)
+
+
+async def recalibration_searched(bench, since):
+    return await bench.wait_for(
+        lambda: len([t for t, v in bench.changes["band"] if t > since]) >= 2,
+        bench.timing.start + SEARCH_CYCLES, 5)
+
+
+@logic_case
+async def recalibrate_bus_reset(dut):
+    verdict = Verdict("recalibrate_bus_reset")
+    for writes in (1, 2):
+        label = f"after {writes} write{'s' if writes > 1 else ''}"
+        bench, locked = await locked_bench(dut)
+        if not verdict.check(locked and await bench.tracked(), f"{label}: no tracked lock"):
+            await bench.stop()
+            continue
+        for write in range(writes):
+            since = now_s()
+            await bench.apb(CTRL, 0x55)
+            verdict.check(await recalibration_searched(bench, since),
+                          f"{label}: write {write + 1} started no search")
+            verdict.check(await bench.lock() and await bench.tracked(),
+                          f"{label}: no lock after write {write + 1}")
+        await bench.wait(50)
+        band = bench.value("band")
+        reset_at = now_s()
+        dut.presetn.value = 0
+        await bench.wait(10)
+        dut.presetn.value = 1
+        await bench.wait(300)
+        verdict.check(not [t for t, v in bench.changes["band"] if t > reset_at],
+                      f"{label}: the bus reset started a search")
+        verdict.check(not bench.rose("div_sync", reset_at), f"{label}: realigned after the bus reset")
+        verdict.check(not [t for t, v in bench.changes["lock"] if t > reset_at and v == "0"],
+                      f"{label}: lock lost after the bus reset")
+        verdict.check(bench.value("band") == band and bench.valid() == 1,
+                      f"{label}: band or VTUNE lost after the bus reset")
+        ctrl = await bench.apb(CTRL)
+        verdict.check(ctrl == 0x51, f"{label}: CTRL reads {ctrl:#04x} after the bus reset")
+
+        # The crossing still works after the bus reset
+        since = now_s()
+        await bench.apb(CTRL, 0x55)
+        verdict.check(await recalibration_searched(bench, since),
+                      f"{label}: a write after the bus reset started no search")
+        verdict.check(await bench.lock(), f"{label}: no lock after the last write")
+        verdict.check(not bench.unknown, f"{label}: {bench.unknown} unknown output values")
+        verdict.check(gate_only_in_lock(bench), f"{label}: gate_en high without lock")
+        await bench.stop()
+    verdict.close()
 
 
 @logic_case

@@ -6,10 +6,23 @@ import dataclasses
 import numpy as np
 
 from whirl.cosim import close_loop  # noqa: F401
-from whirl.model import Params, Pll, preset_ohm_for  # noqa: F401
+from whirl import model
+from whirl.model import Params, preset_ohm_for  # noqa: F401
 
 TARGET_HZ = 2.4e9
 CENTRE_V = 0.85
+
+
+class Pll(model.Pll):
+    """The model with a pump that the bench can hold off whatever cp_en says,
+    so that a loop can be made to acquire without end."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.pump_blocked = False
+
+    def _pump_current(self):
+        return 0.0 if self.pump_blocked else super()._pump_current()
 
 
 def detune(params, shift_hz, code=None, share=None, step_hz=None, vtune=None):

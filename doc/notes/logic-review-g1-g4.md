@@ -1,0 +1,66 @@
+# Controller faults G1 to G4 and T5
+
+## 1 Cases
+
+The design review after the controller and model landed found four faults in whirl_ctrl (G1 to G4), and the review of the third revision one more (T5). Each got a case in the logic bench before the RTL was touched. The cases were run on the RTL of commit 492fa50 with
+
+    python3 tb/logic.py --dir /work/runs/ctrl/old_all
+
+which took 249 s of user CPU for all 45 cases. The new cases gave 7 failures, and every case that existed before passed. The cases are listed in the following table.
+
+| Finding | Case | On the RTL of 492fa50 |
+|---|---|---|
+| G1 | temperature_ramp_up, temperature_ramp_down | FAIL, and a miss of the span |
+| G1 | acquisition_timeout | FAIL |
+| G2 | recalibrate_bus_reset | FAIL after one write |
+| G3 | fail_standby_pin, fail_standby_register | FAIL |
+| T5 | fail_en_cycle | pass |
+| G4 | ref_loss_before_commit | FAIL |
+
+## 2 Temperature span and acquisition time-out (G1)
+
+### 2.1 Seen
+
+The ramp cases calibrate at one end of the range and move the model's temperature to the other end in steps of 1 K, 20 reference cycles each. At every sample the loop must be locked with vtune inside 0.6 to 1.1 V. The span held from the calibration is printed as held_span_cold_cal_c and held_span_hot_cal_c. While it falls short of the range it is a listed miss (logic_temperature_span in the pending list), which the bench prints without counting it as a failure. Once lock is lost the acquisition must time out, and with STATUS bit 5 cleared by writing 1 the vtune flag must set again while vtune sits outside the window out of lock. acquisition_timeout locks, holds the model's pump off and moves the VCO by 23 MHz (40 K), so the loop can never lock again. The time-out flag must not be set at 0.9 of the count and must be set 60 cycles after it, the loop must wait in ACQUIRE while recalibration is disabled, and setting the enable must start a search that locks once the pump works again.
+
+The cases printed the following lines on the RTL of 492fa50.
+
+    case temperature_ramp_up FAIL the controller has no acquisition time-out; TIMEOUT 0x00 lacks the time-out 2060 cycles after lock was lost; STATUS vtune flag not set again out of lock with vtune at 1.80 V
+    case temperature_ramp_up MISS logic_temperature_span: vtune left the window at 10 C (vtune 1.102 V), 49 K held after a calibration at -40 C
+    case temperature_ramp_down FAIL the controller has no acquisition time-out; TIMEOUT 0x00 lacks the time-out 2060 cycles after lock was lost; STATUS vtune flag not set again out of lock with vtune at 0.00 V
+    case temperature_ramp_down MISS logic_temperature_span: vtune left the window at 102 C (vtune 0.597 V), 22 K held after a calibration at 125 C
+    case acquisition_timeout FAIL the controller has no acquisition time-out; TIMEOUT 0x00 lacks the time-out 2060 cycles after lock was lost; no recalibration after TIMEOUT.recalibrate was set
+
+The sequencer waited in ACQUIRE without end, and vt_out, gated by lock, stayed low with vtune at a rail. The held span is short because the search centres vtune only within half a band step of the middle tap. After the hot calibration the lock point was 0.74 V, so the window's low edge was reached 22 K down.
+
+## 3 Recalibration across a bus reset (G2)
+
+### 3.1 Seen
+
+recalibrate_bus_reset locks, writes CTRL.recalibrate once (and, in a second start, twice), waits for lock after each search, and pulses presetn for 10 reference cycles. For 300 cycles afterwards the band, div_sync, lock and the valid bit must not move, and a further write must still start a search. The case printed the following line.
+
+    case recalibrate_bus_reset FAIL after 1 write: the bus reset started a search; after 1 write: lock lost after the bus reset; after 1 write: band or VTUNE lost after the bus reset
+
+The recalibration toggle was cleared by presetn and its edge detector only by rst_n, so after an odd number of writes the bus reset alone looked like a write.
+
+## 4 Failed calibration through standby and enable (G3, T5)
+
+### 4.1 Seen
+
+The three cases start on a band table moved 350 MHz down, so calibration fails above band 0. fail_standby_pin and fail_standby_register then request standby by stby and by CTRL.standby for 100 cycles. After the exit the state must stay FAIL with STATUS.failed set, and no band may be tried. fail_en_cycle takes en low for 100 cycles and raises it, after which a new search must run with STATUS.failed clear, and fail again. The cases printed the following lines.
+
+    case fail_standby_pin FAIL band searched again after the standby; state 1 after the standby, not FAIL; STATUS 00000000: failed not held, or calibrated set
+    case fail_standby_register FAIL band searched again after the standby; state 1 after the standby, not FAIL; STATUS 00000000: failed not held, or calibrated set
+    case fail_en_cycle pass
+
+EXIT_WAIT tested !calibrated before failed, so the FAIL branch was never taken and the exit searched again. Raising en was already a cold start, which is what T5 settles.
+
+## 5 Loss of reference before the first commit (G4)
+
+### 5.1 Seen
+
+ref_loss_before_commit takes the lock point from an undisturbed start (vtune 300 cycles after lock, 0.776 V), then starts again nine times and removes the reference 0 to 128 cycles (in steps of 16) after the sequencer enters ACQUIRE from the vtune check. The tap held by the preset must lie within 16.3 mV of the lock point, that is one tap step (14.3 mV) and the plant's comparator offset (0 V, and half its 4 mV hysteresis). The case printed the following line.
+
+    case ref_loss_before_commit FAIL held tap over 16.3 mV from the lock point 0.776 V: 0 cycles: tap 32 (0.858 V), 16 cycles: tap 32 (0.858 V), 32 cycles: tap 32 (0.858 V)
+
+With the valid bit still clear, the preset held the middle tap, 82 mV above the lock point.
