@@ -225,10 +225,14 @@ module whirl_seq #(
                         state <= ENTRY;
                     end else if (timer == TIMER_WIDTH'(EXIT_CYCLES - 1)) begin
                         timer <= '0;
-                        if (cold || !calibrated || recal_now)
+                        // A failed calibration is held until a recalibration,
+                        // a cold start or a reset
+                        if (cold || recal_now)
                             state <= START;
                         else if (failed)
                             state <= FAIL;
+                        else if (!calibrated)
+                            state <= START;
                         else if (toggled || ref_edge)
                             state <= REALIGN;
                         else

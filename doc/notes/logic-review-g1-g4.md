@@ -55,6 +55,12 @@ The three cases start on a band table moved 350 MHz down, so calibration fails a
 
 EXIT_WAIT tested !calibrated before failed, so the FAIL branch was never taken and the exit searched again. Raising en was already a cold start, which is what T5 settles.
 
+### 4.2 Fix
+
+EXIT_WAIT now goes to START after a cold start or a recalibration, then to FAIL after a failed calibration, and only then to START while uncalibrated. en low sets the cold-start flop, so raising it still searches again.
+
+With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g3 --case fail_standby_pin --case fail_standby_register --case fail_en_cycle --case cal_fail_above_band0 --case standby_pin --case en_low_locked` passed all six cases in 12.6 s of user CPU.
+
 ## 5 Loss of reference before the first commit (G4)
 
 ### 5.1 Seen
