@@ -46,7 +46,8 @@ module whirl_ctrl #(
 
     logic       ctrl_enable;
     logic       ctrl_standby;
-    logic       ctrl_recal;
+    logic       recal_request;
+    logic       recal_ack;
     logic       ctrl_manual;
     logic [1:0] ctrl_icp;
     logic [1:0] ctrl_itail;
@@ -75,12 +76,13 @@ module whirl_ctrl #(
         .pready           (pready),
         .ctrl_enable      (ctrl_enable),
         .ctrl_standby     (ctrl_standby),
-        .ctrl_recal       (ctrl_recal),
+        .recal_request    (recal_request),
         .ctrl_manual      (ctrl_manual),
         .ctrl_icp         (ctrl_icp),
         .ctrl_itail       (ctrl_itail),
         .band_manual      (band_manual),
         .pump_step        (pump_step),
+        .recal_ack        (recal_ack),
         .locked           (lock),
         .lock_lost_toggle (lock_lost_toggle),
         .ref_lost         (ref_lost),
@@ -164,13 +166,13 @@ module whirl_ctrl #(
     logic       cold_sync;
     logic       ctrl_enable_sync;
     logic       ctrl_standby_sync;
-    logic       ctrl_recal_sync;
+    logic       recal_request_sync;
     logic       ctrl_manual_sync;
     logic [3:0] band_manual_sync;
     logic [1:0] icp_base;
     logic       pump_step_sync;
 
-    assign fields_raw = {pump_step, band_manual, ctrl_itail, ctrl_icp, ctrl_manual, ctrl_recal,
+    assign fields_raw = {pump_step, band_manual, ctrl_itail, ctrl_icp, ctrl_manual, recal_request,
                          ctrl_standby, ctrl_enable, cold, en, stby};
 
     whirl_sync #(
@@ -184,19 +186,21 @@ module whirl_ctrl #(
         .q     (fields_sync)
     );
 
-    assign {pump_step_sync, band_manual_sync, itail, icp_base, ctrl_manual_sync, ctrl_recal_sync,
-            ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync, stby_sync} = fields_sync;
+    assign {pump_step_sync, band_manual_sync, itail, icp_base, ctrl_manual_sync,
+            recal_request_sync, ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync,
+            stby_sync} = fields_sync;
 
+    // Recalibration: the acknowledge follows the request, and only a rising
+    // request starts a search, so a request dropped by a bus reset is not one
     logic sleep_request;
-    logic recal_last;
     logic recal;
 
     assign sleep_request = stby_sync || ctrl_standby_sync || !en_sync || !ctrl_enable_sync;
-    assign recal         = ctrl_recal_sync != recal_last;
+    assign recal         = recal_request_sync && !recal_ack;
 
     always_ff @(posedge clk_div or negedge rst_sync_n) begin
-        if (!rst_sync_n) recal_last <= 1'b0;
-        else             recal_last <= ctrl_recal_sync;
+        if (!rst_sync_n) recal_ack <= 1'b0;
+        else             recal_ack <= recal_request_sync;
     end
 
     // ------------------------------------------------------------------

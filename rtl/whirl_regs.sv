@@ -16,7 +16,7 @@ module whirl_regs (
     // Fields towards the controller, still in the pclk domain
     output logic       ctrl_enable,
     output logic       ctrl_standby,
-    output logic       ctrl_recal,
+    output logic       recal_request,
     output logic       ctrl_manual,
     output logic [1:0] ctrl_icp,
     output logic [1:0] ctrl_itail,
@@ -24,6 +24,7 @@ module whirl_regs (
     output logic       pump_step,
 
     // Status from the clk_div domain
+    input  logic       recal_ack,
     input  logic       locked,
     input  logic       lock_lost_toggle,
     input  logic       ref_lost,
@@ -43,12 +44,12 @@ module whirl_regs (
     // Addresses
     // ------------------------------------------------------------------
 
-    localparam logic [3:0] ADDR_CTRL   = 4'h0;
-    localparam logic [3:0] ADDR_BAND   = 4'h1;
-    localparam logic [3:0] ADDR_STATUS = 4'h2;
-    localparam logic [3:0] ADDR_COUNT  = 4'h3;
-    localparam logic [3:0] ADDR_VTUNE  = 4'h4;
-    localparam logic [3:0] ADDR_PUMP   = 4'h5;
+    localparam logic [3:0] ADDR_CTRL    = 4'h0;
+    localparam logic [3:0] ADDR_BAND    = 4'h1;
+    localparam logic [3:0] ADDR_STATUS  = 4'h2;
+    localparam logic [3:0] ADDR_COUNT   = 4'h3;
+    localparam logic [3:0] ADDR_VTUNE   = 4'h4;
+    localparam logic [3:0] ADDR_PUMP    = 4'h5;
 
     localparam int STATUS_WIDTH = 29;
 
@@ -113,6 +114,18 @@ module whirl_regs (
     logic lost_toggle_last;
     logic lock_lost_sticky;
     logic vt_out_sticky;
+    logic recal_wanted;
+    logic recal_ack_sync;
+    logic primed;
+
+    // The acknowledge has its own synchroniser, because the request must
+    // see it return low before it can be raised again.
+    whirl_sync #(.WIDTH(1)) acknowledge_synchroniser (
+        .clk   (pclk),
+        .rst_n (presetn),
+        .d     (recal_ack),
+        .q     (recal_ack_sync)
+    );
 
     assign write      = psel && penable && pwrite;
     assign read_setup = psel && !penable && !pwrite;
@@ -122,20 +135,29 @@ module whirl_regs (
         if (!presetn) begin
             ctrl_enable      <= 1'b1;
             ctrl_standby     <= 1'b0;
-            ctrl_recal       <= 1'b0;
+            recal_request    <= 1'b0;
+            recal_wanted     <= 1'b0;
             ctrl_manual      <= 1'b0;
             ctrl_icp         <= 2'b01;
             ctrl_itail       <= 2'b01;
             band_manual      <= 4'b1000;
             pump_step        <= 1'b1;
-            lost_toggle_last <= 1'b0;
-            lock_lost_sticky <= 1'b0;
-            vt_out_sticky    <= 1'b0;
+            lost_toggle_last    <= 1'b0;
+            lock_lost_sticky    <= 1'b0;
+            vt_out_sticky       <= 1'b0;
+            primed              <= 1'b0;
         end else begin
-            lost_toggle_last <= status_lost_toggle;
+            // The toggle's last value is loaded with the first status word
+            // taken after a bus reset, so a bus reset alone never looks like
+            // an event.
+            primed <= primed || status_sync == status_last;
+            if (primed)
+                lost_toggle_last <= status_lost_toggle;
+            else
+                lost_toggle_last <= status_sync[1];
 
             // Sticky flags, cleared by writing 1
-            if (status_lost_toggle != lost_toggle_last)
+            if (primed && status_lost_toggle != lost_toggle_last)
                 lock_lost_sticky <= 1'b1;
             else if (write && paddr == ADDR_STATUS && pwdata[1])
                 lock_lost_sticky <= 1'b0;
@@ -151,10 +173,20 @@ module whirl_regs (
                 ctrl_manual  <= pwdata[3];
                 ctrl_icp     <= pwdata[5:4];
                 ctrl_itail   <= pwdata[7:6];
-                // Recalibration crosses as a toggle
-                if (pwdata[2])
-                    ctrl_recal <= !ctrl_recal;
             end
+
+            // Recalibration request and acknowledge. A bus reset drops the
+            // request without a rising edge, so it never restarts the loop,
+            // and a write that comes while the acknowledge is still high
+            // waits for it to fall.
+            if (recal_request && recal_ack_sync) begin
+                recal_request <= 1'b0;
+            end else if (!recal_request && !recal_ack_sync && recal_wanted) begin
+                recal_request <= 1'b1;
+                recal_wanted  <= 1'b0;
+            end
+            if (write && paddr == ADDR_CTRL && pwdata[2])
+                recal_wanted <= 1'b1;
 
             if (write && paddr == ADDR_BAND)
                 band_manual <= pwdata[3:0];
@@ -172,16 +204,16 @@ module whirl_regs (
 
     always_comb begin
         case (paddr)
-            ADDR_CTRL:   read_word = {ctrl_itail, ctrl_icp, ctrl_manual, 1'b0,
-                                      ctrl_standby, ctrl_enable};
-            ADDR_BAND:   read_word = {status_band, band_manual};
-            ADDR_STATUS: read_word = {status_standby, status_output_on, vt_out_sticky,
-                                      status_failed, status_calibrated, status_ref_lost,
-                                      lock_lost_sticky, status_locked};
-            ADDR_COUNT:  read_word = status_count;
-            ADDR_VTUNE:  read_word = {status_valid, 1'b0, status_vtune};
-            ADDR_PUMP:   read_word = {2'b00, status_icp, 3'b000, pump_step};
-            default:     read_word = '0;
+            ADDR_CTRL:    read_word = {ctrl_itail, ctrl_icp, ctrl_manual, 1'b0,
+                                       ctrl_standby, ctrl_enable};
+            ADDR_BAND:    read_word = {status_band, band_manual};
+            ADDR_STATUS:  read_word = {status_standby, status_output_on, vt_out_sticky,
+                                       status_failed, status_calibrated, status_ref_lost,
+                                       lock_lost_sticky, status_locked};
+            ADDR_COUNT:   read_word = status_count;
+            ADDR_VTUNE:   read_word = {status_valid, 1'b0, status_vtune};
+            ADDR_PUMP:    read_word = {2'b00, status_icp, 3'b000, pump_step};
+            default:      read_word = '0;
         endcase
     end
 

@@ -43,6 +43,12 @@ recalibrate_bus_reset locks, writes CTRL.recalibrate once (and, in a second star
 
 The recalibration toggle was cleared by presetn and its edge detector only by rst_n, so after an odd number of writes the bus reset alone looked like a write.
 
+### 3.2 Fix
+
+CTRL.recalibrate now crosses as a request and acknowledge. A write sets a pending bit in whirl_regs, which raises the request once the synchronised acknowledge is low. On clk_div the acknowledge follows the synchronised request, and a search starts only where the request is high and the acknowledge still low. The request falls when the acknowledge is seen. presetn clears the request and the pending bit but no clk_div flop, so the clk_div side sees the request fall and never a rise. The sticky flags that are set by a toggle (lock lost, and the new time-out) had the same hazard after a bus reset, so the first status word taken after presetn now only loads the toggles' last values.
+
+With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g2 --case recalibrate_bus_reset --case recalibrate --case manual_band --case reset_values --case wide_errors` passed all five cases in 23.8 s of user CPU.
+
 ## 4 Failed calibration through standby and enable (G3, T5)
 
 ### 4.1 Seen
