@@ -19,9 +19,11 @@ module whirl_bandcal #(
     input  logic       ref_edge,
     input  logic       vt_lo,
     input  logic       vt_hi,
+    input  logic       seed_done,
     output logic [3:0] band,
     output logic       loop_closed,
     output logic       realign,
+    output logic       seed,
     output logic       done,
     output logic       failed,
     output logic [7:0] count_error
@@ -49,7 +51,8 @@ module whirl_bandcal #(
         CHECK_WAIT,
         CHECK_RESTORE,
         PASSED,
-        FAILED
+        FAILED,
+        CHECK_SEED
     } state_t;
 
     state_t                 state;
@@ -223,13 +226,13 @@ module whirl_bandcal #(
                     if (timer == TIMER_WIDTH'(CHECK_CYCLES - 1)) begin
                         timer <= '0;
                         if (!low_steady && !high_steady) begin
-                            state <= PASSED;
+                            state <= CHECK_SEED;
                         end else if ((high_steady && band == 4'b0000) ||
                                      (!high_steady && band == 4'b1111)) begin
                             loop_closed <= 1'b0;
                             state       <= FAILED;
                         end else if (check_steps == 2'(CHECK_STEPS)) begin
-                            state <= PASSED;
+                            state <= CHECK_SEED;
                         end else begin
                             // vtune high asks for a faster band, a lower code
                             band        <= high_steady ? band - 4'd1 : band + 4'd1;
@@ -246,6 +249,13 @@ module whirl_bandcal #(
                         state <= CHECK_OPEN;
                 end
 
+                // The tracking's approximation of the lock point, with the
+                // loop still closed, seeds the committed code, so a loss of
+                // reference before the first tracking commit holds the lock
+                // point rather than the middle tap.
+                CHECK_SEED: if (seed_done)
+                    state <= PASSED;
+
                 PASSED, FAILED: ;
 
                 default: state <= IDLE;
@@ -255,5 +265,6 @@ module whirl_bandcal #(
 
     assign done   = state == PASSED;
     assign failed = state == FAILED;
+    assign seed   = state == CHECK_SEED;
 
 endmodule

@@ -234,6 +234,8 @@ module whirl_ctrl #(
     logic cal_realign;
     logic cal_done;
     logic cal_failed;
+    logic cal_seed;
+    logic hold_done;
 
     whirl_bandcal #(.CHECK_CYCLES(GEAR_CYCLES)) band_calibration (
         .clk         (clk_div),
@@ -245,9 +247,11 @@ module whirl_ctrl #(
         .ref_edge    (ref_edge),
         .vt_lo       (vt_lo_sync),
         .vt_hi       (vt_hi_sync),
+        .seed_done   (hold_done),
         .band        (band),
         .loop_closed (cal_loop_closed),
         .realign     (cal_realign),
+        .seed        (cal_seed),
         .done        (cal_done),
         .failed      (cal_failed),
         .count_error (count_error)
@@ -284,13 +288,12 @@ module whirl_ctrl #(
     logic mode_track;
     logic mode_hold;
     logic track_clear;
-    logic hold_done;
 
     whirl_track tracking (
         .clk        (clk_div),
         .rst_n      (rst_sync_n),
         .mode_track (mode_track),
-        .mode_hold  (mode_hold),
+        .mode_hold  (mode_hold || cal_seed),
         .clear      (track_clear),
         .band       (band),
         .ref_clean  (ref_clean),

@@ -76,3 +76,9 @@ ref_loss_before_commit takes the lock point from an undisturbed start (vtune 300
     case ref_loss_before_commit FAIL held tap over 16.3 mV from the lock point 0.776 V: 0 cycles: tap 32 (0.858 V), 16 cycles: tap 32 (0.858 V), 32 cycles: tap 32 (0.858 V)
 
 With the valid bit still clear, the preset held the middle tap, 82 mV above the lock point.
+
+### 5.2 Fix
+
+When the vtune check passes, or gives up stepping after its two steps, whirl_bandcal enters CHECK_SEED and asks whirl_track for the same approximation that the standby entry uses: 6 bits of 8 cycles on vt_above with the loop closed and out of gear, wide ignored, committed after 8 clean cycles. CAL is left only when that has finished, so the valid bit is set and the committed code is the lock point before the sequencer enters ACQUIRE. A loss of reference during the seed is a loss during CAL and restarts the calibration. The seed adds about 58 cycles to each calibration (lock 10.92 us after reset in cold_start, 10.33 us before), while the settling within 5 ps is unchanged at 9.60 us.
+
+With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g4 --case ref_loss_before_commit --case cold_start --case standby_before_lock --case ref_loss_realign_recheck --case target_5tenths_step --case ref_loss_mid_lock` passed all six cases in 57.0 s of user CPU. The held tap came within 3.9 mV of the lock point at every delay, where it had been 82 mV away.
