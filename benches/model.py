@@ -28,8 +28,8 @@ from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
 from whirl.model import (BANDS, PRESET_BAND_V, PRESET_CODE, TAPS, Params, Pll,  # noqa: E402
-                         committed_tap, preset_ohm_for, raised_icp, step_icp, window_points,
-                         worst_bandwidth, worst_peaking)
+                         committed_tap, held_spans, preset_ohm_for, raised_icp, step_icp,
+                         window_points, worst_bandwidth, worst_peaking)
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES  = (0.4, 0.85, 1.3)
@@ -1001,6 +1001,7 @@ def main():
         "realign_high_ps": params.realign_high_s * 1e12,
         "preset_us": preset_s * 1e6,
         "preset_ohm": preset_ohm,
+        **held_spans(params),
         **lag,
     })
     report(figures)

@@ -53,8 +53,10 @@ module whirl_ctrl #(
     logic [1:0] ctrl_itail;
     logic [3:0] band_manual;
     logic       pump_step;
+    logic       timeout_recal;
 
     logic       lock_lost_toggle;
+    logic       timeout_toggle;
     logic       ref_lost;
     logic       calibrated;
     logic       failed;
@@ -82,9 +84,11 @@ module whirl_ctrl #(
         .ctrl_itail       (ctrl_itail),
         .band_manual      (band_manual),
         .pump_step        (pump_step),
+        .timeout_recal    (timeout_recal),
         .recal_ack        (recal_ack),
         .locked           (lock),
         .lock_lost_toggle (lock_lost_toggle),
+        .timeout_toggle   (timeout_toggle),
         .ref_lost         (ref_lost),
         .calibrated       (calibrated),
         .failed           (failed),
@@ -156,7 +160,7 @@ module whirl_ctrl #(
         .clk (clk_div), .rst_n (rst_sync_n), .d (vt_above), .q (vt_above_sync));
 
     // Requests and register fields
-    localparam int FIELD_WIDTH = 16;
+    localparam int FIELD_WIDTH = 17;
 
     logic [FIELD_WIDTH-1:0] fields_raw;
     logic [FIELD_WIDTH-1:0] fields_sync;
@@ -171,13 +175,14 @@ module whirl_ctrl #(
     logic [3:0] band_manual_sync;
     logic [1:0] icp_base;
     logic       pump_step_sync;
+    logic       timeout_recal_sync;
 
-    assign fields_raw = {pump_step, band_manual, ctrl_itail, ctrl_icp, ctrl_manual, recal_request,
-                         ctrl_standby, ctrl_enable, cold, en, stby};
+    assign fields_raw = {timeout_recal, pump_step, band_manual, ctrl_itail, ctrl_icp, ctrl_manual,
+                         recal_request, ctrl_standby, ctrl_enable, cold, en, stby};
 
     whirl_sync #(
         .WIDTH       (FIELD_WIDTH),
-        .RESET_VALUE ({1'b1, 4'b1000, 2'b01, 2'b01, 1'b0, 1'b0,
+        .RESET_VALUE ({1'b0, 1'b1, 4'b1000, 2'b01, 2'b01, 1'b0, 1'b0,
                        1'b0, 1'b1, 1'b1, 1'b1, 1'b0})
     ) field_synchroniser (
         .clk   (clk_div),
@@ -186,9 +191,9 @@ module whirl_ctrl #(
         .q     (fields_sync)
     );
 
-    assign {pump_step_sync, band_manual_sync, itail, icp_base, ctrl_manual_sync,
-            recal_request_sync, ctrl_standby_sync, ctrl_enable_sync, cold_sync, en_sync,
-            stby_sync} = fields_sync;
+    assign {timeout_recal_sync, pump_step_sync, band_manual_sync, itail, icp_base,
+            ctrl_manual_sync, recal_request_sync, ctrl_standby_sync, ctrl_enable_sync,
+            cold_sync, en_sync, stby_sync} = fields_sync;
 
     // Recalibration: the acknowledge follows the request, and only a rising
     // request starts a search, so a request dropped by a bus reset is not one
@@ -279,7 +284,15 @@ module whirl_ctrl #(
         else if (lock_lost) lock_lost_toggle <= !lock_lost_toggle;
     end
 
-    assign vt_out = lock && (vt_lo_sync || vt_hi_sync);
+    // Flagged whenever the loop is closed outside calibration, in lock or not
+    assign vt_out = lockdet_enable && (vt_lo_sync || vt_hi_sync);
+
+    logic timeout_event;
+
+    always_ff @(posedge clk_div or negedge rst_sync_n) begin
+        if (!rst_sync_n)        timeout_toggle <= 1'b0;
+        else if (timeout_event) timeout_toggle <= !timeout_toggle;
+    end
 
     // ------------------------------------------------------------------
     // Tune-voltage tracking
@@ -353,6 +366,7 @@ module whirl_ctrl #(
         .sleep_request   (sleep_request),
         .cold            (cold_sync),
         .recal           (recal),
+        .timeout_recal   (timeout_recal_sync),
         .standby_flop    (standby_flop),
         .ref_clean       (ref_clean),
         .ref_present     (ref_present),
@@ -374,6 +388,7 @@ module whirl_ctrl #(
         .track_clear     (track_clear),
         .cold_clear      (cold_clear),
         .standby_set     (standby_set),
+        .timeout_event   (timeout_event),
         .gate_en         (gate_en),
         .cp_en           (cp_en),
         .preset          (preset),

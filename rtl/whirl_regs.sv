@@ -22,11 +22,13 @@ module whirl_regs (
     output logic [1:0] ctrl_itail,
     output logic [3:0] band_manual,
     output logic       pump_step,
+    output logic       timeout_recal,
 
     // Status from the clk_div domain
     input  logic       recal_ack,
     input  logic       locked,
     input  logic       lock_lost_toggle,
+    input  logic       timeout_toggle,
     input  logic       ref_lost,
     input  logic       calibrated,
     input  logic       failed,
@@ -50,8 +52,9 @@ module whirl_regs (
     localparam logic [3:0] ADDR_COUNT   = 4'h3;
     localparam logic [3:0] ADDR_VTUNE   = 4'h4;
     localparam logic [3:0] ADDR_PUMP    = 4'h5;
+    localparam logic [3:0] ADDR_TIMEOUT = 4'h6;
 
-    localparam int STATUS_WIDTH = 29;
+    localparam int STATUS_WIDTH = 30;
 
     // ------------------------------------------------------------------
     // Status crossing
@@ -62,7 +65,7 @@ module whirl_regs (
     logic [STATUS_WIDTH-1:0] status_last;
     logic [STATUS_WIDTH-1:0] status;
 
-    assign status_raw = {icp_used, vtune_valid, vtune_code, count_error, band_cal,
+    assign status_raw = {timeout_toggle, icp_used, vtune_valid, vtune_code, count_error, band_cal,
                          standby, output_on, vt_out, failed, calibrated,
                          ref_lost, lock_lost_toggle, locked};
 
@@ -99,8 +102,9 @@ module whirl_regs (
     logic [5:0] status_vtune;
     logic       status_valid;
     logic [1:0] status_icp;
+    logic       status_timeout_toggle;
 
-    assign {status_icp, status_valid, status_vtune, status_count, status_band,
+    assign {status_timeout_toggle, status_icp, status_valid, status_vtune, status_count, status_band,
             status_standby, status_output_on, status_vt_out, status_failed,
             status_calibrated, status_ref_lost, status_lost_toggle,
             status_locked} = status;
@@ -114,6 +118,8 @@ module whirl_regs (
     logic lost_toggle_last;
     logic lock_lost_sticky;
     logic vt_out_sticky;
+    logic timeout_toggle_last;
+    logic timeout_sticky;
     logic recal_wanted;
     logic recal_ack_sync;
     logic primed;
@@ -142,19 +148,25 @@ module whirl_regs (
             ctrl_itail       <= 2'b01;
             band_manual      <= 4'b1000;
             pump_step        <= 1'b1;
+            timeout_recal    <= 1'b0;
             lost_toggle_last    <= 1'b0;
             lock_lost_sticky    <= 1'b0;
             vt_out_sticky       <= 1'b0;
+            timeout_toggle_last <= 1'b0;
+            timeout_sticky      <= 1'b0;
             primed              <= 1'b0;
         end else begin
-            // The toggle's last value is loaded with the first status word
+            // The toggles' last values are loaded with the first status word
             // taken after a bus reset, so a bus reset alone never looks like
             // an event.
             primed <= primed || status_sync == status_last;
-            if (primed)
-                lost_toggle_last <= status_lost_toggle;
-            else
-                lost_toggle_last <= status_sync[1];
+            if (primed) begin
+                lost_toggle_last    <= status_lost_toggle;
+                timeout_toggle_last <= status_timeout_toggle;
+            end else begin
+                lost_toggle_last    <= status_sync[1];
+                timeout_toggle_last <= status_sync[STATUS_WIDTH-1];
+            end
 
             // Sticky flags, cleared by writing 1
             if (primed && status_lost_toggle != lost_toggle_last)
@@ -166,6 +178,11 @@ module whirl_regs (
                 vt_out_sticky <= 1'b1;
             else if (write && paddr == ADDR_STATUS && pwdata[5])
                 vt_out_sticky <= 1'b0;
+
+            if (primed && status_timeout_toggle != timeout_toggle_last)
+                timeout_sticky <= 1'b1;
+            else if (write && paddr == ADDR_TIMEOUT && pwdata[4])
+                timeout_sticky <= 1'b0;
 
             if (write && paddr == ADDR_CTRL) begin
                 ctrl_enable  <= pwdata[0];
@@ -193,6 +210,9 @@ module whirl_regs (
 
             if (write && paddr == ADDR_PUMP)
                 pump_step <= pwdata[0];
+
+            if (write && paddr == ADDR_TIMEOUT)
+                timeout_recal <= pwdata[0];
         end
     end
 
@@ -213,6 +233,7 @@ module whirl_regs (
             ADDR_COUNT:   read_word = status_count;
             ADDR_VTUNE:   read_word = {status_valid, 1'b0, status_vtune};
             ADDR_PUMP:    read_word = {2'b00, status_icp, 3'b000, pump_step};
+            ADDR_TIMEOUT: read_word = {3'b000, timeout_sticky, 3'b000, timeout_recal};
             default:      read_word = '0;
         endcase
     end

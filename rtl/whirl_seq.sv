@@ -12,6 +12,7 @@ module whirl_seq #(
     input  logic sleep_request,
     input  logic cold,
     input  logic recal,
+    input  logic timeout_recal,
     input  logic standby_flop,
 
     // Reference monitor
@@ -40,6 +41,7 @@ module whirl_seq #(
     output logic track_clear,
     output logic cold_clear,
     output logic standby_set,
+    output logic timeout_event,
 
     output logic gate_en,
     output logic cp_en,
@@ -66,6 +68,13 @@ module whirl_seq #(
     localparam int GEAR_WIDTH       = $clog2(GEAR_CYCLES + 1);
     localparam int TIMER_WIDTH      = $clog2(START_CYCLES + 1);
 
+    // Acquisition time-out. The slowest acquisition that ends in lock in
+    // the logic bench takes 115 reference cycles (a 9 ns phase step in lock,
+    // on the model at tt), about 150 with the bandwidth of ss. The count
+    // leaves 3.4 times that, and 3.1 times with clk_div 10 % fast.
+    localparam int ACQUIRE_CYCLES   = 512;
+    localparam int ACQUIRE_WIDTH    = $clog2(ACQUIRE_CYCLES + 1);
+
     typedef enum logic [3:0] {
         START,
         CAL,
@@ -81,13 +90,14 @@ module whirl_seq #(
         FAIL
     } state_t;
 
-    state_t                 state;
-    logic [TIMER_WIDTH-1:0] timer;
-    logic                   loop_closed;
-    logic                   hold_needed;
-    logic                   toggled;
-    logic                   recal_pending;
-    logic [GEAR_WIDTH-1:0]  gear_count;
+    state_t                   state;
+    logic [TIMER_WIDTH-1:0]   timer;
+    logic                     loop_closed;
+    logic                     hold_needed;
+    logic                     toggled;
+    logic                     recal_pending;
+    logic [GEAR_WIDTH-1:0]    gear_count;
+    logic [ACQUIRE_WIDTH-1:0] acquire_count;
 
     // ------------------------------------------------------------------
     // Requests seen by every running state
@@ -95,9 +105,11 @@ module whirl_seq #(
 
     logic request;
     logic recal_now;
+    logic acquire_expired;
 
-    assign request   = sleep_request || cold;
-    assign recal_now = recal || recal_pending;
+    assign request         = sleep_request || cold;
+    assign recal_now       = recal || recal_pending;
+    assign acquire_expired = acquire_count == ACQUIRE_WIDTH'(ACQUIRE_CYCLES);
 
     // ------------------------------------------------------------------
     // State machine
@@ -167,6 +179,9 @@ module whirl_seq #(
                     end else if (ref_lost) begin
                         loop_closed <= 1'b0;
                         state       <= NOREF;
+                    end else if (state == ACQUIRE && acquire_expired && timeout_recal) begin
+                        timer <= '0;
+                        state <= START;
                     end else if (state == ACQUIRE && lock_in) begin
                         state <= LOCKED;
                     end else if (state == LOCKED && !lock_in) begin
@@ -288,13 +303,15 @@ module whirl_seq #(
     // and gear starts with div_sync as before.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gate_en    <= 1'b0;
-            cp_en      <= 1'b0;
-            preset     <= 1'b1;
-            gear       <= 1'b0;
-            div_sync   <= 1'b0;
-            lock       <= 1'b0;
-            gear_count <= '0;
+            gate_en       <= 1'b0;
+            cp_en         <= 1'b0;
+            preset        <= 1'b1;
+            gear          <= 1'b0;
+            div_sync      <= 1'b0;
+            lock          <= 1'b0;
+            gear_count    <= '0;
+            acquire_count <= '0;
+            timeout_event <= 1'b0;
         end else begin
             gate_en  <= state == LOCKED && lock_in && !request;
             cp_en    <= closed_now && !realign_now && !div_sync;
@@ -307,6 +324,13 @@ module whirl_seq #(
             else if (gear_count != '0)
                 gear_count <= gear_count - 1'b1;
             gear <= closed_now && (realign_now || gear_count > GEAR_WIDTH'(1));
+
+            // Each stay in ACQUIRE is counted from its start
+            if (state != ACQUIRE)
+                acquire_count <= '0;
+            else if (!acquire_expired)
+                acquire_count <= acquire_count + 1'b1;
+            timeout_event <= state == ACQUIRE && acquire_count == ACQUIRE_WIDTH'(ACQUIRE_CYCLES - 1);
         end
     end
 

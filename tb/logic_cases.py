@@ -1268,7 +1268,8 @@ async def ramp(dut, name, start_c, end_c, figure):
     if not bench.locked():
         falls = [t for t, v in bench.changes["lock"] if v == "0"]
         waited = (now_s() - falls[-1]) / cycles_s(1)
-        await bench.wait(max(0, math.ceil(limit + 60 - waited)))
+        if waited < limit + 60:
+            await bench.wait(math.ceil(limit + 60 - waited))
         flags = await bench.apb(TIMEOUT)
         verdict.check(flags & 0x10, f"TIMEOUT {flags:#04x} lacks the time-out "
                                     f"{limit + 60} cycles after lock was lost")

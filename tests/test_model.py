@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from whirl.loop import phase_step
-from whirl.model import (ModelError, Params, Pll, Segment, filter_update, preset_ohm_for,
+from whirl.model import (ModelError, Params, Pll, Segment, calibrated_band, filter_update,
+                         held_span_c, held_spans, lock_vtune, preset_ohm_for,
                          preset_settle_s, worst_bandwidth, worst_peaking)
 
 R1, C1, C2 = 19e3, 40e-12, 1.33e-12
@@ -497,3 +498,44 @@ def test_bad_codes_fail():
     pll.vt_code = 64
     with pytest.raises(ModelError):
         pll.next_edge()
+
+
+# ---- Temperature held after a calibration -------------------------------
+
+def drifting_params(drift_ppm_per_c=-200.0):
+    """Even bands of 100 MHz/V, 30 MHz apart, with band 7 reaching 2.4 GHz
+    at 0.75 V at -40 C."""
+    centre = 2.4e9 / (1 + drift_ppm_per_c * 1e-6 * (-40.0 - 25.0)) + 10e6
+    vtunes = (0.4, 0.85, 1.3)
+    rows = tuple(tuple(centre - (band - 7) * 30e6 + 100e6 * (v - 0.85) for v in vtunes)
+                 for band in range(16))
+    return Params(band_vtunes_v=vtunes, band_hz=rows, drift_ppm_per_c=drift_ppm_per_c)
+
+
+def test_held_span_known_answer():
+    # vtune climbs from 0.75 to 1.1 V: 35 MHz, at about 0.48 MHz/K 73.7 K
+    params = drifting_params()
+    assert calibrated_band(params, -40.0) == 7
+    assert lock_vtune(params, 7, -40.0) == pytest.approx(0.75, abs=1e-6)
+    assert held_span_c(params, -40.0, 125.0) == pytest.approx(73.74, abs=0.1)
+    assert held_spans(params)["held_span_cold_cal_c"] == pytest.approx(73.74, abs=0.1)
+
+
+def test_held_span_follows_the_drift():
+    # Half the drift holds about twice the span, and a drift of the other
+    # sign takes vtune down to the low edge, 15 MHz away
+    half = held_span_c(drifting_params(-100.0), -40.0, 125.0)
+    assert half == pytest.approx(2 * 73.74, rel=0.03)
+    rising = held_span_c(drifting_params(+200.0), -40.0, 125.0)
+    assert rising == pytest.approx(31.2, abs=1.0)
+    assert held_span_c(drifting_params(-1.0), -40.0, 125.0) == pytest.approx(165.0)
+
+
+def test_held_span_faults():
+    with pytest.raises(ModelError):
+        held_span_c(drifting_params(0.0), -40.0, 125.0)
+    with pytest.raises(ModelError):
+        drifting_params(math.nan)
+    # A target the calibrated band cannot reach holds nothing
+    params = dataclasses.replace(drifting_params(), n=30)
+    assert held_span_c(params, -40.0, 125.0) == 0.0

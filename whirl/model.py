@@ -284,6 +284,79 @@ def window_points(params, icp_code):
 
 
 # ----------------------------------------------------------------------
+# Temperature held after a calibration
+# ----------------------------------------------------------------------
+# The search picks the band nearest the target with vtune on the middle
+# tap, and the vtune check steps it toward the centre at most twice. The
+# lock vtune then moves with temperature through the drift at a held vtune,
+# and the span held runs from the calibration to where it leaves the window.
+
+WINDOW_V      = (0.6, 1.1)
+RANGE_C       = (-40.0, 125.0)
+CHECK_STEPS   = 2
+
+
+def lock_vtune(params, band, temperature_c):
+    """vtune at which band reaches the target at temperature_c, or -inf / +inf
+    when the target lies below or above the band's tuning range."""
+    target = params.n * params.fref_hz
+    low, high = params.band_vtunes_v[0], params.band_vtunes_v[-1]
+    if params.frequency(band, low, temperature_c) > target:
+        return -math.inf
+    if params.frequency(band, high, temperature_c) < target:
+        return math.inf
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if params.frequency(band, middle, temperature_c) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def calibrated_band(params, temperature_c):
+    """Band that the search and the vtune check settle on at temperature_c."""
+    target = params.n * params.fref_hz
+    preset = params.tap_v(PRESET_CODE)
+    band = min(range(BANDS),
+               key=lambda code: abs(params.frequency(code, preset, temperature_c) - target))
+    for _ in range(CHECK_STEPS):
+        vtune = lock_vtune(params, band, temperature_c)
+        if vtune > WINDOW_V[1] and band > 0:
+            band -= 1
+        elif vtune < WINDOW_V[0] and band < BANDS - 1:
+            band += 1
+        else:
+            break
+    return band
+
+
+def held_span_c(params, calibration_c, toward_c):
+    """Kelvin held from a calibration at calibration_c toward toward_c, with
+    vtune inside the window: 0 if the calibration leaves it outside."""
+    if not params.drift_ppm_per_c:
+        raise ModelError("the drift at a held vtune is zero, so the span is unbounded")
+    band = calibrated_band(params, calibration_c)
+    if not WINDOW_V[0] <= lock_vtune(params, band, calibration_c) <= WINDOW_V[1]:
+        return 0.0
+    target = params.n * params.fref_hz
+    drift = params.drift_ppm_per_c * 1e-6
+    edges = [params.table_temp_c + (target / params.frequency(band, vtune) - 1) / drift
+             for vtune in WINDOW_V]
+    direction = 1.0 if toward_c > calibration_c else -1.0
+    ahead = [edge for edge in edges if (edge - calibration_c) * direction >= 0]
+    reach = min([abs(edge - calibration_c) for edge in ahead], default=math.inf)
+    return min(reach, abs(toward_c - calibration_c))
+
+
+def held_spans(params):
+    """Span held after a calibration at the cold end and at the hot end."""
+    cold, hot = RANGE_C
+    return {"held_span_cold_cal_c": held_span_c(params, cold, hot),
+            "held_span_hot_cal_c": held_span_c(params, hot, cold)}
+
+
+# ----------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------
 # State (v1, v2, v3): v1 on C1 behind R1, v2 = vtune on C2, and v3 on the

@@ -33,6 +33,14 @@ The cases printed the following lines on the RTL of 492fa50.
 
 The sequencer waited in ACQUIRE without end, and vt_out, gated by lock, stayed low with vtune at a rail. The held span is short because the search centres vtune only within half a band step of the middle tap. After the hot calibration the lock point was 0.74 V, so the window's low edge was reached 22 K down.
 
+### 2.2 Fix
+
+whirl_seq counts each stay in ACQUIRE and, after ACQUIRE_CYCLES (512) clk_div cycles without lock, raises a one-cycle event that toggles a flag into the register block. The count comes from the slowest acquisition that ended in lock in the logic bench on the RTL of 492fa50, 115 reference cycles (wide_errors, a 9 ns phase step in lock, printed as acquisition_longest_cycles). Scaled to the bandwidth at ss (2.06 against 3.38 MHz at tt) it is about 150, so 512 leaves 3.4 times that, and 3.1 times with clk_div 10 % fast while unlocked. Every other acquisition took 68 cycles, the lock detector's 64 quiet cycles and its synchroniser. CTRL and STATUS have no free bit, so the control bit and the flag are in a new register TIMEOUT at 0x6, with recalibrate (bit 0, reset 0) and expired (bit 4, sticky, cleared by writing 1). With recalibrate set, an expired count sends the sequencer to START, also when the bit is written after the count has run out. vt_out is now raised by vt_lo or vt_hi whenever the loop is closed in ACQUIRE or LOCKED.
+
+The span itself is not changed by the controller. The model bench prints it at each corner from the fitted band table and the drift it measures at a held vtune (held_spans in whirl/model.py): the band that the search and check settle on at -40 C and at 125 C, and the temperature at which that band's lock vtune reaches 0.6 or 1.1 V. On Params.nominal() the calculation gives 49.5 K and 24.5 K, against 49 K and 22 K sampled by the ramp cases, which see vtune with the pump's ripple and the lag of the loop behind the 1 K steps.
+
+With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g1 --case temperature_ramp_up --case temperature_ramp_down --case acquisition_timeout --case wide_errors --case ref_loss_realign_return --case icp_step_ramp` passed all six cases in 40.5 s of user CPU, with the two ramp cases reporting the listed miss of 49 K and 22 K.
+
 ## 3 Recalibration across a bus reset (G2)
 
 ### 3.1 Seen
