@@ -37,7 +37,8 @@ module whirl_ctrl #(
     output logic       vco_en,
     output logic       div_sync,
     output logic       gate_en,
-    output logic       lock
+    output logic       lock,
+    output logic       tail_fast
 );
 
     // ------------------------------------------------------------------
@@ -139,6 +140,16 @@ module whirl_ctrl #(
     end
 
     assign vco_en = !standby_flop;
+
+    // The tail source's filter resistor is shorted from reset, or en low,
+    // until the amplitude wait ends, so the tail reaches its current within
+    // the wait. It is set with the cold-start flop.
+    logic amplitude_done;
+
+    always_ff @(posedge clk_div or negedge cold_set_n) begin
+        if (!cold_set_n)         tail_fast <= 1'b1;
+        else if (amplitude_done) tail_fast <= 1'b0;
+    end
 
     // ------------------------------------------------------------------
     // Inputs into clk_div
@@ -388,6 +399,7 @@ module whirl_ctrl #(
         .track_clear     (track_clear),
         .cold_clear      (cold_clear),
         .standby_set     (standby_set),
+        .amplitude_done  (amplitude_done),
         .timeout_event   (timeout_event),
         .gate_en         (gate_en),
         .cp_en           (cp_en),

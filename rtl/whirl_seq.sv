@@ -41,6 +41,7 @@ module whirl_seq #(
     output logic track_clear,
     output logic cold_clear,
     output logic standby_set,
+    output logic amplitude_done,
     output logic timeout_event,
 
     output logic gate_en,
@@ -283,6 +284,7 @@ module whirl_seq #(
     assign mode_track     = state == LOCKED;
     assign mode_hold      = state == ENTRY && hold_needed && timer != '0;
     assign standby_set    = state == STOP;
+    assign amplitude_done = state == START && timer >= TIMER_WIDTH'(AMPLITUDE_CYCLES);
     assign refmon_restart = state == EXIT_WAIT && timer == TIMER_WIDTH'(EXIT_CYCLES - 1);
 
     // ------------------------------------------------------------------

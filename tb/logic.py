@@ -20,6 +20,7 @@ CASES = (
     "reset_values",
     "cold_start",
     "cold_start_preset",
+    "tail_fast_start",
     "cal_fail_above_band0",
     "cal_fail_below_band15",
     "fail_standby_pin",

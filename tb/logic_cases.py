@@ -28,10 +28,10 @@ START, CAL, REALIGN, ACQUIRE, LOCKED, NOREF, ENTRY, CLOSE, STOP, STANDBY, EXIT_W
 RESET_VALUES = {
     "gate_en": 0, "cp_en": 0, "preset": 1, "vt_code": 32, "band": 0b1000,
     "vco_en": 1, "icp": 0b01, "itail": 0b01, "gear": 0, "div_sync": 0,
-    "lock": 0, "prdata": 0, "pready": 1,
+    "lock": 0, "prdata": 0, "pready": 1, "tail_fast": 1,
 }
 OUTPUTS = ("band", "itail", "icp", "vt_code", "gear", "cp_en", "preset", "vco_en",
-           "div_sync", "gate_en", "lock", "prdata", "pready")
+           "div_sync", "gate_en", "lock", "prdata", "pready", "tail_fast")
 
 CTRL, BAND, STATUS, COUNT, VTUNE, PUMP, TIMEOUT = range(7)
 TAP_V = 0.0143
@@ -487,6 +487,59 @@ async def cold_start(dut):
         verdict.check(vtune == 0x80 | bench.committed(), f"VTUNE reads {vtune:#x}")
         verdict.check(abs(tap_v(bench.committed()) - pll.vtune) < 0.03,
                       f"held tap {tap_v(bench.committed()):.3f} V far from vtune {pll.vtune:.3f} V")
+    verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
+    await bench.stop()
+    verdict.close(bench)
+
+
+@logic_case
+async def tail_fast_start(dut):
+    verdict = Verdict("tail_fast_start")
+    bench = Bench(dut, Pll(Params.nominal(), seed=1))
+    await bench.start()
+    amplitude = parameter(dut, "sequencer.AMPLITUDE_CYCLES")
+    sample = bench.reset_sample["tail_fast"]
+    verdict.check(sample.is_resolvable and int(sample) == 1, f"tail_fast is {sample} in reset")
+
+    # High until the amplitude wait ends, then low
+    fell = await bench.wait_for(lambda: bench.value("tail_fast") == 0, amplitude + 20, 1)
+    verdict.check(fell, f"tail_fast still high {amplitude + 20} cycles after reset")
+    if fell:
+        fall_at = [t for t, v in bench.changes["tail_fast"] if v == "0"][0]
+        after = (fall_at - bench.released_at) / cycles_s(1)
+        verdict.check(amplitude <= after <= amplitude + 8,
+                      f"tail_fast fell {after:.1f} cycles after reset, amplitude wait {amplitude}")
+        verdict.note(f"tail_fast fell {after:.1f} cycles after reset")
+    verdict.check(await bench.lock() and await bench.tracked(), "no tracked lock")
+
+    # Low through standby and a loss of reference
+    since = now_s()
+    dut.stby.value = 1
+    await bench.wait(100)
+    verdict.check(bench.value("vco_en") == 0, "VCO not stopped by stby")
+    dut.stby.value = 0
+    verdict.check(await bench.lock(RETURN_CYCLES), "no relock after standby")
+    bench.pll.reference_on = False
+    await bench.wait(100)
+    verdict.check(int(dut.ref_lost.value) == 1, "loss of reference not declared")
+    bench.pll.reference_on = True
+    verdict.check(await bench.lock(RETURN_CYCLES), "no relock after the reference returned")
+    verdict.check(not bench.rose("tail_fast", since), "tail_fast rose in standby or loss of reference")
+
+    # High at once while en is low, low again after the amplitude wait
+    dut.en.value = 0
+    await Timer(1, "ns")
+    verdict.check(bench.value("tail_fast") == 1, "tail_fast not high 1 ns after en fell")
+    await bench.wait(100)
+    verdict.check(bench.value("vco_en") == 0 and bench.value("tail_fast") == 1,
+                  "VCO running or tail_fast low while en is low")
+    rose_at = now_s()
+    dut.en.value = 1
+    fell = await bench.wait_for(lambda: bench.value("tail_fast") == 0, amplitude + 40, 1)
+    verdict.check(fell, f"tail_fast still high {amplitude + 40} cycles after en rose")
+    verdict.check(bench.values_between("tail_fast", rose_at, rose_at + cycles_s(amplitude))[-1] == "1",
+                  f"tail_fast fell within {amplitude} cycles of en rising")
+    verdict.check(await bench.lock(), "no lock after en rose")
     verdict.check(gate_only_in_lock(bench), "gate_en high without lock")
     await bench.stop()
     verdict.close(bench)

@@ -5,7 +5,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 30;
+    localparam int OUTPUT_BITS = 31;
 
     logic       clk_div = 1'b0;
     logic       ref_clock = 1'b0;
@@ -26,6 +26,7 @@ module reset_test;
     wire        div_sync;
     wire        gate_en;
     wire        lock;
+    wire        tail_fast;
 
     // Clocks run through reset, slightly apart as in the loop
     always #5.2  clk_div   = !clk_div;
@@ -33,40 +34,41 @@ module reset_test;
     always #10.0 pclk      = !pclk;
 
     whirl_ctrl dut (
-        .clk_div  (clk_div),
-        .\ref     (ref_clock),
-        .rst_n    (rst_n),
-        .en       (1'b1),
-        .stby     (1'b0),
-        .wide     (1'b0),
-        .vt_lo    (1'b0),
-        .vt_hi    (1'b0),
-        .vt_above (1'b0),
-        .pclk     (pclk),
-        .presetn  (presetn),
-        .psel     (1'b0),
-        .penable  (1'b0),
-        .pwrite   (1'b0),
-        .paddr    (4'h0),
-        .pwdata   (8'h00),
-        .prdata   (prdata),
-        .pready   (pready),
-        .band     (band),
-        .itail    (itail),
-        .icp      (icp),
-        .vt_code  (vt_code),
-        .gear     (gear),
-        .cp_en    (cp_en),
-        .preset   (preset),
-        .vco_en   (vco_en),
-        .div_sync (div_sync),
-        .gate_en  (gate_en),
-        .lock     (lock)
+        .clk_div   (clk_div),
+        .\ref      (ref_clock),
+        .rst_n     (rst_n),
+        .en        (1'b1),
+        .stby      (1'b0),
+        .wide      (1'b0),
+        .vt_lo     (1'b0),
+        .vt_hi     (1'b0),
+        .vt_above  (1'b0),
+        .pclk      (pclk),
+        .presetn   (presetn),
+        .psel      (1'b0),
+        .penable   (1'b0),
+        .pwrite    (1'b0),
+        .paddr     (4'h0),
+        .pwdata    (8'h00),
+        .prdata    (prdata),
+        .pready    (pready),
+        .band      (band),
+        .itail     (itail),
+        .icp       (icp),
+        .vt_code   (vt_code),
+        .gear      (gear),
+        .cp_en     (cp_en),
+        .preset    (preset),
+        .vco_en    (vco_en),
+        .div_sync  (div_sync),
+        .gate_en   (gate_en),
+        .lock      (lock),
+        .tail_fast (tail_fast)
     );
 
     wire [OUTPUT_BITS-1:0] outputs = {prdata, pready, band, itail, icp, vt_code,
                                       gear, cp_en, preset, vco_en, div_sync,
-                                      gate_en, lock};
+                                      gate_en, lock, tail_fast};
 
     // ------------------------------------------------------------------
     // Sampling

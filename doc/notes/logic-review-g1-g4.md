@@ -39,6 +39,16 @@ whirl_seq counts each stay in ACQUIRE and, after ACQUIRE_CYCLES (512) clk_div cy
 
 The span itself is not changed by the controller. The model bench prints it at each corner from the fitted band table and the drift it measures at a held vtune (held_spans in whirl/model.py): the band that the search and check settle on at -40 C and at 125 C, and the temperature at which that band's lock vtune reaches 0.6 or 1.1 V. On Params.nominal() the calculation gives 49.5 K and 24.5 K, against 49 K and 22 K sampled by the ramp cases, which see vtune with the pump's ripple and the lag of the loop behind the 1 K steps.
 
+The model bench measures a drift of about half the plan's -240 ppm/°C, which Params.nominal() still carries. Its spans are listed in the following table. The tt column comes from `python3 benches/model.py --corner tt --dir /work/runs/ctrl/model_tt` (596.8 s of user CPU, 9.95 core-minutes), and the ss and ff columns from the same calculation on the parameters that the CI run of f55a8da fitted, since the model bench was not run there on this tree.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Drift at a held vtune (ppm/°C) | -128.8 | -126.2 | -138.3 |
+| Held after a calibration at -40 °C (K) | 106.0 | 98.4 | 61.6 |
+| Held after a calibration at 125 °C (K) | 106.6 | 76.9 | 87.4 |
+
+The logic bench keeps -240 ppm/°C on purpose, because at that drift the ramps carry the loop out of lock inside the range, so the time-out and the ungated vtune flag are exercised. Its spans are therefore a bound from below, and the figures to state are the model bench's. The range of 165 K is held at no corner.
+
 With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g1 --case temperature_ramp_up --case temperature_ramp_down --case acquisition_timeout --case wide_errors --case ref_loss_realign_return --case icp_step_ramp` passed all six cases in 40.5 s of user CPU, with the two ramp cases reporting the listed miss of 49 K and 22 K.
 
 ## 3 Recalibration across a bus reset (G2)
@@ -90,3 +100,18 @@ With the valid bit still clear, the preset held the middle tap, 82 mV above the 
 When the vtune check passes, or gives up stepping after its two steps, whirl_bandcal enters CHECK_SEED and asks whirl_track for the same approximation that the standby entry uses: 6 bits of 8 cycles on vt_above with the loop closed and out of gear, wide ignored, committed after 8 clean cycles. CAL is left only when that has finished, so the valid bit is set and the committed code is the lock point before the sequencer enters ACQUIRE. A loss of reference during the seed is a loss during CAL and restarts the calibration. The seed adds about 58 cycles to each calibration (lock 10.92 us after reset in cold_start, 10.33 us before), while the settling within 5 ps is unchanged at 9.60 us.
 
 With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g4 --case ref_loss_before_commit --case cold_start --case standby_before_lock --case ref_loss_realign_recheck --case target_5tenths_step --case ref_loss_mid_lock` passed all six cases in 57.0 s of user CPU. The held tap came within 3.9 mV of the lock point at every delay, where it had been 82 mV away.
+
+## 6 Whole bench after the fixes
+
+With the four fixes and the new output tail_fast (logic-design.md, section 3), `python3 tb/logic.py --dir /work/runs/ctrl/final` ran all 46 cases in 260 s of user CPU. It gave 0 failures, 2 listed misses (the two ramp cases, 49 K and 22 K held) and 0 unknown output bits of 31, with acquisition_longest_cycles at 115. The registers that changed are listed in the following table.
+
+| Register | Bits | Change |
+|---|---|---|
+| CTRL (0x0) | 2 | recalibrate crosses as a request and acknowledge, still reads 0 |
+| STATUS (0x2) | 5 | vtune out of window, set in ACQUIRE as well as in LOCKED |
+| TIMEOUT (0x6) | 0 | recalibrate on an acquisition time-out, reset 0 |
+| TIMEOUT (0x6) | 4 | expired, sticky, cleared by writing 1 |
+
+CTRL and STATUS have all eight bits in use, so the control bit and the flag that G1 asks for could not be added there without moving existing bits, and went to TIMEOUT.
+
+The model bench at tt on this tree (/work/runs/ctrl/model_tt) gave cold_start_us 9.47 and relock_us 0.88, as in the CI run of e1039b5, so the seed after the vtune check costs nothing in the settling. Synthesis of rtl/ by yosys (/work/runs/ctrl/synth) gives no latches and 407 flip-flops, 27 more than the RTL of 492fa50.
