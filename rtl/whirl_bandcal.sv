@@ -24,6 +24,7 @@ module whirl_bandcal #(
     output logic       loop_closed,
     output logic       realign,
     output logic       seed,
+    output logic       vt_steady,
     output logic       done,
     output logic       failed,
     output logic [7:0] count_error
@@ -117,6 +118,7 @@ module whirl_bandcal #(
 
     assign low_steady  = low_run == 3'(STEADY_SAMPLES);
     assign high_steady = high_run == 3'(STEADY_SAMPLES);
+    assign vt_steady   = low_steady || high_steady;
 
     // ------------------------------------------------------------------
     // Search and check

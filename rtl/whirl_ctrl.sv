@@ -251,6 +251,7 @@ module whirl_ctrl #(
     logic cal_done;
     logic cal_failed;
     logic cal_seed;
+    logic cal_vt_steady;
     logic hold_done;
 
     whirl_bandcal #(.CHECK_CYCLES(GEAR_CYCLES)) band_calibration (
@@ -268,6 +269,7 @@ module whirl_ctrl #(
         .loop_closed (cal_loop_closed),
         .realign     (cal_realign),
         .seed        (cal_seed),
+        .vt_steady   (cal_vt_steady),
         .done        (cal_done),
         .failed      (cal_failed),
         .count_error (count_error)
@@ -295,8 +297,10 @@ module whirl_ctrl #(
         else if (lock_lost) lock_lost_toggle <= !lock_lost_toggle;
     end
 
-    // Flagged whenever the loop is closed outside calibration, in lock or not
-    assign vt_out = lockdet_enable && (vt_lo_sync || vt_hi_sync);
+    // Flagged whenever the loop is closed outside calibration, in lock or
+    // not. The flags must hold for the check's 4 samples, because the pump's
+    // ripple can trip a window comparator once a cycle during a pull-in.
+    assign vt_out = lockdet_enable && cal_vt_steady;
 
     logic timeout_event;
 

@@ -152,7 +152,7 @@ The fields of STATUS are listed in the following table.
 | 2 | reference lost | loss of reference declared |
 | 3 | calibrated | the band check passed |
 | 4 | calibration failed | an end code left vtune outside the window |
-| 5 | vtune out of window | sticky, set with vt_lo or vt_hi while the loop is closed in ACQUIRE or LOCKED, in lock or not |
+| 5 | vtune out of window | sticky, set with vt_lo or vt_hi steady (4 samples, as in the vtune check) while the loop is closed in ACQUIRE or LOCKED, in lock or not |
 | 6 | output on | gate_en |
 | 7 | standby | the standby flip-flop is set |
 
@@ -215,7 +215,7 @@ The model can only see vco_en rise at an edge, so standby_late_reference stops t
 
 ## 9 Results
 
-The results below come from `python3 tb/logic.py --dir /work/runs/ctrl/final` on whirl.model with Params.nominal(), in 260 s of user CPU. They are listed in the following table.
+The results below come from `python3 tb/logic.py --dir /work/runs/ctrl/final2` on whirl.model with Params.nominal(), in 240.5 s of user CPU. They are listed in the following table.
 
 | Figure | Value |
 |---|---|
@@ -234,6 +234,6 @@ The results below come from `python3 tb/logic.py --dir /work/runs/ctrl/final` on
 
 The seed at the end of the vtune check moved lock 0.59 us later than on the RTL of 492fa50 (10.33 us), and left the settling within 5 ps where it was.
 
-With tests/faults/bandcal_skip_vtune_check.patch applied to a copy of the tree, the fault's own command (`python3 tb/logic.py --strict --case cal_fail_above_band0 --case cal_fail_below_band15`, /work/runs/ctrl/fault_run) fails both cases with "calibration did not fail". The whole bench was not rerun with the patch.
+With tests/faults/bandcal_skip_vtune_check.patch applied to a copy of the tree, the fault's own command (`python3 tb/logic.py --strict --case cal_fail_above_band0 --case cal_fail_below_band15`, /work/runs/ctrl/fault_run2) fails both cases with "calibration did not fail". The whole bench was not rerun with the patch.
 
 Synthesis of rtl/ by yosys (read_slang, synth -flatten, /work/runs/ctrl/synth) gives no latches and 407 flip-flops, against 380 by the same script on the RTL of 492fa50.

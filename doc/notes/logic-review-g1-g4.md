@@ -35,7 +35,7 @@ The sequencer waited in ACQUIRE without end, and vt_out, gated by lock, stayed l
 
 ### 2.2 Fix
 
-whirl_seq counts each stay in ACQUIRE and, after ACQUIRE_CYCLES (512) clk_div cycles without lock, raises a one-cycle event that toggles a flag into the register block. The count comes from the slowest acquisition that ended in lock in the logic bench on the RTL of 492fa50, 115 reference cycles (wide_errors, a 9 ns phase step in lock, printed as acquisition_longest_cycles). Scaled to the bandwidth at ss (2.06 against 3.38 MHz at tt) it is about 150, so 512 leaves 3.4 times that, and 3.1 times with clk_div 10 % fast while unlocked. Every other acquisition took 68 cycles, the lock detector's 64 quiet cycles and its synchroniser. CTRL and STATUS have no free bit, so the control bit and the flag are in a new register TIMEOUT at 0x6, with recalibrate (bit 0, reset 0) and expired (bit 4, sticky, cleared by writing 1). With recalibrate set, an expired count sends the sequencer to START, also when the bit is written after the count has run out. vt_out is now raised by vt_lo or vt_hi whenever the loop is closed in ACQUIRE or LOCKED.
+whirl_seq counts each stay in ACQUIRE and, after ACQUIRE_CYCLES (512) clk_div cycles without lock, raises a one-cycle event that toggles a flag into the register block. The count comes from the slowest acquisition that ended in lock in the logic bench on the RTL of 492fa50, 115 reference cycles (wide_errors, a 9 ns phase step in lock, printed as acquisition_longest_cycles). Scaled to the bandwidth at ss (2.06 against 3.38 MHz at tt) it is about 150, so 512 leaves 3.4 times that, and 3.1 times with clk_div 10 % fast while unlocked. Every other acquisition took 68 cycles, the lock detector's 64 quiet cycles and its synchroniser. CTRL and STATUS have no free bit, so the control bit and the flag are in a new register TIMEOUT at 0x6, with recalibrate (bit 0, reset 0) and expired (bit 4, sticky, cleared by writing 1). With recalibrate set, an expired count sends the sequencer to START, also when the bit is written after the count has run out. vt_out is now raised by vt_lo or vt_hi whenever the loop is closed in ACQUIRE or LOCKED. Since ACQUIRE includes every pull-in, where the pump's ripple can trip a window comparator once a cycle, the flag takes the vtune check's steady flags (set in each of the last 4 samples) rather than the bare synchronised ones. The model samples vtune only at its edges and so cannot show that ripple, and the steady flags were added after the case run given at the end of this section. The whole bench of section 6 ran with them.
 
 The span itself is not changed by the controller. The model bench prints it at each corner from the fitted band table and the drift it measures at a held vtune (held_spans in whirl/model.py): the band that the search and check settle on at -40 C and at 125 C, and the temperature at which that band's lock vtune reaches 0.6 or 1.1 V. On Params.nominal() the calculation gives 49.5 K and 24.5 K, against 49 K and 22 K sampled by the ramp cases, which see vtune with the pump's ripple and the lag of the loop behind the 1 K steps.
 
@@ -103,7 +103,7 @@ With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g4 --case ref_loss_befo
 
 ## 6 Whole bench after the fixes
 
-With the four fixes and the new output tail_fast (logic-design.md, section 3), `python3 tb/logic.py --dir /work/runs/ctrl/final` ran all 46 cases in 260 s of user CPU. It gave 0 failures, 2 listed misses (the two ramp cases, 49 K and 22 K held) and 0 unknown output bits of 31, with acquisition_longest_cycles at 115. The registers that changed are listed in the following table.
+With the four fixes and the new output tail_fast (logic-design.md, section 3), `python3 tb/logic.py --dir /work/runs/ctrl/final2` ran all 46 cases in 240.5 s of user CPU. It gave 0 failures, 2 listed misses (the two ramp cases, 49 K and 22 K held) and 0 unknown output bits of 31, with acquisition_longest_cycles at 115. The registers that changed are listed in the following table.
 
 | Register | Bits | Change |
 |---|---|---|
@@ -114,4 +114,4 @@ With the four fixes and the new output tail_fast (logic-design.md, section 3), `
 
 CTRL and STATUS have all eight bits in use, so the control bit and the flag that G1 asks for could not be added there without moving existing bits, and went to TIMEOUT.
 
-The model bench at tt on this tree (/work/runs/ctrl/model_tt) gave cold_start_us 9.47 and relock_us 0.88, as in the CI run of e1039b5, so the seed after the vtune check costs nothing in the settling. Synthesis of rtl/ by yosys (/work/runs/ctrl/synth) gives no latches and 407 flip-flops, 27 more than the RTL of 492fa50.
+The model bench at tt on the tree of 774c5df (/work/runs/ctrl/model_tt, before the steady flags, which feed only a status bit) gave cold_start_us 9.47 and relock_us 0.88, as in the CI run of e1039b5, so the seed after the vtune check costs nothing in the settling. Synthesis of rtl/ by yosys (/work/runs/ctrl/synth) gives no latches and 407 flip-flops, 27 more than the RTL of 492fa50.
