@@ -31,7 +31,7 @@ The cases printed the following lines on the RTL of 492fa50.
     case temperature_ramp_down MISS logic_temperature_span: vtune left the window at 102 C (vtune 0.597 V), 22 K held after a calibration at 125 C
     case acquisition_timeout FAIL the controller has no acquisition time-out; TIMEOUT 0x00 lacks the time-out 2060 cycles after lock was lost; no recalibration after TIMEOUT.recalibrate was set
 
-The sequencer waited in ACQUIRE without end, and vt_out, gated by lock, stayed low with vtune at a rail. The held span is short because the search centres vtune only within half a band step of the middle tap. After the hot calibration the lock point was 0.74 V, so the window's low edge was reached 22 K down.
+The sequencer waited in ACQUIRE without end, and vt_out, gated by lock, stayed low with vtune at a rail. The held span is short because the search centres vtune only within half a band step of the middle tap. After the hot calibration the lock point was 0.75 V, so the window's low edge was reached 22 K down.
 
 ### 2.2 Fix
 
