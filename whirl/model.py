@@ -38,7 +38,7 @@ class Params:
     band_vtunes_v:        tuple = ()
     band_hz:              tuple = ()
     table_temp_c:         float = 25.0
-    drift_ppm_per_c:      float = -240.0
+    drift_ppm_per_c:      float = -128.8   # model bench at tt, vtune held at 0.85 V
     vco_start_s:          float = 7.2e-9
 
     # PFD and pump
@@ -198,8 +198,9 @@ class Params:
     def nominal(cls):
         """Typed-in figures of the block benches at tt (schematic): the band table
         of the vco bench, the rest from the model bench's fit of the four-times
-        pump (/work/runs/preset/model_tt), and preset_ohm from the low-Vt preset
-        switch (/work/runs/switch/model_tt)."""
+        pump (/work/runs/preset/model_tt), preset_ohm from the low-Vt preset
+        switch (/work/runs/switch/model_tt), and the drift at a held vtune from
+        /work/runs/ctrl/model_tt."""
         return cls(band_vtunes_v=NOMINAL_VTUNES, band_hz=NOMINAL_BANDS)
 
 

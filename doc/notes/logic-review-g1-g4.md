@@ -39,7 +39,7 @@ whirl_seq counts each stay in ACQUIRE and, after ACQUIRE_CYCLES (512) clk_div cy
 
 The span itself is not changed by the controller. The model bench prints it at each corner from the fitted band table and the drift it measures at a held vtune (held_spans in whirl/model.py): the band that the search and check settle on at -40 C and at 125 C, and the temperature at which that band's lock vtune reaches 0.6 or 1.1 V. On Params.nominal() the calculation gives 49.5 K and 24.5 K, against 49 K and 22 K sampled by the ramp cases, which see vtune with the pump's ripple and the lag of the loop behind the 1 K steps.
 
-The model bench measures a drift of about half the plan's -240 ppm/°C, which Params.nominal() still carries. Its spans are listed in the following table. The tt column comes from `python3 benches/model.py --corner tt --dir /work/runs/ctrl/model_tt` (596.8 s of user CPU, 9.95 core-minutes), and the ss and ff columns from the same calculation on the parameters that the CI run of f55a8da fitted, since the model bench was not run there on this tree.
+The model bench measures a drift of about half the plan's -240 ppm/°C. Its spans are listed in the following table. The tt column comes from `python3 benches/model.py --corner tt --dir /work/runs/ctrl/model_tt` (596.8 s of user CPU, 9.95 core-minutes), and the ss and ff columns from the same calculation on the parameters that the CI run of f55a8da fitted, since the model bench was not run there on this tree.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -47,7 +47,7 @@ The model bench measures a drift of about half the plan's -240 ppm/°C, which Pa
 | Held after a calibration at -40 °C (K) | 106.0 | 98.4 | 61.6 |
 | Held after a calibration at 125 °C (K) | 106.6 | 76.9 | 87.4 |
 
-The logic bench keeps -240 ppm/°C on purpose, because at that drift the ramps carry the loop out of lock inside the range, so the time-out and the ungated vtune flag are exercised. Its spans are therefore a bound from below, and the figures to state are the model bench's. The range of 165 K is held at no corner.
+Params.nominal() first kept the plan's -240 ppm/°C, and the spans of 49 K and 22 K above come from it. It now carries the drift measured at tt, -128.8 ppm/°C. The ramps still carry the loop out of the window inside the range, so the time-out and the ungated vtune flag are still exercised. With the measured drift, `python3 tb/logic.py --dir /work/runs/s4/logic_drift` (219.7 s of user CPU) passed every case and reported the listed miss as 36 K held after a calibration at -40 °C (vtune left the window at -3 °C) and 56 K after one at 125 °C (at 68 °C). These differ from the model bench's 106 K at tt because the logic bench's band table is the three-point table of the vco bench and the model bench's the eleven-point table of its own fit, so the calibrations at each end settle on other bands and lock points. The span held depends on where the calibrated band puts the lock point, which the search leaves anywhere within half a band step (about 16 MHz, 0.19 V at tt) of the middle tap. A lock point 0.06 V inside the window edge ahead holds only about 16 K at 0.31 MHz/K, so the span is a property of the part's calibration and not a single figure, and the range of 165 K is held at no corner.
 
 With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g1 --case temperature_ramp_up --case temperature_ramp_down --case acquisition_timeout --case wide_errors --case ref_loss_realign_return --case icp_step_ramp` passed all six cases in 40.5 s of user CPU, with the two ramp cases reporting the listed miss of 49 K and 22 K.
 
