@@ -23,7 +23,7 @@ measurements and loop equations are Python.
                    │                 │                  └──────────────────┘ ▲ vt_code[5:0]
                    │    /12 ◄── /2 TSPC ◄── clkp buffer ◄── outp   outn ──► clkn buffer ──► gate ──► outbuf ──► clk_out
                    │     │ clk_div (100 MHz)
-                   └─► controller (rtl/whirl_ctrl) ─► band, itail, icp, vt_code, gear, cp_en, preset, vco_en, div_sync, gate_en, lock
+                   └─► controller (rtl/whirl_ctrl) ─► band, itail, icp, vt_code, gear, cp_en, preset, vco_en, tail_fast, div_sync, gate_en, lock
  bias (beta multiplier, vdd/R pump reference, vg, vpre, vbvar) ─► tail, pump, core, varactors
 ```
 
@@ -192,7 +192,49 @@ The design review and the bench that covers each finding are in
 doc/design_review.rst, and each design failure met so far has a note in
 doc/notes.
 
-## 3 Use
+## 3 Registers
+
+The controller's APB3 registers are 8 bits wide at byte addresses. They are
+listed in the following table.
+
+| Address | Name | Access | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | read and write | 0x51 |
+| 0x1 | BAND | bits 3:0 read and write, bits 7:4 read only | 0x08 |
+| 0x2 | STATUS | read only, bits 1 and 5 cleared by writing 1 | 0x00 |
+| 0x3 | COUNT | read only | 0x00 |
+| 0x4 | VTUNE | read only | 0x00 |
+| 0x5 | PUMP | bit 0 read and write, bits 5:4 read only | 0x01 |
+| 0x6 | TIMEOUT | bit 0 read and write, bit 4 read only, cleared by writing 1 | 0x00 |
+
+The fields of CTRL, STATUS and TIMEOUT are listed in the following table.
+
+| Register | Bits | Field | Function |
+|---|---|---|---|
+| CTRL | 0 | enable | with the en pin, runs the controller |
+| CTRL | 1 | standby | standby request, with the stby pin |
+| CTRL | 2 | recalibrate | writing 1 starts a new search, reads 0; a bus reset alone never restarts the loop |
+| CTRL | 3 | manual | use BAND.manual instead of the search |
+| CTRL | 5:4 | icp | pump current trim |
+| CTRL | 7:6 | itail | tail current trim |
+| STATUS | 0 | locked | lock output |
+| STATUS | 1 | lock lost | sticky, set by each loss of lock |
+| STATUS | 2 | reference lost | loss of reference declared |
+| STATUS | 3 | calibrated | the band check passed |
+| STATUS | 4 | calibration failed | an end code left vtune outside the window; held through standby until a recalibration or a cold start |
+| STATUS | 5 | vtune out of window | sticky, vt_lo or vt_hi steady while the loop is closed, in lock or not |
+| STATUS | 6 | output on | gate_en |
+| STATUS | 7 | standby | the standby flip-flop is set |
+| TIMEOUT | 0 | recalibrate | an acquisition that times out starts a new search |
+| TIMEOUT | 4 | expired | sticky, set when an acquisition has not locked within 512 clk_div cycles |
+
+BAND holds the manual code in bits 3:0 and reads back the band in use in
+bits 7:4. VTUNE reads the committed tap code in bits 5:0 and its valid bit
+in bit 7. PUMP bit 0 enables the pump current step at the top of the vtune
+window, and bits 5:4 read back the code in use. The controller's design
+note (doc/notes/logic-design.md) gives the crossings and the sequencer.
+
+## 4 Use
 
 Two commands serve a fresh machine that has ngspice, Icarus Verilog, the
 sky130A PDK under PDK_ROOT and Python 3 with the packages of
@@ -215,7 +257,7 @@ CORNER=ss` runs the whole loop on transistors (40 to 80 minutes a corner),
 and `make behavioural` runs the behavioural loop against the linear loop
 equations.
 
-## 4 Sign-off
+## 5 Sign-off
 
 The project needs the `signoff` tool, which judges what the project has
 built against the specification's limits. `signoff run signoff/whirl.toml`
