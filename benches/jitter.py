@@ -47,9 +47,18 @@ NOISE_FREQUENCIES = (1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 THERMAL_AT = 1e8
 FLICKER_SLOPE = (1e3, 1e5)
 REFERENCE_FLOOR = -150.0     # dBc/Hz, an assumption about the source
-OFFSET = 3e6
 BAND = (10e3, 40e6)
 STAGES = 20                  # gate stages on both PFD input paths
+HAND_FILTER = {"r1": 4.75e3, "c1": 160e-12, "c2": 1.33e-12}   # whirl_lpf at tt
+LINE_STEP = 5e-3             # V, each bias line's step
+LINE_STEPS_PER_CYCLE = 50
+LINE_FIRST_STEP = 40e-9
+LINE_SEGMENT = 40e-9         # each step's share of the run
+LINE_SETTLE = 25e-9          # from a step to its read window
+LINE_EDGE = 0.1e-9
+LINE_NOISE = (1e3, 1e9)      # Hz, range of the network's .noise
+LINE_POINTS = 5              # a decade
+OFFSETS = {"100khz": 100e3, "1mhz": 1e6, "3mhz": 3e6}
 
 
 class BenchError(RuntimeError):
@@ -295,11 +304,340 @@ def tank_conductance(header, netlist, vdd, band, vtune, frequency, workdir):
 
 
 # ----------------------------------------------------------------------
+# Tail source network and bias lines
+# ----------------------------------------------------------------------
+# The mirror's copies above hold its gate with a source, so the noise of
+# the diode, the gate filter and whirl_bias is taken here from .noise of
+# the whole VCO deck with the mirror node held and its current sensed. The
+# bias lines (varactor channels, varactor gates, core gate) are read at
+# their device nodes in the same deck, weighted by each node's measured
+# frequency sensitivity.
+
+def cell_devices(cells, cell):
+    """(instance, model, pins) of every subcircuit call in a cell, in lower case."""
+    if cell not in cells:
+        raise BenchError(f"{cell} is not in the netlist")
+    found = []
+    for words in cells[cell][1]:
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [word.lower() for word in words if "=" not in word]
+        found.append((plain[0], plain[-1], plain[1:-1]))
+    return found
+
+
+def child_path(cells, child):
+    """Instance path of the one call of child inside whirl_vco."""
+    calls = [inst for inst, model, _ in cell_devices(cells, "whirl_vco") if model == child.lower()]
+    if len(calls) != 1:
+        raise BenchError(f"whirl_vco holds {len(calls)} calls of {child}, expected one")
+    return f"xvco.{calls[0]}"
+
+
+def is_transistor(model):
+    return bool(vco.THIN_OXIDE.match(model))
+
+
+def is_resistor(model):
+    return model.startswith("sky130_fd_pr__res_")
+
+
+def mirror_node(cells):
+    """The tail mirror's output node: the source of the switch that vco_en drives."""
+    ports = [port.lower() for port in cells.get("whirl_vco_tail", ([], []))[0]]
+    if "vco_en" not in ports:
+        raise BenchError("whirl_vco_tail has no vco_en port")
+    devices = cell_devices(cells, "whirl_vco_tail")
+    switches = [pins for _, model, pins in devices if is_transistor(model) and pins[1] == "vco_en"]
+    if len(switches) != 1:
+        raise BenchError(f"whirl_vco_tail holds {len(switches)} devices gated by vco_en, "
+                         f"expected one enable switch")
+    node = switches[0][2]
+    mirror = {device for _, device in SOURCES["mirror"][2]}
+    drains = {pins[0] for inst, model, pins in devices if inst in mirror}
+    if node not in drains:
+        raise BenchError(f"no mirror device ({', '.join(sorted(mirror))}) drains into the "
+                         f"enable switch's source {node}")
+    path = f"{INSTANCE_PATH['whirl_vco_tail']}.{node}"
+    if SOURCES["mirror"][0] != path:
+        raise BenchError(f"the mirror is kicked at {SOURCES['mirror'][0]}, but the enable "
+                         f"switch's source is {path}")
+    return path
+
+
+def line_nodes(cells):
+    """Device nodes of the bias lines and the resistors that feed each.
+
+    Returns {line: (node paths, resistor paths)} for every varactor channel,
+    the varactor gates (common mode) and the core gate."""
+    varactor, core = child_path(cells, "whirl_varactor"), child_path(cells, "whirl_vco_core")
+    devices = cell_devices(cells, "whirl_varactor")
+    capacitors = [pins for _, model, pins in devices if is_transistor(model) and pins[0] == pins[2]]
+    channels = sorted({pins[0] for pins in capacitors})
+    gates = sorted({pins[1] for pins in capacitors})
+    if not channels or len(gates) != 2:
+        raise BenchError(f"whirl_varactor holds {len(channels)} channel and {len(gates)} gate "
+                         f"nodes of MOS varactors, expected at least one and two")
+    resistors = [(inst, pins[:2]) for inst, model, pins in devices if is_resistor(model)]
+    lines = {}
+    for channel in channels:
+        feed = [f"{varactor}.{inst}" for inst, ends in resistors if channel in ends]
+        lines[channel] = ([f"{varactor}.{channel}"], feed)
+    feed = [f"{varactor}.{inst}" for inst, ends in resistors if set(ends) & set(gates)]
+    lines["gate"] = ([f"{varactor}.{gate}" for gate in gates], feed)
+    gate_nets = {pins[1] for _, model, pins in cell_devices(cells, "whirl_vco_core")
+                 if is_transistor(model)}
+    if len(gate_nets) != 1:
+        raise BenchError(f"whirl_vco_core's devices have {len(gate_nets)} gate nets, expected one")
+    gate = gate_nets.pop()
+    feed = [f"{core}.{inst}" for inst, model, pins in cell_devices(cells, "whirl_vco_core")
+            if is_resistor(model) and gate in pins[:2]]
+    lines["vg"] = ([f"{core}.{gate}"], feed)
+    for line, (_, feed) in lines.items():
+        if not feed:
+            raise BenchError(f"no resistor feeds the {line} line")
+    return lines
+
+
+def line_voltage(table, nodes):
+    """Mean of the line's node voltages at each row (the gates' common mode)."""
+    missing = [node for node in nodes if f"v({node})" not in table]
+    if missing:
+        raise BenchError(f"no waveform of {', '.join(missing)}")
+    return sum(table[f"v({node})"] for node in nodes) / len(nodes)
+
+
+# ----------------------------------------------------------------------
+# Frequency sensitivity of each line
+# ----------------------------------------------------------------------
+
+def step_times(count):
+    """Step instants; step k sits at the start of segment k + 1."""
+    return [LINE_FIRST_STEP + k * LINE_SEGMENT for k in range(count)]
+
+
+def step_frequencies(time, diff, starts):
+    """Mean frequency over the read window of each segment (Hz)."""
+    rises = measure.crossings(time, diff, 0.0, "rise")
+    values = []
+    for start in starts:
+        inside = rises[(rises >= start + LINE_SETTLE) & (rises <= start + LINE_SEGMENT)]
+        if inside.size < 10:
+            raise BenchError(f"only {inside.size} rising crossings in the window after "
+                             f"{start * 1e9:.1f} ns")
+        values.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(values)
+
+
+def window_means(time, values, starts):
+    means = []
+    for start in starts:
+        inside = (time >= start + LINE_SETTLE) & (time <= start + LINE_SEGMENT)
+        if inside.sum() < 10:
+            raise BenchError(f"too few points in the window after {start * 1e9:.1f} ns")
+        means.append(float(np.mean(values[inside])))
+    return np.array(means)
+
+
+def sensitivities(stepped, still, lines):
+    """df/dV (Hz/V) of each line from a stepped run and its unstepped twin.
+
+    Line k is stepped at the start of segment k + 1. Each step's change of
+    frequency and line voltage is taken against the segment before, less
+    the same change in the twin, so the oscillator's own slow drift drops out."""
+    names = list(lines)
+    starts = [LINE_FIRST_STEP - LINE_SEGMENT] + step_times(len(names))
+    figures = {}
+    for table in (stepped, still):
+        if table["time"][-1] < starts[-1] + LINE_SEGMENT * 0.999:
+            raise BenchError(f"the step run ends at {table['time'][-1] * 1e9:.1f} ns, before "
+                             f"its last window")
+    deltas = []
+    for table in (stepped, still):
+        time = table["time"]
+        diff = table["v(outp)"] - table["v(outn)"]
+        frequency = np.diff(step_frequencies(time, diff, starts))
+        volts = {name: np.diff(window_means(time, line_voltage(table, lines[name][0]), starts))
+                 for name in names}
+        deltas.append((frequency, volts))
+    for k, name in enumerate(names):
+        dv = deltas[0][1][name][k] - deltas[1][1][name][k]
+        if abs(dv) < 0.5 * LINE_STEP:
+            raise BenchError(f"the {name} line moved {dv * 1e3:.2f} mV at its step, "
+                             f"expected {LINE_STEP * 1e3:.1f} mV")
+        figures[name] = (deltas[0][0][k] - deltas[1][0][k]) / dv
+    return figures
+
+
+def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size):
+    """VCO transient with each line forced at its level and stepped in turn.
+
+    The channels and the core gate are AC grounds, so each is forced by a
+    source at the level it takes in the unkicked run. The varactor gates
+    carry the swing, so that line is stepped through vtune instead."""
+    step = 1.0 / (LINE_STEPS_PER_CYCLE * TARGET_HZ)
+    times = step_times(len(lines))
+    stop = times[-1] + LINE_SEGMENT
+    body = [line for line in vco.sources(vdd, True) if not line.startswith("Vtune ")]
+    saves = ["v(outp)", "v(outn)"]
+    for k, (line, (nodes, _)) in enumerate(lines.items()):
+        saves += [f"v({node})" for node in nodes]
+        at = times[k]
+        if line == "gate":
+            body.append(f"Vtune   tunesrc 0 pwl(0 {vtune:.6f} {at:.6e} {vtune:.6f} "
+                        f"{at + LINE_EDGE:.6e} {vtune + size:.6f})")
+            continue
+        for index, node in enumerate(nodes):
+            level = levels[node]
+            body.append(f"Vforce{k}_{index} {node} 0 pwl(0 {level:.6f} {at:.6e} {level:.6f} "
+                        f"{at + LINE_EDGE:.6e} {level + size:.6f})")
+    if not any(line == "gate" for line in lines):
+        body.append(f"Vtune   tunesrc 0 {vtune:.6f}")
+    body += [*vco.VCO, "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
+    control = [*vco.control_levels(band, vdd), f"save {' '.join(saves)}",
+               f"tran {step:.5e} {stop:.5e} 0 {step:.5e}", f"wrdata {name}.dat {' '.join(saves)}"]
+    run(vco.deck(header, netlist, body, control), workdir, name)
+    return read_table(Path(workdir) / f"{name}.dat")
+
+
+def line_sensitivities(header, netlist, vdd, workdir, band, vtune, levels, lines):
+    tables = [step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size)
+              for name, size in (("line_steps", LINE_STEP), ("line_still", 0.0))]
+    return sensitivities(*tables, lines)
+
+
+# ----------------------------------------------------------------------
+# Noise of the tail source network and of the lines
+# ----------------------------------------------------------------------
+
+def noise_contributions(path):
+    """(frequency, total, {element: density}) of a noise plot written by 'wrdata all'.
+
+    Densities are squared (V^2/Hz). An element's own vector is the one whose
+    name no shorter vector name starts, followed by a separator; the parts
+    (flicker, thermal, each noise source of a device) are left out. The
+    elements must add up to the total within 2 %."""
+    table = noise_columns(path)
+    names = [name for name in table if name.startswith("onoise")
+             and name not in ("onoise_spectrum", "onoise_total")]
+    known = set(names)
+
+    def is_part(name):
+        return any(name[index] in "._" and name[:index] in known
+                   for index in range(len("onoise") + 2, len(name)))
+
+    elements = {}
+    for name in sorted(name for name in names if not is_part(name)):
+        element = name[len("onoise") + 1:]
+        kind, dot, rest = element.partition(".")
+        elements[rest if dot and len(kind) == 1 else element] = table[name] ** 2
+    total = table["onoise_spectrum"] ** 2
+    summed = sum(elements.values()) if elements else np.zeros_like(total)
+    if np.any(np.abs(summed - total) > 0.02 * total):
+        worst = float(np.max(np.abs(summed / np.maximum(total, 1e-300) - 1)))
+        raise BenchError(f"{path}: element contributions miss the total by up to "
+                         f"{100 * worst:.1f} %")
+    return table["frequency"], total, elements
+
+
+def part(elements, prefixes, exclude=()):
+    """Sum of the elements under any of the instance paths, less the excluded ones."""
+    def under(element, paths):
+        return any(element == path or element.startswith(path + ".") for path in paths)
+    chosen = [value for element, value in elements.items()
+              if under(element, prefixes) and not under(element, exclude)]
+    if not chosen:
+        raise BenchError(f"no noise element under {', '.join(prefixes)}")
+    return sum(chosen)
+
+
+def network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level, lines, weights):
+    """.noise of the whole VCO deck with the pump open and the mirror node held."""
+    ports = [port.lower() for port in cells.get("whirl_lpf", ([], []))[0]]
+    known = {"vtune": "vtune", "gear": "0", "vdd": "vdd", "vss": "0"}
+    if set(ports) != set(known):
+        raise BenchError(f"whirl_lpf has ports {ports}, expected {sorted(known)}")
+    body = [line for line in vco.sources(vdd, True)
+            if not line.split()[0] in ("Vtune", "Rtune", "Ctune")]
+    expressions = {}
+    for line, (nodes, _) in lines.items():
+        volts = " + ".join(f"v({node})" for node in nodes)
+        expressions[line] = f"{weights[line] / len(nodes):.6e}*({volts})"
+    groups = {"channels": [line for line in lines if line not in ("gate", "vg")],
+              "gate": ["gate"], "vg": ["vg"], "lines": list(lines)}
+    for group, members in groups.items():
+        body.append(f"Bf{group} f{group} 0 v = {' + '.join(expressions[m] for m in members)}")
+    body += [
+        "* the pump is open, so vtune takes its level through a resistor too large to load it",
+        f"Vlock   lock   0      {vtune:.6f}",
+        "Rlock   lock   vtune  1e12 noisy=0",
+        f"Xlpf    {' '.join(known[port] for port in ports)} whirl_lpf",
+        *vco.VCO,
+        f"Vmirror {mirror} 0 {mirror_level:.6f}",
+        "Hmirror fmirror 0 Vmirror 1",
+        "Vin     in     0      dc 0 ac 1",
+        "Rin     in     0      1k",
+    ]
+    sweep = f"Vin dec {LINE_POINTS} {LINE_NOISE[0]:g} {LINE_NOISE[1]:g} 1"
+    control = [*vco.control_levels(band, vdd)]
+    for group in groups:
+        control += [f"noise v(f{group}) {sweep}", "setplot previous",
+                    f"wrdata noise_{group}.dat all"]
+    control += ["alter Vvco_en dc = 0", f"noise v(fmirror) {sweep}", "setplot previous",
+                "wrdata noise_mirror.dat all"]
+    text = vco.deck(header, netlist, body, control)
+    return text.replace(".options method=trap reltol=1e-4",
+                        "* KLU breaks .noise\n.options method=trap reltol=1e-4 sparse"), groups
+
+
+def network_noise(header, netlist, vdd, workdir, cells, band, vtune, mirror, mirror_level,
+                  lines, weights):
+    """Mirror network current noise (A^2/Hz) and each line's frequency noise (Hz^2/Hz).
+
+    The mirror's own devices are left out of the network, because their
+    cyclostationary copies carry them. With the enable switch off, the
+    elements outside whirl_bias and whirl_vco_tail must stay under 1 % of
+    the sensed total."""
+    workdir = Path(workdir)
+    text, groups = network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level,
+                                lines, weights)
+    run(text, workdir, "network_noise")
+    read = {name: noise_contributions(workdir / f"noise_{name}.dat")
+            for name in [*groups, "mirror"]}
+    f = read["mirror"][0]
+    expected = np.logspace(math.log10(LINE_NOISE[0]), math.log10(LINE_NOISE[1]),
+                           int(round(LINE_POINTS * math.log10(LINE_NOISE[1] / LINE_NOISE[0]))) + 1)
+    for name, (frequency, _, _) in read.items():
+        if frequency.size != expected.size or not np.allclose(frequency, expected, rtol=1e-6):
+            raise BenchError(f"noise of {name} ran at {frequency.size} points, "
+                             f"expected {expected.size}")
+
+    tail = INSTANCE_PATH["whirl_vco_tail"]
+    own = [f"{tail}.{device}" for _, device in SOURCES["mirror"][2]]
+    _, total, elements = read["mirror"]
+    network = part(elements, ["xbias", tail], exclude=own)
+    stray = total - network - part(elements, own)
+    if np.any(stray > 0.01 * total):
+        raise BenchError("noise from outside the tail source reaches the held mirror node "
+                         "with the enable switch off")
+
+    resistors = {line: feed for line, (_, feed) in lines.items()}
+    every = [path for feed in resistors.values() for path in feed]
+    densities = {"vbvar": part(read["channels"][2], ["xbias"])}
+    for line in groups["channels"]:
+        densities[line] = part(read["channels"][2], resistors[line])
+    densities["gate"] = part(read["gate"][2], resistors["gate"])
+    densities["vg"] = part(read["vg"][2], ["xbias", *resistors["vg"]])
+    densities["lines"] = part(read["lines"][2], ["xbias", *every])
+    return f, network, densities
+
+
+# ----------------------------------------------------------------------
 # Oscillator phase noise
 # ----------------------------------------------------------------------
 
 def oscillator(header, netlist, vdd, workdir, band, vtune, temperature, share=KICK_SHARE,
-               names=tuple(SOURCES), second_share=None):
+               names=tuple(SOURCES), second_share=None, extra=()):
     """ISF, NMF and free-running phase-noise terms of every oscillator source.
 
     With second_share, every source is kicked again at that size, and the
@@ -313,7 +651,8 @@ def oscillator(header, netlist, vdd, workdir, band, vtune, temperature, share=KI
     probes = [*vco.buffer_probes(flat), vco.DIODE, "i(Vdd)"]
     step = period_step(TARGET_HZ)
     stop = FIRST_KICK + KICKS * SPACING
-    saves = [f"v({net})" for net in nets if net not in ("outp", "outn")] + probes
+    saves = [f"v({net})" for net in sorted(set(nets) | set(extra)) if net not in ("outp", "outn")]
+    saves += probes
     unkicked = vco_run(header, netlist, vdd, workdir, "unkicked", band, vtune, step, stop,
                        saves=saves)
     frequency, amplitude, power = steady_figures(unkicked, vdd, flat, FIRST_KICK - 0.5e-9)
@@ -351,7 +690,7 @@ def oscillator(header, netlist, vdd, workdir, band, vtune, temperature, share=KI
         densities["tank"] = 4 * pn.BOLTZMANN * (273.15 + temperature) * conductance
     return {"frequency": frequency, "amplitude": amplitude, "power": power, "qmax": qmax,
             "charge": share * qmax, "isf": isfs, "second": second, "density": densities,
-            "kicks": kicks}
+            "kicks": kicks, "unkicked": unkicked}
 
 
 def oscillator_noise(f, found):
@@ -551,10 +890,32 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     else:
         kvco = None
 
-    found = oscillator(header, netlist, vdd, workdir / "vco", band, vtune, temperature)
+    cells = vco.subcircuits(netlist.read_text() + vco.PARENT.read_text())
+    mirror = mirror_node(cells)
+    lines = line_nodes(cells)
+    forced = [node for line, (nodes, _) in lines.items() if line != "gate" for node in nodes]
+    found = oscillator(header, netlist, vdd, workdir / "vco", band, vtune, temperature,
+                       extra=forced)
     f = np.logspace(3, 9, 601)
     free = oscillator_noise(f, found)
-    vco_free = sum(free.values())
+
+    # tail source network and bias lines, at the levels of the unkicked run
+    unkicked = found["unkicked"]
+    before = (unkicked["time"] >= FIRST_KICK - 5e-9) & (unkicked["time"] < FIRST_KICK)
+    levels = {node: float(np.mean(unkicked[f"v({node})"][before])) for node in [*forced, mirror]}
+    weights = line_sensitivities(header, netlist, vdd, workdir / "lines", band, vtune, levels,
+                                 lines)
+    noise_f, network, line_density = network_noise(header, netlist, vdd, workdir / "lines",
+                                                   cells, band, vtune, mirror, levels[mirror],
+                                                   lines, weights)
+    parts = {"mirror_devices": free["mirror"],
+             "mirror_network": isf_math.network_noise(f, found["isf"]["mirror"], noise_f,
+                                                      network)}
+    free["mirror"] = parts["mirror_devices"] + parts["mirror_network"]
+    line_noise = {name: pn.frequency_noise(f, noise_f, density)
+                  for name, density in line_density.items()}
+    parts["bias_lines"] = line_noise.pop("lines")
+    vco_free = sum(free.values()) + parts["bias_lines"]
 
     pump_f, pump_thermal, pump_flicker, icp = pump_density(header, netlist, vdd, vtune,
                                                            workdir / "pump")
@@ -567,8 +928,10 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     sigma_stage, _, _ = stage_jitter(header, vdd, workdir / "stage")
     sigma_edge = sigma_stage * math.sqrt(STAGES)
 
+    vco_gain = pn.vco_gain(loop, f)
     sources = {
-        "vco": vco_free * pn.vco_gain(loop, f),
+        "vco": sum(free.values()) * vco_gain,
+        "bias_lines": parts["bias_lines"] * vco_gain,
         "pump": pn.pump_noise(loop, f, thermal_at, duty, flicker_at),
         "r1": pn.resistor_noise(loop, f, 273.15 + temperature),
         "divider": pn.edge_noise(loop, f, sigma_edge),
@@ -576,16 +939,32 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     }
     total = sum(sources.values())
     f0 = found["frequency"]
-    level_3mhz = float(pn.dbc(np.exp(np.interp(math.log(OFFSET), np.log(f), np.log(vco_free)))))
-    result = {
-        "jitter_ps": pn.rms_jitter(f, total, f0, *BAND) * 1e12,
-        "vco_pn_3mhz_dbc": level_3mhz,
-        "fom_dbc_hz": pn.figure_of_merit(level_3mhz, OFFSET, f0, found["power"]),
-    }
+
+    def at(level, offset):
+        return float(pn.dbc(np.exp(np.interp(math.log(offset), np.log(f), np.log(level)))))
+
+    result = {"jitter_ps": pn.rms_jitter(f, total, f0, *BAND) * 1e12}
+    for label in ("1mhz", "3mhz"):
+        level = at(vco_free, OFFSETS[label])
+        result[f"vco_pn_{label}_dbc"] = level
+        fom = "fom_dbc_hz" if label == "3mhz" else f"fom_{label}_dbc_hz"
+        result[fom] = pn.figure_of_merit(level, OFFSETS[label], f0, found["power"])
     for name, level in sources.items():
         result[f"jitter_{name}_ps"] = pn.rms_jitter(f, level, f0, *BAND) * 1e12
-    for name, level in free.items():
-        result[f"vco_pn_3mhz_{name}_dbc"] = float(pn.dbc(np.interp(OFFSET, f, level)))
+    for name, level in {**free, **parts}.items():
+        if name != "bias_lines":
+            result[f"jitter_vco_{name}_ps"] = pn.rms_jitter(f, level * vco_gain, f0,
+                                                            *BAND) * 1e12
+        for label, offset in OFFSETS.items():
+            result[f"vco_pn_{label}_{name}_dbc"] = at(level, offset)
+    for name, level in line_noise.items():
+        result[f"jitter_line_{name}_ps"] = pn.rms_jitter(f, level * vco_gain, f0, *BAND) * 1e12
+        result[f"vco_pn_3mhz_line_{name}_dbc"] = at(level, OFFSETS["3mhz"])
+    for name, value in weights.items():
+        result[f"dfdv_{name}_mhz_per_v"] = value / 1e6
+    for label in ("100khz", "1mhz"):
+        result[f"mirror_network_{label}_a2_hz"] = float(
+            np.exp(np.interp(math.log(OFFSETS[label]), np.log(noise_f), np.log(network))))
     for name, source_isf in found["isf"].items():
         result[f"isf_rms_{name}"] = source_isf.rms()
         result[f"isf_dc_{name}"] = source_isf.dc()
@@ -611,7 +990,7 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
         result["kvco_mhz_per_v"] = kvco / 1e6
     result["frequency"] = f
     result["phase_noise"] = sources
-    result["vco_free"] = free
+    result["vco_free"] = {**free, "bias_lines": parts["bias_lines"]}
     result["isf"] = found["isf"]
     result["density"] = found["density"]
     return result
@@ -649,7 +1028,7 @@ def hand_loop(header, netlist, vdd, workdir):
     """Loop of a hand run: measured Kvco and Icp (code 01), nominal filter."""
     band, vtune, kvco = lock_setting(header, netlist, vdd, workdir)
     _, _, _, icp = pump_density(header, netlist, vdd, vtune, Path(workdir) / "pump")
-    return Loop(icp=icp, kvco=kvco), band, vtune
+    return Loop(icp=icp, kvco=kvco, **HAND_FILTER), band, vtune
 
 
 def main():

@@ -937,6 +937,9 @@ def settle_error_pct(model_settle, transistor_settle):
 # Jitter
 # ----------------------------------------------------------------------
 
+JITTER_FIGURES = ("vco_pn_1mhz_dbc", "vco_pn_3mhz_dbc", "fom_1mhz_dbc_hz", "fom_dbc_hz")
+
+
 def jitter_module():
     path = BENCHES / "jitter.py"
     if not path.exists():
@@ -1031,7 +1034,9 @@ def main():
         result = jitter.estimate(header, netlist, vdd, workdir / "jitter",
                                  params.loop(band, lock_vtune, lock_code),
                                  band=band, vtune=lock_vtune, on_time_s=params.pfd_on_s)
-        report({name: result[name] for name in ("jitter_ps", "vco_pn_3mhz_dbc", "fom_dbc_hz")})
+        report({name: value for name, value in result.items()
+                if name in JITTER_FIGURES or (name.startswith("jitter_") and name.endswith("_ps")
+                                              and np.isscalar(value))})
     else:
         print("# jitter_ps not printed: benches/jitter.py is not in this tree", file=sys.stderr)
 

@@ -298,3 +298,33 @@ def stationary_noise(f, isf, density, count=1):
     f = np.asarray(f, dtype=float)
     weight = (isf.rms() / isf.qmax) ** 2 * density
     return count * weight / (2 * (2 * np.pi * f) ** 2)
+
+
+def network_noise(f, isf, noise_f, density, count=1):
+    """L(f) of a stationary source whose density is slow but for a white floor.
+
+    density (A^2/Hz) is given on the rising grid noise_f. Its value at the
+    highest point is taken as white up to the carrier's harmonics and
+    weighted by the rms ISF, as stationary_noise does. The rest is slow
+    against the carrier, so only the dc ISF converts it, as in
+    flicker_noise."""
+    f = np.asarray(f, dtype=float)
+    noise_f = _vector(noise_f, "noise frequencies", minimum=2)
+    density = _vector(density, "network density", minimum=2)
+    if density.size != noise_f.size:
+        raise IsfError(f"{density.size} densities for {noise_f.size} frequencies")
+    if np.any(noise_f <= 0) or np.any(np.diff(noise_f) <= 0):
+        raise IsfError("noise frequencies must be positive and rising")
+    if np.any(density < 0):
+        raise IsfError("a noise density is negative")
+    if f.min() < noise_f[0] * (1 - 1e-9) or f.max() > noise_f[-1] * (1 + 1e-9):
+        raise IsfError(f"offsets {f.min():g} to {f.max():g} Hz lie outside the noise run "
+                       f"({noise_f[0]:g} to {noise_f[-1]:g} Hz)")
+    floor = density[-1]
+    slow = np.maximum(density - floor, 0.0)
+    tiny = np.finfo(float).tiny
+    slow_at = np.exp(np.interp(np.log(f), np.log(noise_f), np.log(np.maximum(slow, tiny))))
+    slow_at[slow_at <= tiny * 10] = 0.0
+    weight = (isf.dc() / isf.qmax) ** 2 * slow_at + (isf.rms() / isf.qmax) ** 2 * floor
+    return count * weight / (2 * (2 * np.pi * f) ** 2)
+

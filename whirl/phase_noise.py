@@ -114,6 +114,28 @@ def edge_noise(loop, f, sigma_s):
     return phase / 2 * input_gain(loop, f)
 
 
+def frequency_noise(f, noise_f, density):
+    """Free-running L(f) of a frequency noise of one-sided density (Hz^2/Hz).
+
+    The phase is 2 pi times the integral of the frequency, so S_phi = S_f / f^2
+    and L = S_f / (2 f^2). density is interpolated on log-log axes from the
+    rising grid noise_f, which must span f."""
+    f = _frequencies(f)
+    noise_f = _frequencies(noise_f, minimum=2)
+    density = np.asarray(density, dtype=float)
+    if density.shape != noise_f.shape:
+        raise PhaseNoiseError(f"{density.size} densities for {noise_f.size} frequencies")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise PhaseNoiseError("frequency noise must be finite and not negative")
+    if f[0] < noise_f[0] * (1 - 1e-9) or f[-1] > noise_f[-1] * (1 + 1e-9):
+        raise PhaseNoiseError(f"offsets {f[0]:g} to {f[-1]:g} Hz lie outside the noise run "
+                              f"({noise_f[0]:g} to {noise_f[-1]:g} Hz)")
+    tiny = np.finfo(float).tiny
+    level = np.exp(np.interp(np.log(f), np.log(noise_f), np.log(np.maximum(density, tiny))))
+    level[level <= tiny * 10] = 0.0
+    return level / (2 * f ** 2)
+
+
 # ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
