@@ -140,6 +140,12 @@ merit is computed from its published figures (doc/notes/jitter-isf.md).
 | Supply, current | 2.5 V, 4 mA | 1.8 V, 7.1 mA |
 | Figure of merit | 184.6 dBc/Hz | 179.5 dBc/Hz |
 
+The table holds the CI run's estimate, which left out the tail source's
+bias network and the bias lines. With them the model bench at tt gives
+0.886 ps of jitter, -118.5 dBc/Hz at 3 MHz and a figure of merit of 165.4
+dBc/Hz (/work/runs/noise/model_tt, not yet a CI run), set by the noise on
+the core gate's bias (doc/notes/jitter-bias-lines.md).
+
 ### 2.3 Loop on transistors
 
 The loop bench runs the specification's two runs: the settling run keeps

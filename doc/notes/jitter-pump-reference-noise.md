@@ -20,3 +20,7 @@ The NMOS copy XMnk and the PMOS reference XMpr feed the PMOS sources only, so th
 ## 3 Fix
 
 This stays open, because whirl_cp belongs to the pump design. Two changes would bring the pump under its budget. A MIM capacitor of a few pF from vbp to vdd (and from vbn to vss) filters the reference branches above a few MHz, and a longer XMnk and XMpr at the same current lower their gm and flicker. The pump's thermal part is weighted by the PFD on-time share (3.5 % at tt), so a shorter reset delay would also help, but it is set by the dead zone.
+
+## 4 Present pump
+
+With the four-times pump at code 01 and the present filter, the pump adds 0.333 / 0.460 / 0.258 ps at tt / ss / ff in the hand runs (`python3 benches/jitter.py --corner C --dir /work/runs/noise/C`) and 0.296 ps at tt in the model bench (/work/runs/noise/model_tt), still over its 0.2 ps budget.

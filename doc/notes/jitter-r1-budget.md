@@ -11,3 +11,7 @@ The budget line was set for the planned Kvco of 70 MHz/V. The noise voltage of R
 ## 3 Fix
 
 This stays open. R1 is set by the loop dynamics (Icp R1 near 3.8 V), and a smaller R1 with a larger pump current would move noise into the pump, which is already over its own budget (doc/notes/jitter-pump-reference-noise.md). The excess is 0.03 ps at ss, small against the 0.9 ps of margin to the specification's 1.5 ps.
+
+## 4 Present filter
+
+The figures above came from a hand loop of 19 kΩ and 40 pF. With the present filter of whirl_lpf (4.75 kΩ, 160 pF) and the four-times pump, R1 adds 0.050 / 0.065 / 0.042 ps at tt / ss / ff in the hand runs (`python3 benches/jitter.py --corner C --dir /work/runs/noise/C`) and 0.044 ps at tt in the model bench (/work/runs/noise/model_tt), under the budget.
