@@ -103,7 +103,7 @@ With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g4 --case ref_loss_befo
 
 ## 6 Whole bench after the fixes
 
-With the four fixes and the new output tail_fast (the note whirl_ctrl, section 3), `python3 tb/logic.py --dir /work/runs/ctrl/final2` ran all 46 cases in 240.5 s of user CPU. It gave 0 failures, 2 listed misses (the two ramp cases, 49 K and 22 K held) and 0 unknown output bits of 31, with acquisition_longest_cycles at 115. The registers that changed are listed in the following table.
+With the four fixes and the new output tail_fast (the note whirl_ctrl, section 3), `python3 tb/logic.py --dir /work/runs/ctrl/final2` ran all 46 cases in 240.5 s of user CPU. It gave 0 failures, 2 listed misses (the two ramp cases, 49 K and 22 K held at the plan's drift, 36 K and 56 K at the measured one, section 2.2) and 0 unknown output bits of 31, with acquisition_longest_cycles at 115. The registers that changed are listed in the following table.
 
 | Register | Bits | Change |
 |---|---|---|
