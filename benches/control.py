@@ -54,7 +54,7 @@ def network(header, netlist, supply, tune):
         "XMiref  iref   iref   0      0      sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2",
         "+       ad=1.45 as=2.9 pd=10.6 ps=21.2",
         "* the tail's reference diode as the ibias load, tail disabled",
-        "Xtail   vdd    vdd    vdd    vdd    ibias  0      0      vdd    vdd    0 whirl_vco_tail",
+        "Xtail   vdd    vdd    vdd    vdd    ibias  0      0      0      vdd    vdd    0 whirl_vco_tail",
         "Xcoil   outp   outn   vdd    0      whirl_coil",
         "Xvar    outp   outn   vtune  vbvar  vdd    0      whirl_varactor",
         f"Vtune   vtune  0      {tune}",

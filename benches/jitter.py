@@ -126,7 +126,7 @@ def device_lines(cells):
 def vco_devices(cells):
     found = []
     nets = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
-            "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
+            "tail_fast", "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
     vco.flatten(cells, "whirl_vco", nets, "xvco", found)
     return found
 

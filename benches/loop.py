@@ -216,7 +216,7 @@ def controls(band, code, vdd, stimulus=None):
         "band1": (band >> 1) & 1, "band0": band & 1,
         "itail1": (ITAIL_NOMINAL >> 1) & 1, "itail0": ITAIL_NOMINAL & 1,
         "icp1": (ICP_NOMINAL >> 1) & 1, "icp0": ICP_NOMINAL & 1,
-        "vco_en": 1,
+        "vco_en": 1, "tail_fast": 0,
     }
     levels.update({f"vt_code{bit}": (code >> bit) & 1 for bit in range(6)})
     lines = []
@@ -278,7 +278,7 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
         *controls(band, code, vdd, stimulus),
         "Cload_div clk_div 0 10f",
         "Xpll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0",
-        "+ gear cp_en preset vco_en div_sync gate_en",
+        "+ gear cp_en preset vco_en tail_fast div_sync gate_en",
         "+ vt_code5 vt_code4 vt_code3 vt_code2 vt_code1 vt_code0",
         f"+ clk_out clk_div wide vt_lo vt_hi vt_above vtune vdd 0 {top}",
         "Cclk_out clk_out 0 250f",
@@ -394,7 +394,7 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
         "* ---- Loads of the missing blocks ----",
         "* The VCO's tail draws ibias through its reference diode, so the tail",
         "* is kept with its enable low and its tank pins held at vdd.",
-        "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
+        "Xtail vdd vdd vdd vdd ibias 0 0 itail1 itail0 vdd 0 whirl_vco_tail",
         "* The varactors load vtune with about 5 pF behind 1 k, mostly their",
         "* tank coupling capacitors, so they are kept with the tank at vdd.",
         "Xvar vdd vdd vtune vbvar vdd 0 whirl_varactor",

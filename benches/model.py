@@ -643,7 +643,7 @@ def static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax=STAT
         # time (the hold bench measures whirl_vtdac itself).
         f"Vhold vhold 0 {tap_level:.4f}",
         f"Chold_in vtune 0 {hold_f:.4e}",
-        "Xtail vdd vdd vdd vdd ibias 0 itail1 itail0 vdd 0 whirl_vco_tail",
+        "Xtail vdd vdd vdd vdd ibias 0 0 itail1 itail0 vdd 0 whirl_vco_tail",
         "Xretime ref vdd 0 0 vdd vdd retimed sky130_fd_sc_hd__dfxtp_1",
         f".ic v(vtune)={tap_level:.4f} v(xlpf.rc)={tap_level:.4f}",
     ]

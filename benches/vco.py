@@ -148,7 +148,7 @@ def sources(vdd, use_bias):
         "Rtune   tunesrc vtune 1k",
         "Ctune   vtune  0      1.33p",
     ]
-    for pin in ("band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en"):
+    for pin in ("band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en", "tail_fast"):
         lines += [f"V{pin:<6} {pin}src 0 0", f"R{pin:<6} {pin}src {pin} 100"]
     if use_bias:
         lines += [
@@ -175,6 +175,7 @@ def control_levels(code, vdd, itail=1, enable=True):
     levels["itail1"] = (itail >> 1) & 1
     levels["itail0"] = itail & 1
     levels["vco_en"] = int(enable)
+    levels["tail_fast"] = 0
     return [f"alter V{pin} dc = {vdd * level:.4f}" for pin, level in levels.items()]
 
 
@@ -196,8 +197,8 @@ def deck(header, netlist, body, control):
     ])
 
 
-VCO = ("Xvco    vtune  band3  band2  band1  band0  itail1 itail0 vco_en ibias",
-       "+       vg     vbvar  outp   outn   clkp   clkn   vdd    0      whirl_vco")
+VCO = ("Xvco    vtune  band3  band2  band1  band0  itail1 itail0 vco_en tail_fast",
+       "+       ibias  vg     vbvar  outp   outn   clkp   clkn   vdd    0      whirl_vco")
 
 
 # ----------------------------------------------------------------------
@@ -334,7 +335,8 @@ def startup_gain(header, netlist, vdd, use_bias, workdir, code):
             "Lchp    vdd    ap     1",
             "Lchn    vdd    an     1",
             "Xcore   ap     an     sp     sn     vg     0      whirl_vco_core",
-            "Xtail   sp     sn     ap     an     ibias  vco_en itail1 itail0 vdd 0 whirl_vco_tail",
+            "Xtail   sp     sn     ap     an     ibias  vco_en tail_fast itail1 itail0 vdd 0",
+            "+       whirl_vco_tail",
             "Iactive an     ap     dc 0 ac 1",
             "* passive tank",
             "Xcoil   tp     tn     vdd    0      whirl_coil",
@@ -400,7 +402,7 @@ def read_complex(path):
 def thin_oxide_devices(netlist):
     cells = subcircuits(Path(netlist).read_text() + PARENT.read_text())
     nets = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
-            "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
+            "tail_fast", "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
     found = []
     flatten(cells, "whirl_vco", nets, "xvco", found)
     if not found:

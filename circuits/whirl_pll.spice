@@ -3,9 +3,9 @@
 * ======================================================================
 
 .subckt whirl_pll ref_in band3 band2 band1 band0 itail1 itail0 icp1 icp0
-+ gear cp_en preset vco_en div_sync gate_en vt_code5 vt_code4 vt_code3
-+ vt_code2 vt_code1 vt_code0 clk_out clk_div wide vt_lo vt_hi vt_above vtune
-+ vdd vss
++ gear cp_en preset vco_en tail_fast div_sync gate_en vt_code5 vt_code4
++ vt_code3 vt_code2 vt_code1 vt_code0 clk_out clk_div wide vt_lo vt_hi
++ vt_above vtune vdd vss
 
 * ---------------------------------------------------------------------
 * Bias
@@ -15,8 +15,8 @@ Xbias   ibias iref vg vpre vbvar vdd vss                       whirl_bias
 * ---------------------------------------------------------------------
 * Oscillator and its clock buffers
 * ---------------------------------------------------------------------
-Xvco    vtune band3 band2 band1 band0 itail1 itail0 vco_en ibias vg vbvar
-+       outp outn clkp clkn vdd vss                            whirl_vco
+Xvco    vtune band3 band2 band1 band0 itail1 itail0 vco_en tail_fast ibias
++       vg vbvar outp outn clkp clkn vdd vss                   whirl_vco
 
 * ---------------------------------------------------------------------
 * Feedback divider

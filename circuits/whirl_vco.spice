@@ -2,8 +2,8 @@
 * whirl_vco.spice  Noise-shifting Colpitts VCO with clock buffers
 * ======================================================================
 
-.subckt whirl_vco vtune band3 band2 band1 band0 itail1 itail0 vco_en ibias
-+ vg vbvar outp outn clkp clkn vdd vss
+.subckt whirl_vco vtune band3 band2 band1 band0 itail1 itail0 vco_en tail_fast
++ ibias vg vbvar outp outn clkp clkn vdd vss
 
 * ---- Tank -------------------------------------------------------------
 Xcoil   outp outn vdd vss                                      whirl_coil
@@ -12,7 +12,8 @@ Xbank   outp outn band3 band2 band1 band0 vdd vss              whirl_cap_bank
 
 * ---- Active part ------------------------------------------------------
 Xcore   outp outn sp sn vg vss                                 whirl_vco_core
-Xtail   sp sn outp outn ibias vco_en itail1 itail0 vdd vss     whirl_vco_tail
+Xtail   sp sn outp outn ibias vco_en tail_fast itail1 itail0 vdd vss
++                                                              whirl_vco_tail
 
 * ---- Clock buffers ----------------------------------------------------
 Xbufp   outp clkp vdd vss                                      whirl_vco_buf

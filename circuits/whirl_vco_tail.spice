@@ -2,7 +2,7 @@
 * whirl_vco_tail.spice  Cross-coupled tail pair and tail source
 * ======================================================================
 
-.subckt whirl_vco_tail sp sn outp outn ibias vco_en itail1 itail0 vdd vss
+.subckt whirl_vco_tail sp sn outp outn ibias vco_en tail_fast itail1 itail0 vdd vss
 
 * ---- Reference diode --------------------------------------------------
 * 52 uA at tt with Vov near 0.14 V, the unit of the tail mirror
@@ -15,9 +15,24 @@ XRb     ibias  diode  vss    sky130_fd_pr__res_high_po_0p35 l=6.05
 XCb     ibias  vss           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ---- Mirror gate filter -----------------------------------------------
-* 100 k into 2 pF and about 9 pF of mirror gate, a pole near 150 kHz
-XRf     diode  mgate  vss    sky130_fd_pr__res_high_po_0p35 l=99.5
-XCf     mgate  vss           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 1 M into 11 pF and about 9 pF of mirror gate, a pole near 8 kHz. The
+* mirror multiplies the diode, bias and resistor noise by about 130, and
+* above the pole the resistor's own share falls as 1/(R C^2), so the area
+* went into R (a 1 mm strip, about 0.001 mm2) rather than into a 100 pF
+* MIM (0.05 mm2) behind 100 k.
+XRf     diode  mgate  vss    sky130_fd_pr__res_high_po_0p35 l=995
+* 74 um square, about 0.0055 mm2
+XCf     mgate  vss           sky130_fd_pr__cap_mim_m3_1 w=74 l=74
+
+* ---- Filter bypass ----------------------------------------------------
+* tail_fast shorts XRf from reset to the end of the amplitude wait, since
+* the 20 us filter alone would hold the tail off for tens of us after
+* power-up. Low-Vt so it still conducts with the gate near 0.8 V at ss and
+* -40 C, and small, so its channel and overlap charge (about 2 fC) move the
+* 20 pF node by 0.1 mV when it opens. Both ends sit at the diode voltage
+* once settled, so it leaks nothing by subthreshold current.
+XMf     diode  tail_fast mgate vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Tail pair --------------------------------------------------------
 * gm near 45 mS at 3.5 mA, each gate driven from the opposite drain
