@@ -8,7 +8,8 @@ RUNS   ?= build/runs
 
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
 
-.PHONY: all main test signoff behavioural logic loop-whole plots $(BENCHES) clean
+.PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
+        $(BENCHES) clean
 
 all: test signoff
 
@@ -42,6 +43,14 @@ loop-whole:
 
 behavioural:
 	$(PYTHON) benches/behavioural.py --dir $(RUNS)/behavioural
+
+# Power-up at ss, -40 C and 1.71 V, run once outside CI, results recorded
+# in doc/notes/vco-tail-filter.md
+powerup-cold:
+	$(PYTHON) benches/powerup.py --corner ss --temp -40 --dir $(RUNS)/powerup/ss_cold
+
+powerup:
+	$(PYTHON) benches/powerup.py --corner $(CORNER) --dir $(RUNS)/powerup/$(CORNER)
 
 # ----------------------------------------------------------------------
 # Controller in Icarus, closed around the loop model

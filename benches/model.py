@@ -22,6 +22,7 @@ sys.path.insert(0, str(BENCHES))
 import control                                           # noqa: E402
 import divider                                           # noqa: E402
 import hold                                              # noqa: E402
+import powerup                                           # noqa: E402
 import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl.spice import report_cpu  # noqa: E402
@@ -396,7 +397,10 @@ def preset_resistance(params, header, netlist, vdd, workdir):
     return found["settle"], preset_ohm_for(params, found["settle"])
 
 
-def controller_runs(params, workdir):
+def controller_runs(params, workdir, start=None):
+    """Cold start and relock around whirl_ctrl. start, from the power-up run,
+    holds the VCO off until just before its first clk_div edge and releases
+    reset at the run's release, both counted from the start of the ramp."""
     from cocotb_tools.runner import get_runner
 
     workdir = Path(workdir)
@@ -414,6 +418,7 @@ def controller_runs(params, workdir):
         "standby_s": STANDBY_S,
         "relock_run_s": RELOCK_RUN_S,
         "retrack_s": RETRACK_S,
+        "powerup": start,
     }
     given, taken = workdir / "cases_in.json", workdir / "cases_out.json"
     given.write_text(json.dumps(setup))
@@ -1005,8 +1010,19 @@ def main():
     })
     report(figures)
 
+    # The cold start begins at the supply ramp: the VCO runs from one divided
+    # period before the measured first clk_div edge, and reset is released
+    # where the power-up run releases it.
+    rise = powerup.simulate(header, netlist, vdd, workdir / "powerup")
+    stamp("power-up", started)
+    report({name: rise[name] for name in ("powerup_first_edge_us", "powerup_tail_settle_us",
+                                          "powerup_after_fall_pct", "powerup_fast_fall_us")})
+    start = {"release_s": powerup.RELEASE_S,
+             "vco_on_s": (rise["powerup_first_edge_us"] * 1e-6
+                          - rise["powerup_clk_period_ns"] * 1e-9)}
+
     # A controller that never locks leaves both rows without a figure, so they fail
-    result = controller_runs(params, workdir / "controller")
+    result = controller_runs(params, workdir / "controller", start)
     stamp("controller runs", started)
     if result["cold_locked"]:
         cold_s, relock_s, (error, residual) = controller_figures(result)
@@ -1014,7 +1030,8 @@ def main():
         report({"count_start_us": count_s * 1e6, "count_vtune_error_mv": count_v * 1e3})
         # A search that counted before the preset settled read the wrong band table
         if abs(count_v) <= PRESET_BAND_V:
-            report({"cold_start_us": cold_s * 1e6})
+            report({"cold_start_us": cold_s * 1e6,
+                    "cold_start_ramp_us": (result["release_s"] + cold_s) * 1e6})
         else:
             print(f"# cold_start_us not printed: the first band count began with vtune "
                   f"{count_v * 1e3:+.1f} mV from the tap", file=sys.stderr)

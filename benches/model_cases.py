@@ -80,8 +80,15 @@ async def cold_start_and_relock(dut):
     loop = cocotb.start_soon(close_loop(dut, pll, setup["run_s"]))
 
     # ---- Cold start ------------------------------------------------
-    # vtune and C1 start discharged, with the preset closed through reset
-    await wait_s(100e-9)
+    # vtune and C1 start discharged, with the preset closed through reset.
+    # With a power-up run, model time starts at the supply ramp, the VCO
+    # starts where that run's clk_div does, and reset is released there too.
+    start = setup.get("powerup")
+    if start:
+        pll.vco_on_at = start["vco_on_s"]
+        await wait_s(start["release_s"])
+    else:
+        await wait_s(100e-9)
     counting = cocotb.start_soon(first_count(dut, pll, result))
     dut.rst_n.value = 1
     dut.presetn.value = 1

@@ -34,6 +34,24 @@ XCf     mgate  vss           sky130_fd_pr__cap_mim_m3_1 w=74 l=74
 XMf     diode  tail_fast mgate vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ---- Standby bypass ---------------------------------------------------
+* In a standby longer than the filter the gate relaxes onto the diode, and
+* the mirror drains rising at the restart then lift it by about 21 mV: 22 %
+* more tail current and 0.78 V of amplitude for tens of us. XMh shorts XRf
+* while vco_en is low and until hold has fallen, 0.4 to 0.8 us after vco_en
+* rises, which puts the gate back on the diode in about 0.2 us.
+XMhn    enb    vco_en vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++       ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhp    enb    vco_en vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++       ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 1 M into 2 pF, so hold falls slowly and XMh's channel charge drains
+* into the diode as it turns off
+XRh     enb    hold   vss    sky130_fd_pr__res_high_po_0p35 l=995
+XCh     hold   vss           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* as XMf
+XMh     diode  hold   mgate  vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ---- Tail pair --------------------------------------------------------
 * gm near 45 mS at 3.5 mA, each gate driven from the opposite drain
 XM3     sp     gate3  tail   vss    sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70
