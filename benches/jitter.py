@@ -57,6 +57,10 @@ LINE_SEGMENT = 40e-9         # each step's share of the run
 LINE_SETTLE = 25e-9          # from a step to its read window
 LINE_EDGE = 0.1e-9
 LINE_NOISE = (1e3, 1e9)      # Hz, range of the network's .noise
+# The tail pair's gates sit behind 20 k and about 8 pF, near 160 ns, which
+# a 40 ns segment cannot hold, so that line is read from a run started with
+# its bias node offset by LINE_STEP and the mirror gate held.
+OFFSET_LINES = ("pair",)
 LINE_POINTS = 5              # a decade
 OFFSETS = {"100khz": 100e3, "1mhz": 1e6, "3mhz": 3e6}
 
@@ -132,11 +136,13 @@ def device_lines(cells):
     return found
 
 
+VCO_NETS = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
+            "tail_fast", "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
+
+
 def vco_devices(cells):
     found = []
-    nets = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
-            "tail_fast", "ibias", "vg", "vbvar", "outp", "outn", "clkp", "clkn", "vdd", "0"]
-    vco.flatten(cells, "whirl_vco", nets, "xvco", found)
+    vco.flatten(cells, "whirl_vco", VCO_NETS, "xvco", found)
     return found
 
 
@@ -309,9 +315,9 @@ def tank_conductance(header, netlist, vdd, band, vtune, frequency, workdir):
 # The mirror's copies above hold its gate with a source, so the noise of
 # the diode, the gate filter and whirl_bias is taken here from .noise of
 # the whole VCO deck with the mirror node held and its current sensed. The
-# bias lines (varactor channels, varactor gates, core gate) are read at
-# their device nodes in the same deck, weighted by each node's measured
-# frequency sensitivity.
+# bias lines (varactor channels, varactor gates, core gate, tail pair gates)
+# are read at their device nodes in the same deck, weighted by each node's
+# measured frequency sensitivity.
 
 def cell_devices(cells, cell):
     """(instance, model, pins) of every subcircuit call in a cell, in lower case."""
@@ -342,34 +348,98 @@ def is_resistor(model):
     return model.startswith("sky130_fd_pr__res_")
 
 
+def tail_pair(cells):
+    """(devices, gate nets, source net) of whirl_vco_tail's pair, the devices
+    whose drains are its first two ports (sp, sn)."""
+    if "whirl_vco_tail" not in cells:
+        raise BenchError("whirl_vco_tail is not in the netlist")
+    ports = [port.lower() for port in cells["whirl_vco_tail"][0]]
+    pair = [(inst, pins) for inst, model, pins in cell_devices(cells, "whirl_vco_tail")
+            if is_transistor(model) and pins[0] in ports[:2]]
+    sources = {pins[2] for _, pins in pair}
+    if len(pair) != 2 or len(sources) != 1:
+        raise BenchError(f"whirl_vco_tail holds {len(pair)} devices draining into "
+                         f"{' and '.join(ports[:2])} on {len(sources)} source nets, "
+                         f"expected a pair on one")
+    return [inst for inst, _ in pair], sorted(pins[1] for _, pins in pair), sources.pop()
+
+
 def mirror_node(cells):
-    """The tail mirror's output node: the source of the switch that vco_en drives."""
+    """The tail mirror's output node: the far end of the switch that vco_en
+    drives between the tail pair's source and the mirror devices' drains."""
     ports = [port.lower() for port in cells.get("whirl_vco_tail", ([], []))[0]]
     if "vco_en" not in ports:
         raise BenchError("whirl_vco_tail has no vco_en port")
+    _, _, tail = tail_pair(cells)
     devices = cell_devices(cells, "whirl_vco_tail")
-    switches = [pins for _, model, pins in devices if is_transistor(model) and pins[1] == "vco_en"]
-    if len(switches) != 1:
-        raise BenchError(f"whirl_vco_tail holds {len(switches)} devices gated by vco_en, "
-                         f"expected one enable switch")
-    node = switches[0][2]
     mirror = {device for _, device in SOURCES["mirror"][2]}
     drains = {pins[0] for inst, model, pins in devices if inst in mirror}
-    if node not in drains:
-        raise BenchError(f"no mirror device ({', '.join(sorted(mirror))}) drains into the "
-                         f"enable switch's source {node}")
+    if not drains:
+        raise BenchError(f"whirl_vco_tail holds none of the mirror devices "
+                         f"({', '.join(sorted(mirror))})")
+    switches = [pins for _, model, pins in devices if is_transistor(model)
+                and pins[1] == "vco_en" and tail in (pins[0], pins[2])
+                and ({pins[0], pins[2]} - {tail}) <= drains and pins[0] != pins[2]]
+    if len(switches) != 1:
+        raise BenchError(f"whirl_vco_tail holds {len(switches)} devices gated by vco_en "
+                         f"between the tail pair's source ({tail}) and the mirror's drains "
+                         f"({', '.join(sorted(drains))}), expected one enable switch")
+    pins = switches[0]
+    node = pins[2] if pins[0] == tail else pins[0]
     path = f"{INSTANCE_PATH['whirl_vco_tail']}.{node}"
     if SOURCES["mirror"][0] != path:
         raise BenchError(f"the mirror is kicked at {SOURCES['mirror'][0]}, but the enable "
-                         f"switch's source is {path}")
+                         f"switch's mirror end is {path}")
     return path
+
+
+def mirror_gate(cells):
+    """Path of the gate net that the mirror devices share."""
+    mirror = {device for _, device in SOURCES["mirror"][2]}
+    gates = {pins[1] for inst, model, pins in cell_devices(cells, "whirl_vco_tail")
+             if inst in mirror}
+    if len(gates) != 1:
+        raise BenchError(f"the mirror devices have {len(gates)} gate nets, expected one")
+    return f"{INSTANCE_PATH['whirl_vco_tail']}.{gates.pop()}"
+
+
+def bypass_gates(cells):
+    """Paths of the internal gate nets of the switches across the mirror's gate filter.
+
+    The mirror's .noise runs with vco_en low, which closes the standby
+    bypass and would put the diode's noise on the mirror unfiltered, so
+    these gates are held there at their running levels."""
+    tail = INSTANCE_PATH["whirl_vco_tail"]
+    gate = mirror_gate(cells)[len(tail) + 1:]
+    ports = [port.lower() for port in cells["whirl_vco_tail"][0]]
+    nets = {pins[1] for _, model, pins in cell_devices(cells, "whirl_vco_tail")
+            if is_transistor(model) and gate in (pins[0], pins[2]) and pins[1] not in ports}
+    return [f"{tail}.{net}" for net in sorted(nets)]
+
+
+def top_net(cells, cell, net):
+    """Deck path of a net of one of whirl_vco's children."""
+    calls = [(inst, pins) for inst, model, pins in cell_devices(cells, "whirl_vco")
+             if model == cell]
+    if len(calls) != 1:
+        raise BenchError(f"whirl_vco holds {len(calls)} calls of {cell}, expected one")
+    inst, pins = calls[0]
+    ports = [port.lower() for port in cells[cell][0]]
+    if net not in ports:
+        return f"xvco.{inst}.{net}"
+    outer = pins[ports.index(net)]
+    parent = [port.lower() for port in cells["whirl_vco"][0]]
+    if outer not in parent:
+        return f"xvco.{outer}"
+    return VCO_NETS[parent.index(outer)]
 
 
 def line_nodes(cells):
     """Device nodes of the bias lines and the resistors that feed each.
 
-    Returns {line: (node paths, resistor paths)} for every varactor channel,
-    the varactor gates (common mode) and the core gate."""
+    Returns {line: (node paths, feed paths)} for every varactor channel, the
+    varactor gates (common mode), the core gate and the tail pair's gates
+    (common mode)."""
     varactor, core = child_path(cells, "whirl_varactor"), child_path(cells, "whirl_vco_core")
     devices = cell_devices(cells, "whirl_varactor")
     capacitors = [pins for _, model, pins in devices if is_transistor(model) and pins[0] == pins[2]]
@@ -385,18 +455,49 @@ def line_nodes(cells):
         lines[channel] = ([f"{varactor}.{channel}"], feed)
     feed = [f"{varactor}.{inst}" for inst, ends in resistors if set(ends) & set(gates)]
     lines["gate"] = ([f"{varactor}.{gate}" for gate in gates], feed)
-    gate_nets = {pins[1] for _, model, pins in cell_devices(cells, "whirl_vco_core")
-                 if is_transistor(model)}
+    # the core pair drains into the first two ports (outp, outn)
+    core_ports = [port.lower() for port in cells["whirl_vco_core"][0]]
+    core_devices = cell_devices(cells, "whirl_vco_core")
+    gate_nets = {pins[1] for _, model, pins in core_devices
+                 if is_transistor(model) and pins[0] in core_ports[:2]}
     if len(gate_nets) != 1:
-        raise BenchError(f"whirl_vco_core's devices have {len(gate_nets)} gate nets, expected one")
+        raise BenchError(f"whirl_vco_core's pair has {len(gate_nets)} gate nets, expected one")
     gate = gate_nets.pop()
-    feed = [f"{core}.{inst}" for inst, model, pins in cell_devices(cells, "whirl_vco_core")
-            if is_resistor(model) and gate in pins[:2]]
+    feed = [f"{core}.{inst}" for inst, model, pins in core_devices
+            if (is_resistor(model) and gate in pins[:2])
+            or (is_transistor(model) and gate in (pins[0], pins[2]))]
     lines["vg"] = ([f"{core}.{gate}"], feed)
+    nodes, feed, _ = pair_line(cells)
+    lines["pair"] = (nodes, feed)
     for line, (_, feed) in lines.items():
         if not feed:
             raise BenchError(f"no resistor feeds the {line} line")
     return lines
+
+
+def pair_line(cells):
+    """(gate paths, feed paths, bias node path) of the tail pair's gate line.
+
+    Each pair gate is fed from one bias node through its own resistor. The
+    feed holds those resistors, the bias node's other resistors and the
+    diode at their far end; whirl_bias is added where the noise is read."""
+    _, gates, _ = tail_pair(cells)
+    devices = cell_devices(cells, "whirl_vco_tail")
+    feeds = [(inst, pins[:2]) for inst, model, pins in devices
+             if is_resistor(model) and set(pins[:2]) & set(gates)]
+    bias = {end for _, ends in feeds for end in ends} - set(gates)
+    if len(feeds) != len(gates) or len(bias) != 1:
+        raise BenchError(f"the tail pair's gates take {len(feeds)} resistors from "
+                         f"{len(bias)} bias nets, expected one each from one")
+    bias = bias.pop()
+    network = [(inst, pins[:2]) for inst, model, pins in devices
+               if is_resistor(model) and bias in pins[:2] and not set(pins[:2]) & set(gates)]
+    ends = {end for _, pins in network for end in pins} - {bias}
+    diodes = [(inst, pins) for inst, model, pins in devices
+              if is_transistor(model) and pins[0] == pins[1] and pins[0] in ends]
+    tail = INSTANCE_PATH["whirl_vco_tail"]
+    feed = [f"{tail}.{inst}" for inst, _ in feeds + network + diodes]
+    return [f"{tail}.{gate}" for gate in gates], feed, top_net(cells, "whirl_vco_tail", bias)
 
 
 def line_voltage(table, nodes):
@@ -469,19 +570,46 @@ def sensitivities(stepped, still, lines):
     return figures
 
 
-def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size):
+def offset_sensitivity(offset, still, nodes, name):
+    """df/dV (Hz/V) of a line from a run started with it offset and the still run.
+
+    Both runs are read over the window of the segment before the first step."""
+    starts = [LINE_FIRST_STEP - LINE_SEGMENT]
+    frequencies, volts = [], []
+    for table in (offset, still):
+        if table["time"][-1] < LINE_FIRST_STEP * 0.999:
+            raise BenchError(f"the offset run ends at {table['time'][-1] * 1e9:.1f} ns, before "
+                             f"its window")
+        diff = table["v(outp)"] - table["v(outn)"]
+        frequencies.append(step_frequencies(table["time"], diff, starts)[0])
+        volts.append(window_means(table["time"], line_voltage(table, nodes), starts)[0])
+    dv = volts[0] - volts[1]
+    if abs(dv) < 0.5 * LINE_STEP:
+        raise BenchError(f"the {name} line moved {dv * 1e3:.2f} mV at its offset, "
+                         f"expected {LINE_STEP * 1e3:.1f} mV")
+    return (frequencies[0] - frequencies[1]) / dv
+
+
+def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size,
+             forces=None, stop=None):
     """VCO transient with each line forced at its level and stepped in turn.
 
     The channels and the core gate are AC grounds, so each is forced by a
     source at the level it takes in the unkicked run. The varactor gates
-    carry the swing, so that line is stepped through vtune instead."""
+    carry the swing, so that line is stepped through vtune instead. The
+    lines of OFFSET_LINES are only watched; forces holds further nodes at
+    fixed levels for the run that offsets one of them."""
     step = 1.0 / (LINE_STEPS_PER_CYCLE * TARGET_HZ)
-    times = step_times(len(lines))
-    stop = times[-1] + LINE_SEGMENT
+    stepped = [line for line in lines if line not in OFFSET_LINES]
+    times = step_times(len(stepped))
+    if stop is None:
+        stop = times[-1] + LINE_SEGMENT
     body = [line for line in vco.sources(vdd, True) if not line.startswith("Vtune ")]
     saves = ["v(outp)", "v(outn)"]
-    for k, (line, (nodes, _)) in enumerate(lines.items()):
+    for line, (nodes, _) in lines.items():
         saves += [f"v({node})" for node in nodes]
+    for k, line in enumerate(stepped):
+        nodes, _ = lines[line]
         at = times[k]
         if line == "gate":
             body.append(f"Vtune   tunesrc 0 pwl(0 {vtune:.6f} {at:.6e} {vtune:.6f} "
@@ -491,8 +619,10 @@ def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, si
             level = levels[node]
             body.append(f"Vforce{k}_{index} {node} 0 pwl(0 {level:.6f} {at:.6e} {level:.6f} "
                         f"{at + LINE_EDGE:.6e} {level + size:.6f})")
-    if not any(line == "gate" for line in lines):
+    if "gate" not in stepped:
         body.append(f"Vtune   tunesrc 0 {vtune:.6f}")
+    for index, (node, level) in enumerate((forces or {}).items()):
+        body.append(f"Vhold{index} {node} 0 {level:.6f}")
     body += [*vco.VCO, "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
     control = [*vco.control_levels(band, vdd), f"save {' '.join(saves)}",
                f"tran {step:.5e} {stop:.5e} 0 {step:.5e}", f"wrdata {name}.dat {' '.join(saves)}"]
@@ -500,10 +630,22 @@ def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, si
     return read_table(Path(workdir) / f"{name}.dat")
 
 
-def line_sensitivities(header, netlist, vdd, workdir, band, vtune, levels, lines):
+def line_sensitivities(header, netlist, vdd, workdir, band, vtune, levels, lines, offsets):
+    """df/dV of every line; offsets gives, for each line of OFFSET_LINES, the
+    nodes its offset run holds and their levels."""
     tables = [step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size)
               for name, size in (("line_steps", LINE_STEP), ("line_still", 0.0))]
-    return sensitivities(*tables, lines)
+    stepped = {line: value for line, value in lines.items() if line not in OFFSET_LINES}
+    figures = sensitivities(*tables, stepped)
+    for line in lines:
+        if line not in OFFSET_LINES:
+            continue
+        if line not in offsets:
+            raise BenchError(f"no offset given for the {line} line")
+        table = step_run(header, netlist, vdd, workdir, f"line_offset_{line}", band, vtune,
+                         levels, lines, 0.0, forces=offsets[line], stop=LINE_FIRST_STEP)
+        figures[line] = offset_sensitivity(table, tables[1], lines[line][0], line)
+    return figures
 
 
 # ----------------------------------------------------------------------
@@ -551,8 +693,11 @@ def part(elements, prefixes, exclude=()):
     return sum(chosen)
 
 
-def network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level, lines, weights):
-    """.noise of the whole VCO deck with the pump open and the mirror node held."""
+def network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level, lines, weights,
+                 held=None):
+    """.noise of the whole VCO deck with the pump open and the mirror node held.
+
+    held gives further nodes and the levels at which sources hold them."""
     ports = [port.lower() for port in cells.get("whirl_lpf", ([], []))[0]]
     known = {"vtune": "vtune", "gear": "0", "vdd": "vdd", "vss": "0"}
     if set(ports) != set(known):
@@ -563,8 +708,8 @@ def network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level,
     for line, (nodes, _) in lines.items():
         volts = " + ".join(f"v({node})" for node in nodes)
         expressions[line] = f"{weights[line] / len(nodes):.6e}*({volts})"
-    groups = {"channels": [line for line in lines if line not in ("gate", "vg")],
-              "gate": ["gate"], "vg": ["vg"], "lines": list(lines)}
+    groups = {"channels": [line for line in lines if line not in ("gate", "vg", "pair")],
+              "gate": ["gate"], "vg": ["vg"], "pair": ["pair"], "lines": list(lines)}
     for group, members in groups.items():
         body.append(f"Bf{group} f{group} 0 v = {' + '.join(expressions[m] for m in members)}")
     body += [
@@ -575,6 +720,8 @@ def network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level,
         *vco.VCO,
         f"Vmirror {mirror} 0 {mirror_level:.6f}",
         "Hmirror fmirror 0 Vmirror 1",
+        *(f"Vheld{index} {node} 0 {level:.6f}"
+          for index, (node, level) in enumerate((held or {}).items())),
         "Vin     in     0      dc 0 ac 1",
         "Rin     in     0      1k",
     ]
@@ -591,7 +738,7 @@ def network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level,
 
 
 def network_noise(header, netlist, vdd, workdir, cells, band, vtune, mirror, mirror_level,
-                  lines, weights):
+                  lines, weights, held=None):
     """Mirror network current noise (A^2/Hz) and each line's frequency noise (Hz^2/Hz).
 
     The mirror's own devices are left out of the network, because their
@@ -600,7 +747,7 @@ def network_noise(header, netlist, vdd, workdir, cells, band, vtune, mirror, mir
     the sensed total."""
     workdir = Path(workdir)
     text, groups = network_deck(header, netlist, vdd, cells, band, vtune, mirror, mirror_level,
-                                lines, weights)
+                                lines, weights, held)
     run(text, workdir, "network_noise")
     read = {name: noise_contributions(workdir / f"noise_{name}.dat")
             for name in [*groups, "mirror"]}
@@ -628,6 +775,7 @@ def network_noise(header, netlist, vdd, workdir, cells, band, vtune, mirror, mir
         densities[line] = part(read["channels"][2], resistors[line])
     densities["gate"] = part(read["gate"][2], resistors["gate"])
     densities["vg"] = part(read["vg"][2], ["xbias", *resistors["vg"]])
+    densities["pair"] = part(read["pair"][2], ["xbias", *resistors["pair"]])
     densities["lines"] = part(read["lines"][2], ["xbias", *every])
     return f, network, densities
 
@@ -893,7 +1041,11 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     cells = vco.subcircuits(netlist.read_text() + vco.PARENT.read_text())
     mirror = mirror_node(cells)
     lines = line_nodes(cells)
-    forced = [node for line, (nodes, _) in lines.items() if line != "gate" for node in nodes]
+    _, _, pair_bias = pair_line(cells)
+    held = mirror_gate(cells)
+    bypass = bypass_gates(cells)
+    forced = [node for line, (nodes, _) in lines.items()
+              if line not in ("gate", *OFFSET_LINES) for node in nodes] + [pair_bias, held, *bypass]
     found = oscillator(header, netlist, vdd, workdir / "vco", band, vtune, temperature,
                        extra=forced)
     f = np.logspace(3, 9, 601)
@@ -903,11 +1055,13 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     unkicked = found["unkicked"]
     before = (unkicked["time"] >= FIRST_KICK - 5e-9) & (unkicked["time"] < FIRST_KICK)
     levels = {node: float(np.mean(unkicked[f"v({node})"][before])) for node in [*forced, mirror]}
+    offsets = {"pair": {pair_bias: levels[pair_bias] + LINE_STEP, held: levels[held]}}
     weights = line_sensitivities(header, netlist, vdd, workdir / "lines", band, vtune, levels,
-                                 lines)
+                                 lines, offsets)
     noise_f, network, line_density = network_noise(header, netlist, vdd, workdir / "lines",
                                                    cells, band, vtune, mirror, levels[mirror],
-                                                   lines, weights)
+                                                   lines, weights,
+                                                   {node: levels[node] for node in bypass})
     parts = {"mirror_devices": free["mirror"],
              "mirror_network": isf_math.network_noise(f, found["isf"]["mirror"], noise_f,
                                                       network)}
@@ -959,7 +1113,8 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
             result[f"vco_pn_{label}_{name}_dbc"] = at(level, offset)
     for name, level in line_noise.items():
         result[f"jitter_line_{name}_ps"] = pn.rms_jitter(f, level * vco_gain, f0, *BAND) * 1e12
-        result[f"vco_pn_3mhz_line_{name}_dbc"] = at(level, OFFSETS["3mhz"])
+        for label in ("1mhz", "3mhz"):
+            result[f"vco_pn_{label}_line_{name}_dbc"] = at(level, OFFSETS[label])
     for name, value in weights.items():
         result[f"dfdv_{name}_mhz_per_v"] = value / 1e6
     for label in ("100khz", "1mhz"):

@@ -334,7 +334,7 @@ def startup_gain(header, netlist, vdd, use_bias, workdir, code):
             "* active part",
             "Lchp    vdd    ap     1",
             "Lchn    vdd    an     1",
-            "Xcore   ap     an     sp     sn     vg     0      whirl_vco_core",
+            "Xcore   ap     an     sp     sn     vg     tail_fast vdd 0 whirl_vco_core",
             "Xtail   sp     sn     ap     an     ibias  vco_en tail_fast itail1 itail0 vdd 0",
             "+       whirl_vco_tail",
             "Iactive an     ap     dc 0 ac 1",

@@ -11,7 +11,7 @@ Xvar    outp outn vtune vbvar vdd vss                          whirl_varactor
 Xbank   outp outn band3 band2 band1 band0 vdd vss              whirl_cap_bank
 
 * ---- Active part ------------------------------------------------------
-Xcore   outp outn sp sn vg vss                                 whirl_vco_core
+Xcore   outp outn sp sn vg tail_fast vdd vss                   whirl_vco_core
 Xtail   sp sn outp outn ibias vco_en tail_fast itail1 itail0 vdd vss
 +                                                              whirl_vco_tail
 

@@ -2,7 +2,7 @@
 * whirl_vco_core.spice  Differential Colpitts core pair
 * ======================================================================
 
-.subckt whirl_vco_core outp outn sp sn vg vss
+.subckt whirl_vco_core outp outn sp sn vg tail_fast vdd vss
 
 * ---- Core pair --------------------------------------------------------
 * gm near 45 mS at 3.5 mA, about twice omega C2 at the lowest band. The
@@ -12,10 +12,34 @@ XM1     outp   gate   sp     vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=
 XM2     outn   gate   sn     vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=80
 +       ad=58 as=59.5 pd=59 ps=61
 
-* ---- Gate bias --------------------------------------------------------
-* 50 k isolates the bias line, 2 pF holds the gates at AC ground
-Xrg     vg     gate   vss    sky130_fd_pr__res_high_po_0p35 l=49.2
-Xcg     gate   vss           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* ---- Gate filter ------------------------------------------------------
+* The gate moves the amplitude and through the varactors the frequency,
+* about 180 MHz/V, so whirl_bias's noise on vg must be filtered well below
+* 1 MHz. 4 M into 5 pF and about 1 pF of gates puts the pole near 6 kHz.
+* Above the pole the resistor's share falls as 1/(R C^2), but the bypass
+* must charge C from whirl_bias's 20 uA, so C stays small: 20 pF left the
+* gate 2 us late after power-up.
+* 4 M, 4 mm of 0.35 um poly, about 0.003 mm2
+Xrg     vg     gate   vss    sky130_fd_pr__res_high_po_0p35 l=3980
+* 5 pF, a 50 um square, about 0.0025 mm2
+Xcg     gate   vss           sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* ---- Filter bypass ----------------------------------------------------
+* tail_fast shorts Xrg from reset to the end of the amplitude wait, as it
+* does the tail filter's resistor, since the 25 us filter would hold the
+* core off after power-up and leave the amplitude creeping through the band
+* search. A transmission gate, because the gate rises from 0 V to within
+* 0.3 V of vdd: 0.4 to 4 k over that span at every corner. The two halves'
+* channel charges partly cancel when it opens, and off it leaks 6 pA at
+* 125 C, 24 uV across Xrg.
+XMfn    fastb  tail_fast vss  vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++       ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMfp    fastb  tail_fast vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++       ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMgn    vg     tail_fast gate vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgp    vg     fastb  gate   vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Colpitts divider -------------------------------------------------
 * C1 is one 12.1 um unit (0.300 pF) and C2/2 is two units in parallel,

@@ -141,15 +141,43 @@ def test_nodes_are_read_from_the_netlist():
     assert bench.mirror_node(cells) == "xvco.xtail.mirror"
     lines = bench.line_nodes(cells)
     assert lines["gate"][0] == ["xvco.xvar.gaten", "xvco.xvar.gatep"]
-    assert lines["vg"] == (["xvco.xcore.gate"], ["xvco.xcore.xrg"])
+    assert lines["vg"] == (["xvco.xcore.gate"],
+                           ["xvco.xcore.xrg", "xvco.xcore.xmgn", "xvco.xcore.xmgp"])
     assert "xvco.xvar.xrcha" in lines["chana"][1]
+    assert lines["pair"] == (["xvco.xtail.gate3", "xvco.xtail.gate4"],
+                             ["xvco.xtail.xrg3", "xvco.xtail.xrg4", "xvco.xtail.xrb",
+                              "xvco.xtail.xmd"])
+    assert bench.pair_line(cells)[2] == "ibias"
+    assert bench.mirror_gate(cells) == "xvco.xtail.mgate"
+    assert bench.bypass_gates(cells) == ["xvco.xtail.hold"]
 
 
-def test_netlist_without_an_enable_switch_raises():
+def test_enable_switch_is_told_from_the_standby_bypass():
     bench = jitter_bench()
-    cells = netlist_cells(bench, ("XMen    tail   vco_en mirror", "XMen    tail   vdd    mirror"))
+    cells = netlist_cells(bench)
+    gated = [inst for inst, model, pins in bench.cell_devices(cells, "whirl_vco_tail")
+             if pins[1] == "vco_en"]
+    assert len(gated) == 3
+    assert bench.mirror_node(cells) == "xvco.xtail.mirror"
+
+
+@pytest.mark.parametrize("replace", [
+    ("XMen    tail   vco_en mirror", "XMen    tail   vdd    mirror"),
+    ("XMen    tail   vco_en mirror", "XMen    tail   vco_en tail"),
+    ("XMen    tail   vco_en mirror", "XMen    tail   vco_en diode"),
+])
+def test_netlist_without_an_enable_switch_raises(replace):
+    bench = jitter_bench()
+    cells = netlist_cells(bench, replace)
     with pytest.raises(bench.BenchError, match="enable switch"):
         bench.mirror_node(cells)
+
+
+def test_pair_gates_from_two_bias_nets_raise():
+    bench = jitter_bench()
+    cells = netlist_cells(bench, ("XRg4    ibias  gate4", "XRg4    diode  gate4"))
+    with pytest.raises(bench.BenchError, match="bias nets"):
+        bench.pair_line(cells)
 
 
 def test_netlist_without_a_varactor_raises():
@@ -207,3 +235,40 @@ def test_a_short_step_run_raises():
     short = {name: values[: values.size // 2] for name, values in stepped.items()}
     with pytest.raises(bench.BenchError, match="before its last window"):
         bench.sensitivities(short, still, lines)
+
+
+def offset_tables(bench, gain, offset, drift=2e12):
+    """A run started with its line offset and the still run, both drifting alike."""
+    time = np.arange(0.0, bench.LINE_FIRST_STEP, 1 / (50 * F0))
+    tables = []
+    for size in (offset, 0.0):
+        frequency = F0 + drift * time + gain * size
+        phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(
+            0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))])
+        tables.append({"time": time, "v(g3)": 1.1 + size + 0.6 * np.sin(phase),
+                       "v(g4)": 1.1 + size - 0.6 * np.sin(phase),
+                       "v(outp)": 0.5 * np.sin(phase), "v(outn)": -0.5 * np.sin(phase)})
+    return tables
+
+
+@pytest.mark.parametrize("gain", [-30e6, 12e6])
+def test_offset_sensitivity_is_recovered_with_its_sign(gain):
+    bench = jitter_bench()
+    offset, still = offset_tables(bench, gain, bench.LINE_STEP)
+    found = bench.offset_sensitivity(offset, still, ["g3", "g4"], "pair")
+    assert found == pytest.approx(gain, rel=0.01)
+
+
+def test_an_offset_that_did_not_reach_the_line_raises():
+    bench = jitter_bench()
+    offset, still = offset_tables(bench, 12e6, 0.2 * bench.LINE_STEP)
+    with pytest.raises(bench.BenchError, match="pair line moved"):
+        bench.offset_sensitivity(offset, still, ["g3", "g4"], "pair")
+
+
+def test_an_offset_run_without_its_line_raises():
+    bench = jitter_bench()
+    offset, still = offset_tables(bench, 12e6, bench.LINE_STEP)
+    del offset["v(g4)"]
+    with pytest.raises(bench.BenchError, match="no waveform"):
+        bench.offset_sensitivity(offset, still, ["g3", "g4"], "pair")

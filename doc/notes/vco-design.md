@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The oscillator follows the noise-shifting differential Colpitts topology of the paper "A Noise-Shifting Differential Colpitts VCO" (Section IV, Fig. 6). Core devices M1 and M2 (whirl_vco_core, nfet_01v8_lvt, 400/0.15 µm) have their gates at vg, which is held at AC ground by a 2 pF MIM. C1 (0.300 pF) sits from each drain to its source, and C2/2 (0.600 pF) floats between the sources sp and sn, so C2 = 4 C1. C1 is one MIM unit of 12.1 µm and C2/2 is two such units in parallel, which holds the ratio at every MIM corner.
+The oscillator follows the noise-shifting differential Colpitts topology of the paper "A Noise-Shifting Differential Colpitts VCO" (Section IV, Fig. 6). Core devices M1 and M2 (whirl_vco_core, nfet_01v8_lvt, 400/0.15 µm) take their gate bias from vg through 4 MΩ into 5 pF, a pole near 6 kHz that also holds the gates at AC ground. The gate moves the amplitude and through it the frequency (about 180 MHz/V), so the pole keeps whirl_bias's noise on vg out of the band where the oscillator's noise counts (jitter-bias-lines.md). A transmission gate closed by tail_fast shorts the resistor from reset until the amplitude wait ends, as on the tail's filter (Section 9). C1 (0.300 pF) sits from each drain to its source, and C2/2 (0.600 pF) floats between the sources sp and sn, so C2 = 4 C1. C1 is one MIM unit of 12.1 µm and C2/2 is two such units in parallel, which holds the ratio at every MIM corner.
 
 The tail pair M3 and M4 (whirl_vco_tail) has its drains at sp and sn and its sources on a common tail node. Each gate is driven through a 7.2 pF MIM from the opposite drain, so M3 (under M1) conducts while outn is high, which is the instant at which outp and M1's drain are at their minimum. The tail current therefore flows in the half whose core device is at its least sensitive point, and the noise of that current is injected where the impulse sensitivity is lowest. The pair's gates are biased from the ibias pin, one 7 k drop above the reference diode. The pair also adds negative conductance at start-up.
 
@@ -53,7 +53,7 @@ The bias levels from whirl_bias at each corner are listed in the following table
 | Input | tt | ss | ff | Load in the VCO |
 |---|---|---|---|---|
 | ibias | 52.0 µA | 58.2 µA | 49.9 µA | reference diode, pin near 1.1 to 1.2 V |
-| vg | 1.262 V | 1.385 V | 1.180 V | 50 k into 2 pF |
+| vg | 1.262 V | 1.385 V | 1.180 V | 4 M into 5 pF, shorted while tail_fast is high |
 | vbvar | 1.451 V | 1.292 V | 1.525 V | 10 k into 20 pF to chanb |
 
 vg is set high at hot, where the tail pair needs headroom for its start-up gain, and low at cold, where a higher source node would raise the amplitude and with it the gate stress of the clock buffers. At ss the tail pair's gate peaks at the ibias pin voltage plus the amplitude, so vg and the tail current at ss are also bounded by the tail pair's own gate stress (doc/notes/vco-bias-gate-stress.md).
