@@ -25,21 +25,38 @@ Xrg     vg     gate   vss    sky130_fd_pr__res_high_po_0p35 l=3980
 Xcg     gate   vss           sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * ---- Filter bypass ----------------------------------------------------
-* tail_fast shorts Xrg from reset to the end of the amplitude wait, as it
-* does the tail filter's resistor, since the 25 us filter would hold the
-* core off after power-up and leave the amplitude creeping through the band
-* search. A transmission gate, because the gate rises from 0 V to within
-* 0.3 V of vdd: 0.4 to 4 k over that span at every corner. The two halves'
-* channel charges partly cancel when it opens, and off it leaks 6 pA at
+* The 25 us filter would hold the core off after power-up, so a
+* transmission gate shorts Xrg while tail_fast is high, as on the tail's
+* filter. Both halves, because the gate rises from 0 V to within 0.3 V of
+* vdd: 0.4 to 4 k over that span at every corner. Off, it leaks 6 pA at
 * 125 C, 24 uV across Xrg.
+XMgn    vg     hold   gate   vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgp    vg     holdb  gate   vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- Bypass release ---------------------------------------------------
+* vg from whirl_bias still rises by 4 to 16 mV (0.7 to 3 MHz) when the
+* amplitude wait ends, and the filter would hold that error for tens of
+* us through the band search. So the gate opens about 1.4 us after
+* tail_fast falls: XMr sets release at once while tail_fast is high, and
+* 1 M into 2 pF lets it fall back through tail_fast afterwards.
 XMfn    fastb  tail_fast vss  vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +       ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMfp    fastb  tail_fast vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +       ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMgn    vg     tail_fast gate vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgp    vg     fastb  gate   vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMr     release fastb vdd   vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++       ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRr     release tail_fast vss  sky130_fd_pr__res_high_po_0p35 l=995
+XCr     release vss          sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XMbn    holdb  release vss  vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++       ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMbp    holdb  release vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++       ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMhn    hold   holdb  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++       ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMhp    hold   holdb  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++       ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- Colpitts divider -------------------------------------------------
 * C1 is one 12.1 um unit (0.300 pF) and C2/2 is two units in parallel,
