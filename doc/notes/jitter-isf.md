@@ -51,7 +51,7 @@ The sources at the reference input reach the output as N² \|H\|², with H the c
 
 ### 1.5 Tail source network
 
-The copies of Section 1.2 hold the mirror's gate with a source, so they carry the mirror devices' own noise only. The rest of the tail source (whirl_bias, and the diode, gate filter and trims of whirl_vco_tail) is taken from .noise of the whole VCO deck at its operating point, with the mirror node (the enable switch's source, read from the netlist) held by a source at its mean level in the unkicked run. The current in that source is sensed by a transresistance, and vco_en is low, so the enable switch cuts off everything above the mirror. Elements outside whirl_bias and whirl_vco_tail must stay under 1 % of the sensed total, and the element contributions must add up to it within 2 %. The network's density is the sum of every element except Msa, Msb and Ms0, which Section 1.2 already counts.
+The copies of Section 1.2 hold the mirror's gate with a source, so they carry the mirror devices' own noise only. The rest of the tail source (whirl_bias, and the diode, gate filter and trims of whirl_vco_tail) is taken from .noise of the whole VCO deck at its operating point, with the mirror node (the enable switch's source, read from the netlist) held by a source at its mean level in the unkicked run. The current in that source is sensed by a transresistance, and vco_en is low, so the enable switch cuts off everything above the mirror. A low vco_en also closes the tail's standby bypass, so the gates of the switches across the mirror's gate filter that are not ports (hold) are held at their levels in the unkicked run (jitter-standby-bypass-noise.md). Elements outside whirl_bias and whirl_vco_tail must stay under 1 % of the sensed total, and the element contributions must add up to it within 2 %. The network's density is the sum of every element except Msa, Msb and Ms0, which Section 1.2 already counts.
 
 The network's noise is stationary, because it is filtered at the mirror's gate and made by devices that carry steady currents. Its density above the value at 1 GHz is slow against the carrier and reaches the phase through the mirror's dc ISF alone, as the flicker of Section 1.3 does, and the value at 1 GHz is taken as white and weighted by the rms ISF:
 
@@ -61,9 +61,9 @@ It is added to the mirror's cyclostationary term.
 
 ### 1.6 Bias lines
 
-The lines are the varactors' channel nodes (chana from vbvar through 10 kΩ, chanb from a divider on vdd), the varactors' gates (2 kΩ each from vtune, taken in common mode) and the core gate (50 kΩ from vg). Each line's sensitivity df/dV comes from one VCO transient at 50 steps a cycle in which the lines are stepped by 5 mV in turn, 40 ns apart. The channels and the core gate are AC grounds, so each is forced by a source at its mean level in the unkicked run, and the gates, which carry the swing, are stepped through vtune. The frequency and the line's voltage are read over the last 15 ns before the next step, against the same reading before the step. An unstepped twin of the run is subtracted, because the oscillator itself drifts by about 150 ppm over the run while its AC-coupled bias nodes settle, which is as large as the smaller steps' effect.
+The lines are the varactors' channel nodes (chana from vbvar through 10 kΩ, chanb from a divider on vdd), the varactors' gates (2 kΩ each from vtune, taken in common mode), the core gate (4 MΩ from vg, with its bypass open) and the tail pair's gates (20 kΩ each from the ibias pin, taken in common mode). Each line's sensitivity df/dV comes from one VCO transient at 50 steps a cycle in which the lines are stepped by 5 mV in turn, 40 ns apart. The channels and the core gate are AC grounds, so each is forced by a source at its mean level in the unkicked run, and the gates, which carry the swing, are stepped through vtune. The frequency and the line's voltage are read over the last 15 ns before the next step, against the same reading before the step. The tail pair's gates settle behind 20 kΩ and about 8 pF, near 160 ns, so that line is read instead from a separate run started with the ibias pin forced 5 mV above its level and the mirror gate held, against the unstepped twin over the window before the first step. A one-off run carried to 200 ns gave the same figure within 2 % in every later window (`python3 /work/runs/core/pair_check/check.py /work/runs/core/jitter_tt2`). An unstepped twin of the run is subtracted, because the oscillator itself drifts by about 150 ppm over the run while its AC-coupled bias nodes settle, which is as large as the smaller steps' effect.
 
-The lines' noise comes from the same .noise run as Section 1.5, with vco_en high, the pump open and whirl_lpf on vtune (held at the lock vtune through 1 TΩ), and the output is the frequency Σ (df/dV) v of the lines, formed by a behavioural source. Each line's own noise is the sum of the elements that feed it (the line's resistors, and whirl_bias for vbvar and vg). R1 is left out, because the R1 term of Section 1.4 already carries it. Each frequency noise S_f gives L(f) = S_f / (2 f²), and the sum of all lines comes from the weighted output, so it holds their correlation.
+The lines' noise comes from the same .noise run as Section 1.5, with vco_en high, the pump open and whirl_lpf on vtune (held at the lock vtune through 1 TΩ), and the output is the frequency Σ (df/dV) v of the lines, formed by a behavioural source. Each line's own noise is the sum of the elements that feed it (the line's resistors, and whirl_bias for vbvar, vg and the tail pair's gates, whose feed also holds the 7 kΩ and the reference diode on the ibias pin). The core gate's feed holds its bypass switch too. R1 is left out, because the R1 term of Section 1.4 already carries it. Each frequency noise S_f gives L(f) = S_f / (2 f²), and the sum of all lines comes from the weighted output, so it holds their correlation.
 
 ## 2 Results
 

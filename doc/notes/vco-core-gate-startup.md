@@ -23,4 +23,4 @@ The choice was made with a deck of whirl_bias and the core cell alone (`python3 
 | 3 MΩ into 6.8 pF, transmission gate | 2.99 | 3.37 | 2.51 |
 | 4 MΩ into 5 pF, transmission gate (adopted) | 2.59 | 2.89 | 2.23 |
 
-With 4 MΩ into 5 pF the gate follows the earlier 50 kΩ filter within 0.1 µs at every corner, since vg's own settling in whirl_bias then sets the time (within 1 % of its level from 1.83 / 1.98 / 1.68 µs before the change). Note that vg is still a few millivolts short of its level when tail_fast falls near 2 µs, with any filter, and the rest of that settling now reaches the core gate through the 25 µs pole (vco-design.md, Section 9).
+With 4 MΩ into 5 pF the gate follows the earlier 50 kΩ filter within 0.1 µs at every corner, since vg's own settling in whirl_bias then sets the time (within 1 % of its level from 1.83 / 1.98 / 1.68 µs before the change). vg is still short of its level when tail_fast falls near 2 µs, which the bypass's delayed opening handles (vco-core-gate-release.md).

@@ -110,3 +110,32 @@ The tail current is PTAT over the res_high_po value, so it is largest at 1.71 V 
 ## 8 Standby
 
 A transient at tt in the lock band (band 7, vtune 0.69 V, whirl_bias) took vco_en low at 15 ns and high again at 35 ns, with 30 ps edges through 100 Ω. The tank decayed within about 3 ns, and the clock buffers stopped. During standby the mirror gate moved from 0.757 V to 0.717 V, because the mirror drains fall to vss and pull the gate through their overlap capacitance, and it returned to 0.751 V within 3 ns of the restart. The clock buffers gave full swing within 1 ns of the rising vco_en, and the tank reached 0.65 V a side 7 ns after it (0.70 V final). The deck applied no kick at the restart.
+
+## 9 Core gate filter
+
+The core gate takes vg through 4 MΩ into 5 pF. A transmission gate across the resistor is closed from reset until about 1.4 µs after tail_fast falls (1.17 to 1.66 µs over the corners), set by a node that tail_fast charges at once and that discharges through 1 MΩ into 2 pF. The delay lets the gate follow vg through the last part of its rise in whirl_bias, which continues for up to a microsecond after the amplitude wait ends (vco-core-gate-release.md). The ports of whirl_vco_core are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| outp, outn | inout | tank nodes, drains of the core pair |
+| sp, sn | inout | sources of the core pair, drains of the tail pair |
+| vg | in | core gate bias from whirl_bias |
+| tail_fast | in | high closes the gate filter's bypass, which opens about 1.4 µs after it falls |
+| vdd, vss | supply | 1.8 V for the bypass drive, and ground |
+
+The power-up run at tt with this filter (`python3 /work/runs/core/powerup_tt3/run.py`, the deck of benches/powerup.py run to 5 µs with vg, the core gate and the bypass drive saved, schematic, 1925 s of user CPU) gave the figures of the following table. The counter that stands in for whirl_ctrl dropped tail_fast one clk_div edge before the edge that the bench's own check expects, so the bench's figures were read with that edge.
+
+| Figure | tt |
+|---|---|
+| First steady clk_div edge (µs) | 1.351 |
+| Tail current within 1 % from (µs) | 1.627 |
+| tail_fast falls (µs) | 2.004 |
+| Largest departure of the tail current after the fall (%) | 0.30 |
+| Core gate at 90 / 99 / 99.9 % of vg's settled level (µs) | 1.55 / 1.99 / 2.19 |
+| Core gate against vg's settled level when tail_fast falls (mV) | -17.7 |
+| Bypass opens after tail_fast falls (µs) | 1.43 |
+| Core gate against vg just before the opening (mV) | +0.54 |
+| Step of the core gate at the opening (mV) | +0.22 |
+| Core gate against vg at 5 µs (mV) | +1.40 |
+
+After the opening the gate rose by a further 0.9 mV in 1.5 µs while the rest of the oscillator's bias (the varactor channels, which settle within 1 mV only after about 7 µs) was still moving, and that charge leaves through the 25 µs pole. At 180 MHz/V the 1.4 mV is 0.25 MHz, 1 % of the smallest band step. The run was not carried past 5 µs, and ss and ff were not run with the whole VCO. The corners were run with whirl_bias and the core cell alone (vco-core-gate-release.md).
