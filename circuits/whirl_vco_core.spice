@@ -18,7 +18,8 @@ XM2     outn   gate   sn     vss    sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=
 * 1 MHz. 4 M into 5 pF and about 1 pF of gates puts the pole near 6 kHz.
 * Above the pole the resistor's share falls as 1/(R C^2), but the bypass
 * must charge C from whirl_bias's 20 uA, so C stays small: 20 pF left the
-* gate 2 us late after power-up.
+* gate 0.3 V short 2 us after reset release, and 10 pF up to 0.2 V short
+* when the amplitude wait ended.
 * 4 M, 4 mm of 0.35 um poly, about 0.003 mm2
 Xrg     vg     gate   vss    sky130_fd_pr__res_high_po_0p35 l=3980
 * 5 pF, a 50 um square, about 0.0025 mm2
@@ -36,11 +37,12 @@ XMgp    vg     holdb  gate   vdd    sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- Bypass release ---------------------------------------------------
-* vg from whirl_bias still rises by 4 to 16 mV (0.7 to 3 MHz) when the
+* vg from whirl_bias still rises by 5 to 45 mV (1 to 8 MHz) when the
 * amplitude wait ends, and the filter would hold that error for tens of
-* us through the band search. So the gate opens about 1.4 us after
+* us through the band search. So the gate opens 1.2 to 1.7 us after
 * tail_fast falls: XMr sets release at once while tail_fast is high, and
-* 1 M into 2 pF lets it fall back through tail_fast afterwards.
+* 1 M into 2 pF lets it fall back through tail_fast afterwards. The
+* second inverter squares the slow ramp, so both halves open together.
 XMfn    fastb  tail_fast vss  vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +       ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMfp    fastb  tail_fast vdd  vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
