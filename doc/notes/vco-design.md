@@ -138,4 +138,4 @@ The power-up run at tt with this filter (`python3 /work/runs/core/powerup_tt3/ru
 | Step of the core gate at the opening (mV) | +0.22 |
 | Core gate against vg at 5 µs (mV) | +1.40 |
 
-After the opening the gate rose by a further 0.9 mV in 1.5 µs while the rest of the oscillator's bias (the varactor channels, which settle within 1 mV only after about 7 µs) was still moving, and that charge leaves through the 25 µs pole. At 180 MHz/V the 1.4 mV is 0.25 MHz, 1 % of the smallest band step. The run was not carried past 5 µs, and ss and ff were not run with the whole VCO. The corners were run with whirl_bias and the core cell alone (vco-core-gate-release.md).
+After the opening the gate rose by a further 0.9 mV in 1.5 µs, and that charge leaves through the 25 µs pole. The cause was not traced. The rest of the oscillator's bias (the varactor channels, which settle within 1 mV only after about 7 µs) was still moving, and the models carry no gate current. A steady lock-band transient at tt rose by only 0.08 mV/µs at a 7 ps step and 0.23 mV/µs at 2.5 ps over 30 to 120 ns, and the gate's lift at the oscillator's start differed by 0.2 mV between the two steps (`ngspice -b kick_7.sp`, `kick_2.5.sp` in /work/runs/core/drift, 16 and 33 s of CPU), so part of it may be integration error on the 4 MΩ node. At 180 MHz/V the 1.4 mV is 0.25 MHz, 1 % of the smallest band step. The run was not carried past 5 µs, and ss and ff were not run with the whole VCO. The corners were run with whirl_bias and the core cell alone (vco-core-gate-release.md).
