@@ -27,7 +27,7 @@ RELEASE_S     = 1e-6        # rst_n released as the ramp ends
 SYNC_EDGES    = 2           # whirl_ctrl's reset synchroniser
 AMPLITUDE_EDGES = 64        # whirl_seq's amplitude wait
 RUN_AFTER_S   = 0.4e-6      # run on after tail_fast falls
-STOP_S        = 3.2e-6
+STOP_S        = 4e-6        # bound only, the run ends RUN_AFTER_S after the fall
 BAND          = 8           # whirl_ctrl's reset band, 1000
 ITAIL         = 1
 PRESET_SHARE  = 60 / 126    # middle tap of the hold's ladder, (28 + 32) / 126 vdd
@@ -37,7 +37,7 @@ KICK_C        = 9e-17       # sqrt(kT C) with 2 pF across the tank at 300 K
 
 # ---- Time step --------------------------------------------------------
 # Chosen against a 3.5 ps run (doc/notes/powerup-timestep.md)
-STEP_S        = 10e-12
+STEP_S        = 20e-12
 
 # ---- Figures ----------------------------------------------------------
 AVERAGE_S     = 10e-9       # one divided period
@@ -56,8 +56,8 @@ class BenchError(RuntimeError):
 # Deck
 # ----------------------------------------------------------------------
 
-def ramp(level, start=0.0, length=RAMP_S):
-    return f"pwl(0 0 {start:.4e} 0 {start + length:.4e} {level:.4f})"
+def ramp(level, length=RAMP_S):
+    return f"pwl(0 0 {length:.4e} {level:.4f})"
 
 
 def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S):
@@ -101,7 +101,12 @@ def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S):
         "Aadc [clk_div rst_n] [clk_d rst_d] adc_in",
         f".model adc_in adc_bridge(in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} "
         "rise_delay=1p fall_delay=1p)",
-        "Agate [clk_d rst_d] counted gate_and",
+        "* rst_n is taken on a clk_div edge, so a release while clk_div is high is",
+        "* no edge of its own",
+        "Async rst_d clk_d null null rst_q rst_qn sync_ff",
+        ".model sync_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p "
+        "fall_delay=1p)",
+        "Agate [clk_d rst_q] counted gate_and",
         ".model gate_and d_and(rise_delay=1p fall_delay=1p)",
         "Acount counted done count_to",
         f".model count_to d_fdiv(div_factor=1000 high_cycles=500 i_count={1000 - edges + 1} "
@@ -133,10 +138,17 @@ def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S):
         f"{KICK_PERIOD_S:.3e})",
         "",
         f".save {vectors}",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "* run until tail_fast falls, then on for a fixed time, or to the stop",
+        f"stop when v(tail_fast) < {vdd / 2:.4f}",
+        "run",
+        "delete all",
+        f"let after = time[length(time) - 1] + {RUN_AFTER_S:.4e}",
+        "stop when time > $&after",
+        "resume",
         f"wrdata powerup.txt {vectors}",
         ".endc",
         ".end",
@@ -183,10 +195,8 @@ def first_steady_edge(rises, count=10, tolerance=0.2):
     raise BenchError("clk_div never ran steadily")
 
 
-def figures(table, vdd, release=RELEASE_S, stop=STOP_S):
+def figures(table, vdd, release=RELEASE_S):
     time = table["time"]
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"the run ended at {time[-1] * 1e6:.3f} us")
     clk = table["v(clk_div)"]
     try:
         rises = measure.crossings(time, clk, vdd / 2, "rise")
@@ -204,7 +214,7 @@ def figures(table, vdd, release=RELEASE_S, stop=STOP_S):
         raise BenchError(f"tail_fast fell at {falls * 1e6} us, not at the {edges}th edge "
                          f"({counted[edges - 1] * 1e6:.4f} us)")
     fall = float(falls[0])
-    if time[-1] - fall < RUN_AFTER_S:
+    if time[-1] - fall < 0.99 * RUN_AFTER_S:
         raise BenchError(f"the run ends {(time[-1] - fall) * 1e9:.0f} ns after tail_fast falls")
 
     first, period = first_steady_edge(rises)
@@ -236,7 +246,7 @@ def figures(table, vdd, release=RELEASE_S, stop=STOP_S):
 def simulate(header, netlist, vdd, workdir, step=STEP_S, stop=STOP_S):
     workdir = Path(workdir)
     run(deck(header, netlist, vdd, step, stop), workdir, "powerup")
-    return figures(read_table(workdir / "powerup.txt"), vdd, stop=stop)
+    return figures(read_table(workdir / "powerup.txt"), vdd)
 
 
 # ----------------------------------------------------------------------

@@ -79,8 +79,9 @@ def test_no_clock_or_no_fall_fails():
     held = dict(table, **{"v(tail_fast)": np.full_like(table["time"], VDD)})
     with pytest.raises(bench.BenchError, match="never fell"):
         bench.figures(held, VDD)
-    with pytest.raises(bench.BenchError, match="ended"):
-        bench.figures({name: values[:1000] for name, values in table.items()}, VDD)
+    short = table["time"] < 2.1e-6
+    with pytest.raises(bench.BenchError, match="after tail_fast falls"):
+        bench.figures({name: values[short] for name, values in table.items()}, VDD)
 
 
 def test_counter_falls_at_the_counted_edge():

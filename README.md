@@ -38,7 +38,7 @@ table.
 |---|---|
 | whirl_coil | pi model of the centre-tapped coil, 1.1 nH a side, Q = 11 at 2.4 GHz |
 | whirl_vco_core | core pair, C1 drain to source, C2/2 floating between the sources (C2 = 4 C1) |
-| whirl_vco_tail | cross-coupled tail pair over a 7 mA mirror, enable switch, itail trim |
+| whirl_vco_tail | cross-coupled tail pair over a 7 mA mirror with a slow gate filter and its bypass switches, enable switch, itail trim |
 | whirl_varactor | inversion-mode pfet_01v8 varactors, AC-coupled, split in two bias groups |
 | whirl_cap_bank | 4-bit binary MIM bank with NMOS switches |
 | whirl_vco_buf | AC-coupled self-biased inverter chain from a tank node |

@@ -12,4 +12,6 @@ The mirror carries the whole 7 mA at all times, so its noise is not shifted by t
 
 The loop suppresses the VCO below its 2.6 MHz bandwidth, so the VCO adds only 0.08 ps to the integrated jitter, and no row of the specification fails. The figure of merit is recorded, not bound. The mirror devices are 0.5 µm long, and twice the length and width at the same current would lower their flicker density by about 6 dB. The bias without a tail current source described in "Cross-coupled LC oscillator biased without a tail current source" (Fig. 3 and Fig. 4) would remove the term, at the cost of the current's tracking over corners. This stays open, because whirl_vco_tail belongs to the VCO design.
 
+The gate filter that this note describes (100 kΩ into about 11 pF, a pole near 150 kHz) has since been moved to 1 MΩ into about 20 pF, a pole near 8 kHz (Tail source gate filter and its bypass, section 1).
+
 Note that the ISF reads the phase 8 to 12 cycles after each kick, so the slow part of the amplitude-to-phase conversion, with time constants of tens of ns, is left out (doc/notes/jitter-isf.md, Section 4). The mirror's up-converted flicker is therefore, if anything, underestimated below a few MHz.

@@ -6,7 +6,7 @@ The oscillator follows the noise-shifting differential Colpitts topology of the 
 
 The tail pair M3 and M4 (whirl_vco_tail) has its drains at sp and sn and its sources on a common tail node. Each gate is driven through a 7.2 pF MIM from the opposite drain, so M3 (under M1) conducts while outn is high, which is the instant at which outp and M1's drain are at their minimum. The tail current therefore flows in the half whose core device is at its least sensitive point, and the noise of that current is injected where the impulse sensitivity is lowest. The pair's gates are biased from the ibias pin, one 7 k drop above the reference diode. The pair also adds negative conductance at start-up.
 
-The tail source mirrors the current that whirl_bias sources into the reference diode (nfet_01v8 10/0.5), 52 µA at tt. That current comes from a weak-inversion beta multiplier, so it is PTAT over the res_high_po value, and the tail current therefore rises at hot, where the start-up gain per mA is lowest, and does not follow the PMOS or NMOS skew (doc/notes/vco-startup-crossings.md). The mirror gate is filtered by 100 k and about 11 pF. An NMOS switch gated by vco_en sits between the pair and the mirror, so a low vco_en stops the tail current while the filter stays charged, and the oscillator restarts from its bias.
+The tail source mirrors the current that whirl_bias sources into the reference diode (nfet_01v8 10/0.5), 52 µA at tt. That current comes from a weak-inversion beta multiplier, so it is PTAT over the res_high_po value, and the tail current therefore rises at hot, where the start-up gain per mA is lowest, and does not follow the PMOS or NMOS skew (doc/notes/vco-startup-crossings.md). The mirror gate is filtered by 1 MΩ and about 20 pF, a pole near 8 kHz, so that the noise of the diode, the bias and the resistor stays out of the tank above the loop's bandwidth. A switch driven by tail_fast shorts the resistor from reset to the end of the amplitude wait, and a second one shorts it while vco_en is low and for 0.4 to 0.8 µs after it rises (Tail source gate filter and its bypass, section 1). An NMOS switch gated by vco_en sits between the pair and the mirror, so a low vco_en stops the tail current while the filter stays charged, and the oscillator restarts from its bias.
 
 The tank contains the centre-tapped coil (whirl_coil), the varactors (whirl_varactor), the switched bank (whirl_cap_bank) and the two clock buffers. The coil is a pi model of 1.1 nH a side with a series resistance of 1.508 Ω, which gives Q = 11 at 2.4 GHz, and an oxide capacitance of 40 fF and a substrate capacitance of 60 fF (with 10 k of substrate resistance) at each end. Its centre tap is tied to vdd in whirl_vco.
 
@@ -24,6 +24,7 @@ The ports of whirl_vco are listed in the following table.
 | band3 to band0 | in | band code, a higher code lowers the frequency |
 | itail1, itail0 | in | tail current trim (Section 3) |
 | vco_en | in | high runs the oscillator, low opens the tail switch |
+| tail_fast | in | high shorts the tail's gate filter resistor, from reset to the end of the amplitude wait; low in normal operation |
 | ibias | in | current sourced by whirl_bias into the tail's reference diode, 52 µA at tt |
 | vg | in | core gate bias from whirl_bias, 1.18 to 1.39 V over the corners |
 | vbvar | in | varactor channel bias, about 1.45 V from whirl_bias |
@@ -109,4 +110,4 @@ The tail current is PTAT over the res_high_po value, so it is largest at 1.71 V 
 
 ## 8 Standby
 
-A transient at tt in the lock band (band 7, vtune 0.69 V, whirl_bias) took vco_en low at 15 ns and high again at 35 ns, with 30 ps edges through 100 Ω. The tank decayed within about 3 ns, and the clock buffers stopped. During standby the mirror gate moved from 0.757 V to 0.717 V, because the mirror drains fall to vss and pull the gate through their overlap capacitance, and it returned to 0.751 V within 3 ns of the restart. The clock buffers gave full swing within 1 ns of the rising vco_en, and the tank reached 0.65 V a side 7 ns after it (0.70 V final). The deck applied no kick at the restart.
+A transient at tt in the lock band (band 7, vtune 0.69 V, whirl_bias) took vco_en low at 15 ns and high again at 35 ns, with 30 ps edges through 100 Ω. The tank decayed within about 3 ns, and the clock buffers stopped. During standby the mirror gate moved from 0.757 V to 0.717 V, because the mirror drains fall to vss and pull the gate through their overlap capacitance, and it returned to 0.751 V within 3 ns of the restart. The clock buffers gave full swing within 1 ns of the rising vco_en, and the tank reached 0.65 V a side 7 ns after it (0.70 V final). The deck applied no kick at the restart. That run had the 100 k filter and a standby far shorter than the filter's time constant. After a standby longer than the filter the gate rests on the diode, and the restart lifts it, which the standby bypass now removes (VCO: tail current lifted at the restart after a long standby).
