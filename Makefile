@@ -47,7 +47,7 @@ behavioural:
 # Power-up at ss, -40 C and 1.71 V, run once outside CI, results recorded
 # in doc/notes/vco-tail-filter.md
 powerup-cold:
-	$(PYTHON) benches/powerup.py --corner ss --temp -40 --dir $(RUNS)/powerup/ss_cold
+	$(PYTHON) benches/powerup.py --corner ss --temp -40 --stop 4e-6 --dir $(RUNS)/powerup/ss_cold
 
 powerup:
 	$(PYTHON) benches/powerup.py --corner $(CORNER) --dir $(RUNS)/powerup/$(CORNER)

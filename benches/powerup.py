@@ -27,7 +27,7 @@ RELEASE_S     = 1e-6        # rst_n released as the ramp ends
 SYNC_EDGES    = 2           # whirl_ctrl's reset synchroniser
 AMPLITUDE_EDGES = 64        # whirl_seq's amplitude wait
 RUN_AFTER_S   = 0.4e-6      # run on after tail_fast falls
-STOP_S        = 4e-6        # bound only, the run ends RUN_AFTER_S after the fall
+STOP_S        = 2.8e-6      # tail_fast falls near 2.0 us at tt and 2.1 us at ss
 BAND          = 8           # whirl_ctrl's reset band, 1000
 ITAIL         = 1
 PRESET_SHARE  = 60 / 126    # middle tap of the hold's ladder, (28 + 32) / 126 vdd
@@ -36,7 +36,8 @@ KICK_WIDTH_S  = 60e-12
 KICK_C        = 9e-17       # sqrt(kT C) with 2 pF across the tank at 300 K
 
 # ---- Time step --------------------------------------------------------
-# Chosen against a 3.5 ps run (doc/notes/powerup-timestep.md)
+# The truncation error holds the step near 8 ps while the tank runs, so a
+# coarser limit saves nothing (Power-up run: time step and cost)
 STEP_S        = 20e-12
 
 # ---- Figures ----------------------------------------------------------
@@ -138,17 +139,10 @@ def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S):
         f"{KICK_PERIOD_S:.3e})",
         "",
         f".save {vectors}",
-        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* run until tail_fast falls, then on for a fixed time, or to the stop",
-        f"stop when v(tail_fast) < {vdd / 2:.4f}",
-        "run",
-        "delete all",
-        f"let after = time[length(time) - 1] + {RUN_AFTER_S:.4e}",
-        "stop when time > $&after",
-        "resume",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         f"wrdata powerup.txt {vectors}",
         ".endc",
         ".end",
@@ -220,6 +214,9 @@ def figures(table, vdd, release=RELEASE_S):
     first, period = first_steady_edge(rises)
 
     tail = sum(table[probe] for probe in PROBES)
+    # a device probe that was not saved at each step reads one constant value
+    if np.ptp(tail) < 1e-6 or np.any(np.diff(time) <= 0):
+        raise BenchError("the tail current was not recorded through the run")
     grid, mean = window_mean(time, tail, AVERAGE_S)
     last = grid >= time[-1] - FINAL_S
     final = float(np.mean(mean[last]))

@@ -84,6 +84,13 @@ def test_no_clock_or_no_fall_fails():
         bench.figures({name: values[short] for name, values in table.items()}, VDD)
 
 
+def test_unrecorded_tail_fails():
+    table, _ = synthetic()
+    flat = dict(table, **{probe: np.full_like(table["time"], 2e-3) for probe in bench.PROBES})
+    with pytest.raises(bench.BenchError, match="not recorded"):
+        bench.figures(flat, VDD)
+
+
 def test_counter_falls_at_the_counted_edge():
     text = bench.deck("h.spice", "n.spice", VDD)
     edges = bench.SYNC_EDGES + bench.AMPLITUDE_EDGES
