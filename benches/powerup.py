@@ -215,7 +215,7 @@ def figures(table, vdd, release=RELEASE_S):
 
     tail = sum(table[probe] for probe in PROBES)
     # a device probe that was not saved at each step reads one constant value
-    if np.ptp(tail) < 1e-6 or np.any(np.diff(time) <= 0):
+    if np.ptp(tail) < 1e-6 or np.any(np.diff(time) < 0):
         raise BenchError("the tail current was not recorded through the run")
     grid, mean = window_mean(time, tail, AVERAGE_S)
     last = grid >= time[-1] - FINAL_S

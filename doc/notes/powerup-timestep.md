@@ -20,4 +20,4 @@ The 20 ps limit agrees with the reference within 0.04 % in the cycle-averaged ta
 
 ## 2 Cost
 
-About 0.15 core-minutes go to the first microsecond, where the tank is still, and about 6 core-minutes to each microsecond of oscillation. The run ends at 2.8 µs, about 0.8 µs after tail_fast falls at tt, so it takes about 13 core-minutes on a lightly loaded machine. That is the model bench's largest single run, and it adds about a third of the 120 core-minutes that CI may spend over the three corners.
+About 0.15 core-minutes go to the first microsecond, where the tank is still, and about 6 core-minutes to each microsecond of oscillation. The run ends at 2.8 µs, about 0.8 µs after tail_fast falls at tt. It took 952 s of ngspice user CPU at tt inside the model bench and 1142 s at ff, on a machine shared with other runs. That is the model bench's largest single run, and over the three corners it adds 45 to 55 core-minutes to CI, against the 120 that CI may spend in all.

@@ -41,7 +41,21 @@ benches/powerup.py ramps the supply from 0 V over 1 µs with whirl_bias, whirl_v
 
 The bench prints the time from the start of the ramp to the first edge of a steadily running clk_div (powerup_first_edge_us), the time after which the 10 ns mean of the tail current stays within 1 % of its final value (powerup_tail_settle_us, the final value being the mean of the last 100 ns), and the largest departure from the final value once tail_fast has fallen (powerup_after_fall_pct). The model bench runs it once at its corner, prints these figures, and starts its cold start from them. The figures are listed in the following table (schematic, `python3 benches/powerup.py --corner C --dir /work/runs/tail/powerup/C`, and `make powerup-cold` for ss at -40 °C).
 
-POWERUP_TABLE
+| Figure | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|
+| powerup_first_edge_us | 1.313 | 1.414 | 1.174 | 1.459 |
+| tail_fast falls (µs) | 1.977 | 2.114 | 1.806 | 2.142 |
+| powerup_tail_settle_us | 1.654 | 1.575 | 1.622 | 2.183 |
+| powerup_after_fall_pct | 0.26 | 0.27 | 0.25 | 1.15 (fails) |
+| Final tail current (mA) | 6.705 | 7.548 | 6.332 | 4.993 |
+| Gate minus diode, last 100 ns (mV) | 0.67 | 0.23 | 0.77 | 1.16 |
+| Divided period (ns) | 10.16 | 10.76 | 9.65 | 10.48 |
+| User CPU of the run | 952 s | 571 s | 1142 s | 1266 s |
+| Run folder under /work/runs/tail | model_tt2/powerup | powerup/ss3 | powerup/ff2 | powerup/ss_cold |
+
+The tt run is the model bench's own (`python3 benches/model.py --corner tt --dir /work/runs/tail/model_tt2`), which printed cold_start_us 9.81 from the release and cold_start_ramp_us 10.81 from the start of the ramp, with the first band count 1.03 µs after the release (0.72 µs with the VCO running at the release), and took 28.6 core-minutes in all, 16 of them in the power-up run. At every corner run the tank starts after the release, so the controller's clock, and with it the cold start, begins at the first clk_div edge, 0.17 to 0.41 µs after the release. The tail is within 1 % about 0.65 µs after the ramp, 0.18 to 0.32 µs before tail_fast falls, and moves by 0.26 % at most afterwards. The mean of the gate's offset from the diode over the last 100 ns (0.7 to 0.8 mV) holds the second-harmonic charge coupled through the mirror's gate capacitance, not only the switch's charge, and what it does over the filter's 20 µs after the run ends was not simulated. The ss figures of the tail come from a second run (powerup/ss3), since the first ss run did not record the tail (Power-up run: a stop on tail_fast that neither stopped nor recorded); its first edge and the fall of tail_fast are from the first run.
+
+At ss, -40 °C and 1.71 V (`make powerup-cold`, run once outside CI) the check fails. The tail settles only at 2.18 µs, 40 ns after tail_fast falls, and departs from its final value by 1.15 % after the fall, with the gate 1.16 mV above the diode over the last 100 ns. The tail still moves 0.85 µs after the ramp there, which points at whirl_bias's settling at the cold corner rather than at the switch, but the cause was not traced in this work, and no fix was tried. That run held the counter of section 3 and a 4 µs stop, and its bench failed first on a check of the time vector that was itself wrong (it took ngspice's repeated breakpoint points for a fault) and was then read with the corrected check.
 
 ## 4 Oscillator rows
 
