@@ -3,6 +3,7 @@
 # model.py  Block fit and loop figures of the edge-by-edge model
 # ======================================================================
 import argparse
+import concurrent.futures
 import dataclasses
 import importlib.util
 import json
@@ -982,6 +983,15 @@ def main():
         stamp("linear loop done", started)
         return
 
+    # The power-up run is the bench's longest single simulation and needs
+    # nothing of the fit, so it runs on a second thread beside it, from its
+    # own copy of the corner's header.
+    rise_header, rise_netlist, rise_vdd, _ = setup(args.corner, workdir / "powerup",
+                                                   args.temp, args.vdd)
+    beside = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    rising = beside.submit(powerup.simulate, rise_header, rise_netlist, rise_vdd,
+                           workdir / "powerup")
+
     params, (header, netlist, vdd, _), lag = fit(args.corner, workdir, args.temp, args.vdd)
     preset_s, preset_ohm = preset_resistance(params, header, netlist, vdd, workdir / "preset")
     params = dataclasses.replace(params, preset_ohm=preset_ohm)
@@ -1017,7 +1027,8 @@ def main():
     # The cold start begins at the supply ramp: the VCO runs from one divided
     # period before the measured first clk_div edge, and reset is released
     # where the power-up run releases it.
-    rise = powerup.simulate(header, netlist, vdd, workdir / "powerup")
+    rise = rising.result()
+    beside.shutdown()
     stamp("power-up", started)
     report({name: rise[name] for name in ("powerup_first_edge_us", "powerup_tail_settle_us",
                                           "powerup_after_fall_pct", "powerup_fast_fall_us")})
