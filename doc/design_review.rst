@@ -455,3 +455,111 @@ G4) are not fixed yet and stand in signoff/pending where their part is open.
        vtune check's restore 456 cycles, since the follower sinks only
        24 µA.
      - hold bench hold_preset_us and --restore, logic bench
+
+8 Controller faults and the tail source's noise
+================================================
+
+The findings of the same review that the previous section left open (G1 to
+G4, J1, J2) and two of the third revision's review (T1, T5) are fixed in
+this revision. Each controller finding got a logic bench case that was run
+on the old RTL (commit 492fa50) before the fix, and failed there except the
+en case of T5, which the old RTL already met (note Controller faults G1 to
+G4 and T5). The noise findings were measured with the jitter estimate, an
+estimate from simulated sensitivities and device noise on the schematic.
+They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The temperature ramps passed while the loop lost lock, the sequencer
+       waited in ACQUIRE without end, and vt_out was gated by lock.
+       temperature_ramp_up and _down and acquisition_timeout failed on the
+       old RTL.
+     - serious
+     - An acquisition that has not locked within 512 clk_div cycles (3.4
+       times the slowest acquisition of the bench scaled to ss) sets
+       TIMEOUT.expired, and with TIMEOUT.recalibrate set starts a new
+       search. STATUS bit 5 is set whenever the loop is closed. The span
+       held is printed. Open: after a calibration at -40 °C and at 125 °C
+       the logic bench holds 36 K and 56 K (drift measured at tt), and the
+       model bench's calculation holds 106 K and 107 K at tt, against the
+       165 K range.
+     - logic bench cases temperature_ramp_up, temperature_ramp_down
+       (listed misses, logic_temperature_span), acquisition_timeout; model
+       bench held_span_cold_cal_c and held_span_hot_cal_c at every corner
+   * - G2
+     - A bus reset alone restarted a locked loop after one recalibration
+       write (recalibrate_bus_reset failed on the old RTL).
+     - serious
+     - CTRL.recalibrate crosses as a request and acknowledge, and the
+       toggled sticky flags load their last value from the first status
+       word after a bus reset.
+     - logic bench recalibrate_bus_reset
+   * - G3
+     - A failed calibration searched again after standby (fail_standby_pin
+       and fail_standby_register failed on the old RTL).
+     - serious
+     - The exit wait tests for a failure before it tests for a missing
+       calibration, so FAIL and STATUS bit 4 are held through standby.
+     - logic bench fail_standby_pin, fail_standby_register
+   * - G4
+     - A loss of reference between the vtune check and the first commit
+       held the middle tap, 82 mV from the lock point
+       (ref_loss_before_commit failed on the old RTL).
+     - serious
+     - The vtune check ends with its own approximation, which seeds the
+       committed code, so the held tap lies within 3.9 mV of the lock point.
+     - logic bench ref_loss_before_commit
+   * - T5
+     - The answer for en from FAIL was not defined.
+     - minor
+     - Raising en is a cold start that searches again, which the old RTL
+       already did (fail_en_cycle passed there).
+     - logic bench fail_en_cycle
+   * - J1
+     - The mirror's noise deck held its terminals with ideal sources, so the
+       diode, the 100 kΩ filter resistor and whirl_bias reached the tank
+       unseen. Measured with the whole tail source, the mirror term rose
+       from 0.061 to 0.378 ps at tt (hand runs).
+     - serious
+     - The jitter estimate runs the whole tail source in .noise with the
+       mirror node held at its operating point. The gate filter is 1 MΩ
+       into 11 pF and about 9 pF of mirror gate (a pole near 8 kHz), so the
+       network's noise current at the mirror node is 27 to 53 times lower
+       from 100 kHz to 3 MHz, and the mirror devices' own noise sets the
+       total from 1 MHz up.
+     - model bench jitter_ps and its terms at every corner
+   * - J2
+     - The bias lines were left out of the estimate. Measured, the core
+       gate's line (50 kΩ into 2 pF, 167 to 183 MHz/V) added 0.84 ps at tt
+       and set the figure of merit at 165 dBc/Hz.
+     - serious
+     - Each line's df/dV from a stepped VCO transient, its noise from .noise
+       of its network, carried through the loop. The core gate takes vg
+       through 4 MΩ into 5 pF (about 6 kHz) with a transmission-gate
+       bypass. Open: the tail pair's gate bias (ibias through 20 kΩ) now
+       adds 0.40 / 0.68 / 0.30 ps at tt / ss / ff (hand runs), the largest
+       VCO term, and the figure of merit is 170 to 171 dBc/Hz at 3 MHz
+       against the aim of 182.
+     - model bench jitter_bias_lines_ps, record rows of the VCO's phase
+       noise and figure of merit at 1 and 3 MHz
+   * - T1
+     - A gate filter near 15 kHz would hold the tail off for 11 to 17 µs
+       after power-up.
+     - serious
+     - tail_fast, high from reset until the amplitude wait ends, shorts the
+       tail filter's resistor and, about 1.4 µs longer, the core gate's. A
+       second bypass in the tail cell holds the filter through standby and
+       for 0.4 to 0.8 µs after vco_en rises. The power-up run (1 µs supply
+       ramp) gives the first clk_div edge at 1.31 / 1.41 / 1.17 µs and the
+       tail within 1 % at 1.65 / 1.58 / 1.62 µs at tt / ss / ff, and the
+       model's cold start begins at the ramp. Open: at ss, -40 °C and
+       1.71 V the tail moves 1.15 % after tail_fast falls.
+     - model bench powerup rows at every corner; make powerup-cold
