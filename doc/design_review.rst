@@ -363,7 +363,7 @@ following table.
 The landed controller, model, hold and loop bench were reviewed by reading
 and by recomputing their figures. The findings that this revision fixes are
 listed in the following table. The others of the same review (J1, J2, G1 to
-G4) are not fixed yet and stand in signoff/pending where their part is open.
+G4) are taken up in section 8.
 
 .. list-table::
    :header-rows: 1
