@@ -141,10 +141,14 @@ merit is computed from its published figures (doc/notes/jitter-isf.md).
 | Figure of merit | 184.6 dBc/Hz | 179.5 dBc/Hz |
 
 The table holds the CI run's estimate, which left out the tail source's
-bias network and the bias lines. With them the model bench at tt gives
-0.886 ps of jitter, -118.5 dBc/Hz at 3 MHz and a figure of merit of 165.4
-dBc/Hz (/work/runs/noise/model_tt, not yet a CI run), set by the noise on
-the core gate's bias (doc/notes/jitter-bias-lines.md).
+bias network and the bias lines. With them, and with the tail and core gate
+filters of this revision, the model bench gives 0.555 / 0.573 ps of jitter,
+-124.1 / -122.8 dBc/Hz at 3 MHz and a figure of merit of 171.1 / 169.9
+dBc/Hz at tt / ff (`python3 benches/model.py --corner C --dir
+/work/runs/s4/model_C`, schematic, estimates), set by the noise on the tail
+pair's gate bias (doc/notes/jitter-bias-lines.md, section 5). The CI run of
+16d40b0 failed on the settling run's gear-drop step at ff
+(doc/notes/loop-gear-step-ff-regression.md).
 
 ### 2.3 Loop on transistors
 
