@@ -234,6 +234,22 @@ XMsn2g  dump   dnbgg  ndg    vss  sky130_fd_pr__nfet_01v8 w=256 l=0.35 nf=32 ad=
 XMsp1g  vtune  upbgg  pug    vdd  sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=32 ad=37.12 as=37.12 pd=265.3 ps=265.3
 XMsp2g  dump   upgg   pug    vdd  sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=32 ad=37.12 as=37.12 pd=265.3 ps=265.3
 
+* ---- Gear offset trim -----------------------------------------------
+* In gear the static charge per unit of pump current leaves the settled
+* offset 1 to 4 ps above its value out of gear, because vtune moves within
+* each pulse, a term in the square of the current (pump-four-times.md,
+* section 3.3). A small source from the units' own reference adds its
+* charge into vtune in gear only and into the dump node out of gear, so
+* the in-gear offset moves by Ib T / Igear, a fixed time at every corner.
+XMbm1   bm1    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two 1.5 um devices in series: 0.48 / 0.45 / 0.52 uA at tt / ss / ff per
+* 50 uA of reference, 2.7 ps against the 1.8 mA of gear at code 01
+XMbm2   bl     vbp    bm1    vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIkg    liveg  vss vss vdd vdd livegb sky130_fd_sc_hd__inv_1
+XMbs1   vtune  livegb bl     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+* minimum switches: a fraction of a fC at each gear change
+XMbs2   dump   liveg  bl     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13
+
 * ---- Dump replica amplifier -----------------------------------------
 XMat    at     vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
 * 200 uA tail, four times the former amplifier for four times the current
