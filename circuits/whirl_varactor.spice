@@ -37,7 +37,15 @@ XRtn    vtune  gaten  vss    sky130_fd_pr__res_high_po_0p69 l=3.12
 XRcha   vbvar  chana  vss    sky130_fd_pr__res_high_po_0p35 l=9.84
 * 6 k over 194 k, 9 uA from vdd
 XRup    vdd    chanb  vss    sky130_fd_pr__res_high_po_0p35 l=5.05
-XRdown  chanb  vss    vss    sky130_fd_pr__res_high_po_0p35 l=193.6
+* 194 k drawn as eight straight strips of 24.2 um in series
+XRdown0 chanb  down1  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown1 down1  down2  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown2 down2  down3  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown3 down3  down4  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown4 down4  down5  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown5 down5  down6  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown6 down6  down7  vss    sky130_fd_pr__res_high_po_0p35 l=24.2
+XRdown7 down7  vss    vss    sky130_fd_pr__res_high_po_0p35 l=24.2
 
 * ---- Channel decoupling -----------------------------------------------
 * Each channel node must hold still against the varactors' 0.2 pF (a) and
@@ -68,10 +76,5 @@ XCb12   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCb13   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCb14   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCb15   chanb  vss           sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-
-* ---- Wire loads -------------------------------------------------------
-* estimated wire load, 30 um of tank route
-Cwop    outp   vss    12f
-Cwon    outn   vss    12f
 
 .ends whirl_varactor
