@@ -1,8 +1,6 @@
 # ======================================================================
 # whirl_varactor.tcl  Drawn varactor pair of the WHIRL VCO
 # ======================================================================
-# The p half (gatep, outp) lies left of x = 0 and the n half mirrors it.
-# Coordinates are in um, with the MIM array's bottom edge near y = 0.
 
 drc off
 snap internal
@@ -33,6 +31,22 @@ proc via1 {x1 y1 x2 y2} {
     rect m1 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
     rect m2 $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]
     rect via1 $x1 $y1 $x2 $y2
+}
+
+# Substrate tap strip: p+ diffusion, li and metal1 with their contacts
+proc tap {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        foreach {layer inset half} {psubdiffcont 0.2 0.085 viali 0.2 0.085 li 0.1 0.2 m1 0.1 0.2} {
+            rect $layer [expr {$x1 + $inset}] [expr {$middle - $half}] [expr {$x2 - $inset}] [expr {$middle + $half}]
+        }
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        foreach {layer inset half} {psubdiffcont 0.2 0.085 viali 0.2 0.085 li 0.1 0.2 m1 0.1 0.2} {
+            rect $layer [expr {$middle - $half}] [expr {$y1 + $inset}] [expr {$middle + $half}] [expr {$y2 - $inset}]
+        }
+    }
 }
 
 proc place {definition name x y {mirror 0}} {
@@ -81,6 +95,8 @@ set res_down [define sky130_fd_pr__res_high_po_0p35 {l 24.2}]
 # ----------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------
+# The p half (gatep, outp) lies left of x = 0 and the n half mirrors it.
+# Coordinates are in um, with the MIM array's bottom edge near y = 0.
 
 set pitch       0.54
 set column      12.065
@@ -99,6 +115,7 @@ set down_x      {-8.75 -6.25 -3.75 -1.25 1.25 3.75 6.25 8.75}
 set cha_res     {-14.0 228.0}
 set up_res      {14.0 228.0}
 set tap_strip   {209.5 210.5}
+set ring_top    285.6
 set coupling    {-40.0 270.5 31.5}
 set array_x     {-106.0 -53.0 0.0 53.0 106.0}
 set array_y     {26.0 78.0 130.0 182.0}
@@ -257,16 +274,17 @@ rect m2 [expr {-[lindex $chanb_spine 1]}] [expr {$bottom - 0.4}] [expr {$ux + 0.
 rect via2 1.9 [expr {$bottom - 0.3}] 2.5 [expr {$bottom + 0.3}]
 
 # ----------------------------------------------------------------------
-# Substrate tap row between the bias resistors and the array
+# Substrate ring around the varactors and bias resistors
 # ----------------------------------------------------------------------
+# Its bottom side runs on to the array's vss plates at x = +/-29.
 
 lassign $tap_strip t1 t2
-rect psubdiff -30.0 $t1 30.0 $t2
-rect psubdiffcont -29.8 [expr {($t1 + $t2) / 2 - 0.085}] 29.8 [expr {($t1 + $t2) / 2 + 0.085}]
-rect li -29.9 [expr {$t1 + 0.3}] 29.9 [expr {$t2 - 0.3}]
-rect viali -29.8 [expr {($t1 + $t2) / 2 - 0.085}] 29.8 [expr {($t1 + $t2) / 2 + 0.085}]
-rect m1 -29.9 [expr {$t1 + 0.1}] 29.9 [expr {$t2 - 0.1}]
-pair via1 -29.4 [expr {$t1 + 0.2}] -28.6 [expr {$t2 - 0.2}]
+tap -30.0 $t1 30.0 $t2
+tap -23.8 $t1 -23.2 $ring_top
+tap 23.2 $t1 23.8 $ring_top
+tap -23.8 [expr {$ring_top - 0.6}] 23.8 $ring_top
+via1 -29.4 [expr {$t1 + 0.2}] -28.6 [expr {$t2 - 0.2}]
+via1 28.6 [expr {$t1 + 0.2}] 29.4 [expr {$t2 - 0.2}]
 pair m2 -29.5 [expr {$t1 + 0.1}] -28.5 [expr {$t2 - 0.1}]
 pair via2 -29.4 [expr {$t1 + 0.2}] -28.6 [expr {$t2 - 0.2}]
 pair m3 -29.5 206.0 -28.5 [expr {$t2 - 0.1}]
@@ -319,6 +337,6 @@ select top cell
 drc on
 drc check
 drc catchup
-puts "DRC count: [drc count total]"
+drc count total
 gds write whirl_varactor.gds
 quit -noprompt
