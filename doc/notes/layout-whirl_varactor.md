@@ -91,7 +91,15 @@ Seen: 16 errors, metal1 overlap of via1 at the two vss stacks on the ring's bott
 
 ### 6.3 Simulation cost of the extracted varactor
 
-Seen: the vco bench at tt took 11.90 core-minutes with the extracted varactor against 3.62 on the schematic (section 5). Cause: Magic extracts every finger as its own device, so the four varactors (nf = 22 and 58) become 160 pfet_01v8 instances, against 75 MOSFETs in the whole bench before. Every bench that simulates whirl_varactor (vco, loop, model, loopgain) grows the same way, against the CI budget of 120 core-minutes (note "CI: the simulation budget"). Not fixed. A netlist with the fingers of each varactor merged into one device of nf fingers, given as the cell's extracted netlist, would restore the schematic's device count. It has not been written or run.
+Seen: the vco bench at tt took 11.90 core-minutes with the extracted varactor against 3.62 on the schematic (section 5). Cause: Magic extracts every finger as its own device, so the four varactors (nf = 22 and 58) become 160 pfet_01v8 instances, against 75 MOSFETs in the whole bench before. Every bench that simulates whirl_varactor (vco, loop, model, loopgain) grows the same way, against the CI budget of 120 core-minutes (note "CI: the simulation budget"). Not fixed. A netlist with the fingers of each varactor merged into one device of nf fingers (W, AD, AS, PD and PS summed, every extracted capacitor kept) restores the schematic's device count. It was tried by hand on copies of the decks and is not part of the flow. The comparison is listed in the following table (run folder /work/runs/lay_var/merge, `python3 merge.py` there, then `ngspice -b` on each deck, tt).
+
+| Deck | Magic's netlist (160 fingers) | Fingers merged (4 devices) |
+|---|---|---|
+| kick run of the vco bench at the lock point, user CPU time | 32.5 s | 11.3 s |
+| its frequency and amplitude | 2.399741 GHz, 0.6683 V | 2.400088 GHz, 0.6660 V |
+| span bench, span_ff | 137.55 fF | 137.78 fF |
+
+The merged netlist runs 2.9 times faster and moves the frequency by 145 ppm and the span by 0.2 %. It could be given as the cell's extracted netlist, which signoff accepts where it matches the schematic and holds Magic's capacitance, but that adds an extraction and a merge step to the build of every drawn block.
 
 ## 7 Not run
 
