@@ -4,7 +4,7 @@ The varactor pair is drawn by layout/whirl_varactor.tcl, which places the kit's 
 
 ## 1 Floorplan
 
-The block is mirrored about the vertical line x = 0. The p half (gatep, outp) lies to the left and the n half (gaten, outn) is its mirror image, every wire of one half included. The tank nets are only the metal4 top plates of the two coupling capacitors, labelled in their centres, so outp and outn are as short as the devices allow and carry the same extracted capacitance (section 3). The parts are placed as listed in the following table.
+The block is mirrored about the vertical line x = 0. The p half (gatep, outp) lies to the left and the n half (gaten, outn) is its mirror image in the varactors, coupling capacitors, gate resistors, gate and channel wiring, Rdown strips and decoupling array. The tank nets are only the metal4 top plates of the two coupling capacitors, labelled in their centres, so outp and outn are as short as the devices allow and carry the same extracted capacitance (section 3). The parts are placed as listed in the following table.
 
 | Region | Contents |
 |---|---|
@@ -34,7 +34,7 @@ The decoupling array takes 72 % of the area. Its size (100 pF) is set by the con
 
 ## 3 Extracted wiring capacitance
 
-The extracted capacitance of the tank and gate nets, from build/extracted/whirl_varactor.spice (`signoff extract signoff/whirl_varactor.toml`, Magic, capacitance only), is listed in the following table against the estimate that it replaced.
+The extracted capacitance of the tank and gate nets of the final layout (`signoff extract signoff/whirl_varactor.toml`, Magic, capacitance only, copied to /work/runs/lay_var/extracted_ring.spice) is listed in the following table against the estimate that it replaced.
 
 | Net | Estimate (schematic) | Extracted, to vss and vdd | Extracted, to other nets |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The schematic was run at tt only. The span at tt is 5.3 fF (3.7 %) lower than on
 
 ## 5 VCO bench before and after
 
-`signoff sim signoff/whirl.toml vco --corner tt` was run once on the schematic before the change (run folder /work/runs/lay_var/vco_before) and once with whirl_varactor given its layout in signoff/whirl.toml (/work/runs/lay_var/vco_after). The second run simulated the layout before the substrate ring of section 1 was added. The ring adds 0.02 fF to each tank net and 1.2 fF to each gate net, and moves span_ff at tt from 137.68 to 137.55 fF, so the figures below stand for the final layout to that accuracy. The figures are listed in the following table.
+`signoff sim signoff/whirl.toml vco --corner tt` was run once on the schematics before the change (run folder /work/runs/lay_var/vco_before) and once with whirl_varactor given its layout in signoff/whirl.toml, so that the bench simulated its extraction and the schematics of the other blocks (/work/runs/lay_var/vco_after). The second run simulated the layout before the substrate ring of section 1 was added. The ring adds 0.02 fF to each tank net and 1.2 fF to each gate net, and moves span_ff at tt from 137.68 to 137.55 fF, so the figures below stand for the final layout to that accuracy. The figures are listed in the following table.
 
 | Figure | Schematic | Extracted varactor | Row |
 |---|---|---|---|
