@@ -83,7 +83,7 @@ The bands move down by 0.45 to 0.63 %, so 2.4 GHz now falls in band 6 at 0.755 V
 
 ### 6.1 Magic DRC at the first build
 
-Seen: 52 errors, all at the two ends of the Rdown chain (metal2 spacing, and metal1 and metal2 overlap of via1 under 0.03 µm in one direction). Cause: the vss jumper was drawn from the far edge of the last strip's head, which left a notch of metal2 beside its via, and the 0.25 µm resistor heads are narrower than a via1 with its end overlap. Fix: every via1 on a resistor head or tap is drawn with metal1 and metal2 0.03 µm past it above and below, and the jumpers start at the head's centre.
+Seen: 52 errors at the via1s on the resistor heads, the ones listed at the two ends of the Rdown chain (metal2 spacing, and metal1 and metal2 overlap of via1 under 0.03 µm in one direction). Cause: the vss jumper was drawn from the far edge of the last strip's head, which left a notch of metal2 beside its via, and the 0.25 µm resistor heads are narrower than a via1 with its end overlap. Fix: every via1 on a resistor head or tap is drawn with metal1 and metal2 0.03 µm past it above and below, and the jumpers start at the head's centre.
 
 ### 6.2 Magic DRC after the substrate ring
 
@@ -91,7 +91,7 @@ Seen: 16 errors, metal1 overlap of via1 at the two vss stacks on the ring's bott
 
 ### 6.3 Simulation cost of the extracted varactor
 
-Seen: the vco bench at tt took 11.90 core-minutes with the extracted varactor against 3.62 on the schematic (section 5). Cause: Magic extracts every finger as its own device, so the four varactors (nf = 22 and 58) become 160 pfet_01v8 instances, against 75 MOSFETs in the whole bench before. Every bench that simulates whirl_varactor (vco, loop, model, loopgain) grows the same way, against the CI budget of 120 core-minutes (note "CI: the simulation budget"). Not fixed. A netlist with the fingers of each varactor merged into one device of nf fingers (W, AD, AS, PD and PS summed, every extracted capacitor kept) restores the schematic's device count. It was tried by hand on copies of the decks and is not part of the flow. The comparison is listed in the following table (run folder /work/runs/lay_var/merge, `python3 merge.py` there, then `ngspice -b` on each deck, tt).
+Seen: the vco bench at tt took 11.90 core-minutes with the extracted varactor against 3.62 on the schematic (section 5). Cause: Magic extracts every finger as its own device, so the four varactors (nf = 22 and 58) become 160 pfet_01v8 instances, against 75 MOSFET instances in all the bench's cells before. Every bench that simulates whirl_varactor (vco, loop, model, loopgain) grows the same way, against the CI budget of 120 core-minutes (note "CI: the simulation budget"). Not fixed. A netlist with the fingers of each varactor merged into one device of nf fingers (W, AD, AS, PD and PS summed, every extracted capacitor kept) restores the schematic's device count. It was tried by hand on copies of the decks and is not part of the flow. The comparison is listed in the following table (run folder /work/runs/lay_var/merge, `python3 merge.py` there, then `ngspice -b` on each deck, tt).
 
 | Deck | Magic's netlist (160 fingers) | Fingers merged (4 devices) |
 |---|---|---|
