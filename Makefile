@@ -9,7 +9,7 @@ RUNS   ?= build/runs
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
 
 .PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
-        layout $(BENCHES) clean
+        layout extract $(BENCHES) clean
 
 all: test signoff
 
@@ -73,6 +73,19 @@ build/gds/%.gds: layout/%.tcl
 	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    $(CURDIR)/$< > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
 	test -s $@
+
+# Magic's netlist holds every finger as its own transistor, several times
+# the schematic's device count, so each block with its own configuration
+# is simulated from a copy with the fingers merged into nf devices
+DRAWN     = $(patsubst layout/%.tcl,%,$(wildcard layout/whirl_*.tcl))
+EXTRACTED = $(foreach cell,$(DRAWN),$(if $(wildcard signoff/$(cell).toml),build/extracted/$(cell)_merged.spice))
+
+extract: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
+	rm -f $@
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------
 # Sign-off, every configuration
