@@ -76,7 +76,9 @@ build/gds/%.gds: layout/%.tcl
 
 # Magic's netlist holds every finger as its own transistor, several times
 # the schematic's device count, so each block with its own configuration
-# is simulated from a copy with the fingers merged into nf devices
+# is simulated from a copy with the fingers merged into nf devices.
+# signoff extract refuses a configuration whose own netlist is not there
+# yet, so Magic's netlist is taken with a copy that leaves the key out.
 DRAWN     = $(patsubst layout/%.tcl,%,$(wildcard layout/whirl_*.tcl))
 EXTRACTED = $(foreach cell,$(DRAWN),$(if $(wildcard signoff/$(cell).toml),build/extracted/$(cell)_merged.spice))
 
@@ -84,7 +86,9 @@ extract: $(EXTRACTED)
 
 build/extracted/%_merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
 	rm -f $@
-	signoff extract signoff/$*.toml $*
+	mkdir -p build/extracted
+	sed '/^[[:space:]]*extracted[[:space:]]*=/d' signoff/$*.toml > build/extracted/$*.toml
+	signoff extract build/extracted/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------
