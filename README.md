@@ -273,6 +273,9 @@ The project needs the `signoff` tool, which judges what the project has
 built against the specification's limits. `signoff run signoff/whirl.toml`
 runs every bench at the three corners and ends with one verdict line. Only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list. CI (.ci/run) installs what it uses, runs `make test`,
+on the pending list. The drawn blocks are built with `make layout`, and
+`make extract` writes their extracted netlists with the transistor fingers
+merged into nf devices, which their configurations name. CI (.ci/run)
+installs what it uses, runs `make test`, `make layout` and `make extract`,
 runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending.

@@ -1,6 +1,6 @@
 # Drawn varactor pair (whirl_varactor)
 
-The varactor pair is drawn by layout/whirl_varactor.tcl, which places the kit's own devices through Magic's generators (pfet_01v8 with its nwell tap ring, res_high_po_0p35 and _0p69 with their substrate tap rings) and paints the MIM plates and every wire itself. `make layout` writes build/gds/whirl_varactor.gds, and signoff/whirl_varactor.toml signs the block off on its own.
+The varactor pair is drawn by layout/whirl_varactor.tcl, which places the kit's own devices through Magic's generators (pfet_01v8 with its nwell tap ring, res_high_po_0p35 and _0p69 with their substrate tap rings) and paints the MIM plates and every wire itself. `make layout` writes build/gds/whirl_varactor.gds, `make extract` writes the extracted netlist with merged fingers that the benches simulate, and signoff/whirl_varactor.toml signs the block off on its own.
 
 ## 1 Floorplan
 
@@ -56,7 +56,7 @@ The bench (benches/varactor_span.sp, with benches/varactor_span.py reading its t
 | extracted | ss | 305.69 fF | 177.60 fF | 128.09 fF | met |
 | extracted | ff | 297.79 fF | 162.11 fF | 135.68 fF | met |
 
-The schematic was run at tt only. The span at tt is 5.3 fF (3.7 %) lower than on the schematic, mostly from the gate nets' shunt capacitance, and the capacitance seen from the tank grows by 24 to 29 fF.
+The schematic was run at tt only. The span at tt is 5.3 fF (3.7 %) lower than on the schematic, mostly from the gate nets' shunt capacitance, and the capacitance seen from the tank grows by 24 to 29 fF. These extracted figures come from Magic's netlist. The merged netlist that the configurations now give reads 137.78, 128.32 and 135.80 fF at tt, ss and ff (note "Merged fingers in the extracted netlists", section 3).
 
 ## 5 VCO bench before and after
 
@@ -75,7 +75,7 @@ The schematic was run at tt only. The span at tt is 5.3 fF (3.7 %) lower than on
 | band_step_min_mhz | 22.97 | 22.56 | at least 22 |
 | band_step_max_mhz | 38.07 | 37.45 | at most 40 |
 | f_band0_ghz, f_band15_ghz | 2.6328, 2.1830 | 2.6162, 2.1731 | none |
-| user CPU time | 218 s (3.62 core-minutes) | 719 s (11.90 core-minutes) | none |
+| user CPU time | 218 s (3.64 core-minutes) | 719 s (11.98 core-minutes) | none |
 
 The bands move down by 0.45 to 0.63 %, so 2.4 GHz now falls in band 6 at 0.755 V, where the C-V curve is steeper, and Kvco rises from 92.3 to 98.9 MHz/V. Kvco was already outside its row on the schematic, and its pending row stands. No device was resized, because every other figure stays in its row and the lock point will move again when the core, tail and bank are drawn.
 
@@ -91,7 +91,7 @@ Seen: 16 errors, metal1 overlap of via1 at the two vss stacks on the ring's bott
 
 ### 6.3 Simulation cost of the extracted varactor
 
-Seen: the vco bench at tt took 11.90 core-minutes with the extracted varactor against 3.62 on the schematic (section 5). Cause: Magic extracts every finger as its own device, so the four varactors (nf = 22 and 58) become 160 pfet_01v8 instances, against 75 MOSFET instances in all the bench's cells before. Every bench that simulates whirl_varactor (vco, loop, model, loopgain) grows the same way, against the CI budget of 120 core-minutes (note "CI: the simulation budget"). Not fixed. A netlist with the fingers of each varactor merged into one device of nf fingers (W, AD, AS, PD and PS summed, every extracted capacitor kept) restores the schematic's device count. It was tried by hand on copies of the decks and is not part of the flow. The comparison is listed in the following table (run folder /work/runs/lay_var/merge, `python3 merge.py` there, then `ngspice -b` on each deck, tt).
+Seen: the vco bench at tt took 11.98 core-minutes with the extracted varactor against 3.64 on the schematic (section 5). Cause: Magic extracts every finger as its own device, so the four varactors (nf = 22 and 58) become 160 pfet_01v8 instances, against 75 MOSFET instances in all the bench's cells before. Every bench that simulates whirl_varactor (vco, loop, model, loopgain) grows the same way, against the CI budget of 120 core-minutes (note "CI: the simulation budget"). Fix: a netlist with the fingers of each varactor merged into one device of nf fingers (W, AD, AS, PD and PS summed, every extracted capacitor kept) restores the schematic's device count. It was first tried by hand on copies of the decks. The comparison is listed in the following table (run folder /work/runs/lay_var/merge, `python3 merge.py` there, then `ngspice -b` on each deck, tt).
 
 | Deck | Magic's netlist (160 fingers) | Fingers merged (4 devices) |
 |---|---|---|
@@ -99,8 +99,8 @@ Seen: the vco bench at tt took 11.90 core-minutes with the extracted varactor ag
 | its frequency and amplitude | 2.399741 GHz, 0.6683 V | 2.400088 GHz, 0.6660 V |
 | span bench, span_ff | 137.55 fF | 137.78 fF |
 
-The merged netlist runs 2.9 times faster and moves the frequency by 145 ppm and the span by 0.2 %. It could be given as the cell's extracted netlist, which signoff accepts where it matches the schematic and holds Magic's capacitance, but that adds an extraction and a merge step to the build of every drawn block.
+The merged netlist runs 2.9 times faster and moves the frequency by 145 ppm and the span by 0.2 %. `make extract` now writes it for every drawn block, and it is the cell's extracted netlist in both configurations. With it the vco bench at tt takes 248 s (note "Merged fingers in the extracted netlists", section 4).
 
 ## 7 Not run
 
-The vco bench was not run at ss or ff with the drawn varactor, and the loop, model and loopgain benches were not run with it.
+The vco bench was not run at ss or ff with the drawn varactor, and the loop, model and loopgain benches were not run with it, neither with Magic's netlist nor with the merged one.
