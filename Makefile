@@ -9,7 +9,7 @@ RUNS   ?= build/runs
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
 
 .PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
-        $(BENCHES) clean
+        layout extract $(BENCHES) clean
 
 all: test signoff
 
@@ -58,6 +58,38 @@ powerup:
 
 logic:
 	$(PYTHON) tb/logic.py --dir $(RUNS)/logic
+
+# ----------------------------------------------------------------------
+# Drawn blocks, one Magic script each
+# ----------------------------------------------------------------------
+
+LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/whirl_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/$< > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	test -s $@
+
+# Magic's netlist holds every finger as its own transistor, several times
+# the schematic's device count, so each block with its own configuration
+# is simulated from a copy with the fingers merged into nf devices.
+# signoff extract refuses a configuration whose own netlist is not there
+# yet, so Magic's netlist is taken with a copy that leaves the key out.
+DRAWN     = $(patsubst layout/%.tcl,%,$(wildcard layout/whirl_*.tcl))
+EXTRACTED = $(foreach cell,$(DRAWN),$(if $(wildcard signoff/$(cell).toml),build/extracted/$(cell)_merged.spice))
+
+extract: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fingers.py
+	rm -f $@
+	mkdir -p build/extracted
+	sed '/^[[:space:]]*extracted[[:space:]]*=/d' signoff/$*.toml > build/extracted/$*.toml
+	signoff extract build/extracted/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------
 # Sign-off, every configuration
