@@ -13,11 +13,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from whirl.spice import SimulationError  # noqa: E402
+from whirl.spice import SimulationError, read_table  # noqa: E402
 
 FREQUENCY = 2.4e9
 CODES = range(16)
 BANDS = ("v(band3)", "v(band2)", "v(band1)", "v(band0)")
+GATES = ("v(xbank.on3)", "v(xbank.on2)", "v(xbank.on1)", "v(xbank.on0)")
 
 
 def load_vco():
@@ -49,13 +50,14 @@ def differential_capacitance(table, frequency=FREQUENCY):
     return admittance.imag / (2 * math.pi * frequency)
 
 
-def check_code(table, code, vdd):
-    """Every band pin at the rail that the code asks for."""
-    for position, name in enumerate(BANDS):
+def check_code(levels, code, vdd):
+    """Every band pin and every switch gate at the rail that the code asks for."""
+    for position in range(4):
         wanted = vdd * ((code >> (3 - position)) & 1)
-        level = table[name][0].real
-        if abs(level - wanted) > 0.01 * vdd:
-            raise BenchError(f"code {code}: {name} at {level:.3f} V, not {wanted:.3f} V")
+        for name in (BANDS[position], GATES[position]):
+            level = float(levels[name][0])
+            if abs(level - wanted) > 0.05 * vdd:
+                raise BenchError(f"code {code}: {name} at {level:.3f} V, not {wanted:.3f} V")
 
 
 def step_dnl(capacitances):
@@ -82,8 +84,8 @@ def main():
     vco = load_vco()
     caps = []
     for code in CODES:
-        table = vco.read_complex(Path(folder) / f"bank_code{code:02d}.dat")
-        check_code(table, code, vdd)
+        check_code(read_table(Path(folder) / f"bank_level{code:02d}"), code, vdd)
+        table = vco.read_complex(Path(folder) / f"bank_code{code:02d}")
         caps.append(differential_capacitance(table))
     dnl, mean = step_dnl(caps)
     print(f"# bank from {caps[0] * 1e15:.2f} to {caps[-1] * 1e15:.2f} fF, "

@@ -40,8 +40,10 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let bit = value - 2 * floor(value / 2)
   alterparam bit0 = $&bit
   reset
+  op
+  wrdata bank_level$code v(band3) v(band2) v(band1) v(band0) v(xbank.on3) v(xbank.on2) v(xbank.on1) v(xbank.on0)
   ac lin 1 2.4g 2.4g
-  wrdata bank_code$code.dat v(outp) v(outn) v(band3) v(band2) v(band1) v(band0)
+  wrdata bank_code$code v(outp) v(outn)
 end
 .endc
 

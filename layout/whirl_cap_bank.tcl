@@ -132,11 +132,13 @@ proc mim {x y w} {
     rect m4 [expr {$x - $half + 0.195}] [expr {$y - $half + 0.195}] [expr {$x + $half - 0.195}] [expr {$y + $half - 0.195}]
 }
 
-# res_high_po_0p35 strip of body length l, its top head ending at ytop
+# res_high_po_0p35 strip of body length l, its top head ending at ytop.
+# Magic counts 0.08 um of each head into the body, so the drawn body is
+# 0.16 um short of l.
 proc resistor {x ytop l} {
     set head 2.16
     set body [expr {$ytop - $head}]
-    set base [expr {$body - $l}]
+    set base [expr {$body - $l + 0.16}]
     rect xpc [expr {$x - 0.175}] $body [expr {$x + 0.175}] $ytop
     rect xpc [expr {$x - 0.175}] [expr {$base - $head}] [expr {$x + 0.175}] $base
     rect xhrpoly [expr {$x - 0.175}] $base [expr {$x + 0.175}] $body
@@ -357,12 +359,12 @@ foreach bit {0 1 2 3} {
             pairvia via1 $x $yl
         }
     }
-    set low [expr {$yh - 24.32}]
+    set low [expr {$yh - 24.16}]
     foreach {a b} {5 6 7 8 9 10 11 12} {
         pair m1 [expr {-(14.0 + $b) - 0.13}] [expr {$yh - 1.2}] [expr {-(14.0 + $a) + 0.13}] [expr {$yh - 0.8}]
     }
     foreach {a b} {0 1 2 3} {
-        set bottom [expr {$yh - 23.92}]
+        set bottom [expr {$yh - 23.76}]
         pair m1 [expr {-(14.0 + $b) - 0.13}] [expr {$bottom + 0.8}] [expr {-(14.0 + $a) + 0.13}] [expr {$bottom + 1.2}]
     }
     foreach {a b} {4 5 6 7 8 9 10 11 12 13} {
