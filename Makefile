@@ -22,6 +22,11 @@ main:
 	$(PYTHON) benches/vco.py --corner tt --dir $(RUNS)/vco/tt --full-table
 	$(PYTHON) benches/vco_plots.py --dir $(RUNS)/vco/tt
 
+# Pictures of the drawn blocks, from every built GDS, with KLayout's Python
+.PHONY: layout-plots
+layout-plots:
+	$(PYTHON_EXE) layout/render.py $(patsubst build/gds/%.gds,%,$(wildcard build/gds/whirl_*.gds))
+
 # ----------------------------------------------------------------------
 # Unit tests of the measurement code and the model
 # ----------------------------------------------------------------------

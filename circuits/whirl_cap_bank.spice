@@ -6,10 +6,10 @@
 
 * ---- Fixed tank capacitance -------------------------------------------
 * 0.79 pF across the tank sets the top band. It is drawn as two halves in
-* anti-parallel, so each tank net carries one bottom plate; 13.98 um keeps
-* the area of the single 19.77 um square.
-XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
-XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+* anti-parallel, so each tank net carries one bottom plate. Two 13.94 um
+* squares give the 793.6 fF of one 19.77 um square at tt within 0.1 %.
+XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=13.94 l=13.94
+XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=13.94 l=13.94
 
 * ---- Switched units ---------------------------------------------------
 * Each unit is 120 fF a side with a 40 um switch between the two

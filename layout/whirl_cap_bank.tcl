@@ -246,7 +246,7 @@ foreach bit {0 1 2 3} {
 # carry the same bottom-plate parasitic. The straps cross the axis on
 # third and second metal, one above the other.
 
-set fixed  13.98
+set fixed  13.94
 set xfixed [expr {-($gap + 0.2 + $fixed / 2.0)}]
 set yfixed [expr {$top + 10.2 + $fixed / 2.0}]
 mim $xfixed $yfixed $fixed
