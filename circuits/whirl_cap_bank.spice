@@ -5,11 +5,13 @@
 .subckt whirl_cap_bank outp outn band3 band2 band1 band0 vdd vss
 
 * ---- Fixed tank capacitance -------------------------------------------
-* 0.79 pF across the tank sets the top band. It is drawn as two halves in
-* anti-parallel, so each tank net carries one bottom plate. Two 13.94 um
-* squares give the 793.6 fF of one 19.77 um square at tt within 0.1 %.
-XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=13.94 l=13.94
-XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=13.94 l=13.94
+* 0.57 pF across the tank sets the top band with the bank's own wiring,
+* which adds about 150 fF across the tank at code 0 on the extracted layout
+* (0.79 pF before the layout). It is drawn as two halves in anti-parallel,
+* so each tank net carries one bottom plate. The size balances the smallest
+* and largest band steps of the VCO bench at tt.
+XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
+XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
 
 * ---- Switched units ---------------------------------------------------
 * Each unit is 120 fF a side with a 40 um switch between the two
@@ -22,9 +24,14 @@ XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=13.94 l=13.94
 * The resistors are drawn as straight strips in series (200 um as ten of
 * 20 um, 39.2 um as two of 19.6 um), and are listed here the same way.
 
+* Every bit's plates carry the same track, switch junction and bias
+* network, which load a one-unit bit most, so the units of bits 0 to 2 are
+* larger (7.90, 7.83, 7.73 um against 7.61 um) until each bit's step per
+* unit matches bit 3's on the extracted layout.
+
 * bit 0, 1 unit
-XCp00   outp   top0          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn00   outn   bot0          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
+XCp00   outp   top0          sky130_fd_pr__cap_mim_m3_1 w=7.90 l=7.90
+XCn00   outn   bot0          sky130_fd_pr__cap_mim_m3_1 w=7.90 l=7.90
 XS0     top0   on0    bot0   vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 +       ad=5.8 as=7.25 pd=12.3 ps=12.9
 XCg0    on0    vss           sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
@@ -66,10 +73,10 @@ XN0b    on0    off0   vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +       ad=1.16 as=2.32 pd=5.2 ps=10.3
 
 * bit 1, 2 units
-XCp10   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp11   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn10   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn11   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
+XCp10   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
+XCp11   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
+XCn10   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
+XCn11   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
 XS1     top1   on1    bot1   vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 +       ad=11.6 as=13.05 pd=14.6 ps=15.2
 XCg1    on1    vss           sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -111,14 +118,14 @@ XN1b    on1    off1   vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +       ad=1.16 as=2.32 pd=5.2 ps=10.3
 
 * bit 2, 4 units
-XCp20   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp21   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp22   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp23   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn20   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn21   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn22   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn23   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
+XCp20   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCp21   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCp22   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCp23   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCn20   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCn21   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCn22   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCn23   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
 XS2     top2   on2    bot2   vss    sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
 +       ad=23.2 as=24.65 pd=19.3 ps=19.9
 XCg2    on2    vss           sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

@@ -54,6 +54,13 @@ proc via3 {x y} {
     via via3 $x $y 0.4
 }
 
+# narrow via2 for a shield between two tracks
+proc via2s {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.3}] [expr {$x + 0.19}] [expr {$y + 0.3}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.3}] [expr {$x + 0.19}] [expr {$y + 0.3}]
+    via via2 $x $y 0.32
+}
+
 proc pairvia {kind x y} {
     $kind $x $y
     $kind [expr {-$x}] $y
@@ -167,8 +174,13 @@ proc tap {kind x1 x2 y} {
 # Floorplan
 # ----------------------------------------------------------------------
 
-set unit     7.61
-set plate    [expr {$unit + 0.4}]
+# Unit side of each bit. Every bit's plates carry the same track, switch
+# junction and bias network, which load a one-unit bit most, so the units
+# of bits 0 to 2 are drawn larger until each bit's step per unit matches
+# bit 3's on the extracted layout.
+set sizes    {7.90 7.83 7.73 7.61}
+set unit     [lindex $sizes 3]
+set plate    [expr {[tcl::mathfunc::max {*}$sizes] + 0.4}]
 set gap      4.5
 set channel  8.4
 set pitch    10.0
@@ -181,7 +193,8 @@ set rail_vdd 33.2
 set ring     35.0
 
 proc track {bit} {
-    return [expr {-(14.1 + 1.5 * $bit)}]
+    global gap plate
+    return [expr {-($gap + $plate + 1.59 + 1.5 * $bit)}]
 }
 
 # Common-centroid unit map of one half, row by row from the bottom, inner
@@ -201,10 +214,11 @@ for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$base + $row * $pitch}]
     foreach column {0 1} x [list $inner $outer] {
         set bit [lindex [lindex $units $row] $column]
-        mim $x $y $unit
-        mim [expr {-$x}] $y $unit
+        set side [expr {$bit eq "d" ? $unit : [lindex $sizes $bit]}]
+        mim $x $y $side
+        mim [expr {-$x}] $y $side
         if {$bit eq "d"} {
-            set edge [expr {$x - $plate / 2.0}]
+            set edge [expr {$x - $side / 2.0 - 0.2}]
             pair m3 [expr {$edge - 1.2}] [expr {$y - 0.5}] $edge [expr {$y + 0.5}]
             pair m4 [expr {$edge - 1.2}] [expr {$y - 0.5}] [expr {$edge + 0.6}] [expr {$y + 0.5}]
             pairvia via3 [expr {$edge - 0.6}] $y
@@ -215,10 +229,10 @@ for {set row 0} {$row < $rows} {incr row} {
         set tx [track $bit]
         if {$column == 0} {
             set yt [expr {$y + 2.0}]
-            pair m3 [expr {$tx - 0.3}] [expr {$yt - 0.5}] [expr {$x - $plate / 2.0}] [expr {$yt + 0.5}]
+            pair m3 [expr {$tx - 0.3}] [expr {$yt - 0.5}] [expr {$x - $side / 2.0}] [expr {$yt + 0.5}]
         } else {
             set yt [expr {$y - 2.0}]
-            pair m3 [expr {$x + $plate / 2.0}] [expr {$yt - 0.5}] [expr {$tx + 0.3}] [expr {$yt + 0.5}]
+            pair m3 [expr {$x + $side / 2.0}] [expr {$yt - 0.5}] [expr {$tx + 0.3}] [expr {$yt + 0.5}]
         }
         pairvia via2 $tx $yt
     }
@@ -235,8 +249,17 @@ pair m4 [expr {$outer - $half}] [expr {$top + 5.0}] [expr {$inner + $half}] [exp
 set drop [expr {$base - 5.5}]
 foreach bit {0 1 2 3} {
     set tx [track $bit]
-    pair m2 [expr {$tx - 0.3}] [expr {$drop - 0.25}] [expr {$tx + 0.3}] [expr {$top + 2.6}]
+    pair m2 [expr {$tx - 0.25}] [expr {$drop - 0.25}] [expr {$tx + 0.25}] [expr {$top + 2.6}]
     pairvia via2 $tx $drop
+}
+
+# vss shields between neighbouring tracks, down to the last slice that
+# holds the inner one. Without them a bit's off capacitance rose with the
+# bits beside it switched on, and the steps shrank along the codes.
+foreach bit {0 1 2} {
+    set sx [expr {[track $bit] - 0.75}]
+    pair m2 [expr {$sx - 0.15}] [expr {$drop - 1.25}] [expr {$sx + 0.15}] [expr {$top + 2.6}]
+    pairvia via2s $sx [expr {$drop - 1.0}]
 }
 
 # ----------------------------------------------------------------------
@@ -246,12 +269,12 @@ foreach bit {0 1 2 3} {
 # carry the same bottom-plate parasitic. The straps cross the axis on
 # third and second metal, one above the other.
 
-set fixed  13.94
+set fixed  11.83
 set xfixed [expr {-($gap + 0.2 + $fixed / 2.0)}]
 set yfixed [expr {$top + 10.2 + $fixed / 2.0}]
 mim $xfixed $yfixed $fixed
 mim [expr {-$xfixed}] $yfixed $fixed
-pair m4 -17.0 [expr {$top + 7.0}] -6.5 [expr {$top + 11.0}]
+pair m4 -15.5 [expr {$top + 7.0}] -6.5 [expr {$top + 11.0}]
 
 set plate_top [expr {$yfixed + $fixed / 2.0 + 0.2}]
 set cross     [expr {$top + 27.0}]
@@ -378,8 +401,15 @@ foreach bit {0 1 2 3} {
     pairvia via2 $tx [expr {$yh + 2.4}]
     rect m2 -14.2 [expr {$yh + 3.0}] 14.2 [expr {$yh + 3.4}]
 
-    # tracks of this bit, from the array to the switch and the resistors
-    pair m3 [expr {$tx - 0.3}] [expr {$yh + 2.1}] [expr {$tx + 0.3}] $drop
+    # tracks of this bit, from the array to the switch and the resistors,
+    # and the shields still running beside them, tied to this slice's vss
+    pair m3 [expr {$tx - 0.25}] [expr {$yh + 2.1}] [expr {$tx + 0.25}] $drop
+    for {set shield $bit} {$shield < 3} {incr shield} {
+        set sx [expr {[track $shield] - 0.75}]
+        set end [expr {$shield == $bit ? $yh + 0.5 : $ysep - 0.5}]
+        pair m3 [expr {$sx - 0.15}] $end [expr {$sx + 0.15}] [expr {$ytop + 3.5}]
+        pairvia via2s $sx [expr {$yh + 0.8}]
+    }
 
     # gate decap, onK on the top plate
     set side [lindex $decap $bit]
