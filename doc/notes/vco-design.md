@@ -12,7 +12,7 @@ The tank contains the centre-tapped coil (whirl_coil), the varactors (whirl_vara
 
 The varactors are inversion-mode pfet_01v8 devices (L = 0.25 µm) with their nwell at vdd. Each side is AC-coupled to the tank by 2 pF, and its gates follow vtune through 2 k. Each side is split in two parts, 110 µm with its channel at vbvar and 290 µm with its channel at 0.97 vdd from a divider inside the cell. The C-V step of each part lies about 0.85 V below its channel, so the two steps sit near 0.6 V and 0.9 V of vtune and together cover the pump's range. A higher vtune lowers the source-gate voltage and the capacitance, so the frequency rises with vtune (positive Kvco). The 2 k gate resistors and about 2.9 pF a side put a pole near 27 MHz on vtune. The channel nodes hold still up to 25 MHz, so the gate-to-channel voltages follow the gates within 1° and 3 %. chanb carries 80 pF to ground and chana 20 pF to chanb, which also lifts chana at power-up (varactor-control-lag.md).
 
-The bank holds 15 switched units of 120 fF a side (binary weights 1, 2, 4 and 8) and a fixed 0.79 pF across the tank. Each unit is a MIM on each side with a 40 µm NMOS switch between the two plates. A higher band code adds capacitance and lowers the frequency. A switch that is off has its plates held at 0.55 vdd, and a switch that is on has them at vdd/11, which keeps the gate oxide under 1.95 V against the second harmonic on the plates.
+The bank holds 15 switched units of 120 fF a side (binary weights 1, 2, 4 and 8) and a fixed 0.57 pF across the tank (0.79 pF before the bank was drawn, see Drawn capacitor bank, section 4). Each unit is a MIM on each side with a 40 µm NMOS switch between the two plates. A higher band code adds capacitance and lowers the frequency. A switch that is off has its plates held at 0.55 vdd, and a switch that is on has them at vdd/11, which keeps the gate oxide under 1.95 V against the second harmonic on the plates.
 
 ## 2 Ports
 
