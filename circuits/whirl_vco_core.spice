@@ -63,17 +63,10 @@ XMhp    hold   holdb  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 * ---- Colpitts divider -------------------------------------------------
 * C1 is one 12.1 um unit (0.300 pF) and C2/2 is two units in parallel,
 * so C2 = 4 C1 holds whatever the MIM edge bias does at a corner.
+* XC2b is turned round so that each source carries one C2 bottom plate.
 XC1p    outp   sp            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XC1n    outn   sn            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XC2a    sp     sn            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XC2b    sp     sn            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-
-* ---- Wire loads -------------------------------------------------------
-* estimated wire load, 40 um of tank route
-Cwop    outp   vss    16f
-Cwon    outn   vss    16f
-* estimated wire load, 30 um of source route
-Cwsp    sp     vss    6f
-Cwsn    sn     vss    6f
+XC2b    sn     sp            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 .ends whirl_vco_core
