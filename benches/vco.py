@@ -108,30 +108,81 @@ def mim_capacitance(width, length, header):
     return ca * (width + dw) * (length + dw)
 
 
-def c2_over_c1(cells, header):
-    if "whirl_vco_core" not in cells:
-        raise BenchError("whirl_vco_core is not in the netlist")
-    ports, body = cells["whirl_vco_core"]
-    sp, sn, outp, outn = ports[2], ports[3], ports[0], ports[1]
-    c1p = c1n = c2 = 0.0
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def spice_number(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def capacitances(cells, header, cell="whirl_vco_core"):
+    """Sum MIM and wiring capacitance of one subcircuit by unordered net pair.
+
+    Returns (ports, {frozenset(a, b): farads}, {frozenset: wiring farads})."""
+    if cell not in cells:
+        raise BenchError(f"{cell} is not in the netlist")
+    ports, body = cells[cell]
+    total, wiring = {}, {}
     for words in body:
-        plain = [word for word in words if "=" not in word]
-        if not words[0].lower().startswith("x") or plain[-1] != "sky130_fd_pr__cap_mim_m3_1":
+        head = words[0].lower()
+        if head.startswith("x"):
+            plain = [word for word in words if "=" not in word]
+            if plain[-1] != MIM:
+                continue
+            values = parameters(words)
+            value = mim_capacitance(spice_number(values["w"]), spice_number(values["l"]), header)
+            pair = frozenset(plain[1:3])
+        elif head.startswith("c"):
+            if len(words) < 4:
+                raise BenchError(f"capacitor line too short: {' '.join(words)}")
+            value = spice_number(words[3])
+            pair = frozenset(words[1:3])
+            wiring[pair] = wiring.get(pair, 0.0) + value
+        else:
             continue
-        values = parameters(words)
-        cap = mim_capacitance(float(values["w"]), float(values["l"]), header)
-        pins = set(plain[1:3])
-        if pins == {outp, sp}:
-            c1p += cap
-        elif pins == {outn, sn}:
-            c1n += cap
-        elif pins == {sp, sn}:
-            c2 += 2.0 * cap
-    if not (c1p and c1n and c2):
-        raise BenchError("whirl_vco_core holds no C1 (drain to source) or C2/2 (sp to sn) MIM")
+        if len(pair) == 2:
+            total[pair] = total.get(pair, 0.0) + value
+    return ports, total, wiring
+
+
+def divider(ports, total):
+    """(C1, C2, C2/C1) of each half of the core, keyed "p" and "n".
+
+    C1 is drain to source, C2 twice the source-to-source capacitance plus
+    the source's capacitance to every net other than the four tank nets,
+    MIM and wiring alike."""
+    outp, outn, sp, sn = ports[:4]
+    tank = {outp, outn, sp, sn}
+    bridge = total.get(frozenset((sp, sn)), 0.0)
+    if bridge <= 0.0:
+        raise BenchError(f"whirl_vco_core holds no C2/2 ({sp} to {sn})")
+    halves = {}
+    for name, drain, source in (("p", outp, sp), ("n", outn, sn)):
+        c1 = total.get(frozenset((drain, source)), 0.0)
+        if c1 <= 0.0:
+            raise BenchError(f"whirl_vco_core holds no C1 ({drain} to {source})")
+        ground = sum(value for pair, value in total.items()
+                     if source in pair and not pair <= tank)
+        c2 = 2.0 * bridge + ground
+        halves[name] = (c1, c2, c2 / c1)
+    return halves
+
+
+def c2_over_c1(cells, header):
+    """C2/C1 of the half further from 4, and C1 of the outp half."""
+    ports, total, _ = capacitances(cells, header)
+    halves = divider(ports, total)
+    c1p, c1n = halves["p"][0], halves["n"][0]
     if abs(c1p - c1n) > 1e-3 * c1p:
         raise BenchError(f"C1 differs between the halves ({c1p:.4g} and {c1n:.4g} F)")
-    return c2 / c1p, c1p
+    worst = max(halves.values(), key=lambda half: abs(half[2] - 4.0))
+    return worst[2], c1p
 
 
 # ----------------------------------------------------------------------
