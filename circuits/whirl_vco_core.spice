@@ -61,12 +61,17 @@ XMhp    hold   holdb  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +       ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- Colpitts divider -------------------------------------------------
-* C1 is one 12.1 um unit (0.300 pF) and C2/2 is two units in parallel,
-* so C2 = 4 C1 holds whatever the MIM edge bias does at a corner.
+* C1 is one MIM unit and C2/2 two units in parallel, so C2 = 4 C1 holds
+* whatever the MIM edge bias does at a corner. The units are 11.0 um
+* (0.249 pF) in place of 12.1 um (0.300 pF) because the drawn pair adds
+* 54 fF of wiring from each drain to its source, so C1 is still 0.300 pF
+* on the extracted core. A metal finger capacitor between sp and sn
+* (wiring only, about 59 fF) gives C2 four times that fixed part, so the
+* ratio holds at every MIM corner (doc/notes/layout-whirl_vco_core.md).
 * XC2b is turned round so that each source carries one C2 bottom plate.
-XC1p    outp   sp            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XC1n    outn   sn            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XC2a    sp     sn            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-XC2b    sn     sp            sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+XC1p    outp   sp            sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+XC1n    outn   sn            sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+XC2a    sp     sn            sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
+XC2b    sn     sp            sky130_fd_pr__cap_mim_m3_1 w=11.0 l=11.0
 
 .ends whirl_vco_core

@@ -54,8 +54,9 @@ proc mirror {x} { return [expr {-1.0 * $x}] }
 
 set core_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 5 l 0.15 nf 40 guard 0 viasrc +45 viadrn -45]
+set mim_side  11.0
 set mim_unit  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 12.1 l 12.1]
+    w $mim_side l $mim_side]
 # The generator stops at 30 um, so its limit is raised for the filter caps.
 set mim_gate  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w 50 l 50 wmax 60 lmax 60]
@@ -175,7 +176,9 @@ foreach side {-1 1} {
 # plate and C2a has sp, so each source carries one C1 and one C2 bottom
 # plate and sees the same plate capacitance to the substrate.
 
-set cap_y  17.75
+set cap_y      [expr {11.5 + $mim_side / 2.0 + 0.2}]
+set plate_half [expr {$mim_side / 2.0 + 0.93}]
+set plate_top  [expr {$cap_y + $mim_side / 2.0 + 0.2}]
 place $mim_unit -23.25 $cap_y h
 place $mim_unit  -7.75 $cap_y h
 place $mim_unit   7.75 $cap_y 0
@@ -183,12 +186,8 @@ place $mim_unit  23.25 $cap_y 0
 
 # bottom plates and the source verticals joined in one plane per half
 foreach side {-1 1} {
-    set a [expr {$side * 30.23}]
-    set b [expr {$side * 0.77}]
-    rect m3 [expr {min($a,$b)}] 8.5 [expr {max($a,$b)}] 11.6
-    set a [expr {$side * 16.3}]
-    set b [expr {$side * 14.7}]
-    rect m3 [expr {min($a,$b)}] 11.5 [expr {max($a,$b)}] 24.0
+    rect m3 [expr {$side * (23.25 + $plate_half)}] 8.5 [expr {$side * (7.75 - $plate_half)}] 11.6
+    rect m3 [expr {$side * (23.25 - $plate_half)}] 11.5 [expr {$side * (7.75 + $plate_half)}] $plate_top
 }
 
 # tank nets: C1 top plate down to the drain verticals
@@ -235,9 +234,9 @@ foreach side {-1 1} {
     via2 [expr {$x - 0.3}] $finger_y [expr {$x + 0.3}] [expr {$middle - 0.5}]
     via3 [expr {$x - 0.3}] [expr {$middle + 0.5}] [expr {$x + 0.3}] [expr {$finger_top - 0.4}]
     # from the C2 bottom plate's edge strip
-    set a [expr {$side * 14.71}]
-    set b [expr {$side * 14.23}]
-    rect m4 [expr {min($a,$b)}] 23.0 [expr {max($a,$b)}] 26.3
+    set a [expr {$side * (7.75 + $mim_side / 2.0 + 0.91)}]
+    set b [expr {$side * (7.75 + $mim_side / 2.0 + 0.43)}]
+    rect m4 $a [expr {$cap_y + $mim_side / 2.0 - 0.5}] $b 26.3
     rect m4 [expr {min($a,$x)}] [expr {$finger_y - 0.3}] [expr {max($a,$x)}] 26.3
 }
 
