@@ -52,6 +52,9 @@ proc mirror {x} { return [expr {-1.0 * $x}] }
 # Kit devices
 # ----------------------------------------------------------------------
 
+# Contact metal covers 45 % of each finger, sources at one end and drains
+# at the other, which halves the unit's drain-to-source wiring (18 fF
+# against 40 fF), since that wiring adds to C1.
 set core_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 5 l 0.15 nf 40 guard 0 viasrc +45 viadrn -45]
 set mim_side  11.0
