@@ -48,6 +48,29 @@ proc pin {name layer x1 y1 x2 y2} {
 
 proc mirror {x} { return [expr {-1.0 * $x}] }
 
+# p+ substrate ring, with metal 1 over the sides listed
+proc tap_ring {x1 y1 x2 y2 sides} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::subconn_guard_draw
+    foreach side $sides {
+        switch $side {
+            left   { mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.5}] [expr {$x1 + 0.085}] [expr {$y2 - 0.5}] }
+            right  { mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.5}] [expr {$x2 + 0.085}] [expr {$y2 - 0.5}] }
+            bottom { mcon [expr {$x1 + 0.5}] [expr {$y1 - 0.085}] [expr {$x2 - 0.5}] [expr {$y1 + 0.085}] }
+            top    { mcon [expr {$x1 + 0.5}] [expr {$y2 - 0.085}] [expr {$x2 - 0.5}] [expr {$y2 + 0.085}] }
+        }
+    }
+}
+
+# metal 1 strap from a ring at height y to the vss rail
+proc rail_tie {x y} {
+    global rail_x
+    rect m1 $rail_x [expr {$y - 0.5}] $x [expr {$y + 0.5}]
+    via1 [expr {$rail_x - 0.2}] [expr {$y - 0.3}] [expr {$rail_x + 0.2}] [expr {$y + 0.3}]
+    via2 [expr {$rail_x + 0.6}] [expr {$y - 0.3}] [expr {$rail_x + 0.95}] [expr {$y + 0.3}]
+    rect m2 [expr {$rail_x - 0.3}] [expr {$y - 0.4}] [expr {$rail_x + 1.05}] [expr {$y + 0.4}]
+}
+
 # ----------------------------------------------------------------------
 # Kit devices
 # ----------------------------------------------------------------------
@@ -258,6 +281,11 @@ set filter_y -37.5
 place $res_gate 0 $filter_y 0
 place $mim_gate 0 $filter_y h
 
+# The resistor's own substrate ring keeps substrate noise from the core
+# off the 4 M node. Its lower side stays in local interconnect, where the
+# resistor's two ends leave in metal 1.
+tap_ring -34.2 [expr {$filter_y - 28.0}] 34.2 [expr {$filter_y + 28.0}] {left right top}
+
 set strip 0.83
 for {set k 0} {$k < 79} {incr k} {
     set x [expr {($k - 39.5) * $strip}]
@@ -385,6 +413,8 @@ set delay_y -109.7
 place $res_hold 0 $delay_y 0
 place $mim_hold 0 $delay_y h
 
+tap_ring -17.4 [expr {$delay_y - 15.6}] 17.4 [expr {$delay_y + 15.6}] {left right bottom}
+
 for {set k 0} {$k < 39} {incr k} {
     set x [expr {($k - 19.5) * $strip}]
     if {$k % 2 == 1} {
@@ -416,11 +446,10 @@ via2 -10.2 [expr {$y - 0.2}] -9.8 [expr {$y + 0.2}]
 
 set rail_x -43.0
 rect m3 [expr {$rail_x - 1.0}] [expr {$delay_y - 3.0}] [expr {$rail_x + 1.0}] 1.0
-# pair ring
-rect m1 $rail_x -0.5 -23.0 0.5
-via1 [expr {$rail_x - 0.2}] -0.3 [expr {$rail_x + 0.2}] 0.3
-via2 [expr {$rail_x + 0.6}] -0.3 [expr {$rail_x + 0.95}] 0.3
-rect m2 [expr {$rail_x - 0.3}] -0.4 [expr {$rail_x + 1.05}] 0.4
+# substrate rings
+rail_tie -23.0 0.0
+rail_tie -34.1 [expr {$filter_y + 8.0}]
+rail_tie -17.3 [expr {$delay_y + 5.0}]
 # filter cap bottom plate, through its edge strip
 rect m4 $rail_x [expr {$filter_y - 2.5}] -25.4 [expr {$filter_y + 2.5}]
 via3 [expr {$rail_x - 0.3}] [expr {$filter_y - 1.0}] [expr {$rail_x + 0.3}] [expr {$filter_y + 1.0}]

@@ -13,7 +13,7 @@ layout/whirl_vco_core.tcl places the kit's own Magic devices and draws the wirin
 | Bypass and release | XMfn to XMgp, one row | inputs on metal 2 tracks above the row, outputs on tracks below, joined by risers at its right end |
 | Release delay | XRr (40 strips of 24.875 µm), XCr (31.5 µm MIM) | the MIM over the resistor, as in the gate filter |
 
-A p+ substrate ring with local interconnect and metal 1 runs around the core pair, and a tap line on the axis splits it between the halves, so each device sees taps on four sides at the same distances. The ring ties to vss through a metal 1 strap to the vss rail (metal 3) on the left edge, which also takes the bottom plates of Xcg and XCr and the vss track of the small devices. Each small device has the generator's own guard ring (p+ to vss, or n+ in its well to vdd). The resistors lie on the substrate with no ring, under their MIM.
+A p+ substrate ring with local interconnect and metal 1 runs around the core pair, and a tap line on the axis splits it between the halves, so each device sees taps on four sides at the same distances. The ring ties to vss through a metal 1 strap to the vss rail (metal 3) on the left edge, which also takes the bottom plates of Xcg and XCr and the vss track of the small devices. Each small device has the generator's own guard ring (p+ to vss, or n+ in its well to vdd). The two resistor arrays have p+ rings of their own, 1 µm from the poly, so that substrate noise from the core reaches the 4 MΩ and 1 MΩ nodes only through a substrate held at vss on every side. Their ends leave in metal 1 across the ring's local interconnect on one side, and the other three sides carry metal 1 and tie to the vss rail.
 
 Both C2/2 units are turned so that each source net carries one C1 and one C2 bottom plate (XC2b has sn on its top plate, XC2a has sp), so sp and sn see the same plate capacitance to the substrate. The two C2 top plates reach the other half's source plane through two metal 4 jumpers that cross the axis. They cannot both lie on the axis, so the sn jumper runs 1.2 µm below the sp jumper, the only departure from the mirror. The extracted figures of the two halves differ by 0.02 fF from drain to source and by 0.2 fF from source to ground (section 3).
 
@@ -21,7 +21,7 @@ Every port is labelled on metal in the top cell: outp and outn on the metal 4 dr
 
 ## 2 Area
 
-The cell is 77.3 × 158.5 µm, and lvs reports an area (whirl_vco_core.area_um2) of 12267 µm² (`signoff run signoff/whirl_vco_core.toml`, report kept in /work/runs/lay_core/signoff2/report). The gate filter's MIM and resistor take 3600 µm² of it, the release delay 1100 µm², and the core pair with its ring 740 µm².
+The cell is 78.3 × 158.5 µm, and lvs reports an area (whirl_vco_core.area_um2) of 12424 µm² (`signoff run signoff/whirl_vco_core.toml`, report kept in /work/runs/lay_core/signoff3/report). The gate filter's MIM and resistor take 3800 µm² of it with their ring, the release delay 1100 µm², and the core pair with its ring 740 µm².
 
 ## 3 Wiring capacitance
 
@@ -41,7 +41,7 @@ The tank nodes carry 13.2 fF to ground against the estimated 16 fF. The drain-to
 
 ## 4 Divider ratio
 
-C1 is the capacitance from drain to source and C2 twice the capacitance from source to source plus the source's capacitance to every other net except the tank nets, MIM and wiring alike. benches/core_ratio.py computes both from the extracted netlist at each corner, with the MIM value taken from the corner's kit parameters, and prints the half further from 4. The drain-to-source wiring does not move with the MIM corners, so C2 must carry four times as much fixed capacitance, or else the ratio moves with the MIM by up to 0.05 between ss and ff. The finger capacitor between sp and sn supplies it, and the MIM units were shrunk from 12.1 to 11.0 µm so that C1 and C2 keep the designed 0.300 and 1.200 pF on the extracted core. The figures are listed in the following table (`signoff run signoff/whirl_vco_core.toml`, /work/runs/lay_core/signoff2, extracted layout, 8.3 s of user CPU for the whole run).
+C1 is the capacitance from drain to source and C2 twice the capacitance from source to source plus the source's capacitance to every other net except the tank nets, MIM and wiring alike. benches/core_ratio.py computes both from the extracted netlist at each corner, with the MIM value taken from the corner's kit parameters, and prints the half further from 4. The drain-to-source wiring does not move with the MIM corners, so C2 must carry four times as much fixed capacitance, or else the ratio moves with the MIM by up to 0.05 between ss and ff. The finger capacitor between sp and sn supplies it, and the MIM units were shrunk from 12.1 to 11.0 µm so that C1 and C2 keep the designed 0.300 and 1.200 pF on the extracted core. The figures are listed in the following table (`signoff run signoff/whirl_vco_core.toml`, /work/runs/lay_core/signoff3, extracted layout, 8.4 s of user CPU for the whole run).
 
 | Corner | C1 | C2 | C2/C1 (row 3.95 to 4.05) |
 |---|---|---|---|
@@ -69,7 +69,7 @@ C1 is the capacitance from drain to source and C2 twice the capacitance from sou
 
 With 12.1 µm units the extra 54 fF of C1 and 216 fF of C2 lowered every band by about 0.7 %, the lock point moved to band 6 at 0.76 V where the varactor is steeper, and Kvco, already outside its row, rose by 9 %. With 11.0 µm units the band edges return to within 0.1 % of the schematic's and the start-up gain to 4.143, and the overlap, band steps, fine range and amplitude lie within 0.6 % of them. Kvco reads 90.3 MHz/V against 92.3 MHz/V and stays outside its row, as it was before the layout (pending item vco_kvco).
 
-The extracted core holds each pair device as 80 finger transistors and each filter resistor as its strips, 280 devices against 19 in the schematic, which adds to every bench that simulates whirl_vco_core. The load average stood at 6 during the first run and at 12 to 16 during the others, so part of the CPU increase is load.
+The extracted core holds each pair device as 80 finger transistors and each filter resistor as its strips, 280 devices against 19 in the schematic, which adds to every bench that simulates whirl_vco_core. The load average stood at 6 during the first run and at 12 to 16 during the others, so part of the CPU increase is load. The resistor rings were drawn after the last run. They leave the wiring on the four tank nets unchanged to 0.02 fF, so that run was not repeated.
 
 ## 6 Failures met
 
