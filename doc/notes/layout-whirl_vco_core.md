@@ -69,7 +69,7 @@ C1 is the capacitance from drain to source and C2 twice the capacitance from sou
 
 With 12.1 µm units the extra 54 fF of C1 and 216 fF of C2 lowered every band by about 0.7 %, the lock point moved to band 6 at 0.76 V where the varactor is steeper, and Kvco, already outside its row, rose by 9 %. With 11.0 µm units the band edges return to within 0.1 % of the schematic's and the start-up gain to 4.143, and the overlap, band steps, fine range and amplitude lie within 0.6 % of them. Kvco reads 90.3 MHz/V against 92.3 MHz/V and stays outside its row, as it was before the layout (pending item vco_kvco).
 
-The extracted core holds each pair device as 80 finger transistors and each filter resistor as its strips, 280 devices against 19 in the schematic, which adds to every bench that simulates whirl_vco_core. The load average stood at 6 during the first run and at 12 to 16 during the others, so part of the CPU increase is load. The resistor rings were drawn after the last run. They leave the wiring on the four tank nets unchanged to 0.02 fF, so that run was not repeated.
+The extracted core holds each pair device as 80 finger transistors and each filter resistor as its strips, 280 devices against 19 in the schematic, which adds to every bench that simulates whirl_vco_core. The load average stood at 6 during the first run and at 12 to 16 during the others, so part of the CPU increase is load. A scratch transient of the core alone (20 ns at a 7 ps step, ideal tail sources and the coil, /work/runs/lay_core/cost) took 0.46 s of user CPU with the schematic core and 4.17 s with the extracted one, at a load of 11. Merging the parallel fingers back into one device each before simulation would remove most of that cost, and was not done. The resistor rings were drawn after the last run. They leave the wiring on the four tank nets unchanged to 0.02 fF, so that run was not repeated.
 
 ## 6 Failures met
 
