@@ -13,7 +13,7 @@ layout/whirl_vco_core.tcl places the kit's own Magic devices and draws the wirin
 | Bypass and release | XMfn to XMgp, one row | inputs on metal 2 tracks above the row, outputs on tracks below, joined by risers at its right end |
 | Release delay | XRr (40 strips of 24.875 µm), XCr (31.5 µm MIM) | the MIM over the resistor, as in the gate filter |
 
-A p+ substrate ring with local interconnect and metal 1 runs around the core pair, and a tap line on the axis splits it between the halves, so each device sees taps on four sides at the same distances. The ring ties to vss through a metal 1 strap to the vss rail (metal 3) on the left edge, which also takes the bottom plates of Xcg and XCr and the vss track of the small devices. Each small device has the generator's own guard ring (p+ to vss, or n+ in its well to vdd). The two resistor arrays have p+ rings of their own, 1 µm from the poly, so that substrate noise from the core reaches the 4 MΩ and 1 MΩ nodes only through a substrate held at vss on every side. Their ends leave in metal 1 across the ring's local interconnect on one side, and the other three sides carry metal 1 and tie to the vss rail.
+A p+ substrate ring with local interconnect and metal 1 runs around the core pair, and a tap line on the axis splits it between the halves, so each half is enclosed by taps on four sides, the same for M1 and M2. The ring ties to vss through a metal 1 strap to the vss rail (metal 3) on the left edge, which also takes the bottom plates of Xcg and XCr and the vss track of the small devices. Each small device has the generator's own guard ring (p+ to vss, or n+ in its well to vdd). The two resistor arrays have p+ rings of their own, 1 µm from the poly, so that substrate noise from the core reaches the 4 MΩ and 1 MΩ nodes only through a substrate held at vss on every side. Their ends leave in metal 1 across the ring's local interconnect on one side, and the other three sides carry metal 1 and tie to the vss rail.
 
 Both C2/2 units are turned so that each source net carries one C1 and one C2 bottom plate (XC2b has sn on its top plate, XC2a has sp), so sp and sn see the same plate capacitance to the substrate. The two C2 top plates reach the other half's source plane through two metal 4 jumpers that cross the axis. They cannot both lie on the axis, so the sn jumper runs 1.2 µm below the sp jumper, the only departure from the mirror. The extracted figures of the two halves differ by 0.02 fF from drain to source and by 0.2 fF from source to ground (section 3).
 
@@ -25,7 +25,7 @@ The cell is 78.3 × 158.5 µm, and lvs reports an area (whirl_vco_core.area_um2)
 
 ## 3 Wiring capacitance
 
-The extraction replaces the schematic's estimated wire loads, 16 fF from outp and outn to vss and 6 fF from sp and sn to vss. The capacitance that Magic extracts on the four tank nets is listed in the following table (extracted netlist of the final layout, `signoff extract signoff/whirl_vco_core.toml`, MIM devices not counted).
+The extraction replaces the schematic's estimated wire loads, 16 fF from outp and outn to vss and 6 fF from sp and sn to vss. The capacitance that Magic extracts on the four tank nets is listed in the following table (extracted netlist of the final layout from `signoff run signoff/whirl_vco_core.toml`, kept in /work/runs/lay_core/signoff3/report/netlists, MIM devices not counted).
 
 | Net pair | Wiring | Where it comes from |
 |---|---|---|
@@ -37,7 +37,7 @@ The extraction replaces the schematic's estimated wire loads, 16 fF from outp an
 | outp to vss (outn to vss) | 1.4 fF | |
 | Total on outp, on sp | 64.8 fF, 168.8 fF | |
 
-The tank nodes carry 13.2 fF to ground against the estimated 16 fF. The drain-to-source wiring is new: one 40-finger unit alone carries 40.3 fF from drain to source with metal 1 over the whole of each contact, 18.2 fF with metal 1 over 45 % of it at opposite ends for source and drain, and 17.8 fF with 20 % (Magic extraction of one unit with its buses, /work/runs/lay_core/xds), so the contacts' local interconnect sets the floor. The drawn pair uses 45 %.
+The tank nodes carry 13.2 fF to ground against the estimated 16 fF. The drain-to-source wiring is new. One 40-finger unit alone carries 40.3 fF from drain to source with metal 1 over the whole of each contact, 18.2 fF with metal 1 over 45 % of it at opposite ends for source and drain, and 17.8 fF with 20 % (Magic extraction of one unit with its buses, /work/runs/lay_core/xds), so the contacts' local interconnect sets the floor. The drawn pair uses 45 %.
 
 ## 4 Divider ratio
 
@@ -69,7 +69,7 @@ C1 is the capacitance from drain to source and C2 twice the capacitance from sou
 
 With 12.1 µm units the extra 54 fF of C1 and 216 fF of C2 lowered every band by about 0.7 %, the lock point moved to band 6 at 0.76 V where the varactor is steeper, and Kvco, already outside its row, rose by 9 %. With 11.0 µm units the band edges return to within 0.1 % of the schematic's and the start-up gain to 4.143, and the overlap, band steps, fine range and amplitude lie within 0.6 % of them. Kvco reads 90.3 MHz/V against 92.3 MHz/V and stays outside its row, as it was before the layout (pending item vco_kvco).
 
-The extracted core holds each pair device as 80 finger transistors and each filter resistor as its strips, 280 devices against 19 in the schematic, which adds to every bench that simulates whirl_vco_core. The load average stood at 6 during the first run and at 12 to 16 during the others, so part of the CPU increase is load. A scratch transient of the core alone (20 ns at a 7 ps step, ideal tail sources and the coil, /work/runs/lay_core/cost) took 0.46 s of user CPU with the schematic core and 4.17 s with the extracted one, at a load of 11. Merging the parallel fingers back into one device each before simulation would remove most of that cost, and was not done. The resistor rings were drawn after the last run. They leave the wiring on the four tank nets unchanged to 0.02 fF, so that run was not repeated.
+The extracted core holds each pair device as 80 finger transistors and each filter resistor as its strips, 295 devices against 19 in the schematic, which adds to every bench that simulates whirl_vco_core. The load average stood at 6 during the first run and at 12 to 16 during the others, so part of the CPU increase is load. A scratch transient of the core alone (20 ns at a 7 ps step, ideal tail sources and the coil, /work/runs/lay_core/cost) took 0.46 s of user CPU with the schematic core and 4.17 s with the extracted one, at a load of 11. Merging the parallel fingers back into one device each before simulation would remove most of that cost, and was not done. The resistor rings were drawn after the last run. They leave the wiring on the four tank nets unchanged to 0.02 fF, so that run was not repeated.
 
 ## 6 Failures met
 
@@ -89,7 +89,7 @@ The first drawn core gave C2/C1 = 3.18 at tt (C1 407 fF and C2 1295 fF, from `si
 
 ### 6.2 Rule checks
 
-Magic's full rules, run from the drawing script in /work/runs/lay_core/build, found three faults. The tap line on the axis stopped 0.14 µm short of the ring (li.3, li.c2, diff/tap.3), so it now runs into the ring. The gate line's metal 3 came 1.15 µm from the release MIM (capm.11 needs 1.34 µm), so the release delay moved down by 1 µm. LVS found XMr drawn at W = 0.84 µm against 0.42 µm in the schematic, because it shared the other PMOS devices' generator call, and it now has its own. The final layout has no violation in Magic's rules or the kit's KLayout deck, and LVS matches 19 devices and 8 ports.
+Magic's full rules, run from the drawing script in /work/runs/lay_core/build, found two faults. The tap line on the axis stopped 0.14 µm short of the ring (li.3, li.c2, diff/tap.3), so it now runs into the ring. The gate line's metal 3 came 1.15 µm from the release MIM (capm.11 needs 1.34 µm), so the release delay moved down by 1 µm. The first LVS found XMr drawn at W = 0.84 µm against 0.42 µm in the schematic, because it shared the other PMOS devices' generator call, and it now has its own. The final layout has no violation in Magic's rules or the kit's KLayout deck, and LVS matches 19 devices and 8 ports.
 
 ## 7 Not run
 
