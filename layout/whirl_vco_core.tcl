@@ -80,6 +80,7 @@ proc rail_tie {x y} {
 # against 40 fF), since that wiring adds to C1.
 set core_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 5 l 0.15 nf 40 guard 0 viasrc +45 viadrn -45]
+# C1 and C2/2 units, 11 um so that C1 is 0.300 pF with the pair's wiring
 set mim_side  11.0
 set mim_unit  [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w $mim_side l $mim_side]
