@@ -169,8 +169,8 @@ The cases of the second reading are listed in the following table.
 4 Found in simulation
 =====================
 
-The whole transistor loop and the logic bench showed two more cases, which
-are listed in the following table.
+The whole transistor loop, the logic bench and the settling run showed
+three more cases, which are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,20 @@ are listed in the following table.
        the cold start grows from 9.8 to 10.9 µs in the logic bench.
      - logic bench target_3tenths_step, target_4tenths_step and
        target_5tenths_step at 16 window phases (0 failures of 35 cases).
+   * - S3
+     - The settling run's offset in gear lay 1.1 / 2.8 / 4.0 ps above its
+       offset out of gear at tt / ss / ff, because part of the pump's
+       static charge grows with the square of its current. After the tail
+       filter of section 8 moved the lock point at ff by one vt code, the
+       gear-drop step there read -3.97 ps against the ±3 ps row (CI run of
+       16d40b0).
+     - serious
+     - whirl_cp steers a source of about 1/100 of a pump unit, from the
+       units' own mirror, into vtune in gear and into the dump node out of
+       it, which moves the in-gear offset by about 2.7 ps at every corner.
+       Settling runs gave steps of +1.52 / -0.85 / -1.50 ps
+       (doc/notes/loop-gear-step-ff-regression.md).
+     - loop bench gear_step_ps at every corner (row loop_gear_step)
 
 5 Review of the revision
 ========================

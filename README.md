@@ -59,8 +59,7 @@ table.
 All figures below come from simulations of the schematic (no block is drawn
 yet) or from the loop model fitted to them. The block and model benches'
 figures are from `signoff run signoff/whirl.toml` in .ci/run on a clean
-clone at commit e1039b5 (2026-12-24, /work/ci_e), and the loop bench's from
-the CI run named in section 2.3. The corners are tt (1.80 V, 25 °C), ss
+clone at commit 4289d04 (2026-12-24, /work/ci_h), as are the loop bench's. The corners are tt (1.80 V, 25 °C), ss
 (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C,
 low). Rows that are missed are listed in signoff/pending.
 
@@ -71,13 +70,13 @@ whirl_bias supplying the bias).
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Coverage holding 2.40 GHz (GHz) | vco | 2.146 to 2.672 | 2.028 to 2.547 | 2.263 to 2.793 | 2.34 to 2.46 |
-| Smallest band overlap (% of step) | vco | 123 | 81 | 154 | ≥ 30 |
+| Coverage holding 2.40 GHz (GHz) | vco | 2.148 to 2.674 | 2.029 to 2.548 | 2.265 to 2.796 | 2.34 to 2.46 |
+| Smallest band overlap (% of step) | vco | 128 | 78 | 161 | ≥ 30 |
 | Start-up loop gain, worse of band 0 and 15 | vco | 4.14 | 3.42 | 4.67 | ≥ 3 |
-| Kvco at the lock point (MHz/V) | vco | 87.5 | 89.8 | 100.1 | 56 to 84 (budget, missed) |
-| Fine range (band steps) | vco | 2.20 | 1.77 | 2.51 | ≥ 1.7 |
-| Peak thin-oxide gate voltage (V) | vco | 1.864 | 1.929 | 1.950 | ≤ 1.95 |
-| VCO power (mW) | vco | 12.96 | 13.61 | 13.04 | |
+| Kvco at the lock point (MHz/V) | vco | 92.3 | 90.4 | 104.5 | 56 to 84 (budget, missed) |
+| Fine range (band steps) | vco | 2.25 | 1.74 | 2.58 | ≥ 1.7 |
+| Peak thin-oxide gate voltage (V) | vco | 1.863 | 1.916 | 1.949 | ≤ 1.95 |
+| VCO power (mW) | vco | 12.57 | 13.33 | 12.61 | |
 | Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
 | Realignment residual (ps) | divider | -211 | 305 | -292 | ±210 (budget, missed) |
 | PFD clear after the releasing edge (ps), faults | pfdclear | 452, 0 | 593, 0 | 356, 0 | ≥ 100, 0 |
@@ -85,7 +84,7 @@ whirl_bias supplying the bias).
 | Pump current (µA), icp code 00 | pump | 799 | 636 | 1002 | |
 | Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | 0.22 | ≤ 2 |
 | Icp · R1 (V) | pump | 3.798 | 3.613 | 3.986 | 3.8 ± 6 % |
-| Static offset, pump bench with vtune forced (ps) | pump | -1.74 | -4.15 | -3.98 | ±10 |
+| Static offset, pump bench with vtune forced (ps) | pump | -1.49 | -3.79 | -3.80 | ±10 |
 | Held vtune error, worst tap (mV) | hold | 17.5 | 16.0 | 18.9 | ≤ 25 |
 | Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.3 | | | ≤ 25 |
 | Preset from 0 V into the filter (µs) | hold | 0.223 | 0.343 | 0.113 | ≤ 1 |
@@ -101,30 +100,40 @@ preset switch in whirl_cp is a low-Vt pair (64 and 192 µm) whose gates turn
 off on a ramp, and the hold's follower has a class-A output with a 24 µA
 sink, so the sequencer waits 48 reference cycles for the preset after reset
 and 456 for the vtune check's restore (doc/notes/vtdac-preset-boost.md).
+In gear a source of about 0.5 µA, 1/100 of a pump unit from the units'
+own mirror, is steered into vtune, so the settled offset moves by less
+than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).
 
 ### 2.2 Loop model
 
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
 relock) gave the figures in the following table, in the CI run of commit
-e1039b5. Bandwidth and peaking are the worst of the window's points at icp
+4289d04. Bandwidth and peaking are the worst of the window's points at icp
 code 01 and its step to code 00, which are the only codes whirl_ctrl runs.
 The oscillator takes its frequency from the varactors' gate behind its
-resistor. The cold start begins with vtune and C1 at 0 V. The jitter and
-the VCO's phase noise are estimates from simulated sensitivities (ISF) and
-device noise.
+resistor. The cold start begins at reset release with vtune and C1 at 0 V,
+and the power-up run adds the time from the supply ramp to the first
+divided edge. The jitter and the VCO's phase noise are estimates from
+simulated sensitivities (ISF) and device noise, with the tail source's
+network and the bias lines.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 3.38 | 2.06 | 2.01 | 1.5 to 4 |
-| Peaking (dB) | 1.04 | 1.28 | 1.41 | ≤ 1.5 |
-| Control lag against the varactors' .ac (degrees) | 0.14 | 0.27 | 0.25 | ≤ 1 |
-| Static offset from the static deck, out of gear (ps) | +3.98 | +11.94 | +13.54 | |
-| Offset step at the gear change (ps) | -0.39 | -3.28 | -9.66 | ±3 (missed at ss and ff) |
-| Cold start to within 5 ps of lock (µs) | 9.47 | 9.74 | 9.68 | ≤ 25 |
-| Relock from standby, worst case (µs) | 0.88 | 1.19 | 1.14 | ≤ 2 |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.370 | 0.564 | 0.350 | ≤ 1.5 |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -132.6 | -132.7 | -132.8 | |
+| Bandwidth (MHz) | 3.45 | 2.03 | 3.55 | 1.5 to 4 |
+| Peaking (dB) | 1.06 | 1.29 | 1.32 | ≤ 1.5 |
+| Control lag against the varactors' .ac (degrees) | 0.16 | 0.27 | 0.28 | ≤ 1 |
+| Static offset from the static deck, out of gear (ps) | +4.34 | +11.43 | +14.40 | |
+| Offset step at the gear change (ps) | +1.18 | -1.15 | -7.44 | ±3 (missed at ff) |
+| Cold start to within 5 ps of lock (µs) | 9.79 | 10.09 | 9.87 | ≤ 25 |
+| Cold start from the supply ramp (µs) | 10.79 | 11.09 | 10.87 | |
+| Tail within 1 % after the supply ramp (µs) | 1.63 | 1.65 | 1.63 | ≤ 3 |
+| Relock from standby, worst case (µs) | 0.91 | 1.22 | 1.13 | ≤ 2 |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.555 | 0.939 | 0.573 | ≤ 1.5 |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -124.1 | -123.1 | -122.8 | |
+| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -105.5 | -104.0 | -104.5 | |
+| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 171.1 | 170.0 | 169.9 | aim 182 (missed) |
+| Temperature span held after a calibration at -40 / 125 °C (K) | 111 / 102 | 103 / 74 | 67 / 87 | 165, the range (missed) |
 
 Every base code other than 01 took the bandwidth to 4.89 MHz at ff or the
 peaking to 1.78 dB at ss in the model's short run (/work/runs/main/lin_ff
@@ -134,21 +143,14 @@ The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of e1039b5) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of 4289d04) |
 |---|---|---|
-| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -132.6 dBc/Hz from 2.40 GHz |
-| Supply, current | 2.5 V, 4 mA | 1.8 V, 7.1 mA |
-| Figure of merit | 184.6 dBc/Hz | 179.5 dBc/Hz |
+| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -124.1 dBc/Hz from 2.40 GHz |
+| Supply, current | 2.5 V, 4 mA | 1.8 V, 7.0 mA |
+| Figure of merit | 184.6 dBc/Hz | 171.1 dBc/Hz |
 
-The table holds the CI run's estimate, which left out the tail source's
-bias network and the bias lines. With them, and with the tail and core gate
-filters of this revision, the model bench gives 0.555 / 0.573 ps of jitter,
--124.1 / -122.8 dBc/Hz at 3 MHz and a figure of merit of 171.1 / 169.9
-dBc/Hz at tt / ff (`python3 benches/model.py --corner C --dir
-/work/runs/s4/model_C`, schematic, estimates), set by the noise on the tail
-pair's gate bias (doc/notes/jitter-bias-lines.md, section 5). The CI run of
-16d40b0 failed on the settling run's gear-drop step at ff
-(doc/notes/loop-gear-step-ff-regression.md).
+WHIRL's figure is set by the noise on the tail pair's gate bias, which is
+not filtered yet (doc/notes/jitter-bias-lines.md, section 5).
 
 ### 2.3 Loop on transistors
 
@@ -160,31 +162,26 @@ reference by 200 ps at release, drops gear after 100 cycles, and steps it
 by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
 10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
 (doc/notes/loop-settling-timestep.md). Its figures are listed in the
-following table, from the CI run of e1039b5 at tt and ss and from the same
-bench at ff after its phase start was mended (/work/runs/s3/loop_ff2,
-doc/notes/loop-settling-phase-start.md); section 2.4 gives the CI run of
-the commit that carries the mend.
+following table, from the CI run of 4289d04.
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 1.16 | 0.84 | 1.08 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | +4.50 | +8.67 | +10.13 | ±10 (missed at ff) |
-| Offset step at the gear change (ps) | settling | -0.37 | -2.61 | -2.98 | ±3 |
-| Integrated settling after the second step (µs) | settling | 0.124 | 0.141 | 0.110 | |
-| Model against transistors (%) | both | +4.8 | +13.4 | -1.5 | ≤ 20 |
+| Lock error, last 20 reference cycles (ps) | settling | 0.87 | 0.86 | 1.38 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +4.82 | +8.43 | +10.37 | ±10 (missed at ff) |
+| Offset step at the gear change (ps) | settling | +1.52 | -0.85 | -1.50 | ±3 |
+| Integrated settling after the second step (µs) | settling | 0.119 | 0.140 | 0.112 | |
+| Model against transistors (%) | both | +6.7 | +13.3 | -4.5 | ≤ 20 |
 | Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
-| Supply power, whole IP (mW) | ten-cycle | 26.9 | 25.9 | 29.1 | ≤ 40 at tt |
+| Supply power, whole IP (mW) | ten-cycle | 26.5 | 25.7 | 28.7 | ≤ 40 at tt |
 
 ### 2.4 The CI run
 
-The CI run of commit e1039b5 (clean clone, empty HOME, /work/ci_e) took
-38.3 minutes and 233 core-minutes, against the 120 that CI may spend
-(doc/notes/ci-simulation-budget.md, section 6). It ended with SIGNOFF FAIL
-on two rows that no longer failed (model_agreement and loop_static_offset
-at that run) and on the settling run's phase start at ff. The CI run of
-commit f55a8da, which mends them (/work/ci_f), ended with SIGNOFF OPEN,
-in 41:12.76 of wall time and 258 core-minutes (doc/notes/ci-simulation-budget.md,
-section 7).
+The CI run of commit 4289d04 (clean clone, empty HOME, /work/ci_h) ended
+with SIGNOFF OPEN, every failing row listed in signoff/pending, in 59.4
+minutes of wall time and 303 core-minutes, against the 120 that CI may
+spend (doc/notes/ci-simulation-budget.md). The machine was running other
+work at the same time, so both figures read high against the 41.2 minutes
+and 268 core-minutes of the run of 16d40b0.
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 

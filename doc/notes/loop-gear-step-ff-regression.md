@@ -25,3 +25,7 @@ Two forms were run in the settling run alone (lock point and settling run of ben
 | gear slice's feedthrough dummies raised from 3/8 to 1/2, ff | /work/runs/s5/gd_ff | +8.64 | +9.25 | +0.61 |
 
 The trim was adopted. It holds the step within 1.5 ps at every corner, and its shift can be predicted from the current ratio alone. The larger gear dummies moved the in-gear offset by 4.7 ps at ff, and their shift at tt and ss, which the pump's history shows to differ in size from ff's (pump-four-times.md, section 3.4), was not run. Each settling run took about 20 minutes of one core (19.4 to 20.5 minutes of run time).
+
+## 4 In CI
+
+The CI run of 4289d04 (clean clone, /work/ci_h), which carries the trim, read the same steps as the hand runs, +1.52 / -0.85 / -1.50 ps at tt / ss / ff, and ended with SIGNOFF OPEN. The model's static deck, which reads its step from the charge over the pump current, moved from -0.39 / -3.28 / -9.98 ps (CI runs of e1039b5 at tt and ss, 16d40b0 at ff) to +1.18 / -1.15 / -7.44 ps, so its row model_gear_step is now missed at ff alone and stays listed.
