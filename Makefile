@@ -9,7 +9,7 @@ RUNS   ?= build/runs
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
 
 .PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
-        $(BENCHES) clean
+        layout $(BENCHES) clean
 
 all: test signoff
 
@@ -58,6 +58,21 @@ powerup:
 
 logic:
 	$(PYTHON) tb/logic.py --dir $(RUNS)/logic
+
+# ----------------------------------------------------------------------
+# Drawn blocks, one Magic script each
+# ----------------------------------------------------------------------
+
+LAYOUTS = $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/whirl_*.tcl))
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(CURDIR)/$< > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	test -s $@
 
 # ----------------------------------------------------------------------
 # Sign-off, every configuration

@@ -183,7 +183,10 @@ def group_of(name):
     if "xtail" not in parts:
         return "bias"
     device = parts[parts.index("xtail") + 1]
-    return {"xmd": "diode", "xrf": "filter", "xrb": "diode"}.get(
+    # the filter resistor is drawn as ten strips, xrf0 to xrf9
+    if device.startswith("xrf"):
+        return "filter"
+    return {"xmd": "diode", "xrb": "diode"}.get(
         device, "mirror" if device in MIRROR else "other")
 
 

@@ -20,7 +20,17 @@ XCb     ibias  vss           sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * above the pole the resistor's own share falls as 1/(R C^2), so the area
 * went into R (a 1 mm strip, about 0.001 mm2) rather than into a 100 pF
 * MIM (0.05 mm2) behind 100 k.
-XRf     diode  mgate  vss    sky130_fd_pr__res_high_po_0p35 l=995
+* drawn as ten straight strips of 99.5 um in series
+XRf0    diode  rf1    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf1    rf1    rf2    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf2    rf2    rf3    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf3    rf3    rf4    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf4    rf4    rf5    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf5    rf5    rf6    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf6    rf6    rf7    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf7    rf7    rf8    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf8    rf8    rf9    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRf9    rf9    mgate  vss    sky130_fd_pr__res_high_po_0p35 l=99.5
 * 74 um square, about 0.0055 mm2
 XCf     mgate  vss           sky130_fd_pr__cap_mim_m3_1 w=74 l=74
 
@@ -46,7 +56,17 @@ XMhp    enb    vco_en vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 +       ad=0.24 as=0.24 pd=2.26 ps=2.26
 * 1 M into 2 pF, so hold falls slowly and XMh's channel charge drains
 * into the diode as it turns off
-XRh     enb    hold   vss    sky130_fd_pr__res_high_po_0p35 l=995
+* drawn as ten straight strips of 99.5 um in series
+XRh0    enb    rh1    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh1    rh1    rh2    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh2    rh2    rh3    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh3    rh3    rh4    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh4    rh4    rh5    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh5    rh5    rh6    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh6    rh6    rh7    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh7    rh7    rh8    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh8    rh8    rh9    vss    sky130_fd_pr__res_high_po_0p35 l=99.5
+XRh9    rh9    hold   vss    sky130_fd_pr__res_high_po_0p35 l=99.5
 XCh     hold   vss           sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * as XMf
 XMh     diode  hold   mgate  vss    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
@@ -88,15 +108,5 @@ XMt1    mirror itail1 trim1  vss    sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 +       ad=29 as=30.5 pd=41 ps=43
 XMs1    trim1  mgate  vss    vss    sky130_fd_pr__nfet_01v8 w=675 l=0.5 nf=135
 +       ad=97.9 as=99.3 pd=107 ps=109
-
-* ---- Wire loads -------------------------------------------------------
-* estimated wire load, 30 um of source route
-Cwsp    sp     vss    6f
-Cwsn    sn     vss    6f
-* estimated wire load, 50 um of tank route to the coupling caps
-Cwop    outp   vss    20f
-Cwon    outn   vss    20f
-* estimated wire load, 20 um from the pair to the switch
-Cwtail  tail   vss    4f
 
 .ends whirl_vco_tail
