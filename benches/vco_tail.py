@@ -21,6 +21,7 @@ WINDOW = 5e-9
 
 def figures(table):
     """Steering share (%) and mean tail current (mA) of the last 5 ns."""
+    table = {name.lower(): values for name, values in table.items()}
     for name in ("time", "v(outp)", "i(vmeterp)", "i(vmetern)"):
         if name not in table:
             raise BenchError(f"the waveform file has no {name}")
