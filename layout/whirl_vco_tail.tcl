@@ -1,11 +1,6 @@
 # ======================================================================
 # whirl_vco_tail.tcl  Drawn tail pair and tail source
 # ======================================================================
-# Every figure below is in um. The layout is mirrored about x = 0: M4
-# (gate from outp) on the left under its coupling capacitor, M3 on the
-# right, so that neither the tank nets nor the pair gates cross inside the
-# cell. sn leaves on the left and sp on the right, the same side as the
-# tank node that drives the opposite gate.
 
 load whirl_vco_tail -force
 box 0 0 0 0
@@ -161,7 +156,6 @@ proc source_ties {name} {
     global geometry
     set band $geometry($name,band)
     lassign $geometry($name,lower) first last
-    set centre $geometry($name,centre)
     set y [expr {$geometry($name,y) - $geometry($name,inner)}]
     for {set x [expr {$first + 0.5}]} {$x < $last - 0.5} {set x [expr {$x + 6.0}]} {
         rect metal2 $x $band [expr {$x + 1.0}] $y
@@ -176,7 +170,7 @@ proc place_mos {name model x y width length fingers even_side left_link right_li
 }
 
 # ----------------------------------------------------------------------
-# Rows
+# Rows (every figure in um)
 # ----------------------------------------------------------------------
 
 set rail        91.0
@@ -186,7 +180,9 @@ set trim0_y    -22.0
 set trim1_y    -33.0
 set mirror_y   -44.0
 
-# Tail pair, 70 fingers each, tail strap across the axis
+# Tail pair, mirrored about x = 0 with each half under its own coupling
+# capacitor, so that neither the tank nets nor the gates cross in the
+# cell. M4 (gate from outp) is therefore on the left and sn leaves there.
 place_mos xm4 nfet_01v8 -19.5 $pair_y 5 0.15 70 lower -37.3 ""
 place_mos xm3 nfet_01v8  19.5 $pair_y 5 0.15 70 lower ""  37.3
 
@@ -210,7 +206,6 @@ foreach name {xm4 xm3 xmt1 xmen xmt0 xms0 xms1 xmsa xmd xmsb} {
 }
 foreach name {xms0 xms1 xmsa xmsb} {
     source_ties $name
-    lassign $geometry($name,lower) first last
     rect metal2 [expr {-$rail - 0.5}] [expr {$geometry($name,y) - 2.3}] \
         [expr {$rail + 0.5}] [expr {$geometry($name,y) - 0.5}]
 }
