@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(BENCHES))
 
 import divider                                           # noqa: E402
+import vco                                               # noqa: E402
 from whirl import measure                                # noqa: E402
 from whirl.corners import setup                          # noqa: E402
 from whirl.spice import SimulationError, read_table, report_cpu, run   # noqa: E402
@@ -47,6 +48,16 @@ FINAL_S       = 0.1e-6      # the final tail current is the mean of the last 100
 
 MIRROR = ("xmsa", "xmsb", "xms0")
 PROBES = [f"@m.xvco.xtail.{device}.msky130_fd_pr__nfet_01v8[id]" for device in MIRROR]
+# The same current in an extracted tail: the base into mirror and the
+# first trim source into trim0, finger by finger.
+TAIL_NODES = (("xvco.xtail.mgate", "xvco.xtail.mirror"), ("xvco.xtail.mgate", "xvco.xtail.trim0"))
+
+
+def tail_terms(netlist):
+    """Signed probes of the tail source's current (base and trim 0) in this netlist."""
+    devices = vco.thin_oxide_devices(netlist)
+    return [term for gate, node in TAIL_NODES
+            for term in vco.terminal_probes(devices, gate, node)]
 
 
 class BenchError(RuntimeError):
@@ -61,7 +72,7 @@ def ramp(level, length=RAMP_S):
     return f"pwl(0 0 {length:.4e} {level:.4f})"
 
 
-def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S):
+def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S, terms=None):
     edges = SYNC_EDGES + AMPLITUDE_EDGES
     levels = {f"band{bit}": (BAND >> bit) & 1 for bit in range(4)}
     levels.update({"itail1": (ITAIL >> 1) & 1, "itail0": ITAIL & 1, "vco_en": 1})
@@ -70,8 +81,9 @@ def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S):
         controls += [f"V{pin} {pin}_src 0 {ramp(vdd) if level else 'dc 0'}",
                      f"R{pin} {pin}_src {pin} 100"]
     kick = KICK_C / KICK_WIDTH_S
+    probes = [probe for probe, _ in terms] if terms else PROBES
     vectors = " ".join(["v(vdd)", "v(clk_div)", "v(tail_fast)", "v(xvco.xtail.mgate)",
-                        "v(xvco.xtail.diode)", *PROBES])
+                        "v(xvco.xtail.diode)", *probes])
     return "\n".join([
         "* WHIRL power-up: bias, VCO and divider chain from a supply ramp",
         f".include {header}",
@@ -189,7 +201,7 @@ def first_steady_edge(rises, count=10, tolerance=0.2):
     raise BenchError("clk_div never ran steadily")
 
 
-def figures(table, vdd, release=RELEASE_S):
+def figures(table, vdd, release=RELEASE_S, terms=None):
     time = table["time"]
     clk = table["v(clk_div)"]
     try:
@@ -213,7 +225,8 @@ def figures(table, vdd, release=RELEASE_S):
 
     first, period = first_steady_edge(rises)
 
-    tail = sum(table[probe] for probe in PROBES)
+    terms = terms or [(probe, 1.0) for probe in PROBES]
+    tail = vco.summed(table, terms)
     # a device probe that was not saved at each step reads one constant value
     if np.ptp(tail) < 1e-6 or np.any(np.diff(time) < 0):
         raise BenchError("the tail current was not recorded through the run")
@@ -242,8 +255,9 @@ def figures(table, vdd, release=RELEASE_S):
 
 def simulate(header, netlist, vdd, workdir, step=STEP_S, stop=STOP_S):
     workdir = Path(workdir)
-    run(deck(header, netlist, vdd, step, stop), workdir, "powerup")
-    return figures(read_table(workdir / "powerup.txt"), vdd)
+    terms = tail_terms(netlist)
+    run(deck(header, netlist, vdd, step, stop, terms=terms), workdir, "powerup")
+    return figures(read_table(workdir / "powerup.txt"), vdd, terms=terms)
 
 
 # ----------------------------------------------------------------------

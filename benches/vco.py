@@ -31,7 +31,10 @@ SETTLE = 15e-9
 WINDOW = 12e-9
 KICK_STOP = 60e-9
 BOLTZMANN = 1.380649e-23
-DIODE = "@m.xvco.xtail.xmd.msky130_fd_pr__nfet_01v8[id]"
+# Tail currents as (gate net, net whose current is read) under whirl_vco
+TAIL_M3 = ("xvco.xtail.gate3", "xvco.sp")
+TAIL_M4 = ("xvco.xtail.gate4", "xvco.sn")
+TAIL_DIODE = ("xvco.xtail.diode", "xvco.xtail.diode")
 THIN_OXIDE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 
 
@@ -415,11 +418,11 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
     nodes = sorted({net for _, _, pins in devices for net in pins}
                    - {"0", "outp", "outn"})
     probes = " ".join(f"v({net})" for net in nodes)
-    m3 = "@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"
-    m4 = "@m.xvco.xtail.xm4.msky130_fd_pr__nfet_01v8[id]"
+    tail = {name: terminal_probes(devices, *where) for name, where in
+            (("tail_m3", TAIL_M3), ("tail_m4", TAIL_M4), ("tail_diode", TAIL_DIODE))}
+    currents = " ".join(probe for terms in tail.values() for probe, _ in terms)
     coil = "l.xvco.xcoil.la#branch l.xvco.xcoil.lb#branch"
     buffers = " ".join(buffer_probes(devices))
-    diode = DIODE
 
     body = [*sources(vdd, use_bias), *VCO,
             "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
@@ -438,16 +441,36 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
             f"Ikick   outn   outp   pulse(0 {kick_amps:.4e} 0.1n 5p 5p 5p 1)"]
     control = [*control_levels(band, vdd),
                f"alter Vtune dc = {vtune:.4f}",
-               f"save v(outp) v(outn) {probes} {m3} {m4} {coil} {buffers} {diode} i(Vdd)",
+               f"save v(outp) v(outn) {probes} {currents} {coil} {buffers} i(Vdd)",
                f"tran {TMAX} {KICK_STOP} 0 {TMAX}",
-               f"wrdata lock_kick.dat v(outp) v(outn) {m3} {m4} {coil} {buffers} {diode} i(Vdd) {probes}"]
+               f"wrdata lock_kick.dat v(outp) v(outn) {currents} {coil} {buffers} i(Vdd) {probes}"]
     run(deck(header, netlist, body, control), workdir, "vco_kick")
 
     f_low, _ = frequency(read_table(workdir / "lock_low.dat"), "lock band below lock")
     f_high, _ = frequency(read_table(workdir / "lock_high.dat"), "lock band above lock")
     kvco = (f_high - f_low) / 0.1
     kick = read_table(workdir / "lock_kick.dat")
+    for name, terms in tail.items():
+        kick[name] = summed(kick, terms)
     return kvco, kick, devices, kick_volts
+
+
+def terminal_probes(devices, gate, node):
+    """Signed drain-current probes whose sum is the current into node.
+
+    Only the devices whose gate is on gate count. An extraction names every
+    finger apart and draws every other one the other way round, so a device
+    whose source is on node counts negatively."""
+    terms = [(f"@m.{inst}.m{model}[id]", 1.0 if drain == node else -1.0)
+             for inst, model, (drain, gate_net, source, _) in devices
+             if gate_net == gate and node in (drain, source)]
+    if not terms:
+        raise BenchError(f"no device with its gate on {gate} meets {node}")
+    return terms
+
+
+def summed(table, terms):
+    return sum(sign * table[probe] for probe, sign in terms)
 
 
 def buffer_probes(devices):
@@ -494,8 +517,7 @@ def kick_figures(kick, vdd, devices, frequency_hz):
 
     # Steady cycles at the end
     steady = time >= stop - 2 * period
-    tail = kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"] + \
-        kick["@m.xvco.xtail.xm4.msky130_fd_pr__nfet_01v8[id]"]
+    tail = kick["tail_m3"] + kick["tail_m4"]
     last = time >= stop - 5e-9
     tail_ma = mean_current(tail[last], time[last]) * 1e3
     # VCO power is its supply less the two clock buffers, plus ibias
@@ -506,13 +528,11 @@ def kick_figures(kick, vdd, devices, frequency_hz):
     if not 0 < buffer_ma < supply_ma:
         raise BenchError(f"buffer current {buffer_ma:.3f} mA does not fit in the supply's "
                          f"{supply_ma:.3f} mA")
-    ibias_ma = mean_current(kick[DIODE][last], time[last]) * 1e3
+    ibias_ma = mean_current(kick["tail_diode"][last], time[last]) * 1e3
     power_mw = vdd * (supply_ma - buffer_ma + ibias_ma)
 
     worst, where = gate_stress(kick, devices, steady)
-    steer = steer_share(time, kick["v(outp)"],
-                        kick["@m.xvco.xtail.xm3.msky130_fd_pr__nfet_01v8[id]"], tail,
-                        stop, period)
+    steer = steer_share(time, kick["v(outp)"], kick["tail_m3"], tail, stop, period)
     return start_ns, final, worst, where, tail_ma, power_mw, steer
 
 

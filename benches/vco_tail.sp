@@ -1,3 +1,4 @@
+* ======================================================================
 * vco_tail.sp  Steering share of the drawn tail pair at 2.4 GHz
 * ======================================================================
 * The tank is two sine sources at the VCO's own amplitude around vdd, the
