@@ -190,7 +190,8 @@ def steady_figures(table, vdd, devices, stop):
     supply = -vco.mean_current(table["i(Vdd)"][last], time[last])
     buffers = sum(vco.mean_current(table[probe][last], time[last])
                   for probe in vco.buffer_probes(devices))
-    ibias = vco.mean_current(table[vco.DIODE][last], time[last])
+    diode = vco.summed(table, vco.terminal_probes(devices, *vco.TAIL_DIODE))
+    ibias = vco.mean_current(diode[last], time[last])
     if not 0 < buffers < supply:
         raise BenchError(f"buffer current {buffers:.4g} A does not fit in the supply's {supply:.4g} A")
     return frequency, amplitude, vdd * (supply - buffers + ibias)
@@ -796,7 +797,8 @@ def oscillator(header, netlist, vdd, workdir, band, vtune, temperature, share=KI
     flat = vco.thin_oxide_devices(netlist)
     nets = sorted({net for group in devices.values() for _, _, _, pins in group for net in pins}
                   - {"0"})
-    probes = [*vco.buffer_probes(flat), vco.DIODE, "i(Vdd)"]
+    probes = [*vco.buffer_probes(flat),
+              *(probe for probe, _ in vco.terminal_probes(flat, *vco.TAIL_DIODE)), "i(Vdd)"]
     step = period_step(TARGET_HZ)
     stop = FIRST_KICK + KICKS * SPACING
     saves = [f"v({net})" for net in sorted(set(nets) | set(extra)) if net not in ("outp", "outn")]
