@@ -55,3 +55,26 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("1.0 2.0 3.0\n4.0 5.0 6.0\n")
     with pytest.raises(SimulationError):
         read_table(path)
+
+
+vco = load_bench("vco")
+
+FINGERS = [
+    ("xvco.xtail.x0", "sky130_fd_pr__nfet_01v8", ["xvco.sp", "xvco.xtail.gate3", "xvco.xtail.tail", "0"]),
+    ("xvco.xtail.x1", "sky130_fd_pr__nfet_01v8", ["xvco.xtail.tail", "xvco.xtail.gate3", "xvco.sp", "0"]),
+    ("xvco.xtail.x2", "sky130_fd_pr__nfet_01v8", ["xvco.sn", "xvco.xtail.gate4", "xvco.xtail.tail", "0"]),
+]
+
+
+def test_reversed_finger_counts_into_the_drain_net():
+    terms = vco.terminal_probes(FINGERS, *vco.TAIL_M3)
+    assert [sign for _, sign in terms] == [1.0, -1.0]
+    # 1 mA in each finger from sp to tail: the reversed one reads -1 mA
+    table = {"@m.xvco.xtail.x0.msky130_fd_pr__nfet_01v8[id]": np.array([1e-3]),
+             "@m.xvco.xtail.x1.msky130_fd_pr__nfet_01v8[id]": np.array([-1e-3])}
+    assert vco.summed(table, terms)[0] == pytest.approx(2e-3)
+
+
+def test_no_device_on_the_gate_fails():
+    with pytest.raises(vco.BenchError, match="no device"):
+        vco.terminal_probes(FINGERS, "xvco.xtail.diode", "xvco.xtail.diode")
