@@ -798,7 +798,7 @@ def oscillator(header, netlist, vdd, workdir, band, vtune, temperature, share=KI
     nets = sorted({net for group in devices.values() for _, _, _, pins in group for net in pins}
                   - {"0"})
     probes = [*vco.buffer_probes(flat),
-              *(probe for probe, _ in vco.terminal_probes(flat, *vco.TAIL_DIODE)), "i(Vdd)"]
+              *vco.terminal_probes(flat, *vco.TAIL_DIODE), "i(Vdd)"]
     step = period_step(TARGET_HZ)
     stop = FIRST_KICK + KICKS * SPACING
     saves = [f"v({net})" for net in sorted(set(nets) | set(extra)) if net not in ("outp", "outn")]

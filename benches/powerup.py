@@ -53,11 +53,11 @@ PROBES = [f"@m.xvco.xtail.{device}.msky130_fd_pr__nfet_01v8[id]" for device in M
 TAIL_NODES = (("xvco.xtail.mgate", "xvco.xtail.mirror"), ("xvco.xtail.mgate", "xvco.xtail.trim0"))
 
 
-def tail_terms(netlist):
-    """Signed probes of the tail source's current (base and trim 0) in this netlist."""
+def tail_probes(netlist):
+    """Probes of the tail source's current (base and trim 0) in this netlist."""
     devices = vco.thin_oxide_devices(netlist)
-    return [term for gate, node in TAIL_NODES
-            for term in vco.terminal_probes(devices, gate, node)]
+    return [probe for gate, node in TAIL_NODES
+            for probe in vco.terminal_probes(devices, gate, node)]
 
 
 class BenchError(RuntimeError):
@@ -72,7 +72,7 @@ def ramp(level, length=RAMP_S):
     return f"pwl(0 0 {length:.4e} {level:.4f})"
 
 
-def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S, terms=None):
+def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S, probes=PROBES):
     edges = SYNC_EDGES + AMPLITUDE_EDGES
     levels = {f"band{bit}": (BAND >> bit) & 1 for bit in range(4)}
     levels.update({"itail1": (ITAIL >> 1) & 1, "itail0": ITAIL & 1, "vco_en": 1})
@@ -81,7 +81,6 @@ def deck(header, netlist, vdd, step=STEP_S, stop=STOP_S, release=RELEASE_S, term
         controls += [f"V{pin} {pin}_src 0 {ramp(vdd) if level else 'dc 0'}",
                      f"R{pin} {pin}_src {pin} 100"]
     kick = KICK_C / KICK_WIDTH_S
-    probes = [probe for probe, _ in terms] if terms else PROBES
     vectors = " ".join(["v(vdd)", "v(clk_div)", "v(tail_fast)", "v(xvco.xtail.mgate)",
                         "v(xvco.xtail.diode)", *probes])
     return "\n".join([
@@ -201,7 +200,7 @@ def first_steady_edge(rises, count=10, tolerance=0.2):
     raise BenchError("clk_div never ran steadily")
 
 
-def figures(table, vdd, release=RELEASE_S, terms=None):
+def figures(table, vdd, release=RELEASE_S, probes=PROBES):
     time = table["time"]
     clk = table["v(clk_div)"]
     try:
@@ -225,8 +224,7 @@ def figures(table, vdd, release=RELEASE_S, terms=None):
 
     first, period = first_steady_edge(rises)
 
-    terms = terms or [(probe, 1.0) for probe in PROBES]
-    tail = vco.summed(table, terms)
+    tail = vco.summed(table, probes)
     # a device probe that was not saved at each step reads one constant value
     if np.ptp(tail) < 1e-6 or np.any(np.diff(time) < 0):
         raise BenchError("the tail current was not recorded through the run")
@@ -255,9 +253,9 @@ def figures(table, vdd, release=RELEASE_S, terms=None):
 
 def simulate(header, netlist, vdd, workdir, step=STEP_S, stop=STOP_S):
     workdir = Path(workdir)
-    terms = tail_terms(netlist)
-    run(deck(header, netlist, vdd, step, stop, terms=terms), workdir, "powerup")
-    return figures(read_table(workdir / "powerup.txt"), vdd, terms=terms)
+    probes = tail_probes(netlist)
+    run(deck(header, netlist, vdd, step, stop, probes=probes), workdir, "powerup")
+    return figures(read_table(workdir / "powerup.txt"), vdd, probes=probes)
 
 
 # ----------------------------------------------------------------------

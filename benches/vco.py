@@ -420,7 +420,7 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
     probes = " ".join(f"v({net})" for net in nodes)
     tail = {name: terminal_probes(devices, *where) for name, where in
             (("tail_m3", TAIL_M3), ("tail_m4", TAIL_M4), ("tail_diode", TAIL_DIODE))}
-    currents = " ".join(probe for terms in tail.values() for probe, _ in terms)
+    currents = " ".join(probe for probes in tail.values() for probe in probes)
     coil = "l.xvco.xcoil.la#branch l.xvco.xcoil.lb#branch"
     buffers = " ".join(buffer_probes(devices))
 
@@ -450,27 +450,27 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
     f_high, _ = frequency(read_table(workdir / "lock_high.dat"), "lock band above lock")
     kvco = (f_high - f_low) / 0.1
     kick = read_table(workdir / "lock_kick.dat")
-    for name, terms in tail.items():
-        kick[name] = summed(kick, terms)
+    for name, probes in tail.items():
+        kick[name] = summed(kick, probes)
     return kvco, kick, devices, kick_volts
 
 
 def terminal_probes(devices, gate, node):
-    """Signed drain-current probes whose sum is the current into node.
+    """Drain-current probes of the devices with their gate on gate that meet node.
 
-    Only the devices whose gate is on gate count. An extraction names every
-    finger apart and draws every other one the other way round, so a device
-    whose source is on node counts negatively."""
-    terms = [(f"@m.{inst}.m{model}[id]", 1.0 if drain == node else -1.0)
-             for inst, model, (drain, gate_net, source, _) in devices
-             if gate_net == gate and node in (drain, source)]
-    if not terms:
+    An extraction names every finger apart and draws every other one the
+    other way round. ngspice gives each finger's id in the direction in
+    which it conducts, so the probes add with one sign whichever way a
+    finger is drawn, as long as none reverses within the run."""
+    probes = [f"@m.{inst}.m{model}[id]" for inst, model, (drain, gate_net, source, _) in devices
+              if gate_net == gate and node in (drain, source)]
+    if not probes:
         raise BenchError(f"no device with its gate on {gate} meets {node}")
-    return terms
+    return probes
 
 
-def summed(table, terms):
-    return sum(sign * table[probe] for probe, sign in terms)
+def summed(table, probes):
+    return sum(table[probe] for probe in probes)
 
 
 def buffer_probes(devices):

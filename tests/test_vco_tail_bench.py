@@ -66,13 +66,13 @@ FINGERS = [
 ]
 
 
-def test_reversed_finger_counts_into_the_drain_net():
-    terms = vco.terminal_probes(FINGERS, *vco.TAIL_M3)
-    assert [sign for _, sign in terms] == [1.0, -1.0]
-    # 1 mA in each finger from sp to tail: the reversed one reads -1 mA
-    table = {"@m.xvco.xtail.x0.msky130_fd_pr__nfet_01v8[id]": np.array([1e-3]),
-             "@m.xvco.xtail.x1.msky130_fd_pr__nfet_01v8[id]": np.array([-1e-3])}
-    assert vco.summed(table, terms)[0] == pytest.approx(2e-3)
+def test_fingers_of_both_orientations_add():
+    probes = vco.terminal_probes(FINGERS, *vco.TAIL_M3)
+    assert probes == ["@m.xvco.xtail.x0.msky130_fd_pr__nfet_01v8[id]",
+                      "@m.xvco.xtail.x1.msky130_fd_pr__nfet_01v8[id]"]
+    # ngspice reads 1 mA in each, the reversed finger included
+    table = {probe: np.array([1e-3]) for probe in probes}
+    assert vco.summed(table, probes)[0] == pytest.approx(2e-3)
 
 
 def test_no_device_on_the_gate_fails():
