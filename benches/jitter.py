@@ -71,13 +71,15 @@ class BenchError(RuntimeError):
 
 # Noise sources of the oscillator: kick pins (into the first, out of the
 # second), devices whose drain noise they carry, and how many alike copies
-# the circuit holds. M2 and M4 are M1 and M3 half a cycle later.
+# the circuit holds. M2 and M4 are M1 and M3 half a cycle later. Devices
+# are found by their gate and channel nets, since an extracted cell names
+# its devices afresh and may merge the parallel halves of the mirror.
 SOURCES = {
-    "core":   ("outp", "xvco.sp", (("whirl_vco_core", "xm1"),), 2),
-    "tail":   ("xvco.sp", "xvco.xtail.tail", (("whirl_vco_tail", "xm3"),), 2),
+    "core":   ("outp", "xvco.sp", (("whirl_vco_core", "gate", ("outp", "sp")),), 2),
+    "tail":   ("xvco.sp", "xvco.xtail.tail", (("whirl_vco_tail", "gate3", ("sp", "tail")),), 2),
     "mirror": ("xvco.xtail.mirror", "0",
-               (("whirl_vco_tail", "xmsa"), ("whirl_vco_tail", "xmsb"),
-                ("whirl_vco_tail", "xms0")), 1),
+               (("whirl_vco_tail", "mgate", ("mirror", "vss")),
+                ("whirl_vco_tail", "mgate", ("trim0", "vss"))), 1),
     "tank":   ("outp", "outn", (), 1),
 }
 INSTANCE_PATH = {"whirl_vco_core": "xvco.xcore", "whirl_vco_tail": "xvco.xtail"}
@@ -124,16 +126,38 @@ def device_lines(cells):
     found = {}
     for name, (_, _, devices, _) in SOURCES.items():
         found[name] = []
-        for cell, device in devices:
-            words = [line for line in cells[cell][1] if line[0].lower() == device]
-            if len(words) != 1:
-                raise BenchError(f"{cell} holds no single {device}")
-            inst = f"{INSTANCE_PATH[cell]}.{device}"
-            if inst not in flat:
-                raise BenchError(f"{inst} is not a thin-oxide transistor under whirl_vco")
-            model, pins = flat[inst]
-            found[name].append((inst, model, [word for word in words[0] if "=" in word], pins))
+        for cell, gate, channel in devices:
+            for words in channel_devices(cells, cell, gate, channel):
+                inst = f"{INSTANCE_PATH[cell]}.{words[0].lower()}"
+                if inst not in flat:
+                    raise BenchError(f"{inst} is not a thin-oxide transistor under whirl_vco")
+                model, pins = flat[inst]
+                found[name].append((inst, model, [word for word in words if "=" in word], pins))
     return found
+
+
+def channel_devices(cells, cell, gate, channel):
+    """Instance lines of the transistors in cell with this gate net and this
+    pair of channel nets, drain and source either way round."""
+    if cell not in cells:
+        raise BenchError(f"{cell} is not in the netlist")
+    lines = []
+    for words in cells[cell][1]:
+        plain = [word.lower() for word in words if "=" not in word]
+        if not plain[0].startswith("x") or len(plain) != 6 or not is_transistor(plain[-1]):
+            continue
+        if plain[2] == gate and {plain[1], plain[3]} == set(channel) and plain[1] != plain[3]:
+            lines.append(words)
+    if not lines:
+        raise BenchError(f"{cell} holds no transistor gated by {gate} between "
+                         f"{' and '.join(channel)}")
+    return lines
+
+
+def mirror_devices(cells):
+    """Instance names, in lower case, of the tail mirror's devices."""
+    return {words[0].lower() for cell, gate, channel in SOURCES["mirror"][2]
+            for words in channel_devices(cells, cell, gate, channel)}
 
 
 VCO_NETS = ["vtune", "band3", "band2", "band1", "band0", "itail1", "itail0", "vco_en",
@@ -351,13 +375,13 @@ def is_resistor(model):
 
 def tail_pair(cells):
     """(devices, gate nets, source net) of whirl_vco_tail's pair, the devices
-    whose drains are its first two ports (sp, sn)."""
+    with one channel end on its first two ports (sp, sn)."""
     if "whirl_vco_tail" not in cells:
         raise BenchError("whirl_vco_tail is not in the netlist")
     ports = [port.lower() for port in cells["whirl_vco_tail"][0]]
     pair = [(inst, pins) for inst, model, pins in cell_devices(cells, "whirl_vco_tail")
-            if is_transistor(model) and pins[0] in ports[:2]]
-    sources = {pins[2] for _, pins in pair}
+            if is_transistor(model) and (pins[0] in ports[:2]) != (pins[2] in ports[:2])]
+    sources = {pins[2] if pins[0] in ports[:2] else pins[0] for _, pins in pair}
     if len(pair) != 2 or len(sources) != 1:
         raise BenchError(f"whirl_vco_tail holds {len(pair)} devices draining into "
                          f"{' and '.join(ports[:2])} on {len(sources)} source nets, "
@@ -373,8 +397,9 @@ def mirror_node(cells):
         raise BenchError("whirl_vco_tail has no vco_en port")
     _, _, tail = tail_pair(cells)
     devices = cell_devices(cells, "whirl_vco_tail")
-    mirror = {device for _, device in SOURCES["mirror"][2]}
-    drains = {pins[0] for inst, model, pins in devices if inst in mirror}
+    mirror = mirror_devices(cells)
+    drains = {pin for inst, model, pins in devices if inst in mirror
+              for pin in (pins[0], pins[2])} - {"vss"}
     if not drains:
         raise BenchError(f"whirl_vco_tail holds none of the mirror devices "
                          f"({', '.join(sorted(mirror))})")
@@ -396,7 +421,7 @@ def mirror_node(cells):
 
 def mirror_gate(cells):
     """Path of the gate net that the mirror devices share."""
-    mirror = {device for _, device in SOURCES["mirror"][2]}
+    mirror = mirror_devices(cells)
     gates = {pins[1] for inst, model, pins in cell_devices(cells, "whirl_vco_tail")
              if inst in mirror}
     if len(gates) != 1:
@@ -416,6 +441,37 @@ def bypass_gates(cells):
     nets = {pins[1] for _, model, pins in cell_devices(cells, "whirl_vco_tail")
             if is_transistor(model) and gate in (pins[0], pins[2]) and pins[1] not in ports}
     return [f"{tail}.{net}" for net in sorted(nets)]
+
+
+def terminals(model, pins):
+    """Nets a device joins, a resistor's body left out."""
+    return pins[:2] if is_resistor(model) else pins
+
+
+def resistor_chain(devices, ports, start):
+    """Resistors with an end on one of the start nets, and on through nets
+    that join exactly two resistors and nothing else, as a resistor drawn
+    in strips extracts."""
+    joined = {}
+    for inst, model, pins in devices:
+        for net in terminals(model, pins):
+            joined.setdefault(net, []).append((inst, model, pins))
+    chosen, seen, nets = [], set(start), list(start)
+    while nets:
+        net = nets.pop()
+        for inst, model, pins in joined.get(net, []):
+            if not is_resistor(model) or inst in chosen:
+                continue
+            chosen.append(inst)
+            for end in pins[:2]:
+                inner = (end not in seen and end not in ports
+                         and len(joined[end]) == 2
+                         and all(is_resistor(other) for _, other, _ in joined[end]))
+                if inner:
+                    seen.add(end)
+                    nets.append(end)
+    order = [inst for inst, _, _ in devices]
+    return sorted(chosen, key=order.index)
 
 
 def top_net(cells, cell, net):
@@ -449,24 +505,24 @@ def line_nodes(cells):
     if not channels or len(gates) != 2:
         raise BenchError(f"whirl_varactor holds {len(channels)} channel and {len(gates)} gate "
                          f"nodes of MOS varactors, expected at least one and two")
-    resistors = [(inst, pins[:2]) for inst, model, pins in devices if is_resistor(model)]
+    varactor_ports = [port.lower() for port in cells["whirl_varactor"][0]]
     lines = {}
     for channel in channels:
-        feed = [f"{varactor}.{inst}" for inst, ends in resistors if channel in ends]
+        feed = [f"{varactor}.{inst}" for inst in resistor_chain(devices, varactor_ports, [channel])]
         lines[channel] = ([f"{varactor}.{channel}"], feed)
-    feed = [f"{varactor}.{inst}" for inst, ends in resistors if set(ends) & set(gates)]
+    feed = [f"{varactor}.{inst}" for inst in resistor_chain(devices, varactor_ports, gates)]
     lines["gate"] = ([f"{varactor}.{gate}" for gate in gates], feed)
-    # the core pair drains into the first two ports (outp, outn)
+    # the core pair's channels end on the first two ports (outp, outn)
     core_ports = [port.lower() for port in cells["whirl_vco_core"][0]]
     core_devices = cell_devices(cells, "whirl_vco_core")
     gate_nets = {pins[1] for _, model, pins in core_devices
-                 if is_transistor(model) and pins[0] in core_ports[:2]}
+                 if is_transistor(model) and {pins[0], pins[2]} & set(core_ports[:2])}
     if len(gate_nets) != 1:
         raise BenchError(f"whirl_vco_core's pair has {len(gate_nets)} gate nets, expected one")
     gate = gate_nets.pop()
-    feed = [f"{core}.{inst}" for inst, model, pins in core_devices
-            if (is_resistor(model) and gate in pins[:2])
-            or (is_transistor(model) and gate in (pins[0], pins[2]))]
+    feed = [f"{core}.{inst}" for inst in resistor_chain(core_devices, core_ports, [gate])]
+    feed += [f"{core}.{inst}" for inst, model, pins in core_devices
+             if is_transistor(model) and gate in (pins[0], pins[2])]
     lines["vg"] = ([f"{core}.{gate}"], feed)
     nodes, feed, _ = pair_line(cells)
     lines["pair"] = (nodes, feed)
@@ -484,20 +540,25 @@ def pair_line(cells):
     diode at their far end; whirl_bias is added where the noise is read."""
     _, gates, _ = tail_pair(cells)
     devices = cell_devices(cells, "whirl_vco_tail")
-    feeds = [(inst, pins[:2]) for inst, model, pins in devices
-             if is_resistor(model) and set(pins[:2]) & set(gates)]
-    bias = {end for _, ends in feeds for end in ends} - set(gates)
-    if len(feeds) != len(gates) or len(bias) != 1:
-        raise BenchError(f"the tail pair's gates take {len(feeds)} resistors from "
-                         f"{len(bias)} bias nets, expected one each from one")
+    ports = [port.lower() for port in cells["whirl_vco_tail"][0]]
+    pins_of = {inst: pins for inst, _, pins in devices}
+    feeds = resistor_chain(devices, ports, gates)
+    bias = {end for inst in feeds for end in pins_of[inst][:2]} - set(gates)
+    joins = {}
+    for inst, model, pins in devices:
+        for net in terminals(model, pins):
+            joins[net] = joins.get(net, 0) + 1
+    bias = {net for net in bias if net in ports or joins[net] != 2}
+    if len(bias) != 1:
+        raise BenchError(f"the tail pair's gates are fed from {len(bias)} bias nets, "
+                         f"expected one")
     bias = bias.pop()
-    network = [(inst, pins[:2]) for inst, model, pins in devices
-               if is_resistor(model) and bias in pins[:2] and not set(pins[:2]) & set(gates)]
-    ends = {end for _, pins in network for end in pins} - {bias}
-    diodes = [(inst, pins) for inst, model, pins in devices
-              if is_transistor(model) and pins[0] == pins[1] and pins[0] in ends]
+    network = [inst for inst in resistor_chain(devices, ports, [bias]) if inst not in feeds]
+    ends = {end for inst in network for end in pins_of[inst][:2]} - {bias}
+    diodes = [inst for inst, model, pins in devices
+              if is_transistor(model) and pins[1] in (pins[0], pins[2]) and pins[1] in ends]
     tail = INSTANCE_PATH["whirl_vco_tail"]
-    feed = [f"{tail}.{inst}" for inst, _ in feeds + network + diodes]
+    feed = [f"{tail}.{inst}" for inst in feeds + network + diodes]
     return [f"{tail}.{gate}" for gate in gates], feed, top_net(cells, "whirl_vco_tail", bias)
 
 
@@ -761,7 +822,7 @@ def network_noise(header, netlist, vdd, workdir, cells, band, vtune, mirror, mir
                              f"expected {expected.size}")
 
     tail = INSTANCE_PATH["whirl_vco_tail"]
-    own = [f"{tail}.{device}" for _, device in SOURCES["mirror"][2]]
+    own = [f"{tail}.{device}" for device in sorted(mirror_devices(cells))]
     _, total, elements = read["mirror"]
     network = part(elements, ["xbias", tail], exclude=own)
     stray = total - network - part(elements, own)

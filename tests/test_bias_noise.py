@@ -272,3 +272,18 @@ def test_an_offset_run_without_its_line_raises():
     del offset["v(g4)"]
     with pytest.raises(bench.BenchError, match="no waveform"):
         bench.offset_sensitivity(offset, still, ["g3", "g4"], "pair")
+
+
+def test_resistor_strips_are_followed_to_the_far_end():
+    bench = jitter_bench()
+    res = "sky130_fd_pr__res_high_po_0p35"
+    devices = [("x1", res, ["gate", "n1", "vss"]),
+               ("x2", res, ["n1", "n2", "vss"]),
+               ("x3", res, ["n2", "vg", "vss"]),
+               ("x4", "sky130_fd_pr__cap_mim_m3_1", ["gate", "vss"]),
+               ("x5", res, ["vg", "other", "vss"]),
+               ("x6", "sky130_fd_pr__nfet_01v8", ["n9", "gate", "n8", "vss"])]
+    assert bench.resistor_chain(devices, ["vg", "vss"], ["gate"]) == ["x1", "x2", "x3"]
+    # a strip node that a third device joins ends the walk there
+    devices.append(("x7", "sky130_fd_pr__cap_mim_m3_1", ["n1", "vss"]))
+    assert bench.resistor_chain(devices, ["vg", "vss"], ["gate"]) == ["x1"]
