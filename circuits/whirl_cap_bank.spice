@@ -5,17 +5,17 @@
 .subckt whirl_cap_bank outp outn band3 band2 band1 band0 vdd vss
 
 * ---- Fixed tank capacitance -------------------------------------------
-* 0.57 pF across the tank sets the top band with the bank's own wiring,
-* which adds about 150 fF across the tank at code 0 on the extracted layout
-* (0.79 pF before the layout). It is drawn as two halves in anti-parallel,
-* so each tank net carries one bottom plate. The size balances the smallest
-* and largest band steps of the VCO bench at tt.
-XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
-XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
+* 0.56 pF across the tank sets the top band together with the bank's own
+* wiring on the extracted layout. It is drawn as two halves in anti-parallel, so each tank net carries one
+* bottom plate. Together with the unit size it places the smallest band
+* step at ff and the largest at ss of the VCO bench inside their rows with
+* the same margin.
+XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=11.72 l=11.72
+XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=11.72 l=11.72
 
 * ---- Switched units ---------------------------------------------------
-* Each unit is 120 fF a side with a 40 um switch between the two
-* plates, so the switched unit keeps a Q near 80 at 2.4 GHz. The 200 k, 40 k
+* Each unit is about 105 fF a side with a 40 um switch between the two
+* plates, so the switched unit keeps a Q above 80 at 2.4 GHz. The 200 k, 40 k
 * and 40 k network holds the plates of a switch that is off at 0.55 vdd, to
 * reverse bias its junctions, and of a switch that is on at vdd/11. The
 * second harmonic rides on the plates and couples into the switch gate, so
@@ -24,14 +24,17 @@ XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=11.83 l=11.83
 * The resistors are drawn as straight strips in series (200 um as ten of
 * 20 um, 39.2 um as two of 19.6 um), and are listed here the same way.
 
-* Every bit's plates carry the same track, switch junction and bias
-* network, which load a one-unit bit most, so the units of bits 0 to 2 are
-* larger (7.90, 7.83, 7.73 um against 7.61 um) until each bit's step per
-* unit matches bit 3's on the extracted layout.
+* A capacitance from a switch-side plate to vss does not follow the MIM
+* corner, so it makes the step grow at ss and shrink at ff faster than the
+* units do. The layout therefore ties the track shields and a sheet under
+* each column to the tank net of their side, which puts most of the plate
+* wiring in parallel with the units instead. Each bit's track and shields
+* differ, so the unit sides (7.08, 7.00, 7.05, 7.11 um for bits 0 to 3) are
+* set until every bit's step per unit matches on the extracted layout.
 
 * bit 0, 1 unit
-XCp00   outp   top0          sky130_fd_pr__cap_mim_m3_1 w=7.90 l=7.90
-XCn00   outn   bot0          sky130_fd_pr__cap_mim_m3_1 w=7.90 l=7.90
+XCp00   outp   top0          sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+XCn00   outn   bot0          sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
 XS0     top0   on0    bot0   vss    sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 +       ad=5.8 as=7.25 pd=12.3 ps=12.9
 XCg0    on0    vss           sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
@@ -73,10 +76,10 @@ XN0b    on0    off0   vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +       ad=1.16 as=2.32 pd=5.2 ps=10.3
 
 * bit 1, 2 units
-XCp10   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
-XCp11   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
-XCn10   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
-XCn11   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.83 l=7.83
+XCp10   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XCp11   outp   top1          sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XCn10   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
+XCn11   outn   bot1          sky130_fd_pr__cap_mim_m3_1 w=7.00 l=7.00
 XS1     top1   on1    bot1   vss    sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 +       ad=11.6 as=13.05 pd=14.6 ps=15.2
 XCg1    on1    vss           sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -118,14 +121,14 @@ XN1b    on1    off1   vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +       ad=1.16 as=2.32 pd=5.2 ps=10.3
 
 * bit 2, 4 units
-XCp20   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCp21   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCp22   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCp23   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCn20   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCn21   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCn22   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
-XCn23   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.73 l=7.73
+XCp20   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCp21   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCp22   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCp23   outp   top2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCn20   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCn21   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCn22   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
+XCn23   outn   bot2          sky130_fd_pr__cap_mim_m3_1 w=7.05 l=7.05
 XS2     top2   on2    bot2   vss    sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32
 +       ad=23.2 as=24.65 pd=19.3 ps=19.9
 XCg2    on2    vss           sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -167,22 +170,22 @@ XN2b    on2    off2   vss    vss    sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
 +       ad=1.16 as=2.32 pd=5.2 ps=10.3
 
 * bit 3, 8 units
-XCp30   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp31   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp32   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp33   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp34   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp35   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp36   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCp37   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn30   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn31   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn32   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn33   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn34   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn35   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn36   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
-XCn37   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.61 l=7.61
+XCp30   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp31   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp32   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp33   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp34   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp35   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp36   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCp37   outp   top3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn30   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn31   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn32   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn33   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn34   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn35   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn36   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+XCn37   outn   bot3          sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
 XS3     top3   on3    bot3   vss    sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 +       ad=46.4 as=47.85 pd=28.6 ps=29.1
 XCg3    on3    vss           sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -174,11 +174,12 @@ proc tap {kind x1 x2 y} {
 # Floorplan
 # ----------------------------------------------------------------------
 
-# Unit side of each bit. Every bit's plates carry the same track, switch
-# junction and bias network, which load a one-unit bit most, so the units
-# of bits 0 to 2 are drawn larger until each bit's step per unit matches
-# bit 3's on the extracted layout.
-set sizes    {7.90 7.83 7.73 7.61}
+# Unit side of each bit. Every bit's plates carry a track, shields, a switch
+# junction and a bias network, which differ from bit to bit, so each side
+# is set until every bit's step per unit matches on the extracted layout.
+# The common size places the smallest band step at ff and the largest at ss
+# inside their rows with the same margin.
+set sizes    {7.08 7.00 7.05 7.11}
 set unit     [lindex $sizes 3]
 set plate    [expr {[tcl::mathfunc::max {*}$sizes] + 0.4}]
 set gap      4.5
@@ -245,6 +246,15 @@ foreach x [list $inner $outer] {
 }
 pair m4 [expr {$outer - $half}] [expr {$top + 5.0}] [expr {$inner + $half}] [expr {$top + 8.0}]
 
+# second-metal sheet on the tank net under each column, so that the bottom
+# plates couple to the unit's own top plate net rather than to the substrate
+foreach x [list $inner $outer] {
+    set edge [expr {$plate / 2.0}]
+    pair m2 [expr {$x - $edge}] [expr {$base - $edge}] [expr {$x + $edge}] [expr {$top + 7.0}]
+    pairvia via2 $x [expr {$top + 6.5}]
+    pairvia via3 $x [expr {$top + 6.5}]
+}
+
 # bit tracks in the channel, down to third metal below the array
 set drop [expr {$base - 5.5}]
 foreach bit {0 1 2 3} {
@@ -253,13 +263,19 @@ foreach bit {0 1 2 3} {
     pairvia via2 $tx $drop
 }
 
-# vss shields between neighbouring tracks, down to the last slice that
-# holds the inner one. Without them a bit's off capacitance rose with the
-# bits beside it switched on, and the steps shrank along the codes.
-foreach bit {0 1 2} {
+# A shield outside each track, down to the last slice that holds that
+# track. Without them a bit's off capacitance rose with the bits beside it
+# switched on, and the steps shrank along the codes. The shields are tied
+# to the tank net of their side at the top plate strap, not to vss, so that
+# their coupling to the plates sits in parallel with the units. On vss it
+# did not follow the MIM corner and widened the band steps' spread between
+# ss and ff.
+foreach bit {0 1 2 3} {
     set sx [expr {[track $bit] - 0.75}]
-    pair m2 [expr {$sx - 0.15}] [expr {$drop - 1.25}] [expr {$sx + 0.15}] [expr {$top + 2.6}]
+    pair m2 [expr {$sx - 0.15}] [expr {$drop - 1.25}] [expr {$sx + 0.15}] [expr {$top + 6.75}]
     pairvia via2s $sx [expr {$drop - 1.0}]
+    pairvia via2 $sx [expr {$top + 6.5}]
+    pairvia via3 $sx [expr {$top + 6.5}]
 }
 
 # ----------------------------------------------------------------------
@@ -269,7 +285,8 @@ foreach bit {0 1 2} {
 # carry the same bottom-plate parasitic. The straps cross the axis on
 # third and second metal, one above the other.
 
-set fixed  11.83
+# halves sized with the units for the band step margins at ss and ff
+set fixed  11.72
 set xfixed [expr {-($gap + 0.2 + $fixed / 2.0)}]
 set yfixed [expr {$top + 10.2 + $fixed / 2.0}]
 mim $xfixed $yfixed $fixed
@@ -402,13 +419,12 @@ foreach bit {0 1 2 3} {
     rect m2 -14.2 [expr {$yh + 3.0}] 14.2 [expr {$yh + 3.4}]
 
     # tracks of this bit, from the array to the switch and the resistors,
-    # and the shields still running beside them, tied to this slice's vss
+    # and the shields still running beside them
     pair m3 [expr {$tx - 0.25}] [expr {$yh + 2.1}] [expr {$tx + 0.25}] $drop
-    for {set shield $bit} {$shield < 3} {incr shield} {
+    for {set shield $bit} {$shield < 4} {incr shield} {
         set sx [expr {[track $shield] - 0.75}]
         set end [expr {$shield == $bit ? $yh + 0.5 : $ysep - 0.5}]
         pair m3 [expr {$sx - 0.15}] $end [expr {$sx + 0.15}] [expr {$ytop + 3.5}]
-        pairvia via2s $sx [expr {$yh + 0.8}]
     }
 
     # gate decap, onK on the top plate

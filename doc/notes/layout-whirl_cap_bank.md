@@ -6,8 +6,8 @@ whirl_cap_bank is drawn by layout/whirl_cap_bank.tcl, which paints the kit's lay
 
 From top to bottom the block holds the following.
 
-- The fixed capacitor, drawn as two anti-parallel halves (XCfixp, XCfixn, 11.83 µm squares), one on each side. Each tank net therefore carries one bottom plate. Their bottom plates cross the axis above the array on third metal and on second metal, one strap above the other, so the crossing is the same for both nets.
-- The unit array, 8 rows of two columns on each side, with fourth-metal bars over the columns carrying the top plate and a channel between the columns holding the four bit tracks on second metal. A vss shield runs between every two neighbouring tracks, in the channel and down through the slices, so that the bit plates couple to vss rather than to each other.
+- The fixed capacitor, drawn as two anti-parallel halves (XCfixp, XCfixn, 11.72 µm squares), one on each side. Each tank net therefore carries one bottom plate. Their bottom plates cross the axis above the array on third metal and on second metal, one strap above the other, so the crossing is the same for both nets.
+- The unit array, 8 rows of two columns on each side, with fourth-metal bars over the columns carrying the top plate and a channel between the columns holding the four bit tracks on second metal. A shield runs on the outer side of every track, in the channel and down through the slices, so that the bit plates do not couple to each other. The shields and a second-metal sheet under each column are tied to the tank net of their side at the fourth-metal strap above the array (section 5).
 - Four bit slices, bit 0 nearest the array so that the smallest bit has the shortest track. Each slice has its switch centred on the axis (drains to topK on the left, sources to botK on the right), the bit driver below it (XPKa/XNKa at x = -5.5 µm, XPKb/XNKb on the axis), the gate decap XCgK on the axis, and the two bias networks left and right of the decap.
 
 The unit map of one half is given in the following table, row 0 at the bottom, with the inner column next to the axis. Bit 3 takes the checkerboard and bits 2 and 1 take pairs placed point-symmetrically about the centre, so the centroid of bits 1 to 3 is the centre of the array. Bit 0 sits next to the centre, and the slot beside it holds a dummy unit whose two plates are both on the tank net of its side, so that every unit has the same neighbours.
@@ -23,7 +23,7 @@ The unit map of one half is given in the following table, row 0 at the bottom, w
 | 1 | 1 | 3 |
 | 0 | 3 | 2 |
 
-The units of bits 0 to 2 are drawn larger than bit 3's (section 4).
+The unit sides differ from bit to bit (7.08, 7.00, 7.05 and 7.11 µm for bits 0 to 3, section 5).
 
 An outer p+ ring with first metal runs round the whole block. A p+ tap strip spans the block between the array and the first slice and between every two slices, and another runs under each driver's n-channel row. The driver's p-channel row has its own n-well with an n+ tap strip on vdd. The resistors carry no ring of their own, since the slice taps lie 1 µm from their ends. Supply rails run on third metal at both edges (vss at ±31.5 µm, vdd at ±33.2 µm), so each half is fed alike.
 
@@ -33,26 +33,26 @@ The bias resistors are drawn as straight 0.35 µm strips in series, 200 µm as t
 
 The block's configuration signoff/whirl_cap_bank.toml judges Magic's and the kit's KLayout DRC, LVS against circuits/whirl_cap_bank.spice, and the row bank_step_dnl on the extracted netlist. The bench benches/cap_bank.sp drives a unit AC current into outp against outn at 2.4 GHz for each of the 16 codes, with the band pins at the rails through the bank's own bit drivers and both tank nets held at vdd by 1 H chokes. benches/cap_bank.py checks from the operating point that every band pin and every switch gate is at the level that the code asks for, takes the differential capacitance of each code and prints the largest departure of one step from the mean step.
 
-`signoff run signoff/whirl_cap_bank.toml` at commit a2835bc (logs in build/signoff/whirl_cap_bank, 26 s of user CPU) ended SIGNOFF PASS with the figures in the following table.
+`signoff run signoff/whirl_cap_bank.toml` with the plate wiring of section 5 (logs copied to /work/runs/fix_bank/bank_signoff2, 20 s of user CPU) ended SIGNOFF PASS with the figures in the following table.
 
 | Figure | Value |
 |---|---|
 | DRC, Magic and the kit's KLayout deck | 0 errors |
 | LVS | match |
 | Area (whirl_cap_bank.area_um2) | 21,427 µm² (70.75 × 302.85 µm) |
-| Extracted wiring capacitance, whole block (whirl_cap_bank.wiring_fF) | 1,155 fF |
+| Extracted wiring capacitance, whole block (whirl_cap_bank.wiring_fF) | 1,380 fF |
 
-The bank figure from the extracted layout is listed in the following table, with the bank's differential capacitance at codes 0 and 15 and the mean step.
+The bank figure from the extracted layout is listed in the following table, with the bank's differential capacitance at codes 0 and 15 and the mean step. The first layout (commit a2835bc) gave 875.0 to 1579.4 fF at tt, 968.3 to 1785.5 fF at ss and 786.7 to 1387.4 fF at ff.
 
 | Corner | Step nonlinearity | Code 0 | Code 15 | Mean step |
 |---|---|---|---|---|
-| tt, 1.80 V, 25 °C | 0.016 LSB | 875.0 fF | 1579.4 fF | 46.96 fF |
-| ss, 1.71 V, 125 °C, high cap | 0.038 LSB | 968.3 fF | 1785.5 fF | 54.48 fF |
-| ff, 1.89 V, -40 °C, low cap | 0.020 LSB | 786.7 fF | 1387.4 fF | 40.05 fF |
+| tt, 1.80 V, 25 °C | 0.032 LSB | 852.8 fF | 1542.9 fF | 46.01 fF |
+| ss, 1.71 V, 125 °C, high cap | 0.056 LSB | 942.7 fF | 1730.0 fF | 52.49 fF |
+| ff, 1.89 V, -40 °C, low cap | 0.020 LSB | 767.8 fF | 1368.8 fF | 40.07 fF |
 
 ## 3 Wiring capacitance on the tank nets
 
-The schematic carried an estimated 20 fF from each tank net to vss for 50 µm of route (Cwop, Cwon). Those lines are gone, and the extraction now supplies the wiring. The capacitance that the extraction adds to the tank nets at commit a2835bc is listed in the following table (build/extracted/whirl_cap_bank.spice from `signoff extract signoff/whirl_cap_bank.toml`).
+The schematic carried an estimated 20 fF from each tank net to vss for 50 µm of route (Cwop, Cwon). Those lines are gone, and the extraction now supplies the wiring. The capacitance that the extraction adds to the tank nets at commit a2835bc is listed in the following table (build/extracted/whirl_cap_bank.spice from `signoff extract signoff/whirl_cap_bank.toml`). Section 5 gives the same figures after the shields and sheets were tied to the tank nets.
 
 | Between | outp | outn |
 |---|---|---|
@@ -100,9 +100,76 @@ With the first layout the smallest band step fell to 18.84 MHz. The following at
 | 4 | as 3, units of bits 0 to 2 of 7.90, 7.83 and 7.73 µm | 0.016 LSB | 22.67 and 38.75 MHz (fit) | /work/runs/lay_bank/bank_tt_a3 |
 | 5 | as 4, halves 11.83 µm | 0.016 LSB | 22.82 and 39.11 MHz (fit), 22.86 and 39.41 MHz (vco bench) | /work/runs/lay_bank/bank_tt_a4, vco_after2 |
 
-The margins at tt are 0.86 MHz below and 0.59 MHz above. The band steps grow as the cube of the frequency, so the two rows leave a ratio of 1.82 between the largest and the smallest step, and the final bank uses 1.72 of it. The ss and ff corners of the vco bench were not run.
+The margins at tt are 0.86 MHz below and 0.59 MHz above. The band steps grow as the cube of the frequency, so the two rows leave a ratio of 1.82 between the largest and the smallest step, and the final bank uses 1.72 of it. The ss and ff corners of the vco bench were not run with this layout, and section 5 revises it after they were.
 
-## 5 Failures met
+## 5 Band steps across corners
+
+With the layout of section 4 the vco bench at ss and ff (commit c4d2bd0) put the largest band step at ss at 40.49 MHz, outside its row of at most 40, and the smallest at ff at 22.13 MHz, 0.13 MHz inside its row of at least 22. The ratio of the two was 1.83 against 1.69 on the schematic. Within one corner the steps follow the cube of the frequency, so a change of the unit size or of the fixed capacitance moves both extremes together. Only the ratio between the ss step and the ff step at the same code can be brought down.
+
+### Cause
+
+A switched unit changes the tank by about C²/(C + Cp) on each side, where C is the unit and Cp is the capacitance of its switch-side plate to any net other than its own tank net. The unit follows the MIM corner, and a one-unit capacitor is 1.316 times larger at ss than at ff. The wiring does not follow it, so a Cp of wiring makes the step vary more across corners than the unit itself. The capacitance of the plate nets in the extracted netlist is listed in the following table for the outp side (the outn side agrees within 0.6 fF), before and after the change.
+
+| Plate net | To vss, before | To the opposite plate | To its tank net, before | To vss, after | To its tank net, after |
+|---|---|---|---|---|---|
+| top0, 1 unit | 19.0 fF | 6.9 fF | 6.6 fF | 7.0 fF | 22.2 fF |
+| top1, 2 units | 33.5 fF | 13.8 fF | 12.4 fF | 8.9 fF | 44.0 fF |
+| top2, 4 units | 48.5 fF | 27.5 fF | 23.9 fF | 11.8 fF | 75.4 fF |
+| top3, 8 units | 52.8 fF | 55.1 fF | 47.2 fF | 15.4 fF | 130.6 fF |
+
+The capacitance to vss came mostly from the vss shields beside the tracks and from the bottom plates over the substrate. The capacitance to the opposite plate is that of the switch's source and drain fingers and scales with the switch. The ratio of the mean step at ss to that at ff from the bank bench confirmed the cause. The values are listed in the following table (netlists edited by hand where noted, ngspice with the bench's deck, /work/runs/fix_bank/exp).
+
+| Netlist | Mean step at ss over ff |
+|---|---|
+| one 7.61 µm MIM capacitor alone | 1.316 |
+| schematic | 1.334 |
+| first layout | 1.360 |
+| first layout, plate to vss capacitance removed | 1.343 |
+| first layout, plate to plate capacitance removed | 1.336 |
+| first layout, all plate wiring removed | 1.334 |
+| first layout, switches of half the width | 1.338 |
+| final layout | 1.310 |
+
+### Fix
+
+The shields between the tracks are tied to the tank net of their side at the fourth-metal strap above the array instead of the slices' vss lines, a fourth shield runs outside the track of bit 3, and a second-metal sheet on the tank net lies under each column. The plate wiring then sits mostly in parallel with the units, where it lowers the step's corner ratio below that of the MIM alone. The sheets add about 37 fF from each tank net to vss. Narrower switches were not used, since they would lower the unit's Q.
+
+The attempts were judged with a lumped tank fitted to the runs at commit c4d2bd0 (2.182 nH with 722 fF besides the bank at ff and 763 fF at ss), which reproduced the other two extremes within 0.16 MHz (22.95 against 23.06 MHz at ss, 36.60 against 36.76 MHz at ff), and with the bank's 16 capacitances at ss and ff from the bank bench. A centred figure is what the fit gives after the unit size and the fixed capacitance are set for a smallest ff step of 22.4 MHz with the lowest ff band kept in place.
+
+| Attempt | Change | Step at ss over ff | Largest ss and smallest ff step | Run |
+|---|---|---|---|---|
+| 1 | first layout | 1.360 | 41.27 and 22.40 MHz (fit, centred) | exp/base |
+| 2 | shields on the tank nets, units as before | 1.332 | not judged, bit steps per unit 14 % apart (0.71 LSB at tt) | exp/sh1 |
+| 3 | as 2, units 7.30, 7.13, 7.18 and 7.33 µm | 1.338 | 40.37 and 22.40 MHz (fit, centred) | exp/sh2 |
+| 4 | as 3, fourth shield and column sheets | 1.308 | 38.96 and 22.40 MHz (fit, centred) | exp/sh3 |
+| 5 | as 4, units 7.06, 6.98, 7.03 and 7.09 µm | 1.310 | 39.24 and 22.40 MHz (fit, centred) | exp/sh4 |
+| 6 | as 5, units 7.08, 7.00, 7.05 and 7.11 µm, halves 11.72 µm | 1.310 | 39.30 and 22.44 MHz (fit), 39.28 and 22.48 MHz (vco bench) | exp/sh5, vco1 |
+
+Run folders are under /work/runs/fix_bank.
+
+### VCO bench
+
+The vco bench was run at each corner with the final layout (`signoff sim signoff/whirl.toml vco --corner ss`, `--corner ff` and `--corner tt`, run folders /work/runs/fix_bank/vco1/ss_run, vco1/ff_run and vco2/tt_run). The bank, the varactor and the core are simulated from their extracted layouts and the rest of the VCO from its schematics. The figures are listed in the following table. The ss and tt figures before come from runs at commit c4d2bd0 whose folders were not kept, so only the listed figures are known, and the ff run before was repeated at that commit (/work/runs/fix_bank/vco2/ff_base_run).
+
+| Figure | Row | ss before | ss after | ff before | ff after | tt before | tt after |
+|---|---|---|---|---|---|---|---|
+| cover_low_ghz | at most 2.34 | 2.079 | 2.103 | 2.309 | 2.319 | 2.195 | 2.212 |
+| cover_high_ghz | at least 2.46 | 2.598 | 2.618 | 2.820 | 2.838 | 2.712 | 2.732 |
+| overlap_min_pct | at least 30 | 89.7 | 99.2 | 170.2 | 170.6 | | 139.0 |
+| startup_gain | at least 3 | | 3.58 | 4.77 | 4.81 | | 4.30 |
+| band_step_min_mhz | at least 22 | 23.06 | 22.62 | 22.13 | 22.48 | 22.60 | 22.54 |
+| band_step_max_mhz | at most 40 | 40.49, missed | 39.28 | 36.76 | 37.35 | 38.69 | 38.31 |
+| fine_range_steps_min | at least 1.7 | 1.86 | 1.95 | 2.66 | 2.66 | 2.29 | 2.35 |
+| kvco_mhz_per_v | 56 to 84 | | 89.05, missed | 89.54, missed | 101.84, missed | | 93.07, missed |
+| peak_gate_v | at most 1.95 | | 1.874 | 1.9504, missed | 1.9507, missed | | 1.865 |
+| lock band, lock vtune | | | 5, 0.856 V | 13, 0.947 V | 13, 0.822 V | | 9, 0.909 V |
+| user CPU of the run | | | 366 s | 453 s | 469 s | | 419 s |
+
+The largest step at ss is 0.72 MHz inside its row and the smallest at ff 0.48 MHz. The ratio of the two fell from 1.83 to 1.75. The lowest ff band moved up by 10 MHz and keeps 21 MHz to its row. The gate stress at ff was already 0.35 mV over its row before the change and lies in the buffer's input devices (xbufn.xn3 after, xbufp.xn3 before), so it is left to whirl_vco_buf. Kvco was outside its row before and is set by the varactor, but at ff it rose by 12 MHz/V because 2.4 GHz now falls at 0.822 V in band 13, where the varactor is steeper.
+
+The capacitance that the extraction adds to each tank net is now 65.4 fF to vss, 26.3 fF to the other tank net and 22.2, 44.0, 75.4 and 130.6 fF to the plates of bits 0 to 3, 366.2 fF in all, and the two nets agree within 0.3 fF.
+
+## 6 Failures met
 
 | Seen | Cause | Fix |
 |---|---|---|
@@ -119,3 +186,4 @@ The margins at tt are 0.86 MHz below and 0.59 MHz above. The band steps grow as 
 | Smallest band step 18.84 MHz with the first layout | wiring on the bit plates and between the tracks (section 3) | section 4 |
 | Bench: ngspice stopped at `wrdata bank_code$code.dat` | ngspice read `code.dat` as the variable's name | the tables are written without an extension |
 | Bench: every code read the band pins at 0 V | the AC vectors hold the small-signal values, not the levels | the levels are written from an operating point before each AC run |
+| Largest band step 40.49 MHz at ss, smallest 22.13 MHz at ff | plate wiring to vss that does not follow the MIM corner (section 5) | shields and column sheets on the tank nets, units and fixed halves resized |
