@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Two copies of whirl_vco_buf turn the tank sine into CMOS clocks. The tank node is AC-coupled by a 50 fF MIM capacitor into an inverter that is self-biased at its trip point through a 43 kΩ res_high_po, and two further inverters square and drive the clock. The buffer inverts, so clkp (from outp) is high while outp is low. clkp clocks whirl_div2 and the vcop sampler of the realignment retimer, and clkn (from outn) clocks whirl_gate and the vcon sampler.
+Two copies of whirl_vco_buf turn the tank sine into CMOS clocks. The tank node is AC-coupled by a 50 fF MIM capacitor into an inverter that is self-biased at its trip point through a 43 kΩ res_high_po, and two further inverters square and drive the clock. The last inverter's gates are fed through a 1.3 to 1.5 kΩ res_high_po, which keeps the second stage's overshoot off them (VCO: clock buffer gate stress at ff). The buffer inverts, so clkp (from outp) is high while outp is low. clkp clocks whirl_div2 and the vcop sampler of the realignment retimer, and clkn (from outn) clocks whirl_gate and the vcon sampler.
 
 whirl_div2 is a nine-transistor TSPC flip-flop with its inverted output fed back, followed by an inverter that drives the clock tree of the /12. Its reset pulls the precharged node low, which holds q low for as long as rst is high.
 

@@ -96,7 +96,7 @@ The figures of the schematic with whirl_bias are listed in the following table, 
 | kick_start_ns | 6.8 | 6.8 | 6.4 |
 | steer_share_pct | 100 | 100 | 100 |
 
-The 2.34 to 2.46 GHz range is covered by bands 1 to 14 alone at every corner (2.168 to 2.634 GHz at tt, 2.047 to 2.509 GHz at ss and 2.285 to 2.755 GHz at ff), so one band is left to spare at each end. The largest gate stress is on the clock buffer's output stage at tt and ff (1.949 V at ff) and on the tail pair's gate at ss (1.907 V). Within the oscillator's own cells the largest stress at ff is 1.929 V, on the tail enable switch.
+The 2.34 to 2.46 GHz range is covered by bands 1 to 14 alone at every corner (2.168 to 2.634 GHz at tt, 2.047 to 2.509 GHz at ss and 2.285 to 2.755 GHz at ff), so one band is left to spare at each end. The largest gate stress in this table was on the clock buffer's output stage at tt and ff (1.949 V at ff) and on the tail pair's gate at ss (1.907 V). The buffer's output stage is now fed through a gate filter and reaches 1.894 V at ff, so the largest stress at ff is 1.930 V, on the tail enable switch (VCO: clock buffer gate stress at ff).
 
 The tuning curves at tt are shown in doc/plots/vco_tuning_tt.png, and the tail steering over two cycles in doc/plots/vco_tail_steering.png, both drawn by benches/vco_plots.py from the tt run. At the minimum of outp, M3 carries the whole tail current and M4 none, and the reverse holds half a cycle later.
 
@@ -106,7 +106,7 @@ Kvco at the lock point is 89 to 101 MHz/V, 1.3 to 1.4 times the 70 MHz/V of the 
 
 The tank amplitude is 0.66 to 0.71 V a side with the nominal tail code, above the 0.5 V of the plan, and itail code 00 lowers it. The VCO power is 12.97 mW at tt, above the plan's 12.6 mW line. The band step falls to about 23 MHz at the lowest bands, because a binary bank of equal units gives a step that grows with the cube of the frequency. The 1.1 nH coil keeps Q = 11 at 2.4 GHz with a series resistance, so its Q falls to about 9.4 at the lowest band at ss, which sets the start-up gain there.
 
-The tail current is PTAT over the res_high_po value, so it is largest at 1.71 V and 125 °C with low resistors (9.5 to 10.2 mA), where the tail pair's gate stress exceeds 1.95 V. The gate stress at ff is within 1 mV of the 1.95 V limit on the clock buffer's output stage, and over it at the skewed cold crossings. Standby was checked once by a transient at tt (Section 8) with the previous bias, not by the bench.
+The tail current is PTAT over the res_high_po value, so it is largest at 1.71 V and 125 °C with low resistors (9.5 to 10.2 mA), where the tail pair's gate stress exceeds 1.95 V. At ff the largest gate stress is 1.930 V, on the tail enable switch. Standby was checked once by a transient at tt (Section 8) with the previous bias, not by the bench.
 
 ## 8 Standby
 
