@@ -57,6 +57,9 @@ The hand runs of the vco bench at the cold skewed crossings, schematic throughou
 | Case | Peak gate stress (V) | Largest in the buffer (V) | Before (V) |
 |---|---|---|---|
 | sf, 1.89 V, -40 °C | 1.9303 (xtail.xmhn) | 1.8956 (xbufp.xn3) | 1.9583 (xbufn.xn3) |
+| fs, 1.89 V, -40 °C | 1.9273 (xtail.xmhn) | 1.9058 (xbufn.xn3) | 1.9603 (xbufn.xn3) |
+
+The other crossings were not rerun.
 
 ## 5 Attempts
 
@@ -94,5 +97,6 @@ The bench runs below were made once each, in this tree, and copied to /work/runs
 | `signoff sim signoff/whirl.toml vco --corner tt` | vco_tt_1 | 398 s |
 | `signoff sim signoff/whirl.toml gatecell --corner tt` | gate_tt_1 | 80 s |
 | `python3 benches/vco.py --corner ff --process sf --dir /work/runs/fix_buf/runs/cross_sf_cold` | cross_sf_cold | 297 s |
+| `python3 benches/vco.py --corner ff --process fs --dir /work/runs/fix_buf/runs/cross_fs_cold` | cross_fs_cold | 318 s |
 
 The scratch deck took 120 runs of about 0.6 s of ngspice CPU each (74 s in all).
