@@ -5,13 +5,13 @@
 .subckt whirl_cap_bank outp outn band3 band2 band1 band0 vdd vss
 
 * ---- Fixed tank capacitance -------------------------------------------
-* 0.56 pF across the tank sets the top band together with the bank's own
+* 0.53 pF across the tank sets the top band together with the bank's own
 * wiring on the extracted layout. It is drawn as two halves in anti-parallel, so each tank net carries one
 * bottom plate. Together with the unit size it places the smallest band
 * step at ff and the largest at ss of the VCO bench inside their rows with
 * the same margin.
-XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=11.72 l=11.72
-XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=11.72 l=11.72
+XCfixp  outp   outn          sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
+XCfixn  outn   outp          sky130_fd_pr__cap_mim_m3_1 w=11.35 l=11.35
 
 * ---- Switched units ---------------------------------------------------
 * Each unit is about 105 fF a side with a 40 um switch between the two

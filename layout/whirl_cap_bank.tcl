@@ -285,8 +285,9 @@ foreach bit {0 1 2 3} {
 # carry the same bottom-plate parasitic. The straps cross the axis on
 # third and second metal, one above the other.
 
-# halves sized with the units for the band step margins at ss and ff
-set fixed  11.72
+# halves sized with the units for the band step margins at ss and ff,
+# trimmed by 18 fF each for the drawn tail's coupling-cap wiring
+set fixed  11.35
 set xfixed [expr {-($gap + 0.2 + $fixed / 2.0)}]
 set yfixed [expr {$top + 10.2 + $fixed / 2.0}]
 mim $xfixed $yfixed $fixed
