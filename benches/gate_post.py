@@ -19,6 +19,7 @@ VECTORS = ("time", "v(out)", "v(clkn)", "v(gate_en)", "v(vco_en)")
 PHASES = 16
 STANDBYS = 2
 RETIMING_CYCLES = 4
+HOLD_CYCLES = 20
 RESTART_NS = 30e-9
 
 
@@ -153,6 +154,11 @@ def judge(path, vdd):
     closes = measure.crossings(time, gate_en, vdd / 2, "fall")
     if opens.size != closes.size or np.any(closes <= opens):
         raise BenchError("gate_en does not open and close in turn")
+    # gate_en is a clk_div register, so it holds each level for a cycle at least
+    holds = np.diff(np.ravel(np.column_stack((opens, closes))))
+    if np.any(holds < HOLD_CYCLES * period):
+        short = float(holds.min())
+        raise BenchError(f"gate_en holds a level for only {short * 1e12:.0f} ps")
     stops = np.atleast_1d(measure.crossings(time, vco_en, vdd / 2, "fall"))
     starts = np.atleast_1d(measure.crossings(time, vco_en, vdd / 2, "rise"))
     if stops.size != STANDBYS or starts.size != STANDBYS:

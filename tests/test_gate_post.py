@@ -120,6 +120,20 @@ def test_enable_edges_at_one_phase_fail(tmp_path):
         post.judge(run(tmp_path, phase_step=0) / post.WAVE, VDD)
 
 
+def test_glitch_on_gate_en_fails(tmp_path):
+    folder = run(tmp_path)
+    text = (folder / post.WAVE).read_text().split("\n")
+    rows = [line.split() for line in text[1:] if line.strip()]
+    # gate_en up for a few samples in the middle of a low gap
+    middle = 2 * CYCLE + 1.5 * CYCLE
+    times = np.array([float(row[0]) for row in rows])
+    for index in np.flatnonzero((times > middle) & (times < middle + 100 * PS)):
+        rows[index][3] = f"{VDD:.10e}"
+    (folder / post.WAVE).write_text(text[0] + "\n" + "\n".join(" ".join(row) for row in rows))
+    with pytest.raises(post.BenchError, match="holds a level"):
+        post.judge(folder / post.WAVE, VDD)
+
+
 def test_empty_burst_fails(tmp_path):
     with pytest.raises(post.BenchError, match="whole pulses"):
         post.judge(run(tmp_path, skip_burst=5) / post.WAVE, VDD)
