@@ -59,7 +59,9 @@ table.
 All figures below come from simulations of the schematic (no block is drawn
 yet) or from the loop model fitted to them. The block and model benches'
 figures are from `signoff run signoff/whirl.toml` in .ci/run on a clean
-clone at commit 4289d04 (2026-12-24, /work/ci_h), as are the loop bench's. The corners are tt (1.80 V, 25 °C), ss
+clone at commit 4289d04 (2026-12-24, /work/ci_h), as are the loop bench's,
+except the gate bench's, which come from `signoff sim signoff/whirl.toml
+gate --corner C` at each corner (doc/notes/gate-bench.md). The corners are tt (1.80 V, 25 °C), ss
 (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C,
 low). Rows that are missed are listed in signoff/pending.
 
@@ -89,6 +91,7 @@ whirl_bias supplying the bias).
 | Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.3 | | | ≤ 25 |
 | Preset from 0 V into the filter (µs) | hold | 0.223 | 0.343 | 0.113 | ≤ 1 |
 | Narrowest output pulse, standby case included (%) | gatecell | 48.5 | 48.4 | 47.6 | ≥ 40 |
+| Narrowest output pulse through enable, standby and reference loss (%) | gate | 46.7 | 46.5 | 46.5 | ≥ 40 |
 
 The pump carries four times the current of the first design: code 01, which
 the loop runs, is 600 µA at tt, and gear adds a slice of twice that with
@@ -262,7 +265,8 @@ pfd_clear, pump, bias, gatecell, hold, model and loop). `make logic` runs
 the controller's cocotb bench around the model, `make loop-whole
 CORNER=ss` runs the whole loop on transistors (40 to 80 minutes a corner),
 and `make behavioural` runs the behavioural loop against the linear loop
-equations.
+equations. The gate bench is a plain deck, which signoff runs at one
+corner with `signoff sim signoff/whirl.toml gate --corner ss`.
 
 ## 5 Sign-off
 
