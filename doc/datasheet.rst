@@ -1,0 +1,1520 @@
+.. ======================================================================
+.. datasheet.rst  Datasheet of the WHIRL clock generator IP
+.. ======================================================================
+
+================================
+WHIRL 2.4 GHz clock generator IP
+================================
+
+1 Description
+=============
+
+WHIRL is an integer-N clock generator IP for a system on chip on SKY130. It
+multiplies a 100 MHz reference by N = 24 to 2.4 GHz from one 1.8 V supply
+(±5 %) over -40 to 125 °C. Its oscillator is a noise-shifting differential
+Colpitts VCO. An NMOS core pair with C2 = 4 C1 is fed by a cross-coupled NMOS
+tail pair, which steers the tail current at the oscillation rate into the
+half whose core device is at its least sensitive instant ("A Noise-Shifting
+Differential Colpitts VCO", Section IV). A 4-bit capacitor bank selects one
+of 16 bands, and inversion-mode varactors tune within the band. A controller
+searches the band at start-up, watches lock, the tuning voltage and the
+reference, handles standby, and opens the output only in lock, in whole
+pulses.
+
+The IP has two views. whirl_pll holds the analog blocks as hand-written
+SPICE on the PDK's devices, and whirl_ctrl is the controller in
+SystemVerilog, clocked by the divided VCO (clk_div, 100 MHz). No block is
+drawn yet, so every figure in this datasheet comes from the schematic or from
+the loop model fitted to it, as each table states.
+
+1.1 Blocks
+----------
+
+The blocks are listed in the following table in the order of the signal
+path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Block
+     - Cell
+     - Function
+   * - Reference buffer
+     - whirl_refbuf
+     - Schmitt trigger and inverter
+   * - Phase detector
+     - whirl_pfd
+     - Tri-state PFD of kit flip-flops with the lock-window flag wide (UP or
+       DN longer than about 1 ns, registered once a reference cycle), held
+       clear while the dividers are held for a realignment
+   * - Charge pump
+     - whirl_cp
+     - Current-steering pump with a replica amplifier, enable, gear slice,
+       gear offset trim and the preset switch that ties vtune to vhold
+   * - Loop filter
+     - whirl_lpf
+     - R1 of 4.75 kΩ (res_high_po), cut to a third in gear, C1 of 160 pF
+       (cap_mim_m3_1) and C2
+   * - vtune monitor
+     - whirl_vtmon
+     - Window comparators at 0.6 V (vt_lo) and 1.1 V (vt_hi)
+   * - Tune-voltage hold
+     - whirl_vtdac
+     - 126-unit ladder with 64 taps from 0.40 to 1.30 V (14.3 mV steps at
+       1.8 V), follower driving vhold, comparator of vtune against vhold
+       (vt_above)
+   * - Varactors
+     - whirl_varactor
+     - Inversion-mode pfet_01v8 varactors, AC-coupled, in two bias groups
+   * - Capacitor bank
+     - whirl_cap_bank
+     - 4-bit binary MIM bank with NMOS switches. A higher code lowers the
+       frequency.
+   * - Coil
+     - whirl_coil
+     - Pi model of the centre-tapped coil, 1.1 nH a side, Q = 11 at
+       2.4 GHz. The coil lies outside the drawn blocks.
+   * - VCO core
+     - whirl_vco_core
+     - Core pair with C1 from drain to source and C2/2 between the sources,
+       gate filter with its start-up bypass
+   * - Tail pair
+     - whirl_vco_tail
+     - Cross-coupled tail pair over a 7 mA mirror with a slow gate filter,
+       its bypass switches, the enable switch and the itail trim
+   * - Clock buffers
+     - whirl_vco_buf
+     - AC-coupled inverter chains, one on each tank node
+   * - Dividers
+     - whirl_div2, whirl_div12
+     - TSPC divide-by-2 and static divide-by-12 with the realignment
+       retimer and its time-out
+   * - Bias
+     - whirl_bias
+     - Beta multiplier, vdd/R pump reference, vg, vpre and vbvar
+   * - Output gate
+     - whirl_gate
+     - Static retiming flip-flops, latch and AND, cleared while vco_en is
+       low
+   * - Output buffer
+     - whirl_outbuf
+     - Tapered buffer into 250 fF
+   * - Controller
+     - whirl_ctrl
+     - Sequencer, band search, lock detector, reference monitor, vtune
+       tracking and APB3 registers
+
+1.2 Pins
+--------
+
+The pins of the IP are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 14 46
+
+   * - Pin
+     - Direction
+     - View
+     - Function
+   * - ref_in
+     - in
+     - whirl_pll
+     - 100 MHz reference, CMOS levels from 0 V to vdd
+   * - clk_out
+     - out
+     - whirl_pll
+     - 2.4 GHz output clock into 250 fF, low while the output is gated
+   * - rst_n
+     - in
+     - whirl_ctrl
+     - Asynchronous reset, low active, released through a synchroniser on
+       clk_div
+   * - en
+     - in
+     - whirl_ctrl
+     - Enable. Low enters standby and holds a cold start, and raising it
+       starts a new band search.
+   * - stby
+     - in
+     - whirl_ctrl
+     - Standby request, high active
+   * - lock
+     - out
+     - whirl_ctrl
+     - Lock status, also STATUS bit 0
+   * - pclk, presetn, psel, penable, pwrite, paddr[3:0], pwdata[7:0]
+     - in
+     - whirl_ctrl
+     - APB3 register bus. presetn resets the registers alone.
+   * - prdata[7:0]
+     - out
+     - whirl_ctrl
+     - Read data, registered in the setup phase
+   * - pready
+     - out
+     - whirl_ctrl
+     - Tied high, no wait states
+   * - vtune
+     - analog
+     - whirl_pll
+     - Tuning voltage, brought out for observation. A load on it adds to
+       the loop filter.
+   * - vdd, vss
+     - supply
+     - both
+     - 1.8 V and ground
+
+The two views are connected by the signals in the following table, with
+the value that each output of whirl_ctrl holds during reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 10 36
+
+   * - Signal
+     - From, to
+     - Reset
+     - Function
+   * - clk_div
+     - whirl_div12 to whirl_ctrl
+     -
+     - Divided VCO, the controller's clock
+   * - ref
+     - whirl_refbuf to whirl_ctrl
+     -
+     - Buffered reference
+   * - wide
+     - whirl_pfd to whirl_ctrl
+     -
+     - Phase error over about 1 ns in the last reference cycle
+   * - vt_lo, vt_hi
+     - whirl_vtmon to whirl_ctrl
+     -
+     - vtune below 0.6 V, above 1.1 V
+   * - vt_above
+     - whirl_vtdac to whirl_ctrl
+     -
+     - vtune above the selected tap
+   * - band[3:0]
+     - whirl_ctrl to whirl_cap_bank
+     - 1000
+     - Band code
+   * - itail[1:0]
+     - whirl_ctrl to whirl_vco_tail
+     - 01
+     - Tail current trim, from CTRL
+   * - icp[1:0]
+     - whirl_ctrl to whirl_cp
+     - 01
+     - Pump current code
+   * - vt_code[5:0]
+     - whirl_ctrl to whirl_vtdac
+     - 32
+     - Tap of the hold
+   * - gear
+     - whirl_ctrl to whirl_cp, whirl_lpf
+     - 0
+     - Pump current three times, R1 cut to a third
+   * - cp_en
+     - whirl_ctrl to whirl_cp
+     - 0
+     - Pump enable
+   * - preset
+     - whirl_ctrl to whirl_cp
+     - 1
+     - vtune tied to vhold
+   * - vco_en
+     - whirl_ctrl to the VCO and whirl_gate
+     - 1
+     - Low stops the VCO and clears the output gate
+   * - tail_fast
+     - whirl_ctrl to whirl_vco_tail, whirl_vco_core
+     - 1
+     - Shorts the tail and core gate filters during the amplitude wait
+   * - div_sync
+     - whirl_ctrl to whirl_div12
+     - 0
+     - One-cycle realignment request
+   * - gate_en
+     - whirl_ctrl to whirl_gate
+     - 0
+     - Output enable
+
+1.3 Operating conditions
+------------------------
+
+The operating conditions are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - One supply for every block
+   * - Temperature
+     - -40 to 125 °C
+     -
+   * - Reference
+     - 100 MHz
+     - The reference monitor accepts clk_div from 90 to 110 MHz
+   * - Reference input trips
+     - 1.07 to 1.12 V rising, 0.71 to 0.74 V falling
+     - tt, ss and ff, whirl_refbuf alone on the schematic
+       (doc/notes/div-refbuf-hysteresis.md)
+   * - Reference phase noise
+     - flat -150 dBc/Hz
+     - Assumed by the jitter estimate
+   * - Output load
+     - 250 fF
+     -
+
+1.4 Typical performance
+-----------------------
+
+The typical figures at tt (1.80 V, 25 °C) are listed in the following
+table. Section 7 gives every row at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 38
+
+   * - Figure
+     - tt
+     - Source and run
+   * - Output frequency
+     - 2.400 GHz
+     - 24 times the reference
+   * - Band coverage
+     - 2.148 to 2.674 GHz
+     - vco bench, schematic, CI run of 4289d04
+   * - Integrated jitter, 10 kHz to 40 MHz
+     - 0.555 ps rms
+     - Estimate from simulated sensitivities and device noise, model, CI
+       run of 4289d04
+   * - VCO phase noise at 1 MHz and 3 MHz
+     - -105.5 and -124.1 dBc/Hz
+     - Estimate from simulated sensitivities and device noise, model, CI
+       run of 4289d04
+   * - Closed-loop bandwidth, peaking
+     - 3.45 MHz, 1.06 dB
+     - Model, CI run of 4289d04
+   * - Cold start from reset release to within 5 ps of lock
+     - 9.79 µs
+     - Model with whirl_ctrl in Icarus, CI run of 4289d04
+   * - Relock from standby to within 5 ps
+     - 0.91 µs
+     - Model with whirl_ctrl in Icarus, CI run of 4289d04
+   * - Supply power, whole IP
+     - 26.5 mW
+     - Ten-cycle run of whirl_pll, schematic, CI run of 4289d04
+   * - VCO power
+     - 12.57 mW
+     - vco bench, schematic, CI run of 4289d04
+   * - Output buffer power at 2.4 GHz
+     - 5.31 mW
+     - gatecell bench, schematic (doc/notes/gate-design.md)
+   * - Output rise and fall, 10 to 90 %, at 2.64 GHz
+     - 47.0 and 40.0 ps
+     - gatecell bench, schematic (doc/notes/gate-design.md)
+   * - Narrowest output pulse
+     - 48.5 % of the period
+     - gatecell bench, schematic, CI run of 4289d04
+   * - Standby power
+     - not measured yet
+     - No bench runs the IP in standby
+   * - Area
+     - not measured yet
+     - No block is drawn yet. C1 alone is about 0.08 mm² of MIM.
+
+2 Normal operation
+==================
+
+2.1 Loop
+--------
+
+In lock the PFD compares the buffered reference with clk_div, and the pump
+drives the filter at icp code 01 (600 µA at tt). The VCO follows the
+varactors' gate voltage, and Kvco at the lock point is 90 to 105 MHz/V over
+the corners. The lock band is chosen so that vtune lies inside the window of
+whirl_vtmon (0.6 to 1.1 V).
+
+While the committed tap of the tracking (section 2.2) is at or above code 36
+(0.915 V at 1.8 V), the pump runs at code 00 (800 µA at tt), because the
+lock band's gain falls toward the top of the window. It returns to code 01
+at code 32 (0.858 V). The step moves only in lock with gear low, so a
+calibration and every acquisition run with the code that they started with.
+PUMP.step turns it off. whirl_ctrl runs code 01, stepped to code 00,
+whatever CTRL.icp holds, because every other base code took the bandwidth to
+4.89 MHz at ff or the peaking to 1.78 dB at ss in the model.
+
+lock is asserted after 64 successive reference cycles without wide, and the
+output gate opens within two clk_div cycles. whirl_gate retimes gate_en on
+the VCO clock, so clk_out carries pulses from the third rising edge of that
+clock. Two wide cycles within any 16 clear lock and set STATUS bit 1, the
+gate closes, and the sequencer returns to acquisition. An acquisition that
+has not locked within 512 clk_div cycles sets TIMEOUT bit 4, and with
+TIMEOUT bit 0 set it starts a new search.
+
+2.2 Tune-voltage tracking
+-------------------------
+
+Once lock is asserted, whirl_ctrl finds the whirl_vtdac tap nearest vtune by
+a 6-bit successive approximation on vt_above (8 cycles a bit), then steps
+the tap by one every 16 reference cycles. A step is committed only after the
+following 16-cycle interval and 8 more cycles are clean (the reference
+toggled and wide stayed low), and the lower code of a dithering pair is
+committed. The committed code is read in VTUNE and is the tap that the
+preset holds whenever the loop is opened. The tracking never touches vtune
+while the loop is closed, because the preset stays open.
+
+2.3 Temperature after calibration
+---------------------------------
+
+The band is not searched again while the loop stays locked. At a held vtune
+the VCO drifts by -126 to -138 ppm/°C over the corners (model bench,
+doc/notes/logic-review-g1-g4.md, section 2.2), so vtune moves through the
+window as the temperature changes. The span that the
+loop holds with vtune inside the window after a calibration at either end of
+the range is listed in the following table (model, from each corner's fitted
+band table and drift, CI run of 4289d04). It depends on where the search
+leaves the lock point, which can be anywhere within half a band step of the
+middle tap. No corner holds the whole range of 165 K, so that aim is
+missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Span held
+     - tt
+     - ss
+     - ff
+   * - After a calibration at -40 °C (K)
+     - 111
+     - 103
+     - 67
+   * - After a calibration at 125 °C (K)
+     - 102
+     - 74
+     - 87
+
+When vtune leaves the window, STATUS bit 5 is set. The loop can then lose
+lock, and a recalibration (CTRL bit 2, or TIMEOUT bit 0 on an acquisition
+time-out) is needed.
+
+3 Start-up and calibration
+==========================
+
+3.1 Power-up
+------------
+
+The standby flip-flop is clear from reset, so the VCO is enabled from the
+start of the supply ramp, and the controller runs once clk_div does. In the
+power-up run the tank starts after the ramp, and clk_div runs steadily 0.17
+to 0.41 µs after rst_n is released. tail_fast is high from reset. It shorts the tail source's gate filter (1 MΩ) and closes the
+bypass of the core gate's filter (4 MΩ into 5 pF), so both bias nodes follow
+whirl_bias during the ramp. The figures of the power-up run (1 µs supply
+ramp from 0 V, rst_n released as the ramp ends, whirl_bias, whirl_vco and
+the dividers on transistors) are listed in the following table. They are
+times from the start of the ramp, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 °C
+     - Run
+   * - First edge of a steadily running clk_div (µs)
+     - 1.313
+     - 1.414
+     - 1.174
+     - 1.459
+     - Power-up runs of doc/notes/vco-tail-filter.md, section 3
+   * - tail_fast falls (µs)
+     - 1.977
+     - 2.114
+     - 1.806
+     - 2.142
+     - Same runs
+   * - Tail current within 1 % of its final value (µs)
+     - 1.63
+     - 1.65
+     - 1.63
+     - 2.18
+     - CI run of 4289d04, and make powerup-cold for ss at -40 °C
+   * - Largest departure of the tail current after tail_fast falls (%)
+     - 0.26
+     - 0.27
+     - 0.25
+     - 1.15 (missed)
+     - Power-up runs of doc/notes/vco-tail-filter.md, section 3
+   * - Cold start from the start of the ramp to within 5 ps of lock (µs)
+     - 10.79
+     - 11.09
+     - 10.87
+     - not measured yet
+     - Model, CI run of 4289d04
+
+At ss, -40 °C and 1.71 V the tail current departs by 1.15 % from its final
+value after tail_fast falls, against 1 %, and the cause has not been traced.
+The varactor channel nodes settle within 1 mV only 6.96 / 9.13 / 5.23 µs
+after the ramp at tt / ss / ff (doc/notes/varactor-control-lag.md). The
+model's cold start is timed from reset release with the VCO running and does
+not follow the channel nodes' settling, so a band search that starts while
+they still move has not been simulated.
+
+3.2 Sequence
+------------
+
+After rst_n is released the controller runs the steps of the following
+table. Every count is in clk_div cycles, which equal reference cycles near
+lock, and the names are the parameters of rtl/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Step
+     - Length
+     - Action
+   * - Reset release
+     - 2 cycles
+     - rst_n passes the synchroniser on clk_div
+   * - Amplitude wait and preset
+     - 64 cycles (START_CYCLES)
+     - The preset holds vtune on tap 32 (0.857 V at 1.8 V), the pump is
+       off and the band is 1000. The wait is the longer of the amplitude
+       wait (AMPLITUDE_CYCLES, 64) and the preset of tap 32 from 0 V
+       (PRESET_CYCLES, 48). It also needs the reference present for 32
+       clean cycles. tail_fast falls at its end.
+   * - Core gate bypass
+     - about 1.4 µs after tail_fast falls
+     - The core gate's filter bypass opens by its own delay (1.17 to
+       1.66 µs over the corners)
+   * - Band search
+     - about 800 cycles
+     - One bit per window, MSB first, each window started on a reference
+       edge after 4 cycles of settling (section 3.3)
+   * - vtune check
+     - 100 cycles (CHECK_CYCLES = GEAR_CYCLES)
+     - The divider is realigned, the preset opens, and the pump runs in
+       gear from 2 cycles after div_sync. vt_lo and vt_hi are read at the
+       end of gear (section 3.4).
+   * - Band step and restore
+     - 456 cycles (RESTORE_CYCLES) each, at most 2 (CHECK_STEPS)
+     - Only when the check steps the band. The preset is closed on tap 32,
+       then the check is repeated.
+   * - Seed
+     - about 58 cycles
+     - The tracking's approximation with the loop closed and out of gear,
+       committed after 8 clean cycles, sets the valid bit
+   * - Acquisition
+     - 64 cycles (QUIET_CYCLES) and the synchroniser
+     - lock is asserted after 64 cycles without wide, and the gate opens
+   * - Acquisition time-out
+     - 512 cycles (ACQUIRE_CYCLES)
+     - Sets TIMEOUT bit 4, and starts a new search when TIMEOUT bit 0 is
+       set
+
+In the logic bench (whirl_ctrl around the model with its nominal figures,
+doc/notes/logic-design.md, section 9) tail_fast fell 66.8 reference cycles
+after reset, the first band count began 0.72 µs after reset, and a cold
+start locked 10.92 µs after reset and was within 5 ps
+from 9.60 µs. The cold start of the model bench, from reset release with
+vtune and C1 at 0 V, is 9.79 / 10.09 / 9.87 µs at tt / ss / ff (CI run of
+4289d04), against 25 µs.
+
+3.3 Band search
+---------------
+
+The search counts clk_div cycles against the reference with the preset
+closed on tap 32 and the pump off. A count at or above the window's length
+keeps the trial bit, because a higher code lowers the frequency. The windows
+are listed in the following table. COUNT reads the last count minus its
+window length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Step
+     - Reference cycles
+     - Decision
+   * - 0, 1, 2
+     - 64, 64, 128
+     - Bits 3, 2 and 1
+   * - 3
+     - 256
+     - Bit 0
+   * - 4
+     - 256
+     - The other code of the pair that brackets the target, kept if its
+       count error is smaller
+
+3.4 vtune check and failure
+---------------------------
+
+The count settles the code to within one step, and the check settles it
+with the loop closed. A vt_hi that stays set over the last 4 samples steps
+the band one code down (faster), and a steady vt_lo steps it one code up.
+The check then restores the preset for 456 cycles and runs again, at most
+twice. Calibration fails only when the flags ask for a step past code 0 or
+code 15. The controller then holds FAIL with the preset closed, the pump off
+and the output gated, and sets STATUS bit 4. FAIL is kept through standby.
+A recalibration, a cold start by en or CTRL.enable, or rst_n leaves it.
+
+With CTRL bit 3 set the search and check are skipped and BAND bits 3:0 are
+used, so no code is seeded until the tracking commits one in lock. Writing 1
+to CTRL bit 2 returns the band to 1000, clears the valid bit and runs the
+search again. A loss of the reference or a standby request during the
+calibration restarts it from the preset.
+
+4 Standby
+=========
+
+4.1 Entry and exit
+------------------
+
+Standby is requested by stby or by CTRL bit 1. The sequencer closes the
+output gate at once, waits 2 cycles, and runs the tracking's approximation
+first if the loop was closed on a calibrated band without a valid code. It
+then disables the pump and closes the preset on the committed tap for 2
+cycles, and sets the standby flip-flop, which drives vco_en low. The VCO
+stops, and with it clk_div. Taking en or CTRL bit 0 low runs the same entry
+and then holds a cold start, so raising it again runs the whole start-up of
+section 3.
+
+The standby flip-flop is cleared asynchronously while neither stby nor CTRL
+bit 1 is asserted and en and CTRL bit 0 are high, so a write to CTRL exits
+standby although clk_div is stopped, and a request that ends before the
+flip-flop sets never stops the VCO. On exit the VCO restarts (the model
+starts it 7.2 ns after vco_en rises) and the sequencer waits 8 cycles,
+ignoring the reference for the first 3, because the synchronisers still hold
+their state from before the stop. If the reference toggled during the wait,
+the divider is realigned, the preset opens, and the loop reacquires in gear
+for 100 cycles on the held band and vtune. Otherwise the sequencer enters
+the loss-of-reference state of section 5 with the preset still closed. A
+new request during the wait returns to the entry.
+
+4.2 What is held
+----------------
+
+The state kept through standby is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - In standby
+   * - Band code
+     - Held
+   * - vtune and C1
+     - Held on the committed tap by the whirl_vtdac follower through the
+       preset switch, for any standby length
+   * - Tail source filter
+     - Kept charged by the opened enable switch, and bypassed through the
+       standby and for 0.4 to 0.8 µs after vco_en rises, so the tail
+       current does not overshoot at the restart
+   * - Calibration state, FAIL, pump step
+     - Held
+   * - Registers
+     - Held, and read and written on pclk
+   * - VCO, dividers, controller
+     - Stopped
+   * - Output
+     - Gate closed and cleared by vco_en, clk_out low
+
+The held vtune lies within 17.5 / 16.0 / 18.9 mV of the lock point at tt /
+ss / ff (one tap step, the comparator's offset, half its hysteresis and the
+hold's own departure, hold bench, schematic, CI run of 4289d04), and within
+21.3 mV in the worst of ten mismatch samples at tt. After 30 µs of hold,
+vtune has moved by 11.3 / 9.9 / 5.4 µV (hold bench, schematic,
+doc/notes/vtdac-design.md).
+
+4.3 Relock
+----------
+
+Relock is timed from the fall of stby to the point after which every phase
+comparison stays within 5 ps of the settled offset. The model bench holds
+vtune 25 mV above or below the lock point during standby and sweeps the
+realignment residual over its measured range in 12 steps, and it gives the
+worst of the 24 exits. The results are listed in the following table (model
+with whirl_ctrl in Icarus, CI run of 4289d04).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Relock from standby, worst exit (µs)
+     - 0.91
+     - 1.22
+     - 1.13
+
+5 Loss of reference
+===================
+
+5.1 Detection
+-------------
+
+A 2-bit counter clocked by the reference toggles its top bit every second
+reference edge, and that bit is synchronised into clk_div. Loss of the
+reference is declared when it has not toggled for 8 clk_div cycles, 8 to 10
+reference periods after the last edge. Because the VCO keeps running,
+clk_div keeps the controller clocked. Until the declaration no reference edge
+resets the PFD, so DN stays on and drains vtune. The design review estimated
+a drain of up to 0.48 V at the stepped pump code (finding W4), and no bench
+runs that case on transistors yet.
+
+5.2 Hold
+--------
+
+On the declaration the pump is disabled, the band and the committed code are
+frozen, the output gate closes, lock falls and STATUS bit 2 is set. The
+preset closes and whirl_vtdac restores vtune and C1 to the committed tap.
+From below the tap the follower sources the charge and vtune is within 5 mV
+in 0.02 to 0.05 µs from 0.4 V. From above it sinks only 24 µA, so vtune
+slews down at about 0.15 V/µs (hold bench, schematic,
+doc/notes/logic-preset-wait.md, section 4). A tracking step is committed
+only after a clean interval, so a loss never moves the committed code. A
+loss between the vtune check and the first tracking commit holds the seed of
+the check, which lay within 3.9 mV of the lock point in the logic bench.
+
+A realignment that finds no reference edge is released by the retimer's
+time-out, so the divider never stops. The time-out and the first divided
+edge after the sync are listed in the following table (divider bench,
+schematic, doc/notes/div-design.md, section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Time-out with the reference stopped (ns)
+     - 27.4
+     - 39.3
+     - 19.4
+   * - Sync to the first divided edge (ns)
+     - 37.1
+     - 48.9
+     - 29.1
+
+5.3 Return
+----------
+
+The reference is present again once it has toggled cleanly for 32 cycles.
+The divider is then held and released on the next reference edge, retimed
+on the first tank phase, while the PFD is held clear, so the first
+comparison pairs the following reference edge with the first divided edge.
+The preset opens, the pump is enabled 2 cycles after div_sync, and the loop
+reacquires in gear for 100 cycles on the held band and tap. lock and the
+output follow as in section 2.1. The first divided edge lands -211 / +305 /
+-292 ps from the reference edge at tt / ss / ff (divider bench, schematic,
+CI run of 4289d04). The time from the return to lock is not measured yet,
+because the model bench times relock from standby only. The logic bench
+requires lock within 500 reference cycles of a return.
+
+6 Registers
+===========
+
+6.1 Map
+-------
+
+The registers are 8 bits wide at byte addresses on the APB3 bus. They are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 54 18
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+   * - 0x0
+     - CTRL
+     - Read and write, bit 2 reads 0
+     - 0x51
+   * - 0x1
+     - BAND
+     - Bits 3:0 read and write, bits 7:4 read only
+     - 0x08
+   * - 0x2
+     - STATUS
+     - Read only, bits 1 and 5 cleared by writing 1
+     - 0x00
+   * - 0x3
+     - COUNT
+     - Read only
+     - 0x00
+   * - 0x4
+     - VTUNE
+     - Read only
+     - 0x00
+   * - 0x5
+     - PUMP
+     - Bit 0 read and write, bits 5:4 read only
+     - 0x01
+   * - 0x6
+     - TIMEOUT
+     - Bit 0 read and write, bit 4 read only and cleared by writing 1
+     - 0x00
+
+6.2 Fields
+----------
+
+Every bit is listed in the following table. Bits that are not listed read 0.
+The read-only fields come from the clk_div domain and read 0 after presetn
+until the first status word has crossed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 18 10 8 44
+
+   * - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+     - Function
+   * - CTRL
+     - 0
+     - enable
+     - RW
+     - 1
+     - Runs the controller together with the en pin. Low acts as en low.
+   * - CTRL
+     - 1
+     - standby
+     - RW
+     - 0
+     - Standby request, together with the stby pin
+   * - CTRL
+     - 2
+     - recalibrate
+     - W
+     - 0
+     - Writing 1 starts a new search. A bus reset alone never restarts the
+       loop.
+   * - CTRL
+     - 3
+     - manual
+     - RW
+     - 0
+     - Use BAND bits 3:0 instead of the search
+   * - CTRL
+     - 5:4
+     - icp
+     - RW
+     - 01
+     - Pump code field. whirl_ctrl runs code 01, stepped to 00, whatever
+       it holds (section 2.1).
+   * - CTRL
+     - 7:6
+     - itail
+     - RW
+     - 01
+     - Tail current trim, 0.75 / 1.00 / 1.25 / 1.50 of nominal for codes
+       00 / 01 / 10 / 11, scaled from the mirror ratios. Only code 01 is
+       characterised, and codes 10 and 11 are not for normal operation.
+   * - BAND
+     - 3:0
+     - manual
+     - RW
+     - 1000
+     - Band code used with CTRL bit 3
+   * - BAND
+     - 7:4
+     - band
+     - R
+     - 0000
+     - Band code in use
+   * - STATUS
+     - 0
+     - locked
+     - R
+     - 0
+     - Lock output
+   * - STATUS
+     - 1
+     - lock lost
+     - R, W1C
+     - 0
+     - Sticky, set by each loss of lock
+   * - STATUS
+     - 2
+     - reference lost
+     - R
+     - 0
+     - Loss of reference declared
+   * - STATUS
+     - 3
+     - calibrated
+     - R
+     - 0
+     - The vtune check passed
+   * - STATUS
+     - 4
+     - calibration failed
+     - R
+     - 0
+     - An end code left vtune outside the window. Held through standby
+       until a recalibration, a cold start or a reset.
+   * - STATUS
+     - 5
+     - vtune out of window
+     - R, W1C
+     - 0
+     - Sticky, set while vt_lo or vt_hi is steady for 4 samples with the
+       loop closed, in lock or not
+   * - STATUS
+     - 6
+     - output on
+     - R
+     - 0
+     - gate_en
+   * - STATUS
+     - 7
+     - standby
+     - R
+     - 0
+     - The standby flip-flop is set
+   * - COUNT
+     - 7:0
+     - count error
+     - R
+     - 0x00
+     - Last band-search count minus its window length, two's complement,
+       limited to 0x80 and 0x7F
+   * - VTUNE
+     - 5:0
+     - code
+     - R
+     - 0
+     - Committed tap code
+   * - VTUNE
+     - 7
+     - valid
+     - R
+     - 0
+     - The committed code is fit to hold
+   * - PUMP
+     - 0
+     - step
+     - RW
+     - 1
+     - Pump current step at the top of the vtune window enabled
+   * - PUMP
+     - 5:4
+     - icp
+     - R
+     - 00
+     - Pump code in use
+   * - TIMEOUT
+     - 0
+     - recalibrate
+     - RW
+     - 0
+     - An acquisition that times out starts a new search
+   * - TIMEOUT
+     - 4
+     - expired
+     - R, W1C
+     - 0
+     - Sticky, set when an acquisition has not locked within 512 clk_div
+       cycles
+
+Status crosses into pclk through two-flop synchronisers, and a word is
+taken only when two successive samples agree, so COUNT and VTUNE are never
+read half updated. The sticky bits that are set by an event (STATUS bit 1,
+TIMEOUT bit 4) ignore the first word after presetn. CTRL bit 2 crosses as a
+request and acknowledge, so a bus reset never restarts a locked loop. The
+other CTRL fields and PUMP bit 0 cross as levels, and a write of itail while
+the loop runs can pass one cycle of a mixed code.
+
+7 Characteristics
+=================
+
+7.1 Corners and sources
+-----------------------
+
+Each row is judged at the corners in the following table. Every figure
+names the run that made it and states whether it comes from the model, the
+schematic or the extracted layout. Random jitter and phase noise are
+estimates from simulated sensitivities and device noise. A row that reads
+"not measured yet" has no figure, because its bench is being built (spur,
+gate and flow benches) or its block is being drawn (the four VCO blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 22 30
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 °C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - 125 °C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - -40 °C
+     - low
+
+7.2 Specification
+-----------------
+
+Every row of the specification is listed in the following table with its
+figure at each corner that it is judged at. "Stretch" rows are printed and
+gate nothing. The settling run keeps the PFD, pump, filter, vtune monitor,
+hold and bias on transistors with a behavioural oscillator and dividers
+fitted to the vco bench. The ten-cycle run is whirl_pll whole, started in
+lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 11 9 9 9 22 11 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+     - Run
+     - Status
+   * - band_cover_low (GHz)
+     - ≤ 2.34
+     - 2.148
+     - 2.029
+     - 2.265
+     - vco bench, schematic
+     - CI run of 4289d04
+     - met
+   * - band_cover_low, extracted VCO (GHz)
+     - ≤ 2.34
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - vco bench, extracted layout
+     - 
+     - not measured yet
+   * - band_cover_high (GHz)
+     - ≥ 2.46
+     - 2.674
+     - 2.548
+     - 2.796
+     - vco bench, schematic
+     - CI run of 4289d04
+     - met
+   * - band_cover_high, extracted VCO (GHz)
+     - ≥ 2.46
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - vco bench, extracted layout
+     - 
+     - not measured yet
+   * - band_overlap (% of step)
+     - ≥ 30
+     - 128
+     - 78
+     - 161
+     - vco bench, schematic
+     - CI run of 4289d04
+     - met
+   * - band_overlap, extracted VCO (% of step)
+     - ≥ 30
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - vco bench, extracted layout
+     - 
+     - not measured yet
+   * - startup_gain, worse of band 0 and 15
+     - ≥ 3
+     - 4.14
+     - 3.42
+     - 4.67
+     - vco bench, schematic
+     - CI run of 4289d04
+     - met
+   * - c2_ratio
+     - 3.95 to 4.05
+     - 4.000
+     - 4.000
+     - 4.000
+     - vco bench, schematic (doc/notes/vco-design.md)
+     - passed in the CI run of 4289d04
+     - met
+   * - jitter, 10 kHz to 40 MHz (ps rms, estimate)
+     - ≤ 1.5
+     - 0.555
+     - 0.939
+     - 0.573
+     - Model, estimate from simulated sensitivities and device noise
+     - CI run of 4289d04
+     - met
+   * - jitter_typical, stretch (ps rms, estimate)
+     - ≤ 1.2 at tt
+     - 0.555
+     -
+     -
+     - Model, estimate from simulated sensitivities and device noise
+     - CI run of 4289d04
+     - met
+   * - bandwidth (MHz)
+     - 1.5 to 4
+     - 3.45
+     - 2.03
+     - 3.55
+     - Model, worst window point
+     - CI run of 4289d04
+     - met
+   * - peaking (dB)
+     - ≤ 1.5
+     - 1.06
+     - 1.29
+     - 1.32
+     - Model, worst window point
+     - CI run of 4289d04
+     - met
+   * - cold_start (µs)
+     - ≤ 25
+     - 9.79
+     - 10.09
+     - 9.87
+     - Model with whirl_ctrl in Icarus
+     - CI run of 4289d04
+     - met
+   * - relock (µs)
+     - ≤ 2
+     - 0.91
+     - 1.22
+     - 1.13
+     - Model with whirl_ctrl in Icarus
+     - CI run of 4289d04
+     - met
+   * - ref_spur (dBc)
+     - ≤ -40 at ss
+     -
+     - not measured yet
+     -
+     - Spur bench, schematic, being built
+     - 
+     - not measured yet
+   * - ref_spur_stretch, stretch (dBc)
+     - ≤ -45 at ss
+     -
+     - not measured yet
+     -
+     - Spur bench, schematic, being built
+     - 
+     - not measured yet
+   * - ref_spur_mismatch, ten mismatch samples (dBc)
+     - ≤ -40
+     - not measured yet
+     -
+     -
+     - Spur bench, schematic, being built
+     - 
+     - not measured yet
+   * - output_pulse (% of period)
+     - ≥ 40
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - Gate bench, schematic, being built
+     - 
+     - not measured yet
+   * - power (mW)
+     - ≤ 40 at tt
+     - 26.5
+     - 25.7
+     - 28.7
+     - Ten-cycle run, schematic
+     - CI run of 4289d04
+     - met
+   * - lock_typical (ps)
+     - ≤ 5 at tt
+     - 0.87
+     -
+     -
+     - Settling run, schematic
+     - CI run of 4289d04
+     - met
+   * - lock (ps)
+     - ≤ 5
+     - 0.87
+     - 0.86
+     - 1.38
+     - Settling run, schematic
+     - CI run of 4289d04
+     - met
+   * - model_agreement (%)
+     - ≤ 20
+     - +6.7
+     - +13.3
+     - -4.5
+     - Model against the settling run
+     - CI run of 4289d04
+     - met
+   * - logic_bench, failures
+     - 0
+     - 0
+     -
+     -
+     - Logic bench, whirl_ctrl around the model
+     - CI run of 4289d04
+     - met
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     -
+     -
+     - Reset test in Icarus
+     - CI run of 4289d04
+     - met
+   * - logic_setup (ns)
+     - ≥ 0
+     - not measured yet
+     -
+     -
+     - OpenROAD flow, slow and fast corners with 5 % derate, being built
+     - 
+     - not measured yet
+   * - logic_hold (ns)
+     - ≥ 0
+     - not measured yet
+     -
+     -
+     - OpenROAD flow, slow and fast corners with 5 % derate, being built
+     - 
+     - not measured yet
+   * - logic_route, violations
+     - 0
+     - not measured yet
+     -
+     -
+     - OpenROAD flow, being built
+     - 
+     - not measured yet
+
+The power row is judged at tt alone, and ss and ff are given for reference.
+The whole transistor loop at ss (make loop-whole, schematic, commit aa25c74,
+before the present pump and filter) locked to 4.23 ps. The logic bench
+passed 46 cases with 2 listed misses (the temperature span of section 2.3)
+and 0 unknown outputs in the run of doc/notes/logic-design.md, section 9.
+
+7.3 Block budgets
+-----------------
+
+The design's own budgets that bear on a user are listed in the following
+table, from the CI run of 4289d04 unless the row names another run. The
+model rows come from the model, and the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 10 10 10 18 12
+
+   * - Budget
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+     - Status
+   * - Kvco at the lock point (MHz/V)
+     - 56 to 84
+     - 92.3
+     - 90.4
+     - 104.5
+     - vco
+     - missed
+   * - Fine range (band steps)
+     - ≥ 1.7
+     - 2.25
+     - 1.74
+     - 2.58
+     - vco
+     - met
+   * - Peak thin-oxide gate voltage (V)
+     - ≤ 1.95
+     - 1.863
+     - 1.916
+     - 1.949
+     - vco
+     - met
+   * - Tail steering share (%)
+     - ≥ 90
+     - 100
+     - 100
+     - 100
+     - vco (doc/notes/vco-tail-filter.md, section 4)
+     - met
+   * - Highest input divided by 24 (GHz)
+     - ≥ 3.1
+     - 5.9
+     - 4.5
+     - 7.6
+     - divider
+     - met
+   * - Realignment residual (ps)
+     - ±210
+     - -211
+     - +305
+     - -292
+     - divider
+     - missed
+   * - PFD clear after the releasing edge (ps)
+     - ≥ 100
+     - 452
+     - 593
+     - 356
+     - pfdclear
+     - met
+   * - Late syncs with a fault (of 15)
+     - 0
+     - 5
+     - 14
+     - 5
+     - pfdclear
+     - missed
+   * - Pump mismatch, worst of 0.4, 0.85 and 1.3 V (%)
+     - ≤ 2
+     - 0.37
+     - 0.72
+     - 0.22
+     - pump
+     - met
+   * - Icp · R1 (V)
+     - 3.572 to 4.028
+     - 3.798
+     - 3.613
+     - 3.986
+     - pump
+     - met
+   * - Static offset with vtune forced (ps)
+     - ±10
+     - -1.49
+     - -3.79
+     - -3.80
+     - pump
+     - met
+   * - Held vtune error (mV)
+     - ≤ 25
+     - 17.5
+     - 16.0
+     - 18.9
+     - hold
+     - met
+   * - Preset from 0 V into the filter (µs)
+     - ≤ 1
+     - 0.223
+     - 0.343
+     - 0.113
+     - hold
+     - met
+   * - Narrowest pulse of gate and buffer (%)
+     - ≥ 40
+     - 48.5
+     - 48.4
+     - 47.6
+     - gatecell
+     - met
+   * - Settled offset of the loop (ps)
+     - ±10
+     - +4.82
+     - +8.43
+     - +10.37
+     - loop, settling run
+     - missed at ff
+   * - Offset step at the gear change, settling run (ps)
+     - ±3
+     - +1.52
+     - -0.85
+     - -1.50
+     - loop, settling run
+     - met
+   * - Offset step at the gear change, model (ps)
+     - ±3
+     - +1.18
+     - -1.15
+     - -7.44
+     - model
+     - missed at ff
+   * - Control lag against the varactors (degrees)
+     - ≤ 1
+     - 0.16
+     - 0.27
+     - 0.28
+     - model
+     - met
+   * - Tail within 1 % after the supply ramp (µs)
+     - ≤ 3
+     - 1.63
+     - 1.65
+     - 1.63
+     - power-up run of the model bench
+     - met
+   * - Divided period of 24 VCO periods, correction of the right sign
+     - yes
+     - yes
+     - yes
+     - yes
+     - loop, ten-cycle run
+     - met
+
+The rows missed are listed in signoff/pending with their causes. The
+settled offset and the model's gear step are out of reach after the
+recorded attempts on the pump's trims, and they stay printed as missed with
+these figures.
+
+7.4 Drawn blocks
+----------------
+
+The VCO core, the tail pair, the varactors and the capacitor bank are being
+drawn. Each gets a configuration of kind analog, which requires zero DRC
+errors, an LVS match and its own row on the extracted netlist. Their rows
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 26 13 10 10 12 12
+
+   * - Cell
+     - Row
+     - Limit
+     - DRC errors
+     - LVS
+     - Figure
+     - Layout plot
+   * - whirl_vco_core
+     - core_c2_ratio, C2 over C1 from the extracted capacitors
+     - 3.95 to 4.05
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - not drawn yet
+   * - whirl_vco_tail
+     - tail_steering, share of the tail current in the half whose opposite
+       tank node is high (%)
+     - ≥ 90
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - not drawn yet
+   * - whirl_varactor
+     - varactor_span, capacitance change from vtune 0.4 to 1.3 V (fF)
+     - ≥ 85
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - not drawn yet
+   * - whirl_cap_bank
+     - bank_step_dnl, largest departure of a code step from the mean step
+       (LSB)
+     - ≤ 0.5
+     - not measured yet
+     - not measured yet
+     - not measured yet
+     - not drawn yet
+
+8 Plots
+=======
+
+The tuning curves of the 16 bands at tt are shown below, drawn by
+benches/vco_plots.py from the vco bench on the schematic at commit 2450ceb.
+The shaded band is 2.34 to 2.46 GHz. The CI run of 4289d04 gives a coverage
+of 2.148 to 2.674 GHz at tt.
+
+.. image:: plots/vco_tuning_tt.png
+   :alt: Tuning curves at tt
+
+The tail pair steers the tail current into the half whose drain is at its
+minimum, as the following plot from the same run shows.
+
+.. image:: plots/vco_tail_steering.png
+   :alt: Tail steering at tt
+
+The lock transient below was drawn at commit 95dfba2 from the tt run of the
+whole transistor loop in the CI run of 2026-12-22, on the schematic with the
+first pump and filter (200 µA, 19 kΩ, 40 pF). It shows the form of an
+acquisition after a 200 ps phase step. Its settled offset of about -35 ps
+belongs to that design, and the present settling run settles at +4.82 ps
+(CI run of 4289d04).
+
+.. image:: plots/loop_lock_tt.png
+   :alt: Lock transient at tt
+
+Phase noise by source at tt is shown below, an estimate from simulated
+sensitivities and device noise on the schematic, drawn by benches/jitter.py
+at commit 90a4b86. It predates the present pump and filter and the bias
+lines' share of the estimate, and its total of 0.491 ps compares with
+0.555 ps in the CI run of 4289d04.
+
+.. image:: plots/phase_noise_tt.png
+   :alt: Phase noise by source at tt
+
+9 Limitations
+=============
+
+The following limitations are known, each with its figure and run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Limitation
+   * - Temperature span
+     - A calibrated part holds lock over 67 to 111 K of the 165 K range
+       (section 2.3). A drift-compensated varactor bias is the intended fix.
+   * - VCO figure of merit
+     - 171.1 / 170.0 / 169.9 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
+       model, CI run of 4289d04) against the design's aim of 182, set by
+       the unfiltered noise on the tail pair's gate bias
+   * - Gate stress at the crossings
+     - The tail pair's peak gate voltage reaches 1.976 V at ff devices,
+       1.71 V and 125 °C, and 2.111 V at ss devices with low resistors and
+       capacitors, against 1.95 V, and the clock buffer's output stage
+       reaches 1.960 V at 1.89 V and -40 °C (vco bench, schematic,
+       doc/notes/vco-crossings.md)
+   * - Fine range at the crossings
+     - 1.35 band steps at ss and -40 °C, against 1.7 (vco bench,
+       schematic, doc/notes/vco-crossings.md)
+   * - Realignment residual
+     - Up to +305 ps at ss against ±210 ps (section 5.3). Relock from
+       standby still meets 2 µs at the measured residual.
+   * - Cold power-up
+     - At ss, -40 °C and 1.71 V the tail current departs by 1.15 % after
+       tail_fast falls (section 3.1)
+   * - Loss of reference at the stepped pump code
+     - The drain of vtune before the declaration is not simulated on
+       transistors (section 5.1)

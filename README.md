@@ -13,6 +13,9 @@ filter, a beta-multiplier bias and a glitch-free output gate. The circuits
 are hand-written SPICE on the PDK's own devices, and the benches,
 measurements and loop equations are Python.
 
+The datasheet of the IP, doc/datasheet.rst, gives its pins, start-up,
+standby, loss of reference, registers and every row of the specification.
+
 ## 1 Block diagram
 
 ```
