@@ -8,7 +8,7 @@ RUNS   ?= build/runs
 
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
 
-.PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
+.PHONY: all main test signoff behavioural logic flow loop-whole powerup powerup-cold plots \
         $(BENCHES) clean
 
 all: test signoff
@@ -58,6 +58,13 @@ powerup:
 
 logic:
 	$(PYTHON) tb/logic.py --dir $(RUNS)/logic
+
+# ----------------------------------------------------------------------
+# Controller through the stock OpenROAD flow, slow and fast corners
+# ----------------------------------------------------------------------
+
+flow:
+	$(PYTHON) flow/flow.py --dir $(RUNS)/flow
 
 # ----------------------------------------------------------------------
 # Sign-off, every configuration

@@ -199,6 +199,23 @@ The design review and the bench that covers each finding are in
 doc/design_review.rst, and each design failure met so far has a note in
 doc/notes.
 
+### 2.5 Controller layout
+
+whirl_ctrl goes through the kit's stock OpenROAD flow (flow/flow.py, bench
+flow) to a routed and extracted layout, timed at the slow
+(ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a
+5 % derate, clk_div at 125 MHz and pclk at 100 MHz. The run
+`python3 flow/flow.py --dir /work/runs/flow/run3` gave the figures in the
+following table (doc/notes/flow-design.md).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast (ns) | 0.779 | ≥ 0 |
+| Worst hold slack, slow and fast (ns) | 0.138 | ≥ 0 |
+| Violations after detailed routing | 0 | 0 |
+| Cells, fill and taps excluded | 1834 | |
+| Core area (µm²) | 44 414 | |
+
 ## 3 Registers
 
 The controller's APB3 registers are 8 bits wide at byte addresses. They are
@@ -262,7 +279,9 @@ pfd_clear, pump, bias, gatecell, hold, model and loop). `make logic` runs
 the controller's cocotb bench around the model, `make loop-whole
 CORNER=ss` runs the whole loop on transistors (40 to 80 minutes a corner),
 and `make behavioural` runs the behavioural loop against the linear loop
-equations.
+equations. `make flow` takes the controller through the
+OpenROAD-flow-scripts flow under FLOW_HOME (about 6.5 minutes on one
+thread).
 
 ## 5 Sign-off
 
