@@ -57,7 +57,7 @@ The figures of the run `python3 flow/flow.py --dir /work/runs/flow/run3` are fro
 | Setup slack (ns) | 0.779 | 1.717 | ≥ 0 |
 | Hold slack (ns) | 0.455 | 0.138 | ≥ 0 |
 
-The bench therefore prints setup_slack_ns = 0.7794, hold_slack_ns = 0.1383 and violations = 0. Detailed routing left no violation (985 after its first iteration, none after its fifth), and no antenna, slew, capacitance or fanout violation remained. The repair inserted 126 buffers, and the clock tree holds 55 buffers and 38 inverters. The same layout timed against the two views at 100 °C gave 1.204 ns of setup slack with ss_100C_1v60 and 0.151 ns of hold slack with ff_100C_1v95, both above the corners' own figures.
+The bench therefore prints setup_slack_ns = 0.7794, hold_slack_ns = 0.1383 and violations = 0. `signoff sim signoff/whirl.toml flow` ran the same flow from a clean folder (build/signoff/whirl.sim.flow), printed the same figures, and judged the rows logic_setup, logic_hold and logic_route met. Detailed routing left no violation (985 after its first iteration, none after its fifth), and no antenna, slew, capacitance or fanout violation remained. The repair inserted 126 buffers, and the clock tree holds 55 buffers and 38 inverters. The same layout timed against the two views at 100 °C gave 1.204 ns of setup slack with ss_100C_1v60 and 0.151 ns of hold slack with ff_100C_1v95, both above the corners' own figures.
 
 The size of the routed block is listed in the following table.
 
