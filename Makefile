@@ -8,7 +8,7 @@ RUNS   ?= build/runs
 
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
 
-.PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
+.PHONY: all main test signoff behavioural logic flow loop-whole powerup powerup-cold plots \
         layout extract $(BENCHES) clean
 
 all: test signoff
@@ -95,6 +95,13 @@ build/extracted/%_merged.spice: build/gds/%.gds signoff/%.toml layout/merge_fing
 	sed '/^[[:space:]]*extracted[[:space:]]*=/d' signoff/$*.toml > build/extracted/$*.toml
 	signoff extract build/extracted/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# ----------------------------------------------------------------------
+# Controller through the stock OpenROAD flow, slow and fast corners
+# ----------------------------------------------------------------------
+
+flow:
+	$(PYTHON) flow/flow.py --dir $(RUNS)/flow
 
 # ----------------------------------------------------------------------
 # Sign-off, every configuration
