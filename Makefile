@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 RUNS   ?= build/runs
 
-BENCHES = vco divider pfd_clear pump bias gatecell hold model loop
+BENCHES = vco divider pfd_clear pump bias gatecell hold model loop spur
 
 .PHONY: all main test signoff behavioural logic loop-whole powerup powerup-cold plots \
         $(BENCHES) clean

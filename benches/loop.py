@@ -157,6 +157,7 @@ class Stimulus:
     stop: float
     second_at: float = float("inf")
     second_step: float = 0.0
+    preset_off: float = None     # preset opening, at release unless given
 
 
 def whole_stimulus():
@@ -206,6 +207,8 @@ def run_stop():
 
 
 def pwl_step(start, low, high, edge=100e-12):
+    if start <= 0:
+        return f"dc {high:g}"
     return f"pwl(0 {low:g} {start:.4e} {low:g} {start + edge:.4e} {high:g})"
 
 
@@ -223,10 +226,11 @@ def controls(band, code, vdd, stimulus=None):
     for pin, level in levels.items():
         lines += [f"V{pin} {pin}_src 0 {vdd * level:.4f}", f"R{pin} {pin}_src {pin} 1k"]
     sync = stimulus.sync
+    preset_off = stimulus.release if stimulus.preset_off is None else stimulus.preset_off
     gate = (f"pwl(0 0 {stimulus.gate_on:.4e} 0 {stimulus.gate_on + 100e-12:.4e} {vdd})"
             if stimulus.gate_on > 0 else f"dc {vdd}")
     lines += [
-        f"Vpreset preset_src 0 {pwl_step(stimulus.release, vdd, 0)}",
+        f"Vpreset preset_src 0 {pwl_step(preset_off, vdd, 0)}",
         "Rpreset preset_src preset 1k",
         f"Vcp_en cp_en_src 0 {pwl_step(stimulus.release, 0, vdd)}",
         "Rcp_en cp_en_src cp_en 1k",
@@ -355,18 +359,25 @@ def frequency_pwl(vtunes, frequencies, control="v(xvar.gatep)"):
     return f"pwl({control}, " + ", ".join(pairs) + ")"
 
 
-def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
+def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0, stimulus=None,
+                  start_vtune=None, saves=(), tmax=SETTLING_TMAX, output="settling.txt",
+                  phase_start=PHASE_START):
     """PFD, pump, filter, hold and bias on transistors, the rest behavioural.
 
     The phase node holds the divided phase in cycles away from the 100 MHz
-    grid, so its value stays small and keeps its resolution over the run."""
-    stimulus = settling_stimulus()
+    grid, so its value stays small and keeps its resolution over the run.
+    vtune and C1 start at start_vtune, or at the tap's voltage."""
+    stimulus = stimulus or settling_stimulus()
     reference = reference_pwl(vdd, stop, stimulus.release, stimulus.step,
                               second_at=stimulus.second_at, second_step=stimulus.second_step)
     vtunes, frequencies = curve
     first_edge = 5e-9 + 50e-12
     phase = -first_edge * FREF + align
-    vectors = "v(ref) v(clk_div) v(vtune) i(vsense) v(phase)"
+    vectors = " ".join(["v(ref) v(clk_div) v(vtune) i(vsense) v(phase)", *saves])
+    if start_vtune is None:
+        initial = f"v(vtune)={tap_voltage(code, vdd):.4f}"
+    else:
+        initial = f"v(vtune)={start_vtune:.6f} v(xlpf.rc)={start_vtune:.6f}"
     return "\n".join([
         "* WHIRL loop settling with a behavioural oscillator and dividers",
         f".include {header}",
@@ -407,20 +418,20 @@ def settling_deck(header, netlist, vdd, code, curve, stop, align=0.0):
         "* there. At ff every homotopy of the operating point fails, and the",
         "* transient op left up to 0.44 cycles on a free phase node, a different",
         "* amount in the aligning run than in the run it aligns.",
-        f"Bphase 0 phase I = u(time - {PHASE_START:.4e}) * {frequency_pwl(vtunes, frequencies)}",
-        f"Bclamp phase 0 I = 1e3 * v(phase) * (1 - u(time - {PHASE_START:.4e}))",
+        f"Bphase 0 phase I = u(time - {phase_start:.4e}) * {frequency_pwl(vtunes, frequencies)}",
+        f"Bclamp phase 0 I = 1e3 * v(phase) * (1 - u(time - {phase_start:.4e}))",
         "Cphase phase 0 1",
         f"Bdiv divided 0 V = {vdd / 2:.4f}*(1 + tanh({EDGE_SHARPNESS}*sin(2*pi*"
         f"({FREF:g}*time + {phase:.6f} + v(phase)))))",
         "Xdivbuf divided 0 0 vdd vdd clk_div sky130_fd_sc_hd__buf_4",
         "",
-        f".ic v(vtune)={tap_voltage(code, vdd):.4f} v(phase)=0",
+        f".ic {initial} v(phase)=0",
         f".save {vectors}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {SETTLING_TMAX} {stop:.6e} 0 {SETTLING_TMAX}",
-        f"wrdata settling.txt {vectors}",
+        f"tran {tmax:g} {stop:.6e} 0 {tmax:g}",
+        f"wrdata {output} {vectors}",
         ".endc",
         ".end",
         "",
@@ -504,7 +515,7 @@ def transistor_loop(header, netlist, vdd, workdir, corner):
 # Settling run
 # ----------------------------------------------------------------------
 
-def alignment(path, vdd):
+def alignment(path, vdd, edge=ALIGN_EDGE):
     """Divided phase, in reference cycles, that puts clk_div on the aligning edge."""
     time, ref, div, phase = measure.read_signals(path, "time", "v(ref)", "v(clk_div)",
                                                  "v(phase)")
@@ -513,9 +524,9 @@ def alignment(path, vdd):
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
     div_edges = measure.crossings(time, div, vdd / 2, "rise")
     times, offsets = measure.edge_offsets(ref_edges, div_edges)
-    nearest = int(np.argmin(np.abs(times - ALIGN_EDGE)))
-    if abs(times[nearest] - ALIGN_EDGE) > 1e-9:
-        raise BenchError(f"no divided edge paired with the reference edge at {ALIGN_EDGE:.3g} s")
+    nearest = int(np.argmin(np.abs(times - edge)))
+    if abs(times[nearest] - edge) > 1e-9:
+        raise BenchError(f"no divided edge paired with the reference edge at {edge:.3g} s")
     return float(offsets[nearest] * FREF)
 
 

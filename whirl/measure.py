@@ -317,6 +317,74 @@ def average(t, y, t0, t1):
     return float(area / (t1 - t0))
 
 
+# ---- Spectrum --------------------------------------------------------
+
+def harmonic_amplitudes(t, v, fundamental, harmonics, start, cycles, samples=4000,
+                        detrend=True):
+    """Amplitudes of v at 1 to harmonics times fundamental, over whole periods from start.
+
+    v is resampled on a uniform grid of samples a period, so each harmonic
+    falls on one FFT bin of the window and needs no taper. With detrend, the
+    drift between the first and the last period's means is taken out."""
+    t, v = _signal(t, v)
+    fundamental = _scalar(fundamental, "fundamental")
+    if fundamental <= 0:
+        raise MeasureError(f"fundamental must be positive, got {fundamental:g}")
+    harmonics = _count(harmonics, "harmonics", 1)
+    cycles = _count(cycles, "cycles", 1)
+    samples = _count(samples, "samples", 2 * harmonics + 2)
+    start = _scalar(start, "start")
+    stop = start + cycles / fundamental
+
+    # wrdata keeps nine significant digits, as in average()
+    slack = 1e-6 * (t[-1] - t[0])
+    if t[0] - slack <= start < t[0]:
+        start = float(t[0])
+    if t[-1] < stop <= t[-1] + slack:
+        stop = float(t[-1])
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window [{start:g}, {stop:g}] runs outside the data "
+                           f"[{t[0]:g}, {t[-1]:g}]")
+
+    # A sparse record cannot carry the highest harmonic
+    inside = t[(t >= start) & (t <= stop)]
+    gaps = np.diff(np.concatenate(([start], inside, [stop])))
+    limit = 0.25 / (harmonics * fundamental)
+    if gaps.max() > limit:
+        raise MeasureError(f"a {gaps.max():.3g} s gap in the window, above the {limit:.3g} s "
+                           f"that harmonic {harmonics} needs")
+
+    grid = start + (stop - start) * np.arange(cycles * samples) / (cycles * samples)
+    values = np.interp(grid, t, v)
+
+    # A ramp across the window leaks into every bin as 1/(pi k) of its rise,
+    # more than the ripple of a loop still settling by a few microvolts. The
+    # means of whole periods hold no ripple, so their drift is the ramp alone.
+    if detrend and cycles > 1:
+        means = values.reshape(cycles, samples).mean(axis=1)
+        slope = (means[-1] - means[0]) / ((cycles - 1) / fundamental)
+        values = values - slope * (grid - grid.mean())
+
+    spectrum = np.fft.rfft(values) / grid.size
+    return 2 * np.abs(spectrum[cycles * np.arange(1, harmonics + 1)])
+
+
+def fm_sideband_dbc(gain, amplitude, harmonic, fundamental):
+    """Narrow-band FM sideband (dBc) of a control ripple of amplitude (V) at
+    harmonic times fundamental, on an oscillator of gain (Hz/V)."""
+    gain = abs(_scalar(gain, "gain"))
+    amplitude = _scalar(amplitude, "amplitude")
+    fundamental = _scalar(fundamental, "fundamental")
+    harmonic = _count(harmonic, "harmonic", 1)
+    if gain == 0 or amplitude <= 0 or fundamental <= 0:
+        raise MeasureError(f"gain {gain:g}, amplitude {amplitude:g} and fundamental "
+                           f"{fundamental:g} must be positive")
+    index = gain * amplitude / (harmonic * fundamental)
+    if index > 0.2:
+        raise MeasureError(f"modulation index {index:.3g} is too large for narrow-band FM")
+    return float(20 * np.log10(index / 2))
+
+
 # ---- Pulses ----------------------------------------------------------
 
 def pulse_widths(t, v, level):

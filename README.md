@@ -258,7 +258,7 @@ netlist rules run with:
     make test
 
 One bench at one corner runs with `make vco CORNER=ss` (also divider,
-pfd_clear, pump, bias, gatecell, hold, model and loop). `make logic` runs
+pfd_clear, pump, bias, gatecell, hold, model, loop and spur). `make logic` runs
 the controller's cocotb bench around the model, `make loop-whole
 CORNER=ss` runs the whole loop on transistors (40 to 80 minutes a corner),
 and `make behavioural` runs the behavioural loop against the linear loop
