@@ -1,0 +1,68 @@
+# Spur bench: reference spur of the calibrated loop
+
+## 1 Bench
+
+benches/spur.py (bench spur) reads the reference spur of the locked loop at one corner, after band calibration. It runs in three steps, all on the schematic.
+
+1. The band is found as the calibration finds it. A binary search, MSB first, runs one 27 ns band-table transient of the VCO at the preset vtune (0.85 V) for each trial code and keeps every bit that leaves the band above 2.40 GHz. The nearer of the last code and the next one is taken. This reads 4 or 5 bands in place of the 16 of the loop bench's table.
+2. Kvco and the lock vtune come from two more transients of that band, 50 mV either side of the lock vtune that the band's preset frequency gives at 90 MHz/V. Kvco is the chord of the pair and the lock vtune its crossing of 2.40 GHz. The pair is placed again once if the crossing falls outside it.
+3. The loop bench's settling deck is run from lock. The PFD, pump, filter, vtmon, hold (at the tap nearest the lock vtune) and bias are transistors, the varactors and tail are their loads, and the oscillator is the behavioural phase integrator of the settling run, whose frequency follows the varactor gate (xvar.gatep) on the pair's line. vtune and C1 start at the lock vtune with the preset open, gear is off and icp is code 01 throughout, and the pump is enabled at 20 ns. A first run of 17 ns reads where the divided edge lands, and the main run starts it 3 ps after the reference edge. The main run lasts 24 reference cycles of settling and a window of 10.
+
+The spur is read from the FFT of xvar.gatep over the window. The drift between the window's first and last period means is taken out first, because a ramp leaks about 1/(πk) of its rise into bin k. A ripple of amplitude A_n at n times 100 MHz then gives a sideband of 20 log10(Kvco A_n / (2 n f_ref)). ref_spur_dbc is the worst of the first ten harmonics. The bench also prints the first three sidebands and gate ripples, the vtune ripple at 100 MHz, the Kvco used, the settled offset and spur_change_db, the change of the worst sideband from the window before.
+
+## 2 Figures
+
+The figures of one run at each corner are listed in the following table (schematic, `python3 benches/spur.py --corner C --dir /work/runs/spur/final_C`). The ss run under `signoff sim signoff/whirl.toml spur --corner ss --samples 0 -j 1` (/work/runs/spur/signoff_ss) printed the same figures.
+
+| Figure | tt | ss |
+|---|---|---|
+| Band, lock vtune (V), tap | 7, 0.9238, 37 | 3, 0.8532, 35 |
+| Kvco (MHz/V) | 92.40 | 90.42 |
+| Gate ripple at 100, 200, 300 MHz (µV) | 36.8, 21.9, 15.6 | 44.7, 25.7, 17.9 |
+| vtune ripple at 100 MHz (µV) | 119.1 | 188.8 |
+| Sidebands at 100, 200, 300 MHz (dBc) | -95.4, -105.9, -112.4 | -93.9, -104.7, -111.4 |
+| ref_spur_dbc (dBc) | -95.4 | -93.9 |
+| Settled offset (ps) | +1.16 | +4.43 |
+| spur_change_db (dB) | +0.51 | -0.03 |
+| User CPU (core-minutes) | 2.71 | 2.78 |
+
+The spur is about 54 dB inside the specification's -40 dBc at ss and 49 dB inside the -45 dBc stretch row. The first harmonic is the worst at both corners. The band-table transient reads Kvco about 3 % low (review_band_table_unsettled in signoff/pending), which puts every sideband about 0.3 dB low. The ff corner was not run.
+
+The mismatch samples are listed in section 5.
+
+## 3 Settling and time step
+
+Long runs from lock give the settled figure that the window must reach. They are listed in the following table, with the worst sideband read on a 10-cycle window ending the given number of cycles after the pump is enabled (/work/runs/spur/long_ss, started 4.4 ps from the settled offset, and /work/runs/spur/long_tt, started 3.3 ps from it).
+
+| Window end (cycles) | ss, without the drift taken out | ss | tt, without the drift taken out | tt |
+|---|---|---|---|---|
+| 20 | -91.06 | -93.40 | -100.75 | -95.92 |
+| 25 | -91.03 | -93.67 | -99.68 | -95.93 |
+| 35 | -92.49 | -93.71 | -96.42 | -94.88 |
+| 45 | -93.83 | -93.76 | -94.62 | -95.26 |
+| 60 | -94.03 | -93.76 | -95.32 | -95.52 |
+| 90 | -93.74 | -93.76 | -95.53 | -95.53 |
+
+Without the drift taken out the reading swung by up to 5 dB while vtune still moved by a fraction of a millivolt. The window ends at 34 cycles, where both corners read within about 0.7 dB of their settled value, and the run costs under 3 core-minutes. The remaining error at tt is the loop's own ringing, since the gate ripple moves with the offset as it settles.
+
+The time step was checked at ss on runs started 4.4 ps from the settled offset and read at 50 cycles (/work/runs/spur/s44_5ps_ss, s44_ss and s44_20ps_ss). They are listed in the following table.
+
+| Maximum step | ref_spur_dbc | Gate ripple at 100 MHz (µV) | User CPU (s) |
+|---|---|---|---|
+| 5 ps | -93.864 | 44.83 | 318 |
+| 10 ps | -93.857 | 44.87 | 222 |
+| 20 ps | -93.605 | 46.19 | 142 |
+
+The bench runs at 10 ps, which is within 0.01 dB of the 5 ps run.
+
+## 4 Cost
+
+Each run takes the search and the pair (17 to 19 s), the 17 ns alignment run (10 to 11 s) and the 0.36 µs main run (134 to 138 s). The hand runs at tt and ss took 2.71 and 2.78 core-minutes, two at a time on a machine with a load average near 3. The signoff run at ss took 2.53 core-minutes. In CI the bench runs once at ss and ten times with mismatch, which is about 30 core-minutes.
+
+## 5 Mismatch samples
+
+The samples were run by `signoff sim signoff/whirl.toml spur --corner tt --samples 2 -j 2` (/work/runs/spur/signoff_tt_s2). All ten samples of the ref_spur_mismatch row were not run outside CI.
+
+## 6 Runs
+
+Every run folder is under /work/runs/spur. The first attempt started the divided edge on the reference edge and read the FFT without removing the drift. The long runs of section 3 came from it, and spur_change_db was added to show how far a run still is from settling.
