@@ -28,7 +28,7 @@ The figures of one run at each corner are listed in the following table (schemat
 
 The spur is about 54 dB inside the specification's -40 dBc at ss and 49 dB inside the -45 dBc stretch row. The first harmonic is the worst at both corners. The band-table transient reads Kvco about 3 % low (review_band_table_unsettled in signoff/pending), which puts every sideband about 0.3 dB low. The ff corner was not run.
 
-The mismatch samples are listed in section 5.
+The mismatch samples are given in section 5.
 
 ## 3 Settling and time step
 
@@ -61,8 +61,17 @@ Each run takes the search and the pair (17 to 19 s), the 17 ns alignment run (10
 
 ## 5 Mismatch samples
 
-The samples were run by `signoff sim signoff/whirl.toml spur --corner tt --samples 2 -j 2` (/work/runs/spur/signoff_tt_s2). All ten samples of the ref_spur_mismatch row were not run outside CI.
+Two samples were run by `signoff sim signoff/whirl.toml spur --corner tt --samples 2 -j 2` (/work/runs/spur/signoff_tt_s2). The nominal tt run there printed the figures of section 2. The samples are listed in the following table.
+
+| Sample | ref_spur_dbc | Settled offset (ps) | Offset spread in the window (ps) | spur_change_db | User CPU (core-minutes) |
+|---|---|---|---|---|---|
+| 1 | -85.10 | -48.17 | 3.21 | +2.18 | 2.70 |
+| 2 | -87.41 | +12.12 | 0.39 | +0.04 | 3.09 |
+
+Both meet the -40 dBc row by more than 45 dB. Sample 1 was not settled, however. Mismatch moved its settled offset to about -42 ps, 45 ps from the bench's start of +3 ps, and the loop's slow tail had not died out in 24 cycles. The same sample started at -48 ps and run for 60 cycles of settling (/work/runs/spur/s1_settled, signoff's header and netlist of sample 1, 5.41 core-minutes) read -107.60 dBc with a settled offset of -41.64 ps, a spread of 0.03 ps and spur_change_db of -0.04 dB. A sample far from the start therefore reads its spur too high by as much as 22 dB.
+
+A repeat of the main run from the first run's settled offset was tried and not kept (/work/runs/spur/s1_restart). Its second run, started at -48.17 ps after the 24-cycle settling, lost lock at once: the divided edge drifted by about 0.33 ns a cycle from the first free edge and the offset ended near 3.6 ns. The cause was not traced before this work closed. The hand run of sample 1 started at -48 ps with a 60-cycle settling did not show it. The remaining eight samples of the ref_spur_mismatch row were not run outside CI.
 
 ## 6 Runs
 
-Every run folder is under /work/runs/spur. The first attempt started the divided edge on the reference edge and read the FFT without removing the drift. The long runs of section 3 came from it, and spur_change_db was added to show how far a run still is from settling.
+Every run folder is under /work/runs/spur. The long runs of section 3 started the divided edge 0 ps (long_ss) and 5 ps (long_tt) after the reference edge, and the bench then read the FFT without removing the drift. The 3 ps start and the drift removal came from them, and spur_change_db was added to show how far a run still is from settling.
