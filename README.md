@@ -222,6 +222,39 @@ following table (doc/notes/flow-design.md).
 | Cells, fill and taps excluded | 1834 | |
 | Core area (µm²) | 44 414 | |
 
+### 2.6 Drawn VCO blocks
+
+The VCO core, the tail pair, the varactors and the bank are drawn in Magic
+from the kit's devices (layout/, `make layout`), each block mirrored about
+the tank's axis, and extracted with capacitance only (`make extract`). The
+coil stays a pi model. The vco, model, loop, spur and gate benches simulate
+these four blocks from their extracted netlists, and the other blocks from
+their schematics. Each block has a configuration of its own, whose checks
+(Magic and KLayout DRC, LVS and one row on the block) gave the figures in
+the following table in the CI run of 43238d8 (extracted layout).
+
+| Block | Row | tt | ss | ff | Limit | Area (µm²) |
+|---|---|---|---|---|---|---|
+| whirl_vco_core | C2/C1 from the extracted capacitors | 3.994 | 3.994 | 3.993 | 3.95 to 4.05 | 12 424 |
+| whirl_vco_tail | steering share (%) | 98.52 | 98.75 | 99.36 | ≥ 90 | 43 776 |
+| whirl_varactor | capacitance span (fF) | 137.8 | 128.3 | 135.8 | ≥ 85 | 74 892 |
+| whirl_cap_bank | step nonlinearity (LSB) | 0.032 | 0.056 | 0.020 | ≤ 0.5 | 21 427 |
+
+The extraction adds 366 fF to each tank net in the bank and moves the band
+table by a few per cent, so the bank's units and fixed capacitance were
+resized on the drawn bank (doc/notes/layout-whirl_cap_bank.md). Against the
+schematic, Kvco at the lock point fell from 92.3 / 90.4 / 104.5 to
+89.7 / 88.7 / 97.8 MHz/V at tt / ss / ff, the lock points moved to band 9 at
+0.943 V, band 5 at 0.864 V and band 13 at 0.865 V, and the settled offset of
+the loop's settling run moved to +4.28 / +8.05 / +9.58 ps, inside its row at
+every corner. A missing contact in the tail pair (a planted fault,
+tests/faults/tail_pair_missing_contact.patch) is caught by LVS.
+
+![Drawn VCO core](doc/plots/layout_whirl_vco_core.png)
+![Drawn tail pair](doc/plots/layout_whirl_vco_tail.png)
+![Drawn varactors](doc/plots/layout_whirl_varactor.png)
+![Drawn bank](doc/plots/layout_whirl_cap_bank.png)
+
 ## 3 Registers
 
 The controller's APB3 registers are 8 bits wide at byte addresses. They are
