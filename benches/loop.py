@@ -259,7 +259,7 @@ def parent_with_fixed_hold(netlist, code):
 
 
 def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
-              fixed_hold=False, held=None):
+              fixed_hold=False):
     """Whole loop; with fixed_hold, whirl_vtdac's selector is fixed at code
     (hold_stand_in), since the preset is open for the whole run."""
     stimulus = stimulus or whole_stimulus()
@@ -296,7 +296,6 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
         "* differential kick to leave the operating point",
         "Ikick xpll.outn xpll.outp pulse(0 0.5m 0.1n 20p 20p 60p 1)",
         f".ic v(vtune)={tap_voltage(code, vdd):.4f}",
-        *[f".ic v(xpll.xvco.{node})={level:.5f}" for node, level in (held or {}).items()],
         f".save {vectors}",
         ".control",
         "set wr_singlescale",
@@ -623,8 +622,19 @@ def short_figures(path, vdd, gain_sign, stimulus):
         path, "time", "v(xpll.ref)", "v(clk_div)", "v(xpll.clkp)", "v(vtune)", "i(vsense)")
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > stimulus.release]
+    try:
+        vco_edges = measure.crossings(time, clock, vdd / 2, "rise")
+    except NoCrossingError:
+        # A VCO that never starts divides nothing, so both checks fail.
+        print(f"# ten-cycle run: the VCO did not start (clkp {clock.min():.3f} "
+              f"to {clock.max():.3f} V)")
+        power_start = stimulus.stop - SHORT_POWER_CYCLES / FREF
+        return {
+            "count_ok": False,
+            "correction_ok": False,
+            "power_mw": vdd * measure.average(time, current, power_start, stimulus.stop) * 1e3,
+        }
     div_edges = measure.crossings(time, div, vdd / 2, "rise")
-    vco_edges = measure.crossings(time, clock, vdd / 2, "rise")
     if ref_edges.size != SHORT_CYCLES:
         raise BenchError(f"{ref_edges.size} reference edges after release, "
                          f"{SHORT_CYCLES} expected")
@@ -648,34 +658,6 @@ def short_figures(path, vdd, gain_sign, stimulus):
     }
 
 
-# The transient op that finds the whole deck's operating point at ff runs
-# for 10 us, so the tail mirror's and the core's gate filters (about 20 us)
-# and the varactor channels are left far from their levels, and the VCO
-# does not start. They start from the VCO's own operating point instead.
-SLOW_NODES = ("xtail.mgate", "xcore.gate", "xvar.chana", "xvar.chanb",
-              "xvar.gatep", "xvar.gaten")
-
-
-def slow_levels(header, netlist, vdd, band, vtune, workdir):
-    """Operating point of the VCO's slow filter nodes at a band and vtune."""
-    vco = load_bench("vco")
-    names = " ".join(f"v(xvco.{node})" for node in SLOW_NODES)
-    control = [*vco.control_levels(band, vdd), f"alter Vtune dc = {vtune:.4f}",
-               "op", f"wrdata slow.dat {names}"]
-    run(vco.deck(header, netlist, [*vco.sources(vdd, True), *vco.VCO], control),
-        workdir, "slow")
-    path = Path(workdir) / "slow.dat"
-    try:
-        row = np.loadtxt(path, skiprows=1, ndmin=2)[0]
-    except (OSError, ValueError, IndexError) as exc:
-        raise BenchError(f"no operating point of the VCO's slow nodes in {path}") from exc
-    # the first column is the op's scale (the supply source)
-    levels = row[1:]
-    if levels.size != len(SLOW_NODES) or not np.all(np.isfinite(levels)):
-        raise BenchError(f"slow nodes' operating point unreadable in {path}")
-    return dict(zip(SLOW_NODES, (float(level) for level in levels)))
-
-
 def ten_cycle_loop(header, netlist, vdd, workdir, corner, point=None):
     """Whole loop for ten reference cycles from lock, with the reference 50 ps late."""
     workdir = Path(workdir)
@@ -686,9 +668,8 @@ def ten_cycle_loop(header, netlist, vdd, workdir, corner, point=None):
     gain_sign = 1 if np.interp(vlock, point.vtunes, slope) > 0 else -1
     stimulus = short_stimulus()
     start = monotonic()
-    held = slow_levels(header, netlist, vdd, band, tap_voltage(code, vdd), workdir / "slow")
     run(loop_deck(header, netlist, vdd, band, code, stimulus.stop, stimulus,
-                  saves=("v(xpll.clkp)",), fixed_hold=True, held=held), workdir / "short", "loop")
+                  saves=("v(xpll.clkp)",), fixed_hold=True), workdir / "short", "loop")
     minutes = (monotonic() - start) / 60
     found = short_figures(workdir / "short" / "loop.txt", vdd, gain_sign, stimulus)
     found["short_run_minutes"] = minutes

@@ -577,3 +577,65 @@ They are listed in the following table.
        model's cold start begins at the ramp. Open: at ss, -40 °C and
        1.71 V the tail moves 1.15 % after tail_fast falls.
      - model bench powerup rows at every corner; make powerup-cold
+
+9 Drawn VCO blocks
+==================
+
+The core, the tail pair, the varactors and the bank are drawn in Magic and
+simulated from their extracted netlists (capacitance only) in the vco,
+model, loop, spur and gate benches. The failures met on the way back into
+the loop are listed in the following table, with the CI run of 43238d8 on a
+clean clone as the first whole run on the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The extracted bank's plate wiring, which does not follow the MIM
+       corner, took the largest band step at ss to 40.49 MHz against 40 and
+       left the smallest at ff 0.13 MHz inside its row.
+     - serious
+     - Track shields and column sheets tied to the tank nets, units and
+       fixed halves resized (fixed halves trimmed again to 11.35 µm for the
+       drawn tail's coupling wiring). Band steps 22.36 to 38.23 / 22.49 to
+       39.27 / 22.33 to 37.09 MHz at tt / ss / ff in the CI run of 43238d8.
+     - vco bench vco_band_step_min and vco_band_step_max
+   * - D2
+     - With the drawn tank the clock buffer's input devices reached
+       1.9504 V at ff against 1.95 V.
+     - serious
+     - The buffer's drive stage is fed through a gate resistor. Peak gate
+       1.832 / 1.866 / 1.923 V at tt / ss / ff in the CI run of 43238d8.
+     - vco bench vco_gate_stress
+   * - D3
+     - Magic's netlists hold every finger as its own device, several times
+       the schematic's count and run time.
+     - minor
+     - The benches simulate copies with the fingers merged into nf devices
+       (layout/merge_fingers.py, with unit tests).
+     - the four configurations of kind analog, lvs on Magic's own netlist
+   * - D4
+     - The loop bench's ten-cycle run at ff found no operating point on
+       the drawn blocks, so every loop row at ff gave no value in the CI
+       run of 43238d8, and after a damped operating point the VCO did not
+       start, since the transient op left the tail mirror's and the core's
+       gate filters far from their levels.
+     - serious
+     - The tank is damped through the operating point, which the transient
+       op then finds. Open: the VCO still does not start at ff, so count_ok
+       and correction_ok read 0 there and are listed, after five recorded
+       attempts (note Ten-cycle run's operating point at ff on the extracted
+       blocks).
+     - loop bench count_ok, correction_ok and power_mw at ff
+
+Against the schematic, Kvco at the lock point fell from 92.3 / 90.4 / 104.5
+to 89.7 / 88.7 / 97.8 MHz/V at tt / ss / ff, still above its budget, and the
+settled offset of the settling run fell to +4.28 / +8.05 / +9.58 ps, inside
+its row at every corner. The model's gear-drop step is +2.02 / -0.02 /
+-6.59 ps and still misses at ff.

@@ -18,6 +18,18 @@ The ten-cycle run at ff was then run alone with the CI run's header and netlist 
 
 The transient op runs for 10 us, and the slow nodes of the VCO are still far from their levels when it ends. The VCO's own operating point at ff (the vco bench's kick deck, which converges directly) puts the tail mirror's gate at 0.761 V and the core gate at 1.180 V. After the damped transient op they were at 0.458 V and 1.084 V, so the tail ran at a fraction of its current and the start-up gain was below one. Holding tail_fast high for the first 20 ns of the run (/work/runs/lay/opff/p.sp) charged the mirror's gate only to 0.547 V and did not start the VCO. A transient op of 100 us, and one with tail_fast high through it, did not finish within 10 minutes (n.sp, o.sp) and were stopped.
 
-## Second fix
+## Attempts on the start
 
-The ten-cycle run first finds the VCO's operating point alone at its band and tap (a VCO deck with whirl_bias, as the vco bench builds it, one op of a few seconds) and starts the tail mirror's gate, the core gate, the varactor channels and the varactor gates from those levels by .ic. The direct methods at tt and ss converge on the same levels, since the VCO and its bias are the same circuit there.
+The four attempts at starting the VCO at ff are listed in the following table (deck of the ten-cycle run with the CI run's header and netlist, folders under /work/runs/lay).
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | tank damped through the operating point (opff/m.sp, ten_ff/w) | op found in 274 s, VCO does not start, mirror gate 0.458 V |
+| 2 | as 1, tail_fast high for the first 20 ns (opff/p.sp) | mirror gate reaches 0.547 V, VCO does not start |
+| 3 | as 1, slow nodes (mirror gate, core gate, varactor channels and gates) by .ic from the VCO's own op at the band and tap (ten_ff/w2) | transient op not finished after 20 minutes, stopped |
+| 4 | as 3, transient op of 2 us at 1 ns steps (opff/t.sp) | op found, the .ic nodes drift to 0.612 V and 1.130 V, VCO does not start |
+| 5 | as 3, the tank shorted by 1 ohm (opff/q.sp) | transient op stopped with timestep too small |
+
+## Outcome
+
+The bench keeps attempt 1, since it changes no operating point at tt and ss, where the direct methods converge. Where the VCO does not start, the ten-cycle figures count_ok and correction_ok read 0, which their rows judge as failed, and the settling run's figures are still reported. The rows loop_count and loop_correction at ff are listed as pending. A cause that holds the tail mirror's gate away from the diode's level only in the whole deck (attempt 4) was not traced. The likely fix is to start the ten-cycle run, as whirl_ctrl starts the VCO, with tail_fast high through an amplitude wait of a few hundred nanoseconds, which lengthens the run.
