@@ -9,7 +9,7 @@ RUNS   ?= build/runs
 BENCHES = vco divider pfd_clear pump bias gatecell hold model loop spur
 
 .PHONY: all main test signoff behavioural logic flow loop-whole powerup powerup-cold plots \
-        layout extract $(BENCHES) clean
+        layout extract crossings $(BENCHES) clean
 
 all: test signoff
 
@@ -56,6 +56,40 @@ powerup-cold:
 
 powerup:
 	$(PYTHON) benches/powerup.py --corner $(CORNER) --dir $(RUNS)/powerup/$(CORNER)
+
+# ----------------------------------------------------------------------
+# Shortest benches at the crossings, run once outside CI
+# ----------------------------------------------------------------------
+
+# make -k -j2 crossings RUNS=DIR runs every case of every bench, two at a
+# time, and fails if any run fails. The vco runs take the drawn cells from
+# their extracted netlists.
+CROSSINGS        = slow_cold fast_hot_low_supply passives_high_fast passives_low_slow
+CROSSING_BENCHES = pump gatecell hold bias divider vco
+
+slow_cold_options           = --corner ss --temp -40
+fast_hot_low_supply_options = --corner ff --temp 125 --vdd 1.71
+passives_high_fast_options  = --corner ff --rescap high
+passives_low_slow_options   = --corner ss --rescap low
+
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach case,$(CROSSINGS),crossings/$(case)/$(bench)))
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+
+$(filter %/vco,$(CROSSING_RUNS)): $(EXTRACTED)
+
+$(CROSSING_RUNS): crossings/%:
+	@folder=$(RUNS)/crossings/$*; mkdir -p $$folder; \
+	options="$($(patsubst %/,%,$(dir $*))_options)$(if $(filter vco,$(notdir $*)), --extracted build/extracted)"; \
+	echo "$(notdir $*) at $(patsubst %/,%,$(dir $*)): benches/$(notdir $*).py $$options" > $$folder/command.txt; \
+	if OMP_NUM_THREADS=1 $(PYTHON) benches/$(notdir $*).py $$options --dir $$folder \
+	        > $$folder/figures.txt 2> $$folder/bench.log; then \
+	    echo "== $* passed ($$options)"; cat $$folder/figures.txt; \
+	else \
+	    echo "== $* FAILED ($$options)"; cat $$folder/figures.txt; tail -n 5 $$folder/bench.log; exit 1; \
+	fi
 
 # ----------------------------------------------------------------------
 # Controller in Icarus, closed around the loop model

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure, stepping  # noqa: E402
-from whirl.corners import setup  # noqa: E402
+from whirl.corners import PROCESSES, RESCAPS, setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -211,10 +211,11 @@ def divides_exactly(time, div, rst2, vdd, in_period, ratio, skip=0):
 # ---- Runs --------------------------------------------------------------
 
 class Bench:
-    def __init__(self, corner, workdir, temp=None, vdd=None):
+    def __init__(self, corner, workdir, temp=None, vdd=None, process=None, rescap=None):
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
-        header, netlist, self.vdd, _ = setup(corner, self.workdir, temp, vdd)
+        header, netlist, self.vdd, _ = setup(corner, self.workdir, temp, vdd,
+                                             process, rescap)
         # Only the kit cells in use are included, since parsing the whole
         # library costs about 0.3 s a run.
         names = set(re.findall(r"sky130_fd_sc_hd__\w+", Path(netlist).read_text())) | BENCH_CELLS
@@ -457,12 +458,14 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--phases", type=int, default=12)
+    parser.add_argument("--process", choices=PROCESSES, help="process section of a hand run")
+    parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     args = parser.parse_args()
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
-    bench = Bench(args.corner, args.dir, args.temp, args.vdd)
+    bench = Bench(args.corner, args.dir, args.temp, args.vdd, args.process, args.rescap)
 
     # power at the lock frequency
     ok, edges, table = bench.chain(LOCK_GHZ * 1e9, "chain_lock")

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                            # noqa: E402
-from whirl.corners import setup                      # noqa: E402
+from whirl.corners import PROCESSES, RESCAPS, setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run   # noqa: E402
 
 VCO_BUF = ROOT / "circuits" / "whirl_vco_buf.spice"
@@ -313,10 +313,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--process", choices=PROCESSES, help="process section of a hand run")
+    parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
+    parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
+    parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     args = parser.parse_args()
     workdir = Path(args.dir).resolve()
     try:
-        header, netlist, vdd, _ = setup(args.corner, workdir)
+        header, netlist, vdd, _ = setup(args.corner, workdir, temp=args.temp, vdd=args.vdd,
+                                        process=args.process, rescap=args.rescap)
     except (ValueError, RuntimeError, KeyError) as error:
         fail(str(error))
     if not CELLS.exists():

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                        # noqa: E402
-from whirl.corners import setup                  # noqa: E402
+from whirl.corners import PROCESSES, RESCAPS, setup  # noqa: E402
 from whirl.measure import MeasureError           # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
@@ -642,6 +642,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--process", choices=PROCESSES, help="process section of a hand run")
+    parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     parser.add_argument("--seed", type=int, help="device mismatch with this seed, for a hand run")
@@ -652,7 +654,8 @@ def main():
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
     workdir = Path(args.dir).resolve()
     seed = sample_seed(args.seed)
-    header, netlist, vdd, _ = setup(args.corner, workdir, args.temp, args.vdd)
+    header, netlist, vdd, _ = setup(args.corner, workdir, temp=args.temp, vdd=args.vdd,
+                                    process=args.process, rescap=args.rescap)
     if args.seed is not None:
         header = mismatch_header(header, workdir, args.seed)
     check_mismatch(header, seed is not None)

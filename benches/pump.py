@@ -4,7 +4,6 @@
 # ======================================================================
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure  # noqa: E402
-from whirl.corners import setup  # noqa: E402
+from whirl.corners import PROCESSES, RESCAPS, setup  # noqa: E402
 from whirl.spice import SimulationError, read_table, run  # noqa: E402
 
 REF_PERIOD = 10e-9
@@ -520,37 +519,23 @@ def pump_currents(currents):
     }
 
 
-def header_for(header, workdir, temp, vdd):
-    """Copy the corner header with another temperature or supply."""
-    if temp is None and vdd is None:
-        return header
-    text = Path(header).read_text()
-    if temp is not None:
-        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
-    if vdd is not None:
-        text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
-    path = Path(workdir) / "header_crossing.spice"
-    path.write_text(text)
-    return path
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"),
                         choices=("tt", "ss", "ff"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--temp", type=float, help="override the corner temperature")
-    parser.add_argument("--vdd", type=float, help="override the corner supply")
+    parser.add_argument("--process", choices=PROCESSES, help="process section of a hand run")
+    parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
+    parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
+    parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
     args = parser.parse_args()
     if not args.dir:
         parser.error("--dir is required outside signoff")
     workdir = Path(args.dir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    header, netlist, vdd, _ = setup(args.corner, workdir)
-    header = header_for(header, workdir, args.temp, args.vdd)
-    if args.vdd is not None:
-        vdd = args.vdd
+    header, netlist, vdd, _ = setup(args.corner, workdir, temp=args.temp, vdd=args.vdd,
+                                    process=args.process, rescap=args.rescap)
     cells = Path(netlist).read_text()
     use_bias = "whirl_bias" in cells
     use_hold = "whirl_vtdac" in cells

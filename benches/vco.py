@@ -639,6 +639,8 @@ def main():
     parser.add_argument("--rescap", choices=RESCAPS, help="res/cap section of a hand run")
     parser.add_argument("--temp", type=float, help="temperature of a hand run off its corner")
     parser.add_argument("--vdd", type=float, help="supply of a hand run off its corner")
+    parser.add_argument("--extracted", help="folder of merged extracted netlists for the "
+                        "drawn cells of a hand run (make extract)")
     parser.add_argument("--full-table", action="store_true",
                         help="every band at all five vtunes, for the tuning plot")
     args = parser.parse_args()
@@ -650,7 +652,8 @@ def main():
     workdir = Path(folder).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     moves = dict(temp=args.temp, vdd=args.vdd, process=args.process, rescap=args.rescap)
-    header, netlist, vdd, _ = setup(corner, workdir, **moves)
+    extracted = Path(args.extracted).resolve() if args.extracted else None
+    header, netlist, vdd, _ = setup(corner, workdir, extracted=extracted, **moves)
     corner = describe(corner, **moves)
     cells = subcircuits(Path(netlist).read_text())
     missing = [cell for cell in ("whirl_coil", "whirl_vco_core", "whirl_vco_tail",

@@ -89,3 +89,37 @@ def test_setup_writes_the_moved_sections(tmp_path, monkeypatch):
     text = header.read_text()
     assert (vdd, temp) == (1.71, 125)
     assert "parameters_fet_fs.spice" in text and "parameters_res_high.spice" in text
+
+
+def test_extracted_netlists_replace_the_drawn_cells(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in corners.DRAWN:
+        (folder / f"{cell}_merged.spice").write_text(f"* drawn {cell}\n")
+    _, netlist, _, _ = corners.setup("ss", tmp_path / "run", temp=-40, extracted=folder)
+    text = netlist.read_text()
+    for cell in corners.DRAWN:
+        assert f"* drawn {cell}" in text
+    assert ".subckt whirl_vco_core " not in text.lower()
+    assert ".subckt whirl_vco_buf " in text.lower()
+
+
+def test_a_missing_extracted_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "whirl_vco_core_merged.spice").write_text("* drawn core\n")
+    with pytest.raises(RuntimeError, match="whirl_vco_tail_merged"):
+        corners.setup("tt", tmp_path / "run", extracted=folder)
+
+
+def test_signoff_run_refuses_extracted_netlists(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    with pytest.raises(ValueError, match="signoff"):
+        corners.setup("tt", tmp_path, extracted=tmp_path)

@@ -95,18 +95,20 @@ def describe(corner, temp=None, vdd=None, process=None, rescap=None):
     return corner + (f" ({', '.join(moved)})" if moved else "")
 
 
-def setup(corner, workdir, temp=None, vdd=None, process=None, rescap=None):
+def setup(corner, workdir, temp=None, vdd=None, process=None, rescap=None, extracted=None):
     """Return (header, netlist, vdd, temp) for a run, from signoff or by hand.
 
     temp, vdd, process and rescap move a hand run off its corner (the
-    crossings). Under signoff the corner is signoff's, so any override
+    crossings). extracted names a folder of merged extracted netlists
+    (make extract), which then replace the schematics of the drawn cells.
+    Under signoff the corner and netlist are signoff's, so any override
     there is an error.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
-        if any(value is not None for value in (temp, vdd, process, rescap)):
-            raise ValueError("process, res/cap, temperature and supply come from "
+        if any(value is not None for value in (temp, vdd, process, rescap, extracted)):
+            raise ValueError("process, res/cap, temperature, supply and netlist come from "
                              "signoff in a signoff run")
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
@@ -119,8 +121,21 @@ def setup(corner, workdir, temp=None, vdd=None, process=None, rescap=None):
     netlist = workdir / "cells.spice"
     leaves = sorted(p for p in (ROOT / "circuits").glob("whirl_*.spice")
                     if p.stem not in PARENTS)
+    if extracted is not None:
+        leaves = drawn_leaves(leaves, Path(extracted))
     netlist.write_text("".join(p.read_text() for p in leaves))
     return header, netlist, vdd, temp
 
 
+def drawn_leaves(leaves, folder):
+    """Leaf files with each drawn cell's merged extracted netlist in place."""
+    chosen = [folder / f"{p.stem}_merged.spice" if p.stem in DRAWN else p for p in leaves]
+    missing = [p.name for p in chosen if not p.is_file()]
+    if missing:
+        raise RuntimeError(f"extracted netlists missing under {folder} "
+                           f"(make layout extract): {', '.join(missing)}")
+    return chosen
+
+
 PARENTS = ("whirl_vco", "whirl_pll")
+DRAWN = ("whirl_vco_core", "whirl_vco_tail", "whirl_varactor", "whirl_cap_bank")
