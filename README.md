@@ -318,7 +318,10 @@ pfd_clear, pump, bias, gatecell, hold, model, loop and spur). `make logic` runs
 the controller's cocotb bench around the model, `make loop-whole
 CORNER=ss` runs the whole loop on transistors (40 to 80 minutes a corner),
 and `make behavioural` runs the behavioural loop against the linear loop
-equations. The gate bench is a plain deck, which signoff runs at one
+equations. `make -k -j2 crossings` runs the vco, divider, pump,
+bias, gatecell and hold benches once at the four crossings of the
+specification's ranges, outside CI, with results in the note Shortest
+benches at the crossings. The gate bench is a plain deck, which signoff runs at one
 corner with `signoff sim signoff/whirl.toml gate --corner ss`.
 `make flow` takes the controller through the
 OpenROAD-flow-scripts flow under FLOW_HOME (about 6.5 minutes on one
