@@ -1501,17 +1501,25 @@ The following limitations are known, each with its figure and run.
        model, CI run of 4289d04) against the design's aim of 182, set by
        the unfiltered noise on the tail pair's gate bias
    * - Gate stress at the crossings
-     - The tail pair's peak gate voltage reaches 1.976 V at ff devices,
-       1.71 V and 125 °C, and 2.111 V at ss devices with low resistors and
-       capacitors, against 1.95 V, and the clock buffer's output stage
-       reaches 1.960 V at 1.89 V and -40 °C (vco bench, schematic,
-       doc/notes/vco-crossings.md)
-   * - Fine range at the crossings
-     - 1.35 band steps at ss and -40 °C, against 1.7 (vco bench,
-       schematic, doc/notes/vco-crossings.md)
+     - The tail pair's peak gate voltage reaches 2.070 V at ss devices
+       with low resistors and capacitors, 1.71 V and 125 °C, against
+       1.95 V, and 1.941 V at ff devices, 1.71 V and 125 °C (vco bench,
+       extracted core, tail pair, varactors and bank, note Shortest
+       benches at the crossings, section 8)
+   * - Band step and Kvco at the crossings
+     - The band step spans 21.47 to 41.14 MHz against 22 to 40, and Kvco
+       reaches 107.2 MHz/V at ff devices with high resistors and
+       capacitors (vco bench, extracted, same note, section 8)
+   * - Fine range at skewed corners
+     - 1.44 band steps at sf devices, 1.71 V and 125 °C, against 1.7
+       (vco bench, older schematic, doc/notes/vco-crossings.md). The four
+       crossings give 1.97 steps or more on the extracted blocks.
    * - Realignment residual
-     - Up to +305 ps at ss against ±210 ps (section 5.3). Relock from
-       standby still meets 2 µs at the measured residual.
+     - Up to +305 ps at ss against ±210 ps (section 5.3), and -312 ps
+       at ff devices with high resistors and capacitors (divider bench,
+       schematic, note Shortest benches at the crossings, section 7).
+       Relock from standby still meets 2 µs at the residuals of the
+       corners.
    * - Cold power-up
      - At ss, -40 °C and 1.71 V the tail current departs by 1.15 % after
        tail_fast falls (section 3.1)

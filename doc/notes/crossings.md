@@ -32,7 +32,7 @@ The vco bench was given `--extracted build/extracted`, so the core, tail pair, v
 
 ## 3 Pump
 
-The pump bench met its four rows at every crossing, as the following table shows (schematic).
+The pump bench met its four rows at every crossing, as the following table shows (schematic, runs /work/runs/cross/crossings/CROSSING/pump).
 
 | Figure | Slow and cold | Fast and hot, 1.71 V | Passives high, fast | Passives low, slow | Limit |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ Icp · R1 is within 0.4 % of its lower limit at the slow and cold crossing and a
 
 ## 4 Gate cell
 
-The gatecell bench met both rows at every crossing, as the following table shows (schematic).
+The gatecell bench met both rows at every crossing, as the following table shows (schematic, runs /work/runs/cross/crossings/CROSSING/gatecell).
 
 | Figure | Slow and cold | Fast and hot, 1.71 V | Passives high, fast | Passives low, slow | Limit |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The gatecell bench met both rows at every crossing, as the following table shows
 
 ## 5 Hold
 
-The hold bench met every row at three crossings and stopped at the fast and hot crossing, as the following table shows (schematic). The figures marked * were not printed by the bench.
+The hold bench met every row at three crossings and stopped at the fast and hot crossing, as the following table shows (schematic, runs /work/runs/cross/crossings/CROSSING/hold). The figures marked * were not printed by the bench.
 
 | Figure | Slow and cold | Fast and hot, 1.71 V | Passives high, fast | Passives low, slow | Limit |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The taps, comparator, code-step and hold runs of that crossing had all finished 
 
 ## 6 Bias
 
-The bias bench started after both supply ramps at every crossing, as the following table shows (schematic).
+The bias bench started after both supply ramps at every crossing, as the following table shows (schematic, runs /work/runs/cross/crossings/CROSSING/bias).
 
 | Figure | Slow and cold | Fast and hot, 1.71 V | Passives high, fast | Passives low, slow | Limit |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The bias bench started after both supply ramps at every crossing, as the followi
 
 ## 7 Divider
 
-The divider bench met its speed and time-out rows at every crossing and missed the realignment residual at all four, as the following table shows (schematic).
+The divider bench met its speed and time-out rows at every crossing and missed the realignment residual at all four, as the following table shows (schematic, runs /work/runs/cross/crossings/CROSSING/divider).
 
 | Figure | Slow and cold | Fast and hot, 1.71 V | Passives high, fast | Passives low, slow | Limit |
 |---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The residual misses at the sign-off corners too. Its spread over the twelve tank
 
 ## 8 VCO
 
-The vco bench met the coverage, overlap, start-up gain, C2/C1, fine range and steering rows at every crossing. It missed Kvco at two crossings, the band step at all four and the gate stress at one, as the following table shows (core, tail pair, varactors and bank from their extracted layouts, the rest schematic).
+The vco bench met the coverage, overlap, start-up gain, C2/C1, fine range and steering rows at every crossing. It missed Kvco at two crossings, the band step at all four and the gate stress at one, as the following table shows (core, tail pair, varactors and bank from their extracted layouts, the rest schematic, runs /work/runs/cross/crossings/CROSSING/vco).
 
 | Figure | Slow and cold | Fast and hot, 1.71 V | Passives high, fast | Passives low, slow | Limit |
 |---|---|---|---|---|---|
