@@ -23,9 +23,16 @@ pulses.
 
 The IP has two views. whirl_pll holds the analog blocks as hand-written
 SPICE on the PDK's devices, and whirl_ctrl is the controller in
-SystemVerilog, clocked by the divided VCO (clk_div, 100 MHz). No block is
-drawn yet, so every figure in this datasheet comes from the schematic or from
-the loop model fitted to it, as each table states.
+SystemVerilog, clocked by the divided VCO (clk_div, 100 MHz). The VCO core,
+the tail pair, the varactors and the capacitor bank are drawn in Magic and
+extracted with capacitance only (section 7.4), and whirl_ctrl is placed and
+routed by the kit's OpenROAD flow (section 7.5). The other analog blocks are
+not drawn yet. The vco, model, loop, spur and gate benches simulate the four
+drawn blocks from their extracted netlists and every other block from its
+schematic, and the other benches simulate schematics alone. The figures come
+from the CI run of 43238d8 on a clean clone, the first on the drawn blocks,
+unless a table names another run, and each table states whether they come
+from the model, the schematic or the extracted blocks.
 
 1.1 Blocks
 ----------
@@ -266,7 +273,7 @@ The operating conditions are listed in the following table.
    * - Reference input trips
      - 1.07 to 1.12 V rising, 0.71 to 0.74 V falling
      - tt, ss and ff, whirl_refbuf alone on the schematic
-       (doc/notes/div-refbuf-hysteresis.md)
+       (note "div: reference buffer hysteresis too wide")
    * - Reference phase noise
      - flat -150 dBc/Hz
      - Assumed by the jitter estimate
@@ -278,7 +285,10 @@ The operating conditions are listed in the following table.
 -----------------------
 
 The typical figures at tt (1.80 V, 25 °C) are listed in the following
-table. Section 7 gives every row at every corner.
+table. Section 7 gives every row at every corner. "Extracted VCO blocks"
+marks a run in which the VCO core, the tail pair, the varactors and the
+bank are simulated from their extracted netlists and every other block from
+its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -291,46 +301,48 @@ table. Section 7 gives every row at every corner.
      - 2.400 GHz
      - 24 times the reference
    * - Band coverage
-     - 2.148 to 2.674 GHz
-     - vco bench, schematic, CI run of 4289d04
+     - 2.211 to 2.728 GHz
+     - vco bench, extracted VCO blocks, CI run of 43238d8
    * - Integrated jitter, 10 kHz to 40 MHz
-     - 0.555 ps rms
-     - Estimate from simulated sensitivities and device noise, model, CI
-       run of 4289d04
+     - 0.513 ps rms
+     - Estimate from simulated sensitivities and device noise, model fitted
+       to the extracted VCO blocks, CI run of 43238d8
    * - VCO phase noise at 1 MHz and 3 MHz
-     - -105.5 and -124.1 dBc/Hz
-     - Estimate from simulated sensitivities and device noise, model, CI
-       run of 4289d04
+     - -107.0 and -125.4 dBc/Hz
+     - Estimate from simulated sensitivities and device noise, model fitted
+       to the extracted VCO blocks, CI run of 43238d8
    * - Closed-loop bandwidth, peaking
-     - 3.45 MHz, 1.06 dB
-     - Model, CI run of 4289d04
+     - 3.38 MHz, 1.11 dB
+     - Model fitted to the extracted VCO blocks, CI run of 43238d8
    * - Cold start from reset release to within 5 ps of lock
-     - 9.79 µs
-     - Model with whirl_ctrl in Icarus, CI run of 4289d04
+     - 9.75 µs
+     - Model with whirl_ctrl in Icarus, CI run of 43238d8
    * - Relock from standby to within 5 ps
-     - 0.91 µs
-     - Model with whirl_ctrl in Icarus, CI run of 4289d04
+     - 0.93 µs
+     - Model with whirl_ctrl in Icarus, CI run of 43238d8
    * - Supply power, whole IP
-     - 26.5 mW
-     - Ten-cycle run of whirl_pll, schematic, CI run of 4289d04
+     - 26.8 mW
+     - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of 43238d8
    * - VCO power
-     - 12.57 mW
-     - vco bench, schematic, CI run of 4289d04
+     - 12.68 mW
+     - vco bench, extracted VCO blocks, CI run of 43238d8
    * - Output buffer power at 2.4 GHz
      - 5.31 mW
-     - gatecell bench, schematic (doc/notes/gate-design.md)
+     - gatecell bench, schematic, CI run of 43238d8
    * - Output rise and fall, 10 to 90 %, at 2.64 GHz
      - 47.0 and 40.0 ps
-     - gatecell bench, schematic (doc/notes/gate-design.md)
+     - gatecell bench, schematic (note "whirl_gate and whirl_outbuf")
    * - Narrowest output pulse
-     - 48.5 % of the period
-     - gatecell bench, schematic, CI run of 4289d04
+     - 46.7 % of the period
+     - gate bench, schematic, signoff sim at commit 63e05a4, outside CI
    * - Standby power
      - not measured yet
      - No bench runs the IP in standby
    * - Area
      - not measured yet
-     - No block is drawn yet. C1 alone is about 0.08 mm² of MIM.
+     - The whole IP is not drawn yet. The four drawn VCO blocks take
+       0.153 mm² (section 7.4) and the controller's die is 220 by 220 µm
+       (section 7.5). C1 alone is about 0.08 mm² of MIM.
 
 2 Normal operation
 ==================
@@ -340,9 +352,10 @@ table. Section 7 gives every row at every corner.
 
 In lock the PFD compares the buffered reference with clk_div, and the pump
 drives the filter at icp code 01 (600 µA at tt). The VCO follows the
-varactors' gate voltage, and Kvco at the lock point is 90 to 105 MHz/V over
-the corners. The lock band is chosen so that vtune lies inside the window of
-whirl_vtmon (0.6 to 1.1 V).
+varactors' gate voltage, and Kvco at the lock point is 89 to 98 MHz/V over
+the corners (vco bench, extracted VCO blocks, CI run of 43238d8). The lock
+band is chosen so that vtune lies inside the window of whirl_vtmon (0.6 to
+1.1 V).
 
 While the committed tap of the tracking (section 2.2) is at or above code 36
 (0.915 V at 1.8 V), the pump runs at code 00 (800 µA at tt), because the
@@ -378,14 +391,14 @@ while the loop is closed, because the preset stays open.
 
 The band is not searched again while the loop stays locked. At a held vtune
 the VCO drifts by -126 to -138 ppm/°C over the corners (model bench,
-doc/notes/logic-review-g1-g4.md, section 2.2), so vtune moves through the
-window as the temperature changes. The span that the
-loop holds with vtune inside the window after a calibration at either end of
-the range is listed in the following table (model, from each corner's fitted
-band table and drift, CI run of 4289d04). It depends on where the search
-leaves the lock point, which can be anywhere within half a band step of the
-middle tap. No corner holds the whole range of 165 K, so that aim is
-missed.
+note "Controller faults G1 to G4 and T5", section 2.2), so vtune moves
+through the window as the temperature changes. The span that the loop holds
+with vtune inside the window after a calibration at either end of the range
+is listed in the following table (model, from each corner's fitted band
+table and drift, extracted VCO blocks, CI run of 43238d8). It depends on
+where the search leaves the lock point, which can be anywhere within half a
+band step of the middle tap. No corner holds the whole range of 165 K, so
+that aim is missed.
 
 .. list-table::
    :header-rows: 1
@@ -396,13 +409,13 @@ missed.
      - ss
      - ff
    * - After a calibration at -40 °C (K)
-     - 111
-     - 103
-     - 67
+     - 108
+     - 115
+     - 62
    * - After a calibration at 125 °C (K)
-     - 102
-     - 74
-     - 87
+     - 109
+     - 76
+     - 99
 
 When vtune leaves the window, STATUS bit 5 is set. The loop can then lose
 lock, and a recalibration (CTRL bit 2, or TIMEOUT bit 0 on an acquisition
@@ -417,12 +430,15 @@ time-out) is needed.
 The standby flip-flop is clear from reset, so the VCO is enabled from the
 start of the supply ramp, and the controller runs once clk_div does. In the
 power-up run the tank starts after the ramp, and clk_div runs steadily 0.17
-to 0.41 µs after rst_n is released. tail_fast is high from reset. It shorts the tail source's gate filter (1 MΩ) and closes the
-bypass of the core gate's filter (4 MΩ into 5 pF), so both bias nodes follow
-whirl_bias during the ramp. The figures of the power-up run (1 µs supply
+to 0.41 µs after rst_n is released. tail_fast is high from reset. It
+shorts the tail source's gate filter (1 MΩ) and closes the bypass of the
+core gate's filter (4 MΩ into 5 pF), so both bias nodes follow whirl_bias
+during the ramp. The figures of the power-up run (1 µs supply
 ramp from 0 V, rst_n released as the ramp ends, whirl_bias, whirl_vco and
 the dividers on transistors) are listed in the following table. They are
-times from the start of the ramp, on the schematic.
+times from the start of the ramp. The rows from the CI run of 43238d8 come
+from the model bench's power-up run on the extracted VCO blocks, and the
+others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +455,8 @@ times from the start of the ramp, on the schematic.
      - 1.414
      - 1.174
      - 1.459
-     - Power-up runs of doc/notes/vco-tail-filter.md, section 3
+     - Power-up runs of note "Tail source gate filter and its bypass",
+       section 3
    * - tail_fast falls (µs)
      - 1.977
      - 2.114
@@ -447,31 +464,34 @@ times from the start of the ramp, on the schematic.
      - 2.142
      - Same runs
    * - Tail current within 1 % of its final value (µs)
-     - 1.63
-     - 1.65
+     - 1.58
+     - 1.74
      - 1.63
      - 2.18
-     - CI run of 4289d04, and make powerup-cold for ss at -40 °C
+     - CI run of 43238d8, and make powerup-cold on the schematic for ss at
+       -40 °C
    * - Largest departure of the tail current after tail_fast falls (%)
-     - 0.26
-     - 0.27
-     - 0.25
+     - 0.47
+     - 0.56
+     - 0.40
      - 1.15 (missed)
-     - Power-up runs of doc/notes/vco-tail-filter.md, section 3
+     - CI run of 43238d8, and make powerup-cold on the schematic for ss at
+       -40 °C
    * - Cold start from the start of the ramp to within 5 ps of lock (µs)
-     - 10.79
-     - 11.09
-     - 10.87
+     - 10.75
+     - 11.06
+     - 10.86
      - not measured yet
-     - Model, CI run of 4289d04
+     - Model, CI run of 43238d8
 
 At ss, -40 °C and 1.71 V the tail current departs by 1.15 % from its final
 value after tail_fast falls, against 1 %, and the cause has not been traced.
 The varactor channel nodes settle within 1 mV only 6.96 / 9.13 / 5.23 µs
-after the ramp at tt / ss / ff (doc/notes/varactor-control-lag.md). The
-model's cold start is timed from reset release with the VCO running and does
-not follow the channel nodes' settling, so a band search that starts while
-they still move has not been simulated.
+after the ramp at tt / ss / ff (note "varactor: the channel nodes followed
+the gates inside the loop band"). The model's cold start is timed from reset
+release with the VCO running and does not follow the channel nodes'
+settling, so a band search that starts while they still move has not been
+simulated.
 
 3.2 Sequence
 ------------
@@ -527,12 +547,12 @@ lock, and the names are the parameters of rtl/.
        set
 
 In the logic bench (whirl_ctrl around the model with its nominal figures,
-doc/notes/logic-design.md, section 9) tail_fast fell 66.8 reference cycles
-after reset, the first band count began 0.72 µs after reset, and a cold
-start locked 10.92 µs after reset and was within 5 ps
-from 9.60 µs. The cold start of the model bench, from reset release with
-vtune and C1 at 0 V, is 9.79 / 10.09 / 9.87 µs at tt / ss / ff (CI run of
-4289d04), against 25 µs.
+note "whirl_ctrl", section 9) tail_fast fell 66.8 reference cycles after
+reset, the first band count began 0.72 µs after reset, and a cold start
+locked 10.92 µs after reset and was within 5 ps from 9.60 µs. The cold
+start of the model bench, from reset release with vtune and C1 at 0 V, is
+9.75 / 10.06 / 9.86 µs at tt / ss / ff (extracted VCO blocks, CI run of
+43238d8), against 25 µs.
 
 3.3 Band search
 ---------------
@@ -637,10 +657,9 @@ The state kept through standby is listed in the following table.
 
 The held vtune lies within 17.5 / 16.0 / 18.9 mV of the lock point at tt /
 ss / ff (one tap step, the comparator's offset, half its hysteresis and the
-hold's own departure, hold bench, schematic, CI run of 4289d04), and within
+hold's own departure, hold bench, schematic, CI run of 43238d8), and within
 21.3 mV in the worst of ten mismatch samples at tt. After 30 µs of hold,
-vtune has moved by 11.3 / 9.9 / 5.4 µV (hold bench, schematic,
-doc/notes/vtdac-design.md).
+vtune has moved by 11.3 / 9.9 / 5.4 µV (hold bench, schematic, same run).
 
 4.3 Relock
 ----------
@@ -650,7 +669,8 @@ comparison stays within 5 ps of the settled offset. The model bench holds
 vtune 25 mV above or below the lock point during standby and sweeps the
 realignment residual over its measured range in 12 steps, and it gives the
 worst of the 24 exits. The results are listed in the following table (model
-with whirl_ctrl in Icarus, CI run of 4289d04).
+with whirl_ctrl in Icarus, fitted to the extracted VCO blocks, CI run of
+43238d8).
 
 .. list-table::
    :header-rows: 1
@@ -661,8 +681,8 @@ with whirl_ctrl in Icarus, CI run of 4289d04).
      - ss
      - ff
    * - Relock from standby, worst exit (µs)
-     - 0.91
-     - 1.22
+     - 0.93
+     - 1.23
      - 1.13
 
 5 Loss of reference
@@ -688,16 +708,17 @@ frozen, the output gate closes, lock falls and STATUS bit 2 is set. The
 preset closes and whirl_vtdac restores vtune and C1 to the committed tap.
 From below the tap the follower sources the charge and vtune is within 5 mV
 in 0.02 to 0.05 µs from 0.4 V. From above it sinks only 24 µA, so vtune
-slews down at about 0.15 V/µs (hold bench, schematic,
-doc/notes/logic-preset-wait.md, section 4). A tracking step is committed
-only after a clean interval, so a loss never moves the committed code. A
-loss between the vtune check and the first tracking commit holds the seed of
-the check, which lay within 3.9 mV of the lock point in the logic bench.
+slews down at about 0.15 V/µs (hold bench, schematic, note "Logic: band
+search started before the preset settled", section 4). A tracking step is
+committed only after a clean interval, so a loss never moves the committed
+code. A loss between the vtune check and the first tracking commit holds the
+seed of the check, which lay within 3.9 mV of the lock point in the logic
+bench.
 
 A realignment that finds no reference edge is released by the retimer's
 time-out, so the divider never stops. The time-out and the first divided
 edge after the sync are listed in the following table (divider bench,
-schematic, doc/notes/div-design.md, section 6).
+schematic, CI run of 43238d8).
 
 .. list-table::
    :header-rows: 1
@@ -725,9 +746,9 @@ on the first tank phase, while the PFD is held clear, so the first
 comparison pairs the following reference edge with the first divided edge.
 The preset opens, the pump is enabled 2 cycles after div_sync, and the loop
 reacquires in gear for 100 cycles on the held band and tap. lock and the
-output follow as in section 2.1. The first divided edge lands -211 / +305 /
--292 ps from the reference edge at tt / ss / ff (divider bench, schematic,
-CI run of 4289d04). The time from the return to lock is not measured yet,
+output follow as in section 2.1. The first divided edge lands -204 / +312 /
+-287 ps from the reference edge at tt / ss / ff (divider bench, schematic,
+CI run of 43238d8). The time from the return to lock is not measured yet,
 because the model bench times relock from standby only. The logic bench
 requires lock within 500 reference cycles of a return.
 
@@ -957,10 +978,11 @@ the loop runs can pass one cycle of a mixed code.
 
 Each row is judged at the corners in the following table. Every figure
 names the run that made it and states whether it comes from the model, the
-schematic or the extracted layout. Random jitter and phase noise are
-estimates from simulated sensitivities and device noise. A row that reads
-"not measured yet" has no figure, because its bench is being built (spur,
-gate and flow benches) or its block is being drawn (the four VCO blocks).
+schematic or the extracted VCO blocks. Random jitter and phase noise are
+estimates from simulated sensitivities and device noise. The spur, gate and
+flow benches were built after the CI run of 43238d8, so their rows come from
+runs outside CI, each named in its row. A figure that reads "not measured
+yet" or "no figure" comes from no run.
 
 .. list-table::
    :header-rows: 1
@@ -995,7 +1017,8 @@ figure at each corner that it is judged at. "Stretch" rows are printed and
 gate nothing. The settling run keeps the PFD, pump, filter, vtune monitor,
 hold and bias on transistors with a behavioural oscillator and dividers
 fitted to the vco bench. The ten-cycle run is whirl_pll whole, started in
-lock.
+lock. The rows marked "schematic only" give the vco bench on the schematic
+before the blocks were drawn, for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -1011,21 +1034,29 @@ lock.
      - Status
    * - band_cover_low (GHz)
      - ≤ 2.34
+     - 2.211
+     - 2.103
+     - 2.315
+     - vco bench, extracted VCO blocks
+     - CI run of 43238d8
+     - met
+   * - band_cover_low, schematic only (GHz)
+     - ≤ 2.34
      - 2.148
      - 2.029
      - 2.265
      - vco bench, schematic
      - CI run of 4289d04
      - met
-   * - band_cover_low, extracted VCO (GHz)
-     - ≤ 2.34
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - vco bench, extracted layout
-     - 
-     - not measured yet
    * - band_cover_high (GHz)
+     - ≥ 2.46
+     - 2.728
+     - 2.617
+     - 2.832
+     - vco bench, extracted VCO blocks
+     - CI run of 43238d8
+     - met
+   * - band_cover_high, schematic only (GHz)
      - ≥ 2.46
      - 2.674
      - 2.548
@@ -1033,15 +1064,15 @@ lock.
      - vco bench, schematic
      - CI run of 4289d04
      - met
-   * - band_cover_high, extracted VCO (GHz)
-     - ≥ 2.46
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - vco bench, extracted layout
-     - 
-     - not measured yet
    * - band_overlap (% of step)
+     - ≥ 30
+     - 139
+     - 100
+     - 171
+     - vco bench, extracted VCO blocks
+     - CI run of 43238d8
+     - met
+   * - band_overlap, schematic only (% of step)
      - ≥ 30
      - 128
      - 78
@@ -1049,149 +1080,149 @@ lock.
      - vco bench, schematic
      - CI run of 4289d04
      - met
-   * - band_overlap, extracted VCO (% of step)
-     - ≥ 30
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - vco bench, extracted layout
-     - 
-     - not measured yet
    * - startup_gain, worse of band 0 and 15
      - ≥ 3
-     - 4.14
-     - 3.42
-     - 4.67
-     - vco bench, schematic
-     - CI run of 4289d04
+     - 4.17
+     - 3.47
+     - 4.66
+     - vco bench, extracted VCO blocks
+     - CI run of 43238d8
      - met
    * - c2_ratio
      - 3.95 to 4.05
-     - 4.000
-     - 4.000
-     - 4.000
-     - vco bench, schematic (doc/notes/vco-design.md)
-     - passed in the CI run of 4289d04
+     - 3.994
+     - 3.994
+     - 3.993
+     - vco bench, extracted VCO blocks
+     - CI run of 43238d8
      - met
    * - jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.5
-     - 0.555
-     - 0.939
-     - 0.573
+     - 0.513
+     - 0.930
+     - 0.450
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - jitter_typical, stretch (ps rms, estimate)
      - ≤ 1.2 at tt
-     - 0.555
+     - 0.513
      -
      -
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - bandwidth (MHz)
      - 1.5 to 4
-     - 3.45
-     - 2.03
-     - 3.55
+     - 3.38
+     - 1.90
+     - 3.47
      - Model, worst window point
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - peaking (dB)
      - ≤ 1.5
-     - 1.06
-     - 1.29
-     - 1.32
+     - 1.11
+     - 1.34
+     - 1.30
      - Model, worst window point
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - cold_start (µs)
      - ≤ 25
-     - 9.79
-     - 10.09
-     - 9.87
+     - 9.75
+     - 10.06
+     - 9.86
      - Model with whirl_ctrl in Icarus
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - relock (µs)
      - ≤ 2
-     - 0.91
-     - 1.22
+     - 0.93
+     - 1.23
      - 1.13
      - Model with whirl_ctrl in Icarus
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - ref_spur (dBc)
      - ≤ -40 at ss
      -
-     - not measured yet
+     - -93.88
      -
-     - Spur bench, schematic, being built
-     - 
-     - not measured yet
+     - Spur bench, schematic
+     - Hand run
+     - met
    * - ref_spur_stretch, stretch (dBc)
      - ≤ -45 at ss
      -
-     - not measured yet
+     - -93.88
      -
-     - Spur bench, schematic, being built
-     - 
-     - not measured yet
+     - Spur bench, schematic
+     - Hand run
+     - met
    * - ref_spur_mismatch, ten mismatch samples (dBc)
      - ≤ -40
-     - not measured yet
+     - -85.10 and -87.41 (samples 1 and 2)
      -
      -
-     - Spur bench, schematic, being built
-     - 
-     - not measured yet
+     - Spur bench, schematic
+     - Hand run
+     - 8 of 10 samples not run
    * - output_pulse (% of period)
+     - ≥ 40
+     - 46.72
+     - 46.50
+     - 46.54
+     - Gate bench, schematic
+     - signoff sim at commit 63e05a4
+     - met
+   * - output_pulse, extracted VCO blocks (% of period)
      - ≥ 40
      - not measured yet
      - not measured yet
-     - not measured yet
-     - Gate bench, schematic, being built
-     - 
-     - not measured yet
+     - 47.46
+     - Gate bench, extracted VCO blocks
+     - signoff sim on the merged tree
+     - met at ff
    * - power (mW)
      - ≤ 40 at tt
-     - 26.5
-     - 25.7
-     - 28.7
-     - Ten-cycle run, schematic
-     - CI run of 4289d04
+     - 26.8
+     - 25.9
+     - no figure
+     - Ten-cycle run, extracted VCO blocks
+     - CI run of 43238d8, loop bench's log for ss
      - met
    * - lock_typical (ps)
      - ≤ 5 at tt
-     - 0.87
+     - 1.16
      -
      -
-     - Settling run, schematic
-     - CI run of 4289d04
+     - Settling run, extracted VCO blocks
+     - CI run of 43238d8
      - met
    * - lock (ps)
      - ≤ 5
-     - 0.87
-     - 0.86
-     - 1.38
-     - Settling run, schematic
-     - CI run of 4289d04
+     - 1.16
+     - 0.81
+     - 0.64
+     - Settling run, extracted VCO blocks
+     - CI run of 43238d8, loop bench's log
      - met
    * - model_agreement (%)
      - ≤ 20
-     - +6.7
-     - +13.3
-     - -4.5
+     - +4.4
+     - +14.1
+     - no figure
      - Model against the settling run
-     - CI run of 4289d04
-     - met
+     - CI run of 43238d8, loop bench's log
+     - met at tt and ss, no figure at ff
    * - logic_bench, failures
      - 0
      - 0
      -
      -
      - Logic bench, whirl_ctrl around the model
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - logic_reset, unknown outputs
      - 0
@@ -1199,45 +1230,81 @@ lock.
      -
      -
      - Reset test in Icarus
-     - CI run of 4289d04
+     - CI run of 43238d8
      - met
    * - logic_setup (ns)
      - ≥ 0
-     - not measured yet
+     - 0.779
      -
      -
-     - OpenROAD flow, slow and fast corners with 5 % derate, being built
-     - 
-     - not measured yet
+     - OpenROAD flow, extracted routed layout, slow and fast corners with
+       5 % derate
+     - Flow run 3, outside CI (section 7.5)
+     - met
    * - logic_hold (ns)
      - ≥ 0
-     - not measured yet
+     - 0.138
      -
      -
-     - OpenROAD flow, slow and fast corners with 5 % derate, being built
-     - 
-     - not measured yet
+     - OpenROAD flow, extracted routed layout, slow and fast corners with
+       5 % derate
+     - Flow run 3, outside CI (section 7.5)
+     - met
    * - logic_route, violations
      - 0
-     - not measured yet
+     - 0
      -
      -
-     - OpenROAD flow, being built
-     - 
-     - not measured yet
+     - OpenROAD flow, after detailed routing
+     - Flow run 3, outside CI (section 7.5)
+     - met
 
-The power row is judged at tt alone, and ss and ff are given for reference.
+The loop bench at ff in the CI run of 43238d8 finished its settling run, but
+its ten-cycle run found no operating point and the bench ended with an
+error. The sign-off therefore recorded no value at any corner for the rows
+lock, model_agreement, loop_static_offset, loop_gear_step, loop_count and
+loop_correction, and their figures in this section and in section 7.3 are
+read from the loop bench's log of that run. At ff the log gives a lock error
+of 0.637 ps, a settled offset of 9.577 ps and a gear step of -1.093 ps from
+the settling run, and no figure from the ten-cycle run or the model after
+it. In a hand run of the ten-cycle run at ff with the header and netlist of
+that CI run and the tank damped through the operating point, the operating
+point is found but the VCO does not start, so loop_count and loop_correction
+are missed at ff. Both are listed as open items after five recorded attempts
+(note "Ten-cycle run's operating point at ff on the extracted blocks"). The
+power row is judged at tt alone, and ss is given for reference.
+
+The spur bench's figures come from hand runs of the bench on the schematic
+(note "Spur bench: reference spur of the calibrated loop", sections 2
+and 5). ref_spur_dbc is -93.88 dBc at ss and -95.39 dBc at tt, and signoff
+sim of the bench at ss printed the same figure. Two of the ten mismatch
+samples were run at tt. Sample 1 was read before its offset had settled, and
+the same sample run to its settled offset read -107.60 dBc, so a sample far
+from the bench's start reads its spur high by as much as 22 dB. This is
+listed as an open item (spur_mismatch_settling), and the other eight samples
+have not been run yet.
+
+The gate bench was run by signoff sim at each corner on the schematic at
+commit 63e05a4, and at ff on the extracted VCO blocks on the merged tree
+(note "Gate bench: output pulses through the controller's events", section
+4). On the schematic the narrowest pulse is the steady duty cycle of clkn
+through the gate and output buffer at every corner. The planted fault that
+makes the latch transparent on the wrong clock phase gives 29.94 % at tt
+(same note, section 6), so the bench catches it.
+
 The whole transistor loop at ss (make loop-whole, schematic, commit aa25c74,
 before the present pump and filter) locked to 4.23 ps. The logic bench
 passed 46 cases with 2 listed misses (the temperature span of section 2.3)
-and 0 unknown outputs in the run of doc/notes/logic-design.md, section 9.
+and 0 unknown outputs in the run of note "whirl_ctrl", section 9.
 
 7.3 Block budgets
 -----------------
 
 The design's own budgets that bear on a user are listed in the following
-table, from the CI run of 4289d04 unless the row names another run. The
-model rows come from the model, and the others from the schematic.
+table, from the CI run of 43238d8 unless the row names another run. The vco
+and loop rows come from the extracted VCO blocks, the model rows from the
+model fitted to them, and the others from the schematic. The loop rows are
+read from the loop bench's log of that run (section 7.2).
 
 .. list-table::
    :header-rows: 1
@@ -1252,23 +1319,30 @@ model rows come from the model, and the others from the schematic.
      - Status
    * - Kvco at the lock point (MHz/V)
      - 56 to 84
-     - 92.3
-     - 90.4
-     - 104.5
+     - 89.7
+     - 88.7
+     - 97.8
      - vco
      - missed
    * - Fine range (band steps)
      - ≥ 1.7
-     - 2.25
-     - 1.74
-     - 2.58
+     - 2.35
+     - 1.96
+     - 2.67
+     - vco
+     - met
+   * - Band step, smallest to largest (MHz)
+     - 22 to 40
+     - 22.36 to 38.23
+     - 22.49 to 39.27
+     - 22.33 to 37.09
      - vco
      - met
    * - Peak thin-oxide gate voltage (V)
      - ≤ 1.95
-     - 1.863
-     - 1.916
-     - 1.949
+     - 1.832
+     - 1.866
+     - 1.923
      - vco
      - met
    * - Tail steering share (%)
@@ -1276,33 +1350,33 @@ model rows come from the model, and the others from the schematic.
      - 100
      - 100
      - 100
-     - vco (doc/notes/vco-tail-filter.md, section 4)
+     - vco
      - met
    * - Highest input divided by 24 (GHz)
      - ≥ 3.1
-     - 5.9
-     - 4.5
-     - 7.6
+     - 6.0
+     - 4.6
+     - 7.7
      - divider
      - met
    * - Realignment residual (ps)
      - ±210
-     - -211
-     - +305
-     - -292
+     - -204
+     - +312
+     - -287
      - divider
      - missed
    * - PFD clear after the releasing edge (ps)
      - ≥ 100
-     - 452
-     - 593
-     - 356
+     - 456
+     - 596
+     - 364
      - pfdclear
      - met
    * - Late syncs with a fault (of 15)
      - 0
-     - 5
-     - 14
+     - 4
+     - 13
      - 5
      - pfdclear
      - missed
@@ -1343,43 +1417,43 @@ model rows come from the model, and the others from the schematic.
      - met
    * - Narrowest pulse of gate and buffer (%)
      - ≥ 40
-     - 48.5
-     - 48.4
-     - 47.6
+     - 49.4
+     - 46.7
+     - 47.7
      - gatecell
      - met
    * - Settled offset of the loop (ps)
      - ±10
-     - +4.82
-     - +8.43
-     - +10.37
+     - +4.28
+     - +8.05
+     - +9.58
      - loop, settling run
-     - missed at ff
+     - met
    * - Offset step at the gear change, settling run (ps)
      - ±3
-     - +1.52
-     - -0.85
-     - -1.50
+     - +1.12
+     - -0.13
+     - -1.09
      - loop, settling run
      - met
    * - Offset step at the gear change, model (ps)
      - ±3
-     - +1.18
-     - -1.15
-     - -7.44
+     - +2.02
+     - -0.02
+     - -6.59
      - model
      - missed at ff
    * - Control lag against the varactors (degrees)
      - ≤ 1
-     - 0.16
+     - 0.15
      - 0.27
-     - 0.28
+     - 0.24
      - model
      - met
    * - Tail within 1 % after the supply ramp (µs)
      - ≤ 3
-     - 1.63
-     - 1.65
+     - 1.58
+     - 1.74
      - 1.63
      - power-up run of the model bench
      - met
@@ -1387,72 +1461,134 @@ model rows come from the model, and the others from the schematic.
      - yes
      - yes
      - yes
-     - yes
+     - no, the VCO does not start
      - loop, ten-cycle run
-     - met
+     - missed at ff
 
-The rows missed are listed in signoff/pending with their causes. The
-settled offset and the model's gear step are out of reach after the
-recorded attempts on the pump's trims, and they stay printed as missed with
-these figures.
+The ten-cycle figure at ff comes from the hand run with the tank damped
+through the operating point (section 7.2), since the CI run of 43238d8 gave
+none there. The rows missed are listed in the sign-off's open items with
+their causes. The model's gear step is out of reach after the recorded
+attempts on the gear slice's drivers and feedthrough dummies, and it stays
+printed as missed with these figures. The settled offset of the loop, which
+was missed at ff on the schematic (+10.37 ps, CI run of 4289d04), is met at
+every corner on the extracted VCO blocks.
 
 7.4 Drawn blocks
 ----------------
 
-The VCO core, the tail pair, the varactors and the capacitor bank are being
-drawn. Each gets a configuration of kind analog, which requires zero DRC
-errors, an LVS match and its own row on the extracted netlist. Their rows
-are listed in the following table.
+The VCO core, the tail pair, the varactors and the capacitor bank are drawn
+in Magic from the kit's devices, each mirrored about the tank's axis, and
+extracted with capacitance only. The coil stays a pi model. Each block has a
+configuration of kind analog, which requires zero DRC errors in Magic and in
+the kit's KLayout deck, an LVS match and its own row on the extracted
+netlist. Their results in the CI run of 43238d8 (extracted layout) are
+listed in the following table, with the area that LVS reports.
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 26 13 10 10 12 12
+   :widths: 14 24 10 8 8 14 10 12
 
    * - Cell
      - Row
      - Limit
      - DRC errors
      - LVS
-     - Figure
+     - Figure, tt / ss / ff
+     - Area (µm²)
      - Layout plot
    * - whirl_vco_core
      - core_c2_ratio, C2 over C1 from the extracted capacitors
      - 3.95 to 4.05
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - not drawn yet
+     - 0
+     - match
+     - 3.994 / 3.994 / 3.993
+     - 12 424
+     - Section 8
    * - whirl_vco_tail
      - tail_steering, share of the tail current in the half whose opposite
        tank node is high (%)
      - ≥ 90
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - not drawn yet
+     - 0
+     - match
+     - 98.52 / 98.75 / 99.36
+     - 43 776
+     - Section 8
    * - whirl_varactor
      - varactor_span, capacitance change from vtune 0.4 to 1.3 V (fF)
      - ≥ 85
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - not drawn yet
+     - 0
+     - match
+     - 137.8 / 128.3 / 135.8
+     - 74 892
+     - Section 8
    * - whirl_cap_bank
      - bank_step_dnl, largest departure of a code step from the mean step
        (LSB)
      - ≤ 0.5
-     - not measured yet
-     - not measured yet
-     - not measured yet
-     - not drawn yet
+     - 0
+     - match
+     - 0.032 / 0.056 / 0.020
+     - 21 427
+     - Section 8
+
+Every row is met. A missing contact in the tail pair, planted as a fault, is
+caught by LVS. The extraction adds 366 fF to each tank net in the bank, so
+the bank's units and fixed capacitance were resized on the drawn bank (note
+"Drawn capacitor bank", section 5). Against the schematic, Kvco at the lock
+point fell from 92.3 / 90.4 / 104.5 to 89.7 / 88.7 / 97.8 MHz/V at tt / ss /
+ff, and the lock points moved to band 9 at 0.943 V, band 5 at 0.864 V and
+band 13 at 0.865 V (vco bench, CI runs of 4289d04 and 43238d8).
+
+7.5 Controller layout
+---------------------
+
+whirl_ctrl is taken through the kit's stock OpenROAD flow for sky130hd to a
+routed layout, which is extracted with OpenRCX and timed at a slow Liberty
+corner (ss, -40 °C, 1.60 V) and a fast one (ff, -40 °C, 1.95 V) with a 5 %
+derate. The kit has no standard-cell Liberty at 1.71 V or 1.89 V, so the two
+corners bracket the supply from outside. clk_div is timed at 125 MHz, above
+the fastest divided clock of the band search, and pclk at 100 MHz. The
+figures of the run python3 flow/flow.py --dir /work/runs/flow/run3 (flow
+run 3, outside CI) are listed in the following table (note "Controller
+flow: whirl_ctrl through OpenROAD on sky130hd", section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Worst setup slack, slow and fast corners (ns)
+     - 0.779
+     - ≥ 0
+   * - Worst hold slack, slow and fast corners (ns)
+     - 0.138
+     - ≥ 0
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Cells, fill and taps excluded
+     - 1834
+     -
+   * - Core area (µm²)
+     - 44 414
+     -
+   * - Die (µm)
+     - 220 × 220
+     -
+
+The flow writes no GDS, so no DRC or LVS is run on the controller's layout
+(same note, section 6).
 
 8 Plots
 =======
 
 The tuning curves of the 16 bands at tt are shown below, drawn by
 benches/vco_plots.py from the vco bench on the schematic at commit 2450ceb.
-The shaded band is 2.34 to 2.46 GHz. The CI run of 4289d04 gives a coverage
-of 2.148 to 2.674 GHz at tt.
+The shaded band is 2.34 to 2.46 GHz. The CI run of 43238d8 gives a coverage
+of 2.211 to 2.728 GHz at tt on the extracted VCO blocks.
 
 .. image:: plots/vco_tuning_tt.png
    :alt: Tuning curves at tt
@@ -1467,8 +1603,8 @@ The lock transient below was drawn at commit 95dfba2 from the tt run of the
 whole transistor loop in the CI run of 2026-12-22, on the schematic with the
 first pump and filter (200 µA, 19 kΩ, 40 pF). It shows the form of an
 acquisition after a 200 ps phase step. Its settled offset of about -35 ps
-belongs to that design, and the present settling run settles at +4.82 ps
-(CI run of 4289d04).
+belongs to that design, and the present settling run settles at +4.28 ps
+(extracted VCO blocks, CI run of 43238d8).
 
 .. image:: plots/loop_lock_tt.png
    :alt: Lock transient at tt
@@ -1477,10 +1613,32 @@ Phase noise by source at tt is shown below, an estimate from simulated
 sensitivities and device noise on the schematic, drawn by benches/jitter.py
 at commit 90a4b86. It predates the present pump and filter and the bias
 lines' share of the estimate, and its total of 0.491 ps compares with
-0.555 ps in the CI run of 4289d04.
+0.513 ps in the CI run of 43238d8.
 
 .. image:: plots/phase_noise_tt.png
    :alt: Phase noise by source at tt
+
+The four drawn blocks are shown below, rendered from the built GDS by make
+layout-plots at commit 9e62dea, whose layout is that of 43238d8. The drawn
+VCO core comes first.
+
+.. image:: plots/layout_whirl_vco_core.png
+   :alt: Drawn VCO core
+
+The drawn tail pair and tail source are shown below.
+
+.. image:: plots/layout_whirl_vco_tail.png
+   :alt: Drawn tail pair
+
+The drawn varactor pair with its decoupling array is shown below.
+
+.. image:: plots/layout_whirl_varactor.png
+   :alt: Drawn varactors
+
+The drawn capacitor bank is shown below.
+
+.. image:: plots/layout_whirl_cap_bank.png
+   :alt: Drawn capacitor bank
 
 9 Limitations
 =============
@@ -1494,23 +1652,26 @@ The following limitations are known, each with its figure and run.
    * - Item
      - Limitation
    * - Temperature span
-     - A calibrated part holds lock over 67 to 111 K of the 165 K range
+     - A calibrated part holds lock over 62 to 115 K of the 165 K range
        (section 2.3). A drift-compensated varactor bias is the intended fix.
    * - VCO figure of merit
-     - 171.1 / 170.0 / 169.9 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
-       model, CI run of 4289d04) against the design's aim of 182, set by
-       the unfiltered noise on the tail pair's gate bias
+     - 172.4 / 170.3 / 173.6 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
+       model fitted to the extracted VCO blocks, CI run of 43238d8) against
+       the design's aim of 182, set by the unfiltered noise on the tail
+       pair's gate bias
    * - Gate stress at the crossings
      - The tail pair's peak gate voltage reaches 1.976 V at ff devices,
        1.71 V and 125 °C, and 2.111 V at ss devices with low resistors and
-       capacitors, against 1.95 V, and the clock buffer's output stage
-       reaches 1.960 V at 1.89 V and -40 °C (vco bench, schematic,
-       doc/notes/vco-crossings.md)
+       capacitors, against 1.95 V (vco bench, schematic, note "VCO at the
+       corners and crossings"). The clock buffer, whose drive stage is fed
+       through a gate resistor, peaks at 1.896 and 1.906 V at the sf and fs
+       processes at 1.89 V and -40 °C (hand runs, schematic, note "VCO:
+       clock buffer gate stress at ff").
    * - Fine range at the crossings
      - 1.35 band steps at ss and -40 °C, against 1.7 (vco bench,
-       schematic, doc/notes/vco-crossings.md)
+       schematic, note "VCO at the corners and crossings")
    * - Realignment residual
-     - Up to +305 ps at ss against ±210 ps (section 5.3). Relock from
+     - Up to +312 ps at ss against ±210 ps (section 5.3). Relock from
        standby still meets 2 µs at the measured residual.
    * - Cold power-up
      - At ss, -40 °C and 1.71 V the tail current departs by 1.15 % after
@@ -1518,3 +1679,13 @@ The following limitations are known, each with its figure and run.
    * - Loss of reference at the stepped pump code
      - The drain of vtune before the declaration is not simulated on
        transistors (section 5.1)
+   * - Ten-cycle run at ff
+     - The VCO of the whole transistor run at ff on the extracted VCO blocks
+       does not start after its operating point, so the divided period and
+       the correction are not shown there (section 7.2)
+   * - Spur over mismatch
+     - Two of the ten mismatch samples have been run, and one of them was
+       read unsettled (section 7.2)
+   * - Layout
+     - Only the four VCO blocks and the controller are laid out. The
+       controller's layout has no DRC or LVS (section 7.5).
