@@ -140,7 +140,10 @@ Egate   en_src 0      logic  0      {vdd}
 Rgate   en_src gate_en 50
 * Single thresholds, since an input between in_low and in_high reads
 * unknown and the bridge then drives gate_en to mid-supply.
-.model zero   adc_bridge(in_low=0 in_high=0 rise_delay=1e-13 fall_delay=1e-13)
+* The quadrature mix is exactly zero at the operating point, where a
+* threshold at zero alternated with the analog solution until the op
+* failed (ss, drawn blocks); 1 mV moves the crossing by about 0.1 ps.
+.model zero   adc_bridge(in_low=1m in_high=1m rise_delay=1e-13 fall_delay=1e-13)
 .model level  adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-13 fall_delay=1e-13)
 .model flop   d_dff(clk_delay=1e-13 rise_delay=1e-13 fall_delay=1e-13 ic=0)
 .model drive  dac_bridge(out_low=0 out_high=1 t_rise={edge} t_fall={edge})

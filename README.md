@@ -59,33 +59,35 @@ table.
 
 ## 2 Results
 
-All figures below come from simulations of the schematic (no block is drawn
-yet) or from the loop model fitted to them. The block and model benches'
-figures are from `signoff run signoff/whirl.toml` in .ci/run on a clean
-clone at commit 4289d04 (2026-12-24, /work/ci_h), as are the loop bench's,
-except the gate bench's, which come from `signoff sim signoff/whirl.toml
-gate --corner C` at each corner (doc/notes/gate-bench.md). The corners are tt (1.80 V, 25 °C), ss
-(1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C,
-low). Rows that are missed are listed in signoff/pending.
+The VCO core, the tail pair, the varactors and the bank are simulated from
+their extracted layouts (capacitance only, section 2.6), and every other
+block from its schematic. The figures of the block, model, loop, spur and
+gate benches are from `signoff run signoff/whirl.toml` in .ci/run on a clean
+clone at commit fe750c3 (2026-12-24, /work/ci_k), and the loop model is
+fitted to them. The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
+resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows that are
+missed are listed in signoff/pending.
 
 ### 2.1 Blocks
 
-The block benches gave the figures in the following table (schematic, with
-whirl_bias supplying the bias).
+The block benches gave the figures in the following table, with whirl_bias
+supplying the bias.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Coverage holding 2.40 GHz (GHz) | vco | 2.148 to 2.674 | 2.029 to 2.548 | 2.265 to 2.796 | 2.34 to 2.46 |
-| Smallest band overlap (% of step) | vco | 128 | 78 | 161 | ≥ 30 |
-| Start-up loop gain, worse of band 0 and 15 | vco | 4.14 | 3.42 | 4.67 | ≥ 3 |
-| Kvco at the lock point (MHz/V) | vco | 92.3 | 90.4 | 104.5 | 56 to 84 (budget, missed) |
-| Fine range (band steps) | vco | 2.25 | 1.74 | 2.58 | ≥ 1.7 |
-| Peak thin-oxide gate voltage (V) | vco | 1.863 | 1.916 | 1.949 | ≤ 1.95 |
-| VCO power (mW) | vco | 12.57 | 13.33 | 12.61 | |
-| Highest input divided by 24 (GHz) | divider | 5.9 | 4.5 | 7.6 | ≥ 3.1 |
-| Realignment residual (ps) | divider | -211 | 305 | -292 | ±210 (budget, missed) |
-| PFD clear after the releasing edge (ps), faults | pfdclear | 452, 0 | 593, 0 | 356, 0 | ≥ 100, 0 |
-| Late syncs with a fault (of 15) | pfdclear | 5 | 14 | 5 | 0 (missed) |
+| Coverage holding 2.40 GHz (GHz) | vco | 2.211 to 2.728 | 2.103 to 2.617 | 2.315 to 2.832 | 2.34 to 2.46 |
+| Smallest band overlap (% of step) | vco | 139 | 100 | 171 | ≥ 30 |
+| Start-up loop gain, worse of band 0 and 15 | vco | 4.17 | 3.47 | 4.66 | ≥ 3 |
+| C2/C1 of the core | vco | 3.994 | 3.994 | 3.993 | 3.95 to 4.05 |
+| Kvco at the lock point (MHz/V) | vco | 89.7 | 88.7 | 97.8 | 56 to 84 (budget, missed) |
+| Band step, smallest and largest (MHz) | vco | 22.36, 38.23 | 22.48, 39.27 | 22.33, 37.09 | ≥ 22, ≤ 40 |
+| Fine range (band steps) | vco | 2.35 | 1.96 | 2.67 | ≥ 1.7 |
+| Peak thin-oxide gate voltage (V) | vco | 1.832 | 1.866 | 1.923 | ≤ 1.95 |
+| VCO power (mW) | vco | 12.68 | 13.37 | 12.66 | |
+| Highest input divided by 24 (GHz) | divider | 6.0 | 4.6 | 7.7 | ≥ 3.1 |
+| Realignment residual (ps) | divider | -204 | 312 | -287 | ±210 (budget, missed) |
+| PFD clear after the releasing edge (ps), faults | pfdclear | 456, 0 | 596, 0 | 364, 0 | ≥ 100, 0 |
+| Late syncs with a fault (of 15) | pfdclear | 4 | 13 | 5 | 0 (missed) |
 | Pump current (µA), icp code 00 | pump | 799 | 636 | 1002 | |
 | Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | 0.22 | ≤ 2 |
 | Icp · R1 (V) | pump | 3.798 | 3.613 | 3.986 | 3.8 ± 6 % |
@@ -93,8 +95,10 @@ whirl_bias supplying the bias).
 | Held vtune error, worst tap (mV) | hold | 17.5 | 16.0 | 18.9 | ≤ 25 |
 | Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.3 | | | ≤ 25 |
 | Preset from 0 V into the filter (µs) | hold | 0.223 | 0.343 | 0.113 | ≤ 1 |
-| Narrowest output pulse, standby case included (%) | gatecell | 48.5 | 48.4 | 47.6 | ≥ 40 |
-| Narrowest output pulse through enable, standby and reference loss (%) | gate | 46.7 | 46.5 | 46.5 | ≥ 40 |
+| Narrowest output pulse, standby case included (%) | gatecell | 49.4 | 46.7 | 47.7 | ≥ 40 |
+| Narrowest output pulse through enable, standby and reference loss (%) | gate | 48.7 | 48.3 | 47.5 | ≥ 40 |
+| Reference spur after band calibration (dBc) | spur | | -95.0 | | ≤ -40 (-45 stretch) |
+| Reference spur, worst of ten mismatch samples at tt (dBc) | spur | -81.5 | | | ≤ -40 |
 
 The pump carries four times the current of the first design: code 01, which
 the loop runs, is 600 µA at tt, and gear adds a slice of twice that with
@@ -115,7 +119,7 @@ than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
 relock) gave the figures in the following table, in the CI run of commit
-4289d04. Bandwidth and peaking are the worst of the window's points at icp
+fe750c3. Bandwidth and peaking are the worst of the window's points at icp
 code 01 and its step to code 00, which are the only codes whirl_ctrl runs.
 The oscillator takes its frequency from the varactors' gate behind its
 resistor. The cold start begins at reset release with vtune and C1 at 0 V,
@@ -126,20 +130,21 @@ network and the bias lines.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 3.45 | 2.03 | 3.55 | 1.5 to 4 |
-| Peaking (dB) | 1.06 | 1.29 | 1.32 | ≤ 1.5 |
-| Control lag against the varactors' .ac (degrees) | 0.16 | 0.27 | 0.28 | ≤ 1 |
-| Static offset from the static deck, out of gear (ps) | +4.34 | +11.43 | +14.40 | |
-| Offset step at the gear change (ps) | +1.18 | -1.15 | -7.44 | ±3 (missed at ff) |
-| Cold start to within 5 ps of lock (µs) | 9.79 | 10.09 | 9.87 | ≤ 25 |
-| Cold start from the supply ramp (µs) | 10.79 | 11.09 | 10.87 | |
-| Tail within 1 % after the supply ramp (µs) | 1.63 | 1.65 | 1.63 | ≤ 3 |
-| Relock from standby, worst case (µs) | 0.91 | 1.22 | 1.13 | ≤ 2 |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.555 | 0.939 | 0.573 | ≤ 1.5 |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -124.1 | -123.1 | -122.8 | |
-| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -105.5 | -104.0 | -104.5 | |
-| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 171.1 | 170.0 | 169.9 | aim 182 (missed) |
-| Temperature span held after a calibration at -40 / 125 °C (K) | 111 / 102 | 103 / 74 | 67 / 87 | 165, the range (missed) |
+| Bandwidth (MHz) | 3.38 | 1.90 | 3.47 | 1.5 to 4 |
+| Peaking (dB) | 1.11 | 1.34 | 1.30 | ≤ 1.5 |
+| Control lag against the varactors' .ac (degrees) | 0.15 | 0.27 | 0.24 | ≤ 1 |
+| Static offset from the static deck, out of gear (ps) | +3.68 | +10.55 | +12.17 | |
+| Offset step at the gear change (ps) | +2.02 | -0.02 | -6.59 | ±3 (missed at ff) |
+| Cold start to within 5 ps of lock (µs) | 9.75 | 10.06 | 9.86 | ≤ 25 |
+| Cold start from the supply ramp (µs) | 10.75 | 11.06 | 10.86 | |
+| Tail within 1 % after the supply ramp (µs) | 1.58 | 1.74 | 1.63 | ≤ 3 |
+| First clk_div edge after the supply ramp (µs) | 1.35 | 1.45 | 1.21 | |
+| Relock from standby, worst case (µs) | 0.93 | 1.23 | 1.13 | ≤ 2 |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.513 | 0.930 | 0.450 | ≤ 1.5 |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -125.4 | -123.5 | -126.6 | |
+| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -107.0 | -104.3 | -109.0 | |
+| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 172.4 | 170.3 | 173.6 | aim 182 (missed) |
+| Temperature span held after a calibration at -40 / 125 °C (K) | 108 / 109 | 115 / 76 | 62 / 99 | 165, the range (missed) |
 
 Every base code other than 01 took the bandwidth to 4.89 MHz at ff or the
 peaking to 1.78 dB at ss in the model's short run (/work/runs/main/lin_ff
@@ -149,11 +154,11 @@ The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of 4289d04) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of fe750c3) |
 |---|---|---|
-| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -124.1 dBc/Hz from 2.40 GHz |
-| Supply, current | 2.5 V, 4 mA | 1.8 V, 7.0 mA |
-| Figure of merit | 184.6 dBc/Hz | 171.1 dBc/Hz |
+| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -125.4 dBc/Hz from 2.40 GHz |
+| Supply, current | 2.5 V, 4 mA | 1.8 V, 6.9 mA |
+| Figure of merit | 184.6 dBc/Hz | 172.4 dBc/Hz |
 
 WHIRL's figure is set by the noise on the tail pair's gate bias, which is
 not filtered yet (doc/notes/jitter-bias-lines.md, section 5).
@@ -168,17 +173,18 @@ reference by 200 ps at release, drops gear after 100 cycles, and steps it
 by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
 10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
 (doc/notes/loop-settling-timestep.md). Its figures are listed in the
-following table, from the CI run of 4289d04.
+following table, from the CI run of fe750c3. At ff the ten-cycle run's VCO
+does not start on the drawn blocks, so its count and correction are missed
+there and listed (doc/notes/loop-ten-cycle-operating-point-ff.md).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 0.87 | 0.86 | 1.38 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | +4.82 | +8.43 | +10.37 | ±10 (missed at ff) |
-| Offset step at the gear change (ps) | settling | +1.52 | -0.85 | -1.50 | ±3 |
-| Integrated settling after the second step (µs) | settling | 0.119 | 0.140 | 0.112 | |
-| Model against transistors (%) | both | +6.7 | +13.3 | -4.5 | ≤ 20 |
-| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
-| Supply power, whole IP (mW) | ten-cycle | 26.5 | 25.7 | 28.7 | ≤ 40 at tt |
+| Lock error, last 20 reference cycles (ps) | settling | 1.16 | 0.81 | 0.64 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +4.28 | +8.05 | +9.58 | ±10 |
+| Offset step at the gear change (ps) | settling | +1.12 | -0.13 | -1.09 | ±3 |
+| Model against transistors (%) | both | +4.4 | +14.1 | -0.4 | ≤ 20 |
+| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | no, no | yes (missed at ff) |
+| Supply power, whole IP (mW) | ten-cycle | 26.8 | | | ≤ 40 at tt |
 
 ### 2.4 The CI run
 
