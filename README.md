@@ -64,7 +64,10 @@ their extracted layouts (capacitance only, section 2.6), and every other
 block from its schematic. The figures of the block, model, loop, spur and
 gate benches are from `signoff run signoff/whirl.toml` in .ci/run on a clean
 clone at commit fe750c3 (2026-12-24, /work/ci_k), and the loop model is
-fitted to them. The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
+fitted to them. The gate bench's figure at ss comes from `signoff sim
+signoff/whirl.toml gate --corner ss` after a change of its retiming
+threshold, since the CI run gave none there (doc/notes/gate-bench.md,
+section 6). The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
 resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows that are
 missed are listed in signoff/pending.
 
@@ -188,12 +191,16 @@ there and listed (doc/notes/loop-ten-cycle-operating-point-ff.md).
 
 ### 2.4 The CI run
 
-The CI run of commit 4289d04 (clean clone, empty HOME, /work/ci_h) ended
-with SIGNOFF OPEN, every failing row listed in signoff/pending, in 59.4
-minutes of wall time and 303 core-minutes, against the 120 that CI may
-spend (doc/notes/ci-simulation-budget.md). The machine was running other
-work at the same time, so both figures read high against the 41.2 minutes
-and 268 core-minutes of the run of 16d40b0.
+The CI run of commit fe750c3 (clean clone, empty HOME, /work/ci_k) ended
+with SIGNOFF FAIL for one reason: the gate bench's deck found no operating
+point at ss on the drawn blocks, so output_pulse had no value there. The
+deck was mended after the run (doc/notes/gate-bench.md, section 6) and its
+ss run repeated alone, and the whole CI was not run again on the mended
+deck. Every other failing row of that run is listed in signoff/pending. The
+previous run that passed, that of 4289d04 on the schematic, took 59.4
+minutes of wall time and 303 core-minutes, against the 120 that CI may spend
+(doc/notes/ci-simulation-budget.md), and the spur, gate and flow benches add
+about 70 core-minutes to it.
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
