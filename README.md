@@ -196,8 +196,9 @@ with SIGNOFF FAIL for one reason: the gate bench's deck found no operating
 point at ss on the drawn blocks, so output_pulse had no value there. The
 deck was mended after the run (doc/notes/gate-bench.md, section 6) and its
 ss run repeated alone, and the whole CI was not run again on the mended
-deck. Every other failing row of that run is listed in signoff/pending. The
-previous run that passed, that of 4289d04 on the schematic, took 59.4
+deck. Every other failing row of that run is listed in signoff/pending. It
+took 62.6 minutes of wall time and 364 core-minutes while design runs shared
+the machine. The previous run that passed, that of 4289d04 on the schematic, took 59.4
 minutes of wall time and 303 core-minutes, against the 120 that CI may spend
 (doc/notes/ci-simulation-budget.md), and the spur, gate and flow benches add
 about 70 core-minutes to it.
