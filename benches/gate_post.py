@@ -29,23 +29,6 @@ class BenchError(RuntimeError):
 
 # ---- Edges -----------------------------------------------------------
 
-def edges(time, wave, level):
-    """(times, rising) of every crossing of level, in time order."""
-    found, flags = [], []
-    for direction, rising in (("rise", True), ("fall", False)):
-        try:
-            times = measure.crossings(time, wave, level, direction)
-        except measure.NoCrossingError:
-            continue
-        found.append(times)
-        flags.append(np.full(times.size, rising))
-    if not found:
-        return np.array([]), np.array([], dtype=bool)
-    times, rising = np.concatenate(found), np.concatenate(flags)
-    order = np.argsort(times)
-    return times[order], rising[order]
-
-
 def clock_period(time, clock, vdd):
     """Median period of the gate's clock over the whole run."""
     rises = measure.crossings(time, clock, vdd / 2, "rise")
@@ -62,7 +45,7 @@ def runts(time, wave, vdd):
     Returns (start, width) pairs, the width taken at the 20 % or 80 % level."""
     found = []
     for level, upward in ((0.2 * vdd, True), (0.8 * vdd, False)):
-        times, rising = edges(time, wave, level)
+        times, rising = measure.flagged_crossings(time, wave, level)
         for k in range(times.size - 1):
             if rising[k] != upward:
                 continue
@@ -78,7 +61,7 @@ def runts(time, wave, vdd):
 def pulses(time, wave, vdd):
     """(start, width, high) of every whole pulse at vdd/2 and every runt."""
     high, low = measure.pulse_widths(time, wave, vdd / 2)
-    times, rising = edges(time, wave, vdd / 2)
+    times, rising = measure.flagged_crossings(time, wave, vdd / 2)
     found, counts = [], {True: 0, False: 0}
     for k in range(times.size - 1):
         widths = high if rising[k] else low

@@ -112,23 +112,6 @@ def sine(vdd, frequency):
 
 # ---- Pulse reader ----------------------------------------------------
 
-def crossings(time, wave, level):
-    """Crossing times of level in time order, each flagged rising or not."""
-    found, flags = [], []
-    for direction, rising in (("rise", True), ("fall", False)):
-        try:
-            times = measure.crossings(time, wave, level, direction)
-        except measure.NoCrossingError:
-            continue
-        found.append(times)
-        flags.append(np.full(times.size, rising))
-    if not found:
-        return np.array([]), np.array([], dtype=bool)
-    times, rising = np.concatenate(found), np.concatenate(flags)
-    order = np.argsort(times)
-    return times[order], rising[order]
-
-
 def pulses(time, wave, vdd, period):
     """Whole high and low phases of a toggling output, and runts.
 
@@ -137,13 +120,13 @@ def pulses(time, wave, vdd, period):
     that turns back before mid-rail is a runt, with its width taken at the
     20 % or 80 % level."""
     found = []
-    times, rising = crossings(time, wave, vdd / 2)
+    times, rising = measure.flagged_crossings(time, wave, vdd / 2)
     for k in range(len(times) - 1):
         width = times[k + 1] - times[k]
         if rising[k] or width < 2 * period:
             found.append((times[k], width))
     for level, upward in ((0.2 * vdd, True), (0.8 * vdd, False)):
-        edge_times, edge_rising = crossings(time, wave, level)
+        edge_times, edge_rising = measure.flagged_crossings(time, wave, level)
         for k in range(len(edge_times) - 1):
             if edge_rising[k] != upward:
                 continue
@@ -230,8 +213,8 @@ def standby(header, netlist, vdd, workdir):
 
 def edges(time, wave, vdd):
     """Mean 10 to 90 % rise and fall times of a toggling waveform."""
-    low, low_rising = crossings(time, wave, 0.1 * vdd)
-    high, high_rising = crossings(time, wave, 0.9 * vdd)
+    low, low_rising = measure.flagged_crossings(time, wave, 0.1 * vdd)
+    high, high_rising = measure.flagged_crossings(time, wave, 0.9 * vdd)
     rises, falls = [], []
     for start, up in zip(low, low_rising):
         later = high[(high > start) & high_rising]

@@ -8,6 +8,7 @@ import pytest
 
 from tests.bench_loader import load_bench
 
+from whirl import measure
 from whirl.measure import MeasureError
 from whirl.spice import SimulationError
 
@@ -634,16 +635,16 @@ def test_currents_settled_short_or_empty_raises():
 # Output gate bench
 # ======================================================================
 
-def test_gate_crossings_in_time_order_with_direction():
+def test_flagged_crossings_in_time_order_with_direction():
     time = np.array([0.0, 1, 2, 3, 4, 5]) * NS
     wave = np.array([0.0, 1.8, 0.0, 0.0, 1.8, 1.8])
-    times, rising = gatecell.crossings(time, wave, 0.9)
+    times, rising = measure.flagged_crossings(time, wave, 0.9)
     assert times == pytest.approx([0.5 * NS, 1.5 * NS, 3.5 * NS])
     assert list(rising) == [True, False, True]
-    times, rising = gatecell.crossings(time, np.zeros(6), 0.9)
+    times, rising = measure.flagged_crossings(time, np.zeros(6), 0.9)
     assert times.size == 0
     with pytest.raises(MeasureError):
-        gatecell.crossings(time, garbled(wave, 2), 0.9)
+        measure.flagged_crossings(time, garbled(wave, 2), 0.9)
 
 
 def test_gate_deck_step_is_period_over_fifty_unless_freed():

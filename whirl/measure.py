@@ -387,6 +387,23 @@ def fm_sideband_dbc(gain, amplitude, harmonic, fundamental):
 
 # ---- Pulses ----------------------------------------------------------
 
+def flagged_crossings(t, v, level):
+    """Every crossing of level in time order, each flagged rising or not."""
+    found, flags = [], []
+    for direction, rising in (("rise", True), ("fall", False)):
+        try:
+            times = crossings(t, v, level, direction)
+        except NoCrossingError:
+            continue
+        found.append(times)
+        flags.append(np.full(times.size, rising))
+    if not found:
+        return np.array([]), np.array([], dtype=bool)
+    times, rising = np.concatenate(found), np.concatenate(flags)
+    order = np.argsort(times)
+    return times[order], rising[order]
+
+
 def pulse_widths(t, v, level):
     """(high, low) widths of every pulse bounded by two crossings."""
     t, v = _signal(t, v)
