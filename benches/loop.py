@@ -622,18 +622,15 @@ def short_figures(path, vdd, gain_sign, stimulus):
         path, "time", "v(xpll.ref)", "v(clk_div)", "v(xpll.clkp)", "v(vtune)", "i(vsense)")
     ref_edges = measure.crossings(time, ref, vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > stimulus.release]
+    power_start = stimulus.stop - SHORT_POWER_CYCLES / FREF
+    power = vdd * measure.average(time, current, power_start, stimulus.stop) * 1e3
     try:
         vco_edges = measure.crossings(time, clock, vdd / 2, "rise")
     except NoCrossingError:
         # A VCO that never starts divides nothing, so both checks fail.
         print(f"# ten-cycle run: the VCO did not start (clkp {clock.min():.3f} "
               f"to {clock.max():.3f} V)")
-        power_start = stimulus.stop - SHORT_POWER_CYCLES / FREF
-        return {
-            "count_ok": False,
-            "correction_ok": False,
-            "power_mw": vdd * measure.average(time, current, power_start, stimulus.stop) * 1e3,
-        }
+        return {"count_ok": False, "correction_ok": False, "power_mw": power}
     div_edges = measure.crossings(time, div, vdd / 2, "rise")
     if ref_edges.size != SHORT_CYCLES:
         raise BenchError(f"{ref_edges.size} reference edges after release, "
@@ -646,11 +643,10 @@ def short_figures(path, vdd, gain_sign, stimulus):
     after = np.interp(stimulus.stop, time, vtune)
     move = float(after - before)
 
-    power_start = stimulus.stop - SHORT_POWER_CYCLES / FREF
     return {
         "count_ok": measure.count_ok(vco_edges, pumped, N, COUNT_TOLERANCE),
         "correction_ok": measure.correction_ok(offsets, move, gain_sign),
-        "power_mw": vdd * measure.average(time, current, power_start, stimulus.stop) * 1e3,
+        "power_mw": power,
         "short_offset_ps": float(np.mean(offsets)) * 1e12,
         "short_vtune_move_mv": move * 1e3,
         "short_worst_count": float(np.max(np.abs(
