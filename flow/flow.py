@@ -13,6 +13,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from whirl.spice import report_cpu  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "whirl_ctrl"
 PLATFORM = "sky130hd"
@@ -195,17 +199,9 @@ def main():
     return 0
 
 
-def report_cpu():
-    """User CPU of the script and the flow's tools, for the CI budget table."""
-    import resource
-    used = sum(resource.getrusage(who).ru_utime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"# flow user CPU {used / 60:.2f} core-minutes", file=sys.stderr)
-
-
 if __name__ == "__main__":
     try:
         status = main()
     finally:
-        report_cpu()
+        report_cpu("flow")
     sys.exit(status)

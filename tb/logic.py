@@ -13,6 +13,10 @@ from pathlib import Path
 from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from whirl.spice import report_cpu  # noqa: E402
+
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 PENDING = ROOT / "signoff" / "pending"
 
@@ -237,17 +241,9 @@ def main():
     return 1 if args.strict and (failures or unknown_outputs) else 0
 
 
-def report_cpu():
-    """User CPU of the bench and its simulators, for the CI budget table."""
-    import resource
-    used = sum(resource.getrusage(who).ru_utime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"# logic user CPU {used / 60:.2f} core-minutes", file=sys.stderr)
-
-
 if __name__ == "__main__":
     try:
         status = main()
     finally:
-        report_cpu()
+        report_cpu("logic")
     sys.exit(status)
