@@ -188,8 +188,9 @@ three more cases, which are listed in the following table.
        four and the tail restarts at twice the time constant. At ff the
        lock error was still 6.5 ps 1.8 us after release.
      - serious
-     - Closed. Gear runs for GEAR_CYCLES (160) reference cycles from each
-       realignment (V1), and the loop starts from the whirl_vtdac tap
+     - Closed. Gear runs for GEAR_CYCLES reference cycles from each
+       realignment (V1, 100 cycles since L3), and the loop starts from the
+       whirl_vtdac tap
        nearest its lock point, so the slow tail settles in gear. The gear
        change still moves the offset by the difference of the pump's
        static charge in and out of gear (signoff/pending,
@@ -207,10 +208,12 @@ three more cases, which are listed in the following table.
        band 6, which locked at 0.60 V inside vt_lo's hysteresis (4 of 16
        starts).
      - serious
-     - The check lasts the whole gear count (CHECK_CYCLES = GEAR_CYCLES,
-       160), five time constants of the geared loop's slow pole, so the
-       window is read on a settled loop. Each check costs 1.28 µs more, and
-       the cold start grows from 9.8 to 10.9 µs in the logic bench.
+     - The check lasts the whole gear count (CHECK_CYCLES = GEAR_CYCLES),
+       so the window is read on a settled loop. At the count of 160 cycles
+       this was five time constants of the geared loop's slow pole, each
+       check cost 1.28 µs more, and the cold start grew from 9.8 to 10.9 µs
+       in the logic bench. The count is 100 cycles since L3, about four
+       time constants of the slow pole in gear (R1 C1 / 3).
      - logic bench target_3tenths_step, target_4tenths_step and
        target_5tenths_step at 16 window phases (0 failures of 35 cases).
    * - S3
@@ -248,9 +251,9 @@ first loop. Its findings are listed in the following table.
      - Gear ended when lock asserted, 64 cycles after release, so the rest
        of the settling ran at half the rate and relock took 2.0 to 2.3 µs.
      - serious
-     - Gear runs for GEAR_CYCLES (160) reference cycles from each
-       realignment in whirl_seq, and the loop bench holds it for the same
-       count.
+     - Gear runs for GEAR_CYCLES reference cycles from each realignment
+       in whirl_seq (160 at the time, 100 since L3), and the loop bench
+       holds it for the same count.
      - model relock_us with the hold 25 mV off and the residual swept over
        a VCO period; loop bench settle_us and run time.
    * - V2

@@ -12,7 +12,7 @@ The check read the flags 32 reference cycles after the realignment. C1 had then 
 
 ## 3 Fix
 
-The check now waits the gear count before it reads the flags. whirl_ctrl passes GEAR_CYCLES (160) to whirl_bandcal as CHECK_CYCLES, so the window is judged at the end of gear, when C1 lies within 1 % of its pull-in. Each check takes 1.28 us longer, and the cold start to lock grew from 9.8 to 10.9 us.
+The check now waits the gear count before it reads the flags. whirl_ctrl passes GEAR_CYCLES to whirl_bandcal as CHECK_CYCLES, so the window is judged at the end of gear. At the count of that time, 160 cycles, C1 lay within 1 % of its pull-in, each check took 1.28 us longer, and the cold start to lock grew from 9.8 to 10.9 us. GEAR_CYCLES is 100 since the pump of four times the current (note "Gear count from each realignment", section 5), where the slow pole in gear has a time constant of about 25 cycles and C1 lies within about 2 % of its pull-in at the reading.
 
 Every wait of the logic bench is now bounded by a count of reference cycles, and a case whose wait runs out fails with the reason. The counts that depend on the check (the length of a calibration, the gap between two checks and the quiet count before lock) are read from the controller's parameters. ref_loss_realign_recheck now uses a target half a step above band 7 with 40 MHz steps. The lock point of band 7 (1.15 V) then lies above the window, so the check steps to band 6 (0.64 V) and the reference is removed on the second check's sync.
 
