@@ -171,7 +171,7 @@ Status crosses into pclk through whirl_sync. A word is taken only when two succe
 | STEP_CYCLES | 400 | one tracking step |
 | calibration | 2675 | 1.25 × (START_CYCLES + 800 + 3 CHECK_CYCLES + 2 RESTORE_CYCLES + 64), a whole calibration with both band steps and the seed, with whirl_ctrl's CHECK_CYCLES of 100 |
 | TIMEOUT_BOUND | 2000 | the acquisition time-out, only where the controller has no ACQUIRE_CYCLES |
-| recheck | 240 | CHECK_CYCLES + RESTORE_CYCLES + 16, from the sync of one check to the next |
+| recheck | 572 | CHECK_CYCLES + RESTORE_CYCLES + 16, from the sync of one check to the next |
 | EDGE_CYCLES | 4 | the next edge of clk_div or pclk |
 | CASE_CYCLES | 100 000 | a whole case, as a cocotb time-out, reported as an exception |
 

@@ -33,7 +33,7 @@ The case cold_start_preset presets through the resistance that gives the model t
 
 ## 4 The vtune check's restore
 
-After a band step the check closes the preset on the middle tap for RESTORE_CYCLES (64) and then closes the loop in gear again. That is far short of the time the preset takes to bring vtune back from above the tap. With `python3 benches/hold.py --restore` the hold bench starts vtune and C1 at 0.4 V and at 1.3 V, the ends of the tap range, which bound a check whose band was one step off. From 0.4 V the follower sources the charge, and with the low-Vt switch vtune is within 5 mV in 0.02 to 0.05 us. From 1.3 V the class-A follower sinks only its 24 uA, so vtune and C1 slew down at about 0.15 V/us whatever the switch. The times from 1.3 V are listed in the following table, in us.
+After a band step the check closes the preset on the middle tap for RESTORE_CYCLES and then closes the loop in gear again. The first count, 64 cycles, was far short of the time the preset takes to bring vtune back from above the tap. With `python3 benches/hold.py --restore` the hold bench starts vtune and C1 at 0.4 V and at 1.3 V, the ends of the tap range, which bound a check whose band was one step off. From 0.4 V the follower sources the charge, and with the low-Vt switch vtune is within 5 mV in 0.02 to 0.05 us. From 1.3 V the class-A follower sinks only its 24 uA, so vtune and C1 slew down at about 0.15 V/us whatever the switch. The times from 1.3 V are listed in the following table, in us.
 
 | Point | vtune within 5 mV, previous switch | Present switch | C1 within 0.1 V, previous switch | Present switch |
 |---|---|---|---|---|
@@ -46,8 +46,8 @@ The previous switch's runs are /work/runs/preset/restore_POINT, the present swit
 
 The restore only sets where the next check's pull-in starts, and the check reads the window after CHECK_CYCLES of gear. The model was run through a check from unrestored starts (vtune and C1 at 0.4 or 1.3 V, or either of them at the tap and the other at an end) at the lock band and the two bands either side, with the tt fit of /work/runs/main/model2 and the short-run fits of /work/runs/main/lin_ss and lin_ff (/work/runs/preset/restore_exp, exp2.py). Where vtune ends near the window, the reading moved from that of a fully restored start by at most 4.2 mV at tt and 2.8 mV at ff, and by up to 23 mV at ss from C1 at 1.3 V, where the loop in gear is slowest. About 5 % of C1's distance from the tap is therefore left at the reading at ss.
 
-A count chosen as the preset's was tried while the search started 7.9 us after reset. With RESTORE_CYCLES of 864 (vtune settled) and of 448 (C1 within 0.1 V), a calibration that steps the band twice (case target_4tenths_step, where both neighbouring bands leave vtune just outside the window) no longer locked within the 25 us of the cold-start budget, and the bench failed 8 and 1 cases (/work/runs/preset/logic_after and logic_r448, first pump's nominal parameters). The search now starts 0.72 us after reset, which frees about 7 us. A copy of the tree with RESTORE_CYCLES of 456 (1.25 times the 3.46 us restore at ss with clk_div 5 % fast) passes the whole logic bench with no failures (`python3 tb/logic.py --dir /work/runs/switch/logic_r456` in /work/runs/switch/restorecopy, 231 s of user CPU). The model's preset carries no sink limit, so that run shows only that the timing fits. RESTORE_CYCLES stays at 64 in the tree, and the check's reading at ss can be up to 23 mV off after a step from the far end of the tap range (pending, logic_check_restore).
+A count chosen as the preset's was tried while the search started 7.9 us after reset. With RESTORE_CYCLES of 864 (vtune settled) and of 448 (C1 within 0.1 V), a calibration that steps the band twice (case target_4tenths_step, where both neighbouring bands leave vtune just outside the window) no longer locked within the 25 us of the cold-start budget, and the bench failed 8 and 1 cases (/work/runs/preset/logic_after and logic_r448, first pump's nominal parameters). The search now starts 0.72 us after reset, which frees about 7 us. A copy of the tree with RESTORE_CYCLES of 456 (1.25 times the 3.46 us restore at ss with clk_div 5 % fast) passes the whole logic bench with no failures (`python3 tb/logic.py --dir /work/runs/switch/logic_r456` in /work/runs/switch/restorecopy, 231 s of user CPU). The model's preset carries no sink limit, so that run shows only that the timing fits. RESTORE_CYCLES is now 456 in whirl_bandcal, and the logic bench passes with it (/work/runs/s3/logic_r456, pending row logic_check_restore).
 
 ## 5 Open points
 
-The model bench's cold start starts from 0 V and presets through the resistance that reproduces the hold bench's preset of the middle tap at the corner, so cold_start_us includes the preset and the wait (note "Edge-by-edge loop model"). At tt it reads 9.45 us with the first count 0.73 us after reset and vtune 1.73 mV below the tap (/work/runs/switch/model_tt, model), against 16.61 us with the previous switch and the 768-cycle wait (/work/runs/preset/model_tt). The model bench was not run at ss or ff. A restore of 456 cycles, a follower that sinks more than 24 uA, or a longer check would cut the restore's effect on the check's reading at ss. Only the first was tried, in a copy of the tree and on the logic bench alone.
+The model bench's cold start starts from 0 V and presets through the resistance that reproduces the hold bench's preset of the middle tap at the corner, so cold_start_us includes the preset and the wait (note "Edge-by-edge loop model"). At tt it reads 9.45 us with the first count 0.73 us after reset and vtune 1.73 mV below the tap (/work/runs/switch/model_tt, model), against 16.61 us with the previous switch and the 768-cycle wait (/work/runs/preset/model_tt). The model bench was not run at ss or ff. The restore of 456 cycles is in the tree. A follower that sinks more than 24 uA, or a longer check, would also cut the restore's effect on the check's reading at ss, and neither was tried.
