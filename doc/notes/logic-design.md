@@ -37,9 +37,9 @@ The ports are listed in the following table with their values during reset.
 | prdata[7:0] | out | 0 | read data, registered in the setup phase |
 | pready | out | 1 | tied high, no wait states |
 | band[3:0] | out | 1000 | capacitor bank code |
-| itail[1:0], icp[1:0] | out | 01, 01 | tail trim from CTRL, pump current from CTRL and the pump step (section 6) |
+| itail[1:0], icp[1:0] | out | 01, 01 | tail trim from CTRL, pump code 01 or the step's 00 (section 6) |
 | vt_code[5:0] | out | 32 | whirl_vtdac tap |
-| gear | out | 0 | pump current × 4, R1 halved |
+| gear | out | 0 | pump current × 3, R1 cut to a third |
 | cp_en | out | 0 | pump enable |
 | preset | out | 1 | vtune connected to vhold |
 | vco_en | out | 1 | low stops the VCO |
@@ -85,7 +85,7 @@ The search starts from 1000 with the preset closed and the pump off, and settles
 | 3 | 256 | bit 0 |
 | 4 | 256 | the other code of the pair that brackets the target, kept if its count error is smaller |
 
-COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear two cycles later. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (100), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 33 cycles, and a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for RESTORE_CYCLES (456) cycles, the follower's slowest restore from 1.3 V with a quarter of margin, and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. When the check passes, or gives up stepping after two steps, whirl_track runs its approximation on the closed loop, out of gear, and commits the result after 8 clean cycles (section 5) before CAL is left, which adds about 58 cycles to each calibration. With CTRL.manual set, the search and check are skipped and BAND.manual is used, so no code is seeded.
+COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear two cycles later. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (100), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 25 cycles (R1 C1 / 3), so the reading comes after four of them. With the first pump a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for RESTORE_CYCLES (456) cycles, the follower's slowest restore from 1.3 V with a quarter of margin, and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. When the check passes, or gives up stepping after two steps, whirl_track runs its approximation on the closed loop, out of gear, and commits the result after 8 clean cycles (section 5) before CAL is left, which adds about 58 cycles to each calibration. With CTRL.manual set, the search and check are skipped and BAND.manual is used, so no code is seeded.
 
 ## 5 Tracking
 
@@ -95,14 +95,14 @@ The valid bit is set by the first commit and cleared by reset, recalibration, a 
 
 ## 6 Pump current step
 
-The lock band's gain falls toward the top of the vtune window, most at ff (about 102 MHz/V at 0.6 V and 50 MHz/V at 1.1 V), so a fixed pump current leaves Icp times Kvco well under the loop's plan there. The controller therefore runs the pump one 50 µA unit above CTRL.icp while the committed tap is high. The thresholds are parameters of whirl_ctrl and are listed in the following table.
+The lock band's gain falls toward the top of the vtune window, most at ff (about 102 MHz/V at 0.6 V and 50 MHz/V at 1.1 V), so a fixed pump current leaves Icp times Kvco well under the loop's plan there. The controller therefore runs the pump at code 00 (16 units of 50 µA, 800 µA at tt) while the committed tap is high, and at code 01 (12 units, 600 µA) otherwise. The thresholds are parameters of whirl_ctrl and are listed in the following table.
 
 | Parameter | Value | Function |
 |---|---|---|
 | ICP_STEP_UP | 36 | the step is taken once the committed code is at or above it (0.915 V at 1.8 V) |
 | ICP_STEP_DOWN | 32 | the step is dropped once the committed code is at or below it (0.858 V at 1.8 V) |
 
-The raised code is 00 for CTRL.icp 01, and 10 for 00, 11 and 10, so code 10 stays where it is. The step is evaluated only in LOCKED with gear low and a valid committed code, so it moves at a committed tracking step, or at the end of gear when the code was committed earlier. Calibration, its vtune check and every acquisition run with the state they started with. The state is cleared with the valid bit (reset, recalibration, a cold start, a band change) and while PUMP.step is low, and it is kept through loss of lock, loss of reference and standby, where vtune is held on the committed tap. The four taps of hysteresis (57 mV at 1.8 V, about 15 °C of drift at ff and tt) are far wider than the one-code dither of the tracking, whose committed code is already the lower of the pair. icp is registered, so the two bits change on the same edge.
+Both codes are fixed, whatever CTRL.icp holds. With the pump of four times the current every other base code takes the bandwidth past 4 MHz at ff, or its step's peaking past 1.5 dB at ss, in the model's linear loop at every window point. The step is evaluated only in LOCKED with gear low and a valid committed code, so it moves at a committed tracking step, or at the end of gear when the code was committed earlier. Calibration, its vtune check and every acquisition run with the state they started with. The state is cleared with the valid bit (reset, recalibration, a cold start, a band change) and while PUMP.step is low, and it is kept through loss of lock, loss of reference and standby, where vtune is held on the committed tap. The four taps of hysteresis (57 mV at 1.8 V, about 15 °C of drift at ff and tt) are far wider than the one-code dither of the tracking, whose committed code is already the lower of the pair. icp is registered, so the two bits change on the same edge.
 
 ## 7 Registers
 
@@ -126,7 +126,7 @@ The fields of CTRL are listed in the following table.
 | 1 | standby | standby request, with the stby pin |
 | 2 | recalibrate | writing 1 starts a new search, reads 0 |
 | 3 | manual | use BAND.manual instead of the search |
-| 5:4 | icp | pump current trim |
+| 5:4 | icp | read and written, not used by the pump (section 6) |
 | 7:6 | itail | tail current trim |
 
 BAND holds the manual code in bits 3:0 and reads back the band in use in bits 7:4. VTUNE reads the committed code in bits 5:0 and the valid bit in bit 7. CTRL and STATUS have no free bit, so the pump step and the acquisition time-out each have a register of their own. The fields of PUMP are listed in the following table.
@@ -156,7 +156,7 @@ The fields of STATUS are listed in the following table.
 | 6 | output on | gate_en |
 | 7 | standby | the standby flip-flop is set |
 
-Status crosses into pclk through whirl_sync. A word is taken only when two successive samples agree, so COUNT and VTUNE are never read half updated. The sticky flags of STATUS bit 1 and TIMEOUT bit 4 are set by a change of a toggle in that word, and the first word taken after presetn only loads the toggles' last values, so a bus reset alone never sets them. Recalibration crosses as a request and acknowledge. A write raises the request once the acknowledge is low, the clk_div side starts a search on the request's rising edge and returns it as the acknowledge, and the request falls when the acknowledge is seen. presetn drops the request without an edge, and rst_n clears the acknowledge, so a bus reset alone never restarts the loop, and a write pending across rst_n restarts a calibration that START is running anyway. The other CTRL and BAND fields cross as levels, so icp and itail may pass one cycle of a mixed code when they are written while the loop runs. PUMP.step and TIMEOUT.recalibrate cross as levels with the CTRL fields, and the icp in use returns with the status.
+Status crosses into pclk through whirl_sync. A word is taken only when two successive samples agree, so COUNT and VTUNE are never read half updated. The sticky flags of STATUS bit 1 and TIMEOUT bit 4 are set by a change of a toggle in that word, and the first word taken after presetn only loads the toggles' last values, so a bus reset alone never sets them. Recalibration crosses as a request and acknowledge. A write raises the request once the acknowledge is low, the clk_div side starts a search on the request's rising edge and returns it as the acknowledge, and the request falls when the acknowledge is seen. presetn drops the request without an edge, and rst_n clears the acknowledge, so a bus reset alone never restarts the loop, and a write pending across rst_n restarts a calibration that START is running anyway. The other CTRL and BAND fields cross as levels, so itail may pass one cycle of a mixed code when it is written while the loop runs. PUMP.step and TIMEOUT.recalibrate cross as levels with the CTRL fields, and the icp in use returns with the status.
 
 ## 8 Verification
 
