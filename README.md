@@ -19,22 +19,23 @@ standby, loss of reference, registers and every row of the specification.
 ## 1 Block diagram
 
 ```
- ref_in ─► refbuf ─┬──────────────► PFD ─ up/dn ─► CP ─► LPF ─ vtune ─┬─► varactors ┐
-                   │                 ▲ div    (wide)    ▲ en preset    │             ├─ core + tail pair ◄─ coil (pi)
-                   │                 │                  │ icp gear     ├─ vtmon ─ vt_lo/vt_hi     bank ◄─ band[3:0]
-                   │                 │              vhold              └─ vtdac ─ vt_above
-                   │                 │                  └──────────────────┘ ▲ vt_code[5:0]
-                   │    /12 ◄── /2 TSPC ◄── clkp buffer ◄── outp   outn ──► clkn buffer ──► gate ──► outbuf ──► clk_out
-                   │     │ clk_div (100 MHz)
-                   └─► controller (rtl/whirl_ctrl) ─► band, itail, icp, vt_code, gear, cp_en, preset, vco_en, tail_fast, div_sync, gate_en, lock
+ ref_in ─┬─► refbuf ──────────────► PFD ─ up/dn ─► CP ─► LPF ─ vtune ─┬─► varactors ┐
+         │                           ▲ div    (wide)    ▲ en preset    │             ├─ core + tail pair ◄─ coil (pi)
+         │                           │                  │ icp gear     ├─ vtmon ─ vt_lo/vt_hi     bank ◄─ band[3:0]
+         │                           │              vhold              └─ vtdac ─ vt_above
+         │                           │                  └──────────────────┘ ▲ vt_code[5:0]
+         │              /12 ◄── /2 TSPC ◄── clkp buffer ◄── outp   outn ──► clkn buffer ──► gate ──► outbuf ──► clk_out
+         │               │ clk_div (100 MHz)
+         └───────────► controller (rtl/whirl_ctrl) ─► band, itail, icp, vt_code, gear, cp_en, preset, vco_en, tail_fast, div_sync, gate_en, lock
  bias (beta multiplier, vdd/R pump reference, vg, vpre, vbvar) ─► tail, pump, core, varactors
 ```
 
 Each block is one subcircuit under circuits/, and whirl_vco and whirl_pll
-only wire them together. The controller is SystemVerilog under rtl/
-(whirl_ctrl with its sequencer, band search, lock detector, reference
-monitor, vtune tracking, APB3 registers and synchronisers), described in
-doc/notes/logic-design.md. The analog blocks are listed in the following
+only wire them together. whirl_pll keeps the buffered reference inside and
+has no port for it, so the controller's ref input is driven from ref_in.
+The controller is SystemVerilog under rtl/ (whirl_ctrl with its sequencer,
+band search, lock detector, reference monitor, vtune tracking, APB3
+registers and synchronisers), described in doc/notes/logic-design.md. The analog blocks are listed in the following
 table.
 
 | Cell | Function |
@@ -50,7 +51,7 @@ table.
 | whirl_refbuf | reference buffer with hysteresis |
 | whirl_pfd | tri-state PFD of kit flip-flops and the registered lock-window flag |
 | whirl_cp | current-steering pump with replica amplifier, enable, preset switch, gear and trim |
-| whirl_lpf | R1 (res_high_po, halved in gear), C1 and C2 (cap_mim_m3_1) |
+| whirl_lpf | R1 (res_high_po, cut to a third in gear), C1 and C2 (cap_mim_m3_1) |
 | whirl_vtmon | vtune window comparators at 0.6 and 1.1 V |
 | whirl_vtdac | tune-voltage hold: 126-unit res_high_po ladder, 6-bit transmission-gate selector, follower driving vhold, comparator of vtune against vhold |
 | whirl_bias | weak-inversion beta multiplier (PTAT over R), vdd/R pump reference, vg, vpre and vbvar |
@@ -111,8 +112,10 @@ a side (about 0.08 mm²), and the varactor channels carry another 100 pF
 (about 0.05 mm²). The pump and PFD draw 5.6 mW at tt out of gear. The
 preset switch in whirl_cp is a low-Vt pair (64 and 192 µm) whose gates turn
 off on a ramp, and the hold's follower has a class-A output with a 24 µA
-sink, so the sequencer waits 48 reference cycles for the preset after reset
-and 456 for the vtune check's restore (doc/notes/vtdac-preset-boost.md).
+sink. The preset of the middle tap from 0 V therefore needs only 48 clk_div
+cycles, which the sequencer's 64-cycle amplitude wait after reset covers,
+and the vtune check's restore takes 456 cycles
+(doc/notes/vtdac-preset-boost.md, doc/notes/logic-preset-wait.md).
 In gear a source of about 0.5 µA, 1/100 of a pump unit from the units'
 own mirror, is steered into vtune, so the settled offset moves by less
 than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).
@@ -125,11 +128,12 @@ relock) gave the figures in the following table, in the CI run of commit
 fe750c3. Bandwidth and peaking are the worst of the window's points at icp
 code 01 and its step to code 00, which are the only codes whirl_ctrl runs.
 The oscillator takes its frequency from the varactors' gate behind its
-resistor. The cold start begins at reset release with vtune and C1 at 0 V,
-and the power-up run adds the time from the supply ramp to the first
-divided edge. The jitter and the VCO's phase noise are estimates from
-simulated sensitivities (ISF) and device noise, with the tail source's
-network and the bias lines.
+resistor. The cold start is timed from reset release with vtune and C1 at
+0 V, and the VCO is started so that its first divided edge falls where
+that of the power-up run does. Reset is released as that run's 1 µs supply ramp ends, so the cold start
+from the supply ramp is 1 µs longer. The jitter and the VCO's phase noise
+are estimates from simulated sensitivities (ISF) and device noise, with the
+tail source's network and the bias lines.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -292,7 +296,7 @@ The fields of CTRL, STATUS and TIMEOUT are listed in the following table.
 | CTRL | 1 | standby | standby request, with the stby pin |
 | CTRL | 2 | recalibrate | writing 1 starts a new search, reads 0; a bus reset alone never restarts the loop |
 | CTRL | 3 | manual | use BAND.manual instead of the search |
-| CTRL | 5:4 | icp | pump current trim |
+| CTRL | 5:4 | icp | read and written, but whirl_ctrl runs code 01, stepped to 00, whatever it holds |
 | CTRL | 7:6 | itail | tail current trim |
 | STATUS | 0 | locked | lock output |
 | STATUS | 1 | lock lost | sticky, set by each loss of lock |
