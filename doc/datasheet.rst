@@ -189,9 +189,10 @@ the value that each output of whirl_ctrl holds during reset.
      -
      - Divided VCO, the controller's clock
    * - ref
-     - whirl_refbuf to whirl_ctrl
+     - ref_in to whirl_ctrl
      -
-     - Buffered reference
+     - Reference. whirl_pll has no port for the output of whirl_refbuf, so
+       ref is driven from the ref_in pin.
    * - wide
      - whirl_pfd to whirl_ctrl
      -

@@ -28,7 +28,7 @@ The ports are listed in the following table with their values during reset.
 | Port | Dir | Reset | Function |
 |---|---|---|---|
 | clk_div | in | | divided VCO, the logic clock |
-| ref | in | | buffered reference |
+| ref | in | | reference, from ref_in, since whirl_pll has no port for the buffered one |
 | rst_n | in | | asynchronous reset, low active |
 | en | in | | enable; low stops the VCO and holds a cold start |
 | stby | in | | standby request |
