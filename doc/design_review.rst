@@ -161,10 +161,11 @@ The cases of the second reading are listed in the following table.
        tracks vtune while locked and the preset holds the committed tap for
        any standby length.
      - hold bench at every corner (own rows hold_error, hold_drift,
-       hold_offset, hold_tap_error and the rest): held error 17.5 / 15.9 /
-       18.9 mV at tt / ss / ff and 23.3 mV worst of ten mismatch samples at
-       tt (row hold_error_mismatch), departure after 30 µs of hold under
-       3 µV; model relock_us with the hold 25 mV off.
+       hold_offset, hold_tap_error and the rest): held error 17.5 / 16.0 /
+       18.9 mV at tt / ss / ff and 21.3 mV worst of ten mismatch samples at
+       tt (row hold_error_mismatch), departure after 30 µs of hold 11.3 /
+       9.9 / 5.4 µV (CI run of fe750c3); model relock_us with the hold
+       25 mV off.
 
 4 Found in simulation
 =====================
@@ -330,10 +331,12 @@ following table.
        07d1296), because the end of gear lands before the loop has settled
        from that start.
      - serious
-     - Open. A tracking retimer that met the residual budget stopped below
-       the divider's highest input and was not adopted (three attempts
-       recorded). A shorter gear count was not tried.
-     - model relock_us at ss (row relock, listed in signoff/pending).
+     - Closed by the pump and gear count of L1 and L3. A tracking retimer
+       that met the residual budget stopped below the divider's highest
+       input and was not adopted (three attempts recorded), so the residual
+       stays at +312 ps at ss. The model relocks in 0.93 / 1.23 / 1.13 µs
+       at tt / ss / ff (CI run of fe750c3).
+     - model relock_us at every corner (row relock, met).
    * - W3
      - The worst bandwidth point was judged at the tap below the step's
        threshold, but a committed tap one below the threshold lets vtune
@@ -506,8 +509,8 @@ They are listed in the following table.
        search. STATUS bit 5 is set whenever the loop is closed. The span
        held is printed. Open: after a calibration at -40 °C and at 125 °C
        the logic bench holds 36 K and 56 K (drift measured at tt), and the
-       model bench's calculation holds 106 K and 107 K at tt, against the
-       165 K range.
+       model bench's calculation holds 108 K and 109 K at tt (CI run of
+       fe750c3), against the 165 K range.
      - logic bench cases temperature_ramp_up, temperature_ramp_down
        (listed misses, logic_temperature_span), acquisition_timeout; model
        bench held_span_cold_cal_c and held_span_hot_cal_c at every corner
