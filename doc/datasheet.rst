@@ -982,7 +982,8 @@ names the run that made it and states whether it comes from the model, the
 schematic or the extracted VCO blocks. Random jitter and phase noise are
 estimates from simulated sensitivities and device noise. The spur, gate and
 flow benches were built after the CI run of 43238d8, so their rows come from
-runs outside CI, each named in its row. A figure that reads "not measured
+runs outside CI or from the later CI run of fe750c3, each named in its
+row. A figure that reads "not measured
 yet" or "no figure" comes from no run.
 
 .. list-table::
@@ -1163,12 +1164,12 @@ before the blocks were drawn, for comparison.
      - met
    * - ref_spur_mismatch, ten mismatch samples (dBc)
      - ≤ -40
-     - -85.10 and -87.41 (samples 1 and 2)
+     - -81.53 (worst of ten)
      -
      -
-     - Spur bench, schematic
-     - Hand run
-     - 8 of 10 samples not run
+     - Spur bench, extracted VCO blocks
+     - CI run of fe750c3
+     - met, samples may read unsettled
    * - output_pulse (% of period)
      - ≥ 40
      - 46.72
@@ -1179,12 +1180,12 @@ before the blocks were drawn, for comparison.
      - met
    * - output_pulse, extracted VCO blocks (% of period)
      - ≥ 40
-     - not measured yet
-     - not measured yet
+     - 48.67
+     - 48.34
      - 47.46
      - Gate bench, extracted VCO blocks
-     - signoff sim on the merged tree
-     - met at ff
+     - CI run of fe750c3 at tt and ff, signoff sim at ss
+     - met
    * - power (mW)
      - ≤ 40 at tt
      - 26.8
@@ -1282,13 +1283,17 @@ sim of the bench at ss printed the same figure. Two of the ten mismatch
 samples were run at tt. Sample 1 was read before its offset had settled, and
 the same sample run to its settled offset read -107.60 dBc, so a sample far
 from the bench's start reads its spur high by as much as 22 dB. This is
-listed as an open item (spur_mismatch_settling), and the other eight samples
-have not been run yet.
+listed as an open item (spur_mismatch_settling). The CI run of fe750c3 ran
+the bench on the extracted VCO blocks with all ten samples at tt, whose
+worst read -81.53 dBc, and gave -94.99 dBc at ss.
 
 The gate bench was run by signoff sim at each corner on the schematic at
 commit 63e05a4, and at ff on the extracted VCO blocks on the merged tree
 (note "Gate bench: output pulses through the controller's events", section
-4). On the schematic the narrowest pulse is the steady duty cycle of clkn
+4). The CI run of fe750c3 gave 48.67 % at tt and 47.46 % at ff on the
+extracted VCO blocks, but its deck found no operating point at ss. With the
+retiming threshold moved 1 mV off zero, signoff sim gave 48.34 % at ss and
+48.67 % again at tt (same note, section on the operating point at ss). On the schematic the narrowest pulse is the steady duty cycle of clkn
 through the gate and output buffer at every corner. The planted fault that
 makes the latch transparent on the wrong clock phase gives 29.94 % at tt
 (same note, section 6), so the bench catches it.
@@ -1694,8 +1699,9 @@ The following limitations are known, each with its figure and run.
        does not start after its operating point, so the divided period and
        the correction are not shown there (section 7.2)
    * - Spur over mismatch
-     - Two of the ten mismatch samples have been run, and one of them was
-       read unsettled (section 7.2)
+     - The bench reads each mismatch sample 24 cycles after a start 3 ps
+       from lock, so a sample that settles far from that start reads its
+       spur high by up to 22 dB (section 7.2)
    * - Layout
      - Only the four VCO blocks and the controller are laid out. The
        controller's layout has no DRC or LVS (section 7.5).
