@@ -983,8 +983,8 @@ schematic or the extracted VCO blocks. Random jitter and phase noise are
 estimates from simulated sensitivities and device noise. The spur, gate and
 flow benches were built after the CI run of 43238d8, so their rows come from
 runs outside CI or from the later CI run of fe750c3, each named in its
-row. A figure that reads "not measured
-yet" or "no figure" comes from no run.
+row. A figure that reads "not measured yet" or "no figure" comes from no
+run.
 
 .. list-table::
    :header-rows: 1
@@ -1293,8 +1293,9 @@ commit 63e05a4, and at ff on the extracted VCO blocks on the merged tree
 4). The CI run of fe750c3 gave 48.67 % at tt and 47.46 % at ff on the
 extracted VCO blocks, but its deck found no operating point at ss. With the
 retiming threshold moved 1 mV off zero, signoff sim gave 48.34 % at ss and
-48.67 % again at tt (same note, section on the operating point at ss). On the schematic the narrowest pulse is the steady duty cycle of clkn
-through the gate and output buffer at every corner. The planted fault that
+48.67 % again at tt (same note, section on the operating point at ss). On
+the schematic the narrowest pulse is the steady duty cycle of clkn through
+the gate and output buffer at every corner. The planted fault that
 makes the latch transparent on the wrong clock phase gives 29.94 % at tt
 (same note, section 6), so the bench catches it.
 
