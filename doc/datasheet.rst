@@ -1293,7 +1293,7 @@ commit 63e05a4, and at ff on the extracted VCO blocks on the merged tree
 4). The CI run of fe750c3 gave 48.67 % at tt and 47.46 % at ff on the
 extracted VCO blocks, but its deck found no operating point at ss. With the
 retiming threshold moved 1 mV off zero, signoff sim gave 48.34 % at ss and
-48.67 % again at tt (same note, section on the operating point at ss). On
+48.67 % again at tt (same note, section 8). On
 the schematic the narrowest pulse is the steady duty cycle of clkn through
 the gate and output buffer at every corner. The planted fault that
 makes the latch transparent on the wrong clock phase gives 29.94 % at tt

@@ -68,7 +68,7 @@ clone at commit fe750c3 (2026-12-24, /work/ci_k), and the loop model is
 fitted to them. The gate bench's figure at ss comes from `signoff sim
 signoff/whirl.toml gate --corner ss` after a change of its retiming
 threshold, since the CI run gave none there (doc/notes/gate-bench.md,
-section 6). The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
+section 8). The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
 resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows that are
 missed are listed in signoff/pending.
 
@@ -198,7 +198,7 @@ there and listed (doc/notes/loop-ten-cycle-operating-point-ff.md).
 The CI run of commit fe750c3 (clean clone, empty HOME, /work/ci_k) ended
 with SIGNOFF FAIL for one reason: the gate bench's deck found no operating
 point at ss on the drawn blocks, so output_pulse had no value there. The
-deck was mended after the run (doc/notes/gate-bench.md, section 6) and its
+deck was mended after the run (doc/notes/gate-bench.md, section 8) and its
 ss run repeated alone, and the whole CI was not run again on the mended
 deck. Every other failing row of that run is listed in signoff/pending. It
 took 62.6 minutes of wall time and 364 core-minutes while design runs shared

@@ -59,6 +59,6 @@ tests/faults/gate_latch_phase.patch swaps the clock phases of the latch's pass p
 | tt, ss, ff | `/work/runs/gate/sim.sh C`, which times `signoff sim signoff/whirl.toml gate --corner C` | build/signoff/whirl.sim.gate, copied to /work/runs/gate/sim_C |
 | fault at tt | `KIT=fault_tt /work/runs/gate/hand2.sh tt fault_tt`, the deck with the kit header and the patched cells, then `python3 benches/gate_post.py --dir /work/runs/gate/fault_tt --vdd 1.8` | /work/runs/gate/fault_tt |
 
-## 6 Operating point at ss on the drawn blocks
+## 8 Operating point at ss on the drawn blocks
 
 In the CI run of fe750c3 (clean clone, /work/ci_k), the first with the gate bench on the drawn core, tail pair, varactors and bank, the deck stopped at ss before its first step with "Too many analog/event-driven solution alternations" at the retiming bridge Atick, and output_pulse had no value there. The quadrature mix that the bridge reads is exactly zero at the operating point, where the tank is still, so a threshold at zero flipped on every alternation. The threshold is now 1 mV, which moves the sampled crossing by about 0.1 ps at the tank's slope. `signoff sim signoff/whirl.toml gate --corner ss` then gave min_pulse_pct 48.34 % with no false pulse (383 s of user CPU, build/signoff/whirl.sim.gate in the main checkout, extracted blocks). The CI run gave 48.67 % at tt and 47.46 % at ff before the change, and the same run at tt after it gave 48.67 % again. ff was not rerun.
