@@ -68,6 +68,16 @@ RESTORE_C1_BAND = 0.1        # C1 near enough the tap that the next check reads 
 
 ICP_CODE = 1
 
+# A loss of reference leaves DN on from the first divided edge without a
+# reference edge until whirl_seq drops cp_en, 9 to 11 clk_div cycles later
+# (toggle synchroniser, 8-cycle gap, NOREF), so DN is held for 12 cycles.
+# Taps 36 and 53 are the lowest stepped tap and the top of the vtune
+# window at ss.
+DROOP_CODES = (36, 53)
+DROOP_ICP_CODE = 0
+DROOP_TIME = 120e-9
+DROOP_RESTORE_TIME = 6e-6
+
 
 # ----------------------------------------------------------------------
 # Measurements
@@ -282,6 +292,31 @@ def preset_figures(time, vtune, vhold, supply, preset_at, start=0.0):
                            f"{(time[-1] - preset_at) * 1e6:.1f} us after the preset closed")
     settle = float(time[outside[-1] + 1] - preset_at) if outside.size else 0.0
     return {"settle": settle, "drive": float(supply[after].max() - quiescent), "tap": tap}
+
+
+def droop_figures(time, vtune, vhold, c1, droop_at, preset_at):
+    """Droop of C1 and vtune while DN is held into the enabled pump, and the
+    restore by the preset from preset_at, in volts and seconds.
+
+    The tap is vhold over the HELD_WINDOW ending HELD_GUARD before droop_at.
+    vtune and C1 must come back within PRESET_BAND of it before the run ends."""
+    time, vtune = measure._signal(time, vtune, ("time", "vtune"))
+    _, vhold = measure._signal(time, vhold, ("time", "vhold"))
+    _, c1 = measure._signal(time, c1, ("time", "c1"))
+    droop_at = measure._scalar(droop_at, "droop_at")
+    preset_at = measure._scalar(preset_at, "preset_at")
+    if not (time[0] < droop_at - HELD_GUARD - HELD_WINDOW and droop_at < preset_at < time[-1]):
+        raise MeasureError("the droop and the preset do not fit the run")
+    tap = measure.average(time, vhold, droop_at - HELD_GUARD - HELD_WINDOW, droop_at - HELD_GUARD)
+    start = np.interp(droop_at, time, c1)
+    after = time >= droop_at
+    return {
+        "tap": tap,
+        "droop": float(start - c1[after].min()),
+        "vtune_min": float(vtune[after].min()),
+        "restore": within_time(time, vtune, tap, preset_at, PRESET_BAND),
+        "restore_c1": within_time(time, c1, tap, preset_at, PRESET_BAND),
+    }
 
 
 def within_time(time, value, target, start, band):
@@ -504,6 +539,36 @@ def preset_deck(header, netlist, vdd, code, name, start=0.0):
     return "\n".join(lines + control(["run", f"wrdata {name}.txt {saved}"]))
 
 
+def droop_deck(header, netlist, vdd, code, name, start):
+    """Loss of reference at the stepped pump code: DN held into the enabled
+    pump from vtune and C1 at start, then the pump disabled and the preset
+    closed on the tap."""
+    lines = deck_head(f"droop from tap {code} at icp code {DROOP_ICP_CODE}", header, netlist, vdd)
+    lines += bias_lines()
+    lines += code_sources("", code, vdd)
+    lines += hold_instance("", "vtune")
+    dn, off = PRESET_AT, PRESET_AT + DROOP_TIME
+    edge = 100e-12
+    pins = {"up": 0, "upb": 1, "gear": 0,
+            "icp1": (DROOP_ICP_CODE >> 1) & 1, "icp0": DROOP_ICP_CODE & 1}
+    for pin, level in pins.items():
+        lines += [f"V{pin} {pin}s 0 {vdd * level:.4f}", f"R{pin} {pin}s {pin} 1k"]
+    for pin, first, at in (("dn", 0, dn), ("dnb", 1, dn), ("en", 1, off), ("preset", 0, off)):
+        low, high = vdd * first, vdd * (1 - first)
+        lines += [f"V{pin} {pin}s 0 PWL(0 {low:.4f} {at:.4e} {low:.4f} {at + edge:.4e} {high:.4f})",
+                  f"R{pin} {pin}s {pin} 1k"]
+    lines += [
+        "Xcp up upb dn dnb en preset gear icp1 icp0 iref vhold vtune vdd 0 whirl_cp",
+        "Xlpf vtune gear vdd 0 whirl_lpf",
+        "Xmon vtune vt_lo vt_hi vdd 0 whirl_vtmon",
+        f".ic v(vtune)={start:.6f} v(xlpf.rc)={start:.6f}",
+        f".nodeset v(vhold)={start:.6f}",
+        f".tran 1n {off + DROOP_RESTORE_TIME:.4e} 0 5n",
+    ]
+    saved = "v(vtune) v(vhold) v(xlpf.rc)"
+    return "\n".join(lines + control(["run", f"wrdata {name}.txt {saved}"]))
+
+
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
@@ -638,6 +703,21 @@ def run_restore(paths, vdd, workdir):
     return settles
 
 
+def run_droop(paths, vdd, workdir):
+    """Droop and restore from each of DROOP_CODES, vtune starting on its tap."""
+    found = {}
+    for code in DROOP_CODES:
+        name = f"droop_{code}"
+        start = ideal_taps(vdd)[code]
+        run(droop_deck(*paths, vdd, code, name, start), workdir, name)
+        table = read_table(workdir / f"{name}.txt")
+        if abs(np.interp(PRESET_AT, table["time"], table["v(xlpf.rc)"]) - start) > START_BAND:
+            raise MeasureError(f"{name}: C1 does not start from {start:.4f} V")
+        found[code] = droop_figures(table["time"], table["v(vtune)"], table["v(vhold)"],
+                                    table["v(xlpf.rc)"], PRESET_AT, PRESET_AT + DROOP_TIME)
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -649,6 +729,8 @@ def main():
     parser.add_argument("--seed", type=int, help="device mismatch with this seed, for a hand run")
     parser.add_argument("--restore", action="store_true",
                         help="only the vtune check's restore of the middle tap, for a hand run")
+    parser.add_argument("--droop", action="store_true",
+                        help="only the loss of reference at the stepped pump code, for a hand run")
     args = parser.parse_args()
     if not args.dir:
         raise SimulationError("no run folder, give --dir or set SIGNOFF_DIR")
@@ -660,6 +742,16 @@ def main():
         header = mismatch_header(header, workdir, args.seed)
     check_mismatch(header, seed is not None)
     paths = (header, netlist)
+
+    if args.droop:
+        if seed is not None or args.restore:
+            raise ValueError("the droop runs alone and without mismatch")
+        for code, found in run_droop(paths, vdd, workdir).items():
+            print(f"hold_droop_{code}_c1_mv = {found['droop'] * 1e3:.6g}")
+            print(f"hold_droop_{code}_vtune_min_v = {found['vtune_min']:.6g}")
+            print(f"hold_droop_{code}_restore_us = {found['restore'] * 1e6:.6g}")
+            print(f"hold_droop_{code}_restore_c1_us = {found['restore_c1'] * 1e6:.6g}")
+        return
 
     if args.restore:
         if seed is not None:

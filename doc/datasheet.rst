@@ -697,9 +697,10 @@ reference edge, and that bit is synchronised into clk_div. Loss of the
 reference is declared when it has not toggled for 8 clk_div cycles, 8 to 10
 reference periods after the last edge. Because the VCO keeps running,
 clk_div keeps the controller clocked. Until the declaration no reference edge
-resets the PFD, so DN stays on and drains vtune. The design review estimated
-a drain of up to 0.48 V at the stepped pump code (finding W4), and no bench
-runs that case on transistors yet.
+resets the PFD, so DN stays on and drains vtune. At the stepped pump code
+vtune falls to near ground within a few ns, and C1, draining through R1,
+loses at most 118 mV at ss and 226 mV at ff (hold bench --droop, schematic,
+note "Hold: loss of reference at the stepped pump code").
 
 5.2 Hold
 --------

@@ -351,9 +351,13 @@ following table.
        the 8 to 10 cycles before it is declared (200 µA instead of
        150 µA), so the hold must restore up to 0.48 V.
      - minor
-     - Open. No bench runs a loss of reference at the stepped code on
-       transistors.
-     - not covered yet.
+     - No fault. The pump pulls vtune to within 31 mV of ground in a few
+       ns and leaves its compliance, so C1 drains only through R1 and
+       loses 94 to 118 mV at ss and 179 to 226 mV at ff in 120 ns. The
+       preset restores vtune within 0.1 µs and C1 within 3.2 µs
+       (schematic, note "Hold: loss of reference at the stepped pump
+       code").
+     - hold bench --droop at ss and ff (hand run).
    * - W5
      - The step changes the code, and the pump's mismatch differs by code,
        so the static phase offset moves when the step is taken.

@@ -366,6 +366,48 @@ def test_preset_figures_from_above_the_tap():
         hold.preset_figures(time, above, vhold, supply, hold.PRESET_AT)
 
 
+def droop_case(tap=0.95, droop=0.1, tau=0.8 * US, stop=6.6 * US):
+    """C1 falls linearly while DN is held, vtune sits near ground, and the
+    preset then restores vtune in 20 ns and C1 in tau."""
+    time = np.linspace(0, stop, 66001)
+    at, off = hold.PRESET_AT, hold.PRESET_AT + hold.DROOP_TIME
+    after = np.clip(time - off, 0, None)
+    falling = tap - droop * np.clip(time - at, 0, None) / hold.DROOP_TIME
+    c1 = np.where(time < off, falling, tap - droop * np.exp(-after / tau))
+    vtune = np.where(time < at, tap,
+                     np.where(time < off, 0.02, tap - (tap - 0.02) * np.exp(-after / (0.02 * US))))
+    vhold = np.full_like(time, tap)
+    return time, vtune, vhold, c1
+
+
+def test_droop_figures_known_answer():
+    at, off = hold.PRESET_AT, hold.PRESET_AT + hold.DROOP_TIME
+    found = hold.droop_figures(*droop_case(), at, off)
+    assert found["tap"] == pytest.approx(0.95, abs=1e-9)
+    assert found["droop"] == pytest.approx(0.1, abs=1e-5)
+    assert found["vtune_min"] == pytest.approx(0.02, abs=1e-9)
+    # 930 mV to 5 mV in 20 ns ln(186), and 100 mV to 5 mV in tau ln(20)
+    assert found["restore"] == pytest.approx(0.02 * US * np.log(930 / 5), abs=2e-9)
+    assert found["restore_c1"] == pytest.approx(0.8 * US * np.log(20), abs=0.01 * US)
+    deeper = hold.droop_figures(*droop_case(droop=0.2, tau=0.4 * US), at, off)
+    assert deeper["droop"] == pytest.approx(2 * found["droop"], rel=1e-3)
+    assert deeper["restore_c1"] == pytest.approx(0.4 * US * np.log(40), abs=0.01 * US)
+
+
+def test_droop_figures_faults_raise():
+    at, off = hold.PRESET_AT, hold.PRESET_AT + hold.DROOP_TIME
+    time, vtune, vhold, c1 = droop_case()
+    with pytest.raises(MeasureError):
+        hold.droop_figures(time, vtune, vhold, garbled(c1, 9000), at, off)
+    with pytest.raises(MeasureError):
+        hold.droop_figures(time, vtune, vhold, c1, off, at)
+    with pytest.raises(MeasureError):
+        hold.droop_figures(time, vtune, vhold, c1[:-2], at, off)
+    # C1 still 10 mV low when the run ends
+    with pytest.raises(MeasureError):
+        hold.droop_figures(*droop_case(tau=4 * US), at, off)
+
+
 def test_within_time_known_answer_and_faults():
     time = np.linspace(0, 8.5 * US, 17001)
     after = np.clip(time - hold.PRESET_AT, 0, None)
