@@ -353,11 +353,11 @@ following table.
      - minor
      - No fault. The pump pulls vtune to within 31 mV of ground in a few
        ns and leaves its compliance, so C1 drains only through R1 and
-       loses 94 to 118 mV at ss and 179 to 226 mV at ff in 120 ns. The
+       loses at most 164 / 118 / 226 mV at tt / ss / ff in 120 ns. The
        preset restores vtune within 0.1 µs and C1 within 3.2 µs
        (schematic, note "Hold: loss of reference at the stepped pump
        code").
-     - hold bench --droop at ss and ff (hand run).
+     - hold bench --droop at tt, ss and ff (hand run).
    * - W5
      - The step changes the code, and the pump's mismatch differs by code,
        so the static phase offset moves when the step is taken.

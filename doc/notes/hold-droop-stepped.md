@@ -12,17 +12,17 @@ The hold bench has a hand run for the case, `python3 benches/hold.py --corner CO
 
 The figures are listed in the following table, from the schematic. C1 is read at the filter's capacitor node (xlpf.rc), and each restore is the time after the preset closes from which the node stays within 5 mV of the tap.
 
-| Figure | ss, tap 36 | ss, tap 53 | ff, tap 36 | ff, tap 53 |
-|---|---|---|---|---|
-| Droop of C1 (mV) | 93.5 | 117.7 | 179.4 | 226.4 |
-| Lowest vtune (mV) | 23.5 | 30.5 | 15.5 | 20.4 |
-| Restore of vtune (µs) | 0.093 | 0.093 | 0.042 | 0.042 |
-| Restore of C1 (µs) | 3.00 | 3.24 | 2.03 | 2.17 |
+| Figure | tt, tap 36 | tt, tap 53 | ss, tap 36 | ss, tap 53 | ff, tap 36 | ff, tap 53 |
+|---|---|---|---|---|---|---|
+| Droop of C1 (mV) | 129.8 | 163.7 | 93.5 | 117.7 | 179.4 | 226.4 |
+| Lowest vtune (mV) | 18.9 | 24.7 | 23.5 | 30.5 | 15.5 | 20.4 |
+| Restore of vtune (µs) | 0.058 | 0.062 | 0.093 | 0.093 | 0.042 | 0.042 |
+| Restore of C1 (µs) | 2.49 | 2.68 | 3.00 | 3.24 | 2.03 | 2.17 |
 
-The runs were /work/runs/logic_h/droop_ss (0.54 core-minutes) and /work/runs/logic_h/droop_ff (0.71 core-minutes).
+The runs were /work/runs/logic_h/droop_tt, droop_ss and droop_ff, which took 0.49, 0.54 and 0.71 core-minutes.
 
 ## 3 Result
 
-The drain is a quarter to a half of the review's estimate. The pump takes vtune to within 15 to 31 mV of ground within a few ns, since only C2 hangs on that node, and the DN source then leaves its compliance. From there C1 discharges only through R1, so it loses 94 to 118 mV at ss and 179 to 226 mV at ff in 120 ns. The preset brings vtune back to the tap within 0.1 µs, and C1 follows through R1 with a time constant of 1.02 µs at ss and 0.57 µs at ff, within 3.2 µs. The follower sources that charge, so the 24 µA limit of its sink does not apply.
+The drain is a fifth to a half of the review's estimate. The pump takes vtune to within 15 to 31 mV of ground within a few ns, since only C2 hangs on that node, and the DN source then leaves its compliance. From there C1 discharges only through R1, so it loses 130 to 164 mV at tt, 94 to 118 mV at ss and 179 to 226 mV at ff in 120 ns. The preset brings vtune back to the tap within 0.1 µs, and C1 follows through R1 with a time constant of 1.02 µs at ss and 0.57 µs at ff, and is within 5 mV of it 3.2 µs later at worst. The follower sources that charge, so the 24 µA limit of its sink does not apply.
 
 A reference that returns at once is present after 32 clean cycles, and the loop then reacquires in gear with C1 still 68 to 86 mV (ss) and 103 to 130 mV (ff) below the tap, its level 0.32 µs after the preset closed in these runs. The logic bench's return cases run that reacquisition on the model, whose droop was not compared with these figures.
