@@ -699,8 +699,9 @@ reference periods after the last edge. Because the VCO keeps running,
 clk_div keeps the controller clocked. Until the declaration no reference edge
 resets the PFD, so DN stays on and drains vtune. At the stepped pump code
 vtune falls to near ground within a few ns, and C1, draining through R1,
-loses at most 164 mV at tt, 118 mV at ss and 226 mV at ff (hold bench --droop, schematic,
-note "Hold: loss of reference at the stepped pump code").
+loses at most 164 mV at tt, 118 mV at ss and 226 mV at ff (hold bench
+--droop, schematic, note "Hold: loss of reference at the stepped pump
+code").
 
 5.2 Hold
 --------
