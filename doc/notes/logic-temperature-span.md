@@ -1,0 +1,46 @@
+# Logic: temperature span held after calibration
+
+## 1 Row
+
+After a calibration the band is fixed, and the loop follows the VCO's drift with vtune alone until vtune leaves the window of whirl_vtmon (0.6 to 1.1 V). The logic bench's ramp cases (temperature_ramp_up and temperature_ramp_down, note "Controller faults G1 to G4 and T5", section 2) calibrate at one end of the range, move the model's temperature to the other end in 1 K steps, and print the span held with lock and vtune inside the window. On Params.nominal() with the drift measured at tt (-128.8 ppm/°C) they hold 36 K after a calibration at -40 °C and 56 K after one at 125 °C, against the 165 K of the range.
+
+Two limits meet here. The window spans 38.6 to 40.8 MHz of bands 6 to 8 of the nominal table, while the drift moves the VCO by 0.31 MHz/K, or 51 MHz over the range, so even a lock point placed at the right edge of the window for the temperature of the calibration would hold at most about 130 K. The search also places the lock point wherever the band table puts it, since the vtune check steps the band only when vtune lies outside the window. Above 0.85 V the nominal table has 68 MHz/V, so half a band step above the middle tap already reaches the top of the window, and a cold calibration can leave the lock point a few millivolts below 1.1 V.
+
+## 2 Attempts
+
+The attempts are listed in the following table. Each span is that of the logic bench's two ramp cases, in K after a cold and after a hot calibration.
+
+| Attempt | Change | Run folder under /work/runs/logic_h | Figure |
+|---|---|---|---|
+| 1 | Model what-if: the drift of Params.nominal() scaled from -128.8 to -25.8 ppm/°C | logic_drift_* | 165 / 165 K at -51.5 ppm/°C or less, 36 / 56 K at -128.8 ppm/°C |
+| 2 | vbvar from two stacked replicas, -3.4 mV/K in place of -1.9 mV/K | vco_stack_m40, vco_stack_125, logic_two_table_stack | drift -115.0 ppm/°C in place of -129.6, 102 / 105 K (14 / 101 K before) |
+
+## 3 Drift what-if on the model (attempt 1)
+
+A copy of the logic bench (tb/ in /work/runs/logic_h/whatif_root, with rtl/, whirl/ and signoff/ linked from the tree) sets the drift of Params.nominal() from an environment variable, so the ramp cases run on the nominal band table with another drift. Each pair of cases took 0.15 to 0.17 core-minutes. The spans are listed in the following table, with the calculation of held_spans in whirl/model.py, which gives the same figures within 2 K.
+
+| Drift (ppm/°C) | -128.8 | -103.0 | -77.3 | -64.4 | -58.0 | -51.5 | -45.1 | -25.8 |
+|---|---|---|---|---|---|---|---|---|
+| Held after a calibration at -40 °C (K) | 36 | 29 | 17 | 7 | 1 | 165 | 165 | 165 |
+| Held after a calibration at 125 °C (K) | 56 | 46 | 165 | 165 | 165 | 165 | 165 | 165 |
+
+The cold span shrinks as the drift falls from -128.8 to -58 ppm/°C, because the table at -40 °C moves with the drift and the cold calibration then settles on band 8 with its lock point nearer 1.1 V (1.098 V at -58 ppm/°C). From -51.5 ppm/°C toward zero it settles on band 7 at 0.69 V and holds the whole range. The nominal part therefore needs the drift cut to about 40 % of the measured value.
+
+That figure holds only for the nominal table. The same calculation over the band table shifted as a whole by -20 to +20 MHz in 0.5 MHz steps (/work/runs/logic_h/span_sweep.py) finds, at every drift from -128.8 to -12.9 ppm/°C, a shift for which the cold calibration leaves the lock point within a few millivolts of 1.1 V and holds under 5 K. A drift-compensated bias alone therefore meets the row on some parts and not on others, and the calibration must also place the lock point. With the band re-centred after the check (the neighbour taken when its lock point lies nearer 0.85 V and inside the window) the worst shift holds 101.6 K and 158.9 K at -12.9 ppm/°C (/work/runs/logic_h/recentre_sweep.py), and 10.1 K and 19.0 K at the measured drift.
+
+## 4 Steeper vbvar (attempt 2)
+
+vbvar is the level of the ladder tap vpre (17/36 of vdd) raised by the source-gate voltage of the replica xmrv at 1 µA, so it falls with temperature at about 1.9 mV/K (1.568, 1.442 and 1.256 V at -40, 25 and 125 °C at tt, from an operating point of whirl_bias alone). The copy of whirl_bias in /work/runs/logic_h/vbvar puts a second replica of the same size, its gate and drain at vss, below xmrv, whose gate and drain then join at the node between them. vbvar is then two source-gate voltages above vss, 1.664, 1.445 and 1.107 V, so it keeps its level at 25 °C and falls at 3.4 mV/K. At -40 °C it leaves only 0.14 V across the pfet that supplies it, so this form has no margin at 1.71 V.
+
+The vco bench ran at tt, -40 °C and 125 °C on the extracted core, tail pair, varactors and bank, once with whirl_bias as it is and once with the copy, handed to the bench through SIGNOFF_HEADER and SIGNOFF_NETLIST (header at the moved temperature, cells with the copy in place). Each run took 5.0 to 5.5 core-minutes. The drift at a held vtune is read from the two band tables, and the figures are listed in the following table.
+
+| Figure | whirl_bias | Copy with two replicas |
+|---|---|---|
+| Drift at 0.85 V, band 8 (ppm/°C) | -129.6 | -115.0 |
+| Drift at 0.85 V, bands 0 to 15 (ppm/°C) | -126.0 to -135.0 | -108.4 to -122.4 |
+| Drift at 0.4 V and at 1.3 V, band 8 (ppm/°C) | -76.6, -129.9 | -57.0, -127.5 |
+| Frequency at 0.85 V against whirl_bias, band 8, -40 / 125 °C (MHz) | | -3.45 / +2.50 |
+
+The gain from vbvar to frequency is only about 36 MHz/V at -40 °C and 17 MHz/V at 125 °C, because vbvar biases only group a (110 of the 400 µm of each side), whose gate-to-channel voltage at 0.85 V lies past the steep part of its C-V curve. Group b sits on a divider at 0.97 of vdd and carries most of the gain at the lock point. Cancelling the drift of about 0.31 MHz/K through group a alone would take vbvar to fall by about 1.4 V over the range, more than the supply allows.
+
+To judge the change on the logic bench, the copy of the bench in /work/runs/logic_h/whatif_root also takes the frequency of each band from the two measured tables (three vtune points, interpolated linearly in temperature), so the drift varies with band and vtune as measured. With whirl_bias as it is the ramp cases hold 14 K and 101 K (logic_two_table_base), and with the copy 102 K and 105 K (logic_two_table_stack). Most of the rise in the cold span comes from where the cold calibration puts the lock point, band 10 at 1.031 V before and band 9 at 0.743 V after, since the table at -40 °C moved by 3.45 MHz. These two pairs of cases took 0.25 and 0.21 core-minutes. Over shifts of the whole table by -20 to +20 MHz (/work/runs/logic_h/two_table_span.py) the median span rose only from 56 and 54 K to 58 and 56 K, and no shift held 165 K either way.
