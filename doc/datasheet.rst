@@ -1662,7 +1662,10 @@ The following limitations are known, each with its figure and run.
      - Limitation
    * - Temperature span
      - A calibrated part holds lock over 62 to 115 K of the 165 K range
-       (section 2.3). A drift-compensated varactor bias is the intended fix.
+       (section 2.3). A steeper bias on the varactors' vbvar group gains
+       little, and one that also moves the other group flattens the tuning
+       curve at 125 °C (note "Logic: temperature span held after
+       calibration").
    * - VCO figure of merit
      - 172.4 / 170.3 / 173.6 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
        model fitted to the extracted VCO blocks, CI run of 43238d8) against

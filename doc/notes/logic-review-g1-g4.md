@@ -47,7 +47,7 @@ The model bench measures a drift of about half the plan's -240 ppm/°C. Its span
 | Held after a calibration at -40 °C (K) | 106.0 | 98.4 | 61.6 |
 | Held after a calibration at 125 °C (K) | 106.6 | 76.9 | 87.4 |
 
-Params.nominal() first kept the plan's -240 ppm/°C, and the spans of 49 K and 22 K above come from it. It now carries the drift measured at tt, -128.8 ppm/°C. The ramps still carry the loop out of the window inside the range, so the time-out and the ungated vtune flag are still exercised. With the measured drift, `python3 tb/logic.py --dir /work/runs/s4/logic_drift` (219.7 s of user CPU) passed every case and reported the listed miss as 36 K held after a calibration at -40 °C (vtune left the window at -3 °C) and 56 K after one at 125 °C (at 68 °C). These differ from the model bench's 106 K at tt because the logic bench's band table is the three-point table of the vco bench and the model bench's the eleven-point table of its own fit, so the calibrations at each end settle on other bands and lock points. The span held depends on where the calibrated band puts the lock point, which the search leaves anywhere within half a band step (about 16 MHz, 0.19 V at tt) of the middle tap. A lock point 0.06 V inside the window edge ahead holds only about 16 K at 0.31 MHz/K, so the span is a property of the part's calibration and not a single figure, and the range of 165 K is held at no corner.
+Params.nominal() first kept the plan's -240 ppm/°C, and the spans of 49 K and 22 K above come from it. It now carries the drift measured at tt, -128.8 ppm/°C. The ramps still carry the loop out of the window inside the range, so the time-out and the ungated vtune flag are still exercised. With the measured drift, `python3 tb/logic.py --dir /work/runs/s4/logic_drift` (219.7 s of user CPU) passed every case and reported the listed miss as 36 K held after a calibration at -40 °C (vtune left the window at -3 °C) and 56 K after one at 125 °C (at 68 °C). These differ from the model bench's 106 K at tt because the logic bench's band table is the three-point table of the vco bench and the model bench's the eleven-point table of its own fit, so the calibrations at each end settle on other bands and lock points. The span held depends on where the calibrated band puts the lock point, which the search leaves anywhere within half a band step (about 16 MHz at tt, 0.17 V below and 0.24 V above it on the nominal table) of the middle tap. A lock point 0.06 V inside the window edge ahead holds only about 16 K at 0.31 MHz/K, so the span is a property of the part's calibration and not a single figure, and the range of 165 K is held at no corner. The attempts to widen the span are recorded in the note "Logic: temperature span held after calibration".
 
 With the fix, `python3 tb/logic.py --dir /work/runs/ctrl/g1 --case temperature_ramp_up --case temperature_ramp_down --case acquisition_timeout --case wide_errors --case ref_loss_realign_return --case icp_step_ramp` passed all six cases in 40.5 s of user CPU, with the two ramp cases reporting the listed miss of 49 K and 22 K.
 

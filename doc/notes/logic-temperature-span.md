@@ -4,7 +4,7 @@
 
 After a calibration the band is fixed, and the loop follows the VCO's drift with vtune alone until vtune leaves the window of whirl_vtmon (0.6 to 1.1 V). The logic bench's ramp cases (temperature_ramp_up and temperature_ramp_down, note "Controller faults G1 to G4 and T5", section 2) calibrate at one end of the range, move the model's temperature to the other end in 1 K steps, and print the span held with lock and vtune inside the window. On Params.nominal() with the drift measured at tt (-128.8 ppm/°C) they hold 36 K after a calibration at -40 °C and 56 K after one at 125 °C, against the 165 K of the range.
 
-Two limits meet here. The window spans 38.6 to 40.8 MHz of bands 6 to 8 of the nominal table, while the drift moves the VCO by 0.31 MHz/K, or 51 MHz over the range, so even a lock point placed at the right edge of the window for the temperature of the calibration would hold at most about 130 K. The search also places the lock point wherever the band table puts it, since the vtune check steps the band only when vtune lies outside the window. Above 0.85 V the nominal table has 68 MHz/V, so half a band step above the middle tap already reaches the top of the window, and a cold calibration can leave the lock point a few millivolts below 1.1 V.
+Two limits meet here. The window spans 38.6 to 40.8 MHz of bands 6 to 8 of the nominal table, while the drift moves the VCO by 0.31 MHz/K, or 51 MHz over the range, so even a lock point placed at the right edge of the window for the temperature of the calibration would hold at most about 130 K. The search also places the lock point wherever the band table puts it, since the vtune check steps the band only when vtune lies outside the window. Above 0.85 V the nominal table has 68 MHz/V, so half a band step above the middle tap can reach the top of the window, and a cold calibration can leave the lock point a few millivolts below 1.1 V.
 
 ## 2 Attempts
 
@@ -12,8 +12,9 @@ The attempts are listed in the following table. Each span is that of the logic b
 
 | Attempt | Change | Run folder under /work/runs/logic_h | Figure |
 |---|---|---|---|
-| 1 | Model what-if: the drift of Params.nominal() scaled from -128.8 to -25.8 ppm/°C | logic_drift_* | 165 / 165 K at -51.5 ppm/°C or less, 36 / 56 K at -128.8 ppm/°C |
+| 1 | Model what-if: the drift of Params.nominal() scaled from -128.8 to -25.8 ppm/°C | logic_drift_* | 165 / 165 K from -51.5 ppm/°C toward zero, 36 / 56 K at -128.8 ppm/°C |
 | 2 | vbvar from two stacked replicas, -3.4 mV/K in place of -1.9 mV/K | vco_stack_m40, vco_stack_125, logic_two_table_stack | drift -115.0 ppm/°C in place of -129.6, 102 / 105 K (14 / 101 K before) |
+| 3 | Both varactor groups' channels on the vbvar of attempt 2, group b's divider removed | vco_both_m40, vco_both_125, logic_two_table_both | drift -9.4 ppm/°C at 0.85 V, 69 / 165 K, but band 8 tunes only 3.9 MHz above 0.85 V at 125 °C |
 
 ## 3 Drift what-if on the model (attempt 1)
 
@@ -44,3 +45,21 @@ The vco bench ran at tt, -40 °C and 125 °C on the extracted core, tail pair, v
 The gain from vbvar to frequency is only about 36 MHz/V at -40 °C and 17 MHz/V at 125 °C, because vbvar biases only group a (110 of the 400 µm of each side), whose gate-to-channel voltage at 0.85 V lies past the steep part of its C-V curve. Group b sits on a divider at 0.97 of vdd and carries most of the gain at the lock point. Cancelling the drift of about 0.31 MHz/K through group a alone would take vbvar to fall by about 1.4 V over the range, more than the supply allows.
 
 To judge the change on the logic bench, the copy of the bench in /work/runs/logic_h/whatif_root also takes the frequency of each band from the two measured tables (three vtune points, interpolated linearly in temperature), so the drift varies with band and vtune as measured. With whirl_bias as it is the ramp cases hold 14 K and 101 K (logic_two_table_base), and with the copy 102 K and 105 K (logic_two_table_stack). Most of the rise in the cold span comes from where the cold calibration puts the lock point, band 10 at 1.031 V before and band 9 at 0.743 V after, since the table at -40 °C moved by 3.45 MHz. These two pairs of cases took 0.25 and 0.21 core-minutes. Over shifts of the whole table by -20 to +20 MHz (/work/runs/logic_h/two_table_span.py) the median span rose only from 56 and 54 K to 58 and 56 K, and no shift held 165 K either way.
+
+## 5 Both groups on the steeper bias (attempt 3)
+
+Since group b carries most of the gain, the third attempt moves its channel onto the same bias. A copy of the extracted whirl_varactor drops the divider that holds chanb at 0.97 of vdd (the 6 k to vdd and the 194 k string) and ties chanb to vbvar through 10 k, as chana is, and the copy of whirl_bias of attempt 2 supplies vbvar. Group b's channel then sits 0.30 V lower at 25 °C and falls at 3.4 mV/K. The vco bench ran at -40 °C and 125 °C as in section 4 (5.2 and 3.8 core-minutes). At 125 °C it stopped before its lock figures because band 10, the band nearest 2.4 GHz, never reaches it between 0.4 and 1.3 V, so the table at 125 °C was read from the run's own band files with the bench's frequency reader. The figures are listed in the following table.
+
+| Figure | whirl_bias and whirl_varactor | Both groups on the steeper vbvar |
+|---|---|---|
+| Drift at 0.85 V, band 8 (ppm/°C) | -129.6 | -9.4 |
+| Drift at 0.85 V, bands 0 to 15 (ppm/°C) | -126.0 to -135.0 | +12.3 to -28.6 |
+| Drift at 0.4 V and at 1.3 V, band 8 (ppm/°C) | -76.6, -129.9 | +45.8, -69.8 |
+| Band 8 from 0.85 to 1.3 V at 125 °C (MHz) | 31.2 | 3.9 |
+| Smallest fine range at 125 °C (band steps) | 1.93 | 1.12 |
+
+The drift at the middle of the window nearly vanishes, but the drift now changes sign across vtune, so the tuning curve turns with temperature. At 125 °C both groups are past their C-V steps above about 0.85 V, and the upper half of the window tunes by only 3.9 MHz, about 9 MHz/V. With both tables the logic bench's ramp cases hold 69 K after a cold calibration and the whole range after a hot one (logic_two_table_both, 0.22 core-minutes). Over shifts of the whole table by -20 to +20 MHz the median part holds 157 K and 165 K and 46 % of the shifts hold the whole range both ways, but the worst shifts hold 7 K and 0 K. The change also breaks the fine range row at 125 °C (1.12 steps against 1.7), leaves about 9 MHz/V of oscillator gain in the upper half of the window at hot, and needs a new layout of whirl_varactor, so it stays a what-if.
+
+## 6 Result
+
+The best figure on the logic bench is 102 K after a cold calibration and 105 K after a hot one (attempt 2, model with band tables from the vco bench on the extracted core, tail pair, varactors and bank), against 14 K and 101 K for the present bias on the same tables. The row stays unmet. A steeper vbvar on group a alone gains about 2 K for the median part, and a bias that also moves group b cancels the drift only by flattening the tuning curve at hot. Holding the whole range needs the C-V curves of both groups to move by about 0.6 V in vtune over the range with their shape kept, which the supply does not leave room for at the present channel levels, and a calibration that keeps the lock point away from the window's edges (section 3). The product's bias and varactor are unchanged.
