@@ -25,4 +25,4 @@ The runs were /work/runs/logic_h/droop_tt, droop_ss and droop_ff, which took 0.4
 
 The drain is a fifth to a half of the review's estimate. The pump takes vtune to within 15 to 31 mV of ground within a few ns, since only C2 hangs on that node, and the DN source then leaves its compliance. From there C1 discharges only through R1, so it loses 130 to 164 mV at tt, 94 to 118 mV at ss and 179 to 226 mV at ff in 120 ns. The preset brings vtune back to the tap within 0.1 µs, and C1 follows through R1 with a time constant of 1.02 µs at ss and 0.57 µs at ff, and is within 5 mV of it 3.2 µs later at worst. The follower sources that charge, so the 24 µA limit of its sink does not apply.
 
-A reference that returns at once is present after 32 clean cycles, and the loop then reacquires in gear with C1 still 68 to 86 mV (ss) and 103 to 130 mV (ff) below the tap, its level 0.32 µs after the preset closed in these runs. The logic bench's return cases run that reacquisition on the model, whose droop was not compared with these figures.
+A reference that returns at once is present after 32 clean cycles, and the loop then reacquires in gear with C1 still 68 to 86 mV (ss) and 103 to 130 mV (ff) below the tap, its level 0.32 µs after the preset closed in these runs. The logic bench's return cases run that reacquisition on the model. Held in DN at code 00 for 12 divided edges from taps 36 and 53 (Params.nominal(), /work/runs/logic_h/model_droop.py), the model drains C1 by 182 and 206 mV with vtune clamped at 0 V, against 130 and 164 mV on the schematic at tt, so those cases start their reacquisition from a deeper droop than the circuit's.
