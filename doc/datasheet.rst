@@ -391,8 +391,9 @@ while the loop is closed, because the preset stays open.
 ---------------------------------
 
 The band is not searched again while the loop stays locked. At a held vtune
-the VCO drifts by -126 to -138 ppm/°C over the corners (model bench,
-note "Controller faults G1 to G4 and T5", section 2.2), so vtune moves
+the VCO drifts by -126.4 to -134.8 ppm/°C over the corners (model bench,
+CI run of fe750c3, note "Logic: temperature span held after calibration",
+section 1), so vtune moves
 through the window as the temperature changes. The span that the loop holds
 with vtune inside the window after a calibration at either end of the range
 is listed in the following table (model, from each corner's fitted band

@@ -2,7 +2,12 @@
 
 ## 1 Row
 
-After a calibration the band is fixed, and the loop follows the VCO's drift with vtune alone until vtune leaves the window of whirl_vtmon (0.6 to 1.1 V). The logic bench's ramp cases (temperature_ramp_up and temperature_ramp_down, note "Controller faults G1 to G4 and T5", section 2) calibrate at one end of the range, move the model's temperature to the other end in 1 K steps, and print the span held with lock and vtune inside the window. On Params.nominal() with the drift measured at tt (-128.8 ppm/°C) they hold 36 K after a calibration at -40 °C and 56 K after one at 125 °C, against the 165 K of the range.
+After a calibration the band is fixed, and the loop follows the VCO's drift with vtune alone until vtune leaves the window of whirl_vtmon (0.6 to 1.1 V). The logic bench's ramp cases (temperature_ramp_up and temperature_ramp_down, note "Controller faults G1 to G4 and T5", section 2) calibrate at one end of the range, move the model's temperature to the other end in 1 K steps, and print the span held with lock and vtune inside the window. On Params.nominal() with the drift measured at tt (-128.8 ppm/°C) they hold 36 K after a calibration at -40 °C and 56 K after one at 125 °C, against the 165 K of the range. The model bench prints the same span at each corner from its own fitted band table and the drift that it measures at a held vtune (held_spans in whirl/model.py). In the CI run of fe750c3 (/work/ci_k) it measured -127.3, -126.4 and -134.8 ppm/°C and gave the spans listed in the following table.
+
+| Span held (K) | tt | ss | ff |
+|---|---|---|---|
+| After a calibration at -40 °C | 108.3 | 114.8 | 61.7 |
+| After a calibration at 125 °C | 109.2 | 75.6 | 99.2 |
 
 Two limits meet here. The window spans 38.6 to 40.8 MHz of bands 6 to 8 of the nominal table, while the drift moves the VCO by 0.31 MHz/K, or 51 MHz over the range, so even a lock point placed at the right edge of the window for the temperature of the calibration would hold at most about 130 K. The search also places the lock point wherever the band table puts it, since the vtune check steps the band only when vtune lies outside the window. Above 0.85 V the nominal table has 68 MHz/V, so half a band step above the middle tap can reach the top of the window, and a cold calibration can leave the lock point a few millivolts below 1.1 V.
 
