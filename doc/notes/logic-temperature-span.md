@@ -38,7 +38,7 @@ That figure holds only for the nominal table. The same calculation over the band
 
 vbvar is the level of the ladder tap vpre (17/36 of vdd) raised by the source-gate voltage of the replica xmrv at 1 µA, so it falls with temperature at about 1.9 mV/K (1.568, 1.442 and 1.256 V at -40, 25 and 125 °C at tt, from an operating point of whirl_bias alone). The copy of whirl_bias in /work/runs/logic_h/vbvar puts a second replica of the same size, its gate and drain at vss, below xmrv, whose gate and drain then join at the node between them. vbvar is then two source-gate voltages above vss, 1.664, 1.445 and 1.107 V, so it keeps its level at 25 °C and falls at 3.4 mV/K. At -40 °C it leaves only 0.14 V across the pfet that supplies it, so this form has no margin at 1.71 V.
 
-The vco bench ran at tt, -40 °C and 125 °C on the extracted core, tail pair, varactors and bank, once with whirl_bias as it is and once with the copy, handed to the bench through SIGNOFF_HEADER and SIGNOFF_NETLIST (header at the moved temperature, cells with the copy in place). Each run took 5.0 to 5.5 core-minutes. The drift at a held vtune is read from the two band tables, and the figures are listed in the following table.
+The vco bench ran at the tt process and supply, at -40 °C and at 125 °C, on the extracted core, tail pair, varactors and bank, once with whirl_bias as it is and once with the copy, handed to the bench through SIGNOFF_HEADER and SIGNOFF_NETLIST (header at the moved temperature, cells with the copy in place). Each run took 5.0 to 5.5 core-minutes. The drift at a held vtune is read from the two band tables, and the figures are listed in the following table.
 
 | Figure | whirl_bias | Copy with two replicas |
 |---|---|---|
@@ -61,7 +61,7 @@ Since group b carries most of the gain, the third attempt moves its channel onto
 | Drift at 0.85 V, bands 0 to 15 (ppm/°C) | -126.0 to -135.0 | +12.3 to -28.6 |
 | Drift at 0.4 V and at 1.3 V, band 8 (ppm/°C) | -76.6, -129.9 | +45.8, -69.8 |
 | Band 8 from 0.85 to 1.3 V at 125 °C (MHz) | 31.2 | 3.9 |
-| Smallest fine range at 125 °C (band steps) | 1.93 | 1.12 |
+| Smallest fine range at 125 °C, as the bench reads it from the table (band steps) | 1.93 | 1.12 |
 
 The drift at the middle of the window nearly vanishes, but the drift now changes sign across vtune, so the tuning curve turns with temperature. At 125 °C both groups are past their C-V steps above about 0.85 V, and the upper half of the window tunes by only 3.9 MHz, about 9 MHz/V. With both tables the logic bench's ramp cases hold 69 K after a cold calibration and the whole range after a hot one (logic_two_table_both, 0.22 core-minutes). Over shifts of the whole table by -20 to +20 MHz the median part holds 157 K and 165 K and 46 % of the shifts hold the whole range both ways, but the worst shifts hold 7 K and 0 K. The change also breaks the fine range row at 125 °C (1.12 steps against 1.7), leaves about 9 MHz/V of oscillator gain in the upper half of the window at hot, and needs a new layout of whirl_varactor, so it stays a what-if.
 
