@@ -23,7 +23,11 @@ The attempts are listed in the following table. Each span is that of the logic b
 
 ## 3 Drift what-if on the model (attempt 1)
 
-A copy of the logic bench (tb/ in /work/runs/logic_h/whatif_root, with rtl/, whirl/ and signoff/ linked from the tree) sets the drift of Params.nominal() from an environment variable, so the ramp cases run on the nominal band table with another drift. Each pair of cases took 0.15 to 0.17 core-minutes. The spans are listed in the following table, with the calculation of held_spans in whirl/model.py, which gives the same figures within 2 K.
+A copy of the logic bench (tb/ in /work/runs/logic_h/whatif_root, with rtl/, whirl/ and signoff/ linked from the tree) sets the drift of Params.nominal() from an environment variable, so the ramp cases run on the nominal band table with another drift, for example with
+
+    WHIRL_DRIFT_PPM=-51.5 python3 tb/logic.py --dir /work/runs/logic_h/logic_drift_51p5 --case temperature_ramp_up --case temperature_ramp_down
+
+in that folder. Each pair of cases took 0.15 to 0.17 core-minutes. The spans are listed in the following table, with the calculation of held_spans in whirl/model.py, which gives the same figures within 2 K.
 
 | Drift (ppm/°C) | -128.8 | -103.0 | -77.3 | -64.4 | -58.0 | -51.5 | -45.1 | -25.8 |
 |---|---|---|---|---|---|---|---|---|
@@ -38,7 +42,11 @@ That figure holds only for the nominal table. The same calculation over the band
 
 vbvar is the level of the ladder tap vpre (17/36 of vdd) raised by the source-gate voltage of the replica xmrv at 1 µA, so it falls with temperature at about 1.9 mV/K (1.568, 1.442 and 1.256 V at -40, 25 and 125 °C at tt, from an operating point of whirl_bias alone). The copy of whirl_bias in /work/runs/logic_h/vbvar puts a second replica of the same size, its gate and drain at vss, below xmrv, whose gate and drain then join at the node between them. vbvar is then two source-gate voltages above vss, 1.664, 1.445 and 1.107 V, so it keeps its level at 25 °C and falls at 3.4 mV/K. At -40 °C it leaves only 0.14 V across the pfet that supplies it, so this form has no margin at 1.71 V.
 
-The vco bench ran at the tt process and supply, at -40 °C and at 125 °C, on the extracted core, tail pair, varactors and bank, once with whirl_bias as it is and once with the copy, handed to the bench through SIGNOFF_HEADER and SIGNOFF_NETLIST (header at the moved temperature, cells with the copy in place). Each run took 5.0 to 5.5 core-minutes. The drift at a held vtune is read from the two band tables, and the figures are listed in the following table.
+The vco bench ran at the tt process and supply, at -40 °C and at 125 °C, on the extracted core, tail pair, varactors and bank, once with whirl_bias as it is and once with the copy, handed to the bench through SIGNOFF_HEADER and SIGNOFF_NETLIST (header at the moved temperature, cells with the copy in place). The runs with whirl_bias as it is were
+
+    python3 benches/vco.py --corner tt --temp -40 --extracted build/extracted --dir /work/runs/logic_h/vco_base_m40
+
+and the same at 125 °C into vco_base_125, and the what-ifs ran `python3 benches/vco.py --dir /work/runs/logic_h/vco_stack_m40` with the header and cells that /work/runs/logic_h/vbvar/make_whatif.py wrote into its in/ folder. Each run took 5.0 to 5.5 core-minutes. The drift at a held vtune is read from the two band tables, and the figures are listed in the following table.
 
 | Figure | whirl_bias | Copy with two replicas |
 |---|---|---|
@@ -49,11 +57,11 @@ The vco bench ran at the tt process and supply, at -40 °C and at 125 °C, on th
 
 The gain from vbvar to frequency is only about 36 MHz/V at -40 °C and 17 MHz/V at 125 °C, because vbvar biases only group a (110 of the 400 µm of each side), whose gate-to-channel voltage at 0.85 V lies past the steep part of its C-V curve. Group b sits on a divider at 0.97 of vdd and carries most of the gain at the lock point. Cancelling the drift of about 0.31 MHz/K through group a alone would take vbvar to fall by about 1.4 V over the range, more than the supply allows.
 
-To judge the change on the logic bench, the copy of the bench in /work/runs/logic_h/whatif_root also takes the frequency of each band from the two measured tables (three vtune points, interpolated linearly in temperature), so the drift varies with band and vtune as measured. With whirl_bias as it is the ramp cases hold 14 K and 101 K (logic_two_table_base), and with the copy 102 K and 105 K (logic_two_table_stack). Most of the rise in the cold span comes from where the cold calibration puts the lock point, band 10 at 1.031 V before and band 9 at 0.743 V after, since the table at -40 °C moved by 3.45 MHz. These two pairs of cases took 0.25 and 0.21 core-minutes. Over shifts of the whole table by -20 to +20 MHz (/work/runs/logic_h/two_table_span.py) the median span rose only from 56 and 54 K to 58 and 56 K, and no shift held 165 K either way.
+To judge the change on the logic bench, the copy of the bench in /work/runs/logic_h/whatif_root also takes the frequency of each band from the two measured tables named by WHIRL_TABLE_COLD and WHIRL_TABLE_HOT (three vtune points, interpolated linearly in temperature), so the drift varies with band and vtune as measured. With whirl_bias as it is the ramp cases hold 14 K and 101 K (logic_two_table_base), and with the copy 102 K and 105 K (logic_two_table_stack). Most of the rise in the cold span comes from where the cold calibration puts the lock point, band 10 at 1.031 V before and band 9 at 0.743 V after, since the table at -40 °C moved by 3.45 MHz. These two pairs of cases took 0.25 and 0.21 core-minutes. Over shifts of the whole table by -20 to +20 MHz (/work/runs/logic_h/two_table_span.py) the median span rose only from 56 and 54 K to 58 and 56 K, and no shift held 165 K either way.
 
 ## 5 Both groups on the steeper bias (attempt 3)
 
-Since group b carries most of the gain, the third attempt moves its channel onto the same bias. A copy of the extracted whirl_varactor drops the divider that holds chanb at 0.97 of vdd (the 6 k to vdd and the 194 k string) and ties chanb to vbvar through 10 k, as chana is, and the copy of whirl_bias of attempt 2 supplies vbvar. Group b's channel then sits 0.30 V lower at 25 °C and falls at 3.4 mV/K. The vco bench ran at -40 °C and 125 °C as in section 4 (5.2 and 3.8 core-minutes). At 125 °C it stopped before its lock figures because band 10, the band nearest 2.4 GHz, never reaches it between 0.4 and 1.3 V, so the table at 125 °C was read from the run's own band files with the bench's frequency reader. The figures are listed in the following table.
+Since group b carries most of the gain, the third attempt moves its channel onto the same bias. A copy of the extracted whirl_varactor drops the divider that holds chanb at 0.97 of vdd (the 6 k to vdd and the 194 k string) and ties chanb to vbvar through 10 k, as chana is, and the copy of whirl_bias of attempt 2 supplies vbvar (/work/runs/logic_h/vbvar/make_whatif2.py). Group b's channel then sits 0.30 V lower at 25 °C and falls at 3.4 mV/K. The vco bench ran at -40 °C and 125 °C as in section 4 (5.2 and 3.8 core-minutes). At 125 °C it stopped before its lock figures because band 10, the band nearest 2.4 GHz, never reaches it between 0.4 and 1.3 V, so the table at 125 °C was read from the run's own band files with the bench's frequency reader. The figures are listed in the following table.
 
 | Figure | whirl_bias and whirl_varactor | Both groups on the steeper vbvar |
 |---|---|---|
