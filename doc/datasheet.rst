@@ -391,8 +391,9 @@ while the loop is closed, because the preset stays open.
 ---------------------------------
 
 The band is not searched again while the loop stays locked. At a held vtune
-the VCO drifts by -126 to -138 ppm/°C over the corners (model bench,
-note "Controller faults G1 to G4 and T5", section 2.2), so vtune moves
+the VCO drifts by -126.4 to -134.8 ppm/°C over the corners (model bench,
+CI run of fe750c3, note "Logic: temperature span held after calibration",
+section 1), so vtune moves
 through the window as the temperature changes. The span that the loop holds
 with vtune inside the window after a calibration at either end of the range
 is listed in the following table (model, from each corner's fitted band
@@ -697,9 +698,11 @@ reference edge, and that bit is synchronised into clk_div. Loss of the
 reference is declared when it has not toggled for 8 clk_div cycles, 8 to 10
 reference periods after the last edge. Because the VCO keeps running,
 clk_div keeps the controller clocked. Until the declaration no reference edge
-resets the PFD, so DN stays on and drains vtune. The design review estimated
-a drain of up to 0.48 V at the stepped pump code (finding W4), and no bench
-runs that case on transistors yet.
+resets the PFD, so DN stays on and drains vtune. At the stepped pump code
+vtune falls to near ground within a few ns, and C1, draining through R1,
+loses at most 164 mV at tt, 118 mV at ss and 226 mV at ff (hold bench
+--droop, schematic, note "Hold: loss of reference at the stepped pump
+code").
 
 5.2 Hold
 --------
@@ -1660,7 +1663,10 @@ The following limitations are known, each with its figure and run.
      - Limitation
    * - Temperature span
      - A calibrated part holds lock over 62 to 115 K of the 165 K range
-       (section 2.3). A drift-compensated varactor bias is the intended fix.
+       (section 2.3). A steeper bias on the varactors' vbvar group gains
+       little, and one that also moves the other group flattens the tuning
+       curve at 125 °C (note "Logic: temperature span held after
+       calibration").
    * - VCO figure of merit
      - 172.4 / 170.3 / 173.6 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
        model fitted to the extracted VCO blocks, CI run of 43238d8) against
