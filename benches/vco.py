@@ -490,7 +490,12 @@ def lock_runs(header, netlist, vdd, use_bias, workdir, band, vtune, tank_cap):
     kick_amps = kick_volts * (tank_cap / 2) / 10e-12
     body = [*sources(vdd, use_bias), *VCO,
             f"Ikick   outn   outp   pulse(0 {kick_amps:.4e} 0.1n 5p 5p 5p 1)"]
+    # tail_fast is held high, as whirl_ctrl holds it through the amplitude
+    # wait. Held low, the build-up from the operating point lifts the mirror
+    # gate by about 4 mV through its gate capacitance, and the 20 us filter
+    # keeps that for the whole run, a state the running VCO never reaches.
     control = [*control_levels(band, vdd),
+               f"alter Vtail_fast dc = {vdd:.4f}",
                f"alter Vtune dc = {vtune:.4f}",
                f"save v(outp) v(outn) {probes} {currents} {coil} {buffers} i(Vdd)",
                f"tran {TMAX} {KICK_STOP} 0 {TMAX}",
