@@ -61,6 +61,15 @@ The hand runs of the vco bench at the cold skewed crossings, schematic throughou
 
 The other crossings were not rerun.
 
+The two cold skewed cases were later run again on the extracted core, tail pair, varactors and bank, with the kick run's tail_fast held high (`python3 benches/vco.py --corner ff --process P --extracted build/extracted --dir /work/runs/tailp/cold/P_cold`, 5.6 and 5.9 core-minutes). The kick run alone with tail_fast low, as the bench stood before, was read at the same lock point in P_cold_old. The figures are listed in the following table, where xtail.x49 is the extracted tail enable switch.
+
+| Case | Peak gate stress (V) | Largest in the buffer (V) | Same, tail_fast low (V) |
+|---|---|---|---|
+| sf, 1.89 V, -40 °C | 1.926 (xtail.x49) | 1.894 (xbufn.xn3) | 1.927 and 1.894 |
+| fs, 1.89 V, -40 °C | 1.922 (xtail.x49) | 1.905 (xbufn.xn3) | 1.923 and 1.906 |
+
+Both cases meet the 1.95 V limit on the extracted blocks. The bench's other rows were met in both runs except Kvco (102.3 and 91.2 MHz/V, open item vco_kvco) and, at fs, the smallest band step (21.44 MHz against 22 MHz, open item vco_cross_band_step).
+
 ## 5 Attempts
 
 Every figure below comes from a scratch deck of one buffer (schematic, /work/runs/fix_buf/scratch/buf_deck.py), driven by a 0.63 V sine about vdd at 2.4 GHz through 50 Ω at ff, with only the buffer's own 6 fF at out. The deck reads 6 mV above the vco bench at ff (1.9567 against 1.9504 V). Speed is checked at ss, 1.71 V and -40 °C with a 0.4 V sine through 100 Ω and 25 fF at out, where the first stage was set (div: tank buffer too slow at ss and -40 °C). The attempts are listed in the following table, with widths of stage 1, 2 and 3 as nfet/pfet in µm.
