@@ -1667,14 +1667,17 @@ The following limitations are known, each with its figure and run.
        the design's aim of 182, set by the unfiltered noise on the tail
        pair's gate bias
    * - Gate stress at the crossings
-     - The tail pair's peak gate voltage reaches 2.070 V at ss devices
+     - The tail pair's peak gate voltage reaches 2.059 V at ss devices
        with low resistors and capacitors, 1.71 V and 125 °C, against
-       1.95 V, and 1.941 V at ff devices, 1.71 V and 125 °C (vco bench,
-       extracted core, tail pair, varactors and bank, note Shortest
-       benches at the crossings, section 8). The clock buffer, whose drive
-       stage is fed through a gate resistor, peaks at 1.896 and 1.906 V at
-       the sf and fs processes at 1.89 V and -40 °C (hand runs, schematic,
-       note "VCO: clock buffer gate stress at ff").
+       1.95 V (2.070 V before the kick run held tail_fast high), and
+       1.941 V at ff devices, 1.71 V and 125 °C (vco bench, extracted
+       core, tail pair, varactors and bank, notes Shortest benches at the
+       crossings, section 8, and "VCO: tail pair gate stress with low
+       passives at 125 °C"). An amplitude detector that lowers the itail
+       code is the intended fix. The clock buffer, whose drive stage is
+       fed through a gate resistor, peaks at 1.894 and 1.905 V at the sf
+       and fs processes at 1.89 V and -40 °C (vco bench, extracted VCO
+       blocks, note "VCO: clock buffer gate stress at ff", section 4).
    * - Band step and Kvco at the crossings
      - The band step spans 21.47 to 41.14 MHz against 22 to 40, and Kvco
        reaches 107.2 MHz/V at ff devices with high resistors and

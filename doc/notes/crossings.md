@@ -137,7 +137,7 @@ The same crossings were run earlier on the schematic of an older netlist, before
 | Band step, smallest (MHz) | Fast and hot, 1.71 V | 22.5 | 21.92 | ≥ 22 |
 | Band step, largest (MHz) | Slow and cold | 39.5 | 40.17 | ≤ 40 |
 
-The tail current follows 1/R, so with low passives at 125 °C the tail carries 10.1 mA and the tail pair's gate peaks at 2.070 V. At the fast and hot crossing it carries 9.4 mA and peaks 9 mV under the limit. Kvco misses at the two crossings with high passives, whose lock point falls in band 7 rather than 11. The causes of the band step and Kvco misses were not traced.
+The tail current follows 1/R, so with low passives at 125 °C the tail carries 10.1 mA and the tail pair's gate peaks at 2.070 V. At the fast and hot crossing it carries 9.4 mA and peaks 9 mV under the limit. The attempts on the first are recorded in VCO: tail pair gate stress with low passives at 125 °C. Kvco misses at the two crossings with high passives, whose lock point falls in band 7 rather than 11. The causes of the band step and Kvco misses were not traced.
 
 ## 9 Misses
 
