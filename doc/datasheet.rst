@@ -325,8 +325,10 @@ its schematic.
      - 26.8 mW
      - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of 43238d8
    * - VCO power
-     - 12.68 mW
-     - vco bench, extracted VCO blocks, CI run of 43238d8
+     - 12.35 mW
+     - vco bench, extracted VCO blocks, hand run with the kick run's
+       tail_fast held high (note "VCO: power read with the mirror gate
+       lifted"); 12.68 mW in the CI run of 43238d8 before
    * - Output buffer power at 2.4 GHz
      - 5.31 mW
      - gatecell bench, schematic, CI run of 43238d8
