@@ -104,6 +104,18 @@ xrr4  rr3    vss   vss sky130_fd_pr__res_high_po_1p41 l=19.44
 * 2 pF dominant pole, step response without overshoot at every corner
 xcp   pgate vdd  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
+* ---- Pump reference start-up ----------------------------------------
+
+* xcp lifts pgate with vdd, and the amplifier's 5 uA tail then slews it
+* down at about 1.5 V/us, so iref began 0.8 us after a 1 us ramp at ss and
+* -40 C. xmk pulls pgate down until vsense passes the threshold of xmkn.
+* about 0.3 uA, weak against xmkn
+xmkp  kick  vss    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vsense is 19/36 vdd once running, well above this threshold at ss and -40 C
+xmkn  kick  vsense vss  vss sky130_fd_pr__nfet_01v8 w=2    l=1  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tens of uA into the 2 pF on pgate, off once kick is low
+xmk   pgate kick   vss  vss sky130_fd_pr__nfet_01v8 w=1    l=1  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- Core gate bias --------------------------------------------------
 
 * The drop under the replica is two parts. About 1.3 multiplier branches (PTAT

@@ -457,29 +457,30 @@ others from the schematic.
      - 1.313
      - 1.414
      - 1.174
-     - 1.459
+     - 1.311
      - Power-up runs of note "Tail source gate filter and its bypass",
-       section 3
+       section 3, and for ss at -40 °C note "Pump reference late at a
+       cold power-up", section 4
    * - tail_fast falls (µs)
      - 1.977
      - 2.114
      - 1.806
-     - 2.142
+     - 1.931
      - Same runs
    * - Tail current within 1 % of its final value (µs)
      - 1.58
      - 1.74
      - 1.63
-     - 2.18
-     - CI run of 43238d8, and make powerup-cold on the schematic for ss at
-       -40 °C
+     - 1.59
+     - CI run of 43238d8, and the power-up run on the schematic for ss at
+       -40 °C (note "Pump reference late at a cold power-up", section 4)
    * - Largest departure of the tail current after tail_fast falls (%)
      - 0.47
      - 0.56
      - 0.40
-     - 1.15 (missed)
-     - CI run of 43238d8, and make powerup-cold on the schematic for ss at
-       -40 °C
+     - 0.85
+     - CI run of 43238d8, and the power-up run on the schematic for ss at
+       -40 °C (same note)
    * - Cold start from the start of the ramp to within 5 ps of lock (µs)
      - 10.75
      - 11.06
@@ -487,8 +488,13 @@ others from the schematic.
      - not measured yet
      - Model, CI run of 43238d8
 
-At ss, -40 °C and 1.71 V the tail current departs by 1.15 % from its final
-value after tail_fast falls, against 1 %, and the cause has not been traced.
+At ss, -40 °C and 1.71 V the tail current departs by 0.85 % from its final
+value after tail_fast falls, against 1 %. It departed by 1.15 % before
+whirl_bias got a start-up path for the pump reference, whose late start
+kept vg moving across the fall. With that path the first clk_div edge
+comes at 1.152 / 1.262 / 1.061 µs at tt / ss / ff on the schematic, 0.11 to
+0.16 µs earlier, and the tail departs by 0.27 / 0.62 / 0.09 % (same note,
+section 5). The other figures of the table were taken before the change.
 The varactor channel nodes settle within 1 mV only 6.96 / 9.13 / 5.23 µs
 after the ramp at tt / ss / ff (note "varactor: the channel nodes followed
 the gates inside the loop band"). The model's cold start is timed from reset
@@ -1672,7 +1678,7 @@ The following limitations are known, each with its figure and run.
      - The tail pair's peak gate voltage reaches 2.059 V at ss devices
        with low resistors and capacitors, 1.71 V and 125 °C, against
        1.95 V (2.070 V before the kick run held tail_fast high), and
-       1.941 V at ff devices, 1.71 V and 125 °C (vco bench, extracted
+       1.928 V at ff devices, 1.71 V and 125 °C (vco bench, extracted
        core, tail pair, varactors and bank, notes Shortest benches at the
        crossings, section 8, and "VCO: tail pair gate stress with low
        passives at 125 °C"). An amplitude detector that lowers the itail
@@ -1694,9 +1700,6 @@ The following limitations are known, each with its figure and run.
        schematic, note Shortest benches at the crossings, section 7).
        Relock from standby still meets 2 µs at the residuals of the
        corners.
-   * - Cold power-up
-     - At ss, -40 °C and 1.71 V the tail current departs by 1.15 % after
-       tail_fast falls (section 3.1)
    * - Loss of reference at the stepped pump code
      - The drain of vtune before the declaration is not simulated on
        transistors (section 5.1)

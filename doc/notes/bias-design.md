@@ -8,7 +8,7 @@ The pump reference forces 19/36 of vdd across four series segments of the loop f
 
 A ladder of 36 equal res_high_po_0p35 units sets the amplifier input and vpre (17/36 of vdd). vg comes from an nfet_01v8_lvt replica of one core finger (5/0.15 um) whose source sits on six R1 units fed with about 1.3 multiplier branches (PTAT over R) and about an eighth of the pump reference (vdd over R). vg is therefore the core Vgs plus a drop that rises with temperature, about 1.18 V at ff, 1.26 V at tt and 1.385 V at ss, which gives the tail pair headroom at hot and keeps the oscillator amplitude down at cold. vbvar is vpre plus the source-gate voltage of a pfet_01v8 (W/L 10/0.15, nwell at vdd) biased at 1 uA from the beta multiplier, so the varactor C-V midpoint stays at vtune = vpre. vg, vbvar and vpre each carry 0.8 pF of MIM and must see gates only.
 
-The start-up circuit holds node start high through a long weak PMOS while no current flows. An NMOS then sinks current from the PMOS mirror gate to vss until the multiplier's own diode voltage turns the detector on and start falls. The detector is 20/1 um wide, because vbn sits near the threshold in weak inversion and a minimum device could not pull start down against the pull-up.
+The start-up circuit holds node start high through a long weak PMOS while no current flows. An NMOS then sinks current from the PMOS mirror gate to vss until the multiplier's own diode voltage turns the detector on and start falls. The detector is 20/1 um wide, because vbn sits near the threshold in weak inversion and a minimum device could not pull start down against the pull-up. The pump reference has a start-up path of its own. xcp carries pgate up with the supply, so xmk pulls pgate down while vsense is below the threshold of xmkn, whose drain is held high by a weak PMOS (Pump reference late at a cold power-up).
 
 ## 2 Ports
 

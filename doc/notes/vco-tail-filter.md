@@ -55,7 +55,7 @@ The bench prints the time from the start of the ramp to the first edge of a stea
 
 The tt run is the model bench's own (`python3 benches/model.py --corner tt --dir /work/runs/tail/model_tt2`), which printed cold_start_us 9.81 from the release and cold_start_ramp_us 10.81 from the start of the ramp, with the first band count 1.03 µs after the release (0.72 µs with the VCO running at the release), and took 28.6 core-minutes in all, 16 of them in the power-up run. At every corner run the tank starts after the release, so the controller's clock, and with it the cold start, begins at the first clk_div edge, 0.17 to 0.41 µs after the release. The tail is within 1 % about 0.65 µs after the ramp, 0.18 to 0.32 µs before tail_fast falls, and moves by 0.26 % at most afterwards. The mean of the gate's offset from the diode over the last 100 ns (0.7 to 0.8 mV) holds the second-harmonic charge coupled through the mirror's gate capacitance, not only the switch's charge, and what it does over the filter's 20 µs after the run ends was not simulated. The ss figures of the tail come from a second run (powerup/ss3), since the first ss run did not record the tail (Power-up run: a stop on tail_fast that neither stopped nor recorded); its first edge and the fall of tail_fast are from the first run.
 
-At ss, -40 °C and 1.71 V (`make powerup-cold`, run once outside CI) the check fails. The tail settles only at 2.18 µs, 40 ns after tail_fast falls, and departs from its final value by 1.15 % after the fall, with the gate 1.16 mV above the diode over the last 100 ns. The tail still moves 0.85 µs after the ramp there, which points at whirl_bias's settling at the cold corner rather than at the switch, but the cause was not traced in this work, and no fix was tried. That run held the counter of section 3 and a 4 µs stop, and its bench failed first on a check of the time vector that was itself wrong (it took ngspice's repeated breakpoint points for a fault) and was then read with the corrected check.
+At ss, -40 °C and 1.71 V (`make powerup-cold`, run once outside CI) the check fails. The tail settles only at 2.18 µs, 40 ns after tail_fast falls, and departs from its final value by 1.15 % after the fall, with the gate 1.16 mV above the diode over the last 100 ns. The tail still moves 0.85 µs after the ramp there. The cause is the late start of whirl_bias's pump reference at that case, which kept vg, and with it the amplitude and the mirror's drain voltage, moving across the fall of tail_fast. whirl_bias now has a start-up path for the reference, and the same run then gives 0.85 % (Pump reference late at a cold power-up). That run held the counter of section 3 and a 4 µs stop, and its bench failed first on a check of the time vector that was itself wrong (it took ngspice's repeated breakpoint points for a fault) and was then read with the corrected check.
 
 ## 4 Oscillator rows
 
@@ -71,7 +71,7 @@ The vco bench was run at each corner on the new netlist (`python3 benches/vco.py
 | amplitude_v | 0.683 | 0.661 | 0.693 | 0.642 | |
 | User CPU | 193 s | 179 s | 148 s | 197 s | |
 
-The start-up gain comes from .ac at the operating point, where the filter plays no part. The tail current, power, amplitude and gate stress come from a 60 ns run after a kick from the operating point. As the oscillation starts, the mirror drains rise from 0.256 V to about 0.40 V and lift the mirror gate through the gate capacitance by 2.8 mV, which the 20 µs filter keeps for the whole run (the 1.1 µs filter before kept about twice that). Those four figures therefore read a few % above the settled state in both netlists: the settled tail current at tt is 6.61 mA with 0.635 V a side in the restart run, and 6.70 mA in the power-up run, where tail_fast held the gate on the diode until the oscillation had settled. Kvco and the lock vtune moved with the same reading (92.0 against 87.5 MHz/V at tt).
+The start-up gain comes from .ac at the operating point, where the filter plays no part. The tail current, power, amplitude and gate stress come from a 60 ns run after a kick from the operating point. As the oscillation starts, the mirror drains rise from 0.256 V to about 0.40 V and lift the mirror gate through the gate capacitance by 2.8 mV, which the 20 µs filter keeps for the whole run (the 1.1 µs filter before kept about twice that). Those four figures therefore read a few % above the settled state in both netlists: the settled tail current at tt is 6.61 mA with 0.635 V a side in the restart run, and 6.70 mA in the power-up run, where tail_fast held the gate on the diode until the oscillation had settled. Kvco and the lock vtune moved with the same reading (92.0 against 87.5 MHz/V at tt). The kick run now holds tail_fast high, so its figures read the settled state (VCO: power read with the mirror gate lifted).
 
 ## 5 Open
 

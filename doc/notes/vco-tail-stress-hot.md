@@ -25,4 +25,4 @@ A lower pin voltage takes the pair less deep into triode at the top of its swing
 
 ## 4 Open
 
-The best figure at the nominal trim code is 2.059 V, from the extracted core, tail pair, varactors and bank with the kick run's tail_fast held high, still 0.11 V over the limit. The fix is an amplitude detector on the tank that steps itail down once the amplitude passes about 0.75 V a side, or a tail reference that does not follow the resistor corner. Neither was built.
+With the kick run's tail_fast held high the fast and hot crossing at 1.71 V reads 1.928 V (/work/runs/tailp/stress/fast_fhls), under the limit. The best figure at the nominal trim code is 2.059 V, from the extracted core, tail pair, varactors and bank with the kick run's tail_fast held high, still 0.11 V over the limit. The fix is an amplitude detector on the tank that steps itail down once the amplitude passes about 0.75 V a side, or a tail reference that does not follow the resistor corner. Neither was built.
