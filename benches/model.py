@@ -287,6 +287,9 @@ def fit(corner, workdir, temp_override=None, vdd_override=None):
     blocks["c2_f"] += shunt["shunt_f"]
     blocks["static_charge_c"], blocks["gear_static_charge_c"] = static_charges(
         header, netlist, vdd, workdir / "static", ICP_CODE, lock_vtune, shunt["hold_f"])
+    blocks["step_static_charge_c"] = static_free(
+        header, netlist, vdd, workdir / "static_step", raised_icp(ICP_CODE), lock_vtune,
+        shunt["hold_f"])["charge_c"]
     stamp("pump", started)
     divs = dividers(corner, workdir / "divider", temp_override, vdd_override)
     stamp("divider", started)
@@ -718,15 +721,20 @@ def static_charges(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=
     return found["free"]["charge_c"], found["gear"]["charge_c"]
 
 
-def static_slope(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=STATIC_TMAX_S):
-    """Charge per cycle against the edge skew (A), out of gear, at vtune."""
+def static_free(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=STATIC_TMAX_S):
+    """Charge per cycle at zero error and its slope against the edge skew, out of gear."""
     states = [("free", GEAR_STATES["free"])]
     cycles = static_schedule(states)
     run(static_deck(header, netlist, vdd, icp_code, vtune, cycles, hold_f, tmax), workdir,
         "static")
     found = static_figures(read_table(Path(workdir) / "static.txt"), cycles, vdd,
                            static_start(vtune, vdd))
-    return found["free"]["slope_a"]
+    return found["free"]
+
+
+def static_slope(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax=STATIC_TMAX_S):
+    """Charge per cycle against the edge skew (A), out of gear, at vtune."""
+    return static_free(header, netlist, vdd, workdir, icp_code, vtune, hold_f, tmax)["slope_a"]
 
 
 def step_band_table(band, centres, vtunes, curve):
@@ -1010,7 +1018,10 @@ def main():
         "gear_static_offset_ps": params.static_offset_s(ICP_CODE, True) * 1e12,
         "gear_step_ps": (params.static_offset_s(ICP_CODE) - params.static_offset_s(ICP_CODE, True))
         * 1e12,
+        "pump_step_offset_ps": (params.static_offset_s(raised_icp(ICP_CODE))
+                                - params.static_offset_s(ICP_CODE)) * 1e12,
         "static_charge_fc": params.static_charge_c * 1e15,
+        "step_static_charge_fc": params.step_static_charge_c * 1e15,
         "gear_static_charge_fc": params.gear_static_charge_c * 1e15,
         "vtune_load_pf": params.vtune_load_f * 1e12,
         "vtune_load_ohm": params.vtune_load_ohm,

@@ -63,3 +63,17 @@ def test_window_points_codes():
     assert points["high"] == (params.vt_hi_v, 0)
     assert points["step_up"][1] == 1 and points["step_down"][1] == 0
     assert points["step_down"][0] < points["step_up"][0]
+
+
+def test_window_edges_reach_the_comparator_trip():
+    params = Params.nominal()
+    points = {name: vtune for name, vtune, _ in model.window_points(params, 1)}
+    reach = 3 * 2.3e-3 + 0.5 * 4e-3
+    assert points["step_up"] == pytest.approx(params.tap_v(36) + reach, abs=1e-6)
+    assert points["step_down"] == pytest.approx(params.tap_v(33) - reach, abs=1e-6)
+    bare = Params(band_vtunes_v=params.band_vtunes_v, band_hz=params.band_hz,
+                  hold_offset_sigma_v=0.0, hold_hyst_v=0.0, hold_offset_v=0.004)
+    points = {name: vtune for name, vtune, _ in model.window_points(bare, 1)}
+    assert points["step_up"] == pytest.approx(bare.tap_v(36) + 0.004, abs=1e-9)
+    assert points["step_down"] == pytest.approx(bare.tap_v(33) + 0.004, abs=1e-9)
+

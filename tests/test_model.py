@@ -189,30 +189,34 @@ def test_releasing_reference_edge_is_ignored():
 
 def test_static_offset_from_mismatch_and_on_time():
     params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=202e-6,
-                                 pfd_on_s=400e-12, static_charge_c=0.0)
+                                 pfd_on_s=400e-12, step_static_charge_c=0.0)
     assert params.static_offset_s(0) == pytest.approx(4e-12, rel=1e-9)
     pll = locked_pll(params, icp=0, settle=5e-6)
     assert pll.phase_error_s == pytest.approx(4e-12, abs=0.2e-12)
     assert pll.locked_within(1)
 
 
-@pytest.mark.parametrize("gear, charge, offset", [
-    (False, -2e-15, 10e-12),
-    (False, 3e-15, -15e-12),
-    (True, -8e-15, 10e-12),
+@pytest.mark.parametrize("code, gear, field, charge, offset", [
+    (1, False, "static_charge_c", -2e-15, 10e-12),
+    (1, False, "static_charge_c", 3e-15, -15e-12),
+    (0, False, "step_static_charge_c", -2e-15, 10e-12),
+    (0, False, "step_static_charge_c", 3e-15, -15e-12),
+    (1, True, "gear_static_charge_c", -8e-15, 10e-12),
 ])
-def test_static_offset_from_static_charge(gear, charge, offset):
-    # matched currents, so the offset is the charge over the current alone
-    charges = {"static_charge_c": 0.0, "gear_static_charge_c": 0.0}
-    charges["gear_static_charge_c" if gear else "static_charge_c"] = charge
+def test_static_offset_from_static_charge(code, gear, field, charge, offset):
+    # matched currents and equal codes, so the offset is the charge over the current alone
+    charges = {"static_charge_c": 0.0, "step_static_charge_c": 0.0, "gear_static_charge_c": 0.0}
+    charges[field] = charge
     params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=200e-6,
-                                 gear_ratio=4.0, **charges)
-    assert params.static_offset_s(0, gear) == pytest.approx(offset, rel=1e-9)
-    assert params.static_offset_s(0, not gear) == pytest.approx(0.0, abs=1e-18)
+                                 icp_scale=(1.0, 1.0, 1.0, 1.0), gear_ratio=4.0, **charges)
+    assert params.static_offset_s(code, gear) == pytest.approx(offset, rel=1e-9)
+    for other_code, other_gear in ((1, False), (0, False), (1, True)):
+        if (other_code, other_gear) != (code, gear):
+            assert params.static_offset_s(other_code, other_gear) == pytest.approx(0.0, abs=1e-18)
 
     band, vtune = params.lock_point()
     pll = Pll(params)
-    pll.band, pll.icp, pll.gear = band, 0, gear
+    pll.band, pll.icp, pll.gear = band, code, gear
     pll.preset, pll.cp_en = False, True
     pll.v1 = pll.v2 = pll.v3 = vtune
     while pll.time < 3e-6:
@@ -223,9 +227,9 @@ def test_static_offset_from_static_charge(gear, charge, offset):
 
 def test_static_charge_with_mismatch():
     params = dataclasses.replace(Params.nominal(), icp_up_a=200e-6, icp_dn_a=202e-6,
-                                 pfd_on_s=400e-12, static_charge_c=-1e-15)
+                                 pfd_on_s=400e-12, step_static_charge_c=-1e-15)
     assert params.static_offset_s(0) == pytest.approx(9e-12, rel=1e-9)
-    params = dataclasses.replace(params, static_charge_c=2e-15)
+    params = dataclasses.replace(params, step_static_charge_c=2e-15)
     assert params.static_offset_s(0) == pytest.approx(-6e-12 / 1.01, rel=1e-9)
 
 
@@ -483,6 +487,12 @@ def test_worst_rejects_garbage(values):
     {"gear_static_charge_c": None},
     {"gear_static_charge_c": True},
     {"gear_static_charge_c": float("inf")},
+    {"step_static_charge_c": None},
+    {"step_static_charge_c": "1 fC"},
+    {"step_static_charge_c": float("nan")},
+    {"hold_offset_sigma_v": None},
+    {"hold_offset_sigma_v": "2.3 mV"},
+    {"hold_offset_sigma_v": -2.3e-3},
 ])
 def test_bad_parameters_fail(change):
     with pytest.raises(ModelError):

@@ -50,6 +50,7 @@ class Params:
     icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
     gear_ratio:           float = 3.0
     static_charge_c:      float = -1.91e-15   # net charge a comparison at zero error
+    step_static_charge_c: float = -1.91e-15   # the same at the pump step's raised code
     gear_static_charge_c: float = -4.91e-15   # the same in gear
 
     # filter
@@ -72,6 +73,7 @@ class Params:
     tap_base_v:           float = 0.40
     tap_step_v:           float = 14.3e-3
     hold_offset_v:        float = 0.0
+    hold_offset_sigma_v:  float = 2.3e-3   # comparator offset from mismatch, one sigma
     hold_hyst_v:          float = 4e-3
     preset_ohm:           float = 28.7
 
@@ -94,6 +96,9 @@ class Params:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"parameter {name} must be positive, got {getattr(self, name)}")
+        sigma = self.hold_offset_sigma_v
+        if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or sigma < 0:
+            raise ModelError(f"comparator offset spread must be a number of 0 or more, got {sigma!r}")
         if int(self.n) != self.n or self.n < 2:
             raise ModelError(f"division ratio {self.n} is not an integer of 2 or more")
         if self.realign_low_s > self.realign_high_s:
@@ -102,7 +107,7 @@ class Params:
             raise ModelError("vt_lo trip is not below vt_hi trip")
         if self.wide_threshold_s >= self.wide_window_s:
             raise ModelError("wide threshold does not fit in its window")
-        for name in ("static_charge_c", "gear_static_charge_c"):
+        for name in ("static_charge_c", "step_static_charge_c", "gear_static_charge_c"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise ModelError(f"parameter {name} is not a number ({value!r})")
@@ -167,8 +172,12 @@ class Params:
         scale = self.icp_scale[icp_code] * (self.gear_ratio if gear else 1.0)
         return self.icp_up_a * scale, self.icp_dn_a * scale
 
-    def static_charge(self, gear):
-        return self.gear_static_charge_c if gear else self.static_charge_c
+    def static_charge(self, gear, icp_code=1):
+        """Net charge of a comparison at zero error. Gear runs only at code 01,
+        and the step's raised code carries its own charge."""
+        if gear:
+            return self.gear_static_charge_c
+        return self.step_static_charge_c if icp_code == raised_icp(1) else self.static_charge_c
 
     def r1(self, gear):
         return self.r1_ohm * (self.r1_gear_ratio if gear else 1.0)
@@ -184,7 +193,7 @@ class Params:
         A lag e gives up (on + e) - down on + Q, a lead gives
         up on - down (on - e) + Q, with Q the static charge."""
         up, down = self.pump_currents(icp_code, gear)
-        excess = self.pfd_on_s * (down - up) - self.static_charge(gear)
+        excess = self.pfd_on_s * (down - up) - self.static_charge(gear, icp_code)
         return excess / (up if excess >= 0 else down)
 
     def loop(self, band, vtune, icp_code=1, gear=False):
@@ -230,11 +239,14 @@ NOMINAL_BANDS = (
 # Pump current step
 # ----------------------------------------------------------------------
 # whirl_ctrl's ICP_STEP_UP and ICP_STEP_DOWN, checked against the RTL by
-# tests/test_icp_step.py. Each icp code carries 3 + !icp0 + icp1 units of
-# 50 uA, and the step adds one unit, held at code 10.
+# tests/test_icp_step.py. Each icp code carries 3 + !icp0 + icp1 steps of
+# 200 uA at tt (four of whirl_cp's 50 uA units), and the pump step adds
+# one, held at code 10. The edges of the step's hysteresis reach
+# OFFSET_SIGMAS standard deviations of the comparator's offset.
 
 ICP_STEP_UP   = 36
 ICP_STEP_DOWN = 32
+OFFSET_SIGMAS = 3
 
 
 def raised_icp(code):
@@ -268,7 +280,9 @@ def window_points(params, icp_code):
 
     Both ends of the window, with every code that the step can hold there,
     and the two edges of the hysteresis, each with the code that runs up
-    to it."""
+    to it. A committed tap one short of a threshold holds vtune up to the
+    comparator's trip there, which lies a worst-case offset and half the
+    hysteresis beyond the tap."""
     low, high = params.vt_lo_v, params.vt_hi_v
     raised = raised_icp(icp_code)
     points = []
@@ -278,8 +292,9 @@ def window_points(params, icp_code):
         for stepped in sorted(states):
             suffix = "_raised" if stepped and len(states) == 2 else ""
             points.append((name + suffix, vtune, raised if stepped else icp_code))
-    edges = (("step_up", params.tap_v(ICP_STEP_UP) + params.hold_offset_v, icp_code),
-             ("step_down", params.tap_v(ICP_STEP_DOWN + 1) + params.hold_offset_v, raised))
+    reach = OFFSET_SIGMAS * params.hold_offset_sigma_v + 0.5 * params.hold_hyst_v
+    edges = (("step_up", params.tap_v(ICP_STEP_UP) + params.hold_offset_v + reach, icp_code),
+             ("step_down", params.tap_v(ICP_STEP_DOWN + 1) + params.hold_offset_v - reach, raised))
     points += [(name, vtune, code) for name, vtune, code in edges if low < vtune < high]
     return points
 
@@ -678,7 +693,7 @@ class Pll:
 
         # The static charge of a comparison flows while both outputs are on
         if self.pfd.up and self.pfd.down:
-            current += self.params.static_charge(gear) / self.params.pfd_on_s
+            current += self.params.static_charge(gear, self.applied["icp"]) / self.params.pfd_on_s
         return current
 
     def _segment(self):

@@ -15,9 +15,9 @@ whirl_varactor loads vtune with a third branch, C3 behind R3 (its gate resistors
 
 The PFD is tri-state. A reference edge sets UP and a divided edge sets DN, and once both are set they clear pfd_on_s later. An edge that arrives while the reset is pending is lost, as in the kit flip-flops. The pump current is
 
-    I = cp_en [(UP Iup - DN Idn) icp_scale[icp] (gear_ratio if gear) + UP DN Qs / pfd_on_s]
+    I = cp_en [(UP Iup - DN Idn) icp_scale[icp] (gear_ratio if gear) + UP DN Qs(icp, gear) / pfd_on_s]
 
-Qs is the static charge of one comparison, the net charge that the PFD and pump deliver at zero phase error beyond the DC currents times the on-time (static_charge_c, or gear_static_charge_c in gear). It flows while both outputs are on. It is measured at the loop's icp code 01 and used at every code.
+Qs is the static charge of one comparison, the net charge that the PFD and pump deliver at zero phase error beyond the DC currents times the on-time. It flows while both outputs are on. It is measured at the loop's icp code 01 (static_charge_c), at the pump step's raised code 00 (step_static_charge_c) and in gear (gear_static_charge_c, which runs only at code 01). Codes that whirl_ctrl never runs take code 01's charge.
 
 The leading edge of each PFD cycle opens a window of wide_window_s. When it closes, wide is registered high if UP or DN has been on longer than wide_threshold_s, and it holds until the next window closes.
 
@@ -49,6 +49,7 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | icp_scale | 1, 0.750, 1.250, 1.0 | pump: codes 01 and 10 measured, code 11 as the sum of their unit groups |
 | gear_ratio | 3.0 | pump: gear currents |
 | static_charge_c, gear_static_charge_c | -1.91, -4.91 fC | model: static_charges, the loop's icp code 01 at the lock vtune with a 5 ps step, out of gear and in gear |
+| step_static_charge_c | -1.91 fC | model: static_free at the raised code 00, same deck out of gear; the nominal figure is code 01's, since code 00 was not run on the schematic |
 | pfd_on_s | 290 ps | pump: the deck of pfd_run cut to its zero-error cycles, read by on_time |
 | wide_threshold_s, wide_window_s | 1.2, 2.3 ns | whirl_pfd's RC values, not measured |
 | r1_ohm, r1_gear_ratio | 4.75 kΩ, 0.348 | pump: lpf_run |
@@ -60,11 +61,12 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 | sync_setup_s | 0.5 ns | design value, the bench's shortest sync lead is 0.6 ns |
 | tap_base_v, tap_step_v | 0.4 V, 14.3 mV | whirl_vtdac design values |
 | hold_offset_v, hold_hyst_v | 0, 4 mV | whirl_vtdac design values |
+| hold_offset_sigma_v | 2.3 mV | hold: comparator offset over ten mismatch seeds at tt (vtdac-design.md, section 6) |
 | preset_ohm | 28.7 Ω | hold: preset of tap 32 from 0 V (0.022 µs at tt), and the resistance that gives the model's R1, C1 and C2 the same time (preset_ohm_for) |
 
 ## 4 Loop figures
 
-The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2 and the lock band's Kvco, at every point of the vtune window where the controller's pump step (logic-design.md, section 6) sets the current. These are both ends of the window (the vtmon trips) and both edges of the step's hysteresis: CTRL.icp 01 at 0.6 V and up to the tap ICP_STEP_UP, and the raised code 00 down to the tap ICP_STEP_DOWN + 1 and at 1.1 V. An end that falls inside the hysteresis is taken with both codes. Each code's current is the pump bench's measurement at the corner (code 00 directly, codes 01 and 10 as their ratios to it). The worst point is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the largest peaking. Each point's figures follow under its name (bandwidth_low_mhz, peaking_high_db, icp_step_up_ua and so on). The thresholds and the code mapping sit in whirl.model beside the RTL's parameters, and tests/test_icp_step.py reads the parameters from whirl_ctrl to keep the two equal. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
+The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2 and the lock band's Kvco, at every point of the vtune window where the controller's pump step (logic-design.md, section 6) sets the current. These are both ends of the window (the vtmon trips) and both edges of the step's hysteresis: CTRL.icp 01 at 0.6 V and up to the tap ICP_STEP_UP, and the raised code 00 down to the tap ICP_STEP_DOWN + 1 and at 1.1 V. Each edge lies beyond its tap by the reach of the comparator, three standard deviations of its offset (hold_offset_sigma_v) plus half its hysteresis, 8.9 mV in all, because a committed tap one short of a threshold holds vtune anywhere below that tap's trip. An end that falls inside the hysteresis is taken with both codes. Each code's current is the pump bench's measurement at the corner (code 00 directly, codes 01 and 10 as their ratios to it). The worst point is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the largest peaking. Each point's figures follow under its name (bandwidth_low_mhz, peaking_high_db, icp_step_up_ua and so on). The thresholds and the code mapping sit in whirl.model beside the RTL's parameters, and tests/test_icp_step.py reads the parameters from whirl_ctrl to keep the two equal. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
 
 Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). The cold start begins with vtune, C1 and the varactor node at 0 V and the preset closed, and it is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. With the power-up run of the same bench (benches/powerup.py, Tail source gate filter and its bypass, section 3), model time starts at the supply ramp, the VCO runs from one divided period before the measured first clk_div edge, reset is released at 1 µs as in that run, and cold_start_ramp_us adds the release time to cold_start_us. The preset runs through the fitted preset_ohm, which is read at the corner from the hold bench's preset deck of tap 32 (one run of about 10 s). The bench prints where vtune stood against the held tap when whirl_bandcal began its first count (count_start_us, count_vtune_error_mv), and withholds cold_start_us when that is more than 5 mV. The preset resistance does not carry the follower's 24 µA sink limit, so the model's restores from above the tap are faster than the circuit's. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed. At tt, with the low-Vt preset switch of whirl_cp and the controller's 64-cycle start, the bench gave a preset of 0.022 us (28.7 ohm), a first count 0.73 us after reset with vtune 1.73 mV below the tap, cold_start_us 9.45 and relock_us 0.88 (/work/runs/switch/model_tt, model, 11.8 core-minutes). With the previous switch (2.88 us, 816 ohm) and a 768-cycle start it gave 16.61 and 0.88 (/work/runs/preset/model_tt).
 
