@@ -49,6 +49,10 @@ HARMONICS = 10
 # settled offsets that this bench reads at tt and ss (+1.7 and +4.3 ps), so
 # that the loop's own ringing is all that settles before the window
 START_OFFSET = 3e-12
+# An operating point that only the transient op finds drops the .ic of
+# vtune and C1, and the run then starts far from lock (0.07 V against
+# 0.94 V in a mismatch sample at tt), so vtune is checked at the pump enable.
+START_TOLERANCE_V = 2e-3
 
 
 class BenchError(RuntimeError):
@@ -175,9 +179,19 @@ def sidebands(time, control, kvco, stop, cycles, harmonics=HARMONICS):
     return amplitudes, levels
 
 
-def spur_figures(path, vdd, kvco, stop, cycles):
+def check_start(time, vtune, start_vtune):
+    """Fail a run whose vtune at the pump enable is not the start it was given."""
+    began = float(np.interp(PUMP_ON, time, vtune))
+    if not abs(began - start_vtune) <= START_TOLERANCE_V:
+        raise BenchError(f"vtune was {began:.4f} V at the pump enable, not its initial "
+                         f"{start_vtune:.4f} V: the operating point dropped the .ic")
+    return began
+
+
+def spur_figures(path, vdd, kvco, stop, cycles, start_vtune):
     time, ref, div, vtune, control = measure.read_signals(
         path, "time", "v(ref)", "v(clk_div)", "v(vtune)", "v(xvar.gatep)")
+    check_start(time, vtune, start_vtune)
     amplitudes, levels = sidebands(time, control, kvco, stop, cycles)
     vtune_amplitudes, _ = sidebands(time, vtune, kvco, stop, cycles)
     _, earlier = sidebands(time, control, kvco, stop - cycles / FREF, cycles)
@@ -234,7 +248,8 @@ def main():
           f"{(monotonic() - started) / 60:.1f} min", file=sys.stderr, flush=True)
     path, stop = loop_run(header, netlist, vdd, calibration, workdir, args.settle_cycles,
                           args.window_cycles, args.tmax, args.start_offset)
-    found = spur_figures(path, vdd, calibration.kvco, stop, args.window_cycles)
+    found = spur_figures(path, vdd, calibration.kvco, stop, args.window_cycles,
+                         calibration.vtune)
     found.update({"lock_band": calibration.band, "lock_vtune_v": calibration.vtune,
                   "vt_code": calibration.code})
     show(found)

@@ -85,14 +85,14 @@ def test_worst_sideband_in_either_order(amplitudes, worst):
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
-        bench.spur_figures(tmp_path / "spur.txt", 1.8, KVCO, 300e-9, 10)
+        bench.spur_figures(tmp_path / "spur.txt", 1.8, KVCO, 300e-9, 10, 0.85)
 
 
 def test_empty_waveform_fails(tmp_path):
     path = tmp_path / "spur.txt"
     path.write_text("")
     with pytest.raises(measure.MeasureError):
-        bench.spur_figures(path, 1.8, KVCO, 300e-9, 10)
+        bench.spur_figures(path, 1.8, KVCO, 300e-9, 10, 0.85)
 
 
 def test_empty_arrays_fail():
@@ -163,3 +163,25 @@ def test_lock_line_from_a_pair():
 def test_lock_line_of_a_falling_band_fails():
     with pytest.raises(bench.BenchError):
         bench.lock_line((0.8, 0.9), (2.4045e9, 2.3955e9))
+
+
+# ---- Start of the run --------------------------------------------------
+
+def test_start_at_the_initial_vtune_passes():
+    time = np.linspace(0.0, 60e-9, 601)
+    vtune = np.full_like(time, 0.9382)
+    assert bench.check_start(time, vtune, 0.9380) == pytest.approx(0.9382)
+
+
+@pytest.mark.parametrize("began", [0.0668, 0.9382 + 0.003, 0.9382 - 0.003])
+def test_start_away_from_the_initial_vtune_fails(began):
+    time = np.linspace(0.0, 60e-9, 601)
+    vtune = np.full_like(time, began)
+    with pytest.raises(bench.BenchError):
+        bench.check_start(time, vtune, 0.9382)
+
+
+def test_start_of_nan_fails():
+    time = np.linspace(0.0, 60e-9, 601)
+    with pytest.raises(bench.BenchError):
+        bench.check_start(time, np.full_like(time, np.nan), 0.9382)
