@@ -343,8 +343,11 @@ following table.
        sit one step plus the comparator's offset higher, where Kvco at ff
        is about 5 % lower (estimated 1.66 MHz and 1.35 dB).
      - minor
-     - Open. The model judges the four points at the taps scaled to the
-       corner's supply, without the extra step and offset.
+     - Closed. The model puts each edge of the step's hysteresis three
+       standard deviations of the comparator's offset plus half its
+       hysteresis beyond its tap (8.9 mV). At ff the lower edge then reads
+       3.52 MHz and the upper 2.59 MHz and 1.23 dB, and the worst peaking
+       stays at the top of the window (1.30 dB).
      - model bandwidth_mhz and peaking_db at ff.
    * - W4
      - With the step taken, a loss of reference drains vtune faster during
@@ -358,9 +361,11 @@ following table.
      - The step changes the code, and the pump's mismatch differs by code,
        so the static phase offset moves when the step is taken.
      - minor
-     - Open. The model takes each code's current as a ratio of the
-       measured code 00 and carries the mismatch of the loop's code only.
-     - not covered yet.
+     - Closed. The model bench measures the static charge at the raised
+       code 00 as well as at code 01, and the model uses it while the step
+       is taken. At ff the offset moves by -0.96 ps when the step is
+       taken (+12.17 to +11.22 ps).
+     - model pump_step_offset_ps.
    * - W6
      - The behavioural oscillator of the settling run, and the model,
        leave out the varactor network's load on vtune. The ten-cycle run

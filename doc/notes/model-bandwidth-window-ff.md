@@ -12,7 +12,7 @@ The window ends are where the loop runs after calibration once the temperature m
 
 ## 3 Fix
 
-The controller now raises the pump by one 50 µA unit above CTRL.icp while the committed vtune tap is high (logic-design.md, section 6). With CTRL.icp at 01 the pump runs at code 00, 4/3 of the current, from tap 36 upward, and drops back to 01 at tap 32. The step moves only while locked with gear low, so calibration, its vtune check and each acquisition keep the code they started with. PUMP.step (reset 1) turns it off. At ff the top of the window then has 251 µA times 48 MHz/V, 12.1 mA·MHz/V.
+The controller now raises the pump by one step of its current above CTRL.icp while the committed vtune tap is high (50 µA on the pump of that time, 200 µA at tt on the four-times pump) (logic-design.md, section 6). With CTRL.icp at 01 the pump runs at code 00, 4/3 of the current, from tap 36 upward, and drops back to 01 at tap 32. The step moves only while locked with gear low, so calibration, its vtune check and each acquisition keep the code they started with. PUMP.step (reset 1) turns it off. At ff the top of the window then has 251 µA times 48 MHz/V, 12.1 mA·MHz/V.
 
 The thresholds were set from the ff curve of the lock band. The table below gives the worst of the two codes over the window at ff, computed from the run's fitted parameters (build/runs/icpgain/model/ff, params.txt).
 
@@ -46,3 +46,18 @@ The results of `python3 benches/model.py --corner C --dir build/runs/icpgain/mod
 | jitter_ps (estimate from ISF and device noise) | 0.41 | 0.64 | 0.47 |
 
 Both rows are now met at every corner, the tightest being the ff peaking at the top of the window (1.31 dB). The lock points (taps 27, 32 and 35 at ff, ss and tt) lie below tap 36, so a cold start and the jitter estimate run at code 01. The relock cases move the lock point 25 mV (about two taps) either side of the held tap, so at tt the tracking after an exit can reach tap 36 and raise the pump, which the bench does not record. The relock misses at ff and ss are those of model-relock-realign-pulse.md and are still open.
+
+## 5 Peaking margin on the four-times pump
+
+With the four-times pump and the drawn core, tail pair, varactors and bank, the worst peaking over the window is 1.11 / 1.34 / 1.30 dB at tt / ss / ff (loopgain bench in the CI run of fe750c3), inside the 1.5 dB row but not inside the plan's 1.3 dB design margin at ss, and at it at ff. The two corners peak for opposite reasons. At ss the worst point is the lower edge of the step's hysteresis at code 00 (2.92 MHz, 89 MHz/V), where the crossover nears the pole of C2 and the varactor branch (3.1 MHz) and the phase margin falls to 52°. At ff it is the top of the window at code 00 (2.36 MHz, 61 MHz/V), with 61° of phase margin, where the low gain leaves the crossover close to the zero (282 kHz, R1 C1 being 26 % under tt). More current at the top of the window would help ff and hurt ss, and the step's thresholds move the ss point only along a flat part of the curve (a what-if on the CI fits with whirl/loop.py gave 1.33 dB at ss with the thresholds at 38 / 34 and 1.34 dB at ff with 40 / 36). The attempts therefore change the filter.
+
+Each attempt is the model's short run on a copy of the CI run's netlist of that corner, with only whirl_lpf changed, handed to the bench as its signoff netlist (`SIGNOFF_NETLIST=COPY ... python3 benches/model.py --linear`, run folders under /work/runs/model_h/peak). The results are listed in the following table (model, fitted to the extracted core, tail pair, varactors and bank, figures read from each run's params.txt with the window edges of section 4 of model-design.md).
+
+| # | Change to whirl_lpf | Corner | Run folder | Peaking (dB) | Bandwidth (MHz) | User CPU (core-minutes) |
+|---|---|---|---|---|---|---|
+| 1 | C2 (1.33 pF) taken out | ss | ss_noc2 | 1.00 | 1.90 to 2.99 | 3.41 |
+| 2 | C1 of 40 plates (200 pF) | ff | ff_c1x125 | 1.05 | 2.34 to 3.52 | 5.93 |
+| 3 | C1 of 40 plates (200 pF) | ss | ss_c1x125 | 1.22 | 1.90 to 2.92 | 3.64 |
+
+The larger C1 keeps the margin at both corners, and the same what-if gives 0.96 dB at tt, so it is the best of the three: 1.22 dB at ss, 1.05 dB at ff (model). Taking C2 out meets it at ss alone in simulation, and the what-if gives 1.24 dB at ff. Neither was adopted. The larger C1 adds 0.02 mm² and a quarter to the hold's preset and restore times, so the vtune check's 456-cycle restore, which carries 1.25 times the 3.46 µs restore at ss, would keep only 5 % of margin, and the hold, model and loop benches must be run again on it. Without C2 the charge that a pulse moves on vtune grows, which is the term behind the missed gear step at ff (loop-gear-step-ff-regression.md). The model's window edges now reach the comparator's offset (model-design.md, section 4), which leaves the CI fits at 1.12 / 1.34 / 1.30 dB.
+

@@ -68,6 +68,10 @@ The model bench (benches/model.py) fits every parameter at its corner from the b
 
 The bandwidth and peaking come from whirl/loop.py with the fitted Icp, R1, C1 and C2 and the lock band's Kvco, at every point of the vtune window where the controller's pump step (logic-design.md, section 6) sets the current. These are both ends of the window (the vtmon trips) and both edges of the step's hysteresis: CTRL.icp 01 at 0.6 V and up to the tap ICP_STEP_UP, and the raised code 00 down to the tap ICP_STEP_DOWN + 1 and at 1.1 V. Each edge lies beyond its tap by the reach of the comparator, three standard deviations of its offset (hold_offset_sigma_v) plus half its hysteresis, 8.9 mV in all, because a committed tap one short of a threshold holds vtune anywhere below that tap's trip. An end that falls inside the hysteresis is taken with both codes. Each code's current is the pump bench's measurement at the corner (code 00 directly, codes 01 and 10 as their ratios to it). The worst point is printed: the bandwidth nearest to or furthest beyond a limit of 1.5 to 4 MHz, and the largest peaking. Each point's figures follow under its name (bandwidth_low_mhz, peaking_high_db, icp_step_up_ua and so on). The thresholds and the code mapping sit in whirl.model beside the RTL's parameters, and tests/test_icp_step.py reads the parameters from whirl_ctrl to keep the two equal. A 20 ps phase step in the edge-by-edge model follows the linear loop's response within 5 % of the step (tests/test_model.py).
 
+The reach moves only the two edge points. At ff, in the model's short run on the CI run's netlist of fe750c3 (`python3 benches/model.py --linear` with that run's header and netlist as its signoff files, /work/runs/model_h/peak/ff_w3, 5.3 core-minutes), the step_down point moved from 0.916 to 0.907 V, where Kvco is 92.3 MHz/V and the bandwidth 3.52 MHz (3.47 MHz before), and the step_up point kept 2.59 MHz and 1.23 dB, because the lock band's curve is flat near 0.96 V. The worst figures at ff are now 3.52 MHz and 1.30 dB, the peaking still at the top of the window (model, extracted core, tail pair, varactors and bank). The CI fits of tt and ss read 1.12 and 1.34 dB with the reach.
+
+The pump step's own static charge was read at ff with the model bench's static_free at code 00 on the same netlist, at the lock vtune of the CI run (0.864 V, /work/runs/model_h/w5_ff, 2.3 core-minutes for the deck). It is -11.22 fC against -9.13 fC at code 01, so the static offset moves from +12.17 ps at code 01 to +11.22 ps at code 00, by -0.96 ps when the step is taken (pump_step_offset_ps). The gear step at code 01 is unchanged (-6.59 ps). The extra deck adds about 2.3 core-minutes a corner to the model bench.
+
 Cold start and relock run rtl/whirl_ctrl in Icarus around the model (benches/model_cases.py). The cold start begins with vtune, C1 and the varactor node at 0 V and the preset closed, and it is timed from the release of rst_n to the point after which every phase comparison stays within 5 ps of the settled value. With the power-up run of the same bench (benches/powerup.py, Tail source gate filter and its bypass, section 3), model time starts at the supply ramp, the VCO runs from one divided period before the measured first clk_div edge, reset is released at 1 µs as in that run, and cold_start_ramp_us adds the release time to cold_start_us. The preset runs through the fitted preset_ohm, which is read at the corner from the hold bench's preset deck of tap 32 (one run of about 10 s). The bench prints where vtune stood against the held tap when whirl_bandcal began its first count (count_start_us, count_vtune_error_mv), and withholds cold_start_us when that is more than 5 mV. The preset resistance does not carry the follower's 24 µA sink limit, so the model's restores from above the tap are faster than the circuit's. Relock is timed from the fall of stby in the same way. Each standby exit holds vtune 25 mV above or below the lock point (one tap step plus the comparator offset, the hold budget) by moving the band table with the temperature hook during standby, and the realignment residual is swept in 12 steps over its measured range. The worst of the 24 exits is printed. At tt, with the low-Vt preset switch of whirl_cp and the controller's 64-cycle start, the bench gave a preset of 0.022 us (28.7 ohm), a first count 0.73 us after reset with vtune 1.73 mV below the tap, cold_start_us 9.45 and relock_us 0.88 (/work/runs/switch/model_tt, model, 11.8 core-minutes). With the previous switch (2.88 us, 816 ohm) and a 768-cycle start it gave 16.61 and 0.88 (/work/runs/preset/model_tt).
 
 The jitter figures (jitter_ps, vco_pn_3mhz_dbc, fom_dbc_hz) come from the estimate of benches/jitter.py, given the fitted linear loop at the lock band and lock vtune, with the icp code that a cold start selects there (lock_icp_code). They are estimates from simulated sensitivities and device noise, not from a noisy run.
