@@ -28,7 +28,7 @@ The figures of one run at each corner are listed in the following table (schemat
 
 The spur is about 54 dB inside the specification's -40 dBc at ss and 49 dB inside the -45 dBc stretch row. The first harmonic is the worst at both corners. The band-table transient reads Kvco about 3 % low (review_band_table_unsettled in signoff/pending), which puts every sideband about 0.3 dB low. The ff corner was not run.
 
-The mismatch samples are given in section 5.
+The mismatch samples are given in sections 5 to 7.
 
 ## 3 Settling and time step
 
@@ -70,8 +70,40 @@ Two samples were run by `signoff sim signoff/whirl.toml spur --corner tt --sampl
 
 Both meet the -40 dBc row by more than 45 dB. Sample 1 was not settled, however. Mismatch moved its settled offset to about -42 ps, 45 ps from the bench's start of +3 ps, and the loop's slow tail had not died out in 24 cycles. The same sample started at -48 ps and run for 60 cycles of settling (/work/runs/spur/s1_settled, signoff's header and netlist of sample 1, 5.41 core-minutes) read -107.60 dBc with a settled offset of -41.64 ps, a spread of 0.03 ps and spur_change_db of -0.04 dB. A sample far from the start therefore reads its spur too high by as much as 22 dB.
 
-A repeat of the main run from the first run's settled offset was tried and not kept (/work/runs/spur/s1_restart). Its second run, started at -48.17 ps after the 24-cycle settling, lost lock at once: the divided edge drifted by about 0.33 ns a cycle from the first free edge and the offset ended near 3.6 ns. The cause was not traced before this work closed. The hand run of sample 1 started at -48 ps with a 60-cycle settling did not show it. The remaining eight samples of the ref_spur_mismatch row were not run outside CI.
+A repeat of the main run from the first run's settled offset was tried and not kept (/work/runs/spur/s1_restart). Its second run, started at -48.17 ps after the 24-cycle settling, lost lock at once: the divided edge drifted by about 0.33 ns a cycle from the first free edge and the offset ended near 3.6 ns. Its operating point failed gmin and source stepping and was found by the transient op, which dropped the .ic of vtune and C1, so vtune began at 0.067 V instead of 0.938 V (section 7). The hand run of sample 1 started at -48 ps with a 60-cycle settling found its operating point by source stepping and did not show it.
 
-## 6 Runs
+## 6 Samples of the CI run
+
+All ten samples ran in the CI run of fe750c3 (`signoff run`, /work/ci_k, extracted core, tail pair, varactors and bank). They are listed in the following table.
+
+| Sample | ref_spur_dbc | Settled offset (ps) | Offset spread in the window (ps) | spur_change_db | User CPU (core-minutes) |
+|---|---|---|---|---|---|
+| 1 | -85.32 | -48.69 | 2.32 | +4.39 | 5.26 |
+| 2 | -88.30 | +12.02 | 0.41 | +0.08 | 3.95 |
+| 3 | -98.45 | +0.45 | 0.05 | +0.36 | 3.91 |
+| 4 | -94.38 | -13.03 | 1.02 | +2.90 | 4.07 |
+| 5 | -89.93 | +6.60 | 0.21 | -0.02 | 3.70 |
+| 6 | -88.14 | -26.21 | 2.61 | +0.54 | 3.68 |
+| 7 | -85.51 | -45.77 | 1.77 | +3.97 | 3.43 |
+| 8 | -81.53 | +62.87 | 3.16 | +1.58 | 3.17 |
+| 9 | -82.89 | -63.94 | 5.23 | +2.06 | 3.31 |
+| 10 | -83.05 | -59.29 | 4.86 | +1.31 | 3.42 |
+
+Seven of the ten spread by 1 ps or more in the window, so they were still settling. Mismatch puts their settled offsets 13 to 64 ps from the bench's start of +3 ps, far beyond the nominal static offset, and the loop's slow tail (the zero at 209 kHz at tt) outlasts the 24 cycles. Sample 1, the only one also read settled, reads 20 dB higher unsettled than settled, so the row's worst figure (-81.5 dBc) is most likely a bound on the spur rather than its value.
+
+## 7 Attempts on the unsettled samples
+
+The attempts are listed in the following table (sample 1 at tt). Attempts 3 and 4 run a copy of the bench (/work/runs/model_h/spur, spur_probe.py and spur_probe4.py) with the CI run's header and netlist of sample 1 as its signoff files. Each replaces the 17 ns alignment run with a probe. In the probe the divided phase stays fixed, the pump is enabled at 20 ns, the reference is shifted in groups of three cycles, and the charge of each cycle is read through a 0 V source between the pump and vtune. The zero of the charge against the skew, taken on the side where it falls, is the start of the main run, which is otherwise the bench's.
+
+| # | Change | Run folder | Start (ps) | ref_spur_dbc | Window mean, spread (ps) | spur_change_db | User CPU (core-minutes) |
+|---|---|---|---|---|---|---|---|
+| 1 | started at -48 ps, 60 cycles of settling, older schematic | /work/runs/spur/s1_settled | -48 | -107.60 | -41.64, 0.03 | -0.04 | 5.41 |
+| 2 | main run repeated from the first run's window mean | /work/runs/spur/s1_restart | -48.17 | none, lost lock (vtune began at 0.067 V) | | | 8.71 |
+| 3 | probe of two skews (+17.8, -12.3 ps) | /work/runs/model_h/spur/s1_probe | -54.1 | -97.94 | -39.60, 0.52 | +6.86 | 4.38 |
+| 4 | probe of four skews (+47.8 to -42.3 ps) | /work/runs/model_h/spur/s1_probe4 | -46.3 | -105.41 | -40.82, 0.21 | +2.47 | 5.34 |
+
+The best settled figure of sample 1 is -107.60 dBc (attempt 1, schematic of that time), and on the drawn blocks the best is -105.41 dBc (attempt 4, still settling by 2.5 dB). The probe of attempt 3 straddled the PFD's zero, where the charge's slope changes from the up current to the down current (497 and 739 µA in attempt 4, so mismatch moves the two apart by a third), and it started the run 14 ps off. Attempt 4 read both slopes, and it still started 5 to 6 ps beyond the window mean, an error that the fixed-phase probe does not explain. Its probe costs 81 s of ngspice against 14 s for the alignment run, about 12 core-minutes over the CI run's eleven spur runs, for a reading that is still not settled, so no attempt was adopted. The bench now fails a run whose vtune at the pump enable is more than 2 mV from the initial condition it was given, which catches the transient op that stopped attempt 2 (no figure or cost changes).
+
+## 8 Runs
 
 Every run folder is under /work/runs/spur. The long runs of section 3 started the divided edge 0 ps (long_ss) and 5 ps (long_tt) after the reference edge, and the bench then read the FFT without removing the drift. The 3 ps start and the drift removal came from them, and spur_change_db was added to show how far a run still is from settling.
