@@ -418,3 +418,25 @@ The pump bench's reading at tt rose to +10.3 fC (+25.7 ps) with the matched pair
 
 The forms of this section are on branch filter and not on main, whose pump is that of sections 1 to 6 (model-vtune-load.md, section 5.4). ss stays open for the loop's static offset and for relock. One form with the PMOS vtune gates from nand2 cells on up (the same logic as or2 on upb) was run in the short deck at tt and ss (`/work/runs/filter/ssg`, schematic, not adopted). It loaded up with four more inputs, so up rose 25 ps after dn, and it read -8.9 fC at tt and -12.3 fC at ss, with the PMOS gate rising 0 and 30 ps before the NMOS gate fell. The gates still part by about 30 ps from tt to ss, so the cell type of the first stage is not the cause. The PMOS switches turn on with a falling edge of their buf_16 and the NMOS switches with a rising one, and the reverse at turn-off, so the next step is to time the rising and falling buf_16 edges against each other at ss and tt, and to read any change with this deck at every corner. The three readings of the static charge still disagree (item static_charge_three_readings).
 
+## 8 Three readings apart (2 × 2 at tt)
+
+### 8.1 Observation
+
+In the CI run of fe750c3 at tt the pump bench reads a static offset of -1.49 ps (icp code 00, vtune forced at 0.85 V, kit-buffer edges), the model's static deck +3.68 ps (code 01 into the filter at the lock vtune, the loop's edges) and the settling run +4.28 ps. The first two do not share a sign convention. The pump bench prints the charge per cycle at zero error over the pump current, so a net UP charge reads positive, while the static deck and the loop give the divided edge minus the reference edge, at which a net UP charge settles negative. The pump bench's charge (-1.19 fC) is a net DN charge like the static deck's (-1.77 fC), and in the loop's convention the three readings are +1.49, +3.68 and +4.28 ps. The pump_static_offset row is symmetric, so its verdict does not depend on the sign.
+
+### 8.2 Runs
+
+benches/offset.py still carries the filter of the first design (40 pF) and its bench copy stops at its first edge after release (section 2), so the split was run on the model bench's own static deck instead. A copy of that deck with the free state alone was run at tt on the CI run's header and netlist (extracted core, tail pair, varactors and bank), with whirl_lpf replaced by a source at the tap's level for a forced vtune, and with whirl_refbuf and the buf_4 on clk_div replaced by the pump bench's two buf_2 and its wide register for kit edges (`python3 static_2x2.py tt VARIANT DIR [CODE VTUNE]`, /work/runs/model_h/x2). Each run fits the charge over the skews -16, 0 and +16 ps at a 5 ps step, and the offset is in the loop's convention. The results are listed in the following table.
+
+| # | vtune | Edges | Code, vtune (V) | Charge at zero skew (fC) | Slope (µA) | Offset (ps) | User CPU (core-minutes) |
+|---|---|---|---|---|---|---|---|
+| 1 | filter | loop | 01, 0.943 | -2.97 | 647 | +4.59 | 2.53 |
+| 2 | forced | loop | 01, 0.943 | -1.57 | 876 | +1.79 | 2.64 |
+| 3 | filter | kit | 01, 0.943 | -6.82 | 647 | +10.54 | 2.96 |
+| 4 | forced | kit | 01, 0.943 | -6.82 | 875 | +7.79 | 2.96 |
+| 5 | forced | kit | 00, 0.857 | -9.46 | 1166 | +8.11 | 2.03 |
+
+### 8.3 Result
+
+The static deck with the filter and the loop's edges (+4.59 ps) agrees with the settling run (+4.28 ps) within 0.3 ps. The kit edges add 6.0 ps with either load, all of it in the charge at zero skew, which matches the 6 ps by which the loop's slower reference edge moves the decision point of the PFD's flip-flop against the vdd/2 crossing (section 2). Forcing vtune takes 2.8 ps off with either kind of edge, mostly through the slope. Against a forced vtune the charge grows by 876 µA per picosecond of skew, against 647 µA into the filter and about 600 µA of DC current, because no vtune step forms during the switches' changeover. The pump bench's own conditions (run 5) still read +8.11 ps in the static deck, against +1.49 ps in the pump bench, so the remaining 6.6 ps (8.3 fC) lies in the pump bench's deck: its first cycles after the operating point, its always-enabled pump with the preset open, its 10 ps step and its 30 ps source edges. Those were not run apart. The static deck, not the pump bench, therefore stands for the loop's static offset, and the 2 × 2 accounts for the rest of the difference between the two decks of the loop's kind.
+
