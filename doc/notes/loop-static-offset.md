@@ -438,5 +438,5 @@ benches/offset.py still carries the filter of the first design (40 pF) and its b
 
 ### 8.3 Result
 
-The static deck with the filter and the loop's edges (+4.59 ps) agrees with the settling run (+4.28 ps) within 0.3 ps. The kit edges add 6.0 ps with either load, all of it in the charge at zero skew, which matches the 6 ps by which the loop's slower reference edge moves the decision point of the PFD's flip-flop against the vdd/2 crossing (section 2). Forcing vtune takes 2.8 ps off with either kind of edge, mostly through the slope. Against a forced vtune the charge grows by 876 µA per picosecond of skew, against 647 µA into the filter and about 600 µA of DC current, because no vtune step forms during the switches' changeover. The pump bench's own conditions (run 5) still read +8.11 ps in the static deck, against +1.49 ps in the pump bench, so the remaining 6.6 ps (8.3 fC) lies in the pump bench's deck: its first cycles after the operating point, its always-enabled pump with the preset open, its 10 ps step and its 30 ps source edges. Those were not run apart. The static deck, not the pump bench, therefore stands for the loop's static offset, and the 2 × 2 accounts for the rest of the difference between the two decks of the loop's kind.
+The static deck with the filter and the loop's edges (+4.59 ps) agrees with the settling run (+4.28 ps) within 0.3 ps. The kit edges add 6.0 ps with either load, all of it in the charge at zero skew (-6.82 against -2.97 and -1.57 fC), so that part comes from the edges and their loads on the PFD's inputs, not from vtune. Its size is that of the decision-point shift of section 2, but its sign is not what that shift alone would give, and the cause was not traced further. Forcing vtune takes 2.8 ps off with either kind of edge, mostly through the slope. Against a forced vtune the charge grows by 876 µA per picosecond of skew, against 647 µA into the filter and about 600 µA of DC current, because no vtune step forms during the switches' changeover. The pump bench's own conditions (run 5) still read +8.11 ps in the static deck, against +1.49 ps in the pump bench, so the remaining 6.6 ps (8.3 fC) lies in the pump bench's deck: its first cycles after the operating point, its always-enabled pump with the preset open, its 10 ps step and its 30 ps source edges. Those were not run apart. The static deck, not the pump bench, therefore stands for the loop's static offset, and the 2 × 2 accounts for the rest of the difference between the two decks of the loop's kind.
 
