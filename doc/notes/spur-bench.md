@@ -103,7 +103,7 @@ The attempts are listed in the following table (sample 1 at tt). Attempts 3 and 
 | 4 | probe of four skews (+47.8 to -42.3 ps) | /work/runs/model_h/spur/s1_probe4 | -46.3 | -105.41 | -40.82, 0.21 | +2.47 | 5.34 |
 | 5 | probe of attempt 4 at a 5 ps step, probe alone | /work/runs/model_h/spur/s1_probe4_5ps | -46.6 | | | | 2.54 |
 
-The best settled figure of sample 1 is -107.60 dBc (attempt 1, schematic of that time), and on the drawn blocks the best is -105.41 dBc (attempt 4, still settling by 2.5 dB). The probe of attempt 3 straddled the PFD's zero, where the charge's slope changes from the up current to the down current (497 and 739 µA in attempt 4, so mismatch moves the two apart by a third), and it started the run 14 ps off. Attempt 4 read both slopes, and it still started about 5 ps beyond where the run settles (near -41.4 ps, from the overshoot of its trace). Attempt 5 gave the same start at half the step, so the error is not the probe's time step, and its cause was not traced. Its probe costs 81 s of ngspice against 14 s for the alignment run, about 12 core-minutes over the CI run's eleven spur runs, for a reading that is still not settled, so no attempt was adopted. The bench now fails a run whose vtune at the pump enable is more than 2 mV from the initial condition it was given, which catches the transient op that stopped attempt 2 (no figure or cost changes).
+The best settled figure of sample 1 is -107.60 dBc (attempt 1, schematic of that time), and on the drawn blocks the best is -105.41 dBc (attempt 4, still settling by 2.5 dB). The probe of attempt 3 straddled the PFD's zero, where the charge's slope changes from that of the up current to that of the down current (497 and 739 µA in attempt 4), and it started the run 14 ps off. Attempt 4 read both slopes, and it still started about 5 ps beyond where the run settles (near -41.4 ps, from the overshoot of its trace). Attempt 5 gave the same start at half the step, so the error is not the probe's time step, and its cause was not traced. Its probe costs 81 s of ngspice against 14 s for the alignment run, about 12 core-minutes over the CI run's eleven spur runs, for a reading that is still not settled, so no attempt was adopted. The bench now fails a run whose vtune at the pump enable is more than 2 mV from the initial condition it was given, which catches the transient op that stopped attempt 2 (no figure or cost changes).
 
 ## 8 Runs
 
