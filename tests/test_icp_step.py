@@ -76,4 +76,3 @@ def test_window_edges_reach_the_comparator_trip():
     points = {name: vtune for name, vtune, _ in model.window_points(bare, 1)}
     assert points["step_up"] == pytest.approx(bare.tap_v(36) + 0.004, abs=1e-9)
     assert points["step_down"] == pytest.approx(bare.tap_v(33) + 0.004, abs=1e-9)
-

@@ -209,7 +209,8 @@ class Params:
         of the vco bench, the rest from the model bench's fit of the four-times
         pump (/work/runs/preset/model_tt), preset_ohm from the low-Vt preset
         switch (/work/runs/switch/model_tt), and the drift at a held vtune from
-        /work/runs/ctrl/model_tt."""
+        /work/runs/ctrl/model_tt. The step code's static charge is code 01's,
+        since code 00 was not run on the schematic."""
         return cls(band_vtunes_v=NOMINAL_VTUNES, band_hz=NOMINAL_BANDS)
 
 
