@@ -337,8 +337,8 @@ module whirl_ctrl #(
     // Pump current step
     // ------------------------------------------------------------------
 
-    // The pump runs one 50 uA unit above CTRL.icp while the committed tap
-    // is high, where the varactor's gain falls. The step moves only while
+    // The pump steps up to code 00 while the committed tap is high, where
+    // the varactor's gain falls. The step moves only while
     // locked and out of gear, so calibration and every acquisition run at
     // the state they started with, and the hysteresis keeps a dithering
     // tap from toggling it.
