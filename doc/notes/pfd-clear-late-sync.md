@@ -29,7 +29,7 @@ The late clear itself is harmless. cp_en falls on the clk_div edge that raises d
 
 ## 3 Fix
 
-No fix was made, because both would change the retimer and its residual, and the divider bench would have to be rerun at every corner. The first fix feeds the reference sampler a copy of pend delayed by more than the clear's path and the counter's reset, about 0.6 ns at tt. A sync late enough to race that copy has then already cleared the PFD and held the counter for the delay, and one later still is released on the next edge. This also removes the late clear. The second fix is a regenerative reference sampler, or a second stage that releases on the following reference edge, which keeps gob from resting mid-supply. The first alone leaves a window of a few picoseconds in which the divided edge comes late. The delay of a static sampler, or a whole reference period of latency, moves the realignment residual and the relock model.
+No fix was made in whirl_div12, because both would change the retimer and its residual, and the divider bench would have to be rerun at every corner. Section 6 gives three what-ifs. The first fix feeds the reference sampler a copy of pend delayed by more than the clear's path and the counter's reset, about 0.6 ns at tt. A sync late enough to race that copy has then already cleared the PFD and held the counter for the delay, and one later still is released on the next edge. This also removes the late clear. The second fix is a regenerative reference sampler, or a second stage that releases on the following reference edge, which keeps gob from resting mid-supply. The first alone leaves a window of a few picoseconds in which the divided edge comes late. The delay of a static sampler, or a whole reference period of latency, moves the realignment residual and the relock model.
 
 The faulty window is less than 6.4 ps wide at tt, between the lead last missed (-628.4 ps) and the least lead without a fault in the bench (-622.0 ps). With div_sync launched from clk_div at any phase to the reference, that is about one realignment in 1600. The relock with a first error of 2.1 ns or with a whole period of DN was not run through the model.
 
@@ -46,3 +46,65 @@ At ss the bench itself shows the same failure with its own leads (run folder /wo
 So the counter's partial preload under a late sync depends on the state that the previous realignment left, and a sync 20 to 60 ps after the edge, far outside the few picoseconds of section 3, can still give a wrong first period. The fix of section 3 (a delayed copy of pend into the reference sampler, so that the counter is held for the whole delay) covers this case as well, since it removes the short reset of the counter. No fix was made.
 
 The runs were made on the schematic netlists at tt, with the exact step (scratch script /work/runs/blocks2/tools/probe_late_exact.py, run folder /work/runs/blocks2/probe/late_exact595) and with an earlier windowed version of the bench whose bisection gave the lower lead (/work/runs/blocks2/after2/pfd_clear_tt). The two agreed within 1 ps on every first comparison. The short run after five early realignments, exact, is /work/runs/blocks2/probe/late_exact.
+
+## 6 Attempts
+
+Three retimer changes were simulated at ss, each on a copy of the netlist and of the benches in its run folder, so whirl_div12 itself is unchanged. Each copy of the bench keeps the bisection of ten or eleven exact steps (1.5 ps between the last two leads), the four late margins at three tank phases and the three missed syncs, and judges them exactly as the bench does. The attempts are listed in the following table.
+
+| Attempt | Change | Run folder | pfd_late_faults at ss |
+|---|---|---|---|
+| 1 | delayed copy of pend into Xffg (inverter, 10 kΩ res_high_po_0p35 into a 5 by 5 µm MIM, three inverters, 0.95 ns at ss) | /work/runs/pfd/a1/ss | 4 |
+| 2 | pend taken on the falling reference edge by a static flip-flop (ffr on refo through one inverter), whose output Xffg samples on the releasing edge | /work/runs/pfd/a2/ss | 0 |
+| 3 | attempt 1 with the kit's static flip-flop sky130_fd_sc_hd__dfsbp_1 in place of the TSPC sampler Xffg | /work/runs/pfd/a3/ss | 1 |
+
+The best figure is 0 of 15 at tt, ss and ff, from the schematic with attempt 2, which is a what-if and is not in whirl_div12.
+
+### 6.1 Delayed pend (attempt 1)
+
+The delay moves the least lead taken from -646 to +300 ps at ss, so the copy of the bench bisects from -1.5 to +1.5 ns in eleven steps and places its four short leads 0.65 to 0.95 ns above the least lead taken, as the bench's fixed leads were before. The clear is now in place 440 to 510 ps before every late releasing edge, and no UP rises on that edge (pfd_late_clear_after 0, pfd_late_up_ps 0). The syncs 20 and 60 ps above the least lead taken now give the first comparison of an early sync at all three phases, as section 5 expected. The three syncs at the least lead taken still leave the sampler between the rails, and their first comparisons move by +832, +1256 and +1679 ps (two to four tank periods). The sync 5 ps above it at phase 8 moves by one tank period (+417 ps). These are the window of section 3, which a sampler without regeneration keeps however long the delay.
+
+A first sizing of 20 kΩ delayed pend by 1.48 ns at ss, which put the least lead taken at +0.83 ns. The bench's sync with a 0.6 ns lead then missed its edge and was released a period late, and the next sync came while clr was still asserted, which holds Xffp in reset, so that sync was lost and the bench stopped with no release found (/work/runs/pfd/a1/ss_r20k). The delay was halved. A sync lost this way is not reached in the product, because div_sync is registered on clk_div and can rise again only on the second clk_div edge after a release, about 20 ns later, while clr ends about 10.5 ns after it.
+
+### 6.2 Falling-edge sampler (attempt 2)
+
+In attempt 2, pend is first taken on the falling edge of refo by a static master-slave flip-flop (ffr, clocked through one minimum inverter and cleared by clr as Xffp is), and Xffg samples that flip-flop's output on the next rising edge. A sync that meets the falling edge leaves the flip-flop half a reference period to resolve, so the releasing edge always samples a settled level with Xffg's own setup, and the release and the first comparison do not depend on how closely the sync met the edge. The counter and the PFD are held from the rise of pend, at least 4.3 ns before the releasing edge, so the late clear and the short counter reset of sections 2 and 5 cannot occur.
+
+A sync must now be in place before the falling edge that precedes the releasing edge, so the copies of the benches move their standard leads to 5.1, 6.1, 7.1 and 8.1 ns (divider and PFD clear), bisect from 3.5 to 5.0 ns, begin the bisection deck with a whole reference pulse before the releasing edge, and move each late sync by the offset of the falling edge before its releasing edge in the long run (up to 208 ps, since the tank phase shifts the reference edges). The figures of the copy of the PFD clear bench are listed in the following table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pfd_late_lead_ps | 4355.5 | 4395.0 | 4340.8 |
+| pfd_late_faults | 0 | 0 | 0 |
+| pfd_late_clear_after | 0 | 0 | 0 |
+| pfd_late_up_ps | 0.0 | 0.0 | 0.0 |
+| pfd_clear_margin_ps | 460.9 | 599.1 | 361.6 |
+| realign_low_ps | -206.8 | -74.4 | -290.0 |
+| realign_high_ps | 175.6 | 307.8 | 90.8 |
+
+Every late realignment gave the first comparison of the early sync at its phase, within 0.1 ps. In the exact bisection runs every taken sync, including the one 1.5 ps from the last missed, released rst2 at the same instant to 0.1 ps (21279.2 ps at tt, 21329 ps at ss). At tt the two syncs 1.5 ps below the least lead taken were still taken in the long run, so there the tie lay between 1.5 and 21.5 ps below the bisected lead, and the syncs at the least lead taken were a few picoseconds from it. The inverter on refo moves every early residual by about -3 ps against the product's bench in the CI run of fe750c3 (realign_low_ps -203.9 / -71.0 / -287.3 and realign_high_ps 178.6 / 311.3 / 93.5 at tt / ss / ff).
+
+The copy's realignment and time-out runs of the divider bench (its realignment and timeout functions called by a short script, /work/runs/pfd/realign_only.py, run folders /work/runs/pfd/a2/div_tt, div_ss and div_ff) gave the figures in the following table, beside the product's from the CI run of fe750c3.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| realign_residual_ps, attempt 2 | -206.7 | 308.1 | -290.0 |
+| realign_residual_ps, product | -203.7 | 311.6 | -287.3 |
+| refbuf_delay_ps, attempt 2 | 330.3 | 400.4 | 269.9 |
+| refbuf_delay_ps, product | 327.2 | 396.8 | 267.2 |
+| timeout_ns, attempt 2 and product | 27.4 | 39.3 | 19.4 |
+| timeout_release_ns, attempt 2 | 37.1 | 49.3 | 29.1 |
+| timeout_release_ns, product | 37.1 | 48.9 | 29.1 |
+
+The inverter adds about 3 ps to the reference buffer's delay, so realign_residual (whirl:spec:realign_residual) improves by 3.5 ps at ss and worsens by 3.0 ps at tt, where it stays 3.3 ps inside its 210 ps budget, and by 2.7 ps at ff. The speed searches and the power of the divider bench were not run with attempt 2.
+
+At ff the operating point of the copy's ten bisection decks is not found by gmin or source stepping and falls back to the transient op, about 90 s a run against 10 s for the product's, so the bench took 22.1 core-minutes there against 5.3 at tt and 5.4 at ss. The product's bench took 4.9 / 4.3 / 5.6 core-minutes at tt / ss / ff in the CI run of fe750c3. The added flip-flop's state at the operating point is the likely cause, and a defined state for it (a reset from the operating point, or a node set) was not tried.
+
+Attempt 2 is not adopted, because the loop bench times its realignment and ten-cycle runs from a release on the first reference edge after the sync (T_SYNC, ALIGN_EDGE and SHORT_SYNC of benches/loop.py), and the model releases on the first reference edge 0.5 ns after div_sync (sync_setup_s). Adoption needs those moved by half a reference period, the two bench leads above, the time-out rechecked against a sync-to-release time of up to 1.5 reference periods (19 ns at ff against about 15.5 ns), and the model, loop and logic benches rerun at every corner. The limit of the time-out row (14.3 ns) stands for one period plus the release, so it would no longer cover the longest sync-to-release time.
+
+### 6.3 Static kit sampler (attempt 3)
+
+The kit's static flip-flop, set by the time-out through timeoutb and giving gob from Q_N, regenerates where the TSPC stage rests between the rails. With the delayed pend of attempt 1 it leaves one fault at ss, the sync at the least lead taken at phase 4, which is released one tank period late (+415 ps). The syncs 5, 20 and 60 ps above it and the three missed syncs give the first comparison of an early sync. Its clock-to-output delay is about 430 ps longer than the TSPC stage's, so the early residuals at ss move to 390.5 to 772.5 ps (against -71.0 to 311.3 ps) and the retimer would have to be centred again.
+
+A sampler on the releasing edge keeps a window in which its decision comes late, however strong its regeneration, because the tank samplers take gob within half a tank period of that edge. Attempt 2 removes the window by giving the decision half a reference period, which is why it alone meets the row.
+
+The copies of the PFD clear bench took 3.8, 5.4 and 4.4 core-minutes at ss for attempts 1, 2 and 3 (user time, with the load average between 12 and 18 on eight cores), and attempt 2 took 5.3 at tt and 22.1 at ff.
