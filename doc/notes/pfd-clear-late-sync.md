@@ -97,7 +97,7 @@ The copy's realignment and time-out runs of the divider bench (its realignment a
 
 The inverter adds about 3 ps to the reference buffer's delay, so realign_residual (whirl:spec:realign_residual) improves by 3.5 ps at ss and worsens by 3.0 ps at tt, where it stays 3.3 ps inside its 210 ps budget, and by 2.7 ps at ff. The speed searches and the power of the divider bench were not run with attempt 2.
 
-At ff the operating point of the copy's ten bisection decks is not found by gmin or source stepping and falls back to the transient op, about 90 s a run against 10 s for the product's, so the bench took 22.1 core-minutes there against 5.3 at tt and 5.4 at ss. The product's bench took 4.9 / 4.3 / 5.6 core-minutes at tt / ss / ff in the CI run of fe750c3. The added flip-flop's state at the operating point is the likely cause, and a defined state for it (a reset from the operating point, or a node set) was not tried.
+At ff the operating point of the copy's ten bisection decks is not found by gmin or source stepping and falls back to the transient op, about 90 s a run against 10 s for the product's, so the bench took 22.1 core-minutes there against 5.3 at tt and 5.4 at ss. The product's bench took 4.9 / 4.3 / 5.6 core-minutes at tt / ss / ff in the CI run of fe750c3. The same deck with the product's netlist finds its operating point by true gmin stepping in 2.2 s, and with the copy's it takes 89.8 s by the transient op, so the added stage causes it (/work/runs/pfd/optest). A node set of the stage's output to 0 V did not help (76.9 s), while the bench's two coarse bracket decks, which differ from the exact ones only in their step and options, find it by true gmin stepping in about 5 s. The kit's negative-edge flip-flop sky130_fd_sc_hd__dfrtn_1 on ref, reset by clrb, in place of ffr and its inverter (/work/runs/pfd/a4) gives the same late figures at ss and ff (pfd_late_faults 0 at both, realign_low_ps -73.1 and -289.0, realign_high_ps 309.2 and 91.7) with the same fallback at ff (19.8 core-minutes, 4.5 at ss), and loads refo less, moving the residuals by about -2 ps instead of -3 ps. At ss with this flip-flop the sync 1.5 ps below the least lead taken at phase 6 was still taken, as two were at tt with ffr.
 
 Attempt 2 is not adopted, because the loop bench times its realignment and ten-cycle runs from a release on the first reference edge after the sync (T_SYNC, ALIGN_EDGE and SHORT_SYNC of benches/loop.py), and the model releases on the first reference edge 0.5 ns after div_sync (sync_setup_s). Adoption needs those moved by half a reference period, the two bench leads above, the time-out rechecked against a sync-to-release time of up to 1.5 reference periods (19 ns at ff against about 15.5 ns), and the model, loop and logic benches rerun at every corner. The limit of the time-out row (14.3 ns) stands for one period plus the release, so it would no longer cover the longest sync-to-release time.
 
