@@ -81,7 +81,7 @@ A sync must now be in place before the falling edge that precedes the releasing 
 | realign_low_ps | -206.8 | -74.4 | -290.0 |
 | realign_high_ps | 175.6 | 307.8 | 90.8 |
 
-Every late realignment gave the first comparison of the early sync at its phase, within 0.1 ps. In the exact bisection runs every taken sync, including the one 1.5 ps from the last missed, released rst2 at the same instant to 0.1 ps (21279.2 ps at tt, 21329 ps at ss). At tt the two syncs 1.5 ps below the least lead taken were still taken in the long run, so there the tie lay between 1.5 and 21.5 ps below the bisected lead, and the syncs at the least lead taken were a few picoseconds from it. The inverter on refo moves every early residual by about -3 ps against the product's bench in the CI run of fe750c3 (realign_low_ps -203.9 / -71.0 / -287.3 and realign_high_ps 178.6 / 311.3 / 93.5 at tt / ss / ff).
+Every late realignment gave the first comparison of the early sync at its phase, within the 1 ps to which the bench prints it. In the exact bisection runs every taken sync, including the one 1.5 ps from the last missed, released rst2 at the same instant to 0.1 ps (21279.2 ps at tt, 21329.2 ps at ss, 21037.5 ps at ff). At tt the two syncs 1.5 ps below the least lead taken were still taken in the long run, so there the tie lay between 1.5 and 21.5 ps below the bisected lead, and the syncs at the least lead taken were a few picoseconds from it. The inverter on refo moves every early residual by about -3 ps against the product's bench in the CI run of fe750c3 (realign_low_ps -203.9 / -71.0 / -287.3 and realign_high_ps 178.6 / 311.3 / 93.5 at tt / ss / ff).
 
 The copy's realignment and time-out runs of the divider bench (its realignment and timeout functions called by a short script, /work/runs/pfd/realign_only.py, run folders /work/runs/pfd/a2/div_tt, div_ss and div_ff) gave the figures in the following table, beside the product's from the CI run of fe750c3.
 
