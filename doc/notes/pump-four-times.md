@@ -1,6 +1,6 @@
 # Pump of four times the current into a quarter of R1
 
-Main carries the first version of this pump (commit acc5340): the two slices, their sources always on, the gear slice held still out of gear, R1 of nine segments and C1 of 160 pF, without the latched branches, the down-pulse trim and the feedthrough dummies of sections 3.2 to 3.5. The CI run of 301b9a1 measured that version (README, section 2.1): mismatch 0.37 / 0.72 / 0.56 %, static offset -1.7 / -4.1 / -4.0 ps at tt / ss / ff in the pump bench, and a static deck at ff that reads -95 ps out of gear and -78 ps in gear, which the trims were built to cancel. The trimmed version described below is kept in main's history at commit 286bd35 and was not adopted, because the loop and model benches ran the first one (pending, pump_trimmed_design).
+Main's whirl_cp grew from the first version of this pump (commit acc5340), which already holds the two slices with their sources always on, the gear slice held still out of gear, the latched switch branches, the down-pulse trim (the down NAND's 3.52 um pull-up) and feedthrough dummies of three eighths of each vtune switch, with R1 of nine segments and C1 of 160 pF. The form described in sections 1 to 3, kept in main's history at commit 286bd35, differs from it in two places only: its cross-coupled pairs are a quarter of the second stage (half in acc5340) and its dummies are seven sixteenths. Main has since added the low-Vt preset switch and the gear offset trim (notes "vtdac: preset from 0 V into the redesigned filter", section 7, and "Loop gear-drop step at ff after the tail and core gate filters", section 3), and holds 183 MOSFETs in place of 171. The runs of sections 2 and 3 were made on the forms of the pump branch that led to 286bd35, not on main's pump. The CI run of 301b9a1 measured acc5340 (README, section 2.1): mismatch 0.37 / 0.72 / 0.56 %, static offset -1.7 / -4.1 / -4.0 ps at tt / ss / ff in the pump bench, and a static deck at ff that read -95 ps out of gear and -78 ps in gear. Section 5 sets the two differences of 286bd35 against main's pump.
 
 ## 1 Design
 
@@ -80,7 +80,7 @@ With the cross-coupled pair at half the second stage the pump bench at ff read 1
 
 - The static deck's charge over current moves by -6.0 ps at ff when gear drops (+1.8 at tt, -0.9 at ss), against 3 ps, while its fitted offset moves by 1.7 ps or less at every corner. The model takes the offset from the charge and the pump current, so it will see the larger step at ff.
 - The static deck's offset reaches +8.5 ps out of gear and +10.2 ps in gear at ff (+7.8 / +6.8 at ss), most of it the PFD's share with the loop's edges, against the loop's 10 ps budget.
-- The dump amplifier's offset runs from +22 to -9 mV over vtune 0.4 to 1.3 V at tt (-20 mV/V, /work/runs/pump/amp1_tt), and every mV is about 0.9 fC a cycle out of gear, so the static charge moves with the lock vtune. At ff and -40 C its tail leaves saturation below about 0.45 V. A complementary input pair smoothed the low end (amp_y1_ff, +25 against +53 mV at 0.4 V) but kept the slope, and was not adopted.
+- The dump amplifier's offset runs from +22 to -9 mV over vtune 0.4 to 1.3 V at tt (-20 mV/V, /work/runs/pump/amp1_tt), and every mV is about 0.9 fC a cycle out of gear, so the static charge moves with the lock vtune. At ff and -40 C its tail leaves saturation below about 0.45 V. A complementary input pair smoothed the low end (amp_y1_ff, +25 against +53 mV at 0.4 V) but kept the slope, and was not adopted. Three more attempts are in note "Pump: dump amplifier offset against vtune".
 - vtune carries 2.1 pF of the pump (switch drains and dummies) against 0.4 pF before, measured by the model bench's shunt run. In the linear loop at tt this adds about 0.07 dB of peaking and takes 3° of phase margin.
 - The leakage into vtune with en low is 2.5 nA at ss (125 C), against 0.15 nA before.
 - The PFD's on-time fell to 290 / 446 / 190 ps at tt / ss / ff, since up and dn now drive the chains' NAND gates.
