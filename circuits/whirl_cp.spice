@@ -267,8 +267,10 @@ Cwdump  dump vss  40f
 * While C1 charges, vtune trails the tap by Rs / (R1 + Rs) of C1's distance
 * from it, so a preset from 0 V within 1 us needs Rs times the tap voltage
 * under about 85 ohm V at every tap and corner.
-XMtn    vtune  prn    vhold  vss  sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* low Vt, 53 ohm at the middle tap at ss, -40 C, 1.71 V (153 standard)
+XMtn    vtune  prn    vhold  vss  sky130_fd_pr__nfet_01v8_lvt w=88 l=0.25 nf=11 ad=12.76 as=12.76 pd=91.19 ps=91.19
+* low Vt, 49 ohm at the middle tap at ss, -40 C, 1.71 V. At 0.15 um
+* it passed 0.27 uA off from the top tap into a discharged vtune at ff,
+* 125 C, 1.71 V, and 18 nA at 0.25 um.
 XMtp    vtune  prp    vhold  vdd  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.35 nf=24 ad=27.84 as=27.84 pd=198.96 ps=198.96
 * sized at 0.95 V, ss, -40 C, 1.71 V, where the NMOS gives out (88 ohm)
 

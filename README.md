@@ -110,12 +110,18 @@ the same current density in its own switches, while whirl_lpf shorts two
 thirds of R1 (4.75 kΩ). C1 is 160 pF of cap_mim_m3_1, 32 plates of 50 µm on
 a side (about 0.08 mm²), and the varactor channels carry another 100 pF
 (about 0.05 mm²). The pump and PFD draw 5.6 mW at tt out of gear. The
-preset switch in whirl_cp is a low-Vt pair (64 and 192 µm) whose gates turn
-off on a ramp, and the hold's follower has a class-A output with a 24 µA
-sink. The preset of the middle tap from 0 V therefore needs only 48 clk_div
-cycles, which the sequencer's 64-cycle amplitude wait after reset covers,
-and the vtune check's restore takes 456 cycles
-(doc/notes/vtdac-preset-boost.md, doc/notes/logic-preset-wait.md).
+preset switch in whirl_cp is a low-Vt pair (an 88/0.25 µm NMOS beside a
+192/0.35 µm PMOS) whose gates turn off on a ramp, and the hold's follower
+has a class-A output with a 24 µA sink. The preset of the middle tap from
+0 V therefore needs only 48 clk_div cycles, which the sequencer's 64-cycle
+amplitude wait after reset covers, and the vtune check's restore takes 456
+cycles (doc/notes/vtdac-preset-boost.md, doc/notes/logic-preset-wait.md).
+The NMOS of the switch was 64/0.15 µm in the CI run of fe750c3. Its
+0.25 µm length cuts its leakage into a discharged vtune at ff, 125 °C and
+1.71 V from 0.27 µA to about 18 nA, and the hold bench on the present
+switch gives a preset from 0 V of 0.186 / 0.347 / 0.082 µs at tt / ss / ff
+(hand runs, schematic, /work/runs/pump_h/prod, note "Pump: preset switch
+leakage at the fast and hot crossing").
 In gear a source of about 0.5 µA, 1/100 of a pump unit from the units'
 own mirror, is steered into vtune, so the settled offset moves by less
 than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).

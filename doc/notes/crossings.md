@@ -73,7 +73,7 @@ The hold bench met every row at three crossings and stopped at the fast and hot 
 | Decision (ns) | 66.3 | 60.5 * | 64.1 | 59.3 | ≤ 140 |
 | Preset from 0 V, worst tap (µs) | 0.343 (tap 32) | failed | 0.055 (tap 0) | 0.378 (tap 63) | ≤ 1 |
 
-At the fast and hot crossing every simulation of the bench finished, but the bench stopped with "vtune does not start from 0 V" and printed no figure. Before the preset closes at 0.5 µs, vtune has crept from its 0 V start to 0.44, 0.95 and 2.01 mV in the preset runs of taps 0, 32 and 63 (vhold 0.38, 0.81 and 1.24 V), against the 1 mV that the bench allows, while the other three crossings read at most 0.1 mV there. The creep grows with vhold, which points at the preset switch between vhold and vtune while it is off. A copy of the tap 63 deck that reads the switch devices' drain currents at its operating point (ngspice -b on /work/runs/cross/diag_hold_leak/leak.sp, schematic) gave 0.25 µA through the low-Vt NMOS XMtn of whirl_cp, whose gate is at 16 mV, and 1 nA through the PMOS. After the preset closes, vtune reaches its tap in each of the three runs. The bench's check was left as it is, and no circuit was changed.
+At the fast and hot crossing every simulation of the bench finished, but the bench stopped with "vtune does not start from 0 V" and printed no figure. Before the preset closes at 0.5 µs, vtune has crept from its 0 V start to 0.44, 0.95 and 2.01 mV in the preset runs of taps 0, 32 and 63 (vhold 0.38, 0.81 and 1.24 V), against the 1 mV that the bench allows, while the other three crossings read at most 0.1 mV there. The creep grows with vhold, which points at the preset switch between vhold and vtune while it is off. A copy of the tap 63 deck that reads the switch devices' drain currents at its operating point (ngspice -b on /work/runs/cross/diag_hold_leak/leak.sp, schematic) gave 0.25 µA through the low-Vt NMOS XMtn of whirl_cp, whose gate is at 16 mV, and 1 nA through the PMOS. After the preset closes, vtune reaches its tap in each of the three runs. The bench's check was left as it is, and no circuit was changed. The NMOS of the switch has since been lengthened to 0.25 um, which cuts that current to about 18 nA, and the hold bench then passes at this crossing (note "Pump: preset switch leakage at the fast and hot crossing").
 
 The taps, comparator, code-step and hold runs of that crossing had all finished before the bench stopped. Their tables were read again by the bench's own measurement functions, with its simulations skipped (python3 /work/runs/cross/diag_hold_leak/reread.py, on a copy of the run's tables), which gave the figures marked * in the table. They meet their rows. The preset from 0 V is not measured at that crossing.
 
