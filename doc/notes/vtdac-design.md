@@ -98,4 +98,4 @@ The 30 comparators of these runs (three in each) have a mean offset of 0.86 mV a
 
 ## 7 Open points
 
-The hold adds 327 MOSFETs and 128 resistors to the transistor loop deck (317 and 126 with the previous follower, which made the loop bench about 45 % slower, vtdac-loop-runtime.md). The decision time is measured 14 mV from the trip region. Nearer its trip point the comparator decides later (89 and 104 ns at tt and ss in an earlier version of the bench, which changed the code by one step and left 3.5 to 5 mV of overdrive), and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. On a slow ramp vt_above can show a runt of 10 to 20 ns at the trip (seed 3 at tt, tap 63), which the bench ignores, since the controller reads vt_above once an interval. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive. The comparator's offset spread leaves the held error near 25 mV at three standard deviations (section 6). Larger input pairs, or a trim of the comparator, would buy margin and were not tried.
+The hold adds 327 MOSFETs and 128 resistors to the transistor loop deck (317 and 126 with the previous follower, which made the loop bench about 45 % slower, vtdac-loop-runtime.md). The decision time is measured 14 mV from the trip region. Nearer its trip point the comparator decides later (89 and 104 ns at tt and ss in an earlier version of the bench, which changed the code by one step and left 3.5 to 5 mV of overdrive), and a decision that misses the 160 ns interval counts as a wrong one, which the next interval corrects. On a slow ramp vt_above can show a runt of 10 to 20 ns at the trip (seed 3 at tt, tap 63), which the bench ignores, since the controller reads vt_above once an interval. The hold bench loads vtune with the pump, filter and monitor but not with the varactors, whose gate leakage is far below the follower's drive. The comparator's offset spread leaves the held error near 25 mV at three standard deviations (section 6). Larger input pairs and larger mirrors were tried over mismatch seeds (note "vtdac: comparator offset from device mismatch", section 5), and a trim of the comparator was not.
