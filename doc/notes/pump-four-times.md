@@ -84,3 +84,22 @@ With the cross-coupled pair at half the second stage the pump bench at ff read 1
 - vtune carries 2.1 pF of the pump (switch drains and dummies) against 0.4 pF before, measured by the model bench's shunt run. In the linear loop at tt this adds about 0.07 dB of peaking and takes 3° of phase margin.
 - The leakage into vtune with en low is 2.5 nA at ss (125 C), against 0.15 nA before.
 - The PFD's on-time fell to 290 / 446 / 190 ps at tt / ss / ff, since up and dn now drive the chains' NAND gates.
+
+## 5 The form of 286bd35 on main's pump
+
+The two differences of commit 286bd35 (cross-coupled pairs of a quarter of the second stage, dummies of seven sixteenths) were put into a copy of main's whirl_cp, which keeps main's preset switch and gear offset trim. The pump bench ran on it through a copied netlist (`python3 /work/runs/pump_h/whatif.py /work/runs/pump_h/nets/cp_t1_trimmed.spice pump ff DIR`), and the model's static deck through a scratch script that calls benches/model.py's pump_and_filter, vtune_shunt and static_charges at icp code 01 and a fixed vtune (0.833 V at ff, the settling run's lock tap, and 0.85 V at tt), and forms the offsets with whirl.model's static_offset_s (`/work/runs/pump_h/static/static.py CP CORNER VTUNE NAME`). The figures are listed in the following table (schematic).
+
+| Figure | Main's pump | Form of 286bd35 | Runs |
+|---|---|---|---|
+| Pump bench at ff: mismatch_max_pct | 0.216 | 0.216 | /work/runs/pump_h/prod/pump_ff, trim_pump_ff |
+| Pump bench at ff: static_offset_ps, gear_static_offset_ps | -3.80, -0.45 | -3.71, -1.23 | same |
+| Pump bench at ff: gear_offset_step_ps | 3.36 | 2.48 | same |
+| Static deck at ff: charge out of gear / in gear (fC) | -10.78 / -51.32 | -7.28 / -34.41 | /work/runs/pump_h/static/base_ff, t1_ff |
+| Static deck at ff: charge over current out / in gear (ps) | -14.35 / -22.76 | -9.69 / -15.26 | same |
+| Static deck at ff: offset out of gear / in gear (ps) | +14.37 / +22.78 | +9.71 / +15.28 | same |
+| Static deck at ff: offset step at the gear change (ps) | -8.42 | -5.58 | same |
+| Static deck at tt: charge over current out / in gear (ps) | -8.85 / -13.93 | -3.92 / -5.35 | /work/runs/pump_h/static/base_tt, t1_tt |
+| Static deck at tt: offset out of gear / in gear (ps) | +9.58 / +14.67 | +4.65 / +6.08 | same |
+| Static deck at tt: offset step at the gear change (ps) | -5.08 | -1.43 | same |
+
+The scratch deck reads at a fixed vtune and takes every figure but the pump's from the model's nominal parameters, so its absolute figures differ from the model bench's (+1.18 / -7.44 ps of step at tt / ff on the schematic in the CI run of 4289d04). The two forms are compared on equal terms. The form of 286bd35 takes about a third off the charge at zero error in and out of gear at both corners, and the step at the gear change from -5.08 to -1.43 ps at tt and from -8.42 to -5.58 ps at ff. Each static run took about 4 (tt) to 7 (ff) core-minutes, and the pump bench at ff 6.5.
