@@ -101,5 +101,8 @@ The two differences of commit 286bd35 (cross-coupled pairs of a quarter of the s
 | Static deck at tt: charge over current out / in gear (ps) | -8.85 / -13.93 | -3.92 / -5.35 | /work/runs/pump_h/static/base_tt, t1_tt |
 | Static deck at tt: offset out of gear / in gear (ps) | +9.58 / +14.67 | +4.65 / +6.08 | same |
 | Static deck at tt: offset step at the gear change (ps) | -5.08 | -1.43 | same |
+| Static deck at ss: charge over current out / in gear (ps) | -9.43 / -12.40 | -5.87 / -6.38 | /work/runs/pump_h/static/base_ss, t1_ss |
+| Static deck at ss: offset out of gear / in gear (ps) | +11.50 / +14.47 | +7.94 / +8.44 | same |
+| Static deck at ss: offset step at the gear change (ps) | -2.97 | -0.50 | same |
 
-The scratch deck reads at a fixed vtune and takes every figure but the pump's from the model's nominal parameters, so its absolute figures differ from the model bench's (+1.18 / -7.44 ps of step at tt / ff on the schematic in the CI run of 4289d04). The two forms are compared on equal terms. The form of 286bd35 takes about a third off the charge at zero error in and out of gear at both corners, and the step at the gear change from -5.08 to -1.43 ps at tt and from -8.42 to -5.58 ps at ff. Each static run took about 4 (tt) to 7 (ff) core-minutes, and the pump bench at ff 6.5.
+The scratch deck reads at a fixed vtune and takes every figure but the pump's from the model's nominal parameters, so its absolute figures differ from the model bench's (+1.18 / -7.44 ps of step at tt / ff on the schematic in the CI run of 4289d04). The two forms are compared on equal terms. The form of 286bd35 takes a third to three fifths off the charge at zero error in and out of gear at every corner, and brings the step at the gear change from -5.08 / -2.97 / -8.42 ps to -1.43 / -0.50 / -5.58 ps at tt / ss / ff, and the offset out of gear from +9.58 / +11.50 / +14.37 ps to +4.65 / +7.94 / +9.71 ps (static deck at ss at 0.85 V). It is the better pump on these benches, and it was not adopted here, because whirl_cp is in the model, loop and spur benches, which were not rerun on it. Each static run took about 4 (tt) to 7 (ff) core-minutes, and the pump bench at ff 6.5.
