@@ -91,9 +91,10 @@ The two differences of commit 286bd35 (cross-coupled pairs of a quarter of the s
 
 | Figure | Main's pump | Form of 286bd35 | Runs |
 |---|---|---|---|
-| Pump bench at ff: mismatch_max_pct | 0.216 | 0.216 | /work/runs/pump_h/prod/pump_ff, trim_pump_ff |
-| Pump bench at ff: static_offset_ps, gear_static_offset_ps | -3.80, -0.45 | -3.71, -1.23 | same |
-| Pump bench at ff: gear_offset_step_ps | 3.36 | 2.48 | same |
+| Pump bench: mismatch_max_pct at tt / ss / ff | 0.372 / 0.717 / 0.216 | 0.372 / 0.717 / 0.216 | /work/runs/pump_h/prod/pump_C, /work/runs/pump_h/trim_pump_C |
+| Pump bench: static_offset_ps at tt / ss / ff | -1.49 / -3.79 / -3.80 | -0.33 / -3.21 / -3.71 | same |
+| Pump bench: gear_static_offset_ps at tt / ss / ff | +0.77 / -1.52 / -0.45 | +2.04 / -0.81 / -1.23 | same |
+| Pump bench: gear_offset_step_ps at tt / ss / ff | 2.26 / 2.27 / 3.36 | 2.37 / 2.41 / 2.48 | same |
 | Static deck at ff: charge out of gear / in gear (fC) | -10.78 / -51.32 | -7.28 / -34.41 | /work/runs/pump_h/static/base_ff, t1_ff |
 | Static deck at ff: charge over current out / in gear (ps) | -14.35 / -22.76 | -9.69 / -15.26 | same |
 | Static deck at ff: offset out of gear / in gear (ps) | +14.37 / +22.78 | +9.71 / +15.28 | same |
@@ -105,4 +106,4 @@ The two differences of commit 286bd35 (cross-coupled pairs of a quarter of the s
 | Static deck at ss: offset out of gear / in gear (ps) | +11.50 / +14.47 | +7.94 / +8.44 | same |
 | Static deck at ss: offset step at the gear change (ps) | -2.97 | -0.50 | same |
 
-The scratch deck reads at a fixed vtune and takes every figure but the pump's from the model's nominal parameters, so its absolute figures differ from the model bench's (+1.18 / -7.44 ps of step at tt / ff on the schematic in the CI run of 4289d04). The two forms are compared on equal terms. The form of 286bd35 takes a third to three fifths off the charge at zero error in and out of gear at every corner, and brings the step at the gear change from -5.08 / -2.97 / -8.42 ps to -1.43 / -0.50 / -5.58 ps at tt / ss / ff, and the offset out of gear from +9.58 / +11.50 / +14.37 ps to +4.65 / +7.94 / +9.71 ps (static deck at ss at 0.85 V). It is the better pump on these benches, and it was not adopted here, because whirl_cp is in the model, loop and spur benches, which were not rerun on it. Each static run took about 4 (tt) to 7 (ff) core-minutes, and the pump bench at ff 6.5.
+The scratch deck reads at a fixed vtune and takes every figure but the pump's from the model's nominal parameters, so its absolute figures differ from the model bench's (+1.18 / -7.44 ps of step at tt / ff on the schematic in the CI run of 4289d04). The two forms are compared on equal terms. The form of 286bd35 takes a third to three fifths off the charge at zero error in and out of gear at every corner, and brings the step at the gear change from -5.08 / -2.97 / -8.42 ps to -1.43 / -0.50 / -5.58 ps at tt / ss / ff, and the offset out of gear from +9.58 / +11.50 / +14.37 ps to +4.65 / +7.94 / +9.71 ps (static deck at ss at 0.85 V). It is the better pump on these benches, and it was not adopted here, because whirl_cp is in the model, loop and spur benches, which were not rerun on it. Each static run took about 3.5 (ss) to 7 (ff) core-minutes, and the pump bench 3.5 to 6.5. Icp R1 and wide_misses read as main's at every corner.
