@@ -42,4 +42,6 @@ The pump's term was computed by a scratch script that runs the jitter bench's ow
 
 In attempts 2 and 3 the resistors' thermal noise takes over from 100 kHz to 1 MHz (20 and 34 % of the output at 100 kHz for the two resistors of attempt 2). In attempts 4 and 5 Icp stays within 0.1 % (478.0, 478.4 and 478.4 µA), since every device of the branch keeps its unit's W/L. At eight units XMnk still gives half of the output noise at 1 MHz, and the branch draws 350 µA (0.6 mW) more.
 
+The same script at tt, with its own run of lock_setting (band 15, vtune 0.757 V, 106.4 MHz/V), gives 0.362 ps on the present pump and 0.165 ps with the branch at eight units (/work/runs/pump_h/jit/base_tt and j5_ref8_tt). At ff the bench's lock_setting stops on the schematic, since the band it picks (15) tunes from 2.4925 to 2.5771 GHz and misses 2.4 GHz (/work/runs/pump_h/jit/base_ff), so ff was not run.
+
 The best figure is 0.199 ps at ss, an estimate from the schematic with the reference branch at eight units, which meets the 0.2 ps line with no margin. It was not adopted. The pump's DC currents stay put, but whirl_cp is in the model, loop and spur benches, which were not rerun, and the branch's power is not in the plan. The present pump gives 0.333 / 0.460 / 0.258 ps at tt / ss / ff.
