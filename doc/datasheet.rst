@@ -1676,13 +1676,11 @@ The following limitations are known, each with its figure and run.
        the sf and fs processes at 1.89 V and -40 °C (hand runs, schematic,
        note "VCO: clock buffer gate stress at ff").
    * - Band step and Kvco at the crossings
-     - The band step spans 21.47 to 41.14 MHz against 22 to 40, and Kvco
+     - The band step spans 21.47 to 41.36 MHz against 22 to 40, and Kvco
        reaches 107.2 MHz/V at ff devices with high resistors and
-       capacitors (vco bench, extracted, same note, section 8)
-   * - Fine range at skewed corners
-     - 1.44 band steps at sf devices, 1.71 V and 125 °C, against 1.7
-       (vco bench, older schematic, note "VCO at the corners and crossings"). The four
-       crossings give 1.97 steps or more on the extracted blocks.
+       capacitors (vco bench, extracted, same note, section 8). The
+       fine range is 1.876 band steps or more at the crossings and at
+       the sf and fs processes at 1.71 V and 125 °C.
    * - Realignment residual
      - Up to +312 ps at ss against ±210 ps (section 5.3), and -312 ps
        at ff devices with high resistors and capacitors (divider bench,

@@ -137,6 +137,18 @@ The same crossings were run earlier on the schematic of an older netlist, before
 | Band step, smallest (MHz) | Fast and hot, 1.71 V | 22.5 | 21.92 | ≥ 22 |
 | Band step, largest (MHz) | Slow and cold | 39.5 | 40.17 | ≤ 40 |
 
+The two skewed cases at hot, which the older schematic had left under 1.7 steps of fine range, were rerun on the extracted core, tail pair, varactors and bank at commit 1c2908b (`python3 benches/vco.py --corner ss --process sf --extracted build/extracted --dir /work/runs/kvco/sf_hot`, and the same with `--process fs` into /work/runs/kvco/fs_hot, 4.32 and 4.79 core-minutes). Both now meet the fine range row, and sf hot misses the largest band step, as the following table shows.
+
+| Figure | sf hot | fs hot | Earlier schematic (sf / fs hot) | Limit |
+|---|---|---|---|---|
+| Fine range (band steps) | 1.876 | 1.885 | 1.44 / 1.69 | ≥ 1.7 |
+| Band step, smallest (MHz) | 23.28 | 22.16 | 26.3 / 24.1 | ≥ 22 |
+| Band step, largest (MHz) | 41.36 | 38.45 | 41.0 / 38.2 | ≤ 40 |
+| Kvco at the lock point (MHz/V) | 87.7 | 80.1 | 58 / 83 | 56 to 84 |
+| Lock band, vtune (V) | 5, 0.686 | 5, 1.026 | band 4 / band 3 | |
+| Start-up gain, worse of band 0 and 15 | 3.42 | 3.30 | 3.36 / 3.25 | ≥ 3 |
+| Peak thin-oxide gate voltage (V) | 1.785 | 1.827 | 1.790 / 1.857 | ≤ 1.95 |
+
 The tail current follows 1/R, so with low passives at 125 °C the tail carries 10.1 mA and the tail pair's gate peaks at 2.070 V. At the fast and hot crossing it carries 9.4 mA and peaks 9 mV under the limit. Kvco misses at the two crossings with high passives, whose lock point falls in band 7 rather than 11. The causes of the band step and Kvco misses were not traced.
 
 ## 9 Misses
@@ -157,5 +169,7 @@ The misses at the crossings are listed in the following table, each with its row
 | Passives high, fast | vco | band step, largest | 41.14 MHz | ≤ 40 MHz | vco_cross_band_step |
 | Passives low, slow | vco | band step, smallest | 21.47 MHz | ≥ 22 MHz | vco_cross_band_step |
 | Passives low, slow | vco | gate stress | 2.070 V (tail pair) | ≤ 1.95 V | vco_cross_tail_stress_hot |
+| sf hot (ss, sf process) | vco | band step, largest | 41.36 MHz | ≤ 40 MHz | vco_cross_band_step |
+| sf hot (ss, sf process) | vco | Kvco | 87.7 MHz/V | 56 to 84 MHz/V | vco_cross_kvco |
 
-The realignment residual and Kvco miss at the sign-off corners as well. No circuit was changed for these runs. The skewed-process cases of the earlier VCO runs (sf and fs, hot and cold) are not among the four crossings and were not rerun on the extracted blocks.
+The realignment residual and Kvco miss at the sign-off corners as well. No circuit was changed for these runs. Of the skewed-process cases of the earlier VCO runs, sf and fs at hot were rerun on the extracted blocks (section 8), and sf and fs at cold were not.
