@@ -59,6 +59,18 @@ Readings of band 7 against the mean frequency from 80 to 100 ns (/work/runs/bloc
 
 Kvco from the same pair of runs is 88.80 MHz/V from the band-table window and 91.53 MHz/V from 80 to 100 ns, 3 % higher. The frequency at the lock vtune is 1.85 MHz lower, so the lock vtune would be about 20 mV higher. The model, loop and jitter benches use the same transient, so they carry the same offset. Against this, the reading's numerical noise is small. Moving the kick by half a time step (0.1 ns to 0.1035 ns, every band and vtune, /work/runs/blocks1/noise) moved the 80 readings by 2 ppm rms and 16 ppm at most. Any shorter transient therefore changes the readings by far more than their noise, and this change does not alter the transient. A settled reading, whether from a longer run or from a start at the oscillating bias, is a change of the figures and needs its own decision.
 
+### 3.1 On the extracted blocks
+
+The readings above were made on the schematic before the channel nodes were held by 100 pF (note "varactor: the channel nodes followed the gates inside the loop band"). The lock runs of the vco bench were rerun on the extracted core, tail pair, varactors and bank at commit 1c2908b, once as the bench runs them (27 ns) and once with the settling time raised from 15 to 88 ns, so that the 12 ns window ends at 100 ns (`python3 run.py CORNER BAND VTUNE` in /work/runs/kvco/settle, which calls the bench's own lock_runs). Each corner was run at the CI run's lock band and vtune. The attempts on this item are listed in the following table.
+
+| # | Change | Run folder | Kvco, 27 ns against settled (MHz/V) | Frequency offset of the 27 ns reading |
+|---|---|---|---|---|
+| 1 | band 7 read from 80 to 100 ns, schematic, older varactor | /work/runs/blocks1/long | 88.80 against 91.53 (3.1 %) | +70 to +772 ppm |
+| 2 | lock runs settled to 100 ns, tt, band 9 at 0.943 V, extracted | /work/runs/kvco/settle/tt_short, tt_settled | 89.74 against 90.41 (0.7 %) | +115 and +87 ppm |
+| 3 | lock runs settled to 100 ns, ff, band 13 at 0.865 V, extracted | /work/runs/kvco/settle/ff_short, ff_settled | 97.78 against 98.09 (0.3 %) | +113 and +100 ppm |
+
+On the extracted blocks the 27 ns reading is at most 115 ppm high, which moves the lock vtune by under 3 mV, and Kvco reads 0.3 to 0.7 % low. The 27 ns reading of the first run is exactly that of the CI run of 43238d8 at both corners. The settled pair costs 26.5 and 28.5 s more of ngspice user time a corner (40.0 and 43.1 s against 13.5 and 14.6 s on a loaded machine), so the bench keeps its 27 ns transient and the model, loop and spur benches keep the same band table. ss was not rerun.
+
 ## 4 Before and after
 
 The printed figures before and after the change are listed in the following table. The tt "before" column is the base run (/work/runs/base). The scripts of the previous commit, rerun at tt (/work/runs/blocks1/vco_before_tt) and at ss (vco_before_ss, gate_before_ss), gave the same figures.

@@ -63,7 +63,7 @@ vg is set high at hot, where the tail pair needs headroom for its start-up gain,
 
 The testbench is benches/vco.py, run as `python3 benches/vco.py --corner tt --dir /work/runs/vco/tt`. It includes the kit header and the cell netlist, instantiates whirl_vco with whirl_bias, and drives the digital inputs through 100 Ω and vtune through 1 k with 1.33 pF. The clock buffers are part of whirl_vco, so the tank carries their real load.
 
-Every frequency comes from a transient (trap, 7 ps maximum step) started from the operating point by a small differential kick, with 15 ns to settle and 12 ns (at least 20 cycles) of measurement. The bench fails when the amplitude of the measurement window differs by more than 3 % from that of the 5 ns before it. Each band is run at vtune 0.4, 0.85 and 1.3 V, and the lock band also at 0.625 and 1.075 V (every band at all five with --full-table, which the tuning plot uses). A band covers f(1.3 V) down to f(0.4 V). The lock band is the code whose f(0.85 V) is nearest 2.400 GHz, and Kvco is the slope over ±50 mV around the vtune where that band gives 2.400 GHz. The frequency is still falling at the end of the window, so in band 7 at tt the readings lie 70 to 780 ppm above the frequency that the oscillator reaches after 100 ns (Bench cost: vco and gatecell, section 3).
+Every frequency comes from a transient (trap, 7 ps maximum step) started from the operating point by a small differential kick, with 15 ns to settle and 12 ns (at least 20 cycles) of measurement. The bench fails when the amplitude of the measurement window differs by more than 3 % from that of the 5 ns before it. Each band is run at vtune 0.4, 0.85 and 1.3 V, and the lock band also at 0.625 and 1.075 V (every band at all five with --full-table, which the tuning plot uses). A band covers f(1.3 V) down to f(0.4 V). The lock band is the code whose f(0.85 V) is nearest 2.400 GHz, and Kvco is the slope over ±50 mV around the vtune where that band gives 2.400 GHz. With the channel nodes held by 100 pF, the lock runs on the extracted blocks read at most 115 ppm above the frequency reached at 100 ns, and Kvco 0.3 to 0.7 % low (Bench cost: vco and gatecell, section 3.1). The schematic with the older varactor read up to 780 ppm high.
 
 The start-up gain is taken from AC analysis at the operating point. The active part (core and tail pair, with C1, C2, the coupling capacitors and all source-node parasitics) is fed from vdd through 1 H chokes, and the passive tank (coil, varactors, bank and buffers) is built separately. Each gets a differential AC current, and the gain is -Re(Y_active) / Re(Y_tank) at the frequency where Im(Y_active + Y_tank) = 0, at vtune = 0.85 V. C2/C1 is read from the MIM instances of whirl_vco_core with the kit's area capacitance and edge bias at the corner.
 
