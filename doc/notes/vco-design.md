@@ -102,7 +102,7 @@ The tuning curves at tt are shown in doc/plots/vco_tuning_tt.png, and the tail s
 
 ## 7 Limitations
 
-Kvco at the lock point is 89 to 101 MHz/V, 1.3 to 1.4 times the 70 MHz/V of the loop plan. The tuning curve is S-shaped because the varactor channel cannot rise above vdd, and a varactor small enough for 70 MHz/V at the lock point leaves less than 1.7 steps of fine range at ss. The loop must be set for the measured Kvco.
+Kvco at the lock point is 89.7 / 88.7 / 97.8 MHz/V at tt / ss / ff on the extracted blocks, 1.3 to 1.4 times the 70 MHz/V of the loop plan. The tank's swing spreads each varactor group's C-V step over most of the vtune window, so the lock point sits near the steepest part of the curve, and a smaller varactor lowers Kvco and the fine range in proportion. Group b at 250 µm gave 81.7 MHz/V with 1.81 steps at ss and still 91.2 MHz/V at ff. A reshaped varactor meets the budget at the corners in a what-if that was not adopted (VCO: Kvco at the lock point, section 5). The loop must be set for the measured Kvco.
 
 The tank amplitude is 0.66 to 0.71 V a side with the nominal tail code, above the 0.5 V of the plan, and itail code 00 lowers it. The VCO power is 12.97 mW at tt, above the plan's 12.6 mW line. The band step falls to about 23 MHz at the lowest bands, because a binary bank of equal units gives a step that grows with the cube of the frequency. The 1.1 nH coil keeps Q = 11 at 2.4 GHz with a series resistance, so its Q falls to about 9.4 at the lowest band at ss, which sets the start-up gain there.
 
