@@ -149,7 +149,7 @@ The two skewed cases at hot, which the older schematic had left under 1.7 steps 
 | Start-up gain, worse of band 0 and 15 | 3.42 | 3.30 | 3.36 / 3.25 | ≥ 3 |
 | Peak thin-oxide gate voltage (V) | 1.785 | 1.827 | 1.790 / 1.857 | ≤ 1.95 |
 
-The tail current follows 1/R, so with low passives at 125 °C the tail carries 10.1 mA and the tail pair's gate peaks at 2.070 V. At the fast and hot crossing it carries 9.4 mA and peaks 9 mV under the limit. Kvco misses at the two crossings with high passives, whose lock point falls in band 7 rather than 11. The causes of the band step and Kvco misses were not traced.
+The tail current follows 1/R, so with low passives at 125 °C the tail carries 10.1 mA and the tail pair's gate peaks at 2.070 V. At the fast and hot crossing it carries 9.4 mA and peaks 9 mV under the limit. Kvco misses at the two crossings with high passives, whose lock point falls in band 7 rather than 11. The causes of the band step and Kvco misses are traced, with what-if attempts, in notes VCO: band step at the crossings and VCO: Kvco at the lock point.
 
 ## 9 Misses
 
