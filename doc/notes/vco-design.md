@@ -63,7 +63,7 @@ vg is set high at hot, where the tail pair needs headroom for its start-up gain,
 
 The testbench is benches/vco.py, run as `python3 benches/vco.py --corner tt --dir /work/runs/vco/tt`. It includes the kit header and the cell netlist, instantiates whirl_vco with whirl_bias, and drives the digital inputs through 100 Ω and vtune through 1 k with 1.33 pF. The clock buffers are part of whirl_vco, so the tank carries their real load.
 
-Every frequency comes from a transient (trap, 7 ps maximum step) started from the operating point by a small differential kick, with 15 ns to settle and 12 ns (at least 20 cycles) of measurement. The bench fails when the amplitude of the measurement window differs by more than 3 % from that of the 5 ns before it. Each band is run at vtune 0.4, 0.85 and 1.3 V, and the lock band also at 0.625 and 1.075 V (every band at all five with --full-table, which the tuning plot uses). A band covers f(1.3 V) down to f(0.4 V). The lock band is the code whose f(0.85 V) is nearest 2.400 GHz, and Kvco is the slope over ±50 mV around the vtune where that band gives 2.400 GHz. The frequency is still falling at the end of the window, so in band 7 at tt the readings lie 70 to 780 ppm above the frequency that the oscillator reaches after 100 ns (Bench cost: vco and gatecell, section 3).
+Every frequency comes from a transient (trap, 7 ps maximum step) started from the operating point by a small differential kick, with 15 ns to settle and 12 ns (at least 20 cycles) of measurement. The bench fails when the amplitude of the measurement window differs by more than 3 % from that of the 5 ns before it. Each band is run at vtune 0.4, 0.85 and 1.3 V, and the lock band also at 0.625 and 1.075 V (every band at all five with --full-table, which the tuning plot uses). A band covers f(1.3 V) down to f(0.4 V). The lock band is the code whose f(0.85 V) is nearest 2.400 GHz, and Kvco is the slope over ±50 mV around the vtune where that band gives 2.400 GHz. With the channel nodes held by 100 pF, the lock runs on the extracted blocks read at most 115 ppm above the frequency reached at 100 ns, and Kvco 0.3 to 0.7 % low (Bench cost: vco and gatecell, section 3.1). The schematic with the older varactor read up to 780 ppm high.
 
 The start-up gain is taken from AC analysis at the operating point. The active part (core and tail pair, with C1, C2, the coupling capacitors and all source-node parasitics) is fed from vdd through 1 H chokes, and the passive tank (coil, varactors, bank and buffers) is built separately. Each gets a differential AC current, and the gain is -Re(Y_active) / Re(Y_tank) at the frequency where Im(Y_active + Y_tank) = 0, at vtune = 0.85 V. C2/C1 is read from the MIM instances of whirl_vco_core with the kit's area capacitance and edge bias at the corner.
 
@@ -102,7 +102,7 @@ The tuning curves at tt are shown in doc/plots/vco_tuning_tt.png, and the tail s
 
 ## 7 Limitations
 
-Kvco at the lock point is 89 to 101 MHz/V, 1.3 to 1.4 times the 70 MHz/V of the loop plan. The tuning curve is S-shaped because the varactor channel cannot rise above vdd, and a varactor small enough for 70 MHz/V at the lock point leaves less than 1.7 steps of fine range at ss. The loop must be set for the measured Kvco.
+Kvco at the lock point is 89.7 / 88.7 / 97.8 MHz/V at tt / ss / ff on the extracted blocks, 1.3 to 1.4 times the 70 MHz/V of the loop plan. The tank's swing spreads each varactor group's C-V step over most of the vtune window, so the lock point sits near the steepest part of the curve, and a smaller varactor lowers Kvco and the fine range in proportion. Group b at 250 µm gave 81.7 MHz/V with 1.81 steps at ss and still 91.2 MHz/V at ff. A reshaped varactor meets the budget at the corners in a what-if that was not adopted (VCO: Kvco at the lock point, section 5). The loop must be set for the measured Kvco.
 
 The tank amplitude is 0.66 to 0.71 V a side with the nominal tail code, above the 0.5 V of the plan, and itail code 00 lowers it. The VCO power is 12.97 mW at tt, above the plan's 12.6 mW line. The band step falls to about 23 MHz at the lowest bands, because a binary bank of equal units gives a step that grows with the cube of the frequency. The 1.1 nH coil keeps Q = 11 at 2.4 GHz with a series resistance, so its Q falls to about 9.4 at the lowest band at ss, which sets the start-up gain there.
 
