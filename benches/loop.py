@@ -158,6 +158,7 @@ class Stimulus:
     second_at: float = float("inf")
     second_step: float = 0.0
     preset_off: float = None     # preset opening, at release unless given
+    fast_off: float = 0.0        # tail_fast falls, low throughout unless given
 
 
 def whole_stimulus():
@@ -176,7 +177,8 @@ def short_stimulus():
     # The tenth pumped edge is followed by 6 ns, enough for its divided
     # edge and pump pulse. Gear stays on, as after every realignment.
     stop = SHORT_RELEASE + (SHORT_CYCLES - 0.5) / FREF + 6e-9
-    return Stimulus(SHORT_SYNC, SHORT_RELEASE, SHORT_OFFSET, 2 * stop, 0.0, stop)
+    return Stimulus(SHORT_SYNC, SHORT_RELEASE, SHORT_OFFSET, 2 * stop, 0.0, stop,
+                    fast_off=40e-12)
 
 
 def reference_pwl(vdd, stop, release=T_RELEASE, step=STEP, edge=100e-12,
@@ -219,7 +221,7 @@ def controls(band, code, vdd, stimulus=None):
         "band1": (band >> 1) & 1, "band0": band & 1,
         "itail1": (ITAIL_NOMINAL >> 1) & 1, "itail0": ITAIL_NOMINAL & 1,
         "icp1": (ICP_NOMINAL >> 1) & 1, "icp0": ICP_NOMINAL & 1,
-        "vco_en": 1, "tail_fast": 0,
+        "vco_en": 1,
     }
     levels.update({f"vt_code{bit}": (code >> bit) & 1 for bit in range(6)})
     lines = []
@@ -229,7 +231,14 @@ def controls(band, code, vdd, stimulus=None):
     preset_off = stimulus.release if stimulus.preset_off is None else stimulus.preset_off
     gate = (f"pwl(0 0 {stimulus.gate_on:.4e} 0 {stimulus.gate_on + 100e-12:.4e} {vdd})"
             if stimulus.gate_on > 0 else f"dc {vdd}")
+    fast = (f"pwl(0 {vdd:g} {stimulus.fast_off:.4e} {vdd:g} {stimulus.fast_off + 10e-12:.4e} 0)"
+            if stimulus.fast_off > 0 else "dc 0")
     lines += [
+        "* tail_fast high through the operating point bypasses the tail mirror's",
+        "* and the core gate's slow filters, so the transient op that ff needs",
+        "* leaves them at their DC levels rather than 0.3 V and 0.1 V short.",
+        f"Vtail_fast tail_fast_src 0 {fast}",
+        "Rtail_fast tail_fast_src tail_fast 1k",
         f"Vpreset preset_src 0 {pwl_step(preset_off, vdd, 0)}",
         "Rpreset preset_src preset 1k",
         f"Vcp_en cp_en_src 0 {pwl_step(stimulus.release, 0, vdd)}",
@@ -288,11 +297,12 @@ def loop_deck(header, netlist, vdd, band, code, stop, stimulus=None, saves=(),
         "Cclk_out clk_out 0 250f",
         "* At ff the whole deck's operating point is found only by the",
         "* transient op, whose long steps let the tank ring up until they",
-        "* fail; 100 ohm across the tank holds it still there and opens",
-        "* before the kick, and the coil shorts it at DC.",
+        "* fail. 20 ohm across the tank holds it still there and opens before",
+        "* the kick, and the coil shorts it at DC. 100 ohm leaves the start-up",
+        "* gain near one once tail_fast gives the tail its full current.",
         "Vdamp damp 0 pwl(0 1 40p 1 50p 0)",
         "Sdamp xpll.outp xpll.outn damp 0 tank_damp",
-        ".model tank_damp sw vt=0.5 vh=0.1 ron=100 roff=1e12",
+        ".model tank_damp sw vt=0.5 vh=0.1 ron=20 roff=1e12",
         "* differential kick to leave the operating point",
         "Ikick xpll.outn xpll.outp pulse(0 0.5m 0.1n 20p 20p 60p 1)",
         f".ic v(vtune)={tap_voltage(code, vdd):.4f}",

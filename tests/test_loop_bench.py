@@ -63,3 +63,11 @@ def test_model_band_table_from_the_lock_point():
     assert vtunes == tuple(bench.LOCK_VTUNES)
     assert np.interp(vlock, vtunes, table[7]) == pytest.approx(bench.TARGET_HZ)
     assert table[0] == (point.centres[0],) * len(vtunes)
+
+
+def test_ten_cycle_run_holds_tail_fast_through_the_operating_point():
+    short = [line for line in bench.controls(3, 30, 1.89, bench.short_stimulus())
+             if line.startswith("Vtail_fast ")]
+    assert short == ["Vtail_fast tail_fast_src 0 pwl(0 1.89 4.0000e-11 1.89 5.0000e-11 0)"]
+    whole = [line for line in bench.controls(3, 30, 1.89) if line.startswith("Vtail_fast ")]
+    assert whole == ["Vtail_fast tail_fast_src 0 dc 0"]

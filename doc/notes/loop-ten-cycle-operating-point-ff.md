@@ -20,7 +20,7 @@ The transient op runs for 10 us, and the slow nodes of the VCO are still far fro
 
 ## Attempts on the start
 
-The four attempts at starting the VCO at ff are listed in the following table (deck of the ten-cycle run with the CI run's header and netlist, folders under /work/runs/lay).
+The attempts at starting the VCO at ff are listed in the following table (deck of the ten-cycle run with the header and netlist of the CI run of 43238d8 for rows 1 to 5 and of fe750c3 for rows 6 and 7, folders under /work/runs/lay and /work/runs/ten).
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -29,7 +29,11 @@ The four attempts at starting the VCO at ff are listed in the following table (d
 | 3 | as 1, slow nodes (mirror gate, core gate, varactor channels and gates) by .ic from the VCO's own op at the band and tap (ten_ff/w2) | transient op not finished after 20 minutes, stopped |
 | 4 | as 3, transient op of 2 us at 1 ns steps (opff/t.sp) | op found, the .ic nodes drift to 0.612 V and 1.130 V, VCO does not start |
 | 5 | as 3, the tank shorted by 1 ohm (opff/q.sp) | transient op stopped with timestep too small |
+| 6 | as 1, tail_fast high from 60 ps to 300 ns with the tank damped, the kick and the ten cycles 300 ns later (ten/a6) | VCO starts, count_ok 1, correction_ok 1, offset -114.9 ps, vtune moved -38.8 mV, 1183 s of user CPU |
+| 7 | tail_fast high through the operating point and falling at 40 to 50 ps, the tank damped by 20 ohm (ten/a7) | op found with the mirror gate at 0.761 V and the core gate at 1.180 V, VCO starts, count_ok 1, correction_ok 1, offset -202.6 ps, vtune moved -50.0 mV, 639 s of user CPU |
+
+In attempt 6 the mirror gate came within 5 mV of its level 198 ns after tail_fast rose. While the diode charged the mirror's 20 pF, ibias and with it vg sagged (vg 1.106 V at 50 ns), so the core gate was still 22 mV short of vg's level when tail_fast fell at 300 ns, and the run took 574 s of user CPU more than attempt 7. Attempt 7 differs from the unfinished n.sp only in its damping. At ff the start-up gain of 4.66 on a tank of about 365 ohm across (Q = 11) puts the core's negative resistance near 78 ohm, so 100 ohm leaves the loop gain near one once the tail has its full current, and 20 ohm brings it to about 0.25.
 
 ## Outcome
 
-The bench keeps attempt 1, since it changes no operating point at tt and ss, where the direct methods converge. Where the VCO does not start, the ten-cycle figures count_ok and correction_ok read 0, which their rows judge as failed, and the settling run's figures are still reported. The rows loop_count and loop_correction at ff are listed as pending. A cause that holds the tail mirror's gate away from the diode's level only in the whole deck (attempt 4) was not traced. The likely fix is to start the ten-cycle run, as whirl_ctrl starts the VCO, with tail_fast high through an amplitude wait of a few hundred nanoseconds, which lengthens the run.
+The bench takes attempt 7. tail_fast is held high through the operating point and falls at 40 to 50 ps, as the damping opens, so both bypasses hold the slow filters at their DC levels during the transient op, and the ten cycles are counted as before, with no time added to the run. The same deck runs at every corner. At tt and ss, where the direct methods converge, the DC levels do not depend on tail_fast. The core gate's bypass now stays closed through the run, since it opens 1.2 to 1.7 us after tail_fast falls, and this ties the core gate to vg without the 4 M filter. The whole-loop make target (--whole) keeps tail_fast low, and the damping change applies to it too.
