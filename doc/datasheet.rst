@@ -1269,12 +1269,17 @@ loop_correction, and their figures in this section and in section 7.3 are
 read from the loop bench's log of that run. At ff the log gives a lock error
 of 0.637 ps, a settled offset of 9.577 ps and a gear step of -1.093 ps from
 the settling run, and no figure from the ten-cycle run or the model after
-it. In a hand run of the ten-cycle run at ff with the header and netlist of
-that CI run and the tank damped through the operating point, the operating
-point is found but the VCO does not start, so loop_count and loop_correction
-are missed at ff. Both are listed as open items after five recorded attempts
-(note "Ten-cycle run's operating point at ff on the extracted blocks"). The
-power row is judged at tt alone, and ss is given for reference.
+it. With the tank damped through the operating point, the transient op at
+ff left the tail mirror's and the core's gate filters short of their levels
+and the VCO did not start. The ten-cycle run now holds tail_fast high
+through its operating point, and `signoff sim signoff/whirl.toml loop
+--corner ff` at commit 83fc649 on the extracted core, tail pair, varactors
+and bank (build/signoff/whirl.sim.loop, logs in /work/runs/ten/signoff_ff)
+met loop_count and loop_correction at ff, with every divided period within
+0.0005 VCO periods of 24, a mean offset of -202.6 ps, vtune moved by
+-50.0 mV and 28.97 mW of supply (note "Ten-cycle run's operating point at
+ff on the extracted blocks"). The settling run's figures of that run equal
+those of the CI run of fe750c3. The power row is judged at tt alone, and ss is given for reference.
 
 The spur bench's figures come from hand runs of the bench on the schematic
 (note "Spur bench: reference spur of the calibrated loop", sections 2
@@ -1468,13 +1473,14 @@ read from the loop bench's log of that run (section 7.2).
      - yes
      - yes
      - yes
-     - no, the VCO does not start
+     - yes
      - loop, ten-cycle run
-     - missed at ff
+     - met
 
-The ten-cycle figure at ff comes from the hand run with the tank damped
-through the operating point (section 7.2), since the CI run of 43238d8 gave
-none there. The rows missed are listed in the sign-off's open items with
+The ten-cycle figure at ff comes from signoff sim of the loop bench at ff
+after tail_fast was held high through the run's operating point (section
+7.2), since the CI runs of 43238d8 and fe750c3 gave none there. The rows
+missed are listed in the sign-off's open items with
 their causes. The model's gear step is out of reach after the recorded
 attempts on the gear slice's drivers and feedthrough dummies, and it stays
 printed as missed with these figures. The settled offset of the loop, which
@@ -1695,10 +1701,6 @@ The following limitations are known, each with its figure and run.
    * - Loss of reference at the stepped pump code
      - The drain of vtune before the declaration is not simulated on
        transistors (section 5.1)
-   * - Ten-cycle run at ff
-     - The VCO of the whole transistor run at ff on the extracted VCO blocks
-       does not start after its operating point, so the divided period and
-       the correction are not shown there (section 7.2)
    * - Spur over mismatch
      - The bench reads each mismatch sample 24 cycles after a start 3 ps
        from lock, so a sample that settles far from that start reads its

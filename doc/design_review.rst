@@ -633,11 +633,11 @@ clean clone as the first whole run on the drawn blocks.
        start, since the transient op left the tail mirror's and the core's
        gate filters far from their levels.
      - serious
-     - The tank is damped through the operating point, which the transient
-       op then finds. Open: the VCO still does not start at ff, so count_ok
-       and correction_ok read 0 there and are listed, after five recorded
-       attempts (note Ten-cycle run's operating point at ff on the extracted
-       blocks).
+     - The tank is damped by 20 ohm and tail_fast held high through the
+       operating point, which the transient op then finds with both gate
+       filters at their levels. The VCO starts, and count_ok and
+       correction_ok are met at ff in signoff sim (note Ten-cycle run's
+       operating point at ff on the extracted blocks, attempt 7).
      - loop bench count_ok, correction_ok and power_mw at ff
 
 Against the schematic, Kvco at the lock point fell from 92.3 / 90.4 / 104.5

@@ -180,9 +180,13 @@ reference by 200 ps at release, drops gear after 100 cycles, and steps it
 by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
 10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
 (doc/notes/loop-settling-timestep.md). Its figures are listed in the
-following table, from the CI run of fe750c3. At ff the ten-cycle run's VCO
-does not start on the drawn blocks, so its count and correction are missed
-there and listed (doc/notes/loop-ten-cycle-operating-point-ff.md).
+following table, from the CI run of fe750c3. In that run the ten-cycle
+run's VCO did not start at ff on the drawn blocks. The run now holds
+tail_fast high through its operating point, and its figures at ff come from
+`signoff sim signoff/whirl.toml loop --corner ff` at commit 83fc649
+(extracted core, tail pair, varactors and bank, build/signoff/whirl.sim.loop,
+logs in /work/runs/ten/signoff_ff), whose settling run gave the same
+figures as the CI run (doc/notes/loop-ten-cycle-operating-point-ff.md).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -190,7 +194,7 @@ there and listed (doc/notes/loop-ten-cycle-operating-point-ff.md).
 | Settled offset, divided minus reference edge (ps) | settling | +4.28 | +8.05 | +9.58 | ±10 |
 | Offset step at the gear change (ps) | settling | +1.12 | -0.13 | -1.09 | ±3 |
 | Model against transistors (%) | both | +4.4 | +14.1 | -0.4 | ≤ 20 |
-| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | no, no | yes (missed at ff) |
+| Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
 | Supply power, whole IP (mW) | ten-cycle | 26.8 | | | ≤ 40 at tt |
 
 ### 2.4 The CI run

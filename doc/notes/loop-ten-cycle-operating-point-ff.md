@@ -37,3 +37,19 @@ In attempt 6 the mirror gate came within 5 mV of its level 198 ns after tail_fas
 ## Outcome
 
 The bench takes attempt 7. tail_fast is held high through the operating point and falls at 40 to 50 ps, as the damping opens, so both bypasses hold the slow filters at their DC levels during the transient op, and the ten cycles are counted as before, with no time added to the run. The same deck runs at every corner. At tt and ss, where the direct methods converge, the DC levels do not depend on tail_fast. The core gate's bypass now stays closed through the run, since it opens 1.2 to 1.7 us after tail_fast falls, and this ties the core gate to vg without the 4 M filter. The whole-loop make target (--whole) keeps tail_fast low, and the damping change applies to it too.
+
+## Sign-off run at ff
+
+`signoff sim signoff/whirl.toml loop --corner ff` at commit 83fc649, on the extracted core, tail pair, varactors and bank with the header and netlist of the CI run of fe750c3 (build/signoff/whirl.sim.loop, logs kept in /work/runs/ten/signoff_ff), gave the figures in the following table, and loop_count and loop_correction were met at ff. Its settling run and model fit gave the same figures as that CI run.
+
+| Figure | ff |
+|---|---|
+| count_ok, correction_ok | 1, 1 |
+| Largest divided period error (VCO periods) | 0.0005 |
+| Mean offset over the ten cycles (ps) | -202.6 |
+| vtune moved over the ten cycles (mV) | -50.0 |
+| Supply power (mW) | 28.97 |
+| Ten-cycle run, ngspice user CPU (s) | 745 |
+| Loop bench, user CPU (core-minutes) | 45.2 |
+
+The machine carried a load of about 18 on 8 cores during the run. The ten-cycle run of the CI run of fe750c3, whose VCO did not start, took 609 s, and attempts 6 and 7, run side by side, took 1183 and 639 s.
