@@ -38,19 +38,19 @@ In attempt 6 the mirror gate came within 5 mV of its level 198 ns after tail_fas
 
 The bench takes attempt 7. tail_fast is held high through the operating point and falls at 40 to 50 ps, as the damping opens, so both bypasses hold the slow filters at their DC levels during the transient op, and the ten cycles are counted as before, with no time added to the run. The same deck runs at every corner. At tt and ss, where the direct methods converge, the DC levels do not depend on tail_fast. The core gate's bypass now stays closed through the run, since it opens 1.2 to 1.7 us after tail_fast falls, and this ties the core gate to vg without the 4 M filter. The whole-loop make target (--whole) keeps tail_fast low, and the damping change applies to it too.
 
-## Sign-off runs at ff and tt
+## Sign-off runs at the three corners
 
-`signoff sim signoff/whirl.toml loop --corner ff` and then `--corner tt` at commit 83fc649, on the extracted core, tail pair, varactors and bank with the same header and netlist as the CI run of fe750c3 (build/signoff/whirl.sim.loop, logs kept in /work/runs/ten/signoff_ff and signoff_tt), gave the ten-cycle figures in the following table, next to those of that CI run at tt. loop_count and loop_correction were met at both corners. The settling runs and model fits gave the same figures as the CI run.
+`signoff sim signoff/whirl.toml loop --corner ff`, then `--corner tt` and `--corner ss`, at commit 83fc649, on the extracted core, tail pair, varactors and bank with the same header and netlist as the CI run of fe750c3 (build/signoff/whirl.sim.loop, logs kept in /work/runs/ten/signoff_ff, signoff_tt and signoff_ss), gave the ten-cycle figures in the following table, next to those of that CI run. loop_count and loop_correction were met at every corner. The settling runs and model fits gave the same figures as the CI run.
 
-| Figure | ff | tt | tt, CI run of fe750c3 |
-|---|---|---|---|
-| count_ok, correction_ok | 1, 1 | 1, 1 | 1, 1 |
-| Largest divided period error (VCO periods) | 0.0005 | 0.0007 | 0.0005 |
-| Mean offset over the ten cycles (ps) | -202.6 | -179.0 | -183.3 |
-| vtune moved over the ten cycles (mV) | -50.0 | -43.5 | -44.7 |
-| Supply power (mW) | 28.97 | 26.78 | 26.80 |
-| Time points of the ten-cycle run | 17014 | 16814 | 16815 |
-| Ten-cycle run, ngspice user CPU (s) | 745 | 305 | 243 |
-| Loop bench, user CPU (core-minutes) | 45.2 | 32.6 | 29.1 |
+| Figure | ff | tt | tt, CI | ss | ss, CI |
+|---|---|---|---|---|---|
+| count_ok, correction_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| Largest divided period error (VCO periods) | 0.0005 | 0.0007 | 0.0005 | 0.0029 | 0.0030 |
+| Mean offset over the ten cycles (ps) | -202.6 | -179.0 | -183.3 | +219.9 | +215.6 |
+| vtune moved over the ten cycles (mV) | -50.0 | -43.5 | -44.7 | +46.9 | +45.7 |
+| Supply power (mW) | 28.97 | 26.78 | 26.80 | 25.85 | 25.85 |
+| Time points of the ten-cycle run | 17014 | 16814 | 16815 | 16777 | 16830 |
+| Ten-cycle run, ngspice user CPU (s) | 745 | 305 | 243 | 226 | 219 |
+| Loop bench, user CPU (core-minutes) | 45.2 | 32.6 | 29.1 | 27.5 | 28.7 |
 
-At tt the run still finds its operating point by gmin stepping, and it takes the same time points as before. The machine carried a load of 17 to 19 on 8 cores during both runs, which accounts for the higher CPU at tt. The change adds no simulated time, and the ff run takes as many time points as the CI run's ten-cycle run at ff (16855), whose VCO did not start and which took 609 s. Attempts 6 and 7, run side by side, took 1183 and 639 s, so the amplitude wait of attempt 6 would have added about 9 core-minutes a corner.
+At tt and ss the run still finds its operating point by gmin stepping, and it takes about the same time points as before. The machine carried a load of 17 to 19 on 8 cores during the ff and tt runs and about 12 during the ss run, which accounts for the higher CPU at tt. The change adds no simulated time, and the ff run takes as many time points as the CI run's ten-cycle run at ff (16855), whose VCO did not start and which took 609 s. Attempts 6 and 7, run side by side, took 1183 and 639 s, so the amplitude wait of attempt 6 would have added about 9 core-minutes a corner.
