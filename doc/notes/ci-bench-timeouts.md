@@ -68,3 +68,7 @@ The diff from d91283c was read in benches/model.py, benches/pump.py, benches/jit
 - hold_tap in benches/model.py computes the same tap code as tap_code in benches/loop.py, which loads the model bench only at run time. The two were not merged.
 
 The static-charge deck still runs twice at each corner, once in the model bench and once in the loop bench's fit, because benches share no results. After b08a701, the whole CI was not run again on the commits that changed only docs, the pending list and the unused argument.
+
+## 6 The CI run of 8257f40 beside design runs
+
+The whole CI was run here on commit 8257f40 (clean clone beside the shared folder, empty HOME, /work/ci_l) while seven design runs shared the machine, which held a load average of 12 to 19 on its eight cores for the whole run. Its specification check ended in ERROR after 7870 s with 39 of 67 items passed, and every item in error was a time-out: the model bench at tt (70 minutes), the loop bench at tt (80 minutes), nine of the spur bench's ten mismatch samples (20 minutes each), the gate bench (24 minutes) and the logic bench (20 minutes). The run was stopped during its fault runs. No figure of it is quoted elsewhere. It shows again that the doubled time-outs hold only while CI has the machine to itself, at a load near eight.
