@@ -46,6 +46,44 @@ In attempt 3 the bias bench (`python3 benches/bias.py --corner C` in a copy of t
 
 The band steps do not move with the varactor, so the crossings' band step misses stand (vco_cross_band_step).
 
-## 5 Result
+## 5 Crossings
 
-The best figure is attempt 2's, 76.4 / 78.5 / 82.5 MHz/V at tt / ss / ff with 2.15 / 1.80 / 2.41 steps of fine range, from the extracted layouts with the varactor's netlist changed as a what-if. It meets the budget at the three corners, with 1.5 MHz/V to spare at ff. Attempt 3 makes the level with the kit's devices, since vbvar feeds only the varactors, and meets it too, with 77.5 / 82.0 / 83.1 MHz/V and 2.27 / 1.92 / 2.52 steps, at two of the crossings as well. Neither was adopted. The varactor is a drawn block, so its widths change only with layout/whirl_varactor.tcl, a new extraction and its own configuration, and a Kvco 12 to 16 % lower changes the loop's bandwidth and peaking, so the model, loop and spur benches would have to be rerun on it. The crossing with high passives against fast transistors still misses (101.7 MHz/V), because its tail runs at 4.9 mA and 0.50 V a side (section 2), and a tail current that does not follow 1/R is the fix for that and for the tail pair's stress at hot (vco_cross_tail_stress_hot). The two what-if netlists and bias are kept in the run folders (a2/extracted, a3/extracted and a3/tree/circuits/whirl_bias.spice). Adopting attempt 3 would take a larger varactor layout (44 and 66 fingers a side), the bank's fixed capacitors at 11.03 µm, the replica tap in whirl_bias, and reruns of the varactor's configuration, the vco bench at tt, ss and ff and the model, loop and spur benches.
+The crossings' attempts were run with the vco bench of commit fece810, whose kick run holds tail_fast high, so their tail currents and amplitudes read 2 to 4 % below those of attempt 3's crossing runs. Kvco comes from the lock runs, which that change does not touch. Attempt 4 keeps attempt 3's netlists and bias and sets the itail code as the controller could set it from an amplitude reading before calibration, so the band table, lock point, start-up gain and kick run are all read at that code. Attempt 5 runs attempt 2's netlists on the unchanged bench at the two crossings with high passives. Attempt 6 stands in for a tail reference that does not follow the resistor corner. On attempt 3's bias copy xmpb is widened by 370/325, the ratio of res_high_po's high to nominal sheet resistance, so ibias at high passives is what it would be at nominal ones. The copy of the worktree's benches, circuits and whirl package in /work/runs/kcross/tree carries attempt 3's replica tap, and its bench takes the code from WHATIF_ITAIL (`WHATIF_ITAIL=CODE python3 benches/vco.py OPTIONS --extracted /work/runs/kcross/a3x --dir /work/runs/kcross/NAME`, with the Makefile's options for each crossing and a3x a copy of /work/runs/kvco/a3/extracted, tree_rfree for attempt 6 and the worktree's bench with `--extracted /work/runs/kvco/a2/extracted` for attempt 5). Each run's command is in NAME.cmd beside its folder, and each took 3.8 to 4.9 core-minutes. The runs are listed in the following table.
+
+| # | Change | Crossing | itail | Run folder under /work/runs/kcross | Kvco (MHz/V) | Lock band, vtune (V) | Fine range (steps) | Tail (mA) | Amplitude (V) | Peak gate (V) | Start-up gain |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 4 | attempt 3 | Passives high against fast | 11 | a4_phf_i3 | 81.1 | 6, 0.855 | 2.00 | 7.09 | 0.722 | 1.920 | 4.40 |
+| 4 | attempt 3 | Passives high against fast | 10 | a4_phf_i2 | 95.6 | 6, 0.790 | 2.16 | 5.90 | 0.604 | 1.921 | 3.80 |
+| 4 | attempt 3 | Slow and cold | 11 | a4_sc_i3 | 86.2 | 6, 0.807 | 1.92 | 7.62 | 0.770 | 1.818 | 4.83 |
+| 4 | attempt 3 | Passives low against slow | 00 | a4_pls_i0 | 78.2 | 11, 0.783 | 2.30 | 7.56 | 0.615 | 1.827 | 4.01 |
+| 4 | attempt 3 | Fast and hot at 1.71 V | 00 | a4_fhls_i0 | 71.0 | 11, 0.853 | 2.01 | 7.01 | 0.550 | 1.736 | 3.35 |
+| 5 | attempt 2 | Passives high against fast | 01 | a5_phf | 96.8 | 6, 0.717 | 2.19 | 4.72 | 0.484 | 1.919 | 3.12 |
+| 5 | attempt 2 | Slow and cold | 01 | a5_sc | 72.3 | 7, 0.938 | 2.06 | 5.04 | 0.508 | 1.736 | 3.47 |
+| 6 | attempt 3, ibias at nominal resistors | Passives high against fast | 01 | a6_phf | 106.5 | 6, 0.808 | 2.25 | 5.14 | 0.508 | 1.919 | 3.37 |
+
+Coverage, overlap (96 % or more) and steering stayed met in every run. The band steps barely move (largest 39.3 to 41.3 MHz, smallest 21.56 and 21.95 MHz at the two crossings run on code 00), so vco_cross_band_step stands as it was.
+
+Kvco at the lock point is one reading of a curve whose slope changes by up to a factor of two across the range in which calibration can place the lock. The slopes of each run's lock band between the table's vtunes are given in the following table.
+
+| Run | Crossing, itail | 0.4 to 0.625 V | 0.625 to 0.85 V | 0.85 to 1.075 V | 1.075 to 1.3 V |
+|---|---|---|---|---|---|
+| /work/runs/kvco/a3/phf | Passives high against fast, 01 | 73.3 | 102.0 | 105.9 | 66.5 |
+| a4_phf_i2 | Passives high against fast, 10 | 83.7 | 95.9 | 87.6 | 61.3 |
+| a4_phf_i3 | Passives high against fast, 11 | 89.5 | 89.3 | 73.7 | 53.3 |
+| a6_phf | Passives high against fast, 01 | 74.7 | 101.1 | 101.2 | 63.0 |
+| a5_phf | Passives high against fast, 01 | 62.5 | 98.3 | 105.4 | 66.5 |
+| /work/runs/kvco/a3/slow_cold | Slow and cold, 01 | 137.5 | 117.5 | 67.7 | 3.6 |
+| a4_sc_i3 | Slow and cold, 11 | 111.0 | 94.4 | 61.9 | 17.7 |
+| a5_sc | Slow and cold, 01 | 122.9 | 107.1 | 65.3 | 3.3 |
+| a4_pls_i0 | Passives low against slow, 00 | 65.2 | 76.3 | 75.0 | 53.6 |
+| a4_fhls_i0 | Fast and hot at 1.71 V, 00 | 44.0 | 60.7 | 73.8 | 60.4 |
+
+With high passives against fast transistors the low amplitude narrows the hump to about 0.6 to 1.1 V, and it peaks near 105 MHz/V with either varactor. Code 11 lifts the tail to 7.09 mA and the amplitude to 0.72 V, flattens the peak to 89 MHz/V and reads 81.1 MHz/V at the lock point, with the start-up gain and gate stress met. Code 10 (5.90 mA) is not enough. Attempt 6 raises the tail only from about 4.7 to 5.14 mA, since the PTAT share at -40 C sets most of the shortfall, and its lock falls on the peak (106.5 MHz/V). A reference that ignores the resistor corner therefore does not cure this crossing, which needs about 7 mA.
+
+Code 11 cannot be chosen by the amplitude alone, however. Slow and cold differs from that crossing only in its process and supply, and at code 01 its amplitude is 0.521 V against 0.500 V in attempt 3's runs and 0.508 V against 0.484 V in attempt 5's. There the hump sits below the window's centre (107 to 138 MHz/V from 0.4 to 0.85 V at code 01), so the 72.3 and 73.2 MHz/V read at code 01 come from locks near 0.94 V, and with code 11 the lock moves to 0.807 V and reads 86.2 MHz/V. In the opposite direction code 00 at the crossing of low passives against slow transistors holds Kvco at 78.2 MHz/V with a start-up gain of 4.01 and 1.827 V of peak gate, so the amplitude loop that would clear vco_cross_tail_stress_hot does not cost Kvco there. At fast and hot on 1.71 V, the other crossing whose amplitude (0.77 V at code 01) would ask for code 00, Kvco is 71.0 MHz/V with 2.01 steps of fine range and a start-up gain of 3.35.
+
+The best figure is attempt 3's varactor and bias with code 11 at high passives against fast transistors alone, 73.2 / 81.1 / 82.3 MHz/V at slow and cold, high passives against fast and sf hot (/work/runs/kvco/a3/slow_cold, /work/runs/kcross/a4_phf_i3 and /work/runs/kvco/a3/sf_hot, extracted layouts with the varactor's netlist and the bias changed as a what-if). It was not adopted, since nothing in the IP can tell those two crossings apart. The slow and cold figure also rests on where the lock falls in a band that is steep below 0.85 V. A varactor curve that holds its slope at cold below 84 MHz/V over 0.6 to 1.1 V, and not only at the lock point, is still needed.
+
+## 6 Result
+
+The best figure is attempt 2's, 76.4 / 78.5 / 82.5 MHz/V at tt / ss / ff with 2.15 / 1.80 / 2.41 steps of fine range, from the extracted layouts with the varactor's netlist changed as a what-if. It meets the budget at the three corners, with 1.5 MHz/V to spare at ff. Attempt 3 makes the level with the kit's devices, since vbvar feeds only the varactors, and meets it too, with 77.5 / 82.0 / 83.1 MHz/V and 2.27 / 1.92 / 2.52 steps, at two of the crossings as well. Neither was adopted. The varactor is a drawn block, so its widths change only with layout/whirl_varactor.tcl, a new extraction and its own configuration, and a Kvco 12 to 16 % lower changes the loop's bandwidth and peaking, so the model, loop and spur benches would have to be rerun on it. The crossing with high passives against fast transistors still misses (101.7 MHz/V), because its tail runs at 4.9 mA and 0.50 V a side (section 2). Section 5 shows that a tail reference that does not follow 1/R lifts that tail too little, and that itail code 11 meets the budget there but not at slow and cold. The two what-if netlists and bias are kept in the run folders (a2/extracted, a3/extracted and a3/tree/circuits/whirl_bias.spice). Adopting attempt 3 would take a larger varactor layout (44 and 66 fingers a side), the bank's fixed capacitors at 11.03 µm, the replica tap in whirl_bias, and reruns of the varactor's configuration, the vco bench at tt, ss and ff and the model, loop and spur benches.
