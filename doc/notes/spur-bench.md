@@ -89,7 +89,7 @@ All ten samples ran in the CI run of fe750c3 (`signoff run`, /work/ci_k, extract
 | 9 | -82.89 | -63.94 | 5.23 | +2.06 | 3.31 |
 | 10 | -83.05 | -59.29 | 4.86 | +1.31 | 3.42 |
 
-Seven of the ten spread by 1 ps or more in the window, so they were still settling. Mismatch puts their settled offsets 13 to 64 ps from the bench's start of +3 ps, far beyond the nominal static offset, and the loop's slow tail (the zero at 209 kHz at tt) outlasts the 24 cycles. Sample 1, the only one also read settled, reads 20 dB higher unsettled than settled, so the row's worst figure (-81.5 dBc) is most likely a bound on the spur rather than its value.
+Seven of the ten spread by 1 ps or more in the window, so they were still settling. Mismatch puts their settled offsets 13 to 64 ps from the bench's start of +3 ps, far beyond the nominal static offset, and the loop's slow tail (the zero at 209 kHz at tt) outlasts the 24 cycles. Sample 1, the only one also read settled, reads 20 dB higher unsettled than settled, so the row's worst figure (-81.5 dBc) is most likely a bound on the spur rather than its value. The spread of the settled offsets comes from the mismatch of the PFD's kit cells (note "PFD: static offset from device mismatch").
 
 ## 7 Attempts on the unsettled samples
 
