@@ -53,7 +53,7 @@ Sample 1's base figure is that of attempt 4 of note "Spur bench: reference spur 
 
 Wider inverters alone (attempt 1) load the flip-flops' Q_N outputs four times as much, which slows those edges by as much as the inverters gain, and the pulses grow by about 135 ps. Scaling both stages together keeps the delays and quarters the variance of each path. The reset path does not move the offset, but it must grow with the flip-flops to keep the on-time near 0.3 ns (attempts 3 and 4). The pump's larger mirrors (attempt 6) change nothing within the probe's resolution.
 
-The best figure is -8.17 / +12.75 ps in samples 1 and 8 (attempt 5, loop run, schematic PFD and pump), against -40.82 / +54.44 ps. The offsets fall by a factor of four to five, which would leave a standard deviation near 9 ps over the samples and three sigma near 27 ps. Attempt 5 was not adopted. Its flip-flop is not a kit cell and cannot be built from the kit's pass-gate device at that width, the reference and divided inputs see sixteen times the clock load, and whirl_pfd is also timed by the divider's pfd_clear bench and by the model, loop and spur benches, none of which was rerun.
+The best figure is -8.17 / +12.75 ps in samples 1 and 8 (attempt 5, loop run, schematic PFD and pump), against -40.82 / +54.44 ps. Sample 9, the CI run's most negative (-63.94 ps, still settling), was probed as well. Its zero moves from -62.8 ps (extrapolated past the probe's skews) to -18.0 ps with attempt 5 (s9_base, s9_a5). The offsets fall by a factor of 3.5 to 5, which would leave a standard deviation near 10 ps over the samples and three sigma near 30 ps. Attempt 5 was not adopted. Its flip-flop is not a kit cell and cannot be built from the kit's pass-gate device at that width, the reference and divided inputs see sixteen times the clock load, and whirl_pfd is also timed by the divider's pfd_clear bench and by the model, loop and spur benches, none of which was rerun.
 
 ## 5 Open points
 
