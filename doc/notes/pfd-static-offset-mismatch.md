@@ -6,7 +6,7 @@ With device mismatch the spur bench's ten samples at tt settle at offsets from -
 
 ## 2 Method
 
-The pump bench takes no mismatch seed, so the samples were read in the spur bench's settling deck with the CI run's header and netlist of each sample (seed 1 and seed 8). The netlist holds the extracted core, tail pair, varactors and bank, which appear in this deck only as the loads on vtune and ibias. The PFD and pump are schematic.
+The pump bench takes no mismatch seed, so the samples were read in the spur bench's settling deck with the CI run's header and netlist of each sample (seeds 1, 8 and 9). The netlist holds the extracted core, tail pair, varactors and bank, which appear in this deck only as the loads on vtune and ibias. The PFD and pump are schematic.
 
 A probe on that deck holds the divided phase still, enables the pump at 20 ns and shifts the reference in four groups of three cycles. Each cycle's charge is read through a 0 V source between the pump and vtune, and the up and down switch currents through 0 V sources in the drains of XMsp1 and XMsn1. The widths of up and dn at the PFD's outputs and of the vtune switch gates (upbg, dng) are read at vdd/2. The skew of zero charge predicts the settled offset to within about 5 ps. A run costs about 1.1 core-minutes (`python3 /work/runs/offmm/probe.py NAME HEADER CELLS CODE VTUNE [EDITS]`, run folders under /work/runs/offmm).
 
