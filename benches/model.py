@@ -28,7 +28,7 @@ import pump                                              # noqa: E402
 import vco                                               # noqa: E402
 from whirl.spice import report_cpu  # noqa: E402
 from whirl import measure                                # noqa: E402
-from whirl.corners import setup                          # noqa: E402
+from whirl.corners import moved_header, setup             # noqa: E402
 from whirl.model import (BANDS, PRESET_BAND_V, PRESET_CODE, TAPS, Params, Pll,  # noqa: E402
                          committed_tap, held_spans, preset_ohm_for, raised_icp, step_icp,
                          window_points, worst_bandwidth, worst_peaking)
@@ -101,9 +101,10 @@ def oscillator(header, netlist, vdd, use_bias, workdir, temp):
 
     other = temp + DRIFT_STEP_C if temp < 75 else temp - DRIFT_STEP_C
     (workdir / "drift").mkdir(parents=True, exist_ok=True)
-    shifted = pump.header_for(header, workdir / "drift", other, None)
-    if f".temp {other}" not in Path(shifted).read_text():
-        raise BenchError(f"the corner header has no .temp line to move to {other} C")
+    try:
+        shifted = moved_header(header, workdir / "drift", other)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
     moved = vco.band_table(shifted, netlist, vdd, use_bias, workdir / "drift",
                            codes=(band,), vtunes=(0.85,))
     drift = (moved[(band, 0.85)][0] / coarse[(band, 0.85)][0] - 1) / (other - temp) * 1e6

@@ -123,3 +123,17 @@ def test_signoff_run_refuses_extracted_netlists(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     with pytest.raises(ValueError, match="signoff"):
         corners.setup("tt", tmp_path, extracted=tmp_path)
+
+
+def test_moved_header_changes_only_the_temperature(tmp_path):
+    header = tmp_path / "signoff_header.spice"
+    header.write_text("* ss\n.lib models ss\n.temp 125\n.param vdd=1.71\n")
+    moved = corners.moved_header(header, tmp_path, 115.0)
+    assert moved.read_text() == "* ss\n.lib models ss\n.temp 115.0\n.param vdd=1.71\n"
+
+
+def test_moved_header_without_a_temperature_fails(tmp_path):
+    header = tmp_path / "signoff_header.spice"
+    header.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(ValueError):
+        corners.moved_header(header, tmp_path, 115.0)

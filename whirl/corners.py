@@ -8,6 +8,7 @@ started by hand (make vco CORNER=ss) gets the same kit sections from here,
 with the netlist made of every file under circuits/.
 """
 import os
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -125,6 +126,16 @@ def setup(corner, workdir, temp=None, vdd=None, process=None, rescap=None, extra
         leaves = drawn_leaves(leaves, Path(extracted))
     netlist.write_text("".join(p.read_text() for p in leaves))
     return header, netlist, vdd, temp
+
+
+def moved_header(header, workdir, temp):
+    """Copy of a corner header, signoff's or our own, at another temperature."""
+    text = Path(header).read_text()
+    if not re.search(r"^\.temp .*$", text, flags=re.M):
+        raise ValueError(f"{header} has no .temp line to move to {temp} C")
+    path = Path(workdir) / "header_moved.spice"
+    path.write_text(re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M))
+    return path
 
 
 def drawn_leaves(leaves, folder):
