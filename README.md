@@ -64,11 +64,8 @@ The VCO core, the tail pair, the varactors and the bank are simulated from
 their extracted layouts (capacitance only, section 2.6), and every other
 block from its schematic. The figures of the block, model, loop, spur and
 gate benches are from `signoff run signoff/whirl.toml` in .ci/run on a clean
-clone at commit fe750c3 (2026-12-24, /work/ci_k), and the loop model is
-fitted to them. The gate bench's figure at ss comes from `signoff sim
-signoff/whirl.toml gate --corner ss` after a change of its retiming
-threshold, since the CI run gave none there (doc/notes/gate-bench.md,
-section 8). The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
+clone at commit f5ee1f3 (2026-12-25, /work/ci_n), and the loop model is
+fitted to them. The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
 resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows that are
 missed are listed in signoff/pending.
 
@@ -86,8 +83,8 @@ supplying the bias.
 | Kvco at the lock point (MHz/V) | vco | 89.7 | 88.7 | 97.8 | 56 to 84 (budget, missed) |
 | Band step, smallest and largest (MHz) | vco | 22.36, 38.23 | 22.48, 39.27 | 22.33, 37.09 | ≥ 22, ≤ 40 |
 | Fine range (band steps) | vco | 2.35 | 1.96 | 2.67 | ≥ 1.7 |
-| Peak thin-oxide gate voltage (V) | vco | 1.832 | 1.866 | 1.923 | ≤ 1.95 |
-| VCO power (mW) | vco | 12.68 | 13.37 | 12.66 | |
+| Peak thin-oxide gate voltage (V) | vco | 1.831 | 1.857 | 1.923 | ≤ 1.95 |
+| VCO power (mW) | vco | 12.35 | 13.22 | 12.16 | |
 | Highest input divided by 24 (GHz) | divider | 6.0 | 4.6 | 7.7 | ≥ 3.1 |
 | Realignment residual (ps) | divider | -204 | 312 | -287 | ±210 (budget, missed) |
 | PFD clear after the releasing edge (ps), faults | pfdclear | 456, 0 | 596, 0 | 364, 0 | ≥ 100, 0 |
@@ -98,11 +95,11 @@ supplying the bias.
 | Static offset, pump bench with vtune forced (ps) | pump | -1.49 | -3.79 | -3.80 | ±10 |
 | Held vtune error, worst tap (mV) | hold | 17.5 | 16.0 | 18.9 | ≤ 25 |
 | Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.3 | | | ≤ 25 |
-| Preset from 0 V into the filter (µs) | hold | 0.223 | 0.343 | 0.113 | ≤ 1 |
+| Preset from 0 V into the filter (µs) | hold | 0.186 | 0.347 | 0.082 | ≤ 1 |
 | Narrowest output pulse, standby case included (%) | gatecell | 49.4 | 46.7 | 47.7 | ≥ 40 |
 | Narrowest output pulse through enable, standby and reference loss (%) | gate | 48.7 | 48.3 | 47.5 | ≥ 40 |
 | Reference spur after band calibration (dBc) | spur | | -95.0 | | ≤ -40 (-45 stretch) |
-| Reference spur, worst of ten mismatch samples at tt (dBc) | spur | -81.5 | | | ≤ -40 |
+| Reference spur, worst of ten mismatch samples at tt (dBc) | spur | -85.3 | | | ≤ -40 |
 
 The pump carries four times the current of the first design: code 01, which
 the loop runs, is 600 µA at tt, and gear adds a slice of twice that with
@@ -116,12 +113,9 @@ has a class-A output with a 24 µA sink. The preset of the middle tap from
 0 V therefore needs only 48 clk_div cycles, which the sequencer's 64-cycle
 amplitude wait after reset covers, and the vtune check's restore takes 456
 cycles (doc/notes/vtdac-preset-boost.md, doc/notes/logic-preset-wait.md).
-The NMOS of the switch was 64/0.15 µm in the CI run of fe750c3. Its
-0.25 µm length cuts its leakage into a discharged vtune at ff, 125 °C and
-1.71 V from 0.27 µA to about 18 nA, and the hold bench on the present
-switch gives a preset from 0 V of 0.186 / 0.347 / 0.082 µs at tt / ss / ff
-(hand runs, schematic, /work/runs/pump_h/prod, note "Pump: preset switch
-leakage at the fast and hot crossing").
+The NMOS of the switch is 0.25 µm long, which cuts its leakage into a
+discharged vtune at ff, 125 °C and 1.71 V from 0.27 µA at 0.15 µm to about
+18 nA (note "Pump: preset switch leakage at the fast and hot crossing").
 In gear a source of about 0.5 µA, 1/100 of a pump unit from the units'
 own mirror, is steered into vtune, so the settled offset moves by less
 than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).
@@ -131,7 +125,7 @@ than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
 relock) gave the figures in the following table, in the CI run of commit
-fe750c3. Bandwidth and peaking are the worst of the window's points at icp
+f5ee1f3. Bandwidth and peaking are the worst of the window's points at icp
 code 01 and its step to code 00, which are the only codes whirl_ctrl runs.
 The oscillator takes its frequency from the varactors' gate behind its
 resistor. The cold start is timed from reset release with vtune and C1 at
@@ -143,20 +137,20 @@ tail source's network and the bias lines.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 3.38 | 1.90 | 3.47 | 1.5 to 4 |
-| Peaking (dB) | 1.11 | 1.34 | 1.30 | ≤ 1.5 |
+| Bandwidth (MHz) | 3.39 | 1.91 | 3.52 | 1.5 to 4 |
+| Peaking (dB) | 1.12 | 1.34 | 1.30 | ≤ 1.5 |
 | Control lag against the varactors' .ac (degrees) | 0.15 | 0.27 | 0.24 | ≤ 1 |
-| Static offset from the static deck, out of gear (ps) | +3.68 | +10.55 | +12.17 | |
-| Offset step at the gear change (ps) | +2.02 | -0.02 | -6.59 | ±3 (missed at ff) |
-| Cold start to within 5 ps of lock (µs) | 9.75 | 10.06 | 9.86 | ≤ 25 |
-| Cold start from the supply ramp (µs) | 10.75 | 11.06 | 10.86 | |
-| Tail within 1 % after the supply ramp (µs) | 1.58 | 1.74 | 1.63 | ≤ 3 |
-| First clk_div edge after the supply ramp (µs) | 1.35 | 1.45 | 1.21 | |
-| Relock from standby, worst case (µs) | 0.93 | 1.23 | 1.13 | ≤ 2 |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.513 | 0.930 | 0.450 | ≤ 1.5 |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -125.4 | -123.5 | -126.6 | |
-| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -107.0 | -104.3 | -109.0 | |
-| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 172.4 | 170.3 | 173.6 | aim 182 (missed) |
+| Static offset from the static deck, out of gear (ps) | +3.71 | +10.62 | +12.15 | |
+| Offset step at the gear change (ps) | +0.79 | -1.78 | -7.53 | ±3 (missed at ff) |
+| Cold start to within 5 ps of lock (µs) | 10.05 | 10.00 | 9.71 | ≤ 25 |
+| Cold start from the supply ramp (µs) | 11.05 | 11.00 | 10.71 | |
+| Tail within 1 % after the supply ramp (µs) | 1.62 | 1.60 | 1.60 | ≤ 3 |
+| First clk_div edge after the supply ramp (µs) | 1.17 | 1.31 | 1.06 | |
+| Relock from standby, worst case (µs) | 1.16 | 1.26 | 1.13 | ≤ 2 |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.513 | 0.927 | 0.449 | ≤ 1.5 |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -125.4 | -123.5 | -126.7 | |
+| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -107.0 | -104.4 | -109.1 | |
+| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 172.5 | 170.3 | 173.7 | aim 182 (missed) |
 | Temperature span held after a calibration at -40 / 125 °C (K) | 108 / 109 | 115 / 76 | 62 / 99 | 165, the range (missed) |
 
 Every base code other than 01 took the bandwidth to 4.89 MHz at ff or the
@@ -167,11 +161,11 @@ The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of fe750c3) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of f5ee1f3) |
 |---|---|---|
 | Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -125.4 dBc/Hz from 2.40 GHz |
 | Supply, current | 2.5 V, 4 mA | 1.8 V, 6.9 mA |
-| Figure of merit | 184.6 dBc/Hz | 172.4 dBc/Hz |
+| Figure of merit | 184.6 dBc/Hz | 172.5 dBc/Hz |
 
 WHIRL's figure is set by the noise on the tail pair's gate bias, which is
 not filtered yet (doc/notes/jitter-bias-lines.md, section 5).
@@ -186,20 +180,17 @@ reference by 200 ps at release, drops gear after 100 cycles, and steps it
 by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
 10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
 (doc/notes/loop-settling-timestep.md). Its figures are listed in the
-following table, from the CI run of fe750c3. In that run the ten-cycle
-run's VCO did not start at ff on the drawn blocks. The run now holds
-tail_fast high through its operating point, and its figures at ff come from
-`signoff sim signoff/whirl.toml loop --corner ff` at commit 83fc649
-(extracted core, tail pair, varactors and bank, build/signoff/whirl.sim.loop,
-logs in /work/runs/ten/signoff_ff), whose settling run gave the same
-figures as the CI run (doc/notes/loop-ten-cycle-operating-point-ff.md).
+following table, from the CI run of f5ee1f3. The ten-cycle run holds
+tail_fast high through its operating point and damps the tank until 40 to
+50 ps, so that its VCO starts at ff on the drawn blocks
+(doc/notes/loop-ten-cycle-operating-point-ff.md).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 1.16 | 0.81 | 0.64 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | +4.28 | +8.05 | +9.58 | ±10 |
-| Offset step at the gear change (ps) | settling | +1.12 | -0.13 | -1.09 | ±3 |
-| Model against transistors (%) | both | +4.4 | +14.1 | -0.4 | ≤ 20 |
+| Lock error, last 20 reference cycles (ps) | settling | 1.16 | 0.81 | 0.63 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +4.28 | +8.04 | +9.57 | ±10 |
+| Offset step at the gear change (ps) | settling | +1.12 | -0.13 | -1.08 | ±3 |
+| Model against transistors (%) | both | -4.4 | +6.2 | -9.4 | ≤ 20 |
 | Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
 | Supply power, whole IP (mW) | ten-cycle | 26.8 | | | ≤ 40 at tt |
 
