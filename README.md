@@ -196,17 +196,16 @@ tail_fast high through its operating point and damps the tank until 40 to
 
 ### 2.4 The CI run
 
-The CI run of commit fe750c3 (clean clone, empty HOME, /work/ci_k) ended
-with SIGNOFF FAIL for one reason: the gate bench's deck found no operating
-point at ss on the drawn blocks, so output_pulse had no value there. The
-deck was mended after the run (doc/notes/gate-bench.md, section 8) and its
-ss run repeated alone, and the whole CI was not run again on the mended
-deck. Every other failing row of that run is listed in signoff/pending. It
-took 62.6 minutes of wall time and 364 core-minutes while design runs shared
-the machine. The previous run that passed, that of 4289d04 on the schematic, took 59.4
-minutes of wall time and 303 core-minutes, against the 120 that CI may spend
-(doc/notes/ci-simulation-budget.md), and the spur, gate and flow benches add
-about 70 core-minutes to it.
+The CI run of commit f5ee1f3 (clean clone beside the shared folder, empty
+HOME, /work/ci_n) exited with 0 and ended with SIGNOFF OPEN: 63 of the 67
+specification rows were met, every row it missed (vco_kvco,
+pfd_late_faults, realign_residual and model_gear_step at ff) is listed in
+signoff/pending, the three planted faults were caught, and the four drawn
+blocks passed drc, lvs and their rows. It took 65.5 minutes of wall time and
+23 807 s of user time, 397 core-minutes against the 120 that CI may spend
+(listed as ci_run_time, doc/notes/ci-simulation-budget.md). The CI of the
+commit before it failed because the model bench called a function that the
+crossings change had removed (doc/notes/ci-model-bench-removed-function.md).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
