@@ -30,9 +30,9 @@ routed by the kit's OpenROAD flow (section 7.5). The other analog blocks are
 not drawn yet. The vco, model, loop, spur and gate benches simulate the four
 drawn blocks from their extracted netlists and every other block from its
 schematic, and the other benches simulate schematics alone. The figures come
-from the CI run of 43238d8 on a clean clone, the first on the drawn blocks,
-unless a table names another run, and each table states whether they come
-from the model, the schematic or the extracted blocks.
+from the CI run of f5ee1f3 on a clean clone unless a table names another
+run, and each table states whether they come from the model, the schematic
+or the extracted blocks.
 
 1.1 Blocks
 ----------
@@ -303,35 +303,35 @@ its schematic.
      - 24 times the reference
    * - Band coverage
      - 2.211 to 2.728 GHz
-     - vco bench, extracted VCO blocks, CI run of 43238d8
+     - vco bench, extracted VCO blocks, CI run of f5ee1f3
    * - Integrated jitter, 10 kHz to 40 MHz
      - 0.513 ps rms
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of 43238d8
+       to the extracted VCO blocks, CI run of fe750c3
    * - VCO phase noise at 1 MHz and 3 MHz
      - -107.0 and -125.4 dBc/Hz
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of 43238d8
+       to the extracted VCO blocks, CI run of fe750c3
    * - Closed-loop bandwidth, peaking
      - 3.38 MHz, 1.11 dB
-     - Model fitted to the extracted VCO blocks, CI run of 43238d8
+     - Model fitted to the extracted VCO blocks, CI run of fe750c3
    * - Cold start from reset release to within 5 ps of lock
      - 9.75 µs
-     - Model with whirl_ctrl in Icarus, CI run of 43238d8
+     - Model with whirl_ctrl in Icarus, CI run of fe750c3
    * - Relock from standby to within 5 ps
      - 0.93 µs
-     - Model with whirl_ctrl in Icarus, CI run of 43238d8
+     - Model with whirl_ctrl in Icarus, CI run of fe750c3
    * - Supply power, whole IP
      - 26.8 mW
-     - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of 43238d8
+     - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of f5ee1f3
    * - VCO power
      - 12.35 mW
-     - vco bench, extracted VCO blocks, hand run with the kick run's
-       tail_fast held high (note "VCO: power read with the mirror gate
-       lifted"); 12.68 mW in the CI run of 43238d8 before
+     - vco bench, extracted VCO blocks, CI run of f5ee1f3, read with
+       tail_fast held high in the kick run (note "VCO: power read with the
+       mirror gate lifted")
    * - Output buffer power at 2.4 GHz
      - 5.31 mW
-     - gatecell bench, schematic, CI run of 43238d8
+     - gatecell bench, schematic, CI run of f5ee1f3
    * - Output rise and fall, 10 to 90 %, at 2.64 GHz
      - 47.0 and 40.0 ps
      - gatecell bench, schematic (note "whirl_gate and whirl_outbuf")
@@ -356,7 +356,7 @@ its schematic.
 In lock the PFD compares the buffered reference with clk_div, and the pump
 drives the filter at icp code 01 (600 µA at tt). The VCO follows the
 varactors' gate voltage, and Kvco at the lock point is 89 to 98 MHz/V over
-the corners (vco bench, extracted VCO blocks, CI run of 43238d8). The lock
+the corners (vco bench, extracted VCO blocks, CI run of f5ee1f3). The lock
 band is chosen so that vtune lies inside the window of whirl_vtmon (0.6 to
 1.1 V).
 
@@ -399,7 +399,7 @@ section 1), so vtune moves
 through the window as the temperature changes. The span that the loop holds
 with vtune inside the window after a calibration at either end of the range
 is listed in the following table (model, from each corner's fitted band
-table and drift, extracted VCO blocks, CI run of 43238d8). It depends on
+table and drift, extracted VCO blocks, CI run of fe750c3). It depends on
 where the search leaves the lock point, which can be anywhere within half a
 band step of the middle tap. No corner holds the whole range of 165 K, so
 that aim is missed.
@@ -440,7 +440,7 @@ core gate's filter (4 MΩ into 5 pF), so both bias nodes follow whirl_bias
 during the ramp. The figures of the power-up run (1 µs supply
 ramp from 0 V, rst_n released as the ramp ends, whirl_bias, whirl_vco and
 the dividers on transistors) are listed in the following table. They are
-times from the start of the ramp. The rows from the CI run of 43238d8 come
+times from the start of the ramp. The rows from the CI run of fe750c3 come
 from the model bench's power-up run on the extracted VCO blocks, and the
 others from the schematic.
 
@@ -473,21 +473,21 @@ others from the schematic.
      - 1.74
      - 1.63
      - 1.59
-     - CI run of 43238d8, and the power-up run on the schematic for ss at
+     - CI run of fe750c3, and the power-up run on the schematic for ss at
        -40 °C (note "Pump reference late at a cold power-up", section 4)
    * - Largest departure of the tail current after tail_fast falls (%)
      - 0.47
      - 0.56
      - 0.40
      - 0.85
-     - CI run of 43238d8, and the power-up run on the schematic for ss at
+     - CI run of fe750c3, and the power-up run on the schematic for ss at
        -40 °C (same note)
    * - Cold start from the start of the ramp to within 5 ps of lock (µs)
      - 10.75
      - 11.06
      - 10.86
      - not measured yet
-     - Model, CI run of 43238d8
+     - Model, CI run of fe750c3
 
 At ss, -40 °C and 1.71 V the tail current departs by 0.85 % from its final
 value after tail_fast falls, against 1 %. It departed by 1.15 % before
@@ -562,7 +562,7 @@ reset, the first band count began 0.72 µs after reset, and a cold start
 locked 10.92 µs after reset and was within 5 ps from 9.60 µs. The cold
 start of the model bench, from reset release with vtune and C1 at 0 V, is
 9.75 / 10.06 / 9.86 µs at tt / ss / ff (extracted VCO blocks, CI run of
-43238d8), against 25 µs.
+fe750c3), against 25 µs.
 
 3.3 Band search
 ---------------
@@ -667,9 +667,9 @@ The state kept through standby is listed in the following table.
 
 The held vtune lies within 17.5 / 16.0 / 18.9 mV of the lock point at tt /
 ss / ff (one tap step, the comparator's offset, half its hysteresis and the
-hold's own departure, hold bench, schematic, CI run of 43238d8), and within
+hold's own departure, hold bench, schematic, CI run of f5ee1f3), and within
 21.3 mV in the worst of ten mismatch samples at tt. After 30 µs of hold,
-vtune has moved by 11.3 / 9.9 / 5.4 µV (hold bench, schematic, same run).
+vtune has moved by 10.2 / 12.8 / 8.5 µV (hold bench, schematic, same run).
 
 4.3 Relock
 ----------
@@ -680,7 +680,7 @@ vtune 25 mV above or below the lock point during standby and sweeps the
 realignment residual over its measured range in 12 steps, and it gives the
 worst of the 24 exits. The results are listed in the following table (model
 with whirl_ctrl in Icarus, fitted to the extracted VCO blocks, CI run of
-43238d8).
+fe750c3).
 
 .. list-table::
    :header-rows: 1
@@ -730,7 +730,7 @@ bench.
 A realignment that finds no reference edge is released by the retimer's
 time-out, so the divider never stops. The time-out and the first divided
 edge after the sync are listed in the following table (divider bench,
-schematic, CI run of 43238d8).
+schematic, CI run of f5ee1f3).
 
 .. list-table::
    :header-rows: 1
@@ -760,7 +760,7 @@ The preset opens, the pump is enabled 2 cycles after div_sync, and the loop
 reacquires in gear for 100 cycles on the held band and tap. lock and the
 output follow as in section 2.1. The first divided edge lands -204 / +312 /
 -287 ps from the reference edge at tt / ss / ff (divider bench, schematic,
-CI run of 43238d8). The time from the return to lock is not measured yet,
+CI run of f5ee1f3). The time from the return to lock is not measured yet,
 because the model bench times relock from standby only. The logic bench
 requires lock within 500 reference cycles of a return.
 
@@ -991,11 +991,9 @@ the loop runs can pass one cycle of a mixed code.
 Each row is judged at the corners in the following table. Every figure
 names the run that made it and states whether it comes from the model, the
 schematic or the extracted VCO blocks. Random jitter and phase noise are
-estimates from simulated sensitivities and device noise. The spur, gate and
-flow benches were built after the CI run of 43238d8, so their rows come from
-runs outside CI or from the later CI run of fe750c3, each named in its
-row. A figure that reads "not measured yet" or "no figure" comes from no
-run.
+estimates from simulated sensitivities and device noise. The model's rows
+come from the CI run of fe750c3, as named in each row. A figure that reads
+"not measured yet" comes from no run.
 
 .. list-table::
    :header-rows: 1
@@ -1051,7 +1049,7 @@ before the blocks were drawn, for comparison.
      - 2.103
      - 2.315
      - vco bench, extracted VCO blocks
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - band_cover_low, schematic only (GHz)
      - ≤ 2.34
@@ -1067,7 +1065,7 @@ before the blocks were drawn, for comparison.
      - 2.617
      - 2.832
      - vco bench, extracted VCO blocks
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - band_cover_high, schematic only (GHz)
      - ≥ 2.46
@@ -1083,7 +1081,7 @@ before the blocks were drawn, for comparison.
      - 100
      - 171
      - vco bench, extracted VCO blocks
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - band_overlap, schematic only (% of step)
      - ≥ 30
@@ -1099,7 +1097,7 @@ before the blocks were drawn, for comparison.
      - 3.47
      - 4.66
      - vco bench, extracted VCO blocks
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - c2_ratio
      - 3.95 to 4.05
@@ -1107,7 +1105,7 @@ before the blocks were drawn, for comparison.
      - 3.994
      - 3.993
      - vco bench, extracted VCO blocks
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.5
@@ -1115,7 +1113,7 @@ before the blocks were drawn, for comparison.
      - 0.930
      - 0.450
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of 43238d8
+     - CI run of fe750c3
      - met
    * - jitter_typical, stretch (ps rms, estimate)
      - ≤ 1.2 at tt
@@ -1123,7 +1121,7 @@ before the blocks were drawn, for comparison.
      -
      -
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of 43238d8
+     - CI run of fe750c3
      - met
    * - bandwidth (MHz)
      - 1.5 to 4
@@ -1131,7 +1129,7 @@ before the blocks were drawn, for comparison.
      - 1.90
      - 3.47
      - Model, worst window point
-     - CI run of 43238d8
+     - CI run of fe750c3
      - met
    * - peaking (dB)
      - ≤ 1.5
@@ -1139,7 +1137,7 @@ before the blocks were drawn, for comparison.
      - 1.34
      - 1.30
      - Model, worst window point
-     - CI run of 43238d8
+     - CI run of fe750c3
      - met
    * - cold_start (µs)
      - ≤ 25
@@ -1147,7 +1145,7 @@ before the blocks were drawn, for comparison.
      - 10.06
      - 9.86
      - Model with whirl_ctrl in Icarus
-     - CI run of 43238d8
+     - CI run of fe750c3
      - met
    * - relock (µs)
      - ≤ 2
@@ -1155,7 +1153,7 @@ before the blocks were drawn, for comparison.
      - 1.23
      - 1.13
      - Model with whirl_ctrl in Icarus
-     - CI run of 43238d8
+     - CI run of fe750c3
      - met
    * - ref_spur (dBc)
      - ≤ -40 at ss
@@ -1175,11 +1173,11 @@ before the blocks were drawn, for comparison.
      - met
    * - ref_spur_mismatch, ten mismatch samples (dBc)
      - ≤ -40
-     - -81.53 (worst of ten)
+     - -85.28 (worst of ten)
      -
      -
      - Spur bench, extracted VCO blocks
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met, samples may read unsettled
    * - output_pulse (% of period)
      - ≥ 40
@@ -1195,15 +1193,15 @@ before the blocks were drawn, for comparison.
      - 48.34
      - 47.46
      - Gate bench, extracted VCO blocks
-     - CI run of fe750c3 at tt and ff, signoff sim at ss
+     - CI run of f5ee1f3
      - met
    * - power (mW)
      - ≤ 40 at tt
      - 26.8
-     - 25.9
-     - no figure
+     - 25.8
+     - 29.0
      - Ten-cycle run, extracted VCO blocks
-     - CI run of 43238d8, loop bench's log for ss
+     - CI run of f5ee1f3, loop bench's log for ss and ff
      - met
    * - lock_typical (ps)
      - ≤ 5 at tt
@@ -1211,31 +1209,31 @@ before the blocks were drawn, for comparison.
      -
      -
      - Settling run, extracted VCO blocks
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - lock (ps)
      - ≤ 5
      - 1.16
      - 0.81
-     - 0.64
+     - 0.63
      - Settling run, extracted VCO blocks
-     - CI run of 43238d8, loop bench's log
+     - CI run of f5ee1f3
      - met
    * - model_agreement (%)
      - ≤ 20
-     - +4.4
-     - +14.1
-     - no figure
-     - Model against the settling run
-     - CI run of 43238d8, loop bench's log
-     - met at tt and ss, no figure at ff
+     - -4.4
+     - +6.2
+     - -9.4
+     - Model against the settling run, loop bench
+     - CI run of f5ee1f3
+     - met
    * - logic_bench, failures
      - 0
      - 0
      -
      -
      - Logic bench, whirl_ctrl around the model
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - logic_reset, unknown outputs
      - 0
@@ -1243,7 +1241,7 @@ before the blocks were drawn, for comparison.
      -
      -
      - Reset test in Icarus
-     - CI run of 43238d8
+     - CI run of f5ee1f3
      - met
    * - logic_setup (ns)
      - ≥ 0
@@ -1252,7 +1250,7 @@ before the blocks were drawn, for comparison.
      -
      - OpenROAD flow, extracted routed layout, slow and fast corners with
        5 % derate
-     - Flow run 3, outside CI (section 7.5)
+     - CI run of f5ee1f3 (section 7.5)
      - met
    * - logic_hold (ns)
      - ≥ 0
@@ -1261,7 +1259,7 @@ before the blocks were drawn, for comparison.
      -
      - OpenROAD flow, extracted routed layout, slow and fast corners with
        5 % derate
-     - Flow run 3, outside CI (section 7.5)
+     - CI run of f5ee1f3 (section 7.5)
      - met
    * - logic_route, violations
      - 0
@@ -1269,51 +1267,38 @@ before the blocks were drawn, for comparison.
      -
      -
      - OpenROAD flow, after detailed routing
-     - Flow run 3, outside CI (section 7.5)
+     - CI run of f5ee1f3 (section 7.5)
      - met
 
-The loop bench at ff in the CI run of 43238d8 finished its settling run, but
-its ten-cycle run found no operating point and the bench ended with an
-error. The sign-off therefore recorded no value at any corner for the rows
-lock, model_agreement, loop_static_offset, loop_gear_step, loop_count and
-loop_correction, and their figures in this section and in section 7.3 are
-read from the loop bench's log of that run. At ff the log gives a lock error
-of 0.637 ps, a settled offset of 9.577 ps and a gear step of -1.093 ps from
-the settling run, and no figure from the ten-cycle run or the model after
-it. With the tank damped through the operating point, the transient op at
-ff left the tail mirror's and the core's gate filters short of their levels
-and the VCO did not start. The ten-cycle run now holds tail_fast high
-through its operating point, and `signoff sim signoff/whirl.toml loop
---corner ff` at commit 83fc649 on the extracted core, tail pair, varactors
-and bank (build/signoff/whirl.sim.loop, logs in /work/runs/ten/signoff_ff)
-met loop_count and loop_correction at ff, with every divided period within
-0.0005 VCO periods of 24, a mean offset of -202.6 ps, vtune moved by
--50.0 mV and 28.97 mW of supply (note "Ten-cycle run's operating point at
-ff on the extracted blocks"). The settling run's figures of that run equal
-those of the CI run of fe750c3. The power row is judged at tt alone, and ss is given for reference.
+The loop bench finished its settling and ten-cycle runs at every corner. The
+ten-cycle run holds tail_fast high through its operating point, so that the
+VCO starts on the extracted blocks at ff, where it did not start in the CI
+runs of 43238d8 and fe750c3 (note "Ten-cycle run's operating point at ff on
+the extracted blocks"). At ff every divided period of the ten-cycle run lay
+within 0.0004 VCO periods of 24, the mean offset was -225.3 ps, vtune moved
+by -52.4 mV and the supply drew 28.96 mW. The power row is judged at tt
+alone, and ss and ff are given for reference from the loop bench's log.
 
-The spur bench's figures come from hand runs of the bench on the schematic
+The ref_spur rows come from hand runs of the spur bench on the schematic
 (note "Spur bench: reference spur of the calibrated loop", sections 2
 and 5). ref_spur_dbc is -93.88 dBc at ss and -95.39 dBc at tt, and signoff
-sim of the bench at ss printed the same figure. Two of the ten mismatch
-samples were run at tt. Sample 1 was read before its offset had settled, and
-the same sample run to its settled offset read -107.60 dBc, so a sample far
-from the bench's start reads its spur high by as much as 22 dB. This is
-listed as an open item (spur_mismatch_settling). The CI run of fe750c3 ran
-the bench on the extracted VCO blocks with all ten samples at tt, whose
-worst read -81.53 dBc, and gave -94.99 dBc at ss.
+sim of the bench at ss printed the same figure. On the extracted VCO blocks
+the CI run of f5ee1f3 gave -95.01 dBc at ss. The bench reads each mismatch
+sample 24 cycles after a start 3 ps from lock, and seven of the ten samples
+of that run were still settling in the window. In a hand run sample 1 read
+-107.60 dBc once run to its settled offset, so a sample far from the
+bench's start reads its spur high by as much as 22 dB. This is listed as an
+open item (spur_mismatch_settling).
 
 The gate bench was run by signoff sim at each corner on the schematic at
-commit 63e05a4, and at ff on the extracted VCO blocks on the merged tree
-(note "Gate bench: output pulses through the controller's events", section
-4). The CI run of fe750c3 gave 48.67 % at tt and 47.46 % at ff on the
-extracted VCO blocks, but its deck found no operating point at ss. With the
-retiming threshold moved 1 mV off zero, signoff sim gave 48.34 % at ss and
-48.67 % again at tt (same note, section 8). On
-the schematic the narrowest pulse is the steady duty cycle of clkn through
-the gate and output buffer at every corner. The planted fault that
-makes the latch transparent on the wrong clock phase gives 29.94 % at tt
-(same note, section 6), so the bench catches it.
+commit 63e05a4 (note "Gate bench: output pulses through the controller's
+events", section 4). On the extracted VCO blocks it needs the retiming
+threshold 1 mV off zero to find its operating point at ss (same note,
+section 8), and with it the CI run of f5ee1f3 gave 48.67 / 48.34 / 47.46 % at
+tt / ss / ff. On the schematic the narrowest pulse is the steady duty cycle
+of clkn through the gate and output buffer at every corner. The planted
+fault that makes the latch transparent on the wrong clock phase gives
+29.94 % at tt (same note, section 6), so the bench catches it.
 
 The whole transistor loop at ss (make loop-whole, schematic, commit aa25c74,
 before the present pump and filter) locked to 4.23 ps. The logic bench
@@ -1324,10 +1309,10 @@ and 0 unknown outputs in the run of note "whirl_ctrl", section 9.
 -----------------
 
 The design's own budgets that bear on a user are listed in the following
-table, from the CI run of 43238d8 unless the row names another run. The vco
+table, from the CI run of f5ee1f3 unless the row names another run. The vco
 and loop rows come from the extracted VCO blocks, the model rows from the
-model fitted to them, and the others from the schematic. The loop rows are
-read from the loop bench's log of that run (section 7.2).
+model fitted to them in the CI run of fe750c3, and the others from the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1363,8 +1348,8 @@ read from the loop bench's log of that run (section 7.2).
      - met
    * - Peak thin-oxide gate voltage (V)
      - ≤ 1.95
-     - 1.832
-     - 1.866
+     - 1.831
+     - 1.857
      - 1.923
      - vco
      - met
@@ -1433,9 +1418,9 @@ read from the loop bench's log of that run (section 7.2).
      - met
    * - Preset from 0 V into the filter (µs)
      - ≤ 1
-     - 0.223
-     - 0.343
-     - 0.113
+     - 0.186
+     - 0.347
+     - 0.082
      - hold
      - met
    * - Narrowest pulse of gate and buffer (%)
@@ -1448,15 +1433,15 @@ read from the loop bench's log of that run (section 7.2).
    * - Settled offset of the loop (ps)
      - ±10
      - +4.28
-     - +8.05
-     - +9.58
+     - +8.04
+     - +9.57
      - loop, settling run
      - met
    * - Offset step at the gear change, settling run (ps)
      - ±3
      - +1.12
      - -0.13
-     - -1.09
+     - -1.08
      - loop, settling run
      - met
    * - Offset step at the gear change, model (ps)
@@ -1488,11 +1473,8 @@ read from the loop bench's log of that run (section 7.2).
      - loop, ten-cycle run
      - met
 
-The ten-cycle figure at ff comes from signoff sim of the loop bench at ff
-after tail_fast was held high through the run's operating point (section
-7.2), since the CI runs of 43238d8 and fe750c3 gave none there. The rows
-missed are listed in the sign-off's open items with
-their causes. The model's gear step is out of reach after the recorded
+The rows missed are listed in the sign-off's open items with their
+causes. The model's gear step is out of reach after the recorded
 attempts on the gear slice's drivers and feedthrough dummies, and it stays
 printed as missed with these figures. The settled offset of the loop, which
 was missed at ff on the schematic (+10.37 ps, CI run of 4289d04), is met at
@@ -1506,7 +1488,7 @@ in Magic from the kit's devices, each mirrored about the tank's axis, and
 extracted with capacitance only. The coil stays a pi model. Each block has a
 configuration of kind analog, which requires zero DRC errors in Magic and in
 the kit's KLayout deck, an LVS match and its own row on the extracted
-netlist. Their results in the CI run of 43238d8 (extracted layout) are
+netlist. Their results in the CI run of fe750c3 (extracted layout) are
 listed in the following table, with the area that LVS reports.
 
 .. list-table::
@@ -1562,7 +1544,7 @@ the bank's units and fixed capacitance were resized on the drawn bank (note
 "Drawn capacitor bank", section 5). Against the schematic, Kvco at the lock
 point fell from 92.3 / 90.4 / 104.5 to 89.7 / 88.7 / 97.8 MHz/V at tt / ss /
 ff, and the lock points moved to band 9 at 0.943 V, band 5 at 0.864 V and
-band 13 at 0.865 V (vco bench, CI runs of 4289d04 and 43238d8).
+band 13 at 0.865 V (vco bench, CI runs of 4289d04 and f5ee1f3).
 
 7.5 Controller layout
 ---------------------
@@ -1573,9 +1555,9 @@ corner (ss, -40 °C, 1.60 V) and a fast one (ff, -40 °C, 1.95 V) with a 5 %
 derate. The kit has no standard-cell Liberty at 1.71 V or 1.89 V, so the two
 corners bracket the supply from outside. clk_div is timed at 125 MHz, above
 the fastest divided clock of the band search, and pclk at 100 MHz. The
-figures of the run python3 flow/flow.py --dir /work/runs/flow/run3 (flow
-run 3, outside CI) are listed in the following table (note "Controller
-flow: whirl_ctrl through OpenROAD on sky130hd", section 4).
+figures of the flow bench in the CI run of f5ee1f3 are listed in the
+following table. They equal those of flow run 3 outside CI (note
+"Controller flow: whirl_ctrl through OpenROAD on sky130hd", section 4).
 
 .. list-table::
    :header-rows: 1
@@ -1611,7 +1593,7 @@ The flow writes no GDS, so no DRC or LVS is run on the controller's layout
 
 The tuning curves of the 16 bands at tt are shown below, drawn by
 benches/vco_plots.py from the vco bench on the schematic at commit 2450ceb.
-The shaded band is 2.34 to 2.46 GHz. The CI run of 43238d8 gives a coverage
+The shaded band is 2.34 to 2.46 GHz. The CI run of f5ee1f3 gives a coverage
 of 2.211 to 2.728 GHz at tt on the extracted VCO blocks.
 
 .. image:: plots/vco_tuning_tt.png
@@ -1628,7 +1610,7 @@ whole transistor loop in the CI run of 2026-12-22, on the schematic with the
 first pump and filter (200 µA, 19 kΩ, 40 pF). It shows the form of an
 acquisition after a 200 ps phase step. Its settled offset of about -35 ps
 belongs to that design, and the present settling run settles at +4.28 ps
-(extracted VCO blocks, CI run of 43238d8).
+(extracted VCO blocks, CI run of f5ee1f3).
 
 .. image:: plots/loop_lock_tt.png
    :alt: Lock transient at tt
@@ -1637,7 +1619,7 @@ Phase noise by source at tt is shown below, an estimate from simulated
 sensitivities and device noise on the schematic, drawn by benches/jitter.py
 at commit 90a4b86. It predates the present pump and filter and the bias
 lines' share of the estimate, and its total of 0.491 ps compares with
-0.513 ps in the CI run of 43238d8.
+0.513 ps in the CI run of fe750c3.
 
 .. image:: plots/phase_noise_tt.png
    :alt: Phase noise by source at tt
@@ -1683,7 +1665,7 @@ The following limitations are known, each with its figure and run.
        calibration").
    * - VCO figure of merit
      - 172.4 / 170.3 / 173.6 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
-       model fitted to the extracted VCO blocks, CI run of 43238d8) against
+       model fitted to the extracted VCO blocks, CI run of fe750c3) against
        the design's aim of 182, set by the unfiltered noise on the tail
        pair's gate bias
    * - Gate stress at the crossings
@@ -1691,28 +1673,65 @@ The following limitations are known, each with its figure and run.
        with low resistors and capacitors, 1.71 V and 125 °C, against
        1.95 V (2.070 V before the kick run held tail_fast high), and
        1.928 V at ff devices, 1.71 V and 125 °C (vco bench, extracted
-       core, tail pair, varactors and bank, notes Shortest benches at the
-       crossings, section 8, and "VCO: tail pair gate stress with low
+       core, tail pair, varactors and bank, notes "Shortest benches at the
+       crossings", section 8, and "VCO: tail pair gate stress with low
        passives at 125 °C"). An amplitude detector that lowers the itail
        code is the intended fix. The clock buffer, whose drive stage is
        fed through a gate resistor, peaks at 1.894 and 1.905 V at the sf
        and fs processes at 1.89 V and -40 °C (vco bench, extracted VCO
        blocks, note "VCO: clock buffer gate stress at ff", section 4).
-   * - Band step and Kvco at the crossings
-     - The band step spans 21.47 to 41.36 MHz against 22 to 40, and Kvco
-       reaches 107.2 MHz/V at ff devices with high resistors and
-       capacitors (vco bench, extracted, same note, section 8). The
-       fine range is 1.876 band steps or more at the crossings and at
-       the sf and fs processes at 1.71 V and 125 °C.
+   * - Kvco at the lock point
+     - 89.7 / 88.7 / 97.8 MHz/V at tt / ss / ff against 56 to 84 (section
+       7.3), and up to 107.2 MHz/V at ff devices with high resistors and
+       capacitors (vco bench, extracted VCO blocks, note "Shortest benches
+       at the crossings", section 8). As a what-if, larger varactor groups
+       with one of them on a channel 0.35 V below vbvar give 76.4 / 78.5 /
+       82.5 MHz/V at the corners. With itail code 11 at ff devices with
+       high resistors and capacitors alone, they give 73.2 / 81.1 / 82.3
+       MHz/V at ss devices at -40 °C, at that crossing and at sf devices
+       at 125 °C (note "VCO: Kvco at the lock point", sections 4 and 5).
+       Neither is adopted, since the varactor is a drawn block and nothing
+       in the IP tells that crossing from ss devices at -40 °C.
+   * - Band step at the crossings
+     - 21.47 to 41.36 MHz against 22 to 40 (vco bench, extracted VCO
+       blocks, note "Shortest benches at the crossings", section 8). A
+       thermometer bank of 15 graded units gives 26.08 to 33.86 MHz as a
+       what-if (note "VCO: band step at the crossings", section 3), but it
+       needs a drawn bank of 15 units and a decoder and is not adopted. The
+       fine range is 1.876 band steps or more at the crossings and at the
+       sf and fs processes at 1.71 V and 125 °C.
    * - Realignment residual
      - Up to +312 ps at ss against ±210 ps (section 5.3), and -312 ps
        at ff devices with high resistors and capacitors (divider bench,
-       schematic, note Shortest benches at the crossings, section 7).
+       schematic, note "Shortest benches at the crossings", section 7).
        Relock from standby still meets 2 µs at the residuals of the
        corners.
-   * - Loss of reference at the stepped pump code
-     - The drain of vtune before the declaration is not simulated on
-       transistors (section 5.1)
+   * - Late realignment syncs
+     - A sync that only just meets the releasing reference edge can
+       release the divider whole tank periods late, and the PFD or the
+       first comparison then differs from that of an early sync in 4 / 13 /
+       5 of 15 cases at tt / ss / ff (section 7.3). Sampling the request on
+       the falling reference edge by a static flip-flop gives none at any
+       corner as a what-if (note "pfd: clear and realignment with a sync
+       that only just meets the releasing edge", section 6). It is not
+       adopted, because the loop bench and the model time the realignment
+       from the first reference edge after the sync and were not rerun on
+       it.
+   * - Static offset with device mismatch
+     - The ten mismatch samples of the spur bench read settled offsets
+       from -34.4 to +50.5 ps at tt (spur bench's log, extracted VCO
+       blocks, CI run of f5ee1f3), against the 10 ps budget, which the
+       benches judge without mismatch. The PFD's kit cells set nearly all
+       of it. With their devices at sixteen times the kit width, two
+       samples of the CI run of fe750c3 settle at -8.17 and +12.75 ps in
+       place of -40.82 and +54.44 ps (what-if, note "PFD: static offset
+       from device mismatch", section 4). This is not adopted, since such a flip-flop is no kit
+       cell and the kit's pass-gate device cannot be widened.
+   * - Loss and return of the reference
+     - The drain of C1 before a loss is declared, up to 226 mV at ff at
+       the stepped pump code, is simulated on the pump, filter and hold
+       alone (section 5.1), and the time from a return of the reference to
+       lock is not measured (section 5.3).
    * - Spur over mismatch
      - The bench reads each mismatch sample 24 cycles after a start 3 ps
        from lock, so a sample that settles far from that start reads its
