@@ -307,20 +307,20 @@ its schematic.
    * - Integrated jitter, 10 kHz to 40 MHz
      - 0.513 ps rms
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of fe750c3
+       to the extracted VCO blocks, CI run of f5ee1f3
    * - VCO phase noise at 1 MHz and 3 MHz
      - -107.0 and -125.4 dBc/Hz
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of fe750c3
+       to the extracted VCO blocks, CI run of f5ee1f3
    * - Closed-loop bandwidth, peaking
-     - 3.38 MHz, 1.11 dB
-     - Model fitted to the extracted VCO blocks, CI run of fe750c3
+     - 3.39 MHz, 1.12 dB
+     - Model fitted to the extracted VCO blocks, CI run of f5ee1f3
    * - Cold start from reset release to within 5 ps of lock
-     - 9.75 µs
-     - Model with whirl_ctrl in Icarus, CI run of fe750c3
+     - 10.05 µs
+     - Model with whirl_ctrl in Icarus, CI run of f5ee1f3
    * - Relock from standby to within 5 ps
-     - 0.93 µs
-     - Model with whirl_ctrl in Icarus, CI run of fe750c3
+     - 1.16 µs
+     - Model with whirl_ctrl in Icarus, CI run of f5ee1f3
    * - Supply power, whole IP
      - 26.8 mW
      - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of f5ee1f3
@@ -393,13 +393,13 @@ while the loop is closed, because the preset stays open.
 ---------------------------------
 
 The band is not searched again while the loop stays locked. At a held vtune
-the VCO drifts by -126.4 to -134.8 ppm/°C over the corners (model bench,
-CI run of fe750c3, note "Logic: temperature span held after calibration",
+the VCO drifts by -126.4 to -134.9 ppm/°C over the corners (model bench,
+CI run of f5ee1f3, note "Logic: temperature span held after calibration",
 section 1), so vtune moves
 through the window as the temperature changes. The span that the loop holds
 with vtune inside the window after a calibration at either end of the range
 is listed in the following table (model, from each corner's fitted band
-table and drift, extracted VCO blocks, CI run of fe750c3). It depends on
+table and drift, extracted VCO blocks, CI run of f5ee1f3). It depends on
 where the search leaves the lock point, which can be anywhere within half a
 band step of the middle tap. No corner holds the whole range of 165 K, so
 that aim is missed.
@@ -433,16 +433,16 @@ time-out) is needed.
 
 The standby flip-flop is clear from reset, so the VCO is enabled from the
 start of the supply ramp, and the controller runs once clk_div does. In the
-power-up run the tank starts after the ramp, and clk_div runs steadily 0.17
-to 0.41 µs after rst_n is released. tail_fast is high from reset. It
+power-up run the tank starts after the ramp, and clk_div runs steadily 0.06
+to 0.31 µs after rst_n is released. tail_fast is high from reset. It
 shorts the tail source's gate filter (1 MΩ) and closes the bypass of the
 core gate's filter (4 MΩ into 5 pF), so both bias nodes follow whirl_bias
 during the ramp. The figures of the power-up run (1 µs supply
 ramp from 0 V, rst_n released as the ramp ends, whirl_bias, whirl_vco and
 the dividers on transistors) are listed in the following table. They are
-times from the start of the ramp. The rows from the CI run of fe750c3 come
-from the model bench's power-up run on the extracted VCO blocks, and the
-others from the schematic.
+times from the start of the ramp. The figures at tt, ss and ff come from the
+model bench's power-up run on the extracted VCO blocks, and those at ss and
+-40 °C from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -455,47 +455,42 @@ others from the schematic.
      - ss, -40 °C
      - Run
    * - First edge of a steadily running clk_div (µs)
-     - 1.313
-     - 1.414
-     - 1.174
+     - 1.170
+     - 1.309
+     - 1.060
      - 1.311
-     - Power-up runs of note "Tail source gate filter and its bypass",
-       section 3, and for ss at -40 °C note "Pump reference late at a
-       cold power-up", section 4
+     - Model bench, CI run of f5ee1f3, and for ss at -40 °C note "Pump
+       reference late at a cold power-up", section 4
    * - tail_fast falls (µs)
-     - 1.977
-     - 2.114
-     - 1.806
+     - 1.815
+     - 1.966
+     - 1.676
      - 1.931
      - Same runs
    * - Tail current within 1 % of its final value (µs)
-     - 1.58
-     - 1.74
-     - 1.63
+     - 1.62
+     - 1.60
+     - 1.60
      - 1.59
-     - CI run of fe750c3, and the power-up run on the schematic for ss at
-       -40 °C (note "Pump reference late at a cold power-up", section 4)
+     - Same runs
    * - Largest departure of the tail current after tail_fast falls (%)
-     - 0.47
-     - 0.56
-     - 0.40
+     - 0.29
+     - 0.57
+     - 0.09
      - 0.85
-     - CI run of fe750c3, and the power-up run on the schematic for ss at
-       -40 °C (same note)
+     - Same runs
    * - Cold start from the start of the ramp to within 5 ps of lock (µs)
-     - 10.75
-     - 11.06
-     - 10.86
+     - 11.05
+     - 11.00
+     - 10.71
      - not measured yet
-     - Model, CI run of fe750c3
+     - Model, CI run of f5ee1f3
 
 At ss, -40 °C and 1.71 V the tail current departs by 0.85 % from its final
 value after tail_fast falls, against 1 %. It departed by 1.15 % before
 whirl_bias got a start-up path for the pump reference, whose late start
-kept vg moving across the fall. With that path the first clk_div edge
-comes at 1.152 / 1.262 / 1.061 µs at tt / ss / ff on the schematic, 0.11 to
-0.16 µs earlier, and the tail departs by 0.27 / 0.62 / 0.09 % (same note,
-section 5). The other figures of the table were taken before the change.
+kept vg moving across the fall (note "Pump reference late at a cold
+power-up", section 5).
 The varactor channel nodes settle within 1 mV only 6.96 / 9.13 / 5.23 µs
 after the ramp at tt / ss / ff (note "varactor: the channel nodes followed
 the gates inside the loop band"). The model's cold start is timed from reset
@@ -561,8 +556,8 @@ note "whirl_ctrl", section 9) tail_fast fell 66.8 reference cycles after
 reset, the first band count began 0.72 µs after reset, and a cold start
 locked 10.92 µs after reset and was within 5 ps from 9.60 µs. The cold
 start of the model bench, from reset release with vtune and C1 at 0 V, is
-9.75 / 10.06 / 9.86 µs at tt / ss / ff (extracted VCO blocks, CI run of
-fe750c3), against 25 µs.
+10.05 / 10.00 / 9.71 µs at tt / ss / ff (extracted VCO blocks, CI run of
+f5ee1f3), against 25 µs.
 
 3.3 Band search
 ---------------
@@ -680,7 +675,7 @@ vtune 25 mV above or below the lock point during standby and sweeps the
 realignment residual over its measured range in 12 steps, and it gives the
 worst of the 24 exits. The results are listed in the following table (model
 with whirl_ctrl in Icarus, fitted to the extracted VCO blocks, CI run of
-fe750c3).
+f5ee1f3).
 
 .. list-table::
    :header-rows: 1
@@ -691,8 +686,8 @@ fe750c3).
      - ss
      - ff
    * - Relock from standby, worst exit (µs)
-     - 0.93
-     - 1.23
+     - 1.16
+     - 1.26
      - 1.13
 
 5 Loss of reference
@@ -991,9 +986,8 @@ the loop runs can pass one cycle of a mixed code.
 Each row is judged at the corners in the following table. Every figure
 names the run that made it and states whether it comes from the model, the
 schematic or the extracted VCO blocks. Random jitter and phase noise are
-estimates from simulated sensitivities and device noise. The model's rows
-come from the CI run of fe750c3, as named in each row. A figure that reads
-"not measured yet" comes from no run.
+estimates from simulated sensitivities and device noise. A figure that
+reads "not measured yet" comes from no run.
 
 .. list-table::
    :header-rows: 1
@@ -1110,10 +1104,10 @@ before the blocks were drawn, for comparison.
    * - jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.5
      - 0.513
-     - 0.930
-     - 0.450
+     - 0.927
+     - 0.449
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met
    * - jitter_typical, stretch (ps rms, estimate)
      - ≤ 1.2 at tt
@@ -1121,39 +1115,39 @@ before the blocks were drawn, for comparison.
      -
      -
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met
    * - bandwidth (MHz)
      - 1.5 to 4
-     - 3.38
-     - 1.90
-     - 3.47
+     - 3.39
+     - 1.91
+     - 3.52
      - Model, worst window point
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met
    * - peaking (dB)
      - ≤ 1.5
-     - 1.11
+     - 1.12
      - 1.34
      - 1.30
      - Model, worst window point
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met
    * - cold_start (µs)
      - ≤ 25
-     - 9.75
-     - 10.06
-     - 9.86
+     - 10.05
+     - 10.00
+     - 9.71
      - Model with whirl_ctrl in Icarus
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met
    * - relock (µs)
      - ≤ 2
-     - 0.93
-     - 1.23
+     - 1.16
+     - 1.26
      - 1.13
      - Model with whirl_ctrl in Icarus
-     - CI run of fe750c3
+     - CI run of f5ee1f3
      - met
    * - ref_spur (dBc)
      - ≤ -40 at ss
@@ -1311,8 +1305,7 @@ and 0 unknown outputs in the run of note "whirl_ctrl", section 9.
 The design's own budgets that bear on a user are listed in the following
 table, from the CI run of f5ee1f3 unless the row names another run. The vco
 and loop rows come from the extracted VCO blocks, the model rows from the
-model fitted to them in the CI run of fe750c3, and the others from the
-schematic.
+model fitted to them, and the others from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1446,9 +1439,9 @@ schematic.
      - met
    * - Offset step at the gear change, model (ps)
      - ±3
-     - +2.02
-     - -0.02
-     - -6.59
+     - +0.79
+     - -1.78
+     - -7.53
      - model
      - missed at ff
    * - Control lag against the varactors (degrees)
@@ -1460,9 +1453,9 @@ schematic.
      - met
    * - Tail within 1 % after the supply ramp (µs)
      - ≤ 3
-     - 1.58
-     - 1.74
-     - 1.63
+     - 1.62
+     - 1.60
+     - 1.60
      - power-up run of the model bench
      - met
    * - Divided period of 24 VCO periods, correction of the right sign
@@ -1488,7 +1481,7 @@ in Magic from the kit's devices, each mirrored about the tank's axis, and
 extracted with capacitance only. The coil stays a pi model. Each block has a
 configuration of kind analog, which requires zero DRC errors in Magic and in
 the kit's KLayout deck, an LVS match and its own row on the extracted
-netlist. Their results in the CI run of fe750c3 (extracted layout) are
+netlist. Their results in the CI run of f5ee1f3 (extracted layout) are
 listed in the following table, with the area that LVS reports.
 
 .. list-table::
@@ -1619,7 +1612,7 @@ Phase noise by source at tt is shown below, an estimate from simulated
 sensitivities and device noise on the schematic, drawn by benches/jitter.py
 at commit 90a4b86. It predates the present pump and filter and the bias
 lines' share of the estimate, and its total of 0.491 ps compares with
-0.513 ps in the CI run of fe750c3.
+0.513 ps in the CI run of f5ee1f3.
 
 .. image:: plots/phase_noise_tt.png
    :alt: Phase noise by source at tt
@@ -1664,8 +1657,8 @@ The following limitations are known, each with its figure and run.
        curve at 125 °C (note "Logic: temperature span held after
        calibration").
    * - VCO figure of merit
-     - 172.4 / 170.3 / 173.6 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
-       model fitted to the extracted VCO blocks, CI run of fe750c3) against
+     - 172.5 / 170.3 / 173.7 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
+       model fitted to the extracted VCO blocks, CI run of f5ee1f3) against
        the design's aim of 182, set by the unfiltered noise on the tail
        pair's gate bias
    * - Gate stress at the crossings
@@ -1725,8 +1718,9 @@ The following limitations are known, each with its figure and run.
        of it. With their devices at sixteen times the kit width, two
        samples of the CI run of fe750c3 settle at -8.17 and +12.75 ps in
        place of -40.82 and +54.44 ps (what-if, note "PFD: static offset
-       from device mismatch", section 4). This is not adopted, since such a flip-flop is no kit
-       cell and the kit's pass-gate device cannot be widened.
+       from device mismatch", section 4). This is not adopted, since such
+       a flip-flop is no kit cell and the kit's pass-gate device cannot be
+       widened.
    * - Loss and return of the reference
      - The drain of C1 before a loss is declared, up to 226 mV at ff at
        the stepped pump code, is simulated on the pump, filter and hold
