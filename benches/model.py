@@ -31,7 +31,7 @@ from whirl import measure                                # noqa: E402
 from whirl.corners import moved_header, setup             # noqa: E402
 from whirl.model import (BANDS, PRESET_BAND_V, PRESET_CODE, TAPS, Params, Pll,  # noqa: E402
                          committed_tap, held_spans, preset_ohm_for, raised_icp, step_icp,
-                         window_points, worst_bandwidth, worst_peaking)
+                         window_points, window_taps, worst_bandwidth, worst_peaking)
 from whirl.spice import read_table, run                  # noqa: E402
 
 COARSE_VTUNES  = (0.4, 0.85, 1.3)
@@ -341,30 +341,43 @@ def stamp(step, started):
 
 def loop_figures(params, codes=None):
     """Bandwidth and peaking over the vtune window, for every icp code that
-    CTRL.icp can set, each point at the code that the pump step selects there.
+    CTRL.icp can set, each point at every code that the pump step can hold
+    there, PUMP.step off included.
 
-    The worst over all codes is printed as bandwidth_mhz and peaking_db; the
-    points of the default code keep their plain names, others carry _codeNN."""
+    The worst over all codes and every tap of the window is printed as
+    bandwidth_mhz and peaking_db; the named points of the default code keep
+    their plain names, others carry _codeNN, and the taps between them are
+    judged without being printed."""
     band, _ = params.lock_point()
     codes = ICP_CODES if codes is None else codes
-    bandwidth, peaking, figures, loops = {}, {}, {}, {}
+    bandwidth, peaking, figures, loops, where = {}, {}, {}, {}, {}
     for base in codes:
         suffix = "" if base == ICP_CODE else f"_code{base:02b}"
-        for name, vtune, code in window_points(params, base):
+        named = window_points(params, base)
+        for name, vtune, code in named + window_taps(params, base):
             key = name + suffix
             loop = params.loop(band, vtune, code)
             loops[key] = loop
+            where[key] = (vtune, code, loop.kvco)
             bandwidth[key], peaking[key] = loop.bandwidth_hz(), loop.peaking_db()
+        for name, vtune, code in named:
+            key = name + suffix
             figures.update({
                 f"bandwidth_{key}_mhz": bandwidth[key] / 1e6,
                 f"peaking_{key}_db": peaking[key],
-                f"kvco_{key}_mhz_per_v": loop.kvco / 1e6,
-                f"icp_{key}_ua": loop.icp * 1e6,
+                f"kvco_{key}_mhz_per_v": loops[key].kvco / 1e6,
+                f"icp_{key}_ua": loops[key].icp * 1e6,
                 f"vtune_{key}_v": vtune,
             })
-    _, worst_bw = worst_bandwidth(bandwidth)
-    _, worst_pk = worst_peaking(peaking)
-    figures = {"bandwidth_mhz": worst_bw / 1e6, "peaking_db": worst_pk, **figures}
+    bw_key, worst_bw = worst_bandwidth(bandwidth)
+    pk_key, worst_pk = worst_peaking(peaking)
+    for label, key in (("bandwidth", bw_key), ("peaking", pk_key)):
+        vtune, code, kvco = where[key]
+        print(f"# worst {label} at {key}: vtune {vtune:.3f} V, icp code {code:02b}, "
+              f"Kvco {kvco / 1e6:.1f} MHz/V", file=sys.stderr)
+    figures = {"bandwidth_mhz": worst_bw / 1e6, "peaking_db": worst_pk,
+               "worst_bandwidth_vtune_v": where[bw_key][0],
+               "worst_peaking_vtune_v": where[pk_key][0], **figures}
     figures["phase_margin_deg"] = min(loop.phase_margin_deg() for loop in loops.values())
     return figures
 

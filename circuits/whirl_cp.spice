@@ -152,27 +152,29 @@ Cwdngg  dngg  vss  40f
 
 * ---- Source groups --------------------------------------------------
 * 50 uA a unit at Vov 0.15 V
-* Units of 50 uA. The first slice holds base 12, icp0 low 4 and icp1 high 4
+* Units of 50 uA. The first slice holds base 13, icp0 low 3 and icp1 high 4
 * units, and the gear slice exactly twice each on nodes of its own (ndg,
 * pug). Every source stays on. Out of gear the gear slice runs into the
 * dump node, so gear changes only which switches steer and moves no bias
 * node. The groups are switched by icp at their cascode gates, so the
 * mirror gates vbn and vbp carry no switch.
 
-XMn0m   mn0    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=288 l=1 nf=48 ad=41.76 as=41.76 pd=301.9 ps=301.9
-XMn0c   nd     iref   mn0    vss  sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=48 ad=41.76 as=41.76 pd=301.9 ps=301.9
-XMn1m   mn1    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
-XMn1c   nd     gn1    mn1    vss  sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
+XMn0m   mn0    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=312 l=1 nf=52 ad=45.24 as=45.24 pd=327.1 ps=327.1
+* base of 13 units: code 01 keeps 1.5 MHz where the lock band's gain is
+* lowest (fast, 125 C) while code 00 stays at 16 units
+XMn0c   nd     iref   mn0    vss  sky130_fd_pr__nfet_01v8 w=312 l=0.5 nf=52 ad=45.24 as=45.24 pd=327.1 ps=327.1
+XMn1m   mn1    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=72 l=1 nf=12 ad=10.44 as=10.44 pd=75.48 ps=75.48
+XMn1c   nd     gn1    mn1    vss  sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=12 ad=10.44 as=10.44 pd=75.48 ps=75.48
 XMn1s   gn1    e1     iref   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMn1o   gn1    e1b    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMn2m   mn2    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=96 l=1 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
 XMn2c   nd     gn2    mn2    vss  sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=16 ad=13.92 as=13.92 pd=100.6 ps=100.6
 XMn2s   gn2    e2     iref   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMn2o   gn2    e2b    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XMn3m   mn3    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=576 l=1 nf=96 ad=83.52 as=83.52 pd=603.8 ps=603.8
-XMn3c   ndg    iref   mn3    vss  sky130_fd_pr__nfet_01v8 w=576 l=0.5 nf=96 ad=83.52 as=83.52 pd=603.8 ps=603.8
-XMn4m   mn4    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=192 l=1 nf=32 ad=27.84 as=27.84 pd=201.3 ps=201.3
-XMn4c   ndg    gn4    mn4    vss  sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=32 ad=27.84 as=27.84 pd=201.3 ps=201.3
+XMn3m   mn3    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=624 l=1 nf=104 ad=90.48 as=90.48 pd=654.2 ps=654.2
+XMn3c   ndg    iref   mn3    vss  sky130_fd_pr__nfet_01v8 w=624 l=0.5 nf=104 ad=90.48 as=90.48 pd=654.2 ps=654.2
+XMn4m   mn4    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=144 l=1 nf=24 ad=20.88 as=20.88 pd=151 ps=151
+XMn4c   ndg    gn4    mn4    vss  sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=24 ad=20.88 as=20.88 pd=151 ps=151
 XMn4s   gn4    e1     iref   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMn4o   gn4    e1b    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMn5m   mn5    vbn    vss    vss  sky130_fd_pr__nfet_01v8 w=192 l=1 nf=32 ad=27.84 as=27.84 pd=201.3 ps=201.3
@@ -181,20 +183,20 @@ XMn5s   gn5    e2     iref   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as
 XMn5o   gn5    e2b    vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 
 * 50 uA a unit at Vov 0.2 V
-XMp0m   mp0    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=720 l=1 nf=72 ad=104.4 as=104.4 pd=740.9 ps=740.9
-XMp0c   pu     vcp    mp0    vdd  sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=72 ad=104.4 as=104.4 pd=740.9 ps=740.9
-XMp1m   mp1    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=34.8 pd=247 ps=247
-XMp1c   pu     gp1    mp1    vdd  sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=247 ps=247
+XMp0m   mp0    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=780 l=1 nf=78 ad=113.1 as=113.1 pd=802.6 ps=802.6
+XMp0c   pu     vcp    mp0    vdd  sky130_fd_pr__pfet_01v8 w=780 l=0.5 nf=78 ad=113.1 as=113.1 pd=802.6 ps=802.6
+XMp1m   mp1    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=26.1 pd=185.2 ps=185.2
+XMp1c   pu     gp1    mp1    vdd  sky130_fd_pr__pfet_01v8 w=180 l=0.5 nf=18 ad=26.1 as=26.1 pd=185.2 ps=185.2
 XMp1s   gp1    e1     vcp    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMp1o   gp1    e1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMp2m   mp2    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=34.8 as=34.8 pd=247 ps=247
 XMp2c   pu     gp2    mp2    vdd  sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=34.8 pd=247 ps=247
 XMp2s   gp2    e2     vcp    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMp2o   gp2    e2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-XMp3m   mp3    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1440 l=1 nf=144 ad=208.8 as=208.8 pd=1482 ps=1482
-XMp3c   pug    vcp    mp3    vdd  sky130_fd_pr__pfet_01v8 w=1440 l=0.5 nf=144 ad=208.8 as=208.8 pd=1482 ps=1482
-XMp4m   mp4    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=480 l=1 nf=48 ad=69.6 as=69.6 pd=493.9 ps=493.9
-XMp4c   pug    gp4    mp4    vdd  sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=48 ad=69.6 as=69.6 pd=493.9 ps=493.9
+XMp3m   mp3    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1560 l=1 nf=156 ad=226.2 as=226.2 pd=1605 ps=1605
+XMp3c   pug    vcp    mp3    vdd  sky130_fd_pr__pfet_01v8 w=1560 l=0.5 nf=156 ad=226.2 as=226.2 pd=1605 ps=1605
+XMp4m   mp4    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=360 l=1 nf=36 ad=52.2 as=52.2 pd=370.4 ps=370.4
+XMp4c   pug    gp4    mp4    vdd  sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=52.2 pd=370.4 ps=370.4
 XMp4s   gp4    e1     vcp    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMp4o   gp4    e1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
 XMp5m   mp5    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=480 l=1 nf=48 ad=69.6 as=69.6 pd=493.9 ps=493.9
@@ -243,7 +245,7 @@ XMsp2g  dump   upgg   pug    vdd  sky130_fd_pr__pfet_01v8_lvt w=256 l=0.35 nf=32
 * the in-gear offset moves by Ib T / Igear, a fixed time at every corner.
 XMbm1   bm1    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * two 1.5 um devices in series: 0.48 / 0.45 / 0.52 uA at tt / ss / ff per
-* 50 uA of reference, 2.7 ps against the 1.8 mA of gear at code 01
+* 50 uA of reference, 2.5 ps against the 1.95 mA of gear at code 01
 XMbm2   bl     vbp    bm1    vdd  sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIkg    liveg  vss vss vdd vdd livegb sky130_fd_sc_hd__inv_1
 XMbs1   vtune  livegb bl     vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=1.13 ps=1.13

@@ -31,7 +31,8 @@ XMin    gearb gear  vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 XMip    gearb gear  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- C1 -------------------------------------------------------------
-* Thirty-two 5 pF plates of 50 um on a side give 160 pF.
+* Forty 5 pF plates of 50 um on a side give 200 pF. The zero sits low
+* enough that the loop holds 1.5 dB at the lock band's lowest gain.
 
 XC101   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XC102   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
@@ -65,6 +66,14 @@ XC129   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XC130   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XC131   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XC132   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC133   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC134   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC135   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC136   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC137   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC138   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC139   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+XC140   rc    vss  sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * ---- C2 -------------------------------------------------------------
 XC2     vtune vss  sky130_fd_pr__cap_mim_m3_1 w=25.64 l=25.64
@@ -74,7 +83,7 @@ Cwvt    vtune vss  40f
 * estimated wire load
 Cwr1    r1    vss  20f
 * estimated wire load
-Cwrc    rc    vss  80f
-* estimated wire load, 400 um along the C1 array
+Cwrc    rc    vss  100f
+* estimated wire load, 500 um along the C1 array
 
 .ends whirl_lpf

@@ -76,3 +76,21 @@ def test_window_edges_reach_the_comparator_trip():
     points = {name: vtune for name, vtune, _ in model.window_points(bare, 1)}
     assert points["step_up"] == pytest.approx(bare.tap_v(36) + 0.004, abs=1e-9)
     assert points["step_down"] == pytest.approx(bare.tap_v(33) + 0.004, abs=1e-9)
+
+
+def test_window_points_take_the_base_code_at_a_stepped_end():
+    params = Params.nominal()
+    points = {name: (vtune, code) for name, vtune, code in model.window_points(params, 1)}
+    assert points["high_unstepped"] == (params.vt_hi_v, 1)
+    assert "low_unstepped" not in points
+
+
+def test_window_taps_cover_the_window_with_every_code_held():
+    params = Params.nominal()
+    taps = model.window_taps(params, 1)
+    assert all(params.vt_lo_v < vtune < params.vt_hi_v for _, vtune, _ in taps)
+    base = [name for name, _, code in taps if code == 1]
+    raised = [name for name, _, code in taps if code == 0]
+    assert len(base) > 30
+    assert raised and all(int(name[3:5]) > model.ICP_STEP_DOWN for name in raised)
+    assert all(name.endswith("_raised") for name in raised)

@@ -429,7 +429,7 @@ def test_linear_loop_at_the_operating_point():
     params = Params.nominal()
     band, vtune = params.lock_point()
     loop = params.loop(band, vtune, icp_code=1)
-    assert loop.icp == pytest.approx(0.75 * 0.5 * (params.icp_up_a + params.icp_dn_a))
+    assert loop.icp == pytest.approx(13 / 16 * 0.5 * (params.icp_up_a + params.icp_dn_a))
     assert loop.kvco == pytest.approx(params.kvco(band, vtune))
     # Gear triples the current and cuts R1 to about a third, so Icp R1 and the
     # bandwidth barely move while the slow pole R1 C1 falls to a third

@@ -47,7 +47,7 @@ class Params:
     wide_window_s:        float = 2.3e-9
     icp_up_a:             float = 799.4e-6
     icp_dn_a:             float = 801.4e-6
-    icp_scale:            tuple = (1.0, 0.750, 1.250, 1.0)
+    icp_scale:            tuple = (1.0, 0.8125, 1.250, 1.0625)
     gear_ratio:           float = 3.0
     static_charge_c:      float = -1.91e-15   # net charge a comparison at zero error
     step_static_charge_c: float = -1.91e-15   # the same at the pump step's raised code
@@ -56,7 +56,7 @@ class Params:
     # filter
     r1_ohm:               float = 4750.0
     r1_gear_ratio:        float = 0.348
-    c1_f:                 float = 160.17e-12
+    c1_f:                 float = 200.2e-12
     c2_f:                 float = 3.36e-12
 
     # whirl_varactor's load on vtune, a series R and C
@@ -240,9 +240,9 @@ NOMINAL_BANDS = (
 # Pump current step
 # ----------------------------------------------------------------------
 # whirl_ctrl's ICP_STEP_UP and ICP_STEP_DOWN, checked against the RTL by
-# tests/test_icp_step.py. Each icp code carries 3 + !icp0 + icp1 steps of
-# 200 uA at tt (four of whirl_cp's 50 uA units), and the pump step adds
-# one, held at code 10. The edges of the step's hysteresis reach
+# tests/test_icp_step.py. In whirl_cp's 50 uA units code 01 carries 13,
+# code 00 16, code 11 17 and code 10 20, and the pump step raises code 01
+# to 00, holding code 10. The edges of the step's hysteresis reach
 # OFFSET_SIGMAS standard deviations of the comparator's offset.
 
 ICP_STEP_UP   = 36
@@ -283,7 +283,8 @@ def window_points(params, icp_code):
     and the two edges of the hysteresis, each with the code that runs up
     to it. A committed tap one short of a threshold holds vtune up to the
     comparator's trip there, which lies a worst-case offset and half the
-    hysteresis beyond the tap."""
+    hysteresis beyond the tap. With PUMP.step off the base code runs
+    everywhere, so the top of the window is taken with it too."""
     low, high = params.vt_lo_v, params.vt_hi_v
     raised = raised_icp(icp_code)
     points = []
@@ -293,10 +294,29 @@ def window_points(params, icp_code):
         for stepped in sorted(states):
             suffix = "_raised" if stepped and len(states) == 2 else ""
             points.append((name + suffix, vtune, raised if stepped else icp_code))
+        if states == {True}:
+            points.append((name + "_unstepped", vtune, icp_code))
     reach = OFFSET_SIGMAS * params.hold_offset_sigma_v + 0.5 * params.hold_hyst_v
     edges = (("step_up", params.tap_v(ICP_STEP_UP) + params.hold_offset_v + reach, icp_code),
              ("step_down", params.tap_v(ICP_STEP_DOWN + 1) + params.hold_offset_v - reach, raised))
     points += [(name, vtune, code) for name, vtune, code in edges if low < vtune < high]
+    return points
+
+
+def window_taps(params, icp_code):
+    """(name, vtune, icp code) at every tap inside the window, with the base
+    code everywhere and the raised code wherever the step can hold it, so
+    that the lock band's gain is read between the named points too."""
+    low, high = params.vt_lo_v, params.vt_hi_v
+    raised = raised_icp(icp_code)
+    points = []
+    for tap in range(TAPS):
+        vtune = params.tap_v(tap) + params.hold_offset_v
+        if not low < vtune < high:
+            continue
+        points.append((f"tap{tap:02d}", vtune, icp_code))
+        if step_icp(True, tap):
+            points.append((f"tap{tap:02d}_raised", vtune, raised))
     return points
 
 
