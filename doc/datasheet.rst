@@ -61,7 +61,7 @@ path.
        gear offset trim and the preset switch that ties vtune to vhold
    * - Loop filter
      - whirl_lpf
-     - R1 of 4.75 kΩ (res_high_po), cut to a third in gear, C1 of 160 pF
+     - R1 of 4.75 kΩ (res_high_po), cut to a third in gear, C1 of 200 pF
        (cap_mim_m3_1) and C2
    * - vtune monitor
      - whirl_vtmon
@@ -354,20 +354,28 @@ its schematic.
 --------
 
 In lock the PFD compares the buffered reference with clk_div, and the pump
-drives the filter at icp code 01 (600 µA at tt). The VCO follows the
+drives the filter at icp code 01 (13 units of 50 µA, 650 µA at tt). The VCO follows the
 varactors' gate voltage, and Kvco at the lock point is 89 to 98 MHz/V over
 the corners (vco bench, extracted VCO blocks, CI run of f5ee1f3). The lock
 band is chosen so that vtune lies inside the window of whirl_vtmon (0.6 to
 1.1 V).
 
 While the committed tap of the tracking (section 2.2) is at or above code 36
-(0.915 V at 1.8 V), the pump runs at code 00 (800 µA at tt), because the
+(0.915 V at 1.8 V), the pump runs at code 00 (16 units, 800 µA at tt), because the
 lock band's gain falls toward the top of the window. It returns to code 01
 at code 32 (0.858 V). The step moves only in lock with gear low, so a
 calibration and every acquisition run with the code that they started with.
 PUMP.step turns it off. whirl_ctrl runs code 01, stepped to code 00,
-whatever CTRL.icp holds, because every other base code took the bandwidth to
-4.89 MHz at ff or the peaking to 1.78 dB at ss in the model.
+whatever CTRL.icp holds, because every other base code takes the bandwidth
+to 4.28 MHz at ff or the peaking to 1.79 dB at ss in the model's short run
+(/work/runs/i21/n_ff and n_ss).
+
+The lock band's gain spans 50 to 130 MHz/V over the corners and crossings,
+lowest at fast transistors and 125 °C and highest at slow transistors and
+-40 °C, while the pump current follows vdd/R. Code 01 therefore carries 13
+units, so that the loop keeps 1.5 MHz at the bottom of the window when the
+gain is lowest, and C1 is 200 pF, so that the zero (167 kHz at tt) holds
+the peaking there (note "Loop: peaking at fast transistors and 125 °C").
 
 lock is asserted after 64 successive reference cycles without wide, and the
 output gate opens within two clk_div cycles. whirl_gate retimes gate_en on

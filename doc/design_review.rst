@@ -654,3 +654,25 @@ to 89.7 / 88.7 / 97.8 MHz/V at tt / ss / ff, still above its budget, and the
 settled offset of the settling run fell to +4.28 / +8.05 / +9.58 ps, inside
 its row at every corner. The model's gear-drop step is +2.02 / -0.02 /
 -6.59 ps and still misses at ff.
+
+10 Loop gain at fast transistors and 125 °C
+============================================
+
+The model's short run was judged at ff moved to 125 °C at both ends of the
+supply. The finding is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - At ff and 125 °C the lock band's gain falls to 51 MHz/V, and the
+       loop had 1.48 MHz and 1.66 dB at the bottom of the window.
+     - minor
+     - Code 01 of 13 units, C1 of 200 pF.
+     - loopgain_bandwidth_fast_hot and loopgain_peaking_fast_hot

@@ -101,11 +101,14 @@ supplying the bias.
 | Reference spur after band calibration (dBc) | spur | | -95.0 | | ≤ -40 (-45 stretch) |
 | Reference spur, worst of ten mismatch samples at tt (dBc) | spur | -85.3 | | | ≤ -40 |
 
-The pump carries four times the current of the first design: code 01, which
-the loop runs, is 600 µA at tt, and gear adds a slice of twice that with
-the same current density in its own switches, while whirl_lpf shorts two
-thirds of R1 (4.75 kΩ). C1 is 160 pF of cap_mim_m3_1, 32 plates of 50 µm on
-a side (about 0.08 mm²), and the varactor channels carry another 100 pF
+The pump carries about four times the current of the first design: code
+01, which the loop runs, is 13 units of 50 µA (650 µA at tt), and gear adds
+a slice of twice that with the same current density in its own switches,
+while whirl_lpf shorts two thirds of R1 (4.75 kΩ). C1 is 200 pF of
+cap_mim_m3_1, 40 plates of 50 µm on a side (about 0.10 mm²), sized with
+the code for the lock band's lowest gain, at fast transistors and 125 °C
+(note "Loop: peaking at fast transistors and 125 °C"), and the varactor
+channels carry another 100 pF
 (about 0.05 mm²). The pump and PFD draw 5.6 mW at tt out of gear. The
 preset switch in whirl_cp is a low-Vt pair (an 88/0.25 µm NMOS beside a
 192/0.35 µm PMOS) whose gates turn off on a ramp, and the hold's follower
@@ -153,9 +156,9 @@ tail source's network and the bias lines.
 | VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 172.5 | 170.3 | 173.7 | aim 182 (missed) |
 | Temperature span held after a calibration at -40 / 125 °C (K) | 108 / 109 | 115 / 76 | 62 / 99 | 165, the range (missed) |
 
-Every base code other than 01 took the bandwidth to 4.89 MHz at ff or the
-peaking to 1.78 dB at ss in the model's short run (/work/runs/main/lin_ff
-and lin_ss), so whirl_ctrl runs code 01 whatever CTRL.icp holds.
+Every base code other than 01 takes the bandwidth to 4.28 MHz at ff or the
+peaking to 1.79 dB at ss in the model's short run (/work/runs/i21/n_ff
+and n_ss), so whirl_ctrl runs code 01 whatever CTRL.icp holds.
 
 The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
