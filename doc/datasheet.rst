@@ -516,12 +516,12 @@ lock, and the names are the parameters of rtl/.
      - 2 cycles
      - rst_n passes the synchroniser on clk_div
    * - Amplitude wait and preset
-     - 64 cycles (START_CYCLES)
+     - 68 cycles (START_CYCLES)
      - The preset holds vtune on tap 32 (0.857 V at 1.8 V), the pump is
        off and the band is 1000. The wait is the longer of the amplitude
        wait (AMPLITUDE_CYCLES, 64) and the preset of tap 32 from 0 V
-       (PRESET_CYCLES, 48). It also needs the reference present for 32
-       clean cycles. tail_fast falls at its end.
+       (PRESET_CYCLES, 68). It also needs the reference present for 32
+       clean cycles. tail_fast falls at the end of the amplitude wait.
    * - Core gate bypass
      - about 1.4 µs after tail_fast falls
      - The core gate's filter bypass opens by its own delay (1.17 to
@@ -536,7 +536,7 @@ lock, and the names are the parameters of rtl/.
        gear from 2 cycles after div_sync. vt_lo and vt_hi are read at the
        end of gear (section 3.4).
    * - Band step and restore
-     - 456 cycles (RESTORE_CYCLES) each, at most 2 (CHECK_STEPS)
+     - 556 cycles (RESTORE_CYCLES) each, at most 2 (CHECK_STEPS)
      - Only when the check steps the band. The preset is closed on tap 32,
        then the check is repeated.
    * - Seed
@@ -592,7 +592,7 @@ window length.
 The count settles the code to within one step, and the check settles it
 with the loop closed. A vt_hi that stays set over the last 4 samples steps
 the band one code down (faster), and a steady vt_lo steps it one code up.
-The check then restores the preset for 456 cycles and runs again, at most
+The check then restores the preset for 556 cycles and runs again, at most
 twice. Calibration fails only when the flags ask for a step past code 0 or
 code 15. The controller then holds FAIL with the preset closed, the pump off
 and the output gated, and sets STATUS bit 4. FAIL is kept through standby.

@@ -32,12 +32,13 @@ module whirl_bandcal #(
 );
 
     // The follower sinks only 24 uA, so a restore from 1.3 V takes up to
-    // 3.46 us to bring vtune within 5 mV of the middle tap (hold bench, ss).
-    // 456 cycles are 1.25 times that with clk_div 5 % above the reference;
-    // the search now starts 0.72 us after reset, which leaves the room.
+    // 4.23 us to bring vtune within 5 mV of the middle tap with C1 of
+    // 200 pF (hold bench, ss). 556 cycles are 1.25 times that with clk_div
+    // 5 % above the reference. The search starts 0.76 us after reset,
+    // which leaves the room.
     localparam logic [3:0] BAND_RESET     = 4'b1000;
     localparam int         SETTLE_CYCLES  = 4;
-    localparam int         RESTORE_CYCLES = 456;
+    localparam int         RESTORE_CYCLES = 556;
     localparam int         CHECK_STEPS    = 2;
     localparam int         STEADY_SAMPLES = 4;
     localparam int         TIMER_WIDTH    = $clog2((CHECK_CYCLES > RESTORE_CYCLES ?

@@ -56,11 +56,11 @@ module whirl_seq #(
 
     // The search counts with vtune held by the preset, so START waits for
     // the preset of the middle tap from 0 V as well as for the amplitude.
-    // A preset from 0 V takes up to 0.347 us (hold bench, tap 63 at ss),
-    // and 48 cycles leave a quarter of margin with clk_div 5 % above the
-    // reference, so the amplitude sets the wait.
+    // A preset from 0 V into C1 of 200 pF takes up to 0.510 us (hold bench,
+    // tap 63 at ss), and 68 cycles leave a quarter of margin with clk_div
+    // 5 % above the reference, so the preset sets the wait.
     localparam int AMPLITUDE_CYCLES = 64;
-    localparam int PRESET_CYCLES    = 48;
+    localparam int PRESET_CYCLES    = 68;
     localparam int START_CYCLES     = PRESET_CYCLES > AMPLITUDE_CYCLES ?
                                       PRESET_CYCLES : AMPLITUDE_CYCLES;
     localparam int GATE_CYCLES      = 2;

@@ -546,8 +546,8 @@ async def tail_fast_start(dut):
 
 
 # Slowest preset of the middle tap from 0 V on the hold bench (ss, -40 C,
-# 1.71 V, class-A follower, low-Vt preset switch)
-SLOWEST_PRESET_S = 0.343e-6
+# 1.71 V, C1 of 200 pF)
+SLOWEST_PRESET_S = 0.393e-6
 COUNT = 3    # whirl_bandcal's state of a counting window
 
 

@@ -109,10 +109,10 @@ a side (about 0.08 mm²), and the varactor channels carry another 100 pF
 (about 0.05 mm²). The pump and PFD draw 5.6 mW at tt out of gear. The
 preset switch in whirl_cp is a low-Vt pair (an 88/0.25 µm NMOS beside a
 192/0.35 µm PMOS) whose gates turn off on a ramp, and the hold's follower
-has a class-A output with a 24 µA sink. The preset of the middle tap from
-0 V therefore needs only 48 clk_div cycles, which the sequencer's 64-cycle
-amplitude wait after reset covers, and the vtune check's restore takes 456
-cycles (doc/notes/vtdac-preset-boost.md, doc/notes/logic-preset-wait.md).
+has a class-A output with a 24 µA sink. The sequencer therefore waits only
+68 clk_div cycles after reset for the preset from 0 V, 4 more than the
+amplitude wait, and the vtune check's restore takes 556 cycles
+(doc/notes/vtdac-preset-boost.md, doc/notes/logic-preset-wait.md).
 The NMOS of the switch is 0.25 µm long, which cuts its leakage into a
 discharged vtune at ff, 125 °C and 1.71 V from 0.27 µA at 0.15 µm to about
 18 nA (note "Pump: preset switch leakage at the fast and hot crossing").

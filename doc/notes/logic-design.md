@@ -54,7 +54,7 @@ All analog controls are registered in whirl_seq, so none of them can glitch. The
 
 | State | preset | cp_en | gate_en | Leaves for |
 |---|---|---|---|---|
-| START | 1 | 0 | 0 | CAL after START_CYCLES (64, the longer of the amplitude wait and the 48-cycle preset of the middle tap from 0 V) with the reference present (32 clean cycles) |
+| START | 1 | 0 | 0 | CAL after START_CYCLES (68, the longer of the 64-cycle amplitude wait and the 68-cycle wait for the preset from 0 V) with the reference present (32 clean cycles) |
 | CAL | from whirl_bandcal | from whirl_bandcal | 0 | ACQUIRE when the check passes, FAIL, START when the reference stops or on recalibration |
 | REALIGN | 0 | 0 | 0 | ACQUIRE after one cycle, with div_sync raised and gear restarted |
 | ACQUIRE | 0 | 1 | 0 | LOCKED on lock, NOREF on loss of reference, START after ACQUIRE_CYCLES (512) without lock when TIMEOUT.recalibrate is set |
@@ -85,7 +85,7 @@ The search starts from 1000 with the preset closed and the pump off, and settles
 | 3 | 256 | bit 0 |
 | 4 | 256 | the other code of the pair that brackets the target, kept if its count error is smaller |
 
-COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear two cycles later. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (100), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 25 cycles (R1 C1 / 3), so the reading comes after four of them. With the first pump a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for RESTORE_CYCLES (456) cycles, the follower's slowest restore from 1.3 V with a quarter of margin, and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. When the check passes, or gives up stepping after two steps, whirl_track runs its approximation on the closed loop, out of gear, and commits the result after 8 clean cycles (section 5) before CAL is left, which adds about 58 cycles to each calibration. With CTRL.manual set, the search and check are skipped and BAND.manual is used, so no code is seeded.
+COUNT keeps the last count minus its window length. The check then opens the preset, raises div_sync and enables the pump in gear two cycles later. It reads the flags after CHECK_CYCLES, which whirl_ctrl sets to GEAR_CYCLES (100), so the window is judged at the end of gear. The slow pole of the loop in gear has a time constant of about 25 cycles (R1 C1 / 3), so the reading comes after four of them. With the first pump a reading after 32 cycles caught vtune during the pull-in (logic-check-transient.md). A steady vt_hi (set in each of the last 4 samples) steps the band one code down, and a steady vt_lo one code up. The preset is closed for RESTORE_CYCLES (556) cycles, the follower's slowest restore from 1.3 V with a quarter of margin, and the check is repeated, at most twice. Calibration fails only when the flag asks for a step past code 0 or 15. When the check passes, or gives up stepping after two steps, whirl_track runs its approximation on the closed loop, out of gear, and commits the result after 8 clean cycles (section 5) before CAL is left, which adds about 58 cycles to each calibration. With CTRL.manual set, the search and check are skipped and BAND.manual is used, so no code is seeded.
 
 ## 5 Tracking
 
@@ -169,9 +169,9 @@ Status crosses into pclk through whirl_sync. A word is taken only when two succe
 | RETURN_CYCLES | 500 | return of the reference or standby exit to lock |
 | TRACK_CYCLES | 300 | lock to the first committed code |
 | STEP_CYCLES | 400 | one tracking step |
-| calibration | 2675 | 1.25 × (START_CYCLES + 800 + 3 CHECK_CYCLES + 2 RESTORE_CYCLES + 64), a whole calibration with both band steps and the seed, with whirl_ctrl's CHECK_CYCLES of 100 |
+| calibration | 2930 | 1.25 × (START_CYCLES + 800 + 3 CHECK_CYCLES + 2 RESTORE_CYCLES + 64), a whole calibration with both band steps and the seed, with whirl_ctrl's CHECK_CYCLES of 100 |
 | TIMEOUT_BOUND | 2000 | the acquisition time-out, only where the controller has no ACQUIRE_CYCLES |
-| recheck | 572 | CHECK_CYCLES + RESTORE_CYCLES + 16, from the sync of one check to the next |
+| recheck | 672 | CHECK_CYCLES + RESTORE_CYCLES + 16, from the sync of one check to the next |
 | EDGE_CYCLES | 4 | the next edge of clk_div or pclk |
 | CASE_CYCLES | 100 000 | a whole case, as a cocotb time-out, reported as an exception |
 

@@ -89,7 +89,7 @@ Every row that the class-AB follower met is met with the class-A follower, and t
 
 ## 6 Restore from above the tap
 
-The follower sinks at most its 24 uA, so a preset that must pull vtune down is slew-limited at about 0.15 V/us. The vtune check's restore is the case, where the preset closes on the middle tap from wherever the check left vtune. `python3 benches/hold.py --restore` starts vtune and C1 at 0.4 V and at 1.3 V, and gives the times listed in the following table, in us. The previous switch's runs are in /work/runs/preset/restore_POINT, the present switch's (section 7) in /work/runs/switch/restore_POINT.
+The follower sinks at most its 24 uA, so a preset that must pull vtune down is slew-limited at about 0.15 V/us. The vtune check's restore is the case, where the preset closes on the middle tap from wherever the check left vtune. `python3 benches/hold.py --restore` starts vtune and C1 at 0.4 V and at 1.3 V, and gives the times listed in the following table, in us. The previous switch's runs are in /work/runs/preset/restore_POINT, the present switch's (section 7) in /work/runs/switch/restore_POINT, and those with C1 of 200 pF in /work/runs/i21h/restore_POINT (schematic). The other rows are with C1 of 160 pF.
 
 | Start | Switch | tt | ss | ff | ss, -40 C, 1.71 V |
 |---|---|---|---|---|---|
@@ -99,8 +99,11 @@ The follower sinks at most its 24 uA, so a preset that must pull vtune down is s
 | 1.3 V, vtune within 5 mV | present | 2.28 | 3.46 | 1.45 | 3.14 |
 | 1.3 V, C1 within 0.1 V | previous | 2.20 | 3.39 | 1.39 | 3.28 |
 | 1.3 V, C1 within 0.1 V | present | 2.15 | 3.32 | 1.38 | 3.00 |
+| 0.4 V, vtune within 5 mV | present, C1 of 200 pF | 0.03 | 0.04 | 0.02 | 0.02 |
+| 1.3 V, vtune within 5 mV | present, C1 of 200 pF | 2.77 | 4.23 | 1.75 | 3.83 |
+| 1.3 V, C1 within 0.1 V | present, C1 of 200 pF | 2.67 | 4.13 | 1.69 | 3.72 |
 
-With the class-AB follower of commit 5f27a01 the previous switch gave 3.37 and 3.65 us at ss from 0.4 and 1.3 V (/work/runs/preset/restore_ab_ss). From 0.4 V the present switch lets the follower source the charge at once. From 1.3 V the restore is still the sink's slew, since C1 alone must lose 70 pC. What the restore means for the controller is in note "Logic: band search started before the preset settled", section 4.
+With the class-AB follower of commit 5f27a01 the previous switch gave 3.37 and 3.65 us at ss from 0.4 and 1.3 V (/work/runs/preset/restore_ab_ss). From 0.4 V the present switch lets the follower source the charge at once. From 1.3 V the restore is still the sink's slew, since C1 alone must lose 70 pC (88 pC with 200 pF). What the restore means for the controller is in note "Logic: band search started before the preset settled", section 4.
 
 ## 7 Preset switch
 
