@@ -480,9 +480,9 @@ G4) are taken up in section 8.
      - A two-stage follower with a class-A output (24 µA sink), and a
        low-Vt preset switch in whirl_cp (88 and 192 µm) whose gates turn off
        on a ramp, so the preset from 0 V into 200 pF takes 0.31 / 0.51 /
-       0.17 µs at tt / ss / ff. The sequencer waits 68 cycles for it and gives the
-       vtune check's restore 556 cycles, since the follower sinks only
-       24 µA.
+       0.17 µs at tt / ss / ff. The sequencer waits 68 cycles for it and
+       gives the vtune check's restore 556 cycles, since the follower
+       sinks only 24 µA.
      - hold bench hold_preset_us and --restore, logic bench
 
 8 Controller faults and the tail source's noise
