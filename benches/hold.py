@@ -523,9 +523,8 @@ def preset_deck(header, netlist, vdd, code, name, start=0.0):
     for pin, level in pins.items():
         lines += [f"V{pin} {pin}s 0 {vdd * level:.4f}", f"R{pin} {pin}s {pin} 1k"]
     on = PRESET_AT
-    # The design runs put 120 pF of MIM beside whirl_lpf's C1 node (xlpf.rc)
-    # for the 160 pF of the redesigned filter. This deck uses whirl_lpf
-    # alone, which is that filter once it is merged.
+    # whirl_lpf holds the whole 200 pF of C1, so nothing is added beside
+    # its C1 node (xlpf.rc).
     lines += [
         f"Vpreset presets 0 PWL(0 0 {on:.4e} 0 {on + 100e-12:.4e} {vdd})",
         "Rpreset presets preset 1k",

@@ -26,7 +26,7 @@ WIDE_RAMP = (0.5, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 9.0)
 CYCLES_PER_STEP = 1
 ZERO_CYCLES = 6
 FORCED_CURRENT = 40e-6
-C1_NOMINAL = 160e-12
+C1_NOMINAL = 200e-12
 PRESET_STOP = 12e-6
 
 
@@ -407,14 +407,14 @@ def forced_resistance(time, vt, rc, step_at):
     drop = np.mean(vt[late] - rc[late])
     expected = FORCED_CURRENT / C1_NOMINAL
     if not (0.5 * expected < slope < 2 * expected) or drop <= 0 or c2 <= 0:
-        raise MeasureError("forced current did not charge the filter as a 160 pF load")
+        raise MeasureError("forced current did not charge the filter as a 200 pF load")
     return drop / (FORCED_CURRENT - c2 * slope)
 
 
 # ---- Preset ----------------------------------------------------------
 
 def preset_run(header, netlist, vdd, use_bias, use_hold, workdir):
-    # The hold's follower charges 160 pF at about 40 uA, so the preset from
+    # The hold's follower charges 200 pF at about 40 uA, so the preset from
     # 0 V takes several microseconds
     stop = PRESET_STOP
     deck = deck_head("preset of vtune from zero", header, netlist)

@@ -439,7 +439,7 @@ def test_wide_figures_missing_step_raises(drop):
 
 # ---- Filter resistor -------------------------------------------------
 
-def filter_response(r1, c1=160e-12, c2=1.33e-12, step_at=5 * NS):
+def filter_response(r1, c1=200e-12, c2=1.33e-12, step_at=5 * NS):
     """vtune and the C1 node after a forced current step into R1-C1 parallel with C2."""
     time = np.concatenate((np.arange(0, step_at + 400 * PS, 2 * PS),
                            np.arange(step_at + 400 * PS, 3 * US, 2 * NS)))

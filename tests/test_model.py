@@ -60,14 +60,14 @@ def test_preset_settles_on_the_tap():
 
 def preset_params():
     # a C2 that small leaves vtune on the divider of the switch and R1
-    return dataclasses.replace(Params.nominal(), r1_ohm=4750.0, c1_f=160e-12, c2_f=1e-15)
+    return dataclasses.replace(Params.nominal(), r1_ohm=4750.0, c1_f=200e-12, c2_f=1e-15)
 
 
 def test_preset_time_known_answer():
     params = preset_params()
     tap = params.tap_v(32)
     # vtune sits R / (R1 + R) of C1's distance from the tap, which decays with (R1 + R) C1
-    expected = 5540 * 160e-12 * math.log(tap * 790 / 5540 / 5e-3)
+    expected = 5540 * 200e-12 * math.log(tap * 790 / 5540 / 5e-3)
     assert preset_settle_s(params, 790.0) == pytest.approx(expected, rel=2e-3)
     assert preset_settle_s(params, 790.0, start_v=tap) == 0.0
     assert preset_ohm_for(params, expected) == pytest.approx(790.0, rel=5e-3)
