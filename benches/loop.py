@@ -33,7 +33,7 @@ TMAX = 8e-12                 # 1/(50 f) at the locked 2.4 GHz
 STEP = 200e-12               # reference phase step at release
 T_SYNC = 30e-9               # realignment request
 T_RELEASE = 60e-9            # preset opens, pump enabled in gear
-GEAR_CYCLES = 100            # whirl_ctrl GEAR_CYCLES, doc/notes/loop-gear-count.md
+GEAR_CYCLES = 130            # whirl_ctrl GEAR_CYCLES, doc/notes/loop-gear-count.md
 AFTER_GEAR = 30              # reference cycles run once gear has dropped
 
 # settling run: a second step in lock once gear has dropped, which no gear

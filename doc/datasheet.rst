@@ -539,7 +539,7 @@ lock, and the names are the parameters of rtl/.
      - One bit per window, MSB first, each window started on a reference
        edge after 4 cycles of settling (section 3.3)
    * - vtune check
-     - 100 cycles (CHECK_CYCLES = GEAR_CYCLES)
+     - 100 cycles (CHECK_CYCLES)
      - The divider is realigned, the preset opens, and the pump runs in
        gear from 2 cycles after div_sync. vt_lo and vt_hi are read at the
        end of gear (section 3.4).
@@ -635,7 +635,7 @@ starts it 7.2 ns after vco_en rises) and the sequencer waits 8 cycles,
 ignoring the reference for the first 3, because the synchronisers still hold
 their state from before the stop. If the reference toggled during the wait,
 the divider is realigned, the preset opens, and the loop reacquires in gear
-for 100 cycles on the held band and vtune. Otherwise the sequencer enters
+for 130 cycles on the held band and vtune. Otherwise the sequencer enters
 the loss-of-reference state of section 5 with the preset still closed. A
 new request during the wait returns to the entry.
 
@@ -760,7 +760,7 @@ The divider is then held and released on the next reference edge, retimed
 on the first tank phase, while the PFD is held clear, so the first
 comparison pairs the following reference edge with the first divided edge.
 The preset opens, the pump is enabled 2 cycles after div_sync, and the loop
-reacquires in gear for 100 cycles on the held band and tap. lock and the
+reacquires in gear for 130 cycles on the held band and tap. lock and the
 output follow as in section 2.1. The first divided edge lands -204 / +312 /
 -287 ps from the reference edge at tt / ss / ff (divider bench, schematic,
 CI run of f5ee1f3). The time from the return to lock is not measured yet,

@@ -6,9 +6,10 @@ module whirl_bandcal #(
     // The window is judged at the end of gear. The slow pole of the loop in
     // gear (R1 C1 / 3 = 0.32 us at tt, 0.42 us at ss) has a time constant
     // of 32 to 42 cycles, so C1 has then settled to within 4 to 9 % of its
-    // pull-in. A check of 32 cycles
-    // once left vtune 0.13 V short, with the pump's proportional term holding
-    // it past the window's edge.
+    // pull-in. The check is kept shorter than the acquisition's gear, so a
+    // calibration with two band steps still locks inside 25 us. A check of
+    // 32 cycles once left vtune 0.13 V short, with the pump's proportional
+    // term holding it past the window's edge.
     parameter int CHECK_CYCLES = 100
 ) (
     input  logic       clk,

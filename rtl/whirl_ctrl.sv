@@ -3,7 +3,8 @@
 // ======================================================================
 
 module whirl_ctrl #(
-    parameter int GEAR_CYCLES   = 100,
+    parameter int GEAR_CYCLES   = 130,
+    parameter int CHECK_CYCLES  = 100,
     parameter int ICP_STEP_UP   = 36,
     parameter int ICP_STEP_DOWN = 32
 ) (
@@ -254,7 +255,7 @@ module whirl_ctrl #(
     logic cal_vt_steady;
     logic hold_done;
 
-    whirl_bandcal #(.CHECK_CYCLES(GEAR_CYCLES)) band_calibration (
+    whirl_bandcal #(.CHECK_CYCLES(CHECK_CYCLES)) band_calibration (
         .clk         (clk_div),
         .rst_n       (rst_sync_n),
         .start       (cal_start),

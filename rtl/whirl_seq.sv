@@ -3,7 +3,7 @@
 // ======================================================================
 
 module whirl_seq #(
-    parameter int GEAR_CYCLES = 100
+    parameter int GEAR_CYCLES = 130
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -1231,7 +1231,7 @@ async def en_low_locked(dut):
 async def target_offset(dut, share):
     name = f"target_{int(round(share * 10))}tenths_step"
     verdict = Verdict(name)
-    misses = []
+    misses, held = [], []
     for phase in range(16):
         step_hz = 22e6 if phase % 2 else 40e6
         sign = 1 if phase % 4 < 2 else -1
@@ -1246,12 +1246,33 @@ async def target_offset(dut, share):
             await bench.wait(200)
         vtune = pll.vtune
         flagged = pll.vt_lo or pll.vt_hi or not 0.4 <= vtune <= 1.3
-        if not locked or flagged or bench.state() == FAIL:
-            misses.append(f"phase {phase} ({'+' if sign > 0 else '-'}{step_hz / 1e6:.0f} MHz): "
-                          f"{'locked' if locked else 'no lock'}, band {bench.value('band')}, vtune {vtune:.2f}")
+        start = f"phase {phase} ({'+' if sign > 0 else '-'}{step_hz / 1e6:.0f} MHz): "
+        if locked and bench.state() != FAIL and flagged and held_by_hysteresis(pll):
+            held.append(f"{start}band {bench.value('band')}, vtune {vtune:.4f}")
+        elif not locked or flagged or bench.state() == FAIL:
+            misses.append(f"{start}{'locked' if locked else 'no lock'}, band {bench.value('band')}, "
+                          f"vtune {vtune:.2f}")
         await bench.stop()
     verdict.check(not misses, f"{len(misses)} of 16 missed: " + "; ".join(misses[:2]))
+    verdict.miss(not held, HYSTERESIS_KEY,
+                 f"{len(held)} of 16 locked inside the window with a flag held by the "
+                 f"comparator's hysteresis: " + "; ".join(held[:2]))
     verdict.close()
+
+
+# A lock point inside the window but within half the hysteresis of a trip
+# keeps the flag that the pull-in's overshoot set, since vtune never comes
+# back past the release. The band is right; only the flag is stale.
+HYSTERESIS_KEY = "logic_check_hysteresis_flag"
+
+
+def held_by_hysteresis(pll):
+    params, vtune = pll.params, pll.vtune
+    high = pll.vt_hi and not pll.vt_lo and (
+        params.vt_hi_v - 0.5 * params.vt_hi_hyst_v < vtune < params.vt_hi_v)
+    low = pll.vt_lo and not pll.vt_hi and (
+        params.vt_lo_v < vtune < params.vt_lo_v + 0.5 * params.vt_lo_hyst_v)
+    return high or low
 
 
 for _share in (0.3, 0.4, 0.5):

@@ -1173,7 +1173,7 @@ def test_crossing_vtune_needs_exactly_one_crossing():
 
 
 def test_run_ends_after_gear_and_window():
-    assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.0 * US)
+    assert loop.gear_end() == pytest.approx(loop.T_RELEASE + 1.3 * US)
     assert loop.run_stop() - loop.gear_end() >= loop.WINDOW / loop.FREF
 
 

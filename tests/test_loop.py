@@ -57,12 +57,12 @@ def test_design_gear_count():
 
 
 def test_design_gear_count_of_the_four_times_pump():
-    # code 01 (600 uA), R1 4.75 k, C1 160 pF, C2 with the shunt loads,
+    # code 01 (650 uA), R1 4.75 k, C1 200 pF, C2 with the shunt loads,
     # the varactor branch, and gear at three times the current into R1 / 2.87
-    loops = [Loop(icp=600e-6, r1=4.75e3, c1=160e-12, c2=3.3e-12, kvco=kvco, r3=1021,
+    loops = [Loop(icp=650e-6, r1=4.75e3, c1=200e-12, c2=3.3e-12, kvco=kvco, r3=1021,
                   c3=5.0e-12, gear_icp=3.0, gear_r1=0.348) for kvco in (85e6, 105e6)]
     starts = [(offset, error) for offset in (-500 * PS, 300 * PS) for error in (-0.025, 0.025)]
-    assert gear_cycles(loops, starts, 2 * PS) == 100
+    assert gear_cycles(loops, starts, 2 * PS) == 130
 
 
 def test_gear_count_takes_the_worst_start_in_either_order(loop):

@@ -179,7 +179,7 @@ The loop bench runs the specification's two runs: the settling run keeps
 the PFD, pump, filter, vtmon, vtdac (at its fixed code) and bias on
 transistors with a behavioural oscillator and dividers fitted to the vco
 bench, and the ten-cycle run is whirl_pll whole. The settling run steps the
-reference by 200 ps at release, drops gear after 100 cycles, and steps it
+reference by 200 ps at release, drops gear after 130 cycles, and steps it
 by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
 10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
 (doc/notes/loop-settling-timestep.md). Its figures are listed in the

@@ -42,4 +42,12 @@ With the pump of four times the current (600 uA at icp code 01), R1 = 4.75 k, C1
 |---|---|---|---|---|---|
 | Offset left after gear (ps) | 7.99 | 1.63 | 1.12 | 0.44 | 0.09 |
 
-GEAR_CYCLES is 100 in whirl_ctrl (and the band search's closed-loop check) and in benches/loop.py, and tests/test_loop.py checks the count for this loop.
+## 6 Code 01 of 13 units and C1 of 200 pF
+
+With code 01 at 650 uA and C1 of 200 pF (note "Loop: peaking at fast transistors and 125 °C"), and everything else as in section 5, whirl.loop.gear_cycles gives 130 cycles. The largest offset left after the gear change is listed in the following table for the worst start (/work/runs/i21p/gear_count_check.txt).
+
+| Gear cycles | 80 | 100 | 120 | 130 | 140 | 160 |
+|---|---|---|---|---|---|---|
+| Offset left after gear (ps) | 20.04 | 7.24 | 2.98 | 1.94 | 1.27 | 0.54 |
+
+GEAR_CYCLES is 130 in whirl_ctrl (and the band search's closed-loop check, which runs for the same count) and in benches/loop.py, and tests/test_loop.py checks the count for this loop.

@@ -61,5 +61,5 @@ Each attempt is the model's short run on a copy of the CI run's netlist of that 
 | 4 | C1 of 36 plates (180 pF) | ss | ss_c1x1125 | 1.27 | 1.90 to 2.92 | 3.15 |
 | 5 | C1 of 36 plates (180 pF) | ff | ff_c1x1125 | 1.16 | 2.35 to 3.52 | 4.78 |
 
-The larger C1 keeps the margin at both corners, and the same what-if gives 0.96 dB at tt, so it is the best: 1.22 dB at ss, 1.05 dB at ff (model). C1 of 36 plates is the smallest of these that keeps it at every corner (1.27 dB at ss, 1.16 dB at ff, and 1.03 dB at tt in the what-if), for 0.01 mm² more. Taking C2 out meets it at ss alone in simulation, and the what-if gives 1.24 dB at ff. Neither was adopted. The larger C1 adds 0.02 mm² and a fifth to a half to the hold's restore and preset times (4.23 µs restore and 0.510 µs preset at ss on the schematic, /work/runs/i21h), so the vtune check's restore is now 556 cycles and the sequencer's preset wait 68, and the model and loop benches must be run again on it. Without C2 the charge that a pulse moves on vtune grows, which is the term behind the missed gear step at ff (loop-gear-step-ff-regression.md). The model's static deck at ff on the same copy (/work/runs/model_h/c2/ff_noc2, 4.3 core-minutes) read -11.85 fC out of gear and -51.68 fC in gear, so the static offset rose from +12.17 to +15.79 ps and the gear step from -6.59 to -7.15 ps. The model's window edges now reach the comparator's offset (model-design.md, section 4), which leaves the CI fits at 1.12 / 1.34 / 1.30 dB.
+The larger C1 keeps the margin at both corners, and the same what-if gives 0.96 dB at tt, so it is the best: 1.22 dB at ss, 1.05 dB at ff (model). C1 of 36 plates is the smallest of these that keeps it at every corner (1.27 dB at ss, 1.16 dB at ff, and 1.03 dB at tt in the what-if), for 0.01 mm² more. Taking C2 out meets it at ss alone in simulation, and the what-if gives 1.24 dB at ff. Neither was adopted at the time. C1 of 40 plates was adopted later with code 01 of 13 units, for the lock band's lowest gain at fast transistors and 125 °C (note "Loop: peaking at fast transistors and 125 °C"). It adds 0.02 mm² and a fifth to a half to the hold's restore and preset times (4.23 µs restore and 0.510 µs preset at ss on the schematic, /work/runs/i21h), so the vtune check's restore is 556 cycles, the sequencer's preset wait 68 and the gear count 130. Without C2 the charge that a pulse moves on vtune grows, which is the term behind the missed gear step at ff (loop-gear-step-ff-regression.md). The model's static deck at ff on the same copy (/work/runs/model_h/c2/ff_noc2, 4.3 core-minutes) read -11.85 fC out of gear and -51.68 fC in gear, so the static offset rose from +12.17 to +15.79 ps and the gear step from -6.59 to -7.15 ps. The model's window edges reach the comparator's offset (model-design.md, section 4).
 
