@@ -95,7 +95,7 @@ The valid bit is set by the first commit and cleared by reset, recalibration, a 
 
 ## 6 Pump current step
 
-The lock band's gain falls toward the top of the vtune window, most at ff (about 102 MHz/V at 0.6 V and 50 MHz/V at 1.1 V), so a fixed pump current leaves Icp times Kvco well under the loop's plan there. The controller therefore runs the pump at code 00 (16 units of 50 µA, 800 µA at tt) while the committed tap is high, and at code 01 (12 units, 600 µA) otherwise. The thresholds are parameters of whirl_ctrl and are listed in the following table.
+The lock band's gain falls toward the top of the vtune window, most at ff (about 102 MHz/V at 0.6 V and 50 MHz/V at 1.1 V), so a fixed pump current leaves Icp times Kvco well under the loop's plan there. The controller therefore runs the pump at code 00 (16 units of 50 µA, 800 µA at tt) while the committed tap is high, and at code 01 (13 units, 650 µA) otherwise. Code 01 was 12 units until the lock band's lowest gain, at fast transistors and 125 °C, needed 13 (note "Loop: peaking at fast transistors and 125 °C"). The thresholds are parameters of whirl_ctrl and are listed in the following table.
 
 | Parameter | Value | Function |
 |---|---|---|
