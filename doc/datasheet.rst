@@ -30,7 +30,7 @@ routed by the kit's OpenROAD flow (section 7.5). The other analog blocks are
 not drawn yet. The vco, model, loop, spur and gate benches simulate the four
 drawn blocks from their extracted netlists and every other block from its
 schematic, and the other benches simulate schematics alone. The figures come
-from the CI run of f5ee1f3 on a clean clone unless a table names another
+from the CI run of 3b24818 on a clean clone unless a table names another
 run, and each table states whether they come from the model, the schematic
 or the extracted blocks.
 
@@ -303,35 +303,35 @@ its schematic.
      - 24 times the reference
    * - Band coverage
      - 2.211 to 2.728 GHz
-     - vco bench, extracted VCO blocks, CI run of f5ee1f3
+     - vco bench, extracted VCO blocks, CI run of 3b24818
    * - Integrated jitter, 10 kHz to 40 MHz
-     - 0.513 ps rms
+     - 0.529 ps rms
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of f5ee1f3
+       to the extracted VCO blocks, CI run of 3b24818
    * - VCO phase noise at 1 MHz and 3 MHz
      - -107.0 and -125.4 dBc/Hz
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of f5ee1f3
+       to the extracted VCO blocks, CI run of 3b24818
    * - Closed-loop bandwidth, peaking
-     - 3.39 MHz, 1.12 dB
-     - Model fitted to the extracted VCO blocks, CI run of f5ee1f3
+     - 2.08 MHz, 0.96 dB
+     - Model fitted to the extracted VCO blocks, CI run of 3b24818
    * - Cold start from reset release to within 5 ps of lock
-     - 10.05 µs
-     - Model with whirl_ctrl in Icarus, CI run of f5ee1f3
+     - 9.79 µs
+     - Model with whirl_ctrl in Icarus, CI run of 3b24818
    * - Relock from standby to within 5 ps
-     - 1.16 µs
-     - Model with whirl_ctrl in Icarus, CI run of f5ee1f3
+     - 1.46 µs
+     - Model with whirl_ctrl in Icarus, CI run of 3b24818
    * - Supply power, whole IP
-     - 26.8 mW
-     - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of f5ee1f3
+     - 27.1 mW
+     - Ten-cycle run of whirl_pll, extracted VCO blocks, CI run of 3b24818
    * - VCO power
      - 12.35 mW
-     - vco bench, extracted VCO blocks, CI run of f5ee1f3, read with
+     - vco bench, extracted VCO blocks, CI run of 3b24818, read with
        tail_fast held high in the kick run (note "VCO: power read with the
        mirror gate lifted")
    * - Output buffer power at 2.4 GHz
      - 5.31 mW
-     - gatecell bench, schematic, CI run of f5ee1f3
+     - gatecell bench, schematic, CI run of 3b24818
    * - Output rise and fall, 10 to 90 %, at 2.64 GHz
      - 47.0 and 40.0 ps
      - gatecell bench, schematic (note "whirl_gate and whirl_outbuf")
@@ -356,7 +356,7 @@ its schematic.
 In lock the PFD compares the buffered reference with clk_div, and the pump
 drives the filter at icp code 01 (13 units of 50 µA, 650 µA at tt). The VCO follows the
 varactors' gate voltage, and Kvco at the lock point is 89 to 98 MHz/V over
-the corners (vco bench, extracted VCO blocks, CI run of f5ee1f3). The lock
+the corners (vco bench, extracted VCO blocks, CI run of 3b24818). The lock
 band is chosen so that vtune lies inside the window of whirl_vtmon (0.6 to
 1.1 V).
 
@@ -407,7 +407,7 @@ section 1), so vtune moves
 through the window as the temperature changes. The span that the loop holds
 with vtune inside the window after a calibration at either end of the range
 is listed in the following table (model, from each corner's fitted band
-table and drift, extracted VCO blocks, CI run of f5ee1f3). It depends on
+table and drift, extracted VCO blocks, CI run of 3b24818). It depends on
 where the search leaves the lock point, which can be anywhere within half a
 band step of the middle tap. No corner holds the whole range of 165 K, so
 that aim is missed.
@@ -467,32 +467,32 @@ model bench's power-up run on the extracted VCO blocks, and those at ss and
      - 1.309
      - 1.060
      - 1.311
-     - Model bench, CI run of f5ee1f3, and for ss at -40 °C note "Pump
+     - Model bench, CI run of 3b24818, and for ss at -40 °C note "Pump
        reference late at a cold power-up", section 4
    * - tail_fast falls (µs)
      - 1.815
      - 1.966
      - 1.676
      - 1.931
-     - Same runs
+     - Model bench, CI run of f5ee1f3, and for ss at -40 °C the same note
    * - Tail current within 1 % of its final value (µs)
      - 1.62
      - 1.60
      - 1.60
      - 1.59
-     - Same runs
+     - As the first row
    * - Largest departure of the tail current after tail_fast falls (%)
      - 0.29
      - 0.57
      - 0.09
      - 0.85
-     - Same runs
+     - As the first row
    * - Cold start from the start of the ramp to within 5 ps of lock (µs)
+     - 10.79
+     - 11.36
      - 11.05
-     - 11.00
-     - 10.71
      - not measured yet
-     - Model, CI run of f5ee1f3
+     - Model, CI run of 3b24818
 
 At ss, -40 °C and 1.71 V the tail current departs by 0.85 % from its final
 value after tail_fast falls, against 1 %. It departed by 1.15 % before
@@ -564,8 +564,8 @@ note "whirl_ctrl", section 9) tail_fast fell 66.8 reference cycles after
 reset, the first band count began 0.72 µs after reset, and a cold start
 locked 10.92 µs after reset and was within 5 ps from 9.60 µs. The cold
 start of the model bench, from reset release with vtune and C1 at 0 V, is
-10.05 / 10.00 / 9.71 µs at tt / ss / ff (extracted VCO blocks, CI run of
-f5ee1f3), against 25 µs.
+9.79 / 10.36 / 10.05 µs at tt / ss / ff (extracted VCO blocks, CI run of
+3b24818), against 25 µs.
 
 3.3 Band search
 ---------------
@@ -670,7 +670,7 @@ The state kept through standby is listed in the following table.
 
 The held vtune lies within 17.5 / 16.0 / 18.9 mV of the lock point at tt /
 ss / ff (one tap step, the comparator's offset, half its hysteresis and the
-hold's own departure, hold bench, schematic, CI run of f5ee1f3), and within
+hold's own departure, hold bench, schematic, CI run of 3b24818), and within
 21.3 mV in the worst of ten mismatch samples at tt. After 30 µs of hold,
 vtune has moved by 10.2 / 12.8 / 8.5 µV (hold bench, schematic, same run).
 
@@ -683,7 +683,7 @@ vtune 25 mV above or below the lock point during standby and sweeps the
 realignment residual over its measured range in 12 steps, and it gives the
 worst of the 24 exits. The results are listed in the following table (model
 with whirl_ctrl in Icarus, fitted to the extracted VCO blocks, CI run of
-f5ee1f3).
+3b24818).
 
 .. list-table::
    :header-rows: 1
@@ -694,9 +694,9 @@ f5ee1f3).
      - ss
      - ff
    * - Relock from standby, worst exit (µs)
-     - 1.16
-     - 1.26
-     - 1.13
+     - 1.46
+     - 1.55
+     - 1.43
 
 5 Loss of reference
 ===================
@@ -733,7 +733,7 @@ bench.
 A realignment that finds no reference edge is released by the retimer's
 time-out, so the divider never stops. The time-out and the first divided
 edge after the sync are listed in the following table (divider bench,
-schematic, CI run of f5ee1f3).
+schematic, CI run of 3b24818).
 
 .. list-table::
    :header-rows: 1
@@ -763,7 +763,7 @@ The preset opens, the pump is enabled 2 cycles after div_sync, and the loop
 reacquires in gear for 130 cycles on the held band and tap. lock and the
 output follow as in section 2.1. The first divided edge lands -204 / +312 /
 -287 ps from the reference edge at tt / ss / ff (divider bench, schematic,
-CI run of f5ee1f3). The time from the return to lock is not measured yet,
+CI run of 3b24818). The time from the return to lock is not measured yet,
 because the model bench times relock from standby only. The logic bench
 requires lock within 500 reference cycles of a return.
 
@@ -1051,7 +1051,7 @@ before the blocks were drawn, for comparison.
      - 2.103
      - 2.315
      - vco bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - band_cover_low, schematic only (GHz)
      - ≤ 2.34
@@ -1067,7 +1067,7 @@ before the blocks were drawn, for comparison.
      - 2.617
      - 2.832
      - vco bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - band_cover_high, schematic only (GHz)
      - ≥ 2.46
@@ -1083,7 +1083,7 @@ before the blocks were drawn, for comparison.
      - 100
      - 171
      - vco bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - band_overlap, schematic only (% of step)
      - ≥ 30
@@ -1099,7 +1099,7 @@ before the blocks were drawn, for comparison.
      - 3.47
      - 4.66
      - vco bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - c2_ratio
      - 3.95 to 4.05
@@ -1107,55 +1107,71 @@ before the blocks were drawn, for comparison.
      - 3.994
      - 3.993
      - vco bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.5
-     - 0.513
-     - 0.927
-     - 0.449
+     - 0.529
+     - 0.904
+     - 0.445
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - jitter_typical, stretch (ps rms, estimate)
      - ≤ 1.2 at tt
-     - 0.513
+     - 0.529
      -
      -
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - bandwidth (MHz)
      - 1.5 to 4
-     - 3.39
-     - 1.91
-     - 3.52
+     - 2.08
+     - 2.05
+     - 1.89
      - Model, worst window point
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - peaking (dB)
      - ≤ 1.5
-     - 1.12
-     - 1.34
-     - 1.30
+     - 0.96
+     - 1.22
+     - 1.20
      - Model, worst window point
-     - CI run of f5ee1f3
+     - CI run of 3b24818
+     - met
+   * - loopgain_bandwidth_fast_hot, ff at 125 °C, 1.71 / 1.89 V (MHz)
+     - 1.5 to 4
+     -
+     -
+     - 1.618 / 1.574
+     - Model, worst window point
+     - CI run of 3b24818
+     - met
+   * - loopgain_peaking_fast_hot, ff at 125 °C, 1.71 / 1.89 V (dB)
+     - ≤ 1.5
+     -
+     -
+     - 1.258 / 1.287
+     - Model, worst window point
+     - CI run of 3b24818
      - met
    * - cold_start (µs)
      - ≤ 25
+     - 9.79
+     - 10.36
      - 10.05
-     - 10.00
-     - 9.71
      - Model with whirl_ctrl in Icarus
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - relock (µs)
      - ≤ 2
-     - 1.16
-     - 1.26
-     - 1.13
+     - 1.46
+     - 1.55
+     - 1.43
      - Model with whirl_ctrl in Icarus
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - ref_spur (dBc)
      - ≤ -40 at ss
@@ -1175,11 +1191,11 @@ before the blocks were drawn, for comparison.
      - met
    * - ref_spur_mismatch, ten mismatch samples (dBc)
      - ≤ -40
-     - -85.28 (worst of ten)
+     - -85.49 (worst of ten)
      -
      -
      - Spur bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met, samples may read unsettled
    * - output_pulse (% of period)
      - ≥ 40
@@ -1195,39 +1211,40 @@ before the blocks were drawn, for comparison.
      - 48.34
      - 47.46
      - Gate bench, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - power (mW)
      - ≤ 40 at tt
-     - 26.8
+     - 27.1
      - 25.8
      - 29.0
      - Ten-cycle run, extracted VCO blocks
-     - CI run of f5ee1f3, loop bench's log for ss and ff
+     - CI run of 3b24818, and for ss and ff the loop bench's log in the CI
+       run of f5ee1f3
      - met
    * - lock_typical (ps)
      - ≤ 5 at tt
-     - 1.16
+     - 0.78
      -
      -
      - Settling run, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - lock (ps)
      - ≤ 5
-     - 1.16
+     - 0.78
      - 0.81
-     - 0.63
+     - 0.50
      - Settling run, extracted VCO blocks
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - model_agreement (%)
      - ≤ 20
      - -4.4
-     - +6.2
-     - -9.4
+     - +4.4
+     - -6.9
      - Model against the settling run, loop bench
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - logic_bench, failures
      - 0
@@ -1235,7 +1252,7 @@ before the blocks were drawn, for comparison.
      -
      -
      - Logic bench, whirl_ctrl around the model
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - logic_reset, unknown outputs
      - 0
@@ -1243,25 +1260,25 @@ before the blocks were drawn, for comparison.
      -
      -
      - Reset test in Icarus
-     - CI run of f5ee1f3
+     - CI run of 3b24818
      - met
    * - logic_setup (ns)
      - ≥ 0
-     - 0.779
+     - 0.321
      -
      -
      - OpenROAD flow, extracted routed layout, slow and fast corners with
        5 % derate
-     - CI run of f5ee1f3 (section 7.5)
+     - CI run of 3b24818 (section 7.5)
      - met
    * - logic_hold (ns)
      - ≥ 0
-     - 0.138
+     - 0.139
      -
      -
      - OpenROAD flow, extracted routed layout, slow and fast corners with
        5 % derate
-     - CI run of f5ee1f3 (section 7.5)
+     - CI run of 3b24818 (section 7.5)
      - met
    * - logic_route, violations
      - 0
@@ -1269,34 +1286,35 @@ before the blocks were drawn, for comparison.
      -
      -
      - OpenROAD flow, after detailed routing
-     - CI run of f5ee1f3 (section 7.5)
+     - CI run of 3b24818 (section 7.5)
      - met
 
 The loop bench finished its settling and ten-cycle runs at every corner. The
 ten-cycle run holds tail_fast high through its operating point, so that the
 VCO starts on the extracted blocks at ff, where it did not start in the CI
 runs of 43238d8 and fe750c3 (note "Ten-cycle run's operating point at ff on
-the extracted blocks"). At ff every divided period of the ten-cycle run lay
-within 0.0004 VCO periods of 24, the mean offset was -225.3 ps, vtune moved
-by -52.4 mV and the supply drew 28.96 mW. The power row is judged at tt
-alone, and ss and ff are given for reference from the loop bench's log.
+the extracted blocks"). At ff in the CI run of f5ee1f3 every divided period
+of the ten-cycle run lay within 0.0004 VCO periods of 24, the mean offset
+was -225.3 ps, vtune moved by -52.4 mV and the supply drew 28.96 mW. The
+power row is judged at tt alone, and ss and ff are given for reference from
+the loop bench's log of that run.
 
 The ref_spur rows come from hand runs of the spur bench on the schematic
 (note "Spur bench: reference spur of the calibrated loop", sections 2
 and 5). ref_spur_dbc is -93.88 dBc at ss and -95.39 dBc at tt, and signoff
 sim of the bench at ss printed the same figure. On the extracted VCO blocks
-the CI run of f5ee1f3 gave -95.01 dBc at ss. The bench reads each mismatch
+the CI run of 3b24818 gave -95.27 dBc at ss. The bench reads each mismatch
 sample 24 cycles after a start 3 ps from lock, and seven of the ten samples
-of that run were still settling in the window. In a hand run sample 1 read
--107.60 dBc once run to its settled offset, so a sample far from the
-bench's start reads its spur high by as much as 22 dB. This is listed as an
-open item (spur_mismatch_settling).
+of the CI run of f5ee1f3 were still settling in the window. In a hand run
+sample 1 read -107.60 dBc once run to its settled offset, so a sample far
+from the bench's start reads its spur high by as much as 22 dB. This is
+listed as an open item (spur_mismatch_settling).
 
 The gate bench was run by signoff sim at each corner on the schematic at
 commit 63e05a4 (note "Gate bench: output pulses through the controller's
 events", section 4). On the extracted VCO blocks it needs the retiming
 threshold 1 mV off zero to find its operating point at ss (same note,
-section 8), and with it the CI run of f5ee1f3 gave 48.67 / 48.34 / 47.46 % at
+section 8), and with it the CI run of 3b24818 gave 48.67 / 48.34 / 47.46 % at
 tt / ss / ff. On the schematic the narrowest pulse is the steady duty cycle
 of clkn through the gate and output buffer at every corner. The planted
 fault that makes the latch transparent on the wrong clock phase gives
@@ -1311,7 +1329,7 @@ and 0 unknown outputs in the run of note "whirl_ctrl", section 9.
 -----------------
 
 The design's own budgets that bear on a user are listed in the following
-table, from the CI run of f5ee1f3 unless the row names another run. The vco
+table, from the CI run of 3b24818 unless the row names another run. The vco
 and loop rows come from the extracted VCO blocks, the model rows from the
 model fitted to them, and the others from the schematic.
 
@@ -1405,9 +1423,9 @@ model fitted to them, and the others from the schematic.
      - met
    * - Static offset with vtune forced (ps)
      - ±10
-     - -1.49
-     - -3.79
-     - -3.80
+     - -1.69
+     - -3.95
+     - -4.05
      - pump
      - met
    * - Held vtune error (mV)
@@ -1419,9 +1437,9 @@ model fitted to them, and the others from the schematic.
      - met
    * - Preset from 0 V into the filter (µs)
      - ≤ 1
-     - 0.186
-     - 0.347
-     - 0.082
+     - 0.309
+     - 0.510
+     - 0.170
      - hold
      - met
    * - Narrowest pulse of gate and buffer (%)
@@ -1433,23 +1451,23 @@ model fitted to them, and the others from the schematic.
      - met
    * - Settled offset of the loop (ps)
      - ±10
-     - +4.28
-     - +8.04
-     - +9.57
+     - +3.65
+     - +7.34
+     - +9.48
      - loop, settling run
      - met
    * - Offset step at the gear change, settling run (ps)
      - ±3
-     - +1.12
-     - -0.13
-     - -1.08
+     - +1.60
+     - +0.54
+     - -0.76
      - loop, settling run
      - met
    * - Offset step at the gear change, model (ps)
      - ±3
-     - +0.79
-     - -1.78
-     - -7.53
+     - +0.95
+     - -1.42
+     - -6.84
      - model
      - missed at ff
    * - Control lag against the varactors (degrees)
@@ -1556,9 +1574,11 @@ corner (ss, -40 °C, 1.60 V) and a fast one (ff, -40 °C, 1.95 V) with a 5 %
 derate. The kit has no standard-cell Liberty at 1.71 V or 1.89 V, so the two
 corners bracket the supply from outside. clk_div is timed at 125 MHz, above
 the fastest divided clock of the band search, and pclk at 100 MHz. The
-figures of the flow bench in the CI run of f5ee1f3 are listed in the
-following table. They equal those of flow run 3 outside CI (note
-"Controller flow: whirl_ctrl through OpenROAD on sky130hd", section 4).
+figures of the flow bench are listed in the following table. The slacks and
+violations come from the CI run of 3b24818, and the cell count and core
+area from the CI run of f5ee1f3, whose figures equal those of flow run 3
+outside CI (note "Controller flow: whirl_ctrl through OpenROAD on
+sky130hd", section 4).
 
 .. list-table::
    :header-rows: 1
@@ -1568,10 +1588,10 @@ following table. They equal those of flow run 3 outside CI (note
      - Value
      - Limit
    * - Worst setup slack, slow and fast corners (ns)
-     - 0.779
+     - 0.321
      - ≥ 0
    * - Worst hold slack, slow and fast corners (ns)
-     - 0.138
+     - 0.139
      - ≥ 0
    * - Violations after detailed routing
      - 0
@@ -1594,7 +1614,7 @@ The flow writes no GDS, so no DRC or LVS is run on the controller's layout
 
 The tuning curves of the 16 bands at tt are shown below, drawn by
 benches/vco_plots.py from the vco bench on the schematic at commit 2450ceb.
-The shaded band is 2.34 to 2.46 GHz. The CI run of f5ee1f3 gives a coverage
+The shaded band is 2.34 to 2.46 GHz. The CI run of 3b24818 gives a coverage
 of 2.211 to 2.728 GHz at tt on the extracted VCO blocks.
 
 .. image:: plots/vco_tuning_tt.png
@@ -1610,8 +1630,8 @@ The lock transient below was drawn at commit 95dfba2 from the tt run of the
 whole transistor loop in the CI run of 2026-12-22, on the schematic with the
 first pump and filter (200 µA, 19 kΩ, 40 pF). It shows the form of an
 acquisition after a 200 ps phase step. Its settled offset of about -35 ps
-belongs to that design, and the present settling run settles at +4.28 ps
-(extracted VCO blocks, CI run of f5ee1f3).
+belongs to that design, and the present settling run settles at +3.65 ps
+(extracted VCO blocks, CI run of 3b24818).
 
 .. image:: plots/loop_lock_tt.png
    :alt: Lock transient at tt
@@ -1620,7 +1640,7 @@ Phase noise by source at tt is shown below, an estimate from simulated
 sensitivities and device noise on the schematic, drawn by benches/jitter.py
 at commit 90a4b86. It predates the present pump and filter and the bias
 lines' share of the estimate, and its total of 0.491 ps compares with
-0.513 ps in the CI run of f5ee1f3.
+0.529 ps in the CI run of 3b24818.
 
 .. image:: plots/phase_noise_tt.png
    :alt: Phase noise by source at tt
@@ -1666,7 +1686,7 @@ The following limitations are known, each with its figure and run.
        calibration").
    * - VCO figure of merit
      - 172.5 / 170.3 / 173.7 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
-       model fitted to the extracted VCO blocks, CI run of f5ee1f3) against
+       model fitted to the extracted VCO blocks, CI run of 3b24818) against
        the design's aim of 182, set by the unfiltered noise on the tail
        pair's gate bias
    * - Gate stress at the crossings

@@ -64,7 +64,7 @@ The VCO core, the tail pair, the varactors and the bank are simulated from
 their extracted layouts (capacitance only, section 2.6), and every other
 block from its schematic. The figures of the block, model, loop, spur and
 gate benches are from `signoff run signoff/whirl.toml` in .ci/run on a clean
-clone at commit f5ee1f3 (2026-12-25, /work/ci_n), and the loop model is
+clone at commit 3b24818 (2026-12-25, /work/ci_o), and the loop model is
 fitted to them. The corners are tt (1.80 V, 25 °C), ss (1.71 V, 125 °C,
 resistors and capacitors high) and ff (1.89 V, -40 °C, low). Rows that are
 missed are listed in signoff/pending.
@@ -92,14 +92,14 @@ supplying the bias.
 | Pump current (µA), icp code 00 | pump | 799 | 636 | 1002 | |
 | Pump mismatch, worst of 0.4, 0.85, 1.3 V (%) | pump | 0.37 | 0.72 | 0.22 | ≤ 2 |
 | Icp · R1 (V) | pump | 3.798 | 3.613 | 3.986 | 3.8 ± 6 % |
-| Static offset, pump bench with vtune forced (ps) | pump | -1.49 | -3.79 | -3.80 | ±10 |
+| Static offset, pump bench with vtune forced (ps) | pump | -1.69 | -3.95 | -4.05 | ±10 |
 | Held vtune error, worst tap (mV) | hold | 17.5 | 16.0 | 18.9 | ≤ 25 |
 | Held vtune error, worst of ten mismatch samples at tt (mV) | hold | 21.3 | | | ≤ 25 |
-| Preset from 0 V into the filter (µs) | hold | 0.186 | 0.347 | 0.082 | ≤ 1 |
+| Preset from 0 V into the filter (µs) | hold | 0.309 | 0.510 | 0.170 | ≤ 1 |
 | Narrowest output pulse, standby case included (%) | gatecell | 49.4 | 46.7 | 47.7 | ≥ 40 |
 | Narrowest output pulse through enable, standby and reference loss (%) | gate | 48.7 | 48.3 | 47.5 | ≥ 40 |
-| Reference spur after band calibration (dBc) | spur | | -95.0 | | ≤ -40 (-45 stretch) |
-| Reference spur, worst of ten mismatch samples at tt (dBc) | spur | -85.3 | | | ≤ -40 |
+| Reference spur after band calibration (dBc) | spur | | -95.3 | | ≤ -40 (-45 stretch) |
+| Reference spur, worst of ten mismatch samples at tt (dBc) | spur | -85.5 | | | ≤ -40 |
 
 The pump carries about four times the current of the first design: code
 01, which the loop runs, is 13 units of 50 µA (650 µA at tt), and gear adds
@@ -128,8 +128,12 @@ than 3 ps when gear drops (doc/notes/loop-gear-step-ff-regression.md).
 The loop model (whirl/model.py, fitted at each corner by benches/model.py
 from its own block runs, with whirl_ctrl in Icarus for cold start and
 relock) gave the figures in the following table, in the CI run of commit
-f5ee1f3. Bandwidth and peaking are the worst of the window's points at icp
-code 01 and its step to code 00, which are the only codes whirl_ctrl runs.
+3b24818. Bandwidth and peaking are the worst over every tap and edge of the
+vtune window at icp code 01 and its step to code 00, which are the only
+codes whirl_ctrl runs. The top of the window is also taken at code 01,
+which runs there with PUMP.step off. Two more rows judge them at fast
+transistors and 125 °C, where the lock band's gain is lowest, at 1.71 and
+1.89 V.
 The oscillator takes its frequency from the varactors' gate behind its
 resistor. The cold start is timed from reset release with vtune and C1 at
 0 V, and the VCO is started so that its first divided edge falls where
@@ -140,17 +144,19 @@ tail source's network and the bias lines.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 3.39 | 1.91 | 3.52 | 1.5 to 4 |
-| Peaking (dB) | 1.12 | 1.34 | 1.30 | ≤ 1.5 |
+| Bandwidth (MHz) | 2.08 | 2.05 | 1.89 | 1.5 to 4 |
+| Peaking (dB) | 0.96 | 1.22 | 1.20 | ≤ 1.5 |
+| Bandwidth at ff, 125 °C, 1.71 / 1.89 V (MHz) | | | 1.618 / 1.574 | 1.5 to 4 |
+| Peaking at ff, 125 °C, 1.71 / 1.89 V (dB) | | | 1.258 / 1.287 | ≤ 1.5 |
 | Control lag against the varactors' .ac (degrees) | 0.15 | 0.27 | 0.24 | ≤ 1 |
-| Static offset from the static deck, out of gear (ps) | +3.71 | +10.62 | +12.15 | |
-| Offset step at the gear change (ps) | +0.79 | -1.78 | -7.53 | ±3 (missed at ff) |
-| Cold start to within 5 ps of lock (µs) | 10.05 | 10.00 | 9.71 | ≤ 25 |
-| Cold start from the supply ramp (µs) | 11.05 | 11.00 | 10.71 | |
+| Static offset from the static deck, out of gear (ps) | +3.64 | +10.49 | +11.53 | |
+| Offset step at the gear change (ps) | +0.95 | -1.42 | -6.84 | ±3 (missed at ff) |
+| Cold start to within 5 ps of lock (µs) | 9.79 | 10.36 | 10.05 | ≤ 25 |
+| Cold start from the supply ramp (µs) | 10.79 | 11.36 | 11.05 | |
 | Tail within 1 % after the supply ramp (µs) | 1.62 | 1.60 | 1.60 | ≤ 3 |
 | First clk_div edge after the supply ramp (µs) | 1.17 | 1.31 | 1.06 | |
-| Relock from standby, worst case (µs) | 1.16 | 1.26 | 1.13 | ≤ 2 |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.513 | 0.927 | 0.449 | ≤ 1.5 |
+| Relock from standby, worst case (µs) | 1.46 | 1.55 | 1.43 | ≤ 2 |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.529 | 0.904 | 0.445 | ≤ 1.5 |
 | VCO phase noise at 3 MHz (dBc/Hz, estimate) | -125.4 | -123.5 | -126.7 | |
 | VCO phase noise at 1 MHz (dBc/Hz, estimate) | -107.0 | -104.4 | -109.1 | |
 | VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 172.5 | 170.3 | 173.7 | aim 182 (missed) |
@@ -164,7 +170,7 @@ The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of f5ee1f3) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of 3b24818) |
 |---|---|---|
 | Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -125.4 dBc/Hz from 2.40 GHz |
 | Supply, current | 2.5 V, 4 mA | 1.8 V, 6.9 mA |
@@ -183,19 +189,19 @@ reference by 200 ps at release, drops gear after 130 cycles, and steps it
 by another 100 ps in lock (doc/notes/loop-second-step.md). It runs at a
 10 ps step, since at 20 ps its settled offsets read 5 to 6 ps high
 (doc/notes/loop-settling-timestep.md). Its figures are listed in the
-following table, from the CI run of f5ee1f3. The ten-cycle run holds
+following table, from the CI run of 3b24818. The ten-cycle run holds
 tail_fast high through its operating point and damps the tank until 40 to
 50 ps, so that its VCO starts at ff on the drawn blocks
 (doc/notes/loop-ten-cycle-operating-point-ff.md).
 
 | Figure | Run | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Lock error, last 20 reference cycles (ps) | settling | 1.16 | 0.81 | 0.63 | ≤ 5 |
-| Settled offset, divided minus reference edge (ps) | settling | +4.28 | +8.04 | +9.57 | ±10 |
-| Offset step at the gear change (ps) | settling | +1.12 | -0.13 | -1.08 | ±3 |
-| Model against transistors (%) | both | -4.4 | +6.2 | -9.4 | ≤ 20 |
+| Lock error, last 20 reference cycles (ps) | settling | 0.78 | 0.81 | 0.50 | ≤ 5 |
+| Settled offset, divided minus reference edge (ps) | settling | +3.65 | +7.34 | +9.48 | ±10 |
+| Offset step at the gear change (ps) | settling | +1.60 | +0.54 | -0.76 | ±3 |
+| Model against transistors (%) | both | -4.4 | +4.4 | -6.9 | ≤ 20 |
 | Every divided period 24 VCO periods, correction of the right sign | ten-cycle | yes, yes | yes, yes | yes, yes | yes |
-| Supply power, whole IP (mW) | ten-cycle | 26.8 | | | ≤ 40 at tt |
+| Supply power, whole IP (mW) | ten-cycle | 27.1 | | | ≤ 40 at tt |
 
 ### 2.4 The CI run
 
