@@ -345,7 +345,7 @@ its schematic.
      - not measured yet
      - The whole IP is not drawn yet. The four drawn VCO blocks take
        0.153 mm² (section 7.4) and the controller's die is 220 by 220 µm
-       (section 7.5). C1 alone is about 0.08 mm² of MIM.
+       (section 7.5). C1 alone is about 0.10 mm² of MIM.
 
 2 Normal operation
 ==================
@@ -1713,6 +1713,14 @@ The following limitations are known, each with its figure and run.
        at 125 °C (note "VCO: Kvco at the lock point", sections 4 and 5).
        Neither is adopted, since the varactor is a drawn block and nothing
        in the IP tells that crossing from ss devices at -40 °C.
+   * - Loop peaking at a crossing
+     - 1.84 dB against 1.5 dB at ff devices with high resistors and
+       capacitors, -40 °C and 1.89 V, at the pump step's lower edge (icp
+       code 00, Kvco about 100 MHz/V), where R1 and C1 sit 33 % and 26 %
+       above those of the fast corner (model's short run, extracted VCO
+       blocks, /work/runs/i21/n_phf). The fast and hot cases and the other
+       crossings hold (note "Loop: peaking at fast transistors and
+       125 °C", section 4).
    * - Band step at the crossings
      - 21.47 to 41.36 MHz against 22 to 40 (vco bench, extracted VCO
        blocks, note "Shortest benches at the crossings", section 8). A

@@ -205,16 +205,15 @@ tail_fast high through its operating point and damps the tank until 40 to
 
 ### 2.4 The CI run
 
-The CI run of commit f5ee1f3 (clean clone beside the shared folder, empty
-HOME, /work/ci_n) exited with 0 and ended with SIGNOFF OPEN: 63 of the 67
+The CI run of commit 3b24818 (clean clone beside the shared folder, empty
+HOME, /work/ci_o) exited with 0 and ended with SIGNOFF OPEN: 65 of the 69
 specification rows were met, every row it missed (vco_kvco,
 pfd_late_faults, realign_residual and model_gear_step at ff) is listed in
 signoff/pending, the three planted faults were caught, and the four drawn
-blocks passed drc, lvs and their rows. It took 65.5 minutes of wall time and
-23 807 s of user time, 397 core-minutes against the 120 that CI may spend
-(listed as ci_run_time, doc/notes/ci-simulation-budget.md). The CI of the
-commit before it failed because the model bench called a function that the
-crossings change had removed (doc/notes/ci-model-bench-removed-function.md).
+blocks passed drc, lvs and their rows. It took 106 minutes of wall time and
+40 145 s of user time, 669 core-minutes against the 120 that CI may spend,
+on a machine of eight logical CPUs with nothing else simulating (listed as
+ci_run_time, doc/notes/ci-simulation-budget.md).
 
 ![Tuning curves at tt](doc/plots/vco_tuning_tt.png)
 
@@ -237,14 +236,14 @@ doc/notes.
 whirl_ctrl goes through the kit's stock OpenROAD flow (flow/flow.py, bench
 flow) to a routed and extracted layout, timed at the slow
 (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a
-5 % derate, clk_div at 125 MHz and pclk at 100 MHz. The run
-`python3 flow/flow.py --dir /work/runs/flow/run3` gave the figures in the
-following table (doc/notes/flow-design.md).
+5 % derate, clk_div at 125 MHz and pclk at 100 MHz. The flow bench in the
+CI run of 3b24818 gave the figures in the following table
+(doc/notes/flow-design.md).
 
 | Figure | Value | Limit |
 |---|---|---|
-| Worst setup slack, slow and fast (ns) | 0.779 | ≥ 0 |
-| Worst hold slack, slow and fast (ns) | 0.138 | ≥ 0 |
+| Worst setup slack, slow and fast (ns) | 0.321 | ≥ 0 |
+| Worst hold slack, slow and fast (ns) | 0.139 | ≥ 0 |
 | Violations after detailed routing | 0 | 0 |
 | Cells, fill and taps excluded | 1834 | |
 | Core area (µm²) | 44 414 | |
