@@ -71,3 +71,10 @@ def test_ten_cycle_run_holds_tail_fast_through_the_operating_point():
     assert short == ["Vtail_fast tail_fast_src 0 pwl(0 1.89 4.0000e-11 1.89 5.0000e-11 0)"]
     whole = [line for line in bench.controls(3, 30, 1.89) if line.startswith("Vtail_fast ")]
     assert whole == ["Vtail_fast tail_fast_src 0 dc 0"]
+
+
+# ---- Gear count against the controller --------------------------------
+
+def test_gear_count_is_whirl_ctrl_s():
+    from tests.test_icp_step import CTRL, sv_parameter
+    assert bench.GEAR_CYCLES == sv_parameter(CTRL.read_text(), "GEAR_CYCLES")
