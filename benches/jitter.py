@@ -710,6 +710,18 @@ def line_sensitivities(header, netlist, vdd, workdir, band, vtune, levels, lines
     return figures
 
 
+def pinned_sensitivity(header, netlist, vdd, workdir, band, vtune, levels, lines, pin, held):
+    """df/dV (Hz/V) of the tail pair's gate line from two runs that differ by
+    the step alone: the bias node forced LINE_STEP/2 below and above its
+    level, the mirror gate held at its level in both."""
+    tables = [step_run(header, netlist, vdd, workdir, f"line_pinned_{label}", band, vtune,
+                       levels, lines, 0.0,
+                       forces={pin: levels[pin] + sign * LINE_STEP / 2, held: levels[held]},
+                       stop=LINE_FIRST_STEP)
+              for label, sign in (("low", -1), ("high", 1))]
+    return offset_sensitivity(tables[1], tables[0], lines["pair"][0], "pair")
+
+
 # ----------------------------------------------------------------------
 # Noise of the tail source network and of the lines
 # ----------------------------------------------------------------------
@@ -1121,6 +1133,8 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     offsets = {"pair": {pair_bias: levels[pair_bias] + LINE_STEP, held: levels[held]}}
     weights = line_sensitivities(header, netlist, vdd, workdir / "lines", band, vtune, levels,
                                  lines, offsets)
+    pinned = pinned_sensitivity(header, netlist, vdd, workdir / "lines", band, vtune, levels,
+                                lines, pair_bias, held)
     noise_f, network, line_density = network_noise(header, netlist, vdd, workdir / "lines",
                                                    cells, band, vtune, mirror, levels[mirror],
                                                    lines, weights,
@@ -1180,6 +1194,8 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
             result[f"vco_pn_{label}_line_{name}_dbc"] = at(level, OFFSETS[label])
     for name, value in weights.items():
         result[f"dfdv_{name}_mhz_per_v"] = value / 1e6
+    result["dfdv_pair_pinned_mhz_per_v"] = pinned / 1e6
+    result["pair_line_agreement_pct"] = 100.0 * (weights["pair"] / pinned - 1.0)
     for label in ("100khz", "1mhz"):
         result[f"mirror_network_{label}_a2_hz"] = float(
             np.exp(np.interp(math.log(OFFSETS[label]), np.log(noise_f), np.log(network))))

@@ -965,7 +965,8 @@ def settle_error_pct(model_settle, transistor_settle):
 # Jitter
 # ----------------------------------------------------------------------
 
-JITTER_FIGURES = ("vco_pn_1mhz_dbc", "vco_pn_3mhz_dbc", "fom_1mhz_dbc_hz", "fom_dbc_hz")
+JITTER_FIGURES = ("vco_pn_1mhz_dbc", "vco_pn_3mhz_dbc", "fom_1mhz_dbc_hz", "fom_dbc_hz",
+                  "dfdv_pair_mhz_per_v", "dfdv_pair_pinned_mhz_per_v", "pair_line_agreement_pct")
 
 
 def jitter_module():
