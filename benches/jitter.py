@@ -58,9 +58,14 @@ LINE_SETTLE = 25e-9          # from a step to its read window
 LINE_EDGE = 0.1e-9
 LINE_NOISE = (1e3, 1e9)      # Hz, range of the network's .noise
 # The tail pair's gates sit behind 20 k and about 8 pF, near 160 ns, which
-# a 40 ns segment cannot hold, so that line is read from a run started with
-# its bias node offset by LINE_STEP and the mirror gate held.
+# a 40 ns segment cannot hold, so that line is read from a run that starts
+# with PAIR_INJECT_A into each pair gate, taken back at their bias node,
+# against the still run. Nothing is forced, so the two runs differ by the
+# gates' offset alone: a source on the bias node would hold the gates'
+# common-mode swing that it carries through the 20 k and move the
+# oscillator by itself.
 OFFSET_LINES = ("pair",)
+PAIR_INJECT_A = 0.25e-6      # 5 mV across each 20 k gate resistor
 LINE_POINTS = 5              # a decade
 OFFSETS = {"100khz": 100e3, "1mhz": 1e6, "3mhz": 3e6}
 
@@ -653,14 +658,15 @@ def offset_sensitivity(offset, still, nodes, name):
 
 
 def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size,
-             forces=None, stop=None):
+             forces=None, stop=None, injections=None):
     """VCO transient with each line forced at its level and stepped in turn.
 
     The channels and the core gate are AC grounds, so each is forced by a
     source at the level it takes in the unkicked run. The varactor gates
     carry the swing, so that line is stepped through vtune instead. The
     lines of OFFSET_LINES are only watched; forces holds further nodes at
-    fixed levels for the run that offsets one of them."""
+    fixed levels, and injections drives a constant current (A) into each
+    of its nodes, for the runs that offset one of them."""
     step = 1.0 / (LINE_STEPS_PER_CYCLE * TARGET_HZ)
     stepped = [line for line in lines if line not in OFFSET_LINES]
     times = step_times(len(stepped))
@@ -685,6 +691,8 @@ def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, si
         body.append(f"Vtune   tunesrc 0 {vtune:.6f}")
     for index, (node, level) in enumerate((forces or {}).items()):
         body.append(f"Vhold{index} {node} 0 {level:.6f}")
+    for index, (node, amps) in enumerate((injections or {}).items()):
+        body.append(f"Iinject{index} 0 {node} {amps:.6e}")
     body += [*vco.VCO, "Ikick   outn   outp   pulse(0 0.5m 0.1n 20p 20p 60p 1)"]
     control = [*vco.control_levels(band, vdd), f"save {' '.join(saves)}",
                f"tran {step:.5e} {stop:.5e} 0 {step:.5e}", f"wrdata {name}.dat {' '.join(saves)}"]
@@ -694,7 +702,7 @@ def step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, si
 
 def line_sensitivities(header, netlist, vdd, workdir, band, vtune, levels, lines, offsets):
     """df/dV of every line; offsets gives, for each line of OFFSET_LINES, the
-    nodes its offset run holds and their levels."""
+    nodes its offset run injects and their currents (A)."""
     tables = [step_run(header, netlist, vdd, workdir, name, band, vtune, levels, lines, size)
               for name, size in (("line_steps", LINE_STEP), ("line_still", 0.0))]
     stepped = {line: value for line, value in lines.items() if line not in OFFSET_LINES}
@@ -705,15 +713,17 @@ def line_sensitivities(header, netlist, vdd, workdir, band, vtune, levels, lines
         if line not in offsets:
             raise BenchError(f"no offset given for the {line} line")
         table = step_run(header, netlist, vdd, workdir, f"line_offset_{line}", band, vtune,
-                         levels, lines, 0.0, forces=offsets[line], stop=LINE_FIRST_STEP)
+                         levels, lines, 0.0, stop=LINE_FIRST_STEP,
+                         injections=offsets[line])
         figures[line] = offset_sensitivity(table, tables[1], lines[line][0], line)
     return figures
 
 
 def pinned_sensitivity(header, netlist, vdd, workdir, band, vtune, levels, lines, pin, held):
-    """df/dV (Hz/V) of the tail pair's gate line from two runs that differ by
-    the step alone: the bias node forced LINE_STEP/2 below and above its
-    level, the mirror gate held at its level in both."""
+    """df/dV (Hz/V) of the tail pair's gate line by a second method, a check
+    on the injected reading: two runs that differ by the step alone, the
+    bias node forced LINE_STEP/2 below and above its level and the mirror
+    gate held at its level in both."""
     tables = [step_run(header, netlist, vdd, workdir, f"line_pinned_{label}", band, vtune,
                        levels, lines, 0.0,
                        forces={pin: levels[pin] + sign * LINE_STEP / 2, held: levels[held]},
@@ -1130,7 +1140,9 @@ def estimate(header, netlist, vdd, workdir, loop, band=None, vtune=None, on_time
     unkicked = found["unkicked"]
     before = (unkicked["time"] >= FIRST_KICK - 5e-9) & (unkicked["time"] < FIRST_KICK)
     levels = {node: float(np.mean(unkicked[f"v({node})"][before])) for node in [*forced, mirror]}
-    offsets = {"pair": {pair_bias: levels[pair_bias] + LINE_STEP, held: levels[held]}}
+    pair_gates = lines["pair"][0]
+    offsets = {"pair": {**{gate: PAIR_INJECT_A for gate in pair_gates},
+                        pair_bias: -PAIR_INJECT_A * len(pair_gates)}}
     weights = line_sensitivities(header, netlist, vdd, workdir / "lines", band, vtune, levels,
                                  lines, offsets)
     pinned = pinned_sensitivity(header, netlist, vdd, workdir / "lines", band, vtune, levels,

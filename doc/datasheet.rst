@@ -305,13 +305,14 @@ its schematic.
      - 2.211 to 2.728 GHz
      - vco bench, extracted VCO blocks, CI run of 3b24818
    * - Integrated jitter, 10 kHz to 40 MHz
-     - 0.529 ps rms
+     - 0.820 ps rms
      - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of 3b24818
+       to the extracted VCO blocks in the CI run of 3b24818, the model
+       bench's jitter stage rerun by hand on that fit (/work/runs/i22/s2_tt)
    * - VCO phase noise at 1 MHz and 3 MHz
-     - -107.0 and -125.4 dBc/Hz
-     - Estimate from simulated sensitivities and device noise, model fitted
-       to the extracted VCO blocks, CI run of 3b24818
+     - -101.0 and -120.1 dBc/Hz
+     - Estimate from simulated sensitivities and device noise, as the
+       jitter (/work/runs/i22/s2_tt)
    * - Closed-loop bandwidth, peaking
      - 2.08 MHz, 0.96 dB
      - Model fitted to the extracted VCO blocks, CI run of 3b24818
@@ -1111,19 +1112,30 @@ before the blocks were drawn, for comparison.
      - met
    * - jitter, 10 kHz to 40 MHz (ps rms, estimate)
      - ≤ 1.5
-     - 0.529
-     - 0.904
-     - 0.445
+     - 0.820
+     - 1.170
+     - 0.867
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of 3b24818
+     - model bench's jitter stage by hand on the fit of the CI run of
+       3b24818, /work/runs/i22/s2_*
      - met
    * - jitter_typical, stretch (ps rms, estimate)
      - ≤ 1.2 at tt
-     - 0.529
+     - 0.820
      -
      -
      - Model, estimate from simulated sensitivities and device noise
-     - CI run of 3b24818
+     - as jitter
+     - met
+   * - jitter_pair_line_agreement: the estimate's tail pair gate line,
+       current injected at the gates, against the ibias pin forced in both
+       runs (%)
+     - ±10
+     - -6.4
+     - -2.5
+     - -2.2
+     - Model bench's jitter stage, extracted VCO blocks
+     - as jitter
      - met
    * - bandwidth (MHz)
      - 1.5 to 4
@@ -1639,8 +1651,10 @@ belongs to that design, and the present settling run settles at +3.65 ps
 Phase noise by source at tt is shown below, an estimate from simulated
 sensitivities and device noise on the schematic, drawn by benches/jitter.py
 at commit 90a4b86. It predates the present pump and filter and the bias
-lines' share of the estimate, and its total of 0.491 ps compares with
-0.529 ps in the CI run of 3b24818.
+lines' share of the estimate and the injected reading of the tail pair's
+gate line, and its total of 0.491 ps compares with 0.820 ps now (model
+bench's jitter stage by hand on the fit of the CI run of 3b24818,
+/work/runs/i22/s2_tt).
 
 .. image:: plots/phase_noise_tt.png
    :alt: Phase noise by source at tt
@@ -1685,10 +1699,11 @@ The following limitations are known, each with its figure and run.
        curve at 125 °C (note "Logic: temperature span held after
        calibration").
    * - VCO figure of merit
-     - 172.5 / 170.3 / 173.7 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
-       model fitted to the extracted VCO blocks, CI run of 3b24818) against
-       the design's aim of 182, set by the unfiltered noise on the tail
-       pair's gate bias
+     - 167.1 / 167.4 / 165.5 dBc/Hz at 3 MHz at tt / ss / ff (estimate,
+       model fitted to the extracted VCO blocks in the CI run of 3b24818,
+       jitter stage by hand on that fit, /work/runs/i22/s2_*) against the
+       design's aim of 182, set by the unfiltered noise on the tail pair's
+       gate bias, which also takes 0.671 / 0.963 / 0.734 ps of the jitter
    * - Gate stress at the crossings
      - The tail pair's peak gate voltage reaches 2.059 V at ss devices
        with low resistors and capacitors, 1.71 V and 125 °C, against

@@ -676,3 +676,26 @@ supply. The finding is listed in the following table.
      - minor
      - Code 01 of 13 units, C1 of 200 pF.
      - loopgain_bandwidth_fast_hot and loopgain_peaking_fast_hot
+
+11 Jitter estimate's tail pair gate line
+========================================
+
+The estimate's reading of the tail pair's gate line was checked against a
+reading whose two runs differ by the step alone. The finding is listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Forcing the ibias pin moved the oscillator itself: the line read
+       -82 MHz/V at tt, against -194 with the step alone.
+     - serious
+     - Current injected at the pair gates, taken back at the pin.
+     - jitter_pair_line_agreement

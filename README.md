@@ -140,7 +140,9 @@ resistor. The cold start is timed from reset release with vtune and C1 at
 that of the power-up run does. Reset is released as that run's 1 µs supply ramp ends, so the cold start
 from the supply ramp is 1 µs longer. The jitter and the VCO's phase noise
 are estimates from simulated sensitivities (ISF) and device noise, with the
-tail source's network and the bias lines.
+tail source's network and the bias lines; their rows come from the model
+bench's jitter stage run by hand on the fit of that CI run with the tail
+pair's gate line read by current injected at its gates (/work/runs/i22/s2_*).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -156,10 +158,11 @@ tail source's network and the bias lines.
 | Tail within 1 % after the supply ramp (µs) | 1.62 | 1.60 | 1.60 | ≤ 3 |
 | First clk_div edge after the supply ramp (µs) | 1.17 | 1.31 | 1.06 | |
 | Relock from standby, worst case (µs) | 1.46 | 1.55 | 1.43 | ≤ 2 |
-| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.529 | 0.904 | 0.445 | ≤ 1.5 |
-| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -125.4 | -123.5 | -126.7 | |
-| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -107.0 | -104.4 | -109.1 | |
-| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 172.5 | 170.3 | 173.7 | aim 182 (missed) |
+| Jitter, 10 kHz to 40 MHz (ps rms, estimate) | 0.820 | 1.170 | 0.867 | ≤ 1.5 |
+| Tail pair's gate line, injected against pinned reading (%) | -6.4 | -2.5 | -2.2 | ±10 |
+| VCO phase noise at 3 MHz (dBc/Hz, estimate) | -120.1 | -120.6 | -118.5 | |
+| VCO phase noise at 1 MHz (dBc/Hz, estimate) | -101.0 | -101.1 | -99.8 | |
+| VCO figure of merit at 3 MHz (dBc/Hz, estimate) | 167.1 | 167.4 | 165.5 | aim 182 (missed) |
 | Temperature span held after a calibration at -40 / 125 °C (K) | 108 / 109 | 115 / 76 | 62 / 99 | 165, the range (missed) |
 
 Every base code other than 01 takes the bandwidth to 4.28 MHz at ff or the
@@ -170,14 +173,17 @@ The measured oscillator of "A Noise-Shifting Differential Colpitts VCO"
 (Section VI) is set beside WHIRL's VCO in the following table. Its figure of
 merit is computed from its published figures (doc/notes/jitter-isf.md).
 
-| Figure | Published (Section VI) | WHIRL at tt (estimate, CI run of 3b24818) |
+| Figure | Published (Section VI) | WHIRL at tt (estimate, /work/runs/i22/s2_tt) |
 |---|---|---|
-| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -125.4 dBc/Hz from 2.40 GHz |
+| Phase noise at 3 MHz | -139 dBc/Hz from 1.8 GHz (-136.5 at 2.40 GHz) | -120.1 dBc/Hz from 2.40 GHz |
 | Supply, current | 2.5 V, 4 mA | 1.8 V, 6.9 mA |
-| Figure of merit | 184.6 dBc/Hz | 172.5 dBc/Hz |
+| Figure of merit | 184.6 dBc/Hz | 167.1 dBc/Hz |
 
 WHIRL's figure is set by the noise on the tail pair's gate bias, which is
-not filtered yet (doc/notes/jitter-bias-lines.md, section 5).
+not filtered yet: that line alone is -121.0 dBc/Hz at 3 MHz at tt, against
+-132.2 dBc/Hz for the oscillator's own sources, and adds 0.671 / 0.963 /
+0.734 ps of the jitter at tt / ss / ff (doc/notes/jitter-bias-lines.md,
+section 5).
 
 ### 2.3 Loop on transistors
 
@@ -223,7 +229,10 @@ minimum, as the following plot from the vco bench at tt shows.
 ![Tail steering at tt](doc/plots/vco_tail_steering.png)
 
 Phase noise by source at tt, an estimate from the ISF and the .noise
-densities (benches/jitter.py):
+densities, drawn by benches/jitter.py on the schematic at commit 90a4b86.
+It predates the present pump and filter, the bias lines' share and the
+injected reading of the tail pair's gate line, and its total of 0.491 ps
+compares with 0.820 ps now (/work/runs/i22/s2_tt):
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 

@@ -66,7 +66,7 @@ A larger capacitor makes the gate stiffer against the pair's coupling, but it is
 
 ## 5 Tail pair's gate line
 
-The tail pair's gates take their bias from the ibias pin through 20 kΩ each (whirl_vco_tail), so whirl_bias's noise on ibias reaches them with a corner near 1 MHz set by the 20 kΩ and the 7.2 pF coupling capacitors. The line moves the tail node and the pair's share of the current, and its sensitivity is -97 / -126 / -103 MHz/V at tt / ss / ff. It is read from a run started with the ibias pin 5 mV high and the mirror gate held, since the gates settle in about 160 ns (jitter-isf.md, Section 1.6). It is now the largest term of the VCO at 1 and 3 MHz and adds 0.40 / 0.68 / 0.30 ps. Of its noise at 1 MHz (/work/runs/core/jitter_tt2) 96 % comes from whirl_bias (xmp3 37 %, xrs 20 %, xmn1 16 %, xmn2 12 % at tt), 3 % from the 7 kΩ and the diode, and 1 % from the 20 kΩ resistors.
+The tail pair's gates take their bias from the ibias pin through 20 kΩ each (whirl_vco_tail), so whirl_bias's noise on ibias reaches them with a corner near 1 MHz set by the 20 kΩ and the 7.2 pF coupling capacitors. The line moves the tail node and the pair's share of the current, and its sensitivity is -181.9 / -185.6 / -202.7 MHz/V at tt / ss / ff, read with current injected at the gates (jitter-isf.md, Section 1.6; the model bench's jitter stage on the fit of the CI run of 3b24818, /work/runs/i22/s2_*). It is the largest term of the VCO at 1 and 3 MHz and adds 0.671 / 0.963 / 0.734 ps. The figures of this note's tables were read with the ibias pin forced 5 mV high against a free twin, which gave about half that sensitivity, and are optimistic in the pair line's share (note "Jitter: the tail pair's gate line read against a forced twin"). Of its noise at 1 MHz (/work/runs/core/jitter_tt2) 96 % comes from whirl_bias (xmp3 37 %, xrs 20 %, xmn1 16 %, xmn2 12 % at tt), 3 % from the 7 kΩ and the diode, and 1 % from the 20 kΩ resistors.
 
 A what-if at tt with the pair's gate resistors fed from a node filtered by 1 MΩ into 20 pF from the ibias pin (a copy of the tt netlist, `SIGNOFF_NETLIST=/work/runs/core/whatif_pair2/cells.spice python3 benches/jitter.py`, run folder /work/runs/core/whatif_pair2/run, not a change to the design) gave the figures of the following table.
 

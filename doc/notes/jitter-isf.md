@@ -61,7 +61,7 @@ It is added to the mirror's cyclostationary term.
 
 ### 1.6 Bias lines
 
-The lines are the varactors' channel nodes (chana from vbvar through 10 kΩ, chanb from a divider on vdd), the varactors' gates (2 kΩ each from vtune, taken in common mode), the core gate (4 MΩ from vg, with its bypass open) and the tail pair's gates (20 kΩ each from the ibias pin, taken in common mode). Each line's sensitivity df/dV comes from one VCO transient at 50 steps a cycle in which the lines are stepped by 5 mV in turn, 40 ns apart. The channels and the core gate are AC grounds, so each is forced by a source at its mean level in the unkicked run, and the gates, which carry the swing, are stepped through vtune. The frequency and the line's voltage are read over the last 15 ns before the next step, against the same reading before the step. The tail pair's gates settle behind 20 kΩ and about 8 pF, near 160 ns, so that line is read instead from a separate run started with the ibias pin forced 5 mV above its level and the mirror gate held, against the unstepped twin over the window before the first step. A one-off run carried to 200 ns gave the same figure within 2 % in every later window (`python3 /work/runs/core/pair_check/check.py /work/runs/core/jitter_tt2`). An unstepped twin of the run is subtracted, because the oscillator itself drifts by about 150 ppm over the run while its AC-coupled bias nodes settle, which is as large as the smaller steps' effect.
+The lines are the varactors' channel nodes (chana from vbvar through 10 kΩ, chanb from a divider on vdd), the varactors' gates (2 kΩ each from vtune, taken in common mode), the core gate (4 MΩ from vg, with its bypass open) and the tail pair's gates (20 kΩ each from the ibias pin, taken in common mode). Each line's sensitivity df/dV comes from one VCO transient at 50 steps a cycle in which the lines are stepped by 5 mV in turn, 40 ns apart. The channels and the core gate are AC grounds, so each is forced by a source at its mean level in the unkicked run, and the gates, which carry the swing, are stepped through vtune. The frequency and the line's voltage are read over the last 15 ns before the next step, against the same reading before the step. The tail pair's gates settle behind 20 kΩ and about 8 pF, near 160 ns, so that line is read instead from a separate run that starts with 0.25 µA injected into each pair gate and 0.5 µA taken back at the ibias pin, against the unstepped twin over the window before the first step; no node is forced, so the two runs differ by the gates' offset alone. A second reading with the pin forced in both of its runs checks it (note "Jitter: the tail pair's gate line read against a forced twin", which also tells why the earlier reading against a forced pin was optimistic). An unstepped twin of the run is subtracted, because the oscillator itself drifts by about 150 ppm over the run while its AC-coupled bias nodes settle, which is as large as the smaller steps' effect.
 
 The lines' noise comes from the same .noise run as Section 1.5, with vco_en high, the pump open and whirl_lpf on vtune (held at the lock vtune through 1 TΩ), and the output is the frequency Σ (df/dV) v of the lines, formed by a behavioural source. Each line's own noise is the sum of the elements that feed it (the line's resistors, and whirl_bias for vbvar, vg and the tail pair's gates, whose feed also holds the 7 kΩ and the reference diode on the ibias pin). The core gate's feed holds its bypass switch too. R1 is left out, because the R1 term of Section 1.4 already carries it. Each frequency noise S_f gives L(f) = S_f / (2 f²), and the sum of all lines comes from the weighted output, so it holds their correlation.
 
@@ -147,7 +147,7 @@ The line sensitivities were checked once at tt. The varactor gates' figure (90.9
 
 ## 5 Limits
 
-The divider and PFD term uses the kit's inv_1 at fan-out 4 as a stand-in for every stage of both paths, and the static switching point for the noise, which overestimates the larger stages of the clock buffers and dividers. The varactors' noise near the carrier is that of the tank's small-signal Re(Y) at the DC bias, and the bias lines' noise at low offsets (Section 1.6) is a separate mechanism, so neither is counted twice. The bias networks are run in .noise at the non-oscillating operating point, with the gates' and channels' average levels in place of their levels under the swing. The line sensitivities are read 25 to 40 ns after each step, so the settling of the tail pair's gate bias (20 kΩ into 7.2 pF) is only partly in them. The tail pair's gate bias (ibias through 20 kΩ) is not a measured line, and the hold and monitor loads on vtune are left out of the lines' deck. The hand run's filter is nominal at every corner.
+The divider and PFD term uses the kit's inv_1 at fan-out 4 as a stand-in for every stage of both paths, and the static switching point for the noise, which overestimates the larger stages of the clock buffers and dividers. The varactors' noise near the carrier is that of the tank's small-signal Re(Y) at the DC bias, and the bias lines' noise at low offsets (Section 1.6) is a separate mechanism, so neither is counted twice. The bias networks are run in .noise at the non-oscillating operating point, with the gates' and channels' average levels in place of their levels under the swing. The line sensitivities are read 25 to 40 ns after each step, and the tail pair's gate line from a run that starts with its offset in place (Section 1.6). The hold and monitor loads on vtune are left out of the lines' deck. The hand run's filter is nominal at every corner.
 
 ## 6 Failures
 
