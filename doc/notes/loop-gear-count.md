@@ -50,7 +50,6 @@ With code 01 at 650 uA and C1 of 200 pF (note "Loop: peaking at fast transistors
 |---|---|---|---|---|---|---|
 | Offset left after gear (ps) | 20.04 | 7.24 | 2.98 | 1.94 | 1.27 | 0.54 |
 
-GEAR_CYCLES is 130 in whirl_ctrl (and the band search's closed-loop check, which runs for the same count) and in benches/loop.py, and tests/test_loop.py checks the count for this loop.
+GEAR_CYCLES is 130 in whirl_ctrl and in benches/loop.py; tests/test_loop.py checks the count for this loop, and tests/test_loop_bench.py that the loop bench's count is whirl_ctrl's.
 
 The band search's vtune check had run in gear for GEAR_CYCLES as well. With 130 cycles for it, the logic bench's case target_4tenths_step no longer locked inside its 25 us bound in 4 of 16 starts (no lock, band 7, /work/runs/i21/logic_full), since that case's calibration runs three checks and two restores of 556 cycles (68 + 800 + 3 x 130 + 2 x 556 + 64 cycles before the pull-in). The check therefore keeps 100 cycles as whirl_ctrl's own CHECK_CYCLES, and the case locks again (/work/runs/i21/logic_full2).
-
