@@ -301,7 +301,7 @@ its schematic.
    * - Output frequency
      - 2.400 GHz
      - 24 times the reference
-   * - Band coverage
+   * - Band coverage (vtune 0.40 to 1.30 V)
      - 2.211 to 2.728 GHz
      - vco bench, extracted VCO blocks, CI run of 3b24818
    * - Integrated jitter, 10 kHz to 40 MHz
@@ -359,7 +359,9 @@ drives the filter at icp code 01 (13 units of 50 µA, 650 µA at tt). The VCO fo
 varactors' gate voltage, and Kvco at the lock point is 89 to 98 MHz/V over
 the corners (vco bench, extracted VCO blocks, CI run of 3b24818). The lock
 band is chosen so that vtune lies inside the window of whirl_vtmon (0.6 to
-1.1 V).
+1.1 V). The window is not a band's range: the vco bench reads each band, its
+coverage, overlap and fine range over vtune 0.40 to 1.30 V, the span of
+whirl_vtdac's taps (sections 1.4, 7.2 and 7.3).
 
 While the committed tap of the tracking (section 2.2) is at or above code 36
 (0.915 V at 1.8 V), the pump runs at code 00 (16 units, 800 µA at tt), because the
@@ -707,14 +709,20 @@ with whirl_ctrl in Icarus, fitted to the extracted VCO blocks, CI run of
 
 A 2-bit counter clocked by the reference toggles its top bit every second
 reference edge, and that bit is synchronised into clk_div. Loss of the
-reference is declared when it has not toggled for 8 clk_div cycles, 8 to 10
-reference periods after the last edge. Because the VCO keeps running,
-clk_div keeps the controller clocked. Until the declaration no reference edge
-resets the PFD, so DN stays on and drains vtune. At the stepped pump code
-vtune falls to near ground within a few ns, and C1, draining through R1,
-loses at most 164 mV at tt, 118 mV at ss and 226 mV at ff (hold bench
---droop, schematic, note "Hold: loss of reference at the stepped pump
-code").
+reference is declared when it has not toggled for 8 clk_div cycles, and
+whirl_seq then disables the pump, closes the preset and gates the output.
+The pump is disabled 11 to 12 clk_div cycles (111 to 122 ns) after the last
+reference edge, over 16 losses in lock at successive clk_div phases after a
+tracking step (logic bench, case ref_loss_after_step, on the model's nominal
+figures, /work/runs/i23/logic_loss). Because the VCO keeps running, clk_div
+keeps the controller clocked. The first clk_div edge that finds no reference
+edge raises DN, and no reference edge resets the PFD until the pump is
+disabled, so DN drives the enabled pump for 101 to 112 ns in the same run
+while vtune falls and the VCO slows. At the stepped pump code vtune falls to
+near ground within a few ns, and C1, draining through R1, loses at most
+164 mV at tt, 118 mV at ss and 226 mV at ff in the hold bench's 120 ns of DN,
+longer than the 112 ns above (hold bench --droop, schematic, note "Hold:
+loss of reference at the stepped pump code").
 
 5.2 Hold
 --------
@@ -1046,7 +1054,7 @@ before the blocks were drawn, for comparison.
      - Source
      - Run
      - Status
-   * - band_cover_low (GHz)
+   * - band_cover_low (GHz, vtune 0.40 to 1.30 V)
      - ≤ 2.34
      - 2.211
      - 2.103
@@ -1054,7 +1062,7 @@ before the blocks were drawn, for comparison.
      - vco bench, extracted VCO blocks
      - CI run of 3b24818
      - met
-   * - band_cover_low, schematic only (GHz)
+   * - band_cover_low, schematic only (GHz, vtune 0.40 to 1.30 V)
      - ≤ 2.34
      - 2.148
      - 2.029
@@ -1062,7 +1070,7 @@ before the blocks were drawn, for comparison.
      - vco bench, schematic
      - CI run of 4289d04
      - met
-   * - band_cover_high (GHz)
+   * - band_cover_high (GHz, vtune 0.40 to 1.30 V)
      - ≥ 2.46
      - 2.728
      - 2.617
@@ -1070,7 +1078,7 @@ before the blocks were drawn, for comparison.
      - vco bench, extracted VCO blocks
      - CI run of 3b24818
      - met
-   * - band_cover_high, schematic only (GHz)
+   * - band_cover_high, schematic only (GHz, vtune 0.40 to 1.30 V)
      - ≥ 2.46
      - 2.674
      - 2.548
@@ -1078,7 +1086,7 @@ before the blocks were drawn, for comparison.
      - vco bench, schematic
      - CI run of 4289d04
      - met
-   * - band_overlap (% of step)
+   * - band_overlap (% of step, vtune 0.40 to 1.30 V)
      - ≥ 30
      - 139
      - 100
@@ -1086,7 +1094,7 @@ before the blocks were drawn, for comparison.
      - vco bench, extracted VCO blocks
      - CI run of 3b24818
      - met
-   * - band_overlap, schematic only (% of step)
+   * - band_overlap, schematic only (% of step, vtune 0.40 to 1.30 V)
      - ≥ 30
      - 128
      - 78
@@ -1363,7 +1371,7 @@ model fitted to them, and the others from the schematic.
      - 97.8
      - vco
      - missed
-   * - Fine range (band steps)
+   * - Fine range (band steps, vtune 0.40 to 1.30 V)
      - ≥ 1.7
      - 2.35
      - 1.96

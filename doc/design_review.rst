@@ -87,8 +87,8 @@ The findings of the first review are listed in the following table.
        temperature, so a part calibrated cold can leave the window.
      - serious
      - Varactor channel biased so that its C-V curve follows the supply and
-       |Vth|, the vtune check centres the lock point, STATUS flags vtune out
-       of window.
+       the threshold's magnitude, the vtune check centres the lock point,
+       STATUS flags vtune out of window.
      - vco bench lock_vtune_v at every corner (recorded); the temperature
        ramp of the model is not built yet.
    * - R9
@@ -699,3 +699,25 @@ the following table.
      - serious
      - Current injected at the pair gates, taken back at the pin.
      - jitter_pair_line_agreement
+
+12 Datasheet's band rows and loss latency
+=========================================
+
+A reading of the datasheet against the benches found the finding listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Band rows gave no vtune range beside the 0.6 to 1.1 V window, and the
+       loss latency was an unmeasured count.
+     - minor
+     - Rows read at vtune 0.40 to 1.30 V; latency measured, 11 to 12 cycles.
+     - ref_loss_after_step's figures

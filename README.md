@@ -76,13 +76,13 @@ supplying the bias.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Coverage holding 2.40 GHz (GHz) | vco | 2.211 to 2.728 | 2.103 to 2.617 | 2.315 to 2.832 | 2.34 to 2.46 |
-| Smallest band overlap (% of step) | vco | 139 | 100 | 171 | ≥ 30 |
+| Coverage holding 2.40 GHz (GHz, vtune 0.40 to 1.30 V) | vco | 2.211 to 2.728 | 2.103 to 2.617 | 2.315 to 2.832 | 2.34 to 2.46 |
+| Smallest band overlap (% of step, vtune 0.40 to 1.30 V) | vco | 139 | 100 | 171 | ≥ 30 |
 | Start-up loop gain, worse of band 0 and 15 | vco | 4.17 | 3.47 | 4.66 | ≥ 3 |
 | C2/C1 of the core | vco | 3.994 | 3.994 | 3.993 | 3.95 to 4.05 |
 | Kvco at the lock point (MHz/V) | vco | 89.7 | 88.7 | 97.8 | 56 to 84 (budget, missed) |
 | Band step, smallest and largest (MHz) | vco | 22.36, 38.23 | 22.48, 39.27 | 22.33, 37.09 | ≥ 22, ≤ 40 |
-| Fine range (band steps) | vco | 2.35 | 1.96 | 2.67 | ≥ 1.7 |
+| Fine range (band steps, vtune 0.40 to 1.30 V) | vco | 2.35 | 1.96 | 2.67 | ≥ 1.7 |
 | Peak thin-oxide gate voltage (V) | vco | 1.831 | 1.857 | 1.923 | ≤ 1.95 |
 | VCO power (mW) | vco | 12.35 | 13.22 | 12.16 | |
 | Highest input divided by 24 (GHz) | divider | 6.0 | 4.6 | 7.7 | ≥ 3.1 |

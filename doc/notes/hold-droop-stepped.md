@@ -4,7 +4,7 @@
 
 Finding W4 of the review of the third revision (doc/design_review.rst) concerns a loss of reference with the pump step taken. At icp code 00 the pump carries 800 µA at tt, and until the loss is declared no reference edge resets the PFD, so DN stays on and drains vtune. The review estimated a drain of up to 0.48 V, which the preset of whirl_vtdac must then restore from below the tap. No bench ran that case on transistors.
 
-DN rises on the first divided edge that finds no reference edge. whirl_refmon declares the loss once the synchronised reference toggle has been still for 8 clk_div cycles, and whirl_seq drops cp_en two cycles later, so DN reaches the enabled pump for 9 to 11 cycles, depending on where the last toggle fell against the synchroniser.
+DN rises on the first divided edge that finds no reference edge. whirl_refmon declares the loss once the synchronised reference toggle has been still for 8 clk_div cycles, and whirl_seq drops cp_en two cycles later, so DN reaches the enabled pump for 10 to 11 cycles, depending on where the last toggle fell against the synchroniser: 101 to 112 ns over the 16 losses of the logic bench's case ref_loss_after_step, where the pump is disabled 11 to 12 clk_div cycles after the last reference edge (model's nominal figures, /work/runs/i23/logic_loss).
 
 ## 2 Run
 
