@@ -214,6 +214,11 @@ class Bench:
                 longest = max(longest, (left - entered) / cycles_s(1))
         return longest
 
+    def watch_more(self, *names):
+        """Record the changes of more of the DUT's signals, from now until stop()."""
+        for name in names:
+            self.watchers.append(cocotb.start_soon(self.watch(name)))
+
     async def watch(self, name):
         signal = getattr(self.dut, name)
         history = self.changes.setdefault(name, [(now_s(), str(signal.value))])
@@ -788,39 +793,22 @@ for _window in range(5):
     globals()[f"ref_loss_search_w{_window}"] = _make(_window)
 
 
-class EdgeLog:
-    """Times of the rising edges of the reference and clk_div while it runs."""
-
-    def __init__(self, dut):
-        self.times = {"ref": [], "clk_div": []}
-        self.tasks = [cocotb.start_soon(self.log(getattr(dut, name), times))
-                      for name, times in self.times.items()]
-
-    @staticmethod
-    async def log(signal, times):
-        while True:
-            await RisingEdge(signal)
-            times.append(now_s())
-
-    def stop(self):
-        for task in self.tasks:
-            task.cancel()
-
-
-def loss_latency(bench, log, verdict, label):
+def loss_latency(bench, verdict, since, label):
     """clk_div cycles and ns from the last reference edge to the pump's disable,
-    and ns of DN into the enabled pump, or None when the log cannot tell.
+    and ns of DN into the enabled pump, or None when the history cannot tell.
 
-    The clk_div edge within half a reference period of the last reference
-    edge is that edge's own comparison and is not counted; the next one finds
-    no reference edge and raises DN."""
-    if not verdict.check(log.times["ref"], f"{label}: no reference edge logged before the loss"):
+    ref and clk_div must be watched (Bench.watch_more) from before since, a
+    reference period or more ahead of the loss. The clk_div edge within half a
+    reference period of the last reference edge is that edge's own comparison
+    and is not counted; the next one finds no reference edge and raises DN."""
+    refs = bench.rose("ref", since)
+    if not verdict.check(refs, f"{label}: no reference edge recorded before the loss"):
         return None
-    last_ref = log.times["ref"][-1]
+    last_ref = refs[-1]
     falls = [t for t, v in bench.changes.get("cp_en", []) if t > last_ref and v == "0"]
     if not verdict.check(falls, f"{label}: pump not disabled after the last reference edge"):
         return None
-    edges = [t for t in log.times["clk_div"] if last_ref + cycles_s(0.5) < t <= falls[0]]
+    edges = bench.rose("clk_div", last_ref + cycles_s(0.5), falls[0])
     if not verdict.check(edges, f"{label}: no clk_div edge between the last reference edge "
                                 "and the pump's disable"):
         return None
@@ -843,20 +831,14 @@ async def ref_loss_mid_lock(dut):
     verdict = Verdict("ref_loss_mid_lock")
     bench, locked = await locked_bench(dut)
     verdict.check(locked and await bench.tracked(), "no tracked lock")
-    log = EdgeLog(dut)
     await bench.wait(200)
     committed = bench.committed()
     band = bench.value("band")
     removed = now_s()
     bench.pll.reference_on = False
     await bench.wait(100)
-    log.stop()
     verdict.check(int(dut.ref_lost.value) == 1, "loss not declared")
     verdict.check(bench.value("vco_en") == 1, "VCO stopped")
-    latency = loss_latency(bench, log, verdict, "loss")
-    if latency:
-        verdict.note("pump disabled {} clk_div cycles and {:.1f} ns after the last reference edge, "
-                     "DN into the enabled pump {:.1f} ns".format(*latency))
     held_on_loss(bench, verdict, committed, removed)
     status = await bench.apb(STATUS)
     verdict.check(status & 0x04, f"STATUS {status:08b} lacks loss of reference")
@@ -877,21 +859,20 @@ async def ref_loss_after_step(dut):
     bench, locked = await locked_bench(dut)
     verdict.check(locked and await bench.tracked(), "no tracked lock")
     moved, latencies = [], []
+    bench.watch_more("ref", "clk_div")
     for phase in range(16):
-        log = EdgeLog(dut)
         if not await bench.tracking_step():
-            log.stop()
             verdict.check(False, f"phase {phase}: no tracking step")
             continue
         await bench.cycles(phase)
+        removed = now_s()
         committed = bench.committed()
         bench.pll.reference_on = False
         held = []
         for _ in range(8):
             await bench.wait(10)
             held.append(bench.committed())
-        log.stop()
-        latency = loss_latency(bench, log, verdict, f"phase {phase}")
+        latency = loss_latency(bench, verdict, removed - cycles_s(2), f"phase {phase}")
         if latency:
             latencies.append(latency)
         if any(code != committed for code in held) or bench.value("vt_code") != committed:
